@@ -1,0 +1,39 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+STAMP := build/.python-packages
+
+.PHONY: all deps tables lane lane-short test signoff review plots clean
+
+all: test
+
+deps: $(STAMP)
+
+$(STAMP): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+tables:
+	$(PYTHON) sizing/tables.py
+
+lane: deps
+	$(SIGNOFF) sim signoff/lane.toml lane_long --corner tt
+
+lane-short: deps
+	$(SIGNOFF) sim signoff/lane.toml lane_short --corner tt
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps
+	$(SIGNOFF) run signoff/lane.toml
+
+review: deps
+	for bench in dr1_demux_samplers dr2_demux_pair dr34_pi_phases dr5_pi_steps; do \
+		$(SIGNOFF) sim signoff/lane.toml $$bench --corner tt || exit 1; \
+	done
+
+plots: deps
+	$(PYTHON) doc/plots.py build/signoff/lane.sim.lane_long/spec/lane_long/tt doc/eye_long_tt.png "Long channel, tt, transistor lane (schematic)"
+
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+* Rising-edge C2MOS flop with static outputs
+.subckt pi_dff d ck ckb q qb vdd vss
+
+* master, open while ck is low
+XM1 m1 d vdd vdd sg13_lv_pmos w=0.4u l=0.13u     $ minimum stack, one gate load
+XM2 master ck m1 vdd sg13_lv_pmos w=0.4u l=0.13u  $ minimum stack
+XM3 master ckb m2 vss sg13_lv_nmos w=0.3u l=0.13u $ minimum stack
+XM4 m2 d vss vss sg13_lv_nmos w=0.3u l=0.13u      $ minimum stack
+
+* slave, open while ck is high
+XM5 s1 master vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ minimum stack
+XM6 slave ckb s1 vdd sg13_lv_pmos w=0.4u l=0.13u  $ minimum stack
+XM7 slave ck s2 vss sg13_lv_nmos w=0.3u l=0.13u   $ minimum stack
+XM8 s2 master vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum stack
+
+* The slave node is dynamic while ck is low, so it only ever drives this inverter.
+XIqb slave qb vdd vss pi_inv wn=0.3u wp=0.6u    $ two slice gates
+XIq qb q vdd vss pi_inv wn=0.3u wp=0.6u         $ two slice gates
+.ends pi_dff

@@ -1,0 +1,1 @@
+"""Gustrel receiver lane model."""
