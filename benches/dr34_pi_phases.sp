@@ -2,7 +2,6 @@ Gustrel pi, eight phase positions and demux clocks with their loads
 
 * supplies, the pi on its own source for power
 Vdd vdd 0 pwl(0 0 0.2n {vdd})
-Vload vload 0 pwl(0 0 0.2n {vdd})
 
 * quadrature 800 MHz clocks, 60 ps edges through 50 ohm
 Vip sip 0 pulse(0 {vdd} 0 60p 60p 565p 1250p)
@@ -14,49 +13,78 @@ Rckin sin ckin 50
 Rckqp sqp ckqp 50
 Rckqn sqn ckqn 50
 
-* Gray code 0 5 16 37 53, one code every 5 ns
-Vg0 sg0 0 pwl(0 0 7.6n 0 7.66n {vdd} 12.6n {vdd} 12.66n 0 17.6n 0 17.66n {vdd})
+* Gray code 0 5 16 37 53, one code every 6 ns, each measured in the second half
+Vg0 sg0 0 pwl(0 0 8.6n 0 8.66n {vdd} 14.6n {vdd} 14.66n 0 20.6n 0 20.66n {vdd})
 Rg0 sg0 g0 50
-Vg1 sg1 0 pwl(0 0 7.6n 0 7.66n {vdd} 12.6n {vdd} 12.66n 0 17.6n 0 17.66n {vdd})
+Vg1 sg1 0 pwl(0 0 8.6n 0 8.66n {vdd} 14.6n {vdd} 14.66n 0 20.6n 0 20.66n {vdd})
 Rg1 sg1 g1 50
-Vg2 sg2 0 pwl(0 0 7.6n 0 7.66n {vdd} 12.6n {vdd} 12.66n 0 17.6n 0 17.66n {vdd})
+Vg2 sg2 0 pwl(0 0 8.6n 0 8.66n {vdd} 14.6n {vdd} 14.66n 0 20.6n 0 20.66n {vdd})
 Rg2 sg2 g2 50
-Vg3 sg3 0 pwl(0 0 12.6n 0 12.66n {vdd} 17.6n {vdd} 17.66n 0 22.6n 0 22.66n {vdd})
+Vg3 sg3 0 pwl(0 0 14.6n 0 14.66n {vdd} 20.6n {vdd} 20.66n 0 26.6n 0 26.66n {vdd})
 Rg3 sg3 g3 50
-Vg4 sg4 0 pwl(0 0 12.6n 0 12.66n {vdd} 22.6n {vdd} 22.66n 0)
+Vg4 sg4 0 pwl(0 0 14.6n 0 14.66n {vdd} 26.6n {vdd} 26.66n 0)
 Rg4 sg4 g4 50
-Vg5 sg5 0 pwl(0 0 17.6n 0 17.66n {vdd})
+Vg5 sg5 0 pwl(0 0 20.6n 0 20.66n {vdd})
 Rg5 sg5 g5 50
 
 Xpi ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + dk0 dk1 dk2 dk3 dk4 dk5 dk6 dk7 vdd 0 pi
 
 * loads
-* Stand-ins until the sampler and demux cells are wired in: one sampler clock pin
-* (30 fF) plus 10 fF of wire on every ph, two demux inputs and wire (50 fF) on every dk.
-XCph0 ph0 0 cparasitic c=40f
-XCph1 ph1 0 cparasitic c=40f
-XCph2 ph2 0 cparasitic c=40f
-XCph3 ph3 0 cparasitic c=40f
-XCph4 ph4 0 cparasitic c=40f
-XCph5 ph5 0 cparasitic c=40f
-XCph6 ph6 0 cparasitic c=40f
-XCph7 ph7 0 cparasitic c=40f
-XCdk0 dk0 0 cparasitic c=50f
-XCdk1 dk1 0 cparasitic c=50f
-XCdk2 dk2 0 cparasitic c=50f
-XCdk3 dk3 0 cparasitic c=50f
-XCdk4 dk4 0 cparasitic c=50f
-XCdk5 dk5 0 cparasitic c=50f
-XCdk6 dk6 0 cparasitic c=50f
-XCdk7 dk7 0 cparasitic c=50f
+* Every ph clocks one real sampler (trims 0) through 10 fF of wire. Its inputs sit
+* 10 mV apart about mid-rail so that no decision hangs.
+* Every dk drives the data demux and the rotated edge demux through 40 fF of wire.
+Vload vload 0 pwl(0 0 0.2n {vdd})
+Vmid mid 0 {vdd/2}
+Vinp inp 0 {vdd/2 + 0.005}
+Vinn inn 0 {vdd/2 - 0.005}
+Iib0 vload ib0 10u
+Xsampler0 inp inn ph0 0 0 0 0 0 0 0 0 ib0 mid q0 qb0 vload 0 sampler
+XCph0 ph0 0 cparasitic c=10f
+Iib1 vload ib1 10u
+Xsampler1 inp inn ph1 0 0 0 0 0 0 0 0 ib1 mid q1 qb1 vload 0 sampler
+XCph1 ph1 0 cparasitic c=10f
+Iib2 vload ib2 10u
+Xsampler2 inp inn ph2 0 0 0 0 0 0 0 0 ib2 mid q2 qb2 vload 0 sampler
+XCph2 ph2 0 cparasitic c=10f
+Iib3 vload ib3 10u
+Xsampler3 inp inn ph3 0 0 0 0 0 0 0 0 ib3 mid q3 qb3 vload 0 sampler
+XCph3 ph3 0 cparasitic c=10f
+Iib4 vload ib4 10u
+Xsampler4 inp inn ph4 0 0 0 0 0 0 0 0 ib4 mid q4 qb4 vload 0 sampler
+XCph4 ph4 0 cparasitic c=10f
+Iib5 vload ib5 10u
+Xsampler5 inp inn ph5 0 0 0 0 0 0 0 0 ib5 mid q5 qb5 vload 0 sampler
+XCph5 ph5 0 cparasitic c=10f
+Iib6 vload ib6 10u
+Xsampler6 inp inn ph6 0 0 0 0 0 0 0 0 ib6 mid q6 qb6 vload 0 sampler
+XCph6 ph6 0 cparasitic c=10f
+Iib7 vload ib7 10u
+Xsampler7 inp inn ph7 0 0 0 0 0 0 0 0 ib7 mid q7 qb7 vload 0 sampler
+XCph7 ph7 0 cparasitic c=10f
+Vrstb srstb 0 pwl(0 0 1.5n 0 1.56n {vdd})
+Rrstb srstb rstb 50
+Xdata q0 q2 q4 q6 dk0 dk1 dk2 dk3 dk4 dk5 dk6 dk7 rstb rsync rsync
++ dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7 dd8 dd9 dd10 dd11 dd12 dd13 dd14 dd15 dclk200 clk100 vload 0 demux
+Xedge q1 q3 q5 q7 dk1 dk2 dk3 dk4 dk5 dk6 dk7 dk0 rsync ersync rsync
++ ed0 ed1 ed2 ed3 ed4 ed5 ed6 ed7 ed8 ed9 ed10 ed11 ed12 ed13 ed14 ed15 eclk200 eclk100 vload 0 demux
+XCdk0 dk0 0 cparasitic c=40f
+XCdk1 dk1 0 cparasitic c=40f
+XCdk2 dk2 0 cparasitic c=40f
+XCdk3 dk3 0 cparasitic c=40f
+XCdk4 dk4 0 cparasitic c=40f
+XCdk5 dk5 0 cparasitic c=40f
+XCdk6 dk6 0 cparasitic c=40f
+XCdk7 dk7 0 cparasitic c=40f
 
+* The dynamic flop nodes stop the operating point from converging, so the run starts
+* from zero with the supply ramp.
 * Coarse output steps and a looser reltol keep the run short, at the cost of about
 * 2 ps of edge accuracy.
 .option reltol=3e-3
 
 .control
-tran 20p 28.6n uic
+tran 20p 33.6n uic
 
 let period = 1.25n
 let ncode = 5
@@ -70,7 +98,7 @@ let dk_min = 1
 let dk_max = -1
 let n = 0
 
-foreach win 5n 10n 15n 20n 25n
+foreach win 6n 12n 18n 24n 30n
   let tref = -1
   meas tran tref when v(ckip)=$&vh rise=1 td=$win
   if tref < 0
@@ -144,7 +172,7 @@ let slope = mean((code - cmean) * (unwrapped - pmean)) / mean((code - cmean) * (
 let residual = unwrapped - (pmean + slope * (code - cmean))
 let inl = vecmax(abs(residual))
 
-meas tran ipi avg i(vdd) from=5n to=28.6n
+meas tran ipi avg i(vdd) from=6n to=33.6n
 let power = -ipi * 2 * vh
 
 if failed > 0

@@ -118,6 +118,8 @@ XCd14 dout14 0 cparasitic c=5f
 XCd15 dout15 0 cparasitic c=5f
 XCclk100 clk100 0 cparasitic c=20f
 
+* The dynamic flop nodes stop the operating point from converging, so the run starts
+* from zero with the supply ramp.
 * Coarse output steps and a looser reltol keep the run short, at the cost of about
 * 2 ps of edge accuracy.
 .option reltol=3e-3

@@ -2,7 +2,7 @@
 .subckt pi_weights ck ckb d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 da db
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
-+ qa qab qbt qbtb vdd vss
++ pa pab pb pbb vdd vss
 XF0 d0 ck ckb q0 qb0 vdd vss pi_dff
 XF1 d1 ck ckb q1 qb1 vdd vss pi_dff
 XF2 d2 ck ckb q2 qb2 vdd vss pi_dff
@@ -19,6 +19,6 @@ XF12 d12 ck ckb q12 qb12 vdd vss pi_dff
 XF13 d13 ck ckb q13 qb13 vdd vss pi_dff
 XF14 d14 ck ckb q14 qb14 vdd vss pi_dff
 XF15 d15 ck ckb q15 qb15 vdd vss pi_dff
-XFa da ck ckb qa qab vdd vss pi_dff
-XFb db ck ckb qbt qbtb vdd vss pi_dff
+XFa da ck ckb pa pab vdd vss pi_dff
+XFb db ck ckb pb pbb vdd vss pi_dff
 .ends pi_weights

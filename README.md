@@ -84,7 +84,20 @@ The edge demux is a copy of the data demux and is checked on its own bench
 samplers and the `dk` clocks, to hold the run within its CPU budget, and its power
 is counted as a copy of the data demux's.
 
-CHANNELS
+## Channels
+
+Both channels are the project's own RLGC models, and no compliance with any
+standard is claimed. `gustrel.channel` solves their lengths for the loss at
+1.6 GHz and writes each as a SPICE ladder with skin and dielectric branches, whose
+pulse is checked against an FFT of the line's S21 from scikit-rf
+(`tests/test_channel.py`). The details are in `doc/channel.md`.
+
+| Channel | Pieces | Loss at 1.6 GHz | Delay |
+|---|---|---|---|
+| short | package 20 mm, board 131.3 mm | 3.0 dB | 1.04 ns |
+| long | board 765 mm, connector, twinax 300 mm, connector | 16.0 dB | 6.72 ns |
+
+![Insertion loss of both channels](doc/channel_loss.png)
 
 ## Review benches
 
