@@ -162,8 +162,8 @@ Second reading
      - A divider reset input ``drstb`` bypasses the synchroniser. The data
        instance relaunches its synchronised reset on ``dk4`` as ``rsync``, which
        drives ``drstb`` of both instances.
-     - ``dr2_demux_pair`` at tt, both instances on one bench. Slow and fast are not
-       yet run.
+     - ``dr2_demux_pair`` at tt, both instances on one bench: 0 of 8 releases
+       misaligned. The slow and fast corners are not part of CI yet.
    * - S2
      - serious
      - A loop tracking a 100 ppm offset moves its code 3.3 steps in 64 cycles, so
@@ -184,4 +184,7 @@ Second reading
        7 to 8 passing through weight 15), a 0.44 UI phase error for a cycle.
      - Register the Gray bits first, decode, then register the settled weights on a
        quiet phase; sweep the code's arrival time in the ``pi`` bench.
-     - See the ``pi`` cell and ``dr5_pi_steps``.
+     - The ``pi`` cell registers the Gray bits, decodes them, and registers the
+       weights a quarter period after each interpolator's output edge.
+       ``dr5_pi_steps`` at tt steps every code both ways with the arrival sliding
+       over the register clock's period: no runt, narrowest pulse 470 ps.

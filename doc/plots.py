@@ -29,7 +29,7 @@ def main():
     instants = np.sort(np.concatenate([measure.crossings(time, table[name], threshold) for name in phases]))
     instants = instants[(instants > SETTLE) & (instants < time[-1] - 2 * UI)]
 
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=72)
     window = np.linspace(-UI, UI, 201)
     for instant in instants:
         axes.plot(window * 1e12, np.interp(instant + window, time, differential), color="tab:blue", lw=0.5, alpha=0.3)

@@ -23,7 +23,42 @@ The logic, the model and the AFE layout are not built yet; see "Not built yet".
 
 ## Results
 
-RESULTS_TABLE
+Figures from one `signoff run signoff/lane.toml` in a clean clone (CI, schematic
+netlists with estimated wire loads; nothing is extracted yet, and the model does
+not exist yet). Rows still open are marked pending; their reasons are in
+`signoff/pending`.
+
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 164 bits | 0 of 165 bits | 0 of 164 bits | lane_long, schematic | met on the schematic; extracted CTLE/VGA and model codes pending |
+| PRBS7 errors, short channel (`prbs_short`) | 0 | no result | | | lane_short, schematic | pending |
+| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 394 mV | 189 mV | 421 mV | lane_long, schematic | met at slow |
+| Boost at 1.6 GHz, code 0 (`boost_min`) | at most 2 dB | 1.08 dB (a) | -1.01 dB | 1.83 dB (a) | afe_ac, schematic | met at slow; extraction pending |
+| Boost at 1.6 GHz, code 7 (`boost_max`) | at least 11 dB | 17.86 dB (a) | 14.22 dB | 18.07 dB (a) | afe_ac, schematic | met at slow; extraction pending |
+| Trim range (`trim_range`) | at least 48 mV | 147 mV | 171 mV | 98 mV | sampler_trim, schematic | met |
+| Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | | worst 24.7 mV | | sampler_trim, schematic | pending (5 of 60 samples over) |
+| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.56 ns | 14.88 ns | 14.36 ns | lane_long, schematic, gearbox edges from the simulated `clk100` | met |
+| Lane power with clock buffers (`lane_power`) | stretch | 12.43 mW | 9.30 mW | 19.19 mW | lane_long, schematic | printed |
+| Energy per bit with the logic | at most 15 pJ/bit | 3.9 pJ/bit without the logic | | | lane_long, schematic | pending (no synthesised logic) |
+| Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -23.7 dB | -21.8 dB | -22.9 dB | term_ac, schematic | met |
+| Model agreement, training time, jitter tolerance | | | | | model | pending (not built) |
+| Logic bench, slack, routing | | | | | logic flow | pending (not built) |
+
+(a) From `signoff sim signoff/lane.toml afe_ac` at that corner, not from the CI run,
+which runs this bench only at the slow corner that the rows name.
+
+Power at tt by block (lane_long in CI, schematic): AFE 7.95 mW, eight samplers
+0.39 mW, `pi` 2.75 mW, data demux 0.61 mW, edge demux 0.61 mW (counted as a copy
+of the data demux, see below), bias 0.12 mW, termination 0 mW; 12.43 mW in all.
+The codes that the lane bench chose on the long channel were equaliser code 5 at
+tt, 7 at slow and 4 at fast.
+
+The eye below is the sampler input of that run, folded on the data samplers'
+clock edges. The StrongARM decides about 100 ps after its clock crosses mid-rail
+(see `doc/notes/lane.md`), so the eye figures above, taken at the clock edge, are
+not the opening at the sampler's own instant.
+
+![Eye at the sampler input, long channel, tt](doc/eye_long_tt.png)
 
 ## Running it
 
@@ -101,7 +136,19 @@ pulse is checked against an FFT of the line's S21 from scikit-rf
 
 ## Review benches
 
-REVIEW_TABLE
+The benches that the design review asked for run at the typical corner in CI
+(`make review` runs them alone). Figures from the CI run on a clean clone,
+schematic:
+
+| Bench | What it checks | Result at tt |
+|---|---|---|
+| `dr1_demux_samplers` | data demux driven by four real samplers, PRBS7 at 40 mVppd and 400 mVppd | 0 errors in 137 bits at each swing, demux 0.61 mW |
+| `dr2_demux_pair` | data and edge demux pair, reset released at each of the eight phase positions | 0 of 8 releases misaligned (31 edge bits checked per release) |
+| `dr34_pi_phases` | `pi` with eight real samplers and two real demuxes as loads, codes 0, 5, 16, 37 and 53 | spacing error 5.98 ps, dk skew 0.44 ps, duty error 7.8 %, step 19.0 ps, INL 23.6 ps, 2.80 mW |
+| `dr5_pi_steps` | `pi` stepping every Gray code up and down through both wraps, code arrival sliding over the period, demux dividers attached | narrowest pulse 470 ps, no runt, `clk100` period 9.73 to 10.18 ns |
+
+The `clk100` period moves because the interpolator turns by up to eight steps of
+19.5 ps within one period of the bench's stepping.
 
 The design review and the coverage of each finding are in `doc/design_review.rst`.
 
@@ -115,4 +162,4 @@ rules that the logic must follow are in `doc/logic.rst`.
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run
 signoff/lane.toml` whole, runs the review benches at the typical corner, and prints
-`signoff/pending`. CI_TIME
+`signoff/pending`. The last run on a clean clone took 3194 s on 8 cores, over the 30 minutes that CI aims at, because each lane run costs about 45 CPU minutes (`doc/notes/lane.md`).
