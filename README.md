@@ -64,7 +64,8 @@ not the opening at the sampler's own instant.
 
 Two commands do all the set-up on a fresh machine (Debian with the PDK, ngspice
 and `signoff` installed, as on the project's build machines). The first runs the
-lane at the typical corner, which is the main job; the second runs the tests.
+lane at the typical corner, which is the main job (about 50 CPU minutes on one
+core); the second runs the tests (about one minute).
 
 ```
 make lane
@@ -162,4 +163,4 @@ rules that the logic must follow are in `doc/logic.rst`.
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run
 signoff/lane.toml` whole, runs the review benches at the typical corner, and prints
-`signoff/pending`. The last run on a clean clone took 3194 s on 8 cores, over the 30 minutes that CI aims at, because each lane run costs about 45 CPU minutes (`doc/notes/lane.md`).
+`signoff/pending`. The last run on a clean clone took 3111 s on 8 cores (SIGNOFF OPEN, 40 tests passed), over the 30 minutes that CI aims at, because each lane run costs about 45 CPU minutes (`doc/notes/lane.md`).
