@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Gustrel transistor lane: PRBS7 from the bench transmitter through a channel to the demux words."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gustrel import channel, measure  # noqa: E402
+from gustrel.spice import BenchError, header_lines, run_ngspice, setting, write_spiceinit  # noqa: E402
+from gustrel import spice  # noqa: E402
 from gustrel.measure import MeasurementError  # noqa: E402
 from gustrel.prbs import prbs7  # noqa: E402
 
@@ -34,49 +34,8 @@ BLOCKS = {"term": "vdd_term", "afe": "vdd_afe", "sampler": "vdd_smp", "pi": "vdd
           "demux": "vdd_dmx", "bias": "vdd_bias"}
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-# environment and ngspice
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff")
-    return value
-
-
-def write_spiceinit(folder):
-    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        raise BenchError("no OSDI models under $PDK_ROOT")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run_ngspice(folder, deck_name, text):
-    deck = folder / deck_name
-    deck.write_text(text)
-    log = folder / (deck.stem + ".log")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    failed = result.returncode != 0 or any(
-        word in line.lower() for line in log.read_text().splitlines()
-        for word in ("error", "fatal", "aborted", "timestep too small", "singular matrix"))
-    if failed:
-        raise BenchError(f"ngspice failed on {deck.name}; see {log}")
-    return log
-
-
-def header_lines():
-    header = Path(setting("SIGNOFF_HEADER")).read_text()
-    netlist = Path(setting("SIGNOFF_NETLIST")).read_text()
-    return header + "\n" + netlist + "\n"
-
-
 def supply(name, node, vdd):
-    return f"V{name} {node} 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})"
+    return spice.supply(name, node, vdd, SUPPLY_RAMP)
 
 
 def gray(code):
