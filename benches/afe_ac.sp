@@ -16,7 +16,7 @@ Vctle1 ctle1 0 0
 Vctle0 ctle0 0 0
 Vvga0 vga0 0 0
 
-Xafe inp inn outp outn ctle0 ctle1 vga0 vdd_afe 0 afe
+Xafe inp inn outp outn ctle0 ctle1 vga0 0 vdd_afe 0 afe
 
 * eight sampler inputs per side, estimated, and the wire to them
 XSp outp 0 cparasitic c=40f

@@ -1,9 +1,9 @@
-Gustrel bias currents, vcm and power after power-up
+Gustrel bias currents and power after power-up
 
 * Supply ramps from zero, so the start-up branch is exercised on every run.
 Vdd vdd 0 PWL(0 0 1u {vdd})
 
-Xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcm bias
+Xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 
 * sampler ib inputs, the trim DAC diode (8 x 0.5u/0.5u) behind a current sense
 Vs0 ib0 d0 0
@@ -22,18 +22,6 @@ XMd4 d4 d4 0 0 sg13_lv_nmos w=0.5u l=0.5u m=8
 XMd5 d5 d5 0 0 sg13_lv_nmos w=0.5u l=0.5u m=8
 XMd6 d6 d6 0 0 sg13_lv_nmos w=0.5u l=0.5u m=8
 XMd7 d7 d7 0 0 sg13_lv_nmos w=0.5u l=0.5u m=8
-
-* vcm wire to the calibration switches
-XCw vcm 0 cparasitic c=100f
-
-* AFE on its own steady supply, for the common mode that vcm replicates
-Vdda vdda 0 {vdd}
-Vcm_far far 0 0.6
-Rfp far ainp 50
-Rfn far ainn 50
-Xafe ainp ainn aoutp aoutn 0 0 0 vdda 0 afe
-XCap aoutp 0 cparasitic c=100f
-XCan aoutn 0 cparasitic c=100f
 
 .control
 tran 10n 10u
@@ -56,9 +44,6 @@ meas tran ib4_ua find i4 at=9.9u
 meas tran ib5_ua find i5 at=9.9u
 meas tran ib6_ua find i6 at=9.9u
 meas tran ib7_ua find i7 at=9.9u
-meas tran vcm_v find v(vcm) at=9.9u
-let vcm_error = 1e3*(v(vcm) - (v(aoutp) + v(aoutn))/2)
-meas tran vcm_offset_mv find vcm_error at=9.9u
 meas tran power_mw avg supply_mw from=9u to=10u
 
 * mean and spread of the eight outputs

@@ -78,19 +78,19 @@ XCinn inn 0 cparasitic c=10f
 
 * data samplers, trims at zero
 Iib0 vdd ib0 10u
-Xsampler0 inp inn ph0 0 0 0 0 0 0 0 0 ib0 vcm d0 qb0 vdd 0 sampler
+Xsampler0 inp inn ph0 0 0 0 0 0 0 0 ib0 d0 qb0 vdd 0 sampler
 XCd0 d0 0 cparasitic c=5f
 XCqb0 qb0 0 cparasitic c=7f
 Iib1 vdd ib1 10u
-Xsampler1 inp inn ph2 0 0 0 0 0 0 0 0 ib1 vcm d1 qb1 vdd 0 sampler
+Xsampler1 inp inn ph2 0 0 0 0 0 0 0 ib1 d1 qb1 vdd 0 sampler
 XCd1 d1 0 cparasitic c=5f
 XCqb1 qb1 0 cparasitic c=7f
 Iib2 vdd ib2 10u
-Xsampler2 inp inn ph4 0 0 0 0 0 0 0 0 ib2 vcm d2 qb2 vdd 0 sampler
+Xsampler2 inp inn ph4 0 0 0 0 0 0 0 ib2 d2 qb2 vdd 0 sampler
 XCd2 d2 0 cparasitic c=5f
 XCqb2 qb2 0 cparasitic c=7f
 Iib3 vdd ib3 10u
-Xsampler3 inp inn ph6 0 0 0 0 0 0 0 0 ib3 vcm d3 qb3 vdd 0 sampler
+Xsampler3 inp inn ph6 0 0 0 0 0 0 0 ib3 d3 qb3 vdd 0 sampler
 XCd3 d3 0 cparasitic c=5f
 XCqb3 qb3 0 cparasitic c=7f
 

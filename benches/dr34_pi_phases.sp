@@ -35,32 +35,31 @@ Xpi ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 * 10 mV apart about mid-rail so that no decision hangs.
 * Every dk drives the data demux and the rotated edge demux through 40 fF of wire.
 Vload vload 0 pwl(0 0 0.2n {vdd})
-Vmid mid 0 {vdd/2}
 Vinp inp 0 {vdd/2 + 0.005}
 Vinn inn 0 {vdd/2 - 0.005}
 Iib0 vload ib0 10u
-Xsampler0 inp inn ph0 0 0 0 0 0 0 0 0 ib0 mid q0 qb0 vload 0 sampler
+Xsampler0 inp inn ph0 0 0 0 0 0 0 0 ib0 q0 qb0 vload 0 sampler
 XCph0 ph0 0 cparasitic c=10f
 Iib1 vload ib1 10u
-Xsampler1 inp inn ph1 0 0 0 0 0 0 0 0 ib1 mid q1 qb1 vload 0 sampler
+Xsampler1 inp inn ph1 0 0 0 0 0 0 0 ib1 q1 qb1 vload 0 sampler
 XCph1 ph1 0 cparasitic c=10f
 Iib2 vload ib2 10u
-Xsampler2 inp inn ph2 0 0 0 0 0 0 0 0 ib2 mid q2 qb2 vload 0 sampler
+Xsampler2 inp inn ph2 0 0 0 0 0 0 0 ib2 q2 qb2 vload 0 sampler
 XCph2 ph2 0 cparasitic c=10f
 Iib3 vload ib3 10u
-Xsampler3 inp inn ph3 0 0 0 0 0 0 0 0 ib3 mid q3 qb3 vload 0 sampler
+Xsampler3 inp inn ph3 0 0 0 0 0 0 0 ib3 q3 qb3 vload 0 sampler
 XCph3 ph3 0 cparasitic c=10f
 Iib4 vload ib4 10u
-Xsampler4 inp inn ph4 0 0 0 0 0 0 0 0 ib4 mid q4 qb4 vload 0 sampler
+Xsampler4 inp inn ph4 0 0 0 0 0 0 0 ib4 q4 qb4 vload 0 sampler
 XCph4 ph4 0 cparasitic c=10f
 Iib5 vload ib5 10u
-Xsampler5 inp inn ph5 0 0 0 0 0 0 0 0 ib5 mid q5 qb5 vload 0 sampler
+Xsampler5 inp inn ph5 0 0 0 0 0 0 0 ib5 q5 qb5 vload 0 sampler
 XCph5 ph5 0 cparasitic c=10f
 Iib6 vload ib6 10u
-Xsampler6 inp inn ph6 0 0 0 0 0 0 0 0 ib6 mid q6 qb6 vload 0 sampler
+Xsampler6 inp inn ph6 0 0 0 0 0 0 0 ib6 q6 qb6 vload 0 sampler
 XCph6 ph6 0 cparasitic c=10f
 Iib7 vload ib7 10u
-Xsampler7 inp inn ph7 0 0 0 0 0 0 0 0 ib7 mid q7 qb7 vload 0 sampler
+Xsampler7 inp inn ph7 0 0 0 0 0 0 0 ib7 q7 qb7 vload 0 sampler
 XCph7 ph7 0 cparasitic c=10f
 Vrstb srstb 0 pwl(0 0 1.5n 0 1.56n {vdd})
 Rrstb srstb rstb 50

@@ -106,11 +106,11 @@ def transmitter_lines(bits):
 
 def sampler_loads(nodes_p, nodes_n, vdd):
     """Eight samplers with their clocks held low, as the AFE's load."""
-    lines = [f"Vload_ib load_ib_src 0 {vdd}", f"Vload_vcm load_vcm 0 {vdd / 2}", "Vload_off load_off 0 0"]
+    lines = ["Vload_off load_off 0 0"]
     for index in range(8):
         trims = " ".join(["load_off"] * 7)
         lines.append(f"Iload_ib{index} vdd_load load_ib{index} 10u")
-        lines.append(f"Xload{index} {nodes_p} {nodes_n} load_off load_off {trims} load_ib{index} load_vcm "
+        lines.append(f"Xload{index} {nodes_p} {nodes_n} load_off {trims} load_ib{index} "
                      f"load_q{index} load_qb{index} vdd_load 0 sampler")
         lines.append(f"Cload_q{index} load_q{index} 0 5f")
         lines.append(f"Cload_qb{index} load_qb{index} 0 5f")
@@ -138,7 +138,7 @@ def equaliser_search(folder, which, vdd):
         "Rsn src_n padn 50",
         f"Vdd vdd 0 {vdd}",
         "Xterm padp padn vdd 0 rx_term",
-        "Xafe padp padn smp_p smp_n ctle0 ctle1 vga0 vdd 0 afe",
+        "Xafe padp padn smp_p smp_n ctle0 ctle1 vga0 0 vdd 0 afe",
         "XCw_smp_p smp_p 0 cparasitic c=30f",
         "XCw_smp_n smp_n 0 cparasitic c=30f",
         sampler_loads("smp_p", "smp_n", vdd),
@@ -246,7 +246,7 @@ def interpolator_search(folder, target, vdd):
 
 
 def trim_search(folder, vdd):
-    """Trim code that centres a sampler with its inputs shorted to vcm, by a binary search on majority."""
+    """Trim code that centres a sampler with both inputs at mid-rail, by a binary search on majority."""
     def decisions(value):
         trims = {name: value for name in SAMPLERS}
         magnitude, sign = abs(value), 1 if value > 0 else 0
@@ -256,8 +256,6 @@ def trim_search(folder, vdd):
             supply("dd", "vdd", vdd),
             f"Vclk clk_src 0 pulse(0 {vdd} 0.2n {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {CLOCK_PERIOD / 2 - CLOCK_EDGE:.6e} {CLOCK_PERIOD:.6e})",
             "Rclk clk_src clk 50",
-            f"Vcal cal 0 {vdd}",
-            f"Vvcm vcm 0 {vdd / 2}",
             f"Vinp inp 0 {vdd / 2}",
             f"Vinn inn 0 {vdd / 2}",
             "Iib vdd ib 10u",
@@ -266,7 +264,7 @@ def trim_search(folder, vdd):
             deck.append(f"Vt{bit} t{bit} 0 {((magnitude >> bit) & 1) * vdd}")
         deck += [
             f"Vts ts 0 {sign * vdd}",
-            "X1 inp inn clk cal t0 t1 t2 t3 t4 t5 ts ib vcm q qb vdd 0 sampler",
+            "X1 inp inn clk t0 t1 t2 t3 t4 t5 ts ib q qb vdd 0 sampler",
             "Cq q 0 8f", "Cqb qb 0 8f",
             ".control", "set wr_singlescale", "set wr_vecnames",
             f"tran 1p {0.2e-9 + 8 * CLOCK_PERIOD:.6e} 0 5p uic",

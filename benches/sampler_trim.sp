@@ -39,7 +39,7 @@ Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 0
 
-Xdut inp inn clk cal t0 t1 t2 t3 t4 t5 tsign ib vcm q qb vdds 0 sampler
+Xdut inp inn clk t0 t1 t2 t3 t4 t5 tsign ib q qb vdds 0 sampler
 
 * next stage, a TSPC data input and its wire on each output
 XCwq q 0 cparasitic c=5f

@@ -8,23 +8,22 @@
 Xterm padp padn vdd_term vss rx_term
 
 * equaliser
-Xafe padp padn smp_p smp_n ctle0 ctle1 vga0 vdd_afe vss afe
+Xafe padp padn smp_p smp_n ctle0 ctle1 vga0 cal vdd_afe vss afe
 XCw_smp_p smp_p vss cparasitic c=30f   $ route to eight samplers
 XCw_smp_n smp_n vss cparasitic c=30f
 
-* bias and common-mode reference
-Xbias vdd_bias vss ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcm bias
-XCw_vcm vcm vss cparasitic c=20f
+* trim DAC reference currents
+Xbias vdd_bias vss ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 
 * sampler bank: data on even phases, edges on odd
-Xd0 smp_p smp_n ph0 cal td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_s ib0 vcm qd0 qbd0 vdd_smp vss sampler
-Xd1 smp_p smp_n ph2 cal td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 td1_s ib1 vcm qd1 qbd1 vdd_smp vss sampler
-Xd2 smp_p smp_n ph4 cal td2_0 td2_1 td2_2 td2_3 td2_4 td2_5 td2_s ib2 vcm qd2 qbd2 vdd_smp vss sampler
-Xd3 smp_p smp_n ph6 cal td3_0 td3_1 td3_2 td3_3 td3_4 td3_5 td3_s ib3 vcm qd3 qbd3 vdd_smp vss sampler
-Xe0 smp_p smp_n ph1 cal te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_s ib4 vcm qe0 qbe0 vdd_smp vss sampler
-Xe1 smp_p smp_n ph3 cal te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 te1_s ib5 vcm qe1 qbe1 vdd_smp vss sampler
-Xe2 smp_p smp_n ph5 cal te2_0 te2_1 te2_2 te2_3 te2_4 te2_5 te2_s ib6 vcm qe2 qbe2 vdd_smp vss sampler
-Xe3 smp_p smp_n ph7 cal te3_0 te3_1 te3_2 te3_3 te3_4 te3_5 te3_s ib7 vcm qe3 qbe3 vdd_smp vss sampler
+Xd0 smp_p smp_n ph0 td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_s ib0 qd0 qbd0 vdd_smp vss sampler
+Xd1 smp_p smp_n ph2 td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 td1_s ib1 qd1 qbd1 vdd_smp vss sampler
+Xd2 smp_p smp_n ph4 td2_0 td2_1 td2_2 td2_3 td2_4 td2_5 td2_s ib2 qd2 qbd2 vdd_smp vss sampler
+Xd3 smp_p smp_n ph6 td3_0 td3_1 td3_2 td3_3 td3_4 td3_5 td3_s ib3 qd3 qbd3 vdd_smp vss sampler
+Xe0 smp_p smp_n ph1 te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_s ib4 qe0 qbe0 vdd_smp vss sampler
+Xe1 smp_p smp_n ph3 te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 te1_s ib5 qe1 qbe1 vdd_smp vss sampler
+Xe2 smp_p smp_n ph5 te2_0 te2_1 te2_2 te2_3 te2_4 te2_5 te2_s ib6 qe2 qbe2 vdd_smp vss sampler
+Xe3 smp_p smp_n ph7 te3_0 te3_1 te3_2 te3_3 te3_4 te3_5 te3_s ib7 qe3 qbe3 vdd_smp vss sampler
 
 * sampler outputs
 XCw_qd0 qd0 vss cparasitic c=5f

@@ -1,5 +1,5 @@
 * Gustrel AFE: AC coupling, two CTLE stages and two VGA stages
-.subckt afe inp inn outp outn ctle0 ctle1 vga0 vdd vss
+.subckt afe inp inn outp outn ctle0 ctle1 vga0 cal vdd vss
 
 * AC coupling
 * The top plate faces the amplifier and the bottom plate the pad, where its substrate
@@ -9,6 +9,14 @@ XCcn an inn cap_cmim w=26u l=26u               $ as XCcp
 XRbp ap vbias vss rhigh w=0.5u l=74u b=0 m=1   $ 148 squares, tau above 150 ns with the 1 pF cap
 XRbn an vbias vss rhigh w=0.5u l=74u b=0 m=1   $ as XRbp
 Xreplica vbias vdd vss afe_replica
+
+* calibration mute
+* With cal asserted the first stage's inputs are shorted behind the coupling caps, so
+* every sampler sees the AFE's own output offset through its real input path.
+XMci calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       $ drives the two mute gates only
+XMcp calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         $ twice the nmos for equal edges
+XMmn ap cal an vss sg13_lv_nmos w=8u l=0.13u ng=4            $ about 150 ohm with the pmos, well under the 1 pF's 1 kohm at 160 MHz
+XMmp ap calb an vdd sg13_lv_pmos w=16u l=0.13u ng=8          $ carries the short where vbias leaves the nmos little overdrive
 
 * CTLE stage 1, largest step (ctle1)
 * Fourteen units, because with ten the output node capped this step near 7 dB at the slow corner.

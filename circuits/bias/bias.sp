@@ -1,5 +1,5 @@
-* Sampler bias currents and calibration common mode
-.subckt bias vdd vss ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcm
+* Sampler bias currents
+.subckt bias vdd vss ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7
 
 * beta multiplier
 XMref1 nref nref vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1     $ long to keep CLM out of the loop
@@ -25,10 +25,4 @@ XMo5 ib5 pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 XMo6 ib6 pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 XMo7 ib7 pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
-* vcm replica
-* Same unit and P/N 1.5 as the AFE gm inverters, so vcm tracks the AFE output common
-* mode over corners. A P/N of 2 would sit about 25 mV high.
-XMvn vcm vcm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMvp vcm vcm vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-XCvcm vcm vss cap_cmim w=18u l=18u                           $ 0.5 pF against cal switch kicks
 .ends bias
