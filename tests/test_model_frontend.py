@@ -1,0 +1,203 @@
+import copy
+
+import numpy as np
+import pytest
+
+from gustrel import measure, prbs, pulse
+from gustrel.frontend import FrontEnd, PhaseTable
+from gustrel.pulse import UNIT_INTERVAL, CharacterisationError, PulseResponse
+from test_model_pulse import synthetic_characterisation
+
+STEP = 1250e-12 / 64
+ZERO_TRIMS = np.zeros(8, dtype=int)
+
+
+def ideal_characterisation(trim_step_mv=2.33):
+    """Interpolator code 0 plus the aperture puts data samples mid-bit."""
+    characterisation = synthetic_characterisation()
+    codes = np.arange(0, 64, 8)
+    characterisation["pi"] = {"code": codes, "phase_ps": (56.25 + 19.53125 * codes) % 1250}
+    characterisation["sampler"]["trim_mv"] = None
+    characterisation["sampler"]["trim_step_mv"] = trim_step_mv
+    return characterisation
+
+
+def box_pulse(height=0.2):
+    """One UI of constant height with no delay: the sampled bit is the bit sent."""
+    samples = 128
+    return PulseResponse(UNIT_INTERVAL / samples, np.full(samples, height), None, 0)
+
+
+def ramp_pulse(height=0.2):
+    samples = 128
+    return PulseResponse(UNIT_INTERVAL / samples, height * np.arange(samples) / samples, None, 0)
+
+
+def run(front_end, calls, eq_code=0, pi_code=0, trims=ZERO_TRIMS, cal=False):
+    words = [front_end.half_word(eq_code, pi_code, trims, cal) for _ in range(calls)]
+    return np.concatenate([w[0] for w in words]), np.concatenate([w[1] for w in words])
+
+
+# Known answers
+
+def test_ideal_pulse_gives_back_the_bits_sent():
+    front_end = FrontEnd(ideal_characterisation(), noise_mv_rms=0, pulses={0: box_pulse()})
+    data, _ = run(front_end, 20)
+    sent = front_end.sent_bits
+    assert data.size == 320 and np.array_equal(data, sent[:320])
+    assert np.array_equal(sent[:127], prbs.prbs7(127))
+
+
+def test_inverted_and_zeros_patterns():
+    inverted = FrontEnd(ideal_characterisation(), noise_mv_rms=0, pulses={0: box_pulse()}, pattern="inverted")
+    data, _ = run(inverted, 8)
+    assert np.array_equal(data, 1 - prbs.prbs7(128)[:128])
+
+    # a coupled line that has carried zeros for long sits at 0 V, so only the offset decides
+    zeros = FrontEnd(ideal_characterisation(), noise_mv_rms=0, pulses={0: box_pulse()}, pattern="zeros",
+                     sampler_offset_mv=np.full(8, -1.0))
+    data, _ = run(zeros, 4)
+    assert not data.any()
+    assert not zeros.sent_bits.any()
+
+
+def test_one_code_higher_samples_one_step_later():
+    # zeros through a rising ramp: the sampler input falls 0.2 V per UI as the sample moves later
+    def threshold_crossing(pi_code):
+        front_end = FrontEnd(ideal_characterisation(trim_step_mv=0.5), noise_mv_rms=0, pattern="zeros",
+                             pulses={0: ramp_pulse()})
+        ones = [run(front_end, 1, pi_code=pi_code, trims=np.full(8, trim))[0][0] for trim in range(-63, 64)]
+        return -63 + int(np.sum(ones))
+
+    per_step_mv = 200 * STEP / UNIT_INTERVAL
+    crossings = [threshold_crossing(code) for code in (62, 63, 0, 1, 2)]
+    assert np.diff(crossings) * 0.5 == pytest.approx(np.full(4, -per_step_mv), abs=1.0)
+
+
+def test_code_wrap_is_one_step_later_not_a_period_back():
+    front_end = FrontEnd(ideal_characterisation(), noise_mv_rms=0, pulses={0: box_pulse()})
+    run(front_end, 1, pi_code=63)
+    data, _ = run(front_end, 1, pi_code=0)
+    # the code 63 phase plus one step is one clock period on from code 0: bits 16..31 shift by 4
+    assert np.array_equal(data, front_end.sent_bits[20:36])
+
+
+@pytest.mark.parametrize("ppm, late_expected", [(500.0, True), (-500.0, False)])
+def test_frequency_offset_drifts_the_sampling_phase(ppm, late_expected):
+    front_end = FrontEnd(ideal_characterisation(), ppm=ppm, noise_mv_rms=0, pulses={0: box_pulse()})
+    data, edges = run(front_end, 30)
+    early, late = measure.early_late(data[16:], edges[16:])
+    if late_expected:
+        assert late > 10 and early == 0
+    else:
+        assert early > 10 and late == 0
+
+
+@pytest.mark.parametrize("offset_mv, expected", [(8.0, 1), (-8.0, 0)])
+def test_calibration_decisions_follow_the_offset(offset_mv, expected):
+    offsets = np.full(8, offset_mv)
+    offsets[3] = -offset_mv
+    front_end = FrontEnd(ideal_characterisation(), noise_mv_rms=2.0, sampler_offset_mv=offsets)
+    data, edges = run(front_end, 8, cal=True)
+    by_sampler = data.reshape(-1, 4)
+    assert np.all(by_sampler[:, :3] == expected) and np.all(by_sampler[:, 3] == 1 - expected)
+    assert np.all(edges == expected)
+
+
+def test_positive_trim_makes_ones_rarer():
+    front_end = FrontEnd(ideal_characterisation(), noise_mv_rms=0.5, sampler_offset_mv=np.full(8, 8.0))
+    data, _ = run(front_end, 4, trims=np.full(8, 5), cal=True)
+    assert not data.any()
+    data, _ = run(front_end, 4, trims=np.full(8, 2), cal=True)
+    assert data.all()
+
+
+@pytest.mark.parametrize("sees, expected", [(True, 1), (False, 0)])
+def test_afe_offset_in_calibration(sees, expected):
+    front_end = FrontEnd(ideal_characterisation(), noise_mv_rms=0.5, sampler_offset_mv=np.full(8, -10.0),
+                         afe_offset_mv=20.0, cal_sees_afe_offset=sees)
+    data, _ = run(front_end, 4, cal=True)
+    assert np.all(data == expected)
+
+
+def test_seeds_repeat():
+    outputs = []
+    for seed in (5, 5, 6):
+        front_end = FrontEnd(ideal_characterisation(), seed=seed, noise_mv_rms=5.0)
+        outputs.append(np.concatenate(run(front_end, 10, cal=True)))
+    assert np.array_equal(outputs[0], outputs[1])
+    assert not np.array_equal(outputs[0], outputs[2])
+
+
+@pytest.mark.parametrize("side", ["upper", "lower"])
+def test_open_side_passes_the_dac_end(side):
+    front_end = FrontEnd(ideal_characterisation(), noise_mv_rms=0, pulses={0: box_pulse(0.1)}, pad_open=(1, side))
+    trim = 63 if side == "upper" else -63
+    data, _ = run(front_end, 16, trims=np.full(8, trim))
+    sent = front_end.sent_bits[:data.size].reshape(-1, 4)
+    by_sampler = data.reshape(-1, 4)
+    assert np.array_equal(by_sampler[:, 1], sent[:, 1])
+    assert np.all(by_sampler[:, 0] == (0 if side == "upper" else 1))
+
+
+def test_coupled_line_matches_the_coupled_pulse():
+    characterisation = synthetic_characterisation()
+    front_end = FrontEnd(characterisation, "long", noise_mv_rms=0)
+    coupled = pulse.pulse_response(characterisation, "long", 7, coupling=True, samples_per_ui=32)
+    times = 1000 * UNIT_INTERVAL + np.arange(40) * 0.37 * UNIT_INTERVAL
+    back = np.arange(int(coupled.duration / UNIT_INTERVAL))
+    latest = np.floor(times / UNIT_INTERVAL).astype(int)
+    indices = latest[:, None] - back[None, :]
+    direct = np.sum(pulse.symbols(front_end.bits(indices)) * coupled(times[:, None] - indices * UNIT_INTERVAL), axis=1)
+    assert np.max(np.abs(front_end.signal(times, 7) - direct)) < 5e-3
+
+
+def test_synthetic_long_channel_is_error_free_at_high_boost():
+    front_end = FrontEnd(synthetic_characterisation(), "long", noise_mv_rms=2.0)
+    data, _ = run(front_end, 40, eq_code=7, pi_code=8)
+    sent = front_end.sent_bits
+    lag = measure.align_prbs(data, prbs.prbs7(127))
+    assert lag is not None
+    shift = [np.count_nonzero(data[100:] != sent[100 - k:data.size - k]) for k in range(16, 40)]
+    assert min(shift) == 0
+
+
+# Garbled input
+
+@pytest.mark.parametrize("change", [
+    lambda c: c.pop("pi"),
+    lambda c: c["pi"].__setitem__("phase_ps", c["pi"]["phase_ps"][::-1]),
+    lambda c: c["pi"].__setitem__("code", c["pi"]["code"][:-1]),
+    lambda c: c["pi"].__setitem__("code", c["pi"]["code"] + 40),
+    lambda c: c["sampler"].__setitem__("trim_mv", [1.0] * 126),
+    lambda c: c["sampler"].pop("aperture_ps"),
+])
+def test_garbled_characterisation_fails(change):
+    characterisation = copy.deepcopy(ideal_characterisation())
+    characterisation["sampler"]["trim_mv"] = (2.33 * np.arange(-63, 64)).tolist()
+    change(characterisation)
+    with pytest.raises(CharacterisationError):
+        FrontEnd(characterisation, pulses={0: box_pulse()})
+
+
+@pytest.mark.parametrize("call", [
+    lambda fe: fe.half_word(0, 64, ZERO_TRIMS),
+    lambda fe: fe.half_word(0, 0, np.full(8, 64)),
+    lambda fe: fe.half_word(0, 0, np.zeros(7, dtype=int)),
+])
+def test_bad_codes_fail(call):
+    front_end = FrontEnd(ideal_characterisation(), pulses={0: box_pulse()})
+    with pytest.raises(ValueError):
+        call(front_end)
+
+
+def test_unknown_pattern_fails():
+    with pytest.raises(ValueError):
+        FrontEnd(ideal_characterisation(), pattern="prbs31")
+
+
+def test_phase_table_interpolates_between_measured_codes():
+    table = PhaseTable({"pi": {"code": [0, 32], "phase_ps": [1200.0, 575.0]}})
+    assert table.phase(16) * 1e12 == pytest.approx(1200 + 312.5)
+    assert table.phase(48) * 1e12 == pytest.approx(1200 + 937.5)
+    assert table.phase(64) - table.phase(0) == pytest.approx(1250e-12)

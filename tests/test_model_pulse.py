@@ -1,0 +1,137 @@
+import copy
+
+import numpy as np
+import pytest
+
+from gustrel import channel, pulse
+from gustrel.pulse import UNIT_INTERVAL, CharacterisationError
+
+SWEEP_BASE = 1 / (127 * UNIT_INTERVAL)
+SWEEP_POINTS = 400
+
+
+def transfer_pairs(values):
+    return np.column_stack([values.real, values.imag]).tolist()
+
+
+def synthetic_characterisation(afe=None, pi_codes=range(0, 64, 4), tau=150e-9):
+    """Characterisation in the JSON form, from a CTLE-like AFE with one zero and three poles.
+
+    The zero falls from 4 GHz at code 0 to 200 MHz at code 7, which gives about 0 dB
+    and 17 dB of boost at 1.6 GHz.
+    """
+    frequency = SWEEP_BASE * np.arange(1, SWEEP_POINTS + 1)
+    s = 1j * frequency
+    transfer = {}
+    for code in range(8):
+        if afe is None:
+            zero = 4e9 * 0.05 ** (code / 7)
+            values = (1 + s / zero) / (1 + s / 4e9) / (1 + s / 6e9) ** 2 * np.exp(-2j * np.pi * frequency * 150e-12)
+        else:
+            values = afe(frequency, code)
+        transfer[str(code)] = transfer_pairs(values * pulse.coupling_highpass(frequency, tau))
+    codes = np.asarray(list(pi_codes))
+    return {
+        "corner": "tt", "vdd": 1.2, "temp": 27,
+        "frequency_hz": frequency,
+        "afe_transfer": transfer,
+        "afe_coupling_tau_s": tau,
+        "afe_large_signal": {"delay_ps": 30.0, "compression": {str(code): 0.8 for code in range(8)}},
+        "sampler": {"aperture_ps": 100.0, "aperture_width_ps": 20.0, "sensitivity_mv": 5.0,
+                    "trim_step_mv": 2.33, "trim_mv": (2.33 * np.arange(-63, 64)).tolist(),
+                    "offset_mv": 0.0, "clk_to_q_ps": 418.0},
+        "pi": {"code": codes, "phase_ps": (100.0 + 19.53125 * codes) % 1250.0},
+    }
+
+
+def flat_afe(gain=0.5, delay=0.0):
+    return lambda frequency, code: gain * np.exp(-2j * np.pi * frequency * delay) * np.ones_like(frequency)
+
+
+# Known answers
+
+def test_flat_afe_settles_at_source_level_times_dc_loss():
+    characterisation = synthetic_characterisation(flat_afe(0.5))
+    response = pulse.pulse_response(characterisation, "short", 0, large_swing=False)
+    dc_loss = abs(channel.s21(channel.channel("short"), 1e6)[0])
+    assert response.dc_level == pytest.approx(0.8 * 0.5 * dc_loss, rel=0.01)
+
+
+def test_afe_delay_moves_the_peak_later():
+    early = pulse.pulse_response(synthetic_characterisation(flat_afe(0.5, 0.0)), "long", 0)
+    late = pulse.pulse_response(synthetic_characterisation(flat_afe(0.5, 100e-12)), "long", 0)
+    assert late.peak_time - early.peak_time == pytest.approx(100e-12, abs=3e-12)
+    assert late.voltage.max() == pytest.approx(early.voltage.max(), rel=0.01)
+
+
+def test_peak_lies_one_channel_delay_after_the_pulse_centre():
+    response = pulse.pulse_response(synthetic_characterisation(flat_afe(0.5)), "short", 0, large_swing=False)
+    centre = (UNIT_INTERVAL + pulse.TX_EDGE) / 2
+    delay = channel.channel("short").delay
+    assert response.peak_time == pytest.approx(centre + delay, abs=80e-12)
+
+
+def test_coupling_takes_out_the_area_and_keeps_the_peak():
+    characterisation = synthetic_characterisation()
+    direct = pulse.pulse_response(characterisation, "long", 7)
+    coupled = pulse.pulse_response(characterisation, "long", 7, coupling=True)
+    assert abs(coupled.dc_level) < 1e-3 * direct.dc_level
+    assert coupled.voltage.max() == pytest.approx(direct.voltage.max(), rel=0.02)
+    assert coupled.coupling_tau == 150e-9 and direct.coupling_tau is None
+
+
+def test_large_swing_compresses_and_delays_on_the_short_channel_only():
+    characterisation = synthetic_characterisation(flat_afe(0.5))
+    small = pulse.pulse_response(characterisation, "short", 2, large_swing=False)
+    large = pulse.pulse_response(characterisation, "short", 2)
+    assert large.voltage.max() / small.voltage.max() == pytest.approx(0.8, rel=0.005)
+    assert large.peak_time - small.peak_time == pytest.approx(30e-12, abs=3e-12)
+
+    long_default = pulse.pulse_response(characterisation, "long", 2)
+    long_small = pulse.pulse_response(characterisation, "long", 2, large_swing=False)
+    assert np.array_equal(long_default.voltage, long_small.voltage)
+
+
+def test_more_boost_opens_the_long_channel_eye():
+    characterisation = synthetic_characterisation()
+    heights = []
+    for code in (0, 7):
+        response = pulse.pulse_response(characterisation, "long", code)
+        offsets, values = response.cursors(response.peak_time)
+        heights.append(values[offsets == 0][0] - np.abs(values[offsets != 0]).sum())
+    assert heights[0] < 0 < heights[1]
+
+
+def test_wander_settles_at_the_dc_level():
+    shift = pulse.wander(np.ones(20000), 150e-9, 0.3)
+    assert shift[-1] == pytest.approx(0.3, rel=1e-6)
+    assert shift[479] == pytest.approx(0.3 * (1 - np.exp(-480 * UNIT_INTERVAL / 150e-9)), rel=1e-3)
+
+
+# Garbled characterisations
+
+def garbled(change):
+    characterisation = copy.deepcopy(synthetic_characterisation())
+    change(characterisation)
+    return characterisation
+
+
+@pytest.mark.parametrize("change", [
+    lambda c: c.pop("afe_transfer"),
+    lambda c: c["afe_transfer"].pop("3"),
+    lambda c: c["afe_transfer"].__setitem__("3", c["afe_transfer"]["3"][:-1]),
+    lambda c: c["afe_transfer"].__setitem__("3", [[1.0, 0.0, 0.0]] * SWEEP_POINTS),
+    lambda c: c["afe_transfer"].__setitem__("3", [[float("nan"), 0.0]] * SWEEP_POINTS),
+    lambda c: c.__setitem__("frequency_hz", c["frequency_hz"][::-1]),
+    lambda c: c.__setitem__("afe_coupling_tau_s", -1.0),
+    lambda c: c["afe_large_signal"].pop("compression"),
+    lambda c: c["afe_large_signal"].__setitem__("compression", {"0": 0.8}),
+])
+def test_garbled_characterisation_fails(change):
+    with pytest.raises(CharacterisationError):
+        pulse.pulse_response(garbled(change), "short", 3)
+
+
+def test_code_outside_range_fails():
+    with pytest.raises(CharacterisationError):
+        pulse.pulse_response(synthetic_characterisation(), "long", 8)
