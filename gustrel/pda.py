@@ -54,6 +54,7 @@ class TimingBudget:
 class Eye:
     height_mv: float
     sampling_time: float
+    centre_time: float
     eye_1e12_mv: float
     width_ui: float
     voltage: VoltageBudget
@@ -138,18 +139,21 @@ def eye(response_dc, voltage=VoltageBudget(), timing=TimingBudget()):
     best = int(np.argmax(heights_mv))
     clear = heights_mv - voltage.total_mv > 0
     width = 0.0
+    centre = times[best]
     if clear[best]:
         low, high = best, best
         while low > 0 and clear[low - 1]:
             low -= 1
         while high < clear.size - 1 and clear[high + 1]:
             high += 1
+        centre = (times[low] + times[high]) / 2
         width = (times[high] - times[low] + SCAN_STEP) - 2 * SIGMA_1E12 * timing.random_jitter_ps_rms * 1e-12
     return Eye(
         height_mv=float(heights_mv[best]),
         sampling_time=float(times[best]),
+        centre_time=float(centre),
         eye_1e12_mv=float(heights_mv[best] - voltage.total_mv),
-        width_ui=max(0.0, width) / UNIT_INTERVAL,
+        width_ui=float(max(0.0, width) / UNIT_INTERVAL),
         voltage=voltage,
         timing=timing,
         scan_time=times,

@@ -143,7 +143,7 @@ def test_open_side_passes_the_dac_end(side):
 def test_coupled_line_matches_the_coupled_pulse():
     characterisation = synthetic_characterisation()
     front_end = FrontEnd(characterisation, "long", noise_mv_rms=0)
-    coupled = pulse.pulse_response(characterisation, "long", 7, coupling=True, samples_per_ui=32)
+    coupled = pulse.pulse_response(characterisation, "long", 7, coupling=True, samples_per_ui=32, window_ui=2048)
     times = 1000 * UNIT_INTERVAL + np.arange(40) * 0.37 * UNIT_INTERVAL
     back = np.arange(int(coupled.duration / UNIT_INTERVAL))
     latest = np.floor(times / UNIT_INTERVAL).astype(int)

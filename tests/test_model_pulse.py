@@ -74,7 +74,7 @@ def test_peak_lies_one_channel_delay_after_the_pulse_centre():
 def test_coupling_takes_out_the_area_and_keeps_the_peak():
     characterisation = synthetic_characterisation()
     direct = pulse.pulse_response(characterisation, "long", 7)
-    coupled = pulse.pulse_response(characterisation, "long", 7, coupling=True)
+    coupled = pulse.pulse_response(characterisation, "long", 7, coupling=True, samples_per_ui=32, window_ui=2048)
     assert abs(coupled.dc_level) < 1e-3 * direct.dc_level
     assert coupled.voltage.max() == pytest.approx(direct.voltage.max(), rel=0.02)
     assert coupled.coupling_tau == 150e-9 and direct.coupling_tau is None

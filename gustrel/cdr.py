@@ -1,0 +1,196 @@
+"""Linearised CDR phase model: bang-bang gain from the edge samples, loop, jitter transfer and tolerance."""
+
+from dataclasses import dataclass
+
+import numpy as np
+import scipy.special
+
+from gustrel import pda, prbs, pulse
+from gustrel.frontend import NOISE_MV_RMS
+from gustrel.pulse import UNIT_INTERVAL
+
+CYCLE = 32 * UNIT_INTERVAL  # one clk100 period, 32 data and 32 edge samples
+PI_STEP = pda.PI_STEP
+LATENCY_CYCLES = 3
+RANDOM_JITTER_PS_RMS = 1.0
+SCAN_STEP = 0.5e-12
+
+
+def symmetric_transitions(bits):
+    """Indices k of a periodic pattern with 0011 or 1100 around the edge between k and k+1."""
+    bits = np.asarray(bits)
+    before, now, after, later = (np.roll(bits, -shift) for shift in (-1, 0, 1, 2))
+    return np.flatnonzero((before == now) & (now != after) & (after == later))
+
+
+@dataclass(frozen=True)
+class PhaseDetector:
+    """Zero crossings of the symmetric transitions in a settled PRBS7 pattern.
+
+    Times are relative to the nominal edge instant, half a UI after the data sample.
+    """
+
+    crossings: np.ndarray
+    slopes: np.ndarray
+    votes_per_cycle: float
+
+    @property
+    def lock_offset(self):
+        """Where the loop settles: the median crossing, so early and late votes balance."""
+        return float(np.median(self.crossings))
+
+    def timing_spread(self, noise_mv_rms, random_jitter_ps_rms):
+        """Gaussian spread of each crossing from noise over the edge slope and from jitter."""
+        slope = np.mean(np.abs(self.slopes))
+        return float(np.hypot(noise_mv_rms * 1e-3 / slope, random_jitter_ps_rms * 1e-12))
+
+    def mean_vote(self, early, noise_mv_rms=NOISE_MV_RMS, random_jitter_ps_rms=RANDOM_JITTER_PS_RMS):
+        """Mean vote per transition with the clock early by `early` seconds from lock; +1 is early."""
+        early = np.atleast_1d(np.asarray(early, dtype=float))
+        spread = max(self.timing_spread(noise_mv_rms, random_jitter_ps_rms), 1e-15)
+        sample = self.lock_offset - early
+        after = 0.5 * (1 + scipy.special.erf((self.crossings[None, :] - sample[:, None]) / (np.sqrt(2) * spread)))
+        return 2 * after.mean(axis=1) - 1
+
+    def gain(self, noise_mv_rms=NOISE_MV_RMS, random_jitter_ps_rms=RANDOM_JITTER_PS_RMS):
+        """Slope of the mean vote at lock, per second of phase error.
+
+        It is twice the density of crossings at the lock point, so it falls as ISI
+        spreads the crossings.
+        """
+        spread = max(self.timing_spread(noise_mv_rms, random_jitter_ps_rms), 1e-15)
+        distance = (self.crossings - self.lock_offset) / spread
+        return float(2 * np.mean(np.exp(-distance ** 2 / 2)) / (np.sqrt(2 * np.pi) * spread))
+
+
+def phase_detector(response, sampling_time, bits=None):
+    """Edge crossings of a periodic pattern (PRBS7 by default) through a pulse response.
+
+    sampling_time is the data sample's time after its bit's far-end start.
+    """
+    bits = prbs.prbs7(prbs.PERIOD) if bits is None else np.asarray(bits)
+    transitions = symmetric_transitions(bits)
+    if transitions.size == 0:
+        raise ValueError("the pattern has no symmetric transitions")
+    span = int(np.ceil(response.duration / UNIT_INTERVAL)) + 1
+    ahead = int(np.ceil(sampling_time / UNIT_INTERVAL)) + 3
+    offsets = np.arange(-UNIT_INTERVAL / 2, UNIT_INTERVAL / 2 + SCAN_STEP / 2, SCAN_STEP)
+    crossings, slopes = [], []
+    symbols = pulse.symbols(bits)
+    for k in transitions:
+        times = k * UNIT_INTERVAL + sampling_time + UNIT_INTERVAL / 2 + offsets
+        sent = np.arange(k - span, k + ahead)
+        values = response(times[:, None] - sent[None, :] * UNIT_INTERVAL) @ symbols[sent % bits.size]
+        rising = bits[(k + 1) % bits.size] == 1
+        change = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0) if rising
+                                else (values[:-1] >= 0) & (values[1:] < 0))
+        if change.size == 0:
+            continue
+        index = change[np.argmin(np.abs(offsets[change]))]
+        fraction = values[index] / (values[index] - values[index + 1])
+        crossings.append(offsets[index] + fraction * SCAN_STEP)
+        slopes.append((values[index + 1] - values[index]) / SCAN_STEP)
+    if not crossings:
+        raise ValueError("no edge crosses zero within half a UI of the edge samples")
+    votes = 32 * transitions.size / bits.size
+    return PhaseDetector(np.array(crossings), np.array(slopes), votes)
+
+
+# Loop
+
+@dataclass(frozen=True)
+class Loop:
+    """Votes per cycle into a proportional-integral filter, then the interpolator code.
+
+    Each clk100 cycle the vote sum V (early minus late) moves the code by
+    V / 2**kp_shift plus the integral of V over 2**ki_shift, latency cycles later.
+    """
+
+    detector_gain: float
+    votes_per_cycle: float
+    kp_shift: int
+    ki_shift: int
+    latency: int = LATENCY_CYCLES
+
+    def open_loop(self, frequency):
+        z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) * CYCLE)
+        filter_gain = 2.0 ** -self.kp_shift + 2.0 ** -self.ki_shift / (1 - 1 / z)
+        detector = self.votes_per_cycle * self.detector_gain * PI_STEP
+        return detector * filter_gain * z ** -self.latency / (1 - 1 / z)
+
+    def jitter_transfer(self, frequency):
+        loop = self.open_loop(frequency)
+        return loop / (1 + loop)
+
+    def error_transfer(self, frequency):
+        return 1 / (1 + self.open_loop(frequency))
+
+    def bandwidth(self):
+        frequency = np.logspace(3, np.log10(0.5 / CYCLE), 2000)
+        below = np.flatnonzero(np.abs(self.jitter_transfer(frequency)) < 1 / np.sqrt(2))
+        return float(frequency[below[0]]) if below.size else float(frequency[-1])
+
+    def peaking_db(self):
+        frequency = np.logspace(3, np.log10(0.5 / CYCLE), 2000)
+        return float(20 * np.log10(np.abs(self.jitter_transfer(frequency)).max()))
+
+    def dither_steps(self):
+        """Peak-to-peak limit cycle in steps: the code keeps moving for latency + 1 cycles."""
+        per_cycle = min(1.0, self.votes_per_cycle * 2.0 ** -self.kp_shift)
+        return (self.latency + 1) * per_cycle
+
+    def jitter_tolerance(self, frequency, high_frequency_uipp):
+        """Sinusoidal jitter in UIpp that leaves the high-frequency margin, also held to one step a cycle."""
+        frequency = np.asarray(frequency, dtype=float)
+        linear = high_frequency_uipp / np.abs(self.error_transfer(frequency))
+        slew = high_frequency_uipp + PI_STEP / (np.pi * frequency * CYCLE) / UNIT_INTERVAL
+        return np.minimum(linear, slew)
+
+
+def kp_shift_for_dither(votes_per_cycle, latency=LATENCY_CYCLES):
+    """Smallest proportional gain shift whose limit cycle stays within one step."""
+    return int(np.ceil(np.log2(votes_per_cycle * (latency + 1))))
+
+
+# High-frequency jitter tolerance
+
+@dataclass(frozen=True)
+class JitterTolerance:
+    jtol_hf_uipp: float
+    width_ui: float
+    static_error_ps: float
+    lock_error_ps: float
+    dither_ps: float
+    noise_mv_rms: float
+    random_jitter_ps_rms: float
+    eye_1e12_mv: float
+    detector_gain_per_ui: float
+
+
+def jtol_hf_uipp(characterisation, channel, eq_code, noise_mv_rms=NOISE_MV_RMS,
+                 random_jitter_ps_rms=RANDOM_JITTER_PS_RMS):
+    """A = W - 2e - d at an estimated 1e-12, with the noise and jitter it assumes.
+
+    The loop settles where early and late votes balance, not at the centre of the
+    open window, so that distance is added to the static error e. The dither d is
+    one step, as for a loop whose Kp is sized with kp_shift_for_dither.
+    """
+    response = pulse.pulse_response(characterisation, channel, eq_code, coupling=False)
+    voltage, timing = pda.budgets(characterisation, response, noise_mv_rms, random_jitter_ps_rms)
+    eye_result = pda.eye(response, voltage, timing)
+    detector = phase_detector(response, eye_result.sampling_time)
+    lock_error = abs(eye_result.sampling_time + detector.lock_offset - eye_result.centre_time)
+
+    error = timing.static_error_ps * 1e-12 + lock_error
+    value = eye_result.width_ui - (2 * error + timing.dither_ps * 1e-12) / UNIT_INTERVAL
+    return JitterTolerance(
+        jtol_hf_uipp=float(value),
+        width_ui=eye_result.width_ui,
+        static_error_ps=timing.static_error_ps,
+        lock_error_ps=lock_error * 1e12,
+        dither_ps=timing.dither_ps,
+        noise_mv_rms=noise_mv_rms,
+        random_jitter_ps_rms=random_jitter_ps_rms,
+        eye_1e12_mv=eye_result.eye_1e12_mv,
+        detector_gain_per_ui=detector.gain(noise_mv_rms, random_jitter_ps_rms) * UNIT_INTERVAL,
+    )
