@@ -1,0 +1,822 @@
+"""Block characterisation for the model: AFE response per code, sampler and interpolator, at one corner."""
+
+import json
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from gustrel import measure
+from gustrel.measure import MeasurementError
+from gustrel.spice import BenchError, child_cpu_seconds, header_lines, run_ngspice, setting, write_spiceinit
+
+UI = 312.5e-12
+CLOCK_PERIOD = 4 * UI
+CLOCK_EDGE = 60e-12
+PI_STEPS = 64
+HARMONICS = 400
+BASE_FREQUENCY = 1.0 / (127 * UI)
+SAMPLERS = 8
+CODES = range(8)
+SAMPLER_INPUT_CAPACITANCE = 11.5e-15   # a side, eight samplers measured 88 to 97 fF
+
+TX_SWING = 0.4            # per side, open circuit: 800 mVppd into 100 ohm
+TX_COMMON = 0.6
+TX_EDGE = 80e-12
+TX_START = 0.6e-9
+IDLE_AFTER = 0.4e-9       # the far end returns to idle after the pattern, so the pattern carries no DC
+LARGE_SIGNAL_BITS = [1] * 5 + [0] * 5 + [1, 0, 1, 1, 0, 0]
+LARGE_SIGNAL_CODES = (0, 7)
+LARGE_SIGNAL_MAX_STEP = 10e-12
+
+APERTURE_POSITIONS = np.arange(-90e-12, 165e-12 + 1e-15, 15e-12)
+APERTURE_PULSE_MV = 300.0
+APERTURE_PULSE_EDGE = 5e-12
+APERTURE_PULSE_FLAT = 10e-12
+SAMPLER_CLOCK_START = 0.3e-9
+SAMPLER_MAX_STEP = 10e-12
+READ_DROP = 0.05          # V below vdd on the StrongARM's common mode, early in regeneration
+TRIM_CODES = (0, 1, 4, 16, 32, 63, -1, -4, -16, -32, -63)
+TRIM_GUESS_MV = 2.0       # mV a code, the centre of each search
+TRIM_SPAN = 50e-3        # either side of the guess, covers 3 mV a code at the slow corner
+TRIM_STEPS = 7
+CLOCK_TO_Q_MV = (5.0, 20.0, 80.0)
+
+PI_CODES = (0, 8)
+PI_PREROLL_PERIODS = 7
+PI_HOLD_PERIODS = 3
+PI_MAX_STEP = 10e-12      # 20 ps moved edges by up to 3.5 ps, a sixth of a code step
+SUPPLY_RAMP = 0.2e-9
+PI_CLOCK_START = 0.3e-9
+
+PERIOD_TOLERANCE = 1e-12
+PI_FOLLOW_STEPS = 4
+BIAS_TOLERANCE = 1e-3
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def bits_of(code, count):
+    return [(code >> bit) & 1 for bit in range(count)]
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def equaliser_levels(code, vdd):
+    return {"ctle1": ((code >> 2) & 1) * vdd, "ctle0": ((code >> 1) & 1) * vdd, "vga0": (code & 1) * vdd}
+
+
+def operating_value(log_text, name):
+    """A value that a deck printed with `print`, from its log."""
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE | re.IGNORECASE)
+    found = pattern.findall(log_text)
+    if not found:
+        raise CharacterisationError(f"the log holds no value of {name}")
+    return float(found[-1])
+
+
+# front end deck
+
+def sampler_loads(positive, negative, vdd, instances=SAMPLERS):
+    lines = [f"Vdd_load vdd_load 0 {vdd}", "Vload_off load_off 0 0"]
+    for index in range(instances):
+        trims = " ".join(["load_off"] * 7)
+        lines += [
+            f"Iload_ib{index} vdd_load load_ib{index} 10u",
+            f"Xload{index} {positive} {negative} load_off {trims} load_ib{index} "
+            f"load_q{index} load_qb{index} vdd_load 0 sampler",
+            f"Cload_q{index} load_q{index} 0 8f",
+            f"Cload_qb{index} load_qb{index} 0 8f",
+        ]
+    if instances < SAMPLERS:
+        others = (SAMPLERS - instances) * SAMPLER_INPUT_CAPACITANCE
+        lines += [f"XCload_p {positive} 0 cparasitic c={others:.4e}", f"XCload_n {negative} 0 cparasitic c={others:.4e}"]
+    return lines
+
+
+def front_end_lines(vdd, code, sources, lumped=False):
+    levels = equaliser_levels(code, vdd)
+    loads = sampler_loads("smp_p", "smp_n", vdd, 1) if lumped else sampler_loads("smp_p", "smp_n", vdd)
+    return sources + [
+        "Rsp src_p padp 50",
+        "Rsn src_n padn 50",
+        f"Vdd vdd 0 {vdd}",
+        "Xterm padp padn vdd 0 rx_term",
+        "Xafe padp padn smp_p smp_n ctle0 ctle1 vga0 0 vdd 0 afe",
+        "XCw_smp_p smp_p 0 cparasitic c=30f",
+        "XCw_smp_n smp_n 0 cparasitic c=30f",
+        *loads,
+        *(f"V{name} {name} 0 {level}" for name, level in levels.items()),
+    ]
+
+
+# AFE small signal
+
+def afe_transfer(folder, vdd):
+    """Sampler-input response per 1 V differential open-circuit source, one AC sweep per code."""
+    deck = ["* Gustrel AFE response per equaliser code", header_lines()]
+    deck += front_end_lines(vdd, 0, ["Vsp src_p 0 dc 0.6 ac 0.5", "Vsn src_n 0 dc 0.6 ac -0.5"])
+    deck += [".control", "set wr_singlescale", "set wr_vecnames", "op",
+             "let common_mode = (v(smp_p) + v(smp_n)) / 2", "let output_offset = v(smp_p) - v(smp_n)",
+             "print common_mode output_offset"]
+    for code in CODES:
+        for name, level in equaliser_levels(code, vdd).items():
+            deck.append(f"alter v{name} dc = {level}")
+        deck += [
+            f"ac lin {HARMONICS} {BASE_FREQUENCY:.9e} {HARMONICS * BASE_FREQUENCY:.9e}",
+            "let hr = real(v(smp_p) - v(smp_n))",
+            "let hi = imag(v(smp_p) - v(smp_n))",
+            f"wrdata afe_code{code}.txt hr hi",
+        ]
+    deck += [".endc", ".end", ""]
+    log = run_ngspice(folder, "afe_ac.sp", "\n".join(deck))
+    text = log.read_text()
+    frequency = BASE_FREQUENCY * np.arange(1, HARMONICS + 1)
+    transfer = {code: read_sweep(folder / f"afe_code{code}.txt", frequency) for code in CODES}
+    return frequency, transfer, operating_value(text, "common_mode")
+
+
+def read_sweep(path, frequency):
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise CharacterisationError(f"{path}: no AC sweep: {error}") from error
+    if table.shape != (len(frequency), 3) or not np.allclose(table[:, 0], frequency, rtol=1e-6):
+        raise CharacterisationError(f"{path}: not a complete sweep of {len(frequency)} points")
+    if not np.all(np.isfinite(table)):
+        raise CharacterisationError(f"{path}: a point is not a finite number")
+    return table[:, 1] + 1j * table[:, 2]
+
+
+def gain_db(frequency, transfer, at):
+    return float(20 * np.log10(np.abs(np.interp(at, frequency, transfer.real) + 1j * np.interp(at, frequency, transfer.imag))))
+
+
+# AFE large signal
+
+def source_wave(bits, times, swing=2 * TX_SWING):
+    """Differential open-circuit source: 0 V until TX_START, then NRZ bits with linear edges."""
+    level = np.zeros_like(times)
+    previous = 0.0
+    for index, bit in enumerate(bits):
+        target = swing * (1 if bit else -1)
+        start = TX_START + index * UI
+        ramp = np.clip((times - start) / TX_EDGE, 0.0, 1.0)
+        level = np.where(times >= start, previous + (target - previous) * ramp, level)
+        previous = target
+    end = TX_START + len(bits) * UI + IDLE_AFTER
+    ramp = np.clip((times - end) / TX_EDGE, 0.0, 1.0)
+    return np.where(times >= end, previous * (1 - ramp), level)
+
+
+def source_pwl(bits, sign):
+    points = [(0.0, TX_COMMON)]
+    level = TX_COMMON
+    for index, bit in enumerate(bits):
+        target = TX_COMMON + sign * TX_SWING * (1 if bit else -1)
+        start = TX_START + index * UI
+        if target != level:
+            points += [(start, level), (start + TX_EDGE, target)]
+            level = target
+    end = TX_START + len(bits) * UI + IDLE_AFTER
+    points += [(end, level), (end + TX_EDGE, TX_COMMON)]
+    return " ".join(f"{moment:.6e} {value:.4f}" for moment, value in points)
+
+
+def linear_response(frequency, transfer, bits, times):
+    """The AC sweep's prediction of the output for the source wave, on a periodic grid of one 1/f0."""
+    period = 1.0 / frequency[0]
+    if times[-1] >= period:
+        raise CharacterisationError("the transient is longer than the AC grid's period")
+    points = 16 * len(frequency)
+    grid = np.arange(points) * period / points
+    spectrum = np.fft.rfft(source_wave(bits, grid))
+    response = np.zeros(len(spectrum), dtype=complex)
+    response[1:len(frequency) + 1] = transfer
+    wave = np.fft.irfft(spectrum * response, points)
+    return np.interp(times, grid, wave)
+
+
+def transition_delay(times, reference, delayed, start, level=0.0):
+    """Mean delay of each reference crossing to the delayed wave's nearest crossing the same way, within half a UI."""
+    differences = []
+    for rising in (True, False):
+        first = measure.crossings(times, reference, level, rising)
+        second = measure.crossings(times, delayed, level, rising)
+        first = first[(first > start) & (first < times[-1] - UI)]
+        for moment in first:
+            near = second[np.abs(second - moment) < UI / 2]
+            if len(near) == 0:
+                raise CharacterisationError(f"no crossing near the reference crossing at {moment * 1e9:.3f} ns")
+            differences.append(near[np.argmin(np.abs(near - moment))] - moment)
+    if not differences:
+        raise CharacterisationError("the reference wave has no crossing to match")
+    return float(np.mean(differences))
+
+
+def correlation_lag(times, reference, delayed, window, span=100e-12, resolution=0.5e-12):
+    """Lag of the delayed wave behind the reference that best matches their shapes in the window."""
+    lags = np.arange(-span, span + resolution / 2, resolution)
+    grid = np.arange(times[window][0], times[window][-1], resolution)
+    target = np.interp(grid, times, delayed)
+    scores = [np.dot(np.interp(grid - lag, times, reference), target) for lag in lags]
+    best = int(np.argmax(scores))
+    if best in (0, len(lags) - 1):
+        raise CharacterisationError("the best lag lies at the end of the search span")
+    return float(lags[best])
+
+
+def tanh_level(linear, actual):
+    """Saturation level A of actual = A tanh(linear / A), by least squares."""
+    peak = np.max(np.abs(actual))
+    if peak <= 0 or np.max(np.abs(linear)) <= 0:
+        raise CharacterisationError("a flat waveform has no compression level")
+
+    def error(level):
+        return np.sum((level * np.tanh(linear / level) - actual) ** 2)
+
+    fit = optimize.minimize_scalar(error, bounds=(0.5 * peak, 50 * peak), method="bounded")
+    return float(fit.x)
+
+
+def afe_large_signal(folder, vdd, frequency, transfer):
+    """Delay and compression of the AFE driven at full swing, one transient per code from its operating point.
+
+    One real sampler loads the AFE here and the other seven are their input capacitance, which
+    cuts the transient's CPU by about four.
+    """
+    stop = TX_START + len(LARGE_SIGNAL_BITS) * UI + 0.3e-9
+    sources = [f"Vsp src_p 0 pwl({source_pwl(LARGE_SIGNAL_BITS, +1)})",
+               f"Vsn src_n 0 pwl({source_pwl(LARGE_SIGNAL_BITS, -1)})"]
+    deck = ["* Gustrel AFE at full swing", header_lines()] + front_end_lines(vdd, 0, sources, lumped=True)
+    probes = ["v(smp_p)", "v(smp_n)", "v(xafe.vbias)"]
+    deck += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes)]
+    for code in LARGE_SIGNAL_CODES:
+        for name, level in equaliser_levels(code, vdd).items():
+            deck.append(f"alter v{name} dc = {level}")
+        deck += [f"tran 2p {stop:.6e} 0 {LARGE_SIGNAL_MAX_STEP:.3e}", f"wrdata afe_swing{code}.txt " + " ".join(probes)]
+    deck += [".endc", ".end", ""]
+    run_ngspice(folder, "afe_swing.sp", "\n".join(deck))
+
+    result = {"codes": list(LARGE_SIGNAL_CODES), "delay_ps": {}, "small_signal_delay_ps": {}, "excess_delay_ps": {},
+              "compression": {"tanh_level_mv": {}, "fit_rms_mv": {}, "peak_mv": {}, "linear_peak_mv": {}}}
+    for code in LARGE_SIGNAL_CODES:
+        table = measure.read_table(folder / f"afe_swing{code}.txt", probes)
+        times = table["time"]
+        output = table["v(smp_p)"] - table["v(smp_n)"]
+        check_idle(times, {"output": output, "common mode": (table["v(smp_p)"] + table["v(smp_n)"]) / 2,
+                           "vbias": table["v(xafe.vbias)"]}, 0.1e-9, TX_START, f"AFE at code {code}")
+        source = source_wave(LARGE_SIGNAL_BITS, times)
+        linear = linear_response(frequency, transfer[code], LARGE_SIGNAL_BITS, times)
+        large = transition_delay(times, source, output, TX_START)
+        small = transition_delay(times, source, linear, TX_START)
+        window = times > TX_START + 2 * UI
+        aligned = np.interp(times - correlation_lag(times, linear, output, window), times, linear)
+        key = str(code)
+        result["delay_ps"][key] = large * 1e12
+        result["small_signal_delay_ps"][key] = small * 1e12
+        result["excess_delay_ps"][key] = (large - small) * 1e12
+        level = tanh_level(aligned[window], output[window])
+        result["compression"]["tanh_level_mv"][key] = level * 1e3
+        fit_error = level * np.tanh(aligned[window] / level) - output[window]
+        result["compression"]["fit_rms_mv"][key] = float(np.sqrt(np.mean(fit_error ** 2))) * 1e3
+        result["compression"]["peak_mv"][key] = float(np.max(np.abs(output[window]))) * 1e3
+        result["compression"]["linear_peak_mv"][key] = float(np.max(np.abs(linear[window]))) * 1e3
+    return result
+
+
+def check_idle(times, signals, start, stop, what):
+    """Fail unless every signal stays within BIAS_TOLERANCE between start and stop."""
+    window = (times >= start) & (times <= stop)
+    if np.count_nonzero(window) < 2:
+        raise CharacterisationError(f"{what}: no samples in the idle window")
+    for name, wave in signals.items():
+        spread = float(np.ptp(wave[window]))
+        if spread > BIAS_TOLERANCE:
+            raise CharacterisationError(f"{what}: {name} moved {spread * 1e3:.2f} mV while idle")
+
+
+# sampler
+
+def sampler_deck(title, vdd, common_mode, differential_pwl, trim, cycles, extra=()):
+    magnitude, sign = abs(trim), 1 if trim > 0 else 0
+    stop = SAMPLER_CLOCK_START + cycles * CLOCK_PERIOD
+    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    lines = [
+        title,
+        header_lines(),
+        f"Vdd vdd 0 {vdd}",
+        f"Vclk clk_src 0 pulse(0 {vdd} {SAMPLER_CLOCK_START:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {CLOCK_PERIOD:.6e})",
+        "Rclk clk_src clk 50",
+        f"Vcm cm 0 {common_mode:.6f}",
+        f"Bdp inp_src cm v = 0.5 * v(diff)",
+        f"Bdn inn_src cm v = -0.5 * v(diff)",
+        f"Vdiff diff 0 pwl({differential_pwl})",
+        "Rinp inp_src inp 50",
+        "Rinn inn_src inn 50",
+        "Iib vdd ib 10u",
+    ]
+    lines += [f"Vt{bit} t{bit} 0 {level * vdd}" for bit, level in enumerate(bits_of(magnitude, 6))]
+    lines += [
+        f"Vts ts 0 {sign * vdd}",
+        "X1 inp inn clk t0 t1 t2 t3 t4 t5 ts ib q qb vdd 0 sampler",
+        "Cq q 0 8f", "Cqb qb 0 8f",
+    ]
+    lines += list(extra)
+    return lines, stop
+
+
+SAMPLER_PROBES = ["v(clk)", "v(x1.xm)", "v(x1.xp)", "v(q)", "v(x1.xtrim.vcas)", "v(ib)"]
+
+
+def read_instants(times, clock, minus, plus, vdd, level):
+    """Clock mid-rail rising crossings, and the first time after each that the StrongARM's common mode falls to level."""
+    edges = measure.crossings(times, clock, vdd / 2, rising=True)
+    common = (minus + plus) / 2
+    falls = measure.crossings(times, common, level, rising=False)
+    delays = []
+    for edge in edges:
+        after = falls[(falls > edge) & (falls < edge + CLOCK_PERIOD / 2)]
+        if len(after) == 0:
+            raise CharacterisationError(f"the StrongARM did not evaluate after the clock edge at {edge * 1e9:.3f} ns")
+        delays.append(after[0] - edge)
+    return edges, np.array(delays)
+
+
+def impulse_centroid(positions, response):
+    """Centroid and equivalent width of a sampled impulse sensitivity (positive lobe)."""
+    positions = np.asarray(positions, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if len(positions) != len(response) or len(positions) < 3:
+        raise CharacterisationError("the impulse sensitivity needs matching positions and responses")
+    if not np.all(np.isfinite(response)):
+        raise CharacterisationError("the impulse sensitivity holds a non-finite value")
+    weight = np.clip(response, 0.0, None)
+    if weight.max() <= 0:
+        raise CharacterisationError("no pulse position moved the decision the right way")
+    weight[weight < 0.15 * weight.max()] = 0.0
+    if weight[0] > 0.2 * weight.max() or weight[-1] > 0.2 * weight.max():
+        raise CharacterisationError("the pulse positions do not cover the sampler's aperture")
+    step = np.gradient(positions)
+    centroid = float(np.sum(positions * weight * step) / np.sum(weight * step))
+    width = float(np.sum(weight * step) / weight.max())
+    return centroid, width
+
+
+def aperture_pwl(positions, clock_times):
+    """A differential pulse at each position after its own clock edge, one per cycle."""
+    amplitude = APERTURE_PULSE_MV * 1e-3
+    points = [(0.0, 0.0)]
+    for position, clock in zip(positions, clock_times):
+        start = clock + position - APERTURE_PULSE_FLAT / 2 - APERTURE_PULSE_EDGE
+        points += [(start, 0.0), (start + APERTURE_PULSE_EDGE, amplitude),
+                   (start + APERTURE_PULSE_EDGE + APERTURE_PULSE_FLAT, amplitude),
+                   (start + 2 * APERTURE_PULSE_EDGE + APERTURE_PULSE_FLAT, 0.0)]
+    return " ".join(f"{moment:.6e} {value:.6f}" for moment, value in points)
+
+
+def sampler_aperture(folder, vdd, common_mode):
+    """Impulse sensitivity: one narrow pulse a cycle, stepped across the clock edge, read on the StrongARM's outputs."""
+    quiet = 2
+    cycles = quiet + len(APERTURE_POSITIONS) + quiet
+    # the clock source's mid-rail time; the measured crossing at the pin is used for the result
+    nominal = SAMPLER_CLOCK_START + CLOCK_EDGE / 2 + np.arange(cycles) * CLOCK_PERIOD
+    pulsed = nominal[quiet:quiet + len(APERTURE_POSITIONS)]
+    lines, stop = sampler_deck("* Gustrel sampler impulse sensitivity", vdd, common_mode,
+                               aperture_pwl(APERTURE_POSITIONS, pulsed), 0, cycles)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(SAMPLER_PROBES),
+              f"tran 1p {stop:.6e} 0 {SAMPLER_MAX_STEP:.3e}", "wrdata aperture.txt " + " ".join(SAMPLER_PROBES), ".endc", ".end", ""]
+    run_ngspice(folder, "aperture.sp", "\n".join(lines))
+    table = measure.read_table(folder / "aperture.txt", SAMPLER_PROBES)
+    times = table["time"]
+    check_idle(times, {"vcas": table["v(x1.xtrim.vcas)"], "ib": table["v(ib)"]}, 0.1e-9, SAMPLER_CLOCK_START, "aperture bench")
+    check_bias_drift(table, SAMPLER_CLOCK_START - 0.1e-9, stop - 0.05e-9, "aperture bench")
+
+    level = vdd - READ_DROP
+    edges, delays = read_instants(times, table["v(clk)"], table["v(x1.xm)"], table["v(x1.xp)"], vdd, level)
+    if len(edges) != cycles:
+        raise CharacterisationError(f"aperture bench: {len(edges)} clock edges, expected {cycles}")
+    read_delay = float(np.median(delays[:quiet]))
+    differential = table["v(x1.xp)"] - table["v(x1.xm)"]
+    reads = np.interp(edges + read_delay, times, differential)
+    # The StrongARM remembers its last decision by a few mV at the read, so the quiet cycles
+    # alternate. The pulse is made large enough that this memory stays small against it.
+    baseline = np.concatenate([reads[:quiet], reads[-quiet:]])
+    response = reads[quiet:quiet + len(APERTURE_POSITIONS)] - baseline.mean()
+    if np.ptp(baseline) > 0.35 * response.max():
+        raise CharacterisationError(f"aperture bench: the quiet cycles read {np.ptp(baseline) * 1e3:.2f} mV apart, "
+                                    f"against a peak response of {response.max() * 1e3:.2f} mV")
+    positions = pulsed + APERTURE_POSITIONS - edges[quiet:quiet + len(APERTURE_POSITIONS)]
+    centroid, width = impulse_centroid(positions, response)
+    return {"aperture_ps": centroid * 1e12, "aperture_width_ps": width * 1e12, "read_delay_ps": read_delay * 1e12,
+            "positions_ps": (positions * 1e12).tolist(), "response_mv": (response * 1e3).tolist()}
+
+
+def check_bias_drift(table, start, stop, what):
+    times = table["time"]
+    for name in ("v(x1.xtrim.vcas)", "v(ib)"):
+        values = np.interp([start, stop], times, table[name])
+        # the clock kicks these nodes; compare the same point in the cycle
+        if abs(values[1] - values[0]) > BIAS_TOLERANCE:
+            raise CharacterisationError(f"{what}: {name} drifted {abs(values[1] - values[0]) * 1e3:.2f} mV")
+
+
+def threshold_decisions(folder, vdd, common_mode, inputs, tag):
+    """Decision of the first cycle after the operating point, for each (trim code, input) pair.
+
+    Every pair gets its own operating point (alter and a fresh tran), so the DAC reference
+    starts settled and no earlier decision is remembered.
+    """
+    lines, stop = sampler_deck("* Gustrel sampler decision per trim code", vdd, common_mode, "0 0", 0, 0.6,
+                               extra=["Vguess guess 0 0", "Bdiff_total diff_total 0 v = v(diff) + v(guess)"])
+    lines = [line.replace("v(diff)", "v(diff_total)") if line.startswith(("Bdp", "Bdn")) else line for line in lines]
+    probes = ["v(clk)", "v(q)", "v(x1.xtrim.vcas)", "v(ib)"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes)]
+    for index, (code, level) in enumerate(inputs):
+        magnitude, sign = abs(code), 1 if code > 0 else 0
+        lines += [f"alter vt{bit} dc = {value * vdd}" for bit, value in enumerate(bits_of(magnitude, 6))]
+        lines += [f"alter vts dc = {sign * vdd}", f"alter vguess dc = {level:.6e}",
+                  f"tran 2p {stop:.6e} 0 {SAMPLER_MAX_STEP:.3e}", f"wrdata decision_{tag}_{index}.txt " + " ".join(probes)]
+    lines += [".endc", ".end", ""]
+    run_ngspice(folder, f"decision_{tag}.sp", "\n".join(lines))
+
+    decisions = []
+    for index, (code, level) in enumerate(inputs):
+        table = measure.read_table(folder / f"decision_{tag}_{index}.txt", probes)
+        times = table["time"]
+        check_idle(times, {"vcas": table["v(x1.xtrim.vcas)"], "ib": table["v(ib)"]}, 0.1e-9, SAMPLER_CLOCK_START,
+                   f"trim {code}")
+        falling = measure.crossings(times, table["v(clk)"], vdd / 2, rising=False)
+        if len(falling) != 1:
+            raise CharacterisationError(f"trim {code}: {len(falling)} falling clock edges, expected 1")
+        decisions.append(bool(np.interp(falling[0], times, table["v(q)"]) > vdd / 2))
+    return decisions
+
+
+def bisect_thresholds(decide, guesses, span, steps):
+    """Threshold per code by bisection, all codes together: decide(list of (code, input)) gives one decision each."""
+    low = {code: guess - span for code, guess in guesses.items()}
+    high = {code: guess + span for code, guess in guesses.items()}
+    for _ in range(steps):
+        middle = {code: (low[code] + high[code]) / 2 for code in guesses}
+        for code, one in zip(guesses, decide([(code, middle[code]) for code in guesses])):
+            if one:
+                high[code] = middle[code]
+            else:
+                low[code] = middle[code]
+    resolution = 2 * span / 2 ** steps
+    for code, guess in guesses.items():
+        # a search that never turned back ran into the end of its span
+        if low[code] - (guess - span) < resolution or (guess + span) - high[code] < resolution:
+            raise CharacterisationError(f"trim {code}: the threshold lies outside {guess * 1e3:.1f} +- {span * 1e3:.1f} mV")
+    return {code: (low[code] + high[code]) / 2 for code in guesses}
+
+
+def trim_thresholds(folder, vdd, common_mode):
+    """Threshold at each trim code: a one above it, a zero below it."""
+    guesses = {code: code * TRIM_GUESS_MV * 1e-3 for code in TRIM_CODES}
+    calls = iter(range(100))
+
+    def decide(inputs):
+        return threshold_decisions(folder, vdd, common_mode, inputs, f"pass{next(calls)}")
+
+    return bisect_thresholds(decide, guesses, TRIM_SPAN, TRIM_STEPS)
+
+
+def trim_table(thresholds):
+    """Threshold at every trim -63..63, linear between the measured codes."""
+    codes = np.array(sorted(thresholds))
+    if codes[0] != -63 or codes[-1] != 63:
+        raise CharacterisationError("the trim table needs both ends measured")
+    values = np.array([thresholds[code] for code in codes])
+    if np.any(np.diff(values) <= 0):
+        raise CharacterisationError("the threshold does not rise with the trim code")
+    return np.interp(np.arange(-63, 64), codes, values)
+
+
+def threshold_pwl(levels):
+    """One input level a cycle, switched while the clock is low."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        moment = SAMPLER_CLOCK_START + index * CLOCK_PERIOD - 0.25 * CLOCK_PERIOD
+        points += [(moment, levels[index - 1]), (moment + 20e-12, levels[index])]
+    return " ".join(f"{moment:.6e} {value:.6f}" for moment, value in points)
+
+
+def clock_to_q(folder, vdd, common_mode, offset):
+    """Clock-to-q at a few input levels about the offset, and the regeneration time constant between them."""
+    levels = [offset + sign * amplitude * 1e-3 for amplitude in CLOCK_TO_Q_MV for sign in (1, -1)]
+    cycles = len(levels) + 1
+    lines, stop = sampler_deck("* Gustrel sampler clock to q", vdd, common_mode, threshold_pwl([-0.1] + levels), 0, cycles)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(SAMPLER_PROBES),
+              f"tran 1p {stop:.6e} 0 {SAMPLER_MAX_STEP:.3e}", "wrdata clock_to_q.txt " + " ".join(SAMPLER_PROBES), ".endc", ".end", ""]
+    run_ngspice(folder, "clock_to_q.sp", "\n".join(lines))
+    table = measure.read_table(folder / "clock_to_q.txt", SAMPLER_PROBES)
+    times = table["time"]
+    edges = measure.crossings(times, table["v(clk)"], vdd / 2, rising=True)
+    if len(edges) != cycles:
+        raise CharacterisationError(f"clock-to-q bench: {len(edges)} clock edges, expected {cycles}")
+    q_edges = np.sort(np.concatenate([measure.crossings(times, table["v(q)"], vdd / 2, rising=True),
+                                      measure.crossings(times, table["v(q)"], vdd / 2, rising=False)]))
+    delays = []
+    for edge, level in zip(edges[1:], levels):
+        after = q_edges[(q_edges > edge) & (q_edges < edge + CLOCK_PERIOD)]
+        if len(after) == 0:
+            raise CharacterisationError(f"q did not move after the edge at {edge * 1e9:.3f} ns for {level * 1e3:.1f} mV")
+        delays.append(after[0] - edge)
+    delays = np.array(delays).reshape(len(CLOCK_TO_Q_MV), 2).mean(axis=1)
+    return dict(zip(CLOCK_TO_Q_MV, delays))
+
+
+def regeneration(delays):
+    """Time constant and intercept of clock-to-q = t0 + tau ln(1 mV / input), by least squares."""
+    amplitudes = np.array(sorted(delays))
+    values = np.array([delays[amplitude] for amplitude in amplitudes])
+    if len(amplitudes) < 2:
+        raise CharacterisationError("the regeneration fit needs two input levels")
+    slope, intercept = np.polyfit(-np.log(amplitudes), values, 1)
+    if slope <= 0:
+        raise CharacterisationError("clock-to-q does not grow as the input falls")
+    return float(slope), float(intercept)
+
+
+def sampler(folder, vdd, common_mode):
+    result = sampler_aperture(folder, vdd, common_mode)
+    thresholds = trim_thresholds(folder, vdd, common_mode)
+    table = trim_table(thresholds)
+    bits = [code for code in thresholds if code > 0 and code & (code - 1) == 0]
+    superposition = thresholds[63] - thresholds[0] - sum(thresholds[code] - thresholds[0] for code in bits)
+    delays = clock_to_q(folder, vdd, common_mode, thresholds[0])
+    tau, intercept = regeneration(delays)
+    # smallest input that still resolves before the clock falls and resets the StrongARM
+    available = CLOCK_PERIOD / 2
+    sensitivity = np.exp(-(available - intercept) / tau)
+    result.update({
+        "sensitivity_mv": float(sensitivity),
+        "regeneration_tau_ps": tau * 1e12,
+        "clk_to_q_ps": float(delays[max(CLOCK_TO_Q_MV)] * 1e12),
+        "clk_to_q_by_input_ps": {f"{amplitude:g}": delay * 1e12 for amplitude, delay in delays.items()},
+        "offset_mv": float(thresholds[0] * 1e3),
+        "trim_step_mv": float((table[-1] - table[0]) / 126 * 1e3),
+        "trim_mv": (table * 1e3).tolist(),
+        "trim_measured": {str(code): thresholds[code] * 1e3 for code in sorted(thresholds)},
+        "trim_superposition_error_mv": float(superposition * 1e3),
+        "trim_table_note": "linear between the measured codes",
+    })
+    return result
+
+
+# interpolator
+
+def pi_schedule():
+    """Code on the Gray pins per clock period: the first code through the start-up, then each code in turn."""
+    periods = [PI_CODES[0]] * PI_PREROLL_PERIODS
+    for code in PI_CODES[1:]:
+        periods += [code] * PI_HOLD_PERIODS
+    return periods
+
+
+def gray_pwl(schedule, bit, vdd):
+    """One Gray pin, switched a quarter period after each I clock rising edge with 60 ps edges."""
+    values = [((gray(code) >> bit) & 1) * vdd for code in schedule]
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            moment = change_time(index)
+            points += [(moment, values[index - 1]), (moment + CLOCK_EDGE, values[index])]
+    return " ".join(f"{moment:.6e} {value:.3f}" for moment, value in points)
+
+
+def change_time(index):
+    return PI_CLOCK_START + index * CLOCK_PERIOD + CLOCK_PERIOD / 4
+
+
+PI_OUTPUTS = {"ph0": 0, "ph2": 16, "ph4": 32, "ph6": 48}
+
+
+def pi_phases(folder, vdd):
+    schedule = pi_schedule()
+    stop = PI_CLOCK_START + len(schedule) * CLOCK_PERIOD + CLOCK_PERIOD / 4
+    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    lines = ["* Gustrel interpolator phase per code", header_lines(), f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})"]
+    for name, delay, invert in (("ckip", 0, False), ("ckin", 0, True), ("ckqp", UI, False), ("ckqn", UI, True)):
+        low, high = (vdd, 0) if invert else (0, vdd)
+        lines += [f"V{name} {name}_src 0 pulse({low} {high} {PI_CLOCK_START + delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {CLOCK_PERIOD:.6e})",
+                  f"R{name} {name}_src {name} 50"]
+    for bit in range(6):
+        lines += [f"Vg{bit} g{bit}_src 0 pwl({gray_pwl(schedule, bit, vdd)})", f"Rg{bit} g{bit}_src g{bit} 50"]
+    lines.append("Xpi ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 "
+                 "dk0 dk1 dk2 dk3 dk4 dk5 dk6 dk7 vdd 0 pi")
+    for k in range(8):
+        lines += [f"XCw_ph{k} ph{k} 0 cparasitic c=40f", f"XCw_dk{k} dk{k} 0 cparasitic c=60f"]
+    probes = ["v(ckip)"] + [f"v({name})" for name in PI_OUTPUTS]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
+              f"tran {PI_MAX_STEP:.3e} {stop:.6e} 0 {PI_MAX_STEP:.3e} uic",
+              "wrdata pi_phase.txt " + " ".join(probes), ".endc", ".end", ""]
+    run_ngspice(folder, "pi_phase.sp", "\n".join(lines))
+    table = measure.read_table(folder / "pi_phase.txt", probes)
+    return reduce_pi(table, schedule, vdd)
+
+
+def reduce_pi(table, schedule, vdd):
+    """Phase per code, from the last two edges of each output before the code changes, referred to the I clock.
+
+    ph2, ph4 and ph6 come from the mixers that run 16, 32 and 48 codes ahead of ph0's,
+    so each hold gives four codes. Both edges of a hold must be one period apart within
+    PERIOD_TOLERANCE, which checks that the code had settled.
+    """
+    times = table["time"]
+    clock = measure.crossings(times, table["v(ckip)"], vdd / 2, rising=True)
+    if len(clock) < 2 or abs(np.diff(clock[-2:])[0] - CLOCK_PERIOD) > PERIOD_TOLERANCE:
+        raise CharacterisationError("the I clock at the pin is not periodic")
+    reference = clock[-1] % CLOCK_PERIOD
+    ends = [change_time(index) for index in range(1, len(schedule)) if schedule[index] != schedule[index - 1]]
+    ends.append(change_time(len(schedule)))
+    holds = [schedule[0]] + [schedule[index] for index in range(1, len(schedule)) if schedule[index] != schedule[index - 1]]
+
+    phases, sources = {}, {}
+    step = CLOCK_PERIOD / PI_STEPS
+    for name, offset in PI_OUTPUTS.items():
+        edges = measure.crossings(times, table[f"v({name})"], vdd / 2, rising=True)
+        previous = None
+        for code, end in zip(holds, ends):
+            before = edges[edges < end]
+            if len(before) < 2:
+                raise CharacterisationError(f"{name} has no two rising edges before {end * 1e9:.3f} ns")
+            period = before[-1] - before[-2]
+            if abs(period - CLOCK_PERIOD) > PERIOD_TOLERANCE:
+                raise CharacterisationError(f"{name} at code {code}: period {period * 1e12:.2f} ps, not settled")
+            target = (code + offset) % PI_STEPS
+            phases[target] = (before[-1] - reference) % CLOCK_PERIOD
+            sources[target] = name
+            # an output still on the old code would pass the period check, so it must also move
+            if previous is not None:
+                moved = circular(phases[target] - phases[previous[0]])
+                expected = (code - previous[1]) * step
+                if abs(moved - expected) > PI_FOLLOW_STEPS * step:
+                    raise CharacterisationError(f"{name} moved {moved * 1e12:.1f} ps from code {previous[1]} to {code}, "
+                                                f"not about {expected * 1e12:.1f} ps")
+            previous = (target, code)
+    return phases, sources
+
+
+def circular(difference, period=CLOCK_PERIOD):
+    return (difference + period / 2) % period - period / 2
+
+
+def unwrap_phases(codes, phases):
+    """Phases made increasing with code, one turn of 1250 ps per 64 codes."""
+    order = np.argsort(codes)
+    codes = np.asarray(codes)[order]
+    values = np.asarray(phases, dtype=float)[order]
+    unwrapped = [values[0]]
+    for index in range(1, len(values)):
+        expected = unwrapped[-1] + (codes[index] - codes[index - 1]) * CLOCK_PERIOD / PI_STEPS
+        unwrapped.append(expected + circular(values[index] - expected))
+    return codes, np.array(unwrapped)
+
+
+def pi_table(phases):
+    """Phase at every code by interpolation between the measured codes, wrapping over 63 to 0, and the INL there."""
+    codes, unwrapped = unwrap_phases(list(phases), list(phases.values()))
+    step = CLOCK_PERIOD / PI_STEPS
+    extended_codes = np.concatenate([codes, [codes[0] + PI_STEPS]])
+    extended = np.concatenate([unwrapped, [unwrapped[0] + CLOCK_PERIOD]])
+    if np.any(np.diff(extended) <= 0):
+        raise CharacterisationError("the interpolator phase does not rise with code")
+    every = np.arange(PI_STEPS)
+    table = np.interp(every, extended_codes, extended)
+    fit = np.polyfit(codes, unwrapped - codes * step, 0)[0]
+    inl = unwrapped - (fit + codes * step)
+    return every, table % CLOCK_PERIOD, codes, inl
+
+
+# whole corner
+
+def characterise(folder, vdd, corner):
+    folder = Path(folder)
+    write_spiceinit(folder)
+    cpu = {}
+
+    def timed(name, function, *args):
+        before = child_cpu_seconds()
+        value = function(*args)
+        cpu[name] = child_cpu_seconds() - before
+        return value
+
+    frequency, transfer, common_mode = timed("afe_ac", afe_transfer, folder, vdd)
+    large = timed("afe_swing", afe_large_signal, folder, vdd, frequency, transfer)
+    sampled = timed("sampler", sampler, folder, vdd, common_mode)
+    phases, sources = timed("pi", pi_phases, folder, vdd)
+    every, table, measured, inl = pi_table(phases)
+
+    return {
+        "generator": "gustrel/characterise.py",
+        "corner": corner,
+        "vdd": vdd,
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
+        "frequency_hz": frequency.tolist(),
+        "afe_transfer": {str(code): [[value.real, value.imag] for value in transfer[code]] for code in CODES},
+        "afe_common_mode_v": common_mode,
+        "afe_large_signal": large,
+        "sampler": sampled,
+        "pi": {
+            "code": every.tolist(),
+            "phase_ps": (table * 1e12).tolist(),
+            "measured_code": measured.tolist(),
+            "measured_phase_ps": [phases[code] * 1e12 for code in measured],
+            "measured_output": [sources[code] for code in measured],
+            "inl_ps": (inl * 1e12).tolist(),
+            "step_ps": float((CLOCK_PERIOD / PI_STEPS) * 1e12),
+            "max_step_ps": PI_MAX_STEP * 1e12,
+        },
+        "cpu_s": cpu,
+    }
+
+
+def save(result, path):
+    Path(path).write_text(json.dumps(result, indent=1) + "\n")
+
+
+ARRAYS = ("frequency_hz",)
+
+
+def load(path):
+    """The characterisation as a dict, with the AFE responses as complex arrays and tables as numpy arrays."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise CharacterisationError(f"{path}: not a characterisation: {error}") from error
+    for key in ("corner", "frequency_hz", "afe_transfer", "afe_large_signal", "sampler", "pi"):
+        if key not in data:
+            raise CharacterisationError(f"{path}: no {key}")
+    frequency = np.asarray(data["frequency_hz"], dtype=float)
+    transfer = {}
+    for code in map(str, CODES):
+        values = np.asarray(data["afe_transfer"].get(code, []), dtype=float)
+        if values.shape != (len(frequency), 2):
+            raise CharacterisationError(f"{path}: AFE response of code {code} does not match the frequency grid")
+        transfer[code] = values[:, 0] + 1j * values[:, 1]
+    data["frequency_hz"] = frequency
+    data["afe_transfer"] = transfer
+    data["sampler"]["trim_mv"] = np.asarray(data["sampler"]["trim_mv"], dtype=float)
+    if data["sampler"]["trim_mv"].shape != (127,):
+        raise CharacterisationError(f"{path}: the trim table does not hold 127 codes")
+    for key in ("code", "phase_ps", "measured_code", "measured_phase_ps", "inl_ps"):
+        data["pi"][key] = np.asarray(data["pi"][key], dtype=float)
+    if data["pi"]["code"].shape != data["pi"]["phase_ps"].shape:
+        raise CharacterisationError(f"{path}: interpolator codes and phases differ in length")
+    return data
+
+
+def figures(result):
+    frequency = np.asarray(result["frequency_hz"])
+    transfer = {int(code): np.asarray(values)[:, 0] + 1j * np.asarray(values)[:, 1]
+                for code, values in result["afe_transfer"].items()}
+    lines = {
+        "aperture_ps": result["sampler"]["aperture_ps"],
+        "aperture_width_ps": result["sampler"]["aperture_width_ps"],
+        "trim_step_mv": result["sampler"]["trim_step_mv"],
+        "trim_63_mv": result["sampler"]["trim_mv"][-1],
+        "offset_mv": result["sampler"]["offset_mv"],
+        "clk_to_q_ps": result["sampler"]["clk_to_q_ps"],
+        "pi_step_ps": float(np.mean(np.diff(np.unwrap(np.asarray(result["pi"]["measured_phase_ps"]) * 2 * np.pi / 1250)))
+                            * 1250 / (2 * np.pi) / np.mean(np.diff(result["pi"]["measured_code"]))),
+        "pi_inl_ps": float(np.max(np.abs(result["pi"]["inl_ps"]))),
+    }
+    for code in (0, 7):
+        low = gain_db(frequency, transfer[code], frequency[0] * 4)
+        lines[f"afe_gain_code{code}_db"] = gain_db(frequency, transfer[code], 1.6e9)
+        lines[f"afe_boost_code{code}_db"] = lines[f"afe_gain_code{code}_db"] - low
+        lines[f"afe_delay_code{code}_ps"] = result["afe_large_signal"]["delay_ps"].get(str(code), float("nan"))
+    lines["char_cpu_s"] = sum(result["cpu_s"].values())
+    return lines
+
+
+def main():
+    folder = Path(setting("SIGNOFF_DIR"))
+    vdd = float(setting("SIGNOFF_VDD"))
+    corner = setting("SIGNOFF_CORNER")
+    result = characterise(folder, vdd, corner)
+    result["run"] = f"signoff sim signoff/lane.toml model --corner {corner}, schematic"
+    save(result, folder / "characterisation.json")
+    for name, value in figures(result).items():
+        print(f"{name} = {value:.6g}")
+    for name, value in result["cpu_s"].items():
+        print(f"cpu_{name}_s = {value:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError, CharacterisationError, OSError) as error:
+        print(f"characterisation failed: {error}", file=sys.stderr)
+        sys.exit(1)

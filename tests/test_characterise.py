@@ -1,0 +1,260 @@
+import json
+
+import numpy as np
+import pytest
+
+from gustrel import characterise as ch
+from gustrel.characterise import CharacterisationError
+
+UI = 312.5e-12
+PERIOD = 4 * UI
+
+
+# impulse sensitivity
+
+def test_centroid_of_a_gaussian_lobe():
+    positions = np.arange(-150e-12, 250e-12, 5e-12)
+    response = np.exp(-0.5 * ((positions - 40e-12) / 12e-12) ** 2)
+    centroid, width = ch.impulse_centroid(positions, response)
+    assert centroid == pytest.approx(40e-12, abs=0.2e-12)
+    assert width == pytest.approx(12e-12 * np.sqrt(2 * np.pi), rel=0.1)
+
+
+def test_centroid_ignores_the_opposite_lobe_and_scale():
+    positions = np.arange(-150e-12, 250e-12, 5e-12)
+    lobe = np.exp(-0.5 * ((positions - 70e-12) / 10e-12) ** 2)
+    negative = -0.3 * np.exp(-0.5 * ((positions + 60e-12) / 10e-12) ** 2)
+    centroid, _ = ch.impulse_centroid(positions, 7.0 * lobe + negative)
+    assert centroid == pytest.approx(70e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("response", [
+    np.zeros(20),                      # nothing moved the decision
+    -np.ones(20),                      # wrong sign
+    np.ones(20),                       # lobe not covered
+    np.r_[np.zeros(10), np.nan, np.zeros(9)],
+])
+def test_centroid_refuses_bad_sensitivity(response):
+    with pytest.raises(CharacterisationError):
+        ch.impulse_centroid(np.arange(20) * 10e-12, response)
+
+
+def test_centroid_needs_matching_lengths():
+    with pytest.raises(CharacterisationError):
+        ch.impulse_centroid(np.arange(10), np.arange(9))
+
+
+# threshold
+
+def test_bisection_finds_each_threshold_in_both_directions():
+    truth = {0: 0.0012, 63: 0.118, -63: -0.121}
+    calls = []
+
+    def decide(inputs):
+        calls.append(len(inputs))
+        return [level > truth[code] for code, level in inputs]
+
+    found = ch.bisect_thresholds(decide, {code: code * 2e-3 for code in truth}, 50e-3, 10)
+    for code, value in truth.items():
+        assert found[code] == pytest.approx(value, abs=0.1e-3)
+    assert calls == [3] * 10
+
+
+def test_bisection_fails_when_the_threshold_is_outside_the_span():
+    with pytest.raises(CharacterisationError):
+        ch.bisect_thresholds(lambda inputs: [level > 0.2 for _, level in inputs], {63: 0.126}, 50e-3, 8)
+    with pytest.raises(CharacterisationError):
+        ch.bisect_thresholds(lambda inputs: [level > -0.2 for _, level in inputs], {-63: -0.126}, 50e-3, 8)
+
+
+def test_trim_table_interpolates_between_measured_codes():
+    thresholds = {-63: -0.12, -16: -0.03, 0: 0.001, 16: 0.032, 63: 0.118}
+    table = ch.trim_table(thresholds)
+    assert table.shape == (127,)
+    assert table[63] == pytest.approx(0.001)
+    assert table[0] == pytest.approx(-0.12)
+    assert table[63 + 8] == pytest.approx((0.001 + 0.032) / 2)
+
+
+@pytest.mark.parametrize("thresholds", [
+    {0: 0.0, 16: 0.03, 63: 0.12},                    # an end is missing
+    {-63: 0.12, 0: 0.0, 63: -0.12},                  # falls with code
+])
+def test_trim_table_refuses_bad_measurements(thresholds):
+    with pytest.raises(CharacterisationError):
+        ch.trim_table(thresholds)
+
+
+# regeneration
+
+def test_regeneration_recovers_tau_and_intercept():
+    delays = {amplitude: 80e-12 + 15e-12 * np.log(1.0 / amplitude) for amplitude in (2.0, 10.0, 50.0)}
+    tau, intercept = ch.regeneration(delays)
+    assert tau == pytest.approx(15e-12)
+    assert intercept == pytest.approx(80e-12)
+
+
+def test_regeneration_refuses_a_delay_that_falls_with_input():
+    with pytest.raises(CharacterisationError):
+        ch.regeneration({2.0: 50e-12, 50.0: 90e-12})
+
+
+# AFE large signal
+
+def test_tanh_level_recovers_the_saturation():
+    linear = np.linspace(-1.5, 1.5, 301)
+    assert ch.tanh_level(linear, 0.6 * np.tanh(linear / 0.6)) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_tanh_level_refuses_a_flat_output():
+    with pytest.raises(CharacterisationError):
+        ch.tanh_level(np.linspace(-1, 1, 11), np.zeros(11))
+
+
+def test_transition_delay_sign_and_size():
+    times = np.arange(0, 4e-9, 1e-12)
+    reference = np.sin(2 * np.pi * 1e9 * times)
+    later = np.sin(2 * np.pi * 1e9 * (times - 23e-12))
+    assert ch.transition_delay(times, reference, later, 0.1e-9) == pytest.approx(23e-12, abs=0.1e-12)
+    assert ch.transition_delay(times, later, reference, 0.1e-9) == pytest.approx(-23e-12, abs=0.1e-12)
+
+
+def test_linear_response_of_a_flat_transfer_is_the_source():
+    frequency = (1.0 / (127 * UI)) * np.arange(1, 401)
+    transfer = np.full(400, 0.5 + 0j)
+    bits = [1, 1, 0, 0, 1, 0, 1, 0]
+    times = np.arange(0, 4e-9, 2e-12)
+    wave = ch.linear_response(frequency, transfer, bits, times)
+    source = ch.source_wave(bits, times)
+    # the missing DC term leaves the mean of the source over one grid period
+    mean = np.mean(ch.source_wave(bits, np.arange(16 * 400) / (16 * 400) / frequency[0]))
+    middle = (times > 1.0e-9) & (times < 3.0e-9)
+    assert np.max(np.abs(wave[middle] - 0.5 * (source[middle] - mean))) < 0.05
+
+
+def test_linear_response_delay_follows_a_phase_ramp():
+    frequency = (1.0 / (127 * UI)) * np.arange(1, 401)
+    transfer = np.exp(-2j * np.pi * frequency * 50e-12)
+    bits = [1, 1, 0, 0, 1, 0, 1, 0]
+    times = np.arange(0, 4e-9, 1e-12)
+    source = ch.source_wave(bits, times)
+    wave = ch.linear_response(frequency, transfer, bits, times)
+    mean = np.mean(ch.source_wave(bits, np.arange(16 * 400) / (16 * 400) / frequency[0]))
+    assert ch.transition_delay(times, source - mean, wave, 0.5e-9) == pytest.approx(50e-12, abs=2.5e-12)
+
+
+# idle check
+
+def test_idle_check_passes_a_flat_bias_and_fails_a_drift():
+    times = np.linspace(0, 1e-9, 101)
+    ch.check_idle(times, {"bias": np.full(101, 0.5)}, 0.1e-9, 0.9e-9, "test")
+    with pytest.raises(CharacterisationError):
+        ch.check_idle(times, {"bias": 0.5 + 2e-3 * times / 1e-9}, 0.1e-9, 0.9e-9, "test")
+
+
+# interpolator
+
+def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, late_code=None):
+    """Square clocks whose edges sit at phase_of(code) after the I clock, with one code a period late."""
+    count = len(schedule) + 1
+    times = np.arange(0, ch.PI_CLOCK_START + count * PERIOD, step)
+    clock_edges = ch.PI_CLOCK_START + ch.CLOCK_EDGE / 2 + np.arange(count) * PERIOD
+    table = {"time": times}
+
+    def square(edges):
+        wave = np.zeros_like(times)
+        for edge in edges:
+            wave[(times >= edge) & (times < edge + PERIOD / 2)] = vdd
+        return wave
+
+    table["v(ckip)"] = square(clock_edges)
+    for name, offset in ch.PI_OUTPUTS.items():
+        edges = []
+        # the pins change a quarter period after the I clock and reach the outputs a period later
+        for index, edge in enumerate(clock_edges):
+            code = schedule[min(max(index - 1, 0), len(schedule) - 1)]
+            if code == late_code:
+                code = schedule[index - 4]
+            edges.append(edge + phase_of((code + offset) % 64))
+        table[f"v({name})"] = square(np.array(edges))
+    return table
+
+
+def test_pi_reduction_gives_phase_per_code():
+    schedule = ch.pi_schedule()
+    phase_of = lambda code: (100e-12 + code * PERIOD / 64 + 3e-12 * np.sin(code)) % PERIOD
+    phases, sources = ch.reduce_pi(synthetic_pi_table(schedule, phase_of), schedule, 1.2)
+    assert len(phases) == 4 * len(ch.PI_CODES)
+    for code, phase in phases.items():
+        assert ch.circular(phase - phase_of(code)) == pytest.approx(0, abs=1.5e-12)
+    assert sources[16 + ch.PI_CODES[1]] == "ph2"
+
+
+def test_pi_reduction_fails_a_code_that_has_not_settled():
+    schedule = ch.pi_schedule()
+    table = synthetic_pi_table(schedule, lambda code: (100e-12 + code * PERIOD / 64) % PERIOD, late_code=ch.PI_CODES[1])
+    with pytest.raises(CharacterisationError):
+        ch.reduce_pi(table, schedule, 1.2)
+
+
+def test_pi_table_interpolates_and_wraps():
+    step = PERIOD / 64
+    codes = (0, 5, 10, 16, 21, 26, 32, 37, 42, 48, 53, 58)
+    phases = {code: (1100e-12 + code * step) % PERIOD for code in codes}
+    phases[5] += 2e-12
+    every, table, measured, inl = ch.pi_table(phases)
+    assert len(table) == 64
+    assert table[3] == pytest.approx((1100e-12 + 3 * step + 1.2e-12) % PERIOD, abs=0.1e-12)
+    assert table[61] == pytest.approx((1100e-12 + 61 * step) % PERIOD, abs=0.1e-12)
+    assert inl[list(measured).index(5)] == pytest.approx(2e-12 * 11 / 12, abs=0.01e-12)
+
+
+def test_pi_table_refuses_a_phase_that_falls_with_code():
+    step = PERIOD / 64
+    phases = {code: (code * step) % PERIOD for code in (0, 16, 24, 32, 48)}
+    phases[16], phases[24] = phases[24], phases[16]
+    with pytest.raises(CharacterisationError):
+        ch.pi_table(phases)
+
+
+def test_gray_pins_change_one_bit_a_step():
+    for code in range(64):
+        assert bin(ch.gray(code) ^ ch.gray((code + 1) % 64)).count("1") == 1
+
+
+# file
+
+def minimal(tmp_path):
+    result = {
+        "corner": "tt", "frequency_hz": [1e8, 2e8],
+        "afe_transfer": {str(code): [[1.0, 0.0], [0.5, -0.5]] for code in range(8)},
+        "afe_large_signal": {}, "sampler": {"trim_mv": list(np.linspace(-147, 147, 127))},
+        "pi": {key: list(range(64)) for key in ("code", "phase_ps")} | {"measured_code": [0], "measured_phase_ps": [0.0], "inl_ps": [0.0]},
+    }
+    path = tmp_path / "c.json"
+    ch.save(result, path)
+    return path, result
+
+
+def test_load_gives_complex_arrays(tmp_path):
+    path, _ = minimal(tmp_path)
+    data = ch.load(path)
+    assert data["afe_transfer"]["1"][1] == pytest.approx(0.5 - 0.5j)
+    assert isinstance(data["pi"]["phase_ps"], np.ndarray)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short_response", "short_trim"])
+def test_load_refuses_a_damaged_file(tmp_path, damage):
+    path, result = minimal(tmp_path)
+    if damage == "missing":
+        path = tmp_path / "absent.json"
+    elif damage == "garbled":
+        path.write_text(path.read_text()[:-40])
+    elif damage == "short_response":
+        result["afe_transfer"]["3"] = [[1.0, 0.0]]
+        path.write_text(json.dumps(result))
+    else:
+        result["sampler"]["trim_mv"] = [0.0] * 126
+        path.write_text(json.dumps(result))
+    with pytest.raises(CharacterisationError):
+        ch.load(path)
