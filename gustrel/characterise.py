@@ -48,7 +48,7 @@ CLOCK_TO_Q_MV = (5.0, 20.0, 80.0)
 
 PI_CODES = (0, 8)
 PI_PREROLL_PERIODS = 7
-PI_HOLD_PERIODS = 3
+PI_HOLD_PERIODS = 5
 PI_MAX_STEP = 10e-12      # 20 ps moved edges by up to 3.5 ps, a sixth of a code step
 SUPPLY_RAMP = 0.2e-9
 PI_CLOCK_START = 0.3e-9
