@@ -144,6 +144,7 @@ class FrontEnd:
                 raise ValueError("pad_open is (sampler 0..7, 'upper' or 'lower')")
             self.pad_open = (index, 1.0 if side == "upper" else -1.0)
 
+        self.large_swing = channel == "short"
         self._pulses = dict(pulses) if pulses is not None else {}
         self._wander = {}
         self.calls = 0
@@ -204,7 +205,11 @@ class FrontEnd:
 
         shift, lag = self.wander(eq_code)
         self.highest_bit = max(self.highest_bit, int(latest.max()))
-        return summed - shift[(latest - lag) % shift.size]
+        linear = summed - shift[(latest - lag) % shift.size]
+        if not self.large_swing:
+            return linear
+        level, _ = pulse.large_signal(self.characterisation, eq_code)
+        return level * np.tanh(linear / level)
 
     def half_word(self, eq_code, pi_code, trims, cal=False):
         """Sixteen data and sixteen edge decisions as uint8, earliest bit first."""

@@ -99,14 +99,27 @@ def _field(characterisation, *keys):
     return value
 
 
-def _per_code(value, eq_code, name):
-    """A figure given once for every code or as a table keyed by code."""
-    if isinstance(value, dict):
-        for key in (str(eq_code), eq_code):
-            if key in value:
-                return float(_array(value[key], name))
+def _per_code(value, eq_code, name, codes=None):
+    """A figure given once for every code, or as a table keyed by the measured codes
+    and taken linearly between them (held beyond the end codes)."""
+    if not isinstance(value, dict):
+        return float(_array(value, name))
+    table = {}
+    for key, entry in value.items():
+        try:
+            table[int(key)] = float(_array(entry, name))
+        except (TypeError, ValueError) as error:
+            raise CharacterisationError(f"{name} has an unreadable entry {key!r}") from error
+    if codes is not None and sorted(table) != sorted(int(code) for code in codes):
+        raise CharacterisationError(f"{name} is not given at every measured code {list(codes)}")
+    if not table:
+        raise CharacterisationError(f"{name} is empty")
+    if eq_code in table:
+        return table[eq_code]
+    if codes is None:
         raise CharacterisationError(f"{name} has no entry for code {eq_code}")
-    return float(_array(value, name))
+    measured = sorted(table)
+    return float(np.interp(eq_code, measured, [table[code] for code in measured]))
 
 
 def sweep_frequency(characterisation):
@@ -150,13 +163,23 @@ def coupling_highpass(frequency, tau):
 
 
 def large_signal(characterisation, eq_code):
-    """Gain ratio and extra delay of the AFE at full swing, for one code."""
+    """Saturation level (V) and extra delay (s) of the AFE at full swing, for one code.
+
+    The AFE output follows level * tanh(linear / level), fitted from a full-swing
+    transient at the measured codes; the extra delay is the full-swing delay less the
+    small-signal one.
+    """
     table = _field(characterisation, "afe_large_signal")
-    compression = _per_code(_field(table, "compression"), eq_code, "compression")
-    delay = _per_code(_field(table, "delay_ps"), eq_code, "delay_ps") * 1e-12
-    if not 0 < compression <= 1.5:
-        raise CharacterisationError(f"compression {compression} at code {eq_code} is not a gain ratio")
-    return compression, delay
+    codes = _array(_field(table, "codes"), "afe_large_signal codes").astype(int).ravel()
+    if codes.size == 0 or np.any((codes < 0) | (codes > 7)):
+        raise CharacterisationError("afe_large_signal codes must lie in 0..7")
+    level = _per_code(_field(table, "compression", "tanh_level_mv"), eq_code, "tanh_level_mv", codes) * 1e-3
+    delay = _per_code(_field(table, "excess_delay_ps"), eq_code, "excess_delay_ps", codes) * 1e-12
+    if not 0.05 < level < 2.0:
+        raise CharacterisationError(f"saturation level {level} V at code {eq_code} is not an AFE output swing")
+    if abs(delay) > 200e-12:
+        raise CharacterisationError(f"extra delay {delay} s at code {eq_code} is not a large-signal delay")
+    return level, delay
 
 
 # Transfer on an FFT grid
@@ -223,7 +246,8 @@ def pulse_response(characterisation, channel, eq_code, coupling=False, large_swi
     channel is "long" or "short". With coupling False the AC coupling pole is divided
     out of the measured transfer (the peak-distortion view); with coupling True it is
     put back with the characterisation's time constant, and the window is long enough
-    for its tail. large_swing applies the AFE's large-signal gain ratio and delay; by
+    for its tail. large_swing applies the AFE's extra delay at full swing (its saturation is
+    applied to the summed signal by the front end); by
     default it is applied on the short channel only, which drives the AFE hard.
     """
     if eq_code not in EQ_CODES:
@@ -244,8 +268,8 @@ def pulse_response(characterisation, channel, eq_code, coupling=False, large_swi
         transfer[1:] *= coupling_highpass(frequency[1:], tau)
         transfer[0] = 0
     if large_swing:
-        gain, delay = large_signal(characterisation, eq_code)
-        transfer = transfer * gain * np.exp(-2j * np.pi * frequency * delay)
+        _, delay = large_signal(characterisation, eq_code)
+        transfer = transfer * np.exp(-2j * np.pi * frequency * delay)
 
     voltage = np.fft.irfft(transfer * transmitter_spectrum(frequency), count) / time_step
     return PulseResponse(time_step, voltage, tau if coupling else None, eq_code)

@@ -201,3 +201,17 @@ def test_phase_table_interpolates_between_measured_codes():
     assert table.phase(16) * 1e12 == pytest.approx(1200 + 312.5)
     assert table.phase(48) * 1e12 == pytest.approx(1200 + 937.5)
     assert table.phase(64) - table.phase(0) == pytest.approx(1250e-12)
+
+
+def test_short_channel_saturates_at_the_fitted_level():
+    characterisation = synthetic_characterisation()
+    times = np.arange(200) * UNIT_INTERVAL + 3e-9
+    short = FrontEnd(characterisation, "short", noise_mv_rms=0)
+    long = FrontEnd(characterisation, "long", noise_mv_rms=0)
+    level, _ = pulse.large_signal(characterisation, 7)
+    assert np.abs(short.signal(times, 7)).max() < level
+    linear = FrontEnd(characterisation, "short", noise_mv_rms=0)
+    linear.large_swing = False
+    assert np.abs(linear.signal(times, 7)).max() > level
+    assert np.allclose(short.signal(times, 7), level * np.tanh(linear.signal(times, 7) / level))
+    assert not long.large_swing

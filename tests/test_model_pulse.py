@@ -36,7 +36,8 @@ def synthetic_characterisation(afe=None, pi_codes=range(0, 64, 4), tau=150e-9):
         "frequency_hz": frequency,
         "afe_transfer": transfer,
         "afe_coupling_tau_s": tau,
-        "afe_large_signal": {"delay_ps": 30.0, "compression": {str(code): 0.8 for code in range(8)}},
+        "afe_large_signal": {"codes": [0, 7], "excess_delay_ps": {"0": 20.0, "7": 40.0},
+                             "compression": {"tanh_level_mv": {"0": 500.0, "7": 600.0}}},
         "sampler": {"aperture_ps": 100.0, "aperture_width_ps": 20.0, "sensitivity_mv": 5.0,
                     "trim_step_mv": 2.33, "trim_mv": (2.33 * np.arange(-63, 64)).tolist(),
                     "offset_mv": 0.0, "clk_to_q_ps": 418.0},
@@ -80,16 +81,25 @@ def test_coupling_takes_out_the_area_and_keeps_the_peak():
     assert coupled.coupling_tau == 150e-9 and direct.coupling_tau is None
 
 
-def test_large_swing_compresses_and_delays_on_the_short_channel_only():
+def test_large_swing_delays_on_the_short_channel_only():
     characterisation = synthetic_characterisation(flat_afe(0.5))
     small = pulse.pulse_response(characterisation, "short", 2, large_swing=False)
     large = pulse.pulse_response(characterisation, "short", 2)
-    assert large.voltage.max() / small.voltage.max() == pytest.approx(0.8, rel=0.005)
-    assert large.peak_time - small.peak_time == pytest.approx(30e-12, abs=3e-12)
+    assert large.voltage.max() == pytest.approx(small.voltage.max(), rel=0.005)
+    # 20 ps at code 0 and 40 ps at code 7, taken linearly between them
+    assert large.peak_time - small.peak_time == pytest.approx(20e-12 + 20e-12 * 2 / 7, abs=3e-12)
 
     long_default = pulse.pulse_response(characterisation, "long", 2)
     long_small = pulse.pulse_response(characterisation, "long", 2, large_swing=False)
     assert np.array_equal(long_default.voltage, long_small.voltage)
+
+
+def test_large_signal_level_and_delay_between_measured_codes():
+    characterisation = synthetic_characterisation()
+    assert pulse.large_signal(characterisation, 0) == pytest.approx((0.5, 20e-12))
+    assert pulse.large_signal(characterisation, 7) == pytest.approx((0.6, 40e-12))
+    level, delay = pulse.large_signal(characterisation, 5)
+    assert level == pytest.approx(0.5 + 0.1 * 5 / 7) and delay == pytest.approx(20e-12 + 20e-12 * 5 / 7)
 
 
 def test_more_boost_opens_the_long_channel_eye():
@@ -125,7 +135,10 @@ def garbled(change):
     lambda c: c.__setitem__("frequency_hz", c["frequency_hz"][::-1]),
     lambda c: c.__setitem__("afe_coupling_tau_s", -1.0),
     lambda c: c["afe_large_signal"].pop("compression"),
-    lambda c: c["afe_large_signal"].__setitem__("compression", {"0": 0.8}),
+    lambda c: c["afe_large_signal"]["compression"]["tanh_level_mv"].pop("7"),
+    lambda c: c["afe_large_signal"]["compression"]["tanh_level_mv"].__setitem__("0", "wide"),
+    lambda c: c["afe_large_signal"]["excess_delay_ps"].__setitem__("0", 5000.0),
+    lambda c: c["afe_large_signal"].__setitem__("codes", [0, 9]),
 ])
 def test_garbled_characterisation_fails(change):
     with pytest.raises(CharacterisationError):
