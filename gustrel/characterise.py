@@ -47,11 +47,12 @@ TRIM_STEPS = 7
 CLOCK_TO_Q_MV = (5.0, 20.0, 80.0)
 
 PI_CODES = (0, 8)
-PI_PREROLL_PERIODS = 7
+PI_PREROLL_PERIODS = 2
 PI_HOLD_PERIODS = 5
+PI_LATENCY_PERIODS = 2    # no output shows a new code on the pins within two periods
 PI_MAX_STEP = 10e-12      # 20 ps moved edges by up to 3.5 ps, a sixth of a code step
-SUPPLY_RAMP = 0.2e-9
 PI_CLOCK_START = 0.3e-9
+PI_WEIGHT_BITS = 16
 
 PERIOD_TOLERANCE = 1e-12
 PI_FOLLOW_STEPS = 4
@@ -599,14 +600,62 @@ def change_time(index):
     return PI_CLOCK_START + index * CLOCK_PERIOD + CLOCK_PERIOD / 4
 
 
+def pi_stop(schedule):
+    return change_time(len(schedule)) + CLOCK_PERIOD / 4
+
+
 PI_OUTPUTS = {"ph0": 0, "ph2": 16, "ph4": 32, "ph6": 48}
+
+
+def decoder_levels(folder, vdd, code):
+    """The decoder's sixteen weight outputs for one code, from its own operating point with ideal Gray inputs."""
+    lines = ["* Gustrel interpolator decoder at one code", header_lines(), f"Vdd vdd 0 {vdd}"]
+    pins = []
+    for bit, level in enumerate(bits_of(gray(code), 6)):
+        lines += [f"Vg{bit} g{bit} 0 {level * vdd}", f"Vgb{bit} gb{bit} 0 {(1 - level) * vdd}"]
+        pins += [f"g{bit}", f"gb{bit}"]
+    weights = [f"wb{index}" for index in range(PI_WEIGHT_BITS)]
+    lines.append("XD " + " ".join(pins + weights) + " vdd 0 pi_decode")
+    lines += [".control", "op", "print " + " ".join(f"v({name})" for name in weights), ".endc", ".end", ""]
+    log = run_ngspice(folder, f"pi_decode{code}.sp", "\n".join(lines))
+    text = log.read_text()
+    levels = []
+    for name in weights:
+        value = operating_value(text, f"v({name})")
+        if min(value, vdd - value) > 0.1 * vdd:
+            raise CharacterisationError(f"decoder at code {code}: {name} sits at {value:.3f} V, not a logic level")
+        levels.append(int(value > vdd / 2))
+    return levels
+
+
+def register_conditions(code, weights, vdd):
+    """`.ic` lines that hold every register flop of the pi at its settled content for the code.
+
+    A C2MOS flop leaves its master or its slave floating whenever the clock is static, which is
+    why the pi finds no operating point. Forcing both nodes to the value the flop holds in a
+    settled run gives it one, and the registers then load the same code on every edge.
+    """
+    gray_bits = bits_of(gray(code), 6)
+    contents = {f"xpi.xg{bit}": level for bit, level in enumerate(gray_bits)}
+    for register in ("xwi", "xwq"):
+        contents.update({f"xpi.{register}.xf{index}": level for index, level in enumerate(weights)})
+        contents[f"xpi.{register}.xfa"] = gray_bits[4]
+        contents[f"xpi.{register}.xfb"] = gray_bits[5]
+    conditions = []
+    for flop, level in contents.items():
+        conditions += [f"v({flop}.master)={(1 - level) * vdd:.3f}", f"v({flop}.slave)={level * vdd:.3f}"]
+    return [".ic " + " ".join(conditions[start:start + 8]) for start in range(0, len(conditions), 8)]
 
 
 def pi_phases(folder, vdd):
     schedule = pi_schedule()
-    stop = PI_CLOCK_START + len(schedule) * CLOCK_PERIOD + CLOCK_PERIOD / 4
+    stop = pi_stop(schedule)
     width = CLOCK_PERIOD / 2 - CLOCK_EDGE
-    lines = ["* Gustrel interpolator phase per code", header_lines(), f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})"]
+    weights = decoder_levels(folder, vdd, schedule[0])
+    # Start with uic from the registers' settled content. An operating point with the same
+    # conditions needs gmin stepping and costs about 20 CPU s at tt.
+    lines = ["* Gustrel interpolator phase per code", header_lines(), f"Vdd vdd 0 {vdd}"]
+    lines += register_conditions(schedule[0], weights, vdd)
     for name, delay, invert in (("ckip", 0, False), ("ckin", 0, True), ("ckqp", UI, False), ("ckqn", UI, True)):
         low, high = (vdd, 0) if invert else (0, vdd)
         lines += [f"V{name} {name}_src 0 pulse({low} {high} {PI_CLOCK_START + delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {CLOCK_PERIOD:.6e})",
@@ -627,7 +676,7 @@ def pi_phases(folder, vdd):
 
 
 def reduce_pi(table, schedule, vdd):
-    """Phase per code, from the last two edges of each output before the code changes, referred to the I clock.
+    """Phase per code, from the last two edges of each output that still show the code, referred to the I clock.
 
     ph2, ph4 and ph6 come from the mixers that run 16, 32 and 48 codes ahead of ph0's,
     so each hold gives four codes. Both edges of a hold must be one period apart within
@@ -638,8 +687,10 @@ def reduce_pi(table, schedule, vdd):
     if len(clock) < 2 or abs(np.diff(clock[-2:])[0] - CLOCK_PERIOD) > PERIOD_TOLERANCE:
         raise CharacterisationError("the I clock at the pin is not periodic")
     reference = clock[-1] % CLOCK_PERIOD
-    ends = [change_time(index) for index in range(1, len(schedule)) if schedule[index] != schedule[index - 1]]
-    ends.append(change_time(len(schedule)))
+    # a code is read up to the moment its successor could first reach an output
+    latency = PI_LATENCY_PERIODS * CLOCK_PERIOD
+    ends = [change_time(index) + latency for index in range(1, len(schedule)) if schedule[index] != schedule[index - 1]]
+    ends.append(pi_stop(schedule))
     holds = [schedule[0]] + [schedule[index] for index in range(1, len(schedule)) if schedule[index] != schedule[index - 1]]
 
     phases, sources = {}, {}

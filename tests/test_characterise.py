@@ -154,7 +154,7 @@ def test_idle_check_passes_a_flat_bias_and_fails_a_drift():
 
 # interpolator
 
-def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, late_code=None):
+def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, late_code=None, delay=3):
     """Square clocks whose edges sit at phase_of(code) after the I clock, with one code a period late."""
     count = len(schedule) + 1
     times = np.arange(0, ch.PI_CLOCK_START + count * PERIOD, step)
@@ -170,11 +170,11 @@ def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, late_code=Non
     table["v(ckip)"] = square(clock_edges)
     for name, offset in ch.PI_OUTPUTS.items():
         edges = []
-        # the pins change a quarter period after the I clock and reach the outputs a period later
+        # the pins change a quarter period after the I clock and reach the outputs delay periods later
         for index, edge in enumerate(clock_edges):
-            code = schedule[min(max(index - 1, 0), len(schedule) - 1)]
+            code = schedule[min(max(index - delay, 0), len(schedule) - 1)]
             if code == late_code:
-                code = schedule[index - 4]
+                code = schedule[max(index - delay - 1, 0)]
             edges.append(edge + phase_of((code + offset) % 64))
         table[f"v({name})"] = square(np.array(edges))
     return table
@@ -195,6 +195,26 @@ def test_pi_reduction_fails_a_code_that_has_not_settled():
     table = synthetic_pi_table(schedule, lambda code: (100e-12 + code * PERIOD / 64) % PERIOD, late_code=ch.PI_CODES[1])
     with pytest.raises(CharacterisationError):
         ch.reduce_pi(table, schedule, 1.2)
+
+
+def test_pi_reduction_fails_a_code_that_arrives_early():
+    schedule = ch.pi_schedule()
+    table = synthetic_pi_table(schedule, lambda code: (100e-12 + code * PERIOD / 64) % PERIOD, delay=1)
+    with pytest.raises(CharacterisationError):
+        ch.reduce_pi(table, schedule, 1.2)
+
+
+def test_register_conditions_hold_every_flop_at_its_code():
+    weights = [1] * 5 + [0] * 11
+    lines = ch.register_conditions(5, weights, 1.2)
+    assert all(line.startswith(".ic ") for line in lines)
+    conditions = dict(item.split("=") for line in lines for item in line.split()[1:])
+    assert len(conditions) == 2 * (6 + 2 * 18)
+    # gray(5) = 0b000111
+    assert conditions["v(xpi.xg2.slave)"] == "1.200" and conditions["v(xpi.xg2.master)"] == "0.000"
+    assert conditions["v(xpi.xg3.slave)"] == "0.000" and conditions["v(xpi.xg3.master)"] == "1.200"
+    assert conditions["v(xpi.xwq.xf4.slave)"] == "1.200" and conditions["v(xpi.xwi.xf5.slave)"] == "0.000"
+    assert conditions["v(xpi.xwi.xfa.slave)"] == "0.000"
 
 
 def test_pi_table_interpolates_and_wraps():
