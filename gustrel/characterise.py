@@ -33,7 +33,7 @@ LARGE_SIGNAL_BITS = [1] * 5 + [0] * 5 + [1, 0, 1, 1, 0, 0]
 LARGE_SIGNAL_CODES = (0, 7)
 LARGE_SIGNAL_MAX_STEP = 10e-12
 
-APERTURE_POSITIONS = np.arange(-90e-12, 165e-12 + 1e-15, 15e-12)
+APERTURE_POSITIONS = np.arange(-135e-12, 255e-12 + 1e-15, 15e-12)   # the slow corner reads about 70 ps later than tt
 APERTURE_PULSE_MV = 300.0
 APERTURE_PULSE_EDGE = 5e-12
 APERTURE_PULSE_FLAT = 10e-12
@@ -45,6 +45,7 @@ TRIM_GUESS_MV = 2.0       # mV a code, the centre of each search
 TRIM_SPAN = 50e-3        # either side of the guess, covers 3 mV a code at the slow corner
 TRIM_STEPS = 7
 CLOCK_TO_Q_MV = (5.0, 20.0, 80.0)
+DECISION_CYCLES = 0.95    # ends 60 ps before the next rising edge
 
 PI_CODES = (0, 8)
 PI_PREROLL_PERIODS = 2
@@ -434,9 +435,11 @@ def threshold_decisions(folder, vdd, common_mode, inputs, tag):
     """Decision of the first cycle after the operating point, for each (trim code, input) pair.
 
     Every pair gets its own operating point (alter and a fresh tran), so the DAC reference
-    starts settled and no earlier decision is remembered.
+    starts settled and no earlier decision is remembered. The decision is the latch's
+    content just before the next rising edge, because at the slow corner q still moves
+    through the falling edge for inputs near the threshold.
     """
-    lines, stop = sampler_deck("* Gustrel sampler decision per trim code", vdd, common_mode, "0 0", 0, 0.6,
+    lines, stop = sampler_deck("* Gustrel sampler decision per trim code", vdd, common_mode, "0 0", 0, DECISION_CYCLES,
                                extra=["Vguess guess 0 0", "Bdiff_total diff_total 0 v = v(diff) + v(guess)"])
     lines = [line.replace("v(diff)", "v(diff_total)") if line.startswith(("Bdp", "Bdn")) else line for line in lines]
     probes = ["v(clk)", "v(q)", "v(x1.xtrim.vcas)", "v(ib)"]
@@ -458,7 +461,10 @@ def threshold_decisions(folder, vdd, common_mode, inputs, tag):
         falling = measure.crossings(times, table["v(clk)"], vdd / 2, rising=False)
         if len(falling) != 1:
             raise CharacterisationError(f"trim {code}: {len(falling)} falling clock edges, expected 1")
-        decisions.append(bool(np.interp(falling[0], times, table["v(q)"]) > vdd / 2))
+        held = table["v(q)"][-1]
+        if min(held, vdd - held) > 0.1 * vdd:
+            raise CharacterisationError(f"trim {code} at {level * 1e3:.2f} mV: q holds {held:.3f} V, not a logic level")
+        decisions.append(bool(held > vdd / 2))
     return decisions
 
 
@@ -553,8 +559,6 @@ def sampler(folder, vdd, common_mode):
     result = sampler_aperture(folder, vdd, common_mode)
     thresholds = trim_thresholds(folder, vdd, common_mode)
     table = trim_table(thresholds)
-    bits = [code for code in thresholds if code > 0 and code & (code - 1) == 0]
-    superposition = thresholds[63] - thresholds[0] - sum(thresholds[code] - thresholds[0] for code in bits)
     delays = clock_to_q(folder, vdd, common_mode, thresholds[0])
     tau, intercept = regeneration(delays)
     # smallest input that still resolves before the clock falls and resets the StrongARM
@@ -569,7 +573,6 @@ def sampler(folder, vdd, common_mode):
         "trim_step_mv": float((table[-1] - table[0]) / 126 * 1e3),
         "trim_mv": (table * 1e3).tolist(),
         "trim_measured": {str(code): thresholds[code] * 1e3 for code in sorted(thresholds)},
-        "trim_superposition_error_mv": float(superposition * 1e3),
         "trim_table_note": "linear between the measured codes",
     })
     return result

@@ -1,6 +1,6 @@
 # Block characterisation
 
-`gustrel/characterise.py` measures the AFE, the sampler and the interpolator at one corner through signoff's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and writes one JSON file that the model and the logic bench read. Every figure in it is from the schematic. The tt file is committed as `tests/cases/characterisation_tt.json`, and it names its generator and the run that made it.
+`gustrel/characterise.py` measures the AFE, the sampler and the interpolator at one corner through signoff's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and writes one JSON file that the model and the logic bench read. Every figure in it is from the schematic. The files for tt, slow and fast are committed as `tests/cases/characterisation_CORNER.json`, and each names its generator and the run that made it.
 
 ## What is measured
 
@@ -8,8 +8,8 @@
 |---|---|---|
 | AFE response per code | `afe_ac.sp` | `rx_term`, `afe`, eight real samplers with clocks low and 30 fF of wire a side, driven by a 1 V differential open-circuit source behind 50 ohm a side. One `ac` per code via `alter`, at the 400 harmonics of the 127-bit pattern. |
 | AFE at full swing | `afe_swing.sp` | 800 mVppd source with 80 ps edges driven directly (no channel), codes 0 and 7, each from its own operating point with the far end idle. One real sampler and 7 x 11.5 fF a side stand in for the eight loads. |
-| Sampler aperture | `aperture.sp` | A 300 mV, 10 ps pulse stepped across the clock edge in 15 ps steps, one position per cycle, read on the StrongARM's xp - xm as its common mode falls 50 mV. |
-| Trim table | `decision_pass*.sp` | Bisection of the input threshold at trim 0, +-1, +-4, +-16, +-32 and +-63, all codes in one deck per step, each decision the first after its own operating point. |
+| Sampler aperture | `aperture.sp` | A 300 mV, 10 ps pulse stepped from -135 to +255 ps across the clock edge in 15 ps steps, one position per cycle, read on the StrongARM's xp - xm as its common mode falls 50 mV. |
+| Trim table | `decision_pass*.sp` | Bisection of the input threshold at trim 0, +-1, +-4, +-16, +-32 and +-63, all codes in one deck per step, each decision the first after its own operating point, read as q just before the next rising edge. |
 | Clock-to-q | `clock_to_q.sp` | Inputs of 5, 20 and 80 mV either side of the offset. |
 | Interpolator | `pi_phase.sp` | Codes 0 and 8 on the Gray pins, ph0, ph2, ph4 and ph6 read per hold. |
 
@@ -21,7 +21,9 @@ The sensitivity comes from the regeneration fit: clock-to-q = t0 + tau ln(1 mV /
 
 ## Interpolator
 
-The pi cell has no operating point that ngspice finds (gmin and source stepping both fail after two CPU minutes), so the run starts from a supply ramp with `uic`. From that start ph0 needs about five periods to reach 1250 ps, so the first code is held for seven periods and the last two periods must agree within 1 ps. Each later code is held five periods, because a change on the Gray pins reaches ph0 only in the third period after it (at tt ph0 still showed the old code two periods after the change), and both edges before the next change must again be a period apart within 1 ps. The phase must also move by the code difference within four steps.
+The pi cell has no operating point of its own, because every C2MOS flop leaves its master or its slave floating while its clock is static. We therefore start the transient with `uic` from the registers' settled content at the first code. A small deck runs the decoder alone at that code (`pi_decode0.sp`), and `.ic` holds the master and slave of all 42 flops (the Gray register and both weight registers) at the levels a settled run leaves there. The rest of the cell starts at 0 V and the supply is at its full value from the start. Forcing the same nodes without `uic` also works, but that operating point needs gmin stepping and costs about 20 CPU s at tt.
+
+From this start every output is a period apart within 1 ps after three periods. The first code is held two periods, then the pins go to the second code and stay there five periods. A change on the pins reaches no output within two periods (at tt the last old ph6 edge comes 2.4 periods after the change and the first new ph0 edge 2.7 periods after it), so the first code is read on the last two edges of each output up to two periods after the change. The second code is read on the last two edges before the end, which lies half a period after the last clock edge. The first edge after an eight-code step overshoots by about 10 ps at ph0 and ph2, so those outputs need three new edges. Both edges of every reading must be a period apart within 1 ps, and the phase must move by the code difference within four steps, which fails the run if an output still showed the old code or already showed the new one.
 
 We use a maximum step of 10 ps. At 20 ps the edges moved by up to 3.5 ps, a sixth of a code step, and 5 ps cost half as much again as 10 ps.
 
@@ -37,7 +39,7 @@ The layout follows the shared one, with these additions.
 | `afe_common_mode_v` | AFE output common mode at the operating point, used as the sampler input level |
 | `afe_large_signal` | `delay_ps`, `small_signal_delay_ps` and `excess_delay_ps` per code, and `compression` with `tanh_level_mv`, `fit_rms_mv`, `peak_mv` and `linear_peak_mv` |
 | `sampler.trim_mv` | 127 thresholds for trim -63..63, linear between `trim_measured` |
-| `sampler` extras | `read_delay_ps`, `positions_ps`, `response_mv`, `regeneration_tau_ps`, `clk_to_q_by_input_ps`, `trim_superposition_error_mv` |
+| `sampler` extras | `read_delay_ps`, `positions_ps`, `response_mv`, `regeneration_tau_ps`, `clk_to_q_by_input_ps` |
 | `pi` extras | `measured_code`, `measured_phase_ps`, `measured_output`, `inl_ps`, `step_ps`, `max_step_ps` |
 | `cpu_s` | CPU seconds of each part |
 
