@@ -43,10 +43,40 @@ The layout follows the shared one, with these additions.
 | `pi` extras | `measured_code`, `measured_phase_ps`, `measured_output`, `inl_ps`, `step_ps`, `max_step_ps` |
 | `cpu_s` | CPU seconds of each part |
 
+## CPU and results per corner
+
+CPU seconds of each part, from `signoff sim signoff/lane.toml model --corner CORNER` on the schematic (the tt and fast columns each ran beside one other run). The committed files come from later reruns with the same figures, which ran beside each other and took 173.9 s (tt) and 170.5 s (fast), so contention alone moves these totals by about 30%. The first tt column is the run before the interpolator started from its registers.
+
+| Part | tt before | tt | fast | slow |
+|---|---|---|---|---|
+| AFE AC, eight codes | 15.7 | 17.8 | 10.8 | 13.3 |
+| AFE full swing, codes 0 and 7 | 7.8 | 6.2 | 5.6 | 8.0 |
+| Sampler (aperture, 77 trim decisions, clock-to-q) | 44.3 | 44.4 | 43.7 | failed in the trim search |
+| Interpolator | 123.5 | 65.6 | 82.0 | not reached |
+| Total | 191.3 | 133.9 | 142.0 | |
+
+The interpolator phases at tt moved by at most 0.03 ps and every other tt figure is unchanged.
+
+| Figure (schematic) | tt | fast |
+|---|---|---|
+| Aperture after the clock edge (ps) | 56.1 | 34.6 |
+| Aperture width (ps) | 144.1 | 84.8 |
+| Mean trim step (mV) | 1.89 | 1.26 |
+| Threshold at trim +63 (mV) | 119.4 | 80.3 |
+| Offset at trim 0 (mV) | 1.17 | 0.39 |
+| Clock-to-q at 80 mV (ps) | 366.6 | 230.1 |
+| Interpolator step (ps) | 19.16 | 19.52 |
+| Interpolator INL (ps) | 10.4 | 0.39 |
+| AFE gain at 1.6 GHz, code 0 / 7 (dB) | -4.11 / 12.66 | -3.45 / 12.84 |
+| AFE boost, code 0 / 7 (dB) | 0.83 / 17.31 | 1.70 / 17.77 |
+| AFE large-signal delay, code 0 / 7 (ps) | 86.3 / 66.2 | 48.1 / 33.9 |
+
 ## Design failures met
 
 We first held each code for two and then three periods, assuming the code reached ph0 a period after the pins. At tt ph0 moved only in the third period and ph4 and ph6 not within three, so the reading caught the old code. We now hold five periods, and the reduction also checks that every output moved by about the code difference, because an output still on the old code passes the period check.
 
+At the slow corner (1.14 V, 125 C) the trim search fails. For an input a few mV from the threshold the StrongARM has not resolved when the clock falls, so q is still moving at the read and the bisection returns thresholds that do not rise with the code (trim 0 at -19.5 mV, +1 at +7.5 mV and -1 at +37.8 mV). Reading q just before the next rising edge does not help, because with 2 mV at trim +1 the latch still held 0.41 V there. The sampler's regeneration at slow has to be looked at before the slow file can be made.
+
 ## Known limits
 
-The whole run takes more than the 3 CPU minutes a corner that the plan allows, and most of it is the interpolator's start-up. The trim table is sampled at 11 codes, so the binary steps between them are not seen. The superposition error (the +63 threshold against the sum of its bits) is stored so the model can judge how far a bit-weight table would be off.
+The trim search is now the second largest part. Each decision needs its own operating point, and putting the eleven codes of one step in a single transient with eleven samplers cost 9.2 CPU s against 6.5 s for eleven separate transients, so we kept one transient per decision. The trim table is sampled at 11 codes, so the binary steps between them are not seen. There is no slow file yet.
