@@ -1,0 +1,492 @@
+// Bring-up sequencer
+//
+// After reset we calibrate all eight samplers at once with cal asserted, by a
+// successive approximation of each trim on the majority of 64 decisions, and
+// stop for good if a search ends at a DAC end still one-sided. We then lock the
+// CDR at acquisition gains, check the edge alignment, and for every equaliser
+// code relock and search the upper and lower error-free trim of each data
+// sampler. The code whose narrowest window is widest is kept, the data samplers
+// are centred in their own windows, the edge samplers follow their mean shift,
+// and lock is reported after 64 clean words.
+module gustrel_seq (
+  input  logic              clk_i,
+  input  logic              rst_ni,
+  input  logic              start_i,
+  input  logic [2:0]        start_code_i,
+  input  logic [31:0]       data_i,
+  input  logic [31:0]       edge_i,
+  input  logic [31:0]       mismatch_i,
+  input  logic              synced_i,
+  input  logic              word_ok_i,
+  input  logic              window_done_i,
+  input  logic              cdr_locked_i,
+  input  logic              misaligned_i,
+  output logic [2:0]        eq_code_o,
+  output logic [7:0][6:0]   trim_o,
+  output logic              cal_o,
+  output logic              cdr_enable_o,
+  output logic              cdr_track_o,
+  output logic              cdr_restart_o,
+  output logic              search_o,
+  output logic              lock_o,
+  output logic [7:0]        cal_fail_o,
+  output logic              align_fail_o,
+  output logic [3:0]        state_o,
+  output logic [2:0]        trained_code_o,
+  output logic [6:0]        score_o,
+  output logic [3:0]        retries_o
+);
+
+  typedef enum logic [3:0] {
+    Calibrate, Halt, FirstLock, Relock, WaitSync, Probe, Score, FinalLock, DataLock, Locked
+  } state_e;
+
+  // Cycle counts
+  localparam int unsigned Discard        = 6;
+  localparam int unsigned CalWords       = 8;
+  localparam int unsigned ProbeWords     = 16;
+  localparam int unsigned Probes         = 7;
+  localparam int unsigned CleanWords     = 64;
+  localparam int unsigned FirstLockLimit = 512;
+  localparam int unsigned RelockLimit    = 320;
+  localparam int unsigned SyncLimit      = 128;
+  localparam int unsigned FinalLimit     = 512;
+  localparam int unsigned DataLimit      = 512;
+
+  localparam logic signed [7:0] TrimMax = 8'sd63;
+  localparam logic signed [7:0] TrimMin = -8'sd63;
+
+  function automatic logic [3:0] sampler_ones(input logic [31:0] bits, input int unsigned k);
+    logic [3:0] count;
+    count = '0;
+    for (int j = 0; j < 8; j++) begin
+      count = count + 4'(bits[k + 4*j]);
+    end
+    return count;
+  endfunction
+
+  function automatic logic signed [7:0] clamp_trim(input logic signed [8:0] value);
+    if (value > 9'sd63) begin
+      return TrimMax;
+    end else if (value < -9'sd63) begin
+      return TrimMin;
+    end
+    return 8'(value);
+  endfunction
+
+  state_e state_q, state_d;
+  logic [9:0] timer_q, timer_d;
+  logic [2:0] step_q, step_d;
+  logic       side_q, side_d;
+  logic [2:0] code_q, code_d;
+  logic       restart_q, restart_d;
+  logic [7:0] cal_fail_q, cal_fail_d;
+  logic       align_fail_q, align_fail_d;
+  logic [3:0] retries_q, retries_d;
+  logic [6:0] clean_q, clean_d;
+
+  logic [6:0] sar_q [8], sar_d [8];
+  logic [6:0] ones_q [8], ones_d [8];
+  logic signed [7:0] cal_trim_q [8], cal_trim_d [8];
+  logic signed [7:0] trim_q [8], trim_d [8];
+
+  logic signed [7:0] low_q [4], low_d [4], high_q [4], high_d [4];
+  logic signed [7:0] upper_q [4], upper_d [4], lower_q [4], lower_d [4];
+  logic signed [7:0] best_upper_q [4], best_upper_d [4];
+  logic signed [7:0] best_lower_q [4], best_lower_d [4];
+  logic [3:0] probe_error_q, probe_error_d;
+  logic [6:0] best_score_q, best_score_d;
+  logic [2:0] best_code_q, best_code_d;
+  logic       have_best_q, have_best_d;
+  logic       code_failed_q, code_failed_d;
+
+  // Probe helpers
+  logic [3:0] error_now;
+  logic signed [7:0] middle [4];
+  logic [6:0] width [4];
+  logic [6:0] code_score;
+  logic signed [7:0] centre [4];
+  logic signed [8:0] shift_sum;
+  logic signed [7:0] mean_shift;
+
+  for (genvar k = 0; k < 4; k++) begin : gen_probe
+    logic signed [8:0] span;
+    assign error_now[k] = probe_error_q[k] || !synced_i ||
+                          ((mismatch_i & (32'h1111_1111 << k)) != '0);
+    assign span         = 9'(low_q[k]) + 9'(high_q[k]) + 9'(!side_q);
+    assign middle[k]    = 8'(span >>> 1);
+    assign width[k]     = code_failed_q ? 7'd0 : 7'(upper_q[k] - lower_q[k]);
+  end
+
+  always_comb begin
+    code_score = width[0];
+    for (int k = 1; k < 4; k++) begin
+      if (width[k] < code_score) begin
+        code_score = width[k];
+      end
+    end
+  end
+
+  // Centring on the kept code
+  always_comb begin
+    shift_sum = '0;
+    for (int k = 0; k < 4; k++) begin
+      if (best_upper_q[k] != TrimMax && best_lower_q[k] != TrimMin) begin
+        centre[k] = 8'((9'(best_upper_q[k]) + 9'(best_lower_q[k])) >>> 1);
+      end else begin
+        centre[k] = cal_trim_q[k];
+      end
+      shift_sum = shift_sum + 9'(centre[k]) - 9'(cal_trim_q[k]);
+    end
+    mean_shift = 8'(shift_sum >>> 2);
+  end
+
+  // Next state
+  always_comb begin
+    state_d       = state_q;
+    timer_d       = timer_q + 10'd1;
+    step_d        = step_q;
+    side_d        = side_q;
+    code_d        = code_q;
+    restart_d     = 1'b0;
+    cal_fail_d    = cal_fail_q;
+    align_fail_d  = align_fail_q;
+    retries_d     = retries_q;
+    clean_d       = clean_q;
+    for (int k = 0; k < 8; k++) begin
+      sar_d[k]      = sar_q[k];
+      ones_d[k]     = ones_q[k];
+      cal_trim_d[k] = cal_trim_q[k];
+      trim_d[k]     = trim_q[k];
+    end
+    for (int k = 0; k < 4; k++) begin
+      low_d[k]        = low_q[k];
+      high_d[k]       = high_q[k];
+      upper_d[k]      = upper_q[k];
+      lower_d[k]      = lower_q[k];
+      best_upper_d[k] = best_upper_q[k];
+      best_lower_d[k] = best_lower_q[k];
+    end
+    probe_error_d = probe_error_q;
+    best_score_d  = best_score_q;
+    best_code_d   = best_code_q;
+    have_best_d   = have_best_q;
+    code_failed_d = code_failed_q;
+
+    unique case (state_q)
+      Calibrate: begin
+        if (timer_q >= 10'(Discard)) begin
+          for (int k = 0; k < 4; k++) begin
+            ones_d[k]   = ones_q[k] + 7'(sampler_ones(data_i, k));
+            ones_d[k+4] = ones_q[k+4] + 7'(sampler_ones(edge_i, k));
+          end
+        end
+        if (timer_q == 10'(Discard + CalWords - 1)) begin
+          timer_d = '0;
+          for (int k = 0; k < 8; k++) begin
+            // Mostly ones means the threshold is still below the offset
+            if (ones_d[k] <= 7'd32) begin
+              sar_d[k][step_q] = 1'b0;
+            end
+            ones_d[k] = '0;
+            if (step_q != 3'd0) begin
+              sar_d[k][step_q - 3'd1] = 1'b1;
+            end
+            trim_d[k] = (sar_d[k] == 7'd0) ? TrimMin : signed'(8'(sar_d[k]) - 8'sd64);
+          end
+          if (step_q != 3'd0) begin
+            step_d = step_q - 3'd1;
+          end else begin
+            for (int k = 0; k < 8; k++) begin
+              cal_fail_d[k] = (sar_d[k] == 7'd127) || (sar_d[k] == 7'd0);
+              cal_trim_d[k] = trim_d[k];
+            end
+            if (cal_fail_d != '0) begin
+              state_d = Halt;
+            end else begin
+              state_d   = FirstLock;
+              restart_d = 1'b1;
+            end
+          end
+        end
+      end
+
+      Halt: begin
+        timer_d = timer_q;
+      end
+
+      FirstLock: begin
+        if ((window_done_i && cdr_locked_i) || timer_q == 10'(FirstLockLimit - 1)) begin
+          if (misaligned_i) begin
+            align_fail_d = 1'b1;
+            state_d      = Halt;
+          end else begin
+            state_d       = Relock;
+            code_d        = '0;
+            restart_d     = 1'b1;
+            have_best_d   = 1'b0;
+            code_failed_d = 1'b0;
+          end
+        end
+      end
+
+      Relock: begin
+        if (window_done_i && cdr_locked_i) begin
+          state_d = WaitSync;
+        end else if (timer_q == 10'(RelockLimit - 1)) begin
+          state_d       = Score;
+          code_failed_d = 1'b1;
+        end
+      end
+
+      WaitSync: begin
+        if (synced_i) begin
+          state_d       = Probe;
+          side_d        = 1'b0;
+          step_d        = '0;
+          probe_error_d = '0;
+          for (int k = 0; k < 4; k++) begin
+            low_d[k]  = cal_trim_q[k];
+            high_d[k] = TrimMax;
+          end
+        end else if (timer_q == 10'(SyncLimit - 1)) begin
+          state_d       = Score;
+          code_failed_d = 1'b1;
+        end
+      end
+
+      // Upper side first, then lower; the error-free end is kept in low or high
+      Probe: begin
+        for (int k = 0; k < 4; k++) begin
+          trim_d[k] = middle[k];
+        end
+        if (timer_q >= 10'(Discard)) begin
+          probe_error_d = error_now;
+        end
+        if (timer_q == 10'(Discard + ProbeWords - 1)) begin
+          timer_d       = '0;
+          probe_error_d = '0;
+          for (int k = 0; k < 4; k++) begin
+            if (low_q[k] < high_q[k]) begin
+              if (!side_q) begin
+                if (error_now[k]) high_d[k] = middle[k] - 8'sd1;
+                else              low_d[k]  = middle[k];
+              end else begin
+                if (error_now[k]) low_d[k]  = middle[k] + 8'sd1;
+                else              high_d[k] = middle[k];
+              end
+            end
+          end
+          if (step_q != 3'(Probes - 1)) begin
+            step_d = step_q + 3'd1;
+          end else if (!side_q) begin
+            step_d = '0;
+            side_d = 1'b1;
+            for (int k = 0; k < 4; k++) begin
+              upper_d[k] = low_d[k];
+              low_d[k]   = TrimMin;
+              high_d[k]  = cal_trim_q[k];
+            end
+          end else begin
+            state_d = Score;
+            for (int k = 0; k < 4; k++) begin
+              lower_d[k] = high_d[k];
+            end
+          end
+        end
+      end
+
+      // Ties keep the lower code because codes are tried upwards
+      Score: begin
+        for (int k = 0; k < 4; k++) begin
+          trim_d[k] = cal_trim_q[k];
+        end
+        if (!have_best_q || code_score > best_score_q) begin
+          have_best_d  = 1'b1;
+          best_score_d = code_score;
+          best_code_d  = code_q;
+          for (int k = 0; k < 4; k++) begin
+            best_upper_d[k] = code_failed_q ? cal_trim_q[k] : upper_q[k];
+            best_lower_d[k] = code_failed_q ? cal_trim_q[k] : lower_q[k];
+          end
+        end
+        code_failed_d = 1'b0;
+        restart_d     = 1'b1;
+        if (code_q != 3'd7) begin
+          code_d  = code_q + 3'd1;
+          state_d = Relock;
+        end else begin
+          state_d = FinalLock;
+        end
+      end
+
+      FinalLock: begin
+        for (int k = 0; k < 4; k++) begin
+          trim_d[k]   = centre[k];
+          trim_d[k+4] = clamp_trim(9'(cal_trim_q[k+4]) + 9'(mean_shift));
+        end
+        clean_d = '0;
+        if (window_done_i && cdr_locked_i) begin
+          if (misaligned_i) begin
+            align_fail_d = 1'b1;
+            state_d      = Halt;
+          end else begin
+            state_d = DataLock;
+          end
+        end else if (timer_q == 10'(FinalLimit - 1)) begin
+          state_d = FirstLock;
+        end
+      end
+
+      DataLock: begin
+        clean_d = word_ok_i ? clean_q + 7'd1 : '0;
+        if (clean_q == 7'(CleanWords - 1) && word_ok_i) begin
+          state_d = Locked;
+        end else if (timer_q == 10'(DataLimit - 1)) begin
+          state_d = FirstLock;
+        end
+      end
+
+      Locked: begin
+        timer_d = timer_q;
+      end
+
+      default: state_d = Halt;
+    endcase
+
+    // Retry from the first lock with calibrated trims
+    if (state_d == FirstLock && state_q != FirstLock) begin
+      restart_d = 1'b1;
+      for (int k = 0; k < 8; k++) begin
+        trim_d[k] = cal_trim_d[k];
+      end
+      if (state_q != Calibrate && retries_q != 4'hf) begin
+        retries_d = retries_q + 4'd1;
+      end
+    end
+
+    if (state_d != state_q) begin
+      timer_d = '0;
+    end
+
+    if (start_i) begin
+      state_d      = Calibrate;
+      timer_d      = '0;
+      step_d       = 3'd6;
+      cal_fail_d   = '0;
+      align_fail_d = 1'b0;
+      retries_d    = '0;
+      for (int k = 0; k < 8; k++) begin
+        sar_d[k]      = 7'd64;
+        ones_d[k]     = '0;
+        trim_d[k]     = '0;
+        cal_trim_d[k] = '0;
+      end
+    end
+  end
+
+  // Sequence and search state
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q       <= Calibrate;
+      timer_q       <= '0;
+      step_q        <= 3'd6;
+      side_q        <= 1'b0;
+      code_q        <= '0;
+      restart_q     <= 1'b0;
+      cal_fail_q    <= '0;
+      align_fail_q  <= 1'b0;
+      retries_q     <= '0;
+      clean_q       <= '0;
+      probe_error_q <= '0;
+      best_score_q  <= '0;
+      best_code_q   <= '0;
+      have_best_q   <= 1'b0;
+      code_failed_q <= 1'b0;
+    end else begin
+      state_q       <= state_d;
+      timer_q       <= timer_d;
+      step_q        <= step_d;
+      side_q        <= side_d;
+      code_q        <= code_d;
+      restart_q     <= restart_d;
+      cal_fail_q    <= cal_fail_d;
+      align_fail_q  <= align_fail_d;
+      retries_q     <= retries_d;
+      clean_q       <= clean_d;
+      probe_error_q <= probe_error_d;
+      best_score_q  <= best_score_d;
+      best_code_q   <= best_code_d;
+      have_best_q   <= have_best_d;
+      code_failed_q <= code_failed_d;
+    end
+  end
+
+  // Trims and calibration
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      for (int k = 0; k < 8; k++) begin
+        sar_q[k]      <= 7'd64;
+        ones_q[k]     <= '0;
+        cal_trim_q[k] <= '0;
+        trim_q[k]     <= '0;
+      end
+    end else begin
+      for (int k = 0; k < 8; k++) begin
+        sar_q[k]      <= sar_d[k];
+        ones_q[k]     <= ones_d[k];
+        cal_trim_q[k] <= cal_trim_d[k];
+        trim_q[k]     <= trim_d[k];
+      end
+    end
+  end
+
+  // Window bounds
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      for (int k = 0; k < 4; k++) begin
+        low_q[k]        <= '0;
+        high_q[k]       <= '0;
+        upper_q[k]      <= '0;
+        lower_q[k]      <= '0;
+        best_upper_q[k] <= '0;
+        best_lower_q[k] <= '0;
+      end
+    end else begin
+      for (int k = 0; k < 4; k++) begin
+        low_q[k]        <= low_d[k];
+        high_q[k]       <= high_d[k];
+        upper_q[k]      <= upper_d[k];
+        lower_q[k]      <= lower_d[k];
+        best_upper_q[k] <= best_upper_d[k];
+        best_lower_q[k] <= best_lower_d[k];
+      end
+    end
+  end
+
+  // Outputs
+  always_comb begin
+    for (int k = 0; k < 8; k++) begin
+      trim_o[k] = 7'(trim_q[k]);
+    end
+    unique case (state_q)
+      FirstLock:                  eq_code_o = start_code_i;
+      FinalLock, DataLock, Locked: eq_code_o = best_code_q;
+      default:                    eq_code_o = code_q;
+    endcase
+  end
+
+  assign cal_o          = state_q == Calibrate;
+  assign cdr_enable_o   = state_q != Calibrate && state_q != Halt;
+  assign cdr_track_o    = state_q != FirstLock;
+  assign cdr_restart_o  = restart_q;
+  assign search_o       = state_q == Probe;
+  assign lock_o         = state_q == Locked;
+  assign cal_fail_o     = cal_fail_q;
+  assign align_fail_o   = align_fail_q;
+  assign state_o        = state_q;
+  assign trained_code_o = best_code_q;
+  assign score_o        = best_score_q;
+  assign retries_o      = retries_q;
+
+endmodule
