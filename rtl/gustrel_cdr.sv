@@ -145,7 +145,7 @@ module gustrel_cdr #(
 
   // Lock and alignment windows
   logic [5:0]  window_q;
-  logic signed [AccWidth-1:0] residue_q, residue_d, integ_start_q;
+  logic signed [AccWidth-1:0] residue_q, residue_d;
   logic signed [11:0] vote_sum_q, vote_sum_d;
   logic [11:0] vote_total_q, vote_total_d;
   logic [11:0] flat_total_q, flat_total_d, flat_bad_q, flat_bad_d;
@@ -156,7 +156,8 @@ module gustrel_cdr #(
   logic        window_done_q;
 
   assign window_end   = window_q == 6'd63;
-  assign residue_d    = residue_q + delta - integ_start_q;
+  // Residue of the phase once the integral path's own ramp is taken out
+  assign residue_d    = residue_q + delta - integ_q;
   assign residue_bad_d = residue_bad_q || (residue_d > TwoSteps) || (residue_d < -TwoSteps);
   assign vote_sum_d   = vote_sum_q + 12'(vote);
   assign vote_total_d = vote_total_q + 12'(early_count) + 12'(late_count);
@@ -183,7 +184,6 @@ module gustrel_cdr #(
       window_q      <= '0;
       residue_q     <= '0;
       residue_bad_q <= 1'b0;
-      integ_start_q <= '0;
       vote_sum_q    <= '0;
       vote_total_q  <= '0;
       flat_total_q  <= '0;
@@ -199,7 +199,6 @@ module gustrel_cdr #(
         window_q      <= (restart_i || !enable_i) ? 6'd0 : window_q + 6'd1;
         residue_q     <= '0;
         residue_bad_q <= 1'b0;
-        integ_start_q <= integ_d;
         vote_sum_q    <= '0;
         vote_total_q  <= '0;
         flat_total_q  <= '0;

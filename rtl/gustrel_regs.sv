@@ -48,7 +48,7 @@ module gustrel_regs (
   localparam logic [5:0] AddrEdgeTrims  = 6'h0c;
   localparam logic [5:0] AddrLockCycles = 6'h0d;
 
-  localparam logic [15:0] GainsReset = 16'hb4_92;
+  localparam logic [15:0] GainsReset = 16'hc4_a3;
 
   function automatic logic [5:0] popcount(input logic [31:0] bits);
     logic [5:0] count;

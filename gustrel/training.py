@@ -1,0 +1,298 @@
+"""Training of the lane logic in Icarus, through cocotb, around the bit-level front end."""
+
+import json
+import os
+import resource
+from collections import deque
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+SOURCES = [RTL / f"{name}.sv" for name in (
+    "gustrel_logic", "gustrel_gearbox", "gustrel_prbs7_check", "gustrel_cdr", "gustrel_seq",
+    "gustrel_regs")]
+TOP = "gustrel_logic"
+CASE_VARIABLE = "GUSTREL_TRAINING_CASE"
+
+CLOCK_NS = 10.0
+HALF_WORD = 16
+
+# Register map
+ADDR_CONTROL = 0x00
+ADDR_GAINS = 0x01
+ADDR_START_CODE = 0x02
+ADDR_STATUS = 0x08
+ADDR_ERRORS = 0x09
+ADDR_CODES = 0x0A
+STATE_NAMES = ("calibrate", "halt", "first_lock", "relock", "wait_sync", "probe", "score",
+               "final_lock", "data_lock", "locked")
+HALT = STATE_NAMES.index("halt")
+
+
+class TrainingError(RuntimeError):
+    pass
+
+
+def gray_to_binary(gray):
+    code = gray
+    shift = gray >> 1
+    while shift:
+        code ^= shift
+        shift >>= 1
+    return code
+
+
+def unpack_trims(bus):
+    """Eight signed trims from the 56-bit sign and magnitude bus, d0 first."""
+    trims = []
+    for sampler in range(8):
+        field = (bus >> (7 * sampler)) & 0x7F
+        magnitude = field & 0x3F
+        trims.append(magnitude if field & 0x40 else -magnitude)
+    return trims
+
+
+def decode_status(status):
+    return {
+        "cal_fail": status & 0xFF,
+        "align_fail": bool(status >> 8 & 1),
+        "inverted": bool(status >> 9 & 1),
+        "cdr_lock": bool(status >> 10 & 1),
+        "lock": bool(status >> 11 & 1),
+        "synced": bool(status >> 12 & 1),
+        "state": status >> 16 & 0xF,
+        "retries": status >> 20 & 0xF,
+    }
+
+
+def load_characterisation(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"characterisation {path} is missing")
+    with path.open() as handle:
+        characterisation = json.load(handle)
+    if not isinstance(characterisation, dict) or "sampler" not in characterisation:
+        raise TrainingError(f"characterisation {path} has no sampler section")
+    return characterisation
+
+
+def train(characterisation, work, channel="long", seed=1, ppm=0.0, sampler_offset_mv=None,
+          afe_offset_mv=0.0, cal_sees_afe_offset=True, pattern="prbs7", pad_open=None,
+          noise_mv_rms=None, edge_shift_bits=0, start_code=None, gains=None, demux_delay=3,
+          max_us=120.0, after_lock_cycles=300):
+    """Run the logic from reset to lock (or to max_us) on one channel and return its figures.
+
+    characterisation is the path of a characterisation JSON file. pad_open is
+    (sampler, "upper" or "lower"), edge_shift_bits delays the edge words against the
+    data words, demux_delay is the demux latency in half words.
+    """
+    from cocotb_tools.runner import get_runner
+
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    result_path = work / "result.json"
+    result_path.unlink(missing_ok=True)
+    case = {
+        "characterisation": str(Path(characterisation).resolve()),
+        "channel": channel, "seed": int(seed), "ppm": float(ppm),
+        "sampler_offset_mv": None if sampler_offset_mv is None else [float(v) for v in sampler_offset_mv],
+        "afe_offset_mv": float(afe_offset_mv), "cal_sees_afe_offset": bool(cal_sees_afe_offset),
+        "pattern": pattern, "pad_open": None if pad_open is None else list(pad_open),
+        "noise_mv_rms": noise_mv_rms, "edge_shift_bits": int(edge_shift_bits),
+        "start_code": start_code, "gains": gains, "demux_delay": int(demux_delay),
+        "max_us": float(max_us), "after_lock_cycles": int(after_lock_cycles),
+        "result": str(result_path),
+    }
+    load_characterisation(case["characterisation"])
+    case_path = work / "case.json"
+    case_path.write_text(json.dumps(case, indent=1))
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner = get_runner("icarus")
+    runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=work / "sim_build",
+                 timescale=("1ns", "1ps"), log_file=work / "build.log")
+    python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+    runner.test(test_module="gustrel.training", hdl_toplevel=TOP, build_dir=work / "sim_build",
+                test_dir=work,
+                extra_env={CASE_VARIABLE: str(case_path), "PYTHONPATH": python_path,
+                           "COCOTB_REWRITE_ASSERTION_FILES": ""},
+                log_file=work / "sim.log")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    if not result_path.is_file():
+        raise TrainingError(f"the simulation wrote no result, see {work / 'sim.log'}")
+    result = json.loads(result_path.read_text())
+    result["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return result
+
+
+# Simulation side, run by cocotb inside Icarus
+
+class DemuxModel:
+    """Half words from the front end, delayed as the demux delays them."""
+
+    def __init__(self, front_end, delay, edge_shift_bits):
+        self.front_end = front_end
+        zeros = np.zeros(HALF_WORD, dtype=np.uint8)
+        self.queue = deque([(zeros, zeros)] * delay)
+        self.edge_shift_bits = edge_shift_bits
+        self.edge_previous = zeros
+
+    def half_word(self, eq_code, pi_code, trims, cal):
+        data, edges = self.front_end.half_word(eq_code, pi_code, trims, cal)
+        if self.edge_shift_bits:
+            stream = np.concatenate([self.edge_previous, edges])
+            self.edge_previous = edges
+            edges = stream[HALF_WORD - self.edge_shift_bits: 2 * HALF_WORD - self.edge_shift_bits]
+        self.queue.append((data, edges))
+        return self.queue.popleft()
+
+
+def pack(bits):
+    return int(np.dot(bits.astype(np.int64), 1 << np.arange(bits.size, dtype=np.int64)))
+
+
+async def simulate(dut, case):
+    from cocotb.triggers import Timer
+
+    from gustrel.frontend import FrontEnd
+
+    options = {}
+    if case["noise_mv_rms"] is not None:
+        options["noise_mv_rms"] = case["noise_mv_rms"]
+    front_end = FrontEnd(
+        load_characterisation(case["characterisation"]), channel=case["channel"], seed=case["seed"],
+        ppm=case["ppm"], sampler_offset_mv=None if case["sampler_offset_mv"] is None else np.array(case["sampler_offset_mv"]),
+        afe_offset_mv=case["afe_offset_mv"], pattern=case["pattern"],
+        pad_open=None if case["pad_open"] is None else tuple(case["pad_open"]),
+        cal_sees_afe_offset=case["cal_sees_afe_offset"], **options)
+    demux = DemuxModel(front_end, case["demux_delay"], case["edge_shift_bits"])
+    quarter = CLOCK_NS / 4
+
+    def outputs():
+        return (int(dut.eq_code_o.value.to_unsigned()),
+                gray_to_binary(int(dut.pi_code_o.value.to_unsigned())),
+                unpack_trims(int(dut.trim_o.value.to_unsigned())),
+                bool(int(dut.cal_o.value)))
+
+    # Reset with every input at a legal level
+    dut.clk_i.value = 0
+    dut.rst_ni.value = 0
+    dut.dout_i.value = 0
+    dut.eout_i.value = 0
+    dut.reg_addr_i.value = ADDR_STATUS
+    dut.reg_wdata_i.value = 0
+    dut.reg_write_i.value = 0
+    reset_cycles = 8
+    setup = []
+    if case["start_code"] is not None:
+        setup.append((ADDR_START_CODE, int(case["start_code"])))
+    if case["gains"] is not None:
+        setup.append((ADDR_GAINS, int(case["gains"])))
+    if setup:
+        setup.append((ADDR_CONTROL, 1))
+
+    trace = {"time_us": [], "eq_code": [], "pi_code": [], "errors": [], "state": []}
+    release_ns = None
+    lock_ns = None
+    locked_cycles = 0
+    halt_cycles = 0
+    errors = 0
+    status = decode_status(0)
+    max_cycles = int(case["max_us"] * 1000 / CLOCK_NS) + reset_cycles
+
+    for cycle in range(max_cycles):
+        now_ns = cycle * CLOCK_NS
+        dut.clk_i.value = 1
+        await Timer(quarter, "ns")
+
+        if cycle == reset_cycles:
+            dut.rst_ni.value = 1
+            release_ns = now_ns + quarter
+        if release_ns is not None:
+            status = decode_status(int(dut.reg_rdata_o.value.to_unsigned()))
+        # A write is held over the next rising edge
+        dut.reg_write_i.value = 0
+        writing = release_ns is not None and bool(setup) and cycle > reset_cycles + 2
+        if writing:
+            address, value = setup.pop(0)
+            dut.reg_addr_i.value = address
+            dut.reg_wdata_i.value = value
+            dut.reg_write_i.value = 1
+        else:
+            dut.reg_addr_i.value = ADDR_ERRORS
+
+        eq_code, pi_code, trims, cal = outputs()
+        data, edges = demux.half_word(eq_code, pi_code, trims, cal)
+        dut.dout_i.value = pack(data)
+        dut.eout_i.value = pack(edges)
+        await Timer(quarter, "ns")
+
+        dut.clk_i.value = 0
+        await Timer(quarter, "ns")
+        if not writing:
+            if release_ns is not None:
+                errors = int(dut.reg_rdata_o.value.to_unsigned())
+            dut.reg_addr_i.value = ADDR_STATUS
+        data, edges = demux.half_word(eq_code, pi_code, trims, cal)
+        dut.dout_i.value = pack(data)
+        dut.eout_i.value = pack(edges)
+        await Timer(quarter, "ns")
+
+        if release_ns is None:
+            continue
+        trace["time_us"].append((now_ns - release_ns) / 1000)
+        trace["eq_code"].append(eq_code)
+        trace["pi_code"].append(pi_code)
+        trace["errors"].append(errors)
+        trace["state"].append(status["state"])
+
+        lock = bool(int(dut.lock_o.value))
+        if lock and lock_ns is None:
+            lock_ns = now_ns
+        if lock_ns is not None:
+            locked_cycles += 1
+            if locked_cycles > case["after_lock_cycles"]:
+                break
+        halt_cycles = halt_cycles + 1 if status["state"] == HALT else 0
+        if halt_cycles > 500:
+            break
+
+    dut.reg_addr_i.value = ADDR_CODES
+    await Timer(1, "ns")
+    codes = int(dut.reg_rdata_o.value.to_unsigned())
+    dut.reg_addr_i.value = ADDR_STATUS
+    await Timer(1, "ns")
+    status = decode_status(int(dut.reg_rdata_o.value.to_unsigned()))
+    eq_code, pi_code, trims, cal = outputs()
+
+    result = {
+        "locked": lock_ns is not None,
+        "train_us": None if lock_ns is None else (lock_ns - release_ns) / 1000,
+        "eq_code": eq_code,
+        "trained_code": codes >> 8 & 0x7,
+        "score": codes >> 24 & 0x7F,
+        "pi_code": pi_code,
+        "trims": trims,
+        "cal_fail": status["cal_fail"],
+        "align_fail": status["align_fail"],
+        "inverted": status["inverted"],
+        "state": STATE_NAMES[status["state"]] if status["state"] < len(STATE_NAMES) else status["state"],
+        "retries": status["retries"],
+        "errors": errors,
+        "bits_after_lock": 32 * max(locked_cycles - 1, 0),
+        "simulated_us": trace["time_us"][-1] if trace["time_us"] else 0.0,
+        "trace": trace,
+    }
+    cocotb.log.info("training result: locked %s in %s us", result["locked"], result["train_us"])
+    return result
+
+
+@cocotb.test()
+async def training(dut):
+    case = json.loads(Path(os.environ[CASE_VARIABLE]).read_text())
+    result = await simulate(dut, case)
+    Path(case["result"]).write_text(json.dumps(result))
