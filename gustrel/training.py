@@ -81,13 +81,14 @@ def load_characterisation(path):
 
 def train(characterisation, work, channel="long", seed=1, ppm=0.0, sampler_offset_mv=None,
           afe_offset_mv=0.0, cal_sees_afe_offset=True, pattern="prbs7", pad_open=None,
-          noise_mv_rms=None, edge_shift_bits=0, start_code=None, gains=None, demux_delay=3,
-          max_us=120.0, after_lock_cycles=300):
+          noise_mv_rms=None, swing=1.0, edge_shift_bits=0, start_code=None, gains=None,
+          demux_delay=3, max_us=120.0, after_lock_cycles=300):
     """Run the logic from reset to lock (or to max_us) on one channel and return its figures.
 
     characterisation is the path of a characterisation JSON file. pad_open is
-    (sampler, "upper" or "lower"), edge_shift_bits delays the edge words against the
-    data words, demux_delay is the demux latency in half words.
+    (sampler, "upper" or "lower"), swing scales the far end's level, edge_shift_bits
+    delays the edge words against the data words, and demux_delay is the demux
+    latency in half words.
     """
     from cocotb_tools.runner import get_runner
 
@@ -101,7 +102,7 @@ def train(characterisation, work, channel="long", seed=1, ppm=0.0, sampler_offse
         "sampler_offset_mv": None if sampler_offset_mv is None else [float(v) for v in sampler_offset_mv],
         "afe_offset_mv": float(afe_offset_mv), "cal_sees_afe_offset": bool(cal_sees_afe_offset),
         "pattern": pattern, "pad_open": None if pad_open is None else list(pad_open),
-        "noise_mv_rms": noise_mv_rms, "edge_shift_bits": int(edge_shift_bits),
+        "noise_mv_rms": noise_mv_rms, "swing": float(swing), "edge_shift_bits": int(edge_shift_bits),
         "start_code": start_code, "gains": gains, "demux_delay": int(demux_delay),
         "max_us": float(max_us), "after_lock_cycles": int(after_lock_cycles),
         "result": str(result_path),
@@ -151,6 +152,19 @@ class DemuxModel:
         return self.queue.popleft()
 
 
+def scaled_pulses(characterisation, channel, swing):
+    """Pulse responses of every equaliser code for a far end at swing times its level."""
+    from gustrel import pulse
+
+    pulses = {}
+    for eq_code in range(8):
+        # Same response and cut as the front end builds for itself
+        response = pulse.pulse_response(characterisation, channel, eq_code, coupling=False).truncated(3e-4)
+        pulses[eq_code] = pulse.PulseResponse(response.time_step, response.voltage * swing,
+                                              response.coupling_tau, response.eq_code)
+    return pulses
+
+
 def pack(bits):
     return int(np.dot(bits.astype(np.int64), 1 << np.arange(bits.size, dtype=np.int64)))
 
@@ -160,11 +174,14 @@ async def simulate(dut, case):
 
     from gustrel.frontend import FrontEnd
 
+    characterisation = load_characterisation(case["characterisation"])
     options = {}
     if case["noise_mv_rms"] is not None:
         options["noise_mv_rms"] = case["noise_mv_rms"]
+    if case["swing"] != 1.0:
+        options["pulses"] = scaled_pulses(characterisation, case["channel"], case["swing"])
     front_end = FrontEnd(
-        load_characterisation(case["characterisation"]), channel=case["channel"], seed=case["seed"],
+        characterisation, channel=case["channel"], seed=case["seed"],
         ppm=case["ppm"], sampler_offset_mv=None if case["sampler_offset_mv"] is None else np.array(case["sampler_offset_mv"]),
         afe_offset_mv=case["afe_offset_mv"], pattern=case["pattern"],
         pad_open=None if case["pad_open"] is None else tuple(case["pad_open"]),
@@ -196,6 +213,7 @@ async def simulate(dut, case):
         setup.append((ADDR_CONTROL, 1))
 
     trace = {"time_us": [], "eq_code": [], "pi_code": [], "errors": [], "state": []}
+    cal_trims = None
     release_ns = None
     lock_ns = None
     locked_cycles = 0
@@ -249,6 +267,8 @@ async def simulate(dut, case):
         trace["pi_code"].append(pi_code)
         trace["errors"].append(errors)
         trace["state"].append(status["state"])
+        if cal_trims is None and status["state"] == STATE_NAMES.index("first_lock"):
+            cal_trims = trims
 
         lock = bool(int(dut.lock_o.value))
         if lock and lock_ns is None:
@@ -277,6 +297,7 @@ async def simulate(dut, case):
         "score": codes >> 24 & 0x7F,
         "pi_code": pi_code,
         "trims": trims,
+        "cal_trims": cal_trims,
         "cal_fail": status["cal_fail"],
         "align_fail": status["align_fail"],
         "inverted": status["inverted"],

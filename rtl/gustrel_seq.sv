@@ -132,7 +132,7 @@ module gustrel_seq (
     shift_sum = '0;
     for (int k = 0; k < 4; k++) begin
       if (best_upper_q[k] != TrimMax && best_lower_q[k] != TrimMin) begin
-        centre[k] = 8'((9'(best_upper_q[k]) + 9'(best_lower_q[k])) >>> 1);
+        centre[k] = 8'((9'(best_upper_q[k]) + 9'(best_lower_q[k]) + 9'sd1) >>> 1);
       end else begin
         centre[k] = cal_trim_q[k];
       end
