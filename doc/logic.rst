@@ -1,13 +1,11 @@
 Logic
 =====
 
-The logic is not built yet. This page holds the rules it must follow, so that the
-SystemVerilog, its bench and the model are written against them. Every rule below
-is also a row of ``signoff/pending`` until the part that carries it exists.
-
-The logic runs on ``clk100`` from the data demux. It gears the 16-bit data and
-edge words to 32 bits, checks PRBS7, closes a bang-bang CDR loop onto the
-interpolator's Gray code, and trains the lane after reset.
+The logic runs on ``clk100`` from the data demux and is the only clocked code in
+the lane. It gears the 16-bit data and edge half words to 32 bits, checks PRBS7,
+closes a bang-bang CDR loop onto the interpolator's Gray code, and trains the lane
+after reset. The sources are in ``rtl/``, one module a file, with
+``gustrel_logic`` as the top.
 
 Modules
 -------
@@ -15,43 +13,224 @@ Modules
 =======================  ==========================================================
 Module                   Function
 =======================  ==========================================================
-``gustrel_regs``         control, Kp, Ki, start code, code overrides, trim readback,
-                         status, error counter
+``gustrel_logic``        top: reset synchroniser, trims to sign and magnitude
 ``gustrel_gearbox``      2 x 16 to 32 bits for data and edges; the older half is
                          taken on the falling edge of ``clk100``
 ``gustrel_prbs7_check``  self-synchronising PRBS7 check that runs its generator free
-                         once synchronised; words with fewer than 8 or more than 24
-                         ones count as errors; inversion is reported
-``gustrel_cdr``          early/late votes on 0011 and 1100 only, PI filter with Kp
-                         and Ki as shifts, 6-bit Gray code with wrap-around
-``gustrel_seq``          bring-up sequencer with a time-out in every state
+                         once synchronised
+``gustrel_cdr``          early/late votes, PI filter, Gray code, lock and alignment
+                         windows
+``gustrel_seq``          bring-up sequencer
+``gustrel_regs``         control, gains, overrides, status and error counter
 =======================  ==========================================================
 
-CDR lock at a frequency offset
-------------------------------
+The reset input ``rst_ni`` is asserted asynchronously and released through two
+flops on ``clk100``. Training starts by itself when reset is released.
 
-The far end may run up to 100 ppm off. A loop that tracks it moves its code by
-64 x 32 UI x 100e-6 = 0.205 UI in 64 cycles, which is 3.3 steps of 1/16 UI, so a
-plain "code within two steps over 64 cycles" test never declares lock. The lock
-test therefore takes the code after subtracting the ramp that the integral term
-predicts over the window, and holds that residue within two steps while early and
-late votes balance. The training rows are run at +100 ppm and -100 ppm as well as
-at 0 ppm, and the logic bench has a case at each offset.
+Data path
+---------
+
+Bit 0 of every word is the earliest in time. Data sampler k gives word bits k,
+k+4, ..., k+28, and edge sampler k the same bits of the edge word, so edge bit i
+lies between data bits i and i+1.
+
+The checker predicts each bit from the received bits 7 and 6 before it while it
+hunts. After four clean words in a row it loads its generator from the word and
+runs free from then on, so a wrong decision is charged to its own bit and
+therefore to its sampler. A word with fewer than 8 or more than 24 ones is never
+clean, which keeps a silent far end (all zeros passes the self-synchronising
+test) from reaching lock. Four words in a row that mismatch in every bit while
+hunting set ``inverted``, which is what swapped pads look like. Once
+synchronised, the checker drops back to hunting after 32 words in a row with 8 or
+more errors, except during a threshold search.
+
+CDR
+---
+
+Votes are taken only on symmetric transitions, ``d(k-1) = d(k) != d(k+1) =
+d(k+2)``, on edges 0 to 29 of each word. On such a transition ``e(k) = d(k)``
+votes early (code up) and ``e(k) = d(k+1)`` votes late (code down). The vote of a
+cycle is the number of early votes less the number of late ones.
+
+The filter keeps a 22-bit phase whose top six bits are the code, and an integral
+path, both with 16 fractional bits. With the vote ``v``, every cycle adds
+``v / 2^kp`` plus the integral to the phase, and ``v / 2^ki`` to the integral.
+The change of phase is clamped to one code step a cycle, so the Gray code changes
+in one bit at most. The code wraps from 63 to 0.
+
+======================  =====  =====  ==========================================
+Gains                   kp     ki     Used in
+======================  =====  =====  ==========================================
+acquisition             3      10     first lock
+tracking                4      12     every relock, the searches and lock
+======================  =====  =====  ==========================================
+
+With the demux latency the loop delay is about three cycles. At these gains the
+loop dithers by one step at lock and follows 100 ppm, which needs about 0.05
+steps a cycle from the integral path.
+
+Lock and alignment are judged over windows of 64 cycles, restarted by the
+sequencer whenever it changes the equaliser code.
+
+CDR lock at a frequency offset
+    At 100 ppm a loop that tracks moves its code by 64 x 32 UI x 100e-6 = 0.205 UI
+    in 64 cycles, which is 3.3 steps, so a plain "code within two steps" test
+    never declares lock. We therefore sum every cycle's phase change less the
+    integral path's share of it, and this residue must stay within two steps
+    throughout the window. Early and late must also balance (four times the net
+    vote at most the total), and the window needs at least 32 votes, so a line
+    without transitions never locks.
+
+Alignment
+    Wherever ``d(k) = d(k+1)`` (edges 0 to 31, the last one against the next
+    word), ``e(k)`` must equal ``d(k)``. A window in which more than 3/8 of those
+    checks fail is misaligned. Edge words shifted by the demux disagree about half
+    of the time, and a lane that is only badly equalised stays far below 3/8.
 
 Phase detector during the threshold search
-------------------------------------------
+    While a data sampler's threshold is scanned, its decisions are wrong by design
+    near the edge of the eye. Fed to the phase detector they would give false
+    votes (an under-equalised ``0111`` read as ``0011`` always votes late) and pull
+    the loop off phase. During a search the phase detector therefore takes the
+    checker's free-running bits in place of the data decisions and keeps the real
+    edge samples. The loop keeps running at tracking gains throughout.
 
-While the sequencer scans a data sampler's threshold, the scanned decisions are
-wrong by design near the eye's edge. Fed to the phase detector they give false
-votes (an under-equalised ``0111`` read as ``0011`` always votes late), which can
-pull the running loop off phase. During the search the phase detector therefore
-takes the checker's free-running PRBS7 bits in place of the scanned data
-decisions, and keeps the real edge samples. The loop keeps running at tracking
-gains throughout.
+Training
+--------
 
-Interpolator code timing
-------------------------
+The sequencer runs these steps after reset. A time-out (in cycles of 10 ns) is
+given for every step that waits on the lane.
 
-``pi_code`` leaves the logic on ``clk100`` as a Gray code, one bit changing per
-update. The ``pi`` cell registers the Gray bits first and only then decodes them,
-so a decoder's ripple is never captured as a weight.
+#. Calibration, with ``cal`` asserted. All eight trims are found at once by a
+   successive approximation over -64 to 63, seven probes of 6 discarded and 8
+   counted words. A trim goes up when more than 32 of the sampler's 64 decisions
+   are ones. A sampler whose search ends at -63 or 63 with its decisions still on
+   the same side is flagged in ``cal_fail``, and the sequencer halts without ever
+   reporting lock.
+#. First lock at the start code (register, default 7) and acquisition gains,
+   time-out 512 cycles. At lock or time-out the alignment of the last window is
+   checked, and a misaligned lane sets ``align_fail`` and halts. A time-out alone
+   goes on to the search, because the codes are relocked one by one anyway.
+#. For each equaliser code from 0 to 7: relock at tracking gains (time-out 320),
+   wait for the checker (time-out 128), then search the upper and then the lower
+   error-free trim of all four data samplers at once. A time-out scores the code
+   as zero. Each search is a binary search of seven probes, and every probe
+   discards 6 words after the trim change and then counts 16 words (512 bits, 128
+   on every data sampler, which covers all 127 PRBS7 positions on each). A side
+   whose search ends at the DAC end (-63 or 63) is open.
+#. The code whose narrowest window is widest is kept, with ties going to the
+   lower code and open sides counted at the DAC end. Each data sampler is centred
+   in its own window (rounded up to the next trim) where both sides closed, and
+   otherwise keeps its calibrated trim. The data samplers' mean shift (rounded
+   down) is added to the edge trims, because calibration cannot see an AFE offset
+   and only the data samplers learn it from their windows.
+#. Final lock at tracking gains (time-out 512) with the alignment check, then 64
+   clean words in a row (time-out 512), and ``lock_o`` is asserted. A time-out in
+   either goes back to the first lock with the calibrated trims and counts a
+   retry.
+
+``eq_code_o``, ``trim_o`` and ``cal_o`` change only in these steps, never while
+lock is reported. On a PRBS7 far end one pass takes about 40 us, against the
+specification's 100 us.
+
+Register map
+------------
+
+Addresses are word addresses on ``reg_addr_i``. A write takes effect on the
+rising edge of ``clk100`` while ``reg_write_i`` is high. ``reg_rdata_o`` is
+combinational from the address.
+
+=======  ===========  ======  ===========  ===================================================
+Address  Name         Access  Reset        Fields
+=======  ===========  ======  ===========  ===================================================
+0x00     CONTROL      RW      0            [0] restart training (write 1, reads 0),
+                                           [1] equaliser override, [2] interpolator override
+0x01     GAINS        RW      0xC4A3       [3:0] kp acquisition, [7:4] ki acquisition,
+                                           [11:8] kp tracking, [15:12] ki tracking
+0x02     START_CODE   RW      7            [2:0] equaliser code of the first lock
+0x03     EQ_CODE      RW      0            [2:0] equaliser code while overridden
+0x04     PI_CODE      RW      0            [5:0] interpolator code while overridden (loop held)
+0x08     STATUS       RO                   [7:0] cal_fail (d0..d3, e0..e3), [8] align_fail,
+                                           [9] inverted, [10] CDR lock, [11] lock,
+                                           [12] checker synchronised, [19:16] state,
+                                           [23:20] retries
+0x09     ERRORS       RW                   bit errors while lock is reported, saturating;
+                                           any write clears it
+0x0A     CODES        RO                   [2:0] equaliser code in use, [10:8] trained code,
+                                           [21:16] interpolator code (binary),
+                                           [30:24] width of the kept code's narrowest window
+0x0B     DATA_TRIMS   RO                   d0 to d3 as signed bytes, d0 in [7:0]
+0x0C     EDGE_TRIMS   RO                   e0 to e3 as signed bytes, e0 in [7:0]
+0x0D     LOCK_CYCLES  RO                   cycles from reset or restart to lock
+=======  ===========  ======  ===========  ===================================================
+
+========  ==============  ========  ==============  ========  ==============
+State     Step            State     Step            State     Step
+========  ==============  ========  ==============  ========  ==============
+0         calibration     4         wait for sync   8         data lock
+1         halt            5         probe           9         locked
+2         first lock      6         score
+3         relock          7         final lock
+========  ==============  ========  ==============  ========  ==============
+
+Checks
+------
+
+``rtl/checks.py`` runs Verilator's lint (``-Wall`` on the top, which must be
+clean), Yosys synthesis through ``read_slang`` and ``synth -top gustrel_logic``
+(it prints the cell count and fails on any latch), and the reset test
+``rtl/tb_reset.sv`` in Icarus. The reset test drives every input at a legal
+level, asserts reset, releases it, runs 3000 cycles while it steps the register
+address through the whole map, and fails on any X or Z on any output. The tests
+in ``tests/test_logic_rtl.py`` run all three, and also break a copy of the sources
+to show that the reset test and the lint catch it.
+
+Training runner and logic bench
+-------------------------------
+
+``gustrel.training.train`` builds the logic in Icarus and runs it through cocotb
+around the bit-level front end ``gustrel.frontend.FrontEnd``. Every half period of
+``clk200`` the front end gives 16 data and 16 edge decisions for the logic's
+present equaliser code, interpolator code (Gray decoded), trims and ``cal``. They
+pass through three half words of demux latency and are driven a quarter period
+away from the ``clk100`` edges. The runner returns whether and when lock was
+reported (from the release of reset), the final codes and trims, the calibrated
+trims, the status flags, the bit errors after lock and a per-cycle trace for
+plots.
+
+``benches/logic.py`` is the command bench ``logic``. It reads the recorded tt
+characterisation ``tests/cases/characterisation_tt.json`` and fails if it is
+missing, runs the cases below, and prints ``failures``, ``cases`` and, for every
+case, ``<case>_pass``, ``<case>_train_us`` (-1 where lock was not reported),
+``<case>_errors``, ``<case>_eq_code`` and ``<case>_cpu_s``. "Trains" below means
+lock within 100 us, no bit error in the 300 cycles (9600 bits) after lock, and no
+flag set.
+
+===================  =====================================================  ==========================================
+Case                 Set-up                                                 Passes when
+===================  =====================================================  ==========================================
+train_long           long channel                                           it trains
+train_short          short channel                                          it trains
+cal_fail             d2 offset +200 mV, beyond the trim range               ``cal_fail`` is exactly d2, lock never
+                                                                            reported, sequencer halted
+ppm_plus             long channel, far end +100 ppm                         it trains
+ppm_minus            long channel, far end -100 ppm                         it trains
+scan_ppm             short channel, +100 ppm                                it trains and during every search the code
+                                                                            stays within 3 steps (0.19 UI) of a straight
+                                                                            line through that search
+asymmetric_eye       short channel, 15 mV AFE offset that calibration       it trains and every data trim is within one
+                     cannot see, 40 mV half eye                             step of its noise-free eye's centre
+start_code_zero      long channel, first lock at code 0                     it trains
+silent_far_end       all zeros for 101 us                                   lock never reported, ``inverted`` clear
+inverted_data        inverted PRBS7 for 101 us                              lock never reported, ``inverted`` set
+open_side            short channel, d0's upper side beyond the DAC,         it trains, d0 keeps its calibrated trim and
+                     40 mV half eye                                         d1 to d3 are within one step of centre
+afe_offset           long channel, 25 mV AFE offset that calibration        it trains, every edge trim moved by the data
+                     cannot see, 60 mV half eye                             samplers' mean shift, and that shift is
+                                                                            within 2 steps of the offset
+misaligned_edges     edge words 4 bits late against the data words          ``align_fail`` set, lock never reported
+===================  =====================================================  ==========================================
+
+A half eye given in mV is made by scaling the far end's level until the widest
+noise-free eye of any code and phase has that half height. This keeps both sides
+of every data window inside the DAC's reach, which the centring checks need.

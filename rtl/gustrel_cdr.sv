@@ -152,6 +152,7 @@ module gustrel_cdr #(
   logic        residue_bad_q, residue_bad_d;
   logic        locked_q, locked_d, misaligned_q, misaligned_d;
   logic        window_end;
+  logic [11:0] vote_magnitude;
   logic [15:0] vote_balance;
   logic        window_done_q;
 
@@ -163,7 +164,8 @@ module gustrel_cdr #(
   assign vote_total_d = vote_total_q + 12'(early_count) + 12'(late_count);
   assign flat_total_d = flat_total_q + 12'(count_ones(flat));
   assign flat_bad_d   = flat_bad_q + 12'(count_ones(flat_mismatch));
-  assign vote_balance = vote_sum_d[11] ? 16'(-{vote_sum_d[11], vote_sum_d}) : 16'(vote_sum_d);
+  assign vote_magnitude = vote_sum_d[11] ? 12'(-vote_sum_d) : 12'(vote_sum_d);
+  assign vote_balance   = {4'd0, vote_magnitude};
 
   // A window needs 32 votes, so a line without transitions never locks
   always_comb begin
