@@ -69,14 +69,9 @@ def decode_status(status):
 
 
 def load_characterisation(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"characterisation {path} is missing")
-    with path.open() as handle:
-        characterisation = json.load(handle)
-    if not isinstance(characterisation, dict) or "sampler" not in characterisation:
-        raise TrainingError(f"characterisation {path} has no sampler section")
-    return characterisation
+    from gustrel import characterise
+
+    return characterise.load(path)
 
 
 def train(characterisation, work, channel="long", seed=1, ppm=0.0, sampler_offset_mv=None,

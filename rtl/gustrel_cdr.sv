@@ -217,7 +217,8 @@ module gustrel_cdr #(
     end
   end
 
-  assign window_done_o = window_done_q;
+  // A window that ended just before a restart belongs to the old code
+  assign window_done_o = window_done_q && !restart_i;
   assign locked_o      = locked_q;
   assign misaligned_o  = misaligned_q;
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from gustrel import training
-from gustrel.frontend import FrontEnd
+from gustrel.characterise import CharacterisationError
 from test_model_pulse import synthetic_characterisation
 
 
@@ -20,8 +20,11 @@ def plain(value):
 
 @pytest.fixture(scope="module")
 def characterisation_path(tmp_path_factory):
+    characterisation = synthetic_characterisation()
+    table = characterisation["pi"]
+    table.update(measured_code=table["code"], measured_phase_ps=table["phase_ps"], inl_ps=0 * table["phase_ps"])
     path = tmp_path_factory.mktemp("characterisation") / "characterisation.json"
-    path.write_text(json.dumps(plain(synthetic_characterisation())))
+    path.write_text(json.dumps(plain(characterisation)))
     return path
 
 
@@ -88,14 +91,14 @@ def test_pack_puts_the_earliest_bit_at_bit_zero():
 # Inputs
 
 def test_missing_characterisation_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(CharacterisationError):
         training.train(tmp_path / "absent.json", tmp_path / "work")
 
 
 def test_garbled_characterisation_fails(tmp_path):
     path = tmp_path / "garbled.json"
     path.write_text(json.dumps({"corner": "tt"}))
-    with pytest.raises(training.TrainingError):
+    with pytest.raises(CharacterisationError):
         training.train(path, tmp_path / "work")
 
 
