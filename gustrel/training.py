@@ -113,6 +113,7 @@ def train(characterisation, work, channel="long", seed=1, ppm=0.0, sampler_offse
     python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     runner.test(test_module="gustrel.training", hdl_toplevel=TOP, build_dir=work / "sim_build",
                 test_dir=work,
+                # Assertion rewriting of every imported module costs about 13 s a run
                 extra_env={CASE_VARIABLE: str(case_path), "PYTHONPATH": python_path,
                            "COCOTB_REWRITE_ASSERTION_FILES": ""},
                 log_file=work / "sim.log")

@@ -70,13 +70,15 @@ module gustrel_logic (
     .word_ok_o  ( word_ok    )
   );
 
+  // The phase detector takes the checker's bits whenever it is synchronised, so
+  // wrong decisions (a scanned threshold, a poor code) never make false votes
   gustrel_cdr i_cdr (
     .clk_i           ( clk_i            ),
     .rst_ni          ( rst_sync_n       ),
     .data_i          ( data_word        ),
     .edge_i          ( edge_word        ),
     .expected_i      ( expected         ),
-    .use_expected_i  ( search           ),
+    .use_expected_i  ( synced           ),
     .enable_i        ( cdr_enable       ),
     .track_i         ( cdr_track        ),
     .kp_acquire_i    ( kp_acquire       ),

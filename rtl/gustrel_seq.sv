@@ -216,8 +216,9 @@ module gustrel_seq (
       end
 
       FirstLock: begin
+        // Misalignment counts only on data the checker accepts, so noise is never misaligned
         if ((window_done_i && cdr_locked_i) || timer_q == 10'(FirstLockLimit - 1)) begin
-          if (misaligned_i) begin
+          if (misaligned_i && synced_i) begin
             align_fail_d = 1'b1;
             state_d      = Halt;
           end else begin
@@ -327,7 +328,7 @@ module gustrel_seq (
         end
         clean_d = '0;
         if (window_done_i && cdr_locked_i) begin
-          if (misaligned_i) begin
+          if (misaligned_i && synced_i) begin
             align_fail_d = 1'b1;
             state_d      = Halt;
           end else begin
