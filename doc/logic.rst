@@ -85,7 +85,9 @@ Alignment
     Wherever ``d(k) = d(k+1)`` (edges 0 to 31, the last one against the next
     word), ``e(k)`` must equal ``d(k)``. A window in which more than 3/8 of those
     checks fail is misaligned. Edge words shifted by the demux disagree about half
-    of the time, and a lane that is only badly equalised stays far below 3/8.
+    of the time, and a lane that is only badly equalised stays far below 3/8. The
+    sequencer acts on it only while the checker is synchronised, because a silent
+    line gives noise on every sampler, which disagrees just as often.
 
 Phase detector during the threshold search
     While a data sampler's threshold is scanned, its decisions are wrong by design
@@ -94,6 +96,11 @@ Phase detector during the threshold search
     the loop off phase. During a search the phase detector therefore takes the
     checker's free-running bits in place of the data decisions and keeps the real
     edge samples. The loop keeps running at tracking gains throughout.
+
+    We apply this whenever the checker is synchronised, not only during a search.
+    A loop locked on a code with a few wrong decisions otherwise sits a few steps
+    away from where the true bits put it, and it moved there at the start of the
+    search instead (4 steps in 12 cycles at code 7 on the short channel).
 
 Training
 --------
@@ -130,8 +137,8 @@ given for every step that waits on the lane.
    retry.
 
 ``eq_code_o``, ``trim_o`` and ``cal_o`` change only in these steps, never while
-lock is reported. On a PRBS7 far end one pass takes about 40 us, against the
-specification's 100 us.
+lock is reported. On a PRBS7 far end one pass takes about 35 us (results below),
+against the specification's 100 us.
 
 Register map
 ------------
@@ -234,3 +241,37 @@ misaligned_edges     edge words 4 bits late against the data words          ``al
 A half eye given in mV is made by scaling the far end's level until the widest
 noise-free eye of any code and phase has that half height. This keeps both sides
 of every data window inside the DAC's reach, which the centring checks need.
+
+Results
+-------
+
+These figures come from ``python3 benches/logic.py`` on the front end built from
+the recorded tt characterisation (schematic), one run of each case. CPU is the
+Icarus and Python time of the case on one core. Two cases fail; both are written
+up in ``doc/notes/logic.md``.
+
+===================  ======  ==========  ==========  =======  =====  ================================
+Case                 Passed  Lock (us)   Errors      Code     CPU s  Other figures
+===================  ======  ==========  ==========  =======  =====  ================================
+train_long           yes     36.2        0           3        40
+train_short          yes     35.0        0           0        37
+cal_fail             yes     none        0                    8
+ppm_plus             yes     38.2        0           3        45
+ppm_minus            yes     37.5        0           3        45
+scan_ppm             yes     36.2        0           0        40     1.97 steps from the line
+asymmetric_eye       no      33.7        0           1        37     4.59 steps from the centre
+start_code_zero      yes     33.2        0           4        39
+silent_far_end       yes     none        0                    68
+inverted_data        yes     none        0                    72
+open_side            no      35.0        0           1        38     d0 kept, 1.67 steps from centre
+afe_offset           yes     35.0        0           4        41     mean shift 14, offset 13.2 steps
+misaligned_edges     yes     none        0                    10
+===================  ======  ==========  ==========  =======  =====  ================================
+
+Errors are bit errors counted by the logic in the 9600 bits after lock. The
+asymmetric eye fails because the logic centres each window in trim codes and the
+characterised trim DAC is bowed, so the middle code lies about 4.5 mV above the
+middle threshold at this offset. The open side's other samplers land up to 1.67
+steps from their centres, which is the noise on the window edges of a 128-bit
+probe (2.1 mV rms against steps of 1.3 to 2.2 mV) and the rounding of the centre.
+

@@ -1,6 +1,6 @@
 # Logic design notes
 
-These are the problems we met while bringing up the logic on the model, with what we changed. The runs were made with `gustrel/training.py` on a synthetic characterisation (the one the model's tests build), because the recorded tt characterisation did not exist yet.
+These are the problems we met while bringing up the logic on the model, with what we changed. The first runs were made with `gustrel/training.py` on a synthetic characterisation (the one the model's tests build), because the recorded tt characterisation did not exist yet. The last three sections come from `benches/logic.py` on the recorded tt characterisation (schematic).
 
 ## Limit cycle at acquisition gains
 
@@ -23,3 +23,16 @@ Centring took the floor of (upper + lower) / 2, which puts the threshold half a 
 ## Simulator quirks
 
 Icarus 13 does not take `inside`, nor a whole unpacked array in one assignment, so the sequencer copies its arrays element by element in loops. In the reset test `$isunknown` on the concatenation of all outputs reported an unknown for every check although each output alone was known, so the test checks each output by itself. cocotb 2.1 rewrites the assertions of every module imported under the simulator (numpy and scipy included), which cost about 13 s at the start of every run, so the runner turns the rewriting off.
+
+## A silent line looked misaligned
+
+With the far end silent, every sampler decides on noise after calibration, so the data and edge words disagree about half of the time. The alignment check read that as misaligned edges and halted the sequencer after 1.7 us with `align_fail` set, which is the wrong flag for swapped or dead pads. The sequencer now acts on a misaligned window only while the checker is synchronised, which noise never is. Edge words that are really shifted still set `align_fail` at the first lock, because the data itself is clean there.
+
+## Phase step at the start of a search
+
+At +100 ppm on the short channel the code dropped by 4 steps in the first 12 cycles of the search at code 7 and then ramped on. The loop had relocked on the data decisions, which are not all right at code 7, and moved to where the checker's bits put it when the phase detector switched over. The largest distance from a straight line through a search was 2.9 steps against our bound of 3. The phase detector now takes the checker's bits whenever the checker is synchronised, and the same case gave 1.97 steps.
+
+## Centring in trim codes on a bowed DAC
+
+The asymmetric-eye case fails on the tt characterisation. With a 15 mV AFE offset that calibration cannot see and a 40 mV half eye, the noise-free eye is centred at 15.5 mV, which is trim 8.4. An open-loop scan of the front end at the trained codes (1 and 59) finds the error-free trims from -12 to 34, and the logic centred the data samplers at 11 to 13, so its search found the window correctly. The trim DAC of the characterisation is bowed, though: 2.0 mV a step near zero, 1.27 mV between codes 16 and 32 and 2.24 mV above 32 (the characterisation gives 30 mV of superposition error). The middle code of a window is therefore not its middle threshold, here 20 mV against 15.5 mV, about 2.4 average steps. The logic only knows codes. We leave the case failing; the fix belongs to the sampler's DAC (or a linearisation table that the host would have to load from a measurement).
+
