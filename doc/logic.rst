@@ -116,7 +116,8 @@ given for every step that waits on the lane.
    reporting lock.
 #. First lock at the start code (register, default 7) and acquisition gains,
    time-out 512 cycles. At lock or time-out the alignment of the last window is
-   checked, and a misaligned lane sets ``align_fail`` and halts. A time-out alone
+   checked, and a lane that is misaligned while the checker is synchronised sets
+   ``align_fail`` and halts. A time-out alone
    goes on to the search, because the codes are relocked one by one anyway.
 #. For each equaliser code from 0 to 7: relock at tracking gains (time-out 320),
    wait for the checker (time-out 128), then search the upper and then the lower
