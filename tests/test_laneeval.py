@@ -1,0 +1,180 @@
+import numpy as np
+import pytest
+
+from gustrel import laneeval
+from gustrel.lanedeck import BLOCKS, SAMPLER_PHASES, SAMPLERS, TX_START, UI
+from gustrel.measure import MeasurementError
+from gustrel.prbs import prbs7
+
+VDD = 1.2
+STEP = 1e-12
+PERIOD = 4 * UI
+
+
+def clock(time, first_rise, period, edge=40e-12):
+    """Square clock with linear edges, crossing mid-rail rising at first_rise + n * period."""
+    phase = (time - first_rise + edge / 2) % period
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return VDD * (rise - fall)
+
+
+def held(time, instants, values, before=0):
+    """Piecewise-constant signal taking values[i] from instants[i] on, `before` until the first."""
+    index = np.searchsorted(instants, time, side="right") - 1
+    result = np.where(index >= 0, np.asarray(values, dtype=float)[np.clip(index, 0, None)], before)
+    return result
+
+
+def triangle_wave(time, bits, peak_times, amplitude):
+    """Reaches +-amplitude at each bit's peak time and moves linearly between neighbours."""
+    return np.interp(time, peak_times, amplitude * (2.0 * bits - 1.0))
+
+
+# eye at the sampling instant
+
+def eye_case(aperture, delay_bits=7, clock_lead=100e-12):
+    bits = prbs7(160)
+    peaks = TX_START + (np.arange(len(bits)) + delay_bits) * UI + 40e-12
+    time = np.arange(0, peaks[-1] + 2 * UI, STEP)
+    differential = triangle_wave(time, bits, peaks, 0.2)
+    first = peaks[0] - clock_lead
+    clocks = [clock(time, first + k * UI, PERIOD) for k in range(4)]
+    instants = laneeval.sampling_instants(time, clocks, VDD / 2, aperture, peaks[10], peaks[-10])
+    return laneeval.sampling_eye(time, differential, instants, bits, TX_START)
+
+
+def test_eye_is_read_at_the_aperture_after_the_clock():
+    eye, samples = eye_case(100e-12)
+    assert eye == pytest.approx(0.4, rel=0.01)
+    assert samples > 130
+
+
+def test_eye_at_the_clock_edge_is_smaller():
+    # 100 ps before the peak a transition has covered 212.5 of 312.5 ps
+    assert eye_case(0.0)[0] == pytest.approx(0.4 * (2 * 212.5 / 312.5 - 1), rel=0.02)
+    # 200 ps before it the sample is nearer the bit before, and the eye is read on that bit
+    assert eye_case(-100e-12)[0] == pytest.approx(0.4 * (2 * 200 / 312.5 - 1), rel=0.02)
+    assert eye_case(200e-12)[0] == pytest.approx(eye_case(0.0)[0], rel=0.02)
+
+
+def test_eye_finds_the_delay_in_whole_bits():
+    assert eye_case(100e-12, delay_bits=20)[0] == pytest.approx(0.4, rel=0.01)
+
+
+def test_aperture_outside_one_ui_fails():
+    with pytest.raises(MeasurementError):
+        eye_case(UI)
+    with pytest.raises(MeasurementError):
+        eye_case(float("nan"))
+
+
+def test_eye_without_instants_fails():
+    time = np.arange(0, 2e-9, STEP)
+    with pytest.raises(MeasurementError):
+        laneeval.sampling_eye(time, np.zeros_like(time), np.array([]), prbs7(10), TX_START)
+
+
+# a whole synthetic lane
+
+LATENCY_BITS = 3
+CHANNEL_DELAY = 2.0e-9
+AFE_DELAY = 0.3e-9
+
+
+def synthetic_lane(bits, edge_offset, flip=None):
+    """An ideal lane: a delayed copy of the transmitter, ideal samplers and a demux that groups their bits."""
+    stop = TX_START + len(bits) * UI + 12e-9
+    time = np.arange(0, stop, 2e-12)
+    levels = 2.0 * bits - 1.0
+    starts = TX_START + np.arange(len(bits)) * UI
+    tx = held(time, starts, 0.4 * levels)
+    pad = held(time, starts + CHANNEL_DELAY, 0.2 * levels)
+    sampler_input = held(time, starts + CHANNEL_DELAY + AFE_DELAY, 0.15 * levels)
+    table = {"time": time,
+             "v(txp_src)": 0.6 + tx, "v(txn_src)": 0.6 - tx,
+             "v(padp)": 0.6 + pad / 2, "v(padn)": 0.6 - pad / 2,
+             "v(xlane.smp_p)": 0.6 + sampler_input / 2, "v(xlane.smp_n)": 0.6 - sampler_input / 2}
+
+    # data clocks 40 ps before the middle of each bit, edge clocks at the transition plus edge_offset
+    middle = TX_START + CHANNEL_DELAY + AFE_DELAY + UI / 2
+    for name in SAMPLERS:
+        k = SAMPLER_PHASES[name]
+        first = middle - 40e-12 + k * UI / 2 if k % 2 == 0 else middle + UI / 2 + edge_offset + (k - 1) * UI / 2
+        first -= 4 * PERIOD
+        table[f"v(xlane.ph{k})"] = clock(time, first, PERIOD)
+        rises = first + np.arange(int((stop - first) / PERIOD) + 1) * PERIOD
+        rises = rises[rises > 0]
+        decided = np.interp(rises, time, sampler_input) > 0
+        table[f"v(xlane.q{name})"] = held(time, rises + 60e-12, VDD * decided)
+
+    # demux words read on both clk100 edges, every 16 UI
+    table["v(clk100)"] = np.where(time < 4e-9, 0.0, clock(time, 5e-9, 10e-9))
+    word_edges = 5e-9 + np.arange(int(stop / 5e-9)) * 5e-9
+    received = np.concatenate([np.zeros(40 + LATENCY_BITS, dtype=np.uint8), bits,
+                               np.zeros(16 * len(word_edges), dtype=np.uint8)])
+    if flip is not None:
+        received[40 + LATENCY_BITS + flip] ^= 1
+    for i in range(16):
+        values = VDD * received[np.arange(len(word_edges)) * 16 + i]
+        table[f"v(dout{i})"] = held(time, word_edges - 2.5e-9, values)
+    table["v(clk200)"] = clock(time, 2.5e-9, 5e-9)
+    for node in BLOCKS.values():
+        table[f"i(v{node})"] = np.full_like(time, -1e-3)
+    return table, time[-1]
+
+
+def expected_latency(bits):
+    """Word w holds received bits 16w..16w+15, read at 5 + 5w ns; odd words wait for the next rising edge."""
+    latest = 0.0
+    for n in range(24, len(bits)):
+        word = (40 + LATENCY_BITS + n) // 16
+        register = 5e-9 + 5e-9 * word + (5e-9 if word % 2 else 0.0)
+        latest = max(latest, register - (TX_START + n * UI + CHANNEL_DELAY))
+    return latest
+
+
+@pytest.fixture(scope="module")
+def bits():
+    return prbs7(200)
+
+
+def test_synthetic_lane_figures(bits):
+    table, stop = synthetic_lane(bits, -30e-12)
+    figures = laneeval.evaluate(table, bits, VDD, stop, 40e-12)
+    assert figures["errors"] == 0
+    assert figures["bits"] > 127
+    assert figures["eye_mv"] == pytest.approx(300, rel=1e-6)
+    assert figures["channel_delay_ns"] == pytest.approx(2.0, abs=0.004)
+    assert figures["latency_ns"] == pytest.approx(expected_latency(bits) * 1e9, abs=0.004)
+    assert figures["early_votes"] > 5 and figures["late_votes"] == 0
+    assert figures["power_afe_mw"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["power_mw"] == pytest.approx(1.2 * (len(BLOCKS) + 1), rel=1e-6)
+
+
+def test_synthetic_lane_late_clock_votes_down(bits):
+    table, stop = synthetic_lane(bits, +30e-12)
+    figures = laneeval.evaluate(table, bits, VDD, stop, 40e-12)
+    assert figures["late_votes"] > 5 and figures["early_votes"] == 0
+
+
+def test_synthetic_lane_counts_a_flipped_bit(bits):
+    table, stop = synthetic_lane(bits, -30e-12, flip=150)
+    assert laneeval.evaluate(table, bits, VDD, stop, 40e-12)["errors"] == 1
+
+
+def test_synthetic_lane_without_a_vector_fails(bits):
+    table, stop = synthetic_lane(bits, -30e-12)
+    del table["v(xlane.ph4)"]
+    with pytest.raises(KeyError):
+        laneeval.evaluate(table, bits, VDD, stop, 40e-12)
+
+
+def test_decisions_are_the_demux_words(bits):
+    table, stop = synthetic_lane(bits, -30e-12)
+    received = laneeval.decisions(table, VDD, stop)
+    start = 40 + LATENCY_BITS
+    count = len(received) - start
+    assert count > 180
+    assert np.array_equal(received[start:], bits[:count])
+    assert not received[:start].any()
