@@ -1,8 +1,9 @@
-Gustrel sampler offset trim: range, step and residual after calibration at 800 MHz
+Gustrel sampler offset trim: range, step and residual after calibration, driven by the last AFE stage
 
 * supplies
 Vdd vdd 0 {vdd}
 Vdds vdds 0 {vdd}
+Vdda vdda 0 {vdd}
 
 * clock, 800 MHz through 50 ohm and two bench inverters
 Vck ck_src 0 PULSE(0 {vdd} 0.44n 60p 60p 565p 1.25n)
@@ -14,23 +15,36 @@ XMb2p ck_c ck_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XCwck ck_c 0 cparasitic c=5f
 Vckm ck_c clk 0
 
-* differential input around 0.6 V, 50 ohm per side
-* The control block rewrites both PWL lists, one level per clock cycle.
-Vicm icm 0 0.6
-Vinp inp_src icm PWL(0 0 10n 0)
-Vinn inn_src icm PWL(0 0 10n 0)
-Rinp inp_src inp_w 50
-Rinn inn_src inn_w 50
-XCwinp inp_w 0 cparasitic c=5f
-XCwinn inn_w 0 cparasitic c=5f
-Vinpm inp_w inp 0
-Vinnm inn_w inn 0
+* driver, the VGA2 stage of the AFE with its mismatch
+* Its inputs rest at a replica's trip point, as behind VGA1. They carry zero differential
+* while calibrating, as the mute gives, and the test levels otherwise. The control block
+* rewrites both PWL lists at every pause of a transient, one level per clock cycle.
+Xrep vbias vdda 0 afe_replica
+Vinp drv_p vbias PWL(0 0 10n 0)
+Vinn drv_n vbias PWL(0 0 10n 0)
+Vboost boost 0 0
+Xdrv drv_p drv_n smp_p smp_n boost vdda 0 afe_stage
++ units=20 load=18 cross=0.6u wtg=40u cgate=6u wfix=2u lfix=0.5u wseg=1u lseg=0.6u
 
-* common mode, reference current and static controls
-Vcm vcm_src 0 0.6
-Rcm vcm_src vcm 50
+* route to the eight samplers
+XCwp smp_p 0 cparasitic c=30f
+XCwn smp_n 0 cparasitic c=30f
+
+* seven other samplers
+* Each is its pass gates and the gate of its StrongARM input device, seven in parallel.
+* Their kicks are left out, because they fall on other phases and are the same in both
+* states, so calibration takes them out with the rest.
+XMlnp smp_p vdds lgp 0 sg13_lv_nmos w=7u l=0.13u ng=7
+XMlpp smp_p 0 lgp vdds sg13_lv_pmos w=7u l=0.13u ng=7
+XMlgp 0 lgp 0 0 sg13_lv_nmos w=21u l=0.13u ng=14
+XMlnn smp_n vdds lgn 0 sg13_lv_nmos w=7u l=0.13u ng=7
+XMlpn smp_n 0 lgn vdds sg13_lv_pmos w=7u l=0.13u ng=7
+XMlgn 0 lgn 0 0 sg13_lv_nmos w=21u l=0.13u ng=14
+
+* sampler under test
+Vinpm smp_p inp 0
+Vinnm smp_n inn 0
 Iib vdd ib 10u
-Vcal cal 0 0
 Vts tsign 0 0
 Vt0 t0 0 0
 Vt1 t1 0 0
@@ -38,7 +52,6 @@ Vt2 t2 0 0
 Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 0
-
 Xdut inp inn clk t0 t1 t2 t3 t4 t5 tsign ib q qb vdds 0 sampler
 
 * next stage, a TSPC data input and its wire on each output
@@ -53,22 +66,32 @@ XMlbp lqb qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 set noaskquit
 define bitof(cc, kk) (floor(abs(cc) / kk) - 2 * floor(abs(cc) / (2 * kk)))
 
-* Levels change 0.85 ns after each rising clock edge. Decisions are read 0.55 ns after
-* it from the StrongARM outputs, and 1.15 ns after it from q.
-* A search transient holds 8 levels, so the count of ones picks one of 9 intervals.
-* The windows are slightly off centre so that no interval is centred on exactly 0 V.
+* Each job is one transient from its own operating point. Its first eight cycles are
+* discarded, because the clock pumps the trim DAC's cascode gate up by about 100 mV and
+* its reference by about 8 mV from the operating point. The last three of them must show
+* equal clock periods within 1 ps, and those nodes and the driver's bias within 1 mV.
+* The transient then pauses after every four cycles to set the next levels.
+* Levels change 0.85 ns after a rising edge. Decisions are read 0.55 ns after it from
+* the StrongARM outputs, and 1.0 ns after it from q. A pause never falls in a clock edge,
+* because the resumed step would cut the edge coarsely and shift it by a few ps.
 let period = 1.25e-9
 let first = 0.5e-9
-let tlong = 10.5e-9
-let tshort = 4.25e-9
+let maxstep = 80e-12
+let preroll = 8
+let tlimit = 200e-9
 let failed = 0
 let supply = 0
 let half = 0
-let levels = vector(8)
+let gain = 0
+let zero_out = 0
+let levels = vector(4)
+let reads = vector(4)
+let edges = vector(4)
 let thr = vector(4)
 let codes = vector(4)
 let wlo = vector(4)
 let whi = vector(4)
+let passes = vector(4)
 let codes[0] = -63
 let codes[2] = 63
 let wlo[0] = -0.6
@@ -79,44 +102,60 @@ let wlo[2] = -0.05
 let whi[2] = 0.6
 let wlo[3] = -0.0247
 let whi[3] = 0.0253
+let passes[0] = 3
+let passes[1] = 3
+let passes[2] = 3
+let passes[3] = 3
+let jitter = 0
+let drift = 0
+let worst_jitter = 0
+let worst_drift = 0
+let mode = 0
+let slot = 0
+let busy = 0
+let started = 0
+let segment = 0
+let c0 = 0
+let cs = 0
+let tpause = 0
+let cycles = 4
+let tnow = 0
+let previous = 0
+let pprev = 0
+let nprev = 0
 let p0 = 0
 let p1 = 0
 let p2 = 0
 let p3 = 0
-let p4 = 0
-let p5 = 0
-let p6 = 0
-let p7 = 0
 let n0 = 0
 let n1 = 0
 let n2 = 0
 let n3 = 0
-let n4 = 0
-let n5 = 0
-let n6 = 0
-let n7 = 0
+let ta0 = 0
+let ta1 = 0
+let tb0 = 0
+let tb1 = 0
+let tc0 = 0
+let tc1 = 0
+let td0 = 0
+let td1 = 0
 let level = 0
 let code = 0
 let mag = 0
 let signbit = 0
-let ncyc = 0
-let tstop = 0
 let tread = 0
 let ones = 0
-let first_one = 0
-let last_zero = 0
 let lo = 0
 let hi = 0
 let step = 0
 let j = 0
+let k = 0
 let b = 0
 let pass = 0
-let npass = 0
 let job = 0
 let trial = 0
 let keep = 0
 let retry = 0
-let run = 0
 let toggles = 0
 let tfrom = 0
 let tto = 0
@@ -127,52 +166,222 @@ let amps[1] = 0.4
 let power = 0
 let cclk = 0
 let cin = 0
+let swing = 0
 
+* driver zero and gain on the sampler input
 op
 let supply = v(vdd)
 let half = supply / 2
+let zero_out = v(smp_p) - v(smp_n)
 destroy all
+alter @vinp[pwl] = [ 0 0.005 10n 0.005 ]
+alter @vinn[pwl] = [ 0 -0.005 10n -0.005 ]
+op
+let gain = (v(smp_p) - v(smp_n) - zero_out) / 0.01
+destroy all
+if gain lt 0.5
+  let failed = 1
+  echo "sampler_trim: driver gain $&gain is too low"
+end
 
-* thresholds at codes -63, 0 and +63, then at the calibrated code
-while job lt 4
+* jobs
+* 0, 1, 2: thresholds at codes -63, 0 and +63
+* 3: calibration with zero differential at the driver input, the sign from code 0 and then
+*    the magnitude bit by bit, each probe the majority of three decisions on q
+* 4: threshold at the calibrated code
+* 5: clock-to-q, power and input capacitance at the calibrated code
+while job lt 6
+  let mode = 1 + (job = 3) + 2 * (job = 5)
+  let slot = job - (job = 4)
+  let code = 0
+  if job lt 3
+    let code = codes[job]
+  end
+  if job ge 4
+    let code = codes[3]
+  end
+  let mag = 0
+  let signbit = 0
+  let b = -1
+  let pass = 0
+  let retry = 0
+  let segment = 0
+  let previous = 0
+  let c0 = preroll
+  let started = 0
+  let busy = 1
+  if mode = 1
+    let lo = wlo[slot] / gain
+    let hi = whi[slot] / gain
+  end
 
-  * calibration with cal = 1: sign from code 0, then the magnitude bit by bit,
-  * each probe the majority of three decisions
-  if job = 3
-    alter vcal dc = $&supply
-    alter @vinp[pwl] = [ 0 0 10n 0 ]
-    alter @vinn[pwl] = [ 0 0 10n 0 ]
-    let mag = 0
-    let signbit = 0
-    let b = -1
-    while b lt 6
+  while busy
+
+    * trim code of this segment
+    if mode = 2
       let trial = mag
       if b ge 0
         let trial = mag + 2 ^ (5 - b)
       end
       let code = trial * (2 * signbit - 1)
-      let level = bitof(code, 1) * supply
-      alter vt0 dc = $&level
-      let level = bitof(code, 2) * supply
-      alter vt1 dc = $&level
-      let level = bitof(code, 4) * supply
-      alter vt2 dc = $&level
-      let level = bitof(code, 8) * supply
-      alter vt3 dc = $&level
-      let level = bitof(code, 16) * supply
-      alter vt4 dc = $&level
-      let level = bitof(code, 32) * supply
-      alter vt5 dc = $&level
-      let level = (code gt 0) * supply
-      alter vts dc = $&level
-      tran 20p $&tshort
-      if time[length(time) - 1] lt tshort * 0.999
-        let failed = 1
+    end
+    let level = bitof(code, 1) * supply
+    alter vt0 dc = $&level
+    let level = bitof(code, 2) * supply
+    alter vt1 dc = $&level
+    let level = bitof(code, 4) * supply
+    alter vt2 dc = $&level
+    let level = bitof(code, 8) * supply
+    alter vt3 dc = $&level
+    let level = bitof(code, 16) * supply
+    alter vt4 dc = $&level
+    let level = bitof(code, 32) * supply
+    alter vt5 dc = $&level
+    let level = (code gt 0) * supply
+    alter vts dc = $&level
+
+    * levels of this segment at the driver input
+    let levels = vector(4) * 0
+    if mode = 1
+      let j = 0
+      while j lt 4
+        let levels[j] = lo + (j + 1) * (hi - lo) / 5
+        let j = j + 1
       end
+    end
+    if mode = 3
+      let levels[0] = amps[segment] / gain
+      let levels[1] = -levels[0]
+      let levels[2] = levels[0]
+      let levels[3] = -levels[0]
+    end
+    let pprev = previous / 2
+    let nprev = -previous / 2
+    let p0 = levels[0] / 2
+    let n0 = -levels[0] / 2
+    let p1 = levels[1] / 2
+    let n1 = -levels[1] / 2
+    let p2 = levels[2] / 2
+    let n2 = -levels[2] / 2
+    let p3 = levels[3] / 2
+    let n3 = -levels[3] / 2
+    let ta0 = first + (c0 - 1) * period + 0.85e-9
+    let ta1 = ta0 + 60e-12
+    let tb0 = ta0 + period
+    let tb1 = tb0 + 60e-12
+    let tc0 = tb0 + period
+    let tc1 = tc0 + 60e-12
+    let td0 = tc0 + period
+    let td1 = td0 + 60e-12
+    alter @vinp[pwl] = [ 0 $&pprev $&ta0 $&pprev $&ta1 $&p0 $&tb0 $&p0 $&tb1 $&p1 $&tc0 $&p1 $&tc1 $&p2 $&td0 $&p2 $&td1 $&p3 $&tlimit $&p3 ]
+    alter @vinn[pwl] = [ 0 $&nprev $&ta0 $&nprev $&ta1 $&n0 $&tb0 $&n0 $&tb1 $&n1 $&tc0 $&n1 $&tc1 $&n2 $&td0 $&n2 $&td1 $&n3 $&tlimit $&n3 ]
+    let previous = levels[3]
+
+    * run to the end of the segment
+    let cycles = 4 - (mode = 2)
+    let tpause = first + (c0 + cycles - 1) * period + 0.8e-9 + 0.25e-9 * (mode gt 1)
+    delete all
+    stop when time > $&tpause
+    if started
+      resume
+    else
+      tran 10p $&tlimit 0 $&maxstep
+      let started = 1
+    end
+    let tnow = time[length(time) - 1]
+    if (tnow lt tpause) or (tnow gt tpause + 0.1e-9)
+      let failed = 1
+      let busy = 0
+      echo "sampler_trim: transient of job $&job paused at $&tnow s"
+      break
+    end
+
+    * settled at the end of the pre-roll
+    if c0 = preroll
+      let j = 0
+      while j lt 3
+        let k = c0 + j - 2
+        meas tran tedge when v(clk)=$&half rise=$&k
+        let edges[j] = tedge
+        unlet tedge
+        let j = j + 1
+      end
+      let jitter = abs(edges[2] - 2 * edges[1] + edges[0])
+      let worst_jitter = max(worst_jitter, jitter)
+      if jitter gt 1e-12
+        let failed = 1
+        echo "sampler_trim: clock periods of job $&job differ by $&jitter s"
+      end
+      let tfrom = first + (c0 - 3) * period - 0.1e-9
+      let tto = first + (c0 - 1) * period - 0.1e-9
+      meas tran s0 find v(ib) at=$&tfrom
+      meas tran s1 find v(xdut.xtrim.vcas) at=$&tfrom
+      meas tran s2 find v(xdut.xtrim.refp) at=$&tfrom
+      meas tran s3 find v(xdut.xtrim.refn) at=$&tfrom
+      meas tran s4 find v(vbias) at=$&tfrom
+      meas tran e0 find v(ib) at=$&tto
+      meas tran e1 find v(xdut.xtrim.vcas) at=$&tto
+      meas tran e2 find v(xdut.xtrim.refp) at=$&tto
+      meas tran e3 find v(xdut.xtrim.refn) at=$&tto
+      meas tran e4 find v(vbias) at=$&tto
+      let drift = max(max(max(abs(e0 - s0), abs(e1 - s1)), max(abs(e2 - s2), abs(e3 - s3))), abs(e4 - s4))
+      unlet s0 s1 s2 s3 s4 e0 e1 e2 e3 e4
+      let worst_drift = max(worst_drift, drift)
+      if drift gt 1e-3
+        let failed = 1
+        echo "sampler_trim: trim DAC or driver bias of job $&job moved $&drift V"
+      end
+    end
+
+    * search pass
+    * Passes narrow the window to the interval where the decision turns to 1. Within a
+    * few mV of the threshold the StrongARM may not finish before reset and q then holds
+    * the previous bit, so the searches read xp against xm just before reset instead of q.
+    * The first pass must bracket the threshold, else the calibrated code gets one retry
+    * over the full window.
+    if mode = 1
+      let ones = 0
+      let j = 0
+      while j lt 4
+        let tread = first + (c0 + j) * period + 0.55e-9
+        meas tran xpread find v(xdut.xp) at=$&tread
+        meas tran xmread find v(xdut.xm) at=$&tread
+        let reads[j] = xpread gt xmread
+        let ones = ones + reads[j]
+        unlet xpread xmread
+        let j = j + 1
+      end
+      let step = (hi - lo) / 5
+      if (pass = 0) and (reads[0] or (reads[3] = 0))
+        if (job = 4) and (retry = 0)
+          let retry = 1
+          let lo = -0.6 / gain
+          let hi = 0.6 / gain
+        else
+          let failed = 1
+          let busy = 0
+          echo "sampler_trim: threshold of job $&job outside its window"
+        end
+      else
+        let lo = lo + (4 - ones) * step
+        let hi = lo + step
+        let pass = pass + 1
+      end
+      if pass ge passes[slot]
+        let thr[slot] = (lo + hi) / 2
+        let busy = 0
+      end
+    end
+
+    * calibration probe
+    * Each probe is a transient of its own, because after a change of sign the newly
+    * biased unit gates share their charge with the reference and it takes several
+    * nanoseconds to recover.
+    if mode = 2
       let ones = 0
       let j = 0
       while j lt 3
-        let tread = first + j * period + 1.15e-9
+        let tread = first + (c0 + j) * period + 1.0e-9
         meas tran qread find v(q) at=$&tread
         let ones = ones + (qread gt half)
         unlet qread
@@ -186,175 +395,89 @@ while job lt 4
           let mag = trial
         end
       end
-      destroy all
       let b = b + 1
-    end
-    let codes[3] = mag * (2 * signbit - 1)
-    alter vcal dc = 0
-  end
-
-  let code = codes[job]
-  let level = bitof(code, 1) * supply
-  alter vt0 dc = $&level
-  let level = bitof(code, 2) * supply
-  alter vt1 dc = $&level
-  let level = bitof(code, 4) * supply
-  alter vt2 dc = $&level
-  let level = bitof(code, 8) * supply
-  alter vt3 dc = $&level
-  let level = bitof(code, 16) * supply
-  alter vt4 dc = $&level
-  let level = bitof(code, 32) * supply
-  alter vt5 dc = $&level
-  let level = (code gt 0) * supply
-  alter vts dc = $&level
-
-  * Passes narrow the window to the interval where the decision turns to 1. Within a
-  * few mV of the threshold the StrongARM may not finish before reset and q then holds
-  * the previous bit, so the searches read xp against xm just before reset instead of q.
-  * The first pass must bracket the threshold, else the calibrated code gets one retry
-  * over the full window.
-  let lo = wlo[job]
-  let hi = whi[job]
-  let pass = 0
-  let npass = 2 + (job = 3)
-  let retry = (job = 3)
-  while pass lt npass
-    let j = 0
-    while j lt 8
-      let levels[j] = lo + (j + 1) * (hi - lo) / 9
-      let j = j + 1
-    end
-    let p0 = levels[0] / 2
-    let n0 = -levels[0] / 2
-    let p1 = levels[1] / 2
-    let n1 = -levels[1] / 2
-    let p2 = levels[2] / 2
-    let n2 = -levels[2] / 2
-    let p3 = levels[3] / 2
-    let n3 = -levels[3] / 2
-    let p4 = levels[4] / 2
-    let n4 = -levels[4] / 2
-    let p5 = levels[5] / 2
-    let n5 = -levels[5] / 2
-    let p6 = levels[6] / 2
-    let n6 = -levels[6] / 2
-    let p7 = levels[7] / 2
-    let n7 = -levels[7] / 2
-    alter @vinp[pwl] = [ 0 $&p0 1.35n $&p0 1.41n $&p1 2.60n $&p1 2.66n $&p2 3.85n $&p2 3.91n $&p3 5.10n $&p3 5.16n $&p4 6.35n $&p4 6.41n $&p5 7.60n $&p5 7.66n $&p6 8.85n $&p6 8.91n $&p7 ]
-    alter @vinn[pwl] = [ 0 $&n0 1.35n $&n0 1.41n $&n1 2.60n $&n1 2.66n $&n2 3.85n $&n2 3.91n $&n3 5.10n $&n3 5.16n $&n4 6.35n $&n4 6.41n $&n5 7.60n $&n5 7.66n $&n6 8.85n $&n6 8.91n $&n7 ]
-    tran 20p $&tlong
-    if time[length(time) - 1] lt tlong * 0.999
-      let failed = 1
-    end
-    let ones = 0
-    let first_one = 1
-    let last_zero = 0
-    let j = 0
-    while j lt 8
-      let tread = first + j * period + 0.55e-9
-      meas tran xpread find v(xdut.xp) at=$&tread
-      meas tran xmread find v(xdut.xm) at=$&tread
-      let ones = ones + (xpread gt xmread)
-      if j = 0
-        let first_one = xpread gt xmread
+      if b = 6
+        let codes[3] = mag * (2 * signbit - 1)
+        let busy = 0
       end
-      if j = 7
-        let last_zero = xpread lt xmread
-      end
-      unlet xpread
-      unlet xmread
-      let j = j + 1
+      delete all
+      destroy all
+      let started = 0
+      let previous = 0
+      let c0 = preroll - 4
     end
-    destroy all
-    let step = (hi - lo) / 9
-    if (pass = 0) and (first_one or last_zero)
-      if retry
-        let retry = 0
-        let lo = -0.6
-        let hi = 0.6
-      else
+
+    * clock-to-q, power and input capacitance
+    * The levels alternate at 40 mV, then at 400 mV on the sampler input. q rises after
+    * the decision of the third cycle and falls after the fourth.
+    if mode = 3
+      let toggles = 0
+      let j = 0
+      while j lt 4
+        let tread = first + (c0 + j) * period + 1.0e-9
+        meas tran qread find v(q) at=$&tread
+        let toggles = toggles + ((qread gt half) = (j - 2 * floor(j / 2) = 0))
+        unlet qread
+        let j = j + 1
+      end
+      if toggles lt 4
         let failed = 1
-        let pass = npass
+        let busy = 0
+        echo "sampler_trim: q missed a decision in segment $&segment of job $&job"
+      else
+        let tfrom = first + (c0 + 2) * period - 0.2e-9
+        meas tran tclk1 when v(clk)=$&half rise=1 td=$&tfrom
+        meas tran tq1 when v(q)=$&half rise=1 td=$&tfrom
+        let tfrom = first + (c0 + 3) * period - 0.2e-9
+        meas tran tclk2 when v(clk)=$&half rise=1 td=$&tfrom
+        meas tran tq2 when v(q)=$&half fall=1 td=$&tfrom
+        let clkq[segment] = 1e12 * max(tq1 - tclk1, tq2 - tclk2)
+        unlet tclk1 tq1 tclk2 tq2
+        if segment = 0
+          let tfrom = first + (c0 + 1) * period - 0.2e-9
+          let tto = tfrom + 2 * period
+          meas tran isupply avg i(Vdds) from=$&tfrom to=$&tto
+          let power = -1e6 * isupply * supply
+          let tfrom = first + (c0 + 2) * period - 0.2e-9
+          let tto = tfrom + 0.6e-9
+          meas tran qclk integ i(Vckm) from=$&tfrom to=$&tto
+          let cclk = 1e15 * qclk / supply
+          unlet isupply qclk
+        else
+          let tfrom = first + (c0 + 2) * period + 0.8e-9
+          let tto = tfrom + period
+          meas tran qin integ i(Vinpm) from=$&tfrom to=$&tto
+          meas tran vfrom find v(inp) at=$&tfrom
+          meas tran vto find v(inp) at=$&tto
+          let swing = abs(vto - vfrom)
+          let cin = 1e15 * abs(qin) / swing
+          unlet qin vfrom vto
+          let busy = 0
+        end
       end
-    else
-      let lo = lo + (8 - ones) * step
-      let hi = lo + step
-      let pass = pass + 1
+      let segment = segment + 1
     end
+
+    let c0 = c0 + 4
   end
-  let thr[job] = (lo + hi) / 2
+  delete all
+  destroy all
   let job = job + 1
 end
 
-* clock-to-q, power and capacitance at the calibrated code, with inputs
-* alternating at 40 mV and at 400 mV (0.4 to 0.8 V on the pins)
-let run = 0
-while run lt 2
-  let j = 0
-  while j lt 8
-    let levels[j] = amps[run] * (1 - 2 * (j - 2 * floor(j / 2)))
-    let j = j + 1
-  end
-  let p0 = levels[0] / 2
-  let n0 = -levels[0] / 2
-  let p1 = levels[1] / 2
-  let n1 = -levels[1] / 2
-  let p2 = levels[2] / 2
-  let n2 = -levels[2] / 2
-  let p3 = levels[3] / 2
-  let n3 = -levels[3] / 2
-  let p4 = levels[4] / 2
-  let n4 = -levels[4] / 2
-  let p5 = levels[5] / 2
-  let n5 = -levels[5] / 2
-  let p6 = levels[6] / 2
-  let n6 = -levels[6] / 2
-  let p7 = levels[7] / 2
-  let n7 = -levels[7] / 2
-  alter @vinp[pwl] = [ 0 $&p0 1.35n $&p0 1.41n $&p1 2.60n $&p1 2.66n $&p2 3.85n $&p2 3.91n $&p3 5.10n $&p3 5.16n $&p4 6.35n $&p4 6.41n $&p5 7.60n $&p5 7.66n $&p6 8.85n $&p6 8.91n $&p7 ]
-  alter @vinn[pwl] = [ 0 $&n0 1.35n $&n0 1.41n $&n1 2.60n $&n1 2.66n $&n2 3.85n $&n2 3.91n $&n3 5.10n $&n3 5.16n $&n4 6.35n $&n4 6.41n $&n5 7.60n $&n5 7.66n $&n6 8.85n $&n6 8.91n $&n7 ]
-  tran 20p $&tlong
-  if time[length(time) - 1] lt tlong * 0.999
-    let failed = 1
-  end
-  let toggles = 0
-  let j = 0
-  while j lt 8
-    let tread = first + j * period + 1.15e-9
-    meas tran qread find v(q) at=$&tread
-    let toggles = toggles + ((qread gt half) = (j - 2 * floor(j / 2) = 0))
-    unlet qread
-    let j = j + 1
-  end
-  if toggles lt 8
-    let failed = 1
-  else
-    * q rises after the decision of cycle 4 and falls after cycle 5
-    let tfrom = first + 4 * period - 0.2e-9
-    meas tran tclk1 when v(clk)=$&half rise=1 td=$&tfrom
-    meas tran tq1 when v(q)=$&half rise=1 td=$&tfrom
-    let tfrom = first + 5 * period - 0.2e-9
-    meas tran tclk2 when v(clk)=$&half rise=1 td=$&tfrom
-    meas tran tq2 when v(q)=$&half fall=1 td=$&tfrom
-    let clkq[run] = 1e12 * max(tq1 - tclk1, tq2 - tclk2)
-    if run = 0
-      let tfrom = first + period
-      meas tran isupply avg i(Vdds) from=$&tfrom to=$&tlong
-      let power = -1e6 * isupply * supply
-      let tfrom = first + 2 * period - 0.2e-9
-      let tto = tfrom + 0.6e-9
-      meas tran qclk integ i(Vckm) from=$&tfrom to=$&tto
-      let cclk = 1e15 * qclk / supply
-    else
-      let tfrom = first + 4 * period + 0.8e-9
-      let tto = tfrom + period
-      meas tran qin integ i(Vinpm) from=$&tfrom to=$&tto
-      let cin = 1e15 * abs(qin) / amps[1]
-    end
-  end
+* thresholds on the sampler input
+* Each is the driver's output at the threshold less its output at zero input, so the
+* driver's own offset counts as part of the error, as it does in the lane.
+let j = 0
+while j lt 4
+  let p0 = thr[j] / 2
+  let n0 = -thr[j] / 2
+  alter @vinp[pwl] = [ 0 $&p0 10n $&p0 ]
+  alter @vinn[pwl] = [ 0 $&n0 10n $&n0 ]
+  op
+  let thr[j] = v(smp_p) - v(smp_n) - zero_out
   destroy all
-  let run = run + 1
+  let j = j + 1
 end
 
 * figures, only when every run and search completed
@@ -368,6 +491,9 @@ if failed = 0
   let calcode = codes[3]
   let clkq40 = clkq[0]
   let clkqfull = clkq[1]
+  let driver_offset = 1000 * zero_out
+  let jitter_ps = 1e12 * worst_jitter
+  let drift_mv = 1000 * worst_drift
   echo "offset_mv = $&offset"
   echo "range_mv = $&range"
   echo "step_mv = $&stepsize"
@@ -375,11 +501,15 @@ if failed = 0
   echo "high_end_mv = $&highend"
   echo "cal_code = $&calcode"
   echo "residual_mv = $&residual"
+  echo "driver_offset_mv = $&driver_offset"
+  echo "driver_gain = $&gain"
   echo "clkq_40mv_ps = $&clkq40"
   echo "clkq_full_ps = $&clkqfull"
   echo "power_uw = $&power"
   echo "cclk_ff = $&cclk"
   echo "cin_ff = $&cin"
+  echo "settle_period_ps = $&jitter_ps"
+  echo "settle_drift_mv = $&drift_mv"
 else
   echo "sampler_trim: a run or a search failed, no figures"
 end
