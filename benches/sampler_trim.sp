@@ -19,6 +19,8 @@ Vckm ck_c clk 0
 * Its inputs rest at a replica's trip point, as behind VGA1. They carry zero differential
 * while calibrating, as the mute gives, and the test levels otherwise. The control block
 * rewrites both PWL lists at every pause of a transient, one level per clock cycle.
+.include $ROOT/circuits/afe/afe_stage.sp
+.include $ROOT/circuits/afe/afe_replica.sp
 Xrep vbias vdda 0 afe_replica
 Vinp drv_p vbias PWL(0 0 10n 0)
 Vinn drv_n vbias PWL(0 0 10n 0)
