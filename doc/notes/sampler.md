@@ -27,3 +27,25 @@ The threshold searches in sampler_trim read xp against xm just before reset rath
 With cal = 1 the first input stage tied each gate to vcm through its own 0.3 um switch. The clock kicks each gate by up to 0.2 V, and the two switches recovered those kicks at different rates, so calibration trimmed a different offset from the one seen through the pass gates. In one mismatch sample the offset was +13.8 mV with cal = 0 while the calibration chose code +5, which raised the threshold further (tt, 20 samples in an early run of sampler_trim). The gates are now also tied to each other with cal = 1.
 
 Part of the difference remains, because the pass gates carry the same kick in normal operation and calibration cannot see their mismatch. When we switched off mismatch in the pass gates alone, the offset of one sample fell from about 10 mV to 2.5 mV. With the present cell, residuals over six scratch mismatch seeds at tt are 0.3 to 7.7 mV. In an earlier run, pass gates of 1.5 um brought three seeds from 7.4, 6.2 and 3.7 mV to 4.3, 5.6 and 4.3 mV and made clock-to-q 30 ps faster, but they added 3.3 fF to each input (11.8 fF small-signal). We kept 1 um, because the AFE drives 16 of these inputs.
+
+## Calibration through the AFE's own output
+
+Calibration now runs with the sampler's pass gates on and the AFE's first stage muted, so sampler_trim drives the sampler under test from a copy of the last AFE stage (VGA2, with its active-inductor loads and its own mismatch). The stage's inputs rest at an `afe_replica` trip point. They carry zero differential while calibrating and the test levels otherwise. The stage also carries the 30 fF route per side and seven more sampler inputs, each reduced to its pass gates and the gate of its StrongARM input device. Their kicks are left out, because they fall on other phases and are the same during calibration and operation.
+
+Every threshold is the driver's static output at the threshold less its output at zero input. The driver's offset therefore counts in `offset_mv` and `residual_mv`, as it does in the lane. `driver_offset_mv` and `driver_gain` are printed as well. The stage's differential gain is about 1.0 from input to output.
+
+## Trim DAC that is pumped by the clock
+
+Searches that started from an operating point read the trim DAC before it had settled. The clock pumps the cascode gate line (vcas) up by about 100 mV, from 717 mV to 822 mV at tt, and the reference (ib and the active unit gate line) by about 8 mV. The pmos diode that makes vcas can only source current, so the upward kicks from the switch gates are removed only by the 2.5 uA sink. Both nodes take about six cycles to settle. This is the same effect that kept q at 0 for the first cycles of the lane's trim search.
+
+We tried larger decoupling on ib (10 um square) and vcas (8 um square), twice the vcas current and 6 um caps on each unit gate line. The shifts fell to about 25 mV on vcas and 7 mV on the reference, but they now took more than ten cycles, so the cell was left as it was and the bench waits instead. Every transient in sampler_trim now discards its first eight cycles and fails unless the last three of them show equal clock periods within 1 ps and ib, vcas, both unit gate lines and the driver's bias within 1 mV. A calibration probe is a transient of its own, because after a change of sign the newly biased unit gate line takes its charge from ib and needs several nanoseconds to recover. The threshold searches pause every four cycles (ngspice `stop` and `resume`) to set the next levels, so the pre-roll is paid once per threshold.
+
+## CPU per run
+
+| Run (schematic, nominal, tt) | Max step | CPU |
+|---|---|---|
+| previous bench, sampler driven from 50 ohm | 20 ps | 35 s |
+| present bench | 20 ps | 72 s |
+| present bench | 80 ps | 48 s |
+
+The step was raised to 80 ps. The offset at code 0 (1.80 mV), the low end (-165.8 mV) and the residual (0.30 mV) came out the same as with 20 ps. The high end moved by two intervals of its 5.2 mV search (155.5 mV against 165.8 mV), so the range search at code +63 is the least settled figure. Most of the time is spent in the pre-rolls, about 60 of the 150 cycles of a run.
