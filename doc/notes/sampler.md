@@ -49,3 +49,15 @@ We tried larger decoupling on ib (10 um square) and vcas (8 um square), twice th
 | present bench | 80 ps | 48 s |
 
 The step was raised to 80 ps. The offset at code 0 (1.80 mV), the low end (-165.8 mV) and the residual (0.30 mV) came out the same as with 20 ps. The high end moved by two intervals of its 5.2 mV search (155.5 mV against 165.8 mV), so the range search at code +63 is the least settled figure. Most of the time is spent in the pre-rolls, about 60 of the 150 cycles of a run.
+
+## Residual offset after calibration
+
+These come from sampler_trim on the schematic with 80 ps maximum step, `signoff sim --samples 4` at each corner, so only the first four of the row's twenty seeds were run.
+
+| Corner | Nominal cal_code | Nominal range (mV) | Residual, worst of 4 samples (mV) | Offset before calibration, worst (mV) | Clock-to-q at 40 mV (ps) | Input capacitance (fF) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 155.5 | pending | pending | 421 | 11.7 |
+| slow | 0 | 247.6 | 1.50 | 29.5 | 615 | 11.7 |
+| fast | no figures | no figures | 1.10 (2 of 4 ran) | 8.3 | 255 | 8.6 |
+
+At the fast corner three of five runs failed the clock check of the pre-roll in a calibration probe, with successive periods 1.7 to 3.2 ps apart. The clock source is ideal, so we read this as the 80 ps step cutting the fast edges coarsely around the pause points, not as a clock that has not settled. It is not fixed yet.
