@@ -56,7 +56,7 @@ These come from sampler_trim on the schematic with 80 ps maximum step, `signoff 
 
 | Corner | Nominal cal_code | Nominal range (mV) | Residual, worst of 4 samples (mV) | Offset before calibration, worst (mV) | Clock-to-q at 40 mV (ps) | Input capacitance (fF) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 155.5 | pending | pending | 421 | 11.7 |
+| tt | 0 | 155.5 | 0.70 (3 of 4 finished) | 23.0 | 421 | 11.7 |
 | slow | 0 | 247.6 | 1.50 | 29.5 | 615 | 11.7 |
 | fast | no figures | no figures | 1.10 (2 of 4 ran) | 8.3 | 255 | 8.6 |
 
