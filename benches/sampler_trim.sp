@@ -68,18 +68,26 @@ XMlbp lqb qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 set noaskquit
 define bitof(cc, kk) (floor(abs(cc) / kk) - 2 * floor(abs(cc) / (2 * kk)))
 
-* Each job is one transient from its own operating point. Its first eight cycles are
-* discarded, because the clock pumps the trim DAC's cascode gate up by about 100 mV and
-* its reference by about 8 mV from the operating point. The last three of them must show
-* equal clock periods within 1 ps, and those nodes and the driver's bias within 1 mV.
+* Each job is one transient from its own operating point, with the driver input at zero
+* until it has settled. At the large codes the clock pumps the trim DAC's cascode gate up
+* by about 100 mV and its reference by a few mV, while code 0 hardly moves them. The
+* pre-roll therefore runs cycle by cycle from the fourth on, until the last three cycles
+* show equal clock periods within 1 ps and the DAC nodes and the driver's bias moved less
+* than 1 mV over the last two. Those cycles are discarded, and a transient that has not
+* settled after twelve fails.
 * The transient then pauses after every four cycles to set the next levels.
 * Levels change 0.85 ns after a rising edge. Decisions are read 0.55 ns after it from
 * the StrongARM outputs, and 1.0 ns after it from q. A pause never falls in a clock edge,
 * because the resumed step would cut the edge coarsely and shift it by a few ps.
 let period = 1.25e-9
 let first = 0.5e-9
-let maxstep = 80e-12
-let preroll = 8
+* The step was checked against a 20 ps run. At 80 ps the time points fall differently
+* in every cycle, and clock periods read from them differ by up to 3 ps.
+let maxstep = 40e-12
+let settle_min = 4
+let settle_max = 12
+let settled = 0
+let longest = 0
 let tlimit = 200e-9
 let failed = 0
 let supply = 0
@@ -190,10 +198,10 @@ end
 * 0, 1, 2: thresholds at codes -63, 0 and +63
 * 3: calibration with zero differential at the driver input, the sign from code 0 and then
 *    the magnitude bit by bit, each probe the majority of three decisions on q
-* 4: threshold at the calibrated code
-* 5: clock-to-q, power and input capacitance at the calibrated code
-while job lt 6
-  let mode = 1 + (job = 3) + 2 * (job = 5)
+* 4: threshold at the calibrated code, then in the same transient clock-to-q, power and
+*    input capacitance
+while job lt 5
+  let mode = 1 + (job = 3)
   let slot = job - (job = 4)
   let code = 0
   if job lt 3
@@ -209,7 +217,7 @@ while job lt 6
   let retry = 0
   let segment = 0
   let previous = 0
-  let c0 = preroll
+  let c0 = settle_min
   let started = 0
   let busy = 1
   if mode = 1
@@ -241,6 +249,71 @@ while job lt 6
     alter vt5 dc = $&level
     let level = (code gt 0) * supply
     alter vts dc = $&level
+
+    * pre-roll
+    if started = 0
+      alter @vinp[pwl] = [ 0 0 $&tlimit 0 ]
+      alter @vinn[pwl] = [ 0 0 $&tlimit 0 ]
+      let previous = 0
+      let c0 = settle_min
+      let settled = 0
+      let tpause = first + (c0 - 1) * period + 0.8e-9
+      delete all
+      stop when time > $&tpause
+      tran 10p $&tlimit 0 $&maxstep
+      let started = 1
+      while settled = 0
+        let tnow = time[length(time) - 1]
+        if (tnow lt tpause) or (tnow gt tpause + 0.1e-9)
+          echo "sampler_trim: pre-roll of job $&job paused at $&tnow s"
+          break
+        end
+        let j = 0
+        while j lt 3
+          let k = c0 + j - 2
+          meas tran tedge when v(clk)=$&half rise=$&k
+          let edges[j] = tedge
+          unlet tedge
+          let j = j + 1
+        end
+        let jitter = abs(edges[2] - 2 * edges[1] + edges[0])
+        let tfrom = first + (c0 - 3) * period - 0.1e-9
+        let tto = first + (c0 - 1) * period - 0.1e-9
+        meas tran s0 find v(ib) at=$&tfrom
+        meas tran s1 find v(xdut.xtrim.vcas) at=$&tfrom
+        meas tran s2 find v(xdut.xtrim.refp) at=$&tfrom
+        meas tran s3 find v(xdut.xtrim.refn) at=$&tfrom
+        meas tran s4 find v(vbias) at=$&tfrom
+        meas tran e0 find v(ib) at=$&tto
+        meas tran e1 find v(xdut.xtrim.vcas) at=$&tto
+        meas tran e2 find v(xdut.xtrim.refp) at=$&tto
+        meas tran e3 find v(xdut.xtrim.refn) at=$&tto
+        meas tran e4 find v(vbias) at=$&tto
+        let drift = max(max(max(abs(e0 - s0), abs(e1 - s1)), max(abs(e2 - s2), abs(e3 - s3))), abs(e4 - s4))
+        unlet s0 s1 s2 s3 s4 e0 e1 e2 e3 e4
+        if (jitter le 1e-12) and (drift le 1e-3)
+          let settled = 1
+          let worst_jitter = max(worst_jitter, jitter)
+          let worst_drift = max(worst_drift, drift)
+          let longest = max(longest, c0)
+        else
+          if c0 ge settle_max
+            echo "sampler_trim: job $&job not settled after $&c0 cycles, periods differ by $&jitter s, DAC or driver bias moved $&drift V"
+            break
+          end
+          let c0 = c0 + 1
+          let tpause = first + (c0 - 1) * period + 0.8e-9
+          delete all
+          stop when time > $&tpause
+          resume
+        end
+      end
+      if settled = 0
+        let failed = 1
+        let busy = 0
+        break
+      end
+    end
 
     * levels of this segment at the driver input
     let levels = vector(4) * 0
@@ -284,55 +357,13 @@ while job lt 6
     let tpause = first + (c0 + cycles - 1) * period + 0.8e-9 + 0.25e-9 * (mode gt 1)
     delete all
     stop when time > $&tpause
-    if started
-      resume
-    else
-      tran 10p $&tlimit 0 $&maxstep
-      let started = 1
-    end
+    resume
     let tnow = time[length(time) - 1]
     if (tnow lt tpause) or (tnow gt tpause + 0.1e-9)
       let failed = 1
       let busy = 0
       echo "sampler_trim: transient of job $&job paused at $&tnow s"
       break
-    end
-
-    * settled at the end of the pre-roll
-    if c0 = preroll
-      let j = 0
-      while j lt 3
-        let k = c0 + j - 2
-        meas tran tedge when v(clk)=$&half rise=$&k
-        let edges[j] = tedge
-        unlet tedge
-        let j = j + 1
-      end
-      let jitter = abs(edges[2] - 2 * edges[1] + edges[0])
-      let worst_jitter = max(worst_jitter, jitter)
-      if jitter gt 1e-12
-        let failed = 1
-        echo "sampler_trim: clock periods of job $&job differ by $&jitter s"
-      end
-      let tfrom = first + (c0 - 3) * period - 0.1e-9
-      let tto = first + (c0 - 1) * period - 0.1e-9
-      meas tran s0 find v(ib) at=$&tfrom
-      meas tran s1 find v(xdut.xtrim.vcas) at=$&tfrom
-      meas tran s2 find v(xdut.xtrim.refp) at=$&tfrom
-      meas tran s3 find v(xdut.xtrim.refn) at=$&tfrom
-      meas tran s4 find v(vbias) at=$&tfrom
-      meas tran e0 find v(ib) at=$&tto
-      meas tran e1 find v(xdut.xtrim.vcas) at=$&tto
-      meas tran e2 find v(xdut.xtrim.refp) at=$&tto
-      meas tran e3 find v(xdut.xtrim.refn) at=$&tto
-      meas tran e4 find v(vbias) at=$&tto
-      let drift = max(max(max(abs(e0 - s0), abs(e1 - s1)), max(abs(e2 - s2), abs(e3 - s3))), abs(e4 - s4))
-      unlet s0 s1 s2 s3 s4 e0 e1 e2 e3 e4
-      let worst_drift = max(worst_drift, drift)
-      if drift gt 1e-3
-        let failed = 1
-        echo "sampler_trim: trim DAC or driver bias of job $&job moved $&drift V"
-      end
     end
 
     * search pass
@@ -371,7 +402,7 @@ while job lt 6
       end
       if pass ge passes[slot]
         let thr[slot] = (lo + hi) / 2
-        let busy = 0
+        let busy = (job = 4)
       end
     end
 
@@ -405,8 +436,6 @@ while job lt 6
       delete all
       destroy all
       let started = 0
-      let previous = 0
-      let c0 = preroll - 4
     end
 
     * clock-to-q, power and input capacitance
@@ -461,6 +490,9 @@ while job lt 6
     end
 
     let c0 = c0 + 4
+    if (job = 4) and (mode = 1) and (busy = 1) and (pass ge passes[slot])
+      let mode = 3
+    end
   end
   delete all
   destroy all
@@ -512,6 +544,7 @@ if failed = 0
   echo "cin_ff = $&cin"
   echo "settle_period_ps = $&jitter_ps"
   echo "settle_drift_mv = $&drift_mv"
+  echo "preroll_cycles_max = $&longest"
 else
   echo "sampler_trim: a run or a search failed, no figures"
 end
