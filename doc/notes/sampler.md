@@ -36,19 +36,35 @@ Every threshold is the driver's static output at the threshold less its output a
 
 ## Trim DAC that is pumped by the clock
 
-Searches that started from an operating point read the trim DAC before it had settled. The clock pumps the cascode gate line (vcas) up by about 100 mV, from 717 mV to 822 mV at tt, and the reference (ib and the active unit gate line) by about 8 mV. The pmos diode that makes vcas can only source current, so the upward kicks from the switch gates are removed only by the 2.5 uA sink. Both nodes take about six cycles to settle. This is the same effect that kept q at 0 for the first cycles of the lane's trim search.
+Searches that started from an operating point read the trim DAC before it had settled. At code 63 the clock pumps the cascode gate line (vcas) up by about 100 mV, from 717 mV to 822 mV at tt, and the reference (ib and the active unit gate line) by 2 to 4 mV. At code 0 neither moves by more than 0.1 mV. The pmos diode that makes vcas can only source current, so the upward kicks from the switch gates are removed only by the 2.5 uA sink. At code 63 vcas needs about four cycles and the reference about five to come within 1 mV over two cycles. This is the same effect that kept q at 0 for the first cycles of the lane's trim search.
 
-We tried larger decoupling on ib (10 um square) and vcas (8 um square), twice the vcas current and 6 um caps on each unit gate line. The shifts fell to about 25 mV on vcas and 7 mV on the reference, but they now took more than ten cycles, so the cell was left as it was and the bench waits instead. Every transient in sampler_trim now discards its first eight cycles and fails unless the last three of them show equal clock periods within 1 ps and ib, vcas, both unit gate lines and the driver's bias within 1 mV. A calibration probe is a transient of its own, because after a change of sign the newly biased unit gate line takes its charge from ib and needs several nanoseconds to recover. The threshold searches pause every four cycles (ngspice `stop` and `resume`) to set the next levels, so the pre-roll is paid once per threshold.
+We tried larger decoupling on ib (10 um square) and vcas (8 um square), twice the vcas current and 6 um caps on each unit gate line. The shifts fell to about 25 mV on vcas and 7 mV on the reference, but they now took more than ten cycles, so the cell was left as it was.
 
-## CPU per run
+We then tried a long nmos diode (0.3/1 um) from vcas to vss beside the pmos diode, so that the line can sink the upward kicks. In a scratch testbench at code 63, vcas settled within the first cycle at every corner (660 mV at tt, 628 mV at slow, 687 mV at fast), but the reference still took three to four cycles, because its own diode and the 63 unit gates set its time constant. The lower vcas also weakened the DAC. The nominal range at tt fell from 165.8 mV to 87.8 mV (step 1.39 mV), and at fast both ends fell inside the first pass of their searches (sampler_trim, schematic, 40 ps step). We kept the cell without it.
 
-| Run (schematic, nominal, tt) | Max step | CPU |
-|---|---|---|
-| previous bench, sampler driven from 50 ohm | 20 ps | 35 s |
-| present bench | 20 ps | 72 s |
-| present bench | 80 ps | 48 s |
+Every transient in sampler_trim now starts from its operating point with zero at the driver input and runs a pre-roll cycle by cycle from the fourth cycle on. The pre-roll ends at the first cycle where the last three rising edges give periods equal within 1 ps, and ib, vcas, both unit gate lines and the driver's bias moved less than 1 mV over the last two cycles. A transient that has not settled after twelve cycles fails. Codes near 0 settle in four cycles, and codes 63 and -63 in seven. A calibration probe is still a transient of its own, because after a change of sign the newly biased unit gate line takes its charge from ib, and after a change of magnitude the reference needs four to five cycles anyway. The threshold searches pause every four cycles (ngspice `stop` and `resume`) to set the next levels, so the pre-roll is paid once per threshold. Clock-to-q, power and input capacitance now follow the residual search in the same transient, because they use the same code.
 
-The step was raised to 80 ps. The offset at code 0 (1.80 mV), the low end (-165.8 mV) and the residual (0.30 mV) came out the same as with 20 ps. The high end moved by two intervals of its 5.2 mV search (155.5 mV against 165.8 mV), so the range search at code +63 is the least settled figure. Most of the time is spent in the pre-rolls, about 60 of the 150 cycles of a run.
+## Clock check at the fast corner
+
+With an 80 ps maximum step, three of five runs at fast failed the clock check of a pre-roll with successive periods 1.7 to 3.2 ps apart. The clock is an ideal pulse through two bench inverters, and the periods read from the same run with finer steps agree. In a scratch testbench (fast corner, mismatch sample 2, 11 cycles at code 0) the largest difference of successive periods was 2.3 ps at 80 ps, 0.01 ps at 40 ps and 30 ps, and 0.002 ps at 20 ps and 5 ps, leaving out the first two periods after the operating point. At 80 ps a cycle holds about 40 time points and a clk rising edge only two or three of them, and the points fall at a different place on the edge in every cycle. From 40 ps down they fall at the same place in every cycle, and the interpolated edge times then agree. So the cause was the reading of the edges, not the clock. The step is now 40 ps, and the 1 ps and 1 mV limits are unchanged.
+
+## Step and CPU
+
+Each figure of a 40 ps run was compared with a run of the same deck at 20 ps (scratch copies of the signoff decks, schematic, nominal).
+
+| Figure | tt, 40 ps | tt, 20 ps | fast, 40 ps | fast, 20 ps |
+|---|---|---|---|---|
+| offset_mv | 1.80 | 1.80 | 0.17 | 0.17 |
+| low_end_mv | -171.0 | -165.8 | -113.7 | -113.7 |
+| high_end_mv | 165.8 | 165.8 | 113.7 | 113.7 |
+| range_mv | 165.8 | 165.8 | 113.7 | 113.7 |
+| cal_code | 0 | 0 | 0 | 0 |
+| residual_mv | 0.30 | 0.30 | 0.30 | 0.30 |
+| clkq_40mv_ps | 428.1 | 424.6 | 259.2 | 261.9 |
+| cin_ff | 9.71 | 9.68 | 8.37 | 8.27 |
+| CPU (s) | 36.5 | 43.0 | 34.7 | 44.0 |
+
+Every threshold agrees exactly except the low end at tt, which fell into the neighbouring interval of its 5.2 mV search. The end searches cannot show a smaller difference, so all we can say is that this end moved by less than one interval. The +63 end, which moved by 10 mV at 80 ps, now agrees. Clock-to-q agrees within 3.5 ps and the input capacitance within 0.1 fF. The 80 ps runs of the earlier bench took 48 s at tt, and the 20 ps runs 72 s. A nominal run now needs about 36 CPU s, because the pre-roll stops when the DAC has settled and clock-to-q no longer needs a transient of its own.
 
 ## Residual offset after calibration
 
