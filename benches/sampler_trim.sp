@@ -370,8 +370,9 @@ while job lt 5
     * Passes narrow the window to the interval where the decision turns to 1. Within a
     * few mV of the threshold the StrongARM may not finish before reset and q then holds
     * the previous bit, so the searches read xp against xm just before reset instead of q.
-    * The first pass must bracket the threshold, else the calibrated code gets one retry
-    * over the full window.
+    * The first pass must bracket the threshold, else the search gets one retry over the
+    * full window. At fast a sample with a large negative offset has its +63 end below the
+    * first level of that search.
     if mode = 1
       let ones = 0
       let j = 0
@@ -386,7 +387,7 @@ while job lt 5
       end
       let step = (hi - lo) / 5
       if (pass = 0) and (reads[0] or (reads[3] = 0))
-        if (job = 4) and (retry = 0)
+        if retry = 0
           let retry = 1
           let lo = -0.6 / gain
           let hi = 0.6 / gain
