@@ -68,12 +68,18 @@ Every threshold agrees exactly except the low end at tt, which fell into the nei
 
 ## Residual offset after calibration
 
-These come from sampler_trim on the schematic with 80 ps maximum step, `signoff sim --samples 4` at each corner, so only the first four of the row's twenty seeds were run.
+These come from sampler_trim on the schematic with a 40 ps maximum step, `signoff sim signoff/lane.toml sampler_trim --corner C --samples 20 -j 2`, which runs the nominal deck and the row's twenty fixed seeds. The tt corner ran before every threshold search was allowed its retry over the full window. That retry only acts where a first pass fails to bracket its threshold, and none did at tt, so those figures stand for the present deck.
 
-| Corner | Nominal cal_code | Nominal range (mV) | Residual, worst of 4 samples (mV) | Offset before calibration, worst (mV) | Clock-to-q at 40 mV (ps) | Input capacitance (fF) |
-|---|---|---|---|---|---|---|
-| tt | 0 | 155.5 | 0.70 (3 of 4 finished) | 23.0 | 421 | 11.7 |
-| slow | 0 | 247.6 | 1.50 | 29.5 | 615 | 11.7 |
-| fast | no figures | no figures | 1.10 (2 of 4 ran) | 8.3 | 255 | 8.6 |
+| Corner | Nominal cal_code | Nominal range (mV) | Residual, worst sample (mV) | Samples over 12 mV | Offset before calibration, worst (mV) | Clock-to-q at 40 mV, nominal / worst (ps) | Input capacitance, nominal / worst (fF) | CPU per run (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 165.8 | 2.30 (sample 1) | 0 of 20 | 30.7 | 428 / 447 | 9.7 / 10.4 | 37.4 |
+| slow | 0 | 242.5 | 4.90 (sample 7), 18 of 20 ran | 0 of 18 | 29.1 | 616 / 644 | 11.2 / 11.7 | 40.2 |
+| fast | 0 | 113.7 | 1.30 (sample 13) | 0 of 20 | 30.7 | 259 / 268 | 8.4 / 8.7 | 48.4 |
 
-At the fast corner three of five runs failed the clock check of the pre-roll in a calibration probe, with successive periods 1.7 to 3.2 ps apart. The clock source is ideal, so we read this as the 80 ps step cutting the fast edges coarsely around the pause points, not as a clock that has not settled. It is not fixed yet.
+The CPU per run is the CPU time of the whole `signoff sim` call divided by its 21 runs, on a shared machine. The smallest range among the samples was 119.5 mV at tt, 176.8 mV at slow and 57.7 (sample 9) mV at fast, and the longest pre-roll was nine cycles.
+
+At slow, samples 12 and 14 gave no figures. In both, ngspice stopped with "timestep too small" (at node ck_a and ck_b) during the +63 end search, about 150 ps after a clock source edge, which is where clk crosses at slow. We have not found the cause yet, so the residual row at slow is still open for those two seeds.
+
+At fast, the first run stopped at sample 9, whose +63 end lay below the 80 mV first level of its search. The searches for the ends and the offset now get the same single retry over the full window as the residual search, which makes that end's resolution 9.6 mV when it is used. Sample 9 then gave an offset of -30.7 mV, a +63 end of 57.7 mV and a residual of 0.30 mV.
+
+The runs cost 37 to 48 CPU s each, so the aim of 30 s is not met yet. Most of a run is still pre-roll, about seven cycles in each of the eleven transients, and the reference of the DAC sets that time, not vcas.
