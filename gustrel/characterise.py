@@ -44,7 +44,9 @@ TRIM_CODES = (0, 1, 4, 16, 32, 63, -1, -4, -16, -32, -63)
 TRIM_GUESS_MV = 2.0       # mV a code, the centre of each search
 TRIM_SPAN = 50e-3        # either side of the guess, covers 3 mV a code at the slow corner
 TRIM_STEPS = 7
-CLOCK_TO_Q_MV = (5.0, 20.0, 80.0)
+CLOCK_TO_Q_MV = (5.0, 10.0, 20.0, 40.0, 80.0)
+CLOCK_TO_Q_PRESET = 0.1   # V, sets q opposite the next decision
+RESET_READ = 0.9          # of vdd on the falling clock, before the reset devices conduct
 
 PI_CODES = (0, 8)
 PI_PREROLL_PERIODS = 2
@@ -430,6 +432,30 @@ def check_bias_drift(table, start, stop, what):
             raise CharacterisationError(f"{what}: {name} drifted {abs(values[1] - values[0]) * 1e3:.2f} mV")
 
 
+def decision_before_reset(times, clock, minus, plus, vdd):
+    """Sign of the StrongARM's xp - xm just before reset in the one cycle of a decision run, and its size.
+
+    q is not used, because near the threshold the StrongARM may not have resolved when
+    the clock falls, and q then still moves or holds the previous bit.
+    """
+    rising = measure.crossings(times, clock, vdd / 2, rising=True)
+    if len(rising) != 1:
+        raise CharacterisationError(f"{len(rising)} rising clock edges, expected 1")
+    falling = measure.crossings(times, clock, RESET_READ * vdd, rising=False)
+    falling = falling[falling > rising[0]]
+    if len(falling) == 0:
+        raise CharacterisationError("the clock did not fall after its rising edge")
+    read = falling[0]
+    window = (times > rising[0]) & (times < read)
+    common = (minus + plus) / 2
+    if np.count_nonzero(window) == 0 or common[window].min() > vdd - READ_DROP:
+        raise CharacterisationError("the StrongARM did not evaluate before the read")
+    differential = float(np.interp(read, times, plus - minus))
+    if not np.isfinite(differential):
+        raise CharacterisationError("xp - xm is not a finite number at the read")
+    return differential > 0, differential
+
+
 def threshold_decisions(folder, vdd, common_mode, inputs, tag):
     """Decision of the first cycle after the operating point, for each (trim code, input) pair.
 
@@ -439,7 +465,7 @@ def threshold_decisions(folder, vdd, common_mode, inputs, tag):
     lines, stop = sampler_deck("* Gustrel sampler decision per trim code", vdd, common_mode, "0 0", 0, 0.6,
                                extra=["Vguess guess 0 0", "Bdiff_total diff_total 0 v = v(diff) + v(guess)"])
     lines = [line.replace("v(diff)", "v(diff_total)") if line.startswith(("Bdp", "Bdn")) else line for line in lines]
-    probes = ["v(clk)", "v(q)", "v(x1.xtrim.vcas)", "v(ib)"]
+    probes = ["v(clk)", "v(x1.xm)", "v(x1.xp)", "v(x1.xtrim.vcas)", "v(ib)"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes)]
     for index, (code, level) in enumerate(inputs):
         magnitude, sign = abs(code), 1 if code > 0 else 0
@@ -455,10 +481,11 @@ def threshold_decisions(folder, vdd, common_mode, inputs, tag):
         times = table["time"]
         check_idle(times, {"vcas": table["v(x1.xtrim.vcas)"], "ib": table["v(ib)"]}, 0.1e-9, SAMPLER_CLOCK_START,
                    f"trim {code}")
-        falling = measure.crossings(times, table["v(clk)"], vdd / 2, rising=False)
-        if len(falling) != 1:
-            raise CharacterisationError(f"trim {code}: {len(falling)} falling clock edges, expected 1")
-        decisions.append(bool(np.interp(falling[0], times, table["v(q)"]) > vdd / 2))
+        try:
+            one, _ = decision_before_reset(times, table["v(clk)"], table["v(x1.xm)"], table["v(x1.xp)"], vdd)
+        except CharacterisationError as error:
+            raise CharacterisationError(f"trim {code} at {level * 1e3:.2f} mV: {error}") from error
+        decisions.append(one)
     return decisions
 
 
@@ -512,29 +539,54 @@ def threshold_pwl(levels):
     return " ".join(f"{moment:.6e} {value:.6f}" for moment, value in points)
 
 
+def clock_to_q_levels(offset):
+    """Per amplitude: a large zero, the small one, a large one, the small zero."""
+    levels = []
+    for amplitude in CLOCK_TO_Q_MV:
+        small = amplitude * 1e-3
+        levels += [offset - CLOCK_TO_Q_PRESET, offset + small, offset + CLOCK_TO_Q_PRESET, offset - small]
+    return levels
+
+
 def clock_to_q(folder, vdd, common_mode, offset):
-    """Clock-to-q at a few input levels about the offset, and the regeneration time constant between them."""
-    levels = [offset + sign * amplitude * 1e-3 for amplitude in CLOCK_TO_Q_MV for sign in (1, -1)]
-    cycles = len(levels) + 1
-    lines, stop = sampler_deck("* Gustrel sampler clock to q", vdd, common_mode, threshold_pwl([-0.1] + levels), 0, cycles)
+    """Clock-to-q at a few input levels about the offset."""
+    levels = clock_to_q_levels(offset)
+    lines, stop = sampler_deck("* Gustrel sampler clock to q", vdd, common_mode, threshold_pwl(levels), 0, len(levels))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(SAMPLER_PROBES),
               f"tran 1p {stop:.6e} 0 {SAMPLER_MAX_STEP:.3e}", "wrdata clock_to_q.txt " + " ".join(SAMPLER_PROBES), ".endc", ".end", ""]
     run_ngspice(folder, "clock_to_q.sp", "\n".join(lines))
     table = measure.read_table(folder / "clock_to_q.txt", SAMPLER_PROBES)
-    times = table["time"]
-    edges = measure.crossings(times, table["v(clk)"], vdd / 2, rising=True)
+    return clock_to_q_delays(table["time"], table["v(clk)"], table["v(q)"], vdd)
+
+
+def clock_to_q_delays(times, clock, q, vdd):
+    """Mean clock-to-q per amplitude for both signs, or None where a small input left q unmoved for a whole cycle.
+
+    Each small input follows a large one of the other sign, so q starts opposite the
+    decision and a missed decision cannot pass as a quick one. At the slow corner the
+    smallest inputs do not resolve before reset, which is a result, not a bench fault.
+    """
+    edges = measure.crossings(times, clock, vdd / 2, rising=True)
+    cycles = 4 * len(CLOCK_TO_Q_MV)
     if len(edges) != cycles:
         raise CharacterisationError(f"clock-to-q bench: {len(edges)} clock edges, expected {cycles}")
-    q_edges = np.sort(np.concatenate([measure.crossings(times, table["v(q)"], vdd / 2, rising=True),
-                                      measure.crossings(times, table["v(q)"], vdd / 2, rising=False)]))
-    delays = []
-    for edge, level in zip(edges[1:], levels):
-        after = q_edges[(q_edges > edge) & (q_edges < edge + CLOCK_PERIOD)]
-        if len(after) == 0:
-            raise CharacterisationError(f"q did not move after the edge at {edge * 1e9:.3f} ns for {level * 1e3:.1f} mV")
-        delays.append(after[0] - edge)
-    delays = np.array(delays).reshape(len(CLOCK_TO_Q_MV), 2).mean(axis=1)
-    return dict(zip(CLOCK_TO_Q_MV, delays))
+    delays = {}
+    for group, amplitude in enumerate(CLOCK_TO_Q_MV):
+        both = []
+        for cycle, rising in ((4 * group + 1, True), (4 * group + 3, False)):
+            edge = edges[cycle]
+            if (np.interp(edge, times, q) > vdd / 2) == rising:
+                raise CharacterisationError(f"clock-to-q bench: the large input before {edge * 1e9:.3f} ns did not set q")
+            moved = measure.crossings(times, q, vdd / 2, rising=rising)
+            moved = moved[(moved > edge) & (moved < edge + CLOCK_PERIOD)]
+            both.append(moved[0] - edge if len(moved) else None)
+        if (both[0] is None) != (both[1] is None):
+            raise CharacterisationError(f"clock-to-q bench: only one sign of {amplitude:g} mV resolved")
+        delays[amplitude] = None if both[0] is None else float(np.mean(both))
+    resolved = [amplitude for amplitude in CLOCK_TO_Q_MV if delays[amplitude] is not None]
+    if len(resolved) < 2 or any(delays[amplitude] is None for amplitude in CLOCK_TO_Q_MV if amplitude > min(resolved)):
+        raise CharacterisationError("clock-to-q bench: the resolved inputs are not the largest two or more")
+    return delays
 
 
 def regeneration(delays):
@@ -549,20 +601,38 @@ def regeneration(delays):
     return float(slope), float(intercept)
 
 
+def sensitivity_mv(delays):
+    """Smallest input that still resolves before the clock falls and resets the StrongARM.
+
+    The fit takes only the inputs whose q moved before the falling edge, because a
+    decision that finishes in the latch after reset no longer follows the StrongARM's
+    regeneration. An input that left q unmoved must lie below the result.
+    """
+    deadline = CLOCK_PERIOD / 2
+    early = {amplitude: delay for amplitude, delay in delays.items() if delay is not None and delay < deadline}
+    if len(early) < 2:
+        raise CharacterisationError("fewer than two inputs resolved before the clock fell")
+    tau, intercept = regeneration(early)
+    sensitivity = float(np.exp(-(deadline - intercept) / tau))
+    for amplitude, delay in delays.items():
+        if delay is None and amplitude >= sensitivity:
+            raise CharacterisationError(f"the regeneration fit puts the sensitivity at {sensitivity:.2f} mV, "
+                                        f"but {amplitude:g} mV did not resolve")
+    return sensitivity, tau
+
+
 def sampler(folder, vdd, common_mode):
     result = sampler_aperture(folder, vdd, common_mode)
     thresholds = trim_thresholds(folder, vdd, common_mode)
     table = trim_table(thresholds)
     delays = clock_to_q(folder, vdd, common_mode, thresholds[0])
-    tau, intercept = regeneration(delays)
-    # smallest input that still resolves before the clock falls and resets the StrongARM
-    available = CLOCK_PERIOD / 2
-    sensitivity = np.exp(-(available - intercept) / tau)
+    sensitivity, tau = sensitivity_mv(delays)
     result.update({
         "sensitivity_mv": float(sensitivity),
         "regeneration_tau_ps": tau * 1e12,
         "clk_to_q_ps": float(delays[max(CLOCK_TO_Q_MV)] * 1e12),
-        "clk_to_q_by_input_ps": {f"{amplitude:g}": delay * 1e12 for amplitude, delay in delays.items()},
+        "clk_to_q_by_input_ps": {f"{amplitude:g}": None if delay is None else delay * 1e12
+                                 for amplitude, delay in delays.items()},
         "offset_mv": float(thresholds[0] * 1e3),
         "trim_step_mv": float((table[-1] - table[0]) / 126 * 1e3),
         "trim_mv": (table * 1e3).tolist(),

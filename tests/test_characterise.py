@@ -85,6 +85,113 @@ def test_trim_table_refuses_bad_measurements(thresholds):
         ch.trim_table(thresholds)
 
 
+# decision before reset
+
+def strongarm_cycle(swing, vdd=1.2, evaluates=True, clock_edges=1):
+    """One clock pulse; xp - xm ramps to swing by the falling edge, then reverses as the reset pulls both up."""
+    times = np.arange(0, 1.2e-9, 1e-12)
+    clock = np.zeros_like(times)
+    for index in range(clock_edges):
+        rise = 0.3e-9 + index * 0.4e-9
+        clock += vdd * np.clip((times - rise) / 60e-12, 0, 1) * np.clip((rise + 0.36e-9 - times) / 60e-12 + 1, 0, 1)
+    fall = 0.3e-9 + 0.36e-9 + 0.1 * 60e-12                # clock at 0.9 vdd on its way down
+    evaluating = (times > 0.33e-9) & (times < fall)
+    common = vdd - (0.3 if evaluates else 0.01) * evaluating
+    differential = swing * np.clip((times - 0.33e-9) / (fall - 0.33e-9), 0, 1)
+    differential = np.where(times > fall, -differential, differential)
+    return times, clock, common - differential / 2, common + differential / 2
+
+
+@pytest.mark.parametrize("swing", [0.04, -0.04, 0.9e-3, -0.9e-3])
+def test_decision_reads_the_strongarm_before_reset(swing):
+    times, clock, minus, plus = strongarm_cycle(swing)
+    one, differential = ch.decision_before_reset(times, clock, minus, plus, 1.2)
+    assert one == (swing > 0)
+    assert differential == pytest.approx(swing, rel=0.05)
+
+
+def test_decision_fails_when_the_strongarm_did_not_evaluate():
+    times, clock, minus, plus = strongarm_cycle(0.04, evaluates=False)
+    with pytest.raises(CharacterisationError):
+        ch.decision_before_reset(times, clock, minus, plus, 1.2)
+
+
+def test_decision_needs_exactly_one_clock_pulse():
+    times, clock, minus, plus = strongarm_cycle(0.04, clock_edges=2)
+    with pytest.raises(CharacterisationError):
+        ch.decision_before_reset(times, clock, minus, plus, 1.2)
+    with pytest.raises(CharacterisationError):
+        ch.decision_before_reset(times, np.zeros_like(times), minus, plus, 1.2)
+
+
+# clock to q
+
+def clock_to_q_run(delay_of, vdd=1.2, preset_delay=300e-12, start=0.0):
+    """q for the bench's input sequence: each cycle moves q to its decision delay_of(amplitude) after the edge."""
+    cycles = 4 * len(ch.CLOCK_TO_Q_MV)
+    times = np.arange(0, ch.SAMPLER_CLOCK_START + (cycles + 1) * PERIOD, 1e-12)
+    edges = ch.SAMPLER_CLOCK_START + ch.CLOCK_EDGE / 2 + np.arange(cycles) * PERIOD
+    clock = np.zeros_like(times)
+    q = np.full_like(times, start)
+    for index, edge in enumerate(edges):
+        clock[(times >= edge) & (times < edge + PERIOD / 2)] = vdd
+        amplitude = ch.CLOCK_TO_Q_MV[index // 4]
+        delay = preset_delay if index % 2 == 0 else delay_of(amplitude)
+        if delay is not None:
+            q[times >= edge + delay] = vdd if index % 4 in (1, 2) else 0.0
+    return times, clock, q
+
+
+def test_clock_to_q_per_amplitude():
+    delay_of = lambda amplitude: 300e-12 + 40e-12 * np.log(80.0 / amplitude)
+    delays = ch.clock_to_q_delays(*clock_to_q_run(delay_of), 1.2)
+    for amplitude in ch.CLOCK_TO_Q_MV:
+        assert delays[amplitude] == pytest.approx(delay_of(amplitude), abs=2e-12)
+
+
+def test_clock_to_q_keeps_a_missed_decision_missed():
+    delays = ch.clock_to_q_delays(*clock_to_q_run(lambda amplitude: None if amplitude < 8 else 400e-12), 1.2)
+    assert delays[5.0] is None
+    assert delays[10.0] == pytest.approx(400e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("delay_of", [
+    lambda amplitude: None if amplitude == 20.0 else 400e-12,     # a larger input missed
+    lambda amplitude: None if amplitude > 10 else 400e-12,         # only the small ones resolved
+])
+def test_clock_to_q_refuses_an_inconsistent_run(delay_of):
+    with pytest.raises(CharacterisationError):
+        ch.clock_to_q_delays(*clock_to_q_run(delay_of), 1.2)
+
+
+def test_clock_to_q_fails_when_the_preset_did_not_set_q():
+    with pytest.raises(CharacterisationError, match="did not set q"):
+        ch.clock_to_q_delays(*clock_to_q_run(lambda amplitude: 400e-12, preset_delay=None, start=1.2), 1.2)
+
+
+def test_sensitivity_from_the_inputs_that_resolved_before_the_clock_fell():
+    tau, intercept = 50e-12, 450e-12                 # 1 mV resolves at 450 ps
+    delays = {amplitude: intercept - tau * np.log(amplitude) for amplitude in (5.0, 10.0, 20.0, 40.0, 80.0)}
+    expected = np.exp(-(PERIOD / 2 - intercept) / tau)
+    assert ch.sensitivity_mv(delays)[0] == pytest.approx(expected, rel=1e-6)
+    assert ch.sensitivity_mv(delays)[1] == pytest.approx(tau)
+
+    # the late ones finish in the latch after reset and stay out of the fit
+    late = {5.0: None, 10.0: 900e-12}
+    late.update({amplitude: 700e-12 - 60e-12 * np.log(amplitude / 5.0) for amplitude in (20.0, 40.0, 80.0)})
+    sensitivity, _ = ch.sensitivity_mv(late)
+    assert sensitivity == pytest.approx(5.0 * np.exp((700e-12 - PERIOD / 2) / 60e-12), rel=1e-6)
+    assert 10.0 < sensitivity < 40.0
+
+
+def test_sensitivity_refuses_a_missed_input_above_it():
+    delays = {5.0: 500e-12, 10.0: 480e-12, 20.0: None, 40.0: 440e-12, 80.0: 420e-12}
+    with pytest.raises(CharacterisationError):
+        ch.sensitivity_mv(delays)
+    with pytest.raises(CharacterisationError):
+        ch.sensitivity_mv({5.0: None, 10.0: 900e-12, 20.0: 800e-12, 40.0: 700e-12, 80.0: 600e-12})
+
+
 # regeneration
 
 def test_regeneration_recovers_tau_and_intercept():
