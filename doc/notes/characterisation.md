@@ -9,15 +9,17 @@
 | AFE response per code | `afe_ac.sp` | `rx_term`, `afe`, eight real samplers with clocks low and 30 fF of wire a side, driven by a 1 V differential open-circuit source behind 50 ohm a side. One `ac` per code via `alter`, at the 400 harmonics of the 127-bit pattern. |
 | AFE at full swing | `afe_swing.sp` | 800 mVppd source with 80 ps edges driven directly (no channel), codes 0 and 7, each from its own operating point with the far end idle. One real sampler and 7 x 11.5 fF a side stand in for the eight loads. |
 | Sampler aperture | `aperture.sp` | A 300 mV, 10 ps pulse stepped from -135 to +255 ps across the clock edge in 15 ps steps, one position per cycle, read on the StrongARM's xp - xm as its common mode falls 50 mV. |
-| Trim table | `decision_pass*.sp` | Bisection of the input threshold at trim 0, +-1, +-4, +-16, +-32 and +-63, all codes in one deck per step, each decision the first after its own operating point, read as q just before the next rising edge. |
-| Clock-to-q | `clock_to_q.sp` | Inputs of 5, 20 and 80 mV either side of the offset. |
+| Trim table | `decision_pass*.sp` | Bisection of the input threshold at trim 0, +-1, +-4, +-16, +-32 and +-63, all codes in one deck per step, each decision the first after its own operating point, read as the sign of the StrongARM's xp - xm when the clock falls through 90% of vdd. |
+| Clock-to-q | `clock_to_q.sp` | Inputs of 5, 10, 20, 40 and 80 mV either side of the offset, each after a 100 mV input of the other sign so that q starts opposite the decision. |
 | Interpolator | `pi_phase.sp` | Codes 0 and 8 on the Gray pins, ph0, ph2, ph4 and ph6 read per hold. |
 
 The large-signal delay is the mean shift of the output's zero crossings behind the source's. The compression level A is the least-squares fit of output = A tanh(linear / A), where the linear prediction is the AC sweep applied to the same source and aligned by cross-correlation. At code 7 the fit is poor (its residual is stored as `fit_rms_mv`), because the inner stages saturate before the output does.
 
 The aperture is the centroid of the positive impulse response after the clock's mid-rail crossing at the sampler pin. Responses under 15% of the peak are dropped, because the StrongARM remembers its last decision by a few mV at the read. The width is the response's area over its peak.
 
-The sensitivity comes from the regeneration fit: clock-to-q = t0 + tau ln(1 mV / input), solved for the input that resolves exactly at the clock's falling edge. It is a noiseless figure, much smaller than the 5 mV that the voltage budget carries.
+The threshold search does not read q. Near the threshold the StrongARM may not have resolved when the clock falls, and q then still moves or keeps the previous bit. The sign of xp - xm just before reset is already the decision, and at the slow corner it is still nearly linear in the input there (about 32 mV per mV), so a decision that is not finished still points the right way.
+
+The sensitivity comes from the regeneration fit clock-to-q = t0 + tau ln(1 mV / input), solved for the input that resolves exactly at the clock's falling edge. The fit takes only the inputs whose q moved before that edge, because a decision that completes in the output latch after reset no longer follows the StrongARM's regeneration. An input that left q unmoved for a whole cycle is stored as null in `clk_to_q_by_input_ps`, and the run fails if such an input lies above the fitted sensitivity. At tt and fast this is a noiseless figure, much smaller than the 5 mV that the voltage budget carries. At slow it is not (see below).
 
 ## Interpolator
 
@@ -75,8 +77,29 @@ The interpolator phases at tt moved by at most 0.03 ps and every other tt figure
 
 We first held each code for two and then three periods, assuming the code reached ph0 a period after the pins. At tt ph0 moved only in the third period and ph4 and ph6 not within three, so the reading caught the old code. We now hold five periods, and the reduction also checks that every output moved by about the code difference, because an output still on the old code passes the period check.
 
-At the slow corner (1.14 V, 125 C) the trim search fails. For an input a few mV from the threshold the StrongARM has not resolved when the clock falls, so q is still moving at the read and the bisection returns thresholds that do not rise with the code (trim 0 at -19.5 mV, +1 at +7.5 mV and -1 at +37.8 mV). Reading q just before the next rising edge does not help, because with 2 mV at trim +1 the latch still held 0.41 V there. The sampler's regeneration at slow has to be looked at before the slow file can be made.
+At the slow corner (1.14 V, 125 C) the trim search first failed. For an input a few mV from the threshold the StrongARM had not resolved when the clock fell, so q was still moving at the read and the bisection returned thresholds that did not rise with the code (trim 0 at -19.5 mV, +1 at +7.5 mV and -1 at +37.8 mV). Reading q just before the next rising edge did not help, because with 2 mV at trim +1 the latch still held 0.41 V there. We now read xp - xm before reset, as the sampler's own testbench does.
+
+The new read moved the tt thresholds by up to 1.56 mV, two steps of the search (trim -1 / 0 / +1 from -1.61 / 1.17 / 3.17 mV to -3.17 / -0.39 / 3.17 mV, and +-63 now at exactly -119.36 / 119.36 mV). The cell has no mismatch in these runs, so its thresholds should be odd in the trim code. The q read gave an offset of +1.17 mV and an uneven pair at +-1, while the new read is odd in the code within the search's 0.78 mV resolution. We take this to mean that q is set faster than it is cleared, so reading q at the falling edge also biased the tt search by one to two steps. Fast resolves every search input well before the edge, and its committed thresholds are already odd in the code.
+
+The clock-to-q bench then failed at slow, because the 5 mV input never moved q and the next input of the other sign found q already where it was going. Each small input now follows a large one of the other sign, and a missed decision is recorded as such instead of failing the run.
+
+## Slow corner
+
+Figures from `signoff sim signoff/lane.toml model --corner slow` on the schematic. That run failed in the interpolator, so no characterisation file was written. The sampler figures below were reduced from the same run's output files with the same functions.
+
+| Figure (schematic, slow) | Value |
+|---|---|
+| Threshold at trim -1 / 0 / +1 (mV) | -3.95 / 0.39 / 3.95 |
+| Threshold at trim -63 / +63 (mV) | -149.05 / 149.05 |
+| Mean trim step (mV) | 2.37 |
+| Clock-to-q at 10 / 20 / 40 / 80 mV (ps) | 839 / 652 / 585 / 529 |
+| Sensitivity, resolved before the clock falls (mV) | 24.3 |
+| Regeneration time constant (ps) | 80 |
+
+A 5 mV input does not move q at slow at all, so the sampler keeps its previous bit. A 10 mV input gives the right q, but only 839 ps after the rising edge, after reset has started. The model's voltage budget carries 5 mV of sensitivity, which the sampler does not meet at slow.
+
+The interpolator then failed its settle check: ph0 at code 0 had periods of 1364, 1207 and 1232 ps in the three periods before the code change, where tt settles within 1 ps after three. After the change to code 8 the phase moved over about three periods (periods of 1306, 1302, 1272 and 1251 ps), and at the end ph0 and ph4 were still 0.9 and 1.2 ps off the clock period. The slow interpolator therefore needs about twice the present hold. Its transient took 92.4 CPU s for seven periods, so a longer hold would take the total well past 180 s a corner.
 
 ## Known limits
 
-The trim search is now the second largest part. Each decision needs its own operating point, and putting the eleven codes of one step in a single transient with eleven samplers cost 9.2 CPU s against 6.5 s for eleven separate transients, so we kept one transient per decision. The trim table is sampled at 11 codes, so the binary steps between them are not seen. There is no slow file yet.
+The trim search is now the second largest part. Each decision needs its own operating point, and putting the eleven codes of one step in a single transient with eleven samplers cost 9.2 CPU s against 6.5 s for eleven separate transients, so we kept one transient per decision. The trim table is sampled at 11 codes, so the binary steps between them are not seen. There is no slow file yet, because the interpolator does not settle within the hold at slow.
