@@ -57,7 +57,7 @@ CPU seconds of each part, from `signoff sim signoff/lane.toml model --corner COR
 | Interpolator | 123.5 | 65.6 | 82.0 | not reached |
 | Total | 191.3 | 133.9 | 142.0 | |
 
-After the trim read moved before reset, tt was rerun (`signoff sim signoff/lane.toml model --corner tt`, schematic) beside the slow and fast runs on a loaded machine. It took 20.3 s (AFE AC), 9.5 s (full swing), 69.9 s (sampler, now with 20 clock-to-q cycles) and 87.9 s (interpolator), 187.6 s in total, which is over the 180 s a corner. The AFE and interpolator figures are unchanged, the sensitivity is 0.55 mV and `tests/cases/characterisation_tt.json` comes from this run. The fast file has not been refreshed.
+After the trim read moved before reset, tt was rerun (`signoff sim signoff/lane.toml model --corner tt`, schematic) beside the slow and fast runs on a loaded machine. It took 20.3 s (AFE AC), 9.5 s (full swing), 69.9 s (sampler, now with 20 clock-to-q cycles) and 87.9 s (interpolator), 187.6 s in total, which is over the 180 s a corner. The AFE and interpolator figures are unchanged, the sensitivity is 0.55 mV and `tests/cases/characterisation_tt.json` comes from this run. The fast rerun had only reached clock-to-q when these notes were written, so the fast file has not been refreshed. Its trim search gives the committed thresholds at every code except 0, which moved from +0.39 to -0.39 mV, one step of the search about a threshold that lies at 0 mV.
 
 The interpolator phases at tt moved by at most 0.03 ps and every other tt figure is unchanged.
 
