@@ -49,11 +49,13 @@ CLOCK_TO_Q_PRESET = 0.1   # V, sets q opposite the next decision
 RESET_READ = 0.9          # of vdd on the falling clock, before the reset devices conduct
 
 PI_CODES = (0, 8)
-PI_PREROLL_PERIODS = 2
-PI_HOLD_PERIODS = 5
-PI_LATENCY_PERIODS = 2    # no output shows a new code on the pins within two periods
+PI_PREROLL_PERIODS = 1
+PI_HOLD_PERIODS = 6
+PI_LATENCY_PERIODS = 1.75   # the first new ph0 edge came 1.94 periods after the pins at slow, 2.7 at tt
 PI_MAX_STEP = 10e-12      # 20 ps moved edges by up to 3.5 ps, a sixth of a code step
-PI_CLOCK_START = 0.3e-9
+PI_CLOCK_START = 0.2e-9   # at most a fifth of a period, so both clock pairs are flat at time zero
+PI_SETTLE_PERIODS = 7
+PI_SETTLE_MAX_STEP = 20e-12
 PI_WEIGHT_BITS = 16
 
 PERIOD_TOLERANCE = 1e-12
@@ -675,7 +677,7 @@ PI_OUTPUTS = {"ph0": 0, "ph2": 16, "ph4": 32, "ph6": 48}
 
 
 def decoder_levels(folder, vdd, code):
-    """The decoder's sixteen weight outputs for one code, from its own operating point with ideal Gray inputs."""
+    """The decoder's sixteen weight outputs for one code, and every node of it as it stands inside the pi, from its own operating point with ideal Gray inputs."""
     lines = ["* Gustrel interpolator decoder at one code", header_lines(), f"Vdd vdd 0 {vdd}"]
     pins = []
     for bit, level in enumerate(bits_of(gray(code), 6)):
@@ -683,7 +685,8 @@ def decoder_levels(folder, vdd, code):
         pins += [f"g{bit}", f"gb{bit}"]
     weights = [f"wb{index}" for index in range(PI_WEIGHT_BITS)]
     lines.append("XD " + " ".join(pins + weights) + " vdd 0 pi_decode")
-    lines += [".control", "op", "print " + " ".join(f"v({name})" for name in weights), ".endc", ".end", ""]
+    lines += [".control", "set filetype=ascii", "op", "print " + " ".join(f"v({name})" for name in weights),
+              f"write pi_decode{code}.raw", ".endc", ".end", ""]
     log = run_ngspice(folder, f"pi_decode{code}.sp", "\n".join(lines))
     text = log.read_text()
     levels = []
@@ -692,7 +695,13 @@ def decoder_levels(folder, vdd, code):
         if min(value, vdd - value) > 0.1 * vdd:
             raise CharacterisationError(f"decoder at code {code}: {name} sits at {value:.3f} V, not a logic level")
         levels.append(int(value > vdd / 2))
-    return levels
+    state = {}
+    for node, value in read_state(folder / f"pi_decode{code}.raw").items():
+        if node.startswith(("xd.", "wb")):
+            state["xpi." + node] = value
+        elif re.fullmatch(r"gb?\d", node):
+            state["xpi.gq" + node[1:]] = value
+    return levels, state
 
 
 def register_conditions(code, weights, vdd):
@@ -714,32 +723,155 @@ def register_conditions(code, weights, vdd):
     return [".ic " + " ".join(conditions[start:start + 8]) for start in range(0, len(conditions), 8)]
 
 
-def pi_phases(folder, vdd):
-    schedule = pi_schedule()
-    stop = pi_stop(schedule)
+def pi_clock_lines(vdd):
+    """The four clock pins through 50 ohm. Both pairs are still flat at time zero, so a settled state read a whole number of periods into one transient is also a settled state at the start of the next."""
     width = CLOCK_PERIOD / 2 - CLOCK_EDGE
-    weights = decoder_levels(folder, vdd, schedule[0])
-    # Start with uic from the registers' settled content. An operating point with the same
-    # conditions needs gmin stepping and costs about 20 CPU s at tt.
-    lines = ["* Gustrel interpolator phase per code", header_lines(), f"Vdd vdd 0 {vdd}"]
-    lines += register_conditions(schedule[0], weights, vdd)
+    lines = []
     for name, delay, invert in (("ckip", 0, False), ("ckin", 0, True), ("ckqp", UI, False), ("ckqn", UI, True)):
         low, high = (vdd, 0) if invert else (0, vdd)
         lines += [f"V{name} {name}_src 0 pulse({low} {high} {PI_CLOCK_START + delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {CLOCK_PERIOD:.6e})",
                   f"R{name} {name}_src {name} 50"]
-    for bit in range(6):
-        lines += [f"Vg{bit} g{bit}_src 0 pwl({gray_pwl(schedule, bit, vdd)})", f"Rg{bit} g{bit}_src g{bit} 50"]
-    lines.append("Xpi ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 "
-                 "dk0 dk1 dk2 dk3 dk4 dk5 dk6 dk7 vdd 0 pi")
+    return lines
+
+
+PI_INSTANCE = ("Xpi ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 "
+               "dk0 dk1 dk2 dk3 dk4 dk5 dk6 dk7 vdd 0 {cell}")
+
+
+def pi_loads():
+    lines = []
     for k in range(8):
         lines += [f"XCw_ph{k} ph{k} 0 cparasitic c=40f", f"XCw_dk{k} dk{k} 0 cparasitic c=60f"]
+    return lines
+
+
+def subcircuit_lines(netlist, name):
+    """One subcircuit of a netlist, with continuation lines joined."""
+    joined = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    inside, body = False, []
+    for line in joined:
+        words = line.lower().split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        if inside:
+            body.append(line)
+        if inside and words[:1] == [".ends"]:
+            return body
+    raise CharacterisationError(f"no subcircuit {name} in the netlist")
+
+
+PI_REGISTERS = re.compile(r"x(g\d|d|wi|wq)$")
+
+
+def register_outputs(code, weights, vdd):
+    """The weight registers' outputs inside the pi as they stand when the registers hold the code."""
+    gray_bits = bits_of(gray(code), 6)
+    levels = {}
+    for index, level in enumerate(weights):
+        levels[f"iwb{index}"] = levels[f"qwb{index}"] = level
+        levels[f"iw{index}"] = levels[f"qw{index}"] = 1 - level
+    levels.update(isa=gray_bits[4], isab=1 - gray_bits[4], isb=gray_bits[5], isbb=1 - gray_bits[5],
+                  qsb=gray_bits[4], qsbb=1 - gray_bits[4], qsab=gray_bits[5], qsa=1 - gray_bits[5])
+    return {name: level * vdd for name, level in levels.items()}
+
+
+def clocked_path(netlist, outputs):
+    """The pi without its registers and decoder, the register outputs held by sources at their levels."""
+    body = subcircuit_lines(netlist, "pi")
+    words = body[0].split()
+    lines = [" ".join([words[0], "pi_clocked"] + words[2:])]
+    for line in body[1:-1]:
+        if line and PI_REGISTERS.match(line.split()[0].lower()):
+            continue
+        lines.append(line)
+    lines += [f"Vhold_{name} {name} vss {level:.4f}" for name, level in outputs.items()]
+    return lines + [".ends pi_clocked"]
+
+
+def read_state(path):
+    """Every node voltage at the last point of an ascii raw file, keyed by lower-case node name."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharacterisationError(f"no state file {path}: {error}") from error
+    head, _, values = text.partition("Values:")
+    names = []
+    for line in head.partition("Variables:")[2].splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0].isdigit():
+            names.append(words[1].lower())
+    numbers = values.split()
+    if not names or len(numbers) < len(names) + 1 or len(numbers) % (len(names) + 1):
+        raise CharacterisationError(f"{path}: no complete point")
+    state = {}
+    for name, value in zip(names, numbers[-len(names):]):
+        match = re.fullmatch(r"v\((.*)\)", name)
+        node = match.group(1) if match else name
+        if "#" not in node and node != "time" and "(" not in node:
+            state[node] = float(value)
+    return state
+
+
+def settle_clocked_path(folder, vdd, code, weights):
+    """The clock receivers, mixers, taps and blenders run PI_SETTLE_PERIODS at the code with the register outputs held, and their node voltages at the end become the start of the pi transient.
+
+    Their line drivers and output stages do not complete a ramp within half a period at
+    the slow corner, so an edge carries part of the previous one (about a quarter per
+    period there) and a start from rails takes six periods to settle within 1 ps.
+    """
+    outputs = register_outputs(code, weights, vdd)
+    stop = PI_SETTLE_PERIODS * CLOCK_PERIOD
+    lines = ["* Gustrel interpolator clocked path settling at one code", header_lines(), f"Vdd vdd 0 {vdd}"]
+    lines += clocked_path(Path(setting("SIGNOFF_NETLIST")).read_text(), outputs)
+    lines += pi_clock_lines(vdd) + [f"Vg{bit} g{bit} 0 0" for bit in range(6)]
+    lines += [PI_INSTANCE.format(cell="pi_clocked")] + pi_loads()
+    probes = ["v(ckip)"] + [f"v({name})" for name in PI_OUTPUTS]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii",
+              f"tran {PI_MAX_STEP:.3e} {stop:.6e} 0 {PI_MAX_STEP:.3e}",
+              "wrdata pi_settle.txt " + " ".join(probes), "write pi_settle.raw", ".endc", ".end", ""]
+    run_ngspice(folder, "pi_settle.sp", "\n".join(lines))
+    table = measure.read_table(folder / "pi_settle.txt", probes)
+    drift = {}
+    for name in PI_OUTPUTS:
+        edges = measure.crossings(table["time"], table[f"v({name})"], vdd / 2, rising=True)
+        if len(edges) < 3:
+            raise CharacterisationError(f"settling the clocked path: {name} has fewer than three rising edges")
+        drift[name] = float(np.max(np.abs(np.diff(edges[-3:]) - CLOCK_PERIOD)))
+    state = read_state(folder / "pi_settle.raw")
+    state.update({f"xpi.{name}": level for name, level in outputs.items()})
+    return state, drift
+
+
+def pi_phases(folder, vdd):
+    schedule = pi_schedule()
+    stop = pi_stop(schedule)
+    weights, decoder = decoder_levels(folder, vdd, schedule[0])
+    state, drift = settle_clocked_path(folder, vdd, schedule[0], weights)
+    state.update(decoder)
+
+    # Start with uic from the registers' content and the settled clocked path. An operating
+    # point with the flops forced needs gmin stepping and costs about 20 CPU s at tt.
+    lines = ["* Gustrel interpolator phase per code", header_lines(), f"Vdd vdd 0 {vdd}"]
+    lines += register_conditions(schedule[0], weights, vdd)
+    conditions = [f"v({node})={value:.5f}" for node, value in sorted(state.items())
+                  if node not in ("vdd", "0") and not node.endswith("_src") and not node.startswith("g")]
+    lines += [".ic " + " ".join(conditions[start:start + 8]) for start in range(0, len(conditions), 8)]
+    lines += pi_clock_lines(vdd)
+    for bit in range(6):
+        lines += [f"Vg{bit} g{bit}_src 0 pwl({gray_pwl(schedule, bit, vdd)})", f"Rg{bit} g{bit}_src g{bit} 50"]
+    lines += [PI_INSTANCE.format(cell="pi")] + pi_loads()
     probes = ["v(ckip)"] + [f"v({name})" for name in PI_OUTPUTS]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
-              f"tran {PI_MAX_STEP:.3e} {stop:.6e} 0 {PI_MAX_STEP:.3e} uic",
+              f"tran {PI_MAX_STEP:.3e} {stop:.6e} 0 {PI_MAX_STEP:.3e}",
               "wrdata pi_phase.txt " + " ".join(probes), ".endc", ".end", ""]
     run_ngspice(folder, "pi_phase.sp", "\n".join(lines))
     table = measure.read_table(folder / "pi_phase.txt", probes)
-    return reduce_pi(table, schedule, vdd)
+    return reduce_pi(table, schedule, vdd), drift
 
 
 def reduce_pi(table, schedule, vdd):
@@ -833,7 +965,7 @@ def characterise(folder, vdd, corner):
     frequency, transfer, common_mode = timed("afe_ac", afe_transfer, folder, vdd)
     large = timed("afe_swing", afe_large_signal, folder, vdd, frequency, transfer)
     sampled = timed("sampler", sampler, folder, vdd, common_mode)
-    phases, sources = timed("pi", pi_phases, folder, vdd)
+    (phases, sources), settle_drift = timed("pi", pi_phases, folder, vdd)
     every, table, measured, inl = pi_table(phases)
 
     return {
@@ -855,6 +987,8 @@ def characterise(folder, vdd, corner):
             "inl_ps": (inl * 1e12).tolist(),
             "step_ps": float((CLOCK_PERIOD / PI_STEPS) * 1e12),
             "max_step_ps": PI_MAX_STEP * 1e12,
+            "settle_periods": PI_SETTLE_PERIODS,
+            "settle_drift_ps": {name: value * 1e12 for name, value in settle_drift.items()},
         },
         "cpu_s": cpu,
     }
@@ -924,7 +1058,7 @@ def main():
     vdd = float(setting("SIGNOFF_VDD"))
     corner = setting("SIGNOFF_CORNER")
     result = characterise(folder, vdd, corner)
-    result["run"] = f"signoff sim signoff/lane.toml model --corner {corner}, schematic"
+    result["run"] = f"signoff sim signoff/lane.toml characterise --corner {corner}, schematic"
     save(result, folder / "characterisation.json")
     for name, value in figures(result).items():
         print(f"{name} = {value:.6g}")

@@ -261,8 +261,8 @@ def test_idle_check_passes_a_flat_bias_and_fails_a_drift():
 
 # interpolator
 
-def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, late_code=None, delay=3):
-    """Square clocks whose edges sit at phase_of(code) after the I clock, with one code a period late."""
+def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, ratio=0.0, delay=3):
+    """Square clocks whose edges sit at phase_of(code) after the I clock, each new code approached by a fraction ratio of the rest a period."""
     count = len(schedule) + 1
     times = np.arange(0, ch.PI_CLOCK_START + count * PERIOD, step)
     clock_edges = ch.PI_CLOCK_START + ch.CLOCK_EDGE / 2 + np.arange(count) * PERIOD
@@ -276,13 +276,17 @@ def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, late_code=Non
 
     table["v(ckip)"] = square(clock_edges)
     for name, offset in ch.PI_OUTPUTS.items():
-        edges = []
+        edges, error, previous = [], 0.0, None
         # the pins change a quarter period after the I clock and reach the outputs delay periods later
         for index, edge in enumerate(clock_edges):
             code = schedule[min(max(index - delay, 0), len(schedule) - 1)]
-            if code == late_code:
-                code = schedule[max(index - delay - 1, 0)]
-            edges.append(edge + phase_of((code + offset) % 64))
+            phase = phase_of((code + offset) % 64)
+            if previous is not None and code != previous[0]:
+                error = ratio * ch.circular(previous[1] - phase)
+            elif previous is not None:
+                error *= ratio
+            previous = (code, phase)
+            edges.append(edge + phase + error)
         table[f"v({name})"] = square(np.array(edges))
     return table
 
@@ -299,7 +303,7 @@ def test_pi_reduction_gives_phase_per_code():
 
 def test_pi_reduction_fails_a_code_that_has_not_settled():
     schedule = ch.pi_schedule()
-    table = synthetic_pi_table(schedule, lambda code: (100e-12 + code * PERIOD / 64) % PERIOD, late_code=ch.PI_CODES[1])
+    table = synthetic_pi_table(schedule, lambda code: (100e-12 + code * PERIOD / 64) % PERIOD, ratio=0.5)
     with pytest.raises(CharacterisationError):
         ch.reduce_pi(table, schedule, 1.2)
 
@@ -385,3 +389,79 @@ def test_load_refuses_a_damaged_file(tmp_path, damage):
         path.write_text(json.dumps(result))
     with pytest.raises(CharacterisationError):
         ch.load(path)
+
+
+# settled start of the interpolator
+
+RAW = """Title: * settle
+Plotname: Transient Analysis
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(ckip)\tvoltage
+\t2\tv(xpi.xmi.line_a)\tvoltage
+\t3\tv(n.xpi.xb0.xia.xmn.nsg13_lv_nmos#si)\tvoltage
+\t4\ti(vdd)\tcurrent
+Values:
+ 0\t0.000000e+00
+\t0.0
+\t1.2
+\t0.1
+\t-1e-3
+ 1\t6.250000e-09
+\t0.6
+\t0.45
+\t0.2
+\t-2e-3
+"""
+
+
+def test_state_is_the_last_point_of_every_node(tmp_path):
+    path = tmp_path / "settle.raw"
+    path.write_text(RAW)
+    assert ch.read_state(path) == {"ckip": 0.6, "xpi.xmi.line_a": 0.45}
+
+
+def test_state_of_a_cut_raw_file_fails(tmp_path):
+    path = tmp_path / "settle.raw"
+    path.write_text(RAW.rsplit("\t0.45", 1)[0])
+    with pytest.raises(CharacterisationError):
+        ch.read_state(path)
+    with pytest.raises(CharacterisationError):
+        ch.read_state(tmp_path / "missing.raw")
+
+
+NETLIST = """.subckt pi ckip ckin ckqp ckqn g0 vdd vss
+XRi ckip ckin ci cib vdd vss pi_clkrx
+XG0 g0 qck qckb gq0 gqb0 vdd vss pi_dff
+XD gq0 gqb0
++ wb0 vdd vss pi_decode
+XWi ick ickb wb0 gq4 gq5
++ iwb0 iw0 isa isab isb isbb vdd vss pi_weights
+XMi ci cib cq cqb isa isab isb isbb
++ iw0 iwb0 i_n vdd vss pi_mixer
+.ends pi
+"""
+
+
+def test_clocked_path_drops_the_registers_and_holds_their_outputs():
+    lines = ch.clocked_path(NETLIST, {"iwb0": 1.2, "iw0": 0.0})
+    assert lines[0].split()[:3] == [".subckt", "pi_clocked", "ckip"]
+    assert lines[-1] == ".ends pi_clocked"
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert names == ["XRi", "XMi", "Vhold_iwb0", "Vhold_iw0"]
+    assert lines[2].endswith("iw0 iwb0 i_n vdd vss pi_mixer")
+    assert lines[3] == "Vhold_iwb0 iwb0 vss 1.2000"
+    with pytest.raises(CharacterisationError):
+        ch.clocked_path(NETLIST.replace("pi ", "pj "), {})
+
+
+def test_register_outputs_follow_the_gray_code():
+    # gray(48) = 0b101000, so the top bit is set and bit 4 is clear
+    weights = [1] * 3 + [0] * 13
+    outputs = ch.register_outputs(48, weights, 1.2)
+    assert outputs["iwb0"] == outputs["qwb0"] == 1.2 and outputs["iw0"] == outputs["qw0"] == 0.0
+    assert outputs["iwb5"] == 0.0 and outputs["iw5"] == 1.2
+    assert outputs["isa"] == 0.0 and outputs["isb"] == 1.2 and outputs["isbb"] == 0.0
+    assert outputs["qsb"] == 0.0 and outputs["qsab"] == 1.2 and outputs["qsa"] == 0.0
