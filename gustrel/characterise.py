@@ -33,7 +33,7 @@ LARGE_SIGNAL_BITS = [1] * 5 + [0] * 5 + [1, 0, 1, 1, 0, 0]
 LARGE_SIGNAL_CODES = (0, 7)
 LARGE_SIGNAL_MAX_STEP = 10e-12
 
-APERTURE_POSITIONS = np.arange(-135e-12, 255e-12 + 1e-15, 15e-12)   # the slow corner reads about 70 ps later than tt
+APERTURE_POSITIONS = np.arange(-140e-12, 260e-12 + 1e-15, 20e-12)   # the slow corner reads about 70 ps later than tt
 APERTURE_PULSE_MV = 300.0
 APERTURE_PULSE_EDGE = 5e-12
 APERTURE_PULSE_FLAT = 10e-12
@@ -44,17 +44,22 @@ TRIM_CODES = (0, 1, 4, 16, 32, 63, -1, -4, -16, -32, -63)
 TRIM_GUESS_MV = 2.0       # mV a code, the centre of each search
 TRIM_SPAN = 50e-3        # either side of the guess, covers 3 mV a code at the slow corner
 TRIM_STEPS = 7
-CLOCK_TO_Q_MV = (5.0, 10.0, 20.0, 40.0, 80.0)
+CLOCK_TO_Q_MV = (5.0, 10.0, 40.0, 80.0)
 CLOCK_TO_Q_PRESET = 0.1   # V, sets q opposite the next decision
 RESET_READ = 0.9          # of vdd on the falling clock, before the reset devices conduct
 
 PI_CODES = (0, 8)
 PI_PREROLL_PERIODS = 1
-PI_HOLD_PERIODS = 6
 PI_LATENCY_PERIODS = 1.75   # the first new ph0 edge came 1.94 periods after the pins at slow, 2.7 at tt
 PI_MAX_STEP = 10e-12      # 20 ps moved edges by up to 3.5 ps, a sixth of a code step
 PI_CLOCK_START = 0.2e-9   # at most a fifth of a period, so both clock pairs are flat at time zero
-PI_SETTLE_PERIODS = 7
+# Periods of the clocked path's settling run and of each later code, per corner. The slow
+# corner carries about a quarter of each edge into the next period, so it gets the most,
+# and a corner not named here gets the slow counts.
+PI_SETTLE_PERIODS = {"tt": 3, "fast": 3}
+PI_HOLD_PERIODS = {"tt": 5, "fast": 5}
+PI_SLOW_SETTLE_PERIODS = 7
+PI_SLOW_HOLD_PERIODS = 6
 PI_SETTLE_MAX_STEP = 20e-12
 PI_WEIGHT_BITS = 16
 
@@ -646,11 +651,16 @@ def sampler(folder, vdd, common_mode):
 
 # interpolator
 
-def pi_schedule():
-    """Code on the Gray pins per clock period: the first code through the start-up, then each code in turn."""
+def pi_counts(corner):
+    """Periods of the settling run and of each held code at the corner."""
+    return PI_SETTLE_PERIODS.get(corner, PI_SLOW_SETTLE_PERIODS), PI_HOLD_PERIODS.get(corner, PI_SLOW_HOLD_PERIODS)
+
+
+def pi_schedule(hold=PI_SLOW_HOLD_PERIODS):
+    """Code on the Gray pins per clock period: the first code for PI_PREROLL_PERIODS, then each code in turn."""
     periods = [PI_CODES[0]] * PI_PREROLL_PERIODS
     for code in PI_CODES[1:]:
-        periods += [code] * PI_HOLD_PERIODS
+        periods += [code] * hold
     return periods
 
 
@@ -817,15 +827,15 @@ def read_state(path):
     return state
 
 
-def settle_clocked_path(folder, vdd, code, weights):
-    """The clock receivers, mixers, taps and blenders run PI_SETTLE_PERIODS at the code with the register outputs held, and their node voltages at the end become the start of the pi transient.
+def settle_clocked_path(folder, vdd, code, weights, periods):
+    """The clock receivers, mixers, taps and blenders run some periods at the code with the register outputs held, and their node voltages at the end become the start of the pi transient.
 
     Their line drivers and output stages do not complete a ramp within half a period at
     the slow corner, so an edge carries part of the previous one (about a quarter per
     period there) and a start from rails takes six periods to settle within 1 ps.
     """
     outputs = register_outputs(code, weights, vdd)
-    stop = PI_SETTLE_PERIODS * CLOCK_PERIOD
+    stop = periods * CLOCK_PERIOD
     lines = ["* Gustrel interpolator clocked path settling at one code", header_lines(), f"Vdd vdd 0 {vdd}"]
     lines += clocked_path(Path(setting("SIGNOFF_NETLIST")).read_text(), outputs)
     lines += pi_clock_lines(vdd) + [f"Vg{bit} g{bit} 0 0" for bit in range(6)]
@@ -839,19 +849,20 @@ def settle_clocked_path(folder, vdd, code, weights):
     drift = {}
     for name in PI_OUTPUTS:
         edges = measure.crossings(table["time"], table[f"v({name})"], vdd / 2, rising=True)
-        if len(edges) < 3:
-            raise CharacterisationError(f"settling the clocked path: {name} has fewer than three rising edges")
-        drift[name] = float(np.max(np.abs(np.diff(edges[-3:]) - CLOCK_PERIOD)))
+        if len(edges) < 2:
+            raise CharacterisationError(f"settling the clocked path: {name} has fewer than two rising edges")
+        drift[name] = float(edges[-1] - edges[-2] - CLOCK_PERIOD)
     state = read_state(folder / "pi_settle.raw")
     state.update({f"xpi.{name}": level for name, level in outputs.items()})
     return state, drift
 
 
-def pi_phases(folder, vdd):
-    schedule = pi_schedule()
+def pi_phases(folder, vdd, corner):
+    settle, hold = pi_counts(corner)
+    schedule = pi_schedule(hold)
     stop = pi_stop(schedule)
     weights, decoder = decoder_levels(folder, vdd, schedule[0])
-    state, drift = settle_clocked_path(folder, vdd, schedule[0], weights)
+    state, drift = settle_clocked_path(folder, vdd, schedule[0], weights, settle)
     state.update(decoder)
 
     # Start with uic from the registers' content and the settled clocked path. An operating
@@ -965,7 +976,7 @@ def characterise(folder, vdd, corner):
     frequency, transfer, common_mode = timed("afe_ac", afe_transfer, folder, vdd)
     large = timed("afe_swing", afe_large_signal, folder, vdd, frequency, transfer)
     sampled = timed("sampler", sampler, folder, vdd, common_mode)
-    (phases, sources), settle_drift = timed("pi", pi_phases, folder, vdd)
+    (phases, sources), settle_drift = timed("pi", pi_phases, folder, vdd, corner)
     every, table, measured, inl = pi_table(phases)
 
     return {
@@ -987,7 +998,8 @@ def characterise(folder, vdd, corner):
             "inl_ps": (inl * 1e12).tolist(),
             "step_ps": float((CLOCK_PERIOD / PI_STEPS) * 1e12),
             "max_step_ps": PI_MAX_STEP * 1e12,
-            "settle_periods": PI_SETTLE_PERIODS,
+            "settle_periods": pi_counts(corner)[0],
+            "hold_periods": pi_counts(corner)[1],
             "settle_drift_ps": {name: value * 1e12 for name, value in settle_drift.items()},
         },
         "cpu_s": cpu,

@@ -156,7 +156,7 @@ def test_clock_to_q_keeps_a_missed_decision_missed():
 
 
 @pytest.mark.parametrize("delay_of", [
-    lambda amplitude: None if amplitude == 20.0 else 400e-12,     # a larger input missed
+    lambda amplitude: None if amplitude == 40.0 else 400e-12,     # a larger input missed
     lambda amplitude: None if amplitude > 10 else 400e-12,         # only the small ones resolved
 ])
 def test_clock_to_q_refuses_an_inconsistent_run(delay_of):
@@ -455,6 +455,12 @@ def test_clocked_path_drops_the_registers_and_holds_their_outputs():
     assert lines[3] == "Vhold_iwb0 iwb0 vss 1.2000"
     with pytest.raises(CharacterisationError):
         ch.clocked_path(NETLIST.replace("pi ", "pj "), {})
+
+
+def test_slow_counts_for_a_corner_not_named():
+    assert ch.pi_counts("tt") == (3, 5)
+    assert ch.pi_counts("slow") == ch.pi_counts("ss_hot") == (ch.PI_SLOW_SETTLE_PERIODS, ch.PI_SLOW_HOLD_PERIODS)
+    assert len(ch.pi_schedule(5)) == ch.PI_PREROLL_PERIODS + 5 * (len(ch.PI_CODES) - 1)
 
 
 def test_register_outputs_follow_the_gray_code():
