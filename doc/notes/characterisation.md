@@ -8,9 +8,10 @@
 |---|---|---|
 | AFE response per code | `afe_ac.sp` | `rx_term`, `afe`, eight real samplers with clocks low and 30 fF of wire a side, driven by a 1 V differential open-circuit source behind 50 ohm a side. One `ac` per code via `alter`, at the 400 harmonics of the 127-bit pattern. |
 | AFE at full swing | `afe_swing.sp` | 800 mVppd source with 80 ps edges driven directly (no channel), codes 0 and 7, each from its own operating point with the far end idle. One real sampler and 7 x 11.5 fF a side stand in for the eight loads. |
-| Sampler aperture | `aperture.sp` | A 300 mV, 10 ps pulse stepped from -135 to +255 ps across the clock edge in 15 ps steps, one position per cycle, read on the StrongARM's xp - xm as its common mode falls 50 mV. |
+| Sampler aperture | `aperture.sp` | A 300 mV, 10 ps pulse stepped from -140 to +260 ps across the clock edge in 20 ps steps, one position per cycle, read on the StrongARM's xp - xm as its common mode falls 50 mV. |
 | Trim table | `decision_pass*.sp` | Bisection of the input threshold at trim 0, +-1, +-4, +-16, +-32 and +-63, all codes in one deck per step, each decision the first after its own operating point, read as the sign of the StrongARM's xp - xm when the clock falls through 90% of vdd. |
-| Clock-to-q | `clock_to_q.sp` | Inputs of 5, 10, 20, 40 and 80 mV either side of the offset, each after a 100 mV input of the other sign so that q starts opposite the decision. |
+| Clock-to-q | `clock_to_q.sp` | Inputs of 5, 10, 40 and 80 mV either side of the offset, each after a 100 mV input of the other sign so that q starts opposite the decision. |
+| Interpolator start | `pi_decode0.sp`, `pi_settle.sp` | The decoder's operating point at code 0, and the clocked path alone run at code 0 until it settles. |
 | Interpolator | `pi_phase.sp` | Codes 0 and 8 on the Gray pins, ph0, ph2, ph4 and ph6 read per hold. |
 
 The large-signal delay is the mean shift of the output's zero crossings behind the source's. The compression level A is the least-squares fit of output = A tanh(linear / A), where the linear prediction is the AC sweep applied to the same source and aligned by cross-correlation. At code 7 the fit is poor (its residual is stored as `fit_rms_mv`), because the inner stages saturate before the output does.
@@ -23,11 +24,21 @@ The sensitivity comes from the regeneration fit clock-to-q = t0 + tau ln(1 mV / 
 
 ## Interpolator
 
-The pi cell has no operating point of its own, because every C2MOS flop leaves its master or its slave floating while its clock is static. We therefore start the transient with `uic` from the registers' settled content at the first code. A small deck runs the decoder alone at that code (`pi_decode0.sp`), and `.ic` holds the master and slave of all 42 flops (the Gray register and both weight registers) at the levels a settled run leaves there. The rest of the cell starts at 0 V and the supply is at its full value from the start. Forcing the same nodes without `uic` also works, but that operating point needs gmin stepping and costs about 20 CPU s at tt.
+The pi cell has no operating point of its own, because every C2MOS flop leaves its master or its slave floating while its clock is static. Its clocked path also remembers earlier edges. The mixers' line drivers and output stages charge their loads at a nearly constant current, and at the slow corner they do not finish a ramp within half a period. Each edge there carries about a quarter of the previous edge's error into the next period (about 0.04 at tt and under 0.01 at fast). Started from the rails, ph0 at slow needs six periods before successive periods agree within 1 ps, and an eight-code step spreads over four periods.
 
-From this start every output is a period apart within 1 ps after three periods. The first code is held two periods, then the pins go to the second code and stay there five periods. A change on the pins reaches no output within two periods (at tt the last old ph6 edge comes 2.4 periods after the change and the first new ph0 edge 2.7 periods after it), so the first code is read on the last two edges of each output up to two periods after the change. The second code is read on the last two edges before the end, which lies half a period after the last clock edge. The first edge after an eight-code step overshoots by about 10 ps at ph0 and ph2, so those outputs need three new edges. Both edges of every reading must be a period apart within 1 ps, and the phase must move by the code difference within four steps, which fails the run if an output still showed the old code or already showed the new one.
+We therefore start the pi transient from a settled state at the first code, built in three runs:
 
-We use a maximum step of 10 ps. At 20 ps the edges moved by up to 3.5 ps, a sixth of a code step, and 5 ps cost half as much again as 10 ps.
+1. The decoder alone finds its operating point at the code (`pi_decode0.sp`).
+2. The clocked path alone runs from its own operating point with the register outputs held by sources at the code's levels (`pi_settle.sp`). This is the pi netlist without the Gray register, the decoder and both weight registers, so it keeps the clock receivers, the four mixers, the taps and the blenders. It runs seven periods at slow and three at tt and fast, with a 20 ps maximum step. A corner that is not named in `PI_SETTLE_PERIODS` gets the slow counts.
+3. The whole pi (`pi_phase.sp`) starts from `.ic` on every node of the clocked path at the end of the settling run, on every decoder node, and on the master and slave of all 42 flops at the code's content.
+
+The clock pulses start 200 ps into each run, so both clock pairs are flat at time zero and the settling run ends on a whole period. Its last point is therefore a valid state for the start of the pi transient. We take an operating point with the nodes held and not `uic`, because the PSP model's internal nodes (gate, source and noise nodes of every device) cannot be named in `.ic`. Under `uic` they started at 0 V and the first edges moved by up to 190 ps. With every named node held the operating point needs no gmin stepping and costs about 3 CPU s.
+
+The pins stay one period at code 0 and then go to code 8, where they stay six periods at slow and five at tt and fast. Code 0 is read on the last two edges of each output up to 1.75 periods after the change. The new code came to ph0 1.94 periods after the pins at slow, 2.7 at tt and 2.5 at fast, and to ph6 later still (3.5 periods at tt). Code 8 is read on the last two edges before the end, which lies half a period after the last clock edge. Both edges of every reading must be a period apart within 1 ps, and the phase must move by the code difference within four steps, which fails the run if an output still showed the old code or already showed the new one. `settle_drift_ps` in the file is the last whole period of each output in the settling run, less 1250 ps. At tt and fast the settling run has only one whole period of each output, so that figure is the start-up transient, and the settled state is shown by the pi transient's own first reading.
+
+At tt the phases from this start agree with those from the earlier start (registers only, two periods of code 0) within 0.03 ps. The slow transient read code 0 with periods within 0.24 ps of 1250 ps and code 8 within 0.14 ps.
+
+We use a maximum step of 10 ps in the pi transient. At 20 ps the edges moved by up to 3.5 ps, a sixth of a code step, and 5 ps cost half as much again as 10 ps. The settling run can take 20 ps, because its state only has to bring the pi transient within 1.4 ps of the settled period in the first period, and the transient removes that before the first reading.
 
 The mixers behind ph2, ph4 and ph6 run 16, 32 and 48 codes ahead of ph0's, so one hold gives four codes. The table therefore holds ph0 measured at codes 0 and 8 and the other mixers' outputs at 16 to 56, with `measured_output` saying which. The phase at the other codes is interpolated, and `inl_ps` is the measured codes' deviation from a line of one step a code.
 
@@ -42,38 +53,52 @@ The layout follows the shared one, with these additions.
 | `afe_large_signal` | `delay_ps`, `small_signal_delay_ps` and `excess_delay_ps` per code, and `compression` with `tanh_level_mv`, `fit_rms_mv`, `peak_mv` and `linear_peak_mv` |
 | `sampler.trim_mv` | 127 thresholds for trim -63..63, linear between `trim_measured` |
 | `sampler` extras | `read_delay_ps`, `positions_ps`, `response_mv`, `regeneration_tau_ps`, `clk_to_q_by_input_ps` |
-| `pi` extras | `measured_code`, `measured_phase_ps`, `measured_output`, `inl_ps`, `step_ps`, `max_step_ps` |
+| `pi` extras | `measured_code`, `measured_phase_ps`, `measured_output`, `inl_ps`, `step_ps`, `max_step_ps`, `settle_periods`, `hold_periods`, `settle_drift_ps` |
 | `cpu_s` | CPU seconds of each part |
 
-## CPU and results per corner
+## Results per corner
 
-CPU seconds of each part, from `signoff sim signoff/lane.toml model --corner CORNER` on the schematic (the tt and fast columns each ran beside one other run). The committed files come from later reruns with the same figures, which ran beside each other and took 173.9 s (tt) and 170.5 s (fast), so contention alone moves these totals by about 30%. The first tt column is the run before the interpolator started from its registers.
+Every figure is from `signoff sim signoff/lane.toml characterise --corner CORNER` on the schematic, and the committed files come from these runs.
 
-| Part | tt before | tt | fast | slow |
-|---|---|---|---|---|
-| AFE AC, eight codes | 15.7 | 17.8 | 10.8 | 13.3 |
-| AFE full swing, codes 0 and 7 | 7.8 | 6.2 | 5.6 | 8.0 |
-| Sampler (aperture, 77 trim decisions, clock-to-q) | 44.3 | 44.4 | 43.7 | failed in the trim search |
-| Interpolator | 123.5 | 65.6 | 82.0 | not reached |
-| Total | 191.3 | 133.9 | 142.0 | |
+| Figure (schematic) | tt | fast | slow |
+|---|---|---|---|
+| Aperture after the clock edge (ps) | 55.1 | 35.2 | 76.6 |
+| Aperture width (ps) | 143.6 | 83.2 | 213.5 |
+| Mean trim step (mV) | 1.89 | 1.26 | 2.37 |
+| Threshold at trim -1 / 0 / +1 (mV) | -3.17 / -0.39 / 3.17 | -0.83 / -0.39 / 0.83 | -3.95 / 0.39 / 3.95 |
+| Threshold at trim +63 (mV) | 119.4 | 80.3 | 149.0 |
+| Clock-to-q at 10 / 40 / 80 mV (ps) | 476 / 404 / 367 | 293 / 252 / 230 | 839 / 585 / 529 |
+| Clock-to-q at 5 mV (ps) | 510 | 312 | q did not move |
+| Sensitivity, resolved before the clock falls (mV) | 0.54 | under 0.001 | 24.3 |
+| Regeneration time constant (ps) | 51.5 | 29.6 | 80.4 |
+| Interpolator step (ps) | 19.16 | 19.52 | 19.21 |
+| Interpolator INL (ps) | 10.4 | 0.40 | 9.2 |
+| AFE gain at 1.6 GHz, code 0 / 7 (dB) | -4.11 / 12.66 | -3.45 / 12.84 | -6.31 / 8.86 |
+| AFE boost, code 0 / 7 (dB) | 0.83 / 17.31 | 1.70 / 17.77 | -1.40 / 13.39 |
+| AFE large-signal delay, code 0 / 7 (ps) | 86.3 / 66.2 | 48.1 / 33.9 | 140.5 / 109.0 |
+| AFE tanh level, code 0 / 7 (mV) | 576 / 591 | 625 / 489 | 555 / 605 |
 
-After the trim read moved before reset, tt was rerun (`signoff sim signoff/lane.toml model --corner tt`, schematic) beside the slow and fast runs on a loaded machine. It took 20.3 s (AFE AC), 9.5 s (full swing), 69.9 s (sampler, now with 20 clock-to-q cycles) and 87.9 s (interpolator), 187.6 s in total, which is over the 180 s a corner. The AFE and interpolator figures are unchanged, the sensitivity is 0.55 mV and `tests/cases/characterisation_tt.json` comes from this run. The fast rerun had only reached clock-to-q when these notes were written, so the fast file has not been refreshed. Its trim search gives the committed thresholds at every code except 0, which moved from +0.39 to -0.39 mV, one step of the search about a threshold that lies at 0 mV.
+At slow the interpolator's phases alternate about a line by +-9 ps between codes 0 and 8 (8 steps measure 138 ps where 156 ps is nominal), much as at tt. A 5 mV input does not move q at slow at all, so the sampler keeps its previous bit there. A 10 mV input gives the right q, but only 839 ps after the rising edge, after reset has started. The model's voltage budget carries 5 mV of sensitivity, which the sampler does not meet at slow.
 
-The interpolator phases at tt moved by at most 0.03 ps and every other tt figure is unchanged.
+## CPU
 
-| Figure (schematic) | tt | fast |
-|---|---|---|
-| Aperture after the clock edge (ps) | 56.1 | 34.6 |
-| Aperture width (ps) | 144.1 | 84.8 |
-| Mean trim step (mV) | 1.89 | 1.26 |
-| Threshold at trim +63 (mV) | 119.4 | 80.3 |
-| Offset at trim 0 (mV) | 1.17 | 0.39 |
-| Clock-to-q at 80 mV (ps) | 366.6 | 230.1 |
-| Interpolator step (ps) | 19.16 | 19.52 |
-| Interpolator INL (ps) | 10.4 | 0.39 |
-| AFE gain at 1.6 GHz, code 0 / 7 (dB) | -4.11 / 12.66 | -3.45 / 12.84 |
-| AFE boost, code 0 / 7 (dB) | 0.83 / 17.31 | 1.70 / 17.77 |
-| AFE large-signal delay, code 0 / 7 (ps) | 86.3 / 66.2 | 48.1 / 33.9 |
+CPU seconds of each part in the runs above. The machine ran eight to ten other simulations at the same time (load average 9 to 16 on 8 cores), so these figures are high. In an earlier run beside one other simulation the AFE sweep took 15.7 s at tt, against 19.8 s here.
+
+| Part | tt | fast | slow |
+|---|---|---|---|
+| AFE AC, eight codes | 19.8 | 19.4 | 13.5 |
+| AFE full swing, codes 0 and 7 | 8.7 | 8.5 | 9.0 |
+| Sampler aperture, 25 cycles | 11.4 | 10.3 | 11.8 |
+| Sampler trim search, 7 passes of 11 decisions | 41.9 | 37.0 | 38.6 |
+| Sampler clock-to-q, 16 cycles | 6.9 | 7.6 | 7.4 |
+| Interpolator decoder | 1.3 | 1.2 | 1.4 |
+| Interpolator settling run | 21.6 | 21.5 | 47.1 |
+| Interpolator transient | 82.8 | 77.1 | 89.1 |
+| Total | 194.4 | 182.7 | 218.0 |
+
+Every corner is over the specification's 180 s a corner in these runs. Setting up the pi transient alone costs about 6 CPU s (4.6 s to read the deck and 1.5 s for the `.ic` lines), and the operating point about 3 s more.
+
+The sampler benches were cut where their resolution allowed. The aperture grid went from 15 to 20 ps, which moved the aperture by -1.0 ps at tt and +0.7 ps at fast and the width by under 2 ps. Clock-to-q lost its 20 mV input, which moved the tt sensitivity from 0.545 to 0.542 mV and left the slow fit unchanged, because 20 mV resolved after the clock fell there. The trim search was kept at seven passes. A guess closer to each threshold would need the corner's step in advance, and a pass with fewer codes costs an ngspice start of about 1 s.
 
 ## Design failures met
 
@@ -85,23 +110,8 @@ The new read moved the tt thresholds by up to 1.56 mV, two steps of the search (
 
 The clock-to-q bench then failed at slow, because the 5 mV input never moved q and the next input of the other sign found q already where it was going. Each small input now follows a large one of the other sign, and a missed decision is recorded as such instead of failing the run.
 
-## Slow corner
-
-Figures from `signoff sim signoff/lane.toml model --corner slow` on the schematic. That run failed in the interpolator, so no characterisation file was written. The sampler figures below were reduced from the same run's output files with the same functions.
-
-| Figure (schematic, slow) | Value |
-|---|---|
-| Threshold at trim -1 / 0 / +1 (mV) | -3.95 / 0.39 / 3.95 |
-| Threshold at trim -63 / +63 (mV) | -149.05 / 149.05 |
-| Mean trim step (mV) | 2.37 |
-| Clock-to-q at 10 / 20 / 40 / 80 mV (ps) | 839 / 652 / 585 / 529 |
-| Sensitivity, resolved before the clock falls (mV) | 24.3 |
-| Regeneration time constant (ps) | 80 |
-
-A 5 mV input does not move q at slow at all, so the sampler keeps its previous bit. A 10 mV input gives the right q, but only 839 ps after the rising edge, after reset has started. The model's voltage budget carries 5 mV of sensitivity, which the sampler does not meet at slow.
-
-The interpolator then failed its settle check: ph0 at code 0 had periods of 1364, 1207 and 1232 ps in the three periods before the code change, where tt settles within 1 ps after three. After the change to code 8 the phase moved over about three periods (periods of 1306, 1302, 1272 and 1251 ps), and at the end ph0 and ph4 were still 0.9 and 1.2 ps off the clock period. The slow interpolator therefore needs about twice the present hold. Its transient took 92.4 CPU s for seven periods, so a longer hold would take the total well past 180 s a corner.
+At the slow corner the interpolator then failed its settle check. From the registers-only start ph0 had periods of 1364, 1207 and 1232 ps before the code change, and after the change to code 8 the phase moved over about three periods, ending with ph0 and ph4 still 0.9 and 1.2 ps off. A ten-period run at code 0 showed the cause: the clock receivers and the mixers' quadrant selects settled within a period, but the line drivers, the mixer outputs and the blenders approached their final edges by about a quarter a period. We now start the pi transient from the clocked path settled alone (see Interpolator), and hold the second code six periods at slow.
 
 ## Known limits
 
-The trim search is now the second largest part. Each decision needs its own operating point, and putting the eleven codes of one step in a single transient with eleven samplers cost 9.2 CPU s against 6.5 s for eleven separate transients, so we kept one transient per decision. The trim table is sampled at 11 codes, so the binary steps between them are not seen. There is no slow file yet, because the interpolator does not settle within the hold at slow.
+The totals are over 180 CPU s a corner on this loaded machine, by 14 s at tt, 3 s at fast and 38 s at slow. The largest parts are the pi transient and, at slow, its settling run. The trim search is the largest sampler part. Each decision needs its own operating point, and putting the eleven codes of one step in a single transient with eleven samplers cost 9.2 CPU s against 6.5 s for eleven separate transients, so we kept one transient per decision. The trim table is sampled at 11 codes, so the binary steps between them are not seen. The settling counts and holds are set per corner from the runs above, so a new corner gets the slow counts.
