@@ -60,7 +60,6 @@ PI_SETTLE_PERIODS = {"tt": 3, "fast": 3}
 PI_HOLD_PERIODS = {"tt": 5, "fast": 5}
 PI_SLOW_SETTLE_PERIODS = 7
 PI_SLOW_HOLD_PERIODS = 6
-PI_SETTLE_MAX_STEP = 20e-12
 PI_WEIGHT_BITS = 16
 
 PERIOD_TOLERANCE = 1e-12
@@ -865,8 +864,9 @@ def pi_phases(folder, vdd, corner):
     state, drift = settle_clocked_path(folder, vdd, schedule[0], weights, settle)
     state.update(decoder)
 
-    # Start with uic from the registers' content and the settled clocked path. An operating
-    # point with the flops forced needs gmin stepping and costs about 20 CPU s at tt.
+    # Start from an operating point with every named node held, not from uic. The PSP
+    # devices' internal nodes cannot be named in .ic, and at 0 V they moved the first edges
+    # by up to 190 ps.
     lines = ["* Gustrel interpolator phase per code", header_lines(), f"Vdd vdd 0 {vdd}"]
     lines += register_conditions(schedule[0], weights, vdd)
     conditions = [f"v({node})={value:.5f}" for node, value in sorted(state.items())
