@@ -102,7 +102,7 @@ The sampler benches were cut where their resolution allowed. The aperture grid w
 
 ## Design failures met
 
-We first held each code for two and then three periods, assuming the code reached ph0 a period after the pins. At tt ph0 moved only in the third period and ph4 and ph6 not within three, so the reading caught the old code. We now hold five periods, and the reduction also checks that every output moved by about the code difference, because an output still on the old code passes the period check.
+We first held each code for two and then three periods, assuming the code reached ph0 a period after the pins. At tt ph0 moved only in the third period and ph4 and ph6 not within three, so the reading caught the old code. We now hold five periods (six at slow), and the reduction also checks that every output moved by about the code difference, because an output still on the old code passes the period check.
 
 At the slow corner (1.14 V, 125 C) the trim search first failed. For an input a few mV from the threshold the StrongARM had not resolved when the clock fell, so q was still moving at the read and the bisection returned thresholds that did not rise with the code (trim 0 at -19.5 mV, +1 at +7.5 mV and -1 at +37.8 mV). Reading q just before the next rising edge did not help, because with 2 mV at trim +1 the latch still held 0.41 V there. We now read xp - xm before reset, as the sampler's own testbench does.
 
@@ -110,7 +110,7 @@ The new read moved the tt thresholds by up to 1.56 mV, two steps of the search (
 
 The clock-to-q bench then failed at slow, because the 5 mV input never moved q and the next input of the other sign found q already where it was going. Each small input now follows a large one of the other sign, and a missed decision is recorded as such instead of failing the run.
 
-At the slow corner the interpolator then failed its settle check. From the registers-only start ph0 had periods of 1364, 1207 and 1232 ps before the code change, and after the change to code 8 the phase moved over about three periods, ending with ph0 and ph4 still 0.9 and 1.2 ps off. A ten-period run at code 0 showed the cause: the clock receivers and the mixers' quadrant selects settled within a period, but the line drivers, the mixer outputs and the blenders approached their final edges by about a quarter a period. We now start the pi transient from the clocked path settled alone (see Interpolator), and hold the second code six periods at slow.
+At the slow corner the interpolator then failed its settle check. From the registers-only start ph0 had periods of 1364, 1207 and 1232 ps before the code change, and after the change to code 8 the phase moved over about three periods, ending with ph0 and ph4 still 0.9 and 1.2 ps off. A ten-period run at code 0 showed the cause. The clock receivers and the mixers' quadrant selects settled within a period, but the line drivers, the mixer outputs and the blenders approached their final edges by about a quarter a period. We now start the pi transient from the clocked path settled alone (see Interpolator), and hold the second code six periods at slow.
 
 ## Known limits
 
