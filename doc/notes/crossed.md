@@ -1,0 +1,107 @@
+# Crossed corners
+
+The sign-off corners in `signoff/lane.toml` pair slow transistors with heat and weak passives, and fast transistors with cold and strong passives. Our inverter-based blocks are not always at their worst there. At the small overdrive of a 1.14 V inverter a device carries less current cold than hot, and the resistor and capacitor corners move independently of the transistors. So we keep a second configuration, `sweeps/crossed.toml`, with four crossed corners and one short bench per block. Its corners and limits are its own, CI never runs it, and `make crossed` runs it whole with `signoff run`.
+
+| Corner | Process | Supply | Temperature | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| slow_cold | ss | 1.14 V | -40 C | wcs |
+| fast_hot | ff | 1.14 V | 125 C | bcs |
+| slow_bcs | ss | 1.14 V | 125 C | bcs |
+| fast_wcs | ff | 1.26 V | -40 C | wcs |
+
+Each block is run through the shortest bench that exercises it. The rows copy the specification's figures where a bench prints one. The interpolator has no figure in the specification, so its two rows are stretch rows that only print (the spacing against the 15 ps of static timing error in the plan's budget, the step against its nominal 19.53 ps).
+
+| Block | Bench | Row | Limit |
+|---|---|---|---|
+| `rx_term` | `term_ac` | `return_loss` (stretch, as in the specification) | at most -15 dB |
+| `bias` | `bias_dc` | `bias_current` (stretch) | printed only |
+| `afe` | `afe_ac` | `boost_min`, `boost_max` | at most 2 dB, at least 11 dB |
+| `sampler` | `sampler_trim`, nominal, no mismatch samples | `trim_range` | at least 48 mV |
+| `demux` | `dr2_demux_pair` | `demux_misaligned` | 0 of 8 releases |
+| `pi` | `dr34_pi_phases` | `pi_spacing`, `pi_step` (stretch) | 15 ps, printed only |
+
+## Results
+
+Every figure is from a schematic simulation in ngspice with the PDK's models and estimated wire loads. The first four benches were run with `signoff sim -j 2 sweeps/crossed.toml BENCH` (all four corners in one command). The demux and interpolator benches were run one corner at a time with `signoff sim -j 1 --out build/signoff/crossed.sim.BENCH.CORNER sweeps/crossed.toml BENCH --corner CORNER`, two at once. A whole `signoff run sweeps/crossed.toml` was not run, so `make crossed` has not yet been run end to end. While the failures below stand it will end in SIGNOFF FAIL, because this configuration keeps no pending rows.
+
+| Bench | Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|
+| `term_ac` | return loss at 1.6 GHz | -21.7 dB | -22.3 dB | -22.4 dB | -21.4 dB |
+| | differential resistance, pad capacitance per side | 108.4 ohm, 212 fF | 91.6 ohm, 188 fF | 91.6 ohm, 188 fF | 108.4 ohm, 212 fF |
+| `bias_dc` | output current (spread of eight) | 6.35 uA (0) | 16.23 uA (0) | 15.22 uA (0) | 7.41 uA (0) |
+| | power | 0.074 mW | 0.186 mW | 0.174 mW | 0.096 mW |
+| `afe_ac` | boost, code 0 / code 7 | -4.90 / **1.72 dB** | 1.10 / 17.04 dB | -1.70 / 12.11 dB | **2.63** / 21.94 dB |
+| | gain at 10 MHz, bandwidth at code 0 | 1.56 dB, 1.31 GHz | 0.24 dB, 8.77 GHz | 0.60 dB, 2.15 GHz | 1.35 dB, 11.5 GHz |
+| | power, output common mode | 0.98 mW, 0.566 V | 10.71 mW, 0.570 V | 3.56 mW, 0.563 V | 10.93 mW, 0.632 V |
+| `sampler_trim` | trim range (low end / high end) | **no figure** | 162.7 mV (-178.7 / 162.7) | 186.7 mV (-210.8 / 186.7) | 98.5 mV (-114.5 / 98.5) |
+| | mean step, offset at code 0, residual | no figure | 2.71, 1.8, 0.32 mV | 3.16, 1.8, 0.80 mV | 1.69, 1.8, 0.32 mV |
+| | clock to q, 40 mV / 400 mV | **no figure** | 230 / 156 ps | 520 / 270 ps | 303 / 169 ps |
+| `dr2_demux_pair` | releases misaligned | **no figure** (operating point) | 0 of 8 | 0 of 8 | 0 of 8 |
+| `dr34_pi_phases` | phase spacing error | **116.8 ps** | 11.1 ps | **181.4 ps** | **33.9 ps** |
+| | step, INL | 18.84, 22.8 ps | 19.19, 14.7 ps | 18.70, 27.8 ps | 18.96, 25.9 ps |
+| | dk skew, duty error, power | 2.05 ps, 9.1 %, 2.29 mW | 0.46 ps, 9.1 %, 2.74 mW | 5.53 ps, 12.6 %, 2.14 mW | 8.87 ps, 14.3 %, 3.63 mW |
+
+Figures in bold miss their row. The trim figures come from a sampler fed with 10 uA from an ideal source in the testbench, not from `bias`.
+
+## Failures
+
+Every failing case stays in the configuration. The AFE, the sampler and the review benches are being changed on other branches, so for those we only record the cause here. The interpolator is discussed last.
+
+### AFE at slow_cold: no boost
+
+At ss, 1.14 V and -40 C the AFE draws 0.98 mW against 3.56 mW at slow_bcs, which has the same process and supply at 125 C. Code 7 reaches only 1.72 dB, and code 0 falls to -4.90 dB. Its bandwidth at code 0 is 1.31 GHz.
+
+The inverter stages sit near threshold. With gate and drain at 0.6 V, a 1 um nmos carries 5.4 uA at ss and -40 C against 16.6 uA at ss and 125 C (18.4 uA at tt). A 1.5 um pmos with 0.54 V of gate drive carries 1.5 uA against 8.8 uA. So the stage currents drop to about a quarter, and the poles and the active-inductor loads move down with them. Every stage loses boost, as the gain at 1.6 GHz over the gain at 10 MHz shows for code 7 (scratch AC run on the same netlist).
+
+| Stage | slow_cold | slow_bcs |
+|---|---|---|
+| CTLE 1 | 3.83 dB | 8.29 dB |
+| CTLE 2 | 1.15 dB | 3.67 dB |
+| VGA 1 | -2.09 dB | -0.06 dB |
+| VGA 2 | -1.20 dB | 0.32 dB |
+
+Note that the sign-off slow corner (ss, 125 C) never shows this, because at this small overdrive the rise of the threshold voltage with cold outweighs the gain in mobility. A fix has to give the stages more current at cold and low supply, and it must be checked at all seven corners.
+
+### AFE at fast_wcs: code 0 peaks
+
+At ff, 1.26 V and -40 C with wcs passives, code 0 gives 2.63 dB, above the 2 dB limit. The sign-off fast corner gives 1.83 dB with bcs passives. The wcs rppd (286 ohm/sq) raises the fixed gate resistance of every load, and the wcs MIM lowers the load zero. With cold fast devices the load's 1/gm is smallest, so the loads peak even with every boost switch closed. The first CTLE stage adds 1.22 dB at 1.6 GHz here against 0.63 dB at fast_hot (code 0, scratch AC run). A smaller fixed gate resistance in that stage is where we would look first, but code 7 at slow must keep its 11 dB.
+
+### Sampler at slow_cold: decisions do not finish
+
+`sampler_trim` prints no figures at slow_cold. Its 3 um nmos input pair carries 17 uA at 0.6 V of gate voltage at ss and -40 C, against 51 uA at ss and 125 C, so the StrongARM integrates about three times slower. Read 0.55 ns after the clock edge, xp and xm were both still between 1.18 and 1.22 V at every level of the search at code 0 (within 100 mV of zero), and the searches at codes 0 and +63 could not bracket their thresholds. During calibration q sat at 0.51 V, because the output latch was never set. With a 40 mV input alternating every cycle, q stuck high after the third cycle, so the clock-to-q run failed. At 400 mV the sampler still works, with 336 ps of clock to q (read from the run's log).
+
+The trim range itself has margin at the other corners, but note that the testbench feeds an ideal 10 uA. The `bias` cell gives 6.35 uA at slow_cold and 7.41 uA at fast_wcs, and the DAC step scales with it. At fast_wcs that would bring the 98.5 mV range to roughly 73 mV (an estimate, not a run).
+
+### Demux pair at slow_cold: no operating point
+
+`dr2_demux_pair` at slow_cold failed before its first transient. Gmin stepping, source stepping and the transient operating point all failed, so no release was simulated. The dynamic TSPC nodes have no defined DC state, which is why the `pi` benches start with `uic` and a supply ramp. To see whether the demux itself works at this corner, we ran a scratch copy of the bench on the same netlist with the supply ramped over 200 ps and the transient started with `uic`, for the releases at positions 0 and 4 only. Both gave 0 wrong edge bits (253 CPU seconds), so the failure is the bench's operating point, not the demux. The bench itself has not been changed.
+
+### Interpolator at slow_cold, slow_bcs and fast_wcs: odd phases off
+
+`dr34_pi_phases` misses the 15 ps spacing at three corners. The gaps between successive rising edges, against 156.25 ps, show two separate effects (from the `trise` values in each run's log).
+
+| Corner | Gaps at codes 0 to 37 | Gaps at code 53 around `ph3` | Spacing error |
+|---|---|---|---|
+| fast_hot | 148 to 167 ps | 156, 154 ps | 11.1 ps |
+| slow_cold | alternate near 143 and 170 ps | 67, 273 ps | 116.8 ps |
+| slow_bcs | 135 to 191 ps, uneven | 79, 338 ps | 181.4 ps |
+| fast_wcs | alternate near 123 and 189 ps | 123, 190 ps | 33.9 ps |
+
+First, every odd phase rises early by a fixed amount: about 13 ps at slow_cold, 5 to 10 ps at slow_bcs and 33 ps at fast_wcs. The odd phases come from blenders of two mixer outputs 312 ps apart, whose crossing depends on the slope of both edges and on the blender's pmos to nmos strength. The 5:1 ratio that centres the crossing at tt does not hold at these corners. We have not separated the share of the device strengths from that of the wire loads, which follow the capacitor corner. Second, at code 53 `ph3` follows `ph2` by only 67 to 79 ps at both ss corners, and its high time grows (739 ps against 662 ps at slow_cold). We reran slow_cold from a scratch copy of the deck with a sixth window at 36 ns, which is 9.3 ns after the change to code 53 instead of 3.3 ns (646 CPU seconds). There the gaps are back to 142 and 171 ps. So the second effect is the interpolator still settling after a jump of 16 codes, and the bench reads its last window too early at the ss corners. The CDR moves the code one step at a time, so this matters for the bench more than for the lane. slow_bcs probably behaves the same, but it was not rerun. With the code settled, the spacing error at slow_cold is about 15 ps, set by the odd phases alone.
+
+The step (18.70 to 19.19 ps) stays close to 1/64 of the period at every corner, and INL is 14.7 to 27.8 ps. Note that `dr34_pi_phases` has only been run at tt in CI (5.98 ps), so the sign-off slow and fast corners have not been checked either. The cell has not been changed here, because a new blender balance has to hold at every corner and needs its own design work.
+
+## CPU time
+
+CPU seconds are user plus system time of the `signoff sim` command and its ngspice runs, measured with `/usr/bin/time`. The first four benches were timed over all four corners together.
+
+| Bench | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| `term_ac` | 4.4 s for all four | | | |
+| `bias_dc` | 6.4 s for all four | | | |
+| `afe_ac` | 6.5 s for all four | | | |
+| `sampler_trim` | 149 s for all four | | | |
+| `dr2_demux_pair` | 117 s (stopped at the operating point) | 1070 s | 1037 s | 1157 s |
+| `dr34_pi_phases` | 448 s | 464 s | 470 s | 524 s |
+
+A whole `make crossed` therefore costs about 91 CPU minutes, most of it in the demux pair, or about 48 minutes on two cores.
