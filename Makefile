@@ -1,8 +1,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 STAMP := build/.python-packages
+REVIEW_BENCHES := dr1_demux_samplers dr2_demux_pair dr34_pi_phases dr5_pi_steps
 
-.PHONY: all deps tables lane lane-short test signoff review plots clean
+.PHONY: all deps tables lane lane-short test signoff review review-corners plots clean
 
 all: test
 
@@ -28,9 +29,10 @@ signoff: deps
 	$(SIGNOFF) run signoff/lane.toml
 
 review: deps
-	for bench in dr1_demux_samplers dr2_demux_pair dr34_pi_phases dr5_pi_steps; do \
-		$(SIGNOFF) sim signoff/lane.toml $$bench --corner tt || exit 1; \
-	done
+	$(SIGNOFF) sim signoff/lane.toml $(REVIEW_BENCHES) --corner tt -j 2 --out build/review
+
+review-corners: deps
+	$(SIGNOFF) sim signoff/lane.toml $(REVIEW_BENCHES) --corner slow,fast -j 2 --out build/review-corners
 
 plots: deps
 	$(PYTHON) doc/plots.py build/signoff/lane.sim.lane_long/spec/lane_long/tt doc/eye_long_tt.png "Long channel, tt, transistor lane (schematic)"

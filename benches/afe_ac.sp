@@ -18,13 +18,49 @@ Vvga0 vga0 0 0
 
 Xafe inp inn outp outn ctle0 ctle1 vga0 0 vdd_afe 0 afe
 
-* eight sampler inputs per side, estimated, and the wire to them
-XSp outp 0 cparasitic c=40f
-XSn outn 0 cparasitic c=40f
-XWp outp 0 cparasitic c=20f
-XWn outn 0 cparasitic c=20f
+* route to the sampler bank, as in the lane
+XWp outp 0 cparasitic c=30f
+XWn outn 0 cparasitic c=30f
+
+* eight samplers, clocks low and trims at zero, on their own supply
+Vsmp vdd_smp 0 {vdd}
+Iib0 vdd_smp ib0 10u
+Xd0 outp outn 0 0 0 0 0 0 0 0 ib0 qd0 qbd0 vdd_smp 0 sampler
+Iib1 vdd_smp ib1 10u
+Xd1 outp outn 0 0 0 0 0 0 0 0 ib1 qd1 qbd1 vdd_smp 0 sampler
+Iib2 vdd_smp ib2 10u
+Xd2 outp outn 0 0 0 0 0 0 0 0 ib2 qd2 qbd2 vdd_smp 0 sampler
+Iib3 vdd_smp ib3 10u
+Xd3 outp outn 0 0 0 0 0 0 0 0 ib3 qd3 qbd3 vdd_smp 0 sampler
+Iib4 vdd_smp ib4 10u
+Xe0 outp outn 0 0 0 0 0 0 0 0 ib4 qe0 qbe0 vdd_smp 0 sampler
+Iib5 vdd_smp ib5 10u
+Xe1 outp outn 0 0 0 0 0 0 0 0 ib5 qe1 qbe1 vdd_smp 0 sampler
+Iib6 vdd_smp ib6 10u
+Xe2 outp outn 0 0 0 0 0 0 0 0 ib6 qe2 qbe2 vdd_smp 0 sampler
+Iib7 vdd_smp ib7 10u
+Xe3 outp outn 0 0 0 0 0 0 0 0 ib7 qe3 qbe3 vdd_smp 0 sampler
+
+* next-stage loads on the sampler outputs
+XCqd0 qd0 0 cparasitic c=5f
+XCqbd0 qbd0 0 cparasitic c=8f
+XCqd1 qd1 0 cparasitic c=5f
+XCqbd1 qbd1 0 cparasitic c=8f
+XCqd2 qd2 0 cparasitic c=5f
+XCqbd2 qbd2 0 cparasitic c=8f
+XCqd3 qd3 0 cparasitic c=5f
+XCqbd3 qbd3 0 cparasitic c=8f
+XCqe0 qe0 0 cparasitic c=8f
+XCqbe0 qbe0 0 cparasitic c=8f
+XCqe1 qe1 0 cparasitic c=8f
+XCqbe1 qbe1 0 cparasitic c=8f
+XCqe2 qe2 0 cparasitic c=8f
+XCqbe2 qbe2 0 cparasitic c=8f
+XCqe3 qe3 0 cparasitic c=8f
+XCqbe3 qbe3 0 cparasitic c=8f
 
 .control
+set num_threads=1
 * operating point at code 0
 op
 let supply = v(vdd)

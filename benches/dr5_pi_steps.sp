@@ -125,26 +125,72 @@ XCclk100 clk100 0 cparasitic c=20f
 .option reltol=3e-3
 
 .control
+set num_threads=1
 tran 20p 177.000n uic
 
 let vh = 0.5 * v(vdd)[length(v(vdd)) - 1]
+let period = 1.25n
+let tsettle = 4.000n
 let tstart = 10.000n
 let tend = 175.000n
 let failed = 0
+
+* settled before the sweep
+* Code 0 is held until 10 ns, so every ph0 period from 4 ns on must be 1250 ps within 1 ps.
+let settle_error = 0
+let count = 0
+let previous = -1
+let n = 1
+while n <= 8
+  let t = -1
+  meas tran t when v(ph0)=$&vh rise=$&n td=$&tsettle
+  if t < 0
+    break
+  end
+  if t > tstart
+    break
+  end
+  if previous > 0
+    let error = abs(t - previous - period)
+    if error > settle_error
+      let settle_error = error
+    end
+    let count = count + 1
+  end
+  let previous = t
+  let n = n + 1
+end
+if count < 3
+  echo "error: only $&count ph0 periods before the sweep"
+  let failed = failed + 1
+end
+if settle_error > 1p
+  let settle_ps = settle_error * 1e12
+  echo "error: not settled before the sweep, ph0 period off by $&settle_ps ps"
+  let failed = failed + 1
+end
+
+* rising edges of the 16 clock outputs, and the narrowest pulse
+let nmax = 140
+let edges = vector(nmax)
 let min_pulse = 1
 let runts = 0
-let nmax = 125
-
-* every high and low pulse on the 16 clock outputs
+let excess = -1
+let step_max = 0
+let merge = 3e-12
 foreach sig ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dk0 dk1 dk2 dk3 dk4 dk5 dk6 dk7
-  let previous_fall = -1
+  let edges = edges * 0
+  let count = 0
+  let previous_fall = 0
   let n = 1
   while n <= nmax
     let trise = -1
     let tfall = -1
     meas tran trise when v($sig)=$&vh rise=$&n td=$&tstart
     if trise < 0
-      let failed = failed + 1
+      break
+    end
+    if trise > tend
       break
     end
     meas tran tfall when v($sig)=$&vh fall=1 td=$&trise
@@ -152,24 +198,60 @@ foreach sig ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dk0 dk1 dk2 dk3 dk4 dk5 dk6 dk7
       let failed = failed + 1
       break
     end
-    let high = tfall - trise
-    if high < min_pulse
-      let min_pulse = high
+    if tfall - trise < min_pulse
+      let min_pulse = tfall - trise
     end
-    if high < 250p
-      let runts = runts + 1
-    end
-    if previous_fall > 0
-      let low = trise - previous_fall
-      if low < min_pulse
-        let min_pulse = low
-      end
-      if low < 250p
-        let runts = runts + 1
+    if count > 0
+      if trise - previous_fall < min_pulse
+        let min_pulse = trise - previous_fall
       end
     end
     let previous_fall = tfall
+    let edges[count] = trise
+    let count = count + 1
     let n = n + 1
+  end
+  if count < 120
+    echo "error: $sig shows only $&count rising edges during the sweep"
+    let failed = failed + 1
+  end
+
+  * The largest step is the widest gap between neighbouring edge phases, over both
+  * sweeps. A hop only adds a phase point and so can never widen a gap.
+  let phases = vector(count)
+  let k = 0
+  while k < count
+    let phases[k] = edges[k] - period * floor(edges[k] / period)
+    let k = k + 1
+  end
+  let widest = 0
+  let k = 0
+  while k < count
+    let distance = phases - phases[k]
+    let distance = distance - period * floor(distance / period)
+    let distance = distance + period * (distance lt merge)
+    let gap = vecmin(distance)
+    if gap > widest
+      let widest = gap
+    end
+    let k = k + 1
+  end
+  if widest > step_max
+    let step_max = widest
+  end
+
+  * every interval within that step of the period
+  * Phases closer than the merge width count as one, so the limit carries it too.
+  let k = 0
+  while k < count - 1
+    let move = abs(edges[k + 1] - edges[k] - period)
+    if move > widest + merge
+      let runts = runts + 1
+    end
+    if move - widest - merge > excess
+      let excess = move - widest - merge
+    end
+    let k = k + 1
   end
 end
 
@@ -214,9 +296,13 @@ end
 let min_pulse_ps = min_pulse * 1e12
 let clk100_min_ns = clk_min * 1e9
 let clk100_max_ns = clk_max * 1e9
+let step_max_ps = step_max * 1e12
+let excess_ps = excess * 1e12
 echo "min_pulse_ps = $&min_pulse_ps"
 echo "clk100_min_ns = $&clk100_min_ns"
 echo "clk100_max_ns = $&clk100_max_ns"
 echo "runts = $&runts"
+echo "step_max_ps = $&step_max_ps"
+echo "interval_excess_ps = $&excess_ps"
 .endc
 .end

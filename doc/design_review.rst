@@ -8,9 +8,10 @@ requirements found four more cases (S1 to S4). Nothing was simulated in either
 reading; each case below was then checked against the plan, and the plan and the
 circuits carry its fix. No limit was eased.
 
-The last column names the bench or run that exercises the fix today. "Not yet
-built" means the part that would carry the fix does not exist yet, and the case
-stands on ``signoff/pending`` until it does.
+The last column names the row, bench or test case that covers the fix. A row
+name (``dr2_misaligned``) is judged by ``signoff run``, and the bench that prints
+its figure follows in parentheses. A test whose part is still open stands on
+``signoff/pending`` with its row until the part is built.
 
 First review
 ------------
@@ -31,8 +32,8 @@ First review
        to slow), so at one corner one bit of each nibble comes from the wrong cycle.
      - Two-step retiming. Each bit is first taken about 7/8 of a period after its
        own sampler clock, then the four are gathered onto one phase.
-     - ``dr1_demux_samplers`` at tt (real samplers, 40 mV and full swing);
-       ``lane_long`` at every corner in ``signoff run``.
+     - ``dr1_errors_40mv``, ``dr1_errors_full`` and their bit counts at tt
+       (``dr1_demux_samplers``, real samplers); ``lane_long`` at every corner.
    * - DR2
      - serious
      - An identical edge demux either shares the data demux's retiming phases or,
@@ -40,21 +41,23 @@ First review
        eight then frames edge words 4 bits off the data words.
      - Edge instance rotated by one phase, its dividers reset from the data
        instance's synchronised reset (see S1 for the form this now takes).
-     - ``dr2_demux_pair`` at tt, release at each of the eight phase positions.
-       The logic's ``align_fail`` case is not yet built.
+     - ``dr2_misaligned`` and ``dr2_releases`` at tt (``dr2_demux_pair``,
+       release at each of the eight phase positions); the logic bench's
+       ``align_fail`` case.
    * - DR3
      - serious
      - Only the odd phases pass a 50/50 blender, about one FO4 later than the even
        ones, so the data samplers fire 0.13 to 0.29 UI early once the CDR centres
        the edges.
      - Eight identical blenders, the even ones with both inputs tied, equal loads.
-     - ``dr34_pi_phases`` at tt.
+     - ``dr34_spacing`` at tt (``dr34_pi_phases``).
    * - DR4
      - serious
      - Demux clocks hung on the sampler phase buffers add about 50 fF to 30 fF and
        delay those samplers by 40 to 90 ps.
      - A separate buffer branch ``dk0..dk7`` for the demuxes.
-     - ``dr34_pi_phases`` at tt, with sampler and demux loads.
+     - ``dr34_spacing`` at tt (``dr34_pi_phases``, with real sampler and demux
+       loads).
    * - DR5
      - serious
      - A binary code registered on ``clk100`` reaches the interpolators near an
@@ -62,20 +65,20 @@ First review
        dividers miscount.
      - Gray code, weights re-registered on a quiet phase, thermometer unit weights,
        quadrant switch only at zero weight.
-     - ``dr5_pi_steps`` at tt, every transition and the wrap in both directions,
-       with the demux dividers attached.
+     - ``dr5_runts`` at tt (``dr5_pi_steps``, every transition and the wrap in
+       both directions, with the demux dividers attached).
    * - DR6
      - serious
      - Holding the CDR's proportional path during a threshold scan leaves a double
        integrator, whose swing grows to 0.16 to 0.6 UI within one scan.
      - The whole loop runs at tracking gains during scans.
-     - Not yet built (model case at +100 ppm during a scan).
+     - Logic bench case at +100 ppm during a scan.
    * - DR7
      - serious
      - A 128-bit scan step is no longer than the pipeline from a trim write to the
        error counter, so each step is judged on the previous step's bits.
      - Every probe discards 6 words before it counts.
-     - Not yet built (logic-bench case with an asymmetric eye of known centre).
+     - Logic bench case with an asymmetric eye of known centre.
    * - DR8
      - serious
      - With on-chip AC coupling the sampled pulse response sums to zero, so a
@@ -84,57 +87,56 @@ First review
      - Peak distortion on the response without the coupling pole, plus a wander
        term; the agreement row compares eyes built from the same bits; the far end
        idles at 0 V differential for the operating point.
-     - The idle start is built into ``lane_long`` and ``lane_short``. The model and
-       ``model_agreement`` are not yet built.
+     - The idle start is built into ``lane_long`` and ``lane_short``;
+       ``model_agreement``.
    * - DR9
      - serious
      - Lock defined as 64 clean words never happens at low boost codes on the long
        channel, so training times out.
      - CDR lock from the loop itself, separate from data lock; first lock at a start
        code; a relock time-out scores the code as zero.
-     - Not yet built (``train_long``, logic-bench case starting at code 0).
+     - Logic bench case starting at code 0; ``train_long`` (``model``).
    * - DR10
      - moderate
      - An all-zero word passes a self-synchronising check, and inverted PRBS7 looks
        like silence.
      - Words with fewer than 8 or more than 24 ones are errors; inversion is
        reported.
-     - Not yet built (logic-bench cases).
+     - Logic bench cases with all-zero and inverted words.
    * - DR11
      - moderate
      - A scan side that runs out of DAC range is taken as an eye edge.
      - Open sides at the DAC end; DAC widened to sign + 6 bits.
-     - The sign + 6 bit DAC is built (``sampler_trim`` prints its range); the
-       logic's open-side rule is not yet built.
+     - ``trim_range`` (``sampler_trim``) for the DAC; logic bench case for the
+       open side.
    * - DR12
      - moderate
      - The AFE's own offset is not seen by calibration, giving the edge samplers a
        dead zone of 28 to 50 ps.
      - The data samplers' mean centring shift is added to the edge trims.
-     - Not yet built (model case with AFE offset).
+     - Logic bench case with an AFE offset.
    * - DR13
      - moderate
      - The held code in the lane ignored the sampler's aperture delay.
      - Aperture delay measured on the sampler bench and used by the model; the lane
        prints its edge samplers' early and late votes at the held code.
-     - ``lane_long`` prints ``early_votes`` and ``late_votes``. The model is not yet
-       built.
+     - ``lane_long`` prints ``early_votes`` and ``late_votes`` at the held code.
    * - DR14
      - moderate
      - Jitter tolerance was computed as W - e - d; it is W - 2e - d.
      - Budget restated: W at least 0.31 UI with e at most 15 ps.
-     - Not yet built (``jtol_hf``).
+     - ``jtol_hf`` (``model``).
    * - DR15
      - moderate
      - Common centring of four samplers leaves each one's own residual, up to 16 mV.
      - The checker names each error's sampler, and each data sampler is centred in
        its own window.
-     - Not yet built (logic-bench asymmetric-eye case).
+     - Logic bench asymmetric-eye case.
    * - DR16
      - moderate
      - 128 bits per step show each sampler only 32 of the 127 PRBS7 positions.
      - 512 bits per probe, binary search per side.
-     - Not yet built (``train_long``, ``train_short``).
+     - ``train_long`` and ``train_short`` (``model``).
    * - DR17
      - moderate
      - The CPU plan undercounted block characterisation and fault runs.
@@ -162,8 +164,8 @@ Second reading
      - A divider reset input ``drstb`` bypasses the synchroniser. The data
        instance relaunches its synchronised reset on ``dk4`` as ``rsync``, which
        drives ``drstb`` of both instances.
-     - ``dr2_demux_pair`` at tt, both instances on one bench: 0 of 8 releases
-       misaligned. The slow and fast corners are not part of CI yet.
+     - ``dr2_misaligned`` at tt (``dr2_demux_pair``, both instances on one
+       bench); slow and fast in ``make review-corners``.
    * - S2
      - serious
      - A loop tracking a 100 ppm offset moves its code 3.3 steps in 64 cycles, so
@@ -186,5 +188,94 @@ Second reading
        quiet phase; sweep the code's arrival time in the ``pi`` bench.
      - The ``pi`` cell registers the Gray bits, decodes them, and registers the
        weights a quarter period after each interpolator's output edge.
-       ``dr5_pi_steps`` at tt steps every code both ways with the arrival sliding
-       over the register clock's period: no runt, narrowest pulse 470 ps.
+       ``dr5_runts`` at tt (``dr5_pi_steps`` steps every code both ways with the
+       arrival sliding over the register clock's period).
+
+Review of the first lane
+------------------------
+
+Once the first transistor lane had closed on the long channel at tt, slow and fast,
+its netlists, decks and waveforms were read again with the same rule: a finding
+needs a failing case. Eight came out of it, and L1 to L5 are serious. Each fix
+below is either in the design now or being built, and the last column names what
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - On the short channel the held interpolator code came from the AFE's
+       small-signal response and ignored the StrongARM's decision delay of about
+       100 ps. With the AFE compressed at 1.4 Vppd, 28% of the decisions landed on
+       the next bit.
+     - The held code is the one that the logic's CDR finds on the model, whose
+       edge samples use the sampler's measured sampling instant and a transient
+       front-end response.
+     - ``prbs_short`` at tt.
+   * - L2
+     - serious
+     - Calibration shorted the sampler behind its input pass gates, so their
+       kickback mismatch was outside the loop (24.7 mV residual at slow, 5 of 60
+       samples over 12 mV). The AFE's own offset was outside it as well (DR12).
+     - Calibration mutes the AFE's first stage behind the coupling caps, and the
+       sampler's pass gates stay on, so calibration sees the same input path and
+       source impedance as operation and takes out the AFE's offset too.
+     - ``residual_offset`` (20 samples at tt, slow and fast).
+   * - L3
+     - serious
+     - Short transients were read before they settled. At slow the lane's trim
+       search ended at -20 (about 59 mV) because q stayed 0 for three or four
+       cycles while the DAC reference charged, and the interpolator search read
+       ``ph0`` while its period still moved between 1216 and 1222 ps.
+     - Every short transient starts from a settled state (an operating point or a
+       discarded pre-roll), checks that it settled and fails if not. A sampler
+       without mismatch must calibrate to 0 ± 1 at every corner.
+     - A test at tt, slow and fast; the model's characterisation. ``dr5_pi_steps``
+       fails unless every ``ph0`` period of its held pre-roll is within 1 ps of
+       1250 ps.
+   * - L4
+     - serious
+     - The review benches only printed their figures and no row judged them, so a
+       misaligned edge demux or an interpolator runt left CI green. The 250 ps runt
+       threshold of ``dr5_pi_steps`` could not tell a one-cycle hop of 137 ps from a
+       19.5 ps step.
+     - Rows in ``signoff/lane.toml`` at tt for every review bench. ``dr5_pi_steps``
+       holds every rising-to-rising interval of ``ph0`` to ``ph7`` and ``dk0`` to
+       ``dk7`` within the largest code step of 1250 ps, with that step measured on
+       the same run.
+     - ``dr1_errors_40mv``, ``dr1_errors_full``, ``dr2_misaligned``,
+       ``dr34_spacing`` and ``dr5_runts`` in ``signoff run``.
+   * - L5
+     - serious
+     - One lane run cost about 45 CPU minutes (11 CPU seconds a bit) and a sampler
+       mismatch sample about one, so CI cost about five CPU hours.
+     - A larger maximum time step, checked against the present run, and CI's
+       whole CPU held to about 200 CPU minutes.
+     - CI's printed CPU total.
+   * - L6
+     - moderate
+     - ``eye_mv`` was read at the data clock's mid-rail crossing, not at the
+       sampler's sampling instant.
+     - The eye is read at the sampling instant measured on the sampler bench at
+       the same corner.
+     - ``eye_long_slow``.
+   * - L7
+     - moderate
+     - ``afe_ac`` loaded the AFE with 40 fF a side, while the eight samplers present
+       88 to 97 fF. The lane's own sweep with real samplers gave 13.57 dB at code 7
+       at slow against 14.22 dB from ``afe_ac``.
+     - ``afe_ac`` loads the AFE with the eight real samplers (clocks low, trims
+       at 0, next-stage loads on q and qb) and the 30 fF route a side of the lane.
+     - ``boost_min`` and ``boost_max`` at slow.
+   * - L8
+     - moderate
+     - The review benches ran at tt only.
+     - ``make review-corners`` runs DR1 to DR5 at slow and fast.
+     - Results in the README.
