@@ -1,0 +1,77 @@
+# review benches: rows, corners and the AFE load
+
+## Rows on the review benches
+
+The review benches used to print their figures with nothing to judge them, so a
+misaligned edge demux or an interpolator runt left CI green. Their figures now
+have rows in `signoff/lane.toml`, held at tt because that is where CI runs them.
+Every bench exits with an error, and prints no figure, when one of its own
+measurements could not be made (too few `clk100` edges, a missing edge, a pre-roll
+that did not settle).
+
+| Row | Figure | Limit |
+|---|---|---|
+| `dr1_errors_40mv` | `dr1_demux_samplers.errors_40mv` | at most 0 bits |
+| `dr1_bits_40mv` | `dr1_demux_samplers.bits_40mv` | at least 137 bits |
+| `dr1_errors_full` | `dr1_demux_samplers.errors_full` | at most 0 bits |
+| `dr1_bits_full` | `dr1_demux_samplers.bits_full` | at least 137 bits |
+| `dr2_misaligned` | `dr2_demux_pair.misaligned` | at most 0 releases |
+| `dr2_releases` | `dr2_demux_pair.releases` | at least 8 releases |
+| `dr34_spacing` | `dr34_pi_phases.spacing_err_ps` | at most 15 ps |
+| `dr5_runts` | `dr5_pi_steps.runts` | at most 0 intervals |
+
+The 137 bits are the nine words that `dr1_demux_samplers` reads after its two
+discarded words, less the seven that seed the PRBS7 check. The 15 ps of
+`dr34_spacing` is the static sampling error of the timing budget, so the phase
+spacing alone must stay inside it.
+
+## Runts in dr5_pi_steps
+
+The old check counted a pulse shorter than 250 ps as a runt. A one-cycle hop of
+137 ps (0.44 UI, the decoder ripple of S4) leaves both pulses longer than that,
+so it passed. The bench now reads every rising edge of `ph0` to `ph7` and `dk0` to
+`dk7` over both sweeps and holds every rising-to-rising interval within the
+largest code step of 1250 ps.
+
+We measure that step on the same run. The phase of each rising edge is taken
+modulo 1250 ps against the bench's quadrature clocks, and the widest gap between
+neighbouring phases, over both sweeps, is the largest single-code step of that
+output. Every code is held for 1289 ps, longer than one period, so each code
+leaves at least one edge in each sweep. A hop adds a phase point between the
+others and can only split a gap, never widen it, so a faulty step cannot raise
+its own limit. Phases within 3 ps of each other count as one point, and the limit
+carries those 3 ps as well. If one code's edges were lost in both sweeps, the gap
+would cover two steps, which still leaves a 137 ps hop far outside.
+
+The bench also checks that it has settled before the sweep. Code 0 is held until
+10 ns, and every `ph0` period from 4 ns on must be within 1 ps of 1250 ps.
+
+A scratch deck with ideal sources stepping 19.53 ps a period gave a largest step
+of 19.61 ps and no runt. With a 137 ps hop planted on one output for one cycle it
+gave the same largest step and 3 intervals outside the limit, the worst 134 ps
+beyond it.
+
+## AFE load
+
+`afe_ac` loaded the AFE with an estimated 40 fF a side for the eight samplers,
+while the samplers present 88 to 97 fF. It now carries the eight real samplers
+(clocks held low, trims at 0, the lane's next-stage loads on q and qb) and the
+30 fF route a side that `rx_lane` uses. Boost at 1.6 GHz at slow
+(`signoff sim signoff/lane.toml afe_ac --corner slow`, schematic):
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Boost (dB) | -1.36 | 0.75 | 3.76 | 5.88 | 6.97 | 9.07 | 11.74 | 13.85 |
+
+Both rows still hold: `boost_min` is -1.36 dB (at most 2) and `boost_max` is
+13.85 dB (at least 11). With the 40 fF estimate the same corner gave -1.01 dB and
+14.22 dB. The code-0 bandwidth is 2.35 GHz and the AFE draws 3.56 mW.
+
+## Block fault
+
+`tests/faults/afe_boost_gate_swap.patch` swaps the gates of the boost
+transmission gate in `afe_stage`, so every stage boosts when its code bit is low.
+It is aimed at `boost_max`, because `afe_ac` is an AC run of about 15 CPU seconds.
+With the patch, `boost_max` reads -1.36 dB at slow and fails
+(`signoff run signoff/lane.toml --only faults`, which planted it in a copy). The
+clean design gives 13.85 dB.
