@@ -251,7 +251,9 @@ covers it.
        ``dk7`` within the largest code step of 1250 ps, with that step measured on
        the same run.
      - ``dr1_errors_40mv``, ``dr1_errors_full``, ``dr2_misaligned``,
-       ``dr34_spacing`` and ``dr5_runts`` in ``signoff run``.
+       ``dr34_spacing`` and ``dr5_runts`` in ``signoff run``. ``dr5_runts``
+       fails at tt on a one-cycle hop at every quadrant switch
+       (``doc/notes/review.md``).
    * - L5
      - serious
      - One lane run cost about 45 CPU minutes (11 CPU seconds a bit) and a sampler

@@ -46,10 +46,35 @@ would cover two steps, which still leaves a 137 ps hop far outside.
 The bench also checks that it has settled before the sweep. Code 0 is held until
 10 ns, and every `ph0` period from 4 ns on must be within 1 ps of 1250 ps.
 
+At tt (`signoff sim signoff/lane.toml dr5_pi_steps --corner tt`, schematic) the
+pre-roll settled, the widest gap over the 16 outputs was 44.9 ps (28.8 ps on
+`ph0`), so no output's limit is wider than 47.9 ps. A hop of 137 ps moves the
+interval before it by 137 ps less at most one step, at least 92 ps, and is caught.
+The same run found real hops in the interpolator, described below.
+
 A scratch deck with ideal sources stepping 19.53 ps a period gave a largest step
 of 19.61 ps and no runt. With a 137 ps hop planted on one output for one cycle it
 gave the same largest step and 3 intervals outside the limit, the worst 134 ps
 beyond it.
+
+## One-cycle phase hop at every quadrant switch
+
+The first run of the new check failed at tt: 154 intervals outside the limit, the
+worst 78 ps beyond it, while the narrowest pulse was still 470 ps. Every output
+moves the wrong way for one cycle each time the code crosses a quadrant. On the
+way up `ph0` gives intervals of +82 ps and then -28.6 ps at 19.9, 41.5, 61.8 and
+82.1 ns, against about +25 ps for the steps around them. A negative interval in a
+rising sweep means the phase ran ahead of the next code and came back. On the way
+down the worst pair is -110 ps and +61.6 ps at 104.7 ns. The size is the same at
+every crossing, whatever the code's arrival time within the register clock, so we
+suspect the quadrant select and the new weights taking effect on different
+cycles rather than a race with the code's arrival. `ph2`, `ph6`, `dk2` and `dk6`
+stay within their limits.
+
+This is a hop of about 0.1 to 0.2 UI for one cycle whenever the CDR turns through
+a quadrant, which the old 250 ps threshold could not see. We have not mended the
+`pi` yet, so `dr5_runts` fails at tt and CI fails with it until the quadrant
+switch is fixed.
 
 ## AFE load
 
