@@ -76,6 +76,32 @@ a quadrant, which the old 250 ps threshold could not see. We have not mended the
 `pi` yet, so `dr5_runts` fails at tt and CI fails with it until the quadrant
 switch is fixed.
 
+## Review benches at slow and fast
+
+`make review-corners` runs the four review benches at slow and fast from the
+same list as `make review`, two runs at a time. The first run is below (schematic),
+beside the tt results. CPU seconds are per run on one core; the tt runs of
+`dr2_demux_pair` and `dr34_pi_phases` were not repeated here, and their figures
+are those of the last CI run.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| `dr1_demux_samplers` | 0 errors in 137 bits at each swing, 0.61 mW (709 s) | 0 errors in 137 bits at each swing, 0.54 mW (about 570 s) | 0 errors in 137 bits at each swing, 0.69 mW (about 580 s) |
+| `dr2_demux_pair` | 0 of 8 releases misaligned (CI) | 0 of 8 (about 1060 s) | 0 of 8 (about 1200 s) |
+| `dr34_pi_phases` | spacing error 5.98 ps (CI) | spacing error 181.6 ps, dk skew 5.96 ps, duty error 12.5 %, step 18.7 ps, INL 27.6 ps, 2.22 mW (about 600 s) | spacing error 34.1 ps, dk skew 8.99 ps, duty error 14.3 %, step 19.0 ps, INL 25.9 ps, 3.53 mW (593 s) |
+| `dr5_pi_steps` | 154 runts, widest gap 44.9 ps, narrowest pulse 470 ps (2005 s) | not run | not run |
+
+`dr34_pi_phases` misses the 15 ps of `dr34_spacing` at both corners. At slow the
+phases are within 14 ps of their spacing at codes 0 and 5, but at codes 16, 37
+and 53 single gaps of 191, 80 and 338 ps appear (ph5 to ph6 at code 16, ph2 to ph3
+and ph3 to ph4 at code 53). We have not yet found whether the interpolator really
+places those phases wrongly at the corners or the bench picks the wrong edge, for
+example a pulse that is not settled in the 3 ns after a code change. Both must be
+looked at before the review rows can be held at slow and fast.
+
+`dr5_pi_steps` costs about 33 CPU minutes a corner, so its slow and fast runs did
+not fit beside the others this time. Its tt failure is the quadrant hop above.
+
 ## AFE load
 
 `afe_ac` loaded the AFE with an estimated 40 fF a side for the eight samplers,
