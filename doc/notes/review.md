@@ -92,9 +92,9 @@ are those of the last CI run.
 | `dr5_pi_steps` | 154 runts, widest gap 44.9 ps, narrowest pulse 470 ps (2005 s) | not run | not run |
 
 `dr34_pi_phases` misses the 15 ps of `dr34_spacing` at both corners. At slow the
-phases are within 14 ps of their spacing at codes 0 and 5, but at codes 16, 37
-and 53 single gaps of 191, 80 and 338 ps appear (ph5 to ph6 at code 16, ph2 to ph3
-and ph3 to ph4 at code 53). We have not yet found whether the interpolator really
+phases are within 14 ps of their spacing at codes 0 and 5, but at higher codes
+single gaps move far off: 191 ps from ph5 to ph6 at code 16, 188 ps from ph3 to ph4
+at code 37, and 80 ps then 338 ps from ph2 to ph3 to ph4 at code 53. We have not yet found whether the interpolator really
 places those phases wrongly at the corners or the bench picks the wrong edge, for
 example a pulse that is not settled in the 3 ns after a code change. Both must be
 looked at before the review rows can be held at slow and fast.
