@@ -2,8 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 STAMP := build/.python-packages
 REVIEW_BENCHES := dr1_demux_samplers dr2_demux_pair dr34_pi_phases dr5_pi_steps
+CORES ?= 2
 
-.PHONY: all deps tables lane lane-short test signoff review review-corners plots clean
+.PHONY: all deps tables lane lane-short model logic test rtl-lint rtl-synth rtl-reset signoff review review-corners crossed plots clean
 
 all: test
 
@@ -22,8 +23,23 @@ lane: deps
 lane-short: deps
 	$(SIGNOFF) sim signoff/lane.toml lane_short --corner tt
 
+model: deps
+	$(SIGNOFF) sim signoff/lane.toml model --corner tt
+
+logic: deps
+	$(SIGNOFF) sim signoff/lane.toml logic
+
 test: deps
 	$(PYTHON) -m pytest -q tests
+
+rtl-lint:
+	$(PYTHON) rtl/checks.py lint
+
+rtl-synth:
+	TMPDIR=/tmp $(PYTHON) rtl/checks.py synth
+
+rtl-reset:
+	$(PYTHON) rtl/checks.py reset
 
 signoff: deps
 	$(SIGNOFF) run signoff/lane.toml
@@ -33,6 +49,9 @@ review: deps
 
 review-corners: deps
 	$(SIGNOFF) sim signoff/lane.toml $(REVIEW_BENCHES) --corner slow,fast -j 2 --out build/review-corners
+
+crossed: deps
+	$(SIGNOFF) run -j $(CORES) sweeps/crossed.toml
 
 plots: deps
 	$(PYTHON) doc/plots.py build/signoff/lane.sim.lane_long/spec/lane_long/tt doc/eye_long_tt.png "Long channel, tt, transistor lane (schematic)"
