@@ -67,8 +67,11 @@ class ThresholdTable:
                 table = np.interp(codes, table[order, 0], table[order, 1])
             if table.shape != (2 * TRIM_LIMIT + 1,) or not np.all(np.isfinite(table)):
                 raise CharacterisationError("trim_mv must give 127 thresholds for trims -63..63")
-            if table[-1] <= table[0]:
-                raise CharacterisationError("trim_mv must rise with the trim code")
+            # A falling table is kept as measured (a DAC wired with its sign reversed), so
+            # that the logic's calibration meets it as the lane would.
+            steps = np.diff(table)
+            if not (np.all(steps > 0) or np.all(steps < 0)):
+                raise CharacterisationError("trim_mv must be monotonic in the trim code")
         else:
             step = sampler.get("trim_step_mv")
             if step is None or not np.isfinite(step) or step <= 0:
@@ -84,7 +87,7 @@ class ThresholdTable:
 
     @property
     def reach_mv(self):
-        return float(max(self.table_mv[-1], -self.table_mv[0]))
+        return float(np.abs(self.table_mv).max())
 
 
 def pattern_period(pattern):

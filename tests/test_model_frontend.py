@@ -215,3 +215,20 @@ def test_short_channel_saturates_at_the_fitted_level():
     assert np.abs(linear.signal(times, 7)).max() > level
     assert np.allclose(short.signal(times, 7), level * np.tanh(linear.signal(times, 7) / level))
     assert not long.large_swing
+
+
+def test_reversed_trim_table_lowers_the_threshold():
+    characterisation = ideal_characterisation()
+    characterisation["sampler"]["trim_mv"] = (-2.33 * np.arange(-63, 64)).tolist()
+    front_end = FrontEnd(characterisation, "long", noise_mv_rms=0)
+    assert front_end.threshold(np.array([10] * 8)) == pytest.approx([-23.3] * 8)
+    assert front_end.threshold.reach_mv == pytest.approx(2.33 * 63)
+
+
+def test_trim_table_that_turns_back_fails():
+    characterisation = ideal_characterisation()
+    table = 2.33 * np.arange(-63, 64)
+    table[100] = table[98]
+    characterisation["sampler"]["trim_mv"] = table.tolist()
+    with pytest.raises(CharacterisationError):
+        FrontEnd(characterisation, "long")
