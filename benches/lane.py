@@ -45,8 +45,9 @@ def trained(path, folder, which):
                             max_us=TRAINING_LIMIT_US)
     locked = bool(result["locked"])
     show(f"train_{which}_locked", int(locked))
-    # A lane that never locked is reported at the simulated span, which the row's limit cannot pass.
-    show(f"train_{which}_us", float(result["train_us"]) if locked else float(result["simulated_us"]))
+    # A lane that did not lock within the simulated limit (or halted on a calibration
+    # failure) is reported at that limit: its training time is at least that long.
+    show(f"train_{which}_us", float(result["train_us"]) if locked else TRAINING_LIMIT_US)
     show(f"eq_code_{which}", int(result["eq_code"]))
     show(f"pi_code_{which}", int(result["pi_code"]))
     for name, value in zip(("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"), result["trims"]):
