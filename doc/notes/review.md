@@ -1,0 +1,128 @@
+# review benches: rows, corners and the AFE load
+
+## Rows on the review benches
+
+The review benches used to print their figures with nothing to judge them, so a
+misaligned edge demux or an interpolator runt left CI green. Their figures now
+have rows in `signoff/lane.toml`, held at tt because that is where CI runs them.
+Every bench exits with an error, and prints no figure, when one of its own
+measurements could not be made (too few `clk100` edges, a missing edge, a pre-roll
+that did not settle).
+
+| Row | Figure | Limit |
+|---|---|---|
+| `dr1_errors_40mv` | `dr1_demux_samplers.errors_40mv` | at most 0 bits |
+| `dr1_bits_40mv` | `dr1_demux_samplers.bits_40mv` | at least 137 bits |
+| `dr1_errors_full` | `dr1_demux_samplers.errors_full` | at most 0 bits |
+| `dr1_bits_full` | `dr1_demux_samplers.bits_full` | at least 137 bits |
+| `dr2_misaligned` | `dr2_demux_pair.misaligned` | at most 0 releases |
+| `dr2_releases` | `dr2_demux_pair.releases` | at least 8 releases |
+| `dr34_spacing` | `dr34_pi_phases.spacing_err_ps` | at most 15 ps |
+| `dr5_runts` | `dr5_pi_steps.runts` | at most 0 intervals |
+
+The 137 bits are the nine words that `dr1_demux_samplers` reads after its two
+discarded words, less the seven that seed the PRBS7 check. The 15 ps of
+`dr34_spacing` is the static sampling error of the timing budget, so the phase
+spacing alone must stay inside it.
+
+## Runts in dr5_pi_steps
+
+The old check counted a pulse shorter than 250 ps as a runt. A one-cycle hop of
+137 ps (0.44 UI, the decoder ripple of S4) leaves both pulses longer than that,
+so it passed. The bench now reads every rising edge of `ph0` to `ph7` and `dk0` to
+`dk7` over both sweeps and holds every rising-to-rising interval within the
+largest code step of 1250 ps.
+
+We measure that step on the same run. The phase of each rising edge is taken
+modulo 1250 ps against the bench's quadrature clocks, and the widest gap between
+neighbouring phases, over both sweeps, is the largest single-code step of that
+output. Every code is held for 1289 ps, longer than one period, so each code
+leaves at least one edge in each sweep. A hop adds a phase point between the
+others and can only split a gap, never widen it, so a faulty step cannot raise
+its own limit. Phases within 3 ps of each other count as one point, and the limit
+carries those 3 ps as well. If one code's edges were lost in both sweeps, the gap
+would cover two steps, which still leaves a 137 ps hop far outside.
+
+The bench also checks that it has settled before the sweep. Code 0 is held until
+10 ns, and every `ph0` period from 4 ns on must be within 1 ps of 1250 ps.
+
+At tt (`signoff sim signoff/lane.toml dr5_pi_steps --corner tt`, schematic) the
+pre-roll settled, the widest gap over the 16 outputs was 44.9 ps (28.8 ps on
+`ph0`), so no output's limit is wider than 47.9 ps. A hop of 137 ps moves the
+interval before it by 137 ps less at most one step, at least 92 ps, and is caught.
+The same run found real hops in the interpolator, described below.
+
+A scratch deck with ideal sources stepping 19.53 ps a period gave a largest step
+of 19.61 ps and no runt. With a 137 ps hop planted on one output for one cycle it
+gave the same largest step and 3 intervals outside the limit, the worst 134 ps
+beyond it.
+
+## One-cycle phase hop at every quadrant switch
+
+The first run of the new check failed at tt: 154 intervals outside the limit, the
+worst 78 ps beyond it, while the narrowest pulse was still 470 ps. Every output
+moves the wrong way for one cycle each time the code crosses a quadrant. On the
+way up `ph0` gives intervals of +82 ps and then -28.6 ps at 19.9, 41.5, 61.8 and
+82.1 ns, against about +25 ps for the steps around them. A negative interval in a
+rising sweep means the phase ran ahead of the next code and came back. On the way
+down the worst pair is -110 ps and +61.6 ps at 104.7 ns. The size is the same at
+every crossing, whatever the code's arrival time within the register clock, so we
+suspect the quadrant select and the new weights taking effect on different
+cycles rather than a race with the code's arrival. `ph2`, `ph6`, `dk2` and `dk6`
+stay within their limits.
+
+This is a hop of about 0.1 to 0.2 UI for one cycle whenever the CDR turns through
+a quadrant, which the old 250 ps threshold could not see. We have not mended the
+`pi` yet, so `dr5_runts` fails at tt and CI fails with it until the quadrant
+switch is fixed.
+
+## Review benches at slow and fast
+
+`make review-corners` runs the four review benches at slow and fast from the
+same list as `make review`, two runs at a time. The first run is below (schematic),
+beside the tt results. CPU seconds are per run on one core; the tt runs of
+`dr2_demux_pair` and `dr34_pi_phases` were not repeated here, and their figures
+are those of the last CI run.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| `dr1_demux_samplers` | 0 errors in 137 bits at each swing, 0.61 mW (709 s) | 0 errors in 137 bits at each swing, 0.54 mW (about 570 s) | 0 errors in 137 bits at each swing, 0.69 mW (about 580 s) |
+| `dr2_demux_pair` | 0 of 8 releases misaligned (CI) | 0 of 8 (about 1060 s) | 0 of 8 (about 1200 s) |
+| `dr34_pi_phases` | spacing error 5.98 ps (CI) | spacing error 181.6 ps, dk skew 5.96 ps, duty error 12.5 %, step 18.7 ps, INL 27.6 ps, 2.22 mW (about 600 s) | spacing error 34.1 ps, dk skew 8.99 ps, duty error 14.3 %, step 19.0 ps, INL 25.9 ps, 3.53 mW (593 s) |
+| `dr5_pi_steps` | 154 runts, widest gap 44.9 ps, narrowest pulse 470 ps (2005 s) | not run | not run |
+
+`dr34_pi_phases` misses the 15 ps of `dr34_spacing` at both corners. At slow the
+phases are within 14 ps of their spacing at codes 0 and 5, but at higher codes
+single gaps move far off: 191 ps from ph5 to ph6 at code 16, 188 ps from ph3 to ph4
+at code 37, and 80 ps then 338 ps from ph2 to ph3 to ph4 at code 53. We have not yet found whether the interpolator really
+places those phases wrongly at the corners or the bench picks the wrong edge, for
+example a pulse that is not settled in the 3 ns after a code change. Both must be
+looked at before the review rows can be held at slow and fast.
+
+`dr5_pi_steps` costs about 33 CPU minutes a corner, so its slow and fast runs did
+not fit beside the others this time. Its tt failure is the quadrant hop above.
+
+## AFE load
+
+`afe_ac` loaded the AFE with an estimated 40 fF a side for the eight samplers,
+while the samplers present 88 to 97 fF. It now carries the eight real samplers
+(clocks held low, trims at 0, the lane's next-stage loads on q and qb) and the
+30 fF route a side that `rx_lane` uses. Boost at 1.6 GHz at slow
+(`signoff sim signoff/lane.toml afe_ac --corner slow`, schematic):
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Boost (dB) | -1.36 | 0.75 | 3.76 | 5.88 | 6.97 | 9.07 | 11.74 | 13.85 |
+
+Both rows still hold: `boost_min` is -1.36 dB (at most 2) and `boost_max` is
+13.85 dB (at least 11). With the 40 fF estimate the same corner gave -1.01 dB and
+14.22 dB. The code-0 bandwidth is 2.35 GHz and the AFE draws 3.56 mW.
+
+## Block fault
+
+`tests/faults/afe_boost_gate_swap.patch` swaps the gates of the boost
+transmission gate in `afe_stage`, so every stage boosts when its code bit is low.
+It is aimed at `boost_max`, because `afe_ac` is an AC run of about 15 CPU seconds.
+With the patch, `boost_max` reads -1.36 dB at slow and fails
+(`signoff run signoff/lane.toml --only faults`, which planted it in a copy). The
+clean design gives 13.85 dB.
