@@ -33,11 +33,79 @@ What was done:
 - The equaliser search uses one AC sweep per code with the channel's S21 from the
   model, because an AC sweep of the channel ladder costs about 40 ms a frequency.
 
-What is left: `pi` holds half of the lane's transistors, and most of them (the
-decoder and both weight registers) are static while the code is held. A smaller
-interpolator, or looser tolerances checked against this run, would be the next
-step. Until then one lane run costs about 45 CPU minutes, and CI takes more than
-the 30 minutes that it aims at.
+### Maximum time step
+
+We ran the whole lane on the long channel at tt (schematic) with the codes that the
+search found in the reference run (equaliser code 5, interpolator code 59, every
+trim 0) and changed only the `tran` line, or added one `.option`, each run in its
+own folder. The 8 ps run is `lane_long` at tt through `signoff sim`. A step holds
+when it gives the same decisions as the reference (errors, every demux bit and every
+sampler's own decision), an eye within 2%, latency within 5 ps and the same
+early/late votes. All runs shared one machine with other work (load about 10 on 8
+cores), three of ours at a time, so their CPU times compare with each other better
+than with CI's.
+
+| Run | Maximum step | Options | CPU s | Time points | Demux bits differing | Sampler decisions differing | Eye at 100 ps (mV) | Eye at the clock edge (mV) | Latency (ns) | Votes early/late | Holds |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| reference | 8 ps | | 2146 | 11320 | 0 of 224 | 0 of 459 | 391.15 | 393.58 | 14.5575 | 0/23 | |
+| step16 | 16 ps | | 1414 | 7267 | 0 of 224 | 4 of 459 | 366.32 (-6.4%) | 338.37 (-14.0%) | 14.5527 (-4.8 ps) | 0/23 | no |
+| step24 | 24 ps | | 1292 | 6266 | 0 of 224 | 16 of 459 | 353.24 (-9.7%) | 288.27 (-26.8%) | 14.5483 (-9.2 ps) | 0/23 | no |
+| step16_reltol_klu | 16 ps | `reltol=2e-3 klu` | 1198 | 7134 | 0 of 224 | 4 of 459 | 366.18 (-6.4%) | 338.09 (-14.1%) | 14.5528 (-4.7 ps) | 0/23 | no |
+%KLU_ROWS%
+
+No larger step holds, so the lane keeps its 8 ps maximum step. Every run still
+gave 0 errors in 164 bits, but the sampler input moved by up to 41 mV at 16 ps and
+77 mV at 24 ps, and some edge decisions changed. The error starts in the linear
+path. The pad voltage moved by up to 11 mV at 16 ps (rms 3.8 mV), the AFE's boost
+multiplies it at the sampler input, and the channel delay found by the evaluation
+grew from 6.774 ns to 6.782 and 6.792 ns. The interpolator's phases are far less
+sensitive (`ph0` within 1.3 ps at 16 ps and 3.2 ps at 24 ps), as on the `pi` bench
+alone. A larger step also saves less than on `pi` alone. The mean step was 6.5 ps
+at 8 ps, 10.1 ps at 16 ps and 11.7 ps at 24 ps, because the clock and transmitter
+edges (each a breakpoint of its source) and the truncation error keep most steps
+shorter than the maximum.
+
+At 16 ps a looser `reltol` (2e-3) with the KLU solver gave the same figures as the
+plain 16 ps run (eye 366.18 mV against 366.32 mV, every decision the same, the
+sampler input within 2.4 mV) and saved 15% of its CPU time. ngspice's own count for that run shows why nothing else moves the
+CPU time much: 3.8 Newton iterations a time point, and 86% of the analysis spent
+loading the matrix, which is the PSP evaluation of every transistor.
+
+%KLU_TEXT%
+
+What is left is the transistor count. `pi` holds half of the lane's transistors,
+and most of them (the decoder and both weight registers) are static while the code
+is held, so a smaller interpolator would be the next step.
+
+## Eye at the sampling instant
+
+`eye_mv` is read on the sampler input at the instants where the data samplers
+decide, which is each data clock's (`ph0`, `ph2`, `ph4`, `ph6`) mid-rail rising
+crossing plus the sampler's aperture delay. `gustrel.laneeval.evaluate` takes the
+aperture as an argument, so the value measured on the sampler bench at the same
+corner can be passed in. Until the bench provides it, `benches/lane.py` passes 100
+ps, the decision delay that we saw on the short channel at tt (below). The bench
+prints the aperture it used as `aperture_ps`.
+
+In the reference run the eye is 391.15 mV at 100 ps after the clock edge and
+393.58 mV at the edge itself, so on the long channel at tt the sampling instant
+lies on the flat top of the eye.
+
+## Bench code
+
+`benches/lane.py` is only the entry (`python3 benches/lane.py long|short`). The rest
+is in the package:
+
+| Module | Contents |
+|---|---|
+| `gustrel/lanedeck.py` | lane constants, the cell instance lines of `afe`, `sampler`, `rx_term` and `pi`, the code, clock and supply sources, the transmitter and the lane deck (`lane_deck` takes the codes as `LaneCodes`, the maximum step and extra options) |
+| `gustrel/lanesearch.py` | the bench's own equaliser, interpolator and trim searches on block benches |
+| `gustrel/laneeval.py` | the lane's figures from its waveform table, and its demux decisions for comparing two runs |
+| `gustrel/measure.py` | the measurement primitives that these use |
+
+The port lists of `afe` and `sampler` appear only in `afe_instance` and
+`sampler_instance`, so a change of their ports is one line in each. The bias cell
+is instantiated only inside `circuits/rx_lane.sp`.
 
 ## Short channel: sampling phase taken from the linear AFE
 
