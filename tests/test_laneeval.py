@@ -22,8 +22,7 @@ def clock(time, first_rise, period, edge=40e-12):
 def held(time, instants, values, before=0):
     """Piecewise-constant signal taking values[i] from instants[i] on, `before` until the first."""
     index = np.searchsorted(instants, time, side="right") - 1
-    result = np.where(index >= 0, np.asarray(values, dtype=float)[np.clip(index, 0, None)], before)
-    return result
+    return np.where(index >= 0, np.asarray(values, dtype=float)[np.clip(index, 0, None)], before)
 
 
 def triangle_wave(time, bits, peak_times, amplitude):
