@@ -116,8 +116,10 @@ def test_lane_deck_takes_the_maximum_step(header):
 
 
 def test_lane_deck_options_come_before_control(header):
-    text = lane_text(options=["trtol=10"])
-    assert text.index(".option trtol=10") < text.index(".control")
+    text = lane_text(options=["reltol=2e-3"])
+    assert text.index(".option reltol=2e-3") < text.index(".control")
+    assert ".option klu" not in text
+    assert lane_text().index(".option klu") < lane_text().index(".control")
 
 
 def test_lane_instance_matches_the_lane_ports(header):

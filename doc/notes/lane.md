@@ -50,8 +50,8 @@ than with CI's.
 | reference | 8 ps | | 2146 | 11320 | 0 of 224 | 0 of 459 | 391.15 | 393.58 | 14.5575 | 0/23 | |
 | step16 | 16 ps | | 1414 | 7267 | 0 of 224 | 4 of 459 | 366.32 (-6.4%) | 338.37 (-14.0%) | 14.5527 (-4.8 ps) | 0/23 | no |
 | step24 | 24 ps | | 1292 | 6266 | 0 of 224 | 16 of 459 | 353.24 (-9.7%) | 288.27 (-26.8%) | 14.5483 (-9.2 ps) | 0/23 | no |
+| step16_klu | 16 ps | `klu` | 1241 | 7267 | 0 of 224 | 4 of 459 | 366.32 (-6.4%) | 338.37 (-14.0%) | 14.5527 (-4.8 ps) | 0/23 | no |
 | step16_reltol_klu | 16 ps | `reltol=2e-3 klu` | 1198 | 7134 | 0 of 224 | 4 of 459 | 366.18 (-6.4%) | 338.09 (-14.1%) | 14.5528 (-4.7 ps) | 0/23 | no |
-%KLU_ROWS%
 
 No larger step holds, so the lane keeps its 8 ps maximum step. Every run still
 gave 0 errors in 164 bits, but the sampler input moved by up to 41 mV at 16 ps and
@@ -65,13 +65,17 @@ at 8 ps, 10.1 ps at 16 ps and 11.7 ps at 24 ps, because the clock and transmitte
 edges (each a breakpoint of its source) and the truncation error keep most steps
 shorter than the maximum.
 
-At 16 ps a looser `reltol` (2e-3) with the KLU solver gave the same figures as the
-plain 16 ps run (eye 366.18 mV against 366.32 mV, every decision the same, the
-sampler input within 2.4 mV) and saved 15% of its CPU time. ngspice's own count for that run shows why nothing else moves the
-CPU time much: 3.8 Newton iterations a time point, and 86% of the analysis spent
-loading the matrix, which is the PSP evaluation of every transistor.
+The solver is the one setting that pays without a cost. With `.option klu` the
+16 ps run took exactly the same time points as with the default Sparse solver, gave
+the same waveforms to the printed digit and took 12% less CPU time. A looser
+`reltol` (2e-3) on top of KLU saved another 3.5% and moved the sampler input by up
+to 2.4 mV, with every decision the same, so we leave `reltol` alone. ngspice's own
+count for that run shows why nothing else moves the CPU time much: 3.8 Newton
+iterations a time point, and 86% of the analysis spent loading the matrix, which is
+the PSP evaluation of every transistor. The lane deck now sets `klu` and keeps the
+8 ps step.
 
-%KLU_TEXT%
+The 8 ps run with `klu` was still running when this note was written.
 
 What is left is the transistor count. `pi` holds half of the lane's transistors,
 and most of them (the decoder and both weight registers) are static while the code
