@@ -48,6 +48,8 @@ than with CI's.
 | Run | Maximum step | Options | CPU s | Time points | Demux bits differing | Sampler decisions differing | Eye at 100 ps (mV) | Eye at the clock edge (mV) | Latency (ns) | Votes early/late | Holds |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | reference | 8 ps | | 2146 | 11320 | 0 of 224 | 0 of 459 | 391.15 | 393.58 | 14.5575 | 0/23 | |
+| step8_klu | 8 ps | `klu` | 1760 | 11320 | 0 of 224 | 0 of 459 | 391.15 (0.0%) | 393.58 (0.0%) | 14.5575 (0.0 ps) | 0/23 | yes |
+| step8_reltol_klu | 8 ps | `reltol=2e-3 klu` | 1709 | 11299 | 0 of 224 | 0 of 459 | 391.15 (0.0%) | 393.60 (0.0%) | 14.5575 (0.0 ps) | 0/23 | yes |
 | step16 | 16 ps | | 1414 | 7267 | 0 of 224 | 4 of 459 | 366.32 (-6.4%) | 338.37 (-14.0%) | 14.5527 (-4.8 ps) | 0/23 | no |
 | step24 | 24 ps | | 1292 | 6266 | 0 of 224 | 16 of 459 | 353.24 (-9.7%) | 288.27 (-26.8%) | 14.5483 (-9.2 ps) | 0/23 | no |
 | step16_klu | 16 ps | `klu` | 1241 | 7267 | 0 of 224 | 4 of 459 | 366.32 (-6.4%) | 338.37 (-14.0%) | 14.5527 (-4.8 ps) | 0/23 | no |
@@ -72,10 +74,14 @@ the same waveforms to the printed digit and took 12% less CPU time. A looser
 to 2.4 mV, with every decision the same, so we leave `reltol` alone. ngspice's own
 count for that run shows why nothing else moves the CPU time much: 3.8 Newton
 iterations a time point, and 86% of the analysis spent loading the matrix, which is
-the PSP evaluation of every transistor. The lane deck now sets `klu` and keeps the
-8 ps step.
+the PSP evaluation of every transistor. At 8 ps the same `reltol` held (sampler
+input within 0.06 mV) but saved only 3%. The lane deck now sets `klu` and keeps
+the 8 ps step.
 
-The 8 ps run with `klu` was still running when this note was written.
+At 8 ps the KLU run gave the same time points and figures as the reference and
+took 1760 CPU seconds against 2146, 18% less. The lane still costs about 29 CPU
+minutes a run on the long channel at tt, above the 20 that CI's budget asks for,
+and the short channel was not run with these settings.
 
 What is left is the transistor count. `pi` holds half of the lane's transistors,
 and most of them (the decoder and both weight registers) are static while the code
