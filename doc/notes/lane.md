@@ -92,10 +92,9 @@ is held, so a smaller interpolator would be the next step.
 `eye_mv` is read on the sampler input at the instants where the data samplers
 decide, which is each data clock's (`ph0`, `ph2`, `ph4`, `ph6`) mid-rail rising
 crossing plus the sampler's aperture delay. `gustrel.laneeval.evaluate` takes the
-aperture as an argument, so the value measured on the sampler bench at the same
-corner can be passed in. Until the bench provides it, `benches/lane.py` passes 100
-ps, the decision delay that we saw on the short channel at tt (below). The bench
-prints the aperture it used as `aperture_ps`.
+aperture as an argument. `benches/lane.py` passes the aperture that the
+characterisation of the same run measured on the sampler (`aperture_ps` in
+`characterisation.json`, about 56 ps at tt), and prints it.
 
 In the reference run the eye is 391.15 mV at 100 ps after the clock edge and
 393.58 mV at the edge itself, so on the long channel at tt the sampling instant
@@ -103,19 +102,20 @@ lies on the flat top of the eye.
 
 ## Bench code
 
-`benches/lane.py` is only the entry (`python3 benches/lane.py long|short`). The rest
-is in the package:
+`benches/lane.py` is the entry of three benches (`python3 benches/lane.py
+model|long|short`). Each characterises the blocks at its corner and trains the
+logic on the model. `model` then prints the model's figures, and `long` and `short`
+run the transistor lane with the codes the logic found. The rest is in the package:
 
 | Module | Contents |
 |---|---|
-| `gustrel/lanedeck.py` | lane constants, the cell instance lines of `afe`, `sampler`, `rx_term` and `pi`, the code, clock and supply sources, the transmitter and the lane deck (`lane_deck` takes the codes as `LaneCodes`, the maximum step and extra options) |
-| `gustrel/lanesearch.py` | the bench's own equaliser, interpolator and trim searches on block benches |
+| `gustrel/characterise.py` | block characterisation at the corner (AFE response per code, sampler aperture and trim table, interpolator phase per code) |
+| `gustrel/training.py` | the logic in Icarus through cocotb around the bit-level front end |
+| `gustrel/lanedeck.py` | lane constants, the code, clock and supply sources, the transmitter and the lane deck (`lane_deck` takes the codes as `LaneCodes`, the maximum step and extra options) |
 | `gustrel/laneeval.py` | the lane's figures from its waveform table, and its demux decisions for comparing two runs |
 | `gustrel/measure.py` | the measurement primitives that these use |
 
-The port lists of `afe` and `sampler` appear only in `afe_instance` and
-`sampler_instance`, so a change of their ports is one line in each. The bias cell
-is instantiated only inside `circuits/rx_lane.sp`.
+The cells are instantiated only inside `circuits/rx_lane.sp`.
 
 ## Short channel: sampling phase taken from the linear AFE
 
