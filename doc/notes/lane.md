@@ -134,3 +134,22 @@ ps after the clock edge, so the long lane has no error.
 The fix is to find the phase from a short transient of the termination, the AFE and
 its sampler loads through the channel, and to subtract the aperture delay measured
 on the sampler's own bench. Until that is done, `prbs_short` stays open.
+
+## Edge votes at the held code
+
+With the codes that the logic found on the model (long channel, tt: equaliser code
+4, interpolator code 62, trims -1 and 0), the transistor lane gave 0 errors in 164
+bits, a 391 mV eye at the sampling instant against 426 mV from the model over the
+same bits (8.8%), and 0 early against 23 late votes from its own edge samplers
+(`signoff sim signoff/lane.toml lane_long --corner tt`, schematic). Read from the
+run's waveforms, the edge samplers' instants (clock crossing plus the 56 ps
+aperture) lie a median 21 ps after the sampler input's zero crossings, and the data
+samplers' instants 136 ps before the next crossing. So the held phase is one
+interpolator step (19.5 ps) late against the lane's own transitions.
+
+That is the size of the loop's own dither. At lock the CDR moves the code by one
+step either way, and the lane holds the code that the sequencer read at the end of
+training, which is one sample of that dither. The simulator adds no noise, so every
+symmetric transition sees the same 21 ps and votes the same way. A one-step offset
+costs 0.06 UI of the data samplers' margin and is not a model error. A larger
+imbalance (several steps, or votes split the other way at another corner) would be.
