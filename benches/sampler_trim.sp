@@ -8,6 +8,8 @@ Vdda vdda 0 {vdd}
 * clock, 800 MHz through 50 ohm and two bench inverters
 Vck ck_src 0 PULSE(0 {vdd} 0.44n 60p 60p 565p 1.25n)
 Rck ck_src ck_a 50
+XCwcka ck_a 0 cparasitic c=20f
+XCwckb ck_b 0 cparasitic c=5f
 XMb1n ck_b ck_a 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XMb1p ck_b ck_a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMb2n ck_c ck_b 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
@@ -97,13 +99,22 @@ let zero_out = 0
 let levels = vector(4)
 let reads = vector(4)
 let edges = vector(4)
-let thr = vector(4)
-let codes = vector(4)
-let wlo = vector(4)
-let whi = vector(4)
-let passes = vector(4)
+* vector(n) counts 0 to n - 1, so every table is cleared first.
+let thr = vector(12) * 0
+let codes = vector(12) * 0
+let wlo = vector(12) * 0
+let whi = vector(12) * 0
+let passes = vector(12) * 0 + 3
 let codes[0] = -63
 let codes[2] = 63
+let codes[4] = -48
+let codes[5] = -32
+let codes[6] = -31
+let codes[7] = -16
+let codes[8] = 16
+let codes[9] = 31
+let codes[10] = 32
+let codes[11] = 48
 let wlo[0] = -0.6
 let whi[0] = 0.05
 let wlo[1] = -0.1
@@ -112,10 +123,6 @@ let wlo[2] = -0.05
 let whi[2] = 0.6
 let wlo[3] = -0.0247
 let whi[3] = 0.0253
-let passes[0] = 3
-let passes[1] = 3
-let passes[2] = 3
-let passes[3] = 3
 let jitter = 0
 let drift = 0
 let worst_jitter = 0
@@ -189,6 +196,16 @@ alter @vinn[pwl] = [ 0 -0.005 10n -0.005 ]
 op
 let gain = (v(smp_p) - v(smp_n) - zero_out) / 0.01
 destroy all
+* linearity runs
+* A deck without mismatch has an exactly symmetric driver, and only such a run measures the
+* linearity codes, which would otherwise triple the CPU of every mismatch sample. The ends
+* and the offset set the end-point line, so there they are searched to about 0.2 mV.
+let nominal = abs(zero_out) lt 1e-9
+let lastjob = 5 + 8 * nominal
+let passes[0] = 3 + 2 * nominal
+let passes[1] = 3 + nominal
+let passes[2] = 3 + 2 * nominal
+
 if gain lt 0.5
   let failed = 1
   echo "sampler_trim: driver gain $&gain is too low"
@@ -200,15 +217,25 @@ end
 *    the magnitude bit by bit, each probe the majority of three decisions on q
 * 4: threshold at the calibrated code, then in the same transient clock-to-q, power and
 *    input capacitance
-while job lt 5
+* 5 to 12: thresholds at codes -48, -32, -31, -16, 16, 31, 32 and 48 for the linearity,
+*    each searched within ten steps of the end-point line
+while job lt lastjob
+  if failed
+    break
+  end
   let mode = 1 + (job = 3)
-  let slot = job - (job = 4)
+  let slot = job - (job ge 4)
   let code = 0
   if job lt 3
     let code = codes[job]
   end
   if job ge 4
-    let code = codes[3]
+    let code = codes[slot]
+  end
+  if job ge 5
+    let step = (thr[2] - thr[0]) / 126
+    let wlo[slot] = gain * (thr[0] + (code + 53) * step)
+    let whi[slot] = gain * (thr[0] + (code + 73) * step)
   end
   let mag = 0
   let signbit = 0
@@ -281,16 +308,12 @@ while job lt 5
         let tto = first + (c0 - 1) * period - 0.1e-9
         meas tran s0 find v(ib) at=$&tfrom
         meas tran s1 find v(xdut.xtrim.vcas) at=$&tfrom
-        meas tran s2 find v(xdut.xtrim.refp) at=$&tfrom
-        meas tran s3 find v(xdut.xtrim.refn) at=$&tfrom
         meas tran s4 find v(vbias) at=$&tfrom
         meas tran e0 find v(ib) at=$&tto
         meas tran e1 find v(xdut.xtrim.vcas) at=$&tto
-        meas tran e2 find v(xdut.xtrim.refp) at=$&tto
-        meas tran e3 find v(xdut.xtrim.refn) at=$&tto
         meas tran e4 find v(vbias) at=$&tto
-        let drift = max(max(max(abs(e0 - s0), abs(e1 - s1)), max(abs(e2 - s2), abs(e3 - s3))), abs(e4 - s4))
-        unlet s0 s1 s2 s3 s4 e0 e1 e2 e3 e4
+        let drift = max(max(abs(e0 - s0), abs(e1 - s1)), abs(e4 - s4))
+        unlet s0 s1 s4 e0 e1 e4
         if (jitter le 1e-12) and (drift le 1e-3)
           let settled = 1
           let worst_jitter = max(worst_jitter, jitter)
@@ -504,7 +527,7 @@ end
 * Each is the driver's output at the threshold less its output at zero input, so the
 * driver's own offset counts as part of the error, as it does in the lane.
 let j = 0
-while j lt 4
+while j lt 4 + 8 * nominal
   let p0 = thr[j] / 2
   let n0 = -thr[j] / 2
   alter @vinp[pwl] = [ 0 $&p0 10n $&p0 ]
@@ -514,6 +537,36 @@ while j lt 4
   destroy all
   let j = j + 1
 end
+
+* linearity
+* The end-point line runs through the thresholds at -63 and +63. The codes are visited in
+* rising order to check that the thresholds rise with them.
+let order = vector(11) * 0
+let order[0] = 0
+let order[1] = 4
+let order[2] = 5
+let order[3] = 6
+let order[4] = 7
+let order[5] = 1
+let order[6] = 8
+let order[7] = 9
+let order[8] = 10
+let order[9] = 11
+let order[10] = 2
+let lsb = (thr[2] - thr[0]) / 126
+let inl = 0
+let monotonic = 1
+let j = 0
+while (j lt 11) and nominal
+  let k = order[j]
+  let inl = max(inl, abs(thr[k] - thr[0] - (codes[k] + 63) * lsb) / lsb)
+  if j gt 0
+    let b = order[j - 1]
+    let monotonic = monotonic and (thr[k] gt thr[b])
+  end
+  let j = j + 1
+end
+let carry = min(thr[10] - thr[9], thr[6] - thr[5]) / lsb
 
 * figures, only when every run and search completed
 if failed = 0
@@ -535,6 +588,27 @@ if failed = 0
   echo "low_end_mv = $&lowend"
   echo "high_end_mv = $&highend"
   echo "cal_code = $&calcode"
+  if nominal
+    echo "trim_inl_steps = $&inl"
+    echo "trim_monotonic = $&monotonic"
+    echo "trim_carry_steps = $&carry"
+    let threshold_m48 = 1000 * thr[4]
+    let threshold_m32 = 1000 * thr[5]
+    let threshold_m31 = 1000 * thr[6]
+    let threshold_m16 = 1000 * thr[7]
+    let threshold_p16 = 1000 * thr[8]
+    let threshold_p31 = 1000 * thr[9]
+    let threshold_p32 = 1000 * thr[10]
+    let threshold_p48 = 1000 * thr[11]
+    echo "threshold_m48_mv = $&threshold_m48"
+    echo "threshold_m32_mv = $&threshold_m32"
+    echo "threshold_m31_mv = $&threshold_m31"
+    echo "threshold_m16_mv = $&threshold_m16"
+    echo "threshold_p16_mv = $&threshold_p16"
+    echo "threshold_p31_mv = $&threshold_p31"
+    echo "threshold_p32_mv = $&threshold_p32"
+    echo "threshold_p48_mv = $&threshold_p48"
+  end
   echo "residual_mv = $&residual"
   echo "driver_offset_mv = $&driver_offset"
   echo "driver_gain = $&gain"
