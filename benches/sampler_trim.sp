@@ -73,7 +73,7 @@ define bitof(cc, kk) (floor(abs(cc) / kk) - 2 * floor(abs(cc) / (2 * kk)))
 * Each job is one transient from its own operating point, with the driver input at zero
 * until it has settled. At the large codes the clock pumps the trim DAC's cascode gate up
 * by about 100 mV and its reference by a few mV, while code 0 hardly moves them. The
-* pre-roll therefore runs cycle by cycle from the fourth on, until the last three cycles
+* pre-roll therefore runs cycle by cycle from the fourth on, until the last four cycles
 * show equal clock periods within 1 ps and the DAC nodes and the driver's bias moved less
 * than 1 mV over the last two. Those cycles are discarded, and a transient that has not
 * settled after twelve fails.
@@ -295,15 +295,18 @@ while job lt lastjob
           echo "sampler_trim: pre-roll of job $&job paused at $&tnow s"
           break
         end
+        * The time points can lock to the clock with a period of two cycles, and the edges
+        * read then alternate by up to 0.8 ps. Each period compared is the mean of two cycles,
+        * which cancels that and still shows any drift of the period from cycle to cycle.
         let j = 0
-        while j lt 3
-          let k = c0 + j - 2
+        while j lt 4
+          let k = c0 + j - 3
           meas tran tedge when v(clk)=$&half rise=$&k
           let edges[j] = tedge
           unlet tedge
           let j = j + 1
         end
-        let jitter = abs(edges[2] - 2 * edges[1] + edges[0])
+        let jitter = abs(edges[3] - edges[2] - edges[1] + edges[0]) / 2
         let tfrom = first + (c0 - 3) * period - 0.1e-9
         let tto = first + (c0 - 1) * period - 0.1e-9
         meas tran s0 find v(ib) at=$&tfrom
