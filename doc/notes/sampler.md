@@ -6,9 +6,7 @@ These are the parts of the sampler that did not work at first, with what we chan
 
 The first DAC had its unit sinks in weak inversion, with their sources on a common node that a clocked foot switch pulled to vss at every rising edge. That node sat at 0.41 V in reset and fell to vss at each rising edge, which kicked the shared unit gate line through the gate-source capacitance of all 63 units, and the line could not recover within a cycle. Code 63 moved the threshold by only 72 mV, and the small codes moved it by uneven amounts.
 
-The units now have their sources on vss and static gates, so nothing clocked touches the reference. Two more versions failed before the present one. With the sign on the unit gates and the switches driven to vdd, the idle array's inner nodes floated, and at codes beyond 48 the decisions depended on earlier cycles. With the sign moved to the switch gates, only the active array's inner nodes were attached, and their charge flowed back into the integrating node as it fell. A current probe on intp at code -63 showed 20 uA in the first 150 ps against 68 uA in the reset phase, and codes of -1 and +1 moved the threshold the wrong way. The switches are now driven to vcas (about 0.72 V at tt) in both arrays and the sign stays on the unit gates. The switches then stay saturated as cascodes while the integrating node falls to about 0.4 V, the idle array's inner nodes sit below the switch threshold, and both integrating nodes see the same switch load. The mean step is now 2.3 mV at tt, 3.0 mV at slow and 1.7 mV at fast, and code 63 reaches 147 mV at tt and 171 mV at slow (sampler_trim).
-
-Note that the step is not uniform. At the fast corner the smaller end is close to 100 mV, which still leaves twice the 48 mV that the row asks for.
+The units were then given their sources on vss and static gates, so nothing clocked touches the reference. Two more versions failed after that. With the sign on the unit gates and the switches driven to vdd, the idle array's inner nodes floated, and at codes beyond 48 the decisions depended on earlier cycles. With the sign moved to the switch gates, only the active array's inner nodes were attached, and their charge flowed back into the integrating node as it fell. A current probe on intp at code -63 showed 20 uA in the first 150 ps against 68 uA in the reset phase, and codes of -1 and +1 moved the threshold the wrong way. The next version drove the switches to vcas (about 0.72 V at tt) in both arrays and kept the sign on the unit gates. The switches then stay saturated as cascodes while the integrating node falls to about 0.4 V, the idle array's inner nodes sit below the switch threshold, and both integrating nodes see the same switch load. Its mean step was 2.3 mV at tt, 3.0 mV at slow and 1.7 mV at fast. That DAC was replaced by the steered one below, because its range and linearity were not good enough for the sequencer.
 
 ## Hysteresis from the output latch
 
@@ -42,7 +40,7 @@ We tried larger decoupling on ib (10 um square) and vcas (8 um square), twice th
 
 We then tried a long nmos diode (0.3/1 um) from vcas to vss beside the pmos diode, so that the line can sink the upward kicks. In a scratch testbench at code 63, vcas settled within the first cycle at every corner (660 mV at tt, 628 mV at slow, 687 mV at fast), but the reference still took three to four cycles, because its own diode and the 63 unit gates set its time constant. The lower vcas also weakened the DAC. The nominal range at tt fell from 165.8 mV to 87.8 mV (step 1.39 mV), and at fast both ends fell inside the first pass of their searches (sampler_trim, schematic, 40 ps step). We kept the cell without it.
 
-Every transient in sampler_trim now starts from its operating point with zero at the driver input and runs a pre-roll cycle by cycle from the fourth cycle on. The pre-roll ends at the first cycle where the last three rising edges give periods equal within 1 ps, and ib, vcas, both unit gate lines and the driver's bias moved less than 1 mV over the last two cycles. A transient that has not settled after twelve cycles fails. Codes near 0 settle in four cycles, and codes 63 and -63 in seven. A calibration probe is still a transient of its own, because after a change of sign the newly biased unit gate line takes its charge from ib, and after a change of magnitude the reference needs four to five cycles anyway. The threshold searches pause every four cycles (ngspice `stop` and `resume`) to set the next levels, so the pre-roll is paid once per threshold. Clock-to-q, power and input capacitance now follow the residual search in the same transient, because they use the same code.
+Every transient in sampler_trim now starts from its operating point with zero at the driver input and runs a pre-roll cycle by cycle from the fourth cycle on. The pre-roll ends at the first cycle where the last three rising edges give periods equal within 1 ps, and ib, vcas, both unit gate lines and the driver's bias moved less than 1 mV over the last two cycles. A transient that has not settled after twelve cycles fails. With the vcas DAC, codes near 0 settled in four cycles, and codes 63 and -63 in seven. The steered DAC below no longer pumps vcas, but the reference still takes up to ten cycles. A calibration probe is still a transient of its own, because after a change of sign the newly biased unit gate line takes its charge from ib, and after a change of magnitude the reference needs four to five cycles anyway. The threshold searches pause every four cycles (ngspice `stop` and `resume`) to set the next levels, so the pre-roll is paid once per threshold. Clock-to-q, power and input capacitance now follow the residual search in the same transient, because they use the same code.
 
 ## Clock check at the fast corner
 
@@ -66,20 +64,84 @@ Each figure of a 40 ps run was compared with a run of the same deck at 20 ps (sc
 
 Every threshold agrees exactly except the low end at tt, which fell into the neighbouring interval of its 5.2 mV search. The end searches cannot show a smaller difference, so all we can say is that this end moved by less than one interval. The +63 end, which moved by 10 mV at 80 ps, now agrees. Clock-to-q agrees within 3.5 ps and the input capacitance within 0.1 fF. The 80 ps runs of the earlier bench took 48 s at tt, and the 20 ps runs 72 s. A nominal run now needs about 36 CPU s, because the pre-roll stops when the DAC has settled and clock-to-q no longer needs a transient of its own.
 
+## Trim DAC steered between the integrating nodes
+
+The sequencer needs the trim to reach at least ±190 mV at tt, about 3 mV a step, and it centres a data sampler at the middle code of its window, so the threshold must also be close to a line in the code. The vcas DAC above reached 156 mV at tt, and its thresholds were far from a line. We measure the line in sampler_trim. Runs without mismatch search eight more codes (±16, ±31, ±32, ±48), each within ten steps of the line through the ±63 thresholds, and print `trim_inl_steps`, the largest distance of any measured threshold (the ends, code 0 and the eight) from that line, in steps of that line. `trim_monotonic` is 1 when the eleven thresholds rise with the code, and `trim_carry_steps` is the smaller of the two steps at the ±31/±32 carries, in the same steps. The ends are then searched to 0.2 mV, the offset to 0.3 mV and the other codes to 0.16 step. The driver of a run without mismatch has an offset under 1 nV, and the bench uses that to tell the nominal run from a mismatch sample. The extra codes would otherwise triple the CPU of every sample.
+
+The vcas DAC gave these thresholds (tt, schematic, sampler_trim):
+
+| Code | -63 | -48 | -32 | -31 | -16 | 16 | 31 | 32 | 48 | 63 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Threshold (mV) | -164.6 | -96.0 | -48.0 | -57.6 | -28.8 | 26.0 | 57.6 | 48.0 | 96.0 | 155.7 |
+
+The step grows from 1.6 mV at the small codes to 4.3 mV above 48, code 32 sits 3.8 steps below code 31, and the INL is 14.9 steps. We found three causes:
+
+- The clock pumps vcas up by as much as 100 mV at the large codes, and the unit sinks sit close to the edge of saturation below their cascodes, so a large code raises its own current.
+- Every unit of the active array is switched on and off, while the idle array's inner nodes are left without current. The sum of the currents on the two integrating nodes then grows with the code.
+- Bit 5 (32 units) gives less per unit than bits 0 to 4, so the thresholds fall at the 31 to 32 carry.
+
+The DAC now has two equal current cells per bit, each 2^b units of 0.3/0.8 um on the reference ib, and a cell is never switched off. Cell a rests on intn and cell b on intp, so a clear bit adds the same current to both nodes. A set bit moves both cells to intn for a positive code and both to intp for a negative one. The sum of the currents on the two nodes is then 126 units at every code, and the reference and the cells' inner nodes never see a change of sign. Each cell reaches its node through an nmos switch whose gate is driven to vcas or to vss, as before. The vcas line now carries 16 uA and 100 fF, and it moves by less than 1 mV during a cycle at any code, against 100 mV before. Because the step of one code moves two cells, each unit now carries 0.37 uA (10 uA over 27 in the reference mirror).
+
+| Device | Size | Reason |
+|---|---|---|
+| XMd, reference diode | 0.3/0.8 um, m=27 | 0.37 uA per unit, for about 3 mV a step at tt |
+| XMr, vcas sink | 0.3/0.8 um, m=43 | 16 uA, so the switch gate kicks are undone within a cycle |
+| XMc, vcas diode | 6.4/0.13 um, ng=4 | keeps vcas near 0.73 V at 16 uA |
+| XCc, vcas cap | cmim 8 x 8 um | about 100 fF against the gate kicks |
+| Cells of bit b | 2 x 2^b units of 0.3/0.8 um | never switched off |
+| Switches, bits 0 to 5 | 0.15, 0.15, 0.15, 0.3, 0.6, 1.2 um | about 10 uA/um from bit 2 up, so every cell sees the same inner node voltage |
+| Switch gate drivers, pmos | 0.6 um for bits 0 to 3, 1.2 um for bit 4, 2.4 um for bit 5 | see below |
+
+The attempts, all on the schematic with `signoff sim signoff/lane.toml sampler_trim` or a copy of its tt and fast decks:
+
+| Version | Corner | Range (mV) | Step (mV) | INL (steps) | Carry (steps) | Monotonic |
+|---|---|---|---|---|---|---|
+| vcas DAC | tt | 155.7 | 2.54 | 14.9 | -3.8 | no |
+| steered, 0.5 uA units, one driver size | tt | 371.7 | 5.90 | 5.96 | -1.5 | no |
+| steered, 0.5 uA units, one driver size | fast | 246.1 | 3.91 | 3.65 | -1.2 | no |
+| steered, 0.3 uA units, one driver size | tt | 139.9 | 2.23 | 3.21 | -2.0 | no |
+| steered, 0.37 uA units, drivers scaled | tt | 203.1 | 3.37 | 4.90 | 1.0 | yes |
+| steered, 0.37 uA units, drivers scaled | slow | 373.9 | 6.04 | 5.03 | 0.7 | yes |
+| steered, 0.37 uA units, drivers scaled | fast | 119.1 | 1.90 | 3.05 | 1.8 | yes |
+
+With one driver size for every bit, bits 4 and 5 gave 9% and 13% less threshold per unit than bits 0 to 3 (0.3 uA units at tt), and code 32 fell 2 steps below code 31. The large switches' gates sit behind the same driver resistance as the small ones, and the falling integrating node pulls them down further through their gate capacitance. The pmos drivers of bits 4 and 5 are now 1.2 and 2.4 um, and the carry became a step of 1.0 at tt.
+
+Two effects remain, and neither is in the bit weights any more. The threshold grows faster than the current at large codes, because the input pair compresses at inputs of a few hundred mV. Between 0.3 and 0.5 uA units the tt range grew from 140 mV to 372 mV, and at 0.5 uA the step rose from 4.6 mV at code 16 to 5.9 mV at code 63. At slow the range is 374 mV, and the thresholds form the S that this gives: codes -48 to -16 lie 4 to 5 steps outside the line and codes 16 to 48 lie 2 to 3.5 steps inside it. At fast (119 mV) every code lies within 1 step of the line except -48 (3 steps). The other effect is a difference between the two signs. At tt the thresholds are odd in the code within 1.2 mV up to code 32, but code -48 sits 12 mV and code -63 sits 18 mV further out than +48 and +63, so the negative half lies up to 4.9 steps off the line while the positive half stays within 1 step. The circuit without mismatch is symmetric, and ib and vcas settle to the same values in both end jobs (318.3 and 727 mV), so we suspect the search itself (the levels always rise within a pass) or a memory in the StrongARM at large inputs. We have not found it. The INL aim of 0.5 step is not met at any corner.
+
+## Clock inverter nodes
+
+At slow, mismatch samples 12 and 14 stopped with "timestep too small" at ck_a and ck_b during the +63 end search, 88 ps after the end of a clock source edge, which is where the first bench inverter switches at slow. Behind the 50 ohm source, ck_a carried only the gates of the first bench inverter (a few fF, a time constant of about 0.2 ps), and ck_b only the gates of the second. We took that stiff node to be the cause and gave both nodes a wire load (20 fF on ck_a, 5 fF on ck_b). With the vcas DAC, samples 12 and 14 then ran to the end (ngspice on copies of their signoff decks, 47 and 44 CPU s): offset 1.8 and -14.5 mV, cal_code 0 and 5, residual 1.9 and 4.9 mV. With the steered DAC all 20 slow samples ran as well.
+
+The load is not the cure. With the steered DAC, fast mismatch sample 8 stopped in the same way at ck_a at 16.79 ns, 43 ps after the end of a source edge, during the first search segment of the -63 end. In every one of the three failures the transient had been paused, its input PWL rewritten with `alter` and resumed, and the failure came within three cycles after that, always just after a clock source edge. We have not found the cause. A run of that sample with the bench inverters removed (the 50 ohm source straight onto clk) and one with `method=gear` are the next checks.
+
+## Offset read at code +1
+
+ngspice's `vector(4)` holds 0, 1, 2, 3, and the bench only set entries 0 and 2 of its code table. The offset job therefore searched code +1, so the `offset_mv` figures above this section (1.80 mV at tt, for example) are the threshold at +1. Every table is now cleared before use, and `offset_mv` is the threshold at code 0 (0.17 mV at tt). The residual search always used the calibrated code and is not affected.
+
 ## Residual offset after calibration
 
-These come from sampler_trim on the schematic with a 40 ps maximum step, `signoff sim signoff/lane.toml sampler_trim --corner C --samples 20 -j 2`, which runs the nominal deck and the row's twenty fixed seeds. The tt corner ran before every threshold search was allowed its retry over the full window. That retry only acts where a first pass fails to bracket its threshold, and none did at tt, so those figures stand for the present deck.
+These come from sampler_trim on the schematic with the steered DAC and a 40 ps maximum step, `signoff sim signoff/lane.toml sampler_trim --corner C --samples 20 -j 3`, which runs the nominal deck and the row's twenty fixed seeds. The nominal deck also measures the linearity codes.
 
-| Corner | Nominal cal_code | Nominal range (mV) | Residual, worst sample (mV) | Samples over 12 mV | Offset before calibration, worst (mV) | Clock-to-q at 40 mV, nominal / worst (ps) | Input capacitance, nominal / worst (fF) | CPU per run (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 165.8 | 2.30 (sample 1) | 0 of 20 | 30.7 | 428 / 447 | 9.7 / 10.4 | 37.4 |
-| slow | 0 | 242.5 | 4.90 (sample 7), 18 of 20 ran | 0 of 18 | 29.1 | 616 / 644 | 11.2 / 11.7 | 40.2 |
-| fast | 0 | 113.7 | 1.30 (sample 13) | 0 of 20 | 30.7 | 259 / 268 | 8.4 / 8.7 | 48.4 |
+| Corner | Nominal cal_code | Nominal range (mV) | Nominal step (mV) | Nominal INL (steps) | Residual, worst sample (mV) | Samples over 12 mV | Offset before calibration, worst (mV) | Smallest range of a sample (mV) | Clock-to-q at 40 mV, nominal / worst (ps) | Input capacitance, nominal / worst (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 203.1 | 3.37 | 4.12 | 7.30 (sample 16) | 0 of 20 | 40.5 (sample 9) | 156.1 (sample 9) | 353 / 371 | 9.4 / 9.5 |
+| slow | 0 | 373.9 | 6.04 | 5.03 | 7.70 (sample 7) | 0 of 20 | 47.0 (sample 9) | 303.8 (sample 3) | 485 / 509 | 8.4 / 9.5 |
+| fast | 1 | 119.1 | 1.90 | 3.05 | 4.30 (sample 1), 19 of 20 ran | 0 of 19 | 38.9 (sample 9) | 76.9 (sample 9) | 239 / 255 | 9.2 / 9.4 |
 
-The CPU per run is the CPU time of the whole `signoff sim` call divided by its 21 runs, on a shared machine. The smallest range among the samples was 119.5 mV at tt, 176.8 mV at slow and 57.7 (sample 9) mV at fast, and the longest pre-roll was nine cycles.
+The calls took 1720 CPU s at tt, 1589 s at slow and 1772 s at fast, about 80 CPU s per run (the call's CPU time over its 21 runs, on a shared machine), so the whole mismatch row costs about 85 CPU minutes against the aim of 20. The nominal runs are the longest, because they search eleven more thresholds. A mismatch sample runs five transients of searches and seven calibration probes, and the steered DAC's 150 more devices make every cycle slower than with the vcas DAC. Fast sample 8 stopped in the clock inverters (see above), so the fast row is not complete. At tt the first run of this cell with the three-edge settle check stopped sample 7 on the 0.76 ps alternation, and gave the same range, 4.90 steps of INL and 0.30 to 4.30 mV residuals in the ten samples that we read before the next run cleared them. The second run's thresholds at ±31 and ±32 moved by up to 2.2 mV, because the pre-roll now ends a cycle later in some jobs, which tells how well the windowed searches repeat.
 
-At slow, samples 12 and 14 gave no figures. In both, ngspice stopped with "timestep too small" (at node ck_a and ck_b) during the +63 end search, about 150 ps after a clock source edge, which is where clk crosses at slow. We have not found the cause yet, so the residual row at slow is still open for those two seeds.
+The standing currents of the steered DAC add their own mismatch at code 0, because each node carries 63 units (23 uA) at every code. The worst offset before calibration rose from about 30 mV with the vcas DAC to 40 to 47 mV (sample 9 at every corner), and calibration takes it out with the rest. The smallest range of any sample still covers it with room to spare.
 
-At fast, the first run stopped at sample 9, whose +63 end lay below the 80 mV first level of its search. The searches for the ends and the offset now get the same single retry over the full window as the residual search, which makes that end's resolution 9.6 mV when it is used. Sample 9 then gave an offset of -30.7 mV, a +63 end of 57.7 mV and a residual of 0.30 mV.
+With the vcas DAC, the same command gave these figures (offset at code +1, see above). At slow, samples 12 and 14 then stopped in the clock inverters.
 
-The runs cost 37 to 48 CPU s each, so the aim of 30 s is not met yet. Most of a run is still pre-roll, about seven cycles in each of the eleven transients, and the reference of the DAC sets that time, not vcas.
+| Corner | Nominal cal_code | Nominal range (mV) | Residual, worst sample (mV) | Samples over 12 mV | Clock-to-q at 40 mV, nominal / worst (ps) | Input capacitance, nominal / worst (fF) | CPU per run (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 165.8 | 2.30 (sample 1) | 0 of 20 | 428 / 447 | 9.7 / 10.4 | 37.4 |
+| slow | 0 | 242.5 | 4.90 (sample 7), 18 of 20 ran | 0 of 18 | 616 / 644 | 11.2 / 11.7 | 40.2 |
+| fast | 0 | 113.7 | 1.30 (sample 13) | 0 of 20 | 259 / 268 | 8.4 / 8.7 | 48.4 |
+
+At fast, sample 9's +63 end lay below the 80 mV first level of its search. The searches for the ends and the offset get the same single retry over the full window as the residual search, which makes that end's resolution 9.6 mV when it is used.
+
+## AFE boost with the steered DAC
+
+`signoff sim signoff/lane.toml afe_ac --corner slow --samples 0 -j 1` gives boost_min -1.01 dB (at most 2) and boost_max 14.22 dB (at least 11), schematic, 2.4 CPU s. That bench loads the AFE with an estimate of the sampler inputs, not with the sampler cell, so the DAC does not enter it. The input capacitance that sampler_trim measures on the cell is 9.4 fF at tt, 8.4 fF at slow and 9.2 fF at fast, against 9.7, 11.2 and 8.4 fF with the vcas DAC.
