@@ -74,7 +74,7 @@ The vcas DAC gave these thresholds (tt, schematic, sampler_trim):
 |---|---|---|---|---|---|---|---|---|---|---|
 | Threshold (mV) | -164.6 | -96.0 | -48.0 | -57.6 | -28.8 | 26.0 | 57.6 | 48.0 | 96.0 | 155.7 |
 
-The step grows from 1.6 mV at the small codes to 4.3 mV above 48, code 32 sits 3.8 steps below code 31, and the INL is 14.9 steps. We found three causes:
+The step grows from 1.6 mV at the small codes to 4.3 mV above 48, code 32 sits 3.8 steps below code 31, and the INL is 14.9 steps. We see three causes:
 
 - The clock pumps vcas up by as much as 100 mV at the large codes, and the unit sinks sit close to the edge of saturation below their cascodes, so a large code raises its own current.
 - Every unit of the active array is switched on and off, while the idle array's inner nodes are left without current. The sum of the currents on the two integrating nodes then grows with the code.
@@ -100,13 +100,13 @@ The attempts, all on the schematic with `signoff sim signoff/lane.toml sampler_t
 | steered, 0.5 uA units, one driver size | tt | 371.7 | 5.90 | 5.96 | -1.5 | no |
 | steered, 0.5 uA units, one driver size | fast | 246.1 | 3.91 | 3.65 | -1.2 | no |
 | steered, 0.3 uA units, one driver size | tt | 139.9 | 2.23 | 3.21 | -2.0 | no |
-| steered, 0.37 uA units, drivers scaled | tt | 203.1 | 3.37 | 4.90 | 1.0 | yes |
+| steered, 0.37 uA units, drivers scaled | tt | 203.1 | 3.37 | 4.12 | 0.8 | yes |
 | steered, 0.37 uA units, drivers scaled | slow | 373.9 | 6.04 | 5.03 | 0.7 | yes |
 | steered, 0.37 uA units, drivers scaled | fast | 119.1 | 1.90 | 3.05 | 1.8 | yes |
 
-With one driver size for every bit, bits 4 and 5 gave 9% and 13% less threshold per unit than bits 0 to 3 (0.3 uA units at tt), and code 32 fell 2 steps below code 31. The large switches' gates sit behind the same driver resistance as the small ones, and the falling integrating node pulls them down further through their gate capacitance. The pmos drivers of bits 4 and 5 are now 1.2 and 2.4 um, and the carry became a step of 1.0 at tt.
+With one driver size for every bit, bits 4 and 5 gave 9% and 13% less threshold per unit than bits 0 to 3 (0.3 uA units at tt), and code 32 fell 2 steps below code 31. The large switches' gates sit behind the same driver resistance as the small ones, and the falling integrating node pulls them down further through their gate capacitance. The pmos drivers of bits 4 and 5 are now 1.2 and 2.4 um, and the carry became a step of 0.8 to 1.0 at tt.
 
-Two effects remain, and neither is in the bit weights any more. The threshold grows faster than the current at large codes, because the input pair compresses at inputs of a few hundred mV. Between 0.3 and 0.5 uA units the tt range grew from 140 mV to 372 mV, and at 0.5 uA the step rose from 4.6 mV at code 16 to 5.9 mV at code 63. At slow the range is 374 mV, and the thresholds form the S that this gives: codes -48 to -16 lie 4 to 5 steps outside the line and codes 16 to 48 lie 2 to 3.5 steps inside it. At fast (119 mV) every code lies within 1 step of the line except -48 (3 steps). The other effect is a difference between the two signs. At tt the thresholds are odd in the code within 1.2 mV up to code 32, but code -48 sits 12 mV and code -63 sits 18 mV further out than +48 and +63, so the negative half lies up to 4.9 steps off the line while the positive half stays within 1 step. The circuit without mismatch is symmetric, and ib and vcas settle to the same values in both end jobs (318.3 and 727 mV), so we suspect the search itself (the levels always rise within a pass) or a memory in the StrongARM at large inputs. We have not found it. The INL aim of 0.5 step is not met at any corner.
+Two effects remain, and neither is in the bit weights any more. The threshold grows faster than the current at large codes, because the input pair compresses at inputs of a few hundred mV. Between 0.3 and 0.5 uA units the tt range grew from 140 mV to 372 mV, and at 0.5 uA the step rose from 4.6 mV at code 16 to 5.9 mV at code 63. At slow the range is 374 mV, and the thresholds form the S that this gives: codes -48 to -16 lie 4 to 5 steps outside the line and codes 16 to 48 lie 2 to 3.5 steps inside it. At fast (119 mV) every code lies within 1 step of the line except -48 (3 steps). The other effect is a difference between the two signs. At tt the negative thresholds lie further out than the positive ones by 1.2 mV at code 16, 4 to 5 mV at 31 and 32, 12 mV at 48 and 18 mV at 63, so the negative half lies up to 4.1 steps off the line (4.9 in the first run) while the positive half stays within 1 step. The circuit without mismatch is symmetric, and ib and vcas settle to the same values in both end jobs (318.3 and 727 mV), so we suspect the search itself (the levels always rise within a pass) or a memory in the StrongARM at large inputs. We have not found it. The INL aim of 0.5 step is not met at any corner.
 
 ## Clock inverter nodes
 
