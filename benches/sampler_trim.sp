@@ -5,15 +5,11 @@ Vdd vdd 0 {vdd}
 Vdds vdds 0 {vdd}
 Vdda vdda 0 {vdd}
 
-* clock, 800 MHz through 50 ohm and two bench inverters
+* clock, 800 MHz through 50 ohm
+* The source drives clk directly. With two bench inverters in between, three mismatch
+* samples stopped with a timestep too small at the inverter nodes just after a source edge.
 Vck ck_src 0 PULSE(0 {vdd} 0.44n 60p 60p 565p 1.25n)
-Rck ck_src ck_a 50
-XCwcka ck_a 0 cparasitic c=20f
-XCwckb ck_b 0 cparasitic c=5f
-XMb1n ck_b ck_a 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-XMb1p ck_b ck_a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMb2n ck_c ck_b 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-XMb2p ck_c ck_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+Rck ck_src ck_c 50
 XCwck ck_c 0 cparasitic c=5f
 Vckm ck_c clk 0
 

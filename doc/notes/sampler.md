@@ -112,7 +112,16 @@ Two effects remain, and neither is in the bit weights any more. The threshold gr
 
 At slow, mismatch samples 12 and 14 stopped with "timestep too small" at ck_a and ck_b during the +63 end search, 88 ps after the end of a clock source edge, which is where the first bench inverter switches at slow. Behind the 50 ohm source, ck_a carried only the gates of the first bench inverter (a few fF, a time constant of about 0.2 ps), and ck_b only the gates of the second. We took that stiff node to be the cause and gave both nodes a wire load (20 fF on ck_a, 5 fF on ck_b). With the vcas DAC, samples 12 and 14 then ran to the end (ngspice on copies of their signoff decks, 47 and 44 CPU s): offset 1.8 and -14.5 mV, cal_code 0 and 5, residual 1.9 and 4.9 mV. With the steered DAC all 20 slow samples ran as well.
 
-The load is not the cure. With the steered DAC, fast mismatch sample 8 stopped in the same way at ck_a at 16.79 ns, 43 ps after the end of a source edge, during the first search segment of the -63 end. In every one of the three failures the transient had been paused, its input PWL rewritten with `alter` and resumed, and the failure came within three cycles after that, always just after a clock source edge. We have not found the cause. A run of that sample with the bench inverters removed (the 50 ohm source straight onto clk) and one with `method=gear` are the next checks.
+The load is not the cure. With the steered DAC, fast mismatch sample 8 stopped in the same way at ck_a at 16.79 ns, 43 ps after the end of a source edge, during the first search segment of the -63 end. In every one of the three failures the transient had been paused, its input PWL rewritten with `alter` and resumed, and the failure came within three cycles after that, always just after a clock source edge. We have not found what in the inverters fails, so the bench inverters are gone. The 50 ohm source with its 60 ps edges now drives clk and its 5 fF wire directly, and the sampler's clock input is a few fF, so the edge at clk is the source's own. Fast sample 8 then ran to the end (ngspice on a copy of its signoff deck, 79 CPU s): offset 3.4 mV, range 113.4 mV, cal_code -1, residual 2.30 mV, clock-to-q 242 ps at 40 mV. With this bench, the nominal runs (`signoff sim signoff/lane.toml sampler_trim --corner C --samples 0 -j 1`) give:
+
+| Corner | cal_code | Range (mV) | Ends (mV) | Step (mV) | INL (steps) | Carry (steps) | Monotonic | Clock-to-q at 40 mV (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 226.8 | -226.8 / 235.6 | 3.67 | 3.92 | 1.0 | yes | 359 | 129 |
+| slow | 0 | 364.6 | -364.6 / 364.6 | 5.79 | 6.13 | 0.7 | yes | 488 | 141 |
+| fast | 1 | 125.1 | -128.3 / 125.1 | 2.01 | 2.10 | 1.8 | yes | 241 | 148 |
+
+The twenty mismatch samples of each corner in the next section ran with the bench inverters, before this change, and have not been rerun. Note that the tt ends moved by 5 and 32 mV with the clock edge, and the larger end is now +63 where it was -63 before, while codes -48 to 48 moved by at most 12 mV. The tt INL now comes from the +63 end, and the thresholds from -48 to +48 lie within 1.5 mV of being odd in the code. We take this as a sign that the ±63 searches, which start from a 130 mV first pass, read the ends with an error of their own, and the remaining asymmetry below is more likely in the search than in the DAC.
+
 
 ## Offset read at code +1
 
