@@ -430,9 +430,8 @@ while job lt lastjob
     end
 
     * calibration probe
-    * Each probe is a transient of its own, because after a change of sign the newly
-    * biased unit gates share their charge with the reference and it takes several
-    * nanoseconds to recover.
+    * Each probe is a transient of its own from its operating point, because the DAC
+    * reference needs several cycles after any change of code.
     if mode = 2
       let ones = 0
       let j = 0

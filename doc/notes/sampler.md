@@ -129,7 +129,7 @@ ngspice's `vector(4)` holds 0, 1, 2, 3, and the bench only set entries 0 and 2 o
 
 ## Residual offset after calibration
 
-These come from sampler_trim on the schematic with the steered DAC and a 40 ps maximum step, `signoff sim signoff/lane.toml sampler_trim --corner C --samples 20 -j 3`, which runs the nominal deck and the row's twenty fixed seeds. The nominal deck also measures the linearity codes.
+These come from sampler_trim on the schematic with the steered DAC, the bench inverters still in the clock path and a 40 ps maximum step, `signoff sim signoff/lane.toml sampler_trim --corner C --samples 20 -j 3`, which runs the nominal deck and the row's twenty fixed seeds. The nominal deck also measures the linearity codes.
 
 | Corner | Nominal cal_code | Nominal range (mV) | Nominal step (mV) | Nominal INL (steps) | Residual, worst sample (mV) | Samples over 12 mV | Offset before calibration, worst (mV) | Smallest range of a sample (mV) | Clock-to-q at 40 mV, nominal / worst (ps) | Input capacitance, nominal / worst (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -137,7 +137,7 @@ These come from sampler_trim on the schematic with the steered DAC and a 40 ps m
 | slow | 0 | 373.9 | 6.04 | 5.03 | 7.70 (sample 7) | 0 of 20 | 47.0 (sample 9) | 303.8 (sample 3) | 485 / 509 | 8.4 / 9.5 |
 | fast | 1 | 119.1 | 1.90 | 3.05 | 4.30 (sample 1), 19 of 20 ran | 0 of 19 | 38.9 (sample 9) | 76.9 (sample 9) | 239 / 255 | 9.2 / 9.4 |
 
-The calls took 1720 CPU s at tt, 1589 s at slow and 1772 s at fast, about 80 CPU s per run (the call's CPU time over its 21 runs, on a shared machine), so the whole mismatch row costs about 85 CPU minutes against the aim of 20. The nominal runs are the longest, because they search eleven more thresholds. A mismatch sample runs five transients of searches and seven calibration probes, and the steered DAC's 150 more devices make every cycle slower than with the vcas DAC. Fast sample 8 stopped in the clock inverters (see above), so the fast row is not complete. At tt the first run of this cell with the three-edge settle check stopped sample 7 on the 0.76 ps alternation, and gave the same range, 4.90 steps of INL and 0.30 to 4.30 mV residuals in the ten samples that we read before the next run cleared them. The second run's thresholds at ±31 and ±32 moved by up to 2.2 mV, because the pre-roll now ends a cycle later in some jobs, which tells how well the windowed searches repeat.
+The calls took 1720 CPU s at tt, 1589 s at slow and 1772 s at fast, about 80 CPU s per run (the call's CPU time over its 21 runs, on a shared machine). Taking the nominal runs at the 129 to 148 s measured alone, a mismatch sample costs about 80 CPU s at tt, 72 s at slow and 81 s at fast, so the whole mismatch row costs about 85 CPU minutes against the aim of 20. The nominal runs are the longest, because they search eleven more thresholds. A mismatch sample runs five transients of searches and seven calibration probes, and the steered DAC's 150 more devices make every cycle slower than with the vcas DAC. Fast sample 8 stopped in the clock inverters (see above), so the fast row is not complete. At tt the first run of this cell with the three-edge settle check stopped sample 7 on the 0.76 ps alternation, and gave the same range, 4.90 steps of INL and 0.30 to 4.30 mV residuals in the ten samples that we read before the next run cleared them. The second run's thresholds at ±31 and ±32 moved by up to 2.2 mV, because the pre-roll now ends a cycle later in some jobs, which tells how well the windowed searches repeat.
 
 The standing currents of the steered DAC add their own mismatch at code 0, because each node carries 63 units (23 uA) at every code. The worst offset before calibration rose from about 30 mV with the vcas DAC to 40 to 47 mV (sample 9 at every corner), and calibration takes it out with the rest. The smallest range of any sample still covers it with room to spare.
 
