@@ -44,6 +44,8 @@ TRIM_CODES = (0, 1, 4, 16, 32, 63, -1, -4, -16, -32, -63)
 TRIM_GUESS_MV = 2.0       # mV a code, the centre of each search
 TRIM_SPAN = 50e-3        # either side of the guess, covers 3 mV a code at the slow corner
 TRIM_STEPS = 7
+WIDE_SPAN = 0.4           # either side of zero, the retry for a DAC far from its expected law
+WIDE_STEPS = 10           # the same 0.78 mV resolution over the wide span
 CLOCK_TO_Q_MV = (5.0, 10.0, 40.0, 80.0)
 CLOCK_TO_Q_PRESET = 0.1   # V, sets q opposite the next decision
 RESET_READ = 0.9          # of vdd on the falling clock, before the reset devices conduct
@@ -522,7 +524,19 @@ def trim_thresholds(folder, vdd, common_mode):
     def decide(inputs):
         return threshold_decisions(folder, vdd, common_mode, inputs, f"pass{next(calls)}")
 
-    return bisect_thresholds(decide, guesses, TRIM_SPAN, TRIM_STEPS)
+    return search_thresholds(decide, guesses)
+
+
+def search_thresholds(decide, guesses):
+    """Bisection about the expected law, then once over the whole reach if a code fell outside it.
+
+    The retry measures a DAC whose sign or offset is far from the expected one as it is,
+    so that the model and the logic meet it as the lane would.
+    """
+    try:
+        return bisect_thresholds(decide, guesses, TRIM_SPAN, TRIM_STEPS)
+    except CharacterisationError:
+        return bisect_thresholds(decide, {code: 0.0 for code in guesses}, WIDE_SPAN, WIDE_STEPS)
 
 
 def trim_table(thresholds):
@@ -531,8 +545,9 @@ def trim_table(thresholds):
     if codes[0] != -63 or codes[-1] != 63:
         raise CharacterisationError("the trim table needs both ends measured")
     values = np.array([thresholds[code] for code in codes])
-    if np.any(np.diff(values) <= 0):
-        raise CharacterisationError("the threshold does not rise with the trim code")
+    steps = np.diff(values)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise CharacterisationError("the threshold is not monotonic in the trim code")
     return np.interp(np.arange(-63, 64), codes, values)
 
 

@@ -76,9 +76,29 @@ def test_trim_table_interpolates_between_measured_codes():
     assert table[63 + 8] == pytest.approx((0.001 + 0.032) / 2)
 
 
+def test_trim_table_keeps_a_reversed_dac():
+    table = ch.trim_table({-63: 0.12, 0: 0.0, 63: -0.12})
+    assert table[0] == pytest.approx(0.12) and table[-1] == pytest.approx(-0.12)
+
+
+def test_threshold_search_retries_over_the_whole_reach():
+    # a reversed DAC of 2 mV a code: every code but 0 lies outside its expected window
+    law = {code: -2e-3 * code for code in (0, 16, 63, -16, -63)}
+    guesses = {code: 2e-3 * code for code in law}
+    found = ch.search_thresholds(lambda inputs: [level > law[code] for code, level in inputs], guesses)
+    for code, threshold in law.items():
+        assert found[code] == pytest.approx(threshold, abs=1e-3)
+
+
+def test_threshold_search_fails_beyond_the_whole_reach():
+    guesses = {0: 0.0, 63: 0.126}
+    with pytest.raises(CharacterisationError):
+        ch.search_thresholds(lambda inputs: [level > 0.6 for _, level in inputs], guesses)
+
+
 @pytest.mark.parametrize("thresholds", [
     {0: 0.0, 16: 0.03, 63: 0.12},                    # an end is missing
-    {-63: 0.12, 0: 0.0, 63: -0.12},                  # falls with code
+    {-63: -0.12, 0: 0.0, 16: -0.01, 63: 0.12},       # turns back
 ])
 def test_trim_table_refuses_bad_measurements(thresholds):
     with pytest.raises(CharacterisationError):

@@ -64,7 +64,14 @@ Each figure of a 40 ps run was compared with a run of the same deck at 20 ps (sc
 
 Every threshold agrees exactly except the low end at tt, which fell into the neighbouring interval of its 5.2 mV search. The end searches cannot show a smaller difference, so all we can say is that this end moved by less than one interval. The +63 end, which moved by 10 mV at 80 ps, now agrees. Clock-to-q agrees within 3.5 ps and the input capacitance within 0.1 fF. The 80 ps runs of the earlier bench took 48 s at tt, and the 20 ps runs 72 s. A nominal run now needs about 36 CPU s, because the pre-roll stops when the DAC has settled and clock-to-q no longer needs a transient of its own.
 
-## Trim DAC steered between the integrating nodes
+## Trim DAC steered between the integrating nodes (tried, not kept)
+
+The cell keeps the vcas DAC. The steered DAC below reached the range that the
+sequencer wants, but it adds about 150 devices to every sampler. In the lane that is
+about 1,200 more transistors, which would raise a lane run's CPU by about half, and
+the mismatch row rose from about 40 to about 80 CPU s a sample. Its INL stayed at 2
+to 6 steps, so it would not have met the centring aim either. What follows is the
+record of that attempt.
 
 The sequencer needs the trim to reach at least ±190 mV at tt, about 3 mV a step, and it centres a data sampler at the middle code of its window, so the threshold must also be close to a line in the code. The vcas DAC above reached 156 mV at tt, and its thresholds were far from a line. We measure the line in sampler_trim. Runs without mismatch search eight more codes (±16, ±31, ±32, ±48), each within ten steps of the line through the ±63 thresholds, and print `trim_inl_steps`, the largest distance of any measured threshold (the ends, code 0 and the eight) from that line, in steps of that line. `trim_monotonic` is 1 when the eleven thresholds rise with the code, and `trim_carry_steps` is the smaller of the two steps at the ±31/±32 carries, in the same steps. The ends are then searched to 0.2 mV, the offset to 0.3 mV and the other codes to 0.16 step. The driver of a run without mismatch has an offset under 1 nV, and the bench uses that to tell the nominal run from a mismatch sample. The extra codes would otherwise triple the CPU of every sample.
 
@@ -153,4 +160,4 @@ At fast, sample 9's +63 end lay below the 80 mV first level of its search. The s
 
 ## AFE boost with the steered DAC
 
-`signoff sim signoff/lane.toml afe_ac --corner slow --samples 0 -j 1` gives boost_min -1.01 dB (at most 2) and boost_max 14.22 dB (at least 11), schematic, 2.4 CPU s. That bench loads the AFE with an estimate of the sampler inputs, not with the sampler cell, so the DAC does not enter it. The input capacitance that sampler_trim measures on the cell is 9.4 fF at tt, 8.4 fF at slow and 9.2 fF at fast, against 9.7, 11.2 and 8.4 fF with the vcas DAC.
+Before afe_ac carried the eight real samplers, `signoff sim signoff/lane.toml afe_ac --corner slow --samples 0 -j 1` gave boost_min -1.01 dB (at most 2) and boost_max 14.22 dB (at least 11), schematic, 2.4 CPU s. That bench loads the AFE with an estimate of the sampler inputs, not with the sampler cell, so the DAC does not enter it. The input capacitance that sampler_trim measures on the cell is 9.4 fF at tt, 8.4 fF at slow and 9.2 fF at fast, against 9.7, 11.2 and 8.4 fF with the vcas DAC.
