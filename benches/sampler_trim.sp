@@ -62,6 +62,10 @@ XMlqp lq q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMlbn lqb qb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XMlbp lqb qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
+* Gear integration: with the trapezoidal rule one fast mismatch sample stopped on a
+* timestep too small at the clock node just after a paused transient was resumed.
+.option method=gear
+
 .control
 set noaskquit
 define bitof(cc, kk) (floor(abs(cc) / kk) - 2 * floor(abs(cc) / (2 * kk)))
