@@ -197,8 +197,7 @@ Review of the first lane
 Once the first transistor lane had closed on the long channel at tt, slow and fast,
 its netlists, decks and waveforms were read again with the same rule: a finding
 needs a failing case. Eight came out of it, and L1 to L5 are serious. Each fix
-below is either in the design now or being built, and the last column names what
-covers it.
+below is in the design now, and the last column names what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -258,15 +257,17 @@ covers it.
      - serious
      - One lane run cost about 45 CPU minutes (11 CPU seconds a bit) and a sampler
        mismatch sample about one, so CI cost about five CPU hours.
-     - A larger maximum time step, checked against the present run, and CI's
-       whole CPU held to about 200 CPU minutes.
-     - CI's printed CPU total.
+     - Larger maximum steps were checked against the 8 ps run and none held (16 ps
+       moved the sampler input by up to 41 mV and the eye by 6.4%), so the lane
+       keeps 8 ps and runs the KLU solver, which gives the same waveforms for 18%
+       less CPU. The aim of about 200 CPU minutes for CI is not reached yet.
+     - CI's printed CPU total; ``doc/notes/lane.md``.
    * - L6
      - moderate
      - ``eye_mv`` was read at the data clock's mid-rail crossing, not at the
        sampler's sampling instant.
-     - The eye is read at the sampling instant measured on the sampler bench at
-       the same corner.
+     - The eye is read at the sampling instant: the clock's mid-rail crossing plus
+       the aperture that the same run's characterisation measures on the sampler.
      - ``eye_long_slow``.
    * - L7
      - moderate

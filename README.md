@@ -62,10 +62,11 @@ not the opening at the sampler's own instant.
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine (Debian with the PDK, ngspice
-and `signoff` installed, as on the project's build machines). The first runs the
-lane at the typical corner, which is the main job (about 50 CPU minutes on one
-core); the second runs the tests (about one minute).
+Two commands do all the set-up on a fresh machine (Debian with the PDK, ngspice,
+Icarus Verilog, Verilator, Yosys and `signoff` installed, as on the project's build
+machines). The first runs the lane at the typical corner, which is the main job
+(about 35 CPU minutes on one core: characterisation, training on the model and the
+transistor lane); the second runs the tests (about four minutes).
 
 ```
 make lane
@@ -73,7 +74,7 @@ make test
 ```
 
 Both install the Python packages of `requirements.txt` (numpy, scipy,
-scikit-rf, matplotlib, pytest) with pip on first use.
+scikit-rf, matplotlib, pytest, cocotb) with pip on first use.
 
 `signoff` is the project's sign-off tool, and the project needs it. It is not part
 of this repository. `make signoff` runs `signoff run signoff/lane.toml`, which runs
@@ -82,43 +83,70 @@ figure to its limit. Only a last line of `SIGNOFF PASS` is signed off. While row
 are still open the last line reads `SIGNOFF OPEN`, and every open row is listed in
 `signoff/pending` with its reason.
 
-## The lane bench
+Other targets: `make model` and `make logic` (the model and logic benches),
+`make rtl-lint`, `make rtl-synth` and `make rtl-reset` (the logic's lint, Yosys
+synthesis with its cell count and the Icarus reset test), `make review-corners`
+(the review benches at slow and fast) and `make crossed` (the crossed corners).
 
-`benches/lane.py` is the command bench `lane_long` (and `lane_short`). It includes
-the corner's models and the cells that signoff hands it, writes the channel ladder
-with `gustrel.channel`, and finds the lane's codes on block benches in the same run
-before it simulates the whole lane:
+## The lane benches
 
-- Equaliser code. One AC sweep per code of the termination, the AFE and its eight
-  sampler loads, at the 400 harmonics of the 127-bit pattern, times the channel's
-  S21 from the model, gives the periodic PRBS7 waveform of the linearised lane. The
-  code with the widest eye is kept, with the delay from a bit's start to its best
-  sampling instant.
-- Interpolator code. A short transient of the `pi` cell at codes 0 and 32 gives the
-  phase per code. The nearest code to the best sampling instant (modulo one UI) is
-  measured and corrected at most twice.
-- Trim code. A binary search of one sampler's trim code, with its inputs shorted to
-  `vcm` by `cal`, on the majority of seven decisions. Without mismatch the eight
-  samplers are alike, so the code serves all of them.
+`benches/lane.py` is the entry of three command benches. Each first characterises
+the blocks at its corner through the models and cells that signoff hands it
+(`gustrel/characterise.py`): the AFE's response for every equaliser code from one AC
+sweep with the eight real samplers as its load, its delay and saturation at full
+swing from a short transient, the sampler's aperture (impulse sensitivity), trim
+table and clock-to-q, and the interpolator's phase against code. Every transient
+starts from a settled state and fails if it did not settle. The logic is then
+trained on the model of that corner in Icarus through cocotb
+(`gustrel/training.py`), from reset to lock.
 
-The far end then idles at 0 V differential and sends PRBS7 at 3.2 GBd, 800 mVppd
-into 100 ohm, 50 ohm per side, with 80 ps edges and 200 fF of pad capacitance.
-Every run starts from 0 V with the supplies ramped, because the clocked cells have
-no unique operating point. The bench compares the 16-bit demux words, read at
-every `clk100` edge, with the bits sent, and prints:
+- `model` trains on both channels and prints the training times, the trained codes,
+  the model's peak-distortion eye, its PRBS7 eye over the lane's bits, and the
+  high-frequency jitter tolerance with the noise and jitter that it assumes.
+- `lane_long` and `lane_short` go on to the whole transistor lane at that corner
+  with the codes that the logic found (equaliser code, interpolator code and the
+  eight trims). The far end idles at 0 V differential and then sends PRBS7 at
+  3.2 GBd, 800 mVppd into 100 ohm, 50 ohm per side, with 80 ps edges and 200 fF of
+  pad capacitance. The run uses an 8 ps maximum step and the KLU solver
+  (`doc/notes/lane.md`).
 
 | Figure | Meaning |
 |---|---|
 | `errors`, `bits` | bit errors and bits compared after settling |
-| `eye_mv` | differential eye height at the sampler input, at the data samplers' clock edges |
-| `latency_ns` | worst bit, from its start at the pad to the 32-bit output register, with the gearbox's `clk100` edges taken from the simulated `clk100` |
-| `early_votes`, `late_votes` | the edge samplers' bang-bang votes on 0011 and 1100 at the held code |
+| `eye_mv` | differential eye height at the sampler input, read at the data samplers' sampling instants (clock mid-rail crossing plus the characterised `aperture_ps`) |
+| `model_eye_mv`, `eye_error_pct` | the model's eye over the same bits, window and sampling delay, with the AC coupling in, and its error against `eye_mv` |
+| `latency_ns` | worst bit, from its start at the pad to the 32-bit output register: the transistor lane to the demux words, then the gearbox's own register cycles on the simulated `clk100` |
+| `early_votes`, `late_votes` | the lane's own edge samplers' votes on 0011 and 1100 at the held code |
 | `power_mw`, `power_<block>_mw` | mean supply power by block over the compared window |
 
 The edge demux is a copy of the data demux and is checked on its own bench
 (`dr2_demux_pair`). In the lane its place is taken by its loads on the edge
 samplers and the `dk` clocks, to hold the run within its CPU budget, and its power
 is counted as a copy of the data demux's.
+
+## The logic and the model
+
+The logic (`rtl/`, `doc/logic.rst`) gears the demux words to 32 bits, checks PRBS7,
+closes a bang-bang CDR with a proportional-integral filter onto the interpolator's
+Gray code, and trains the lane: sampler calibration with `cal` asserted, first lock
+at a start code, a threshold search of every data sampler at each equaliser code,
+the code with the widest narrowest window, centring, relock and data lock. It
+passes `verilator --lint-only -Wall` with no warning, synthesises in Yosys to 8,756
+cells, and passes an Icarus reset test that fails on any X or Z output.
+
+Calibration now runs with the AFE's first stage muted behind its coupling caps, so
+every sampler calibrates against the AFE's own output offset through its real pass
+gates (doc/notes/sampler.md).
+
+The model (`gustrel/pulse.py`, `frontend.py`, `pda.py`, `cdr.py`, `doc/model.md`)
+builds the pulse response from the channel and the characterised AFE, gives the logic
+four data and four edge decisions per 800 MHz cycle with seeded noise and a far-end
+offset of up to 100 ppm, and computes the peak-distortion eye and the linearised CDR
+with its jitter tolerance. A rate from the model is an estimate: it assumes 2.14 mV
+rms of input-referred noise and 1 ps rms of random jitter.
+
+The logic bench (`benches/logic.py`, on the recorded tt characterisation in
+`tests/cases/`) runs thirteen self-checking cases, each with its own row.
 
 ## Channels
 
@@ -137,30 +165,48 @@ pulse is checked against an FFT of the line's S21 from scikit-rf
 
 ## Review benches
 
-The benches that the design review asked for run at the typical corner in CI
-(`make review` runs them alone). Figures from the CI run on a clean clone,
-schematic:
+The benches that the design review asked for have rows in `signoff/lane.toml` at
+the typical corner, so `signoff run` runs them and a miss fails CI. `dr5_pi_steps`
+holds every rising-to-rising interval of every phase within 1250 ps plus or minus
+the largest single-code step that the same run measures, which a one-cycle hop of
+137 ps cannot pass.
 
-| Bench | What it checks | Result at tt |
+| Bench | What it checks | Rows |
 |---|---|---|
-| `dr1_demux_samplers` | data demux driven by four real samplers, PRBS7 at 40 mVppd and 400 mVppd | 0 errors in 137 bits at each swing, demux 0.61 mW |
-| `dr2_demux_pair` | data and edge demux pair, reset released at each of the eight phase positions | 0 of 8 releases misaligned (31 edge bits checked per release) |
-| `dr34_pi_phases` | `pi` with eight real samplers and two real demuxes as loads, codes 0, 5, 16, 37 and 53 | spacing error 5.98 ps, dk skew 0.44 ps, duty error 7.8 %, step 19.0 ps, INL 23.6 ps, 2.80 mW |
-| `dr5_pi_steps` | `pi` stepping every Gray code up and down through both wraps, code arrival sliding over the period, demux dividers attached | narrowest pulse 470 ps, no runt, `clk100` period 9.73 to 10.18 ns |
+| `dr1_demux_samplers` | data demux driven by four real samplers, PRBS7 at 40 mVppd and 400 mVppd | `dr1_errors_40mv`, `dr1_errors_full` (0), bits at least 137 |
+| `dr2_demux_pair` | data and edge demux pair, reset released at each of the eight phase positions | `dr2_misaligned` (0 of 8) |
+| `dr34_pi_phases` | `pi` with eight real samplers and two real demuxes as loads, codes 0, 5, 16, 37 and 53 | `dr34_spacing` (at most 15 ps) |
+| `dr5_pi_steps` | `pi` stepping every Gray code up and down through both wraps, code arrival sliding over the period, demux dividers attached | `dr5_runts` (0) |
 
-The `clk100` period moves because the interpolator turns by up to eight steps of
-19.5 ps within one period of the bench's stepping.
+`make review-corners` runs them at slow and fast. Figures from single `signoff sim`
+runs (schematic, `doc/notes/review.md`); `dr5_pi_steps` was not run there.
+
+| Bench | slow | fast |
+|---|---|---|
+| `dr1_demux_samplers` | 0 errors in 137 bits at both swings, 0.54 mW | 0 errors in 137 bits at both swings, 0.69 mW |
+| `dr2_demux_pair` | 0 of 8 misaligned | 0 of 8 misaligned |
+| `dr34_pi_phases` | spacing error 181.6 ps (fails 15 ps), INL 27.6 ps | spacing error 34.1 ps (fails 15 ps), INL 25.9 ps |
 
 The design review and the coverage of each finding are in `doc/design_review.rst`.
 
+## Crossed corners
+
+`sweeps/crossed.toml` runs each block's shortest bench at four crossings of the
+specification's ranges (ss at 1.14 V and -40 C; ff at 1.14 V and 125 C; ss with bcs
+passives; ff with wcs passives). Its limits are its own and CI never runs it. Run
+once (schematic, `doc/notes/crossed.md`), the termination, the bias and the demux
+work at every crossing, while the AFE loses its boost at slow and cold (1.72 dB at
+code 7), peaks to 2.63 dB at code 0 at fast and cold with wcs passives, the sampler
+does not resolve small inputs at slow and cold, and the interpolator's phase
+spacing misses 15 ps at three crossings. Each failure stands in `signoff/pending`.
+
 ## Not built yet
 
-The model, the logic and its flow, the AFE layout and the four faults are not
-built. Each stands in `signoff/pending`, with every row that waits on it. The
-rules that the logic must follow are in `doc/logic.rst`.
+The logic's OpenROAD flow (and with it the slack, routing and energy rows) and the
+AFE layout with its fault are not built. Each stands in `signoff/pending`.
 
 ## Continuous integration
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run
-signoff/lane.toml` whole, runs the review benches at the typical corner, and prints
-`signoff/pending`. The last run on a clean clone took 3111 s on 8 cores (SIGNOFF OPEN, 40 tests passed), over the 30 minutes that CI aims at, because each lane run costs about 45 CPU minutes (`doc/notes/lane.md`).
+signoff/lane.toml` whole (the review benches and the faults with it), prints
+`signoff/pending`, and prints its wall time and the CPU time of everything it ran.

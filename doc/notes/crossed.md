@@ -45,7 +45,7 @@ Figures in bold miss their row. The trim figures come from a sampler fed with 10
 
 ## Failures
 
-Every failing case stays in the configuration. The AFE, the sampler and the review benches are being changed on other branches, so for those we only record the cause here. The interpolator is discussed last.
+Every failing case stays in the configuration, and each stands in `signoff/pending` with its figure. None was mended yet. The interpolator is discussed last.
 
 ### AFE at slow_cold: no boost
 
