@@ -1,17 +1,26 @@
 * Gray code to thermometer weights, from the first register
 .subckt pi_decode g0 g0b g1 g1b g2 g2b g3 g3b g4 g4b g5 g5b
-+ wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13 wb14 wb15 vdd vss
++ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 vdd vss
 
 * Low four Gray bits to binary v. The low half of a reflected Gray code counts down when
 * bit 4 of the binary code is set, which is exactly the falling side of the weight.
+* The XORs form a tree two levels deep, each level making both polarities, because the
+* I' weights load only three quarters of a period after the Gray register. The chain
+* g3 to v2 to v1 to v0 took 800 ps at tt, and with the thermometer terms the I' register
+* took a code three steps off for one cycle at every v = 7/8 change.
 XMx2 g3b g3 g2 g2b v2n vdd vss pi_tgmux
-XIv2 v2n v2 vdd vss pi_inv wn=0.8u wp=1.6u   $ nine gate loads
-XIv2b v2 v2b vdd vss pi_inv wn=0.3u wp=0.6u  $ one mux input
+XIv2 v2n v2 vdd vss pi_inv wn=1.2u wp=2.4u     $ nine gate loads
+XMx2b g3 g3b g2 g2b v2p vdd vss pi_tgmux
+XIv2b v2p v2b vdd vss pi_inv wn=0.6u wp=1.2u   $ two mux inputs
+XMx10 g1b g1 g0 g0b x10n vdd vss pi_tgmux
+XIx10 x10n x10 vdd vss pi_inv wn=0.3u wp=0.6u  $ one mux select
+XMx10b g1 g1b g0 g0b x10p vdd vss pi_tgmux
+XIx10b x10p x10b vdd vss pi_inv wn=0.3u wp=0.6u $ one mux select
+
 XMx1 v2b v2 g1 g1b v1n vdd vss pi_tgmux
-XIv1 v1n v1 vdd vss pi_inv wn=0.8u wp=1.6u   $ seven gate loads
-XIv1b v1 v1b vdd vss pi_inv wn=0.3u wp=0.6u  $ one mux input
-XMx0 v1b v1 g0 g0b v0n vdd vss pi_tgmux
-XIv0 v0n v0 vdd vss pi_inv wn=0.5u wp=1u     $ two gate loads
+XIv1 v1n v1 vdd vss pi_inv wn=0.8u wp=1.6u     $ seven gate loads
+XMx0 v2b v2 x10 x10b v0n vdd vss pi_tgmux
+XIv0 v0n v0 vdd vss pi_inv wn=0.5u wp=1u       $ two gate loads
 
 * rising or falling side
 XMx4 g5b g5 g4 g4b rise_n vdd vss pi_tgmux
@@ -20,13 +29,13 @@ XIr fall rise vdd vss pi_inv wn=0.5u wp=1u      $ sixteen mux gates
 
 * partial terms
 XNo1 v1 v0 low_any_b vdd vss pi_nor2
-XIo1 low_any_b low_any vdd vss pi_inv wn=0.3u wp=0.6u  $ four gate loads
+XIo1 low_any_b low_any vdd vss pi_inv wn=0.6u wp=1.2u  $ four gate loads
 XNa1 v1 v0 low_all_b vdd vss pi_nand2
-XIa1 low_all_b low_all vdd vss pi_inv wn=0.3u wp=0.6u  $ four gate loads
+XIa1 low_all_b low_all vdd vss pi_inv wn=0.6u wp=1.2u  $ four gate loads
 XNo2 g3 v2 ub3 vdd vss pi_nor2
-XIo2 ub3 high_any vdd vss pi_inv wn=0.3u wp=0.6u      $ three gate loads
+XIo2 ub3 high_any vdd vss pi_inv wn=0.5u wp=1u        $ three gate loads
 XNa2 g3 v2 ub11 vdd vss pi_nand2
-XIa2 ub11 high_all vdd vss pi_inv wn=0.3u wp=0.6u     $ three gate loads
+XIa2 ub11 high_all vdd vss pi_inv wn=0.5u wp=1u       $ three gate loads
 
 * not(v > k)
 XU0 high_any low_any ub0 vdd vss pi_nor2
@@ -59,4 +68,22 @@ XW12 ub12 ub11 fall rise wb12 vdd vss pi_tgmux
 XW13 ub13 ub12 fall rise wb13 vdd vss pi_tgmux
 XW14 ub14 ub13 fall rise wb14 vdd vss pi_tgmux
 XW15 vdd ub14 fall rise wb15 vdd vss pi_tgmux
+
+* weights, high where the slice takes the B side
+XIw0 wb0 w0 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
+XIw1 wb1 w1 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
+XIw2 wb2 w2 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
+XIw3 wb3 w3 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
+XIw4 wb4 w4 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
+XIw5 wb5 w5 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
+XIw6 wb6 w6 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
+XIw7 wb7 w7 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
+XIw8 wb8 w8 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
+XIw9 wb9 w9 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
+XIw10 wb10 w10 vdd vss pi_inv wn=0.3u wp=0.6u  $ one flop input
+XIw11 wb11 w11 vdd vss pi_inv wn=0.3u wp=0.6u  $ one flop input
+XIw12 wb12 w12 vdd vss pi_inv wn=0.3u wp=0.6u  $ one flop input
+XIw13 wb13 w13 vdd vss pi_inv wn=0.3u wp=0.6u  $ one flop input
+XIw14 wb14 w14 vdd vss pi_inv wn=0.3u wp=0.6u  $ one flop input
+XIw15 wb15 w15 vdd vss pi_inv wn=0.3u wp=0.6u  $ one flop input
 .ends pi_decode

@@ -1,5 +1,5 @@
 * Rising-edge C2MOS flop with static outputs
-.subckt pi_dff d ck ckb q qb vdd vss
+.subckt pi_dff d ck ckb q qb vdd vss wq=0.3u wqb=0.3u
 
 * master, open while ck is low
 XM1 m1 d vdd vdd sg13_lv_pmos w=0.4u l=0.13u     $ minimum stack, one gate load
@@ -14,6 +14,6 @@ XM7 slave ck s2 vss sg13_lv_nmos w=0.3u l=0.13u   $ minimum stack
 XM8 s2 master vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum stack
 
 * The slave node is dynamic while ck is low, so it only ever drives this inverter.
-XIqb slave qb vdd vss pi_inv wn=0.3u wp=0.6u    $ two slice gates
-XIq qb q vdd vss pi_inv wn=0.3u wp=0.6u         $ two slice gates
+XIqb slave qb vdd vss pi_inv wn={wqb} wp={2*wqb}  $ two slice gates by default
+XIq qb q vdd vss pi_inv wn={wq} wp={2*wq}        $ two slice gates by default
 .ends pi_dff
