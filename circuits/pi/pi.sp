@@ -9,8 +9,9 @@ XRq ckqp ckqn cq cqb vdd vss pi_clkrx
 * Gray register
 * The code arrives at any time in the clk100 cycle. One Gray bit changes per step, so
 * a late flop here can only give the old or the new code. It shares its clock with the
-* Q' weights, which leaves the decoder a whole period. The output drivers are larger than
-* in the weight flops because each bit fans out to ten or more decoder gates.
+* Q' weights, which leaves the decoder three quarters of a period before the I' weights
+* take its output. The output drivers are larger than in the weight flops because each
+* bit fans out to ten or more decoder gates.
 XG0 g0 qck qckb gq0 gqb0 vdd vss pi_dff wq=1u wqb=0.5u
 XG1 g1 qck qckb gq1 gqb1 vdd vss pi_dff wq=1u wqb=0.5u
 XG2 g2 qck qckb gq2 gqb2 vdd vss pi_dff wq=1u wqb=0.5u
@@ -19,23 +20,19 @@ XG4 g4 qck qckb gq4 gqb4 vdd vss pi_dff wq=1u wqb=0.5u
 XG5 g5 qck qckb gq5 gqb5 vdd vss pi_dff wq=1u wqb=0.5u
 
 XD gq0 gqb0 gq1 gqb1 gq2 gqb2 gq3 gqb3 gq4 gqb4 gq5 gqb5
-+ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 vdd vss pi_decode
++ wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13 wb14 wb15 vdd vss pi_decode
 
 * weight registers
 * Each register loads a quarter period after its own output edge, where the slices
-* it switches see equal inputs. The I' weights copy the Q' weights, including the
-* quadrant selects, rather than the decoder. Taken from the decoder they had only three
-* quarters of a period, and at a v = 7/8 change the slowest thermometer bit arrived
-* after the I' register had loaded, which put I' three codes off for one cycle.
-XWq qck qckb w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 gq4 gq5
-+ qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 qw14 qw15
-+ qwb0 qwb1 qwb2 qwb3 qwb4 qwb5 qwb6 qwb7 qwb8 qwb9 qwb10 qwb11 qwb12 qwb13 qwb14 qwb15
-+ qsb qsbb qsab qsa vdd vss pi_weights
-XWi ick ickb qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 qw14 qw15
-+ qsb qsab
-+ iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13 iw14 iw15
+* it switches see equal inputs.
+XWi ick ickb wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13 wb14 wb15 gq4 gq5
 + iwb0 iwb1 iwb2 iwb3 iwb4 iwb5 iwb6 iwb7 iwb8 iwb9 iwb10 iwb11 iwb12 iwb13 iwb14 iwb15
++ iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13 iw14 iw15
 + isa isab isb isbb vdd vss pi_weights
+XWq qck qckb wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13 wb14 wb15 gq4 gq5
++ qwb0 qwb1 qwb2 qwb3 qwb4 qwb5 qwb6 qwb7 qwb8 qwb9 qwb10 qwb11 qwb12 qwb13 qwb14 qwb15
++ qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 qw14 qw15
++ qsb qsbb qsab qsa vdd vss pi_weights
 
 * interpolators
 * Q' runs 16 codes ahead of I', which swaps its weights and its A-side select. Every

@@ -1,13 +1,11 @@
 * Gray code to thermometer weights, from the first register
 .subckt pi_decode g0 g0b g1 g1b g2 g2b g3 g3b g4 g4b g5 g5b
-+ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 vdd vss
++ wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13 wb14 wb15 vdd vss
 
 * Low four Gray bits to binary v. The low half of a reflected Gray code counts down when
 * bit 4 of the binary code is set, which is exactly the falling side of the weight.
-* The XORs form a tree two levels deep, each level making both polarities, because the
-* I' weights load only three quarters of a period after the Gray register. The chain
-* g3 to v2 to v1 to v0 took 800 ps at tt, and with the thermometer terms the I' register
-* took a code three steps off for one cycle at every v = 7/8 change.
+* The XORs form a tree two levels deep, each level making both polarities, to keep the
+* path from the Gray register inside the three quarters of a period the I' weights allow.
 XMx2 g3b g3 g2 g2b v2n vdd vss pi_tgmux
 XIv2 v2n v2 vdd vss pi_inv wn=1.2u wp=2.4u     $ nine gate loads
 XMx2b g3 g3b g2 g2b v2p vdd vss pi_tgmux
@@ -68,22 +66,4 @@ XW12 ub12 ub11 fall rise wb12 vdd vss pi_tgmux
 XW13 ub13 ub12 fall rise wb13 vdd vss pi_tgmux
 XW14 ub14 ub13 fall rise wb14 vdd vss pi_tgmux
 XW15 vdd ub14 fall rise wb15 vdd vss pi_tgmux
-
-* weights, high where the slice takes the B side
-XIw0 wb0 w0 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
-XIw1 wb1 w1 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
-XIw2 wb2 w2 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
-XIw3 wb3 w3 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
-XIw4 wb4 w4 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
-XIw5 wb5 w5 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
-XIw6 wb6 w6 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
-XIw7 wb7 w7 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
-XIw8 wb8 w8 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
-XIw9 wb9 w9 vdd vss pi_inv wn=0.3u wp=0.6u     $ one flop input
-XIw10 wb10 w10 vdd vss pi_inv wn=0.3u wp=0.6u  $ one flop input
-XIw11 wb11 w11 vdd vss pi_inv wn=0.3u wp=0.6u  $ one flop input
-XIw12 wb12 w12 vdd vss pi_inv wn=0.3u wp=0.6u  $ one flop input
-XIw13 wb13 w13 vdd vss pi_inv wn=0.3u wp=0.6u  $ one flop input
-XIw14 wb14 w14 vdd vss pi_inv wn=0.3u wp=0.6u  $ one flop input
-XIw15 wb15 w15 vdd vss pi_inv wn=0.3u wp=0.6u  $ one flop input
 .ends pi_decode
