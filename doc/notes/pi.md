@@ -25,3 +25,22 @@ The blenders mix I' and Q', which are 90 degrees apart, not 45. With sharp input
 ## Decoder timing
 
 The Gray register first ran on the Q'b phase, a half period before the I' weight register. The decoder needed about 500 ps, and a bit that settled late was taken one cycle after the others. The Gray register now shares the clock of the Q' weight register, which gives the decoder three quarters of a period before the I' weights load, and the XOR chain inverters are larger.
+
+
+## One-cycle hop at every v = 7/8 change
+
+The review bench `dr5_pi_steps` found every output moving the wrong way for one cycle at 19.9, 41.5, 61.8 and 82.1 ns on the way up and at 104.7 ns on the way down (154 intervals outside the limit, the worst 78 ps beyond it). These are not the quadrant switches. Each comes just after a change of g3, that is between codes 7 and 8, 23 and 24, 39 and 40, or 55 and 56, where the low four bits go between 0111 and 1000.
+
+A scratch testbench of the `pi` alone showed the same hop: +108 ps then -85 ps on `ph0` for the step from 7 to 8, and -87 ps then +63 ps on the way back, with `ph2` and `ph6` clean. It had 40 fF on every ph and 60 fF on every dk, held code 7 until 6.3 ns, then 8, then 7 again at 10.1 ns (schematic, tt, about 120 CPU seconds). The Gray register and the Q' weights load on `qck`, and the I' weights load the decoder's output on `ick` three quarters of a period later. At 7 to 8 the decoder rippled through g3, v2, v1 and v0 in turn, and the last thermometer bit settled 1.04 ns after `qck` while `ick` came 0.92 ns after it. So the I' register took weight 11 for one cycle (weight 4 on the way back). The Q' register has a whole period and was always in time.
+
+We shortened the decoder path.
+
+| Change | Effect at tt |
+|---|---|
+| The XORs form a tree two levels deep (v2 and x10 = g1 xor g0 first, then v1 and v0), each level making both polarities. | saves an XOR level and the v2b and v1b inverters |
+| The Gray flops have larger output drivers (q 1 um, qb 0.5 um nmos), through new size parameters of `pi_dff`. | g3 settles 223 ps after `qck`, against 318 ps with the old drivers and the tree's load |
+| v2 and the four partial-term inverters are larger. | the v2, `low_any` and `high_any` fan-outs settle sooner |
+
+In the same scratch testbench the thermometer now settles 590 ps after `qck`, 330 ps before `ick`, and the steps are +29.4 ps and -30.7 ps on `ph0` with no hop. Every output moves once in the right direction, except `ph7`, which blends Q'b with the next I' edge and so takes each step in two halves on consecutive cycles (13.7 ps and 14.9 ps). The quadrant crossing from 15 to 16 was already clean at tt going up. Going down, the old cell moved `ph0` by +9 ps and then -23 ps, well inside the limit.
+
+The margin is not enough at slow. At ss, 1.14 V and 125 C the same testbench had the thermometer settle only 52 ps before `ick`, the I' register took weight 9 for one cycle, and `ph4` moved +71 ps then -47 ps (in a run that had not quite settled before the step). We also tried letting the I' register copy the Q' register instead of the decoder, which gives the decoder a whole period, and the weights then changed cleanly at slow. But I' then takes a new code a period after Q', which adds a period of latency and splits the step of `ph1`, `ph3` and `ph5` over two cycles. `dr34_pi_phases` reads its phases 3.4 ns after each code change and saw 161 ps of spacing error, so we went back. A fix for slow needs either a decoder that settles in well under 600 ps at slow or a register arrangement that gives it a whole period without the extra latency.
