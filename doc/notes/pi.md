@@ -41,6 +41,8 @@ We shortened the decoder path.
 | The Gray flops have larger output drivers (q 1 um, qb 0.5 um nmos), through new size parameters of `pi_dff`. | g3 settles 223 ps after `qck`, against 318 ps with the old drivers and the tree's load |
 | v2 and the four partial-term inverters are larger. | the v2, `low_any` and `high_any` fan-outs settle sooner |
 
-In the same scratch testbench the thermometer now settles 590 ps after `qck`, 330 ps before `ick`, and the steps are +29.4 ps and -30.7 ps on `ph0` with no hop. Every output moves once in the right direction, except `ph7`, which blends Q'b with the next I' edge and so takes each step in two halves on consecutive cycles (13.7 ps and 14.9 ps). The quadrant crossing from 15 to 16 was already clean at tt going up. Going down, the old cell moved `ph0` by +9 ps and then -23 ps, well inside the limit.
+In the same scratch testbench the thermometer now settles 590 ps after `qck`, 330 ps before `ick`, and the steps are +29.4 ps and -30.7 ps on `ph0` with no hop. Every output moves once in the right direction, except `ph7`, which blends Q'b with the next I' edge and so takes each step in two halves on consecutive cycles (13.7 ps and 14.9 ps). The quadrant crossing from 15 to 16 was already clean at tt going up. Going down from 16 to 15, `ph0`, `ph1` and `ph2` first move about 9 ps the wrong way and then 23 ps back, in the old cell and the new one alike. That is well inside the limit of `dr5_pi_steps`, but it is not mended. We think the A-side select flips the line at the same load as its first unit turns on, so the first edge of the newly selected line arrives late.
 
-The margin is not enough at slow. At ss, 1.14 V and 125 C the same testbench had the thermometer settle only 52 ps before `ick`, the I' register took weight 9 for one cycle, and `ph4` moved +71 ps then -47 ps (in a run that had not quite settled before the step). We also tried letting the I' register copy the Q' register instead of the decoder, which gives the decoder a whole period, and the weights then changed cleanly at slow. But I' then takes a new code a period after Q', which adds a period of latency and splits the step of `ph1`, `ph3` and `ph5` over two cycles. `dr34_pi_phases` reads its phases 3.4 ns after each code change and saw 161 ps of spacing error, so we went back. A fix for slow needs either a decoder that settles in well under 600 ps at slow or a register arrangement that gives it a whole period without the extra latency.
+The margin is not enough at slow. At ss, 1.14 V and 125 C the same testbench (step at 12.3 ns, settled before it, about 150 CPU seconds) has the thermometer settle only about 50 ps before `ick`, and the I' register took weight 9 for one cycle. `ph0` moved +59.6 ps then -33.5 ps and `ph4` +72.4 ps then -46.8 ps, where the old cell gave +83.2 ps then -36.3 ps on `ph0` and also hopped on the Q' side (`ph6` +98.7 ps then -74.4 ps). So the hop at slow is smaller and confined to I' and I'b, but it is still there. `dr5_pi_steps` has not been run at slow or fast.
+
+We also tried letting the I' register copy the Q' register instead of the decoder, which gives the decoder a whole period, and the weights then changed cleanly at slow. But I' then takes a new code a period after Q', which adds a period of latency and splits the step of `ph1`, `ph3` and `ph5` over two cycles. `dr34_pi_phases` reads its phases 3.4 ns after each code change and saw 161 ps of spacing error, so we went back. A fix for slow needs either a decoder that settles in well under 600 ps at slow or a register arrangement that gives it a whole period without the extra latency.
