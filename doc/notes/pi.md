@@ -26,7 +26,6 @@ The blenders mix I' and Q', which are 90 degrees apart, not 45. With sharp input
 
 The Gray register first ran on the Q'b phase, a half period before the I' weight register. The decoder needed about 500 ps, and a bit that settled late was taken one cycle after the others. The Gray register now shares the clock of the Q' weight register, which gives the decoder three quarters of a period before the I' weights load, and the XOR chain inverters are larger.
 
-
 ## One-cycle hop at every v = 7/8 change
 
 The review bench `dr5_pi_steps` found every output moving the wrong way for one cycle at 19.9, 41.5, 61.8 and 82.1 ns on the way up and at 104.7 ns on the way down (154 intervals outside the limit, the worst 78 ps beyond it). These are not the quadrant switches. Each comes just after a change of g3, that is between codes 7 and 8, 23 and 24, 39 and 40, or 55 and 56, where the low four bits go between 0111 and 1000.
@@ -46,3 +45,19 @@ In the same scratch testbench the thermometer now settles 590 ps after `qck`, 33
 The margin is not enough at slow. At ss, 1.14 V and 125 C the same testbench (step at 12.3 ns, settled before it, about 150 CPU seconds) has the thermometer settle only about 50 ps before `ick`, and the I' register took weight 9 for one cycle. `ph0` moved +59.6 ps then -33.5 ps and `ph4` +72.4 ps then -46.8 ps, where the old cell gave +83.2 ps then -36.3 ps on `ph0` and also hopped on the Q' side (`ph6` +98.7 ps then -74.4 ps). So the hop at slow is smaller and confined to I' and I'b, but it is still there. `dr5_pi_steps` has not been run at slow or fast.
 
 We also tried letting the I' register copy the Q' register instead of the decoder, which gives the decoder a whole period, and the weights then changed cleanly at slow. But I' then takes a new code a period after Q', which adds a period of latency and splits the step of `ph1`, `ph3` and `ph5` over two cycles. `dr34_pi_phases` reads its phases 3.4 ns after each code change and saw 161 ps of spacing error, so we went back. A fix for slow needs either a decoder that settles in well under 600 ps at slow or a register arrangement that gives it a whole period without the extra latency.
+
+The review benches at tt after the change (`signoff sim signoff/lane.toml BENCH --corner tt`, schematic, CPU seconds of the whole command on one core):
+
+| Figure | Before | After |
+|---|---|---|
+| `dr5_pi_steps` intervals outside the limit (`runts`) | 154 | 18 |
+| `dr5_pi_steps` worst interval beyond the limit | 78 ps | 7.4 ps |
+| `dr5_pi_steps` widest gap between phases (`step_max_ps`) | 44.9 ps | 29.8 ps |
+| `dr5_pi_steps` narrowest pulse | 470 ps | 506.7 ps |
+| `dr5_pi_steps` CPU | 2005 s | 1824 s |
+| `dr34_pi_phases` spacing error | 5.98 ps | 6.97 ps |
+| `dr34_pi_phases` step, INL | 19.0 ps, 23.6 ps | 19.0 ps, 23.6 ps |
+| `dr34_pi_phases` dk skew, duty error, power | 0.44 ps, 7.8 %, 2.80 mW | 0.44 ps, 7.8 %, 2.81 mW |
+| `dr34_pi_phases` CPU | 553 s | 421 s |
+
+`dr5_runts` still fails at tt. The bench prints no times for the 18 intervals, and we have not yet found them. With the hops gone the widest gap fell to 29.8 ps, so the limit is now 32.8 ps. The 9 ps wrong-way move at a downward quadrant crossing, followed by the next step on the next cycle (the bench changes the code every 1.03 periods), would come to about 43 ps, so that crossing is where we will look first.
