@@ -7,7 +7,7 @@
 * The XORs form a tree two levels deep, each level making both polarities, to keep the
 * path from the Gray register inside the three quarters of a period the I' weights allow.
 XMx2 g3b g3 g2 g2b v2n vdd vss pi_tgmux
-XIv2 v2n v2 vdd vss pi_inv wn=1.2u wp=2.4u     $ nine gate loads
+XIv2 v2n v2 vdd vss pi_inv wn=1.2u wp=2.4u     $ nine gate loads, on the critical path
 XMx2b g3 g3b g2 g2b v2p vdd vss pi_tgmux
 XIv2b v2p v2b vdd vss pi_inv wn=0.6u wp=1.2u   $ two mux inputs
 XMx10 g1b g1 g0 g0b x10n vdd vss pi_tgmux
@@ -27,13 +27,13 @@ XIr fall rise vdd vss pi_inv wn=0.5u wp=1u      $ sixteen mux gates
 
 * partial terms
 XNo1 v1 v0 low_any_b vdd vss pi_nor2
-XIo1 low_any_b low_any vdd vss pi_inv wn=0.6u wp=1.2u  $ four gate loads
+XIo1 low_any_b low_any vdd vss pi_inv wn=0.6u wp=1.2u  $ four gate loads, on the critical path
 XNa1 v1 v0 low_all_b vdd vss pi_nand2
-XIa1 low_all_b low_all vdd vss pi_inv wn=0.6u wp=1.2u  $ four gate loads
+XIa1 low_all_b low_all vdd vss pi_inv wn=0.6u wp=1.2u  $ four gate loads, on the critical path
 XNo2 g3 v2 ub3 vdd vss pi_nor2
-XIo2 ub3 high_any vdd vss pi_inv wn=0.5u wp=1u        $ three gate loads
+XIo2 ub3 high_any vdd vss pi_inv wn=0.5u wp=1u        $ three gate loads, on the critical path
 XNa2 g3 v2 ub11 vdd vss pi_nand2
-XIa2 ub11 high_all vdd vss pi_inv wn=0.5u wp=1u       $ three gate loads
+XIa2 ub11 high_all vdd vss pi_inv wn=0.5u wp=1u       $ three gate loads, on the critical path
 
 * not(v > k)
 XU0 high_any low_any ub0 vdd vss pi_nor2
