@@ -10,13 +10,14 @@ XRq ckqp ckqn cq cqb vdd vss pi_clkrx
 * The code arrives at any time in the clk100 cycle. One Gray bit changes per step, so
 * a late flop here can only give the old or the new code. It shares its clock with the
 * Q' weights, which leaves the decoder three quarters of a period before the I' weights
-* take its output.
-XG0 g0 qck qckb gq0 gqb0 vdd vss pi_dff
-XG1 g1 qck qckb gq1 gqb1 vdd vss pi_dff
-XG2 g2 qck qckb gq2 gqb2 vdd vss pi_dff
-XG3 g3 qck qckb gq3 gqb3 vdd vss pi_dff
-XG4 g4 qck qckb gq4 gqb4 vdd vss pi_dff
-XG5 g5 qck qckb gq5 gqb5 vdd vss pi_dff
+* take its output. The output drivers are larger than in the weight flops because each
+* bit fans out to ten or more decoder gates.
+XG0 g0 qck qckb gq0 gqb0 vdd vss pi_dff wq=1u wqb=0.5u
+XG1 g1 qck qckb gq1 gqb1 vdd vss pi_dff wq=1u wqb=0.5u
+XG2 g2 qck qckb gq2 gqb2 vdd vss pi_dff wq=1u wqb=0.5u
+XG3 g3 qck qckb gq3 gqb3 vdd vss pi_dff wq=1u wqb=0.5u
+XG4 g4 qck qckb gq4 gqb4 vdd vss pi_dff wq=1u wqb=0.5u
+XG5 g5 qck qckb gq5 gqb5 vdd vss pi_dff wq=1u wqb=0.5u
 
 XD gq0 gqb0 gq1 gqb1 gq2 gqb2 gq3 gqb3 gq4 gqb4 gq5 gqb5
 + wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13 wb14 wb15 vdd vss pi_decode
