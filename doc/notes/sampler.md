@@ -161,3 +161,21 @@ At fast, sample 9's +63 end lay below the 80 mV first level of its search. The s
 ## AFE boost with the steered DAC
 
 Before afe_ac carried the eight real samplers, `signoff sim signoff/lane.toml afe_ac --corner slow --samples 0 -j 1` gave boost_min -1.01 dB (at most 2) and boost_max 14.22 dB (at least 11), schematic, 2.4 CPU s. That bench loads the AFE with an estimate of the sampler inputs, not with the sampler cell, so the DAC does not enter it. The input capacitance that sampler_trim measures on the cell is 9.4 fF at tt, 8.4 fF at slow and 9.2 fF at fast, against 9.7, 11.2 and 8.4 fF with the vcas DAC.
+
+## Residual offset with the vcas DAC, the direct clock and Gear integration
+
+The cell keeps the vcas DAC, and the bench drives clk straight from its 50 ohm source
+and integrates with Gear's method. With the trapezoidal rule, fast sample 19 still
+stopped on a timestep too small at the clock node (ck_c) just after a paused transient
+was resumed, and the same deck with `.option method=gear` ran to the end (residual
+1.30 mV). All 63 runs of `signoff sim signoff/lane.toml sampler_trim --corner
+tt,slow,fast --samples 20 -j 5` then completed (schematic, 40 ps maximum step):
+
+| Corner | Nominal cal_code | Nominal range (mV) | Nominal INL (steps) | Clock-to-q at 40 mV, nominal (ps) | Residual, worst of 20 (mV) | Samples over 12 mV |
+|---|---|---|---|---|---|---|
+| tt | 0 | 156.5 | 12.3 | 421 | 2.70 | 0 |
+| slow | 1 | 235.0 | 17.4 | 614 | 4.90 | 0 |
+| fast | 0 | 114.8 | 12.5 | 256 | 2.30 | 0 |
+
+The INL of the vcas DAC is the bow described above, and it is what keeps the logic
+bench's asymmetric-eye case from centring within one step (doc/notes/logic.md).
