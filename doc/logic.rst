@@ -246,33 +246,34 @@ of every data window inside the DAC's reach, which the centring checks need.
 Results
 -------
 
-These figures come from ``python3 benches/logic.py`` on the front end built from
-the recorded tt characterisation (schematic), one run of each case. CPU is the
-Icarus and Python time of the case on one core. Two cases fail; both are written
-up in ``doc/notes/logic.md``.
+These figures come from ``signoff sim signoff/lane.toml logic`` on the front end
+built from the recorded tt characterisation (schematic), one run of each case.
+CPU is the Icarus and Python time of the case on one core, 456 s in all. One case
+fails; it is written up in ``doc/notes/logic.md``.
 
 ===================  ======  ==========  ==========  =======  =====  ================================
 Case                 Passed  Lock (us)   Errors      Code     CPU s  Other figures
 ===================  ======  ==========  ==========  =======  =====  ================================
-train_long           yes     36.2        0           3        40
-train_short          yes     35.0        0           0        37
-cal_fail             yes     none        0                    8
-ppm_plus             yes     38.2        0           3        45
-ppm_minus            yes     37.5        0           3        45
-scan_ppm             yes     36.2        0           0        40     1.97 steps from the line
-asymmetric_eye       no      33.7        0           1        37     4.59 steps from the centre
-start_code_zero      yes     33.2        0           4        39
-silent_far_end       yes     none        0                    68
-inverted_data        yes     none        0                    72
-open_side            no      35.0        0           1        38     d0 kept, 1.67 steps from centre
-afe_offset           yes     35.0        0           4        41     mean shift 14, offset 13.2 steps
-misaligned_edges     yes     none        0                    10
+train_long           yes     36.2        0           4        37
+train_short          yes     35.6        0           0        32
+cal_fail             yes     none        0                    6
+ppm_plus             yes     38.2        0           4        43
+ppm_minus            yes     37.5        0           4        39
+scan_ppm             yes     37.5        0           0        34     1.79 steps from the line
+asymmetric_eye       no      33.7        0           1        32     5 steps from the centre
+start_code_zero      yes     33.8        0           4        32
+silent_far_end       yes     none        0                    59
+inverted_data        yes     none        0                    57
+open_side            yes     33.7        0           1        34     d0 kept, 0.68 steps from centre
+afe_offset           yes     35.0        0           4        40     mean shift 14, offset 13.2 steps
+misaligned_edges     yes     none        0                    9
 ===================  ======  ==========  ==========  =======  =====  ================================
 
 Errors are bit errors counted by the logic in the 9600 bits after lock. The
 asymmetric eye fails because the logic centres each window in trim codes and the
-characterised trim DAC is bowed, so the middle code lies about 4.5 mV above the
-middle threshold at this offset. The open side's other samplers land up to 1.67
-steps from their centres, which is the noise on the window edges of a 128-bit
-probe (2.1 mV rms against steps of 1.3 to 2.2 mV) and the rounding of the centre.
+characterised trim DAC is bowed (12 steps of INL at tt), so the middle code of a
+window is not its middle threshold. An earlier run on an older characterisation
+also missed ``open_side`` by 1.67 steps, which is the noise on the window edges of a
+128-bit probe (2.1 mV rms against steps of 1.3 to 2.2 mV) and the rounding of the
+centre; on the present one it lands 0.68 steps from its centre.
 
