@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from gustrel import measure  # noqa: E402
+from gustrel import characterise, measure  # noqa: E402
 
 UI = 312.5e-12
 SETTLE = 20e-9
@@ -28,12 +28,15 @@ def main():
     threshold = 0.5 * np.max(table[phases[0]])
     instants = np.sort(np.concatenate([measure.crossings(time, table[name], threshold) for name in phases]))
     instants = instants[(instants > SETTLE) & (instants < time[-1] - 2 * UI)]
+    aperture_ps = float(characterise.load(folder / "characterisation.json")["sampler"]["aperture_ps"])
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=72)
     window = np.linspace(-UI, UI, 201)
     for instant in instants:
         axes.plot(window * 1e12, np.interp(instant + window, time, differential), color="tab:blue", lw=0.5, alpha=0.3)
-    axes.axvline(0, color="tab:red", lw=0.8, ls="--")
+    axes.axvline(0, color="tab:gray", lw=0.8, ls=":")
+    axes.axvline(aperture_ps, color="tab:red", lw=0.8, ls="--", label=f"sampling instant, {aperture_ps:.0f} ps")
+    axes.legend(loc="lower right", fontsize=7)
     axes.set_xlabel("time from the data sampler's clock edge (ps)")
     axes.set_ylabel("sampler input (mV, differential)")
     axes.set_title(title, fontsize=9)
