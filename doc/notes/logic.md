@@ -36,3 +36,18 @@ At +100 ppm on the short channel the code dropped by 4 steps in the first 12 cyc
 
 The asymmetric-eye case fails on the tt characterisation. With a 15 mV AFE offset that calibration cannot see and a 40 mV half eye, the noise-free eye is centred at 15.5 mV, which is trim 8.4. An open-loop scan of the front end at the trained codes (1 and 59) finds the error-free trims from -12 to 34, and the logic centred the data samplers at 11 to 13, so its search found the window correctly. The trim DAC of the characterisation is bowed, though: 2.0 mV a step near zero, 1.27 mV between codes 16 and 32 and 2.24 mV above 32 (the characterisation gives 30 mV of superposition error). The middle code of a window is therefore not its middle threshold, here 20 mV against 15.5 mV, about 2.4 average steps. The logic only knows codes. We leave the case failing; the fix belongs to the sampler's DAC (or a linearisation table that the host would have to load from a measurement).
 
+
+## A closed eye read as a misaligned demux
+
+In CI's `model` bench at fast the logic trained on the long channel (35.6 us) but
+halted on `align_fail` at its first lock on the short channel, 6.7 us after reset.
+The first lock runs at the start code, 7, and on the short channel at fast the
+model's code-7 pulse swings from +1.83 V to -1.59 V (the AFE boosts 18 dB over a 3
+dB channel), so the eye is closed there. A scan of the front end at code 7 gives
+half of the edge samples between two equal data bits disagreeing with them at every
+interpolator code, the same figure as a demux four bits off, while codes 0 and 4 give
+none. The sequencer takes that window as misaligned and halts. The alignment
+check must not judge a window whose data are not clean (for example only after the
+checker has counted a run of error-free words, or only after CDR lock), and it
+must be rechecked at a code where the eye is open. Not mended yet; `train_short`
+stands in `signoff/pending`.
