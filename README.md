@@ -19,44 +19,59 @@ devices, sized from gm/ID and inverter delay tables generated in ngspice.
  trim DACs, cal switches, CTLE/VGA codes <-- register block and sequencer
 ```
 
-The logic, the model and the AFE layout are not built yet; see "Not built yet".
+The logic's OpenROAD flow and the AFE layout are not built yet; see "Not built yet".
 
 ## Results
 
-Figures from one `signoff run signoff/lane.toml` in a clean clone (CI, schematic
-netlists with estimated wire loads; nothing is extracted yet, and the model does
-not exist yet). Rows still open are marked pending; their reasons are in
-`signoff/pending`.
+Figures from one run of `.ci/run` in a clean clone (`signoff run signoff/lane.toml`,
+schematic netlists with estimated wire loads; nothing is extracted yet). Every lane
+ran with the codes that the logic found on the model of its own corner. Rows still
+open are marked pending; their reasons are in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 164 bits | 0 of 165 bits | 0 of 164 bits | lane_long, schematic | met on the schematic; extracted CTLE/VGA and model codes pending |
-| PRBS7 errors, short channel (`prbs_short`) | 0 | no result | | | lane_short, schematic | pending |
-| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 394 mV | 189 mV | 421 mV | lane_long, schematic | met at slow |
-| Boost at 1.6 GHz, code 0 (`boost_min`) | at most 2 dB | 1.08 dB (a) | -1.01 dB | 1.83 dB (a) | afe_ac, schematic | met at slow; extraction pending |
-| Boost at 1.6 GHz, code 7 (`boost_max`) | at least 11 dB | 17.86 dB (a) | 14.22 dB | 18.07 dB (a) | afe_ac, schematic | met at slow; extraction pending |
-| Trim range (`trim_range`) | at least 48 mV | 147 mV | 171 mV | 98 mV | sampler_trim, schematic | met |
-| Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | | worst 24.7 mV | | sampler_trim, schematic | pending (5 of 60 samples over) |
-| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.56 ns | 14.88 ns | 14.36 ns | lane_long, schematic, gearbox edges from the simulated `clk100` | met |
-| Lane power with clock buffers (`lane_power`) | stretch | 12.43 mW | 9.30 mW | 19.19 mW | lane_long, schematic | printed |
-| Energy per bit with the logic | at most 15 pJ/bit | 3.9 pJ/bit without the logic | | | lane_long, schematic | pending (no synthesised logic) |
-| Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -23.7 dB | -21.8 dB | -22.9 dB | term_ac, schematic | met |
-| Model agreement, training time, jitter tolerance | | | | | model | pending (not built) |
-| Logic bench, slack, routing | | | | | logic flow | pending (not built) |
+| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 164 bits | 0 of 165 bits | 0 of 163 bits | lane_long, schematic | met on the schematic; extracted CTLE/VGA pending |
+| PRBS7 errors, short channel (`prbs_short`) | 0 | 0 of 182 bits | | | lane_short, schematic | met |
+| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 426 mV | 331 mV | 175 mV | lane_long, schematic, at the sampling instant | met at slow |
+| Model's eye against the lane (`model_agreement`) | at most 20 % | 10.0 % | 4.3 % | 4.5 % | lane_long, model against schematic | met |
+| Boost at 1.6 GHz, code 0 / code 7 (`boost_min`, `boost_max`) | at most 2 dB / at least 11 dB | | -1.36 / 13.85 dB | | afe_ac with eight real samplers, schematic | met at slow; extraction pending |
+| Trim range (`trim_range`) | at least 48 mV | 156 mV | 235 mV | 115 mV | sampler_trim, schematic | met |
+| Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | 0 | 1 | 0 | sampler_trim, schematic | met |
+| Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | worst 2.70 mV | worst 4.90 mV | worst 2.30 mV | sampler_trim, schematic | met |
+| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.60 ns | 14.94 ns | 14.39 ns | lane_long, schematic, with the gearbox's register cycles | met |
+| Training from reset to lock, long channel (`train_long`) | at most 100 us | 36.2 us | 36.2 us | 35.6 us | model (logic in Icarus on the model) | met |
+| Training from reset to lock, short channel (`train_short`) | at most 100 us | 35.6 us | 35.6 us | no lock (align_fail) | model | pending at fast |
+| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | 1 of 13 fails | | | logic, on the recorded tt characterisation | pending (DR7 centring) |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | 0.357 UIpp | 0.091 UIpp | -0.32 UIpp | model, 2.14 mV rms noise, 1 ps rms random jitter | printed |
+| Lane power with clock buffers (`lane_power`) | stretch | 12.16 mW | 8.58 mW | 18.09 mW | lane_long, schematic | printed |
+| Energy per bit with the logic | at most 15 pJ/bit | 3.8 pJ/bit without the logic | | | lane_long, schematic | pending (no synthesised logic) |
+| Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -23.4 dB | -21.5 dB | -22.6 dB | term_ac, schematic | met |
+| Slack and routing of the logic | | | | | logic flow | pending (not built) |
 
-(a) From `signoff sim signoff/lane.toml afe_ac` at that corner, not from the CI run,
-which runs this bench only at the slow corner that the rows name.
+Codes that the logic found on the model, with which the transistor lane then ran
+(CI):
 
-Power at tt by block (lane_long in CI, schematic): AFE 7.95 mW, eight samplers
-0.39 mW, `pi` 2.75 mW, data demux 0.61 mW, edge demux 0.61 mW (counted as a copy
-of the data demux, see below), bias 0.12 mW, termination 0 mW; 12.43 mW in all.
-The codes that the lane bench chose on the long channel were equaliser code 5 at
-tt, 7 at slow and 4 at fast.
+| Channel | Corner | Equaliser code | Interpolator code | Trims | Training | Model PRBS7 eye | Lane eye |
+|---|---|---|---|---|---|---|---|
+| long | tt | 4 | 61 | -1, and 0 on e2 | 36.2 us | 473 mV | 426 mV |
+| long | slow | 4 | 63 | 0 | 36.2 us | 332 mV | 331 mV |
+| long | fast | 3 | 57 | -2 to 0 | 35.6 us | 207 mV | 175 mV |
+| short | tt | 0 | 61 | -1, and 0 on e2 | 35.6 us | 713 mV | 593 mV |
 
-The eye below is the sampler input of that run, folded on the data samplers'
-clock edges. The StrongARM decides about 100 ps after its clock crosses mid-rail
-(see `doc/notes/lane.md`), so the eye figures above, taken at the clock edge, are
-not the opening at the sampler's own instant.
+The model PRBS7 eye is the `model` bench's eye over the lane's bits at the model's
+own sampling phase, while `model_agreement` compares the lane with the model at the
+lane's phase. On the long channel at fast the logic kept code 3, because every code
+from 3 up opens wider than the trim DAC reaches and the tie goes to the lower code
+(DR11, pending as `trim_dac_range`). The jitter tolerance falls at fast for the same
+reason: at code 3 the peak-distortion eye is only 46 mV.
+
+Power at tt by block (lane_long in CI, schematic): AFE 7.83 mW, eight samplers
+0.39 mW, `pi` 2.62 mW, data demux 0.61 mW, edge demux 0.61 mW (counted as a copy
+of the data demux, see below), bias 0.10 mW; 12.16 mW in all.
+
+The eye below is the sampler input of `signoff sim signoff/lane.toml lane_long
+--corner tt` on the logic's codes (schematic), folded on the data samplers' clock
+edges with the characterised sampling instant marked.
 
 ![Eye at the sampler input, long channel, tt](doc/eye_long_tt.png)
 
