@@ -69,9 +69,10 @@ Power at tt by block (lane_long in CI, schematic): AFE 7.83 mW, eight samplers
 0.39 mW, `pi` 2.62 mW, data demux 0.61 mW, edge demux 0.61 mW (counted as a copy
 of the data demux, see below), bias 0.10 mW; 12.16 mW in all.
 
-The eye below is the sampler input of `signoff sim signoff/lane.toml lane_long
---corner tt` on the logic's codes (schematic), folded on the data samplers' clock
-edges with the characterised sampling instant marked.
+The eye below is the sampler input of an earlier `signoff sim signoff/lane.toml
+lane_long --corner tt` on the logic's codes (schematic, interpolator code 62, before
+the interpolator's decoder was shortened; eye 391 mV), folded on the data samplers'
+clock edges with the characterised sampling instant marked.
 
 ![Eye at the sampler input, long channel, tt](doc/eye_long_tt.png)
 
