@@ -87,6 +87,24 @@ What is left is the transistor count. `pi` holds half of the lane's transistors,
 and most of them (the decoder and both weight registers) are static while the code
 is held, so a smaller interpolator would be the next step.
 
+### CPU per run in CI
+
+From the clean-clone run of `.ci/run` (schematic, 8 ps maximum step, KLU, eight
+runs sharing 8 cores), CPU seconds of each part as the benches print them:
+
+| Run | Characterisation | Training on the model | Transistor lane |
+|---|---|---|---|
+| lane_long, tt | 192 | 43 | 1709 |
+| lane_long, slow | 214 | 45 | 1637 |
+| lane_long, fast | 187 | 44 | 1796 |
+| lane_short, tt | 192 | 41 | 1593 |
+| model, tt | 170 | 43 and 40 | |
+| model, slow | 200 | 42 and 39 | |
+| model, fast | 168 | 43 and 8 (halted) | |
+
+So the four lane runs cost about 125 CPU minutes between them, the model runs about
+16 and the characterisation inside the lane runs about 13 more.
+
 ## Eye at the sampling instant
 
 `eye_mv` is read on the sampler input at the instants where the data samplers
