@@ -226,3 +226,10 @@ AFE layout with its fault are not built. Each stands in `signoff/pending`.
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run
 signoff/lane.toml` whole (the review benches and the faults with it), prints
 `signoff/pending`, and prints its wall time and the CPU time of everything it ran.
+
+The last run on a clean clone took 3602 s on 8 cores and 283.7 CPU minutes (245
+tests passed; the spec check took 3015 s and the three faults 436 s, each fault
+caught). Its spec check failed on one row that was not yet listed, `train_short` at
+fast, which now stands in `signoff/pending` (`doc/notes/logic.md`); the run was not
+repeated after that change. The CPU is over the 200 CPU minutes that a 2-core
+machine would fit in 100 minutes, which is listed as `ci_cpu`.
