@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gustrel import cdr, channel, characterise, measure, pda, pulse, training  # noqa: E402
-from gustrel.lanedeck import BIT_COUNT, PI_STEPS, UI, LaneCodes, lane_deck, lane_stop  # noqa: E402
+from gustrel.lanedeck import BIT_COUNT, PI_STEPS, SAMPLERS, UI, LaneCodes, lane_deck, lane_stop  # noqa: E402
 from gustrel.laneeval import evaluate  # noqa: E402
 from gustrel.measure import MeasurementError  # noqa: E402
 from gustrel.prbs import prbs7  # noqa: E402
@@ -50,7 +50,7 @@ def trained(path, folder, which):
     show(f"train_{which}_us", float(result["train_us"]) if locked else TRAINING_LIMIT_US)
     show(f"eq_code_{which}", int(result["eq_code"]))
     show(f"pi_code_{which}", int(result["pi_code"]))
-    for name, value in zip(("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"), result["trims"]):
+    for name, value in zip(SAMPLERS, result["trims"]):
         show(f"trim_{name}_{which}", int(value))
     show(f"cal_fail_{which}", int(result["cal_fail"]))
     show(f"training_{which}_cpu_s", float(result["cpu_s"]))

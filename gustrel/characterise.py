@@ -11,6 +11,7 @@ import numpy as np
 from scipy import optimize
 
 from gustrel import measure
+from gustrel.lanedeck import transmitter_pwl
 from gustrel.measure import MeasurementError
 from gustrel.spice import BenchError, child_cpu_seconds, header_lines, run_ngspice, setting, write_spiceinit
 
@@ -188,20 +189,6 @@ def source_wave(bits, times, swing=2 * TX_SWING):
     return np.where(times >= end, previous * (1 - ramp), level)
 
 
-def source_pwl(bits, sign):
-    points = [(0.0, TX_COMMON)]
-    level = TX_COMMON
-    for index, bit in enumerate(bits):
-        target = TX_COMMON + sign * TX_SWING * (1 if bit else -1)
-        start = TX_START + index * UI
-        if target != level:
-            points += [(start, level), (start + TX_EDGE, target)]
-            level = target
-    end = TX_START + len(bits) * UI + IDLE_AFTER
-    points += [(end, level), (end + TX_EDGE, TX_COMMON)]
-    return " ".join(f"{moment:.6e} {value:.4f}" for moment, value in points)
-
-
 def linear_response(frequency, transfer, bits, times):
     """The AC sweep's prediction of the output for the source wave, on a periodic grid of one 1/f0."""
     period = 1.0 / frequency[0]
@@ -265,8 +252,8 @@ def afe_large_signal(folder, vdd, frequency, transfer):
     cuts the transient's CPU by about four.
     """
     stop = TX_START + len(LARGE_SIGNAL_BITS) * UI + 0.3e-9
-    sources = [f"Vsp src_p 0 pwl({source_pwl(LARGE_SIGNAL_BITS, +1)})",
-               f"Vsn src_n 0 pwl({source_pwl(LARGE_SIGNAL_BITS, -1)})"]
+    sources = [f"Vsp src_p 0 pwl({transmitter_pwl(LARGE_SIGNAL_BITS, +1, IDLE_AFTER)})",
+               f"Vsn src_n 0 pwl({transmitter_pwl(LARGE_SIGNAL_BITS, -1, IDLE_AFTER)})"]
     deck = ["* Gustrel AFE at full swing", header_lines()] + front_end_lines(vdd, 0, sources, lumped=True)
     probes = ["v(smp_p)", "v(smp_n)", "v(xafe.vbias)"]
     deck += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes)]

@@ -114,8 +114,12 @@ def clock_sources(vdd):
 
 # transmitter
 
-def transmitter_pwl(bits, sign):
-    """One side's open-circuit voltage: idle at the common mode, then the bits with linear edges."""
+def transmitter_pwl(bits, sign, idle_after=None):
+    """One side's open-circuit voltage: idle at the common mode, then the bits with linear edges.
+
+    With idle_after the far end returns to its common mode that long after the last bit;
+    otherwise it holds the last bit.
+    """
     points = [(0.0, TX_COMMON)]
     present = TX_COMMON
     for index, bit in enumerate(bits):
@@ -126,7 +130,10 @@ def transmitter_pwl(bits, sign):
             points.append((start + TX_EDGE, target))
             present = target
     end = TX_START + len(bits) * UI
-    points.append((end + 1e-9, present))
+    if idle_after is None:
+        points.append((end + 1e-9, present))
+    else:
+        points += [(end + idle_after, present), (end + idle_after + TX_EDGE, TX_COMMON)]
     return " ".join(f"{time:.6e} {value:.4f}" for time, value in points)
 
 

@@ -138,3 +138,13 @@ def test_lane_instance_matches_the_lane_ports(header):
     assert [pins[f"g{bit}"] for bit in range(6)] == [1, 1, 1, 0, 1, 1]
     assert pins["te3_s"] == 1 and all(pins[f"te3_{bit}"] == 1 for bit in range(6))
     assert pins["te0_s"] == 0 and pins["te0_0"] == 1
+
+
+def test_transmitter_returns_to_idle_after_the_pattern():
+    from gustrel.lanedeck import TX_COMMON, TX_EDGE, TX_START, UI, transmitter_pwl
+    held = transmitter_pwl([1, 0, 1], +1).split()
+    idle = transmitter_pwl([1, 0, 1], +1, idle_after=0.4e-9).split()
+    end = TX_START + 3 * UI
+    assert float(held[-2]) == pytest.approx(end + 1e-9) and float(held[-1]) == pytest.approx(TX_COMMON + 0.4)
+    assert float(idle[-4]) == pytest.approx(end + 0.4e-9) and float(idle[-3]) == pytest.approx(TX_COMMON + 0.4)
+    assert float(idle[-2]) == pytest.approx(end + 0.4e-9 + TX_EDGE) and float(idle[-1]) == pytest.approx(TX_COMMON)
