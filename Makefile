@@ -4,7 +4,7 @@ STAMP := build/.python-packages
 REVIEW_BENCHES := dr1_demux_samplers dr2_demux_pair dr34_pi_phases dr5_pi_steps
 CORES ?= 2
 
-.PHONY: all deps tables lane lane-short model logic test rtl-lint rtl-synth rtl-reset signoff review review-corners crossed plots clean
+.PHONY: all deps layout layout-png tables lane lane-short model logic test rtl-lint rtl-synth rtl-reset signoff review review-corners crossed plots clean
 
 all: test
 
@@ -17,13 +17,20 @@ $(STAMP): requirements.txt
 tables:
 	$(PYTHON) sizing/tables.py
 
-lane: deps
+# The AFE's layout is generated, never committed; signoff/afe.toml and signoff/lane.toml read it
+layout: deps
+	$(PYTHON) layout/afe.py build/gds/afe.gds
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/render.py build/gds/afe.gds doc/afe_layout.png
+
+lane: layout
 	$(SIGNOFF) sim signoff/lane.toml lane_long --corner tt
 
-lane-short: deps
+lane-short: layout
 	$(SIGNOFF) sim signoff/lane.toml lane_short --corner tt
 
-model: deps
+model: layout
 	$(SIGNOFF) sim signoff/lane.toml model --corner tt
 
 logic: deps
@@ -41,13 +48,14 @@ rtl-synth:
 rtl-reset:
 	$(PYTHON) rtl/checks.py reset
 
-signoff: deps
+signoff: layout
+	$(SIGNOFF) run signoff/afe.toml
 	$(SIGNOFF) run signoff/lane.toml
 
-review: deps
+review: layout
 	$(SIGNOFF) sim signoff/lane.toml $(REVIEW_BENCHES) --corner tt -j 2 --out build/review
 
-review-corners: deps
+review-corners: layout
 	$(SIGNOFF) sim signoff/lane.toml $(REVIEW_BENCHES) --corner slow,fast -j 2 --out build/review-corners
 
 crossed: deps

@@ -4,10 +4,12 @@
 * AC coupling
 * The top plate faces the amplifier and the bottom plate the pad, where its substrate
 * capacitance only adds to the pad capacitance.
-XCcp ap inp cap_cmim w=26u l=26u               $ 1.0 pF, about 15x the first stage input
-XCcn an inn cap_cmim w=26u l=26u               $ as XCcp
-XRbp ap vbias vss rhigh w=0.5u l=74u b=0 m=1   $ 148 squares, tau above 150 ns with the 1 pF cap
-XRbn an vbias vss rhigh w=0.5u l=74u b=0 m=1   $ as XRbp
+XCcp ap inp cap_cmim w=52u l=13u                $ 1.0 pF, about 15x the first stage input; 13 um tall to fit a half of the drawn block
+XCcn an inn cap_cmim w=52u l=13u                $ as XCcp
+XRbp1 ap rbp vss rhigh w=0.5u l=37u b=0 m=1     $ with XRbp2 148 squares, tau above 150 ns with the 1 pF cap; two 37 um segments lie under the capacitor's width
+XRbp2 rbp vbias vss rhigh w=0.5u l=37u b=0 m=1  $ second segment of XRbp1
+XRbn1 an rbn vss rhigh w=0.5u l=37u b=0 m=1     $ as XRbp1
+XRbn2 rbn vbias vss rhigh w=0.5u l=37u b=0 m=1  $ as XRbp2
 Xreplica vbias vdd vss afe_replica
 
 * calibration mute
@@ -25,19 +27,12 @@ Xctle1 ap an c1p c1n ctle1 vdd vss afe_stage
 
 * CTLE stage 2, middle step (ctle0)
 Xctle2 c1p c1n c2p c2n ctle0 vdd vss afe_stage
-+ units=12 load=10 cross=0.3u wtg=28u cgate=4u wfix=1u lfix=0.5u wseg=0.5u lseg=2.4u   $ 4.8 squares, 5.1 dB step (afe_ac, slow, schematic)
++ units=12 load=10 cross=0.3u wtg=28u cgate=4u wfix=1u lfix=0.5u wseg=0.5u lseg=3.6u   $ 7.2 squares: 4.8 gave 5.1 dB (afe_ac, slow, schematic) before the extracted strips' mid-to-gate coupling shunted it
 
 * VGA stages, smallest step (vga0) shared by both
 Xvga1 c2p c2n v1p v1n vga0 vdd vss afe_stage
-+ units=16 load=14 cross=0.6u wtg=32u cgate=5u wfix=2u lfix=0.5u wseg=1u lseg=0.9u   $ 16 units to drive the last stage, half of the 2.1 dB step
++ units=16 load=14 cross=0.6u wtg=32u cgate=5u wfix=2u lfix=0.5u wseg=1u lseg=1.35u   $ 16 units to drive the last stage; segment 1.5x the schematic's 0.9u, for the extracted coupling as in Xctle2
 Xvga2 v1p v1n outp outn vga0 vdd vss afe_stage
-+ units=20 load=18 cross=0.6u wtg=40u cgate=6u wfix=2u lfix=0.5u wseg=1u lseg=0.6u   $ 20 units for the sampler load, other half of the step
++ units=20 load=18 cross=0.6u wtg=40u cgate=6u wfix=2u lfix=0.5u wseg=1u lseg=0.9u   $ 20 units for the sampler load; segment 1.5x the schematic's 0.6u, as in Xvga1
 
-* estimated wires between stages
-XW1p c1p vss cparasitic c=5f   $ short run to the next stage
-XW1n c1n vss cparasitic c=5f   $ as XW1p
-XW2p c2p vss cparasitic c=5f   $ as XW1p
-XW2n c2n vss cparasitic c=5f   $ as XW1p
-XW3p v1p vss cparasitic c=5f   $ as XW1p
-XW3n v1n vss cparasitic c=5f   $ as XW1p
 .ends afe
