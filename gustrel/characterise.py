@@ -225,7 +225,13 @@ def correlation_lag(times, reference, delayed, window, span=100e-12, resolution=
     lags = np.arange(-span, span + resolution / 2, resolution)
     grid = np.arange(times[window][0], times[window][-1], resolution)
     target = np.interp(grid, times, delayed)
-    scores = [np.dot(np.interp(grid - lag, times, reference), target) for lag in lags]
+    scores = []
+    for lag in lags:
+        shifted = np.interp(grid - lag, times, reference)
+        norm = np.linalg.norm(shifted)
+        if norm <= 0:
+            raise CharacterisationError("the reference wave is flat in the window")
+        scores.append(np.dot(shifted, target) / norm)     # normalised: no pull towards more energy
     best = int(np.argmax(scores))
     if best in (0, len(lags) - 1):
         raise CharacterisationError("the best lag lies at the end of the search span")
@@ -275,13 +281,17 @@ def afe_large_signal(folder, vdd, frequency, transfer):
         source = source_wave(LARGE_SIGNAL_BITS, times)
         linear = linear_response(frequency, transfer[code], LARGE_SIGNAL_BITS, times)
         large = transition_delay(times, source, output, TX_START)
-        small = transition_delay(times, source, linear, TX_START)
         window = times > TX_START + 2 * UI
-        aligned = np.interp(times - correlation_lag(times, linear, output, window), times, linear)
+        # The excess delay is the lag of the actual output behind the AC sweep's prediction
+        # that best matches their shapes. Matching the prediction's own crossings to the
+        # source's does not serve at the highest code: the extracted AFE peaks enough there
+        # (18.5 dB at tt) to move a crossing of the prediction by more than half a UI.
+        excess = correlation_lag(times, linear, output, window)
+        aligned = np.interp(times - excess, times, linear)
         key = str(code)
         result["delay_ps"][key] = large * 1e12
-        result["small_signal_delay_ps"][key] = small * 1e12
-        result["excess_delay_ps"][key] = (large - small) * 1e12
+        result["small_signal_delay_ps"][key] = (large - excess) * 1e12
+        result["excess_delay_ps"][key] = excess * 1e12
         level = tanh_level(aligned[window], output[window])
         result["compression"]["tanh_level_mv"][key] = level * 1e3
         fit_error = level * np.tanh(aligned[window] / level) - output[window]

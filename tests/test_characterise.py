@@ -491,3 +491,21 @@ def test_register_outputs_follow_the_gray_code():
     assert outputs["iwb5"] == 0.0 and outputs["iw5"] == 1.2
     assert outputs["isa"] == 0.0 and outputs["isb"] == 1.2 and outputs["isbb"] == 0.0
     assert outputs["qsb"] == 0.0 and outputs["qsab"] == 1.2 and outputs["qsa"] == 0.0
+
+
+def test_correlation_lag_sign_and_size():
+    times = np.arange(0, 4e-9, 1e-12)
+    wave = np.sin(2 * np.pi * 0.8e9 * times) + 0.5 * np.sin(2 * np.pi * 1.9e9 * times)
+    later = np.interp(times - 37e-12, times, wave)
+    window = (times > 1e-9) & (times < 3.5e-9)
+    assert ch.correlation_lag(times, wave, later, window) == pytest.approx(37e-12, abs=1e-12)
+    assert ch.correlation_lag(times, later, wave, window) == pytest.approx(-37e-12, abs=1e-12)
+
+
+def test_correlation_lag_fails_at_the_end_of_its_span():
+    times = np.arange(0, 4e-9, 1e-12)
+    wave = np.sin(2 * np.pi * 0.3e9 * times)
+    later = np.interp(times - 150e-12, times, wave)
+    window = (times > 1e-9) & (times < 3.5e-9)
+    with pytest.raises(ch.CharacterisationError):
+        ch.correlation_lag(times, wave, later, window)
