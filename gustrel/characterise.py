@@ -203,15 +203,16 @@ def linear_response(frequency, transfer, bits, times):
     return np.interp(times, grid, wave)
 
 
-def transition_delay(times, reference, delayed, start, level=0.0):
-    """Mean delay of each reference crossing to the delayed wave's nearest crossing the same way, within half a UI."""
+def transition_delay(times, reference, delayed, start, level=0.0, expected=0.0):
+    """Mean delay of each reference crossing to the delayed wave's nearest crossing the same
+    way, within half a UI of the expected delay."""
     differences = []
     for rising in (True, False):
         first = measure.crossings(times, reference, level, rising)
         second = measure.crossings(times, delayed, level, rising)
         first = first[(first > start) & (first < times[-1] - UI)]
         for moment in first:
-            near = second[np.abs(second - moment) < UI / 2]
+            near = second[np.abs(second - moment - expected) < UI / 2]
             if len(near) == 0:
                 raise CharacterisationError(f"no crossing near the reference crossing at {moment * 1e9:.3f} ns")
             differences.append(near[np.argmin(np.abs(near - moment))] - moment)
@@ -220,9 +221,10 @@ def transition_delay(times, reference, delayed, start, level=0.0):
     return float(np.mean(differences))
 
 
-def correlation_lag(times, reference, delayed, window, span=100e-12, resolution=0.5e-12):
-    """Lag of the delayed wave behind the reference that best matches their shapes in the window."""
-    lags = np.arange(-span, span + resolution / 2, resolution)
+def correlation_lag(times, reference, delayed, window, span=100e-12, resolution=0.5e-12, centre=0.0):
+    """Lag of the delayed wave behind the reference that best matches their shapes in the
+    window, searched over centre +- span."""
+    lags = centre + np.arange(-span, span + resolution / 2, resolution)
     grid = np.arange(times[window][0], times[window][-1], resolution)
     target = np.interp(grid, times, delayed)
     scores = []
@@ -280,8 +282,11 @@ def afe_large_signal(folder, vdd, frequency, transfer):
                            "vbias": table["v(xafe.vbias)"]}, 0.1e-9, TX_START, f"AFE at code {code}")
         source = source_wave(LARGE_SIGNAL_BITS, times)
         linear = linear_response(frequency, transfer[code], LARGE_SIGNAL_BITS, times)
-        large = transition_delay(times, source, output, TX_START)
         window = times > TX_START + 2 * UI
+        # The AFE's delay may pass half a UI at the slow corner, so each crossing is matched
+        # around the delay that best aligns the output with the source (0 to 1 UI).
+        coarse = correlation_lag(times, source, output, window, span=UI / 2, resolution=1e-12, centre=UI / 2)
+        large = transition_delay(times, source, output, TX_START, expected=coarse)
         # The excess delay is the lag of the actual output behind the AC sweep's prediction
         # that best matches their shapes. Matching the prediction's own crossings to the
         # source's does not serve at the highest code: the extracted AFE peaks enough there

@@ -509,3 +509,15 @@ def test_correlation_lag_fails_at_the_end_of_its_span():
     window = (times > 1e-9) & (times < 3.5e-9)
     with pytest.raises(ch.CharacterisationError):
         ch.correlation_lag(times, wave, later, window)
+
+
+def test_transition_delay_beyond_half_a_ui_around_the_expected_delay():
+    times = np.arange(0, 3e-9, 1e-12)
+    reference = np.sign(np.sin(2 * np.pi * 0.4e9 * times + 0.3))
+    later = np.interp(times - 230e-12, times, reference)
+    window = times > 0.5e-9
+    coarse = ch.correlation_lag(times, reference, later, window, span=ch.UI / 2, resolution=1e-12, centre=ch.UI / 2)
+    assert coarse == pytest.approx(230e-12, abs=5e-12)
+    assert ch.transition_delay(times, reference, later, 0.5e-9, expected=coarse) == pytest.approx(230e-12, abs=1e-12)
+    with pytest.raises(ch.CharacterisationError):
+        ch.transition_delay(times, reference, later, 0.5e-9)
