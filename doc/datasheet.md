@@ -38,7 +38,7 @@ and compared, with the devices silent in transient.
 | Cell | Ports | Function |
 |---|---|---|
 | `rx_term` | `padp padn vdd vss` | 2 x 50 ohm rppd to a centre tap on 3 pF cmim, ESD diodes, pad metal; 200 fF per side |
-| `afe` | `inp inn outp outn ctle0 ctle1 vga0 vdd vss` | 1 pF AC coupling biased through rhigh, two CTLE and two VGA inverter stages with switched active-inductor loads |
+| `afe` | `inp inn outp outn ctle0 ctle1 vga0 cal vdd vss` | 1 pF AC coupling biased through rhigh, calibration mute, two CTLE and two VGA inverter stages with switched active-inductor loads; drawn, 182.9 x 38.8 um (7,070 um2, signoff's `afe.area_um2`) |
 | `sampler` | `inp inn clk cal t0..t5 tsign ib vcm q qb vdd vss` | calibration switches, StrongARM on the rising clock edge, output latch, sign + 6 bit current trim DAC |
 | `pi` | `ckip ckin ckqp ckqn g0..g5 ph0..ph7 dk0..dk7 vdd vss` | clock receivers, Gray register, decoder, weight registers, four 16-slice mixers, eight blenders, sampler and demux buffers |
 | `demux` | `d0..d3 dk0..dk7 rstb rsync drstb dout0..dout15 clk200 clk100 vdd vss` | two-step retiming, four 1:4 TSPC shift-and-load rows, dividers to 100 MHz, reset synchroniser with relaunch on `dk4` |
@@ -51,8 +51,8 @@ raises the threshold by about N steps.
 
 | Block figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| AFE boost, code 0 / code 7 | 1.08 / 17.86 dB | -1.01 / 14.22 dB | 1.83 / 18.07 dB | afe_ac |
-| AFE power (4 stages and replica) | 5.80 mW | 3.56 mW | 10.93 mW | afe_ac |
+| AFE boost, code 0 / code 7 | 0.74 / 18.46 dB | -1.53 / 13.48 dB | 1.53 / 19.95 dB | afe_ac, extracted AFE |
+| AFE power (4 stages and replica) | 5.80 mW | 3.56 mW | 10.93 mW | afe_ac, extracted AFE |
 | Sampler trim range, mean step | 147 mV, 2.33 mV | 171 mV, 2.96 mV | 98 mV, 1.69 mV | sampler_trim |
 | Sampler clock to q, 40 mV / 400 mV | 418 / 216 ps | 529 / 273 ps | 298 / 164 ps | sampler_trim |
 | `pi` step, INL, phase spacing error | 19.0, 23.6, 5.98 ps | | | dr34_pi_phases |
@@ -61,6 +61,7 @@ raises the threshold by about N steps.
 | Bias output current, vcm | 10.0 uA, 0.603 V | 11.6 uA, 0.570 V | 9.6 uA, 0.637 V | bias_dc |
 | Termination, pad capacitance per side | 99.9 ohm, 200 fF | 108.4 ohm, 217 fF | 92.1 ohm, 182 fF | term_ac |
 
-The block figures come from `signoff sim` of each bench at that corner (schematic).
+The block figures come from `signoff sim` of each bench at that corner: the AFE's from its
+extracted netlist (`layout/afe.py`, doc/notes/afe_layout.md), the others' from schematics.
 The AFE figures at slow, the trim range and the return loss were also produced by
 the CI run above.
