@@ -13,7 +13,7 @@ from gustrel.lanedeck import BIT_COUNT, PI_STEPS, SAMPLERS, UI, LaneCodes, lane_
 from gustrel.laneeval import evaluate  # noqa: E402
 from gustrel.measure import MeasurementError  # noqa: E402
 from gustrel.prbs import prbs7  # noqa: E402
-from gustrel.spice import BenchError, child_cpu_seconds, run_ngspice, setting, write_spiceinit  # noqa: E402
+from gustrel.spice import BenchError, child_cpu_seconds, netlist_source, run_ngspice, setting, write_spiceinit  # noqa: E402
 
 CHANNELS = ("long", "short")
 TRAINING_SEED = 1
@@ -30,7 +30,7 @@ def characterised(folder, vdd, bench):
     corner = setting("SIGNOFF_CORNER")
     before = child_cpu_seconds()
     result = characterise.characterise(folder, vdd, corner)
-    result["run"] = f"benches/lane.py {bench} at {corner} through signoff, schematic"
+    result["run"] = f"benches/lane.py {bench} at {corner} through signoff, {netlist_source()}"
     path = folder / "characterisation.json"
     characterise.save(result, path)
     for name, value in characterise.figures(result).items():

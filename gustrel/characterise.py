@@ -13,7 +13,8 @@ from scipy import optimize
 from gustrel import measure
 from gustrel.lanedeck import transmitter_pwl
 from gustrel.measure import MeasurementError
-from gustrel.spice import BenchError, child_cpu_seconds, header_lines, run_ngspice, setting, write_spiceinit
+from gustrel.spice import (BenchError, child_cpu_seconds, header_lines, netlist_source, run_ngspice, setting,
+                           write_spiceinit)
 
 UI = 312.5e-12
 CLOCK_PERIOD = 4 * UI
@@ -1087,7 +1088,7 @@ def main():
     vdd = float(setting("SIGNOFF_VDD"))
     corner = setting("SIGNOFF_CORNER")
     result = characterise(folder, vdd, corner)
-    result["run"] = f"signoff sim signoff/lane.toml characterise --corner {corner}, schematic"
+    result["run"] = f"signoff sim signoff/lane.toml characterise --corner {corner}, {netlist_source()}"
     save(result, folder / "characterisation.json")
     for name, value in figures(result).items():
         print(f"{name} = {value:.6g}")

@@ -57,5 +57,18 @@ def header_lines():
     return header + "\n" + netlist + "\n"
 
 
+def netlist_source(text=None):
+    """Which cells of the netlist that signoff hands the bench are extracted: 'schematic',
+    or e.g. 'extracted afe, other cells schematic'. signoff heads an extracted cell with
+    '* CELL, extracted by Magic'."""
+    if text is None:
+        text = Path(setting("SIGNOFF_NETLIST")).read_text()
+    extracted = sorted({line[2:].split(",")[0].strip() for line in text.splitlines()
+                        if line.startswith("* ") and line.rstrip().endswith("extracted by Magic")})
+    if not extracted:
+        return "schematic"
+    return "extracted " + ", ".join(extracted) + ", other cells schematic"
+
+
 def supply(name, node, vdd, ramp=0.2e-9):
     return f"V{name} {node} 0 pwl(0 0 {ramp:.3e} {vdd})"

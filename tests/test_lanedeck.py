@@ -148,3 +148,10 @@ def test_transmitter_returns_to_idle_after_the_pattern():
     assert float(held[-2]) == pytest.approx(end + 1e-9) and float(held[-1]) == pytest.approx(TX_COMMON + 0.4)
     assert float(idle[-4]) == pytest.approx(end + 0.4e-9) and float(idle[-3]) == pytest.approx(TX_COMMON + 0.4)
     assert float(idle[-2]) == pytest.approx(end + 0.4e-9 + TX_EDGE) and float(idle[-1]) == pytest.approx(TX_COMMON)
+
+
+def test_netlist_source_names_the_extracted_cells():
+    from gustrel.spice import netlist_source
+    text = "* The cells of bench model\n* afe, extracted by Magic\n.subckt afe a b\n.ends\n* sampler\n.subckt sampler a\n.ends\n"
+    assert netlist_source(text) == "extracted afe, other cells schematic"
+    assert netlist_source("* rx_term\n.subckt rx_term a\n.ends\n") == "schematic"
