@@ -5,6 +5,10 @@ wired by explicit paths. Rule values are from the kit's layout rules (SG13G2 lay
 rules, sections Activ, GatPoly, pSD, Cont, Metal1-5, Via1-4, TopVia1, TopMetal1, MIM,
 Rppd and Rhigh); DRC, LVS and extraction are signoff's.
 
+The stages' sizes are read from the schematic. The few devices outside the stages
+(coupling and replica capacitors, rhigh, mute, replica and code inverters) are drawn at
+the sizes written here, which LVS holds to the schematic's.
+
 Run: python3 layout/afe.py [build/gds/afe.gds]
 """
 import sys
@@ -484,9 +488,10 @@ class AFE(Layout):
     # ---- rails, ring and straps ---------------------------------------------------------
     def rails(self, x0, x1, vdd=True):
         """Centre vss rail with its substrate ties; vdd rails with well ties on both edges,
-        and the nwell of both pmos rows. Metal1 and Metal2 together, 1.8 um wide: the
-        AFE's 3.6 mA (afe_ac, tt, schematic) is 2 mA/um at most, spread over several
-        taps along each rail."""
+        and the nwell of both pmos rows. Each rail is 1.8 um of Metal1 over 1.8 um of
+        Metal2: the AFE draws 4.8 mA at tt and 8.7 mA at fast (afe_boost, extracted),
+        2.4 mA per um of rail width at most if all of it entered at one end
+        (doc/notes/afe_layout.md)."""
         self.rect(METAL1, x0, -U_RAIL, x1, U_RAIL)
         self.rect(METAL2, x0, -U_RAIL, x1, U_RAIL)
         self.cut_array(VIA1, VIA, VIA_PITCH, x0 + 0.3, -0.5, x1 - 0.3, 0.5)

@@ -24,7 +24,7 @@ def main(argv):
     view.load_layer_props(lyp)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1600, 400)
+    view.save_image(png, 1400, 330)
     print(f"wrote {png}")
 
 

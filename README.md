@@ -19,7 +19,8 @@ devices, sized from gm/ID and inverter delay tables generated in ngspice.
  trim DACs, cal switches, CTLE/VGA codes <-- register block and sequencer
 ```
 
-The logic's OpenROAD flow and the AFE layout are not built yet; see "Not built yet".
+The AFE is drawn (`layout/afe.py`), and every lane bench simulates its extracted
+netlist. The logic's OpenROAD flow is not built yet; see "Not built yet".
 
 ## Results
 
@@ -90,7 +91,8 @@ make test
 ```
 
 Both install the Python packages of `requirements.txt` (numpy, scipy,
-scikit-rf, matplotlib, pytest, cocotb) with pip on first use.
+scikit-rf, matplotlib, pytest, cocotb, gdstk) with pip on first use, and `make lane`
+first draws the AFE (`make layout`), whose extracted netlist the lane simulates.
 
 `signoff` is the project's sign-off tool, and the project needs it. It is not part
 of this repository. `make signoff` runs `signoff run signoff/lane.toml`, which runs
@@ -99,7 +101,9 @@ figure to its limit. Only a last line of `SIGNOFF PASS` is signed off. While row
 are still open the last line reads `SIGNOFF OPEN`, and every open row is listed in
 `signoff/pending` with its reason.
 
-Other targets: `make model` and `make logic` (the model and logic benches),
+Other targets: `make layout` (the AFE's GDS in `build/gds/`, generated and never
+committed), `make layout-png` (its picture in `doc/`), `make model` and `make logic`
+(the model and logic benches),
 `make rtl-lint`, `make rtl-synth` and `make rtl-reset` (the logic's lint, Yosys
 synthesis with its cell count and the Icarus reset test), `make review-corners`
 (the review benches at slow and fast) and `make crossed` (the crossed corners).
@@ -163,6 +167,22 @@ rms of input-referred noise and 1 ps rms of random jitter.
 
 The logic bench (`benches/logic.py`, on the recorded tt characterisation in
 `tests/cases/`) runs thirteen self-checking cases, each with its own row.
+
+## The AFE layout
+
+`layout/afe.py` draws the AFE with gdstk, device by device on the kit's layers, and
+wires it by explicit paths; it reads the stages' sizes from `circuits/afe/afe.sp`.
+`signoff/afe.toml` (kind analog) checks it with the kit's KLayout DRC deck and with
+Magic and netgen, and runs the block bench `afe_boost` (the AFE alone with 100 fF per
+output) at tt, slow and fast on the extracted netlist. `signoff/lane.toml` gives the
+AFE its `layout` key, so `afe_ac`, `model`, `lane_long`, `lane_short` and every other
+bench that holds the AFE simulate the extracted block; the other blocks are still
+schematics with estimated wire loads. The floorplan, the failures found while
+drawing and what the extraction changed are in `doc/notes/afe_layout.md`: the
+extracted wiring took 3 dB of boost at code 7 at slow, and the boost segments of the
+last three stages were lengthened by half.
+
+![AFE layout: pads' side at the left, input column, four stages](doc/afe_layout.png)
 
 ## Channels
 

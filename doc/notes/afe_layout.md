@@ -79,8 +79,21 @@ Left open: the code is no longer monotonic. Code 4 (the first stage alone) gives
 0.07 dB at slow. The training searches every code and keeps the table as
 characterised, so the logic does not rely on the order, but a register code that does
 not rise with boost is a fault for a user who sets it by hand. Mending it needs a
-larger first-stage step, that is more gm in the first stage or less load on its
-output.
+first-stage step above the other two together. Attempts on a copy of the project,
+each drawn, extracted and run through `afe_ac` at slow:
+
+| First stage | Step of the first stage (code 4 - code 0) | Code 3 | Code 7 |
+|---|---|---|---|
+| as drawn: 14/12 units, 6 um capacitor, 5 um segment | 6.63 dB | 7.21 dB | 13.48 dB |
+| 18/16 units, 6 um, 5 um | 6.74 dB | 8.14 dB | 14.56 dB |
+| 14/12 units, 4 um, 5 um | 6.50 dB | 6.99 dB | 13.15 dB |
+| 14/12 units, 4 um, 7 um | 6.49 dB | 7.01 dB | 13.15 dB |
+| 14/12 units, 3 um, 8 um | 6.34 dB | 6.93 dB | 12.94 dB |
+
+The first stage's step stays near 6.5 dB whatever its gm, capacitor or segment, so
+the limit lies elsewhere (its input node behind the coupling capacitor, or its
+transmission gate's off capacitance, are the next suspects); shortening the other
+stages' segments instead would bring code 7 back to about 11.2 dB, at the bar.
 
 ## Characterisation that the extracted AFE broke
 
