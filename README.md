@@ -238,14 +238,16 @@ spacing misses 15 ps at three crossings. Each failure stands in `signoff/pending
 
 ## Not built yet
 
-The logic's OpenROAD flow (and with it the slack, routing and energy rows) and the
-AFE layout with its fault are not built. Each stands in `signoff/pending`.
+The logic's OpenROAD flow (and with it the slack, routing and energy rows) is not
+built. It stands in `signoff/pending`. Of the lane, only the AFE is drawn.
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test`, runs `signoff run
-signoff/lane.toml` whole (the review benches and the faults with it), prints
-`signoff/pending`, and prints its wall time and the CPU time of everything it ran.
+`.ci/run` installs what it uses, runs `make test`, draws the AFE (`make layout`),
+runs `signoff run signoff/afe.toml` (DRC, LVS, extraction, the block bench and the
+layout fault) and `signoff run signoff/lane.toml` whole (the review benches and the
+faults with it), prints `signoff/pending`, and prints its wall time and the CPU time
+of everything it ran.
 
 The last run on a clean clone took 3602 s on 8 cores and 283.7 CPU minutes (245
 tests passed; the spec check took 3015 s and the three faults 436 s, each fault
