@@ -105,3 +105,37 @@ extracted AFE peaks enough (18.5 dB at tt) to move a crossing of the prediction 
 Fix (`gustrel/characterise.py`): the excess delay is now the normalised shape lag of
 the output behind the prediction, and the output's crossings are matched around the
 delay that best aligns it with the source, searched from 0 to 1 UI.
+
+## The lane on the extracted AFE: the long channel at fast
+
+Single runs of `signoff sim signoff/lane.toml lane_long` on the extracted AFE (other
+blocks schematic), each with the codes that the logic found on the model of its corner:
+
+| Corner | Equaliser / interpolator code | Errors | Eye at the sampler input | Edge votes early / late |
+|---|---|---|---|---|
+| tt | 2 / 0 | 0 of 164 bits | 203 mV | |
+| slow | 5 / 63 | 0 of 165 bits | 388 mV | |
+| fast | 2 / 60 | 2 of 163 bits | 155 mV | 0 / 24 |
+
+On the schematic the long channel had trained to code 4, 4 and 3. Each stage's step is
+now larger, so at tt and fast the eyes of codes 2 to 7 all pass both ends of the trim
+DAC's reach in the threshold search and tie, and the logic keeps the lowest (DR11,
+pending as `trim_dac_range`). At fast both errors are isolated zeros between ones
+(bits 87 and 181 of the pattern, samplers d0 and d2). Their input reaches -122 mV about
+50 ps before the data clock's mid-rail crossing, but the characterised sampling
+instant (crossing plus 35 ps) reads -76 mV on the way back up, and 75 ps after the
+crossing it is -13 mV; the samplers decide one. The edge samplers vote 24 times late
+and never early at the held code, so the model's interpolator code is later than
+the transistor lane's eye centre for this pulse.
+
+Attempts:
+1. Boost segments of stages two to four 1.5 times the schematic's (as drawn): 2 errors
+   in 163 bits, eye 155 mV, model's eye 147 mV.
+2. 1.25 times, on a copy of the project: the logic again kept code 2 with interpolator
+   code 60, and the lane gave 5 errors in 163 bits with a 116 mV eye (model 107 mV).
+   Not kept.
+
+The fix lies in the training rather than the AFE: a tie-break that does not fall to the
+lowest code when the DAC cannot see the eye's edges, or a wider trim DAC (DR11), and a
+model whose held phase matches the lane's (the edge votes at tt were already 0 / 23 on
+the schematic).
