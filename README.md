@@ -24,54 +24,62 @@ netlist. The logic's OpenROAD flow is not built yet; see "Not built yet".
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone (`signoff run signoff/lane.toml`,
-schematic netlists with estimated wire loads; nothing is extracted yet). Every lane
-ran with the codes that the logic found on the model of its own corner. Rows still
-open are marked pending; their reasons are in `signoff/pending`.
+Figures from one run of `.ci/run` in a clean clone (`signoff run signoff/afe.toml`,
+then `signoff run signoff/lane.toml`). Every bench that holds the AFE simulated its
+netlist extracted from the layout (`layout/afe.py`, capacitance only); the other
+blocks are schematics with estimated wire loads. The Source column says which. Every
+lane ran with the codes that the logic found on the model of its own corner. Rows
+still open are marked pending; their reasons are in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 164 bits | 0 of 165 bits | 0 of 163 bits | lane_long, schematic | met on the schematic; extracted CTLE/VGA pending |
-| PRBS7 errors, short channel (`prbs_short`) | 0 | 0 of 182 bits | | | lane_short, schematic | met |
-| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 426 mV | 331 mV | 175 mV | lane_long, schematic, at the sampling instant | met at slow |
-| Model's eye against the lane (`model_agreement`) | at most 20 % | 10.0 % | 4.3 % | 4.5 % | lane_long, model against schematic | met |
-| Boost at 1.6 GHz, code 0 / code 7 (`boost_min`, `boost_max`) | at most 2 dB / at least 11 dB | | -1.36 / 13.85 dB | | afe_ac with eight real samplers, schematic | met at slow; extraction pending |
-| Trim range (`trim_range`) | at least 48 mV | 156 mV | 235 mV | 115 mV | sampler_trim, schematic | met |
-| Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | 0 | 1 | 0 | sampler_trim, schematic | met |
-| Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | worst 2.70 mV | worst 4.90 mV | worst 2.30 mV | sampler_trim, schematic | met |
-| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.60 ns | 14.94 ns | 14.39 ns | lane_long, schematic, with the gearbox's register cycles | met |
-| Training from reset to lock, long channel (`train_long`) | at most 100 us | 36.2 us | 36.2 us | 35.6 us | model (logic in Icarus on the model) | met |
-| Training from reset to lock, short channel (`train_short`) | at most 100 us | 35.6 us | 35.6 us | no lock (align_fail) | model | pending at fast |
-| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | 1 of 13 fails | | | logic, on the recorded tt characterisation | pending (DR7 centring) |
-| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | 0.357 UIpp | 0.091 UIpp | -0.32 UIpp | model, 2.14 mV rms noise, 1 ps rms random jitter | printed |
-| Lane power with clock buffers (`lane_power`) | stretch | 12.16 mW | 8.58 mW | 18.09 mW | lane_long, schematic | printed |
-| Energy per bit with the logic | at most 15 pJ/bit | 3.8 pJ/bit without the logic | | | lane_long, schematic | pending (no synthesised logic) |
-| Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -23.4 dB | -21.5 dB | -22.6 dB | term_ac, schematic | met |
+| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 164 bits | 0 of 165 bits | 2 of 163 bits | lane_long, extracted AFE | pending at fast (`doc/notes/afe_layout.md`) |
+| PRBS7 errors, short channel (`prbs_short`) | 0 | 0 of 182 bits | | | lane_short, extracted AFE | met |
+| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 203 mV | 388 mV | 155 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
+| Model's eye against the lane (`model_agreement`) | at most 20 % | 10.2 % | 6.2 % | 5.2 % | lane_long, model against the lane with the extracted AFE | met |
+| Boost at 1.6 GHz, code 0 / code 7 (`boost_min`, `boost_max`) | at most 2 dB / at least 11 dB | | -1.53 / 13.48 dB | | afe_ac with eight real samplers, extracted AFE | met |
+| AFE alone, boost at code 7 (`afe_boost_code7`, signoff/afe.toml) | at least 11 dB | 18.65 dB | 13.66 dB | 20.03 dB | afe_boost, extracted AFE | met |
+| AFE DRC and LVS (signoff/afe.toml) | 0 errors, match | 0 errors, match | | | KLayout deck, Magic and netgen | met |
+| Trim range (`trim_range`) | at least 48 mV | 156 mV | 235 mV | 115 mV | sampler_trim, schematic (no AFE) | met |
+| Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | 0 | 1 | 0 | sampler_trim, schematic (no AFE) | met |
+| Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | worst 2.70 mV | worst 4.90 mV | worst 2.30 mV | sampler_trim, schematic (no AFE) | met |
+| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.65 ns | 14.94 ns | 14.46 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
+| Training from reset to lock, long channel (`train_long`) | at most 100 us | 36.9 us | 38.8 us | 38.8 us | model (logic in Icarus on the model of the extracted AFE) | met |
+| Training from reset to lock, short channel (`train_short`) | at most 100 us | 34.3 us | 36.9 us | no lock (align_fail) | model | pending at fast |
+| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | 1 of 13 fails | | | logic, on the recorded tt characterisation (schematic AFE) | pending (DR7 centring) |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | -0.121 UIpp | 0.167 UIpp | -0.015 UIpp | model, 2.14 mV rms noise, 1 ps rms random jitter | printed |
+| Lane power with clock buffers (`lane_power`) | stretch | 11.10 mW | | | lane_long, extracted AFE | printed |
+| Energy per bit with the logic | at most 15 pJ/bit | 3.5 pJ/bit without the logic | | | lane_long, extracted AFE | pending (no synthesised logic) |
+| Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -22.7 dB | -21.0 dB | -22.1 dB | term_ac, schematic | met |
 | Slack and routing of the logic | | | | | logic flow | pending (not built) |
 
 Codes that the logic found on the model, with which the transistor lane then ran
-(CI):
+(CI, extracted AFE):
 
 | Channel | Corner | Equaliser code | Interpolator code | Trims | Training | Model PRBS7 eye | Lane eye |
 |---|---|---|---|---|---|---|---|
-| long | tt | 4 | 61 | -1, and 0 on e2 | 36.2 us | 473 mV | 426 mV |
-| long | slow | 4 | 63 | 0 | 36.2 us | 332 mV | 331 mV |
-| long | fast | 3 | 57 | -2 to 0 | 35.6 us | 207 mV | 175 mV |
-| short | tt | 0 | 61 | -1, and 0 on e2 | 35.6 us | 713 mV | 593 mV |
+| long | tt | 2 | 0 | -1, and 0 on e2 | 36.9 us | 252 mV | 203 mV |
+| long | slow | 5 | 63 | 0 | 38.8 us | 398 mV | 388 mV |
+| long | fast | 2 | 60 | -2 to 0 | 38.8 us | 260 mV | 155 mV |
+| short | tt | 0 | 60 | -1, and 0 on e2 | 34.3 us | 700 mV | 613 mV |
 
 The model PRBS7 eye is the `model` bench's eye over the lane's bits at the model's
 own sampling phase, while `model_agreement` compares the lane with the model at the
-lane's phase. On the long channel at fast the logic kept code 3, because every code
-from 3 up opens wider than the trim DAC reaches and the tie goes to the lower code
-(DR11, pending as `trim_dac_range`). The jitter tolerance falls at fast for the same
-reason: at code 3 the peak-distortion eye is only 46 mV.
+lane's phase. With the extracted AFE each equaliser step is larger, so on the long
+channel at tt and fast every code from 2 up opens wider than the trim DAC reaches in
+the threshold search, and the tie goes to the lowest code (DR11, pending as
+`trim_dac_range`); on the schematic the logic had kept codes 4 and 3 there. At fast
+that code and the held interpolator code leave two isolated zeros undecided
+(`prbs_long`, pending, `doc/notes/afe_layout.md`). The jitter tolerance falls at tt
+and fast for the same reason: at code 2 the peak-distortion eye is 70 mV at tt and
+81 mV at fast.
 
-Power at tt by block (lane_long in CI, schematic): AFE 7.83 mW, eight samplers
-0.39 mW, `pi` 2.62 mW, data demux 0.61 mW, edge demux 0.61 mW (counted as a copy
-of the data demux, see below), bias 0.10 mW; 12.16 mW in all.
+Power at tt by block (lane_long in CI, extracted AFE): AFE 7.04 mW, eight samplers
+0.39 mW, `pi` 2.35 mW, data demux 0.61 mW, edge demux 0.61 mW (counted as a copy
+of the data demux, see below), bias 0.10 mW; 11.10 mW in all.
 
 The eye below is the sampler input of an earlier `signoff sim signoff/lane.toml
-lane_long --corner tt` on the logic's codes (schematic, interpolator code 62, before
+lane_long --corner tt` on the logic's codes (schematic AFE, before it was drawn; interpolator code 62, before
 the interpolator's decoder was shortened; eye 391 mV), folded on the data samplers'
 clock edges with the characterised sampling instant marked.
 
