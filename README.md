@@ -257,9 +257,10 @@ layout fault) and `signoff run signoff/lane.toml` whole (the review benches and 
 faults with it), prints `signoff/pending`, and prints its wall time and the CPU time
 of everything it ran.
 
-The last run on a clean clone took 3602 s on 8 cores and 283.7 CPU minutes (245
-tests passed; the spec check took 3015 s and the three faults 436 s, each fault
-caught). Its spec check failed on one row that was not yet listed, `train_short` at
-fast, which now stands in `signoff/pending` (`doc/notes/logic.md`); the run was not
-repeated after that change. The CPU is over the 200 CPU minutes that a 2-core
+The last run on a clean clone before this record took 3667 s on 8 cores and 279.0
+CPU minutes (253 tests passed; `signoff/afe.toml` signed off with SIGNOFF PASS, its
+layout fault caught; in `signoff/lane.toml` the spec check took 2976 s and the three
+faults 566 s, each fault caught). Its spec check failed on one item that was not open
+for a reason: the pending row `prbs_long_tt`, which holds at tt only and was met
+there, so the row was removed. The CPU is over the 200 CPU minutes that a 2-core
 machine would fit in 100 minutes, which is listed as `ci_cpu`.
