@@ -43,8 +43,6 @@ VMIM = (129, 0)
 
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2), METAL5: (67, 2), TOPMETAL1: (126, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25),
-        TOPMETAL1: (126, 25)}
 
 GRID = 0.005
 CNT = 0.16          # Cnt.a contact size
@@ -77,13 +75,10 @@ class Layout:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
         return (x0, y0, x1, y1)
 
-    def label(self, metal, text, x, y, port=True):
-        """A port: a pin shape and its text on the metal's pin purpose; else text only."""
-        if port:
-            self.rect(PIN[metal], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-            lay = PIN[metal]
-        else:
-            lay = TEXT[metal]
+    def label(self, metal, text, x, y):
+        """A port: a pin shape and its text on the metal's pin purpose."""
+        self.rect(PIN[metal], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        lay = PIN[metal]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=lay[0], texttype=lay[1]))
 
     # ---- cuts -------------------------------------------------------------------------
@@ -246,7 +241,6 @@ U_A = U_NT + 1.1    # track A: a stage's output to the next stage's input
 U_C = U_NT + 1.9    # track C: the code inverter's output (top half only)
 U_NBAR = U_NT + 0.37   # nmos gate bar centre
 U_PBAR = U_PB - 0.37   # pmos gate bar centre
-RAIL_W = 1.8
 RING_U = 18.4       # substrate tie ring, inner edge (outside the coupling caps' plates)
 RING_W = 1.0
 
@@ -387,7 +381,6 @@ class AFE(Layout):
         x_rf = x_rs + p["lseg"] + 0.56
         x_inv = x_rf + p["lfix"] + 1.2
         end = x_inv + mos_width(1) + 1.0
-        halves = {}
         for s in (1, -1):
             h = Half(self, s)
             # gm inverter: gate bar reaches left to the input jumper
@@ -455,7 +448,6 @@ class AFE(Layout):
             h.via(3, 5, x_jl, uc)                               # top plate down to the gate line
             self.via(5, x_jl - 0.21, h.y(uc) - 0.21, x_jl + 0.21, h.y(uc) + 0.21)
             self.rect(TOPMETAL1, x_jl - 0.63, h.y(uc - 0.82), mx0 + 1.0, h.y(uc + 0.82))
-            halves[s] = dict(tn=tn, tp=tp, gn=gn)
             # cross-coupling: this half's cross gate to the other half's nmos drain strap
             xl = x_1 if s > 0 else x_2
             h.bar_via(3, xl, U_NBAR)
