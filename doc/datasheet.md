@@ -2,10 +2,11 @@
 
 Gustrel is one 3.2 GBd NRZ receive lane in IHP SG13G2 1.2 V CMOS, from the pads to
 16-bit words at 200 MHz (and, through the logic's gearbox, 32-bit words at
-100 MHz). Every figure below names the run that made it. All come from schematic
-simulation in ngspice with the PDK's models, with estimated wire loads as
-`cparasitic`. Nothing here comes from an extracted layout or from the model,
-because neither exists yet.
+100 MHz). Every figure below names the run that made it. The AFE is drawn: its
+figures, and every lane figure, come from its netlist extracted from the layout
+(`layout/afe.py`, capacitance only), with the other blocks as schematics with
+estimated wire loads as `cparasitic`. The remaining block figures come from
+schematic simulation in ngspice with the PDK's models.
 
 ## Operating conditions
 
@@ -17,21 +18,22 @@ because neither exists yet.
 
 ## Lane
 
-From `signoff run signoff/lane.toml` in CI on a clean clone (schematic).
+From `signoff run signoff/lane.toml` in CI on a clean clone, extracted AFE (the run
+recorded in README.md).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| PRBS7 errors, long channel | 0 of 164 bits | 0 of 165 bits | 0 of 164 bits |
-| Equaliser code chosen, long channel | 5 | 7 | 4 |
-| Eye height at the sampler input, at the data clock edges | 394 mV | 189 mV | 421 mV |
-| Latency, pad to 32-bit register | 14.56 ns | 14.88 ns | 14.36 ns |
-| Lane power with clock buffers | 12.43 mW | 9.30 mW | 19.19 mW |
-| Energy per bit, lane only | 3.9 pJ | 2.9 pJ | 6.0 pJ |
-| Differential return loss at 1.6 GHz | -23.7 dB | -21.8 dB | -22.9 dB |
+| PRBS7 errors, long channel | 0 of 164 bits | 0 of 165 bits | 2 of 163 bits (pending) |
+| PRBS7 errors, short channel | 0 of 182 bits | | |
+| Equaliser code chosen, long channel | 2 | 5 | 2 |
+| Eye height at the sampler input, long channel, at the sampling instant | 203 mV | 388 mV | 155 mV |
+| Latency, pad to 32-bit register | 14.65 ns | 14.94 ns | 14.46 ns |
+| Lane power with clock buffers | 11.10 mW | 8.51 mW | 17.84 mW |
+| Energy per bit, lane only | 3.5 pJ | 2.7 pJ | 5.6 pJ |
+| Differential return loss at 1.6 GHz (term_ac, schematic; no AFE) | -22.7 dB | -21.0 dB | -22.1 dB |
 
-The short channel has no result yet (see `signoff/pending`). A run of a few hundred
-bits proves no low error rate: each count above is the number of bits simulated
-and compared, with the devices silent in transient.
+A run of a few hundred bits proves no low error rate: each count above is the number
+of bits simulated and compared, with the devices silent in transient.
 
 ## Blocks
 
