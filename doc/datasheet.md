@@ -65,5 +65,6 @@ raises the threshold by about N steps.
 
 The block figures come from `signoff sim` of each bench at that corner: the AFE's from its
 extracted netlist (`layout/afe.py`, doc/notes/afe_layout.md), the others' from schematics.
-The AFE figures at slow, the trim range and the return loss were also produced by
-the CI run above.
+The AFE's figures at slow were also produced by the CI run above. The other block
+figures come from earlier single runs of their benches; CI's own values of the trim
+range (156, 235 and 115 mV) are in README.md.
