@@ -257,10 +257,12 @@ layout fault) and `signoff run signoff/lane.toml` whole (the review benches and 
 faults with it), prints `signoff/pending`, and prints its wall time and the CPU time
 of everything it ran.
 
-The last run on a clean clone before this record took 3667 s on 8 cores and 279.0
-CPU minutes (253 tests passed; `signoff/afe.toml` signed off with SIGNOFF PASS, its
-layout fault caught; in `signoff/lane.toml` the spec check took 2976 s and the three
-faults 566 s, each fault caught). Its spec check failed on one item that was not open
-for a reason: the pending row `prbs_long_tt`, which holds at tt only and was met
-there, so the row was removed. The CPU is over the 200 CPU minutes that a 2-core
-machine would fit in 100 minutes, which is listed as `ci_cpu`.
+The last run on a clean clone (commit dbfab4e, with `../shared` beside it and an
+empty HOME) took 3338 s on 8 cores and 270.7 CPU minutes, and exited 0: 253 tests
+passed, `signoff/afe.toml` ended in SIGNOFF PASS (its layout fault caught), and
+`signoff/lane.toml` in SIGNOFF OPEN, its spec check 34 of 44 items met in 2672 s with
+every miss on `signoff/pending`, and its three faults caught in 512 s. The figures in
+the tables above come from the run before it (3667 s), on the same design; its only
+unlisted miss was a stale pending row, `prbs_long_tt`, since removed. The commits
+after dbfab4e change only the datasheet. The CPU is over the 200 CPU minutes that a
+2-core machine would fit in 100 minutes, which is listed as `ci_cpu`.
