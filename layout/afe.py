@@ -438,11 +438,7 @@ class AFE(Layout):
             # load gate capacitor over the transmission gate: bottom plate to the vss rail
             c = p["cgate"]
             mx0 = x_tg + 1.0
-            self.rect(MIM, mx0, h.y(0.6), mx0 + c, h.y(0.6 + c))
-            self.rect(METAL5, mx0 - 0.6, h.y(0.0), mx0 + c + 0.6, h.y(1.2 + c))
-            self.cut_array(VMIM, 0.42, 1.26, mx0 + 0.9, min(h.y(1.5), h.y(c - 0.3)),
-                           mx0 + c - 0.9, max(h.y(1.5), h.y(c - 0.3)))
-            self.rect(TOPMETAL1, mx0 + 0.48, h.y(1.08), mx0 + c - 0.48, h.y(0.12 + c))
+            self.mim(mx0, min(h.y(0.6), h.y(0.6 + c)), c, c)
             uc = 0.6 + c / 2
             h.via(2, 5, mx0 + c - 0.3, 0.45)                   # bottom plate to the rail's Metal2
             h.via(3, 5, x_jl, uc)                               # top plate down to the gate line
@@ -530,11 +526,7 @@ class AFE(Layout):
         for s in (1, -1):
             h = Half(self, s)
             # coupling capacitor: bottom plate (Metal5) on the pad, top plate to the amplifier
-            self.rect(MIM, cx0, h.y(cy0), cx0 + self.CAP_W, h.y(cy0 + self.CAP_L))
-            self.rect(METAL5, cx0 - 0.6, h.y(cy0 - 0.6), cx0 + self.CAP_W + 0.6, h.y(cy0 + self.CAP_L + 0.6))
-            self.cut_array(VMIM, 0.42, 1.26, cx0 + 0.9, min(h.y(cy0 + 0.9), h.y(cy0 + self.CAP_L - 0.9)),
-                           cx0 + self.CAP_W - 0.9, max(h.y(cy0 + 0.9), h.y(cy0 + self.CAP_L - 0.9)))
-            self.rect(TOPMETAL1, cx0 + 0.48, h.y(cy0 + 0.48), cx0 + self.CAP_W - 0.48, h.y(cy0 + self.CAP_L - 0.48))
+            self.mim(cx0, min(h.y(cy0), h.y(cy0 + self.CAP_L)), self.CAP_W, self.CAP_L)
             self.label(METAL5, "inp" if s > 0 else "inn", cx0 + 1.0, h.y(cy0 + self.CAP_L / 2))
             # top plate over to the ap / an line
             ui = cy0 + self.CAP_L / 2
@@ -603,10 +595,7 @@ class AFE(Layout):
         self.label(METAL3, "cal", x_cal, RING_U + RING_W - 0.3)
         # replica decoupling capacitor over the bottom half of the column
         mx0, c = 59.5, self.REP_CAP
-        self.rect(MIM, mx0, -0.6, mx0 + c, -0.6 - c)
-        self.rect(METAL5, mx0 - 0.6, 0.0, mx0 + c + 0.6, -1.2 - c)
-        self.cut_array(VMIM, 0.42, 1.26, mx0 + 0.9, -0.6 - c + 0.9, mx0 + c - 0.9, -1.5)
-        self.rect(TOPMETAL1, mx0 + 0.48, -1.08, mx0 + c - 0.48, -0.12 - c)
+        self.mim(mx0, -0.6 - c, c, c)
         b.via(2, 5, mx0 + c - 0.3, 0.45)
         uc = 0.6 + c / 2
         b.via(3, 5, x_rep, uc)
