@@ -264,5 +264,7 @@ passed, `signoff/afe.toml` ended in SIGNOFF PASS (its layout fault caught), and
 every miss on `signoff/pending`, and its three faults caught in 512 s. The figures in
 the tables above come from the run before it (3667 s), on the same design; its only
 unlisted miss was a stale pending row, `prbs_long_tt`, since removed. The commits
-after dbfab4e change only the datasheet. The CPU is over the 200 CPU minutes that a
+after dbfab4e change the datasheet, and in
+layout/afe.py fold three inline MIM drawings into its `mim` helper (the GDS's shapes and
+labels compared equal, and `signoff run signoff/afe.toml` passed again). The CPU is over the 200 CPU minutes that a
 2-core machine would fit in 100 minutes, which is listed as `ci_cpu`.
