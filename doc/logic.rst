@@ -58,6 +58,17 @@ path, both with 16 fractional bits. With the vote ``v``, every cycle adds
 The change of phase is clamped to one code step a cycle, so the Gray code changes
 in one bit at most. The code wraps from 63 to 0.
 
+To meet timing at the slow corner the RTL does not add and then clamp. The
+proportional term is exactly ``v * 2^(16-kp)``, so each clamp is decided by comparing
+the vote with a limit shifted down from the registers, and the clamped results
+(phase plus or minus one step, and the residue below) are summed from the
+registers in parallel. Only the unclamped phase needs an adder after the vote.
+``tests/test_cdr_equivalence.py`` runs the module against
+``tests/cases/gustrel_cdr_reference.sv``, the same filter written plainly, for
+300,000 cycles of random words, gains and controls in Verilator, and requires every
+output and filter register to agree in every cycle. A planted off-by-one in the
+lower clamp (``tests/cases/cdr_low_clamp_edge.patch``) must make them differ.
+
 ======================  =====  =====  ==========================================
 Gains                   kp     ki     Used in
 ======================  =====  =====  ==========================================

@@ -66,13 +66,25 @@ module gustrel_cdr #(
     assign flat_mismatch[k+1] = flat[k+1] && (edge_i[k] != data_i[k]);
   end
 
+  // Balanced adder tree, shallower than a chain of increments
   function automatic logic [5:0] count_ones(input logic [31:0] bits);
-    logic [5:0] count;
-    count = '0;
-    for (int i = 0; i < 32; i++) begin
-      count = count + 6'(bits[i]);
+    logic [1:0] pairs [16];
+    logic [2:0] quads [8];
+    logic [3:0] octets [4];
+    logic [4:0] halves [2];
+    for (int i = 0; i < 16; i++) begin
+      pairs[i] = 2'(bits[2*i]) + 2'(bits[2*i+1]);
     end
-    return count;
+    for (int i = 0; i < 8; i++) begin
+      quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
+    end
+    for (int i = 0; i < 4; i++) begin
+      octets[i] = 4'(quads[2*i]) + 4'(quads[2*i+1]);
+    end
+    for (int i = 0; i < 2; i++) begin
+      halves[i] = 5'(octets[2*i]) + 5'(octets[2*i+1]);
+    end
+    return 6'(halves[0]) + 6'(halves[1]);
   endfunction
 
   logic [5:0] early_count, late_count;
@@ -85,7 +97,7 @@ module gustrel_cdr #(
   // Loop filter
   logic [PhaseWidth-1:0] phase_q, phase_d;
   logic signed [AccWidth-1:0] integ_q, integ_d;
-  logic signed [AccWidth-1:0] vote_scaled, proportional, integ_step, delta, delta_raw;
+  logic signed [AccWidth-1:0] vote_scaled, proportional, integ_step;
   logic [3:0] kp, ki;
 
   assign kp           = track_i ? kp_track_i : kp_acquire_i;
@@ -93,24 +105,36 @@ module gustrel_cdr #(
   assign vote_scaled  = AccWidth'(vote) <<< Frac;
   assign proportional = vote_scaled >>> kp;
   assign integ_step   = vote_scaled >>> ki;
-  assign delta_raw    = proportional + integ_q;
+
+  // Clamps against limits taken from the registers
+  // The clamp of delta_raw = proportional + integ_q at one step is decided on
+  // the vote itself: proportional is exactly vote * 2^(16-kp), so it exceeds a
+  // limit L exactly when the vote exceeds L >>> (16-kp), and it falls below L
+  // exactly when the vote is at most (L-1) >>> (16-kp). The limits come from
+  // registers, and the phase and residue take ready-made sums for the clamped
+  // cases. integ_q stays within one step and residue_q within 128 steps, so none
+  // of these sums wraps.
+  logic signed [AccWidth-1:0] up_limit, down_limit, vote_wide;
+  logic [4:0] kp_room, ki_room;
+  logic [PhaseWidth-1:0] phase_up, phase_down, phase_integ;
+  logic delta_high, delta_low, integ_high, integ_low;
+
+  assign up_limit    = OneStep - integ_q;
+  assign down_limit  = -OneStep - integ_q;
+  assign kp_room     = 5'd16 - 5'(kp);
+  assign ki_room     = 5'd16 - 5'(ki);
+  assign vote_wide   = AccWidth'(vote);
+  assign delta_high  = vote_wide > (up_limit >>> kp_room);
+  assign delta_low   = vote_wide <= ((down_limit - 1) >>> kp_room);
+  assign integ_high  = vote_wide > (up_limit >>> ki_room);
+  assign integ_low   = vote_wide <= ((down_limit - 1) >>> ki_room);
+  assign phase_up    = phase_q + PhaseWidth'(OneStep);
+  assign phase_down  = phase_q - PhaseWidth'(OneStep);
+  assign phase_integ = phase_q + PhaseWidth'(integ_q);
 
   always_comb begin
-    delta = delta_raw;
-    if (delta_raw > OneStep) begin
-      delta = OneStep;
-    end else if (delta_raw < -OneStep) begin
-      delta = -OneStep;
-    end
-
-    integ_d = integ_q + integ_step;
-    if (integ_d > OneStep) begin
-      integ_d = OneStep;
-    end else if (integ_d < -OneStep) begin
-      integ_d = -OneStep;
-    end
-
-    phase_d = phase_q + PhaseWidth'(delta);
+    integ_d = integ_high ? OneStep : integ_low ? -OneStep : integ_q + integ_step;
+    phase_d = delta_high ? phase_up : delta_low ? phase_down : phase_integ + PhaseWidth'(proportional);
     if (override_i) begin
       phase_d = {override_code_i, 1'b1, (Frac-1)'(0)};
       integ_d = '0;
@@ -152,20 +176,40 @@ module gustrel_cdr #(
   logic        residue_bad_q, residue_bad_d;
   logic        locked_q, locked_d, misaligned_q, misaligned_d;
   logic        window_end;
-  logic [11:0] vote_magnitude;
-  logic [15:0] vote_balance;
   logic        window_done_q;
 
   assign window_end   = window_q == 6'd63;
   // Residue of the phase once the integral path's own ramp is taken out
-  assign residue_d    = residue_q + delta - integ_q;
-  assign residue_bad_d = residue_bad_q || (residue_d > TwoSteps) || (residue_d < -TwoSteps);
+  // residue_q + delta - integ_q, with the clamped cases summed from registers
+  // and the free case reduced to residue_q + proportional
+  logic signed [AccWidth-1:0] residue_up, residue_down, residue_high, residue_low;
+  logic residue_out;
+
+  assign residue_up   = residue_q - integ_q + OneStep;
+  assign residue_down = residue_q - integ_q - OneStep;
+  assign residue_high = TwoSteps - residue_q;
+  assign residue_low  = -TwoSteps - residue_q;
+  assign residue_d    = delta_high ? residue_up : delta_low ? residue_down : residue_q + proportional;
+  assign residue_out  = delta_high ? (residue_up > TwoSteps) || (residue_up < -TwoSteps) :
+                        delta_low  ? (residue_down > TwoSteps) || (residue_down < -TwoSteps) :
+                                     (vote_wide > (residue_high >>> kp_room)) ||
+                                     (vote_wide <= ((residue_low - 1) >>> kp_room));
+  assign residue_bad_d = residue_bad_q || residue_out;
   assign vote_sum_d   = vote_sum_q + 12'(vote);
   assign vote_total_d = vote_total_q + 12'(early_count) + 12'(late_count);
   assign flat_total_d = flat_total_q + 12'(count_ones(flat));
   assign flat_bad_d   = flat_bad_q + 12'(count_ones(flat_mismatch));
-  assign vote_magnitude = vote_sum_d[11] ? 12'(-vote_sum_d) : 12'(vote_sum_d);
-  assign vote_balance   = {4'd0, vote_magnitude};
+
+  // Balance, 4 |vote_sum_d| <= vote_total_d, as two signed sums whose register
+  // parts are formed ahead of the vote
+  logic signed [15:0] balance_up_base, balance_down_base, balance_up, balance_down;
+  logic balanced;
+
+  assign balance_up_base   = 16'(vote_sum_q) * 16'sd4 - 16'(vote_total_q);
+  assign balance_down_base = -(16'(vote_sum_q) * 16'sd4) - 16'(vote_total_q);
+  assign balance_up        = balance_up_base + 16'(vote) * 16'sd4 - 16'(early_count) - 16'(late_count);
+  assign balance_down      = balance_down_base - 16'(vote) * 16'sd4 - 16'(early_count) - 16'(late_count);
+  assign balanced          = (balance_up <= 0) && (balance_down <= 0);
 
   // A window needs 32 votes, so a line without transitions never locks
   always_comb begin
@@ -175,8 +219,7 @@ module gustrel_cdr #(
       locked_d     = 1'b0;
       misaligned_d = 1'b0;
     end else if (window_end) begin
-      locked_d     = !residue_bad_d && (vote_total_d >= 12'd32) &&
-                     ((vote_balance << 2) <= 16'(vote_total_d));
+      locked_d     = !residue_bad_d && (vote_total_d >= 12'd32) && balanced;
       misaligned_d = (16'(flat_bad_d) << 3) > (16'(flat_total_d) * 16'd3);
     end
   end

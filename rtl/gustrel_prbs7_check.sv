@@ -35,24 +35,27 @@ module gustrel_prbs7_check (
   logic        synced_q, synced_d;
   logic        inverted_q, inverted_d;
   logic [6:0]  history_q, history_d;
-  logic [6:0]  state_q, state_d;
+  logic [6:0]  state_d;
   logic [5:0]  run_q, run_d;
   logic [2:0]  invert_run_q, invert_run_d;
 
   logic [32:0] received;
   logic [38:0] generated;
+  logic [31:0] expected_q;
   logic [31:0] self_mismatch, gen_mismatch;
   logic [5:0]  ones, error_count;
   logic        ones_ok;
 
   // Predictions from received and generated bits
+  // The generator runs one word ahead into expected_q, which keeps its XOR
+  // chain out of the CDR's path.
   assign received[6:0]  = history_q;
   assign received[32:7] = word_i[25:0];
-  assign generated[6:0] = state_q;
+  assign generated[6:0] = state_d;
   for (genvar i = 0; i < 32; i++) begin : gen_predict
     assign self_mismatch[i]   = word_i[i] ^ received[i] ^ received[i+1];
     assign generated[i+7]     = generated[i] ^ generated[i+1];
-    assign gen_mismatch[i]    = word_i[i] ^ generated[i+7];
+    assign gen_mismatch[i]    = word_i[i] ^ expected_q[i];
   end
 
   assign ones        = popcount(word_i);
@@ -64,7 +67,7 @@ module gustrel_prbs7_check (
     synced_d     = synced_q;
     inverted_d   = inverted_q;
     history_d    = word_i[31:25];
-    state_d      = generated[38:32];
+    state_d      = expected_q[31:25];
     run_d        = run_q;
     invert_run_d = invert_run_q;
 
@@ -109,14 +112,14 @@ module gustrel_prbs7_check (
       synced_q     <= 1'b0;
       inverted_q   <= 1'b0;
       history_q    <= '0;
-      state_q      <= '0;
+      expected_q   <= '0;
       run_q        <= '0;
       invert_run_q <= '0;
     end else begin
       synced_q     <= synced_d;
       inverted_q   <= inverted_d;
       history_q    <= history_d;
-      state_q      <= state_d;
+      expected_q   <= generated[38:7];
       run_q        <= run_d;
       invert_run_q <= invert_run_d;
     end
@@ -124,7 +127,7 @@ module gustrel_prbs7_check (
 
   assign synced_o   = synced_q;
   assign inverted_o = inverted_q;
-  assign expected_o = generated[38:7];
+  assign expected_o = expected_q;
   assign mismatch_o = synced_q ? gen_mismatch : self_mismatch;
   assign word_ok_o  = synced_q && ones_ok && (gen_mismatch == '0);
 

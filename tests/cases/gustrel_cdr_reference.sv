@@ -1,0 +1,227 @@
+// Reference form of gustrel_cdr: the loop filter and lock check written plainly,
+// for the co-simulation in tests/test_cdr_equivalence.py
+// Bang-bang CDR onto the interpolator code
+//
+// Early and late votes are taken only on symmetric transitions (0011 and 1100
+// around the edge sample) and summed over the word. A proportional-integral
+// filter with Kp and Ki as right shifts moves a fractional phase, and the step
+// per cycle is clamped to one code, so the Gray output changes one bit at a
+// time. Lock is judged by the loop itself over 64-cycle windows: the phase,
+// less the ramp that the integrator predicts, stays within two steps, and
+// early and late votes balance.
+module gustrel_cdr_reference #(
+  parameter int unsigned Frac = 16
+) (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic [31:0] data_i,
+  input  logic [31:0] edge_i,
+  input  logic [31:0] expected_i,
+  input  logic        use_expected_i,
+  input  logic        enable_i,
+  input  logic        track_i,
+  input  logic [3:0]  kp_acquire_i,
+  input  logic [3:0]  ki_acquire_i,
+  input  logic [3:0]  kp_track_i,
+  input  logic [3:0]  ki_track_i,
+  input  logic        override_i,
+  input  logic [5:0]  override_code_i,
+  input  logic        restart_i,
+  output logic [5:0]  code_o,
+  output logic [5:0]  gray_o,
+  output logic        window_done_o,
+  output logic        locked_o,
+  output logic        misaligned_o
+);
+
+  localparam int unsigned PhaseWidth = Frac + 6;
+  localparam int unsigned AccWidth   = Frac + 10;
+  localparam logic signed [AccWidth-1:0] OneStep  = AccWidth'(1) <<< Frac;
+  localparam logic signed [AccWidth-1:0] TwoSteps = AccWidth'(2) <<< Frac;
+
+  // Vote bits
+  logic [31:0] decision;
+  logic [32:0] around;
+  logic [29:0] early, late;
+  logic [31:0] flat, flat_mismatch;
+  logic        last_bit_q;
+
+  assign decision = use_expected_i ? expected_i : data_i;
+  assign around   = {decision, last_bit_q};
+
+  // around[k] is decision[k-1]
+  for (genvar k = 0; k < 30; k++) begin : gen_vote
+    logic symmetric;
+    assign symmetric = (around[k] == around[k+1]) && (around[k+2] == around[k+3]) &&
+                       (around[k+1] != around[k+2]);
+    assign early[k]  = symmetric && (edge_i[k] == decision[k]);
+    assign late[k]   = symmetric && (edge_i[k] == decision[k+1]);
+  end
+
+  // Alignment uses the real decisions only
+  logic last_data_q, last_edge_q;
+
+  assign flat[0]          = last_data_q == data_i[0];
+  assign flat_mismatch[0] = flat[0] && (last_edge_q != last_data_q);
+  for (genvar k = 0; k < 31; k++) begin : gen_flat
+    assign flat[k+1]          = data_i[k] == data_i[k+1];
+    assign flat_mismatch[k+1] = flat[k+1] && (edge_i[k] != data_i[k]);
+  end
+
+  function automatic logic [5:0] count_ones(input logic [31:0] bits);
+    logic [5:0] count;
+    count = '0;
+    for (int i = 0; i < 32; i++) begin
+      count = count + 6'(bits[i]);
+    end
+    return count;
+  endfunction
+
+  logic [5:0] early_count, late_count;
+  logic signed [6:0] vote;
+
+  assign early_count = count_ones({2'b0, early});
+  assign late_count  = count_ones({2'b0, late});
+  assign vote        = enable_i ? signed'(7'(early_count) - 7'(late_count)) : '0;
+
+  // Loop filter
+  logic [PhaseWidth-1:0] phase_q, phase_d;
+  logic signed [AccWidth-1:0] integ_q, integ_d;
+  logic signed [AccWidth-1:0] vote_scaled, proportional, integ_step, delta, delta_raw;
+  logic [3:0] kp, ki;
+
+  assign kp           = track_i ? kp_track_i : kp_acquire_i;
+  assign ki           = track_i ? ki_track_i : ki_acquire_i;
+  assign vote_scaled  = AccWidth'(vote) <<< Frac;
+  assign proportional = vote_scaled >>> kp;
+  assign integ_step   = vote_scaled >>> ki;
+  assign delta_raw    = proportional + integ_q;
+
+  always_comb begin
+    delta = delta_raw;
+    if (delta_raw > OneStep) begin
+      delta = OneStep;
+    end else if (delta_raw < -OneStep) begin
+      delta = -OneStep;
+    end
+
+    integ_d = integ_q + integ_step;
+    if (integ_d > OneStep) begin
+      integ_d = OneStep;
+    end else if (integ_d < -OneStep) begin
+      integ_d = -OneStep;
+    end
+
+    phase_d = phase_q + PhaseWidth'(delta);
+    if (override_i) begin
+      phase_d = {override_code_i, 1'b1, (Frac-1)'(0)};
+      integ_d = '0;
+    end else if (!enable_i) begin
+      phase_d = phase_q;
+      integ_d = integ_q;
+    end
+  end
+
+  logic [5:0] gray_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      phase_q     <= '0;
+      integ_q     <= '0;
+      gray_q      <= '0;
+      last_bit_q  <= 1'b0;
+      last_data_q <= 1'b0;
+      last_edge_q <= 1'b0;
+    end else begin
+      phase_q     <= phase_d;
+      integ_q     <= integ_d;
+      gray_q      <= phase_d[PhaseWidth-1 -: 6] ^ (phase_d[PhaseWidth-1 -: 6] >> 1);
+      last_bit_q  <= decision[31];
+      last_data_q <= data_i[31];
+      last_edge_q <= edge_i[31];
+    end
+  end
+
+  assign code_o = phase_q[PhaseWidth-1 -: 6];
+  assign gray_o = gray_q;
+
+  // Lock and alignment windows
+  logic [5:0]  window_q;
+  logic signed [AccWidth-1:0] residue_q, residue_d;
+  logic signed [11:0] vote_sum_q, vote_sum_d;
+  logic [11:0] vote_total_q, vote_total_d;
+  logic [11:0] flat_total_q, flat_total_d, flat_bad_q, flat_bad_d;
+  logic        residue_bad_q, residue_bad_d;
+  logic        locked_q, locked_d, misaligned_q, misaligned_d;
+  logic        window_end;
+  logic [11:0] vote_magnitude;
+  logic [15:0] vote_balance;
+  logic        window_done_q;
+
+  assign window_end   = window_q == 6'd63;
+  // Residue of the phase once the integral path's own ramp is taken out
+  assign residue_d    = residue_q + delta - integ_q;
+  assign residue_bad_d = residue_bad_q || (residue_d > TwoSteps) || (residue_d < -TwoSteps);
+  assign vote_sum_d   = vote_sum_q + 12'(vote);
+  assign vote_total_d = vote_total_q + 12'(early_count) + 12'(late_count);
+  assign flat_total_d = flat_total_q + 12'(count_ones(flat));
+  assign flat_bad_d   = flat_bad_q + 12'(count_ones(flat_mismatch));
+  assign vote_magnitude = vote_sum_d[11] ? 12'(-vote_sum_d) : 12'(vote_sum_d);
+  assign vote_balance   = {4'd0, vote_magnitude};
+
+  // A window needs 32 votes, so a line without transitions never locks
+  always_comb begin
+    locked_d     = locked_q;
+    misaligned_d = misaligned_q;
+    if (restart_i || !enable_i) begin
+      locked_d     = 1'b0;
+      misaligned_d = 1'b0;
+    end else if (window_end) begin
+      locked_d     = !residue_bad_d && (vote_total_d >= 12'd32) &&
+                     ((vote_balance << 2) <= 16'(vote_total_d));
+      misaligned_d = (16'(flat_bad_d) << 3) > (16'(flat_total_d) * 16'd3);
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      window_q      <= '0;
+      residue_q     <= '0;
+      residue_bad_q <= 1'b0;
+      vote_sum_q    <= '0;
+      vote_total_q  <= '0;
+      flat_total_q  <= '0;
+      flat_bad_q    <= '0;
+      locked_q      <= 1'b0;
+      misaligned_q  <= 1'b0;
+      window_done_q <= 1'b0;
+    end else begin
+      locked_q      <= locked_d;
+      misaligned_q  <= misaligned_d;
+      window_done_q <= window_end && enable_i && !restart_i;
+      if (restart_i || !enable_i || window_end) begin
+        window_q      <= (restart_i || !enable_i) ? 6'd0 : window_q + 6'd1;
+        residue_q     <= '0;
+        residue_bad_q <= 1'b0;
+        vote_sum_q    <= '0;
+        vote_total_q  <= '0;
+        flat_total_q  <= '0;
+        flat_bad_q    <= '0;
+      end else begin
+        window_q      <= window_q + 6'd1;
+        residue_q     <= residue_d;
+        residue_bad_q <= residue_bad_d;
+        vote_sum_q    <= vote_sum_d;
+        vote_total_q  <= vote_total_d;
+        flat_total_q  <= flat_total_d;
+        flat_bad_q    <= flat_bad_d;
+      end
+    end
+  end
+
+  // A window that ended just before a restart belongs to the old code
+  assign window_done_o = window_done_q && !restart_i;
+  assign locked_o      = locked_q;
+  assign misaligned_o  = misaligned_q;
+
+endmodule
