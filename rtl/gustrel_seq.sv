@@ -3,11 +3,12 @@
 // After reset we calibrate all eight samplers at once with cal asserted, by a
 // successive approximation of each trim on the majority of 64 decisions, and
 // stop for good if a search ends at a DAC end still one-sided. We then lock the
-// CDR at acquisition gains, check the edge alignment, and for every equaliser
-// code relock and search the upper and lower error-free trim of each data
-// sampler. The code whose narrowest window is widest is kept, the data samplers
-// are centred in their own windows, the edge samplers follow their mean shift,
-// and lock is reported after 64 clean words.
+// CDR at acquisition gains and for every equaliser code relock and search the
+// upper and lower error-free trim of each data sampler, while the edge
+// alignment is judged on windows of clean data. The code whose narrowest window
+// is widest is kept, the data samplers are centred in their own windows, the
+// edge samplers follow their mean shift, and lock is reported after 64 clean
+// words.
 module gustrel_seq (
   input  logic              clk_i,
   input  logic              rst_ni,
@@ -47,6 +48,7 @@ module gustrel_seq (
   localparam int unsigned ProbeWords     = 16;
   localparam int unsigned Probes         = 7;
   localparam int unsigned CleanWords     = 64;
+  localparam int unsigned WindowWords    = 64;
   localparam int unsigned FirstLockLimit = 512;
   localparam int unsigned RelockLimit    = 320;
   localparam int unsigned SyncLimit      = 128;
@@ -84,6 +86,9 @@ module gustrel_seq (
   logic       align_fail_q, align_fail_d;
   logic [3:0] retries_q, retries_d;
   logic [6:0] clean_q, clean_d;
+  logic [6:0] clean_run_q, clean_run_d;
+  logic       window_clean_q, window_clean;
+  logic       aligned_q, aligned_d;
 
   logic [6:0] sar_q [8], sar_d [8];
   logic [6:0] ones_q [8], ones_d [8];
@@ -141,6 +146,14 @@ module gustrel_seq (
     mean_shift = 8'(shift_sum >>> 2);
   end
 
+  // Clean data windows
+  // WindowWords must equal the CDR's lock window. The window that ends at
+  // window_done_i is exactly the last WindowWords words, so a run that long
+  // means that every word of it passed the checker.
+  assign clean_run_d  = !word_ok_i                        ? '0 :
+                        clean_run_q == 7'(WindowWords)    ? clean_run_q : clean_run_q + 7'd1;
+  assign window_clean = window_done_i ? clean_run_q == 7'(WindowWords) : window_clean_q;
+
   // Next state
   always_comb begin
     state_d       = state_q;
@@ -151,6 +164,7 @@ module gustrel_seq (
     restart_d     = 1'b0;
     cal_fail_d    = cal_fail_q;
     align_fail_d  = align_fail_q;
+    aligned_d     = aligned_q;
     retries_d     = retries_q;
     clean_d       = clean_q;
     for (int k = 0; k < 8; k++) begin
@@ -215,19 +229,18 @@ module gustrel_seq (
         timer_d = timer_q;
       end
 
+      // Only an aligned reading on clean data counts at the start code. A misaligned
+      // one is left to the sweep, because an over-equalised code flips half of the
+      // edge samples between equal bits, clean data or not, just as a demux four
+      // bits off does.
       FirstLock: begin
-        // Misalignment counts only on data the checker accepts, so noise is never misaligned
         if ((window_done_i && cdr_locked_i) || timer_q == 10'(FirstLockLimit - 1)) begin
-          if (misaligned_i && synced_i) begin
-            align_fail_d = 1'b1;
-            state_d      = Halt;
-          end else begin
-            state_d       = Relock;
-            code_d        = '0;
-            restart_d     = 1'b1;
-            have_best_d   = 1'b0;
-            code_failed_d = 1'b0;
-          end
+          aligned_d     = aligned_q || (window_clean && !misaligned_i);
+          state_d       = Relock;
+          code_d        = '0;
+          restart_d     = 1'b1;
+          have_best_d   = 1'b0;
+          code_failed_d = 1'b0;
         end
       end
 
@@ -327,12 +340,14 @@ module gustrel_seq (
           trim_d[k+4] = clamp_trim(9'(cal_trim_q[k+4]) + 9'(mean_shift));
         end
         clean_d = '0;
+        // Data lock waits for an aligned reading on clean data
         if (window_done_i && cdr_locked_i) begin
-          if (misaligned_i && synced_i) begin
+          if (misaligned_i && window_clean) begin
             align_fail_d = 1'b1;
             state_d      = Halt;
-          end else begin
-            state_d = DataLock;
+          end else if (aligned_q || window_clean) begin
+            aligned_d = 1'b1;
+            state_d   = DataLock;
           end
         end else if (timer_q == 10'(FinalLimit - 1)) begin
           state_d = FirstLock;
@@ -355,6 +370,19 @@ module gustrel_seq (
       default: state_d = Halt;
     endcase
 
+    // Alignment in the sweep
+    // Codes rise from the least boost, so the first clean window is judged at the
+    // least-boosted code that opens the eye
+    if ((state_q == Relock || state_q == WaitSync || state_q == Probe) &&
+        window_done_i && window_clean && !aligned_q) begin
+      if (misaligned_i) begin
+        align_fail_d = 1'b1;
+        state_d      = Halt;
+      end else begin
+        aligned_d = 1'b1;
+      end
+    end
+
     // Retry from the first lock with calibrated trims
     if (state_d == FirstLock && state_q != FirstLock) begin
       restart_d = 1'b1;
@@ -376,6 +404,7 @@ module gustrel_seq (
       step_d       = 3'd6;
       cal_fail_d   = '0;
       align_fail_d = 1'b0;
+      aligned_d    = 1'b0;
       retries_d    = '0;
       for (int k = 0; k < 8; k++) begin
         sar_d[k]      = 7'd64;
@@ -420,6 +449,19 @@ module gustrel_seq (
       best_code_q   <= best_code_d;
       have_best_q   <= have_best_d;
       code_failed_q <= code_failed_d;
+    end
+  end
+
+  // Clean windows and alignment
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      clean_run_q    <= '0;
+      window_clean_q <= 1'b0;
+      aligned_q      <= 1'b0;
+    end else begin
+      clean_run_q    <= clean_run_d;
+      window_clean_q <= window_clean && !restart_q;
+      aligned_q      <= aligned_d;
     end
   end
 

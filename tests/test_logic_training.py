@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,6 +7,8 @@ import pytest
 from gustrel import training
 from gustrel.characterise import CharacterisationError
 from test_model_pulse import synthetic_characterisation
+
+FAST = Path(__file__).resolve().parent / "cases" / "characterisation_fast.json"
 
 
 def plain(value):
@@ -112,3 +115,15 @@ def test_training_locks_on_the_short_channel(characterisation_path, tmp_path):
     assert result["errors"] == 0 and result["bits_after_lock"] == 32 * 100
     assert result["cal_fail"] == 0 and not result["align_fail"] and not result["inverted"]
     assert len(result["trace"]["pi_code"]) == len(result["trace"]["time_us"]) > 500
+
+
+# Recorded fast characterisation (schematic)
+
+@pytest.mark.parametrize("seed", [1, 3], ids=["closed_eye", "clean_eye"])
+def test_over_equalised_start_code_is_not_read_as_misaligned(tmp_path, seed):
+    # At fast, start code 7 over-equalises the short channel, and half of the edge
+    # samples between equal bits disagree with them as if the demux were four bits
+    # off. The first lock sees the data eye closed with seed 1 and clean with seed 3.
+    result = training.train(FAST, tmp_path, channel="short", seed=seed, max_us=100, after_lock_cycles=100)
+    assert not result["align_fail"] and result["cal_fail"] == 0
+    assert result["locked"] and result["train_us"] < 100 and result["errors"] == 0
