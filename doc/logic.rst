@@ -85,9 +85,16 @@ Alignment
     Wherever ``d(k) = d(k+1)`` (edges 0 to 31, the last one against the next
     word), ``e(k)`` must equal ``d(k)``. A window in which more than 3/8 of those
     checks fail is misaligned. Edge words shifted by the demux disagree about half
-    of the time, and a lane that is only badly equalised stays far below 3/8. The
-    sequencer acts on it only while the checker is synchronised, because a silent
-    line gives noise on every sampler, which disagrees just as often.
+    of the time, and a lane that is only under-equalised stays far below 3/8.
+
+    Other lanes disagree just as often, so the sequencer judges a window only
+    when all 64 of its words passed the checker. A silent line gives noise on
+    every sampler, and a closed eye gives wrong data. An over-equalised code can
+    flip half of the edge samples between equal bits even while the data are
+    clean, as code 7 does on the short channel at fast. A clean aligned reading
+    is therefore taken at any point, but a misaligned one is believed only at the
+    first clean window of the equaliser sweep. The sweep runs upwards from the least boost, so that window lies at
+    the least-boosted code that opens the eye.
 
 Phase detector during the threshold search
     While a data sampler's threshold is scanned, its decisions are wrong by design
@@ -115,17 +122,18 @@ given for every step that waits on the lane.
    the same side is flagged in ``cal_fail``, and the sequencer halts without ever
    reporting lock.
 #. First lock at the start code (register, default 7) and acquisition gains,
-   time-out 512 cycles. At lock or time-out the alignment of the last window is
-   checked, and a lane that is misaligned while the checker is synchronised sets
-   ``align_fail`` and halts. A time-out alone
-   goes on to the search, because the codes are relocked one by one anyway.
+   time-out 512 cycles. At lock or time-out the sequencer goes on to the search,
+   because the codes are relocked one by one anyway. If the last window was clean
+   and aligned, the alignment is settled here.
 #. For each equaliser code from 0 to 7: relock at tracking gains (time-out 320),
    wait for the checker (time-out 128), then search the upper and then the lower
    error-free trim of all four data samplers at once. A time-out scores the code
    as zero. Each search is a binary search of seven probes, and every probe
    discards 6 words after the trim change and then counts 16 words (512 bits, 128
    on every data sampler, which covers all 127 PRBS7 positions on each). A side
-   whose search ends at the DAC end (-63 or 63) is open.
+   whose search ends at the DAC end (-63 or 63) is open. Until the alignment is
+   settled, the first clean window of these steps judges it, and a misaligned one
+   sets ``align_fail`` and halts.
 #. The code whose narrowest window is widest is kept, with ties going to the
    lower code and open sides counted at the DAC end. Each data sampler is centred
    in its own window (rounded up to the next trim) where both sides closed, and
@@ -133,7 +141,9 @@ given for every step that waits on the lane.
    down) is added to the edge trims, because calibration cannot see an AFE offset
    and only the data samplers learn it from their windows.
 #. Final lock at tracking gains (time-out 512) with the alignment check, then 64
-   clean words in a row (time-out 512), and ``lock_o`` is asserted. A time-out in
+   clean words in a row (time-out 512), and ``lock_o`` is asserted. A clean
+   misaligned window sets ``align_fail`` and halts, and the final lock waits for a
+   clean window while the alignment is not settled yet. A time-out in
    either goes back to the first lock with the calibrated trims and counts a
    retry.
 
@@ -246,27 +256,28 @@ of every data window inside the DAC's reach, which the centring checks need.
 Results
 -------
 
-These figures come from ``signoff sim signoff/lane.toml logic`` on the front end
-built from the recorded tt characterisation (schematic), one run of each case.
-CPU is the Icarus and Python time of the case on one core, 456 s in all. One case
-fails; it is written up in ``doc/notes/logic.md``.
+These figures come from ``signoff sim signoff/lane.toml logic`` at commit 9ca8f0b
+on the front end built from the recorded tt characterisation (schematic), one run
+of each case. CPU is the Icarus and Python time of the case on one core, 494 s in
+all, on a machine shared with other jobs. One case fails; it is written up in
+``doc/notes/logic.md``.
 
 ===================  ======  ==========  ==========  =======  =====  ================================
 Case                 Passed  Lock (us)   Errors      Code     CPU s  Other figures
 ===================  ======  ==========  ==========  =======  =====  ================================
-train_long           yes     36.2        0           4        37
-train_short          yes     35.6        0           0        32
-cal_fail             yes     none        0                    6
-ppm_plus             yes     38.2        0           4        43
-ppm_minus            yes     37.5        0           4        39
-scan_ppm             yes     37.5        0           0        34     1.79 steps from the line
-asymmetric_eye       no      33.7        0           1        32     5 steps from the centre
-start_code_zero      yes     33.8        0           4        32
-silent_far_end       yes     none        0                    59
-inverted_data        yes     none        0                    57
-open_side            yes     33.7        0           1        34     d0 kept, 0.68 steps from centre
-afe_offset           yes     35.0        0           4        40     mean shift 14, offset 13.2 steps
-misaligned_edges     yes     none        0                    9
+train_long           yes     36.2        0           4        43
+train_short          yes     35.6        0           0        36
+cal_fail             yes     none        0                    7
+ppm_plus             yes     38.2        0           4        45
+ppm_minus            yes     37.5        0           4        45
+scan_ppm             yes     37.5        0           0        39     1.79 steps from the line
+asymmetric_eye       no      33.7        0           1        37     5 steps from the centre
+start_code_zero      yes     33.8        0           4        41
+silent_far_end       yes     none        0                    62
+inverted_data        yes     none        0                    61
+open_side            yes     33.7        0           1        29     d0 kept, 0.68 steps from centre
+afe_offset           yes     35.0        0           4        33     mean shift 14, offset 13.2 steps
+misaligned_edges     yes     none        0                    16     halted at code 2, 9.84 us
 ===================  ======  ==========  ==========  =======  =====  ================================
 
 Errors are bit errors counted by the logic in the 9600 bits after lock. The

@@ -26,7 +26,7 @@ Icarus 13 does not take `inside`, nor a whole unpacked array in one assignment, 
 
 ## A silent line looked misaligned
 
-With the far end silent, every sampler decides on noise after calibration, so the data and edge words disagree about half of the time. The alignment check read that as misaligned edges and halted the sequencer after 1.7 us with `align_fail` set, which is the wrong flag for swapped or dead pads. The sequencer now acts on a misaligned window only while the checker is synchronised, which noise never is. Edge words that are really shifted still set `align_fail` at the first lock, because the data itself is clean there.
+With the far end silent, every sampler decides on noise after calibration, so the data and edge words disagree about half of the time. The alignment check read that as misaligned edges and halted the sequencer after 1.7 us with `align_fail` set, which is the wrong flag for swapped or dead pads. The sequencer now acts on a misaligned window only while the checker is synchronised, which noise never is. Edge words that are really shifted still set `align_fail` at the first lock, because the data itself is clean there. (The last section replaces this test by a window of clean data.)
 
 ## Phase step at the start of a search
 
@@ -36,18 +36,33 @@ At +100 ppm on the short channel the code dropped by 4 steps in the first 12 cyc
 
 The asymmetric-eye case fails on the tt characterisation. With a 15 mV AFE offset that calibration cannot see and a 40 mV half eye, the noise-free eye is centred at 15.5 mV, which is trim 8.4. An open-loop scan of the front end at the trained codes (1 and 59) finds the error-free trims from -12 to 34, and the logic centred the data samplers at 11 to 13, so its search found the window correctly. The trim DAC of the characterisation is bowed, though: 2.0 mV a step near zero, 1.27 mV between codes 16 and 32 and 2.24 mV above 32 (the characterisation gives 30 mV of superposition error). The middle code of a window is therefore not its middle threshold, here 20 mV against 15.5 mV, about 2.4 average steps. The logic only knows codes. We leave the case failing; the fix belongs to the sampler's DAC (or a linearisation table that the host would have to load from a measurement).
 
+## An over-equalised start code read as a misaligned demux
 
-## A closed eye read as a misaligned demux
+In CI's `model` bench at fast the logic trained on the long channel but halted on `align_fail` at its first lock on the short channel. We repeated it at commit 8ce5049 with `signoff sim signoff/lane.toml model --corner fast` (model of the extracted AFE). The long channel trained in 38.8 us, and the short channel entered the first lock 1.00 us after reset and halted at 2.30 us. The first lock runs at the start code, 7, where the AFE boosts about 18 dB over a 3 dB channel and the model's code-7 pulse swings from +1.83 V to -1.59 V. The checker was synchronised, but at most 25 of the 64 words in each of the two lock windows were clean, and 51 % of the edge samples between equal data bits disagreed with them (384 of 751), against the 3/8 that marks a misaligned demux. The relock window at code 0 had 0 of 1002. These window figures were read by a cocotb monitor of the checker's and the CDR's signals, added to a scratch copy of the training runner and not kept.
 
-In CI's `model` bench at fast the logic trained on the long channel (35.6 us) but
-halted on `align_fail` at its first lock on the short channel, 6.7 us after reset.
-The first lock runs at the start code, 7, and on the short channel at fast the
-model's code-7 pulse swings from +1.83 V to -1.59 V (the AFE boosts 18 dB over a 3
-dB channel), so the eye is closed there. A scan of the front end at code 7 gives
-half of the edge samples between two equal data bits disagreeing with them at every
-interpolator code, the same figure as a demux four bits off, while codes 0 and 4 give
-none. The sequencer takes that window as misaligned and halts. The alignment
-check must not judge a window whose data are not clean (for example only after the
-checker has counted a run of error-free words, or only after CDR lock), and it
-must be rechecked at a code where the eye is open. Not mended yet; `train_short`
-stands in `signoff/pending`.
+A closed eye is only part of it. On the recorded fast characterisation (`tests/cases/characterisation_fast.json`, schematic) the relock windows at codes 6 and 7 had all 64 words clean and still 41 % and 51 % of those edge samples wrong (405 and 507 of 1000). The over-equalised signal crosses zero between equal bits, and the edge samplers see that whatever the data samplers decide. Our first attempt judged the alignment only on windows of clean data and still halted on any misaligned clean window. It trained the CI case, but on the schematic characterisation with seed 3 and at +100 and -100 ppm the first lock found a phase where code 7's data were clean, and training halted again.
+
+What we kept, in `rtl/gustrel_seq.sv` at commit 9ca8f0b:
+
+- A window is judged only when all 64 of its words passed the checker, which is a run of 64 `word_ok` ending with the window. This replaces the test of the checker being synchronised, which noise never passes but a closed eye does.
+- The first lock takes an aligned reading but no misaligned one, and a misaligned reading at the start code is left to the sweep.
+- Until the alignment is settled, the first clean window of the sweep (relock, wait for the checker, search) judges it, and a misaligned one sets `align_fail` and halts. The codes are tried from 0 upwards, so this is the least-boosted code that opens the eye.
+- The final lock halts on a clean misaligned window as before, and it goes on to data lock only once the alignment is settled. Lock is therefore never reported without an aligned reading on clean data. Every time-out is unchanged.
+
+The `model` bench at commit 9ca8f0b (model of the extracted AFE, `signoff sim signoff/lane.toml model --corner C`):
+
+| Corner | Long channel | Short channel | Short channel before |
+|---|---|---|---|
+| tt | 36.9 us, code 2, interpolator 0 | 34.3 us, code 0, interpolator 60 | the same |
+| slow | 38.8 us, code 5, interpolator 63 | 36.9 us, code 0, interpolator 13 | the same |
+| fast | 38.8 us, code 2, interpolator 60 | 34.3 us, code 0, interpolator 58 | halted on `align_fail` at 2.30 us |
+
+"Before" is the sequencer of 8ce5049 run through `gustrel.training.train` on the characterisations of these runs; at tt and slow it gave the same times, codes and trims on both channels, and the long channel at fast is also unchanged. The short channel at fast keeps its calibrated trims (-2, -2, -2 and -1 on the data samplers, -2, -1, 0 and -1 on the edges), and its model PRBS7 eye is 640 mV.
+
+We also ran `gustrel.training.train` directly on both fast characterisations (the extracted one of the run above and the recorded schematic one) with seeds 1 to 5 and with +100 ppm (seed 2) and -100 ppm (seed 3) on the short channel. All 14 runs locked at code 0 without a retry, in 34.3 to 37.5 us. The sequencer of 8ce5049 halted on `align_fail` in 4 of the 7 on the extracted characterisation and in all 7 on the schematic one. With the edge words four bits late (`edge_shift_bits=4`), every one of six runs set `align_fail` and never reported lock: tt long, tt long at +100 ppm, tt short, fast long and short on the extracted characterisation, and fast short on the schematic one. They halted 2.3 to 11.1 us after reset, at codes 0 to 2 of the sweep, where the old sequencer halted at the first lock (1.7 to 2.3 us).
+
+The logic bench (`signoff sim signoff/lane.toml logic` at 9ca8f0b) still passes 12 of its 13 cases, and `asymmetric_eye` fails as before. Against the old sequencer run by `benches/logic.py` on a copy of the tree, every training time, error count, code and figure is the same, except in three cases that never lock. `misaligned_edges` halts at 9.84 us at code 2 instead of 1.66 us at the first lock, because its first lock window began before the checker synchronised (59 of its 64 words clean). `silent_far_end` and `inverted_data` still run out their 101 us without lock, with `inverted` set only for the inverted data, but the final lock now waits out its time-out instead of passing to data lock, so they end in other states (4 retries each, where the inverted case had 3).
+
+`tests/test_logic_training.py` trains the short channel on the recorded fast characterisation with seed 1 (data eye closed at the first lock) and seed 3 (data clean at the first lock) and requires lock without `align_fail`. Both cases fail with the sequencer of 8ce5049 swapped into a copy of the tree and pass at 9ca8f0b.
+
+Two limits remain. A misaligned reading is still believed at the first clean window of the sweep and at the final lock, so a lane whose lowest open code already over-equalises would halt although its demux is aligned. No run showed this. Wherever we followed the windows, the long channel settled its alignment at the first lock (tt, slow and fast), and the short channel at the first lock (slow) or at code 0 (tt and fast). A lane that never gives a clean window never settles its alignment, so it retries from the first lock without `align_fail`, where the old sequencer could flag it at the first lock's time-out on synchronised data.
