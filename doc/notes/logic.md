@@ -59,6 +59,8 @@ The `model` bench at commit 9ca8f0b (model of the extracted AFE, `signoff sim si
 
 "Before" is the sequencer of 8ce5049 run through `gustrel.training.train` on the characterisations of these runs; at tt and slow it gave the same times, codes and trims on both channels, and the long channel at fast is also unchanged. The short channel at fast keeps its calibrated trims (-2, -2, -2 and -1 on the data samplers, -2, -1, 0 and -1 on the edges), and its model PRBS7 eye is 640 mV.
 
+With these codes the transistor lane on the short channel at fast (`signoff sim signoff/lane.toml lane_short --corner fast` at 9ca8f0b, extracted AFE) made 0 errors in 181 bits. Its eye at the sampler input was 572 mV against the model's 661 mV (15.6 %), the latency 14.51 ns and the power 21.18 mW, and the lane's own edge samplers voted 0 early and 25 late at the held interpolator code. The specification holds `prbs_short` at tt only, so this run is for information.
+
 We also ran `gustrel.training.train` directly on both fast characterisations (the extracted one of the run above and the recorded schematic one) with seeds 1 to 5 and with +100 ppm (seed 2) and -100 ppm (seed 3) on the short channel. All 14 runs locked at code 0 without a retry, in 34.3 to 37.5 us. The sequencer of 8ce5049 halted on `align_fail` in 4 of the 7 on the extracted characterisation and in all 7 on the schematic one. With the edge words four bits late (`edge_shift_bits=4`), every one of six runs set `align_fail` and never reported lock: tt long, tt long at +100 ppm, tt short, fast long and short on the extracted characterisation, and fast short on the schematic one. They halted 2.3 to 11.1 us after reset, at codes 0 to 2 of the sweep, where the old sequencer halted at the first lock (1.7 to 2.3 us).
 
 The logic bench (`signoff sim signoff/lane.toml logic` at 9ca8f0b) still passes 12 of its 13 cases, and `asymmetric_eye` fails as before. Against the old sequencer run by `benches/logic.py` on a copy of the tree, every training time, error count, code and figure is the same, except in three cases that never lock. `misaligned_edges` halts at 9.84 us at code 2 instead of 1.66 us at the first lock, because its first lock window began before the checker synchronised (59 of its 64 words clean). `silent_far_end` and `inverted_data` still run out their 101 us without lock, with `inverted` set only for the inverted data, but the final lock now waits out its time-out instead of passing to data lock, so they end in other states (4 retries each, where the inverted case had 3).
