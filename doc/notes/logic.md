@@ -38,7 +38,7 @@ The asymmetric-eye case fails on the tt characterisation. With a 15 mV AFE offse
 
 ## An over-equalised start code read as a misaligned demux
 
-In CI's `model` bench at fast the logic trained on the long channel but halted on `align_fail` at its first lock on the short channel. We repeated it at commit 8ce5049 with `signoff sim signoff/lane.toml model --corner fast` (model of the extracted AFE). The long channel trained in 38.8 us, and the short channel entered the first lock 1.00 us after reset and halted at 2.30 us. The first lock runs at the start code, 7, where the AFE boosts about 18 dB over a 3 dB channel and the model's code-7 pulse swings from +1.83 V to -1.59 V. The checker was synchronised, but at most 25 of the 64 words in each of the two lock windows were clean, and 51 % of the edge samples between equal data bits disagreed with them (384 of 751), against the 3/8 that marks a misaligned demux. The relock window at code 0 had 0 of 1002. These window figures were read by a cocotb monitor of the checker's and the CDR's signals, added to a scratch copy of the training runner and not kept.
+In CI's `model` bench at fast the logic trained on the long channel but halted on `align_fail` at its first lock on the short channel. We repeated it at commit 8ce5049 with `signoff sim signoff/lane.toml model --corner fast` (model of the extracted AFE). The long channel trained in 38.8 us, and the short channel entered the first lock 1.00 us after reset and halted at 2.30 us. The first lock runs at the start code, 7, where the AFE boosts about 18 dB over a 3 dB channel. The model's code-7 pulse on the short channel swings from +1.89 V to -1.82 V on this run's characterisation (`gustrel.pulse.pulse_response` without the coupling), and from +1.83 V to -1.59 V on the recorded schematic one. The checker was synchronised, but at most 25 of the 64 words in each of the two lock windows were clean, and 51 % of the edge samples between equal data bits disagreed with them (384 of 751), against the 3/8 that marks a misaligned demux. The relock window at code 0 had 0 of 1002. These window figures were read by a cocotb monitor of the checker's and the CDR's signals, added to a scratch copy of the training runner and not kept.
 
 A closed eye is only part of it. On the recorded fast characterisation (`tests/cases/characterisation_fast.json`, schematic) the relock windows at codes 6 and 7 had all 64 words clean and still 41 % and 51 % of those edge samples wrong (405 and 507 of 1000). The over-equalised signal crosses zero between equal bits, and the edge samplers see that whatever the data samplers decide. Our first attempt judged the alignment only on windows of clean data and still halted on any misaligned clean window. It trained the CI case, but on the schematic characterisation with seed 3 and at +100 and -100 ppm the first lock found a phase where code 7's data were clean, and training halted again.
 
@@ -63,7 +63,7 @@ With these codes the transistor lane on the short channel at fast (`signoff sim 
 
 We also ran `gustrel.training.train` directly on both fast characterisations (the extracted one of the run above and the recorded schematic one) with seeds 1 to 5 and with +100 ppm (seed 2) and -100 ppm (seed 3) on the short channel. All 14 runs locked at code 0 without a retry, in 34.3 to 37.5 us. The sequencer of 8ce5049 halted on `align_fail` in 4 of the 7 on the extracted characterisation and in all 7 on the schematic one. With the edge words four bits late (`edge_shift_bits=4`), every one of six runs set `align_fail` and never reported lock: tt long, tt long at +100 ppm, tt short, fast long and short on the extracted characterisation, and fast short on the schematic one. They halted 2.3 to 11.1 us after reset, at codes 0 to 2 of the sweep, where the old sequencer halted at the first lock (1.7 to 2.3 us).
 
-The logic bench (`signoff sim signoff/lane.toml logic` at 9ca8f0b) still passes 12 of its 13 cases, and `asymmetric_eye` fails as before. Against the old sequencer run by `benches/logic.py` on a copy of the tree, every training time, error count, code and figure is the same, except in three cases that never lock. `misaligned_edges` halts at 9.84 us at code 2 instead of 1.66 us at the first lock, because its first lock window began before the checker synchronised (59 of its 64 words clean). `silent_far_end` and `inverted_data` still run out their 101 us without lock, with `inverted` set only for the inverted data, but the final lock now waits out its time-out instead of passing to data lock, so they end in other states (4 retries each, where the inverted case had 3).
+The logic bench (`signoff sim signoff/lane.toml logic` at 9ca8f0b) still passes 12 of its 13 cases, and `asymmetric_eye` fails as before. Against the old sequencer run by `benches/logic.py` on a copy of the tree, every training time, error count, code and figure is the same, except in three cases that never lock. `misaligned_edges` halts at 9.84 us at code 2 instead of 1.66 us at the first lock, because its first lock window began before the checker synchronised (only its last 59 words were clean). `silent_far_end` and `inverted_data` still run out their 101 us without lock, with `inverted` set only for the inverted data, but the final lock now waits out its time-out instead of passing to data lock, so they end in other states (4 retries each, where the inverted case had 3).
 
 `tests/test_logic_training.py` trains the short channel on the recorded fast characterisation with seed 1 (data eye closed at the first lock) and seed 3 (data clean at the first lock) and requires lock without `align_fail`. Both cases fail with the sequencer of 8ce5049 swapped into a copy of the tree and pass at 9ca8f0b.
 
