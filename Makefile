@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 STAMP := build/.python-packages
 REVIEW_BENCHES := dr1_demux_samplers dr2_demux_pair dr34_pi_phases dr5_pi_steps
 CORES ?= 2
+LANE_SLOW := build/plots/spec/lane_long/slow
 
 .PHONY: all deps layout layout-png tables lane lane-short model logic test rtl-lint rtl-synth rtl-reset signoff review review-corners crossed plots clean
 
@@ -61,8 +62,16 @@ review-corners: layout
 crossed: deps
 	$(SIGNOFF) run -j $(CORES) sweeps/crossed.toml
 
-plots: deps
-	$(PYTHON) doc/plots.py build/signoff/lane.sim.lane_long/spec/lane_long/tt doc/eye_long_tt.png "Long channel, tt, transistor lane (schematic)"
+plots: deps $(LANE_SLOW)/lane.txt
+	$(PYTHON) -m gustrel.channel plot doc/channel_loss.png
+	$(PYTHON) doc/plots.py eye $(LANE_SLOW) doc/eye_long_slow.png "Long channel, slow corner, transistor lane with the extracted AFE"
+	$(PYTHON) doc/plots.py margin $(LANE_SLOW) doc/margin_scan_long_slow.png "Long channel, slow corner, model"
+	$(PYTHON) doc/plots.py training $(LANE_SLOW) doc/training_long_slow.png "Training on the model, long channel, slow corner"
+
+# The slow run takes 30 to 45 minutes on one core, so it is kept. Remove build/plots to redo it.
+$(LANE_SLOW)/lane.txt:
+	$(MAKE) layout
+	$(SIGNOFF) sim signoff/lane.toml lane_long --corner slow --out build/plots
 
 clean:
 	rm -rf build
