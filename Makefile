@@ -66,7 +66,7 @@ plots: deps $(LANE_SLOW)/lane.txt
 	$(PYTHON) -m gustrel.channel plot doc/channel_loss.png
 	$(PYTHON) doc/plots.py eye $(LANE_SLOW) doc/eye_long_slow.png "Long channel, slow corner, transistor lane with the extracted AFE"
 	$(PYTHON) doc/plots.py margin $(LANE_SLOW) doc/margin_scan_long_slow.png "Long channel, slow corner, model"
-	$(PYTHON) doc/plots.py training $(LANE_SLOW) doc/training_long_slow.png "Training on the model, long channel, slow corner"
+	$(PYTHON) doc/plots.py training $(LANE_SLOW) doc/training_long_slow.png "Training, logic in Icarus on the model, long channel, slow corner"
 
 # The slow run takes 30 to 45 minutes on one core, so it is kept. Remove build/plots to redo it.
 $(LANE_SLOW)/lane.txt:

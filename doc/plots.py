@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 import numpy as np
 
 matplotlib.use("Agg")
@@ -20,6 +21,7 @@ from gustrel.pulse import UNIT_INTERVAL  # noqa: E402
 SETTLE = 20e-9
 SIZE = (5, 3.2)
 DPI = 72
+PI_STEPS = 64
 TRACE_KEYS = ("time_us", "eq_code", "pi_code", "errors", "state")
 
 
@@ -155,22 +157,29 @@ def training(folder, output, title):
     trace = result["trace"]
     time = np.asarray(trace["time_us"], dtype=float)
 
+    # Count the interpolator code on past 63 so that a wrap is drawn as the one step it is
+    code = np.unwrap(np.asarray(trace["pi_code"], dtype=float), period=PI_STEPS)
+    code += PI_STEPS * np.round((result["pi_code"] - code[-1]) / PI_STEPS)
+    series = {"eq_code": np.asarray(trace["eq_code"], dtype=float), "pi_code": code,
+              "errors": np.asarray(trace["errors"], dtype=float)}
+
     figure, axes = axes_for(title, rows=3)
     for row, (key, label) in enumerate([("eq_code", "equaliser\ncode"), ("pi_code", "interpolator\ncode"),
                                         ("errors", "errors\nafter lock")]):
-        axes[row].step(time, np.asarray(trace[key], dtype=float), where="post", lw=0.8)
+        axes[row].step(time, series[key], where="post", lw=0.8)
         axes[row].set_ylabel(label, fontsize=7)
         axes[row].tick_params(labelsize=7)
         axes[row].grid(alpha=0.3)
         if result["locked"]:
             axes[row].axvline(float(result["train_us"]), color="tab:red", lw=0.8, ls="--")
     axes[0].set_ylim(-0.5, 7.5)
-    axes[1].set_ylim(-2, 65)
-    axes[2].set_ylim(bottom=-0.5, top=max(1.5, max(trace["errors"]) * 1.1))
+    axes[1].yaxis.set_major_locator(matplotlib.ticker.MultipleLocator(4))
+    axes[1].yaxis.set_major_formatter(lambda value, _: f"{round(value) % PI_STEPS}")
+    axes[2].set_ylim(bottom=-0.5, top=max(1.5, series["errors"].max() * 1.1))
     axes[2].set_xlabel("time from reset release (us)", fontsize=7)
     lock = f"lock at {result['train_us']:.1f} us" if result["locked"] else "no lock"
-    axes[0].text(0.01, 0.9, f"{lock}, codes {result['eq_code']} and {result['pi_code']}",
-                 transform=axes[0].transAxes, va="top", fontsize=7)
+    axes[2].text(0.01, 0.9, f"{lock}, equaliser code {result['eq_code']}, interpolator code {result['pi_code']}",
+                 transform=axes[2].transAxes, va="top", fontsize=7)
     save(figure, output)
 
 
