@@ -1,70 +1,380 @@
 # Gustrel receive lane datasheet
 
-Gustrel is one 3.2 GBd NRZ receive lane in IHP SG13G2 1.2 V CMOS, from the pads to
-16-bit words at 200 MHz (and, through the logic's gearbox, 32-bit words at
-100 MHz). Every figure below names the run that made it. The AFE is drawn: its
-figures, and every lane figure, come from its netlist extracted from the layout
-(`layout/afe.py`, capacitance only), with the other blocks as schematics with
-estimated wire loads as `cparasitic`. The remaining block figures come from
-schematic simulation in ngspice with the PDK's models.
+Gustrel is one 3.2 GBd NRZ receive lane in IHP SG13G2 1.2 V CMOS, from the pads to a
+32-bit word at 100 MHz. The line is terminated in 100 ohm of rppd and AC coupled on
+chip into two inverter CTLE stages and two inverter VGA stages, each loaded by an
+inverter active inductor. They recover up to 16 dB of channel loss at 1.6 GHz with no
+DFE or FFE. A quarter-rate bank of four data and four edge StrongARM samplers is
+clocked by a phase interpolator that rotates the quadrature 800 MHz clocks in 64
+steps, and a TSPC demux takes the data to 16 bits at 200 MHz. The logic, on the
+100 MHz word clock, gears the data to 32 bits, checks PRBS7, closes a bang-bang CDR
+onto the interpolator code, and after reset trains the equaliser code and the eight
+sampler trims.
+
+Every figure below comes from the clean-clone CI run on commit 0a6130e (`.ci/run`,
+which runs `signoff run signoff/afe.toml` and then `signoff run signoff/lane.toml`),
+unless a row says otherwise. We call it the CI run. Its records are
+`build/signoff/lane/report.json` and `build/signoff/afe/report.json`, with
+`spec/values.csv`, `spec/table.md` and each bench's `command.log` beside them. Later
+commits changed documents, pending rows and the code of `layout/afe.py`, but not the
+netlists or the GDS's shapes, so the figures stand for the design as it is.
+
+Each figure is of one of three kinds:
+
+- Transistor lane. The benches `lane_long` and `lane_short` simulate the AFE's
+  netlist extracted from its layout (capacitance only) and every other block as a
+  schematic with estimated wire loads.
+- Model. The `model` bench characterises the blocks at its corner (extracted AFE,
+  other blocks schematic) and trains the RTL logic in Icarus on the model built from
+  that characterisation.
+- Block bench. The AFE's benches use the extracted netlist, and the other blocks'
+  benches their schematics.
+
+Note that signoff's own tables mark the lane rows "on the schematic". The run's
+characterisation records name the netlists that were used ("extracted afe, other
+cells schematic").
 
 ## Operating conditions
 
-| Corner | Process | Supply | Temperature | Resistors, capacitors |
+The specification asks for 1.2 V ±5% and -40 to 125 C. CI holds every row at three
+corners.
+
+| Corner | Process | Supply | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
 | tt | tt | 1.20 V | 27 C | typical |
 | slow | ss | 1.14 V | 125 C | wcs |
 | fast | ff | 1.26 V | -40 C | bcs |
 
-## Lane
+The crossed corners (ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss with bcs
+passives, ff with wcs passives) are not part of CI. One run of `sweeps/crossed.toml`
+on the schematic found failures there in the AFE, the sampler and the interpolator,
+and the demux pair bench found no operating point at slow and cold. Each stands in
+`signoff/pending`, and the lane is not signed off at those crossings.
 
-From `signoff run signoff/lane.toml` in CI on a clean clone, extracted AFE (the run
-recorded in README.md).
+The lane benches drive the lane as follows.
+
+| Input | Condition |
+|---|---|
+| Data | PRBS7 at 3.2 GBd, 230 bits, after 0.6 ns at 0 V differential |
+| Far end | 800 mVppd into 100 ohm, 50 ohm per side, 80 ps edges, 200 fF of pad capacitance per side |
+| Clocks | quadrature 800 MHz on `ckip`/`ckin` and `ckqp`/`ckqn`, 60 ps edges, through 50 ohm |
+| Reset | `rstb` released at 2 ns through 50 ohm |
+| Codes | the equaliser, interpolator and trim codes that the logic found on the model of the same corner, held on the pins |
+
+## Channels
+
+Both channels are the project's own RLGC models (`doc/channel.md`), and no
+compliance with any standard is claimed.
+
+| Channel | Pieces | Loss at 1.6 GHz |
+|---|---|---|
+| short | package 20 mm, board 131.3 mm | 3.0 dB |
+| long | board 765 mm, connector, twinax 300 mm, connector | 16.0 dB |
+
+![Insertion loss of both channels](channel_loss.png)
+
+## Data through the lane
+
+CI runs `lane_long` at all three corners and `lane_short` at tt only, because the
+specification sets the short channel's row at typical. The short channel has not
+been simulated on transistors at slow or fast.
+
+| Channel | Corner | Errors in bits compared | Eye at the sampler input | Model's eye, same bits | Model's error | Latency | Edge votes early / late |
+|---|---|---|---|---|---|---|---|
+| long | tt | 0 of 164 | 203 mV | 223 mV | 10.2 % | 14.65 ns | 0 / 23 |
+| long | slow | 0 of 165 | 388 mV | 412 mV | 6.2 % | 14.94 ns | 0 / 23 |
+| long | fast | 2 of 163 | 155 mV | 147 mV | 5.2 % | 14.46 ns | 0 / 24 |
+| short | tt | 0 of 182 | 613 mV | 701 mV | 14.3 % | 14.68 ns | 0 / 25 |
+
+These figures come from the CI run's `lane_long` at each corner and `lane_short` at
+tt, on the transistor lane with the extracted AFE. The bits are those compared after
+settling. A run of this length proves no low error rate, and ngspice's devices are
+silent in transient, so each count is only what was simulated.
+
+The eye is the differential eye height at the sampler input, read at the data
+samplers' sampling instants (the clock's mid-rail crossing plus the aperture delay
+characterised in the same run). The model's eye is built from exactly the same bits,
+window and sampling delay, with the AC coupling in. Latency is the worst bit from its
+start at the pad to the 32-bit output register. It is the transistor lane's delay to
+the demux words plus the gearbox's own register cycles on the simulated `clk100`. The
+edge votes are the lane's own edge samplers' votes on 0011 and 1100 at the held
+interpolator code.
+
+The long channel at fast misses its row with 2 errors. The logic kept equaliser
+code 2 there (see the next section), and at the held interpolator code two isolated
+zeros are sampled past their minimum. The edge votes (24 late, none early) show that
+the held code is later than the transistor lane's eye centre. It is pending as
+`prbs_long`, with the attempts in `doc/notes/afe_layout.md`. The model's error on the
+short channel is not held to a row, since `model_agreement` is set on the long
+channel.
+
+### Eye
+
+![Eye at the sampler input, long channel, slow corner](eye_long_slow.png)
+
+### Bathtub
+
+![Bathtub, long channel, slow corner](bathtub_long_slow.png)
+
+## Trained codes
+
+| Channel | Corner | Equaliser code | Interpolator code | Trims d0 d1 d2 d3 | Trims e0 e1 e2 e3 | Training, reset to lock |
+|---|---|---|---|---|---|---|
+| long | tt | 2 | 0 | -1 -1 -1 -1 | -1 -1 0 -1 | 36.9 us |
+| long | slow | 5 | 63 | 0 0 0 0 | 0 0 0 0 | 38.8 us |
+| long | fast | 2 | 60 | -2 -2 -2 -1 | -2 -1 0 -1 | 38.8 us |
+| short | tt | 0 | 60 | -1 -1 -1 -1 | -1 -1 0 -1 | 34.3 us |
+| short | slow | 0 | 13 | 0 0 0 0 | 0 0 0 0 | 36.9 us |
+| short | fast | no lock | | | | halted on `align_fail`, no lock in the 120 us run |
+
+These come from the CI run's `model` bench at each corner, which trains the RTL logic
+in Icarus through cocotb on the model (noise seed 1, far end at 0 ppm). The lane
+benches train again on the model of their own corner before they run, and found the
+same codes and times.
+
+The equaliser code is `4 * ctle1 + 2 * ctle0 + vga0`. The interpolator code is
+binary here (0 to 63) and reaches the `pi` cell Gray coded on `g5..g0`, and a rising
+code moves every phase later by 1/64 of the 800 MHz period (19.5 ps). A trim is a
+signed code from -63 to 63 whose positive values raise the sampler's threshold. The
+characterisation gives a mean step of 1.90 mV at tt, 2.37 mV at slow and 1.27 mV at
+fast.
+
+On the long channel at tt and fast every code from 2 up opens wider than the trim DAC
+reaches in the threshold search (119 mV at code 63 at tt, 80 mV at fast, from the
+characterisation). Those codes tie, and ties go to the lowest code. This is pending as
+`trim_dac_range` (DR11).
+
+The short channel at fast misses the training row. The first lock runs at the start
+code 7, where the model's eye on the short channel is closed, and the sequencer takes
+the disagreeing edge samples for a misaligned demux. It is pending as `train_short`
+(`doc/notes/logic.md`).
+
+### Training
+
+![Training on the long channel at the slow corner](training_long_slow.png)
+
+## Jitter tolerance
+
+The high-frequency jitter tolerance is A = W - 2e - d at an estimated 1e-12, for the
+long channel at the code that the logic kept at that corner.
+
+| Corner | Tolerance A | Opening W | Static error e | Dither d | Peak-distortion eye | Eye less the voltage budget |
+|---|---|---|---|---|---|---|
+| tt | -0.121 UIpp | 0.035 UI | 9.41 ps | 19.53 ps | 70.1 mV | 3.3 mV |
+| slow | 0.167 UIpp | 0.387 UI | 9.42 ps | 19.53 ps | 250.2 mV | 159.5 mV |
+| fast | -0.015 UIpp | 0.134 UI | 9.02 ps | 19.53 ps | 81.1 mV | 15.2 mV |
+
+These are the model's `jtol_*` and `pda_*_long` figures from the CI run's `model`
+bench at each corner. A negative tolerance means the opening that clears the voltage
+budget is narrower than 2e + d. At tt and fast the opening is small because the kept
+code 2 leaves a low peak-distortion eye.
+
+The 1e-12 is an estimate from Gaussian tails, not a count of errors. The model
+assumes:
+
+| Quantity | Assumed |
+|---|---|
+| Input-referred noise | 2.14 mV rms, Gaussian, independent per decision (14 sigma is 30 mV) |
+| Random jitter | 1 ps rms at each sampler |
+| Estimated 1e-12 | 7 sigma on each side of the eye |
+| Residual offset after centring | 12 mV, counted twice |
+| Sampler sensitivity | from the characterisation (0.54 mV at tt, 24.3 mV at slow, under 0.01 mV at fast) |
+| Baseline wander | peak to peak of PRBS7 through the coupling time constant |
+| Static error e | 6 ps of phase spacing and 3 ps of aperture mismatch, plus the interpolator INL that data and edge phases do not share (from the characterisation) |
+| Lock point | the distance from where early and late votes balance to the centre of the opening, added to e |
+| Dither d | one interpolator step |
+
+The training runs use the same noise with no timing jitter.
+
+## Power
+
+| Block | long, tt | long, slow | long, fast | short, tt |
+|---|---|---|---|---|
+| AFE (four stages and replica) | 7.04 mW | 5.02 mW | 12.38 mW | 9.22 mW |
+| Eight samplers with trim DACs | 0.39 mW | 0.35 mW | 0.45 mW | 0.38 mW |
+| Interpolator and buffers (`pi`) | 2.35 mW | 1.98 mW | 3.51 mW | 2.69 mW |
+| Data demux | 0.61 mW | 0.54 mW | 0.69 mW | 0.61 mW |
+| Edge demux, as a copy of the data demux | 0.61 mW | 0.54 mW | 0.69 mW | 0.61 mW |
+| Bias | 0.10 mW | 0.09 mW | 0.11 mW | 0.09 mW |
+| Lane with clock buffers | 11.10 mW | 8.51 mW | 17.84 mW | 13.60 mW |
+| Logic (synthesised) | LOGIC_POWER | not run | not run | not run |
+| Energy per bit, lane and logic | ENERGY | not run | not run | not run |
+| Energy per bit, lane alone | 3.47 pJ | 2.66 pJ | 5.58 pJ | 4.25 pJ |
+
+The lane's figures come from the CI run's `lane_long` at each corner and
+`lane_short` at tt, on the transistor lane with the extracted AFE. Each block has its
+own supply in `rx_lane`, and the figure is its mean supply power over the compared
+window. The edge demux is not simulated in the lane (only its loads are), so its
+power is counted as a copy of the data demux's. The logic's power comes from the
+`flow` bench on the synthesised logic at tt (`logic_power`), the only corner at which
+that row is held. The energy per bit is (`lane_power` + `logic_power`) / 3.2 Gb/s,
+with `lane_power` the long channel at tt.
+
+The AFE draws more in the lane than at the operating point of its block bench
+(5.80 mW at tt, below), and most on the short channel, whose signal is the largest.
+That difference has not been broken down.
+
+## AFE
+
+The drawn block measures 182.93 x 38.86 um over its bounding box, 7,109 um2
+(signoff's `afe.area_um2`, CI run). `layout/afe.py` prints 182.9 x 38.8 um, the
+outline of its substrate tie ring, whose p+ implant reaches 0.03 um beyond it. The
+kit's KLayout DRC deck found no violation (density rules are not run on this cell,
+antenna rules not at all), and Magic and netgen matched 109 devices and 10 ports. The
+extraction gives 484.8 fF of wiring capacitance and no resistors.
+
+Boost at 1.6 GHz by equaliser code, slow corner, with the eight real samplers as load
+(CI run, `afe_ac` at slow, extracted AFE):
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Boost | -1.53 dB | 1.82 dB | 3.92 dB | 7.21 dB | 5.10 dB | 8.46 dB | 10.18 dB | 13.48 dB |
+
+Code 3 gives more boost than code 4, so the code no longer rises with boost. The
+training searches every code and does not rely on the order, but a user who sets the
+code by hand must know it. It is pending as `afe_code_order`.
+
+The AFE alone, with 100 fF per output (CI run, `afe_boost`, extracted AFE):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| PRBS7 errors, long channel | 0 of 164 bits | 0 of 165 bits | 2 of 163 bits (pending) |
-| PRBS7 errors, short channel | 0 of 182 bits | | |
-| Equaliser code chosen, long channel | 2 | 5 | 2 |
-| Eye height at the sampler input, long channel, at the sampling instant | 203 mV | 388 mV | 155 mV |
-| Latency, pad to 32-bit register | 14.65 ns | 14.94 ns | 14.46 ns |
-| Lane power with clock buffers | 11.10 mW | 8.51 mW | 17.84 mW |
-| Energy per bit, lane only | 3.5 pJ | 2.7 pJ | 5.6 pJ |
-| Differential return loss at 1.6 GHz (term_ac, schematic; no AFE) | -22.7 dB | -21.0 dB | -22.1 dB |
+| Boost at code 0 | 0.87 dB | -1.43 dB | 1.61 dB |
+| Boost at code 7 | 18.65 dB | 13.66 dB | 20.03 dB |
+| Power | 5.80 mW | 3.56 mW | 10.93 mW |
 
-A run of a few hundred bits proves no low error rate: each count above is the number
-of bits simulated and compared, with the devices silent in transient.
+The rails' current density at fast has not been compared with the kit's limits
+(`afe_rail_current` in `signoff/pending`).
 
-## Blocks
+## Other blocks
 
-| Cell | Ports | Function |
-|---|---|---|
-| `rx_term` | `padp padn vdd vss` | 2 x 50 ohm rppd to a centre tap on 3 pF cmim, ESD diodes, pad metal; 200 fF per side |
-| `afe` | `inp inn outp outn ctle0 ctle1 vga0 cal vdd vss` | 1 pF AC coupling biased through rhigh, calibration mute, two CTLE and two VGA inverter stages with switched active-inductor loads; drawn, 182.9 x 38.8 um (7,070 um2, signoff's `afe.area_um2`) |
-| `sampler` | `inp inn clk cal t0..t5 tsign ib vcm q qb vdd vss` | calibration switches, StrongARM on the rising clock edge, output latch, sign + 6 bit current trim DAC |
-| `pi` | `ckip ckin ckqp ckqn g0..g5 ph0..ph7 dk0..dk7 vdd vss` | clock receivers, Gray register, decoder, weight registers, four 16-slice mixers, eight blenders, sampler and demux buffers |
-| `demux` | `d0..d3 dk0..dk7 rstb rsync drstb dout0..dout15 clk200 clk100 vdd vss` | two-step retiming, four 1:4 TSPC shift-and-load rows, dividers to 100 MHz, reset synchroniser with relaunch on `dk4` |
-| `bias` | `vdd vss ib0..ib7 vcm` | beta-multiplier reference, eight 10 uA outputs, replica common-mode reference |
-
-The equaliser code is `4 * ctle1 + 2 * ctle0 + vga0`, in order of rising boost.
-The interpolator code `g5..g0` is Gray coded, and a rising code moves every phase
-later by 1/64 of the 800 MHz period. Sampler trim `tsign = 1` with magnitude N
-raises the threshold by about N steps.
-
-| Block figure | tt | slow | fast | Bench |
+| Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
-| AFE boost, code 0 / code 7 | 0.74 / 18.46 dB | -1.53 / 13.48 dB | 1.53 / 19.95 dB | afe_ac, extracted AFE |
-| AFE power (4 stages and replica) | 5.80 mW | 3.56 mW | 10.93 mW | afe_ac, extracted AFE |
-| Sampler trim range, mean step | 147 mV, 2.33 mV | 171 mV, 2.96 mV | 98 mV, 1.69 mV | sampler_trim |
-| Sampler clock to q, 40 mV / 400 mV | 418 / 216 ps | 529 / 273 ps | 298 / 164 ps | sampler_trim |
-| `pi` step, INL, phase spacing error | 19.0, 23.6, 5.98 ps | | | dr34_pi_phases |
-| `pi` power | 2.80 mW | | | dr34_pi_phases |
-| Demux power, one instance | 0.61 mW | 0.54 mW | 0.69 mW | dr1_demux_samplers |
-| Bias output current, vcm | 10.0 uA, 0.603 V | 11.6 uA, 0.570 V | 9.6 uA, 0.637 V | bias_dc |
-| Termination, pad capacitance per side | 99.9 ohm, 200 fF | 108.4 ohm, 217 fF | 92.1 ohm, 182 fF | term_ac |
+| Sampler trim range, the smaller of the two signs | 156.5 mV | 235.0 mV | 114.8 mV | `sampler_trim`, schematic |
+| Residual offset after trim, worst of 20 fixed-seed samples | 2.70 mV | 4.90 mV | 2.30 mV | `sampler_trim`, schematic |
+| Calibrated trim code without mismatch | 0 | 1 | 0 | `sampler_trim`, schematic |
+| Differential termination | 99.9 ohm | 108.4 ohm | 92.1 ohm | `term_ac`, schematic |
+| Pad capacitance per side | 200 fF | 217 fF | 182 fF | `term_ac`, schematic |
+| Differential return loss at 1.6 GHz | -22.7 dB | -21.0 dB | -22.1 dB | `term_ac`, schematic |
+| Phase spacing error of the eight phases | 6.97 ps | not run | not run | `dr34_pi_phases`, schematic |
+| Intervals further than one code step from 1250 ps | 18 | not run | not run | `dr5_pi_steps`, schematic |
+| PRBS7 errors through four samplers and the data demux, 40 and 400 mVppd | 0 of 137 at each | not run | not run | `dr1_demux_samplers`, schematic |
+| Edge words misaligned after a reset release | 0 of 8 | not run | not run | `dr2_demux_pair`, schematic |
 
-The block figures come from `signoff sim` of each bench at that corner: the AFE's from its
-extracted netlist (`layout/afe.py`, doc/notes/afe_layout.md), the others' from schematics.
-The AFE's figures at slow were also produced by the CI run above. The other block
-figures come from earlier single runs of their benches; CI's own values of the trim
-range (156, 235 and 115 mV) are in README.md.
+All of these come from the CI run. CI runs the review benches (`dr*`) at tt only,
+and `make review-corners` runs them at slow and fast outside CI. There
+`dr34_pi_phases` missed its 15 ps at both corners (`pi_spacing_slow_fast`,
+`doc/notes/review.md`), and `dr5_pi_steps` has not been run at slow or fast.
+
+## Specification rows
+
+| Row | Limit | Held at | Result |
+|---|---|---|---|
+| PRBS7 errors, long channel (`prbs_long`, `prbs_long_tt`) | 0, at least 127 bits | every corner | met at tt and slow, missed at fast (2 of 163), pending |
+| PRBS7 errors, short channel (`prbs_short`) | 0, at least 127 bits | tt | met |
+| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | slow | met |
+| Boost at 1.6 GHz, code 0 and code 7 (`boost_min`, `boost_max`) | at most 2 dB, at least 11 dB | slow | met |
+| Residual offset after trim (`residual_offset`) | at most 12 mV | every corner | met |
+| Latency, pad to 32-bit register (`latency`) | at most 40 ns | every corner | met |
+| Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | see the power table |
+| Training from reset to lock (`train_long`, `train_short`) | at most 100 us | every corner | met, except the short channel at fast (no lock), pending |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | every corner | met at slow, missed at tt and fast |
+| Differential return loss at 1.6 GHz (`return_loss`), stretch | at most -15 dB | every corner | met |
+| Model's eye against the lane, long channel (`model_agreement`) | at most 20 % | every corner | met |
+| Sampler trim range (`trim_range`) | at least 48 mV | every corner | met |
+| Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | every corner | met |
+| AFE alone, boost at code 7 (`afe_boost_code7`) | at least 11 dB | every corner | met |
+| AFE DRC and LVS | no violation, match | layout | met |
+| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | recorded tt characterisation | 1 of 13 fails (`asymmetric_eye`, DR7), pending |
+| Review benches (`dr1_*`, `dr2_*`, `dr34_spacing`, `dr5_runts`) | as in the table above | tt | met, except `dr5_runts` (18 intervals), pending |
+| Logic slack and routing (`setup_slack_*`, `hold_slack_*`, `route_violations`) | at least 0 ns, 0 violations | slow and fast Liberty corners | not measured in the CI run, which had no flow bench |
+
+A stretch row is printed and gates nothing. Every open row and its reason stand in
+`signoff/pending`.
+
+## Registers
+
+Addresses are word addresses on `reg_addr[5:0]`. A write takes effect on the rising
+edge of `clk100` while `reg_write` is high, and `reg_rdata` is combinational from the
+address. Unlisted addresses read 0. The read-only registers show live state, and
+their reset values are those right after reset.
+
+| Address | Name | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | [0] | restart training (write 1, reads 0) | W | 0 |
+| | | [1] | equaliser override | RW | 0 |
+| | | [2] | interpolator override (loop held) | RW | 0 |
+| 0x01 | GAINS | [3:0] | Kp shift, acquisition | RW | 0x3 |
+| | | [7:4] | Ki shift, acquisition | RW | 0xA |
+| | | [11:8] | Kp shift, tracking | RW | 0x4 |
+| | | [15:12] | Ki shift, tracking | RW | 0xC |
+| 0x02 | START_CODE | [2:0] | equaliser code of the first lock | RW | 7 |
+| 0x03 | EQ_OVERRIDE | [2:0] | equaliser code while overridden | RW | 0 |
+| 0x04 | PI_OVERRIDE | [5:0] | interpolator code while overridden | RW | 0 |
+| 0x08 | STATUS | [7:0] | `cal_fail`, bit k for d0 to d3 and then e0 to e3 | RO | 0 |
+| | | [8] | `align_fail` | RO | 0 |
+| | | [9] | inverted PRBS7 | RO | 0 |
+| | | [10] | CDR lock | RO | 0 |
+| | | [11] | lock | RO | 0 |
+| | | [12] | checker synchronised | RO | 0 |
+| | | [19:16] | sequencer state | RO | 0 |
+| | | [23:20] | retries from the first lock | RO | 0 |
+| 0x09 | ERRORS | [31:0] | bit errors while lock is reported, saturating (any write clears it) | RW | 0 |
+| 0x0A | CODES | [2:0] | equaliser code in use | RO | 0 |
+| | | [10:8] | trained equaliser code | RO | 0 |
+| | | [21:16] | interpolator code, binary | RO | 0 |
+| | | [30:24] | width in trim codes of the kept code's narrowest window | RO | 0 |
+| 0x0B | DATA_TRIMS | [31:0] | d0 to d3 as signed bytes, d0 in [7:0] | RO | 0 |
+| 0x0C | EDGE_TRIMS | [31:0] | e0 to e3 as signed bytes, e0 in [7:0] | RO | 0 |
+| 0x0D | LOCK_CYCLES | [31:0] | `clk100` cycles from reset or restart to lock, saturating | RO | 0 |
+
+| State | Step | State | Step |
+|---|---|---|---|
+| 0 | calibration | 5 | threshold probe |
+| 1 | halt | 6 | score |
+| 2 | first lock | 7 | final lock |
+| 3 | relock | 8 | data lock |
+| 4 | wait for the checker | 9 | locked |
+
+## Pins
+
+The lane is `rx_lane` (`circuits/rx_lane.sp`) with the edge demux and the logic
+(`gustrel_logic`). No netlist joins the three yet. In the lane benches the codes are
+held on `rx_lane`'s pins, and the logic runs on the model.
+
+| Pin | Direction | Cell port | Function |
+|---|---|---|---|
+| `padp`, `padn` | in | `rx_lane` | line from the channel |
+| `ckip`, `ckin`, `ckqp`, `ckqn` | in | `rx_lane` | quadrature 800 MHz clocks, I and Q, each differential |
+| `rstb` | in | `rx_lane`, logic `rst_ni` | asynchronous reset, active low. The data demux synchronises its release, and the logic has its own synchroniser |
+| `reg_addr[5:0]`, `reg_wdata[31:0]`, `reg_write` | in | logic `reg_addr_i`, `reg_wdata_i`, `reg_write_i` | register bus on `clk100` |
+| `reg_rdata[31:0]` | out | logic `reg_rdata_o` | register read data |
+| `word[31:0]` | out | logic `word_o` | data word on the rising edge of `clk100`, bit 0 the earliest |
+| `lock` | out | logic `lock_o` | training finished and data locked |
+| `clk100` | out | `rx_lane`, logic `clk_i` | 100 MHz word clock from the data demux, the logic's only clock |
+| `vdd_term`, `vdd_afe`, `vdd_smp`, `vdd_pi`, `vdd_dmx`, `vdd_bias` | supply | `rx_lane` | 1.2 V, one per block so that the benches measure power by block |
+| `vss` | supply | `rx_lane` | ground |
+
+Inside the lane, `rx_lane` and the logic are joined as follows.
+
+| `rx_lane` | Logic | Function |
+|---|---|---|
+| `g5..g0` | `pi_code_o[5:0]` | interpolator code, Gray coded |
+| `ctle1`, `ctle0`, `vga0` | `eq_code_o[2]`, `[1]`, `[0]` | equaliser code |
+| `cal` | `cal_o` | calibration (mutes the AFE's first stage) |
+| `tdK_0..tdK_5`, `tdK_s` | `trim_o[7K+5:7K]`, `trim_o[7K+6]` | data sampler K's trim magnitude and sign (sign 1 for a positive trim) |
+| `teK_0..teK_5`, `teK_s` | `trim_o[7K+33:7K+28]`, `trim_o[7K+34]` | edge sampler K's trim magnitude and sign |
+| `dout0..dout15` | `dout_i[15:0]` | data half word at 200 MHz |
+| edge demux `dout0..dout15` | `eout_i[15:0]` | edge half word at 200 MHz |
+
+`rx_lane` also brings out `clk200`, which the logic does not use.
+
+The cells and their ports:
+
+| Cell | Ports |
+|---|---|
+| `rx_term` | `padp padn vdd vss` |
+| `afe` | `inp inn outp outn ctle0 ctle1 vga0 cal vdd vss` |
+| `sampler` | `inp inn clk t0..t5 tsign ib q qb vdd vss` |
+| `pi` | `ckip ckin ckqp ckqn g0..g5 ph0..ph7 dk0..dk7 vdd vss` |
+| `demux` | `d0..d3 dk0..dk7 rstb rsync drstb dout0..dout15 clk200 clk100 vdd vss` |
+| `bias` | `vdd vss ib0..ib7` |
