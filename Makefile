@@ -5,7 +5,7 @@ REVIEW_BENCHES := dr1_demux_samplers dr2_demux_pair dr34_pi_phases dr5_pi_steps
 CORES ?= 2
 LANE_SLOW := build/plots/spec/lane_long/slow
 
-.PHONY: all deps layout layout-png tables lane lane-short model logic test rtl-lint rtl-synth rtl-reset signoff review review-corners crossed plots clean
+.PHONY: all deps layout layout-png flow flow-png tables lane lane-short model logic test rtl-lint rtl-synth rtl-reset signoff review review-corners crossed plots clean
 
 all: test
 
@@ -24,6 +24,13 @@ layout: deps
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/render.py build/gds/afe.gds doc/afe_layout.png
+
+# The logic through the stock OpenROAD flow, as the flow bench runs it
+flow:
+	bash flow/run.sh build/flow
+
+flow-png: flow
+	$${PYTHON_EXE:-python3} layout/render.py build/flow/results/ihp-sg13g2/gustrel_logic/base/6_final.gds doc/logic_layout.png 420 420
 
 lane: layout
 	$(SIGNOFF) sim signoff/lane.toml lane_long --corner tt

@@ -1,6 +1,6 @@
 """Renders a GDS to a small PNG with the kit's layer colours (klayout module).
 
-Run: $PYTHON_EXE layout/render.py build/gds/afe.gds doc/afe_layout.png
+Run: $PYTHON_EXE layout/render.py IN.gds OUT.png [WIDTH HEIGHT]
 """
 import os
 import sys
@@ -10,9 +10,10 @@ import klayout.lay as lay
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: render.py IN.gds OUT.png")
+    if len(argv) not in (3, 5):
+        raise SystemExit("usage: render.py IN.gds OUT.png [WIDTH HEIGHT]")
     gds, png = argv[1], argv[2]
+    width, height = (int(argv[3]), int(argv[4])) if len(argv) == 5 else (1400, 330)
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
     if not os.path.exists(gds) or not os.path.exists(lyp):
         raise SystemExit(f"render.py: missing {gds if not os.path.exists(gds) else lyp}")
@@ -24,7 +25,7 @@ def main(argv):
     view.load_layer_props(lyp)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1400, 330)
+    view.save_image(png, width, height)
     print(f"wrote {png}")
 
 
