@@ -14,8 +14,12 @@ proc show {name value} {
 set corner $::env(CORNER)
 if {$corner eq "typ"} {
   # Stated activity, in transitions per clk100 cycle
-  # The demux words change every half cycle, each bit with probability one half.
-  # The register bus and reset hold still while the lane runs.
+  # Every net is given the rate of a random data bit, 0.5, rather than the density
+  # that OpenSTA propagates: through the XOR trees of the vote counts that density
+  # adds up every input's transitions, several per cycle, and tripled the figure.
+  # The demux words change every half cycle, each bit with probability one half,
+  # and the register bus and reset hold still while the lane runs.
+  set_power_activity -global -activity 0.5
   set_power_activity -input -activity 0.0
   set_power_activity -input_ports [get_ports {dout_i[*] eout_i[*]}] -activity 1.0
   set power [sta::design_power [sta::cmd_scene]]

@@ -20,7 +20,7 @@ devices, sized from gm/ID and inverter delay tables generated in ngspice.
 ```
 
 The AFE is drawn (`layout/afe.py`), and every lane bench simulates its extracted
-netlist. The logic's OpenROAD flow is not built yet; see "Not built yet".
+netlist. The logic goes through the stock OpenROAD flow (`flow/run.sh`).
 
 ## Results
 
@@ -45,13 +45,16 @@ still open are marked pending; their reasons are in `signoff/pending`.
 | Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | worst 2.70 mV | worst 4.90 mV | worst 2.30 mV | sampler_trim, schematic (no AFE) | met |
 | Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.65 ns | 14.94 ns | 14.46 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
 | Training from reset to lock, long channel (`train_long`) | at most 100 us | 36.9 us | 38.8 us | 38.8 us | model (logic in Icarus on the model of the extracted AFE) | met |
-| Training from reset to lock, short channel (`train_short`) | at most 100 us | 34.3 us | 36.9 us | no lock (align_fail) | model | pending at fast |
+| Training from reset to lock, short channel (`train_short`) | at most 100 us | 34.3 us | 36.9 us | 34.3 us | model | met |
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | 1 of 13 fails | | | logic, on the recorded tt characterisation (schematic AFE) | pending (DR7 centring) |
 | Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | -0.121 UIpp | 0.167 UIpp | -0.015 UIpp | model, 2.14 mV rms noise, 1 ps rms random jitter | printed |
 | Lane power with clock buffers (`lane_power`) | stretch | 11.10 mW | | | lane_long, extracted AFE | printed |
-| Energy per bit with the logic | at most 15 pJ/bit | 3.5 pJ/bit without the logic | | | lane_long, extracted AFE | pending (no synthesised logic) |
+| Logic power, typical Liberty (`logic_power`) | stretch | LOGICMW | | | flow, routed logic with stated activity | printed |
+| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | ENERGYPJ | | | lane_long and flow | ENERGYSTATUS |
 | Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -22.7 dB | -21.0 dB | -22.1 dB | term_ac, schematic | met |
-| Slack and routing of the logic | | | | | logic flow | pending (not built) |
+| Setup and hold slack of the routed logic, slow corner (`setup_slack_slow`, `hold_slack_slow`) | at least 0 | SETUPSLOW / HOLDSLOW | | | flow, routed, 5% derate | SLOWSTATUS |
+| Setup and hold slack of the routed logic, fast corner (`setup_slack_fast`, `hold_slack_fast`) | at least 0 | SETUPFAST / HOLDFAST | | | flow, routed, 5% derate | FASTSTATUS |
+| Detailed routing violations (`route_violations`) | 0 | ROUTEVIOL | | | flow | ROUTESTATUS |
 
 Codes that the logic found on the model, with which the transistor lane then ran
 (CI, extracted AFE):
@@ -62,6 +65,7 @@ Codes that the logic found on the model, with which the transistor lane then ran
 | long | slow | 5 | 63 | 0 | 38.8 us | 398 mV | 388 mV |
 | long | fast | 2 | 60 | -2 to 0 | 38.8 us | 260 mV | 155 mV |
 | short | tt | 0 | 60 | -1, and 0 on e2 | 34.3 us | 700 mV | 613 mV |
+| short | fast | 0 | 58 | -2 to 0 | 34.3 us | 640 mV | not run in CI |
 
 The model PRBS7 eye is the `model` bench's eye over the lane's bits at the model's
 own sampling phase, while `model_agreement` compares the lane with the model at the
@@ -78,12 +82,16 @@ Power at tt by block (lane_long in CI, extracted AFE): AFE 7.04 mW, eight sample
 0.39 mW, `pi` 2.35 mW, data demux 0.61 mW, edge demux 0.61 mW (counted as a copy
 of the data demux, see below), bias 0.10 mW; 11.10 mW in all.
 
-The eye below is the sampler input of an earlier `signoff sim signoff/lane.toml
-lane_long --corner tt` on the logic's codes (schematic AFE, before it was drawn; interpolator code 62, before
-the interpolator's decoder was shortened; eye 391 mV), folded on the data samplers'
-clock edges with the characterised sampling instant marked.
+The plots below come from one `signoff sim signoff/lane.toml lane_long --corner
+slow --out build/plots` run (`make plots`): the sampler input of the transistor lane
+with the extracted AFE, folded on the data samplers' clock edges with the
+characterised sampling instant marked (388 mV, 0 errors in 165 bits), the model's
+eye height against the sampling phase at the trained code with its voltage budget,
+and the logic's training trace on the model of that corner.
 
-![Eye at the sampler input, long channel, tt](doc/eye_long_tt.png)
+![Eye at the sampler input, long channel, slow](doc/eye_long_slow.png)
+![Margin scan from the model, long channel, slow](doc/margin_scan_long_slow.png)
+![Training trace, long channel, slow](doc/training_long_slow.png)
 
 ## Running it
 
@@ -113,7 +121,9 @@ Other targets: `make layout` (the AFE's GDS in `build/gds/`, generated and never
 committed), `make layout-png` (its picture in `doc/`), `make model` and `make logic`
 (the model and logic benches),
 `make rtl-lint`, `make rtl-synth` and `make rtl-reset` (the logic's lint, Yosys
-synthesis with its cell count and the Icarus reset test), `make review-corners`
+synthesis with its cell count and the Icarus reset test), `make flow` and `make
+flow-png` (the logic through the stock OpenROAD flow, and its picture), `make plots`
+(the datasheet's plots), `make review-corners`
 (the review benches at slow and fast) and `make crossed` (the crossed corners).
 
 ## The lane benches
@@ -192,6 +202,43 @@ last three stages were lengthened by half.
 
 ![AFE layout: pads' side at the left, input column, four stages](doc/afe_layout.png)
 
+## The logic through the flow
+
+`flow/run.sh` takes the logic through the stock OpenROAD flow in `$FLOW_HOME`,
+which the project only configures (`flow/config.mk`, `flow/constraint.sdc`, two
+small track and layer scripts): synthesis through `read_slang`, floorplan,
+placement, clock tree, routing and the final report, with the platform's slow and
+fast Liberty both loaded in every repair. `flow/figures.py` then opens the routed
+design once per corner with only that corner's Liberty, the constraints and the
+extracted parasitics, and prints the worst setup and hold slack at slow and fast,
+the detailed router's own count of violations, the power at the typical corner, the
+cell count and the area. The command bench `flow` in `signoff/lane.toml` runs both.
+
+The constraints put `clk100` at 10 ns with a 5% derate either way. The demux words
+hold still for 2.5 ns on either side of every `clk100` edge, so both edges get an
+input delay of 2.5 ns; the register bus and every output get a fifth of the period.
+Power is an estimate with a stated toggle rate, since the logic bench's simulation
+runs on the RTL, not on the routed netlist. Every net toggles 0.5 times per `clk100`
+cycle, the rate of a random data bit, each `dout` and `eout` bit once per cycle (it
+changes every half cycle with probability one half), and the register bus and the
+reset hold still. The sequencer and the register block move far less than that, and
+glitches are not counted. The density that OpenSTA propagates from the inputs was
+not used: through the XOR trees of the vote counts it adds up every input's
+transitions into several per cycle, and gave 106.6 mW on the same routed design.
+
+The first run missed setup at the slow corner by about 4 ns, in the CDR's vote
+count, loop filter and lock check. The filter's clamps are now decided on the vote
+against limits formed from the registers, and the PRBS7 checker's generator runs a
+word ahead into a register, with the CDR held cycle for cycle to its plain form
+(`tests/test_cdr_equivalence.py`). A register on the vote counts would close timing
+but adds a cycle of loop delay, which moved the trained codes and took
+`model_agreement` at slow over its limit, so it was not kept. The attempts are in
+`doc/notes/logic_flow.md`.
+
+FLOW_FIGURES
+
+![Routed logic](doc/logic_layout.png)
+
 ## Channels
 
 Both channels are the project's own RLGC models, and no compliance with any
@@ -246,8 +293,9 @@ spacing misses 15 ps at three crossings. Each failure stands in `signoff/pending
 
 ## Not built yet
 
-The logic's OpenROAD flow (and with it the slack, routing and energy rows) is not
-built. It stands in `signoff/pending`. Of the lane, only the AFE is drawn.
+Of the lane, only the AFE is drawn. The samplers, the interpolator, the demuxes,
+the bias and the termination are schematics with estimated wire loads, and the
+routed logic is a block of its own that no lane-level layout places yet.
 
 ## Continuous integration
 
