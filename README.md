@@ -49,12 +49,12 @@ still open are marked pending; their reasons are in `signoff/pending`.
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | 1 of 13 fails | | | logic, on the recorded tt characterisation (schematic AFE) | pending (DR7 centring) |
 | Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | -0.121 UIpp | 0.167 UIpp | -0.015 UIpp | model, 2.14 mV rms noise, 1 ps rms random jitter | printed |
 | Lane power with clock buffers (`lane_power`) | stretch | 11.10 mW | | | lane_long, extracted AFE | printed |
-| Logic power, typical Liberty (`logic_power`) | stretch | LOGICMW | | | flow, routed logic with stated activity | printed |
-| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | ENERGYPJ | | | lane_long and flow | ENERGYSTATUS |
+| Logic power, typical Liberty (`logic_power`) | stretch | 20.16 mW | | | flow, routed logic with stated activity | printed |
+| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | 9.77 pJ/bit | | | lane_long and flow | met |
 | Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -22.7 dB | -21.0 dB | -22.1 dB | term_ac, schematic | met |
-| Setup and hold slack of the routed logic, slow corner (`setup_slack_slow`, `hold_slack_slow`) | at least 0 | SETUPSLOW / HOLDSLOW | | | flow, routed, 5% derate | SLOWSTATUS |
-| Setup and hold slack of the routed logic, fast corner (`setup_slack_fast`, `hold_slack_fast`) | at least 0 | SETUPFAST / HOLDFAST | | | flow, routed, 5% derate | FASTSTATUS |
-| Detailed routing violations (`route_violations`) | 0 | ROUTEVIOL | | | flow | ROUTESTATUS |
+| Setup and hold slack of the routed logic, slow corner (`setup_slack_slow`, `hold_slack_slow`) | at least 0 | -2.08 / 0.37 ns | | | flow, routed, 5% derate | setup pending (`doc/notes/logic_flow.md`), hold met |
+| Setup and hold slack of the routed logic, fast corner (`setup_slack_fast`, `hold_slack_fast`) | at least 0 | 2.58 / 0.10 ns | | | flow, routed, 5% derate | met |
+| Detailed routing violations (`route_violations`) | 0 | 0 | | | flow | met |
 
 Codes that the logic found on the model, with which the transistor lane then ran
 (CI, extracted AFE):
@@ -235,7 +235,21 @@ but adds a cycle of loop delay, which moved the trained codes and took
 `model_agreement` at slow over its limit, so it was not kept. The attempts are in
 `doc/notes/logic_flow.md`.
 
-FLOW_FIGURES
+| Figure | Value |
+|---|---|
+| Worst setup slack, slow Liberty (1.08 V, 125 C), routed | -2.08 ns |
+| Worst hold slack, slow Liberty | 0.37 ns |
+| Worst setup slack, fast Liberty (1.32 V, -40 C) | 2.58 ns |
+| Worst hold slack, fast Liberty | 0.10 ns |
+| Detailed routing violations | 0 |
+| Power, typical Liberty, stated toggle rate | 20.16 mW |
+| Cells (without fill) | 14,341 |
+| Cell area / die area | 180,261 / 312,928 um2 |
+
+These come from `bash flow/run.sh build/flow-main` on four threads at the commit
+before the CI run; the flow gave the same figures on two threads in an earlier run,
+and CI's `flow` bench repeats them (see below). The flow takes about 45 minutes on four
+threads and an hour on two, almost all of it in the detailed router.
 
 ![Routed logic](doc/logic_layout.png)
 
