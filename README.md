@@ -169,7 +169,7 @@ closes a bang-bang CDR with a proportional-integral filter onto the interpolator
 Gray code, and trains the lane: sampler calibration with `cal` asserted, first lock
 at a start code, a threshold search of every data sampler at each equaliser code,
 the code with the widest narrowest window, centring, relock and data lock. It
-passes `verilator --lint-only -Wall` with no warning, synthesises in Yosys to 8,756
+passes `verilator --lint-only -Wall` with no warning, synthesises in Yosys to 10,995
 cells, and passes an Icarus reset test that fails on any X or Z output.
 
 Calibration now runs with the AFE's first stage muted behind its coupling caps, so

@@ -112,9 +112,13 @@ channel.
 
 ![Eye at the sampler input, long channel, slow corner](eye_long_slow.png)
 
-### Bathtub
+### Margin scan
 
-![Bathtub, long channel, slow corner](bathtub_long_slow.png)
+The model's eye height against the sampling phase at the trained code, with the
+voltage budget that it must clear (noise 2.14 mV rms taken to an estimated 1e-12,
+1 ps rms of random jitter), from the same slow run's characterisation.
+
+![Margin scan from the model, long channel, slow corner](margin_scan_long_slow.png)
 
 ## Trained codes
 
@@ -125,7 +129,7 @@ channel.
 | long | fast | 2 | 60 | -2 -2 -2 -1 | -2 -1 0 -1 | 38.8 us |
 | short | tt | 0 | 60 | -1 -1 -1 -1 | -1 -1 0 -1 | 34.3 us |
 | short | slow | 0 | 13 | 0 0 0 0 | 0 0 0 0 | 36.9 us |
-| short | fast | no lock | | | | halted on `align_fail`, no lock in the 120 us run |
+| short | fast | 0 | 58 | -2 -2 -2 -1 | -2 -1 0 -1 | 34.3 us |
 
 These come from the CI run's `model` bench at each corner, which trains the RTL logic
 in Icarus through cocotb on the model (noise seed 1, far end at 0 ppm). The lane
@@ -144,10 +148,11 @@ reaches in the threshold search (119 mV at code 63 at tt, 80 mV at fast, from th
 characterisation). Those codes tie, and ties go to the lowest code. This is pending as
 `trim_dac_range` (DR11).
 
-The short channel at fast misses the training row. The first lock runs at the start
-code 7, where the model's eye on the short channel is closed, and the sequencer takes
-the disagreeing edge samples for a misaligned demux. It is pending as `train_short`
-(`doc/notes/logic.md`).
+On the short channel at fast the start code 7 over-equalises, and about half of the
+edge samples between equal bits disagree with them at every interpolator code, as
+they would for a misaligned demux. The sequencer therefore judges alignment only on
+windows of clean data, and a misaligned reading counts from the first clean window
+of the equaliser sweep (`doc/notes/logic.md`).
 
 ### Training
 
@@ -197,8 +202,8 @@ The training runs use the same noise with no timing jitter.
 | Edge demux, as a copy of the data demux | 0.61 mW | 0.54 mW | 0.69 mW | 0.61 mW |
 | Bias | 0.10 mW | 0.09 mW | 0.11 mW | 0.09 mW |
 | Lane with clock buffers | 11.10 mW | 8.51 mW | 17.84 mW | 13.60 mW |
-| Logic (synthesised) | LOGIC_POWER | not run | not run | not run |
-| Energy per bit, lane and logic | ENERGY | not run | not run | not run |
+| Logic (routed, typical Liberty, stated toggle rate) | 20.16 mW | not run | not run | not run |
+| Energy per bit, lane and logic | 9.77 pJ | not run | not run | not run |
 | Energy per bit, lane alone | 3.47 pJ | 2.66 pJ | 5.58 pJ | 4.25 pJ |
 
 The lane's figures come from the CI run's `lane_long` at each corner and
@@ -206,9 +211,12 @@ The lane's figures come from the CI run's `lane_long` at each corner and
 own supply in `rx_lane`, and the figure is its mean supply power over the compared
 window. The edge demux is not simulated in the lane (only its loads are), so its
 power is counted as a copy of the data demux's. The logic's power comes from the
-`flow` bench on the synthesised logic at tt (`logic_power`), the only corner at which
-that row is held. The energy per bit is (`lane_power` + `logic_power`) / 3.2 Gb/s,
-with `lane_power` the long channel at tt.
+`flow` bench on the routed logic at the typical Liberty corner (`logic_power`), the
+only corner at which that row is held. It is an estimate at a stated toggle rate of
+0.5 transitions per `clk100` cycle on every net (each `dout` and `eout` bit once a
+cycle, the register bus and reset still), without glitches. The energy per bit is
+(`lane_power` + `logic_power`) / 3.2 Gb/s, with `lane_power` the long channel at tt,
+and meets its limit of 15 pJ with the logic at 9.77 pJ.
 
 The AFE draws more in the lane than at the operating point of its block bench
 (5.80 mW at tt, below), and most on the short channel, whose signal is the largest.
@@ -275,8 +283,8 @@ and `make review-corners` runs them at slow and fast outside CI. There
 | Boost at 1.6 GHz, code 0 and code 7 (`boost_min`, `boost_max`) | at most 2 dB, at least 11 dB | slow | met |
 | Residual offset after trim (`residual_offset`) | at most 12 mV | every corner | met |
 | Latency, pad to 32-bit register (`latency`) | at most 40 ns | every corner | met |
-| Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | see the power table |
-| Training from reset to lock (`train_long`, `train_short`) | at most 100 us | every corner | met, except the short channel at fast (no lock), pending |
+| Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | met, 9.77 pJ/bit |
+| Training from reset to lock (`train_long`, `train_short`) | at most 100 us | every corner | met |
 | Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | every corner | met at slow, missed at tt and fast |
 | Differential return loss at 1.6 GHz (`return_loss`), stretch | at most -15 dB | every corner | met |
 | Model's eye against the lane, long channel (`model_agreement`) | at most 20 % | every corner | met |
@@ -286,10 +294,32 @@ and `make review-corners` runs them at slow and fast outside CI. There
 | AFE DRC and LVS | no violation, match | layout | met |
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | recorded tt characterisation | 1 of 13 fails (`asymmetric_eye`, DR7), pending |
 | Review benches (`dr1_*`, `dr2_*`, `dr34_spacing`, `dr5_runts`) | as in the table above | tt | met, except `dr5_runts` (18 intervals), pending |
-| Logic slack and routing (`setup_slack_*`, `hold_slack_*`, `route_violations`) | at least 0 ns, 0 violations | slow and fast Liberty corners | not measured in the CI run, which had no flow bench |
+| Logic slack and routing (`setup_slack_*`, `hold_slack_*`, `route_violations`) | at least 0 ns, 0 violations | slow and fast Liberty corners | met, except setup at slow (-2.08 ns routed), pending |
 
 A stretch row is printed and gates nothing. Every open row and its reason stand in
 `signoff/pending`.
+
+## Logic
+
+The logic (`gustrel_logic`, `rtl/`) is taken through the stock OpenROAD flow for
+ihp-sg13g2 by `flow/run.sh` and timed after routing with one Liberty corner loaded
+at a time, `clk100` at 10 ns and a 5% derate (`flow` bench, CI run).
+
+| Figure | Value |
+|---|---|
+| Setup slack, slow Liberty (1.08 V, 125 C) | -2.08 ns, pending |
+| Hold slack, slow Liberty | 0.37 ns |
+| Setup slack, fast Liberty (1.32 V, -40 C) | 2.58 ns |
+| Hold slack, fast Liberty | 0.10 ns |
+| Detailed routing violations | 0 |
+| Power, typical Liberty, 0.5 transitions per cycle on every net | 20.16 mW |
+| Cells without fill, cell area, die area | 14,341, 180,261 um2, 312,928 um2 |
+
+The setup miss at slow is the CDR's vote count and loop filter in one cycle. A
+register on the vote counts meets timing but adds a cycle of loop delay, which moved
+the trained codes, so it was not kept (`doc/notes/logic_flow.md`).
+
+![Routed logic](logic_layout.png)
 
 ## Registers
 

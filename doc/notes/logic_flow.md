@@ -39,8 +39,21 @@ gave the same figures as the CI run before it. Attempt 2 is the usual cure, and 
 closes timing with margin, but it moves the trained codes, and on the model it took
 a met row (`model_agreement` at slow) over its limit. The rest of the path is the
 vote count and one adder, and the repair's buffer chains cost more than the
-remaining miss. `setup_slack_slow` stays in `signoff/pending` with the routed figure
-of the CI run.
+remaining miss. Routed, the kept design gives -2.08 ns of setup slack at slow,
+0.37 ns of hold at slow, 2.58 ns of setup and 0.10 ns of hold at fast, and no
+routing violation (`bash flow/run.sh build/flow-main`, 14,341 cells).
+`setup_slack_slow` stays in `signoff/pending` with that figure.
+
+## Power estimate
+
+`report_power` with activity propagated from the inputs gave 34.4 mW for attempt 2
+and 106.6 mW for the kept design. Through the XOR trees of the vote counts the
+propagated density adds up the transitions of every input, several per cycle, which
+no zero-delay node can make, and the kept design has more such logic after the vote.
+`flow/report.tcl` therefore states the toggle rate: 0.5 transitions per cycle on
+every net, each demux input bit once a cycle, the register bus and reset still. On
+the kept design that gives 20.16 mW, and 11.36 mW and 13.62 mW at rates of 0.1 and
+0.2 on every net. Glitches are not counted at any rate.
 
 ## Routing
 
