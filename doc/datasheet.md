@@ -11,13 +11,14 @@ steps, and a TSPC demux takes the data to 16 bits at 200 MHz. The logic, on the
 onto the interpolator code, and after reset trains the equaliser code and the eight
 sampler trims.
 
-Every figure below comes from the clean-clone CI run on commit 0a6130e (`.ci/run`,
+Every figure below comes from the clean-clone CI run on commit ded627d (`.ci/run`,
 which runs `signoff run signoff/afe.toml` and then `signoff run signoff/lane.toml`),
 unless a row says otherwise. We call it the CI run. Its records are
 `build/signoff/lane/report.json` and `build/signoff/afe/report.json`, with
-`spec/values.csv`, `spec/table.md` and each bench's `command.log` beside them. Later
-commits changed documents, pending rows and the code of `layout/afe.py`, but not the
-netlists or the GDS's shapes, so the figures stand for the design as it is.
+`spec/values.csv`, `spec/table.md` and each bench's `command.log` beside them. The
+lane's figures are the same as those of the CI run on 0a6130e before it: the
+logic's later changes left every trained code and lane figure as it was, and the
+short channel at fast now trains. Later commits changed documents only.
 
 Each figure is of one of three kinds:
 
