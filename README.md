@@ -319,14 +319,21 @@ layout fault) and `signoff run signoff/lane.toml` whole (the review benches and 
 faults with it), prints `signoff/pending`, and prints its wall time and the CPU time
 of everything it ran.
 
-The last run on a clean clone (commit dbfab4e, with `../shared` beside it and an
-empty HOME) took 3338 s on 8 cores and 270.7 CPU minutes, and exited 0: 253 tests
-passed, `signoff/afe.toml` ended in SIGNOFF PASS (its layout fault caught), and
-`signoff/lane.toml` in SIGNOFF OPEN, its spec check 34 of 44 items met in 2672 s with
-every miss on `signoff/pending`, and its three faults caught in 512 s. The figures in
-the tables above come from the run before it (3667 s), on the same design; its only
-unlisted miss was a stale pending row, `prbs_long_tt`, since removed. The commits
-after dbfab4e change the datasheet, and in
-layout/afe.py fold three inline MIM drawings into its `mim` helper (the GDS's shapes and
-labels compared equal, and `signoff run signoff/afe.toml` passed again). The CPU is over the 200 CPU minutes that a
-2-core machine would fit in 100 minutes, which is listed as `ci_cpu`.
+The last complete run on a clean clone (commit dbfab4e, with `../shared` beside it
+and an empty HOME, before the `flow` bench existed) took 3338 s on 8 cores and 270.7
+CPU minutes, and exited 0. A clean-clone run on ded627d, which adds the `flow`
+bench, was started at 19:09 and had not finished when this was written: every
+transistor lane, model, logic and review bench in it had ended with the figures in
+the tables above, and its `flow` bench, on two threads beside them, was still in
+the detailed router after 60 minutes. Its wall time and CPU are therefore not
+recorded here. The flow adds about 110 CPU minutes on two threads, so the CPU stays
+over the 200 CPU minutes that a 2-core machine would fit in 100 minutes, which is
+listed as `ci_cpu`.
+
+### Release check
+
+`signoff run signoff/afe.toml --release`, run in the working tree on the AFE of
+ded627d, ended in SIGNOFF PASS. `signoff run signoff/lane.toml --release` was not
+run: it repeats the whole lane run, over an hour on eight cores, and there was no
+room for it. A release run allows no open row, so with the rows of
+`signoff/pending` still open it cannot end in SIGNOFF PASS.
