@@ -25,7 +25,8 @@ netlist. The logic goes through the stock OpenROAD flow (`flow/run.sh`).
 ## Results
 
 Figures from one run of `.ci/run` in a clean clone (`signoff run signoff/afe.toml`,
-then `signoff run signoff/lane.toml`). Every bench that holds the AFE simulated its
+then `signoff run signoff/lane.toml`), except the logic's slack, routing and power,
+which come from `flow/run.sh` run by hand (see "The logic through the flow"). Every bench that holds the AFE simulated its
 netlist extracted from the layout (`layout/afe.py`, capacitance only); the other
 blocks are schematics with estimated wire loads. The Source column says which. Every
 lane ran with the codes that the logic found on the model of its own corner. Rows
@@ -246,9 +247,11 @@ but adds a cycle of loop delay, which moved the trained codes and took
 | Cells (without fill) | 14,341 |
 | Cell area / die area | 180,261 / 312,928 um2 |
 
-These come from `bash flow/run.sh build/flow-main` on four threads at the commit
-before the CI run; the flow gave the same figures on two threads in an earlier run,
-and CI's `flow` bench repeats them (see below). The flow takes about 45 minutes on four
+These come from `bash flow/run.sh build/flow-main` on four threads, on the RTL and
+flow configuration of ded627d. On an earlier version of the logic the flow gave the
+same figures to the last digit on two threads and on four. CI's `flow` bench runs
+the same script; its run on ded627d had not finished when this was written (see
+below). The flow takes about 45 minutes on four
 threads and an hour on two, almost all of it in the detailed router.
 
 ![Routed logic](doc/logic_layout.png)

@@ -212,8 +212,8 @@ The lane's figures come from the CI run's `lane_long` at each corner and
 own supply in `rx_lane`, and the figure is its mean supply power over the compared
 window. The edge demux is not simulated in the lane (only its loads are), so its
 power is counted as a copy of the data demux's. The logic's power comes from the
-`flow` bench on the routed logic at the typical Liberty corner (`logic_power`), the
-only corner at which that row is held. It is an estimate at a stated toggle rate of
+routed logic at the typical Liberty corner (`logic_power`, from `flow/run.sh` as
+in the Logic section), the only corner at which that row is held. It is an estimate at a stated toggle rate of
 0.5 transitions per `clk100` cycle on every net (each `dout` and `eout` bit once a
 cycle, the register bus and reset still), without glitches. The energy per bit is
 (`lane_power` + `logic_power`) / 3.2 Gb/s, with `lane_power` the long channel at tt,
@@ -304,7 +304,9 @@ A stretch row is printed and gates nothing. Every open row and its reason stand 
 
 The logic (`gustrel_logic`, `rtl/`) is taken through the stock OpenROAD flow for
 ihp-sg13g2 by `flow/run.sh` and timed after routing with one Liberty corner loaded
-at a time, `clk100` at 10 ns and a 5% derate (`flow` bench, CI run).
+at a time, `clk100` at 10 ns and a 5% derate. The figures come from `bash flow/run.sh
+build/flow-main` on the RTL of ded627d, the script that the `flow` bench runs; the
+CI run's own `flow` bench had not finished when this was written.
 
 | Figure | Value |
 |---|---|
