@@ -9,7 +9,7 @@ still schematics with estimated wire loads.
 
 ## Floorplan
 
-Signal flows left to right, 182.9 x 38.8 um (7,070 um2, signoff's `afe.area_um2`):
+Signal flows left to right, 182.9 x 38.8 um as the script prints it, and 7,109 um2 in signoff's `afe.area_um2` (the substrate ring's implant reaches 0.03 um past that outline):
 
 - Pads' side: the two coupling capacitors (MIM, 52 x 13 um each, bottom plate on
   Metal5 to the pad, top plate to the amplifier) with the four rhigh segments between
