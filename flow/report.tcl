@@ -16,7 +16,7 @@ if {$corner eq "typ"} {
   # Stated activity, in transitions per clk100 cycle
   # Every net is given the rate of a random data bit, 0.5, rather than the density
   # that OpenSTA propagates: through the XOR trees of the vote counts that density
-  # adds up every input's transitions, several per cycle, and tripled the figure.
+  # adds up every input's transitions, several per cycle, and gave five times the figure.
   # The demux words change every half cycle, each bit with probability one half,
   # and the register bus and reset hold still while the lane runs.
   set_power_activity -global -activity 0.5
