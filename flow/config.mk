@@ -3,9 +3,7 @@ export DESIGN_NAME     = gustrel_logic
 export DESIGN_NICKNAME = gustrel_logic
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES = $(addprefix $(GUSTREL_ROOT)/rtl/, \
-                         gustrel_gearbox.sv gustrel_prbs7_check.sv gustrel_cdr.sv \
-                         gustrel_regs.sv gustrel_seq.sv gustrel_logic.sv)
+export VERILOG_FILES = $(addprefix $(GUSTREL_ROOT)/rtl/, $(shell cat $(GUSTREL_ROOT)/rtl/gustrel_logic.f))
 export SDC_FILE      = $(GUSTREL_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

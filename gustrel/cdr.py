@@ -11,7 +11,9 @@ from gustrel.pulse import UNIT_INTERVAL
 
 CYCLE = 32 * UNIT_INTERVAL  # one clk100 period, 32 data and 32 edge samples
 PI_STEP = pda.PI_STEP
-LATENCY_CYCLES = 3
+# clk100 cycles from a word's samples to the code register that they first move, through the
+# demux model and the RTL (tests/test_loop_latency.py measures it on the logic)
+LATENCY_CYCLES = 4
 RANDOM_JITTER_PS_RMS = 1.0
 SCAN_STEP = 0.5e-12
 

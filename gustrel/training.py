@@ -11,10 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
-SOURCES = [RTL / f"{name}.sv" for name in (
-    "gustrel_logic", "gustrel_gearbox", "gustrel_prbs7_check", "gustrel_cdr", "gustrel_seq",
-    "gustrel_regs")]
 TOP = "gustrel_logic"
+SOURCES = [RTL / name for name in (RTL / f"{TOP}.f").read_text().split()]
 CASE_VARIABLE = "GUSTREL_TRAINING_CASE"
 
 CLOCK_NS = 10.0
@@ -165,9 +163,8 @@ def pack(bits):
     return int(np.dot(bits.astype(np.int64), 1 << np.arange(bits.size, dtype=np.int64)))
 
 
-async def simulate(dut, case):
-    from cocotb.triggers import Timer
-
+def case_front_end(case):
+    """The bit-level front end that a training case describes."""
     from gustrel.frontend import FrontEnd
 
     characterisation = load_characterisation(case["characterisation"])
@@ -176,12 +173,24 @@ async def simulate(dut, case):
         options["noise_mv_rms"] = case["noise_mv_rms"]
     if case["swing"] != 1.0:
         options["pulses"] = scaled_pulses(characterisation, case["channel"], case["swing"])
-    front_end = FrontEnd(
+    return FrontEnd(
         characterisation, channel=case["channel"], seed=case["seed"],
         ppm=case["ppm"], sampler_offset_mv=None if case["sampler_offset_mv"] is None else np.array(case["sampler_offset_mv"]),
         afe_offset_mv=case["afe_offset_mv"], pattern=case["pattern"],
         pad_open=None if case["pad_open"] is None else tuple(case["pad_open"]),
         cal_sees_afe_offset=case["cal_sees_afe_offset"], **options)
+
+
+async def simulate(dut, case, front_end=None):
+    """The logic on clk100 around a front end, from reset to lock or to the case's limit.
+
+    front_end gives two half words a cycle from the codes, trims and cal that the
+    logic drives; by default it is the one that the case describes.
+    """
+    from cocotb.triggers import Timer
+
+    if front_end is None:
+        front_end = case_front_end(case)
     demux = DemuxModel(front_end, case["demux_delay"], case["edge_shift_bits"])
     quarter = CLOCK_NS / 4
 

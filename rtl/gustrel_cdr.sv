@@ -1,13 +1,16 @@
 // Bang-bang CDR onto the interpolator code
 //
 // Early and late votes are taken only on symmetric transitions (0011 and 1100
-// around the edge sample) and summed over the word. A proportional-integral
-// filter with Kp and Ki as right shifts moves a fractional phase, and the step
-// per cycle is clamped to one code, so the Gray output changes one bit at a
-// time. Lock is judged by the loop itself over 64-cycle windows: the phase,
-// less the ramp that the integrator predicts, stays within two steps, and
-// early and late votes balance.
-module gustrel_cdr #(
+// around the edge sample), summed over the word and registered. A
+// proportional-integral filter with Kp and Ki as right shifts moves a fractional
+// phase from the registered vote, and the step per cycle is clamped to one code,
+// so the Gray output changes one bit at a time. Lock is judged by the loop itself
+// over 64-cycle windows of the registered counts: the phase, less the ramp that
+// the integrator predicts, stays within two steps, and early and late votes
+// balance.
+module gustrel_cdr
+  import gustrel_pkg::count_ones;
+#(
   parameter int unsigned Frac = 16
 ) (
   input  logic        clk_i,
@@ -66,33 +69,30 @@ module gustrel_cdr #(
     assign flat_mismatch[k+1] = flat[k+1] && (edge_i[k] != data_i[k]);
   end
 
-  // Balanced adder tree, shallower than a chain of increments
-  function automatic logic [5:0] count_ones(input logic [31:0] bits);
-    logic [1:0] pairs [16];
-    logic [2:0] quads [8];
-    logic [3:0] octets [4];
-    logic [4:0] halves [2];
-    for (int i = 0; i < 16; i++) begin
-      pairs[i] = 2'(bits[2*i]) + 2'(bits[2*i+1]);
-    end
-    for (int i = 0; i < 8; i++) begin
-      quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
-    end
-    for (int i = 0; i < 4; i++) begin
-      octets[i] = 4'(quads[2*i]) + 4'(quads[2*i+1]);
-    end
-    for (int i = 0; i < 2; i++) begin
-      halves[i] = 5'(octets[2*i]) + 5'(octets[2*i+1]);
-    end
-    return 6'(halves[0]) + 6'(halves[1]);
-  endfunction
-
   logic [5:0] early_count, late_count;
-  logic signed [6:0] vote;
 
   assign early_count = count_ones({2'b0, early});
   assign late_count  = count_ones({2'b0, late});
-  assign vote        = enable_i ? signed'(7'(early_count) - 7'(late_count)) : '0;
+
+  // Registered counts
+  // The vote's register splits the loop's one-cycle path at the filter, so the loop
+  // holds four clk100 cycles from the edge samples to the code register.
+  logic signed [6:0] vote_q;
+  logic [5:0] vote_count_q, flat_count_q, mismatch_count_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      vote_q           <= '0;
+      vote_count_q     <= '0;
+      flat_count_q     <= '0;
+      mismatch_count_q <= '0;
+    end else begin
+      vote_q           <= enable_i ? signed'(7'(early_count) - 7'(late_count)) : '0;
+      vote_count_q     <= enable_i ? early_count + late_count : '0;
+      flat_count_q     <= count_ones(flat);
+      mismatch_count_q <= count_ones(flat_mismatch);
+    end
+  end
 
   // Loop filter
   logic [PhaseWidth-1:0] phase_q, phase_d;
@@ -102,7 +102,7 @@ module gustrel_cdr #(
 
   assign kp           = track_i ? kp_track_i : kp_acquire_i;
   assign ki           = track_i ? ki_track_i : ki_acquire_i;
-  assign vote_scaled  = AccWidth'(vote) <<< Frac;
+  assign vote_scaled  = AccWidth'(vote_q) <<< Frac;
   assign proportional = vote_scaled >>> kp;
   assign integ_step   = vote_scaled >>> ki;
 
@@ -123,7 +123,7 @@ module gustrel_cdr #(
   assign down_limit  = -OneStep - integ_q;
   assign kp_room     = 5'd16 - 5'(kp);
   assign ki_room     = 5'd16 - 5'(ki);
-  assign vote_wide   = AccWidth'(vote);
+  assign vote_wide   = AccWidth'(vote_q);
   assign delta_high  = vote_wide > (up_limit >>> kp_room);
   assign delta_low   = vote_wide <= ((down_limit - 1) >>> kp_room);
   assign integ_high  = vote_wide > (up_limit >>> ki_room);
@@ -172,7 +172,7 @@ module gustrel_cdr #(
   logic signed [AccWidth-1:0] residue_q, residue_d;
   logic signed [11:0] vote_sum_q, vote_sum_d;
   logic [11:0] vote_total_q, vote_total_d;
-  logic [11:0] flat_total_q, flat_total_d, flat_bad_q, flat_bad_d;
+  logic [11:0] flat_total_q, flat_total_d, mismatch_total_q, mismatch_total_d;
   logic        residue_bad_q, residue_bad_d;
   logic        locked_q, locked_d, misaligned_q, misaligned_d;
   logic        window_end;
@@ -194,22 +194,18 @@ module gustrel_cdr #(
                         delta_low  ? (residue_down > TwoSteps) || (residue_down < -TwoSteps) :
                                      (vote_wide > (residue_high >>> kp_room)) ||
                                      (vote_wide <= ((residue_low - 1) >>> kp_room));
-  assign residue_bad_d = residue_bad_q || residue_out;
-  assign vote_sum_d   = vote_sum_q + 12'(vote);
-  assign vote_total_d = vote_total_q + 12'(early_count) + 12'(late_count);
-  assign flat_total_d = flat_total_q + 12'(count_ones(flat));
-  assign flat_bad_d   = flat_bad_q + 12'(count_ones(flat_mismatch));
+  assign residue_bad_d    = residue_bad_q || residue_out;
+  assign vote_sum_d       = vote_sum_q + 12'(vote_q);
+  assign vote_total_d     = vote_total_q + 12'(vote_count_q);
+  assign flat_total_d     = flat_total_q + 12'(flat_count_q);
+  assign mismatch_total_d = mismatch_total_q + 12'(mismatch_count_q);
 
-  // Balance, 4 |vote_sum_d| <= vote_total_d, as two signed sums whose register
-  // parts are formed ahead of the vote
-  logic signed [15:0] balance_up_base, balance_down_base, balance_up, balance_down;
+  // Early and late balance when 4 |vote_sum_d| <= vote_total_d
+  logic [11:0] vote_magnitude;
   logic balanced;
 
-  assign balance_up_base   = 16'(vote_sum_q) * 16'sd4 - 16'(vote_total_q);
-  assign balance_down_base = -(16'(vote_sum_q) * 16'sd4) - 16'(vote_total_q);
-  assign balance_up        = balance_up_base + 16'(vote) * 16'sd4 - 16'(early_count) - 16'(late_count);
-  assign balance_down      = balance_down_base - 16'(vote) * 16'sd4 - 16'(early_count) - 16'(late_count);
-  assign balanced          = (balance_up <= 0) && (balance_down <= 0);
+  assign vote_magnitude = vote_sum_d[11] ? 12'(-vote_sum_d) : 12'(vote_sum_d);
+  assign balanced       = (16'(vote_magnitude) << 2) <= 16'(vote_total_d);
 
   // A window needs 32 votes, so a line without transitions never locks
   always_comb begin
@@ -220,42 +216,42 @@ module gustrel_cdr #(
       misaligned_d = 1'b0;
     end else if (window_end) begin
       locked_d     = !residue_bad_d && (vote_total_d >= 12'd32) && balanced;
-      misaligned_d = (16'(flat_bad_d) << 3) > (16'(flat_total_d) * 16'd3);
+      misaligned_d = (16'(mismatch_total_d) << 3) > (16'(flat_total_d) * 16'd3);
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      window_q      <= '0;
-      residue_q     <= '0;
-      residue_bad_q <= 1'b0;
-      vote_sum_q    <= '0;
-      vote_total_q  <= '0;
-      flat_total_q  <= '0;
-      flat_bad_q    <= '0;
-      locked_q      <= 1'b0;
-      misaligned_q  <= 1'b0;
-      window_done_q <= 1'b0;
+      window_q         <= '0;
+      residue_q        <= '0;
+      residue_bad_q    <= 1'b0;
+      vote_sum_q       <= '0;
+      vote_total_q     <= '0;
+      flat_total_q     <= '0;
+      mismatch_total_q <= '0;
+      locked_q         <= 1'b0;
+      misaligned_q     <= 1'b0;
+      window_done_q    <= 1'b0;
     end else begin
-      locked_q      <= locked_d;
-      misaligned_q  <= misaligned_d;
-      window_done_q <= window_end && enable_i && !restart_i;
+      locked_q         <= locked_d;
+      misaligned_q     <= misaligned_d;
+      window_done_q    <= window_end && enable_i && !restart_i;
       if (restart_i || !enable_i || window_end) begin
-        window_q      <= (restart_i || !enable_i) ? 6'd0 : window_q + 6'd1;
-        residue_q     <= '0;
-        residue_bad_q <= 1'b0;
-        vote_sum_q    <= '0;
-        vote_total_q  <= '0;
-        flat_total_q  <= '0;
-        flat_bad_q    <= '0;
+        window_q         <= (restart_i || !enable_i) ? 6'd0 : window_q + 6'd1;
+        residue_q        <= '0;
+        residue_bad_q    <= 1'b0;
+        vote_sum_q       <= '0;
+        vote_total_q     <= '0;
+        flat_total_q     <= '0;
+        mismatch_total_q <= '0;
       end else begin
-        window_q      <= window_q + 6'd1;
-        residue_q     <= residue_d;
-        residue_bad_q <= residue_bad_d;
-        vote_sum_q    <= vote_sum_d;
-        vote_total_q  <= vote_total_d;
-        flat_total_q  <= flat_total_d;
-        flat_bad_q    <= flat_bad_d;
+        window_q         <= window_q + 6'd1;
+        residue_q        <= residue_d;
+        residue_bad_q    <= residue_bad_d;
+        vote_sum_q       <= vote_sum_d;
+        vote_total_q     <= vote_total_d;
+        flat_total_q     <= flat_total_d;
+        mismatch_total_q <= mismatch_total_d;
       end
     end
   end

@@ -6,7 +6,9 @@
 // and therefore to its sampler. A word with fewer than 8 or more than 24 ones
 // is never clean, which keeps a silent far end from passing, and a run of
 // words that mismatch in every bit is reported as inverted data.
-module gustrel_prbs7_check (
+module gustrel_prbs7_check
+  import gustrel_pkg::count_ones;
+(
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic [31:0] word_i,
@@ -22,15 +24,6 @@ module gustrel_prbs7_check (
   localparam int unsigned InvertWords = 4;
   localparam int unsigned DropWords   = 32;
   localparam int unsigned DropErrors  = 8;
-
-  function automatic logic [5:0] popcount(input logic [31:0] bits);
-    logic [5:0] count;
-    count = '0;
-    for (int i = 0; i < 32; i++) begin
-      count = count + 6'(bits[i]);
-    end
-    return count;
-  endfunction
 
   logic        synced_q, synced_d;
   logic        inverted_q, inverted_d;
@@ -58,9 +51,9 @@ module gustrel_prbs7_check (
     assign gen_mismatch[i]    = word_i[i] ^ expected_q[i];
   end
 
-  assign ones        = popcount(word_i);
+  assign ones        = count_ones(word_i);
   assign ones_ok     = (ones >= 6'd8) && (ones <= 6'd24);
-  assign error_count = popcount(gen_mismatch);
+  assign error_count = count_ones(gen_mismatch);
 
   // Hunt, sync and drop
   always_comb begin

@@ -1,5 +1,7 @@
 // Register block: control, loop gains, overrides, status and error counter
-module gustrel_regs (
+module gustrel_regs
+  import gustrel_pkg::count_ones;
+(
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic [5:0]  addr_i,
@@ -48,16 +50,7 @@ module gustrel_regs (
   localparam logic [5:0] AddrEdgeTrims  = 6'h0c;
   localparam logic [5:0] AddrLockCycles = 6'h0d;
 
-  localparam logic [15:0] GainsReset = 16'hc4_a3;
-
-  function automatic logic [5:0] popcount(input logic [31:0] bits);
-    logic [5:0] count;
-    count = '0;
-    for (int i = 0; i < 32; i++) begin
-      count = count + 6'(bits[i]);
-    end
-    return count;
-  endfunction
+  localparam logic [15:0] GainsReset = 16'hc5_a3;
 
   logic        start_q, eq_override_q, pi_override_q;
   logic [2:0]  eq_override_code_q, start_code_q;
@@ -97,15 +90,23 @@ module gustrel_regs (
   end
 
   // Errors after lock, saturating
-  assign errors_sum = {1'b0, errors_q} + 33'(popcount(mismatch_i));
+  // Each word's count is registered before the sum, which keeps the popcount and the
+  // 33-bit add out of one cycle at the slow corner.
+  logic [5:0] word_errors_q;
+
+  assign errors_sum = {1'b0, errors_q} + 33'(word_errors_q);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      errors_q <= '0;
-    end else if (write_i && addr_i == AddrErrors) begin
-      errors_q <= '0;
-    end else if (lock_i) begin
-      errors_q <= errors_sum[32] ? '1 : errors_sum[31:0];
+      word_errors_q <= '0;
+      errors_q      <= '0;
+    end else begin
+      word_errors_q <= lock_i ? count_ones(mismatch_i) : '0;
+      if (write_i && addr_i == AddrErrors) begin
+        errors_q <= '0;
+      end else begin
+        errors_q <= errors_sum[32] ? '1 : errors_sum[31:0];
+      end
     end
   end
 

@@ -82,16 +82,19 @@ module gustrel_seq (
   logic       side_q, side_d;
   logic [2:0] code_q, code_d;
   logic       restart_q, restart_d;
+  logic       cdr_enable_q, cdr_track_q;
   logic [7:0] cal_fail_q, cal_fail_d;
   logic       align_fail_q, align_fail_d;
   logic [3:0] retries_q, retries_d;
   logic [6:0] clean_q, clean_d;
   logic [6:0] clean_run_q, clean_run_d;
   logic       window_clean_q, window_clean;
+  logic       word_ok_q;
   logic       aligned_q, aligned_d;
 
   logic [6:0] sar_q [8], sar_d [8];
   logic [6:0] ones_q [8], ones_d [8];
+  logic [3:0] word_ones_q [8];
   logic signed [7:0] cal_trim_q [8], cal_trim_d [8];
   logic signed [7:0] trim_q [8], trim_d [8];
 
@@ -109,7 +112,7 @@ module gustrel_seq (
   logic [3:0] error_now;
   logic signed [7:0] middle [4];
   logic [6:0] width [4];
-  logic [6:0] code_score;
+  logic [6:0] code_score, code_score_q;
   logic signed [7:0] centre [4];
   logic signed [8:0] shift_sum;
   logic signed [7:0] mean_shift;
@@ -147,10 +150,12 @@ module gustrel_seq (
   end
 
   // Clean data windows
-  // WindowWords must equal the CDR's lock window. The window that ends at
-  // window_done_i is exactly the last WindowWords words, so a run that long
-  // means that every word of it passed the checker.
-  assign clean_run_d  = !word_ok_i                        ? '0 :
+  // WindowWords must equal the CDR's lock window. The CDR judges its window on
+  // counts registered a cycle after each word, so the checker's verdict is
+  // registered too, and the window that ends at window_done_i is then exactly
+  // the last WindowWords words counted here. A run that long means that every
+  // word of it passed the checker.
+  assign clean_run_d  = !word_ok_q                        ? '0 :
                         clean_run_q == 7'(WindowWords)    ? clean_run_q : clean_run_q + 7'd1;
   assign window_clean = window_done_i ? clean_run_q == 7'(WindowWords) : window_clean_q;
 
@@ -188,11 +193,13 @@ module gustrel_seq (
     code_failed_d = code_failed_q;
 
     unique case (state_q)
+      // Each word's ones are registered before they are summed, so the words counted
+      // lie one cycle earlier; a trim reaches a clean word three cycles after it
+      // changes, well inside the discarded words.
       Calibrate: begin
         if (timer_q >= 10'(Discard)) begin
-          for (int k = 0; k < 4; k++) begin
-            ones_d[k]   = ones_q[k] + 7'(sampler_ones(data_i, k));
-            ones_d[k+4] = ones_q[k+4] + 7'(sampler_ones(edge_i, k));
+          for (int k = 0; k < 8; k++) begin
+            ones_d[k] = ones_q[k] + 7'(word_ones_q[k]);
           end
         end
         if (timer_q == 10'(Discard + CalWords - 1)) begin
@@ -310,27 +317,31 @@ module gustrel_seq (
         end
       end
 
-      // Ties keep the lower code because codes are tried upwards
+      // Ties keep the lower code because codes are tried upwards. The narrowest
+      // window is registered in the first cycle and compared in the second, to
+      // keep the minimum and the compare out of one cycle at the slow corner.
       Score: begin
         for (int k = 0; k < 4; k++) begin
           trim_d[k] = cal_trim_q[k];
         end
-        if (!have_best_q || code_score > best_score_q) begin
-          have_best_d  = 1'b1;
-          best_score_d = code_score;
-          best_code_d  = code_q;
-          for (int k = 0; k < 4; k++) begin
-            best_upper_d[k] = code_failed_q ? cal_trim_q[k] : upper_q[k];
-            best_lower_d[k] = code_failed_q ? cal_trim_q[k] : lower_q[k];
+        if (timer_q != '0) begin
+          if (!have_best_q || code_score_q > best_score_q) begin
+            have_best_d  = 1'b1;
+            best_score_d = code_score_q;
+            best_code_d  = code_q;
+            for (int k = 0; k < 4; k++) begin
+              best_upper_d[k] = code_failed_q ? cal_trim_q[k] : upper_q[k];
+              best_lower_d[k] = code_failed_q ? cal_trim_q[k] : lower_q[k];
+            end
           end
-        end
-        code_failed_d = 1'b0;
-        restart_d     = 1'b1;
-        if (code_q != 3'd7) begin
-          code_d  = code_q + 3'd1;
-          state_d = Relock;
-        end else begin
-          state_d = FinalLock;
+          code_failed_d = 1'b0;
+          restart_d     = 1'b1;
+          if (code_q != 3'd7) begin
+            code_d  = code_q + 3'd1;
+            state_d = Relock;
+          end else begin
+            state_d = FinalLock;
+          end
         end
       end
 
@@ -424,6 +435,8 @@ module gustrel_seq (
       side_q        <= 1'b0;
       code_q        <= '0;
       restart_q     <= 1'b0;
+      cdr_enable_q  <= 1'b0;
+      cdr_track_q   <= 1'b1;
       cal_fail_q    <= '0;
       align_fail_q  <= 1'b0;
       retries_q     <= '0;
@@ -440,6 +453,9 @@ module gustrel_seq (
       side_q        <= side_d;
       code_q        <= code_d;
       restart_q     <= restart_d;
+      // The loop's controls follow the state a cycle later, off the filter's path
+      cdr_enable_q  <= state_q != Calibrate && state_q != Halt;
+      cdr_track_q   <= state_q != FirstLock;
       cal_fail_q    <= cal_fail_d;
       align_fail_q  <= align_fail_d;
       retries_q     <= retries_d;
@@ -452,13 +468,17 @@ module gustrel_seq (
     end
   end
 
-  // Clean windows and alignment
+  // Clean windows, alignment and the narrowest window
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      code_score_q   <= '0;
+      word_ok_q      <= 1'b0;
       clean_run_q    <= '0;
       window_clean_q <= 1'b0;
       aligned_q      <= 1'b0;
     end else begin
+      code_score_q   <= code_score;
+      word_ok_q      <= word_ok_i;
       clean_run_q    <= clean_run_d;
       window_clean_q <= window_clean && !restart_q;
       aligned_q      <= aligned_d;
@@ -469,17 +489,22 @@ module gustrel_seq (
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       for (int k = 0; k < 8; k++) begin
-        sar_q[k]      <= 7'd64;
-        ones_q[k]     <= '0;
-        cal_trim_q[k] <= '0;
-        trim_q[k]     <= '0;
+        word_ones_q[k] <= '0;
+        sar_q[k]       <= 7'd64;
+        ones_q[k]      <= '0;
+        cal_trim_q[k]  <= '0;
+        trim_q[k]      <= '0;
       end
     end else begin
+      for (int k = 0; k < 4; k++) begin
+        word_ones_q[k]   <= sampler_ones(data_i, k);
+        word_ones_q[k+4] <= sampler_ones(edge_i, k);
+      end
       for (int k = 0; k < 8; k++) begin
-        sar_q[k]      <= sar_d[k];
-        ones_q[k]     <= ones_d[k];
-        cal_trim_q[k] <= cal_trim_d[k];
-        trim_q[k]     <= trim_d[k];
+        sar_q[k]       <= sar_d[k];
+        ones_q[k]      <= ones_d[k];
+        cal_trim_q[k]  <= cal_trim_d[k];
+        trim_q[k]      <= trim_d[k];
       end
     end
   end
@@ -520,8 +545,8 @@ module gustrel_seq (
   end
 
   assign cal_o          = state_q == Calibrate;
-  assign cdr_enable_o   = state_q != Calibrate && state_q != Halt;
-  assign cdr_track_o    = state_q != FirstLock;
+  assign cdr_enable_o   = cdr_enable_q;
+  assign cdr_track_o    = cdr_track_q;
   assign cdr_restart_o  = restart_q;
   assign search_o       = state_q == Probe;
   assign lock_o         = state_q == Locked;

@@ -18,7 +18,8 @@ def cosimulate(cdr_source, work):
     build = subprocess.run(
         ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", f"-DCYCLES={CYCLES}",
          "--top-module", "tb", "--Mdir", str(work / "obj"), "-o", "simv",
-         str(CASES / "cdr_equivalence_tb.sv"), str(CASES / "gustrel_cdr_reference.sv"), str(cdr_source)],
+         str(ROOT / "rtl" / "gustrel_pkg.sv"), str(CASES / "cdr_equivalence_tb.sv"),
+         str(CASES / "gustrel_cdr_reference.sv"), str(cdr_source)],
         capture_output=True, text=True)
     assert build.returncode == 0, build.stderr[-2000:]
     run = subprocess.run([str(work / "obj" / "simv")], capture_output=True, text=True)

@@ -41,7 +41,7 @@ async def run_loop(dut, ramp, cycles):
     dut.track_i.value = 1
     dut.kp_acquire_i.value = 3
     dut.ki_acquire_i.value = 10
-    dut.kp_track_i.value = 4
+    dut.kp_track_i.value = 5
     dut.ki_track_i.value = 12
     dut.override_i.value = 0
     dut.override_code_i.value = 0
@@ -80,7 +80,7 @@ def simulate(tmp_path, ramp):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "rtl" / "gustrel_cdr.sv"], hdl_toplevel="gustrel_cdr",
+    runner.build(sources=[ROOT / "rtl" / "gustrel_pkg.sv", ROOT / "rtl" / "gustrel_cdr.sv"], hdl_toplevel="gustrel_cdr",
                  build_dir=tmp_path / "sim_build", timescale=("1ns", "1ps"), log_file=tmp_path / "build.log")
     result_path = tmp_path / "result.json"
     runner.test(test_module="test_logic_cdr", hdl_toplevel="gustrel_cdr", build_dir=tmp_path / "sim_build",

@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -9,13 +10,14 @@ ROOT = Path(__file__).resolve().parents[1]
 CHECKS = ROOT / "rtl" / "checks.py"
 
 
-def run_checks(*steps, rtl=None):
+def run_checks(*steps, rtl=None, environment=None):
     command = [sys.executable, str(CHECKS), *steps]
     if rtl is not None:
         command += ["--rtl", str(rtl)]
-    result = subprocess.run(command, capture_output=True, text=True)
+    result = subprocess.run(command, capture_output=True, text=True, env=environment)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    return result.returncode, {name: int(value) for name, value in figures.items()}
+    return result.returncode, {name: float(value) for name, value in figures.items()
+                               if not name.startswith("synth_worst_")}
 
 
 @pytest.fixture
@@ -30,11 +32,13 @@ def test_lint_is_clean():
     assert code == 0 and figures["lint_warnings"] == 0
 
 
-def test_synthesis_gives_cells_and_no_latches():
+def test_synthesis_gives_cells_no_latches_and_a_slack():
     code, figures = run_checks("synth")
     assert code == 0
     assert figures["synth_cells"] > 1000
     assert figures["synth_latches"] == 0
+    # An estimate that gates nothing, but it must be there and be a time within a period
+    assert abs(figures["synth_setup_slack_slow_ns"]) < 10
 
 
 def test_reset_leaves_no_unknown_output():
@@ -67,3 +71,8 @@ def test_missing_source_fails(rtl_copy):
     (rtl_copy / "gustrel_cdr.sv").unlink()
     code, _ = run_checks("reset", rtl=rtl_copy)
     assert code != 0
+
+
+def test_synthesis_without_the_kit_fails(tmp_path):
+    code, figures = run_checks("synth", environment={**os.environ, "PDK_ROOT": str(tmp_path / "nokit")})
+    assert code != 0 and "synth_setup_slack_slow_ns" not in figures

@@ -3,12 +3,13 @@
 // Bang-bang CDR onto the interpolator code
 //
 // Early and late votes are taken only on symmetric transitions (0011 and 1100
-// around the edge sample) and summed over the word. A proportional-integral
-// filter with Kp and Ki as right shifts moves a fractional phase, and the step
-// per cycle is clamped to one code, so the Gray output changes one bit at a
-// time. Lock is judged by the loop itself over 64-cycle windows: the phase,
-// less the ramp that the integrator predicts, stays within two steps, and
-// early and late votes balance.
+// around the edge sample), summed over the word and registered. A
+// proportional-integral filter with Kp and Ki as right shifts moves a fractional
+// phase from the registered vote, and the step per cycle is clamped to one code,
+// so the Gray output changes one bit at a time. Lock is judged by the loop itself
+// over 64-cycle windows of the registered counts: the phase, less the ramp that
+// the integrator predicts, stays within two steps, and early and late votes
+// balance.
 module gustrel_cdr_reference #(
   parameter int unsigned Frac = 16
 ) (
@@ -79,10 +80,24 @@ module gustrel_cdr_reference #(
 
   logic [5:0] early_count, late_count;
   logic signed [6:0] vote;
+  logic [5:0] vote_count, flat_count, mismatch_count;
 
   assign early_count = count_ones({2'b0, early});
   assign late_count  = count_ones({2'b0, late});
-  assign vote        = enable_i ? signed'(7'(early_count) - 7'(late_count)) : '0;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      vote           <= '0;
+      vote_count     <= '0;
+      flat_count     <= '0;
+      mismatch_count <= '0;
+    end else begin
+      vote           <= enable_i ? signed'(7'(early_count) - 7'(late_count)) : '0;
+      vote_count     <= enable_i ? early_count + late_count : '0;
+      flat_count     <= count_ones(flat);
+      mismatch_count <= count_ones(flat_mismatch);
+    end
+  end
 
   // Loop filter
   logic [PhaseWidth-1:0] phase_q, phase_d;
@@ -163,9 +178,9 @@ module gustrel_cdr_reference #(
   assign residue_d    = residue_q + delta - integ_q;
   assign residue_bad_d = residue_bad_q || (residue_d > TwoSteps) || (residue_d < -TwoSteps);
   assign vote_sum_d   = vote_sum_q + 12'(vote);
-  assign vote_total_d = vote_total_q + 12'(early_count) + 12'(late_count);
-  assign flat_total_d = flat_total_q + 12'(count_ones(flat));
-  assign flat_bad_d   = flat_bad_q + 12'(count_ones(flat_mismatch));
+  assign vote_total_d = vote_total_q + 12'(vote_count);
+  assign flat_total_d = flat_total_q + 12'(flat_count);
+  assign flat_bad_d   = flat_bad_q + 12'(mismatch_count);
   assign vote_magnitude = vote_sum_d[11] ? 12'(-vote_sum_d) : 12'(vote_sum_d);
   assign vote_balance   = {4'd0, vote_magnitude};
 
