@@ -282,3 +282,117 @@ below is in the design now, and the last column names what covers it.
      - The review benches ran at tt only.
      - ``make review-corners`` runs DR1 to DR5 at slow and fast.
      - Results in the README.
+
+Review of the trained lane
+--------------------------
+
+After the lane first trained itself, with the AFE drawn and the logic routed, its
+cells, benches and waveforms were read again, one reader each on the front end and
+sampler, the interpolator, the logic and its flow, the lane at the fast corner, and
+the model against closed forms. Each finding was shown on a run or on the netlist.
+T8 is built. For the others the fix is the plan's, and the rows that will cover
+it stand on ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - serious
+     - The model's map from interpolator code to sampling instant is 57 ps off the
+       transistors at fast. The deck starts its clocks 42.5 ps (modulo one UI) from
+       the model's time origin, ``pi`` was characterised with 40 fF on each output
+       where the lane hangs a sampler clock pin (14.4 ps), and the lane holds the
+       last code of the CDR's dither rather than its mean (9.8 ps). The aperture is
+       read from the integrating nodes at a fixed 109 ps, and the odd phases are
+       never measured. At fast the lane's edge samplers balance at code 57 while the
+       model locks at 59.5, and ``prbs_long`` makes 2 errors in 163 bits at code 60.
+     - One time origin; ``pi`` characterised with the lane's loads on all eight
+       outputs from settled holds; the aperture read from ``q``; the mean of the
+       dither held. Not built yet.
+     - ``prbs_long`` at fast (pending); rows ``phase_error_ps`` and
+       ``edge_balance_ps`` at every lane corner, to come with the fix.
+   * - T2
+     - serious
+     - The threshold scan ties at the trim DAC's ends (157 mV at tt, 115 mV at
+       fast, INL 12 steps, not monotonic at the ±31/32 carry), so the lowest of
+       the tied codes wins. On the long channel at tt and fast the kept code's
+       estimated 1e-12 eye is a few mV where a higher code gives about 340 mV.
+     - An offset pair in parallel with the input pair, set by a current-steering
+       DAC into matched rppd, at least ±250 mV, monotonic, INL within 1 step;
+       remaining ties broken by a phase window. Not built yet.
+     - ``logic_asymmetric_eye`` and ``trim_dac_range`` (pending).
+   * - T3
+     - serious
+     - A self-biased inverter's current spreads twelve times over supply and
+       temperature. At ss, 1.14 V, -40 °C code 7 gives 4.3 dB of boost, and the
+       boost transmission gate measures 1,189 Ω; at ff, -40 °C with wcs passives
+       code 0 gives 2.63 dB.
+     - Stages held by a loop to a constant-gm reference on rppd, adding drive
+       through the pmos n-wells where the stages are weak; boost switches
+       referenced to a rail. Not built yet.
+     - ``crossed_afe_slow_cold`` and ``crossed_afe_fast_wcs`` (pending).
+   * - T4
+     - serious
+     - The binary code bus puts code 3 above code 4 on the extracted AFE at slow
+       (7.21 against 5.10 dB), and the order of the two flips between corners.
+     - Seven equal segments on a thermometer code decoded in the logic. Not built
+       yet.
+     - ``afe_code_order`` (pending).
+   * - T5
+     - serious
+     - At 0.57 V of input common mode the StrongARM's input pair carries 13 µA at
+       ss, 1.14 V, -40 °C against 52 µA at tt, and does not resolve 5 mV before its
+       clock falls.
+     - More gate drive for the input pair at that corner. Not built yet.
+     - ``crossed_sampler_slow_cold`` and ``sampler_sensitivity_slow`` (pending).
+   * - T6
+     - serious
+     - ``dr34_pi_phases`` read its window before ``pi`` settled at slow (207.6 ps
+       against 10.2 to 10.9 ps settled); the odd phases are 34 ps early at fast; at
+       slow the I' register takes the decoder's output before it settles; ``pi``
+       holds 1,432 devices.
+     - Settle check before every read, blender ramps set by current, the I'
+       register loading from the Q' register, quadrant selects on their own loads,
+       binary slices. Not built yet.
+     - ``pi_spacing_slow_fast``, ``dr5_slow_fast`` and ``dr5_runts`` (pending).
+   * - T7
+     - moderate
+     - The peak-distortion eye is not converged in its cursor span, the coupling τ
+       divided out is assumed rather than measured, and the detector's dead zone
+       is not in the static sampling error.
+     - A stated span on a 4096-UI grid with the rest in the wander term, τ
+       measured, the dead zone counted. Not built yet.
+     - Unit tests on window convergence and on two crossing clusters, to come
+       with the fix.
+   * - T8
+     - serious
+     - The routed logic missed setup at slow by 2.08 ns on a 66-cell one-cycle path
+       from the checker's state through the votes, both counts, the clamp and the
+       phase mux to the Gray register. Detailed routing needed five iterations with
+       Metal4 and Metal5 nearly empty, and the logic's power came from a stated
+       toggle rate (14.1 mW) where its own activity gives about 7 mW.
+     - The vote and the counts are registered ahead of the filter, so the loop holds
+       four cycles, tracking Kp resets to a shift of 5, lock and alignment are
+       judged on the registered counts, and the model's loop latency is read from
+       the RTL. The sequencer's score, its calibration counts and the loop's
+       controls are registered too. Routing layers are set for convergence, and
+       the power comes from a VCD of the routed netlist driven by the logic
+       bench's training case.
+     - ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast``,
+       ``hold_slack_fast``, ``route_violations`` and ``logic_power`` (``flow``);
+       ``tests/test_loop_latency.py``; every ``logic_*`` row and ``train_long``
+       and ``train_short`` at tt, slow and fast.
+   * - T9
+     - serious
+     - CI took 6,551 s of its 7,200 s on 8 cores and about 380 CPU minutes, so on
+       a 2-core machine nothing can land.
+     - A flow that routes in few iterations, then a leaner ``pi`` and sampler; CI
+       within 200 CPU minutes and 45 minutes on 8 cores, both printed by
+       ``.ci/run``.
+     - ``ci_cpu`` (pending, with the figures of the last clean-clone run).

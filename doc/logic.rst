@@ -58,27 +58,38 @@ path, both with 16 fractional bits. With the vote ``v``, every cycle adds
 The change of phase is clamped to one code step a cycle, so the Gray code changes
 in one bit at most. The code wraps from 63 to 0.
 
-To meet timing at the slow corner the RTL does not add and then clamp. The
-proportional term is exactly ``v * 2^(16-kp)``, so each clamp is decided by comparing
-the vote with a limit shifted down from the registers, and the clamped results
-(phase plus or minus one step, and the residue below) are summed from the
-registers in parallel. Only the unclamped phase needs an adder after the vote.
+The vote of each word, its count of votes and the two alignment counts are
+registered before they are used, so the loop's one-cycle path starts at the vote
+register and ends at the phase and Gray registers. To meet timing at the slow
+corner the filter does not add and then clamp either. The proportional term is
+exactly ``v * 2^(16-kp)``, so each clamp is decided by comparing the vote with a
+limit shifted down from the registers, and the clamped results (phase plus or
+minus one step, and the residue below) are summed from the registers in parallel.
+Only the unclamped phase needs an adder after the vote.
 ``tests/test_cdr_equivalence.py`` runs the module against
-``tests/cases/gustrel_cdr_reference.sv``, the same filter written plainly, for
-300,000 cycles of random words, gains and controls in Verilator, and requires every
-output and filter register to agree in every cycle. A planted off-by-one in the
-lower clamp (``tests/cases/cdr_low_clamp_edge.patch``) must make them differ.
+``tests/cases/gustrel_cdr_reference.sv``, the same loop written plainly with the
+same registers, for 300,000 cycles of random words, gains and controls in
+Verilator, and requires every output and filter register to agree in every cycle.
+A planted off-by-one in the lower clamp (``tests/cases/cdr_low_clamp_edge.patch``)
+must make them differ.
 
 ======================  =====  =====  ==========================================
 Gains                   kp     ki     Used in
 ======================  =====  =====  ==========================================
 acquisition             3      10     first lock
-tracking                4      12     every relock, the searches and lock
+tracking                5      12     every relock, the searches and lock
 ======================  =====  =====  ==========================================
 
-With the demux latency the loop delay is about three cycles. At these gains the
-loop dithers by one step at lock and follows 100 ppm, which needs about 0.05
-steps a cycle from the integral path.
+The loop's latency is four ``clk100`` cycles from the cycle whose samples make a
+vote to the first cycle whose code that vote moves: three half words of demux,
+the gearbox, the vote register and the phase register.
+``tests/test_loop_latency.py`` measures it on the RTL through the demux model (a
+quiet line that turns into votes all one way at a known cycle) and holds the
+model's ``gustrel.cdr.LATENCY_CYCLES`` to it. A bang-bang loop keeps moving for
+its latency plus one cycle after it crosses the lock point, so at a tracking shift
+of 4 (about 16 votes a word, one step a cycle) it would dither by more than a
+step. A shift of 5 keeps the dither within one step. The integral path at a shift
+of 12 still follows 100 ppm, which needs about 0.05 steps a cycle.
 
 Lock and alignment are judged over windows of 64 cycles, restarted by the
 sequencer whenever it changes the equaliser code.
@@ -174,7 +185,7 @@ Address  Name         Access  Reset        Fields
 =======  ===========  ======  ===========  ===================================================
 0x00     CONTROL      RW      0            [0] restart training (write 1, reads 0),
                                            [1] equaliser override, [2] interpolator override
-0x01     GAINS        RW      0xC4A3       [3:0] kp acquisition, [7:4] ki acquisition,
+0x01     GAINS        RW      0xC5A3       [3:0] kp acquisition, [7:4] ki acquisition,
                                            [11:8] kp tracking, [15:12] ki tracking
 0x02     START_CODE   RW      7            [2:0] equaliser code of the first lock
 0x03     EQ_CODE      RW      0            [2:0] equaliser code while overridden
@@ -213,6 +224,18 @@ level, asserts reset, releases it, runs 3000 cycles while it steps the register
 address through the whole map, and fails on any X or Z on any output. The tests
 in ``tests/test_logic_rtl.py`` run all three, and also break a copy of the sources
 to show that the reset test and the lint catch it.
+
+``make rtl-synth`` also gives a quick timing estimate at the slow corner, so a
+failing path shows up in seconds rather than after the flow. The generic netlist
+is mapped onto the kit's slow Liberty (1.08 V, 125 C) with Yosys and ABC, and
+OpenROAD buffers its high-fanout nets (``repair_design``, no placement) and
+times it against ``flow/constraint.sdc`` with an ideal clock. It prints
+``synth_setup_slack_slow_ns`` for the ``clk100`` register paths and the registers
+at both ends of the worst one (``synth_worst_from``, ``synth_worst_to``). There
+are no wires and no sizing, and ABC's mapping moves the figure by a few hundred
+ps from one netlist to the next, so it gates nothing. The synchronised reset's
+recovery is left out, because it waits for the flow's buffer tree. The flow's
+rows are the sign-off.
 
 Training runner and logic bench
 -------------------------------

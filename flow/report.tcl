@@ -1,4 +1,5 @@
-# Routed logic at one corner: openroad -exit flow/report.tcl, with CORNER, LIBERTY and RUN set
+# Routed logic at one corner: openroad -exit flow/report.tcl, with CORNER, LIBERTY, RUN and,
+# at the typical corner, VCD set
 # Prints name = value lines for flow/figures.py.
 
 read_db $::env(RUN)/6_final.odb
@@ -13,15 +14,22 @@ proc show {name value} {
 
 set corner $::env(CORNER)
 if {$corner eq "typ"} {
-  # Stated activity, in transitions per clk100 cycle
-  # Every net is given the rate of a random data bit, 0.5, rather than the density
-  # that OpenSTA propagates: through the XOR trees of the vote counts that density
-  # adds up every input's transitions, several per cycle, and gave five times the figure.
-  # The demux words change every half cycle, each bit with probability one half,
-  # and the register bus and reset hold still while the lane runs.
-  set_power_activity -global -activity 0.5
-  set_power_activity -input -activity 0.0
-  set_power_activity -input_ports [get_ports {dout_i[*] eout_i[*]}] -activity 1.0
+  # Activity from the gate-level run of the logic bench's long-channel training
+  # (flow/activity.py): every pin of every cell, the clock tree's included. The
+  # antenna diodes are physical cells that the written netlist leaves out, so
+  # their pins are the only ones without activity.
+  read_vcd -scope gustrel_logic $::env(VCD)
+  set annotation $::env(RUN)/activity_annotation.txt
+  report_activity_annotation > $annotation
+  set stream [open $annotation]
+  set text [read $stream]
+  close $stream
+  if {![regexp -line {^vcd\s+(\d+)$} $text -> vcd_pins] ||
+      ![regexp -line {^unannotated\s+(\d+)$} $text -> unannotated_pins]} {
+    error "no annotation counts in $annotation"
+  }
+  show activity_vcd_pins $vcd_pins
+  show activity_unannotated_pins $unannotated_pins
   set power [sta::design_power [sta::cmd_scene]]
   show power_mw [expr [lindex $power 3] * 1e3]
 

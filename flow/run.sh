@@ -19,5 +19,11 @@ if ! make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.m
   exit 1
 fi
 
-# Figures
+# The flow's own CPU: every child that this shell has waited for so far
+times >"$work/flow-times"
+flow_cpu=$(tail -n 1 "$work/flow-times" | awk '{ total = 0; for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "%.1f", total / 60 }')
+
+# Activity from the logic bench's training on the routed netlist, then the figures
+python3 "$root/flow/activity.py" "$work"
 python3 "$root/flow/figures.py" "$work"
+echo "flow_cpu_min = $flow_cpu"

@@ -75,13 +75,14 @@ def load_characterisation(path):
 def train(characterisation, work, channel="long", seed=1, ppm=0.0, sampler_offset_mv=None,
           afe_offset_mv=0.0, cal_sees_afe_offset=True, pattern="prbs7", pad_open=None,
           noise_mv_rms=None, swing=1.0, edge_shift_bits=0, start_code=None, gains=None,
-          demux_delay=3, max_us=120.0, after_lock_cycles=300):
+          demux_delay=3, max_us=120.0, after_lock_cycles=300, sources=SOURCES, build_args=(), vcd=False):
     """Run the logic from reset to lock (or to max_us) on one channel and return its figures.
 
     characterisation is the path of a characterisation JSON file. pad_open is
     (sampler, "upper" or "lower"), swing scales the far end's level, edge_shift_bits
     delays the edge words against the data words, and demux_delay is the demux
-    latency in half words.
+    latency in half words. sources and build_args let a netlist of the logic stand in
+    for the RTL, and vcd lets its $dumpvars write VCD.
     """
     from cocotb_tools.runner import get_runner
 
@@ -105,9 +106,9 @@ def train(characterisation, work, channel="long", seed=1, ppm=0.0, sampler_offse
     case_path.write_text(json.dumps(case, indent=1))
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=work / "sim_build",
-                 timescale=("1ns", "1ps"), log_file=work / "build.log")
+    runner = vcd_runner() if vcd else get_runner("icarus")
+    runner.build(sources=list(sources), hdl_toplevel=TOP, build_dir=work / "sim_build",
+                 build_args=list(build_args), timescale=("1ns", "1ps"), log_file=work / "build.log")
     python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     runner.test(test_module="gustrel.training", hdl_toplevel=TOP, build_dir=work / "sim_build",
                 test_dir=work,
@@ -122,6 +123,24 @@ def train(characterisation, work, channel="long", seed=1, ppm=0.0, sampler_offse
     result = json.loads(result_path.read_text())
     result["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return result
+
+
+def vcd_runner():
+    """Icarus with its dumps written as VCD, which OpenSTA's read_vcd reads.
+
+    The stock runner passes vvp -none, which turns every $dumpvars off, unless it
+    writes FST itself.
+    """
+    from cocotb_tools.runner import Icarus
+
+    class IcarusVcd(Icarus):
+        def _test_command(self):
+            commands = super()._test_command()
+            if not any("-none" in command for command in commands):
+                raise TrainingError("the cocotb runner no longer passes vvp -none, so the VCD switch is unknown")
+            return [["-vcd" if argument == "-none" else argument for argument in command] for command in commands]
+
+    return IcarusVcd()
 
 
 # Simulation side, run by cocotb inside Icarus
