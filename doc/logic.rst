@@ -290,29 +290,55 @@ of every data window inside the DAC's reach, which the centring checks need.
 Results
 -------
 
-These figures come from ``signoff sim signoff/lane.toml logic`` at commit 9ca8f0b
+These figures come from ``signoff sim signoff/lane.toml logic`` at commit 765bbbf
 on the front end built from the recorded tt characterisation (schematic), one run
-of each case. CPU is the Icarus and Python time of the case on one core, 494 s in
+of each case. CPU is the Icarus and Python time of the case on one core, 209 s in
 all, on a machine shared with other jobs. One case fails; it is written up in
 ``doc/notes/logic.md``.
 
 ===================  ======  ==========  ==========  =======  =====  ================================
 Case                 Passed  Lock (us)   Errors      Code     CPU s  Other figures
 ===================  ======  ==========  ==========  =======  =====  ================================
-train_long           yes     36.2        0           4        43
-train_short          yes     35.6        0           0        36
-cal_fail             yes     none        0                    7
-ppm_plus             yes     38.2        0           4        45
-ppm_minus            yes     37.5        0           4        45
-scan_ppm             yes     37.5        0           0        39     1.79 steps from the line
-asymmetric_eye       no      33.7        0           1        37     5 steps from the centre
-start_code_zero      yes     33.8        0           4        41
-silent_far_end       yes     none        0                    62
-inverted_data        yes     none        0                    61
-open_side            yes     33.7        0           1        29     d0 kept, 0.68 steps from centre
-afe_offset           yes     35.0        0           4        33     mean shift 14, offset 13.2 steps
-misaligned_edges     yes     none        0                    16     halted at code 2, 9.84 us
+train_long           yes     35.7        0           4        14
+train_short          yes     35.0        0           0        13
+cal_fail             yes     none        0                    4
+ppm_plus             yes     38.9        0           4        16
+ppm_minus            yes     38.9        0           3        16
+scan_ppm             yes     35.7        0           0        14     1.68 steps from the line
+asymmetric_eye       no      34.4        0           1        14     2.94 steps from the centre
+start_code_zero      yes     32.6        0           4        13
+silent_far_end       yes     none        0                    27
+inverted_data        yes     none        0                    28
+open_side            yes     37.0        0           1        14     d0 kept, 0.64 steps from centre
+afe_offset           yes     35.0        0           4        13     mean shift 14, offset 13.2 steps
+misaligned_edges     yes     none        0                    7      halted at code 3, 13.6 us
 ===================  ======  ==========  ==========  =======  =====  ================================
+
+Against the previous revision of this table (commit 9ca8f0b, the logic before the
+vote register) the same cases pass and the same case fails, and lock moves by
+-1.8 to +3.3 us (``open_side`` the most). The model's own training at each corner moved as
+follows, from the same characterisations (``signoff sim signoff/lane.toml model``
+at tt, slow and fast, extracted AFE, then ``gustrel.training.train`` with seed 1
+and 1000 cycles after lock on the logic before and after the change):
+
+=======  =======  ================  ================  ===============  ===============
+Corner   Channel  Lock before (us)  Lock after (us)   Code before      Code after
+=======  =======  ================  ================  ===============  ===============
+tt       long     36.9              39.5              2                3
+tt       short    34.3              34.4              0                0
+slow     long     38.8              40.1              5                3
+slow     short    36.9              37.6              0                0
+fast     long     38.8              40.1              2                2
+fast     short    34.3              37.0              0                0
+=======  =======  ================  ================  ===============  ===============
+
+After lock the code moves by one step peak to peak at every corner on both
+channels with the registered vote (0.40 to 0.50 steps rms). Before the change it
+was one step as well, except two steps on the short channel at tt. The long
+channel's kept code moves at tt and slow because the codes from 2 up all reach
+the trim DAC's ends in the threshold search and tie, so small changes in each
+search's phase decide which of the tied codes scores highest (``trim_dac_range``
+in ``signoff/pending``).
 
 Errors are bit errors counted by the logic in the 9600 bits after lock. The
 asymmetric eye fails because the logic centres each window in trim codes and the

@@ -68,3 +68,26 @@ The logic bench (`signoff sim signoff/lane.toml logic` at 9ca8f0b) still passes 
 `tests/test_logic_training.py` trains the short channel on the recorded fast characterisation with seed 1 (data eye closed at the first lock) and seed 3 (data clean at the first lock) and requires lock without `align_fail`. Both cases fail with the sequencer of 8ce5049 swapped into a copy of the tree and pass at 9ca8f0b.
 
 Two limits remain. A misaligned reading is still believed at the first clean window of the sweep and at the final lock, so a lane whose lowest open code already over-equalises would halt although its demux is aligned. No run showed this. Wherever we followed the windows, the long channel settled its alignment at the first lock (tt, slow and fast), and the short channel at the first lock (slow) or at code 0 (tt and fast). A lane that never gives a clean window never settles its alignment, so it retries from the first lock without `align_fail`, where the old sequencer could flag it at the first lock's time-out on synchronised data.
+
+## A register on the vote
+
+The CDR's one-cycle path ran from the checker's state through the decision mux, the symmetric votes, both counts, the vote, the clamp compare and the phase mux to the Gray register, 66 cells and -1.22 ns at slow on the synthesised netlist before any wire, and -2.08 ns routed. We now register the vote of each word, its number of votes and the two alignment counts, so that the filter starts from a register. The loop then holds four `clk100` cycles from the samples to the code register that they first move, one more than before, and `tests/test_loop_latency.py` reads that count off the RTL through the demux model and holds `gustrel.cdr.LATENCY_CYCLES` to it (the logic before the change reads 3 there). A bang-bang loop keeps moving for its latency plus one cycle after it crosses the lock point, so the tracking Kp's reset value is now a shift of 5. Lock and alignment are judged on the registered counts, and the sequencer's clean-window count takes the checker's verdict a cycle late so that both windows still cover the same 64 words.
+
+The quick slow-corner estimate in `make rtl-synth` then named three more paths in the sequencer and one in the register block, which we registered too, each where a cycle costs the lane nothing:
+
+| Path | Register | What moves |
+|---|---|---|
+| the checker's mismatch, its popcount and the 33-bit error counter | each word's error count | errors are added a cycle later |
+| the narrowest window's four-way minimum into the compare with the best code | the narrowest window | the score state lasts two cycles instead of one |
+| each word's per-sampler ones into the calibration sum and the SAR bit | each word's ones per sampler | the counted words lie one cycle earlier; a trim reaches a clean word three cycles after it changes and six are discarded |
+| the state decode into the CDR's gain select and clamp limits | the CDR's enable and track | the loop's controls follow the state a cycle later |
+
+With all four the estimate is at or above 0 ns on every register path (no sizing, no wires). The figures of the logic bench and of the model's training before and after the change are in `doc/logic.rst`. The transistor lanes on the trained codes (`signoff sim signoff/lane.toml lane_long --corner C` and `lane_short --corner tt` at 765bbbf, extracted AFE) gave:
+
+| Corner | Long channel | Eye | `model_agreement` | Before the change |
+|---|---|---|---|---|
+| tt | 0 errors in 164 bits, code 3 | 282 mV | 10.6 % | 0 in 164, code 2, 203 mV, 10.2 % |
+| slow | 0 errors in 165 bits, code 3 | 258 mV | 19.2 % | 0 in 165, code 5, 388 mV, 6.2 % |
+| fast | 2 errors in 163 bits, code 2 | 155 mV | 5.2 % | the same |
+
+The short channel at tt made 0 errors in 182 bits. The slow corner's agreement is now 0.8 points inside its limit of 20 %, at code 3 where it was 6.2 % at code 5; we did not look further into why. The kept code moved there for the reason given in `doc/logic.rst` (codes that tie at the trim DAC's ends), not because of the loop. The model's sampling instant against the lane's (`phase_error_ps`) is not measured yet.
