@@ -27,8 +27,10 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # Routing
-# The platform's tracks miss the cells' grid; these pitches and a looser
-# layer adjustment route in a third of the time.
+# The platform's tracks miss the cells' grid, which gives the router twenty times
+# as many pin patterns; these pitches and per-layer adjustments that move the
+# long wires up to Metal4 and Metal5 route in five passes with no late antenna
+# repair (doc/notes/logic_flow.md).
 export MAKE_TRACKS   = $(GUSTREL_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(GUSTREL_ROOT)/flow/fastroute.tcl
 

@@ -44,16 +44,29 @@ remaining miss. Routed, the kept design gives -2.08 ns of setup slack at slow,
 routing violation (`bash flow/run.sh build/flow-main`, 14,341 cells).
 `setup_slack_slow` stays in `signoff/pending` with that figure.
 
-## Power estimate
+## Power from the logic's own activity
 
 `report_power` with activity propagated from the inputs gave 34.4 mW for attempt 2
-and 106.6 mW for the kept design. Through the XOR trees of the vote counts the
-propagated density adds up the transitions of every input, several per cycle, which
-no zero-delay node can make, and the kept design has more such logic after the vote.
-`flow/report.tcl` therefore states the toggle rate: 0.5 transitions per cycle on
-every net, each demux input bit once a cycle, the register bus and reset still. On
-the kept design that gives 20.16 mW, and 11.36 mW and 13.62 mW at rates of 0.1 and
-0.2 on every net. Glitches are not counted at any rate.
+and 106.6 mW for the design of ded627d, because through the XOR trees of the vote
+counts the propagated density adds up the transitions of every input. A stated rate
+of 0.5 transitions per cycle on every net gave 20.16 mW. Neither is the logic's own
+activity, so the flow bench now takes it from a simulation.
+
+`flow/activity.py` runs the routed netlist (`6_final.v`) in Icarus on the kit's
+cell models, zero delay, through the same cocotb runner and bit-level front end as
+the logic bench's `train_long` case: the recorded tt characterisation, long
+channel, seed 1, from reset through training to lock and on for 1,000 locked
+cycles (32,000 bits of PRBS7), 4,569 cycles in all. The netlist trains exactly as
+the RTL does (lock at 35.7 us, code 4, no error after lock). It dumps every cell's
+ports, because OpenSTA's `read_vcd` annotates pins. `flow/report.tcl` reads that
+VCD at the typical Liberty corner with the extracted parasitics and the clock tree
+propagated, and fails unless it annotated at least 99% of the pins; the only pins
+left are the antenna diodes', which the written netlist leaves out. The figure is
+the mean over the whole run, training included, and glitches are not counted.
+On variant h it gives 12.74 mW. On variant b (12.78 mW) the flops took 6.02 mW,
+the clock tree 5.00 mW and the combinational cells 1.76 mW. The netlist that
+`make rtl-synth` maps for its quick estimate, without wires or clock tree, gave
+6.97 mW from the same stimulus.
 
 ## Routing
 
@@ -62,3 +75,59 @@ and 0 violations in the run of attempt 2), almost all Metal2 shorts and spacing,
 that takes 25 minutes on four threads. The whole flow took 33 minutes and 105 CPU
 minutes on four threads and 61 minutes and 112 CPU minutes on two (attempt 2, the
 same figures from both), most of it in the router.
+
+## Timing closed in the RTL
+
+Attempt 2 above was the right cure. The loop now carries the vote's register
+(`doc/notes/logic.md`), with tracking Kp at a shift of 5 and the model's loop
+latency held to the RTL's four cycles, and three sequencer paths and the error
+counter are registered as well. The quick estimate of `make rtl-synth` then has
+every register path at 0 ns or better before sizing and wires, and at global
+routing the flow's own repair reports +0.11 to +0.25 ns with its 0.1 ns margin.
+The repair's chains of `buf_1` no longer appear. Routed, with one corner loaded at
+a time (`flow/figures.py`):
+
+| Figure | Before (ded627d) | Now (765bbbf RTL, variant h below) |
+|---|---|---|
+| Setup slack, slow Liberty | -2.08 ns | +0.90 ns |
+| Hold slack, slow Liberty | 0.37 ns | 0.37 ns |
+| Setup slack, fast Liberty | 2.58 ns | 2.61 ns |
+| Hold slack, fast Liberty | 0.10 ns | 0.09 ns |
+| Cells without fill | 14,341 | 13,316 |
+| Detailed routing violations | 0 | 0 |
+
+## Routing that converges
+
+With a uniform layer adjustment of 0.3 the global router left Metal2 at 46% and
+Metal3 at 38% of their capacity but Metal4 at 8% and Metal5 at 3%, and the detailed
+router started from 5,730 violations, almost all Metal2 spacing and shorts. Each
+variant below ran the whole flow on the same RTL (765bbbf) with two threads, in
+`build/runs/flow-X`, changing only what the table gives. The CPU is the flow's own
+steps from their logs. Variants a to d ran beside four transistor lanes, and e, h
+and i on a quieter machine, so their CPU is lower for that reason as well.
+
+| Variant | Layer adjustment M2 / M3 / M4 / M5 | Other | Violations after each pass | Flow CPU |
+|---|---|---|---|---|
+| a | 0.3 all | | 5,730, 2,927, (stopped) | |
+| b | 0.55 / 0.45 / 0.10 / 0.10 | | 3,534, 1,358, 1,134, 29, 0, then an antenna diode and 6, 0 | 59.9 min |
+| c | as b | utilisation 45%, density 0.60 | 3,462 after the first pass (stopped) | |
+| d | as b | utilisation 50%, density 0.65 | 3,620 after the first pass (stopped) | |
+| e | 0.70 / 0.50 / 0.05 / 0.05 | | 2,802, 774, 705, 22, 0 | 41.8 min |
+| h | 0.80 / 0.60 / 0.05 / 0.05 | | 2,372, 458, 407, 1, 0 | 36.6 min |
+| i | 0.90 / 0.75 / 0.05 / 0.05 | | 2,283, 376, 311, 5, 0 | about 37 min |
+
+We kept h (`flow/fastroute.tcl`). It routes in five passes with no antenna repair
+after routing, where b's single late diode cost a second pin access and two more
+passes (7.5 CPU minutes). Lower density did not change the first pass, and pushing
+Metal2 harder than h did not remove a pass. Every variant's first pass leaves 650
+to 1,200 Metal2 spacing violations beside the cells' pins, so the aim of three
+passes is not met. In h the detailed router costs 24.1 of the flow's 36.6 CPU
+minutes: 3.9 of pin access, then about 6 for each of the first three passes. The
+global router's step repeats the same pin access (3.9 more). Placement, the clock
+tree and the reports take the rest. A uniform grid of the platform's own tracks
+gives the router 1,572 pin patterns against 83 on ours, and its pin access ran
+longer than ours before we stopped it, so the tracks stay.
+
+The flow bench therefore costs about 38 CPU minutes (the flow, the gate-level run
+and the reports) against about 110 before, and against an aim of 20. It stands on
+`signoff/pending` as `flow_cpu`.
