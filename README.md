@@ -24,9 +24,8 @@ netlist. The logic goes through the stock OpenROAD flow (`flow/run.sh`).
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone (`signoff run signoff/afe.toml`,
-then `signoff run signoff/lane.toml`), except the logic's slack, routing and power,
-which come from `flow/run.sh` run by hand (see "The logic through the flow"). Every bench that holds the AFE simulated its
+Figures from one run of `.ci/run` in a clean clone on commit 6464a08
+(`signoff run signoff/afe.toml`, then `signoff run signoff/lane.toml`). Every bench that holds the AFE simulated its
 netlist extracted from the layout (`layout/afe.py`, capacitance only); the other
 blocks are schematics with estimated wire loads. The Source column says which. Every
 lane ran with the codes that the logic found on the model of its own corner. Rows
@@ -36,25 +35,25 @@ still open are marked pending; their reasons are in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 164 bits | 0 of 165 bits | 2 of 163 bits | lane_long, extracted AFE | pending at fast (`doc/notes/afe_layout.md`) |
 | PRBS7 errors, short channel (`prbs_short`) | 0 | 0 of 182 bits | | | lane_short, extracted AFE | met |
-| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 203 mV | 388 mV | 155 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
-| Model's eye against the lane (`model_agreement`) | at most 20 % | 10.2 % | 6.2 % | 5.2 % | lane_long, model against the lane with the extracted AFE | met |
+| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 282 mV | 258 mV | 155 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
+| Model's eye against the lane (`model_agreement`) | at most 20 % | 10.6 % | 19.2 % | 5.2 % | lane_long, model against the lane with the extracted AFE | met |
 | Boost at 1.6 GHz, code 0 / code 7 (`boost_min`, `boost_max`) | at most 2 dB / at least 11 dB | | -1.53 / 13.48 dB | | afe_ac with eight real samplers, extracted AFE | met |
 | AFE alone, boost at code 7 (`afe_boost_code7`, signoff/afe.toml) | at least 11 dB | 18.65 dB | 13.66 dB | 20.03 dB | afe_boost, extracted AFE | met |
 | AFE DRC and LVS (signoff/afe.toml) | 0 errors, match | 0 errors, match | | | KLayout deck, Magic and netgen | met |
 | Trim range (`trim_range`) | at least 48 mV | 156 mV | 235 mV | 115 mV | sampler_trim, schematic (no AFE) | met |
 | Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | 0 | 1 | 0 | sampler_trim, schematic (no AFE) | met |
 | Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | worst 2.70 mV | worst 4.90 mV | worst 2.30 mV | sampler_trim, schematic (no AFE) | met |
-| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.65 ns | 14.94 ns | 14.46 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
-| Training from reset to lock, long channel (`train_long`) | at most 100 us | 36.9 us | 38.8 us | 38.8 us | model (logic in Icarus on the model of the extracted AFE) | met |
-| Training from reset to lock, short channel (`train_short`) | at most 100 us | 34.3 us | 36.9 us | 34.3 us | model | met |
+| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.62 ns | 14.94 ns | 14.46 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
+| Training from reset to lock, long channel (`train_long`) | at most 100 us | 39.5 us | 40.1 us | 40.1 us | model (logic in Icarus on the model of the extracted AFE) | met |
+| Training from reset to lock, short channel (`train_short`) | at most 100 us | 34.4 us | 37.6 us | 37.0 us | model | met |
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | 1 of 13 fails | | | logic, on the recorded tt characterisation (schematic AFE) | pending (DR7 centring) |
-| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | -0.121 UIpp | 0.167 UIpp | -0.015 UIpp | model, 2.14 mV rms noise, 1 ps rms random jitter | printed |
-| Lane power with clock buffers (`lane_power`) | stretch | 11.10 mW | | | lane_long, extracted AFE | printed |
-| Logic power, typical Liberty (`logic_power`) | stretch | 20.16 mW | | | flow, routed logic with stated activity | printed |
-| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | 9.77 pJ/bit | | | lane_long and flow | met |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | 0.306 UIpp | 0.062 UIpp | -0.015 UIpp | model, 2.14 mV rms noise, 1 ps rms random jitter | printed |
+| Lane power with clock buffers (`lane_power`) | stretch | 11.36 mW | | | lane_long, extracted AFE | printed |
+| Logic power, typical Liberty (`logic_power`) | stretch | 12.74 mW | | | flow, routed logic with its own activity from the logic bench's training case | printed |
+| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | 7.53 pJ/bit | | | lane_long and flow | met |
 | Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -22.7 dB | -21.0 dB | -22.1 dB | term_ac, schematic | met |
-| Setup and hold slack of the routed logic, slow corner (`setup_slack_slow`, `hold_slack_slow`) | at least 0 | -2.08 / 0.37 ns | | | flow, routed, 5% derate | setup pending (`doc/notes/logic_flow.md`), hold met |
-| Setup and hold slack of the routed logic, fast corner (`setup_slack_fast`, `hold_slack_fast`) | at least 0 | 2.58 / 0.10 ns | | | flow, routed, 5% derate | met |
+| Setup and hold slack of the routed logic, slow corner (`setup_slack_slow`, `hold_slack_slow`) | at least 0 | 0.90 / 0.37 ns | | | flow, routed, 5% derate | met |
+| Setup and hold slack of the routed logic, fast corner (`setup_slack_fast`, `hold_slack_fast`) | at least 0 | 2.61 / 0.09 ns | | | flow, routed, 5% derate | met |
 | Detailed routing violations (`route_violations`) | 0 | 0 | | | flow | met |
 
 Codes that the logic found on the model, with which the transistor lane then ran
@@ -62,33 +61,38 @@ Codes that the logic found on the model, with which the transistor lane then ran
 
 | Channel | Corner | Equaliser code | Interpolator code | Trims | Training | Model PRBS7 eye | Lane eye |
 |---|---|---|---|---|---|---|---|
-| long | tt | 2 | 0 | -1, and 0 on e2 | 36.9 us | 252 mV | 203 mV |
-| long | slow | 5 | 63 | 0 | 38.8 us | 398 mV | 388 mV |
-| long | fast | 2 | 60 | -2 to 0 | 38.8 us | 260 mV | 155 mV |
-| short | tt | 0 | 60 | -1, and 0 on e2 | 34.3 us | 700 mV | 613 mV |
-| short | fast | 0 | 58 | -2 to 0 | 34.3 us | 640 mV | not run in CI |
+| long | tt | 3 | 62 | -1 | 39.5 us | 351 mV | 282 mV |
+| long | slow | 3 | 63 | 0 | 40.1 us | 312 mV | 258 mV |
+| long | fast | 2 | 60 | -2 to -1 | 40.1 us | 260 mV | 155 mV |
+| short | tt | 0 | 61 | -1 | 34.4 us | 702 mV | 594 mV |
+| short | slow | 0 | 12 | 0 | 37.6 us | 562 mV | not run in CI |
+| short | fast | 0 | 57 | -2 to -1 | 37.0 us | 652 mV | not run in CI |
 
 The model PRBS7 eye is the `model` bench's eye over the lane's bits at the model's
 own sampling phase, while `model_agreement` compares the lane with the model at the
-lane's phase. With the extracted AFE each equaliser step is larger, so on the long
-channel at tt and fast every code from 2 up opens wider than the trim DAC reaches in
-the threshold search, and the tie goes to the lowest code (DR11, pending as
-`trim_dac_range`); on the schematic the logic had kept codes 4 and 3 there. At fast
-that code and the held interpolator code leave two isolated zeros undecided
-(`prbs_long`, pending, `doc/notes/afe_layout.md`). The jitter tolerance falls at tt
-and fast for the same reason: at code 2 the peak-distortion eye is 70 mV at tt and
-81 mV at fast.
+lane's phase. On the long channel every code from 2 or 3 up opens wider than the
+trim DAC reaches in the threshold search, and the tie goes to the lowest of them
+(DR11, pending as `trim_dac_range`). Which of the low codes ties first moves with
+small changes in each search's phase, so the CDR's extra cycle of loop latency
+moved the kept code from 2 to 3 at tt and from 5 to 3 at slow (`doc/logic.rst`).
+At fast code 2 and the held interpolator code leave two isolated zeros undecided
+(`prbs_long`, pending, `doc/notes/afe_layout.md`). The jitter tolerance is low at
+slow and negative at fast because the peak-distortion eye at the kept code is
+121 mV and 81 mV there.
 
-Power at tt by block (lane_long in CI, extracted AFE): AFE 7.04 mW, eight samplers
-0.39 mW, `pi` 2.35 mW, data demux 0.61 mW, edge demux 0.61 mW (counted as a copy
-of the data demux, see below), bias 0.10 mW; 11.10 mW in all.
+Power at tt by block (lane_long in CI, extracted AFE): AFE 7.11 mW, eight samplers
+0.39 mW, `pi` 2.54 mW, data demux 0.61 mW, edge demux 0.61 mW (counted as a copy
+of the data demux, see below), bias 0.10 mW; 11.36 mW in all. The routed logic
+adds 12.74 mW from its own activity (`flow`), so lane and logic come to 7.53 pJ
+a bit.
 
 The plots below come from one `signoff sim signoff/lane.toml lane_long --corner
-slow --out build/plots` run (`make plots`): the sampler input of the transistor lane
-with the extracted AFE, folded on the data samplers' clock edges with the
-characterised sampling instant marked (388 mV, 0 errors in 165 bits), the model's
-eye height against the sampling phase at the trained code with its voltage budget,
-and the logic's training trace on the model of that corner.
+slow` run on the RTL and cells of 765bbbf, the same as this CI run's (`doc/plots.py`
+on its folder, as `make plots` does): the sampler input of the transistor lane with
+the extracted AFE, folded on the data samplers' clock edges with the characterised
+sampling instant marked (258 mV, 0 errors in 165 bits), the model's eye height
+against the sampling phase at the trained code with its voltage budget, and the
+logic's training trace on the model of that corner.
 
 ![Eye at the sampler input, long channel, slow](doc/eye_long_slow.png)
 ![Margin scan from the model, long channel, slow](doc/margin_scan_long_slow.png)
@@ -99,8 +103,8 @@ and the logic's training trace on the model of that corner.
 Two commands do all the set-up on a fresh machine (Debian with the PDK, ngspice,
 Icarus Verilog, Verilator, Yosys and `signoff` installed, as on the project's build
 machines). The first runs the lane at the typical corner, which is the main job
-(about 35 CPU minutes on one core: characterisation, training on the model and the
-transistor lane); the second runs the tests (about four minutes).
+(about 27 CPU minutes on one core in the last CI run: characterisation, training on
+the model and the transistor lane); the second runs the tests (about two minutes).
 
 ```
 make lane
@@ -122,7 +126,8 @@ Other targets: `make layout` (the AFE's GDS in `build/gds/`, generated and never
 committed), `make layout-png` (its picture in `doc/`), `make model` and `make logic`
 (the model and logic benches),
 `make rtl-lint`, `make rtl-synth` and `make rtl-reset` (the logic's lint, Yosys
-synthesis with its cell count and the Icarus reset test), `make flow` and `make
+synthesis with its cell count and a quick slow-corner timing estimate, and the
+Icarus reset test), `make flow` and `make
 flow-png` (the logic through the stock OpenROAD flow, and its picture), `make plots`
 (the datasheet's plots), `make review-corners`
 (the review benches at slow and fast) and `make crossed` (the crossed corners).
@@ -170,8 +175,11 @@ closes a bang-bang CDR with a proportional-integral filter onto the interpolator
 Gray code, and trains the lane: sampler calibration with `cal` asserted, first lock
 at a start code, a threshold search of every data sampler at each equaliser code,
 the code with the widest narrowest window, centring, relock and data lock. It
-passes `verilator --lint-only -Wall` with no warning, synthesises in Yosys to 10,995
-cells, and passes an Icarus reset test that fails on any X or Z output.
+passes `verilator --lint-only -Wall` with no warning, synthesises in Yosys to 10,670
+generic cells, and passes an Icarus reset test that fails on any X or Z output.
+`make rtl-synth` also maps it onto the kit's slow Liberty and times it with an
+ideal clock and no wires, a quick estimate that names the worst register path in
+seconds and gates nothing.
 
 Calibration now runs with the AFE's first stage muted behind its coupling caps, so
 every sampler calibrates against the AFE's own output offset through its real pass
@@ -209,50 +217,46 @@ last three stages were lengthened by half.
 which the project only configures (`flow/config.mk`, `flow/constraint.sdc`, two
 small track and layer scripts): synthesis through `read_slang`, floorplan,
 placement, clock tree, routing and the final report, with the platform's slow and
-fast Liberty both loaded in every repair. `flow/figures.py` then opens the routed
-design once per corner with only that corner's Liberty, the constraints and the
-extracted parasitics, and prints the worst setup and hold slack at slow and fast,
-the detailed router's own count of violations, the power at the typical corner, the
-cell count and the area. The command bench `flow` in `signoff/lane.toml` runs both.
+fast Liberty both loaded in every repair. `flow/activity.py` then runs the routed
+netlist in Icarus on the kit's cell models, driven by the logic bench's long-channel
+training case (recorded tt characterisation, seed 1) from reset through lock and
+1,000 locked cycles of PRBS7, 4,569 `clk100` cycles in all, and dumps a VCD of every
+cell's pins. `flow/figures.py` opens the routed design once per corner with only
+that corner's Liberty, the constraints and the extracted parasitics, and prints the
+worst setup and hold slack at slow and fast, the detailed router's violations and
+passes, the power at the typical corner from that VCD (clock tree and wires
+included), the cell count and the area. A VCD that leaves more than 1% of the pins
+without activity fails the bench. The command bench `flow` in `signoff/lane.toml`
+runs all three and prints the flow's own CPU as `flow_cpu_min`.
 
 The constraints put `clk100` at 10 ns with a 5% derate either way. The demux words
 hold still for 2.5 ns on either side of every `clk100` edge, so both edges get an
 input delay of 2.5 ns; the register bus and every output get a fifth of the period.
-Power is an estimate with a stated toggle rate, since the logic bench's simulation
-runs on the RTL, not on the routed netlist. Every net toggles 0.5 times per `clk100`
-cycle, the rate of a random data bit, each `dout` and `eout` bit once per cycle (it
-changes every half cycle with probability one half), and the register bus and the
-reset hold still. The sequencer and the register block move far less than that, and
-glitches are not counted. The density that OpenSTA propagates from the inputs was
-not used: through the XOR trees of the vote counts it adds up every input's
-transitions into several per cycle, and gave 106.6 mW on the same routed design.
 
-The first run missed setup at the slow corner by about 4 ns, in the CDR's vote
-count, loop filter and lock check. The filter's clamps are now decided on the vote
-against limits formed from the registers, and the PRBS7 checker's generator runs a
-word ahead into a register, with the CDR held cycle for cycle to its plain form
-(`tests/test_cdr_equivalence.py`). A register on the vote counts would close timing
-but adds a cycle of loop delay, which moved the trained codes and took
-`model_agreement` at slow over its limit, so it was not kept. The attempts are in
-`doc/notes/logic_flow.md`.
+The CDR's vote is registered ahead of its loop filter, so the loop holds four
+`clk100` cycles, and the model's loop latency is held to the RTL's own count by
+`tests/test_loop_latency.py`. The global router is kept mostly off Metal2 and
+Metal3, where the cells' pins are reached. The attempts, the routing variants and
+the power are in `doc/notes/logic_flow.md`.
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow Liberty (1.08 V, 125 C), routed | -2.08 ns |
+| Worst setup slack, slow Liberty (1.08 V, 125 C), routed | 0.90 ns |
 | Worst hold slack, slow Liberty | 0.37 ns |
-| Worst setup slack, fast Liberty (1.32 V, -40 C) | 2.58 ns |
-| Worst hold slack, fast Liberty | 0.10 ns |
-| Detailed routing violations | 0 |
-| Power, typical Liberty, stated toggle rate | 20.16 mW |
-| Cells (without fill) | 14,341 |
-| Cell area / die area | 180,261 / 312,928 um2 |
+| Worst setup slack, fast Liberty (1.32 V, -40 C) | 2.61 ns |
+| Worst hold slack, fast Liberty | 0.09 ns |
+| Detailed routing violations, passes | 0, 5 |
+| Power, typical Liberty, the logic's own activity | 12.74 mW |
+| Cells (without fill) | 13,316 |
+| Cell area / die area | 174,257 / 328,346 um2 |
+| The flow's own CPU (two threads), the gate-level run | 41.5 CPU min, 63 CPU s |
 
-These come from `bash flow/run.sh build/flow-main` on four threads, on the RTL and
-flow configuration of ded627d. On an earlier version of the logic the flow gave the
-same figures to the last digit on two threads and on four. CI's `flow` bench runs
-the same script; its run on ded627d had not finished when this was written (see
-below). The flow takes about 45 minutes on four
-threads and an hour on two, almost all of it in the detailed router.
+These come from the `flow` bench of the CI run on 6464a08, which gave the same
+figures as a run by hand of the same configuration before it. The power is the mean
+over the 4,569 simulated cycles, training included, and counts no glitches. The
+bench took 26 minutes of that run's wall time, 25 of them in the flow on two
+threads. Detailed routing is two thirds of its CPU, and the aim of about 20 CPU
+minutes is not met (`flow_cpu` in `signoff/pending`).
 
 ![Routed logic](doc/logic_layout.png)
 
@@ -322,21 +326,17 @@ layout fault) and `signoff run signoff/lane.toml` whole (the review benches and 
 faults with it), prints `signoff/pending`, and prints its wall time and the CPU time
 of everything it ran.
 
-The last complete run on a clean clone (commit dbfab4e, with `../shared` beside it
-and an empty HOME, before the `flow` bench existed) took 3338 s on 8 cores and 270.7
-CPU minutes, and exited 0. A clean-clone run on ded627d, which adds the `flow`
-bench, was started at 19:09 and had not finished when this was written: every
-transistor lane, model, logic and review bench in it had ended with the figures in
-the tables above, and its `flow` bench, on two threads beside them, was still in
-the detailed router after 60 minutes. Its wall time and CPU are therefore not
-recorded here. The flow adds about 110 CPU minutes on two threads, so the CPU stays
-over the 200 CPU minutes that a 2-core machine would fit in 100 minutes, which is
-listed as `ci_cpu`.
+The last complete run on a clean clone (commit 6464a08, with `../shared` beside it
+and an empty HOME) took 2947 s on 8 cores and 254.7 CPU minutes, and exited 0.
+`signoff/afe.toml` ended in SIGNOFF PASS, and `signoff/lane.toml` in SIGNOFF OPEN
+with 40 of its 44 rows met, every miss on `signoff/pending`, and its three faults
+caught. The CPU of each bench in that run is in `doc/notes/lane.md`. The four
+transistor lanes take about 106 CPU minutes of it, the review benches about 57, the
+flow about 43 and the sampler's mismatch row about 23, so CI is still over the 200
+CPU minutes that a 2-core machine fits in 100 minutes (`ci_cpu` in
+`signoff/pending`).
 
 ### Release check
 
-`signoff run signoff/afe.toml --release`, run in the working tree on the AFE of
-ded627d, ended in SIGNOFF PASS. `signoff run signoff/lane.toml --release` was not
-run: it repeats the whole lane run, over an hour on eight cores, and there was no
-room for it. A release run allows no open row, so with the rows of
-`signoff/pending` still open it cannot end in SIGNOFF PASS.
+`signoff run signoff/lane.toml --release` was not run. A release run allows no open
+row, so with the rows of `signoff/pending` still open it cannot end in SIGNOFF PASS.

@@ -11,14 +11,12 @@ steps, and a TSPC demux takes the data to 16 bits at 200 MHz. The logic, on the
 onto the interpolator code, and after reset trains the equaliser code and the eight
 sampler trims.
 
-Every figure below comes from the clean-clone CI run on commit ded627d (`.ci/run`,
+Every figure below comes from the clean-clone CI run on commit 6464a08 (`.ci/run`,
 which runs `signoff run signoff/afe.toml` and then `signoff run signoff/lane.toml`),
 unless a row says otherwise. We call it the CI run. Its records are
 `build/signoff/lane/report.json` and `build/signoff/afe/report.json`, with
-`spec/values.csv`, `spec/table.md` and each bench's `command.log` beside them. The
-lane's figures are the same as those of the CI run on 0a6130e before it: the
-logic's later changes left every trained code and lane figure as it was, and the
-short channel at fast now trains. Later commits changed documents only.
+`spec/values.csv`, `spec/table.md` and each bench's `command.log` beside them. Later
+commits changed documents only.
 
 Each figure is of one of three kinds:
 
@@ -82,10 +80,10 @@ been simulated on transistors at slow or fast.
 
 | Channel | Corner | Errors in bits compared | Eye at the sampler input | Model's eye, same bits | Model's error | Latency | Edge votes early / late |
 |---|---|---|---|---|---|---|---|
-| long | tt | 0 of 164 | 203 mV | 223 mV | 10.2 % | 14.65 ns | 0 / 23 |
-| long | slow | 0 of 165 | 388 mV | 412 mV | 6.2 % | 14.94 ns | 0 / 23 |
+| long | tt | 0 of 164 | 282 mV | 312 mV | 10.6 % | 14.62 ns | 0 / 23 |
+| long | slow | 0 of 165 | 258 mV | 308 mV | 19.2 % | 14.94 ns | 0 / 23 |
 | long | fast | 2 of 163 | 155 mV | 147 mV | 5.2 % | 14.46 ns | 0 / 24 |
-| short | tt | 0 of 182 | 613 mV | 701 mV | 14.3 % | 14.68 ns | 0 / 25 |
+| short | tt | 0 of 182 | 594 mV | 693 mV | 16.6 % | 14.70 ns | 0 / 25 |
 
 These figures come from the CI run's `lane_long` at each corner and `lane_short` at
 tt, on the transistor lane with the extracted AFE. The bits are those compared after
@@ -111,6 +109,10 @@ channel.
 
 ### Eye
 
+The eye, the margin scan and the training trace come from one `signoff sim
+signoff/lane.toml lane_long --corner slow` run on the RTL and cells of 765bbbf, the
+same as the CI run's, and it gave the CI run's figures at slow.
+
 ![Eye at the sampler input, long channel, slow corner](eye_long_slow.png)
 
 ### Margin scan
@@ -125,12 +127,12 @@ voltage budget that it must clear (noise 2.14 mV rms taken to an estimated 1e-12
 
 | Channel | Corner | Equaliser code | Interpolator code | Trims d0 d1 d2 d3 | Trims e0 e1 e2 e3 | Training, reset to lock |
 |---|---|---|---|---|---|---|
-| long | tt | 2 | 0 | -1 -1 -1 -1 | -1 -1 0 -1 | 36.9 us |
-| long | slow | 5 | 63 | 0 0 0 0 | 0 0 0 0 | 38.8 us |
-| long | fast | 2 | 60 | -2 -2 -2 -1 | -2 -1 0 -1 | 38.8 us |
-| short | tt | 0 | 60 | -1 -1 -1 -1 | -1 -1 0 -1 | 34.3 us |
-| short | slow | 0 | 13 | 0 0 0 0 | 0 0 0 0 | 36.9 us |
-| short | fast | 0 | 58 | -2 -2 -2 -1 | -2 -1 0 -1 | 34.3 us |
+| long | tt | 3 | 62 | -1 -1 -1 -1 | -1 -1 -1 -1 | 39.5 us |
+| long | slow | 3 | 63 | 0 0 0 0 | 0 0 0 0 | 40.1 us |
+| long | fast | 2 | 60 | -2 -2 -2 -1 | -2 -1 -1 -1 | 40.1 us |
+| short | tt | 0 | 61 | -1 -1 -1 -1 | -1 -1 -1 -1 | 34.4 us |
+| short | slow | 0 | 12 | 0 0 0 0 | 0 0 0 0 | 37.6 us |
+| short | fast | 0 | 57 | -2 -2 -2 -1 | -2 -1 -1 -1 | 37.0 us |
 
 These come from the CI run's `model` bench at each corner, which trains the RTL logic
 in Icarus through cocotb on the model (noise seed 1, far end at 0 ppm). The lane
@@ -144,10 +146,11 @@ signed code from -63 to 63 whose positive values raise the sampler's threshold. 
 characterisation gives a mean step of 1.90 mV at tt, 2.37 mV at slow and 1.27 mV at
 fast.
 
-On the long channel at tt and fast every code from 2 up opens wider than the trim DAC
-reaches in the threshold search (119 mV at code 63 at tt, 80 mV at fast, from the
-characterisation). Those codes tie, and ties go to the lowest code. This is pending as
-`trim_dac_range` (DR11).
+On the long channel at every corner the kept code's narrowest window spans the whole
+trim range (126 codes): from code 2 or 3 up the eyes open wider than the trim DAC
+reaches in the threshold search (119 mV at code 63 at tt, 149 mV at slow, 80 mV at
+fast, from the characterisation). Those codes tie, and ties go to the lowest code.
+This is pending as `trim_dac_range` (DR11).
 
 On the short channel at fast the start code 7 over-equalises, and about half of the
 edge samples between equal bits disagree with them at every interpolator code, as
@@ -166,14 +169,14 @@ long channel at the code that the logic kept at that corner.
 
 | Corner | Tolerance A | Opening W | Static error e | Dither d | Peak-distortion eye | Eye less the voltage budget |
 |---|---|---|---|---|---|---|
-| tt | -0.121 UIpp | 0.035 UI | 9.41 ps | 19.53 ps | 70.1 mV | 3.3 mV |
-| slow | 0.167 UIpp | 0.387 UI | 9.42 ps | 19.53 ps | 250.2 mV | 159.5 mV |
+| tt | 0.306 UIpp | 0.451 UI | 9.41 ps | 19.53 ps | 198.4 mV | 131.6 mV |
+| slow | 0.062 UIpp | 0.208 UI | 9.42 ps | 19.53 ps | 121.5 mV | 30.9 mV |
 | fast | -0.015 UIpp | 0.134 UI | 9.02 ps | 19.53 ps | 81.1 mV | 15.2 mV |
 
 These are the model's `jtol_*` and `pda_*_long` figures from the CI run's `model`
 bench at each corner. A negative tolerance means the opening that clears the voltage
-budget is narrower than 2e + d. At tt and fast the opening is small because the kept
-code 2 leaves a low peak-distortion eye.
+budget is narrower than 2e + d. At slow and fast the opening is small because the
+kept code (3 at slow, 2 at fast) leaves a low peak-distortion eye.
 
 The 1e-12 is an estimate from Gaussian tails, not a count of errors. The model
 assumes:
@@ -196,28 +199,31 @@ The training runs use the same noise with no timing jitter.
 
 | Block | long, tt | long, slow | long, fast | short, tt |
 |---|---|---|---|---|
-| AFE (four stages and replica) | 7.04 mW | 5.02 mW | 12.38 mW | 9.22 mW |
+| AFE (four stages and replica) | 7.11 mW | 4.60 mW | 12.38 mW | 9.22 mW |
 | Eight samplers with trim DACs | 0.39 mW | 0.35 mW | 0.45 mW | 0.38 mW |
-| Interpolator and buffers (`pi`) | 2.35 mW | 1.98 mW | 3.51 mW | 2.69 mW |
+| Interpolator and buffers (`pi`) | 2.54 mW | 1.98 mW | 3.51 mW | 2.62 mW |
 | Data demux | 0.61 mW | 0.54 mW | 0.69 mW | 0.61 mW |
 | Edge demux, as a copy of the data demux | 0.61 mW | 0.54 mW | 0.69 mW | 0.61 mW |
 | Bias | 0.10 mW | 0.09 mW | 0.11 mW | 0.09 mW |
-| Lane with clock buffers | 11.10 mW | 8.51 mW | 17.84 mW | 13.60 mW |
-| Logic (routed, typical Liberty, stated toggle rate) | 20.16 mW | not run | not run | not run |
-| Energy per bit, lane and logic | 9.77 pJ | not run | not run | not run |
-| Energy per bit, lane alone | 3.47 pJ | 2.66 pJ | 5.58 pJ | 4.25 pJ |
+| Lane with clock buffers | 11.36 mW | 8.09 mW | 17.84 mW | 13.52 mW |
+| Logic (routed, typical Liberty, its own activity) | 12.74 mW | not run | not run | not run |
+| Energy per bit, lane and logic | 7.53 pJ | not run | not run | not run |
+| Energy per bit, lane alone | 3.55 pJ | 2.53 pJ | 5.58 pJ | 4.23 pJ |
 
 The lane's figures come from the CI run's `lane_long` at each corner and
 `lane_short` at tt, on the transistor lane with the extracted AFE. Each block has its
 own supply in `rx_lane`, and the figure is its mean supply power over the compared
 window. The edge demux is not simulated in the lane (only its loads are), so its
 power is counted as a copy of the data demux's. The logic's power comes from the
-routed logic at the typical Liberty corner (`logic_power`, from `flow/run.sh` as
-in the Logic section), the only corner at which that row is held. It is an estimate at a stated toggle rate of
-0.5 transitions per `clk100` cycle on every net (each `dout` and `eout` bit once a
-cycle, the register bus and reset still), without glitches. The energy per bit is
-(`lane_power` + `logic_power`) / 3.2 Gb/s, with `lane_power` the long channel at tt,
-and meets its limit of 15 pJ with the logic at 9.77 pJ.
+routed logic at the typical Liberty corner (`logic_power`, from the CI run's `flow`
+bench as in the Logic section), the only corner at which that row is held. Its
+activity is the logic's own: the routed netlist simulated in Icarus (zero delay)
+through the logic bench's long-channel training case, 4,569 `clk100` cycles from
+reset through lock and 1,000 locked cycles of PRBS7, read by OpenSTA with the
+extracted wires and the clock tree. It is the mean over the whole run, training
+included, and counts no glitches. The energy per bit is (`lane_power` +
+`logic_power`) / 3.2 Gb/s, with `lane_power` the long channel at tt, and meets its
+limit of 15 pJ with the logic at 7.53 pJ.
 
 The AFE draws more in the lane than at the operating point of its block bench
 (5.80 mW at tt, below), and most on the short channel, whose signal is the largest.
@@ -284,9 +290,9 @@ and `make review-corners` runs them at slow and fast outside CI. There
 | Boost at 1.6 GHz, code 0 and code 7 (`boost_min`, `boost_max`) | at most 2 dB, at least 11 dB | slow | met |
 | Residual offset after trim (`residual_offset`) | at most 12 mV | every corner | met |
 | Latency, pad to 32-bit register (`latency`) | at most 40 ns | every corner | met |
-| Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | met, 9.77 pJ/bit |
+| Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | met, 7.53 pJ/bit |
 | Training from reset to lock (`train_long`, `train_short`) | at most 100 us | every corner | met |
-| Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | every corner | met at slow, missed at tt and fast |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | every corner | met at tt, missed at slow and fast |
 | Differential return loss at 1.6 GHz (`return_loss`), stretch | at most -15 dB | every corner | met |
 | Model's eye against the lane, long channel (`model_agreement`) | at most 20 % | every corner | met |
 | Sampler trim range (`trim_range`) | at least 48 mV | every corner | met |
@@ -295,7 +301,7 @@ and `make review-corners` runs them at slow and fast outside CI. There
 | AFE DRC and LVS | no violation, match | layout | met |
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | recorded tt characterisation | 1 of 13 fails (`asymmetric_eye`, DR7), pending |
 | Review benches (`dr1_*`, `dr2_*`, `dr34_spacing`, `dr5_runts`) | as in the table above | tt | met, except `dr5_runts` (18 intervals), pending |
-| Logic slack and routing (`setup_slack_*`, `hold_slack_*`, `route_violations`) | at least 0 ns, 0 violations | slow and fast Liberty corners | met, except setup at slow (-2.08 ns routed), pending |
+| Logic slack and routing (`setup_slack_*`, `hold_slack_*`, `route_violations`) | at least 0 ns, 0 violations | slow and fast Liberty corners | met |
 
 A stretch row is printed and gates nothing. Every open row and its reason stand in
 `signoff/pending`.
@@ -304,23 +310,22 @@ A stretch row is printed and gates nothing. Every open row and its reason stand 
 
 The logic (`gustrel_logic`, `rtl/`) is taken through the stock OpenROAD flow for
 ihp-sg13g2 by `flow/run.sh` and timed after routing with one Liberty corner loaded
-at a time, `clk100` at 10 ns and a 5% derate. The figures come from `bash flow/run.sh
-build/flow-main` on the RTL of ded627d, the script that the `flow` bench runs; the
-CI run's own `flow` bench had not finished when this was written.
+at a time, `clk100` at 10 ns and a 5% derate. The figures come from the CI run's
+`flow` bench.
 
 | Figure | Value |
 |---|---|
-| Setup slack, slow Liberty (1.08 V, 125 C) | -2.08 ns, pending |
+| Setup slack, slow Liberty (1.08 V, 125 C) | 0.90 ns |
 | Hold slack, slow Liberty | 0.37 ns |
-| Setup slack, fast Liberty (1.32 V, -40 C) | 2.58 ns |
-| Hold slack, fast Liberty | 0.10 ns |
-| Detailed routing violations | 0 |
-| Power, typical Liberty, 0.5 transitions per cycle on every net | 20.16 mW |
-| Cells without fill, cell area, die area | 14,341, 180,261 um2, 312,928 um2 |
+| Setup slack, fast Liberty (1.32 V, -40 C) | 2.61 ns |
+| Hold slack, fast Liberty | 0.09 ns |
+| Detailed routing violations, router passes | 0, 5 |
+| Power, typical Liberty, the logic's own activity | 12.74 mW |
+| Cells without fill, cell area, die area | 13,316, 174,257 um2, 328,346 um2 |
 
-The setup miss at slow is the CDR's vote count and loop filter in one cycle. A
-register on the vote counts meets timing but adds a cycle of loop delay, which moved
-the trained codes, so it was not kept (`doc/notes/logic_flow.md`).
+The CDR's vote is registered ahead of its loop filter, so the loop holds four
+`clk100` cycles from the samples to the code register, and the tracking Kp's reset
+value is a shift of 5 (`doc/logic.rst`).
 
 ![Routed logic](logic_layout.png)
 
@@ -338,7 +343,7 @@ their reset values are those right after reset.
 | | | [2] | interpolator override (loop held) | RW | 0 |
 | 0x01 | GAINS | [3:0] | Kp shift, acquisition | RW | 0x3 |
 | | | [7:4] | Ki shift, acquisition | RW | 0xA |
-| | | [11:8] | Kp shift, tracking | RW | 0x4 |
+| | | [11:8] | Kp shift, tracking | RW | 0x5 |
 | | | [15:12] | Ki shift, tracking | RW | 0xC |
 | 0x02 | START_CODE | [2:0] | equaliser code of the first lock | RW | 7 |
 | 0x03 | EQ_OVERRIDE | [2:0] | equaliser code while overridden | RW | 0 |

@@ -114,4 +114,4 @@ At the slow corner the interpolator then failed its settle check. From the regis
 
 ## Known limits
 
-The totals are over 180 CPU s a corner on this loaded machine, by 14 s at tt, 3 s at fast and 38 s at slow. The largest parts are the pi transient and, at slow, its settling run. The trim search is the largest sampler part. Each decision needs its own operating point, and putting the eleven codes of one step in a single transient with eleven samplers cost 9.2 CPU s against 6.5 s for eleven separate transients, so we kept one transient per decision. The trim table is sampled at 11 codes, so the binary steps between them are not seen. The settling counts and holds are set per corner from the runs above, so a new corner gets the slow counts.
+The totals were over 180 CPU s a corner on this loaded machine, by 14 s at tt, 3 s at fast and 38 s at slow. In the clean-clone CI run on 6464a08 the seven characterisations took 126, 132 and 118 CPU s inside `lane_long` at tt, slow and fast, 119 s inside `lane_short` at tt, and 152, 166 and 139 s inside `model`, all within 180 s, so the row left `signoff/pending`; the characterisation itself did not change. The largest parts are the pi transient and, at slow, its settling run. The trim search is the largest sampler part. Each decision needs its own operating point, and putting the eleven codes of one step in a single transient with eleven samplers cost 9.2 CPU s against 6.5 s for eleven separate transients, so we kept one transient per decision. The trim table is sampled at 11 codes, so the binary steps between them are not seen. The settling counts and holds are set per corner from the runs above, so a new corner gets the slow counts.

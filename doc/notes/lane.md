@@ -89,21 +89,44 @@ is held, so a smaller interpolator would be the next step.
 
 ### CPU per run in CI
 
-From the clean-clone run of `.ci/run` (schematic, 8 ps maximum step, KLU, eight
-runs sharing 8 cores), CPU seconds of each part as the benches print them:
+From the clean-clone run of `.ci/run` on 6464a08 (extracted AFE, 8 ps maximum step,
+KLU, benches sharing 8 cores), CPU seconds of each part as the command benches
+print them:
 
-| Run | Characterisation | Training on the model | Transistor lane |
-|---|---|---|---|
-| lane_long, tt | 192 | 43 | 1709 |
-| lane_long, slow | 214 | 45 | 1637 |
-| lane_long, fast | 187 | 44 | 1796 |
-| lane_short, tt | 192 | 41 | 1593 |
-| model, tt | 170 | 43 and 40 | |
-| model, slow | 200 | 42 and 39 | |
-| model, fast | 168 | 43 and 8 (halted) | |
+| Run | Characterisation | Training on the model | Transistor lane | Whole bench |
+|---|---|---|---|---|
+| lane_long, tt | 126 | 10 | 1499 | 1636 |
+| lane_long, slow | 132 | 12 | 1402 | 1545 |
+| lane_long, fast | 118 | 13 | 1542 | 1672 |
+| lane_short, tt | 119 | 11 | 1367 | 1497 |
+| model, tt | 152 | 14 and 12 | | 178 |
+| model, slow | 166 | 15 and 14 | | 196 |
+| model, fast | 139 | 14 and 12 | | 165 |
+| logic (13 cases) | | 178 in all | | 178 |
+| flow | | | | 2553 (the flow's 41.5 minutes and 63 s of gate-level run) |
 
-So the four lane runs cost about 125 CPU minutes between them, the model runs about
-16 and the characterisation inside the lane runs about 13 more.
+The deck benches print no CPU, so for them we give the wall time of each one-thread
+ngspice run, from its folder's first file to its log's last write. With at most eight
+runs on eight cores it is close to each run's CPU, but it is not a CPU count.
+
+| Deck bench | Wall time of each run |
+|---|---|
+| dr1_demux_samplers, tt | 583 s |
+| dr2_demux_pair, tt | 926 s |
+| dr34_pi_phases, tt | 433 s |
+| dr5_pi_steps, tt | 1502 s |
+| sampler_trim, nominal at tt, slow and fast | 41, 44 and 45 s |
+| sampler_trim, each of 60 mismatch samples | 16 to 30 s, about 21 s on average |
+| afe_ac, slow | 11 s |
+| term_ac, three corners | 1 to 2 s each |
+
+The faults took 328 s of wall time. The whole run took 2947 s and 254.7 CPU minutes
+(`.ci/run`'s own count of every child it waited for). The four lane runs cost about
+106 CPU minutes between them, the review benches about 57, the flow about 43, the
+mismatch row about 23 and the model runs about 9. To fit the 200 CPU minutes of a
+2-core machine, the leaner interpolator and sampler of the next building work have
+to take the rest: `pi` holds half of each lane's transistors and is the cell of two
+of the four review benches.
 
 ## Eye at the sampling instant
 

@@ -42,7 +42,7 @@ vote count and one adder, and the repair's buffer chains cost more than the
 remaining miss. Routed, the kept design gives -2.08 ns of setup slack at slow,
 0.37 ns of hold at slow, 2.58 ns of setup and 0.10 ns of hold at fast, and no
 routing violation (`bash flow/run.sh build/flow-main`, 14,341 cells).
-`setup_slack_slow` stays in `signoff/pending` with that figure.
+`setup_slack_slow` stood in `signoff/pending` with that figure until the change below.
 
 ## Power from the logic's own activity
 
@@ -128,6 +128,8 @@ tree and the reports take the rest. A uniform grid of the platform's own tracks
 gives the router 1,572 pin patterns against 83 on ours, and its pin access ran
 longer than ours before we stopped it, so the tracks stay.
 
-The flow bench therefore costs about 38 CPU minutes (the flow, the gate-level run
-and the reports) against about 110 before, and against an aim of 20. It stands on
-`signoff/pending` as `flow_cpu`.
+In the clean-clone CI run on 6464a08 the `flow` bench gave the same figures as
+variant h, and its flow cost 41.5 CPU minutes by `flow/run.sh`'s own count, beside
+the other benches. With the gate-level run (63 s) and the reports the bench costs
+about 43 CPU minutes, against about 110 before and against an aim of 20. It stands
+on `signoff/pending` as `flow_cpu`.
