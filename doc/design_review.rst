@@ -381,11 +381,13 @@ it stand on ``signoff/pending`` until it is built.
        four cycles, tracking Kp resets to a shift of 5, lock and alignment are
        judged on the registered counts, and the model's loop latency is read from
        the RTL. The sequencer's score, its calibration counts and the loop's
-       controls are registered too. Routing layers are set for convergence, and
-       the power comes from a VCD of the routed netlist driven by the logic
-       bench's training case.
+       controls are registered too. The global router's layers are set one by
+       one, which routes in five passes (the aim of three is not met), and the
+       power comes from a VCD of the routed netlist driven by the logic bench's
+       training case.
      - ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast``,
-       ``hold_slack_fast``, ``route_violations`` and ``logic_power`` (``flow``);
+       ``hold_slack_fast``, ``route_violations`` and ``logic_power`` (``flow``),
+       all met in the clean-clone CI run on 6464a08; ``flow_cpu`` (pending);
        ``tests/test_loop_latency.py``; every ``logic_*`` row and ``train_long``
        and ``train_short`` at tt, slow and fast.
    * - T9
