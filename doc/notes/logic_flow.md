@@ -58,7 +58,13 @@ the logic bench's `train_long` case: the recorded tt characterisation, long
 channel, seed 1, from reset through training to lock and on for 1,000 locked
 cycles (32,000 bits of PRBS7), 4,569 cycles in all. The netlist trains exactly as
 the RTL does (lock at 35.7 us, code 4, no error after lock). It dumps every cell's
-ports, because OpenSTA's `read_vcd` annotates pins. `flow/report.tcl` reads that
+ports, because OpenSTA's `read_vcd` annotates pins. Two first tries failed. cocotb's
+Icarus runner passes vvp `-none`, which turns every `$dumpvars` off unless the
+runner writes FST itself, and `read_vcd` reads only VCD, so
+`gustrel.training.vcd_runner` swaps that flag for `-vcd` and fails if the runner
+stops passing it. A dump of the netlist's nets alone (depth 1) then annotated only
+the 204 pins of the top-level ports, because the reader matches pins, not nets.
+`flow/report.tcl` reads that
 VCD at the typical Liberty corner with the extracted parasitics and the clock tree
 propagated, and fails unless it annotated at least 99% of the pins; the only pins
 left are the antenna diodes', which the written netlist leaves out. The figure is
