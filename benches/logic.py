@@ -15,7 +15,7 @@ from gustrel import training  # noqa: E402
 from gustrel.frontend import FrontEnd  # noqa: E402
 from gustrel.pulse import UNIT_INTERVAL  # noqa: E402
 
-CHARACTERISATION = ROOT / "tests" / "cases" / "characterisation_tt.json"
+CHARACTERISATION = training.RECORDED_TT
 LIMIT_US = 100.0
 PHASE_BOUND_STEPS = 3.0
 CENTRE_BOUND_STEPS = 1.0

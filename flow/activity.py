@@ -18,7 +18,6 @@ from gustrel import training  # noqa: E402
 PLATFORM = "ihp-sg13g2"
 DESIGN = "gustrel_logic"
 CELLS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
-CHARACTERISATION = ROOT / "tests" / "cases" / "characterisation_tt.json"
 LOCKED_CYCLES = 1000
 
 
@@ -37,7 +36,7 @@ def gate_level_run(netlist, work):
             raise ActivityError(f"{source} is missing")
     vcd = work / "activity.vcd"
     vcd.unlink(missing_ok=True)
-    result = training.train(CHARACTERISATION, work, channel="long", seed=1, after_lock_cycles=LOCKED_CYCLES,
+    result = training.train(training.RECORDED_TT, work, channel="long", seed=1, after_lock_cycles=LOCKED_CYCLES,
                             sources=sources, build_args=["-s", "activity_dump"], vcd=True)
     if not result["locked"] or result["errors"] != 0:
         raise ActivityError(f"the routed logic did not train cleanly: locked {result['locked']}, "

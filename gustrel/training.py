@@ -14,6 +14,8 @@ RTL = ROOT / "rtl"
 TOP = "gustrel_logic"
 SOURCES = [RTL / name for name in (RTL / f"{TOP}.f").read_text().split()]
 CASE_VARIABLE = "GUSTREL_TRAINING_CASE"
+# The logic bench's characterisation, which the routed logic's activity run shares
+RECORDED_TT = ROOT / "tests" / "cases" / "characterisation_tt.json"
 
 CLOCK_NS = 10.0
 HALF_WORD = 16
