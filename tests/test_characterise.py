@@ -3,8 +3,12 @@ import json
 import numpy as np
 import pytest
 
+from gustrel import afe_char as afe
+from gustrel import char_common as common
 from gustrel import characterise as ch
-from gustrel.characterise import CharacterisationError
+from gustrel import pi_char as pi
+from gustrel import sampler_char as smp
+from gustrel.char_common import CharacterisationError
 
 UI = 312.5e-12
 PERIOD = 4 * UI
@@ -15,7 +19,7 @@ PERIOD = 4 * UI
 def test_centroid_of_a_gaussian_lobe():
     positions = np.arange(-150e-12, 250e-12, 5e-12)
     response = np.exp(-0.5 * ((positions - 40e-12) / 12e-12) ** 2)
-    centroid, width = ch.impulse_centroid(positions, response)
+    centroid, width = smp.impulse_centroid(positions, response)
     assert centroid == pytest.approx(40e-12, abs=0.2e-12)
     assert width == pytest.approx(12e-12 * np.sqrt(2 * np.pi), rel=0.1)
 
@@ -24,7 +28,7 @@ def test_centroid_ignores_the_opposite_lobe_and_scale():
     positions = np.arange(-150e-12, 250e-12, 5e-12)
     lobe = np.exp(-0.5 * ((positions - 70e-12) / 10e-12) ** 2)
     negative = -0.3 * np.exp(-0.5 * ((positions + 60e-12) / 10e-12) ** 2)
-    centroid, _ = ch.impulse_centroid(positions, 7.0 * lobe + negative)
+    centroid, _ = smp.impulse_centroid(positions, 7.0 * lobe + negative)
     assert centroid == pytest.approx(70e-12, abs=0.5e-12)
 
 
@@ -36,12 +40,12 @@ def test_centroid_ignores_the_opposite_lobe_and_scale():
 ])
 def test_centroid_refuses_bad_sensitivity(response):
     with pytest.raises(CharacterisationError):
-        ch.impulse_centroid(np.arange(20) * 10e-12, response)
+        smp.impulse_centroid(np.arange(20) * 10e-12, response)
 
 
 def test_centroid_needs_matching_lengths():
     with pytest.raises(CharacterisationError):
-        ch.impulse_centroid(np.arange(10), np.arange(9))
+        smp.impulse_centroid(np.arange(10), np.arange(9))
 
 
 # threshold
@@ -54,7 +58,7 @@ def test_bisection_finds_each_threshold_in_both_directions():
         calls.append(len(inputs))
         return [level > truth[code] for code, level in inputs]
 
-    found = ch.bisect_thresholds(decide, {code: code * 2e-3 for code in truth}, 50e-3, 10)
+    found = smp.bisect_thresholds(decide, {code: code * 2e-3 for code in truth}, 50e-3, 10)
     for code, value in truth.items():
         assert found[code] == pytest.approx(value, abs=0.1e-3)
     assert calls == [3] * 10
@@ -62,14 +66,14 @@ def test_bisection_finds_each_threshold_in_both_directions():
 
 def test_bisection_fails_when_the_threshold_is_outside_the_span():
     with pytest.raises(CharacterisationError):
-        ch.bisect_thresholds(lambda inputs: [level > 0.2 for _, level in inputs], {63: 0.126}, 50e-3, 8)
+        smp.bisect_thresholds(lambda inputs: [level > 0.2 for _, level in inputs], {63: 0.126}, 50e-3, 8)
     with pytest.raises(CharacterisationError):
-        ch.bisect_thresholds(lambda inputs: [level > -0.2 for _, level in inputs], {-63: -0.126}, 50e-3, 8)
+        smp.bisect_thresholds(lambda inputs: [level > -0.2 for _, level in inputs], {-63: -0.126}, 50e-3, 8)
 
 
 def test_trim_table_interpolates_between_measured_codes():
     thresholds = {-63: -0.12, -16: -0.03, 0: 0.001, 16: 0.032, 63: 0.118}
-    table = ch.trim_table(thresholds)
+    table = smp.trim_table(thresholds)
     assert table.shape == (127,)
     assert table[63] == pytest.approx(0.001)
     assert table[0] == pytest.approx(-0.12)
@@ -77,7 +81,7 @@ def test_trim_table_interpolates_between_measured_codes():
 
 
 def test_trim_table_keeps_a_reversed_dac():
-    table = ch.trim_table({-63: 0.12, 0: 0.0, 63: -0.12})
+    table = smp.trim_table({-63: 0.12, 0: 0.0, 63: -0.12})
     assert table[0] == pytest.approx(0.12) and table[-1] == pytest.approx(-0.12)
 
 
@@ -85,7 +89,7 @@ def test_threshold_search_retries_over_the_whole_reach():
     # a reversed DAC of 2 mV a code: every code but 0 lies outside its expected window
     law = {code: -2e-3 * code for code in (0, 16, 63, -16, -63)}
     guesses = {code: 2e-3 * code for code in law}
-    found = ch.search_thresholds(lambda inputs: [level > law[code] for code, level in inputs], guesses)
+    found = smp.search_thresholds(lambda inputs: [level > law[code] for code, level in inputs], guesses)
     for code, threshold in law.items():
         assert found[code] == pytest.approx(threshold, abs=1e-3)
 
@@ -93,7 +97,7 @@ def test_threshold_search_retries_over_the_whole_reach():
 def test_threshold_search_fails_beyond_the_whole_reach():
     guesses = {0: 0.0, 63: 0.126}
     with pytest.raises(CharacterisationError):
-        ch.search_thresholds(lambda inputs: [level > 0.6 for _, level in inputs], guesses)
+        smp.search_thresholds(lambda inputs: [level > 0.6 for _, level in inputs], guesses)
 
 
 @pytest.mark.parametrize("thresholds", [
@@ -102,7 +106,7 @@ def test_threshold_search_fails_beyond_the_whole_reach():
 ])
 def test_trim_table_refuses_bad_measurements(thresholds):
     with pytest.raises(CharacterisationError):
-        ch.trim_table(thresholds)
+        smp.trim_table(thresholds)
 
 
 # decision before reset
@@ -125,7 +129,7 @@ def strongarm_cycle(swing, vdd=1.2, evaluates=True, clock_edges=1):
 @pytest.mark.parametrize("swing", [0.04, -0.04, 0.9e-3, -0.9e-3])
 def test_decision_reads_the_strongarm_before_reset(swing):
     times, clock, minus, plus = strongarm_cycle(swing)
-    one, differential = ch.decision_before_reset(times, clock, minus, plus, 1.2)
+    one, differential = smp.decision_before_reset(times, clock, minus, plus, 1.2)
     assert one == (swing > 0)
     assert differential == pytest.approx(swing, rel=0.05)
 
@@ -133,29 +137,29 @@ def test_decision_reads_the_strongarm_before_reset(swing):
 def test_decision_fails_when_the_strongarm_did_not_evaluate():
     times, clock, minus, plus = strongarm_cycle(0.04, evaluates=False)
     with pytest.raises(CharacterisationError):
-        ch.decision_before_reset(times, clock, minus, plus, 1.2)
+        smp.decision_before_reset(times, clock, minus, plus, 1.2)
 
 
 def test_decision_needs_exactly_one_clock_pulse():
     times, clock, minus, plus = strongarm_cycle(0.04, clock_edges=2)
     with pytest.raises(CharacterisationError):
-        ch.decision_before_reset(times, clock, minus, plus, 1.2)
+        smp.decision_before_reset(times, clock, minus, plus, 1.2)
     with pytest.raises(CharacterisationError):
-        ch.decision_before_reset(times, np.zeros_like(times), minus, plus, 1.2)
+        smp.decision_before_reset(times, np.zeros_like(times), minus, plus, 1.2)
 
 
 # clock to q
 
 def clock_to_q_run(delay_of, vdd=1.2, preset_delay=300e-12, start=0.0):
     """q for the bench's input sequence: each cycle moves q to its decision delay_of(amplitude) after the edge."""
-    cycles = 4 * len(ch.CLOCK_TO_Q_MV)
-    times = np.arange(0, ch.SAMPLER_CLOCK_START + (cycles + 1) * PERIOD, 1e-12)
-    edges = ch.SAMPLER_CLOCK_START + ch.CLOCK_EDGE / 2 + np.arange(cycles) * PERIOD
+    cycles = 4 * len(smp.CLOCK_TO_Q_MV)
+    times = np.arange(0, smp.SAMPLER_CLOCK_START + (cycles + 1) * PERIOD, 1e-12)
+    edges = smp.SAMPLER_CLOCK_START + pi.CLOCK_EDGE / 2 + np.arange(cycles) * PERIOD
     clock = np.zeros_like(times)
     q = np.full_like(times, start)
     for index, edge in enumerate(edges):
         clock[(times >= edge) & (times < edge + PERIOD / 2)] = vdd
-        amplitude = ch.CLOCK_TO_Q_MV[index // 4]
+        amplitude = smp.CLOCK_TO_Q_MV[index // 4]
         delay = preset_delay if index % 2 == 0 else delay_of(amplitude)
         if delay is not None:
             q[times >= edge + delay] = vdd if index % 4 in (1, 2) else 0.0
@@ -164,13 +168,13 @@ def clock_to_q_run(delay_of, vdd=1.2, preset_delay=300e-12, start=0.0):
 
 def test_clock_to_q_per_amplitude():
     delay_of = lambda amplitude: 300e-12 + 40e-12 * np.log(80.0 / amplitude)
-    delays = ch.clock_to_q_delays(*clock_to_q_run(delay_of), 1.2)
-    for amplitude in ch.CLOCK_TO_Q_MV:
+    delays = smp.clock_to_q_delays(*clock_to_q_run(delay_of), 1.2)
+    for amplitude in smp.CLOCK_TO_Q_MV:
         assert delays[amplitude] == pytest.approx(delay_of(amplitude), abs=2e-12)
 
 
 def test_clock_to_q_keeps_a_missed_decision_missed():
-    delays = ch.clock_to_q_delays(*clock_to_q_run(lambda amplitude: None if amplitude < 8 else 400e-12), 1.2)
+    delays = smp.clock_to_q_delays(*clock_to_q_run(lambda amplitude: None if amplitude < 8 else 400e-12), 1.2)
     assert delays[5.0] is None
     assert delays[10.0] == pytest.approx(400e-12, abs=2e-12)
 
@@ -181,25 +185,25 @@ def test_clock_to_q_keeps_a_missed_decision_missed():
 ])
 def test_clock_to_q_refuses_an_inconsistent_run(delay_of):
     with pytest.raises(CharacterisationError):
-        ch.clock_to_q_delays(*clock_to_q_run(delay_of), 1.2)
+        smp.clock_to_q_delays(*clock_to_q_run(delay_of), 1.2)
 
 
 def test_clock_to_q_fails_when_the_preset_did_not_set_q():
     with pytest.raises(CharacterisationError, match="did not set q"):
-        ch.clock_to_q_delays(*clock_to_q_run(lambda amplitude: 400e-12, preset_delay=None, start=1.2), 1.2)
+        smp.clock_to_q_delays(*clock_to_q_run(lambda amplitude: 400e-12, preset_delay=None, start=1.2), 1.2)
 
 
 def test_sensitivity_from_the_inputs_that_resolved_before_the_clock_fell():
     tau, intercept = 50e-12, 450e-12                 # 1 mV resolves at 450 ps
     delays = {amplitude: intercept - tau * np.log(amplitude) for amplitude in (5.0, 10.0, 20.0, 40.0, 80.0)}
     expected = np.exp(-(PERIOD / 2 - intercept) / tau)
-    assert ch.sensitivity_mv(delays)[0] == pytest.approx(expected, rel=1e-6)
-    assert ch.sensitivity_mv(delays)[1] == pytest.approx(tau)
+    assert smp.sensitivity_mv(delays)[0] == pytest.approx(expected, rel=1e-6)
+    assert smp.sensitivity_mv(delays)[1] == pytest.approx(tau)
 
     # the late ones finish in the latch after reset and stay out of the fit
     late = {5.0: None, 10.0: 900e-12}
     late.update({amplitude: 700e-12 - 60e-12 * np.log(amplitude / 5.0) for amplitude in (20.0, 40.0, 80.0)})
-    sensitivity, _ = ch.sensitivity_mv(late)
+    sensitivity, _ = smp.sensitivity_mv(late)
     assert sensitivity == pytest.approx(5.0 * np.exp((700e-12 - PERIOD / 2) / 60e-12), rel=1e-6)
     assert 10.0 < sensitivity < 40.0
 
@@ -207,43 +211,43 @@ def test_sensitivity_from_the_inputs_that_resolved_before_the_clock_fell():
 def test_sensitivity_refuses_a_missed_input_above_it():
     delays = {5.0: 500e-12, 10.0: 480e-12, 20.0: None, 40.0: 440e-12, 80.0: 420e-12}
     with pytest.raises(CharacterisationError):
-        ch.sensitivity_mv(delays)
+        smp.sensitivity_mv(delays)
     with pytest.raises(CharacterisationError):
-        ch.sensitivity_mv({5.0: None, 10.0: 900e-12, 20.0: 800e-12, 40.0: 700e-12, 80.0: 600e-12})
+        smp.sensitivity_mv({5.0: None, 10.0: 900e-12, 20.0: 800e-12, 40.0: 700e-12, 80.0: 600e-12})
 
 
 # regeneration
 
 def test_regeneration_recovers_tau_and_intercept():
     delays = {amplitude: 80e-12 + 15e-12 * np.log(1.0 / amplitude) for amplitude in (2.0, 10.0, 50.0)}
-    tau, intercept = ch.regeneration(delays)
+    tau, intercept = smp.regeneration(delays)
     assert tau == pytest.approx(15e-12)
     assert intercept == pytest.approx(80e-12)
 
 
 def test_regeneration_refuses_a_delay_that_falls_with_input():
     with pytest.raises(CharacterisationError):
-        ch.regeneration({2.0: 50e-12, 50.0: 90e-12})
+        smp.regeneration({2.0: 50e-12, 50.0: 90e-12})
 
 
 # AFE large signal
 
 def test_tanh_level_recovers_the_saturation():
     linear = np.linspace(-1.5, 1.5, 301)
-    assert ch.tanh_level(linear, 0.6 * np.tanh(linear / 0.6)) == pytest.approx(0.6, rel=1e-3)
+    assert afe.tanh_level(linear, 0.6 * np.tanh(linear / 0.6)) == pytest.approx(0.6, rel=1e-3)
 
 
 def test_tanh_level_refuses_a_flat_output():
     with pytest.raises(CharacterisationError):
-        ch.tanh_level(np.linspace(-1, 1, 11), np.zeros(11))
+        afe.tanh_level(np.linspace(-1, 1, 11), np.zeros(11))
 
 
 def test_transition_delay_sign_and_size():
     times = np.arange(0, 4e-9, 1e-12)
     reference = np.sin(2 * np.pi * 1e9 * times)
     later = np.sin(2 * np.pi * 1e9 * (times - 23e-12))
-    assert ch.transition_delay(times, reference, later, 0.1e-9) == pytest.approx(23e-12, abs=0.1e-12)
-    assert ch.transition_delay(times, later, reference, 0.1e-9) == pytest.approx(-23e-12, abs=0.1e-12)
+    assert afe.transition_delay(times, reference, later, 0.1e-9) == pytest.approx(23e-12, abs=0.1e-12)
+    assert afe.transition_delay(times, later, reference, 0.1e-9) == pytest.approx(-23e-12, abs=0.1e-12)
 
 
 def test_linear_response_of_a_flat_transfer_is_the_source():
@@ -251,10 +255,10 @@ def test_linear_response_of_a_flat_transfer_is_the_source():
     transfer = np.full(400, 0.5 + 0j)
     bits = [1, 1, 0, 0, 1, 0, 1, 0]
     times = np.arange(0, 4e-9, 2e-12)
-    wave = ch.linear_response(frequency, transfer, bits, times)
-    source = ch.source_wave(bits, times)
+    wave = afe.linear_response(frequency, transfer, bits, times)
+    source = afe.source_wave(bits, times)
     # the missing DC term leaves the mean of the source over one grid period
-    mean = np.mean(ch.source_wave(bits, np.arange(16 * 400) / (16 * 400) / frequency[0]))
+    mean = np.mean(afe.source_wave(bits, np.arange(16 * 400) / (16 * 400) / frequency[0]))
     middle = (times > 1.0e-9) & (times < 3.0e-9)
     assert np.max(np.abs(wave[middle] - 0.5 * (source[middle] - mean))) < 0.05
 
@@ -264,19 +268,19 @@ def test_linear_response_delay_follows_a_phase_ramp():
     transfer = np.exp(-2j * np.pi * frequency * 50e-12)
     bits = [1, 1, 0, 0, 1, 0, 1, 0]
     times = np.arange(0, 4e-9, 1e-12)
-    source = ch.source_wave(bits, times)
-    wave = ch.linear_response(frequency, transfer, bits, times)
-    mean = np.mean(ch.source_wave(bits, np.arange(16 * 400) / (16 * 400) / frequency[0]))
-    assert ch.transition_delay(times, source - mean, wave, 0.5e-9) == pytest.approx(50e-12, abs=2.5e-12)
+    source = afe.source_wave(bits, times)
+    wave = afe.linear_response(frequency, transfer, bits, times)
+    mean = np.mean(afe.source_wave(bits, np.arange(16 * 400) / (16 * 400) / frequency[0]))
+    assert afe.transition_delay(times, source - mean, wave, 0.5e-9) == pytest.approx(50e-12, abs=2.5e-12)
 
 
 # idle check
 
 def test_idle_check_passes_a_flat_bias_and_fails_a_drift():
     times = np.linspace(0, 1e-9, 101)
-    ch.check_idle(times, {"bias": np.full(101, 0.5)}, 0.1e-9, 0.9e-9, "test")
+    common.check_idle(times, {"bias": np.full(101, 0.5)}, 0.1e-9, 0.9e-9, "test")
     with pytest.raises(CharacterisationError):
-        ch.check_idle(times, {"bias": 0.5 + 2e-3 * times / 1e-9}, 0.1e-9, 0.9e-9, "test")
+        common.check_idle(times, {"bias": 0.5 + 2e-3 * times / 1e-9}, 0.1e-9, 0.9e-9, "test")
 
 
 # interpolator
@@ -284,8 +288,8 @@ def test_idle_check_passes_a_flat_bias_and_fails_a_drift():
 def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, ratio=0.0, delay=3):
     """Square clocks whose edges sit at phase_of(code) after the I clock, each new code approached by a fraction ratio of the rest a period."""
     count = len(schedule) + 1
-    times = np.arange(0, ch.PI_CLOCK_START + count * PERIOD, step)
-    clock_edges = ch.PI_CLOCK_START + ch.CLOCK_EDGE / 2 + np.arange(count) * PERIOD
+    times = np.arange(0, pi.PI_CLOCK_START + count * PERIOD, step)
+    clock_edges = pi.PI_CLOCK_START + pi.CLOCK_EDGE / 2 + np.arange(count) * PERIOD
     table = {"time": times}
 
     def square(edges):
@@ -295,14 +299,14 @@ def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, ratio=0.0, de
         return wave
 
     table["v(ckip)"] = square(clock_edges)
-    for name, offset in ch.PI_OUTPUTS.items():
+    for name, offset in pi.PI_OUTPUTS.items():
         edges, error, previous = [], 0.0, None
         # the pins change a quarter period after the I clock and reach the outputs delay periods later
         for index, edge in enumerate(clock_edges):
             code = schedule[min(max(index - delay, 0), len(schedule) - 1)]
             phase = phase_of((code + offset) % 64)
             if previous is not None and code != previous[0]:
-                error = ratio * ch.circular(previous[1] - phase)
+                error = ratio * pi.circular(previous[1] - phase)
             elif previous is not None:
                 error *= ratio
             previous = (code, phase)
@@ -312,32 +316,32 @@ def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, ratio=0.0, de
 
 
 def test_pi_reduction_gives_phase_per_code():
-    schedule = ch.pi_schedule()
+    schedule = pi.pi_schedule()
     phase_of = lambda code: (100e-12 + code * PERIOD / 64 + 3e-12 * np.sin(code)) % PERIOD
-    phases, sources = ch.reduce_pi(synthetic_pi_table(schedule, phase_of), schedule, 1.2)
-    assert len(phases) == 4 * len(ch.PI_CODES)
+    phases, sources = pi.reduce_pi(synthetic_pi_table(schedule, phase_of), schedule, 1.2)
+    assert len(phases) == 4 * len(pi.PI_CODES)
     for code, phase in phases.items():
-        assert ch.circular(phase - phase_of(code)) == pytest.approx(0, abs=1.5e-12)
-    assert sources[16 + ch.PI_CODES[1]] == "ph2"
+        assert pi.circular(phase - phase_of(code)) == pytest.approx(0, abs=1.5e-12)
+    assert sources[16 + pi.PI_CODES[1]] == "ph2"
 
 
 def test_pi_reduction_fails_a_code_that_has_not_settled():
-    schedule = ch.pi_schedule()
+    schedule = pi.pi_schedule()
     table = synthetic_pi_table(schedule, lambda code: (100e-12 + code * PERIOD / 64) % PERIOD, ratio=0.5)
     with pytest.raises(CharacterisationError):
-        ch.reduce_pi(table, schedule, 1.2)
+        pi.reduce_pi(table, schedule, 1.2)
 
 
 def test_pi_reduction_fails_a_code_that_arrives_early():
-    schedule = ch.pi_schedule()
+    schedule = pi.pi_schedule()
     table = synthetic_pi_table(schedule, lambda code: (100e-12 + code * PERIOD / 64) % PERIOD, delay=1)
     with pytest.raises(CharacterisationError):
-        ch.reduce_pi(table, schedule, 1.2)
+        pi.reduce_pi(table, schedule, 1.2)
 
 
 def test_register_conditions_hold_every_flop_at_its_code():
     weights = [1] * 5 + [0] * 11
-    lines = ch.register_conditions(5, weights, 1.2)
+    lines = pi.register_conditions(5, weights, 1.2)
     assert all(line.startswith(".ic ") for line in lines)
     conditions = dict(item.split("=") for line in lines for item in line.split()[1:])
     assert len(conditions) == 2 * (6 + 2 * 18)
@@ -353,7 +357,7 @@ def test_pi_table_interpolates_and_wraps():
     codes = (0, 5, 10, 16, 21, 26, 32, 37, 42, 48, 53, 58)
     phases = {code: (1100e-12 + code * step) % PERIOD for code in codes}
     phases[5] += 2e-12
-    every, table, measured, inl = ch.pi_table(phases)
+    every, table, measured, inl = pi.pi_table(phases)
     assert len(table) == 64
     assert table[3] == pytest.approx((1100e-12 + 3 * step + 1.2e-12) % PERIOD, abs=0.1e-12)
     assert table[61] == pytest.approx((1100e-12 + 61 * step) % PERIOD, abs=0.1e-12)
@@ -365,12 +369,12 @@ def test_pi_table_refuses_a_phase_that_falls_with_code():
     phases = {code: (code * step) % PERIOD for code in (0, 16, 24, 32, 48)}
     phases[16], phases[24] = phases[24], phases[16]
     with pytest.raises(CharacterisationError):
-        ch.pi_table(phases)
+        pi.pi_table(phases)
 
 
 def test_gray_pins_change_one_bit_a_step():
     for code in range(64):
-        assert bin(ch.gray(code) ^ ch.gray((code + 1) % 64)).count("1") == 1
+        assert bin(common.gray(code) ^ common.gray((code + 1) % 64)).count("1") == 1
 
 
 # file
@@ -440,16 +444,16 @@ Values:
 def test_state_is_the_last_point_of_every_node(tmp_path):
     path = tmp_path / "settle.raw"
     path.write_text(RAW)
-    assert ch.read_state(path) == {"ckip": 0.6, "xpi.xmi.line_a": 0.45}
+    assert common.read_state(path) == {"ckip": 0.6, "xpi.xmi.line_a": 0.45}
 
 
 def test_state_of_a_cut_raw_file_fails(tmp_path):
     path = tmp_path / "settle.raw"
     path.write_text(RAW.rsplit("\t0.45", 1)[0])
     with pytest.raises(CharacterisationError):
-        ch.read_state(path)
+        common.read_state(path)
     with pytest.raises(CharacterisationError):
-        ch.read_state(tmp_path / "missing.raw")
+        common.read_state(tmp_path / "missing.raw")
 
 
 NETLIST = """.subckt pi ckip ckin ckqp ckqn g0 vdd vss
@@ -466,7 +470,7 @@ XMi ci cib cq cqb isa isab isb isbb
 
 
 def test_clocked_path_drops_the_registers_and_holds_their_outputs():
-    lines = ch.clocked_path(NETLIST, {"iwb0": 1.2, "iw0": 0.0})
+    lines = pi.clocked_path(NETLIST, {"iwb0": 1.2, "iw0": 0.0})
     assert lines[0].split()[:3] == [".subckt", "pi_clocked", "ckip"]
     assert lines[-1] == ".ends pi_clocked"
     names = [line.split()[0] for line in lines[1:-1]]
@@ -474,19 +478,19 @@ def test_clocked_path_drops_the_registers_and_holds_their_outputs():
     assert lines[2].endswith("iw0 iwb0 i_n vdd vss pi_mixer")
     assert lines[3] == "Vhold_iwb0 iwb0 vss 1.2000"
     with pytest.raises(CharacterisationError):
-        ch.clocked_path(NETLIST.replace("pi ", "pj "), {})
+        pi.clocked_path(NETLIST.replace("pi ", "pj "), {})
 
 
 def test_slow_counts_for_a_corner_not_named():
-    assert ch.pi_counts("tt") == (3, 5)
-    assert ch.pi_counts("slow") == ch.pi_counts("ss_hot") == (ch.PI_SLOW_SETTLE_PERIODS, ch.PI_SLOW_HOLD_PERIODS)
-    assert len(ch.pi_schedule(5)) == ch.PI_PREROLL_PERIODS + 5 * (len(ch.PI_CODES) - 1)
+    assert pi.pi_counts("tt") == (3, 5)
+    assert pi.pi_counts("slow") == pi.pi_counts("ss_hot") == (pi.PI_SLOW_SETTLE_PERIODS, pi.PI_SLOW_HOLD_PERIODS)
+    assert len(pi.pi_schedule(5)) == pi.PI_PREROLL_PERIODS + 5 * (len(pi.PI_CODES) - 1)
 
 
 def test_register_outputs_follow_the_gray_code():
     # gray(48) = 0b101000, so the top bit is set and bit 4 is clear
     weights = [1] * 3 + [0] * 13
-    outputs = ch.register_outputs(48, weights, 1.2)
+    outputs = pi.register_outputs(48, weights, 1.2)
     assert outputs["iwb0"] == outputs["qwb0"] == 1.2 and outputs["iw0"] == outputs["qw0"] == 0.0
     assert outputs["iwb5"] == 0.0 and outputs["iw5"] == 1.2
     assert outputs["isa"] == 0.0 and outputs["isb"] == 1.2 and outputs["isbb"] == 0.0
@@ -498,8 +502,8 @@ def test_correlation_lag_sign_and_size():
     wave = np.sin(2 * np.pi * 0.8e9 * times) + 0.5 * np.sin(2 * np.pi * 1.9e9 * times)
     later = np.interp(times - 37e-12, times, wave)
     window = (times > 1e-9) & (times < 3.5e-9)
-    assert ch.correlation_lag(times, wave, later, window) == pytest.approx(37e-12, abs=1e-12)
-    assert ch.correlation_lag(times, later, wave, window) == pytest.approx(-37e-12, abs=1e-12)
+    assert afe.correlation_lag(times, wave, later, window) == pytest.approx(37e-12, abs=1e-12)
+    assert afe.correlation_lag(times, later, wave, window) == pytest.approx(-37e-12, abs=1e-12)
 
 
 def test_correlation_lag_fails_at_the_end_of_its_span():
@@ -507,8 +511,8 @@ def test_correlation_lag_fails_at_the_end_of_its_span():
     wave = np.sin(2 * np.pi * 0.3e9 * times)
     later = np.interp(times - 150e-12, times, wave)
     window = (times > 1e-9) & (times < 3.5e-9)
-    with pytest.raises(ch.CharacterisationError):
-        ch.correlation_lag(times, wave, later, window)
+    with pytest.raises(common.CharacterisationError):
+        afe.correlation_lag(times, wave, later, window)
 
 
 def test_transition_delay_beyond_half_a_ui_around_the_expected_delay():
@@ -516,8 +520,8 @@ def test_transition_delay_beyond_half_a_ui_around_the_expected_delay():
     reference = np.sign(np.sin(2 * np.pi * 0.4e9 * times + 0.3))
     later = np.interp(times - 230e-12, times, reference)
     window = times > 0.5e-9
-    coarse = ch.correlation_lag(times, reference, later, window, span=ch.UI / 2, resolution=1e-12, centre=ch.UI / 2)
+    coarse = afe.correlation_lag(times, reference, later, window, span=pi.UI / 2, resolution=1e-12, centre=pi.UI / 2)
     assert coarse == pytest.approx(230e-12, abs=5e-12)
-    assert ch.transition_delay(times, reference, later, 0.5e-9, expected=coarse) == pytest.approx(230e-12, abs=1e-12)
-    with pytest.raises(ch.CharacterisationError):
-        ch.transition_delay(times, reference, later, 0.5e-9)
+    assert afe.transition_delay(times, reference, later, 0.5e-9, expected=coarse) == pytest.approx(230e-12, abs=1e-12)
+    with pytest.raises(common.CharacterisationError):
+        afe.transition_delay(times, reference, later, 0.5e-9)

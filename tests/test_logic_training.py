@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from gustrel import training
-from gustrel.characterise import CharacterisationError
+from gustrel.char_common import CharacterisationError
 from test_model_pulse import synthetic_characterisation
 
 FAST = Path(__file__).resolve().parent / "cases" / "characterisation_fast.json"

@@ -1,0 +1,315 @@
+"""Interpolator characterisation: phase of each output per code from settled holds."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from gustrel import measure
+from gustrel.char_common import (CLOCK_EDGE, CLOCK_PERIOD, PI_STEPS, UI, CharacterisationError, bits_of, gray,
+                                 operating_value, read_state)
+from gustrel.spice import header_lines, run_ngspice, setting
+
+PI_CODES = (0, 8)
+PI_PREROLL_PERIODS = 1
+PI_LATENCY_PERIODS = 1.75   # the first new ph0 edge came 1.94 periods after the pins at slow, 2.7 at tt
+PI_MAX_STEP = 10e-12      # 20 ps moved edges by up to 3.5 ps, a sixth of a code step
+PI_CLOCK_START = 0.2e-9   # at most a fifth of a period, so both clock pairs are flat at time zero
+# Periods of the clocked path's settling run and of each later code, per corner. The slow
+# corner carries about a quarter of each edge into the next period, so it gets the most,
+# and a corner not named here gets the slow counts.
+PI_SETTLE_PERIODS = {"tt": 3, "fast": 3}
+PI_HOLD_PERIODS = {"tt": 5, "fast": 5}
+PI_SLOW_SETTLE_PERIODS = 7
+PI_SLOW_HOLD_PERIODS = 6
+PI_WEIGHT_BITS = 16
+
+PERIOD_TOLERANCE = 1e-12
+PI_FOLLOW_STEPS = 4
+
+
+
+def pi_counts(corner):
+    """Periods of the settling run and of each held code at the corner."""
+    return PI_SETTLE_PERIODS.get(corner, PI_SLOW_SETTLE_PERIODS), PI_HOLD_PERIODS.get(corner, PI_SLOW_HOLD_PERIODS)
+
+
+def pi_schedule(hold=PI_SLOW_HOLD_PERIODS):
+    """Code on the Gray pins per clock period: the first code for PI_PREROLL_PERIODS, then each code in turn."""
+    periods = [PI_CODES[0]] * PI_PREROLL_PERIODS
+    for code in PI_CODES[1:]:
+        periods += [code] * hold
+    return periods
+
+
+def gray_pwl(schedule, bit, vdd):
+    """One Gray pin, switched a quarter period after each I clock rising edge with 60 ps edges."""
+    values = [((gray(code) >> bit) & 1) * vdd for code in schedule]
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            moment = change_time(index)
+            points += [(moment, values[index - 1]), (moment + CLOCK_EDGE, values[index])]
+    return " ".join(f"{moment:.6e} {value:.3f}" for moment, value in points)
+
+
+def change_time(index):
+    return PI_CLOCK_START + index * CLOCK_PERIOD + CLOCK_PERIOD / 4
+
+
+def pi_stop(schedule):
+    return change_time(len(schedule)) + CLOCK_PERIOD / 4
+
+
+PI_OUTPUTS = {"ph0": 0, "ph2": 16, "ph4": 32, "ph6": 48}
+
+
+def decoder_levels(folder, vdd, code):
+    """The decoder's sixteen weight outputs for one code, and every node of it as it stands inside the pi, from its own operating point with ideal Gray inputs."""
+    lines = ["* Gustrel interpolator decoder at one code", header_lines(), f"Vdd vdd 0 {vdd}"]
+    pins = []
+    for bit, level in enumerate(bits_of(gray(code), 6)):
+        lines += [f"Vg{bit} g{bit} 0 {level * vdd}", f"Vgb{bit} gb{bit} 0 {(1 - level) * vdd}"]
+        pins += [f"g{bit}", f"gb{bit}"]
+    weights = [f"wb{index}" for index in range(PI_WEIGHT_BITS)]
+    lines.append("XD " + " ".join(pins + weights) + " vdd 0 pi_decode")
+    lines += [".control", "set filetype=ascii", "op", "print " + " ".join(f"v({name})" for name in weights),
+              f"write pi_decode{code}.raw", ".endc", ".end", ""]
+    log = run_ngspice(folder, f"pi_decode{code}.sp", "\n".join(lines))
+    text = log.read_text()
+    levels = []
+    for name in weights:
+        value = operating_value(text, f"v({name})")
+        if min(value, vdd - value) > 0.1 * vdd:
+            raise CharacterisationError(f"decoder at code {code}: {name} sits at {value:.3f} V, not a logic level")
+        levels.append(int(value > vdd / 2))
+    state = {}
+    for node, value in read_state(folder / f"pi_decode{code}.raw").items():
+        if node.startswith(("xd.", "wb")):
+            state["xpi." + node] = value
+        elif re.fullmatch(r"gb?\d", node):
+            state["xpi.gq" + node[1:]] = value
+    return levels, state
+
+
+def register_conditions(code, weights, vdd):
+    """`.ic` lines that hold every register flop of the pi at its settled content for the code.
+
+    A C2MOS flop leaves its master or its slave floating whenever the clock is static, which is
+    why the pi finds no operating point. Forcing both nodes to the value the flop holds in a
+    settled run gives it one, and the registers then load the same code on every edge.
+    """
+    gray_bits = bits_of(gray(code), 6)
+    contents = {f"xpi.xg{bit}": level for bit, level in enumerate(gray_bits)}
+    for register in ("xwi", "xwq"):
+        contents.update({f"xpi.{register}.xf{index}": level for index, level in enumerate(weights)})
+        contents[f"xpi.{register}.xfa"] = gray_bits[4]
+        contents[f"xpi.{register}.xfb"] = gray_bits[5]
+    conditions = []
+    for flop, level in contents.items():
+        conditions += [f"v({flop}.master)={(1 - level) * vdd:.3f}", f"v({flop}.slave)={level * vdd:.3f}"]
+    return [".ic " + " ".join(conditions[start:start + 8]) for start in range(0, len(conditions), 8)]
+
+
+def pi_clock_lines(vdd):
+    """The four clock pins through 50 ohm. Both pairs are still flat at time zero, so a settled state read a whole number of periods into one transient is also a settled state at the start of the next."""
+    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    lines = []
+    for name, delay, invert in (("ckip", 0, False), ("ckin", 0, True), ("ckqp", UI, False), ("ckqn", UI, True)):
+        low, high = (vdd, 0) if invert else (0, vdd)
+        lines += [f"V{name} {name}_src 0 pulse({low} {high} {PI_CLOCK_START + delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {CLOCK_PERIOD:.6e})",
+                  f"R{name} {name}_src {name} 50"]
+    return lines
+
+
+PI_INSTANCE = ("Xpi ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 "
+               "dk0 dk1 dk2 dk3 dk4 dk5 dk6 dk7 vdd 0 {cell}")
+
+
+def pi_loads():
+    lines = []
+    for k in range(8):
+        lines += [f"XCw_ph{k} ph{k} 0 cparasitic c=40f", f"XCw_dk{k} dk{k} 0 cparasitic c=60f"]
+    return lines
+
+
+def subcircuit_lines(netlist, name):
+    """One subcircuit of a netlist, with continuation lines joined."""
+    joined = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    inside, body = False, []
+    for line in joined:
+        words = line.lower().split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        if inside:
+            body.append(line)
+        if inside and words[:1] == [".ends"]:
+            return body
+    raise CharacterisationError(f"no subcircuit {name} in the netlist")
+
+
+PI_REGISTERS = re.compile(r"x(g\d|d|wi|wq)$")
+
+
+def register_outputs(code, weights, vdd):
+    """The weight registers' outputs inside the pi as they stand when the registers hold the code."""
+    gray_bits = bits_of(gray(code), 6)
+    levels = {}
+    for index, level in enumerate(weights):
+        levels[f"iwb{index}"] = levels[f"qwb{index}"] = level
+        levels[f"iw{index}"] = levels[f"qw{index}"] = 1 - level
+    levels.update(isa=gray_bits[4], isab=1 - gray_bits[4], isb=gray_bits[5], isbb=1 - gray_bits[5],
+                  qsb=gray_bits[4], qsbb=1 - gray_bits[4], qsab=gray_bits[5], qsa=1 - gray_bits[5])
+    return {name: level * vdd for name, level in levels.items()}
+
+
+def clocked_path(netlist, outputs):
+    """The pi without its registers and decoder, the register outputs held by sources at their levels."""
+    body = subcircuit_lines(netlist, "pi")
+    words = body[0].split()
+    lines = [" ".join([words[0], "pi_clocked"] + words[2:])]
+    for line in body[1:-1]:
+        if line and PI_REGISTERS.match(line.split()[0].lower()):
+            continue
+        lines.append(line)
+    lines += [f"Vhold_{name} {name} vss {level:.4f}" for name, level in outputs.items()]
+    return lines + [".ends pi_clocked"]
+
+
+def settle_clocked_path(folder, vdd, code, weights, periods):
+    """The clock receivers, mixers, taps and blenders run some periods at the code with the register outputs held, and their node voltages at the end become the start of the pi transient.
+
+    Their line drivers and output stages do not complete a ramp within half a period at
+    the slow corner, so an edge carries part of the previous one (about a quarter per
+    period there) and a start from rails takes six periods to settle within 1 ps.
+    """
+    outputs = register_outputs(code, weights, vdd)
+    stop = periods * CLOCK_PERIOD
+    lines = ["* Gustrel interpolator clocked path settling at one code", header_lines(), f"Vdd vdd 0 {vdd}"]
+    lines += clocked_path(Path(setting("SIGNOFF_NETLIST")).read_text(), outputs)
+    lines += pi_clock_lines(vdd) + [f"Vg{bit} g{bit} 0 0" for bit in range(6)]
+    lines += [PI_INSTANCE.format(cell="pi_clocked")] + pi_loads()
+    probes = ["v(ckip)"] + [f"v({name})" for name in PI_OUTPUTS]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii",
+              f"tran {PI_MAX_STEP:.3e} {stop:.6e} 0 {PI_MAX_STEP:.3e}",
+              "wrdata pi_settle.txt " + " ".join(probes), "write pi_settle.raw", ".endc", ".end", ""]
+    run_ngspice(folder, "pi_settle.sp", "\n".join(lines))
+    table = measure.read_table(folder / "pi_settle.txt", probes)
+    drift = {}
+    for name in PI_OUTPUTS:
+        edges = measure.crossings(table["time"], table[f"v({name})"], vdd / 2, rising=True)
+        if len(edges) < 2:
+            raise CharacterisationError(f"settling the clocked path: {name} has fewer than two rising edges")
+        drift[name] = float(edges[-1] - edges[-2] - CLOCK_PERIOD)
+    state = read_state(folder / "pi_settle.raw")
+    state.update({f"xpi.{name}": level for name, level in outputs.items()})
+    return state, drift
+
+
+def pi_phases(folder, vdd, corner):
+    settle, hold = pi_counts(corner)
+    schedule = pi_schedule(hold)
+    stop = pi_stop(schedule)
+    weights, decoder = decoder_levels(folder, vdd, schedule[0])
+    state, drift = settle_clocked_path(folder, vdd, schedule[0], weights, settle)
+    state.update(decoder)
+
+    # Start from an operating point with every named node held, not from uic. The PSP
+    # devices' internal nodes cannot be named in .ic, and at 0 V they moved the first edges
+    # by up to 190 ps.
+    lines = ["* Gustrel interpolator phase per code", header_lines(), f"Vdd vdd 0 {vdd}"]
+    lines += register_conditions(schedule[0], weights, vdd)
+    conditions = [f"v({node})={value:.5f}" for node, value in sorted(state.items())
+                  if node not in ("vdd", "0") and not node.endswith("_src") and not node.startswith("g")]
+    lines += [".ic " + " ".join(conditions[start:start + 8]) for start in range(0, len(conditions), 8)]
+    lines += pi_clock_lines(vdd)
+    for bit in range(6):
+        lines += [f"Vg{bit} g{bit}_src 0 pwl({gray_pwl(schedule, bit, vdd)})", f"Rg{bit} g{bit}_src g{bit} 50"]
+    lines += [PI_INSTANCE.format(cell="pi")] + pi_loads()
+    probes = ["v(ckip)"] + [f"v({name})" for name in PI_OUTPUTS]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
+              f"tran {PI_MAX_STEP:.3e} {stop:.6e} 0 {PI_MAX_STEP:.3e}",
+              "wrdata pi_phase.txt " + " ".join(probes), ".endc", ".end", ""]
+    run_ngspice(folder, "pi_phase.sp", "\n".join(lines))
+    table = measure.read_table(folder / "pi_phase.txt", probes)
+    return reduce_pi(table, schedule, vdd), drift
+
+
+def reduce_pi(table, schedule, vdd):
+    """Phase per code, from the last two edges of each output that still show the code, referred to the I clock.
+
+    ph2, ph4 and ph6 come from the mixers that run 16, 32 and 48 codes ahead of ph0's,
+    so each hold gives four codes. Both edges of a hold must be one period apart within
+    PERIOD_TOLERANCE, which checks that the code had settled.
+    """
+    times = table["time"]
+    clock = measure.crossings(times, table["v(ckip)"], vdd / 2, rising=True)
+    if len(clock) < 2 or abs(np.diff(clock[-2:])[0] - CLOCK_PERIOD) > PERIOD_TOLERANCE:
+        raise CharacterisationError("the I clock at the pin is not periodic")
+    reference = clock[-1] % CLOCK_PERIOD
+    # a code is read up to the moment its successor could first reach an output
+    latency = PI_LATENCY_PERIODS * CLOCK_PERIOD
+    ends = [change_time(index) + latency for index in range(1, len(schedule)) if schedule[index] != schedule[index - 1]]
+    ends.append(pi_stop(schedule))
+    holds = [schedule[0]] + [schedule[index] for index in range(1, len(schedule)) if schedule[index] != schedule[index - 1]]
+
+    phases, sources = {}, {}
+    step = CLOCK_PERIOD / PI_STEPS
+    for name, offset in PI_OUTPUTS.items():
+        edges = measure.crossings(times, table[f"v({name})"], vdd / 2, rising=True)
+        previous = None
+        for code, end in zip(holds, ends):
+            before = edges[edges < end]
+            if len(before) < 2:
+                raise CharacterisationError(f"{name} has no two rising edges before {end * 1e9:.3f} ns")
+            period = before[-1] - before[-2]
+            if abs(period - CLOCK_PERIOD) > PERIOD_TOLERANCE:
+                raise CharacterisationError(f"{name} at code {code}: period {period * 1e12:.2f} ps, not settled")
+            target = (code + offset) % PI_STEPS
+            phases[target] = (before[-1] - reference) % CLOCK_PERIOD
+            sources[target] = name
+            # an output still on the old code would pass the period check, so it must also move
+            if previous is not None:
+                moved = circular(phases[target] - phases[previous[0]])
+                expected = (code - previous[1]) * step
+                if abs(moved - expected) > PI_FOLLOW_STEPS * step:
+                    raise CharacterisationError(f"{name} moved {moved * 1e12:.1f} ps from code {previous[1]} to {code}, "
+                                                f"not about {expected * 1e12:.1f} ps")
+            previous = (target, code)
+    return phases, sources
+
+
+def circular(difference, period=CLOCK_PERIOD):
+    return (difference + period / 2) % period - period / 2
+
+
+def unwrap_phases(codes, phases):
+    """Phases made increasing with code, one turn of 1250 ps per 64 codes."""
+    order = np.argsort(codes)
+    codes = np.asarray(codes)[order]
+    values = np.asarray(phases, dtype=float)[order]
+    unwrapped = [values[0]]
+    for index in range(1, len(values)):
+        expected = unwrapped[-1] + (codes[index] - codes[index - 1]) * CLOCK_PERIOD / PI_STEPS
+        unwrapped.append(expected + circular(values[index] - expected))
+    return codes, np.array(unwrapped)
+
+
+def pi_table(phases):
+    """Phase at every code by interpolation between the measured codes, wrapping over 63 to 0, and the INL there."""
+    codes, unwrapped = unwrap_phases(list(phases), list(phases.values()))
+    step = CLOCK_PERIOD / PI_STEPS
+    extended_codes = np.concatenate([codes, [codes[0] + PI_STEPS]])
+    extended = np.concatenate([unwrapped, [unwrapped[0] + CLOCK_PERIOD]])
+    if np.any(np.diff(extended) <= 0):
+        raise CharacterisationError("the interpolator phase does not rise with code")
+    every = np.arange(PI_STEPS)
+    table = np.interp(every, extended_codes, extended)
+    fit = np.polyfit(codes, unwrapped - codes * step, 0)[0]
+    inl = unwrapped - (fit + codes * step)
+    return every, table % CLOCK_PERIOD, codes, inl
