@@ -4,20 +4,21 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gustrel import cdr, channel, characterise, measure, pda, pulse, training  # noqa: E402
-from gustrel.lanedeck import BIT_COUNT, PI_STEPS, SAMPLERS, UI, LaneCodes, lane_deck, lane_stop  # noqa: E402
+from gustrel.lanedeck import BIT_COUNT, SAMPLERS, UI, LaneCodes, lane_deck, lane_stop  # noqa: E402
+from gustrel.frontend import PhaseTable  # noqa: E402
 from gustrel.laneeval import evaluate  # noqa: E402
 from gustrel.measure import MeasurementError  # noqa: E402
 from gustrel.prbs import prbs7  # noqa: E402
+from gustrel.timebase import CLOCK_ORIGIN  # noqa: E402
 from gustrel.spice import BenchError, child_cpu_seconds, netlist_source, run_ngspice, setting, write_spiceinit  # noqa: E402
 
 CHANNELS = ("long", "short")
 TRAINING_SEED = 1
 TRAINING_LIMIT_US = 120.0
+HOLD_ROUNDS = 3
 MODEL_EYE_FIRST_BIT = 60     # the lane's first compared bits lie past the channel and the AFE's settling
 
 
@@ -39,10 +40,15 @@ def characterised(folder, vdd, bench):
     return path, characterise.load(path)
 
 
-def trained(path, folder, which):
+def trained(path, folder, which, work=None):
     """The logic, in Icarus, trained on the model of this corner over one channel."""
-    result = training.train(path, folder / f"training_{which}", channel=which, seed=TRAINING_SEED,
+    result = training.train(path, work or folder / f"training_{which}", channel=which, seed=TRAINING_SEED,
                             max_us=TRAINING_LIMIT_US)
+    report_training(result, which)
+    return result
+
+
+def report_training(result, which):
     locked = bool(result["locked"])
     show(f"train_{which}_locked", int(locked))
     # A lane that did not lock within the simulated limit (or halted on a calibration
@@ -54,16 +60,53 @@ def trained(path, folder, which):
         show(f"trim_{name}_{which}", int(value))
     show(f"cal_fail_{which}", int(result["cal_fail"]))
     show(f"training_{which}_cpu_s", float(result["cpu_s"]))
-    return result
+
+
+def trained_and_held(path, folder, which):
+    """Train on the model, hold the interpolator at the held code on every output, and train
+    again on the table with that hold until the held code is one already held.
+
+    The table between the measured codes misses up to about a step of INL, so the code
+    the logic locks at is only right once the table holds that code's own phases.
+    """
+    held, cpu = [], 0.0
+    for round_index in range(HOLD_ROUNDS + 1):
+        result = training.train(path, folder / f"training_{which}_{round_index}", channel=which,
+                                seed=TRAINING_SEED, max_us=TRAINING_LIMIT_US)
+        cpu += float(result["cpu_s"])
+        if not result["locked"] or int(result["held_pi_code"]) in held or len(held) == HOLD_ROUNDS:
+            break
+        characterise.hold_trained_code(path, folder, int(result["held_pi_code"]))
+        held.append(int(result["held_pi_code"]))
+    result["cpu_s"] = cpu
+    report_training(result, which)
+    if not result["locked"]:
+        raise BenchError(f"the logic did not lock on the model of the {which} channel, so the lane has no codes")
+
+    # a code still moving after the last round is held too, so the model's instant there is measured
+    code = int(result["held_pi_code"])
+    if code not in held:
+        characterise.hold_trained_code(path, folder, code)
+        held.append(code)
+    show(f"held_pi_code_{which}", code)
+    show(f"mean_pi_code_{which}", float(result["mean_pi_code"]))
+    show(f"pi_dither_pp_{which}", int(result["pi_dither_pp"]))
+    show("pi_holds", len(held))
+    return result, characterise.load(path)
+
+
+def model_instants(characterisation, pi_code):
+    """The model's data and edge sampling instants after a far-end bit's start, modulo one UI, at a code."""
+    aperture = float(characterisation["sampler"]["aperture_ps"]) * 1e-12
+    data = CLOCK_ORIGIN + PhaseTable(characterisation).phase(pi_code) + aperture
+    edge = CLOCK_ORIGIN + PhaseTable(characterisation, "odd_phase_ps").phase(pi_code) + aperture
+    return {"data": float(data % UI), "edge": float(edge % UI)}
 
 
 def model_delay(characterisation, which, eq_code, pi_code):
     """Delay from a bit's start at the far end to the model's sampling instant for that bit."""
     response = pulse.pulse_response(characterisation, which, eq_code, coupling=False)
-    table = characterisation["pi"]
-    phase = np.interp(pi_code, np.asarray(table["code"]), np.asarray(table["phase_ps"]) * 1e-12,
-                      period=PI_STEPS)
-    instant = phase + float(characterisation["sampler"]["aperture_ps"]) * 1e-12
+    instant = model_instants(characterisation, pi_code)["data"]
     return response.peak_time + (instant - response.peak_time + UI / 2) % UI - UI / 2
 
 
@@ -95,16 +138,18 @@ def model_bench(folder, vdd):
     show("jtol_noise_mv_rms", tolerance.noise_mv_rms)
     show("jtol_random_jitter_ps_rms", tolerance.random_jitter_ps_rms)
     show("jtol_static_error_ps", tolerance.static_error_ps)
+    show("jtol_dead_zone_ps", tolerance.dead_zone_ps)
     show("jtol_dither_ps", tolerance.dither_ps)
     show("jtol_width_ui", tolerance.width_ui)
 
 
 def lane_bench(folder, vdd, which):
     path, characterisation = characterised(folder, vdd, which)
-    result = trained(path, folder, which)
-    if not result["locked"]:
-        raise BenchError(f"the logic did not lock on the model of the {which} channel, so the lane has no codes")
-    codes = LaneCodes(int(result["eq_code"]), int(result["pi_code"]), result["trims"])
+    before = child_cpu_seconds()
+    result, characterisation = trained_and_held(path, folder, which)
+    show("train_and_hold_cpu_s", child_cpu_seconds() - before)
+    show("pi_phase_spacing_ps", float(characterisation["pi"]["phase_spacing_ps"]))
+    codes = LaneCodes(int(result["eq_code"]), int(result["held_pi_code"]), result["trims"])
 
     channel_name = f"channel_{which}"
     channel_file = folder / f"{channel_name}.sp"
@@ -117,7 +162,8 @@ def lane_bench(folder, vdd, which):
     show("lane_cpu_s", child_cpu_seconds() - before)
     table = measure.read_table(folder / "lane.txt", probes)
     aperture = float(characterisation["sampler"]["aperture_ps"]) * 1e-12
-    figures = evaluate(table, bits, vdd, stop, aperture)
+    instants = model_instants(characterisation, codes.pi_code)
+    figures = evaluate(table, bits, vdd, stop, aperture, model_data=instants["data"], model_edge=instants["edge"])
     for name, value in figures.items():
         show(name, value)
 

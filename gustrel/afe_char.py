@@ -102,6 +102,107 @@ def gain_db(frequency, transfer, at):
     return float(20 * np.log10(np.abs(np.interp(at, frequency, transfer.real) + 1j * np.interp(at, frequency, transfer.imag))))
 
 
+# Coupling time constant
+
+COUPLING_START = 100e3
+COUPLING_STOP = 50e6
+COUPLING_POINTS_PER_DECADE = 5
+COUPLING_MIN_POINTS = 8
+# Largest relative error, complex, of the one-pole fit at any sweep point. With a
+# second pole 100 times below the first the best one-pole fit misses by 8.7%, 300 times
+# below by 2.9%; a zero-pole doublet 5% apart at 3 MHz by 1.7%.
+COUPLING_FIT_TOLERANCE = 0.02
+
+
+def coupling_sweep(folder, vdd):
+    """The AFE's response from 100 kHz to 50 MHz and its coupling time constant.
+
+    afe.sp has one coupling pole a side: 1 pF of cmim in series from the pad, and 148
+    squares of rhigh from the first stage's input to the replica's vbias, which the
+    differential signal does not move. Returns (tau in seconds, the fit's figures with
+    the sweep points).
+    """
+    # The coupling sits ahead of the equalising stages, so its pole is the same at every
+    # code. Code 0 keeps the stages' zeros highest, well above this sweep, so the band
+    # above the pole is flattest there.
+    deck = ["* Gustrel AFE coupling pole, equaliser code 0", header_lines()]
+    deck += front_end_lines(vdd, 0, ["Vsp src_p 0 dc 0.6 ac 0.5", "Vsn src_n 0 dc 0.6 ac -0.5"])
+    deck += [".control", "set wr_singlescale", "set wr_vecnames",
+             f"ac dec {COUPLING_POINTS_PER_DECADE} {COUPLING_START:.6e} {COUPLING_STOP:.6e}",
+             "let hr = real(v(smp_p) - v(smp_n))", "let hi = imag(v(smp_p) - v(smp_n))",
+             "wrdata afe_coupling.txt hr hi", ".endc", ".end", ""]
+    run_ngspice(folder, "afe_coupling.sp", "\n".join(deck))
+    path = folder / "afe_coupling.txt"
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise CharacterisationError(f"{path}: no AC sweep: {error}") from error
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise CharacterisationError(f"{path}: not a sweep of frequency, real and imaginary parts")
+    fit = fit_coupling(table[:, 0], table[:, 1] + 1j * table[:, 2])
+    return fit["tau_s"], fit
+
+
+def highpass_model(frequency, mid_gain, corner, delay):
+    """mid_gain (j f/fc) / (1 + j f/fc), delayed by delay for the stages behind it."""
+    ratio = 1j * np.asarray(frequency) / corner
+    return mid_gain * ratio / (1 + ratio) * np.exp(-2j * np.pi * np.asarray(frequency) * delay)
+
+
+def fit_coupling(frequency, transfer, tolerance=COUPLING_FIT_TOLERANCE):
+    """Fit one high-pass pole to a complex response, magnitude and phase together.
+
+    H = H_mid (j f/fc) / (1 + j f/fc) exp(-j 2 pi f t_d), with H_mid real (either sign)
+    and t_d the stages' delay, by least squares on the relative complex error. tau is
+    1 / (2 pi fc). Raises CharacterisationError when there are fewer than
+    COUPLING_MIN_POINTS points, when fc does not lie at least a factor 2 above the first
+    point and 10 below the last (the sweep would not show the pole's knee and the band
+    above it), or when any point misses the fit by more than tolerance: one pole does not
+    describe the response.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != transfer.shape:
+        raise CharacterisationError("the coupling sweep's frequencies and values differ in shape")
+    if frequency.size < COUPLING_MIN_POINTS:
+        raise CharacterisationError(f"the coupling sweep has {frequency.size} points, fewer than {COUPLING_MIN_POINTS}")
+    if (not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(transfer)) or frequency[0] <= 0
+            or np.any(np.diff(frequency) <= 0) or np.any(transfer == 0)):
+        raise CharacterisationError("the coupling sweep must rise from a positive frequency with finite, non-zero values")
+
+    magnitude = np.abs(transfer)
+    top = magnitude[-3:].mean()
+    below = np.flatnonzero(magnitude < top / np.sqrt(2))
+    guess = frequency[below[-1]] if below.size else frequency[0]
+    sign = 1.0 if np.real(transfer[-3:]).mean() >= 0 else -1.0
+
+    def residual(parameters):
+        mid_gain, log_corner, delay_ns = parameters
+        error = transfer / highpass_model(frequency, mid_gain, np.exp(log_corner), delay_ns * 1e-9) - 1
+        return np.concatenate([error.real, error.imag])
+
+    solution = optimize.least_squares(residual, [sign * top, np.log(guess), 0.0])
+    mid_gain, log_corner, delay_ns = solution.x
+    corner = float(np.exp(log_corner))
+    model = highpass_model(frequency, mid_gain, corner, delay_ns * 1e-9)
+    worst = float(np.max(np.abs(transfer / model - 1)))
+    if worst > tolerance:
+        raise CharacterisationError(f"one coupling pole does not fit the sweep: a point misses by {worst:.1%}, "
+                                    f"more than {tolerance:.1%} (best fc {corner:.4g} Hz)")
+    if not 2 * frequency[0] <= corner <= frequency[-1] / 10:
+        raise CharacterisationError(f"the coupling pole at {corner:.4g} Hz lies too near the end of a sweep "
+                                    f"from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    return {
+        "tau_s": 1 / (2 * np.pi * corner),
+        "corner_hz": corner,
+        "mid_gain": float(mid_gain),
+        "delay_ps": float(delay_ns * 1e3),
+        "fit_error": worst,
+        "frequency_hz": frequency.tolist(),
+        "transfer": [[value.real, value.imag] for value in transfer],
+    }
+
+
 # AFE large signal
 
 def source_wave(bits, times, swing=2 * TX_SWING):

@@ -41,6 +41,29 @@ class PhaseDetector:
         """Where the loop settles: the median crossing, so early and late votes balance."""
         return float(np.median(self.crossings))
 
+    @property
+    def dead_zone(self):
+        """Width in seconds of the empty interval of crossings that holds or borders the lock point.
+
+        With the N crossings sorted, the gap between the i-th and the (i+1)-th leaves i
+        crossings on one side and N - i on the other, so the mean vote across it is
+        (N - 2i) / N whatever the phase within it: the loop has no gain there. The gaps
+        where that imbalance is at most one vote are the one that holds the median (N
+        even, i = N/2) and the two that border it (N odd, the median is a crossing); the
+        dead zone is the widest of these, and zero when the crossings coincide. The loop
+        can sit anywhere in it. A cluster larger than the other by two or more crossings
+        holds the median inside itself, where the votes pull back, so the gap beside it
+        is not a dead zone. The crossings' Gaussian spread (timing_spread) is not taken
+        off: a gap of a few sigma still has almost no gain.
+        """
+        ordered = np.sort(self.crossings)
+        count = ordered.size
+        if count < 2:
+            return 0.0
+        before = np.arange(1, count)  # crossings before each gap
+        near = np.abs(count - 2 * before) <= 1
+        return float(np.max(np.diff(ordered)[near]))
+
     def timing_spread(self, noise_mv_rms, random_jitter_ps_rms):
         """Gaussian spread of each crossing from noise over the edge slope and from jitter."""
         slope = np.mean(np.abs(self.slopes))
@@ -65,6 +88,26 @@ class PhaseDetector:
         return float(2 * np.mean(np.exp(-distance ** 2 / 2)) / (np.sqrt(2 * np.pi) * spread))
 
 
+def periodic_wave(response, bits):
+    """One period of the settled waveform of a periodic pattern through the response,
+    on the response's own time grid from the start of bit 0.
+
+    The response is folded onto the pattern's period and circulated with the symbols,
+    which is the sum over every bit sent, however long the response.
+    """
+    per_ui = UNIT_INTERVAL / response.time_step
+    if abs(per_ui - round(per_ui)) > 1e-6:
+        raise ValueError("the response's time step must divide the unit interval")
+    per_ui = int(round(per_ui))
+    length = bits.size * per_ui
+    padded = np.zeros(-(-response.voltage.size // length) * length)
+    padded[:response.voltage.size] = response.voltage
+    folded = padded.reshape(-1, length).sum(axis=0)
+    train = np.zeros(length)
+    train[::per_ui] = pulse.symbols(bits)
+    return np.fft.irfft(np.fft.rfft(train) * np.fft.rfft(folded), length)
+
+
 def phase_detector(response, sampling_time, bits=None):
     """Edge crossings of a periodic pattern (PRBS7 by default) through a pulse response.
 
@@ -74,15 +117,13 @@ def phase_detector(response, sampling_time, bits=None):
     transitions = symmetric_transitions(bits)
     if transitions.size == 0:
         raise ValueError("the pattern has no symmetric transitions")
-    span = int(np.ceil(response.duration / UNIT_INTERVAL)) + 1
-    ahead = int(np.ceil(sampling_time / UNIT_INTERVAL)) + 3
+    wave = periodic_wave(response, bits)
+    grid = np.arange(wave.size) * response.time_step
     offsets = np.arange(-UNIT_INTERVAL / 2, UNIT_INTERVAL / 2 + SCAN_STEP / 2, SCAN_STEP)
     crossings, slopes = [], []
-    symbols = pulse.symbols(bits)
     for k in transitions:
         times = k * UNIT_INTERVAL + sampling_time + UNIT_INTERVAL / 2 + offsets
-        sent = np.arange(k - span, k + ahead)
-        values = response(times[:, None] - sent[None, :] * UNIT_INTERVAL) @ symbols[sent % bits.size]
+        values = np.interp(times, grid, wave, period=bits.size * UNIT_INTERVAL)
         rising = bits[(k + 1) % bits.size] == 1
         change = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0) if rising
                                 else (values[:-1] >= 0) & (values[1:] < 0))
@@ -162,6 +203,7 @@ class JitterTolerance:
     width_ui: float
     static_error_ps: float
     lock_error_ps: float
+    dead_zone_ps: float
     dither_ps: float
     noise_mv_rms: float
     random_jitter_ps_rms: float
@@ -169,30 +211,45 @@ class JitterTolerance:
     detector_gain_per_ui: float
 
 
-def jtol_hf_uipp(characterisation, channel, eq_code, noise_mv_rms=NOISE_MV_RMS,
-                 random_jitter_ps_rms=RANDOM_JITTER_PS_RMS):
-    """A = W - 2e - d at an estimated 1e-12, with the noise and jitter it assumes.
+def tolerance_of(eye_result, detector, noise_mv_rms=NOISE_MV_RMS, random_jitter_ps_rms=RANDOM_JITTER_PS_RMS):
+    """A = W - 2e - d of a peak-distortion eye and the phase detector at its sampling time.
 
-    The loop settles where early and late votes balance, not at the centre of the
-    open window, so that distance is added to the static error e. The dither d is
-    one step, as for a loop whose Kp is sized with kp_shift_for_dither.
+    e is the timing budget's static error, plus the distance from the lock point (the
+    median crossing) to the centre of the open window, plus the detector's dead zone,
+    across which the loop may sit anywhere. The whole gap counts: with the median at
+    the gap's middle this bounds the error by half a gap more than the loop can reach,
+    and with the median at its edge (an odd count of crossings) it is exact.
     """
-    response = pulse.pulse_response(characterisation, channel, eq_code, coupling=False)
-    voltage, timing = pda.budgets(characterisation, response, noise_mv_rms, random_jitter_ps_rms)
-    eye_result = pda.eye(response, voltage, timing)
-    detector = phase_detector(response, eye_result.sampling_time)
+    timing = eye_result.timing
     lock_error = abs(eye_result.sampling_time + detector.lock_offset - eye_result.centre_time)
-
-    error = timing.static_error_ps * 1e-12 + lock_error
+    dead_zone = detector.dead_zone
+    error = timing.static_error_ps * 1e-12 + lock_error + dead_zone
     value = eye_result.width_ui - (2 * error + timing.dither_ps * 1e-12) / UNIT_INTERVAL
     return JitterTolerance(
         jtol_hf_uipp=float(value),
         width_ui=eye_result.width_ui,
         static_error_ps=timing.static_error_ps,
         lock_error_ps=lock_error * 1e12,
+        dead_zone_ps=dead_zone * 1e12,
         dither_ps=timing.dither_ps,
         noise_mv_rms=noise_mv_rms,
         random_jitter_ps_rms=random_jitter_ps_rms,
         eye_1e12_mv=eye_result.eye_1e12_mv,
         detector_gain_per_ui=detector.gain(noise_mv_rms, random_jitter_ps_rms) * UNIT_INTERVAL,
     )
+
+
+def jtol_hf_uipp(characterisation, channel, eq_code, noise_mv_rms=NOISE_MV_RMS,
+                 random_jitter_ps_rms=RANDOM_JITTER_PS_RMS):
+    """A = W - 2e - d at an estimated 1e-12, with the noise and jitter it assumes.
+
+    The loop settles where early and late votes balance, not at the centre of the
+    open window, so that distance is added to the static error e, and so is the phase
+    detector's dead zone (PhaseDetector.dead_zone). The dither d is one step, as for a
+    loop whose Kp is sized with kp_shift_for_dither.
+    """
+    response = pda.dc_response(characterisation, channel, eq_code)
+    voltage, timing = pda.budgets(characterisation, response, noise_mv_rms, random_jitter_ps_rms)
+    eye_result = pda.eye(response, voltage, timing)
+    detector = phase_detector(response, eye_result.sampling_time)
+    return tolerance_of(eye_result, detector, noise_mv_rms, random_jitter_ps_rms)

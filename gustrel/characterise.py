@@ -10,7 +10,7 @@ import numpy as np
 
 from gustrel import afe_char, pi_char, sampler_char
 from gustrel.afe_char import CODES, gain_db
-from gustrel.char_common import CLOCK_PERIOD, PI_STEPS, CharacterisationError
+from gustrel.char_common import CharacterisationError
 from gustrel.measure import MeasurementError
 from gustrel.spice import BenchError, child_cpu_seconds, netlist_source, setting, write_spiceinit
 
@@ -27,9 +27,10 @@ def characterise(folder, vdd, corner):
 
     frequency, transfer, common_mode = timed("afe_ac", afe_char.afe_transfer, folder, vdd)
     large = timed("afe_swing", afe_char.afe_large_signal, folder, vdd, frequency, transfer)
-    sampled = timed("sampler", sampler_char.sampler, folder, vdd, common_mode)
-    (phases, sources), settle_drift = timed("pi", pi_char.pi_phases, folder, vdd, corner)
-    every, table, measured, inl = pi_char.pi_table(phases)
+    coupling_tau, coupling = timed("afe_coupling", afe_char.coupling_sweep, folder, vdd)
+    readings, settle_drift, (times, clock) = timed("pi", pi_char.pi_phases, folder, vdd, corner, common_mode)
+    shape = sampler_char.clock_shape(times, clock, vdd)
+    sampled = timed("sampler", sampler_char.sampler, folder, vdd, common_mode, shape)
 
     return {
         "generator": "gustrel/characterise.py",
@@ -40,22 +41,22 @@ def characterise(folder, vdd, corner):
         "afe_transfer": {str(code): [[value.real, value.imag] for value in transfer[code]] for code in CODES},
         "afe_common_mode_v": common_mode,
         "afe_large_signal": large,
+        "afe_coupling_tau_s": coupling_tau,
+        "afe_coupling_sweep": coupling,
         "sampler": sampled,
-        "pi": {
-            "code": every.tolist(),
-            "phase_ps": (table * 1e12).tolist(),
-            "measured_code": measured.tolist(),
-            "measured_phase_ps": [phases[code] * 1e12 for code in measured],
-            "measured_output": [sources[code] for code in measured],
-            "inl_ps": (inl * 1e12).tolist(),
-            "step_ps": float((CLOCK_PERIOD / PI_STEPS) * 1e12),
-            "max_step_ps": pi_char.PI_MAX_STEP * 1e12,
-            "settle_periods": pi_char.pi_counts(corner)[0],
-            "hold_periods": pi_char.pi_counts(corner)[1],
-            "settle_drift_ps": {name: value * 1e12 for name, value in settle_drift.items()},
-        },
+        "pi": pi_char.pi_result(readings, settle_drift, corner),
         "cpu_s": cpu,
     }
+
+
+def hold_trained_code(path, folder, code):
+    """Add a settled hold of the interpolator at the trained code to a saved characterisation."""
+    data = json.loads(Path(path).read_text())
+    before = child_cpu_seconds()
+    data["pi"] = pi_char.hold_code(folder, data["vdd"], data["corner"], data["afe_common_mode_v"], data["pi"], int(code))
+    data["cpu_s"]["pi_trained_hold"] = child_cpu_seconds() - before
+    save(data, path)
+    return load(path)
 
 
 def save(result, path):
@@ -86,9 +87,12 @@ def load(path):
     data["sampler"]["trim_mv"] = np.asarray(data["sampler"]["trim_mv"], dtype=float)
     if data["sampler"]["trim_mv"].shape != (127,):
         raise CharacterisationError(f"{path}: the trim table does not hold 127 codes")
-    for key in ("code", "phase_ps", "measured_code", "measured_phase_ps", "inl_ps"):
+    for key in ("code", "phase_ps", "odd_phase_ps", "measured_code", "measured_phase_ps", "inl_ps",
+                "odd_measured_code", "odd_measured_phase_ps", "odd_inl_ps"):
+        if key not in data["pi"]:
+            raise CharacterisationError(f"{path}: the interpolator entry has no {key}")
         data["pi"][key] = np.asarray(data["pi"][key], dtype=float)
-    if data["pi"]["code"].shape != data["pi"]["phase_ps"].shape:
+    if not data["pi"]["code"].shape == data["pi"]["phase_ps"].shape == data["pi"]["odd_phase_ps"].shape:
         raise CharacterisationError(f"{path}: interpolator codes and phases differ in length")
     return data
 
@@ -99,7 +103,7 @@ def figures(result):
                 for code, values in result["afe_transfer"].items()}
     lines = {
         "aperture_ps": result["sampler"]["aperture_ps"],
-        "aperture_width_ps": result["sampler"]["aperture_width_ps"],
+        "aperture_skew_ps": result["sampler"]["aperture_skew_ps"],
         "trim_step_mv": result["sampler"]["trim_step_mv"],
         "trim_63_mv": result["sampler"]["trim_mv"][-1],
         "offset_mv": result["sampler"]["offset_mv"],
@@ -107,12 +111,16 @@ def figures(result):
         "pi_step_ps": float(np.mean(np.diff(np.unwrap(np.asarray(result["pi"]["measured_phase_ps"]) * 2 * np.pi / 1250)))
                             * 1250 / (2 * np.pi) / np.mean(np.diff(result["pi"]["measured_code"]))),
         "pi_inl_ps": float(np.max(np.abs(result["pi"]["inl_ps"]))),
+        "pi_odd_inl_ps": float(np.max(np.abs(result["pi"]["odd_inl_ps"]))),
+        "pi_phase_spacing_ps": result["pi"]["phase_spacing_ps"],
+        "pi_odd_lead_error_ps": result["pi"]["odd_lead_error_ps"],
     }
     for code in (0, 7):
         low = gain_db(frequency, transfer[code], frequency[0] * 4)
         lines[f"afe_gain_code{code}_db"] = gain_db(frequency, transfer[code], 1.6e9)
         lines[f"afe_boost_code{code}_db"] = lines[f"afe_gain_code{code}_db"] - low
         lines[f"afe_delay_code{code}_ps"] = result["afe_large_signal"]["delay_ps"].get(str(code), float("nan"))
+    lines["coupling_tau_ns"] = result["afe_coupling_tau_s"] * 1e9
     lines["char_cpu_s"] = sum(result["cpu_s"].values())
     return lines
 

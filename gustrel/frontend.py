@@ -4,6 +4,7 @@ import numpy as np
 
 from gustrel import prbs, pulse
 from gustrel.pulse import CLOCK_PERIOD, UNIT_INTERVAL, CharacterisationError
+from gustrel.timebase import CLOCK_ORIGIN
 
 PI_STEPS = 64
 TRIM_LIMIT = 63
@@ -16,20 +17,21 @@ NOISE_MV_RMS = 30.0 / 14
 
 
 class PhaseTable:
-    """Time of ph0's rising edge against the interpolator code, wrapped codes included.
+    """Time of ph0's rising edge (or ph1's, with key odd_phase_ps) after the I clock's
+    reference, against the interpolator code, wrapped codes included.
 
     Codes between measured ones are interpolated. The code is taken unwrapped, so 64
     is code 0 one clock period later, and the phase never jumps at the wrap.
     """
 
-    def __init__(self, characterisation):
+    def __init__(self, characterisation, key="phase_ps"):
         table = characterisation.get("pi") if isinstance(characterisation, dict) else None
-        if not isinstance(table, dict) or "code" not in table or "phase_ps" not in table:
-            raise CharacterisationError("characterisation has no pi code and phase_ps table")
+        if not isinstance(table, dict) or "code" not in table or key not in table:
+            raise CharacterisationError(f"characterisation has no pi code and {key} table")
         codes = np.asarray(table["code"], dtype=float)
-        phases = np.asarray(table["phase_ps"], dtype=float)
+        phases = np.asarray(table[key], dtype=float)
         if codes.ndim != 1 or codes.shape != phases.shape or codes.size < 2:
-            raise CharacterisationError("pi code and phase_ps must be equal lists of two or more")
+            raise CharacterisationError(f"pi code and {key} must be equal lists of two or more")
         if not (np.all(np.isfinite(phases)) and np.all(codes == np.round(codes))):
             raise CharacterisationError("pi table holds a non-integer code or a non-finite phase")
         if np.any((codes < 0) | (codes >= PI_STEPS)) or np.unique(codes).size != codes.size:
@@ -134,6 +136,11 @@ class FrontEnd:
         self.aperture = float(sampler["aperture_ps"]) * 1e-12
         self.threshold = ThresholdTable(sampler)
         self.phase_table = PhaseTable(characterisation)
+        self.edge_table = PhaseTable(characterisation, "odd_phase_ps")
+        codes = np.arange(PI_STEPS)
+        lead = (self.edge_table.phase(codes) - self.phase_table.phase(codes)) % CLOCK_PERIOD
+        if np.any(lead <= 0) or np.any(lead >= UNIT_INTERVAL):
+            raise CharacterisationError("ph1 does not fall between ph0 and ph2 at every code")
 
         offsets = np.zeros(SAMPLERS) if sampler_offset_mv is None else np.asarray(sampler_offset_mv, dtype=float)
         if offsets.shape != (SAMPLERS,):
@@ -166,7 +173,8 @@ class FrontEnd:
 
     def pulse(self, eq_code):
         if eq_code not in self._pulses:
-            response = pulse.pulse_response(self.characterisation, self.channel, eq_code, coupling=False)
+            response = pulse.pulse_response(self.characterisation, self.channel, eq_code, coupling=False,
+                                            window_ui=pulse.DC_GRID_UI)
             self._pulses[eq_code] = response.truncated(3e-4)
         return self._pulses[eq_code]
 
@@ -222,9 +230,10 @@ class FrontEnd:
         threshold_mv = self.threshold(trims)
         unwrapped = self._code_step(int(pi_code))
 
-        start = self.calls * HALF_WORD * UNIT_INTERVAL + self.phase_table.phase(unwrapped) + self.aperture
+        start = CLOCK_ORIGIN + self.calls * HALF_WORD * UNIT_INTERVAL + self.phase_table.phase(unwrapped) + self.aperture
+        lead = (self.edge_table.phase(unwrapped) - self.phase_table.phase(unwrapped)) % CLOCK_PERIOD
         data_times = start + np.arange(HALF_WORD) * UNIT_INTERVAL
-        times = np.concatenate([data_times, data_times + UNIT_INTERVAL / 2])
+        times = np.concatenate([data_times, data_times + lead])
         samplers = np.concatenate([np.arange(HALF_WORD) % 4, 4 + np.arange(HALF_WORD) % 4])
 
         if cal:

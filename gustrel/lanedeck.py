@@ -5,20 +5,16 @@ from pathlib import Path
 
 from gustrel import spice
 from gustrel.spice import header_lines
+from gustrel.timebase import CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START, TX_START, UI
 
 ROOT = Path(__file__).resolve().parent.parent
 
-UI = 312.5e-12
-CLOCK_PERIOD = 4 * UI
 PI_STEPS = 64
 TX_SWING = 0.4            # per side, open circuit: 800 mVppd into 100 ohm
 TX_COMMON = 0.6
 TX_EDGE = 80e-12
-TX_START = 0.6e-9         # far end idles at 0 V differential until here
 BIT_COUNT = 230
 SETTLE_BITS = 24          # the AFE leaves the idle state
-CLOCK_START = 0.3e-9
-CLOCK_EDGE = 60e-12
 RESET_RELEASE = 2.0e-9
 MAX_STEP = 8e-12          # a longer step moves the sampler input, see doc/notes/lane.md
 # KLU gives the same time points as Sparse on the lane and saves about 12% of its CPU time.

@@ -1,4 +1,4 @@
-"""Figures of a transistor lane run: bit compare, latency, eye, edge votes and power."""
+"""Figures of a transistor lane run: bit compare, latency, eye, sampling phase, edge votes and power."""
 
 import numpy as np
 
@@ -6,6 +6,8 @@ from gustrel import measure
 from gustrel.lanedeck import BLOCKS, SAMPLER_PHASES, SAMPLERS, SETTLE_BITS, TX_START, UI
 from gustrel.measure import MeasurementError
 from gustrel.prbs import prbs7
+
+PHASE_SPREAD_LIMIT = UI / 4
 
 
 def word_times(time, clk100, threshold, stop):
@@ -50,8 +52,22 @@ def sampling_eye(time, differential, instants, bits, start_time):
     return measure.eye_height(values[valid], bits[index[valid]]), int(np.count_nonzero(valid)), delay, window
 
 
-def evaluate(table, bits, vdd, stop, aperture):
-    """Every lane figure from the run's table; `aperture` is the sampler's decision delay after its clock edge."""
+def phase_error(time, clocks, threshold, aperture, start, stop, model):
+    """Sampling phase of the clocks less the model's, as the mean and the spread of each clock's own mean.
+
+    `model` is the model's instant after the start of a far-end bit, which for bit 0 is TX_START.
+    """
+    instants = [sampling_instants(time, [clock], threshold, aperture, start, stop) for clock in clocks]
+    return measure.phase_error(instants, TX_START, model, UI, PHASE_SPREAD_LIMIT)
+
+
+def evaluate(table, bits, vdd, stop, aperture, *, model_data, model_edge):
+    """Every lane figure from the run's table.
+
+    `aperture` is the sampler's decision delay after its clock edge. `model_data` and
+    `model_edge` are the model's data and edge sampling instants after the start of a
+    far-end bit, modulo one UI.
+    """
     time = table["time"]
     threshold = vdd / 2
     words, falling, rising = word_times(time, table["v(clk100)"], threshold, stop)
@@ -82,15 +98,23 @@ def evaluate(table, bits, vdd, stop, aperture):
     # eye at the sampling instant
     differential = table["v(xlane.smp_p)"] - table["v(xlane.smp_n)"]
     settled_time = TX_START + delay + SETTLE_BITS * UI
+    eye_stop = TX_START + delay + len(bits) * UI
     clocks = [table[f"v(xlane.ph{SAMPLER_PHASES[name]})"] for name in SAMPLERS[:4]]
-    instants = sampling_instants(time, clocks, threshold, aperture, settled_time,
-                                 TX_START + delay + len(bits) * UI)
+    instants = sampling_instants(time, clocks, threshold, aperture, settled_time, eye_stop)
     eye, samples, sampling_delay, window = sampling_eye(time, differential, instants, bits, TX_START)
     figures["eye_mv"] = eye * 1e3
     figures["eye_samples"] = samples
     figures["sampling_delay_ns"] = sampling_delay * 1e9
     figures["eye_first_bit"], figures["eye_stop_bit"] = window
     figures["aperture_ps"] = aperture * 1e12
+
+    # sampling phase against the model
+    edge_clocks = [table[f"v(xlane.ph{SAMPLER_PHASES[name]})"] for name in SAMPLERS[4:]]
+    error, spread = phase_error(time, clocks, threshold, aperture, settled_time, eye_stop, model_data)
+    edge_error, _ = phase_error(time, edge_clocks, threshold, aperture, settled_time, eye_stop, model_edge)
+    figures["phase_error_ps"] = error * 1e12
+    figures["edge_phase_error_ps"] = edge_error * 1e12
+    figures["phase_error_spread_ps"] = spread * 1e12
 
     # edge votes at the held code
     decided = {name: measure.sampler_decisions(time, table[f"v(xlane.ph{SAMPLER_PHASES[name]})"],
@@ -105,6 +129,10 @@ def evaluate(table, bits, vdd, stop, aperture):
     early, late = measure.early_late(data, edges)
     figures["early_votes"] = early
     figures["late_votes"] = late
+    balance, transitions = measure.edge_balance(time, differential, data_times[settled] + aperture,
+                                                data_bits[settled], edge_times + aperture)
+    figures["edge_balance_ps"] = balance * 1e12
+    figures["edge_balance_transitions"] = transitions
 
     # power by block
     for block, node in BLOCKS.items():

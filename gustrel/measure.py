@@ -201,6 +201,38 @@ def channel_delay(time, source, received, max_delay, step):
     return float(lags[best] * step)
 
 
+# sampling phase
+
+def wrap(value, period):
+    """Value folded into -period/2 .. period/2."""
+    return (np.asarray(value, dtype=float) + period / 2) % period - period / 2
+
+
+def circular_mean(values, period):
+    angle = 2 * np.pi * np.asarray(values, dtype=float) / period
+    return float(np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi))
+
+
+def phase_error(instants, origin, model, period, limit):
+    """Mean phase of the instants after the origin less the model's, and the spread of each clock's own mean.
+
+    `instants` holds one array per clock. Each difference is folded into +-period/2 and
+    the mean is taken on the circle, so that differences near half a period do not
+    cancel. Differences that spread more than `limit` peak to peak raise.
+    """
+    if len(instants) == 0 or any(len(clock) == 0 for clock in instants):
+        raise MeasurementError("a clock has no sampling instant in the window")
+    offsets = [wrap(np.asarray(clock, dtype=float) - origin - model, period) for clock in instants]
+    mean = circular_mean(np.concatenate(offsets), period)
+    around = [wrap(offset - mean, period) for offset in offsets]
+    spread = np.ptp(np.concatenate(around))
+    if spread > limit:
+        raise MeasurementError(f"the sampling instants spread {spread * 1e12:.1f} ps peak to peak, "
+                               f"more than {limit * 1e12:.1f} ps")
+    means = [float(np.mean(offset)) for offset in around]
+    return mean, max(means) - min(means)
+
+
 # edge votes
 
 def sampler_decisions(time, clock, output, threshold):
@@ -249,6 +281,42 @@ def early_late(data, edges, symmetric=True):
         else:
             late += 1
     return early, late
+
+
+def edge_balance(time, differential, data_instants, data_bits, edge_instants):
+    """Median edge instant less the input's zero crossing, over the transitions that `early_late` counts.
+
+    Each crossing is the one between the two data instants around the edge. Returns the
+    median and the count of transitions; positive means the edge samples come after the
+    crossing. The data bits are the lane's own decisions, so a transition whose input does
+    not cross zero in its direction, or crosses more than once, has no single crossing to
+    measure against and raises.
+    """
+    data_instants = np.asarray(data_instants, dtype=float)
+    data_bits = np.asarray(data_bits, dtype=np.uint8)
+    edge_instants = np.asarray(edge_instants, dtype=float)
+    if len(data_instants) < 4 or len(edge_instants) == 0:
+        raise MeasurementError("too few data or edge instants for an edge balance")
+    data_index, edge_index = interleave(data_instants, np.arange(len(data_instants)),
+                                        edge_instants, np.arange(len(edge_instants)))
+    data = data_bits[data_index]
+    rising = crossings(time, differential, 0.0, rising=True)
+    falling = crossings(time, differential, 0.0, rising=False)
+
+    offsets = []
+    for r in range(1, len(data) - 2):
+        if data[r] == data[r + 1] or data[r - 1] != data[r] or data[r + 1] != data[r + 2]:
+            continue
+        before, after = data_instants[data_index[r]], data_instants[data_index[r + 1]]
+        zeros = rising if data[r + 1] else falling
+        zeros = zeros[(zeros > before) & (zeros < after)]
+        if len(zeros) != 1:
+            raise MeasurementError(f"the input crosses zero {len(zeros)} times in its transition's direction "
+                                   f"between the data instants at {before:.4e} and {after:.4e} s")
+        offsets.append(edge_instants[edge_index[r]] - zeros[0])
+    if not offsets:
+        raise MeasurementError("the data decisions hold no 0011 or 1100 transition")
+    return float(np.median(offsets)), len(offsets)
 
 
 def supply_power(time, current, volts, start, stop):

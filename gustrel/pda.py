@@ -11,6 +11,10 @@ from gustrel.pulse import UNIT_INTERVAL
 PI_STEP = 1250e-12 / 64
 SIGMA_1E12 = 7.0  # each side of the eye, so 14 sigma across it
 SCAN_STEP = 1e-12
+# Post-cursors summed as peak distortion: one PRBS7 period. The response beyond it
+# goes through the settled pattern into the wander term.
+SPAN_UI = prbs.PERIOD
+GRID_UI = pulse.DC_GRID_UI
 
 
 @dataclass(frozen=True)
@@ -18,7 +22,9 @@ class VoltageBudget:
     """Closure of the eye height at an estimated 1e-12, in mV.
 
     The residual offset counts twice because the worse side of a centred threshold
-    sets the margin. Wander is its peak-to-peak swing over the pattern.
+    sets the margin. Wander is the peak-to-peak swing over a settled PRBS7 pattern of
+    the coupling's baseline shift and the response beyond the peak-distortion span
+    together (`prbs_wander_mv`).
     """
 
     offset_mv: float = 12.0
@@ -70,35 +76,78 @@ class Eye:
 
 # Peak distortion
 
-def peak_distortion_height(response, sampling_times):
-    """Worst-case eye height in volts at each sampling time, symbols +-1."""
+def peak_distortion_height(response, sampling_times, span_ui=SPAN_UI):
+    """Worst-case eye height in volts at each sampling time, symbols +-1.
+
+    The sum takes every pre-cursor from the start of the response and the post-cursors
+    up to span_ui; the rest of the response belongs to the wander term.
+    """
     sampling_times = np.atleast_1d(np.asarray(sampling_times, dtype=float))
     if response.coupling_tau is not None:
         raise ValueError("peak distortion needs the response with the coupling pole taken out")
     before = int(np.ceil(sampling_times.max() / UNIT_INTERVAL))
     after = int(np.ceil((response.duration - sampling_times.min()) / UNIT_INTERVAL))
-    offsets = np.arange(-before, after + 1)
+    offsets = np.arange(-before, min(after, span_ui) + 1)
     values = response(sampling_times[:, None] + offsets[None, :] * UNIT_INTERVAL)
     main = values[:, offsets == 0][:, 0]
     isi = np.abs(values[:, offsets != 0]).sum(axis=1)
     return 2 * (main - isi)
 
 
-def eye_scan(response, step=SCAN_STEP):
+def eye_scan(response, step=SCAN_STEP, span_ui=SPAN_UI):
     """Peak-distortion height over one UI either side of the pulse peak."""
     count = int(np.ceil(UNIT_INTERVAL / step))
     times = response.peak_time + np.arange(-count, count + 1) * step
     times = times[times >= 0]
-    return times, peak_distortion_height(response, times)
+    return times, peak_distortion_height(response, times, span_ui)
 
 
-def prbs_wander_mv(response_dc, tau):
-    """Peak-to-peak baseline wander of a settled PRBS7 pattern through the coupling."""
-    period = prbs.PERIOD
+def coupling_shift(response_dc, tau, bits=None):
+    """Baseline shift that the coupling takes out, per bit of a settled periodic pattern
+    (PRBS7 by default), aligned as the front end aligns it: the sample of bit n, taken at
+    the pulse peak, sees the shift of the latest bit started less the peak's lag in bits."""
+    bits = prbs.prbs7(prbs.PERIOD) if bits is None else np.asarray(bits)
+    period = bits.size
     repeats = int(np.ceil(12 * tau / UNIT_INTERVAL / period)) + 1
-    levels = np.tile(pulse.symbols(prbs.prbs7(period)), repeats)
+    levels = np.tile(pulse.symbols(bits), repeats)
     shift = pulse.wander(levels, tau, response_dc.dc_level)[-period:]
-    return float(np.ptp(shift) * 1e3)
+    latest = int(np.floor(response_dc.peak_time / UNIT_INTERVAL))
+    lag = int(round(response_dc.peak_time / UNIT_INTERVAL))
+    return shift[(np.arange(period) + latest - lag) % period]
+
+
+def tail_levels(response_dc, span_ui=SPAN_UI, bits=None):
+    """What the response beyond the span adds to the sample of each bit of a settled
+    periodic pattern (PRBS7 by default), sampled at the pulse peak.
+
+    Bit n's sample holds sum over k > span_ui of a(n - k) p(peak + k UI). The tail
+    changes by far less than its own size over the UI each side that the eye scans
+    (at most 0.015 mV against 0.95 mV peak to peak, recorded tt, long channel, code 2),
+    so the peak stands for every sampling time.
+    """
+    bits = prbs.prbs7(prbs.PERIOD) if bits is None else np.asarray(bits)
+    period = bits.size
+    after = int(np.floor((response_dc.duration - response_dc.peak_time) / UNIT_INTERVAL))
+    offsets = np.arange(span_ui + 1, after + 1)
+    if offsets.size == 0:
+        return np.zeros(period)
+    # fold the tail onto the pattern's period, then circulate the symbols over it
+    folded = np.bincount(offsets % period, weights=response_dc(response_dc.peak_time + offsets * UNIT_INTERVAL),
+                         minlength=period)
+    index = (np.arange(period)[:, None] - np.arange(period)[None, :]) % period
+    return pulse.symbols(bits)[index] @ folded
+
+
+def prbs_wander(response_dc, tau, span_ui=SPAN_UI):
+    """Per bit of a settled PRBS7 pattern, in volts: the response beyond the span less
+    the coupling's baseline shift."""
+    return tail_levels(response_dc, span_ui) - coupling_shift(response_dc, tau)
+
+
+def prbs_wander_mv(response_dc, tau, span_ui=SPAN_UI):
+    """Peak-to-peak wander term over a settled PRBS7 pattern: the coupling's baseline
+    shift and the response beyond the peak-distortion span, added bit by bit."""
+    return float(np.ptp(prbs_wander(response_dc, tau, span_ui)) * 1e3)
 
 
 def interpolator_inl_not_common_ps(characterisation):
@@ -161,8 +210,13 @@ def eye(response_dc, voltage=VoltageBudget(), timing=TimingBudget()):
     )
 
 
+def dc_response(characterisation, channel, eq_code):
+    """The response with the coupling pole divided out, on the peak-distortion grid."""
+    return pulse.pulse_response(characterisation, channel, eq_code, coupling=False, window_ui=GRID_UI)
+
+
 def characterised_eye(characterisation, channel, eq_code, noise_mv_rms=NOISE_MV_RMS, random_jitter_ps_rms=1.0):
-    response = pulse.pulse_response(characterisation, channel, eq_code, coupling=False)
+    response = dc_response(characterisation, channel, eq_code)
     voltage, timing = budgets(characterisation, response, noise_mv_rms, random_jitter_ps_rms)
     return eye(response, voltage, timing)
 

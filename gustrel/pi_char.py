@@ -26,6 +26,13 @@ PI_WEIGHT_BITS = 16
 
 PERIOD_TOLERANCE = 1e-12
 PI_FOLLOW_STEPS = 4
+PI_SINGLE_HOLD_PERIODS = 3   # a hold at one code from its settled start, two whole periods to read
+
+# lane loads on the outputs (circuits/rx_lane.sp)
+PHASE_WIRE = 10e-15
+DIVIDER_WIRE = 20e-15
+DIVIDER_INPUT = 2.7e-15      # dk input of one demux, AC at tt; the lane has two
+LOAD_INPUT = 0.1             # V differential on the load samplers, so each decides at once
 
 
 
@@ -34,10 +41,15 @@ def pi_counts(corner):
     return PI_SETTLE_PERIODS.get(corner, PI_SLOW_SETTLE_PERIODS), PI_HOLD_PERIODS.get(corner, PI_SLOW_HOLD_PERIODS)
 
 
-def pi_schedule(hold=PI_SLOW_HOLD_PERIODS):
-    """Code on the Gray pins per clock period: the first code for PI_PREROLL_PERIODS, then each code in turn."""
-    periods = [PI_CODES[0]] * PI_PREROLL_PERIODS
-    for code in PI_CODES[1:]:
+def pi_schedule(hold=PI_SLOW_HOLD_PERIODS, codes=PI_CODES):
+    """Code on the Gray pins per clock period: the first code for PI_PREROLL_PERIODS, then each code in turn.
+
+    A single code is held PI_SINGLE_HOLD_PERIODS from its settled start.
+    """
+    if len(codes) == 1:
+        return [codes[0]] * PI_SINGLE_HOLD_PERIODS
+    periods = [codes[0]] * PI_PREROLL_PERIODS
+    for code in codes[1:]:
         periods += [code] * hold
     return periods
 
@@ -61,7 +73,9 @@ def pi_stop(schedule):
     return change_time(len(schedule)) + CLOCK_PERIOD / 4
 
 
-PI_OUTPUTS = {"ph0": 0, "ph2": 16, "ph4": 32, "ph6": 48}
+# Each output as an offset on ph0's code (even) or ph1's (odd): ph2 at code c stands
+# where ph0 stands at code c + 16.
+PI_OUTPUTS = {f"ph{index}": ("odd" if index % 2 else "even", 16 * (index // 2)) for index in range(8)}
 
 
 def decoder_levels(folder, vdd, code):
@@ -126,10 +140,25 @@ PI_INSTANCE = ("Xpi ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 ph0 ph1 ph2 ph3 ph4 ph
                "dk0 dk1 dk2 dk3 dk4 dk5 dk6 dk7 vdd 0 {cell}")
 
 
-def pi_loads():
-    lines = []
-    for k in range(8):
-        lines += [f"XCw_ph{k} ph{k} 0 cparasitic c=40f", f"XCw_dk{k} dk{k} 0 cparasitic c=60f"]
+def pi_loads(common_mode):
+    """The lane's loads: on every phase one sampler's clocked core and its wire, on every divider clock both demuxes' inputs and their wire.
+
+    The sampler's trim DAC hangs only on its integrating nodes, so the load leaves it out.
+    """
+    lines = [".subckt sampler_clock_load inp inn clk vdd vss",
+             "Xinput inp inn gp gn vdd vss smp_input",
+             "Xcore gp gn clk intp intn xm xp vdd vss smp_strongarm",
+             "Xlatch xm xp q qb vdd vss smp_sr_latch",
+             "XCq q vss cparasitic c=8f",
+             "XCqb qb vss cparasitic c=8f",
+             ".ends sampler_clock_load",
+             f"Vload_p load_p 0 {common_mode + LOAD_INPUT / 2:.4f}",
+             f"Vload_n load_n 0 {common_mode - LOAD_INPUT / 2:.4f}"]
+    divider = DIVIDER_WIRE + 2 * DIVIDER_INPUT
+    for index in range(8):
+        lines += [f"XCw_ph{index} ph{index} 0 cparasitic c={PHASE_WIRE:.3e}",
+                  f"Xload{index} load_p load_n ph{index} vdd 0 sampler_clock_load",
+                  f"XCw_dk{index} dk{index} 0 cparasitic c={divider:.3e}"]
     return lines
 
 
@@ -181,7 +210,7 @@ def clocked_path(netlist, outputs):
     return lines + [".ends pi_clocked"]
 
 
-def settle_clocked_path(folder, vdd, code, weights, periods):
+def settle_clocked_path(folder, vdd, code, weights, periods, common_mode, tag=""):
     """The clock receivers, mixers, taps and blenders run some periods at the code with the register outputs held, and their node voltages at the end become the start of the pi transient.
 
     Their line drivers and output stages do not complete a ramp within half a period at
@@ -193,30 +222,31 @@ def settle_clocked_path(folder, vdd, code, weights, periods):
     lines = ["* Gustrel interpolator clocked path settling at one code", header_lines(), f"Vdd vdd 0 {vdd}"]
     lines += clocked_path(Path(setting("SIGNOFF_NETLIST")).read_text(), outputs)
     lines += pi_clock_lines(vdd) + [f"Vg{bit} g{bit} 0 0" for bit in range(6)]
-    lines += [PI_INSTANCE.format(cell="pi_clocked")] + pi_loads()
+    lines += [PI_INSTANCE.format(cell="pi_clocked")] + pi_loads(common_mode)
     probes = ["v(ckip)"] + [f"v({name})" for name in PI_OUTPUTS]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii",
               f"tran {PI_MAX_STEP:.3e} {stop:.6e} 0 {PI_MAX_STEP:.3e}",
-              "wrdata pi_settle.txt " + " ".join(probes), "write pi_settle.raw", ".endc", ".end", ""]
-    run_ngspice(folder, "pi_settle.sp", "\n".join(lines))
-    table = measure.read_table(folder / "pi_settle.txt", probes)
+              f"wrdata pi_settle{tag}.txt " + " ".join(probes), f"write pi_settle{tag}.raw", ".endc", ".end", ""]
+    run_ngspice(folder, f"pi_settle{tag}.sp", "\n".join(lines))
+    table = measure.read_table(folder / f"pi_settle{tag}.txt", probes)
     drift = {}
     for name in PI_OUTPUTS:
         edges = measure.crossings(table["time"], table[f"v({name})"], vdd / 2, rising=True)
         if len(edges) < 2:
             raise CharacterisationError(f"settling the clocked path: {name} has fewer than two rising edges")
         drift[name] = float(edges[-1] - edges[-2] - CLOCK_PERIOD)
-    state = read_state(folder / "pi_settle.raw")
+    state = read_state(folder / f"pi_settle{tag}.raw")
     state.update({f"xpi.{name}": level for name, level in outputs.items()})
     return state, drift
 
 
-def pi_phases(folder, vdd, corner):
+def pi_phases(folder, vdd, corner, common_mode, codes=PI_CODES, tag=""):
+    """Every output's phase at each held code, the settling run's drift, and ph0's last two periods."""
     settle, hold = pi_counts(corner)
-    schedule = pi_schedule(hold)
+    schedule = pi_schedule(hold, codes)
     stop = pi_stop(schedule)
     weights, decoder = decoder_levels(folder, vdd, schedule[0])
-    state, drift = settle_clocked_path(folder, vdd, schedule[0], weights, settle)
+    state, drift = settle_clocked_path(folder, vdd, schedule[0], weights, settle, common_mode, tag)
     state.update(decoder)
 
     # Start from an operating point with every named node held, not from uic. The PSP
@@ -225,42 +255,46 @@ def pi_phases(folder, vdd, corner):
     lines = ["* Gustrel interpolator phase per code", header_lines(), f"Vdd vdd 0 {vdd}"]
     lines += register_conditions(schedule[0], weights, vdd)
     conditions = [f"v({node})={value:.5f}" for node, value in sorted(state.items())
-                  if node not in ("vdd", "0") and not node.endswith("_src") and not node.startswith("g")]
+                  if node not in ("vdd", "0") and not node.endswith("_src") and not node.startswith("g")
+                  and not node.startswith("load_")]
     lines += [".ic " + " ".join(conditions[start:start + 8]) for start in range(0, len(conditions), 8)]
     lines += pi_clock_lines(vdd)
     for bit in range(6):
         lines += [f"Vg{bit} g{bit}_src 0 pwl({gray_pwl(schedule, bit, vdd)})", f"Rg{bit} g{bit}_src g{bit} 50"]
-    lines += [PI_INSTANCE.format(cell="pi")] + pi_loads()
+    lines += [PI_INSTANCE.format(cell="pi")] + pi_loads(common_mode)
     probes = ["v(ckip)"] + [f"v({name})" for name in PI_OUTPUTS]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
               f"tran {PI_MAX_STEP:.3e} {stop:.6e} 0 {PI_MAX_STEP:.3e}",
-              "wrdata pi_phase.txt " + " ".join(probes), ".endc", ".end", ""]
-    run_ngspice(folder, "pi_phase.sp", "\n".join(lines))
-    table = measure.read_table(folder / "pi_phase.txt", probes)
-    return reduce_pi(table, schedule, vdd), drift
+              f"wrdata pi_phase{tag}.txt " + " ".join(probes), ".endc", ".end", ""]
+    run_ngspice(folder, f"pi_phase{tag}.sp", "\n".join(lines))
+    table = measure.read_table(folder / f"pi_phase{tag}.txt", probes)
+    last = table["time"] > stop - 2 * CLOCK_PERIOD
+    return reduce_pi(table, schedule, vdd), drift, (table["time"][last], table["v(ph0)"][last])
 
 
 def reduce_pi(table, schedule, vdd):
-    """Phase per code, from the last two edges of each output that still show the code, referred to the I clock.
+    """Phase of every output at each held code, from the last two edges that still show the code.
 
-    ph2, ph4 and ph6 come from the mixers that run 16, 32 and 48 codes ahead of ph0's,
-    so each hold gives four codes. Both edges of a hold must be one period apart within
-    PERIOD_TOLERANCE, which checks that the code had settled.
+    Phases are taken after the I clock source's mid-rail time, the reference the model
+    and the lane deck share. Both edges of a hold must be one period apart within
+    PERIOD_TOLERANCE, which checks that the code had settled, and an output must move
+    by about the code difference from one hold to the next, because one still on the
+    old code passes the period check.
     """
     times = table["time"]
     clock = measure.crossings(times, table["v(ckip)"], vdd / 2, rising=True)
     if len(clock) < 2 or abs(np.diff(clock[-2:])[0] - CLOCK_PERIOD) > PERIOD_TOLERANCE:
         raise CharacterisationError("the I clock at the pin is not periodic")
-    reference = clock[-1] % CLOCK_PERIOD
+    reference = (PI_CLOCK_START + CLOCK_EDGE / 2) % CLOCK_PERIOD
     # a code is read up to the moment its successor could first reach an output
     latency = PI_LATENCY_PERIODS * CLOCK_PERIOD
     ends = [change_time(index) + latency for index in range(1, len(schedule)) if schedule[index] != schedule[index - 1]]
     ends.append(pi_stop(schedule))
     holds = [schedule[0]] + [schedule[index] for index in range(1, len(schedule)) if schedule[index] != schedule[index - 1]]
 
-    phases, sources = {}, {}
+    readings = {code: {} for code in holds}
     step = CLOCK_PERIOD / PI_STEPS
-    for name, offset in PI_OUTPUTS.items():
+    for name in PI_OUTPUTS:
         edges = measure.crossings(times, table[f"v({name})"], vdd / 2, rising=True)
         previous = None
         for code, end in zip(holds, ends):
@@ -270,18 +304,90 @@ def reduce_pi(table, schedule, vdd):
             period = before[-1] - before[-2]
             if abs(period - CLOCK_PERIOD) > PERIOD_TOLERANCE:
                 raise CharacterisationError(f"{name} at code {code}: period {period * 1e12:.2f} ps, not settled")
-            target = (code + offset) % PI_STEPS
-            phases[target] = (before[-1] - reference) % CLOCK_PERIOD
-            sources[target] = name
-            # an output still on the old code would pass the period check, so it must also move
+            phase = (before[-1] - reference) % CLOCK_PERIOD
             if previous is not None:
-                moved = circular(phases[target] - phases[previous[0]])
+                moved = circular(phase - previous[0])
                 expected = (code - previous[1]) * step
                 if abs(moved - expected) > PI_FOLLOW_STEPS * step:
                     raise CharacterisationError(f"{name} moved {moved * 1e12:.1f} ps from code {previous[1]} to {code}, "
                                                 f"not about {expected * 1e12:.1f} ps")
-            previous = (target, code)
+            readings[code][name] = phase
+            previous = (phase, code)
+    return readings
+
+
+def labelled(readings, parity):
+    """Even (ph0's) or odd (ph1's) phase per code from every hold, and the output each came from."""
+    phases, sources = {}, {}
+    for code, outputs in readings.items():
+        for name, phase in outputs.items():
+            kind, offset = PI_OUTPUTS[name]
+            if kind == parity:
+                target = (code + offset) % PI_STEPS
+                phases[target] = phase
+                sources[target] = name
     return phases, sources
+
+
+def phase_spacing(readings):
+    """Worst distance of the eight phases from 156.25 ps spacing at each hold, about the even phases' mean."""
+    spacing = CLOCK_PERIOD / 8
+    worst = {}
+    for code, outputs in readings.items():
+        if len(outputs) != 8:
+            raise CharacterisationError(f"the hold at code {code} read {len(outputs)} outputs, not 8")
+        errors = {name: outputs[name] - int(name[2:]) * spacing for name in outputs}
+        even = [errors[f"ph{index}"] for index in (0, 2, 4, 6)]
+        centre = np.angle(np.mean(np.exp(2j * np.pi * np.array(even) / CLOCK_PERIOD))) * CLOCK_PERIOD / (2 * np.pi)
+        worst[code] = float(max(abs(circular(value - centre)) for value in errors.values()))
+    return worst
+
+
+def pi_result(readings, drift, corner):
+    """The characterisation's pi entry from every hold read so far."""
+    step = CLOCK_PERIOD / PI_STEPS
+    even, even_sources = labelled(readings, "even")
+    odd, odd_sources = labelled(readings, "odd")
+    every, table, measured, inl = pi_table(even)
+    _, odd_table, odd_measured, odd_inl = pi_table(odd)
+    spacing = phase_spacing(readings)
+    lead = (odd_table - table) % CLOCK_PERIOD
+    return {
+        "code": every.tolist(),
+        "phase_ps": (table * 1e12).tolist(),
+        "odd_phase_ps": (odd_table * 1e12).tolist(),
+        "measured_code": measured.tolist(),
+        "measured_phase_ps": [even[code] * 1e12 for code in measured],
+        "measured_output": [even_sources[code] for code in measured],
+        "odd_measured_code": odd_measured.tolist(),
+        "odd_measured_phase_ps": [odd[code] * 1e12 for code in odd_measured],
+        "odd_measured_output": [odd_sources[code] for code in odd_measured],
+        "inl_ps": (inl * 1e12).tolist(),
+        "odd_inl_ps": (odd_inl * 1e12).tolist(),
+        "holds": {str(code): {name: phase * 1e12 for name, phase in outputs.items()}
+                  for code, outputs in readings.items()},
+        "phase_spacing_ps": max(spacing.values()) * 1e12,
+        "phase_spacing_by_hold_ps": {str(code): value * 1e12 for code, value in spacing.items()},
+        "odd_lead_error_ps": float(np.mean(lead - UI / 2) * 1e12),
+        "reference": "I clock source's mid-rail time; the lane deck's clock origin is gustrel.timebase.CLOCK_ORIGIN",
+        "step_ps": float(step * 1e12),
+        "max_step_ps": PI_MAX_STEP * 1e12,
+        "settle_periods": pi_counts(corner)[0],
+        "hold_periods": pi_counts(corner)[1],
+        "settle_drift_ps": {name: value * 1e12 for name, value in drift.items()},
+    }
+
+
+def hold_code(folder, vdd, corner, common_mode, pi, code):
+    """The pi entry with one more settled hold, at code, read on every output."""
+    readings = {int(held): {name: phase * 1e-12 for name, phase in outputs.items()}
+                for held, outputs in pi["holds"].items()}
+    held, drift, _ = pi_phases(folder, vdd, corner, common_mode, codes=(code,), tag=f"_hold{code}")
+    readings.update(held)
+    result = pi_result(readings, {name: value * 1e-12 for name, value in pi["settle_drift_ps"].items()}, corner)
+    result["trained_hold_code"] = int(code)
+    result["trained_hold_drift_ps"] = {name: value * 1e12 for name, value in drift.items()}
+    return result
 
 
 def circular(difference, period=CLOCK_PERIOD):

@@ -17,11 +17,11 @@ TX_EDGE = 80e-12
 TX_PAD_CAPACITANCE = 200e-15
 TX_PAD_RESISTANCE = 25.0  # 50 ohm source in parallel with the 50 ohm line, per side
 
-# The coupling's time constant is not in every characterisation; the cell is sized
-# for at least 150 ns (1 pF cmim on 148 squares of rhigh).
-COUPLING_TAU = 150e-9
-
 SAMPLES_PER_UI = 128
+# FFT grid of the response with the coupling pole divided out. The long channel's tail
+# still holds about 0.03 mV a cursor at 256 UI, and a shorter grid wraps it round into
+# the span.
+DC_GRID_UI = 4096
 WINDOW_UI = {False: 256, True: 4096}
 EQ_CODES = range(8)
 TAPER_START = 0.7
@@ -150,8 +150,15 @@ def afe_transfer(characterisation, eq_code):
 
 
 def coupling_tau(characterisation):
-    value = characterisation.get("afe_coupling_tau_s", COUPLING_TAU)
-    tau = float(_array(value, "afe_coupling_tau_s"))
+    """The coupling's time constant, which the characterisation measures with an AC sweep
+    down to 100 kHz (afe_char.coupling_sweep). There is no default: a characterisation made
+    before that sweep existed must be made again, and a test characterisation passes its own.
+    """
+    if "afe_coupling_tau_s" not in characterisation:
+        made_by = characterisation.get("generator", "its maker")
+        raise CharacterisationError(f"characterisation has no afe_coupling_tau_s (made by {made_by}): "
+                                    "run the characterisation again, which measures it")
+    tau = float(_array(characterisation["afe_coupling_tau_s"], "afe_coupling_tau_s"))
     if tau <= 0:
         raise CharacterisationError("afe_coupling_tau_s must be positive")
     return tau
@@ -240,7 +247,7 @@ def transmitter_spectrum(frequency):
 
 
 def pulse_response(characterisation, channel, eq_code, coupling=False, large_swing=None,
-                   samples_per_ui=SAMPLES_PER_UI, window_ui=None):
+                   samples_per_ui=SAMPLES_PER_UI, window_ui=None, grid_ui=None):
     """Pulse response at the sampler input for one equaliser code.
 
     channel is "long" or "short". With coupling False the AC coupling pole is divided
@@ -249,6 +256,10 @@ def pulse_response(characterisation, channel, eq_code, coupling=False, large_swi
     for its tail. large_swing applies the AFE's extra delay at full swing (its saturation is
     applied to the summed signal by the front end); by
     default it is applied on the short channel only, which drives the AFE hard.
+
+    The FFT grid is grid_ui long (window_ui unless given, and never shorter) and the
+    response is its first window_ui. The grid is periodic, so a response longer than the
+    grid wraps round into its start.
     """
     if eq_code not in EQ_CODES:
         raise CharacterisationError(f"equaliser code {eq_code} is outside 0..7")
@@ -256,7 +267,10 @@ def pulse_response(characterisation, channel, eq_code, coupling=False, large_swi
         large_swing = channel == "short"
     if window_ui is None:
         window_ui = WINDOW_UI[bool(coupling)]
-    count = int(window_ui * samples_per_ui)
+    grid_ui = window_ui if grid_ui is None else grid_ui
+    if grid_ui < window_ui:
+        raise ValueError(f"a grid of {grid_ui} UI cannot hold a window of {window_ui} UI")
+    count = int(grid_ui * samples_per_ui)
     time_step = UNIT_INTERVAL / samples_per_ui
     frequency = np.fft.rfftfreq(count, time_step)
     highest = sweep_frequency(characterisation)[-1]
@@ -272,6 +286,7 @@ def pulse_response(characterisation, channel, eq_code, coupling=False, large_swi
         transfer = transfer * np.exp(-2j * np.pi * frequency * delay)
 
     voltage = np.fft.irfft(transfer * transmitter_spectrum(frequency), count) / time_step
+    voltage = voltage[:int(window_ui * samples_per_ui)].copy()
     return PulseResponse(time_step, voltage, tau if coupling else None, eq_code)
 
 

@@ -1,16 +1,14 @@
 """Sampler characterisation: aperture, trim table, clock-to-q and sensitivity of one StrongARM sampler."""
 
+from itertools import count
+from typing import NamedTuple
+
 import numpy as np
 
 from gustrel import measure
-from gustrel.char_common import (CLOCK_EDGE, CLOCK_PERIOD, CharacterisationError, BIAS_TOLERANCE, bits_of,
-                                 check_idle)
-from gustrel.spice import header_lines, run_ngspice
+from gustrel.char_common import CLOCK_EDGE, CLOCK_PERIOD, CharacterisationError, bits_of, check_idle
+from gustrel.spice import child_cpu_seconds, header_lines, run_ngspice
 
-APERTURE_POSITIONS = np.arange(-140e-12, 260e-12 + 1e-15, 20e-12)   # the slow corner reads about 70 ps later than tt
-APERTURE_PULSE_MV = 300.0
-APERTURE_PULSE_EDGE = 5e-12
-APERTURE_PULSE_FLAT = 10e-12
 SAMPLER_CLOCK_START = 0.3e-9
 SAMPLER_MAX_STEP = 10e-12
 READ_DROP = 0.05          # V below vdd on the StrongARM's common mode, early in regeneration
@@ -23,33 +21,145 @@ WIDE_STEPS = 10           # the same 0.78 mV resolution over the wide span
 CLOCK_TO_Q_MV = (5.0, 10.0, 40.0, 80.0)
 CLOCK_TO_Q_PRESET = 0.1   # V, sets q opposite the next decision
 RESET_READ = 0.9          # of vdd on the falling clock, before the reset devices conduct
+RAIL_TOLERANCE = 0.02     # of vdd, where a clock edge starts and ends
+PERIOD_TOLERANCE = 2e-12
+# A transition between the levels of a 300 mV eye, the middle of the lane's 150 to 600 mV
+# at the sampler input on the long and short channels.
+APERTURE_MV = 150.0
+APERTURE_INPUT_EDGE = 4e-12
+APERTURE_EARLY = -32e-12   # after the clock's mid-rail crossing
+# The slow corner flips near 190 ps, and a 40 mV input there is still unresolved at the
+# read 50 ps after the flip, so the late end lies well beyond it.
+APERTURE_LATE = 480e-12
+APERTURE_STEPS = 10        # 0.5 ps
+APERTURE_READ_MARGIN = 20e-12   # before the next clock edge starts
+RAIL_SETTLED = 0.2         # of vdd, how near a rail q must be at the span's ends
 
 
+class ClockShape(NamedTuple):
+    rise: np.ndarray      # rows of (time from the edge's mid-rail crossing, fraction of vdd)
+    fall: np.ndarray
+    high: float           # rising to falling mid-rail crossing
+    period: float
 
-def sampler_deck(title, vdd, common_mode, differential_pwl, trim, cycles, extra=()):
+
+def clock_shape(times, wave, vdd):
+    """Rising and falling edge of the wave's last complete period, each from rail to rail within RAIL_TOLERANCE."""
+    times = np.asarray(times, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if times.ndim != 1 or times.shape != wave.shape or len(times) < 3:
+        raise CharacterisationError("the clock wave needs matching time and voltage arrays")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(wave)) and np.isfinite(vdd) and vdd > 0):
+        raise CharacterisationError("the clock wave holds a non-finite value")
+    if np.any(np.diff(times) <= 0):
+        raise CharacterisationError("the clock wave's time does not increase")
+    fraction = wave / vdd
+    rises = measure.crossings(times, fraction, 0.5, rising=True)
+    falls = measure.crossings(times, fraction, 0.5, rising=False)
+
+    periods = []
+    for rise in rises:
+        fall = falls[falls > rise]
+        after = rises[rises > fall[0]] if len(fall) else []
+        if len(after):
+            periods.append((rise, fall[0], after[0]))
+    if not periods:
+        raise CharacterisationError("the clock wave holds no complete period")
+    rise, fall, after = periods[-1]
+    earlier = falls[falls < rise]
+    start = earlier[-1] if len(earlier) else times[0]
+
+    rising = edge_points(times, fraction, rise, start, fall, rising=True)
+    falling = edge_points(times, fraction, fall, rise, after, rising=False)
+    return ClockShape(rising, falling, float(fall - rise), float(after - rise))
+
+
+def edge_points(times, fraction, crossing, start, stop, rising):
+    """Samples of one edge, from its last point near the rail it leaves to its first point near the rail it reaches."""
+    leaves, reaches = (0.0, 1.0) if rising else (1.0, 0.0)
+    before = np.nonzero((times > start) & (times < crossing) & (np.abs(fraction - leaves) <= RAIL_TOLERANCE))[0]
+    after = np.nonzero((times > crossing) & (times < stop) & (np.abs(fraction - reaches) <= RAIL_TOLERANCE))[0]
+    if len(before) == 0 or len(after) == 0:
+        kind = "rising" if rising else "falling"
+        raise CharacterisationError(f"the {kind} clock edge at {crossing * 1e9:.3f} ns does not reach both rails "
+                                    f"within {RAIL_TOLERANCE * 100:g}% of vdd")
+    chosen = slice(before[-1], after[0] + 1)
+    return np.column_stack([times[chosen] - crossing, fraction[chosen]])
+
+
+def first_clock_edge(clock):
+    """Nominal mid-rail rising crossing of the deck's first clock edge."""
+    if clock is None:
+        return SAMPLER_CLOCK_START + CLOCK_EDGE / 2
+    return SAMPLER_CLOCK_START - float(clock.rise[0, 0])
+
+
+def clock_pwl(clock, vdd, cycles):
+    """The measured edges repeated every CLOCK_PERIOD, the first rising edge starting at SAMPLER_CLOCK_START."""
+    rise, fall = np.asarray(clock.rise, dtype=float), np.asarray(clock.fall, dtype=float)
+    if rise.ndim != 2 or fall.ndim != 2 or rise.shape[1] != 2 or fall.shape[1] != 2 or len(rise) < 2 or len(fall) < 2:
+        raise CharacterisationError("the clock shape needs rising and falling edges as (time, fraction) rows")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall)) and np.isfinite(clock.high)):
+        raise CharacterisationError("the clock shape holds a non-finite value")
+    if abs(clock.period - CLOCK_PERIOD) > PERIOD_TOLERANCE:
+        raise CharacterisationError(f"the clock shape's period is {clock.period * 1e12:.2f} ps, "
+                                    f"not {CLOCK_PERIOD * 1e12:.2f} ps")
+    if rise[-1, 0] >= clock.high + fall[0, 0] or clock.high + fall[-1, 0] >= CLOCK_PERIOD + rise[0, 0]:
+        raise CharacterisationError("the clock shape's edges overlap")
+    if np.any(np.diff(rise[:, 0]) <= 0) or np.any(np.diff(fall[:, 0]) <= 0):
+        raise CharacterisationError("the clock shape's edge times do not increase")
+
+    first = first_clock_edge(clock)
+    points = [(0.0, rise[0, 1])]
+    for cycle in range(int(np.ceil(cycles)) + 1):
+        edge = first + cycle * CLOCK_PERIOD
+        points += [(edge + moment, level) for moment, level in rise]
+        points += [(edge + clock.high + moment, level) for moment, level in fall]
+    return " ".join(f"{moment:.6e} {level * vdd:.6f}" for moment, level in points)
+
+
+def input_lines(suffix, differential_pwl):
+    """One sampler's differential source about cm, behind 50 ohm a side."""
+    return [
+        f"Bdp{suffix} inp_src{suffix} cm v = 0.5 * v(diff{suffix})",
+        f"Bdn{suffix} inn_src{suffix} cm v = -0.5 * v(diff{suffix})",
+        f"Vdiff{suffix} diff{suffix} 0 pwl({differential_pwl})",
+        f"Rinp{suffix} inp_src{suffix} inp{suffix} 50",
+        f"Rinn{suffix} inn_src{suffix} inn{suffix} 50",
+    ]
+
+
+def sampler_deck(title, vdd, common_mode, differential_pwl, trim, cycles, extra=(), clock=None):
+    """Samplers at one trim code, one for each differential PWL (a string gives one), nodes of the
+    second and later suffixed by their number.
+
+    With a ClockShape the clock pin is driven by a PWL source straight at the pin, since the
+    shape was measured there; without one, by the 60 ps linear edge behind 50 ohm.
+    """
+    inputs = [differential_pwl] if isinstance(differential_pwl, str) else list(differential_pwl)
     magnitude, sign = abs(trim), 1 if trim > 0 else 0
     stop = SAMPLER_CLOCK_START + cycles * CLOCK_PERIOD
     width = CLOCK_PERIOD / 2 - CLOCK_EDGE
-    lines = [
-        title,
-        header_lines(),
-        f"Vdd vdd 0 {vdd}",
-        f"Vclk clk_src 0 pulse(0 {vdd} {SAMPLER_CLOCK_START:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {CLOCK_PERIOD:.6e})",
-        "Rclk clk_src clk 50",
-        f"Vcm cm 0 {common_mode:.6f}",
-        f"Bdp inp_src cm v = 0.5 * v(diff)",
-        f"Bdn inn_src cm v = -0.5 * v(diff)",
-        f"Vdiff diff 0 pwl({differential_pwl})",
-        "Rinp inp_src inp 50",
-        "Rinn inn_src inn 50",
-        "Iib vdd ib 10u",
-    ]
+    lines = [title, header_lines(), f"Vdd vdd 0 {vdd}"]
+    if clock is None:
+        lines += [
+            f"Vclk clk_src 0 pulse(0 {vdd} {SAMPLER_CLOCK_START:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {CLOCK_PERIOD:.6e})",
+            "Rclk clk_src clk 50",
+        ]
+    else:
+        lines.append(f"Vclk clk 0 pwl({clock_pwl(clock, vdd, cycles)})")
+    lines.append(f"Vcm cm 0 {common_mode:.6f}")
     lines += [f"Vt{bit} t{bit} 0 {level * vdd}" for bit, level in enumerate(bits_of(magnitude, 6))]
-    lines += [
-        f"Vts ts 0 {sign * vdd}",
-        "X1 inp inn clk t0 t1 t2 t3 t4 t5 ts ib q qb vdd 0 sampler",
-        "Cq q 0 8f", "Cqb qb 0 8f",
-    ]
+    lines.append(f"Vts ts 0 {sign * vdd}")
+
+    for index, pwl in enumerate(inputs, start=1):
+        suffix = "" if index == 1 else str(index)
+        lines += input_lines(suffix, pwl)
+        lines += [
+            f"Iib{suffix} vdd ib{suffix} 10u",
+            f"X{index} inp{suffix} inn{suffix} clk t0 t1 t2 t3 t4 t5 ts ib{suffix} q{suffix} qb{suffix} vdd 0 sampler",
+            f"Cq{suffix} q{suffix} 0 8f", f"Cqb{suffix} qb{suffix} 0 8f",
+        ]
     lines += list(extra)
     return lines, stop
 
@@ -57,96 +167,119 @@ def sampler_deck(title, vdd, common_mode, differential_pwl, trim, cycles, extra=
 SAMPLER_PROBES = ["v(clk)", "v(x1.xm)", "v(x1.xp)", "v(q)", "v(x1.xtrim.vcas)", "v(ib)"]
 
 
-def read_instants(times, clock, minus, plus, vdd, level):
-    """Clock mid-rail rising crossings, and the first time after each that the StrongARM's common mode falls to level."""
-    edges = measure.crossings(times, clock, vdd / 2, rising=True)
-    common = (minus + plus) / 2
-    falls = measure.crossings(times, common, level, rising=False)
-    delays = []
-    for edge in edges:
-        after = falls[(falls > edge) & (falls < edge + CLOCK_PERIOD / 2)]
-        if len(after) == 0:
-            raise CharacterisationError(f"the StrongARM did not evaluate after the clock edge at {edge * 1e9:.3f} ns")
-        delays.append(after[0] - edge)
-    return edges, np.array(delays)
+def transition_pwl(moment, amplitude, rising):
+    """-A to +A (or +A to -A) with its middle at moment."""
+    before, after = (-amplitude, amplitude) if rising else (amplitude, -amplitude)
+    half = APERTURE_INPUT_EDGE / 2
+    return f"0 {before:.6f} {moment - half:.6e} {before:.6f} {moment + half:.6e} {after:.6f}"
 
 
-def impulse_centroid(positions, response):
-    """Centroid and equivalent width of a sampled impulse sensitivity (positive lobe)."""
-    positions = np.asarray(positions, dtype=float)
-    response = np.asarray(response, dtype=float)
-    if len(positions) != len(response) or len(positions) < 3:
-        raise CharacterisationError("the impulse sensitivity needs matching positions and responses")
-    if not np.all(np.isfinite(response)):
-        raise CharacterisationError("the impulse sensitivity holds a non-finite value")
-    weight = np.clip(response, 0.0, None)
-    if weight.max() <= 0:
-        raise CharacterisationError("no pulse position moved the decision the right way")
-    weight[weight < 0.15 * weight.max()] = 0.0
-    if weight[0] > 0.2 * weight.max() or weight[-1] > 0.2 * weight.max():
-        raise CharacterisationError("the pulse positions do not cover the sampler's aperture")
-    step = np.gradient(positions)
-    centroid = float(np.sum(positions * weight * step) / np.sum(weight * step))
-    width = float(np.sum(weight * step) / weight.max())
-    return centroid, width
+def aperture_decisions(folder, vdd, common_mode, clock, amplitude, cases, tag):
+    """q late in the first cycle for each (rising, moment) case, and each input's zero crossing at
+    its pins, both after the clock's mid-rail crossing at its pin.
 
-
-def aperture_pwl(positions, clock_times):
-    """A differential pulse at each position after its own clock edge, one per cycle."""
-    amplitude = APERTURE_PULSE_MV * 1e-3
-    points = [(0.0, 0.0)]
-    for position, clock in zip(positions, clock_times):
-        start = clock + position - APERTURE_PULSE_FLAT / 2 - APERTURE_PULSE_EDGE
-        points += [(start, 0.0), (start + APERTURE_PULSE_EDGE, amplitude),
-                   (start + APERTURE_PULSE_EDGE + APERTURE_PULSE_FLAT, amplitude),
-                   (start + 2 * APERTURE_PULSE_EDGE + APERTURE_PULSE_FLAT, 0.0)]
-    return " ".join(f"{moment:.6e} {value:.6f}" for moment, value in points)
-
-
-def sampler_aperture(folder, vdd, common_mode):
-    """Impulse sensitivity: one narrow pulse a cycle, stepped across the clock edge, read on the StrongARM's outputs."""
-    quiet = 2
-    cycles = quiet + len(APERTURE_POSITIONS) + quiet
-    # the clock source's mid-rail time; the measured crossing at the pin is used for the result
-    nominal = SAMPLER_CLOCK_START + CLOCK_EDGE / 2 + np.arange(cycles) * CLOCK_PERIOD
-    pulsed = nominal[quiet:quiet + len(APERTURE_POSITIONS)]
-    lines, stop = sampler_deck("* Gustrel sampler impulse sensitivity", vdd, common_mode,
-                               aperture_pwl(APERTURE_POSITIONS, pulsed), 0, cycles)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(SAMPLER_PROBES),
-              f"tran 1p {stop:.6e} 0 {SAMPLER_MAX_STEP:.3e}", "wrdata aperture.txt " + " ".join(SAMPLER_PROBES), ".endc", ".end", ""]
-    run_ngspice(folder, "aperture.sp", "\n".join(lines))
-    table = measure.read_table(folder / "aperture.txt", SAMPLER_PROBES)
+    Every case has its own sampler, so each decision starts from the deck's operating point.
+    """
+    edge = first_clock_edge(clock)
+    inputs = [transition_pwl(edge + moment, amplitude, rising) for rising, moment in cases]
+    suffixes = ["" if index == 0 else str(index + 1) for index in range(len(cases))]
+    nodesets = [f".nodeset v(q{suffix})=0 v(qb{suffix})={vdd}" for suffix in suffixes]
+    lines, stop = sampler_deck("* Gustrel sampler aperture decisions", vdd, common_mode, inputs, 0, 1,
+                               extra=nodesets, clock=clock)
+    probes = ["v(clk)", "v(x1.xtrim.vcas)", "v(ib)"]
+    probes += [f"v({node}{suffix})" for suffix in suffixes for node in ("q", "inp", "inn")]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
+              f"tran 1p {stop:.6e} 0 {SAMPLER_MAX_STEP:.3e}", f"wrdata aperture_{tag}.txt " + " ".join(probes),
+              ".endc", ".end", ""]
+    run_ngspice(folder, f"aperture_{tag}.sp", "\n".join(lines))
+    table = measure.read_table(folder / f"aperture_{tag}.txt", probes)
     times = table["time"]
-    check_idle(times, {"vcas": table["v(x1.xtrim.vcas)"], "ib": table["v(ib)"]}, 0.1e-9, SAMPLER_CLOCK_START, "aperture bench")
-    check_bias_drift(table, SAMPLER_CLOCK_START - 0.1e-9, stop - 0.05e-9, "aperture bench")
+    check_idle(times, {"vcas": table["v(x1.xtrim.vcas)"], "ib": table["v(ib)"]}, 0.1e-9, SAMPLER_CLOCK_START,
+               "aperture bench")
 
-    level = vdd - READ_DROP
-    edges, delays = read_instants(times, table["v(clk)"], table["v(x1.xm)"], table["v(x1.xp)"], vdd, level)
-    if len(edges) != cycles:
-        raise CharacterisationError(f"aperture bench: {len(edges)} clock edges, expected {cycles}")
-    read_delay = float(np.median(delays[:quiet]))
-    differential = table["v(x1.xp)"] - table["v(x1.xm)"]
-    reads = np.interp(edges + read_delay, times, differential)
-    # The StrongARM remembers its last decision by a few mV at the read, so the quiet cycles
-    # alternate. The pulse is made large enough that this memory stays small against it.
-    baseline = np.concatenate([reads[:quiet], reads[-quiet:]])
-    response = reads[quiet:quiet + len(APERTURE_POSITIONS)] - baseline.mean()
-    if np.ptp(baseline) > 0.35 * response.max():
-        raise CharacterisationError(f"aperture bench: the quiet cycles read {np.ptp(baseline) * 1e3:.2f} mV apart, "
-                                    f"against a peak response of {response.max() * 1e3:.2f} mV")
-    positions = pulsed + APERTURE_POSITIONS - edges[quiet:quiet + len(APERTURE_POSITIONS)]
-    centroid, width = impulse_centroid(positions, response)
-    return {"aperture_ps": centroid * 1e12, "aperture_width_ps": width * 1e12, "read_delay_ps": read_delay * 1e12,
-            "positions_ps": (positions * 1e12).tolist(), "response_mv": (response * 1e3).tolist()}
+    edges = measure.crossings(times, table["v(clk)"], vdd / 2, rising=True)
+    if len(edges) != 1:
+        raise CharacterisationError(f"aperture bench: {len(edges)} rising clock edges, expected 1")
+    read = stop - APERTURE_READ_MARGIN
+    levels, positions = [], []
+    for (rising, moment), suffix in zip(cases, suffixes):
+        levels.append(float(np.interp(read, times, table[f"v(q{suffix})"])))
+        differential = table[f"v(inp{suffix})"] - table[f"v(inn{suffix})"]
+        zeros = measure.crossings(times, differential, 0.0, rising=rising)
+        if len(zeros) == 0:
+            raise CharacterisationError(f"aperture bench: the input {moment * 1e12:.2f} ps after the edge never crossed zero")
+        positions.append(float(zeros[np.argmin(np.abs(zeros - edge - moment))] - edges[0]))
+    return levels, positions
 
 
-def check_bias_drift(table, start, stop, what):
-    times = table["time"]
-    for name in ("v(x1.xtrim.vcas)", "v(ib)"):
-        values = np.interp([start, stop], times, table[name])
-        # the clock kicks these nodes; compare the same point in the cycle
-        if abs(values[1] - values[0]) > BIAS_TOLERANCE:
-            raise CharacterisationError(f"{what}: {name} drifted {abs(values[1] - values[0]) * 1e3:.2f} mV")
+def bisect_flips(decide, cases, early, late, steps):
+    """Moment at which each case's decision changes, all cases together: decide(list of (case, moment))
+    gives one decision each. Returns the flips and each case's decision at the early end."""
+    ends = decide([(case, early) for case in cases] + [(case, late) for case in cases])
+    first = dict(zip(cases, ends[:len(cases)]))
+    for case, last in zip(cases, ends[len(cases):]):
+        if last == first[case]:
+            raise CharacterisationError(f"{case}: the decision is {int(last)} at both {early * 1e12:.1f} "
+                                        f"and {late * 1e12:.1f} ps")
+    low = {case: early for case in cases}
+    high = {case: late for case in cases}
+    for _ in range(steps):
+        middle = {case: (low[case] + high[case]) / 2 for case in cases}
+        for case, one in zip(cases, decide([(case, middle[case]) for case in cases])):
+            if one == first[case]:
+                low[case] = middle[case]
+            else:
+                high[case] = middle[case]
+    return {case: (low[case] + high[case]) / 2 for case in cases}, first
+
+
+def aperture_from_flips(rising, falling):
+    """Mean of the two flips, which cancels the sampler's offset, and the rising flip less the falling one."""
+    if rising is None or falling is None or not (np.isfinite(rising) and np.isfinite(falling)):
+        raise CharacterisationError("the aperture needs both a rising and a falling flip")
+    return (rising + falling) / 2, rising - falling
+
+
+def sampler_aperture(folder, vdd, common_mode, clock, amplitude_mv=APERTURE_MV):
+    """Moment after the clock's mid-rail crossing at which a sharp input transition flips q,
+    bisected for a rising and a falling transition together.
+
+    Near the flip the StrongARM has not resolved when the clock falls, and q then ends where
+    the latch drifts after reset. Every latch starts at q = 0, so that drift is the same for
+    both directions. It moves the two flips apart by the same amount and leaves their mean.
+    """
+    before = child_cpu_seconds()
+    calls = count()
+    pin_delay = {}
+
+    def decide(cases):
+        call = next(calls)
+        levels, positions = aperture_decisions(folder, vdd, common_mode, clock, amplitude_mv * 1e-3, cases,
+                                               f"{amplitude_mv:g}mv_{call}")
+        # the ends lie far from the flip, so their q must be at a rail
+        if call == 0 and any(RAIL_SETTLED * vdd < level < (1 - RAIL_SETTLED) * vdd for level in levels):
+            raise CharacterisationError(f"aperture bench: q did not settle at the span's ends "
+                                        f"({', '.join(f'{level:.3f}' for level in levels)} V)")
+        pin_delay.update({rising: position - moment for (rising, moment), position in zip(cases, positions)})
+        return [level > vdd / 2 for level in levels]
+
+    names = {True: "rising", False: "falling"}
+    flips, first = bisect_flips(decide, (True, False), APERTURE_EARLY, APERTURE_LATE, APERTURE_STEPS)
+    for rising, one in first.items():
+        if one != rising:
+            raise CharacterisationError(f"aperture bench: an early {names[rising]} transition gave q = {int(one)}")
+    rising = flips[True] + pin_delay[True]
+    falling = flips[False] + pin_delay[False]
+    aperture, skew = aperture_from_flips(rising, falling)
+    return {
+        "aperture_ps": aperture * 1e12,
+        "aperture_skew_ps": skew * 1e12,
+        "aperture_rising_ps": rising * 1e12,
+        "aperture_falling_ps": falling * 1e12,
+        "aperture_amplitude_mv": float(amplitude_mv),
+        "aperture_resolution_ps": (APERTURE_LATE - APERTURE_EARLY) / 2 ** APERTURE_STEPS * 1e12,
+        "aperture_cpu_s": child_cpu_seconds() - before,
+    }
 
 
 def decision_before_reset(times, clock, minus, plus, vdd):
@@ -351,8 +484,10 @@ def sensitivity_mv(delays):
     return sensitivity, tau
 
 
-def sampler(folder, vdd, common_mode):
-    result = sampler_aperture(folder, vdd, common_mode)
+def sampler(folder, vdd, common_mode, clock_shape=None):
+    if clock_shape is None:
+        raise CharacterisationError("the sampler's aperture needs the interpolator's clock shape at the sampler's clock pin")
+    result = sampler_aperture(folder, vdd, common_mode, clock_shape)
     thresholds = trim_thresholds(folder, vdd, common_mode)
     table = trim_table(thresholds)
     delays = clock_to_q(folder, vdd, common_mode, thresholds[0])

@@ -19,6 +19,8 @@ RECORDED_TT = ROOT / "tests" / "cases" / "characterisation_tt.json"
 
 CLOCK_NS = 10.0
 HALF_WORD = 16
+PI_STEPS = 64
+LOCK_WINDOW_CYCLES = 64    # the CDR's and the sequencer's lock window
 
 # Register map
 ADDR_CONTROL = 0x00
@@ -66,6 +68,22 @@ def decode_status(status):
         "state": status >> 16 & 0xF,
         "retries": status >> 20 & 0xF,
     }
+
+
+def held_code(codes, window=LOCK_WINDOW_CYCLES):
+    """The interpolator code at the mean of the loop's dither over the last window, and its spread.
+
+    The lane holds one static code, and the last sample of a dither lies up to a step
+    off its middle. Codes are unwrapped over 63 to 0 before the mean.
+    """
+    codes = np.asarray(codes, dtype=int)
+    if codes.size < window:
+        raise TrainingError(f"{codes.size} locked cycles traced, the held code needs {window}")
+    last = codes[-window:]
+    steps = (np.diff(last) + PI_STEPS // 2) % PI_STEPS - PI_STEPS // 2
+    unwrapped = last[0] + np.concatenate([[0], np.cumsum(steps)])
+    mean = float(np.mean(unwrapped))
+    return int(np.round(mean)) % PI_STEPS, mean % PI_STEPS, int(np.ptp(unwrapped))
 
 
 def load_characterisation(path):
@@ -124,6 +142,9 @@ def train(characterisation, work, channel="long", seed=1, ppm=0.0, sampler_offse
         raise TrainingError(f"the simulation wrote no result, see {work / 'sim.log'}")
     result = json.loads(result_path.read_text())
     result["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if result["locked"]:
+        held, mean, spread = held_code(result["trace"]["pi_code"][-int(after_lock_cycles):])
+        result.update(held_pi_code=held, mean_pi_code=mean, pi_dither_pp=spread)
     return result
 
 

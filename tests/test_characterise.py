@@ -14,40 +14,6 @@ UI = 312.5e-12
 PERIOD = 4 * UI
 
 
-# impulse sensitivity
-
-def test_centroid_of_a_gaussian_lobe():
-    positions = np.arange(-150e-12, 250e-12, 5e-12)
-    response = np.exp(-0.5 * ((positions - 40e-12) / 12e-12) ** 2)
-    centroid, width = smp.impulse_centroid(positions, response)
-    assert centroid == pytest.approx(40e-12, abs=0.2e-12)
-    assert width == pytest.approx(12e-12 * np.sqrt(2 * np.pi), rel=0.1)
-
-
-def test_centroid_ignores_the_opposite_lobe_and_scale():
-    positions = np.arange(-150e-12, 250e-12, 5e-12)
-    lobe = np.exp(-0.5 * ((positions - 70e-12) / 10e-12) ** 2)
-    negative = -0.3 * np.exp(-0.5 * ((positions + 60e-12) / 10e-12) ** 2)
-    centroid, _ = smp.impulse_centroid(positions, 7.0 * lobe + negative)
-    assert centroid == pytest.approx(70e-12, abs=0.5e-12)
-
-
-@pytest.mark.parametrize("response", [
-    np.zeros(20),                      # nothing moved the decision
-    -np.ones(20),                      # wrong sign
-    np.ones(20),                       # lobe not covered
-    np.r_[np.zeros(10), np.nan, np.zeros(9)],
-])
-def test_centroid_refuses_bad_sensitivity(response):
-    with pytest.raises(CharacterisationError):
-        smp.impulse_centroid(np.arange(20) * 10e-12, response)
-
-
-def test_centroid_needs_matching_lengths():
-    with pytest.raises(CharacterisationError):
-        smp.impulse_centroid(np.arange(10), np.arange(9))
-
-
 # threshold
 
 def test_bisection_finds_each_threshold_in_both_directions():
@@ -285,8 +251,11 @@ def test_idle_check_passes_a_flat_bias_and_fails_a_drift():
 
 # interpolator
 
-def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, ratio=0.0, delay=3):
-    """Square clocks whose edges sit at phase_of(code) after the I clock, each new code approached by a fraction ratio of the rest a period."""
+def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, ratio=0.0, delay=3, odd_of=None):
+    """Square clocks whose edges sit at phase_of(code) (ph1's at odd_of(code)) after the I clock source's
+    mid-rail time, each new code approached by a fraction ratio of the rest a period."""
+    if odd_of is None:
+        odd_of = lambda code: (phase_of(code) + PERIOD / 8) % PERIOD
     count = len(schedule) + 1
     times = np.arange(0, pi.PI_CLOCK_START + count * PERIOD, step)
     clock_edges = pi.PI_CLOCK_START + pi.CLOCK_EDGE / 2 + np.arange(count) * PERIOD
@@ -299,12 +268,13 @@ def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, ratio=0.0, de
         return wave
 
     table["v(ckip)"] = square(clock_edges)
-    for name, offset in pi.PI_OUTPUTS.items():
+    for name, (kind, offset) in pi.PI_OUTPUTS.items():
+        of = odd_of if kind == "odd" else phase_of
         edges, error, previous = [], 0.0, None
         # the pins change a quarter period after the I clock and reach the outputs delay periods later
         for index, edge in enumerate(clock_edges):
             code = schedule[min(max(index - delay, 0), len(schedule) - 1)]
-            phase = phase_of((code + offset) % 64)
+            phase = of((code + offset) % 64)
             if previous is not None and code != previous[0]:
                 error = ratio * pi.circular(previous[1] - phase)
             elif previous is not None:
@@ -315,14 +285,69 @@ def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, ratio=0.0, de
     return table
 
 
-def test_pi_reduction_gives_phase_per_code():
+def even_phase(code):
+    return (100e-12 + code * PERIOD / 64 + 3e-12 * np.sin(code)) % PERIOD
+
+
+def test_pi_reduction_reads_every_output_at_each_hold():
     schedule = pi.pi_schedule()
-    phase_of = lambda code: (100e-12 + code * PERIOD / 64 + 3e-12 * np.sin(code)) % PERIOD
-    phases, sources = pi.reduce_pi(synthetic_pi_table(schedule, phase_of), schedule, 1.2)
-    assert len(phases) == 4 * len(pi.PI_CODES)
-    for code, phase in phases.items():
-        assert pi.circular(phase - phase_of(code)) == pytest.approx(0, abs=1.5e-12)
-    assert sources[16 + pi.PI_CODES[1]] == "ph2"
+    odd_of = lambda code: (even_phase(code) + PERIOD / 8 - 30e-12) % PERIOD
+    readings = pi.reduce_pi(synthetic_pi_table(schedule, even_phase, odd_of=odd_of), schedule, 1.2)
+    assert sorted(readings) == sorted(pi.PI_CODES)
+    for code, outputs in readings.items():
+        assert sorted(outputs) == [f"ph{index}" for index in range(8)]
+        assert pi.circular(outputs["ph2"] - even_phase(code + 16)) == pytest.approx(0, abs=1.5e-12)
+        assert pi.circular(outputs["ph3"] - odd_of(code + 16)) == pytest.approx(0, abs=1.5e-12)
+
+
+def test_labelled_phases_split_even_and_odd_outputs():
+    schedule = pi.pi_schedule()
+    odd_of = lambda code: (even_phase(code) + PERIOD / 8 + 20e-12) % PERIOD
+    readings = pi.reduce_pi(synthetic_pi_table(schedule, even_phase, odd_of=odd_of), schedule, 1.2)
+    even, sources = pi.labelled(readings, "even")
+    odd, odd_sources = pi.labelled(readings, "odd")
+    assert sorted(even) == sorted(odd) == [0, 8, 16, 24, 32, 40, 48, 56]
+    assert sources[24] == "ph2" and odd_sources[24] == "ph3" and sources[0] == "ph0"
+    for code in even:
+        assert pi.circular(even[code] - even_phase(code)) == pytest.approx(0, abs=1.5e-12)
+        assert pi.circular(odd[code] - odd_of(code)) == pytest.approx(0, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("late_ps, late_output", [(25.0, "ph3"), (-25.0, "ph3"), (12.0, "ph4"), (-12.0, "ph6")])
+def test_phase_spacing_finds_the_worst_output(late_ps, late_output):
+    outputs = {f"ph{index}": (300e-12 + index * PERIOD / 8) % PERIOD for index in range(8)}
+    outputs[late_output] += late_ps * 1e-12
+    spacing = pi.phase_spacing({5: outputs, 13: {name: value + 1e-12 for name, value in outputs.items()}})
+    # a moved even phase also moves the even phases' mean by a quarter of it
+    expected = abs(late_ps) * (0.75 if int(late_output[2:]) % 2 == 0 else 1.0)
+    assert spacing[5] * 1e12 == pytest.approx(expected, abs=0.01)
+    assert spacing[13] == pytest.approx(spacing[5], abs=1e-15)
+
+
+def test_phase_spacing_needs_all_eight_outputs():
+    outputs = {f"ph{index}": index * PERIOD / 8 for index in range(7)}
+    with pytest.raises(CharacterisationError):
+        pi.phase_spacing({0: outputs})
+
+
+def test_pi_result_carries_both_tables_and_a_later_hold_wins():
+    schedule = pi.pi_schedule()
+    readings = pi.reduce_pi(synthetic_pi_table(schedule, even_phase), schedule, 1.2)
+    drift = {name: 0.0 for name in pi.PI_OUTPUTS}
+    result = pi.pi_result(readings, drift, "tt")
+    assert len(result["phase_ps"]) == len(result["odd_phase_ps"]) == 64
+    lead = (np.array(result["odd_phase_ps"]) - np.array(result["phase_ps"])) % 1250
+    assert lead == pytest.approx(156.25, abs=1.5)
+    assert result["odd_lead_error_ps"] == pytest.approx(0.0, abs=1.5)
+
+    moved = {name: (phase + 7e-12) % PERIOD for name, phase in readings[8].items()}
+    readings[60] = {name: (even_phase(60 + pi.PI_OUTPUTS[name][1]) + (PERIOD / 8 if pi.PI_OUTPUTS[name][0] == "odd" else 0)
+                           + 9e-12) % PERIOD for name in pi.PI_OUTPUTS}
+    readings[8] = moved
+    result = pi.pi_result(readings, drift, "tt")
+    assert result["phase_ps"][60] == pytest.approx((even_phase(60) + 9e-12) * 1e12 % 1250, abs=0.01)
+    assert result["phase_ps"][8] == pytest.approx(moved["ph0"] * 1e12, abs=0.01)
+    assert sorted(result["holds"]) == ["0", "60", "8"]
 
 
 def test_pi_reduction_fails_a_code_that_has_not_settled():
@@ -337,6 +362,14 @@ def test_pi_reduction_fails_a_code_that_arrives_early():
     table = synthetic_pi_table(schedule, lambda code: (100e-12 + code * PERIOD / 64) % PERIOD, delay=1)
     with pytest.raises(CharacterisationError):
         pi.reduce_pi(table, schedule, 1.2)
+
+
+def test_single_hold_reads_its_code_from_a_settled_start():
+    schedule = pi.pi_schedule(codes=(37,))
+    assert schedule == [37] * pi.PI_SINGLE_HOLD_PERIODS
+    readings = pi.reduce_pi(synthetic_pi_table(schedule, even_phase, delay=0), schedule, 1.2)
+    assert list(readings) == [37]
+    assert pi.circular(readings[37]["ph6"] - even_phase((37 + 48) % 64)) == pytest.approx(0, abs=1.5e-12)
 
 
 def test_register_conditions_hold_every_flop_at_its_code():
@@ -384,7 +417,9 @@ def minimal(tmp_path):
         "corner": "tt", "frequency_hz": [1e8, 2e8],
         "afe_transfer": {str(code): [[1.0, 0.0], [0.5, -0.5]] for code in range(8)},
         "afe_large_signal": {}, "sampler": {"trim_mv": list(np.linspace(-147, 147, 127))},
-        "pi": {key: list(range(64)) for key in ("code", "phase_ps")} | {"measured_code": [0], "measured_phase_ps": [0.0], "inl_ps": [0.0]},
+        "pi": {key: list(range(64)) for key in ("code", "phase_ps", "odd_phase_ps")}
+        | {key: [0.0] for key in ("measured_code", "measured_phase_ps", "inl_ps", "odd_measured_code",
+                                  "odd_measured_phase_ps", "odd_inl_ps")},
     }
     path = tmp_path / "c.json"
     ch.save(result, path)

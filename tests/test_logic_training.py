@@ -25,7 +25,9 @@ def plain(value):
 def characterisation_path(tmp_path_factory):
     characterisation = synthetic_characterisation()
     table = characterisation["pi"]
-    table.update(measured_code=table["code"], measured_phase_ps=table["phase_ps"], inl_ps=0 * table["phase_ps"])
+    table.update(measured_code=table["code"], measured_phase_ps=table["phase_ps"], inl_ps=0 * table["phase_ps"],
+                 odd_measured_code=table["code"], odd_measured_phase_ps=table["odd_phase_ps"],
+                 odd_inl_ps=0 * table["phase_ps"])
     path = tmp_path_factory.mktemp("characterisation") / "characterisation.json"
     path.write_text(json.dumps(plain(characterisation)))
     return path
@@ -127,3 +129,21 @@ def test_over_equalised_start_code_is_not_read_as_misaligned(tmp_path, seed):
     result = training.train(FAST, tmp_path, channel="short", seed=seed, max_us=100, after_lock_cycles=100)
     assert not result["align_fail"] and result["cal_fail"] == 0
     assert result["locked"] and result["train_us"] < 100 and result["errors"] == 0
+
+
+# Held code
+
+@pytest.mark.parametrize("codes, held, mean, spread", [
+    ([59, 60, 60, 61] * 16, 60, 60.0, 2),
+    ([40] * 48 + [41] * 16, 40, 40.25, 1),
+    ([41] * 48 + [40] * 16, 41, 40.75, 1),
+    ([63, 0, 0, 1] * 16, 0, 0.0, 2),
+    ([62, 63] * 32, 62, 62.5, 1),
+])
+def test_held_code_is_the_mean_of_the_last_window(codes, held, mean, spread):
+    assert training.held_code([7] * 100 + codes) == (held, pytest.approx(mean), spread)
+
+
+def test_held_code_needs_a_whole_window():
+    with pytest.raises(training.TrainingError):
+        training.held_code([30] * 63)

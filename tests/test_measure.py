@@ -187,6 +187,110 @@ def test_interleave_refuses_a_missing_edge():
     with pytest.raises(MeasurementError):
         measure.interleave(np.array([0.0, 1.0, 2.0]), np.array([0, 1, 0]), np.array([1.5, 1.7]), np.array([1, 1]))
 
+# sampling phase
+
+def phase_instants(offsets, model, count=40):
+    """Instants of one clock a whole number of UIs after the origin plus the model's instant and the offsets."""
+    return 3e-9 + model + np.arange(count) * 4 * UI + np.resize(offsets, count)
+
+
+@pytest.mark.parametrize("offset", [23e-12, -23e-12, 150e-12, -150e-12])
+def test_phase_error_keeps_its_sign_near_half_a_ui(offset):
+    instants = [phase_instants(offset, 100e-12) for _ in range(4)]
+    mean, spread = measure.phase_error(instants, 3e-9, 100e-12, UI, UI / 4)
+    assert mean == pytest.approx(offset, abs=1e-15)
+    assert spread == pytest.approx(0, abs=1e-15)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_phase_error_straddling_half_a_ui_is_a_circular_mean(sign):
+    # 150 and 160 ps fold to 150 and -152.5 ps, whose plain mean is near zero
+    instants = [phase_instants(sign * np.array([150e-12, 160e-12]), 0.0) for _ in range(4)]
+    mean, _ = measure.phase_error(instants, 3e-9, 0.0, UI, UI / 4)
+    assert mean == pytest.approx(sign * 155e-12, abs=1e-15)
+
+
+def test_phase_error_across_the_ui_boundary():
+    lane = [phase_instants(0.0, 305e-12) for _ in range(4)]
+    assert measure.phase_error(lane, 3e-9, 8e-12, UI, UI / 4)[0] == pytest.approx(-15.5e-12, abs=1e-15)
+    lane = [phase_instants(0.0, 8e-12) for _ in range(4)]
+    assert measure.phase_error(lane, 3e-9, 305e-12, UI, UI / 4)[0] == pytest.approx(15.5e-12, abs=1e-15)
+    assert measure.phase_error(lane, 3e-9, 305e-12 - 3 * UI, UI, UI / 4)[0] == pytest.approx(15.5e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("skews", [(0, 12e-12, -4e-12, 6e-12), (6e-12, -4e-12, 12e-12, 0)])
+def test_phase_error_spread_of_unequal_phases(skews):
+    instants = [phase_instants(skew, 50e-12) for skew in skews]
+    mean, spread = measure.phase_error(instants, 3e-9, 50e-12, UI, UI / 4)
+    # the circular mean of unequal offsets lies within a few femtoseconds of their plain mean
+    assert mean == pytest.approx(3.5e-12, abs=1e-14)
+    assert spread == pytest.approx(16e-12, abs=1e-15)
+
+
+def test_phase_error_refuses_scattered_or_missing_instants():
+    scattered = [phase_instants(np.array([0.0, 0.3 * UI]), 0.0) for _ in range(4)]
+    with pytest.raises(MeasurementError):
+        measure.phase_error(scattered, 3e-9, 0.0, UI, UI / 4)
+    spread_out = [phase_instants(np.linspace(0, UI, 7), 0.0) for _ in range(4)]
+    with pytest.raises(MeasurementError):
+        measure.phase_error(spread_out, 3e-9, 0.0, UI, UI / 4)
+    with pytest.raises(MeasurementError):
+        measure.phase_error([], 3e-9, 0.0, UI, UI / 4)
+    with pytest.raises(MeasurementError):
+        measure.phase_error([phase_instants(0.0, 0.0), np.array([])], 3e-9, 0.0, UI, UI / 4)
+
+
+# edge balance
+
+FIRST_PEAK = 1e-9
+
+
+def smooth_wave(bits, time):
+    """Raised-cosine bits peaking at FIRST_PEAK + n * UI; a transition crosses zero halfway between two peaks."""
+    levels = 0.1 * (2.0 * np.asarray(bits, dtype=float) - 1.0)
+    position = np.clip((time - FIRST_PEAK) / UI, 0, len(bits) - 1 - 1e-9)
+    index = np.floor(position).astype(int)
+    weight = 0.5 * (1 - np.cos(np.pi * (position - index)))
+    return levels[index] * (1 - weight) + levels[index + 1] * weight
+
+
+def symmetric(bits, r):
+    return bits[r - 1] == bits[r] != bits[r + 1] == bits[r + 2]
+
+
+def balance_case(bits, sign, wave_sign=1):
+    """Edge instants a known time after each midpoint: 5, 12 or 40 ps on symmetric transitions, 100 ps elsewhere."""
+    time = np.arange(0, FIRST_PEAK + (len(bits) + 1) * UI, 1e-12)
+    peaks = FIRST_PEAK + np.arange(len(bits)) * UI
+    offsets = np.full(len(bits) - 1, 100e-12)
+    chosen = [r for r in range(1, len(bits) - 3) if symmetric(bits, r)]
+    offsets[chosen] = np.resize([5e-12, 12e-12, 40e-12], len(chosen))
+    edges = peaks[:-1] + UI / 2 + sign * offsets
+    # four data phases, concatenated as the lane's samplers give them
+    order = np.concatenate([np.arange(k, len(bits), 4) for k in range(4)])
+    result = measure.edge_balance(time, wave_sign * smooth_wave(bits, time), peaks[order], bits[order], edges[::-1])
+    return result, len(chosen)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edge_balance_is_the_median_over_symmetric_transitions(sign):
+    bits = prbs7(160)
+    (balance, count), expected = balance_case(bits, sign)
+    assert balance == pytest.approx(sign * 12e-12, abs=1e-16)
+    assert count == expected
+    assert count > 10
+
+
+def test_edge_balance_refuses_bad_inputs():
+    with pytest.raises(MeasurementError):
+        balance_case(np.tile(np.array([0, 1], dtype=np.uint8), 40), 1)
+    with pytest.raises(MeasurementError):
+        balance_case(prbs7(160), 1, wave_sign=-1)
+    with pytest.raises(MeasurementError):
+        balance_case(prbs7(160), 1, wave_sign=0)
+    with pytest.raises(MeasurementError):
+        measure.edge_balance(np.arange(10) * 1e-12, np.zeros(10), np.array([]), np.array([]), np.array([]))
+
 
 # power
 

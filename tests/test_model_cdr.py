@@ -88,7 +88,8 @@ def test_jitter_tolerance_falls_to_the_high_frequency_margin():
 def test_jtol_hf_reports_what_it_assumes():
     result = cdr.jtol_hf_uipp(synthetic_characterisation(), "long", 7, noise_mv_rms=3.0, random_jitter_ps_rms=1.5)
     assert result.noise_mv_rms == 3.0 and result.random_jitter_ps_rms == 1.5
-    expected = result.width_ui - (2 * (result.static_error_ps + result.lock_error_ps) + result.dither_ps) * 1e-12 / UNIT_INTERVAL
+    error = result.static_error_ps + result.lock_error_ps + result.dead_zone_ps
+    expected = result.width_ui - (2 * error + result.dither_ps) * 1e-12 / UNIT_INTERVAL
     assert result.jtol_hf_uipp == pytest.approx(expected)
     assert result.dither_ps == pytest.approx(1250 / 64)
 
@@ -98,3 +99,72 @@ def test_more_noise_lowers_jtol():
     quiet = cdr.jtol_hf_uipp(characterisation, "long", 6, noise_mv_rms=1.0)
     noisy = cdr.jtol_hf_uipp(characterisation, "long", 6, noise_mv_rms=20.0)
     assert noisy.jtol_hf_uipp < quiet.jtol_hf_uipp
+
+
+# Dead zone
+
+GAP = 17.7e-12
+
+
+def detector_of(crossings):
+    crossings = np.asarray(crossings, dtype=float)
+    return cdr.PhaseDetector(crossings, np.full(crossings.size, 2.0 / UNIT_INTERVAL), 32 * 16 / 127)
+
+
+def clusters(first, second, gap=GAP, spread=0.0):
+    """Two clusters whose inner edges lie gap apart around 0, each spread outwards."""
+    early = -gap / 2 - np.linspace(0, spread, first)
+    late = gap / 2 + np.linspace(0, spread, second)
+    return np.concatenate([late, early])  # not sorted
+
+
+def triangle_eye():
+    return pda.eye(cursor_pulse([0.0, 1.0, 0.0, 0.0], 1))
+
+
+def test_one_cluster_has_no_dead_zone():
+    assert detector_of(np.zeros(16)).dead_zone == 0
+    assert detector_of(np.zeros(17)).dead_zone == 0
+    assert detector_of(clusters(8, 8, gap=0.0, spread=2e-12)).dead_zone < 0.3e-12
+
+
+@pytest.mark.parametrize("first, second", [(8, 8), (9, 8), (8, 9)])
+def test_dead_zone_is_the_gap_at_the_lock_point(first, second):
+    """Equal clusters hold the median in the gap; one crossing more on either side puts the
+    median on that cluster's inner edge, beside the gap, with one vote of imbalance across it."""
+    detector = detector_of(clusters(first, second, spread=2e-12))
+    assert detector.dead_zone == pytest.approx(GAP, abs=1e-16)
+    expected_lock = {(8, 8): 0.0, (9, 8): -GAP / 2, (8, 9): GAP / 2}[(first, second)]
+    assert detector.lock_offset == pytest.approx(expected_lock, abs=1e-16)
+
+
+@pytest.mark.parametrize("first, second", [(10, 6), (6, 10)])
+def test_a_larger_cluster_holds_the_lock_point(first, second):
+    """Two crossings more on one side leave two votes of imbalance across the gap, which pull
+    the loop back into the larger cluster: the dead zone is that cluster's own spacing."""
+    detector = detector_of(clusters(first, second, spread=2e-12))
+    assert detector.dead_zone < 0.5e-12
+
+
+@pytest.mark.parametrize("first, second", [(8, 8), (9, 8), (8, 9)])
+def test_dead_zone_lowers_jtol_by_twice_the_gap(first, second):
+    """The gap enters the static error e, so A = W - 2e - d falls by 2 gap against one cluster
+    at the same lock point."""
+    split = detector_of(clusters(first, second))
+    single = detector_of(np.full(first + second, split.lock_offset))
+    assert single.dead_zone == 0 and split.dead_zone == pytest.approx(GAP, abs=1e-16)
+    eye = triangle_eye()
+    with_gap = cdr.tolerance_of(eye, split)
+    without = cdr.tolerance_of(eye, single)
+    assert with_gap.lock_error_ps == pytest.approx(without.lock_error_ps)
+    assert with_gap.dead_zone_ps == pytest.approx(GAP * 1e12)
+    assert without.jtol_hf_uipp - with_gap.jtol_hf_uipp == pytest.approx(2 * GAP / UNIT_INTERVAL, rel=1e-9)
+
+
+def test_dead_zone_of_a_pulse_with_two_clusters():
+    """A post-cursor two UI on makes two kinds of symmetric transition in PRBS7, whose
+    crossings form two clusters; the jtol result carries their gap."""
+    detector = cdr.phase_detector(triangle(post=0.2), 3 * UNIT_INTERVAL)
+    ordered = np.sort(detector.crossings)
+    assert detector.dead_zone == pytest.approx(np.max(np.diff(ordered)), rel=1e-9)
+    assert detector.dead_zone > 10e-12

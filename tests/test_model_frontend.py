@@ -6,6 +6,7 @@ import pytest
 from gustrel import measure, prbs, pulse
 from gustrel.frontend import FrontEnd, PhaseTable
 from gustrel.pulse import UNIT_INTERVAL, CharacterisationError, PulseResponse
+from gustrel.timebase import CLOCK_ORIGIN
 from test_model_pulse import synthetic_characterisation
 
 STEP = 1250e-12 / 64
@@ -13,10 +14,12 @@ ZERO_TRIMS = np.zeros(8, dtype=int)
 
 
 def ideal_characterisation(trim_step_mv=2.33):
-    """Interpolator code 0 plus the aperture puts data samples mid-bit."""
+    """Interpolator code 0 plus the aperture puts data samples mid-bit, edge samples half a UI later."""
     characterisation = synthetic_characterisation()
     codes = np.arange(0, 64, 8)
-    characterisation["pi"] = {"code": codes, "phase_ps": (56.25 + 19.53125 * codes) % 1250}
+    origin_ps = CLOCK_ORIGIN * 1e12
+    characterisation["pi"] = {"code": codes, "phase_ps": (56.25 - origin_ps + 19.53125 * codes) % 1250,
+                              "odd_phase_ps": (212.5 - origin_ps + 19.53125 * codes) % 1250}
     characterisation["sampler"]["trim_mv"] = None
     characterisation["sampler"]["trim_step_mv"] = trim_step_mv
     return characterisation
@@ -162,6 +165,25 @@ def test_synthetic_long_channel_is_error_free_at_high_boost():
     assert min(shift) == 0
 
 
+@pytest.mark.parametrize("late_ps", [30.0, -30.0])
+def test_samples_sit_on_the_lane_clock_origin_and_the_odd_phases(monkeypatch, late_ps):
+    characterisation = ideal_characterisation()
+    characterisation["pi"]["odd_phase_ps"] = (characterisation["pi"]["odd_phase_ps"] + late_ps) % 1250
+    front_end = FrontEnd(characterisation, pulses={0: box_pulse()}, noise_mv_rms=0.0)
+    seen = []
+    monkeypatch.setattr(front_end, "signal", lambda times, eq_code: seen.append(np.array(times)) or np.zeros(len(times)))
+    front_end.half_word(0, 8, ZERO_TRIMS)
+    front_end.half_word(0, 8, ZERO_TRIMS)
+
+    phase = characterisation["pi"]["phase_ps"][1] * 1e-12
+    aperture = characterisation["sampler"]["aperture_ps"] * 1e-12
+    first, second = seen
+    assert first[0] == pytest.approx(CLOCK_ORIGIN + phase + aperture, abs=1e-15)
+    assert second[0] - first[0] == pytest.approx(16 * UNIT_INTERVAL, abs=1e-15)
+    assert np.allclose(np.diff(first[:16]), UNIT_INTERVAL)
+    assert np.allclose(first[16:] - first[:16], UNIT_INTERVAL / 2 + late_ps * 1e-12)
+
+
 # Garbled input
 
 @pytest.mark.parametrize("change", [
@@ -171,6 +193,9 @@ def test_synthetic_long_channel_is_error_free_at_high_boost():
     lambda c: c["pi"].__setitem__("code", c["pi"]["code"] + 40),
     lambda c: c["sampler"].__setitem__("trim_mv", [1.0] * 126),
     lambda c: c["sampler"].pop("aperture_ps"),
+    lambda c: c["pi"].pop("odd_phase_ps"),
+    lambda c: c["pi"].__setitem__("odd_phase_ps", c["pi"]["phase_ps"]),
+    lambda c: c["pi"].__setitem__("odd_phase_ps", (c["pi"]["phase_ps"] + 400.0) % 1250),
 ])
 def test_garbled_characterisation_fails(change):
     characterisation = copy.deepcopy(ideal_characterisation())

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gustrel import pda, prbs
+from gustrel import pda, prbs, pulse
 from gustrel.pulse import UNIT_INTERVAL, PulseResponse
 from test_model_pulse import synthetic_characterisation
 
@@ -75,6 +75,78 @@ def test_inl_not_common_is_half_the_quarter_turn_difference():
 def test_wander_grows_with_shorter_tau():
     response = box_pulse(0.3)
     assert pda.prbs_wander_mv(response, 50e-9) > 2 * pda.prbs_wander_mv(response, 150e-9) > 0
+
+
+# Span and tail
+
+def cursor_at(offset, value, main=1.0, main_index=2):
+    cursors = np.zeros(main_index + offset + 2)
+    cursors[main_index] = main
+    cursors[main_index + offset] = value
+    return cursor_pulse(cursors, main_index)
+
+
+def test_span_is_one_prbs7_period():
+    assert pda.SPAN_UI == prbs.PERIOD == 127
+    inside = cursor_at(pda.SPAN_UI, 0.1)
+    outside = cursor_at(pda.SPAN_UI + 1, 0.1)
+    main_time = 2 * UNIT_INTERVAL
+    assert pda.peak_distortion_height(inside, main_time)[0] == pytest.approx(2 * (1.0 - 0.1))
+    assert pda.peak_distortion_height(outside, main_time)[0] == pytest.approx(2.0)
+
+
+def test_tail_beyond_the_span_goes_through_the_pattern():
+    """A lone cursor x at k > span adds x a(n - k) to bit n's sample: peak to peak 2x."""
+    offset, value = 200, 0.01
+    response = cursor_at(offset, value)
+    tail = pda.tail_levels(response)
+    symbols = pulse.symbols(prbs.prbs7(prbs.PERIOD))
+    assert np.allclose(tail, value * symbols[(np.arange(prbs.PERIOD) - offset) % prbs.PERIOD])
+    assert pda.tail_levels(cursor_at(pda.SPAN_UI, value)) == pytest.approx(np.zeros(prbs.PERIOD))
+
+
+def test_wander_term_adds_tail_and_coupling_bit_by_bit():
+    response = cursor_at(200, 0.01, main=0.3)
+    tau = 100e-9
+    total = pda.prbs_wander(response, tau)
+    assert np.allclose(total, pda.tail_levels(response) - pda.coupling_shift(response, tau))
+    assert pda.prbs_wander_mv(response, tau) == pytest.approx(np.ptp(total) * 1e3)
+    # bit by bit, not the two peak-to-peak figures added
+    assert pda.prbs_wander_mv(response, tau) < (np.ptp(pda.tail_levels(response))
+                                                + np.ptp(pda.coupling_shift(response, tau))) * 1e3
+
+
+def test_coupling_shift_is_aligned_by_the_peak_lag():
+    """The sample of bit n sees the shift after the latest bit started less the peak's lag."""
+    late = cursor_pulse([0.0, 0.0, 0.0, 0.3, 0.0], 3)   # peak at 3 UI: floor and round agree
+    shift = pda.coupling_shift(late, 100e-9)
+    levels = np.tile(pulse.symbols(prbs.prbs7(prbs.PERIOD)), 200)
+    plain = pulse.wander(levels, 100e-9, late.dc_level)[-prbs.PERIOD:]
+    assert np.allclose(shift, plain, atol=1e-6)
+    early = PulseResponse(late.time_step, np.roll(late.voltage, -20), None, 0)  # peak just before 3 UI
+    assert int(round(early.peak_time / UNIT_INTERVAL)) == 3 and early.peak_time < 3 * UNIT_INTERVAL
+    plain = pulse.wander(levels, 100e-9, early.dc_level)[-prbs.PERIOD:]
+    assert np.allclose(pda.coupling_shift(early, 100e-9), np.roll(plain, 1), atol=1e-6)
+
+
+@pytest.mark.parametrize("eq_code", [2, 5])
+def test_eye_does_not_move_with_the_window(eq_code):
+    """The eye of a response cut at 256 UI and of the whole 4096 UI differ by less than 2 mV.
+
+    Both come from the 4096-UI grid: a 256-UI grid wraps the long channel's tail round
+    into the span (about 26 mV of eye at code 2), which is the grid's error, not the
+    span's. The old sum over the whole window moves by tens of mV between the two.
+    """
+    characterisation = synthetic_characterisation()
+    eyes, whole = [], []
+    for window in (256, pda.GRID_UI):
+        response = pulse.pulse_response(characterisation, "long", eq_code, window_ui=window, grid_ui=pda.GRID_UI)
+        voltage, timing = pda.budgets(characterisation, response)
+        eyes.append(pda.eye(response, voltage, timing))
+        whole.append(pda.peak_distortion_height(response, eyes[-1].sampling_time, span_ui=10 ** 6)[0] * 1e3)
+    assert abs(eyes[0].height_mv - eyes[1].height_mv) < 2
+    assert abs(eyes[0].eye_1e12_mv - eyes[1].eye_1e12_mv) < 2
+    assert abs(whole[0] - whole[1]) > 10
 
 
 def test_synthetic_eyes_rise_with_boost_on_the_long_channel():

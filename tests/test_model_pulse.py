@@ -41,7 +41,8 @@ def synthetic_characterisation(afe=None, pi_codes=range(0, 64, 4), tau=150e-9):
         "sampler": {"aperture_ps": 100.0, "aperture_width_ps": 20.0, "sensitivity_mv": 5.0,
                     "trim_step_mv": 2.33, "trim_mv": (2.33 * np.arange(-63, 64)).tolist(),
                     "offset_mv": 0.0, "clk_to_q_ps": 418.0},
-        "pi": {"code": codes, "phase_ps": (100.0 + 19.53125 * codes) % 1250.0},
+        "pi": {"code": codes, "phase_ps": (100.0 + 19.53125 * codes) % 1250.0,
+               "odd_phase_ps": (256.25 + 19.53125 * codes) % 1250.0},
     }
 
 
@@ -134,6 +135,7 @@ def garbled(change):
     lambda c: c["afe_transfer"].__setitem__("3", [[float("nan"), 0.0]] * SWEEP_POINTS),
     lambda c: c.__setitem__("frequency_hz", c["frequency_hz"][::-1]),
     lambda c: c.__setitem__("afe_coupling_tau_s", -1.0),
+    lambda c: c.pop("afe_coupling_tau_s"),
     lambda c: c["afe_large_signal"].pop("compression"),
     lambda c: c["afe_large_signal"]["compression"]["tanh_level_mv"].pop("7"),
     lambda c: c["afe_large_signal"]["compression"]["tanh_level_mv"].__setitem__("0", "wide"),
@@ -148,3 +150,27 @@ def test_garbled_characterisation_fails(change):
 def test_code_outside_range_fails():
     with pytest.raises(CharacterisationError):
         pulse.pulse_response(synthetic_characterisation(), "long", 8)
+
+
+# Coupling time constant and grid
+
+def test_coupling_tau_has_no_default():
+    """A characterisation made by the characteriser measures tau; one without it fails."""
+    characterisation = synthetic_characterisation(tau=220e-9)
+    assert pulse.coupling_tau(characterisation) == 220e-9
+    made = dict(characterisation, generator="gustrel/characterise.py")
+    made.pop("afe_coupling_tau_s")
+    with pytest.raises(CharacterisationError, match="afe_coupling_tau_s"):
+        pulse.coupling_tau(made)
+    with pytest.raises(CharacterisationError):
+        pulse.pulse_response(made, "long", 3, coupling=True)
+
+
+def test_window_is_the_start_of_the_grid():
+    characterisation = synthetic_characterisation()
+    whole = pulse.pulse_response(characterisation, "long", 5, window_ui=1024, samples_per_ui=32)
+    cut = pulse.pulse_response(characterisation, "long", 5, window_ui=256, grid_ui=1024, samples_per_ui=32)
+    assert cut.duration == pytest.approx(256 * UNIT_INTERVAL)
+    assert np.array_equal(cut.voltage, whole.voltage[:cut.voltage.size])
+    with pytest.raises(ValueError):
+        pulse.pulse_response(characterisation, "long", 5, window_ui=256, grid_ui=128)

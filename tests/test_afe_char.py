@@ -1,0 +1,68 @@
+import numpy as np
+import pytest
+
+from gustrel import afe_char
+from gustrel.char_common import CharacterisationError
+
+# the sweep of afe_char.coupling_sweep: 100 kHz to 50 MHz, five points a decade
+SWEEP = np.logspace(5, np.log10(5e7), 14)
+
+
+def highpass(tau, frequency=SWEEP, gain=0.566, delay=60e-12):
+    return afe_char.highpass_model(frequency, gain, 1 / (2 * np.pi * tau), delay)
+
+
+@pytest.mark.parametrize("tau", [150e-9, 263e-9, 400e-9])
+def test_one_pole_gives_back_its_tau(tau):
+    fit = afe_char.fit_coupling(SWEEP, highpass(tau))
+    assert fit["tau_s"] == pytest.approx(tau, rel=0.01)
+    assert fit["mid_gain"] == pytest.approx(0.566, rel=0.01)
+    assert fit["fit_error"] < 1e-3
+    assert len(fit["frequency_hz"]) == len(fit["transfer"]) == SWEEP.size
+
+
+def test_inverting_stages_and_small_ripple_still_fit():
+    """The sign of the mid-band gain is free, and 0.3% of ripple stays within the tolerance."""
+    ripple = 1 + 0.003 * np.sin(np.arange(SWEEP.size))
+    fit = afe_char.fit_coupling(SWEEP, -highpass(200e-9) * ripple)
+    assert fit["tau_s"] == pytest.approx(200e-9, rel=0.01) and fit["mid_gain"] < 0
+
+
+@pytest.mark.parametrize("second", [1.0, 1 / 3, 1 / 100])
+def test_two_poles_do_not_fit(second):
+    """A second coupling pole at the first's frequency, a third of it, or a hundredth of it."""
+    tau = 200e-9
+    two = highpass(tau) * afe_char.highpass_model(SWEEP, 1.0, second / (2 * np.pi * tau), 0.0)
+    with pytest.raises(CharacterisationError, match="does not fit"):
+        afe_char.fit_coupling(SWEEP, two)
+
+
+def test_garbage_does_not_fit():
+    generator = np.random.default_rng(3)
+    noise = generator.normal(size=SWEEP.size) + 1j * generator.normal(size=SWEEP.size)
+    with pytest.raises(CharacterisationError):
+        afe_char.fit_coupling(SWEEP, noise)
+
+
+def test_too_few_points_fail():
+    few = SWEEP[::3][:afe_char.COUPLING_MIN_POINTS - 1]
+    with pytest.raises(CharacterisationError, match="points"):
+        afe_char.fit_coupling(few, highpass(200e-9, few))
+
+
+def test_pole_outside_the_sweep_fails():
+    """A pole below the first point leaves only the band above it: tau is not measured."""
+    with pytest.raises(CharacterisationError, match="end of a sweep"):
+        afe_char.fit_coupling(SWEEP, highpass(5e-6))
+
+
+@pytest.mark.parametrize("change", [
+    lambda f, h: (f[::-1], h),
+    lambda f, h: (f, h[:-1]),
+    lambda f, h: (f, np.where(np.arange(h.size) == 4, np.nan, h)),
+    lambda f, h: (f - f[0], h),
+])
+def test_garbled_sweep_fails(change):
+    frequency, transfer = change(SWEEP.copy(), highpass(200e-9))
+    with pytest.raises(CharacterisationError):
+        afe_char.fit_coupling(frequency, transfer)

@@ -19,7 +19,7 @@ The result is the response to one +1 symbol whose far-end edge starts at time 0,
 
     v(t) = sum over n of a(n) p(t - n UI),  a(n) = +1 for a one, -1 for a zero, 0 on the idle line
 
-With the coupling in, every response sums to zero over its window (DR8). We therefore keep two views. The peak-distortion eye and the CDR use the response with the coupling pole divided out, and the agreement eye uses the response with it put back. The coupling time constant comes from `afe_coupling_tau_s` in the characterisation where it is given, and is otherwise taken as 150 ns, the cell's design value.
+With the coupling in, every response sums to zero over its window (DR8). We therefore keep two views. The peak-distortion eye and the CDR use the response with the coupling pole divided out, and the agreement eye uses the response with it put back. The coupling time constant is `afe_coupling_tau_s`, which the characterisation measures (see Peak distortion and budgets). There is no default: a characterisation without it fails, and the test characterisations pass their own. `pulse_response` builds the response on an FFT grid of `grid_ui` (by default the window) and returns its first `window_ui`. The grid is periodic, so a grid shorter than the response wraps the tail round into the window's start.
 
 ## Front end
 
@@ -48,15 +48,37 @@ With `cal` asserted the signal is zero. The AFE's offset is still seen, because 
 
 The eye height at a sampling time t is
 
-    eye_height = 2 (p(t) - sum over k != 0 of |p(t + k UI)|)
+    eye_height = 2 (p(t) - sum over k != 0, k <= 127 of |p(t + k UI)|)
 
-scanned in 1 ps steps over one UI each side of the peak. The voltage budget at an estimated 1e-12 takes off
+scanned in 1 ps steps over one UI each side of the peak. The sum takes every pre-cursor from the start of the response and the post-cursors over one PRBS7 period (`pda.SPAN_UI`, 127 UI), from the response with the coupling pole divided out on a 4096-UI grid (`pda.GRID_UI`, `pda.dc_response`). The rest of the response goes into the wander term. We stated the span because a sum to the end of the window did not converge (review row T7). On the recorded tt characterisation, long channel, code 2, with the measured tau, the whole-window sum gives -13.2 mV on a 256-UI grid, 9.6 mV on the first 256 UI of a 4096-UI grid and -15.3 mV on all 4096 UI. The sum over the span gives 18.8 mV on both of the last two. A 256-UI grid gives 4.1 mV, because the long channel's tail still holds about 0.03 mV a cursor at 256 UI and the grid wraps it round into the span.
+
+The wander term is the response beyond the span plus the coupling's baseline shift, taken through a settled periodic PRBS7 pattern and added bit by bit. For bit n the tail is the sum over k > 127 of a(n - k) p(peak + k UI), sampled at the pulse peak, since the tail changes far less than its own size over the scanned UI. The shift is the coupling's first-order low pass of the symbols times the settled level, as in the front end. The sample of bit n sees the shift of the latest bit started less the peak's lag in bits, which is how `FrontEnd.wander` aligns it. The budget's wander is the peak-to-peak of tail minus shift over the 127 bits, one figure. At code 2 above the tail alone swings 0.96 mV and the shift 7.15 mV, and together they swing 6.39 mV, because the tail is the low-frequency part that the coupling takes out.
+
+The coupling tau that is divided out is measured. `afe_char.coupling_sweep` runs an AC sweep of the front-end deck (`front_end_lines`, termination, AFE and the eight sampler loads) at code 0 from 100 kHz to 50 MHz, five points a decade. One code serves because the coupling sits ahead of the equalising stages, and code 0 keeps their zeros highest. `afe.sp` has one coupling pole a side: 1 pF of cmim from the pad, and 148 squares of rhigh to the replica's vbias, which the differential signal does not move. `afe_char.fit_coupling` fits H_mid (j f/fc) / (1 + j f/fc) exp(-j 2 pi f t_d), in magnitude and phase together, with t_d the stages' delay, and gives tau = 1 / (2 pi fc). The characterisation fails if any point misses the fit by more than 2% (a second pole 100 times lower misses by 8.7%), if fc does not lie at least a factor 2 above the first point and 10 below the last, or if the sweep has fewer than 8 points. The characterisation stores `afe_coupling_tau_s` and the sweep with its fit (`afe_coupling_sweep`), and the benches print `coupling_tau_ns`.
+
+| Coupling tau, schematic | tau | fc | worst point off the fit | CPU | Run |
+|---|---|---|---|---|---|
+| tt | 262.8 ns | 605.6 kHz | 0.014% | 3.5 s | `build/runs/pda_tau_tt` |
+| slow | 284.3 ns | 559.9 kHz | 0.0065% | 2.8 s | `build/runs/pda_tau_slow` |
+
+Both runs are `signoff sim signoff/lane.toml characterise --schematic` on the committed tree with only this sweep added. The drawn AFE's extracted capacitance at the coupling node is not in them. The 150 ns assumed before was 43% short at tt, and it made the coupling's shift 74% larger (12.46 against 7.15 mV peak to peak at code 2).
+
+On the recorded tt characterisation (`tests/cases/characterisation_tt.json`, long channel) the eye moved as follows. The old figures summed to the end of a 256-UI window and divided out 150 ns; the new ones use the span, the 4096-UI grid and 262.8 ns.
+
+| Code | Old height | Old 1e-12 eye | Old wander | New height | New 1e-12 eye | New wander |
+|---|---|---|---|---|---|---|
+| 2 | -19.5 mV | -86.5 mV | 12.43 mV | 18.8 mV | -42.1 mV | 6.39 mV |
+| 5 | 359.2 mV | 292.2 mV | 12.45 mV | 396.1 mV | 335.1 mV | 6.52 mV |
+
+The eye still follows tau through the measured band, where the coupling's phase is divided out near 25 MHz. At code 2 with tau at 100, 150, 200, 262.8 and 300 ns the height over the span is -9.7, 5.8, 13.5, 18.8 and 19.3 mV. The review found 27.6 and 65.3 mV at 100 and 200 ns when the sum ran over the whole window.
+
+The voltage budget at an estimated 1e-12 takes off
 
 | Item | Value |
 |---|---|
 | Residual offset after centring | 12 mV, counted twice because the worse side of a centred threshold sets the margin |
 | Sensitivity | `sensitivity_mv` of the characterisation (5 mV in the plan) |
-| Wander | peak-to-peak of the wander term over a settled PRBS7 pattern |
+| Wander | peak-to-peak over a settled PRBS7 pattern of the response beyond the span less the coupling's shift, added bit by bit |
 | Noise | 14 sigma (7 each side) of `noise_mv_rms` |
 
 The horizontal opening W is the contiguous range of sampling times around the best one where the eye clears this budget, less 14 sigma of random jitter. The static sampling error e is the interpolator INL that data and edge phases do not share, plus the phase spacing error and the aperture mismatch. We take the INL term as half the largest INL difference between codes a quarter period apart, because an edge phase is the blend of two data phases. The phase spacing error (6 ps, from `dr34_pi_phases` at tt) and the aperture mismatch (3 ps) are used unless the characterisation gives `pi/phase_spacing_ps` or `sampler/aperture_mismatch_ps`.
@@ -69,7 +91,9 @@ The phase detector follows the logic. Votes are taken on symmetric transitions o
 
     sigma_t = sqrt((noise / edge slope)^2 + random jitter^2)
 
-and the loop settles at the median crossing, where early and late votes balance. The bang-bang gain is the slope of the mean vote there, twice the crossing density, so it falls as ISI spreads the crossings. Two clusters of crossings with a gap between them give a dead zone with nearly no gain.
+and the loop settles at the median crossing, where early and late votes balance. The bang-bang gain is the slope of the mean vote there, twice the crossing density, so it falls as ISI spreads the crossings. The settled waveform comes from the whole response folded onto the pattern's period (`cdr.periodic_wave`), so the 4096-UI response costs no more than a short one.
+
+Two clusters of crossings with a gap between them give a dead zone with nearly no gain, where the loop can sit anywhere. `PhaseDetector.dead_zone` measures it. With the N crossings sorted, the gap after the i-th leaves a mean vote of (N - 2i) / N across it, whatever the phase within it. The gaps where that imbalance is at most one vote are the one that holds the median (N even) and the two that border it (N odd, where the median is a crossing). The dead zone is the widest of these, and zero when the crossings coincide. A cluster larger than the other by two or more crossings holds the median inside itself, where the votes pull back, so the gap beside it is not a dead zone. The crossings' Gaussian spread is not taken off.
 
 The loop runs once per 10 ns clk100 cycle. With V the vote sum of a cycle, the code moves by V / 2^kp_shift plus the running sum of V over 2^ki_shift, latency cycles after the edge samples were taken:
 
@@ -77,7 +101,14 @@ The loop runs once per 10 ns clk100 cycle. With V the vote sum of a cycle, the c
 
 with N the votes per cycle, Kbb the gain per second and step 19.53 ps. The jitter transfer is L / (1 + L). The limit cycle is about latency + 1 cycles of movement, so `kp_shift_for_dither` picks the smallest Kp shift that keeps it within one step. Jitter tolerance at frequency f is the high-frequency margin A over |1 / (1 + L)|, held below A plus what one step a cycle can follow.
 
-`cdr.jtol_hf_uipp` gives A = W - 2e - d at an estimated 1e-12 with d one step. The distance between the CDR's lock point and the centre of the open window is added to e, because the loop samples where the votes balance. The result carries the noise and random jitter that it assumed, so a bench can print them beside the figure.
+`cdr.jtol_hf_uipp` gives A = W - 2e - d at an estimated 1e-12 with d one step, on the same 4096-UI response as the eye. The distance between the CDR's lock point and the centre of the open window is added to e, because the loop samples where the votes balance. The dead zone is added to e too, so a gap lowers A by twice its width. We count the whole gap. With the median in the gap's middle that is half a gap more than the loop can reach, and with the median at its edge (N odd) it is exact. The result carries the noise and random jitter that it assumed and the dead zone (`dead_zone_ps`, printed as `jtol_dead_zone_ps`), so a bench can print them beside the figure.
+
+| Long channel, tau measured | Code | Dead zone | Gain at lock | A |
+|---|---|---|---|---|
+| recorded tt characterisation | 5 | 0.27 ps | 50.8 / UI | 0.471 UIpp |
+| recorded tt characterisation | 7 | 6.61 ps | 0.42 / UI | 0.457 UIpp |
+| `build/runs/pda_tau_tt` | 7 | 22.68 ps | 0.00 / UI | 0.018 UIpp |
+| `build/runs/pda_tau_slow` | 7 | 4.00 ps | 5.96 / UI | 0.097 UIpp |
 
 ## Assumptions
 
@@ -85,11 +116,13 @@ with N the votes per cycle, Kbb the gain per second and step 19.53 ps. The jitte
 |---|---|---|
 | Input-referred noise | 2.14 mV rms, Gaussian, independent per sample | 14 sigma is the 30 mV of the voltage budget; ngspice's devices are silent in transient |
 | Random jitter | 1 ps rms at each sampler | the bench clocks are ideal sources behind 50 ohm, so no simulation gives a figure |
-| Coupling tau | characterisation, else 150 ns | the cell's design value |
+| Coupling tau | none: measured by an AC sweep and a one-pole fit, and a characterisation without it fails | the 150 ns design value was 43% short at tt |
+| Response beyond 127 UI | through a settled PRBS7 pattern into the wander term, not as a worst case | the eye is the PRBS7 eye's target, and a worst-case sum over the tail did not converge with the window |
+| Dead zone | its whole width counted in e | the loop can sit anywhere in it, and the linearised gain says nothing there |
 | Far end | settled pattern, no jitter beyond the random term | the lane's own far end idles at 0 V before its bits, which `prbs_eye` follows |
 
 A bit error rate from this model is an estimate from Gaussian tails. It is not a count of errors.
 
 ## Tests
 
-`python3 -m pytest tests/test_model_*.py` runs in about 7 s. The tests build their characterisations inside the test files in the JSON form of the characterisation, from a CTLE-like AFE with one zero and three poles.
+`python3 -m pytest tests/test_model_*.py tests/test_afe_char.py` runs in about 7 s. The tests build their characterisations inside the test files in the JSON form of the characterisation, from a CTLE-like AFE with one zero and three poles. `test_afe_char.py` fits synthetic sweeps: one pole must give its tau back within 1%, and two poles, noise, too few points or a pole outside the sweep must fail.

@@ -179,3 +179,29 @@ tt,slow,fast --samples 20 -j 5` then completed (schematic, 40 ps maximum step):
 
 The INL of the vcas DAC is the bow described above, and it is what keeps the logic
 bench's asymmetric-eye case from centring within one step (doc/notes/logic.md).
+
+## Aperture read from q
+
+The lane's model puts each sampling instant at the clock's mid-rail rising crossing at the sampler's clk pin plus `aperture_ps`, so that figure must be the instant at which q is decided. The impulse bench that gave it before read xp - xm at a fixed delay early in regeneration (182 ps after the edge at tt), drove clk with a 60 ps linear edge behind 50 ohm, and took the centroid of the response. An input after that read still moves q.
+
+`sampler_aperture` now drives the sampler with a 4 ps differential step from -150 to +150 mV, and one from +150 to -150 mV, each on its own sampler in one deck, so both decisions start from the deck's operating point. q is read 20 ps before the next clock edge begins. The step's time at the sampler pins is bisected between -32 and 480 ps after the clock crossing, ten steps to 0.5 ps. The aperture is the mean of the rising and the falling flip, which cancels the offset, and `aperture_skew_ps` is the rising flip less the falling one. We use 150 mV because it is the level of a 300 mV eye, the middle of the eyes that the lane runs show at the sampler input (155 mV in `lane_long` at fast, 594 mV in `lane_short` at tt, both with the extracted AFE).
+
+The clk pin is driven by a PWL source straight at the pin that repeats the edges of ph0 as the lane sees it. `clock_shape` takes them from the last complete period of the waveform, each edge from within 2% of one rail to within 2% of the other. The interpolator's rising edge is much slower than the old linear one, 109 ps from 10% to 90% at tt, 156 ps at slow and 79 ps at fast, against 48 ps.
+
+The figures below are from the schematic. We ran `sampler_aperture` by hand at each corner with signoff's corner headers and cells (`build/runs/aperture_CORNER`), with ph0 from the `lane_long` run at the same corner. The old figure at tt is from `signoff sim signoff/lane.toml characterise --corner tt --schematic` in `build/runs/aperture_tt`, and at slow and fast from the impulse bench run in the same folders.
+
+| Figure (schematic) | tt | fast | slow |
+|---|---|---|---|
+| Old aperture, impulse centroid (ps) | 55.1 | 35.2 | 76.6 |
+| Aperture from q, 150 mV (ps) | 132.4 | 76.9 | 188.9 |
+| Rising / falling flip, 150 mV (ps) | 131.9 / 132.9 | 77.4 / 76.4 | 165.9 / 211.9 |
+| Skew, 150 mV (ps) | -1.0 | 1.0 | -46.0 |
+| Aperture from q, 40 mV (ps) | 127.6 | 74.6 | 185.6 |
+| Skew, 40 mV (ps) | 1.5 | 2.5 | -101.5 |
+| CPU of the bisection (s) | 21 to 30 | 25 | 25 |
+
+The sampler decides 77 ps later than the old figure at tt, 42 ps at fast and 112 ps at slow. Most of this is the read on q. With the old 60 ps linear clock the same bisection gives 126.7 ps at tt (`build/runs/aperture_tt/aperture/linear`), so the interpolator's edge adds only 5.6 ps there. A 150 ps ramp in place of the 4 ps step gives 132.0 ps at tt (`build/runs/aperture_tt/aperture/ramp`), so a transition as slow as the lane's sees the same instant. At 40 mV the flips come 2.3 to 4.8 ps earlier than at 150 mV.
+
+At slow the two flips lie 46 ps apart at 150 mV and 102 ps apart at 40 mV, although the cell has no mismatch. Within about 23 ps of the balance point (50 ps at 40 mV) the StrongARM has not resolved when the clock falls, and q stays at 0, where every latch starts. Both directions lose the same band, so the mean still gives the balance point, but the skew at slow measures that band and not the offset. At tt and fast the band is within the 0.5 ps resolution.
+
+The bisection runs eleven decks, one with both ends of the span for both directions and ten with two samplers, and about 0.75 CPU s of each deck is ngspice reading the kit. It costs 21 to 30 CPU s a corner against 6 to 11 s for the impulse bench, which is gone.
