@@ -42,27 +42,34 @@ class PhaseDetector:
         return float(np.median(self.crossings))
 
     @property
-    def dead_zone(self):
-        """Width in seconds of the empty interval of crossings that holds or borders the lock point.
+    def dead_zone_interval(self):
+        """Start and end, in seconds from the sampling time, of the empty interval of crossings
+        that holds or borders the lock point, where the loop has no gain and can sit anywhere.
 
         With the N crossings sorted, the gap between the i-th and the (i+1)-th leaves i
         crossings on one side and N - i on the other, so the mean vote across it is
-        (N - 2i) / N whatever the phase within it: the loop has no gain there. The gaps
-        where that imbalance is at most one vote are the one that holds the median (N
-        even, i = N/2) and the two that border it (N odd, the median is a crossing); the
-        dead zone is the widest of these, and zero when the crossings coincide. The loop
-        can sit anywhere in it. A cluster larger than the other by two or more crossings
-        holds the median inside itself, where the votes pull back, so the gap beside it
-        is not a dead zone. The crossings' Gaussian spread (timing_spread) is not taken
-        off: a gap of a few sigma still has almost no gain.
+        (N - 2i) / N whatever the phase within it. The gaps where that imbalance is at most
+        one vote are the one that holds the median (N even) and the two that border it (N
+        odd, the median is a crossing), and the widest of these is the dead zone. A cluster
+        larger than the other by two or more crossings holds the median inside itself,
+        where the votes pull back, so the gap beside it is not a dead zone. The crossings'
+        Gaussian spread is not taken off, because a gap of a few sigma still has almost no
+        gain.
         """
         ordered = np.sort(self.crossings)
         count = ordered.size
         if count < 2:
-            return 0.0
+            median = float(np.median(ordered)) if count else 0.0
+            return median, median
         before = np.arange(1, count)  # crossings before each gap
-        near = np.abs(count - 2 * before) <= 1
-        return float(np.max(np.diff(ordered)[near]))
+        near = np.flatnonzero(np.abs(count - 2 * before) <= 1)
+        widest = near[np.argmax(np.diff(ordered)[near])]
+        return float(ordered[widest]), float(ordered[widest + 1])
+
+    @property
+    def dead_zone(self):
+        start, end = self.dead_zone_interval
+        return end - start
 
     def timing_spread(self, noise_mv_rms, random_jitter_ps_rms):
         """Gaussian spread of each crossing from noise over the edge slope and from jitter."""
@@ -214,16 +221,17 @@ class JitterTolerance:
 def tolerance_of(eye_result, detector, noise_mv_rms=NOISE_MV_RMS, random_jitter_ps_rms=RANDOM_JITTER_PS_RMS):
     """A = W - 2e - d of a peak-distortion eye and the phase detector at its sampling time.
 
-    e is the timing budget's static error, plus the distance from the lock point (the
-    median crossing) to the centre of the open window, plus the detector's dead zone,
-    across which the loop may sit anywhere. The whole gap counts: with the median at
-    the gap's middle this bounds the error by half a gap more than the loop can reach,
-    and with the median at its edge (an odd count of crossings) it is exact.
+    e is the timing budget's static error plus the distance from the lock point to the
+    centre of the open window. With a dead zone the loop may sit anywhere across it, so
+    the lock point is the dead zone's middle and half its width is added, and two
+    clusters a gap apart lower A by that gap against one cluster at the same middle.
     """
     timing = eye_result.timing
-    lock_error = abs(eye_result.sampling_time + detector.lock_offset - eye_result.centre_time)
-    dead_zone = detector.dead_zone
-    error = timing.static_error_ps * 1e-12 + lock_error + dead_zone
+    start, end = detector.dead_zone_interval
+    dead_zone = end - start
+    lock_point = (start + end) / 2 if dead_zone > 0 else detector.lock_offset
+    lock_error = abs(eye_result.sampling_time + lock_point - eye_result.centre_time)
+    error = timing.static_error_ps * 1e-12 + lock_error + dead_zone / 2
     value = eye_result.width_ui - (2 * error + timing.dither_ps * 1e-12) / UNIT_INTERVAL
     return JitterTolerance(
         jtol_hf_uipp=float(value),

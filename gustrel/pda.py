@@ -167,6 +167,8 @@ def interpolator_inl_not_common_ps(characterisation):
 def budgets(characterisation, response_dc, noise_mv_rms=NOISE_MV_RMS, random_jitter_ps_rms=1.0):
     sampler = characterisation.get("sampler", {})
     pi_table = characterisation.get("pi", {})
+    if "phase_spacing_ps" not in pi_table:
+        raise pulse.CharacterisationError("the interpolator entry has no phase_spacing_ps from its settled holds")
     voltage = VoltageBudget(
         sensitivity_mv=float(sampler.get("sensitivity_mv", VoltageBudget.sensitivity_mv)),
         wander_mv=prbs_wander_mv(response_dc, pulse.coupling_tau(characterisation)),
@@ -174,7 +176,7 @@ def budgets(characterisation, response_dc, noise_mv_rms=NOISE_MV_RMS, random_jit
     )
     timing = TimingBudget(
         inl_not_common_ps=interpolator_inl_not_common_ps(characterisation),
-        phase_spacing_ps=float(pi_table.get("phase_spacing_ps", TimingBudget.phase_spacing_ps)),
+        phase_spacing_ps=float(pi_table["phase_spacing_ps"]),
         aperture_mismatch_ps=float(sampler.get("aperture_mismatch_ps", TimingBudget.aperture_mismatch_ps)),
         random_jitter_ps_rms=random_jitter_ps_rms,
     )

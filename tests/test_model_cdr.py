@@ -88,7 +88,7 @@ def test_jitter_tolerance_falls_to_the_high_frequency_margin():
 def test_jtol_hf_reports_what_it_assumes():
     result = cdr.jtol_hf_uipp(synthetic_characterisation(), "long", 7, noise_mv_rms=3.0, random_jitter_ps_rms=1.5)
     assert result.noise_mv_rms == 3.0 and result.random_jitter_ps_rms == 1.5
-    error = result.static_error_ps + result.lock_error_ps + result.dead_zone_ps
+    error = result.static_error_ps + result.lock_error_ps + result.dead_zone_ps / 2
     expected = result.width_ui - (2 * error + result.dither_ps) * 1e-12 / UNIT_INTERVAL
     assert result.jtol_hf_uipp == pytest.approx(expected)
     assert result.dither_ps == pytest.approx(1250 / 64)
@@ -146,19 +146,34 @@ def test_a_larger_cluster_holds_the_lock_point(first, second):
     assert detector.dead_zone < 0.5e-12
 
 
-@pytest.mark.parametrize("first, second", [(8, 8), (9, 8), (8, 9)])
-def test_dead_zone_lowers_jtol_by_twice_the_gap(first, second):
-    """The gap enters the static error e, so A = W - 2e - d falls by 2 gap against one cluster
-    at the same lock point."""
-    split = detector_of(clusters(first, second))
-    single = detector_of(np.full(first + second, split.lock_offset))
+def test_two_clusters_lower_jtol_by_their_gap():
+    """Equal clusters put the lock point in the gap's middle, where the loop may sit anywhere
+    across the gap, so A falls by exactly the gap against one cluster there."""
+    split = detector_of(clusters(8, 8))
+    single = detector_of(np.full(16, split.lock_offset))
     assert single.dead_zone == 0 and split.dead_zone == pytest.approx(GAP, abs=1e-16)
     eye = triangle_eye()
     with_gap = cdr.tolerance_of(eye, split)
     without = cdr.tolerance_of(eye, single)
     assert with_gap.lock_error_ps == pytest.approx(without.lock_error_ps)
     assert with_gap.dead_zone_ps == pytest.approx(GAP * 1e12)
-    assert without.jtol_hf_uipp - with_gap.jtol_hf_uipp == pytest.approx(2 * GAP / UNIT_INTERVAL, rel=1e-9)
+    assert without.jtol_hf_uipp - with_gap.jtol_hf_uipp == pytest.approx(GAP / UNIT_INTERVAL, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second, side", [(9, 8, +1), (8, 9, -1)])
+def test_an_odd_count_reaches_across_the_whole_gap(first, second, side):
+    """With one crossing more on a side the median is that cluster's inner edge and the loop may
+    sit anywhere up to the other edge. The clusters are moved 40 ps off the eye's centre, so the
+    whole gap lies on one side of it and the worst sampling point is the gap's far edge."""
+    split = detector_of(clusters(first, second) + side * 40e-12)
+    eye = triangle_eye()
+    offset = eye.centre_time - eye.sampling_time
+    median = split.lock_offset
+    assert split.dead_zone == pytest.approx(GAP, abs=1e-16)
+    result = cdr.tolerance_of(eye, split)
+    farthest = max(abs(median - offset), abs(median + side * GAP - offset))
+    assert farthest == pytest.approx(40e-12 + GAP / 2)
+    assert result.lock_error_ps + result.dead_zone_ps / 2 == pytest.approx(farthest * 1e12, abs=1e-6)
 
 
 def test_dead_zone_of_a_pulse_with_two_clusters():

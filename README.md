@@ -138,18 +138,24 @@ flow-png` (the logic through the stock OpenROAD flow, and its picture), `make pl
 the blocks at its corner through the models and cells that signoff hands it
 (`gustrel/characterise.py`): the AFE's response for every equaliser code from one AC
 sweep with the eight real samplers as its load, its delay and saturation at full
-swing from a short transient, the sampler's aperture (impulse sensitivity), trim
-table and clock-to-q, and the interpolator's phase against code. Every transient
-starts from a settled state and fails if it did not settle. The logic is then
-trained on the model of that corner in Icarus through cocotb
-(`gustrel/training.py`), from reset to lock.
+swing from a short transient, the coupling's time constant from a sweep down to
+100 kHz, the interpolator's eight phases from settled holds at codes 0 and 8 with
+the lane's loads on every output, the sampler's aperture (the instant at which its
+decision `q` flips, with a clock edge copied from the interpolator), trim table and
+clock-to-q. Each block's part is its own module (`gustrel/afe_char.py`,
+`gustrel/sampler_char.py`, `gustrel/pi_char.py`). Every transient starts from a
+settled state and fails if it did not settle. The logic is then trained on the
+model of that corner in Icarus through cocotb (`gustrel/training.py`), from reset
+to lock. The model and the lane deck share one time origin (`gustrel/timebase.py`).
 
 - `model` trains on both channels and prints the training times, the trained codes,
   the model's peak-distortion eye, its PRBS7 eye over the lane's bits, and the
   high-frequency jitter tolerance with the noise and jitter that it assumes.
-- `lane_long` and `lane_short` go on to the whole transistor lane at that corner
-  with the codes that the logic found (equaliser code, interpolator code and the
-  eight trims). The far end idles at 0 V differential and then sends PRBS7 at
+- `lane_long` and `lane_short` hold the interpolator at the code the logic settled
+  on (the mean of its dither over the last 64-cycle lock window), add that settled
+  hold to the model and train again until the code repeats (at most three holds),
+  then go on to the whole transistor lane at that corner with the codes that the
+  logic found (equaliser code, interpolator code and the eight trims). The far end idles at 0 V differential and then sends PRBS7 at
   3.2 GBd, 800 mVppd into 100 ohm, 50 ohm per side, with 80 ps edges and 200 fF of
   pad capacitance. The run uses an 8 ps maximum step and the KLU solver
   (`doc/notes/lane.md`).
@@ -157,10 +163,13 @@ trained on the model of that corner in Icarus through cocotb
 | Figure | Meaning |
 |---|---|
 | `errors`, `bits` | bit errors and bits compared after settling |
-| `eye_mv` | differential eye height at the sampler input, read at the data samplers' sampling instants (clock mid-rail crossing plus the characterised `aperture_ps`) |
+| `eye_mv` | differential eye height at the sampler input, read at the data samplers' sampling instants (clock mid-rail crossing plus the characterised `aperture_ps`, the instant at which `q` flips) |
 | `model_eye_mv`, `eye_error_pct` | the model's eye over the same bits, window and sampling delay, with the AC coupling in, and its error against `eye_mv` |
 | `latency_ns` | worst bit, from its start at the pad to the 32-bit output register: the transistor lane to the demux words, then the gearbox's own register cycles on the simulated `clk100` |
 | `early_votes`, `late_votes` | the lane's own edge samplers' votes on 0011 and 1100 at the held code |
+| `phase_error_ps` | the lane's data sampling instant less the model's at the held code, the circular mean over the compared window (`edge_phase_error_ps` for the edge samplers, `phase_error_spread_ps` across the four data phases) |
+| `edge_balance_ps` | median over the 0011 and 1100 transitions of the edge samplers' instant less the zero crossing of the sampler input; positive is late |
+| `held_pi_code_*`, `mean_pi_code_*`, `pi_dither_pp_*`, `pi_holds` | the code held, the dither's mean and spread over the last lock window, and the interpolator holds made |
 | `power_mw`, `power_<block>_mw` | mean supply power by block over the compared window |
 
 The edge demux is a copy of the data demux and is checked on its own bench

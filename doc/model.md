@@ -23,11 +23,13 @@ With the coupling in, every response sums to zero over its window (DR8). We ther
 
 ## Front end
 
-`FrontEnd.half_word(eq_code, pi_code, trims, cal)` returns 16 data and 16 edge decisions in `dout`/`eout` order. Data bit i of call c is sampled at receiver time
+`FrontEnd.half_word(eq_code, pi_code, trims, cal)` returns 16 data and 16 edge decisions in `dout`/`eout` order. Time counts from the start of the far end's bit 0, as in the lane deck, where the far end starts at `TX_START` and the I clock source's first mid-rail time lies `CLOCK_ORIGIN` (-270 ps, `gustrel/timebase.py`) from it. Data bit i of call c is sampled at
 
-    t = (16 c + i) UI + phase(pi_code) + aperture
+    t = CLOCK_ORIGIN + (16 c + i) UI + phase(pi_code) + aperture
 
-and edge bit i half a UI later. The phase comes from the characterisation's `pi` table, interpolated between measured codes. The code is tracked unwrapped, so a step from 63 to 0 is one step later and never a jump back by a clock period. The far end's bit time is UI / (1 + ppm 1e-6), so a positive offset makes the samples drift later through the bits and the edge votes turn late.
+and edge bit i at the same time plus ph1's lead on ph0 at that code, from the characterisation's two tables (`phase_ps` and `odd_phase_ps`). The lead is about half a UI, but the odd phases sit 32 ps early at fast, and the edge samples carry that. Both tables are interpolated between measured codes. The code is tracked unwrapped, so a step from 63 to 0 is one step later and never a jump back by a clock period. The far end's bit time is UI / (1 + ppm 1e-6), so a positive offset makes the samples drift later through the bits and the edge votes turn late.
+
+Before the time origin was shared, the model took the I clock's edge at the far end's first bit, while the deck starts the clock 270 ps earlier. That is 42.5 ps modulo one UI, and the lane held a code that sampled that much later than the model meant. The pulse the front end sums is built on the 4096-UI grid and cut where it stays below 3e-4 of its peak, so the long channel's tail no longer wraps into its start.
 
 The sampler input is the DC-coupled pulse sum minus a baseline wander, which is a first-order low pass (the coupling tau) of the symbols times the response's settled level. This equals the coupled response to within the pulse's length over tau, which the tests check against a direct sum over the coupled response. The far end is taken to have sent its pattern for long before the first call. After a long run of zeros the coupled line therefore sits at 0 V, so only offsets and noise decide.
 
@@ -50,7 +52,7 @@ The eye height at a sampling time t is
 
     eye_height = 2 (p(t) - sum over k != 0, k <= 127 of |p(t + k UI)|)
 
-scanned in 1 ps steps over one UI each side of the peak. The sum takes every pre-cursor from the start of the response and the post-cursors over one PRBS7 period (`pda.SPAN_UI`, 127 UI), from the response with the coupling pole divided out on a 4096-UI grid (`pda.GRID_UI`, `pda.dc_response`). The rest of the response goes into the wander term. We stated the span because a sum to the end of the window did not converge (review row T7). On the recorded tt characterisation, long channel, code 2, with the measured tau, the whole-window sum gives -13.2 mV on a 256-UI grid, 9.6 mV on the first 256 UI of a 4096-UI grid and -15.3 mV on all 4096 UI. The sum over the span gives 18.8 mV on both of the last two. A 256-UI grid gives 4.1 mV, because the long channel's tail still holds about 0.03 mV a cursor at 256 UI and the grid wraps it round into the span.
+scanned in 1 ps steps over one UI each side of the peak. The sum takes every pre-cursor from the start of the response and the post-cursors over one PRBS7 period (`pda.SPAN_UI`, 127 UI), from the response with the coupling pole divided out on a 4096-UI grid (`pda.GRID_UI`, `pda.dc_response`). The rest of the response goes into the wander term. We stated the span because a sum to the end of the window did not converge (review row T7). On the tt characterisation recorded at c4ece50 (the file in `tests/cases/` before its remake at ec44e4e), long channel, code 2, with the tau measured at tt, the whole-window sum gives -13.2 mV on a 256-UI grid, 9.6 mV on the first 256 UI of a 4096-UI grid and -15.3 mV on all 4096 UI. The sum over the span gives 18.8 mV on both of the last two. A 256-UI grid gives 4.1 mV, because the long channel's tail still holds about 0.03 mV a cursor at 256 UI and the grid wraps it round into the span.
 
 The wander term is the response beyond the span plus the coupling's baseline shift, taken through a settled periodic PRBS7 pattern and added bit by bit. For bit n the tail is the sum over k > 127 of a(n - k) p(peak + k UI), sampled at the pulse peak, since the tail changes far less than its own size over the scanned UI. The shift is the coupling's first-order low pass of the symbols times the settled level, as in the front end. The sample of bit n sees the shift of the latest bit started less the peak's lag in bits, which is how `FrontEnd.wander` aligns it. The budget's wander is the peak-to-peak of tail minus shift over the 127 bits, one figure. At code 2 above the tail alone swings 0.96 mV and the shift 7.15 mV, and together they swing 6.39 mV, because the tail is the low-frequency part that the coupling takes out.
 
@@ -63,7 +65,7 @@ The coupling tau that is divided out is measured. `afe_char.coupling_sweep` runs
 
 Both runs are `signoff sim signoff/lane.toml characterise --schematic` on the committed tree with only this sweep added. The drawn AFE's extracted capacitance at the coupling node is not in them. The 150 ns assumed before was 43% short at tt, and it made the coupling's shift 74% larger (12.46 against 7.15 mV peak to peak at code 2).
 
-On the recorded tt characterisation (`tests/cases/characterisation_tt.json`, long channel) the eye moved as follows. The old figures summed to the end of a 256-UI window and divided out 150 ns; the new ones use the span, the 4096-UI grid and 262.8 ns.
+On the same recorded tt characterisation (long channel) the eye moved as follows. The old figures summed to the end of a 256-UI window and divided out 150 ns; the new ones use the span, the 4096-UI grid and 262.8 ns.
 
 | Code | Old height | Old 1e-12 eye | Old wander | New height | New 1e-12 eye | New wander |
 |---|---|---|---|---|---|---|
@@ -81,7 +83,7 @@ The voltage budget at an estimated 1e-12 takes off
 | Wander | peak-to-peak over a settled PRBS7 pattern of the response beyond the span less the coupling's shift, added bit by bit |
 | Noise | 14 sigma (7 each side) of `noise_mv_rms` |
 
-The horizontal opening W is the contiguous range of sampling times around the best one where the eye clears this budget, less 14 sigma of random jitter. The static sampling error e is the interpolator INL that data and edge phases do not share, plus the phase spacing error and the aperture mismatch. We take the INL term as half the largest INL difference between codes a quarter period apart, because an edge phase is the blend of two data phases. The phase spacing error (6 ps, from `dr34_pi_phases` at tt) and the aperture mismatch (3 ps) are used unless the characterisation gives `pi/phase_spacing_ps` or `sampler/aperture_mismatch_ps`.
+The horizontal opening W is the contiguous range of sampling times around the best one where the eye clears this budget, less 14 sigma of random jitter. The static sampling error e is the interpolator INL that data and edge phases do not share, plus the phase spacing error and the aperture mismatch. The phase spacing error is the characterisation's `phase_spacing_ps`, the worst of the eight phases against 156.25 ps spacing in the settled holds, so the odd phases' 32 ps at fast counts there. We take the INL term as half the largest INL difference between codes a quarter period apart, because an edge phase is the blend of two data phases. The aperture mismatch (3 ps) is used unless the characterisation gives `sampler/aperture_mismatch_ps`. A characterisation without `pi/phase_spacing_ps` fails.
 
 `pda.prbs_eye(response, bits, window, sampling_phase)` is the agreement eye. It sums the coupled response over exactly the bits sent, with the idle line before bit 0, samples bit n at n UI + sampling_phase over the window, and returns the lowest one less the highest zero.
 
@@ -101,14 +103,16 @@ The loop runs once per 10 ns clk100 cycle. With V the vote sum of a cycle, the c
 
 with N the votes per cycle, Kbb the gain per second and step 19.53 ps. The jitter transfer is L / (1 + L). The limit cycle is about latency + 1 cycles of movement, so `kp_shift_for_dither` picks the smallest Kp shift that keeps it within one step. Jitter tolerance at frequency f is the high-frequency margin A over |1 / (1 + L)|, held below A plus what one step a cycle can follow.
 
-`cdr.jtol_hf_uipp` gives A = W - 2e - d at an estimated 1e-12 with d one step, on the same 4096-UI response as the eye. The distance between the CDR's lock point and the centre of the open window is added to e, because the loop samples where the votes balance. The dead zone is added to e too, so a gap lowers A by twice its width. We count the whole gap. With the median in the gap's middle that is half a gap more than the loop can reach, and with the median at its edge (N odd) it is exact. The result carries the noise and random jitter that it assumed and the dead zone (`dead_zone_ps`, printed as `jtol_dead_zone_ps`), so a bench can print them beside the figure.
+`cdr.jtol_hf_uipp` gives A = W - 2e - d at an estimated 1e-12 with d one step, on the same 4096-UI response as the eye. The distance between the CDR's lock point and the centre of the open window is added to e, because the loop samples where the votes balance. With a dead zone the loop may sit anywhere across it, so that distance is taken from the dead zone's middle and half its width is added to e. Two equal clusters a gap apart therefore lower A by exactly the gap. With one crossing more on a side the median is that cluster's inner edge, and the worst point is the gap's far edge. The result carries the noise and random jitter that it assumed and the dead zone (`dead_zone_ps`, printed as `jtol_dead_zone_ps`), so a bench can print them beside the figure.
 
-| Long channel, tau measured | Code | Dead zone | Gain at lock | A |
+| Long channel, characterisation recorded at ec44e4e | Code | Dead zone | Gain at lock | A |
 |---|---|---|---|---|
-| recorded tt characterisation | 5 | 0.27 ps | 50.8 / UI | 0.471 UIpp |
-| recorded tt characterisation | 7 | 6.61 ps | 0.42 / UI | 0.457 UIpp |
-| `build/runs/pda_tau_tt` | 7 | 22.68 ps | 0.00 / UI | 0.018 UIpp |
-| `build/runs/pda_tau_slow` | 7 | 4.00 ps | 5.96 / UI | 0.097 UIpp |
+| tt | 5 | 0.39 ps | 50.38 / UI | 0.541 UIpp |
+| tt | 7 | 22.68 ps | 0.00 / UI | 0.105 UIpp |
+| slow | 5 | 1.23 ps | 38.81 / UI | 0.264 UIpp |
+| slow | 7 | 4.00 ps | 5.96 / UI | 0.080 UIpp |
+| fast | 5 | 0.86 ps | 55.02 / UI | 0.437 UIpp |
+| fast | 7 | 0.20 ps | 57.80 / UI | -0.257 UIpp |
 
 ## Assumptions
 
@@ -118,7 +122,7 @@ with N the votes per cycle, Kbb the gain per second and step 19.53 ps. The jitte
 | Random jitter | 1 ps rms at each sampler | the bench clocks are ideal sources behind 50 ohm, so no simulation gives a figure |
 | Coupling tau | none: measured by an AC sweep and a one-pole fit, and a characterisation without it fails | the 150 ns design value was 43% short at tt |
 | Response beyond 127 UI | through a settled PRBS7 pattern into the wander term, not as a worst case | the eye is the PRBS7 eye's target, and a worst-case sum over the tail did not converge with the window |
-| Dead zone | its whole width counted in e | the loop can sit anywhere in it, and the linearised gain says nothing there |
+| Dead zone | the loop anywhere across it: its middle as the lock point and half its width in e | the linearised gain says nothing there |
 | Far end | settled pattern, no jitter beyond the random term | the lane's own far end idles at 0 V before its bits, which `prbs_eye` follows |
 
 A bit error rate from this model is an estimate from Gaussian tails. It is not a count of errors.

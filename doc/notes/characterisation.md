@@ -1,6 +1,6 @@
 # Block characterisation
 
-`gustrel/characterise.py` measures the AFE, the sampler and the interpolator at one corner through signoff's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and writes one JSON file that the model and the logic bench read. Every figure in it is from the schematic. The files for tt, slow and fast are committed as `tests/cases/characterisation_CORNER.json`, and each names its generator and the run that made it.
+`gustrel/characterise.py` measures the AFE, the sampler and the interpolator at one corner through signoff's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and writes one JSON file that the model and the logic bench read. Each block's decks and reductions live in a module of their own (`gustrel/afe_char.py`, `gustrel/sampler_char.py`, `gustrel/pi_char.py`), with the shared readers in `gustrel/char_common.py`. Every figure in it is from the schematic. The files for tt, slow and fast are committed as `tests/cases/characterisation_CORNER.json`, and each names its generator and the run that made it.
 
 ## What is measured
 
@@ -8,15 +8,19 @@
 |---|---|---|
 | AFE response per code | `afe_ac.sp` | `rx_term`, `afe`, eight real samplers with clocks low and 30 fF of wire a side, driven by a 1 V differential open-circuit source behind 50 ohm a side. One `ac` per code via `alter`, at the 400 harmonics of the 127-bit pattern. |
 | AFE at full swing | `afe_swing.sp` | 800 mVppd source with 80 ps edges driven directly (no channel), codes 0 and 7, each from its own operating point with the far end idle. One real sampler and 7 x 11.5 fF a side stand in for the eight loads. |
-| Sampler aperture | `aperture.sp` | A 300 mV, 10 ps pulse stepped from -140 to +260 ps across the clock edge in 20 ps steps, one position per cycle, read on the StrongARM's xp - xm as its common mode falls 50 mV. |
+| AFE coupling | `afe_coupling.sp` | The same deck at code 0, swept from 100 kHz to 50 MHz, fitted with one high-pass pole and a delay. |
+| Sampler aperture | `aperture_150mv_N.sp` | A 150 mV to -150 mV transition with a 4 ps edge, bisected across the clock edge until `q` flips, rising and falling together in one deck a step. The clock is a PWL copy of `ph0` from the interpolator transient below. |
 | Trim table | `decision_pass*.sp` | Bisection of the input threshold at trim 0, +-1, +-4, +-16, +-32 and +-63, all codes in one deck per step, each decision the first after its own operating point, read as the sign of the StrongARM's xp - xm when the clock falls through 90% of vdd. |
 | Clock-to-q | `clock_to_q.sp` | Inputs of 5, 10, 40 and 80 mV either side of the offset, each after a 100 mV input of the other sign so that q starts opposite the decision. |
 | Interpolator start | `pi_decode0.sp`, `pi_settle.sp` | The decoder's operating point at code 0, and the clocked path alone run at code 0 until it settles. |
-| Interpolator | `pi_phase.sp` | Codes 0 and 8 on the Gray pins, ph0, ph2, ph4 and ph6 read per hold. |
+| Interpolator | `pi_phase.sp` | Codes 0 and 8 on the Gray pins, all eight outputs read per hold, each output loaded as in the lane. |
+| Interpolator at the trained code | `pi_phase_holdN.sp` | Run by the lane benches after training: one more settled hold at the held code N, read on all eight outputs. |
 
 The large-signal delay is the mean shift of the output's zero crossings behind the source's. The compression level A is the least-squares fit of output = A tanh(linear / A), where the linear prediction is the AC sweep applied to the same source and aligned by cross-correlation. At code 7 the fit is poor (its residual is stored as `fit_rms_mv`), because the inner stages saturate before the output does.
 
-The aperture is the centroid of the positive impulse response after the clock's mid-rail crossing at the sampler pin. Responses under 15% of the peak are dropped, because the StrongARM remembers its last decision by a few mV at the read. The width is the response's area over its peak.
+The aperture is the instant after the clock's mid-rail crossing at the sampler pin at which a sharp input transition flips `q`, the mean of the rising and the falling flip (`doc/notes/sampler.md`, Aperture read from q). The lane places every sampling instant at its clock's crossing plus this figure, so it must be read on the decision itself. We used to take the centroid of an impulse response read on the integrating nodes at a fixed delay, which put the instant 77 ps early at tt, 42 ps at fast and 112 ps at slow.
+
+The coupling's time constant comes from its own sweep, because the 400 harmonics of the pattern start at 25 MHz, far above its pole. One pole fits within 0.02% at every point, and the figure (`afe_coupling_tau_s`) is what the model divides out of the measured response.
 
 The threshold search does not read q. Near the threshold the StrongARM may not have resolved when the clock falls, and q then still moves or keeps the previous bit. The sign of xp - xm just before reset is already the decision, and at the slow corner it is still nearly linear in the input there (about 32 mV per mV), so a decision that is not finished still points the right way.
 
@@ -40,7 +44,13 @@ At tt the phases from this start agree with those from the earlier start (regist
 
 We use a maximum step of 10 ps in the pi transient. At 20 ps the edges moved by up to 3.5 ps, a sixth of a code step, and 5 ps cost half as much again as 10 ps. The pi transient's first period at slow was still 1.4 ps long from this start, and the transient removes that before the first reading.
 
-The mixers behind ph2, ph4 and ph6 run 16, 32 and 48 codes ahead of ph0's, so one hold gives four codes. The table therefore holds ph0 measured at codes 0 and 8 and the other mixers' outputs at 16 to 56, with `measured_output` saying which. The phase at the other codes is interpolated, and `inl_ps` is the measured codes' deviation from a line of one step a code.
+The mixers behind ph2, ph4 and ph6 run 16, 32 and 48 codes ahead of ph0's, so one hold gives four codes, and the same holds for ph1, ph3, ph5 and ph7 against ph1. Each output is labelled by the code that its own mixers hold, which in a settled hold is the code on the pins. The file keeps two tables, `phase_ps` for ph0 and `odd_phase_ps` for ph1, each measured at codes 0, 8, 16 and so on to 56, with `measured_output` and `odd_measured_output` saying which output gave each point. The phase at the other codes is interpolated, and `inl_ps` and `odd_inl_ps` are the measured codes' deviation from a line of one step a code. Every phase is taken after the I clock source's mid-rail time. The lane deck starts its own clocks at `gustrel.timebase.CLOCK_START`, and the model adds `CLOCK_ORIGIN` (the I clock's mid-rail time less the far end's first bit, -270 ps) to every instant, so both share one time origin.
+
+Each output carries what the lane hangs on it: 10 fF of wire and one sampler's clocked core (its input pass gates, StrongARM and output latch, deciding a 100 mV input), and each divider clock 20 fF of wire and two demux inputs of 2.7 fF. The trim DAC is left out, because it hangs only on the integrating nodes. At tt a run with eight whole samplers gave the same phases within 0.002 ps and cost 126 CPU s against 81 s. The old loads (40 fF on each phase and 60 fF on each divider clock) put ph0 21.0 ps later at code 0 at tt. With only the divider clocks back at 60 fF it moved by under 0.01 ps, so the difference is the phase outputs' 40 fF against 10 fF and one clocked core (development runs at tt on the schematic, held at code 0).
+
+`phase_spacing_ps` is the worst distance of the eight phases of a hold from 156.25 ps spacing, taken about the mean of the four even phases. The model's timing budget takes it in place of the 6 ps that `dr34_pi_phases` gave at tt. `odd_lead_error_ps` is the mean over codes of ph1's lead on ph0 less half a UI, the error that the front end now carries into the edge samples.
+
+After training, the lane benches hold the interpolator at the held code in a run of its own (decoder, settling run and three periods of the whole cell), add its eight readings to the tables, and train again on the new tables until the held code is one already held (at most three holds). The table between points 8 codes apart misses up to about a step of INL: at tt the interpolated phase at code 60 was 932.4 ps where the hold read 950.5 ps, so a lane holding code 60 would have sampled 18 ps away from where the model locked it. Each hold costs about 80 CPU s at tt.
 
 ## JSON layout
 
@@ -52,18 +62,19 @@ The layout follows the shared one, with these additions.
 | `afe_common_mode_v` | AFE output common mode at the operating point, used as the sampler input level |
 | `afe_large_signal` | `delay_ps`, `small_signal_delay_ps` and `excess_delay_ps` per code, and `compression` with `tanh_level_mv`, `fit_rms_mv`, `peak_mv` and `linear_peak_mv` |
 | `sampler.trim_mv` | 127 thresholds for trim -63..63, linear between `trim_measured` |
-| `sampler` extras | `read_delay_ps`, `positions_ps`, `response_mv`, `regeneration_tau_ps`, `clk_to_q_by_input_ps` |
-| `pi` extras | `measured_code`, `measured_phase_ps`, `measured_output`, `inl_ps`, `step_ps`, `max_step_ps`, `settle_periods`, `hold_periods`, `settle_drift_ps` |
+| `afe_coupling_tau_s`, `afe_coupling_sweep` | the coupling's time constant and the sweep it was fitted to |
+| `sampler` extras | `aperture_rising_ps`, `aperture_falling_ps`, `aperture_skew_ps`, `aperture_amplitude_mv`, `aperture_resolution_ps`, `aperture_cpu_s`, `regeneration_tau_ps`, `clk_to_q_by_input_ps` |
+| `pi` extras | `odd_phase_ps`, `measured_code`, `measured_phase_ps`, `measured_output` and their `odd_` versions, `inl_ps`, `odd_inl_ps`, `holds` (every output's phase per held code), `phase_spacing_ps`, `phase_spacing_by_hold_ps`, `odd_lead_error_ps`, `reference`, `step_ps`, `max_step_ps`, `settle_periods`, `hold_periods`, `settle_drift_ps`, and after a lane bench's holds `trained_hold_code` and `trained_hold_drift_ps` |
 | `cpu_s` | CPU seconds of each part |
 
 ## Results per corner
 
-Every figure is from `signoff sim signoff/lane.toml characterise --corner CORNER` on the schematic, and the committed files come from these runs.
+Every figure is from `signoff sim signoff/lane.toml characterise --corner CORNER --schematic` at ec44e4e, and the committed files in `tests/cases/` come from these runs.
 
 | Figure (schematic) | tt | fast | slow |
 |---|---|---|---|
-| Aperture after the clock edge (ps) | 55.1 | 35.2 | 76.6 |
-| Aperture width (ps) | 143.6 | 83.2 | 213.5 |
+| Aperture after the clock edge, from `q` (ps) | 133.4 | 77.4 | 188.6 |
+| Rising / falling flip (ps) | 133.4 / 133.4 | 77.9 / 76.9 | 170.4 / 206.9 |
 | Mean trim step (mV) | 1.89 | 1.26 | 2.37 |
 | Threshold at trim -1 / 0 / +1 (mV) | -3.17 / -0.39 / 3.17 | -0.83 / -0.39 / 0.83 | -3.95 / 0.39 / 3.95 |
 | Threshold at trim +63 (mV) | 119.4 | 80.3 | 149.0 |
@@ -71,34 +82,38 @@ Every figure is from `signoff sim signoff/lane.toml characterise --corner CORNER
 | Clock-to-q at 5 mV (ps) | 510 | 312 | q did not move |
 | Sensitivity, resolved before the clock falls (mV) | 0.54 | under 0.001 | 24.3 |
 | Regeneration time constant (ps) | 51.5 | 29.6 | 80.4 |
-| Interpolator step (ps) | 19.16 | 19.52 | 19.21 |
-| Interpolator INL (ps) | 10.4 | 0.40 | 9.2 |
-| AFE gain at 1.6 GHz, code 0 / 7 (dB) | -4.11 / 12.66 | -3.45 / 12.84 | -6.31 / 8.86 |
-| AFE boost, code 0 / 7 (dB) | 0.83 / 17.31 | 1.70 / 17.77 | -1.40 / 13.39 |
-| AFE large-signal delay, code 0 / 7 (ps) | 86.3 / 66.2 | 48.1 / 33.9 | 140.5 / 109.0 |
-| AFE tanh level, code 0 / 7 (mV) | 576 / 591 | 625 / 489 | 555 / 605 |
+| Interpolator step (ps) | 19.49 | 19.53 | 19.50 |
+| Interpolator INL, ph0 / ph1 tables (ps) | 10.3 / 11.6 | 0.35 / 0.77 | 9.1 / 9.5 |
+| Phase spacing, worst of eight (ps) | 3.8 | 32.6 | 10.6 |
+| ph1's lead on ph0 less half a UI (ps) | +2.5 | -32.2 | -10.2 |
+| Coupling time constant (ns) | 262.8 | 209.0 | 284.3 |
+| AFE gain at 1.6 GHz, code 0 / 7 (dB) | -3.90 / 15.93 | -3.36 / 16.06 | -5.88 / 11.91 |
+| AFE boost, code 0 / 7 (dB) | 1.04 / 20.54 | 1.78 / 20.94 | -0.97 / 16.39 |
+| AFE large-signal delay, code 0 / 7 (ps) | 83.1 / 62.9 | 46.4 / 32.3 | 134.6 / 103.3 |
+| AFE tanh level, code 0 / 7 (mV) | 578 / 479 | 629 / 519 | 553 / 590 |
 
-At slow the interpolator's phases alternate about a line by +-9 ps between codes 0 and 8 (8 steps measure 138 ps where 156 ps is nominal), much as at tt. A 5 mV input does not move q at slow at all, so the sampler keeps its previous bit there. A 10 mV input gives the right q, but only 839 ps after the rising edge, after reset has started. The model's voltage budget carries 5 mV of sensitivity, which the sampler does not meet at slow.
+The odd phases sit 32 ps early at fast and 10 ps early at slow, because the blenders' pmos ratio suits one ramp time. The model now carries this in its edge samples and its timing budget, and the interpolator's rebuild is where it is to be mended. The slow aperture's two flips lie 36 ps apart in a cell without mismatch, because within about 18 ps of the balance point the StrongARM has not decided when its clock falls and `q` keeps the latch's start. Both directions lose the same band, so their mean still stands. A 5 mV input does not move q at slow at all, so the sampler keeps its previous bit there. The model's voltage budget carries 5 mV of sensitivity, which the sampler does not meet at slow.
 
 ## CPU
 
-CPU seconds of each part in the runs above. The machine ran eight to ten other simulations at the same time (load average 9 to 16 on 8 cores), so these figures are high. In an earlier run beside one other simulation the AFE sweep took 15.7 s at tt, against 19.8 s here.
+CPU seconds of each part in the runs above, three corners at once beside four other simulations.
 
 | Part | tt | fast | slow |
 |---|---|---|---|
-| AFE AC, eight codes | 19.8 | 19.4 | 13.5 |
-| AFE full swing, codes 0 and 7 | 8.7 | 8.5 | 9.0 |
-| Sampler aperture, 25 cycles | 11.4 | 10.3 | 11.8 |
-| Sampler trim search, 7 passes of 11 decisions | 41.9 | 37.0 | 38.6 |
-| Sampler clock-to-q, 16 cycles | 6.9 | 7.6 | 7.4 |
-| Interpolator decoder | 1.3 | 1.2 | 1.4 |
-| Interpolator settling run | 21.6 | 21.5 | 47.1 |
-| Interpolator transient | 82.8 | 77.1 | 89.1 |
-| Total | 194.4 | 182.7 | 218.0 |
+| AFE AC, eight codes | 15.2 | 10.8 | 9.0 |
+| AFE coupling sweep | 3.8 | 3.1 | 3.2 |
+| AFE full swing, codes 0 and 7 | 4.4 | 4.5 | 6.0 |
+| Sampler aperture, 11 decks of two decisions | 26.2 | 26.8 | 28.9 |
+| Sampler trim search, 7 passes of 11 decisions | 26.8 | 26.3 | 24.4 |
+| Sampler clock-to-q, 16 cycles | 5.6 | 5.2 | 4.5 |
+| Interpolator decoder | 1.1 | 0.8 | 1.2 |
+| Interpolator settling run | 23.6 | 24.7 | 50.3 |
+| Interpolator transient | 82.1 | 89.3 | 99.1 |
+| Total | 188.7 | 191.6 | 226.6 |
 
-Every corner is over the specification's 180 s a corner in these runs. Setting up the pi transient alone costs about 6 CPU s (4.6 s to read the deck and 1.5 s for the `.ic` lines), and the operating point about 3 s more.
+All three corners are over 180 s, by 9 s at tt, 12 s at fast and 47 s at slow. The new parts are the coupling sweep, the aperture bisection (about 15 s more than the impulse bench) and the loads on all eight outputs (about 10 s more in the interpolator runs). Setting up the pi transient alone costs about 6 CPU s (4.6 s to read the deck and 1.5 s for the `.ic` lines), and the operating point about 3 s more.
 
-The sampler benches were cut where their resolution allowed. The aperture grid went from 15 to 20 ps, which moved the aperture by -1.0 ps at tt and +0.7 ps at fast and the width by under 2 ps. Clock-to-q lost its 20 mV input, which moved the tt sensitivity from 0.545 to 0.542 mV and left the slow fit unchanged, because 20 mV resolved after the clock fell there. The trim search was kept at seven passes. A guess closer to each threshold would need the corner's step in advance, and a pass with fewer codes costs an ngspice start of about 1 s.
+The sampler benches were cut where their resolution allowed. Clock-to-q lost its 20 mV input, which moved the tt sensitivity from 0.545 to 0.542 mV and left the slow fit unchanged, because 20 mV resolved after the clock fell there. The trim search was kept at seven passes. A guess closer to each threshold would need the corner's step in advance, and a pass with fewer codes costs an ngspice start of about 1 s.
 
 ## Design failures met
 
@@ -114,4 +129,4 @@ At the slow corner the interpolator then failed its settle check. From the regis
 
 ## Known limits
 
-The totals were over 180 CPU s a corner on this loaded machine, by 14 s at tt, 3 s at fast and 38 s at slow. In the clean-clone CI run on 6464a08 the seven characterisations took 126, 132 and 118 CPU s inside `lane_long` at tt, slow and fast, 119 s inside `lane_short` at tt, and 152, 166 and 139 s inside `model`, all within 180 s, so the row left `signoff/pending`; the characterisation itself did not change. The largest parts are the pi transient and, at slow, its settling run. The trim search is the largest sampler part. Each decision needs its own operating point, and putting the eleven codes of one step in a single transient with eleven samplers cost 9.2 CPU s against 6.5 s for eleven separate transients, so we kept one transient per decision. The trim table is sampled at 11 codes, so the binary steps between them are not seen. The settling counts and holds are set per corner from the runs above, so a new corner gets the slow counts.
+A corner costs 189 to 227 CPU s here, against about 180 s, and each lane bench adds one to three holds of about 80 s at tt. The largest parts are the pi transient and, at slow, its settling run, which the interpolator's rebuild with about half the devices will shorten. The trim search is the largest sampler part. Each decision needs its own operating point, and putting the eleven codes of one step in a single transient with eleven samplers cost 9.2 CPU s against 6.5 s for eleven separate transients, so we kept one transient per decision. The trim table is sampled at 11 codes, so the binary steps between them are not seen. The interpolator tables are measured every 8 codes and miss up to about a step of INL between them, which the holds at the trained code make up for in the lane benches but not in the `model` bench. The settling counts and holds are set per corner from the runs above, so a new corner gets the slow counts.
