@@ -18,7 +18,7 @@ PI_CLOCK_START = 0.2e-9   # at most a fifth of a period, so both clock pairs are
 # Periods of the clocked path's settling run and of each later code, per corner. The slow
 # corner carries about a quarter of each edge into the next period, so it gets the most,
 # and a corner not named here gets the slow counts.
-PI_SETTLE_PERIODS = {"tt": 3, "fast": 3}
+PI_SETTLE_PERIODS = {"tt": 4, "fast": 4}   # the latest output's second edge comes 3.76 periods in at tt
 PI_HOLD_PERIODS = {"tt": 5, "fast": 5}
 PI_SLOW_SETTLE_PERIODS = 7
 PI_SLOW_HOLD_PERIODS = 6

@@ -517,7 +517,7 @@ def test_clocked_path_drops_the_registers_and_holds_their_outputs():
 
 
 def test_slow_counts_for_a_corner_not_named():
-    assert pi.pi_counts("tt") == (3, 5)
+    assert pi.pi_counts("tt") == (4, 5)
     assert pi.pi_counts("slow") == pi.pi_counts("ss_hot") == (pi.PI_SLOW_SETTLE_PERIODS, pi.PI_SLOW_HOLD_PERIODS)
     assert len(pi.pi_schedule(5)) == pi.PI_PREROLL_PERIODS + 5 * (len(pi.PI_CODES) - 1)
 

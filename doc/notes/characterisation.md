@@ -33,12 +33,12 @@ The pi cell has no operating point of its own, because every C2MOS flop leaves i
 We therefore start the pi transient from a settled state at the first code, built in three runs:
 
 1. The decoder alone finds its operating point at the code (`pi_decode0.sp`).
-2. The clocked path alone runs from its own operating point with the register outputs held by sources at the code's levels (`pi_settle.sp`). This is the pi netlist without the Gray register, the decoder and both weight registers, so it keeps the clock receivers, the four mixers, the taps and the blenders. It runs seven periods at slow and three at tt and fast, with the same 10 ps maximum step as the pi transient. A corner that is not named in `PI_SETTLE_PERIODS` gets the slow counts.
+2. The clocked path alone runs from its own operating point with the register outputs held by sources at the code's levels (`pi_settle.sp`). This is the pi netlist without the Gray register, the decoder and both weight registers, so it keeps the clock receivers, the four mixers, the taps and the blenders. It runs seven periods at slow and four at tt and fast, with the same 10 ps maximum step as the pi transient. Three were enough while only the even outputs were read at code 0, but a hold at code 9 at tt gives ph7 its second edge 3.76 periods in. A corner that is not named in `PI_SETTLE_PERIODS` gets the slow counts.
 3. The whole pi (`pi_phase.sp`) starts from `.ic` on every node of the clocked path at the end of the settling run, on every decoder node, and on the master and slave of all 42 flops at the code's content.
 
 The clock pulses start 200 ps into each run, so both clock pairs are flat at time zero and the settling run ends on a whole period. Its last point is therefore a valid state for the start of the pi transient. We take an operating point with the nodes held and not `uic`, because the PSP model's internal nodes (gate, source and noise nodes of every device) cannot be named in `.ic`. Under `uic` they started at 0 V and the first edges moved by up to 190 ps. With every named node held the operating point costs about 3 CPU s, where the operating point with only the flops held needed gmin stepping and about 20 CPU s at tt.
 
-The pins stay one period at code 0 and then go to code 8, where they stay six periods at slow and five at tt and fast. Code 0 is read on the last two edges of each output up to 1.75 periods after the change. The new code came to ph0 1.94 periods after the pins at slow, 2.7 at tt and 2.5 at fast, and to ph6 later still (3.5 periods at tt). Code 8 is read on the last two edges before the end, which lies half a period after the last clock edge. Both edges of every reading must be a period apart within 1 ps, and the phase must move by the code difference within four steps, which fails the run if an output still showed the old code or already showed the new one. `settle_drift_ps` in the file is the last whole period of each output in the settling run, less 1250 ps. At tt and fast the settling run has only one whole period of each output, so that figure is the start-up transient, and the settled state is shown by the pi transient's own first reading.
+The pins stay one period at code 0 and then go to code 8, where they stay six periods at slow and five at tt and fast. Code 0 is read on the last two edges of each output up to 1.75 periods after the change. The new code came to ph0 1.94 periods after the pins at slow, 2.7 at tt and 2.5 at fast, and to ph6 later still (3.5 periods at tt). Code 8 is read on the last two edges before the end, which lies half a period after the last clock edge. Both edges of every reading must be a period apart within 1 ps, and the phase must move by the code difference within four steps, which fails the run if an output still showed the old code or already showed the new one. `settle_drift_ps` in the file is the last whole period of each output in the settling run, less 1250 ps. At tt and fast the settling run has one or two whole periods of each output, so that figure is mostly the start-up transient, and the settled state is shown by the pi transient's own first reading.
 
 At tt the phases from this start agree with those from the earlier start (registers only, two periods of code 0) within 0.03 ps. The slow transient read code 0 with periods within 0.24 ps of 1250 ps and code 8 within 0.14 ps.
 
