@@ -69,7 +69,7 @@ The layout follows the shared one, with these additions.
 
 ## Results per corner
 
-Every figure is from `signoff sim signoff/lane.toml characterise --corner CORNER --schematic` at ec44e4e, and the committed files in `tests/cases/` come from these runs.
+Every figure is from `signoff sim signoff/lane.toml characterise --corner CORNER --schematic` at 2f922e9, and the committed files in `tests/cases/` come from these runs. The same runs at ec44e4e, with a three-period settling run at tt and fast, gave the same phases within 0.001 ps.
 
 | Figure (schematic) | tt | fast | slow |
 |---|---|---|---|
@@ -96,22 +96,22 @@ The odd phases sit 32 ps early at fast and 10 ps early at slow, because the blen
 
 ## CPU
 
-CPU seconds of each part in the runs above, three corners at once beside four other simulations.
+CPU seconds of each part in the runs above, three corners at once beside five other simulations.
 
 | Part | tt | fast | slow |
 |---|---|---|---|
-| AFE AC, eight codes | 15.2 | 10.8 | 9.0 |
-| AFE coupling sweep | 3.8 | 3.1 | 3.2 |
-| AFE full swing, codes 0 and 7 | 4.4 | 4.5 | 6.0 |
-| Sampler aperture, 11 decks of two decisions | 26.2 | 26.8 | 28.9 |
-| Sampler trim search, 7 passes of 11 decisions | 26.8 | 26.3 | 24.4 |
-| Sampler clock-to-q, 16 cycles | 5.6 | 5.2 | 4.5 |
-| Interpolator decoder | 1.1 | 0.8 | 1.2 |
-| Interpolator settling run | 23.6 | 24.7 | 50.3 |
-| Interpolator transient | 82.1 | 89.3 | 99.1 |
-| Total | 188.7 | 191.6 | 226.6 |
+| AFE AC, eight codes | 12.7 | 10.6 | 8.3 |
+| AFE coupling sweep | 3.8 | 3.1 | 2.4 |
+| AFE full swing, codes 0 and 7 | 3.7 | 4.1 | 4.2 |
+| Sampler aperture, 11 decks of two decisions | 25.9 | 25.5 | 30.5 |
+| Sampler trim search, 7 passes of 11 decisions | 24.4 | 22.9 | 29.2 |
+| Sampler clock-to-q, 16 cycles | 4.6 | 5.2 | 6.3 |
+| Interpolator decoder | 0.8 | 1.2 | 1.1 |
+| Interpolator settling run | 32.8 | 31.2 | 48.0 |
+| Interpolator transient | 84.2 | 86.7 | 95.8 |
+| Total | 193.0 | 190.5 | 225.8 |
 
-All three corners are over 180 s, by 9 s at tt, 12 s at fast and 47 s at slow. The new parts are the coupling sweep, the aperture bisection (about 15 s more than the impulse bench) and the loads on all eight outputs (about 10 s more in the interpolator runs). Setting up the pi transient alone costs about 6 CPU s (4.6 s to read the deck and 1.5 s for the `.ic` lines), and the operating point about 3 s more.
+All three corners are over 180 s, by 13 s at tt, 11 s at fast and 46 s at slow. The new parts are the coupling sweep, the aperture bisection (about 15 s more than the impulse bench), the loads on all eight outputs (about 10 s more in the interpolator runs) and a fourth period in the settling run at tt and fast (about 8 s). Setting up the pi transient alone costs about 6 CPU s (4.6 s to read the deck and 1.5 s for the `.ic` lines), and the operating point about 3 s more.
 
 The sampler benches were cut where their resolution allowed. Clock-to-q lost its 20 mV input, which moved the tt sensitivity from 0.545 to 0.542 mV and left the slow fit unchanged, because 20 mV resolved after the clock fell there. The trim search was kept at seven passes. A guess closer to each threshold would need the corner's step in advance, and a pass with fewer codes costs an ngspice start of about 1 s.
 
@@ -129,4 +129,4 @@ At the slow corner the interpolator then failed its settle check. From the regis
 
 ## Known limits
 
-A corner costs 189 to 227 CPU s here, against about 180 s, and each lane bench adds one to three holds of about 80 s at tt. The largest parts are the pi transient and, at slow, its settling run, which the interpolator's rebuild with about half the devices will shorten. The trim search is the largest sampler part. Each decision needs its own operating point, and putting the eleven codes of one step in a single transient with eleven samplers cost 9.2 CPU s against 6.5 s for eleven separate transients, so we kept one transient per decision. The trim table is sampled at 11 codes, so the binary steps between them are not seen. The interpolator tables are measured every 8 codes and miss up to about a step of INL between them, which the holds at the trained code make up for in the lane benches but not in the `model` bench. The settling counts and holds are set per corner from the runs above, so a new corner gets the slow counts.
+A corner costs 191 to 226 CPU s here, against about 180 s, and each lane bench adds one to three holds of about 80 s at tt. The largest parts are the pi transient and, at slow, its settling run, which the interpolator's rebuild with about half the devices will shorten. The trim search is the largest sampler part. Each decision needs its own operating point, and putting the eleven codes of one step in a single transient with eleven samplers cost 9.2 CPU s against 6.5 s for eleven separate transients, so we kept one transient per decision. The trim table is sampled at 11 codes, so the binary steps between them are not seen. The interpolator tables are measured every 8 codes and miss up to about a step of INL between them, which the holds at the trained code make up for in the lane benches but not in the `model` bench. The settling counts and holds are set per corner from the runs above, so a new corner gets the slow counts.
