@@ -290,8 +290,8 @@ After the lane first trained itself, with the AFE drawn and the logic routed, it
 cells, benches and waveforms were read again, one reader each on the front end and
 sampler, the interpolator, the logic and its flow, the lane at the fast corner, and
 the model against closed forms. Each finding was shown on a run or on the netlist.
-T8 is built. For the others the fix is the plan's, and the rows that will cover
-it stand on ``signoff/pending`` until it is built.
+T1, T7 and T8 are built. For the others the fix is the plan's, and the rows that
+will cover it stand on ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -312,11 +312,17 @@ it stand on ``signoff/pending`` until it is built.
        read from the integrating nodes at a fixed 109 ps, and the odd phases are
        never measured. At fast the lane's edge samplers balance at code 57 while the
        model locks at 59.5, and ``prbs_long`` makes 2 errors in 163 bits at code 60.
-     - One time origin; ``pi`` characterised with the lane's loads on all eight
-       outputs from settled holds; the aperture read from ``q``; the mean of the
-       dither held. Not built yet.
-     - ``prbs_long`` at fast (pending); rows ``phase_error_ps`` and
-       ``edge_balance_ps`` at every lane corner, to come with the fix.
+     - One time origin for the model and the deck (``gustrel/timebase.py``);
+       ``pi`` characterised with the lane's loads on all eight outputs from settled
+       holds at codes 0 and 8, each output labelled by the code its mixers hold, and
+       the odd phases carried into the front end and the timing budget; the
+       aperture bisected on ``q`` with a clock copied from ``ph0``; the dither's mean
+       held, with one more settled hold at that code and training again until the
+       code repeats. Built.
+     - ``prbs_long`` at tt, slow and fast; ``phase_error_long`` and
+       ``edge_balance_long`` at tt, slow and fast, ``phase_error_short`` and
+       ``edge_balance_short`` at tt (``lane_long`` and ``lane_short`` print
+       ``phase_error_ps`` and ``edge_balance_ps``).
    * - T2
      - serious
      - The threshold scan ties at the trim DAC's ends (157 mV at tt, 115 mV at
@@ -366,10 +372,16 @@ it stand on ``signoff/pending`` until it is built.
      - The peak-distortion eye is not converged in its cursor span, the coupling τ
        divided out is assumed rather than measured, and the detector's dead zone
        is not in the static sampling error.
-     - A stated span on a 4096-UI grid with the rest in the wander term, τ
-       measured, the dead zone counted. Not built yet.
-     - Unit tests on window convergence and on two crossing clusters, to come
-       with the fix.
+     - Post-cursors summed over one PRBS7 period on a 4096-UI grid, the rest of
+       the response through a settled PRBS7 pattern into the wander term; τ from
+       an AC sweep down to 100 kHz (262.8 ns at tt, 284.3 ns at slow, 209.0 ns at
+       fast on the schematic) and printed as ``coupling_tau_ns``; the dead zone's
+       middle taken as the lock point and half its width added to e. Built.
+     - ``tests/test_model_pda.py`` (the eye moves by less than 2 mV between a
+       256-UI and a 4096-UI window), ``tests/test_model_cdr.py`` (two clusters a
+       gap apart lower the tolerance by that gap, an odd count reaches across the
+       whole gap), ``tests/test_afe_char.py`` (the one-pole fit); ``jtol_hf``
+       with ``jtol_dead_zone_ps`` printed beside it.
    * - T8
      - serious
      - The routed logic missed setup at slow by 2.08 ns on a 66-cell one-cycle path

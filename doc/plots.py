@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.lane import model_delay  # noqa: E402
 from gustrel import characterise, measure, pda, pulse  # noqa: E402
+from gustrel.training import TrainingError, held_code  # noqa: E402
 from gustrel.pulse import UNIT_INTERVAL  # noqa: E402
 
 SETTLE = 20e-9
@@ -40,10 +41,13 @@ def characterisation(folder):
 
 def training_result(folder):
     """The channel and the result that train() wrote into the lane run."""
-    found = sorted(folder.glob("training_*/result.json"))
-    if len(found) != 1:
-        raise PlotError(f"{folder}: expected one training_*/result.json, found {len(found)}")
-    path = found[0]
+    found = sorted(folder.glob("training_*/result.json"), key=lambda path: training_round(path.parent.name))
+    channels = {training_round(path.parent.name)[0] for path in found}
+    if not found or len(channels) != 1:
+        raise PlotError(f"{folder}: expected the training rounds of one channel, found {len(found)} results "
+                        f"for {sorted(channels)}")
+    # the lane benches train again after each interpolator hold, and the last round gave the lane its codes
+    path = found[-1]
     try:
         result = json.loads(path.read_text())
     except (OSError, ValueError) as error:
@@ -57,7 +61,15 @@ def training_result(folder):
     lengths = {len(trace[key]) for key in TRACE_KEYS}
     if len(lengths) != 1 or lengths == {0}:
         raise PlotError(f"{path}: the trace is empty or its lists differ in length")
-    return path.parent.name.removeprefix("training_"), result
+    return training_round(path.parent.name)[0], result
+
+
+def training_round(name):
+    """Channel and round of a training folder: training_long (the model bench) or training_long_2."""
+    words = name.removeprefix("training_").split("_")
+    if len(words) > 2 or (len(words) == 2 and not words[1].isdigit()):
+        raise PlotError(f"{name}: not a training folder")
+    return words[0], int(words[1]) if len(words) == 2 else 0
 
 
 # Margin against sampling phase
@@ -127,7 +139,8 @@ def eye(folder, output, title):
 def margin(folder, output, title):
     blocks = characterisation(folder)
     channel, result = training_result(folder)
-    eq_code, pi_code = int(result["eq_code"]), int(result["pi_code"])
+    eq_code = int(result["eq_code"])
+    pi_code, _, _ = held_code(result["trace"]["pi_code"])
     response = pulse.pulse_response(blocks, channel, eq_code, coupling=False)
     voltage, timing = pda.budgets(blocks, response)
     scan = margin_scan(response, voltage, timing)
@@ -197,6 +210,6 @@ if __name__ == "__main__":
     try:
         main(sys.argv[1:])
     except (PlotError, measure.MeasurementError, characterise.CharacterisationError, pulse.CharacterisationError,
-            ValueError, OSError) as error:
+            TrainingError, ValueError, OSError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -109,6 +109,26 @@ def test_two_training_folders_fail(tmp_path):
         plots.training_result(folder)
 
 
+def test_the_last_training_round_is_read(tmp_path):
+    folder = run_folder(tmp_path)
+    for round_index, code in ((0, 9), (2, 11), (1, 10)):
+        path = folder / f"training_long_{round_index}" / "result.json"
+        path.parent.mkdir()
+        content = json.loads((folder / "training_long" / "result.json").read_text())
+        content["pi_code"] = code
+        path.write_text(json.dumps(content))
+    shutil.rmtree(folder / "training_long")
+    channel, result = plots.training_result(folder)
+    assert channel == "long" and result["pi_code"] == 11
+
+
+def test_a_garbled_training_folder_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    shutil.copytree(folder / "training_long", folder / "training_long_x")
+    with pytest.raises(plots.PlotError, match="not a training folder"):
+        plots.training_result(folder)
+
+
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(plots.measure.MeasurementError, match="lane.txt"):
         plots.eye(run_folder(tmp_path), tmp_path / "e.png", "t")

@@ -150,13 +150,62 @@ run the transistor lane with the codes the logic found. The rest is in the packa
 
 | Module | Contents |
 |---|---|
-| `gustrel/characterise.py` | block characterisation at the corner (AFE response per code, sampler aperture and trim table, interpolator phase per code) |
+| `gustrel/characterise.py` | block characterisation at the corner, from `afe_char.py` (AFE response per code, coupling, full swing), `sampler_char.py` (aperture, trim table, clock-to-q) and `pi_char.py` (eight phases per settled hold, the hold at the trained code) |
+| `gustrel/timebase.py` | the time origin that the lane deck and the model share |
 | `gustrel/training.py` | the logic in Icarus through cocotb around the bit-level front end |
 | `gustrel/lanedeck.py` | lane constants, the code, clock and supply sources, the transmitter and the lane deck (`lane_deck` takes the codes as `LaneCodes`, the maximum step and extra options) |
 | `gustrel/laneeval.py` | the lane's figures from its waveform table, and its demux decisions for comparing two runs |
 | `gustrel/measure.py` | the measurement primitives that these use |
 
 The cells are instantiated only inside `circuits/rx_lane.sp`.
+
+## Sampling phase against the model
+
+The lane holds the interpolator code that the logic trained on the model, so the
+model must put its sampling instants where the transistors do. Two figures hold it.
+`phase_error_ps` is the lane's data sampling instant (each data clock's mid-rail
+rising crossing plus the characterised aperture, taken after `TX_START`) less the
+model's instant at the held code, folded into half a UI either side and averaged
+over the compared window. `edge_balance_ps` is the median, over the 0011 and 1100
+transitions that the edge samplers vote on, of the edge sampler's instant less the
+time at which the sampler input crosses zero between the two data instants around
+it. Both are rows at every corner the lane runs, within 10 ps and within one
+interpolator step (19.5 ps).
+
+Read on the waveforms of the lane runs kept from before this work (logic of 765bbbf,
+extracted AFE, the same codes as the clean-clone CI run on 6464a08), with the model
+of those runs, the lane sampled 57.0 ps after the model
+at fast, 35.2 ps at tt and 12.4 ps at slow, and its edge samplers voted late on every
+transition. Four things put it there. The deck starts its clocks 270 ps before the
+far end's first bit, 42.5 ps late modulo one UI, and the model took the clock at the
+first bit. The interpolator was characterised with 40 fF on each output, which put
+ph0 21 ps later than the lane's own loads. The lane held the last sample of the
+dither. And the aperture came from the integrating nodes at a fixed read, 77 ps
+early at tt, 42 ps at fast and 112 ps at slow against the instant at which `q`
+flips. The edge balance there was +25.2 ps at fast, +38.6 ps at tt, +5.4 ps at slow
+and +50.6 ps on the short channel at tt, with the aperture of that time.
+
+The model now shares the deck's time origin (`gustrel/timebase.py`), the
+interpolator is characterised with the lane's loads on all eight outputs, the lane
+holds the code at the mean of the dither over the last lock window, and the aperture
+is read from `q`. The table between measured codes (every eight) misses up to about
+a step of INL, so the lane bench also holds the interpolator at the held code, adds
+that hold to the model's tables and trains again until the held code repeats. In
+these runs one hold was enough at every corner.
+
+| Run (extracted AFE, ec44e4e) | Codes (equaliser, interpolator) | Errors | Eye | `phase_error_ps` | `edge_balance_ps` | Votes early / late |
+|---|---|---|---|---|---|---|
+| lane_long, fast | 2, 9 (mean 8.59) | 0 of 164 | 206 mV | -0.28 | -1.57 | 13 / 10 |
+| lane_long, slow | 5, 10 (mean 9.56) | 0 of 166 | 387 mV | +0.09 | +7.04 | 23 / 0 |
+| lane_short, tt | 0, 8 (mean 7.53) | 0 of 183 | 625 mV | -0.26 | -0.68 | 25 / 0 |
+
+The simulator adds no noise, so every symmetric transition that sees the same
+sampling offset votes the same way, and a balance of a ps or two can still give
+all votes one way. At slow the votes are all early while the balance is 7 ps late.
+The slow sampler's two aperture flips lie 36 ps apart, because near its balance
+point the StrongARM has not decided when its clock falls, so an edge sample taken
+on a crossing there keeps whatever the latch held. The rows read the balance from
+the waveforms, which does not depend on that.
 
 ## Short channel: sampling phase taken from the linear AFE
 
