@@ -155,7 +155,8 @@ to lock. The model and the lane deck share one time origin (`gustrel/timebase.py
   on (the mean of its dither over the last 64-cycle lock window), add that settled
   hold to the model and train again until the code repeats (at most three holds),
   then go on to the whole transistor lane at that corner with the codes that the
-  logic found (equaliser code, interpolator code and the eight trims). The far end idles at 0 V differential and then sends PRBS7 at
+  logic found (equaliser code, interpolator code and the eight trims). The far end
+  idles at 0 V differential and then sends PRBS7 at
   3.2 GBd, 800 mVppd into 100 ohm, 50 ohm per side, with 80 ps edges and 200 fF of
   pad capacitance. The run uses an 8 ps maximum step and the KLU solver
   (`doc/notes/lane.md`).

@@ -191,10 +191,13 @@ holds the code at the mean of the dither over the last lock window, and the aper
 is read from `q`. The table between measured codes (every eight) misses up to about
 a step of INL, so the lane bench also holds the interpolator at the held code, adds
 that hold to the model's tables and trains again until the held code repeats. In
-these runs one hold was enough at every corner.
+these runs one hold was enough at fast, slow and on the short channel. At tt the
+first training held code 9, the table with that hold gave 11, and the table with
+both gave 9 again.
 
 | Run (extracted AFE, ec44e4e) | Codes (equaliser, interpolator) | Errors | Eye | `phase_error_ps` | `edge_balance_ps` | Votes early / late |
 |---|---|---|---|---|---|---|
+| lane_long, tt (2f922e9) | 3, 9 (mean 8.64) | 0 of 165 | 325 mV | -0.27 | -1.95 | 21 / 2 |
 | lane_long, fast | 2, 9 (mean 8.59) | 0 of 164 | 206 mV | -0.28 | -1.57 | 13 / 10 |
 | lane_long, slow | 5, 10 (mean 9.56) | 0 of 166 | 387 mV | +0.09 | +7.04 | 23 / 0 |
 | lane_short, tt | 0, 8 (mean 7.53) | 0 of 183 | 625 mV | -0.26 | -0.68 | 25 / 0 |
