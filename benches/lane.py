@@ -64,7 +64,8 @@ def report_training(result, which):
 
 def trained_and_held(path, folder, which):
     """Train on the model, hold the interpolator at the held code on every output, and train
-    again on the table with that hold until the held code is one already held.
+    again on the table with that hold until the held code is one already held, for at most
+    HOLD_ROUNDS holds. A code still moving after them is held once more without training.
 
     The table between the measured codes misses up to about a step of INL, so the code
     the logic locks at is only right once the table holds that code's own phases.

@@ -54,7 +54,7 @@ def hold_trained_code(path, folder, code):
     data = json.loads(Path(path).read_text())
     before = child_cpu_seconds()
     data["pi"] = pi_char.hold_code(folder, data["vdd"], data["corner"], data["afe_common_mode_v"], data["pi"], int(code))
-    data["cpu_s"]["pi_trained_hold"] = child_cpu_seconds() - before
+    data["cpu_s"]["pi_trained_holds"] = data["cpu_s"].get("pi_trained_holds", 0.0) + child_cpu_seconds() - before
     save(data, path)
     return load(path)
 

@@ -153,7 +153,7 @@ to lock. The model and the lane deck share one time origin (`gustrel/timebase.py
   high-frequency jitter tolerance with the noise and jitter that it assumes.
 - `lane_long` and `lane_short` hold the interpolator at the code the logic settled
   on (the mean of its dither over the last 64-cycle lock window), add that settled
-  hold to the model and train again until the code repeats (at most three holds),
+  hold to the model and train again until the code repeats (three rounds at most),
   then go on to the whole transistor lane at that corner with the codes that the
   logic found (equaliser code, interpolator code and the eight trims). The far end
   idles at 0 V differential and then sends PRBS7 at
