@@ -24,73 +24,82 @@ netlist. The logic goes through the stock OpenROAD flow (`flow/run.sh`).
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone on commit 6464a08
+Figures from one run of `.ci/run` in a clean clone on commit f831512
 (`signoff run signoff/afe.toml`, then `signoff run signoff/lane.toml`). Every bench that holds the AFE simulated its
 netlist extracted from the layout (`layout/afe.py`, capacitance only); the other
 blocks are schematics with estimated wire loads. The Source column says which. Every
-lane ran with the codes that the logic found on the model of its own corner. Rows
+lane ran with the codes that the logic found on the model of its own corner, after
+the interpolator was held at that code and the logic trained again. Rows
 still open are marked pending; their reasons are in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 164 bits | 0 of 165 bits | 2 of 163 bits | lane_long, extracted AFE | pending at fast (`doc/notes/afe_layout.md`) |
-| PRBS7 errors, short channel (`prbs_short`) | 0 | 0 of 182 bits | | | lane_short, extracted AFE | met |
-| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 282 mV | 258 mV | 155 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
-| Model's eye against the lane (`model_agreement`) | at most 20 % | 10.6 % | 19.2 % | 5.2 % | lane_long, model against the lane with the extracted AFE | met |
+| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 165 bits | 0 of 166 bits | 0 of 164 bits | lane_long, extracted AFE | met |
+| PRBS7 errors, short channel (`prbs_short`) | 0 | 0 of 183 bits | | | lane_short, extracted AFE | met |
+| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 325 mV | 387 mV | 206 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
+| Model's eye against the lane (`model_agreement`) | at most 20 % | 8.0 % | 6.8 % | 6.0 % | lane_long, model against the lane with the extracted AFE | met |
+| Lane's sampling instant less the model's, long channel (`phase_error_long`) | within 10 ps | -0.27 ps | +0.09 ps | -0.28 ps | lane_long, extracted AFE, against the model at the held code | met |
+| Edge samplers' instant less the input's zero crossing, long channel (`edge_balance_long`) | within 19.5 ps | -1.95 ps | +7.04 ps | -1.57 ps | lane_long, extracted AFE, median of 23 transitions | met |
+| The same, short channel (`phase_error_short`, `edge_balance_short`) | within 10 ps / 19.5 ps | -0.26 / -0.68 ps | | | lane_short, extracted AFE, 25 transitions | met |
 | Boost at 1.6 GHz, code 0 / code 7 (`boost_min`, `boost_max`) | at most 2 dB / at least 11 dB | | -1.53 / 13.48 dB | | afe_ac with eight real samplers, extracted AFE | met |
 | AFE alone, boost at code 7 (`afe_boost_code7`, signoff/afe.toml) | at least 11 dB | 18.65 dB | 13.66 dB | 20.03 dB | afe_boost, extracted AFE | met |
 | AFE DRC and LVS (signoff/afe.toml) | 0 errors, match | 0 errors, match | | | KLayout deck, Magic and netgen | met |
 | Trim range (`trim_range`) | at least 48 mV | 156 mV | 235 mV | 115 mV | sampler_trim, schematic (no AFE) | met |
 | Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | 0 | 1 | 0 | sampler_trim, schematic (no AFE) | met |
 | Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | worst 2.70 mV | worst 4.90 mV | worst 2.30 mV | sampler_trim, schematic (no AFE) | met |
-| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.62 ns | 14.94 ns | 14.46 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
-| Training from reset to lock, long channel (`train_long`) | at most 100 us | 39.5 us | 40.1 us | 40.1 us | model (logic in Icarus on the model of the extracted AFE) | met |
-| Training from reset to lock, short channel (`train_short`) | at most 100 us | 34.4 us | 37.6 us | 37.0 us | model | met |
+| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.50 ns | 14.83 ns | 14.39 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
+| Training from reset to lock, long channel (`train_long`) | at most 100 us | 37.0 us | 40.1 us | 38.2 us | model (logic in Icarus on the model of the extracted AFE) | met |
+| Training from reset to lock, short channel (`train_short`) | at most 100 us | 35.0 us | 36.3 us | 37.6 us | model | met |
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | 1 of 13 fails | | | logic, on the recorded tt characterisation (schematic AFE) | pending (DR7 centring) |
-| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | 0.306 UIpp | 0.062 UIpp | -0.015 UIpp | model, 2.14 mV rms noise, 1 ps rms random jitter | printed |
-| Lane power with clock buffers (`lane_power`) | stretch | 11.36 mW | | | lane_long, extracted AFE | printed |
-| Logic power, typical Liberty (`logic_power`) | stretch | 12.74 mW | | | flow, routed logic with its own activity from the logic bench's training case | printed |
-| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | 7.53 pJ/bit | | | lane_long and flow | met |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | 0.112 UIpp | 0.201 UIpp | -0.049 UIpp | model, 2.14 mV rms noise, 1 ps rms random jitter | printed |
+| Lane power with clock buffers (`lane_power`) | stretch | 11.65 mW | | | lane_long, extracted AFE | printed |
+| Logic power, typical Liberty (`logic_power`) | stretch | 12.69 mW | | | flow, routed logic with its own activity from the logic bench's training case | printed |
+| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | 7.61 pJ/bit | | | lane_long and flow | met |
 | Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -22.7 dB | -21.0 dB | -22.1 dB | term_ac, schematic | met |
 | Setup and hold slack of the routed logic, slow corner (`setup_slack_slow`, `hold_slack_slow`) | at least 0 | 0.90 / 0.37 ns | | | flow, routed, 5% derate | met |
 | Setup and hold slack of the routed logic, fast corner (`setup_slack_fast`, `hold_slack_fast`) | at least 0 | 2.61 / 0.09 ns | | | flow, routed, 5% derate | met |
 | Detailed routing violations (`route_violations`) | 0 | 0 | | | flow | met |
 
 Codes that the logic found on the model, with which the transistor lane then ran
-(CI, extracted AFE):
+(CI on f831512, extracted AFE). The lane benches hold the interpolator at the mean of
+the loop's dither over its last lock window, measure that hold on every output and
+train again until the code repeats. The short channel at slow and fast is trained by
+the `model` bench only.
 
-| Channel | Corner | Equaliser code | Interpolator code | Trims | Training | Model PRBS7 eye | Lane eye |
-|---|---|---|---|---|---|---|---|
-| long | tt | 3 | 62 | -1 | 39.5 us | 351 mV | 282 mV |
-| long | slow | 3 | 63 | 0 | 40.1 us | 312 mV | 258 mV |
-| long | fast | 2 | 60 | -2 to -1 | 40.1 us | 260 mV | 155 mV |
-| short | tt | 0 | 61 | -1 | 34.4 us | 702 mV | 594 mV |
-| short | slow | 0 | 12 | 0 | 37.6 us | 562 mV | not run in CI |
-| short | fast | 0 | 57 | -2 to -1 | 37.0 us | 652 mV | not run in CI |
+| Channel | Corner | Equaliser code | Interpolator code (dither's mean) | Trims | Training | Model PRBS7 eye | Lane eye | `phase_error_ps` | `edge_balance_ps` | Edge votes early / late |
+|---|---|---|---|---|---|---|---|---|---|---|
+| long | tt | 3 | 9 (8.64), two holds | -1 | 36.3 us | | 325 mV | -0.27 | -1.95 | 21 / 2 |
+| long | slow | 5 | 10 (9.56), one hold | 0 | 40.8 us | 410 mV | 387 mV | +0.09 | +7.04 | 23 / 0 |
+| long | fast | 2 | 9 (8.59), one hold | -2 to -1 | 38.9 us | 246 mV | 206 mV | -0.28 | -1.57 | 13 / 10 |
+| short | tt | 0 | 8 (7.53), one hold | -1 | 35.0 us | 703 mV | 625 mV | -0.26 | -0.68 | 25 / 0 |
+| short | slow | 0 | 7 | 0 | 36.3 us | 587 mV | not run in CI | | | |
+| short | fast | 0 | 6 | -2 to -1 | 37.6 us | 642 mV | not run in CI | | | |
 
 The model PRBS7 eye is the `model` bench's eye over the lane's bits at the model's
-own sampling phase, while `model_agreement` compares the lane with the model at the
-lane's phase. On the long channel every code from 2 or 3 up opens wider than the
-trim DAC reaches in the threshold search, and the tie goes to the lowest of them
-(DR11, pending as `trim_dac_range`). Which of the low codes ties first moves with
-small changes in each search's phase, so the CDR's extra cycle of loop latency
-moved the kept code from 2 to 3 at tt and from 5 to 3 at slow (`doc/logic.rst`).
-At fast code 2 and the held interpolator code leave two isolated zeros undecided
-(`prbs_long`, pending, `doc/notes/afe_layout.md`). The jitter tolerance is low at
-slow and negative at fast because the peak-distortion eye at the kept code is
-121 mV and 81 mV there.
+own sampling phase and code, while `model_agreement` compares the lane with the
+model at the lane's phase. At tt the `model` bench kept equaliser code 2 where the
+lane bench, after its holds, kept 3, so its eye is not given against the lane's. The
+training times are the lane benches' last rounds, and the `train_long` and
+`train_short` rows take the `model` bench's. The lane's sampling instant now lies
+within 0.3 ps of the model's at every corner, where it was 57 ps late at fast, and
+the long channel at fast makes no error at the held code 9 with its edge votes split
+13 to 10 (`doc/notes/lane.md`). On the long channel every code from 2 up still opens
+wider than the trim DAC reaches in the threshold search, and the tie goes to the
+lowest (DR11, pending as `trim_dac_range`). The jitter tolerance is negative at fast
+because the kept code 2 leaves a 114 mV peak-distortion eye there and the odd phases
+sit 32 ps early, which the timing budget now counts.
 
 Power at tt by block (lane_long in CI, extracted AFE): AFE 7.11 mW, eight samplers
-0.39 mW, `pi` 2.54 mW, data demux 0.61 mW, edge demux 0.61 mW (counted as a copy
-of the data demux, see below), bias 0.10 mW; 11.36 mW in all. The routed logic
-adds 12.74 mW from its own activity (`flow`), so lane and logic come to 7.53 pJ
+0.40 mW, `pi` 2.83 mW, data demux 0.61 mW, edge demux 0.61 mW (counted as a copy
+of the data demux, see below), bias 0.10 mW; 11.65 mW in all. The routed logic
+adds 12.69 mW from its own activity (`flow`), so lane and logic come to 7.61 pJ
 a bit.
 
 The plots below come from one `signoff sim signoff/lane.toml lane_long --corner
-slow` run on the RTL and cells of 765bbbf, the same as this CI run's (`doc/plots.py`
+slow` run at ec44e4e, whose figures the CI run on f831512 repeated (`doc/plots.py`
 on its folder, as `make plots` does): the sampler input of the transistor lane with
 the extracted AFE, folded on the data samplers' clock edges with the characterised
-sampling instant marked (258 mV, 0 errors in 165 bits), the model's eye height
+sampling instant marked (387 mV, 0 errors in 166 bits), the model's eye height
 against the sampling phase at the trained code with its voltage budget, and the
 logic's training trace on the model of that corner.
 
@@ -256,16 +265,15 @@ the power are in `doc/notes/logic_flow.md`.
 | Worst setup slack, fast Liberty (1.32 V, -40 C) | 2.61 ns |
 | Worst hold slack, fast Liberty | 0.09 ns |
 | Detailed routing violations, passes | 0, 5 |
-| Power, typical Liberty, the logic's own activity | 12.74 mW |
+| Power, typical Liberty, the logic's own activity | 12.69 mW |
 | Cells (without fill) | 13,316 |
 | Cell area / die area | 174,257 / 328,346 um2 |
-| The flow's own CPU (two threads), the gate-level run | 41.5 CPU min, 63 CPU s |
+| The flow's own CPU (two threads), the gate-level run | 46.2 CPU min, 89 CPU s |
 
-These come from the `flow` bench of the CI run on 6464a08, which gave the same
-figures as a run by hand of the same configuration before it. The power is the mean
-over the 4,569 simulated cycles, training included, and counts no glitches. The
-bench took 26 minutes of that run's wall time, 25 of them in the flow on two
-threads. Detailed routing is two thirds of its CPU, and the aim of about 20 CPU
+These come from the `flow` bench of the CI run on f831512, which gave the same
+timing and routing as the run on 6464a08 before it. The power is the mean over the
+4,825 simulated cycles of the logic bench's training case on the recorded tt
+characterisation made again at 2f922e9, training included, and counts no glitches. Detailed routing is two thirds of its CPU, and the aim of about 20 CPU
 minutes is not met (`flow_cpu` in `signoff/pending`).
 
 ![Routed logic](doc/logic_layout.png)
@@ -336,15 +344,16 @@ layout fault) and `signoff run signoff/lane.toml` whole (the review benches and 
 faults with it), prints `signoff/pending`, and prints its wall time and the CPU time
 of everything it ran.
 
-The last complete run on a clean clone (commit 6464a08, with `../shared` beside it
-and an empty HOME) took 2947 s on 8 cores and 254.7 CPU minutes, and exited 0.
+The last complete run on a clean clone (commit f831512, with `../shared` beside it
+and an empty HOME) took 3751 s on 8 cores and 324.4 CPU minutes, and exited 0.
 `signoff/afe.toml` ended in SIGNOFF PASS, and `signoff/lane.toml` in SIGNOFF OPEN
-with 40 of its 44 rows met, every miss on `signoff/pending`, and its three faults
+with 45 of its 48 rows met, every miss on `signoff/pending`, and its three faults
 caught. The CPU of each bench in that run is in `doc/notes/lane.md`. The four
-transistor lanes take about 106 CPU minutes of it, the review benches about 57, the
-flow about 43 and the sampler's mismatch row about 23, so CI is still over the 200
-CPU minutes that a 2-core machine fits in 100 minutes (`ci_cpu` in
-`signoff/pending`).
+transistor lanes take about 141 CPU minutes of it (each now characterises its corner
+for about 4 minutes and holds the interpolator at the trained code once or twice),
+the review benches about 69, the flow about 48 and the sampler's mismatch row about
+31, so CI is over the 200 CPU minutes that a 2-core machine fits in 100 minutes and
+the 45 minutes on 8 cores (`ci_cpu` in `signoff/pending`).
 
 ### Release check
 

@@ -11,7 +11,7 @@ steps, and a TSPC demux takes the data to 16 bits at 200 MHz. The logic, on the
 onto the interpolator code, and after reset trains the equaliser code and the eight
 sampler trims.
 
-Every figure below comes from the clean-clone CI run on commit 6464a08 (`.ci/run`,
+Every figure below comes from the clean-clone CI run on commit f831512 (`.ci/run`,
 which runs `signoff run signoff/afe.toml` and then `signoff run signoff/lane.toml`),
 unless a row says otherwise. We call it the CI run. Its records are
 `build/signoff/lane/report.json` and `build/signoff/afe/report.json`, with
@@ -78,12 +78,12 @@ CI runs `lane_long` at all three corners and `lane_short` at tt only, because th
 specification sets the short channel's row at typical. The short channel has not
 been simulated on transistors at slow or fast.
 
-| Channel | Corner | Errors in bits compared | Eye at the sampler input | Model's eye, same bits | Model's error | Latency | Edge votes early / late |
-|---|---|---|---|---|---|---|---|
-| long | tt | 0 of 164 | 282 mV | 312 mV | 10.6 % | 14.62 ns | 0 / 23 |
-| long | slow | 0 of 165 | 258 mV | 308 mV | 19.2 % | 14.94 ns | 0 / 23 |
-| long | fast | 2 of 163 | 155 mV | 147 mV | 5.2 % | 14.46 ns | 0 / 24 |
-| short | tt | 0 of 182 | 594 mV | 693 mV | 16.6 % | 14.70 ns | 0 / 25 |
+| Channel | Corner | Errors in bits compared | Eye at the sampler input | Model's eye, same bits | Model's error | Latency | Sampling instant less the model's | Edge instant less the crossing | Edge votes early / late |
+|---|---|---|---|---|---|---|---|---|---|
+| long | tt | 0 of 165 | 325 mV | 351 mV | 8.0 % | 14.50 ns | -0.27 ps | -1.95 ps | 21 / 2 |
+| long | slow | 0 of 166 | 387 mV | 414 mV | 6.8 % | 14.83 ns | +0.09 ps | +7.04 ps | 23 / 0 |
+| long | fast | 0 of 164 | 206 mV | 219 mV | 6.0 % | 14.39 ns | -0.28 ps | -1.57 ps | 13 / 10 |
+| short | tt | 0 of 183 | 625 mV | 702 mV | 12.4 % | 14.57 ns | -0.26 ps | -0.68 ps | 25 / 0 |
 
 These figures come from the CI run's `lane_long` at each corner and `lane_short` at
 tt, on the transistor lane with the extracted AFE. The bits are those compared after
@@ -99,19 +99,21 @@ the demux words plus the gearbox's own register cycles on the simulated `clk100`
 edge votes are the lane's own edge samplers' votes on 0011 and 1100 at the held
 interpolator code.
 
-The long channel at fast misses its row with 2 errors. The logic kept equaliser
-code 2 there (see the next section), and at the held interpolator code two isolated
-zeros are sampled past their minimum. The edge votes (24 late, none early) show that
-the held code is later than the transistor lane's eye centre. It is pending as
-`prbs_long`, with the attempts in `doc/notes/afe_layout.md`. The model's error on the
-short channel is not held to a row, since `model_agreement` is set on the long
-channel.
+The lane's sampling instant is its data clocks' mid-rail crossings plus the aperture,
+set against the model's instant at the held code (`phase_error_ps`, within 10 ps),
+and the edge instant is set against the sampler input's zero crossing over the 0011
+and 1100 transitions (`edge_balance_ps`, within one interpolator step). Both are met
+at every corner the lane runs. The simulator adds no noise, so a balance of a ps or
+two can still send every vote one way. At slow the votes are all early while the
+balance is 7 ps late, because near its balance point the slow StrongARM has not
+decided when its clock falls (`doc/notes/lane.md`). The model's error on the short
+channel is not held to a row, since `model_agreement` is set on the long channel.
 
 ### Eye
 
 The eye, the margin scan and the training trace come from one `signoff sim
-signoff/lane.toml lane_long --corner slow` run on the RTL and cells of 765bbbf, the
-same as the CI run's, and it gave the CI run's figures at slow.
+signoff/lane.toml lane_long --corner slow` run at ec44e4e, whose figures the CI run
+repeated at slow.
 
 ![Eye at the sampler input, long channel, slow corner](eye_long_slow.png)
 
@@ -127,17 +129,21 @@ voltage budget that it must clear (noise 2.14 mV rms taken to an estimated 1e-12
 
 | Channel | Corner | Equaliser code | Interpolator code | Trims d0 d1 d2 d3 | Trims e0 e1 e2 e3 | Training, reset to lock |
 |---|---|---|---|---|---|---|
-| long | tt | 3 | 62 | -1 -1 -1 -1 | -1 -1 -1 -1 | 39.5 us |
-| long | slow | 3 | 63 | 0 0 0 0 | 0 0 0 0 | 40.1 us |
-| long | fast | 2 | 60 | -2 -2 -2 -1 | -2 -1 -1 -1 | 40.1 us |
-| short | tt | 0 | 61 | -1 -1 -1 -1 | -1 -1 -1 -1 | 34.4 us |
-| short | slow | 0 | 12 | 0 0 0 0 | 0 0 0 0 | 37.6 us |
-| short | fast | 0 | 57 | -2 -2 -2 -1 | -2 -1 -1 -1 | 37.0 us |
+| long | tt | 3 | 9 | -1 -1 -1 -1 | -1 -1 -1 -1 | 36.3 us |
+| long | slow | 5 | 10 | 0 0 0 0 | 0 0 0 0 | 40.8 us |
+| long | fast | 2 | 9 | -2 -2 -2 -1 | -2 -1 -1 -1 | 38.9 us |
+| short | tt | 0 | 8 | -1 -1 -1 -1 | -1 -1 -1 -1 | 35.0 us |
+| short | slow | 0 | 7 | 0 0 0 0 | 0 0 0 0 | 36.3 us |
+| short | fast | 0 | 6 | -2 -2 -2 -1 | -2 -1 -1 -1 | 37.6 us |
 
-These come from the CI run's `model` bench at each corner, which trains the RTL logic
-in Icarus through cocotb on the model (noise seed 1, far end at 0 ppm). The lane
-benches train again on the model of their own corner before they run, and found the
-same codes and times.
+The lanes' codes come from the CI run's `lane_long` and `lane_short`, which train the
+RTL logic in Icarus through cocotb on the model of their corner (noise seed 1, far
+end at 0 ppm), hold the interpolator at the mean of the loop's dither over its last
+lock window, add that settled hold on all eight outputs to the model, and train
+again until the code repeats (two holds on the long channel at tt, one elsewhere).
+The short channel at slow and fast comes from the `model` bench, which trains once.
+At tt the `model` bench kept equaliser code 2 and interpolator code 10 on the long
+channel in 37.0 us, the time that the `train_long` row holds.
 
 The equaliser code is `4 * ctle1 + 2 * ctle0 + vga0`. The interpolator code is
 binary here (0 to 63) and reaches the `pi` cell Gray coded on `g5..g0`, and a rising
@@ -147,9 +153,12 @@ characterisation gives a mean step of 1.90 mV at tt, 2.37 mV at slow and 1.27 mV
 fast.
 
 On the long channel at every corner the kept code's narrowest window spans the whole
-trim range (126 codes): from code 2 or 3 up the eyes open wider than the trim DAC
-reaches in the threshold search (119 mV at code 63 at tt, 149 mV at slow, 80 mV at
-fast, from the characterisation). Those codes tie, and ties go to the lowest code.
+trim range (a score of 126 codes in every training round of the CI run): its eyes
+open wider than the trim DAC reaches in the threshold search (119 mV at code 63 at
+tt, 149 mV at slow, 80 mV at fast, from the characterisation). The codes that do so
+tie, and ties go to the lowest of them, 2 or 3 at tt, 5 at slow and 2 at fast. Which
+of the low codes ties first moves with small changes in the phase, so on the long
+channel at tt the first round kept code 2 and the rounds after the holds kept 3.
 This is pending as `trim_dac_range` (DR11).
 
 On the short channel at fast the start code 7 over-equalises, and about half of the
@@ -167,16 +176,19 @@ of the equaliser sweep (`doc/notes/logic.md`).
 The high-frequency jitter tolerance is A = W - 2e - d at an estimated 1e-12, for the
 long channel at the code that the logic kept at that corner.
 
-| Corner | Tolerance A | Opening W | Static error e | Dither d | Peak-distortion eye | Eye less the voltage budget |
-|---|---|---|---|---|---|---|
-| tt | 0.306 UIpp | 0.451 UI | 9.41 ps | 19.53 ps | 198.4 mV | 131.6 mV |
-| slow | 0.062 UIpp | 0.208 UI | 9.42 ps | 19.53 ps | 121.5 mV | 30.9 mV |
-| fast | -0.015 UIpp | 0.134 UI | 9.02 ps | 19.53 ps | 81.1 mV | 15.2 mV |
+| Corner | Code | Tolerance A | Opening W | Static error e: budget + lock point + half the dead zone | Dither d | Peak-distortion eye | Eye less the voltage budget |
+|---|---|---|---|---|---|---|---|
+| tt | 2 | 0.112 UIpp | 0.269 UI | 7.24 + 5.90 + 1.56 = 14.71 ps | 19.53 ps | 108.2 mV | 47.4 mV |
+| slow | 5 | 0.201 UIpp | 0.461 UI | 14.04 + 15.26 + 1.53 = 30.83 ps | 19.53 ps | 288.8 mV | 204.7 mV |
+| fast | 2 | -0.049 UIpp | 0.291 UI | 35.61 + 6.06 + 1.65 = 43.31 ps | 19.53 ps | 114.3 mV | 52.5 mV |
 
 These are the model's `jtol_*` and `pda_*_long` figures from the CI run's `model`
-bench at each corner. A negative tolerance means the opening that clears the voltage
-budget is narrower than 2e + d. At slow and fast the opening is small because the
-kept code (3 at slow, 2 at fast) leaves a low peak-distortion eye.
+bench at each corner, for the code that bench kept; the lock point's share is
+recomputed from the same characterisation with `cdr.jtol_hf_uipp`. A negative
+tolerance means the opening that clears the voltage budget is narrower than 2e + d.
+The budget's static error now carries the worst of the eight measured phases against
+their spacing, so at fast the odd phases' 32 ps is in it. At tt and fast the opening
+is small because the kept code 2 leaves a low peak-distortion eye.
 
 The 1e-12 is an estimate from Gaussian tails, not a count of errors. The model
 assumes:
@@ -188,9 +200,9 @@ assumes:
 | Estimated 1e-12 | 7 sigma on each side of the eye |
 | Residual offset after centring | 12 mV, counted twice |
 | Sampler sensitivity | from the characterisation (0.54 mV at tt, 24.3 mV at slow, under 0.01 mV at fast) |
-| Baseline wander | peak to peak of PRBS7 through the coupling time constant |
-| Static error e | 6 ps of phase spacing and 3 ps of aperture mismatch, plus the interpolator INL that data and edge phases do not share (from the characterisation) |
-| Lock point | the distance from where early and late votes balance to the centre of the opening, added to e |
+| Baseline wander | peak to peak over a settled PRBS7 pattern of the coupling's shift (time constant measured down to 100 kHz) and the response beyond one PRBS7 period, added bit by bit |
+| Static error e | the worst of the eight phases against 156.25 ps spacing and the interpolator INL that data and edge phases do not share (both from the characterisation), and 3 ps of aperture mismatch |
+| Lock point | the distance from where early and late votes balance (the middle of the detector's dead zone where there is one) to the centre of the opening, added to e with half the dead zone |
 | Dither d | one interpolator step |
 
 The training runs use the same noise with no timing jitter.
@@ -199,16 +211,16 @@ The training runs use the same noise with no timing jitter.
 
 | Block | long, tt | long, slow | long, fast | short, tt |
 |---|---|---|---|---|
-| AFE (four stages and replica) | 7.11 mW | 4.60 mW | 12.38 mW | 9.22 mW |
-| Eight samplers with trim DACs | 0.39 mW | 0.35 mW | 0.45 mW | 0.38 mW |
-| Interpolator and buffers (`pi`) | 2.54 mW | 1.98 mW | 3.51 mW | 2.62 mW |
-| Data demux | 0.61 mW | 0.54 mW | 0.69 mW | 0.61 mW |
-| Edge demux, as a copy of the data demux | 0.61 mW | 0.54 mW | 0.69 mW | 0.61 mW |
+| AFE (four stages and replica) | 7.11 mW | 5.02 mW | 12.38 mW | 9.21 mW |
+| Eight samplers with trim DACs | 0.40 mW | 0.35 mW | 0.45 mW | 0.39 mW |
+| Interpolator and buffers (`pi`) | 2.83 mW | 2.12 mW | 3.82 mW | 2.84 mW |
+| Data demux | 0.61 mW | 0.54 mW | 0.70 mW | 0.60 mW |
+| Edge demux, as a copy of the data demux | 0.61 mW | 0.54 mW | 0.70 mW | 0.60 mW |
 | Bias | 0.10 mW | 0.09 mW | 0.11 mW | 0.09 mW |
-| Lane with clock buffers | 11.36 mW | 8.09 mW | 17.84 mW | 13.52 mW |
-| Logic (routed, typical Liberty, its own activity) | 12.74 mW | not run | not run | not run |
-| Energy per bit, lane and logic | 7.53 pJ | not run | not run | not run |
-| Energy per bit, lane alone | 3.55 pJ | 2.53 pJ | 5.58 pJ | 4.23 pJ |
+| Lane with clock buffers | 11.65 mW | 8.65 mW | 18.17 mW | 13.75 mW |
+| Logic (routed, typical Liberty, its own activity) | 12.69 mW | not run | not run | not run |
+| Energy per bit, lane and logic | 7.61 pJ | not run | not run | not run |
+| Energy per bit, lane alone | 3.64 pJ | 2.70 pJ | 5.68 pJ | 4.30 pJ |
 
 The lane's figures come from the CI run's `lane_long` at each corner and
 `lane_short` at tt, on the transistor lane with the extracted AFE. Each block has its
@@ -218,12 +230,12 @@ power is counted as a copy of the data demux's. The logic's power comes from the
 routed logic at the typical Liberty corner (`logic_power`, from the CI run's `flow`
 bench as in the Logic section), the only corner at which that row is held. Its
 activity is the logic's own: the routed netlist simulated in Icarus (zero delay)
-through the logic bench's long-channel training case, 4,569 `clk100` cycles from
+through the logic bench's long-channel training case, 4,825 `clk100` cycles from
 reset through lock and 1,000 locked cycles of PRBS7, read by OpenSTA with the
 extracted wires and the clock tree. It is the mean over the whole run, training
 included, and counts no glitches. The energy per bit is (`lane_power` +
 `logic_power`) / 3.2 Gb/s, with `lane_power` the long channel at tt, and meets its
-limit of 15 pJ with the logic at 7.53 pJ.
+limit of 15 pJ with the logic at 7.61 pJ.
 
 The AFE draws more in the lane than at the operating point of its block bench
 (5.80 mW at tt, below), and most on the short channel, whose signal is the largest.
@@ -284,15 +296,17 @@ and `make review-corners` runs them at slow and fast outside CI. There
 
 | Row | Limit | Held at | Result |
 |---|---|---|---|
-| PRBS7 errors, long channel (`prbs_long`, `prbs_long_tt`) | 0, at least 127 bits | every corner | met at tt and slow, missed at fast (2 of 163), pending |
+| PRBS7 errors, long channel (`prbs_long`, `prbs_long_tt`) | 0, at least 127 bits | every corner | met (0 of 165, 166 and 164) |
+| Lane's sampling instant less the model's (`phase_error_long`, `phase_error_short`) | within 10 ps | every corner the lane runs | met, -0.28 to +0.09 ps |
+| Edge instant less the input's zero crossing (`edge_balance_long`, `edge_balance_short`) | within 19.5 ps | every corner the lane runs | met, -1.95 to +7.04 ps |
 | PRBS7 errors, short channel (`prbs_short`) | 0, at least 127 bits | tt | met |
 | Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | slow | met |
 | Boost at 1.6 GHz, code 0 and code 7 (`boost_min`, `boost_max`) | at most 2 dB, at least 11 dB | slow | met |
 | Residual offset after trim (`residual_offset`) | at most 12 mV | every corner | met |
 | Latency, pad to 32-bit register (`latency`) | at most 40 ns | every corner | met |
-| Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | met, 7.53 pJ/bit |
+| Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | met, 7.61 pJ/bit |
 | Training from reset to lock (`train_long`, `train_short`) | at most 100 us | every corner | met |
-| Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | every corner | met at tt, missed at slow and fast |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | every corner | met at slow, missed at tt and fast |
 | Differential return loss at 1.6 GHz (`return_loss`), stretch | at most -15 dB | every corner | met |
 | Model's eye against the lane, long channel (`model_agreement`) | at most 20 % | every corner | met |
 | Sampler trim range (`trim_range`) | at least 48 mV | every corner | met |
@@ -320,7 +334,7 @@ at a time, `clk100` at 10 ns and a 5% derate. The figures come from the CI run's
 | Setup slack, fast Liberty (1.32 V, -40 C) | 2.61 ns |
 | Hold slack, fast Liberty | 0.09 ns |
 | Detailed routing violations, router passes | 0, 5 |
-| Power, typical Liberty, the logic's own activity | 12.74 mW |
+| Power, typical Liberty, the logic's own activity | 12.69 mW |
 | Cells without fill, cell area, die area | 13,316, 174,257 um2, 328,346 um2 |
 
 The CDR's vote is registered ahead of its loop filter, so the loop holds four

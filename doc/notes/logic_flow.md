@@ -138,4 +138,7 @@ In the clean-clone CI run on 6464a08 the `flow` bench gave the same figures as
 variant h, and its flow cost 41.5 CPU minutes by `flow/run.sh`'s own count, beside
 the other benches. With the gate-level run (63 s) and the reports the bench costs
 about 43 CPU minutes, against about 110 before and against an aim of 20. It stands
-on `signoff/pending` as `flow_cpu`.
+on `signoff/pending` as `flow_cpu`. In the run on f831512, with the same
+configuration and the recorded tt characterisation made again, the flow cost 46.2
+CPU minutes and the gate-level run 89 s (4,825 cycles), with the same slack and
+passes and 12.69 mW.
