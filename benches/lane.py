@@ -40,9 +40,9 @@ def characterised(folder, vdd, bench):
     return path, characterise.load(path)
 
 
-def trained(path, folder, which, work=None):
+def trained(path, folder, which):
     """The logic, in Icarus, trained on the model of this corner over one channel."""
-    result = training.train(path, work or folder / f"training_{which}", channel=which, seed=TRAINING_SEED,
+    result = training.train(path, folder / f"training_{which}", channel=which, seed=TRAINING_SEED,
                             max_us=TRAINING_LIMIT_US)
     report_training(result, which)
     return result
@@ -149,7 +149,7 @@ def lane_bench(folder, vdd, which):
     before = child_cpu_seconds()
     result, characterisation = trained_and_held(path, folder, which)
     show("train_and_hold_cpu_s", child_cpu_seconds() - before)
-    show("pi_phase_spacing_ps", float(characterisation["pi"]["phase_spacing_ps"]))
+    show("held_phase_spacing_ps", float(characterisation["pi"]["phase_spacing_ps"]))
     codes = LaneCodes(int(result["eq_code"]), int(result["held_pi_code"]), result["trims"])
 
     channel_name = f"channel_{which}"

@@ -179,7 +179,7 @@ to lock. The model and the lane deck share one time origin (`gustrel/timebase.py
 | `early_votes`, `late_votes` | the lane's own edge samplers' votes on 0011 and 1100 at the held code |
 | `phase_error_ps` | the lane's data sampling instant less the model's at the held code, the circular mean over the compared window (`edge_phase_error_ps` for the edge samplers, `phase_error_spread_ps` across the four data phases) |
 | `edge_balance_ps` | median over the 0011 and 1100 transitions of the edge samplers' instant less the zero crossing of the sampler input; positive is late |
-| `held_pi_code_*`, `mean_pi_code_*`, `pi_dither_pp_*`, `pi_holds` | the code held, the dither's mean and spread over the last lock window, and the interpolator holds made |
+| `held_pi_code_*`, `mean_pi_code_*`, `pi_dither_pp_*`, `pi_holds`, `held_phase_spacing_ps` | the code held, the dither's mean and spread over the last lock window, the interpolator holds made, and the worst phase spacing over every hold |
 | `power_mw`, `power_<block>_mw` | mean supply power by block over the compared window |
 
 The edge demux is a copy of the data demux and is checked on its own bench
