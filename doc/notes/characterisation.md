@@ -50,7 +50,7 @@ Each output carries what the lane hangs on it: 10 fF of wire and one sampler's c
 
 `phase_spacing_ps` is the worst distance of the eight phases of a hold from 156.25 ps spacing, taken about the mean of the four even phases. The model's timing budget takes it in place of the 6 ps that `dr34_pi_phases` gave at tt. `odd_lead_error_ps` is the mean over codes of ph1's lead on ph0 less half a UI, the error that the front end now carries into the edge samples.
 
-After training, the lane benches hold the interpolator at the held code in a run of its own (decoder, settling run and three periods of the whole cell), add its eight readings to the tables, and train again on the new tables until the held code is one already held (at most three holds). The table between points 8 codes apart misses up to about a step of INL: at tt the interpolated phase at code 60 was 932.4 ps where the hold read 950.5 ps, so a lane holding code 60 would have sampled 18 ps away from where the model locked it. Each hold costs about 80 CPU s at tt.
+After training, the lane benches hold the interpolator at the held code in a run of its own (decoder, settling run and three periods of the whole cell), add its eight readings to the tables, and train again on the new tables until the held code is one already held (at most three holds). The table between points 8 codes apart misses up to about a step of INL: in a development run at tt (schematic) the interpolated phase at code 60 was 932.4 ps where a hold there read 950.5 ps, so a lane holding code 60 would have sampled 18 ps away from where the model locked it. A hold costs about 80 CPU s at tt on a quiet machine and about 100 s in CI.
 
 ## JSON layout
 
