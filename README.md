@@ -344,16 +344,18 @@ layout fault) and `signoff run signoff/lane.toml` whole (the review benches and 
 faults with it), prints `signoff/pending`, and prints its wall time and the CPU time
 of everything it ran.
 
-The last complete run on a clean clone (commit f831512, with `../shared` beside it
-and an empty HOME) took 3751 s on 8 cores and 324.4 CPU minutes, and exited 0.
+The last complete run on a clean clone (commit 4675793, with `../shared` beside it
+and an empty HOME) took 2884 s on 8 cores and 258.5 CPU minutes, and exited 0.
 `signoff/afe.toml` ended in SIGNOFF PASS, and `signoff/lane.toml` in SIGNOFF OPEN
 with 45 of its 48 rows met, every miss on `signoff/pending`, and its three faults
-caught. The CPU of each bench in that run is in `doc/notes/lane.md`. The four
-transistor lanes take about 141 CPU minutes of it (each now characterises its corner
-for about 4 minutes and holds the interpolator at the trained code once or twice),
-the review benches about 69, the flow about 48 and the sampler's mismatch row about
-31, so CI is over the 200 CPU minutes that a 2-core machine fits in 100 minutes and
-the 45 minutes on 8 cores (`ci_cpu` in `signoff/pending`).
+caught. It gave the same figures as the run on f831512 that the Results give (3751 s
+and 324.4 CPU minutes, on a machine that ran every deck 14 to 50% slower). The CPU
+of each bench is in `doc/notes/lane.md`. The four transistor lanes take about 111
+CPU minutes of it (each now characterises its corner for about 3 minutes and holds
+the interpolator at the trained code once or twice), the review benches about 51,
+the flow about 40 and the sampler's mismatch row about 27, so CI is over the 200
+CPU minutes that a 2-core machine fits in 100 minutes and the 45 minutes on 8 cores
+(`ci_cpu` in `signoff/pending`).
 
 ### Release check
 

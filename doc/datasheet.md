@@ -15,8 +15,10 @@ Every figure below comes from the clean-clone CI run on commit f831512 (`.ci/run
 which runs `signoff run signoff/afe.toml` and then `signoff run signoff/lane.toml`),
 unless a row says otherwise. We call it the CI run. Its records are
 `build/signoff/lane/report.json` and `build/signoff/afe/report.json`, with
-`spec/values.csv`, `spec/table.md` and each bench's `command.log` beside them. Later
-commits changed documents only.
+`spec/values.csv`, `spec/table.md` and each bench's `command.log` beside them. The
+commits up to 4675793 changed only the lane bench's printed names and the
+characterisation's CPU bookkeeping, and the clean-clone run on 4675793 gave the same
+figures. Later commits changed documents only.
 
 Each figure is of one of three kinds:
 

@@ -89,22 +89,23 @@ is held, so a smaller interpolator would be the next step.
 
 ### CPU per run in CI
 
-From the clean-clone run of `.ci/run` on f831512 (extracted AFE, 8 ps maximum step,
+From the clean-clone run of `.ci/run` on 4675793 (extracted AFE, 8 ps maximum step,
 KLU, benches sharing 8 cores), CPU seconds of each part as the command benches
 print them. "Training and holds" is every round of training on the model with the
-interpolator held at each trained code (`train_and_hold_cpu_s`).
+interpolator held at each trained code (`train_and_hold_cpu_s`). The run on f831512
+gave the same figures at 14 to 50% more CPU on every deck, so we give this one.
 
 | Run | Characterisation | Training and holds | Transistor lane | Whole bench |
 |---|---|---|---|---|
-| lane_long, tt | 235 | 244 (two holds) | 1753 | 2232 |
-| lane_long, slow | 237 | 152 (one hold) | 1661 | 2050 |
-| lane_long, fast | 219 | 138 (one hold) | 1829 | 2186 |
-| lane_short, tt | 234 | 127 (one hold) | 1637 | 1998 |
-| model, tt | 234 | 15 and 13 | | 262 |
-| model, slow | 242 | 13 and 13 | | 268 |
-| model, fast | 220 | 16 and 14 | | 250 |
-| logic (13 cases) | | 192 in all | | 192 |
-| flow | | | | 2861 (the flow's 46.2 minutes and 89 s of gate-level run) |
+| lane_long, tt | 175 | 196 (two holds) | 1389 | 1760 |
+| lane_long, slow | 178 | 120 (one hold) | 1294 | 1592 |
+| lane_long, fast | 158 | 113 (one hold) | 1451 | 1721 |
+| lane_short, tt | 170 | 101 (one hold) | 1314 | 1585 |
+| model, tt | 194 | 15 and 13 | | 222 |
+| model, slow | 207 | 16 and 14 | | 237 |
+| model, fast | 191 | 15 and 13 | | 219 |
+| logic (13 cases) | | 165 in all | | 165 |
+| flow | | | | 2391 (the flow's 38.9 minutes and 57 s of gate-level run) |
 
 The deck benches print no CPU, so for them we give the wall time of each one-thread
 ngspice run, from its folder's first file to its log's last write. With at most eight
@@ -112,31 +113,28 @@ runs on eight cores it is close to each run's CPU, but it is not a CPU count.
 
 | Deck bench | Wall time of each run |
 |---|---|
-| dr1_demux_samplers, tt | 732 s |
-| dr2_demux_pair, tt | 1090 s |
-| dr34_pi_phases, tt | 575 s |
-| dr5_pi_steps, tt | 1724 s |
-| sampler_trim, nominal at tt, slow and fast | 66, 66 and 70 s |
-| sampler_trim, each of 60 mismatch samples | 23 to 33 s, about 28 s on average |
-| afe_ac, slow | 16 s |
-| term_ac, three corners | 2 s each |
+| dr1_demux_samplers, tt | 556 s |
+| dr2_demux_pair, tt | 824 s |
+| dr34_pi_phases, tt | 408 s |
+| dr5_pi_steps, tt | 1254 s |
+| sampler_trim, nominal at tt, slow and fast | 52, 48 and 54 s |
+| sampler_trim, each of 60 mismatch samples | 15 to 31 s, about 24 s on average |
+| afe_ac, slow | 12 s |
 
-The faults took 508 s of wall time. The whole run took 3751 s and 324.4 CPU minutes
+The faults took 396 s of wall time. The whole run took 2884 s and 258.5 CPU minutes
 (`.ci/run`'s own count of every child it waited for). The four lane runs cost about
-141 CPU minutes between them, the review benches about 69, the flow about 48, the
-mismatch row about 31 and the model runs about 13.
+111 CPU minutes between them, the review benches about 51, the flow about 40, the
+mismatch row about 27 and the model runs about 11.
 
-Against the run on 6464a08 (254.7 CPU minutes) two things moved. The lane benches
-now characterise with the lane's loads on every interpolator output, the aperture
-bisected on `q` and the coupling's sweep (about 100 s more each), and hold the
-interpolator at the trained code once or twice (130 to 245 s). Every deck also ran
-slower than in that run: the review benches by 18 to 33%, the transistor lanes by
-14 to 20%, and the sampler's nominal runs by 50% with the same decks, so part of the
-rise is the machine's and not the benches'. To fit the 200 CPU minutes of a 2-core
-machine, the leaner interpolator and sampler of the next building work have to take
-the rest: `pi` holds half of each lane's transistors, sets most of the
-characterisation's and every hold's CPU, and is the cell of two of the four review
-benches.
+Against the run on 6464a08 (254.7 CPU minutes, lanes about 106) the lane benches now
+characterise with the lane's loads on every interpolator output, the aperture
+bisected on `q` and the coupling's sweep (about 40 s more each), and hold the
+interpolator at the trained code once or twice (100 to 200 s with the training
+rounds), while their transistor runs cost about the same. To fit the 200 CPU
+minutes of a 2-core machine, the leaner interpolator and sampler of the next
+building work have to take the rest: `pi` holds half of each lane's transistors,
+sets most of the characterisation's and every hold's CPU, and is the cell of two of
+the four review benches.
 
 ## Eye at the sampling instant
 
