@@ -183,10 +183,7 @@ class FrontEnd:
         if eq_code not in self._wander:
             response = self.pulse(eq_code)
             tau = pulse.coupling_tau(self.characterisation)
-            period = self.period_bits.size
-            repeats = int(np.ceil(12 * tau / UNIT_INTERVAL / period)) + 1
-            levels = np.tile(pulse.symbols(self.period_bits), repeats)
-            shift = pulse.wander(levels, tau, response.dc_level)[-period:]
+            shift = pulse.settled_wander(self.period_bits, tau, response.dc_level)
             self._wander[eq_code] = (shift, int(round(response.peak_time / UNIT_INTERVAL)))
         return self._wander[eq_code]
 

@@ -108,9 +108,7 @@ def coupling_shift(response_dc, tau, bits=None):
     the pulse peak, sees the shift of the latest bit started less the peak's lag in bits."""
     bits = prbs.prbs7(prbs.PERIOD) if bits is None else np.asarray(bits)
     period = bits.size
-    repeats = int(np.ceil(12 * tau / UNIT_INTERVAL / period)) + 1
-    levels = np.tile(pulse.symbols(bits), repeats)
-    shift = pulse.wander(levels, tau, response_dc.dc_level)[-period:]
+    shift = pulse.settled_wander(bits, tau, response_dc.dc_level)
     latest = int(np.floor(response_dc.peak_time / UNIT_INTERVAL))
     lag = int(round(response_dc.peak_time / UNIT_INTERVAL))
     return shift[(np.arange(period) + latest - lag) % period]

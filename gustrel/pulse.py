@@ -304,3 +304,11 @@ def wander(levels, tau, dc_level, unit=UNIT_INTERVAL):
     decay = np.exp(-unit / tau)
     levels = np.asarray(levels, dtype=float)
     return scipy.signal.lfilter([1 - decay], [1, -decay], levels) * dc_level
+
+
+def settled_wander(bits, tau, dc_level, unit=UNIT_INTERVAL):
+    """The coupling's baseline shift per bit of one period of a pattern that has repeated
+    for long enough (12 tau) to settle."""
+    bits = np.asarray(bits)
+    repeats = int(np.ceil(12 * tau / unit / bits.size)) + 1
+    return wander(np.tile(symbols(bits), repeats), tau, dc_level, unit)[-bits.size:]
