@@ -227,8 +227,9 @@ class FrontEnd:
         threshold_mv = self.threshold(trims)
         unwrapped = self._code_step(int(pi_code))
 
-        start = CLOCK_ORIGIN + self.calls * HALF_WORD * UNIT_INTERVAL + self.phase_table.phase(unwrapped) + self.aperture
-        lead = (self.edge_table.phase(unwrapped) - self.phase_table.phase(unwrapped)) % CLOCK_PERIOD
+        phase = self.phase_table.phase(unwrapped)
+        start = CLOCK_ORIGIN + self.calls * HALF_WORD * UNIT_INTERVAL + phase + self.aperture
+        lead = (self.edge_table.phase(unwrapped) - phase) % CLOCK_PERIOD
         data_times = start + np.arange(HALF_WORD) * UNIT_INTERVAL
         times = np.concatenate([data_times, data_times + lead])
         samplers = np.concatenate([np.arange(HALF_WORD) % 4, 4 + np.arange(HALF_WORD) % 4])
