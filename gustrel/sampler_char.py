@@ -221,15 +221,7 @@ def bisect_flips(decide, cases, early, late, steps):
         if last == first[case]:
             raise CharacterisationError(f"{case}: the decision is {int(last)} at both {early * 1e12:.1f} "
                                         f"and {late * 1e12:.1f} ps")
-    low = {case: early for case in cases}
-    high = {case: late for case in cases}
-    for _ in range(steps):
-        middle = {case: (low[case] + high[case]) / 2 for case in cases}
-        for case, one in zip(cases, decide([(case, middle[case]) for case in cases])):
-            if one == first[case]:
-                low[case] = middle[case]
-            else:
-                high[case] = middle[case]
+    low, high = bisect_together(decide, {case: early for case in cases}, {case: late for case in cases}, steps, first)
     return {case: (low[case] + high[case]) / 2 for case in cases}, first
 
 
@@ -339,17 +331,25 @@ def threshold_decisions(folder, vdd, common_mode, inputs, tag):
     return decisions
 
 
+def bisect_together(decide, low, high, steps, low_decision):
+    """Bounds on each case's switching point after steps of bisection, every case in one
+    decide(list of (case, value)) call a step; low_decision[case] is its decision on the low side."""
+    low, high = dict(low), dict(high)
+    for _ in range(steps):
+        middle = {case: (low[case] + high[case]) / 2 for case in low}
+        for case, decision in zip(low, decide([(case, middle[case]) for case in low])):
+            if decision == low_decision[case]:
+                low[case] = middle[case]
+            else:
+                high[case] = middle[case]
+    return low, high
+
+
 def bisect_thresholds(decide, guesses, span, steps):
     """Threshold per code by bisection, all codes together: decide(list of (code, input)) gives one decision each."""
-    low = {code: guess - span for code, guess in guesses.items()}
-    high = {code: guess + span for code, guess in guesses.items()}
-    for _ in range(steps):
-        middle = {code: (low[code] + high[code]) / 2 for code in guesses}
-        for code, one in zip(guesses, decide([(code, middle[code]) for code in guesses])):
-            if one:
-                high[code] = middle[code]
-            else:
-                low[code] = middle[code]
+    low, high = bisect_together(decide, {code: guess - span for code, guess in guesses.items()},
+                                {code: guess + span for code, guess in guesses.items()}, steps,
+                                {code: False for code in guesses})
     resolution = 2 * span / 2 ** steps
     for code, guess in guesses.items():
         # a search that never turned back ran into the end of its span
