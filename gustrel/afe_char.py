@@ -86,16 +86,24 @@ def afe_transfer(folder, vdd):
     return frequency, transfer, operating_value(text, "common_mode")
 
 
-def read_sweep(path, frequency):
+def load_sweep(path):
+    """Frequency and complex response of a `wrdata` file of frequency, real and imaginary parts."""
     try:
         table = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise CharacterisationError(f"{path}: no AC sweep: {error}") from error
-    if table.shape != (len(frequency), 3) or not np.allclose(table[:, 0], frequency, rtol=1e-6):
-        raise CharacterisationError(f"{path}: not a complete sweep of {len(frequency)} points")
+    if table.shape[1] != 3:
+        raise CharacterisationError(f"{path}: not a sweep of frequency, real and imaginary parts")
     if not np.all(np.isfinite(table)):
         raise CharacterisationError(f"{path}: a point is not a finite number")
-    return table[:, 1] + 1j * table[:, 2]
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def read_sweep(path, frequency):
+    swept, transfer = load_sweep(path)
+    if swept.shape != (len(frequency),) or not np.allclose(swept, frequency, rtol=1e-6):
+        raise CharacterisationError(f"{path}: not a complete sweep of {len(frequency)} points")
+    return transfer
 
 
 def gain_db(frequency, transfer, at):
@@ -132,14 +140,7 @@ def coupling_sweep(folder, vdd):
              "let hr = real(v(smp_p) - v(smp_n))", "let hi = imag(v(smp_p) - v(smp_n))",
              "wrdata afe_coupling.txt hr hi", ".endc", ".end", ""]
     run_ngspice(folder, "afe_coupling.sp", "\n".join(deck))
-    path = folder / "afe_coupling.txt"
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise CharacterisationError(f"{path}: no AC sweep: {error}") from error
-    if table.ndim != 2 or table.shape[1] != 3:
-        raise CharacterisationError(f"{path}: not a sweep of frequency, real and imaginary parts")
-    fit = fit_coupling(table[:, 0], table[:, 1] + 1j * table[:, 2])
+    fit = fit_coupling(*load_sweep(folder / "afe_coupling.txt"))
     return fit["tau_s"], fit
 
 
