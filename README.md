@@ -344,8 +344,10 @@ layout fault) and `signoff run signoff/lane.toml` whole (the review benches and 
 faults with it), prints `signoff/pending`, and prints its wall time and the CPU time
 of everything it ran.
 
-The last complete run on a clean clone (commit 4675793, with `../shared` beside it
-and an empty HOME) took 2884 s on 8 cores and 258.5 CPU minutes, and exited 0.
+The last complete run on a clean clone (commit 50b9a74, with `../shared` beside it
+and an empty HOME) took 3093 s on 8 cores and 274.3 CPU minutes, exited 0 and gave
+the same verdicts and figures. The one before it (commit 4675793) took 2884 s on 8
+cores and 258.5 CPU minutes, and exited 0.
 `signoff/afe.toml` ended in SIGNOFF PASS, and `signoff/lane.toml` in SIGNOFF OPEN
 with 45 of its 48 rows met, every miss on `signoff/pending`, and its three faults
 caught. It gave the same figures as the run on f831512 that the Results give (3751 s
