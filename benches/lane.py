@@ -59,6 +59,7 @@ def report_training(result, which):
     for name, value in zip(SAMPLERS, result["trims"]):
         show(f"trim_{name}_{which}", int(value))
     show(f"cal_fail_{which}", int(result["cal_fail"]))
+    show(f"open_sides_{which}", int(result["open_sides"]))
     show(f"training_{which}_cpu_s", float(result["cpu_s"]))
 
 
@@ -117,16 +118,36 @@ def model_prbs_eye(characterisation, which, eq_code, bits, window, delay):
     return pda.prbs_eye(response, bits, window, delay)
 
 
+def best_code_eye(eyes):
+    """The equaliser code with the widest estimated 1e-12 eye, and that eye in mV."""
+    if not eyes:
+        raise MeasurementError("no equaliser code has an eye")
+    best = max(sorted(eyes), key=lambda code: eyes[code].eye_1e12_mv)
+    return best, float(eyes[best].eye_1e12_mv)
+
+
+def trained_eye_ratio(trained_mv, best_mv):
+    """The trained code's estimated 1e-12 eye over the best code's; a closed best eye has no ratio."""
+    if not best_mv > 0:
+        raise MeasurementError(f"the best code's estimated 1e-12 eye is {best_mv:.1f} mV, so no code opens the eye")
+    return float(trained_mv) / float(best_mv)
+
+
 def model_bench(folder, vdd):
     path, characterisation = characterised(folder, vdd, "model")
     codes = {}
     for which in CHANNELS:
         result = trained(path, folder, which)
         codes[which] = result
-        eye = pda.characterised_eye(characterisation, which, int(result["eq_code"]))
+        eyes = {code: pda.characterised_eye(characterisation, which, code) for code in range(8)}
+        eye = eyes[int(result["eq_code"])]
         show(f"pda_eye_{which}_mv", eye.height_mv)
         show(f"pda_eye_1e12_{which}_mv", eye.eye_1e12_mv)
         show(f"pda_width_{which}_ui", eye.width_ui)
+        best, best_mv = best_code_eye(eyes)
+        show(f"best_eq_code_{which}", best)
+        show(f"best_eye_1e12_{which}_mv", best_mv)
+        show(f"trained_eye_ratio_{which}", trained_eye_ratio(eye.eye_1e12_mv, best_mv))
         if result["locked"]:
             bits = prbs7(BIT_COUNT)
             delay = model_delay(characterisation, which, int(result["eq_code"]), int(result["pi_code"]))

@@ -13,12 +13,16 @@ sys.path.insert(0, str(ROOT))
 
 from gustrel import training  # noqa: E402
 from gustrel.frontend import FrontEnd  # noqa: E402
-from gustrel.pulse import UNIT_INTERVAL  # noqa: E402
+from gustrel.pulse import UNIT_INTERVAL, PulseResponse  # noqa: E402
 
 CHARACTERISATION = training.RECORDED_TT
 LIMIT_US = 100.0
 PHASE_BOUND_STEPS = 3.0
 CENTRE_BOUND_STEPS = 1.0
+WINDOW_BOUND_STEPS = 1
+TIE_REFERENCE = "tie_break"
+# tie_all_codes scales the far end until every code's eye is this many times the trim DAC's reach
+TIE_SWING_MARGIN = 1.5
 
 
 def eye_centre_trims(characterisation, options, eq_code, pi_code):
@@ -58,6 +62,48 @@ def eye_swing(characterisation, channel, half_height_mv):
     if widest_mv <= 0:
         raise RuntimeError(f"no code opens the {channel} channel's eye")
     return half_height_mv / widest_mv
+
+
+def narrowest_central_eye_mv(front_end):
+    """Least noise-free half eye of any code within 1/16 UI of its best phase."""
+    samples = 4096 * UNIT_INTERVAL + np.arange(4 * 127) * UNIT_INTERVAL
+    narrowest = np.inf
+    for eq_code in range(8):
+        heights = []
+        for phase in np.arange(16) * UNIT_INTERVAL / 16:
+            signal_mv = front_end.signal(samples + phase, eq_code) * 1e3
+            ones, zeros = signal_mv[signal_mv > 0], signal_mv[signal_mv < 0]
+            heights.append(min(ones.min(), -zeros.max()) if ones.size and zeros.size else -np.inf)
+        best = int(np.argmax(heights))
+        central = [heights[(best + shift) % 16] for shift in range(-1, 2)]
+        narrowest = min(narrowest, min(central))
+    return narrowest
+
+
+def tie_swing(characterisation, channel, margin=TIE_SWING_MARGIN):
+    """Far-end swing at which every code's eye near its best phase is margin times the DAC's reach.
+
+    The short channel's large-signal limit compresses the eye, so the swing is found by bisection on
+    the front end itself rather than scaled as eye_swing scales it.
+    """
+    base = training.scaled_pulses(characterisation, channel, 1.0)
+    target_mv = margin * FrontEnd(characterisation, channel=channel, noise_mv_rms=0.0).threshold.reach_mv
+
+    def narrowest(swing):
+        pulses = {code: PulseResponse(response.time_step, response.voltage * swing, response.coupling_tau,
+                                      response.eq_code) for code, response in base.items()}
+        return narrowest_central_eye_mv(FrontEnd(characterisation, channel=channel, noise_mv_rms=0.0,
+                                                 pulses=pulses))
+
+    low, high = 0.0, 1.0
+    while narrowest(high) < target_mv:
+        if high >= 4096:
+            raise RuntimeError(f"no swing gives every code of the {channel} channel a {target_mv:.0f} mV eye")
+        low, high = high, 2 * high
+    for _ in range(20):
+        middle = (low + high) / 2
+        low, high = (low, middle) if narrowest(middle) >= target_mv else (middle, high)
+    return high
 
 
 def probe_phase_deviation(trace):
@@ -105,13 +151,13 @@ def centre_errors(result, figures, characterisation, options):
     return errors
 
 
-def check_asymmetric_eye(result, figures, characterisation, options):
+def check_asymmetric_eye(result, figures, characterisation, options, **_):
     if not trained(result):
         return False
     return max(centre_errors(result, figures, characterisation, options)) <= CENTRE_BOUND_STEPS
 
 
-def check_open_side(result, figures, characterisation, options):
+def check_open_side(result, figures, characterisation, options, **_):
     if not trained(result):
         return False
     errors = centre_errors(result, figures, characterisation, options)
@@ -119,7 +165,7 @@ def check_open_side(result, figures, characterisation, options):
     return figures["d0_shift_steps"] == 0 and max(errors[1:]) <= CENTRE_BOUND_STEPS
 
 
-def check_afe_offset(result, figures, characterisation, options):
+def check_afe_offset(result, figures, characterisation, options, **_):
     if not trained(result):
         return False
     data_shift = [result["trims"][k] - result["cal_trims"][k] for k in range(4)]
@@ -130,6 +176,28 @@ def check_afe_offset(result, figures, characterisation, options):
     figures["offset_steps"] = options["afe_offset_mv"] / step_mv
     return (all(shift == mean_shift for shift in edge_shift)
             and abs(mean_shift - figures["offset_steps"]) <= 2)
+
+
+def check_tie_reference(result, figures, **_):
+    return trained(result) and result["tie_ran"]
+
+
+def check_tie_ppm(result, figures, results, **_):
+    """Trains, and both phase windows within a step of those of the same codes at 0 ppm."""
+    reference = results.get(TIE_REFERENCE)
+    if reference is None or not reference["tie_ran"] or not result["tie_ran"]:
+        print(f"the tie-break or its reference {TIE_REFERENCE} did not run", file=sys.stderr)
+        return False
+    if result["tie_codes"] != reference["tie_codes"]:
+        print(f"tie codes {result['tie_codes']} against {reference['tie_codes']} at 0 ppm", file=sys.stderr)
+        return False
+    figures["window_change_steps"] = max(abs(window - base) for window, base
+                                         in zip(result["tie_windows"], reference["tie_windows"]))
+    return trained(result) and figures["window_change_steps"] <= WINDOW_BOUND_STEPS
+
+
+def check_all_codes_tie(result, figures, **_):
+    return trained(result) and result["open_sides"] == 64 and result["tie_ran"] and result["tie_codes"] == [0, 1]
 
 
 def check_no_lock(result, figures, **_):
@@ -165,6 +233,11 @@ CASES = {
     "afe_offset": (dict(channel="long", afe_offset_mv=25.0, cal_sees_afe_offset=False, eye_mv=60.0, seed=8),
                    check_afe_offset),
     "misaligned_edges": (dict(channel="long", edge_shift_bits=4), check_misaligned),
+    TIE_REFERENCE: (dict(channel="short", seed=9), check_tie_reference),
+    "tie_break_88ppm": (dict(channel="short", ppm=88.8, seed=9), check_tie_ppm),
+    "tie_break_plus": (dict(channel="short", ppm=100.0, seed=9), check_tie_ppm),
+    "tie_break_minus": (dict(channel="short", ppm=-100.0, seed=9), check_tie_ppm),
+    "tie_all_codes": (dict(channel="short", tie_swing=True, seed=10), check_all_codes_tie),
 }
 
 
@@ -182,18 +255,26 @@ def main():
 
     failures = 0
     broken = 0
-    names = arguments.case or list(CASES)
+    # Cases run in the table's order, so that a reference runs before the cases that need it
+    names = [name for name in CASES if name in (arguments.case or CASES)]
+    results = {}
     for name in names:
         options, check = CASES[name]
         figures = {}
         try:
-            # A case with eye_mv runs its far end at the swing that gives that eye
+            # A case with eye_mv runs its far end at the swing that gives that eye, and one
+            # with tie_swing at the swing that makes every code tie
             if "eye_mv" in options:
                 options = {key: value for key, value in options.items() if key != "eye_mv"}
                 options["swing"] = eye_swing(characterisation, options["channel"], CASES[name][0]["eye_mv"])
                 figures["swing"] = options["swing"]
+            if options.get("tie_swing"):
+                options = {key: value for key, value in options.items() if key != "tie_swing"}
+                options["swing"] = tie_swing(characterisation, options["channel"])
+                figures["swing"] = options["swing"]
             result = training.train(arguments.characterisation, arguments.work / name, **options)
-            passed = check(result, figures, characterisation=characterisation, options=options)
+            results[name] = result
+            passed = check(result, figures, characterisation=characterisation, options=options, results=results)
         except Exception as error:
             print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
             result, passed = None, False
@@ -205,6 +286,12 @@ def main():
             print(f"{name}_errors = {result['errors']}")
             print(f"{name}_eq_code = {result['eq_code']}")
             print(f"{name}_cpu_s = {result['cpu_s']:.1f}")
+            print(f"{name}_open_sides = {result['open_sides']}")
+            print(f"{name}_tie_ran = {int(result['tie_ran'])}")
+            if result["tie_ran"]:
+                for order, code, window in zip(("first", "second"), result["tie_codes"], result["tie_windows"]):
+                    print(f"{name}_tie_code_{order} = {code}")
+                    print(f"{name}_tie_window_{order} = {window}")
         for key, value in figures.items():
             print(f"{name}_{key} = {value:.3g}" if isinstance(value, float) else f"{name}_{key} = {value}")
         sys.stdout.flush()

@@ -19,9 +19,10 @@ Module                   Function
 ``gustrel_prbs7_check``  self-synchronising PRBS7 check that runs its generator free
                          once synchronised
 ``gustrel_cdr``          early/late votes, PI filter, Gray code, lock and alignment
-                         windows
+                         windows, held loop with a phase offset
 ``gustrel_seq``          bring-up sequencer
-``gustrel_regs``         control, gains, overrides, status and error counter
+``gustrel_regs``         control, gains, overrides, status, error counter and scan
+                         results
 =======================  ==========================================================
 
 The reset input ``rst_ni`` is asserted asynchronously and released through two
@@ -60,7 +61,8 @@ in one bit at most. The code wraps from 63 to 0.
 
 The vote of each word, its count of votes and the two alignment counts are
 registered before they are used, so the loop's one-cycle path starts at the vote
-register and ends at the phase and Gray registers. To meet timing at the slow
+register and ends at the phase and Gray registers. The gains are selected a cycle
+ahead into registers of their own, so the shifters' selects come from flops. To meet timing at the slow
 corner the filter does not add and then clamp either. The proportional term is
 exactly ``v * 2^(16-kp)``, so each clamp is decided by comparing the vote with a
 limit shifted down from the registers, and the clamped results (phase plus or
@@ -131,6 +133,31 @@ Phase detector during the threshold search
     away from where the true bits put it, and it moved there at the start of the
     search instead (4 steps in 12 cycles at code 7 on the short channel).
 
+Held loop and phase offset
+    For the tie-break the sequencer can hold the integrator and the votes.
+    While ``learn_i`` is high the integrator is summed over 2048 cycles (the
+    sum restarts whenever the loop runs at acquisition gains), and when the
+    integrator hold rises it is loaded with that mean. A single reading is off by
+    about 0.004 steps a cycle at tracking gains, the mean by 0.0011 at most in
+    the runs of ``doc/notes/logic.md``.
+
+    While the votes are held, the vote register is cleared, so the phase moves by
+    the held integrator alone and keeps following the far end's frequency. The
+    phase then walks one step a cycle towards the offset that the sequencer asks
+    for. A step is added to the integer part of the phase before the integrator's
+    adder, and it is taken only in a cycle in which the integrator does not also
+    carry the phase into the next code in the same direction. That condition is
+    predicted a cycle ahead from the fraction of the next phase and registered,
+    so the code still moves by one step at most and the Gray code by one bit.
+    The lock and alignment windows are cleared while the votes are held, so lock
+    is never judged on an offset phase.
+
+    ``mark_o`` is asserted in the held cycle after each integrator carry, and in
+    every held cycle while the integrator moves less than 1/32 step a cycle. The
+    sequencer starts the counted words of a probe at a fixed delay from a mark,
+    so that at a frequency offset every probe sees the far end at the same part
+    of a step.
+
 Training
 --------
 
@@ -156,8 +183,9 @@ given for every step that waits on the lane.
    whose search ends at the DAC end (-63 or 63) is open. Until the alignment is
    settled, the first clean window of these steps judges it, and a misaligned one
    sets ``align_fail`` and halts.
-#. The code whose narrowest window is widest is kept, with ties going to the
-   lower code and open sides counted at the DAC end. Each data sampler is centred
+#. The code whose narrowest window is widest is kept, with open sides counted at
+   the DAC end. If more codes reach that score (and it is above zero), the two
+   lowest of them are measured in phase, as described below. Each data sampler is centred
    in its own window (rounded up to the next trim) where both sides closed, and
    otherwise keeps its calibrated trim. The data samplers' mean shift (rounded
    down) is added to the edge trims, because calibration cannot see an AFE offset
@@ -170,8 +198,35 @@ given for every step that waits on the lane.
    retry.
 
 ``eq_code_o``, ``trim_o`` and ``cal_o`` change only in these steps, never while
-lock is reported. On a PRBS7 far end one pass takes about 35 us (results below),
-against the specification's 100 us.
+lock is reported. On a PRBS7 far end one pass takes 45 to 55 us (results below),
+of which the tie-break takes about 14 us, against the specification's 100 us.
+
+Tie-break by phase window
+    Codes tie where their eyes are wider than the trim DAC's reach, which is the
+    case for most codes on both channels at tt. We then take the two lowest tied
+    codes, because they open the eye with the least boost and so with the least
+    noise and over-equalisation, and measure each in turn:
+
+    #. Apply the code, put the data trims at their centres for it (the middle of
+       each sampler's window where both sides closed, the calibrated trim
+       otherwise), hold the integrator at its learnt mean, relock at tracking
+       gains (time-out 320) and wait for the checker (time-out 128).
+    #. Hold the votes and step the phase offset away from the lock point, one step
+       per probe, on the upper and lower side in turn while both are open, and on
+       the open side alone after that. A side closes at the first probe with an
+       error or after 16 clean steps. Each probe counts 16 words in two bursts of
+       8, each burst after a mark of the CDR and 6 discarded words, and a probe
+       that fails in its first burst ends there. A burst counted at 100 ppm still
+       sees the far end move by 0.4 steps.
+    #. Walk the offset back to zero. The phase window is the number of clean
+       offsets on both sides (0 to 32). A time-out, or an offset that does not
+       settle within 128 cycles, gives the code a window of zero.
+
+    The code with the wider window is kept, and the lower one on equal windows.
+    The integrator is held from the first relock to the final lock, so both codes
+    see the same frequency. The sides alternate because a held phase drifts
+    slowly against the far end, and a drift that widens one side then narrows the
+    other by about as much.
 
 Register map
 ------------
@@ -202,6 +257,11 @@ Address  Name         Access  Reset        Fields
 0x0B     DATA_TRIMS   RO                   d0 to d3 as signed bytes, d0 in [7:0]
 0x0C     EDGE_TRIMS   RO                   e0 to e3 as signed bytes, e0 in [7:0]
 0x0D     LOCK_CYCLES  RO                   cycles from reset or restart to lock
+0x0E     SCAN         RO                   [6:0] threshold-search sides that reached a DAC
+                                           end over the last sweep (0 to 64)
+0x0F     TIE_BREAK    RO                   [0] tie-break ran, [6:4] first (lower) code,
+                                           [10:8] second code, [21:16] first code's phase
+                                           window, [29:24] second code's phase window
 =======  ===========  ======  ===========  ===================================================
 
 ========  ==============  ========  ==============  ========  ==============
@@ -209,9 +269,13 @@ State     Step            State     Step            State     Step
 ========  ==============  ========  ==============  ========  ==============
 0         calibration     4         wait for sync   8         data lock
 1         halt            5         probe           9         locked
-2         first lock      6         score
-3         relock          7         final lock
+2         first lock      6         score           10        phase probe
+3         relock          7         final lock      11        tie-break
 ========  ==============  ========  ==============  ========  ==============
+
+SCAN and TIE_BREAK are cleared when a sweep starts and are valid once the final
+lock begins. After a tie-break the trained code in CODES is one of the two codes
+in TIE_BREAK.
 
 Checks
 ------
@@ -248,15 +312,20 @@ pass through three half words of demux latency and are driven a quarter period
 away from the ``clk100`` edges. The runner returns whether and when lock was
 reported (from the release of reset), the final codes and trims, the calibrated
 trims, the status flags, the bit errors after lock and a per-cycle trace for
-plots.
+plots. At the end of the run it reads CODES, SCAN, TIE_BREAK and STATUS over the
+register bus (never the hierarchy, so the routed netlist runs the same way) and
+returns ``open_sides``, ``tie_ran``, ``tie_codes`` and ``tie_windows``.
 
 ``benches/logic.py`` is the command bench ``logic``. It reads the recorded tt
 characterisation ``tests/cases/characterisation_tt.json`` and fails if it is
 missing, runs the cases below, and prints ``failures``, ``cases`` and, for every
 case, ``<case>_pass``, ``<case>_train_us`` (-1 where lock was not reported),
-``<case>_errors``, ``<case>_eq_code`` and ``<case>_cpu_s``. "Trains" below means
+``<case>_errors``, ``<case>_eq_code``, ``<case>_cpu_s``, ``<case>_open_sides``
+and ``<case>_tie_ran``, and where the tie-break ran ``<case>_tie_code_first``,
+``<case>_tie_window_first`` and the same for the second code. "Trains" below means
 lock within 100 us, no bit error in the 300 cycles (9600 bits) after lock, and no
-flag set.
+flag set. The cases run in the table's order, and a case that compares with an
+earlier one fails if that one did not run.
 
 ===================  =====================================================  ==========================================
 Case                 Set-up                                                 Passes when
@@ -281,6 +350,15 @@ afe_offset           long channel, 25 mV AFE offset that calibration        it t
                      cannot see, 60 mV half eye                             samplers' mean shift, and that shift is
                                                                             within 2 steps of the offset
 misaligned_edges     edge words 4 bits late against the data words          ``align_fail`` set, lock never reported
+tie_break            short channel, seed 9                                  it trains and the tie-break ran
+tie_break_88ppm      as tie_break, far end +88.8 ppm (a step per 220 ns)    it trains, on the same two codes as
+                                                                            tie_break, each phase window within one
+                                                                            step of that code's in tie_break
+tie_break_plus       as tie_break, +100 ppm                                 as tie_break_88ppm
+tie_break_minus      as tie_break, -100 ppm                                 as tie_break_88ppm
+tie_all_codes        short channel, far end scaled until every code's       it trains, all 64 sides open, tie-break
+                     noise-free eye within 1/16 UI of its best phase is     on codes 0 and 1
+                     1.5 times the trim DAC's reach (seed 10)
 ===================  =====================================================  ==========================================
 
 A half eye given in mV is made by scaling the far end's level until the widest
@@ -290,36 +368,62 @@ of every data window inside the DAC's reach, which the centring checks need.
 Results
 -------
 
-These figures come from ``signoff sim signoff/lane.toml logic`` at commit 765bbbf
-on the front end built from the recorded tt characterisation (schematic), one run
-of each case. CPU is the Icarus and Python time of the case on one core, 209 s in
-all, on a machine shared with other jobs. One case fails; it is written up in
-``doc/notes/logic.md``.
+These figures come from ``signoff sim signoff/lane.toml logic --out
+build/runs/logic16_final`` on the working tree after commit e165ff2, with the
+tie-break, on the front end built from the recorded tt characterisation
+(schematic), one run of each case. CPU is the Icarus and Python time of the case
+on one core, 245 s in all, on a machine shared with other jobs. Three cases fail;
+they are written up in ``doc/notes/logic.md``.
+
+===================  ======  ==========  ==========  =======  =====  ================================
+Case                 Passed  Lock (us)   Errors      Code     CPU s  Other figures
+===================  ======  ==========  ==========  =======  =====  ================================
+train_long           yes     48.9        0           3        16     tie 2 and 3, windows 11 and 13
+train_short          yes     48.7        0           0        15     tie 0 and 1, windows 15 and 15
+cal_fail             yes     none        0                    4
+ppm_plus             yes     55.0        0           3        18     tie 2 and 3, windows 11 and 13
+ppm_minus            yes     55.0        0           3        19     tie 2 and 3, windows 11 and 13
+scan_ppm             yes     52.0        0           0        15     1.75 steps from the line
+asymmetric_eye       no      34.4        0           1        9      2.95 steps from the centre
+start_code_zero      yes     45.2        0           3        14     tie 2 and 3, windows 11 and 13
+silent_far_end       yes     none        0                    20
+inverted_data        yes     none        0                    21
+open_side            yes     34.4        0           1        9      d0 kept, 0.68 steps from centre
+afe_offset           yes     36.3        0           4        13     mean shift 14, offset 13.2 steps
+misaligned_edges     yes     none        0                    7      halted at code 2, 9.9 us
+tie_break            yes     48.7        0           0        12     tie 0 and 1, windows 15 and 15
+tie_break_88ppm      yes     54.1        0           0        13     windows 14 and 14
+tie_break_plus       no      53.0        0           1        12     windows 13 and 14
+tie_break_minus      yes     55.2        0           0        15     windows 14 and 14
+tie_all_codes        no      48.7        0           0        13     48 sides open, swing 1.76
+===================  ======  ==========  ==========  =======  =====  ================================
+
+Every case whose codes tie now trains 13 to 16 us later than before the
+tie-break, and no case that trained before misses 100 us. The cases with a half
+eye given in mV keep sides closed, so they run no tie-break and train as before.
+The long channel now keeps code 3, the wider of codes 2 and 3 in phase, where it
+kept code 4 before.
+
+The table below is from the revision before the tie-break (commit 765bbbf):
 
 ===================  ======  ==========  ==========  =======  =====  ================================
 Case                 Passed  Lock (us)   Errors      Code     CPU s  Other figures
 ===================  ======  ==========  ==========  =======  =====  ================================
 train_long           yes     35.7        0           4        14
 train_short          yes     35.0        0           0        13
-cal_fail             yes     none        0                    4
 ppm_plus             yes     38.9        0           4        16
 ppm_minus            yes     38.9        0           3        16
 scan_ppm             yes     35.7        0           0        14     1.68 steps from the line
-asymmetric_eye       no      34.4        0           1        14     2.94 steps from the centre
 start_code_zero      yes     32.6        0           4        13
-silent_far_end       yes     none        0                    27
-inverted_data        yes     none        0                    28
-open_side            yes     37.0        0           1        14     d0 kept, 0.64 steps from centre
-afe_offset           yes     35.0        0           4        13     mean shift 14, offset 13.2 steps
-misaligned_edges     yes     none        0                    7      halted at code 3, 13.6 us
 ===================  ======  ==========  ==========  =======  =====  ================================
 
-Against the previous revision of this table (commit 9ca8f0b, the logic before the
-vote register) the same cases pass and the same case fails, and lock moves by
--1.8 to +3.3 us (``open_side`` the most). The model's own training at each corner moved as
+Against the revision before that (commit 9ca8f0b, the logic before the vote
+register) the same cases passed and the same case failed, and lock moved by -1.8
+to +3.3 us (``open_side`` the most). The model's own training at each corner moved as
 follows, from the same characterisations (``signoff sim signoff/lane.toml model``
 at tt, slow and fast, extracted AFE, then ``gustrel.training.train`` with seed 1
-and 1000 cycles after lock on the logic before and after the change):
+and 1000 cycles after lock on the logic before and after the vote register, both
+without the tie-break):
 
 =======  =======  ================  ================  ===============  ===============
 Corner   Channel  Lock before (us)  Lock after (us)   Code before      Code after
@@ -337,8 +441,9 @@ channels with the registered vote (0.40 to 0.50 steps rms). Before the change it
 was one step as well, except two steps on the short channel at tt. The long
 channel's kept code moves at tt and slow because the codes from 2 up all reach
 the trim DAC's ends in the threshold search and tie, so small changes in each
-search's phase decide which of the tied codes scores highest (``trim_dac_range``
-in ``signoff/pending``).
+search's phase decided which of the tied codes scored highest (``trim_dac_range``
+in ``signoff/pending``). The tie-break now measures the two lowest of them in
+phase instead.
 
 Errors are bit errors counted by the logic in the 9600 bits after lock. The
 asymmetric eye fails because the logic centres each window in trim codes and the
@@ -347,4 +452,9 @@ window is not its middle threshold. An earlier run on an older characterisation
 also missed ``open_side`` by 1.67 steps, which is the noise on the window edges of a
 128-bit probe (2.1 mV rms against steps of 1.3 to 2.2 mV) and the rounding of the
 centre; on the present one it lands 0.68 steps from its centre.
+
+``tie_break_plus`` misses by one step: at +100 ppm code 0's window is 13 against
+15 at 0 ppm. ``tie_all_codes`` cannot be met by the far end's swing, because codes
+6 and 7 on the short channel leave no error-free trim at the phase where the loop
+locks them, at any swing. Both are written up in ``doc/notes/logic.md``.
 

@@ -29,8 +29,10 @@ ADDR_START_CODE = 0x02
 ADDR_STATUS = 0x08
 ADDR_ERRORS = 0x09
 ADDR_CODES = 0x0A
+ADDR_SCAN = 0x0E
+ADDR_TIE_BREAK = 0x0F
 STATE_NAMES = ("calibrate", "halt", "first_lock", "relock", "wait_sync", "probe", "score",
-               "final_lock", "data_lock", "locked")
+               "final_lock", "data_lock", "locked", "phase_probe", "tie_break")
 HALT = STATE_NAMES.index("halt")
 
 
@@ -67,6 +69,15 @@ def decode_status(status):
         "synced": bool(status >> 12 & 1),
         "state": status >> 16 & 0xF,
         "retries": status >> 20 & 0xF,
+    }
+
+
+def decode_tie_break(word):
+    """Tie-break register: whether it ran, the two codes measured and their phase windows."""
+    return {
+        "tie_ran": bool(word & 1),
+        "tie_codes": [word >> 4 & 0x7, word >> 8 & 0x7],
+        "tie_windows": [word >> 16 & 0x3F, word >> 24 & 0x3F],
     }
 
 
@@ -328,12 +339,15 @@ async def simulate(dut, case, front_end=None):
         if halt_cycles > 500:
             break
 
-    dut.reg_addr_i.value = ADDR_CODES
-    await Timer(1, "ns")
-    codes = int(dut.reg_rdata_o.value.to_unsigned())
-    dut.reg_addr_i.value = ADDR_STATUS
-    await Timer(1, "ns")
-    status = decode_status(int(dut.reg_rdata_o.value.to_unsigned()))
+    async def read(address):
+        dut.reg_addr_i.value = address
+        await Timer(1, "ns")
+        return int(dut.reg_rdata_o.value.to_unsigned())
+
+    codes = await read(ADDR_CODES)
+    scan = await read(ADDR_SCAN)
+    tie_break = decode_tie_break(await read(ADDR_TIE_BREAK))
+    status = decode_status(await read(ADDR_STATUS))
     eq_code, pi_code, trims, cal = outputs()
 
     result = {
@@ -342,6 +356,8 @@ async def simulate(dut, case, front_end=None):
         "eq_code": eq_code,
         "trained_code": codes >> 8 & 0x7,
         "score": codes >> 24 & 0x7F,
+        "open_sides": scan & 0x7F,
+        **tie_break,
         "pi_code": pi_code,
         "trims": trims,
         "cal_trims": cal_trims,

@@ -7,7 +7,10 @@
 // so the Gray output changes one bit at a time. Lock is judged by the loop itself
 // over 64-cycle windows of the registered counts: the phase, less the ramp that
 // the integrator predicts, stays within two steps, and early and late votes
-// balance.
+// balance. The integrator can be held at the mean it has learnt over 2048
+// tracking cycles. While the votes are held, that frequency alone moves the
+// phase, and the phase walks one step a cycle to an offset from the tracked
+// phase.
 module gustrel_cdr
   import gustrel_pkg::count_ones;
 #(
@@ -28,6 +31,12 @@ module gustrel_cdr
   input  logic        override_i,
   input  logic [5:0]  override_code_i,
   input  logic        restart_i,
+  input  logic        learn_i,
+  input  logic        integ_hold_i,
+  input  logic        vote_hold_i,
+  input  logic signed [5:0] offset_i,
+  output logic signed [5:0] offset_o,
+  output logic        mark_o,
   output logic [5:0]  code_o,
   output logic [5:0]  gray_o,
   output logic        window_done_o,
@@ -39,6 +48,8 @@ module gustrel_cdr
   localparam int unsigned AccWidth   = Frac + 10;
   localparam logic signed [AccWidth-1:0] OneStep  = AccWidth'(1) <<< Frac;
   localparam logic signed [AccWidth-1:0] TwoSteps = AccWidth'(2) <<< Frac;
+  localparam logic signed [AccWidth-1:0] SlowRamp = AccWidth'(1) <<< (Frac - 5);
+  localparam int unsigned LearnBits = 11;
 
   // Vote bits
   logic [31:0] decision;
@@ -87,8 +98,8 @@ module gustrel_cdr
       flat_count_q     <= '0;
       mismatch_count_q <= '0;
     end else begin
-      vote_q           <= enable_i ? signed'(7'(early_count) - 7'(late_count)) : '0;
-      vote_count_q     <= enable_i ? early_count + late_count : '0;
+      vote_q           <= enable_i && !vote_hold_i ? signed'(7'(early_count) - 7'(late_count)) : '0;
+      vote_count_q     <= enable_i && !vote_hold_i ? early_count + late_count : '0;
       flat_count_q     <= count_ones(flat);
       mismatch_count_q <= count_ones(flat_mismatch);
     end
@@ -98,13 +109,23 @@ module gustrel_cdr
   logic [PhaseWidth-1:0] phase_q, phase_d;
   logic signed [AccWidth-1:0] integ_q, integ_d;
   logic signed [AccWidth-1:0] vote_scaled, proportional, integ_step;
-  logic [3:0] kp, ki;
+  logic [3:0] kp_q, ki_q;
 
-  assign kp           = track_i ? kp_track_i : kp_acquire_i;
-  assign ki           = track_i ? ki_track_i : ki_acquire_i;
+  // Gains are selected a cycle ahead, which keeps the gain mux off the shifters'
+  // selects
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      kp_q <= '0;
+      ki_q <= '0;
+    end else begin
+      kp_q <= track_i ? kp_track_i : kp_acquire_i;
+      ki_q <= track_i ? ki_track_i : ki_acquire_i;
+    end
+  end
+
   assign vote_scaled  = AccWidth'(vote_q) <<< Frac;
-  assign proportional = vote_scaled >>> kp;
-  assign integ_step   = vote_scaled >>> ki;
+  assign proportional = vote_scaled >>> kp_q;
+  assign integ_step   = vote_scaled >>> ki_q;
 
   // Clamps against limits taken from the registers
   // The clamp of delta_raw = proportional + integ_q at one step is decided on
@@ -121,8 +142,8 @@ module gustrel_cdr
 
   assign up_limit    = OneStep - integ_q;
   assign down_limit  = -OneStep - integ_q;
-  assign kp_room     = 5'd16 - 5'(kp);
-  assign ki_room     = 5'd16 - 5'(ki);
+  assign kp_room     = 5'd16 - 5'(kp_q);
+  assign ki_room     = 5'd16 - 5'(ki_q);
   assign vote_wide   = AccWidth'(vote_q);
   assign delta_high  = vote_wide > (up_limit >>> kp_room);
   assign delta_low   = vote_wide <= ((down_limit - 1) >>> kp_room);
@@ -130,7 +151,90 @@ module gustrel_cdr
   assign integ_low   = vote_wide <= ((down_limit - 1) >>> ki_room);
   assign phase_up    = phase_q + PhaseWidth'(OneStep);
   assign phase_down  = phase_q - PhaseWidth'(OneStep);
-  assign phase_integ = phase_q + PhaseWidth'(integ_q);
+
+  // Learnt frequency
+  // A single reading of the integrator is off by about 0.004 steps a cycle at
+  // tracking gains, which is two steps of drift over a tie-break's probes, so
+  // the hold loads the integrator's mean over the learnt cycles instead. The
+  // sum starts afresh whenever the loop acquires.
+  logic signed [AccWidth+LearnBits-1:0] integ_sum_q;
+  logic [LearnBits:0] learnt_q;
+  logic               integ_held_q, integ_load;
+  logic signed [AccWidth-1:0] integ_mean;
+
+  assign integ_load = integ_hold_i && !integ_held_q && learnt_q[LearnBits];
+  assign integ_mean = AccWidth'(integ_sum_q >>> LearnBits);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      integ_sum_q  <= '0;
+      learnt_q     <= '0;
+      integ_held_q <= 1'b0;
+    end else begin
+      integ_held_q <= integ_hold_i;
+      if (!track_i) begin
+        integ_sum_q <= '0;
+        learnt_q    <= '0;
+      end else if (learn_i && !learnt_q[LearnBits]) begin
+        integ_sum_q <= integ_sum_q + (AccWidth+LearnBits)'(integ_q);
+        learnt_q    <= learnt_q + 1'b1;
+      end
+    end
+  end
+
+  // Phase offset while the votes are held
+  // A held cycle has no vote, so the phase moves by the integrator alone, and an
+  // offset step adds one code to it. The step is taken only where the integrator
+  // does not also cross a code in the same direction, which is decided a cycle
+  // ahead from the fraction of the next phase and registered, to keep the
+  // decision off the filter's path.
+  //
+  // mark_o comes a cycle after the integrator has carried the phase into the
+  // next code, which the present fraction less the integrator tells. A far end
+  // off in frequency moves by most of a step in 16 words, so probes that count
+  // at a fixed delay from a mark all cover the same part of a step. Below 1/32
+  // step a cycle the ramp is too slow to wait for, and every held cycle is
+  // marked.
+  logic              held_q, up_ok_q, down_ok_q, mark_q;
+  logic signed [5:0] offset_q;
+  logic              offset_move, offset_up, offset_down;
+  logic [PhaseWidth-1:0] phase_stepped;
+  logic signed [Frac+1:0] fraction_next;
+  logic signed [3:0] ramp_back;
+
+  assign offset_move   = held_q && enable_i && !override_i;
+  assign offset_up     = offset_move && up_ok_q && (offset_q < offset_i);
+  assign offset_down   = offset_move && down_ok_q && (offset_q > offset_i);
+  assign phase_stepped = {phase_q[PhaseWidth-1 -: 6] + (offset_up ? 6'd1 : offset_down ? 6'h3f : 6'd0),
+                          phase_q[Frac-1:0]};
+  assign phase_integ   = phase_stepped + PhaseWidth'(integ_q);
+  assign fraction_next = (Frac+2)'(phase_integ[Frac-1:0]) + (Frac+2)'(integ_q);
+  assign ramp_back     = 4'(((Frac+4)'(phase_q[Frac-1:0]) - (Frac+4)'(integ_q)) >>> Frac);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      held_q    <= 1'b0;
+      up_ok_q   <= 1'b0;
+      down_ok_q <= 1'b0;
+      mark_q    <= 1'b0;
+      offset_q  <= '0;
+    end else begin
+      held_q    <= vote_hold_i;
+      up_ok_q   <= offset_move && !integ_load && fraction_next < (Frac+2)'(OneStep);
+      down_ok_q <= offset_move && !integ_load && !fraction_next[Frac+1];
+      mark_q    <= offset_move && ramp_back != '0;
+      if (!vote_hold_i) begin
+        offset_q <= '0;
+      end else if (offset_up) begin
+        offset_q <= offset_q + 6'sd1;
+      end else if (offset_down) begin
+        offset_q <= offset_q - 6'sd1;
+      end
+    end
+  end
+
+  assign offset_o = offset_q;
+  assign mark_o   = offset_move && (mark_q || (integ_q < SlowRamp && integ_q > -SlowRamp));
 
   always_comb begin
     integ_d = integ_high ? OneStep : integ_low ? -OneStep : integ_q + integ_step;
@@ -140,6 +244,10 @@ module gustrel_cdr
       integ_d = '0;
     end else if (!enable_i) begin
       phase_d = phase_q;
+      integ_d = integ_q;
+    end else if (integ_load) begin
+      integ_d = integ_mean;
+    end else if (integ_hold_i) begin
       integ_d = integ_q;
     end
   end
@@ -168,6 +276,8 @@ module gustrel_cdr
   assign gray_o = gray_q;
 
   // Lock and alignment windows
+  // Held votes clear the windows as a restart does, so that lock is never judged
+  // on an offset phase
   logic [5:0]  window_q;
   logic signed [AccWidth-1:0] residue_q, residue_d;
   logic signed [11:0] vote_sum_q, vote_sum_d;
@@ -211,7 +321,7 @@ module gustrel_cdr
   always_comb begin
     locked_d     = locked_q;
     misaligned_d = misaligned_q;
-    if (restart_i || !enable_i) begin
+    if (restart_i || !enable_i || vote_hold_i) begin
       locked_d     = 1'b0;
       misaligned_d = 1'b0;
     end else if (window_end) begin
@@ -235,9 +345,9 @@ module gustrel_cdr
     end else begin
       locked_q         <= locked_d;
       misaligned_q     <= misaligned_d;
-      window_done_q    <= window_end && enable_i && !restart_i;
-      if (restart_i || !enable_i || window_end) begin
-        window_q         <= (restart_i || !enable_i) ? 6'd0 : window_q + 6'd1;
+      window_done_q    <= window_end && enable_i && !restart_i && !vote_hold_i;
+      if (restart_i || !enable_i || vote_hold_i || window_end) begin
+        window_q         <= (restart_i || !enable_i || vote_hold_i) ? 6'd0 : window_q + 6'd1;
         residue_q        <= '0;
         residue_bad_q    <= 1'b0;
         vote_sum_q       <= '0;

@@ -46,8 +46,12 @@ module gustrel_logic (
   logic        window_done, cdr_locked, misaligned, lock;
   logic [7:0]  cal_fail;
   logic        align_fail, cal;
-  logic [6:0]  score;
+  logic [6:0]  score, open_sides;
   logic [7:0][6:0] trims;
+  logic        cdr_learn, cdr_integ_hold, cdr_vote_hold, cdr_mark, tie_ran;
+  logic signed [5:0] cdr_offset, applied_offset;
+  logic [1:0][2:0] tie_codes;
+  logic [1:0][5:0] tie_windows;
 
   gustrel_gearbox i_gearbox (
     .clk_i  ( clk_i      ),
@@ -88,6 +92,12 @@ module gustrel_logic (
     .override_i      ( pi_override      ),
     .override_code_i ( pi_override_code ),
     .restart_i       ( cdr_restart      ),
+    .learn_i         ( cdr_learn        ),
+    .integ_hold_i    ( cdr_integ_hold   ),
+    .vote_hold_i     ( cdr_vote_hold    ),
+    .offset_i        ( cdr_offset       ),
+    .offset_o        ( applied_offset   ),
+    .mark_o          ( cdr_mark         ),
     .code_o          ( pi_code          ),
     .gray_o          ( pi_gray          ),
     .window_done_o   ( window_done      ),
@@ -107,13 +117,19 @@ module gustrel_logic (
     .word_ok_i      ( word_ok      ),
     .window_done_i  ( window_done  ),
     .cdr_locked_i   ( cdr_locked   ),
-    .misaligned_i   ( misaligned   ),
+    .misaligned_i   ( misaligned     ),
+    .cdr_offset_i   ( applied_offset ),
+    .cdr_mark_i     ( cdr_mark       ),
     .eq_code_o      ( seq_eq_code  ),
     .trim_o         ( trims        ),
     .cal_o          ( cal          ),
     .cdr_enable_o   ( cdr_enable   ),
     .cdr_track_o    ( cdr_track    ),
     .cdr_restart_o  ( cdr_restart  ),
+    .cdr_learn_o      ( cdr_learn      ),
+    .cdr_integ_hold_o ( cdr_integ_hold ),
+    .cdr_vote_hold_o  ( cdr_vote_hold  ),
+    .cdr_offset_o   ( cdr_offset   ),
     .search_o       ( search       ),
     .lock_o         ( lock         ),
     .cal_fail_o     ( cal_fail     ),
@@ -121,7 +137,11 @@ module gustrel_logic (
     .state_o        ( state        ),
     .trained_code_o ( trained_code ),
     .score_o        ( score        ),
-    .retries_o      ( retries      )
+    .retries_o      ( retries      ),
+    .open_sides_o   ( open_sides   ),
+    .tie_ran_o      ( tie_ran      ),
+    .tie_codes_o    ( tie_codes    ),
+    .tie_windows_o  ( tie_windows  )
   );
 
   gustrel_regs i_regs (
@@ -154,6 +174,10 @@ module gustrel_logic (
     .pi_code_i          ( pi_code          ),
     .score_i            ( score            ),
     .trim_i             ( trims            ),
+    .open_sides_i       ( open_sides       ),
+    .tie_ran_i          ( tie_ran          ),
+    .tie_codes_i        ( tie_codes        ),
+    .tie_windows_i      ( tie_windows      ),
     .mismatch_i         ( mismatch         )
   );
 

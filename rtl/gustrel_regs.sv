@@ -1,4 +1,4 @@
-// Register block: control, loop gains, overrides, status and error counter
+// Register block: control, loop gains, overrides, status, error counter and scan results
 module gustrel_regs
   import gustrel_pkg::count_ones;
 (
@@ -35,6 +35,10 @@ module gustrel_regs
   input  logic [5:0]  pi_code_i,
   input  logic [6:0]  score_i,
   input  logic [7:0][6:0] trim_i,
+  input  logic [6:0]  open_sides_i,
+  input  logic        tie_ran_i,
+  input  logic [1:0][2:0] tie_codes_i,
+  input  logic [1:0][5:0] tie_windows_i,
   input  logic [31:0] mismatch_i
 );
 
@@ -49,6 +53,8 @@ module gustrel_regs
   localparam logic [5:0] AddrDataTrims  = 6'h0b;
   localparam logic [5:0] AddrEdgeTrims  = 6'h0c;
   localparam logic [5:0] AddrLockCycles = 6'h0d;
+  localparam logic [5:0] AddrScan       = 6'h0e;
+  localparam logic [5:0] AddrTieBreak   = 6'h0f;
 
   localparam logic [15:0] GainsReset = 16'hc5_a3;
 
@@ -143,6 +149,9 @@ module gustrel_regs
       AddrEdgeTrims:  rdata_o = {{trim_i[7][6]}, trim_i[7], {trim_i[6][6]}, trim_i[6],
                                  {trim_i[5][6]}, trim_i[5], {trim_i[4][6]}, trim_i[4]};
       AddrLockCycles: rdata_o = lock_cycles_q;
+      AddrScan:       rdata_o = {25'd0, open_sides_i};
+      AddrTieBreak:   rdata_o = {2'd0, tie_windows_i[1], 2'd0, tie_windows_i[0], 5'd0, tie_codes_i[1],
+                                 1'b0, tie_codes_i[0], 3'd0, tie_ran_i};
       default:        rdata_o = '0;
     endcase
   end

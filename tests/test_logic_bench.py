@@ -121,3 +121,51 @@ def test_bench_fails_without_its_characterisation(tmp_path):
                           "--work", str(tmp_path)], capture_output=True, text=True)
     assert run.returncode != 0
     assert "failures" not in run.stdout
+
+
+def tie_result(codes, windows, **changes):
+    return result(**{"tie_ran": True, "tie_codes": list(codes), "tie_windows": list(windows), "open_sides": 48,
+                     **changes})
+
+
+def test_tie_ppm_rule_bounds_each_window():
+    reference = {bench.TIE_REFERENCE: tie_result((0, 1), (15, 14))}
+    assert bench.check_tie_ppm(tie_result((0, 1), (14, 15)), {}, results=reference)
+    assert bench.check_tie_ppm(tie_result((0, 1), (16, 13)), {}, results=reference)
+    figures = {}
+    assert not bench.check_tie_ppm(tie_result((0, 1), (13, 14)), figures, results=reference)
+    assert figures["window_change_steps"] == 2
+    assert not bench.check_tie_ppm(tie_result((0, 1), (15, 16)), {}, results=reference)
+    # The same windows on other codes are no match, and lock is still needed
+    assert not bench.check_tie_ppm(tie_result((1, 0), (14, 15)), {}, results=reference)
+    assert not bench.check_tie_ppm(tie_result((0, 1), (15, 14), errors=1), {}, results=reference)
+
+
+def test_tie_ppm_rule_needs_its_reference():
+    case = tie_result((0, 1), (15, 14))
+    assert not bench.check_tie_ppm(case, {}, results={})
+    untied = {bench.TIE_REFERENCE: result(tie_ran=False, tie_codes=[0, 0], tie_windows=[0, 0])}
+    assert not bench.check_tie_ppm(case, {}, results=untied)
+    assert not bench.check_tie_ppm(dict(case, tie_ran=False), {},
+                                   results={bench.TIE_REFERENCE: tie_result((0, 1), (15, 14))})
+
+
+def test_all_codes_rule_needs_every_side_open():
+    assert bench.check_all_codes_tie(tie_result((0, 1), (15, 15), open_sides=64), {})
+    assert not bench.check_all_codes_tie(tie_result((0, 1), (15, 15)), {})
+    assert not bench.check_all_codes_tie(tie_result((1, 2), (15, 15), open_sides=64), {})
+    assert not bench.check_all_codes_tie(tie_result((0, 1), (15, 15), open_sides=64, train_us=101.0), {})
+
+
+def test_tie_swing_grows_with_the_margin(characterisation):
+    small = bench.tie_swing(characterisation, "long", 1.0)
+    large = bench.tie_swing(characterisation, "long", 2.0)
+    # The long channel is linear, so twice the eye takes twice the swing
+    assert large == pytest.approx(2 * small, rel=1e-3)
+    assert small > 0
+
+
+def test_tie_swing_fails_where_no_swing_opens_every_code(characterisation):
+    # The short channel's large-signal limit caps its eyes well below 100 times the DAC's reach
+    with pytest.raises(RuntimeError):
+        bench.tie_swing(characterisation, "short", 100.0)

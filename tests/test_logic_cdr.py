@@ -46,6 +46,10 @@ async def run_loop(dut, ramp, cycles):
     dut.override_i.value = 0
     dut.override_code_i.value = 0
     dut.restart_i.value = 0
+    dut.learn_i.value = 0
+    dut.integ_hold_i.value = 0
+    dut.vote_hold_i.value = 0
+    dut.offset_i.value = 0
     await Timer(3, "ns")
     dut.rst_ni.value = 1
 

@@ -9,7 +9,10 @@
 // so the Gray output changes one bit at a time. Lock is judged by the loop itself
 // over 64-cycle windows of the registered counts: the phase, less the ramp that
 // the integrator predicts, stays within two steps, and early and late votes
-// balance.
+// balance. The integrator can be held at the mean it has learnt over 2048
+// tracking cycles. While the votes are held, that frequency alone moves the
+// phase, and the phase walks one step a cycle to an offset from the tracked
+// phase.
 module gustrel_cdr_reference #(
   parameter int unsigned Frac = 16
 ) (
@@ -28,6 +31,12 @@ module gustrel_cdr_reference #(
   input  logic        override_i,
   input  logic [5:0]  override_code_i,
   input  logic        restart_i,
+  input  logic        learn_i,
+  input  logic        integ_hold_i,
+  input  logic        vote_hold_i,
+  input  logic signed [5:0] offset_i,
+  output logic signed [5:0] offset_o,
+  output logic        mark_o,
   output logic [5:0]  code_o,
   output logic [5:0]  gray_o,
   output logic        window_done_o,
@@ -92,8 +101,8 @@ module gustrel_cdr_reference #(
       flat_count     <= '0;
       mismatch_count <= '0;
     end else begin
-      vote           <= enable_i ? signed'(7'(early_count) - 7'(late_count)) : '0;
-      vote_count     <= enable_i ? early_count + late_count : '0;
+      vote           <= enable_i && !vote_hold_i ? signed'(7'(early_count) - 7'(late_count)) : '0;
+      vote_count     <= enable_i && !vote_hold_i ? early_count + late_count : '0;
       flat_count     <= count_ones(flat);
       mismatch_count <= count_ones(flat_mismatch);
     end
@@ -105,12 +114,90 @@ module gustrel_cdr_reference #(
   logic signed [AccWidth-1:0] vote_scaled, proportional, integ_step, delta, delta_raw;
   logic [3:0] kp, ki;
 
-  assign kp           = track_i ? kp_track_i : kp_acquire_i;
-  assign ki           = track_i ? ki_track_i : ki_acquire_i;
+  // Gains take effect a cycle after they are selected
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      kp <= '0;
+      ki <= '0;
+    end else begin
+      kp <= track_i ? kp_track_i : kp_acquire_i;
+      ki <= track_i ? ki_track_i : ki_acquire_i;
+    end
+  end
   assign vote_scaled  = AccWidth'(vote) <<< Frac;
   assign proportional = vote_scaled >>> kp;
   assign integ_step   = vote_scaled >>> ki;
   assign delta_raw    = proportional + integ_q;
+
+  // Learnt frequency: the mean of 2048 tracking cycles, loaded as the hold starts
+  logic signed [AccWidth+10:0] integ_sum;
+  logic [11:0] learnt;
+  logic        integ_held, integ_load;
+
+  assign integ_load = integ_hold_i && !integ_held && learnt == 12'd2048;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      integ_sum  <= '0;
+      learnt     <= '0;
+      integ_held <= 1'b0;
+    end else begin
+      integ_held <= integ_hold_i;
+      if (!track_i) begin
+        integ_sum <= '0;
+        learnt    <= '0;
+      end else if (learn_i && learnt < 12'd2048) begin
+        integ_sum <= integ_sum + (AccWidth+11)'(integ_q);
+        learnt    <= learnt + 12'd1;
+      end
+    end
+  end
+
+  // Offset steps: with the votes held, a step goes ahead only where the code then
+  // moves by at most one, and only after a held cycle with a steady integrator
+  logic        held, steady;
+  logic signed [5:0] offset;
+  logic        move, step_up, step_down;
+  logic [PhaseWidth-1:0] ramped;
+  logic [5:0]  code_now;
+
+  assign move      = held && enable_i && !override_i;
+  assign ramped    = phase_q + PhaseWidth'(integ_q);
+  assign code_now  = phase_q[PhaseWidth-1 -: 6];
+  assign step_up   = move && steady && offset < offset_i &&
+                     6'(ramped[PhaseWidth-1 -: 6] + 6'd1 - code_now) inside {6'd0, 6'd1};
+  assign step_down = move && steady && offset > offset_i &&
+                     6'(ramped[PhaseWidth-1 -: 6] - 6'd1 - code_now) inside {6'd0, 6'h3f};
+
+  // Marks follow a code carried by the integrator, or every held cycle of a slow one
+  logic        carried;
+  logic [PhaseWidth-1:0] phase_back;
+
+  assign phase_back = phase_q - PhaseWidth'(integ_q);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      held    <= 1'b0;
+      steady  <= 1'b0;
+      offset  <= '0;
+      carried <= 1'b0;
+    end else begin
+      held    <= vote_hold_i;
+      steady  <= move && !integ_load;
+      carried <= move && phase_back[PhaseWidth-1 -: 6] != code_now;
+      if (!vote_hold_i) begin
+        offset <= '0;
+      end else if (step_up) begin
+        offset <= offset + 6'sd1;
+      end else if (step_down) begin
+        offset <= offset - 6'sd1;
+      end
+    end
+  end
+
+  assign offset_o = offset;
+  assign mark_o   = move && (carried || (integ_q < (AccWidth'(1) <<< (Frac - 5)) &&
+                                         integ_q > -(AccWidth'(1) <<< (Frac - 5))));
 
   always_comb begin
     delta = delta_raw;
@@ -128,11 +215,20 @@ module gustrel_cdr_reference #(
     end
 
     phase_d = phase_q + PhaseWidth'(delta);
+    if (step_up) begin
+      phase_d = phase_d + PhaseWidth'(OneStep);
+    end else if (step_down) begin
+      phase_d = phase_d - PhaseWidth'(OneStep);
+    end
     if (override_i) begin
       phase_d = {override_code_i, 1'b1, (Frac-1)'(0)};
       integ_d = '0;
     end else if (!enable_i) begin
       phase_d = phase_q;
+      integ_d = integ_q;
+    end else if (integ_load) begin
+      integ_d = AccWidth'(integ_sum >>> 11);
+    end else if (integ_hold_i) begin
       integ_d = integ_q;
     end
   end
@@ -188,7 +284,7 @@ module gustrel_cdr_reference #(
   always_comb begin
     locked_d     = locked_q;
     misaligned_d = misaligned_q;
-    if (restart_i || !enable_i) begin
+    if (restart_i || !enable_i || vote_hold_i) begin
       locked_d     = 1'b0;
       misaligned_d = 1'b0;
     end else if (window_end) begin
@@ -213,9 +309,9 @@ module gustrel_cdr_reference #(
     end else begin
       locked_q      <= locked_d;
       misaligned_q  <= misaligned_d;
-      window_done_q <= window_end && enable_i && !restart_i;
-      if (restart_i || !enable_i || window_end) begin
-        window_q      <= (restart_i || !enable_i) ? 6'd0 : window_q + 6'd1;
+      window_done_q <= window_end && enable_i && !restart_i && !vote_hold_i;
+      if (restart_i || !enable_i || vote_hold_i || window_end) begin
+        window_q      <= (restart_i || !enable_i || vote_hold_i) ? 6'd0 : window_q + 6'd1;
         residue_q     <= '0;
         residue_bad_q <= 1'b0;
         vote_sum_q    <= '0;

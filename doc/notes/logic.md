@@ -91,3 +91,49 @@ With all four the estimate is at or above 0 ns on every register path (no sizing
 | fast | 2 errors in 163 bits, code 2 | 155 mV | 5.2 % | the same |
 
 The short channel at tt made 0 errors in 182 bits. The slow corner's agreement is now 0.8 points inside its limit of 20 %, at code 3 where it was 6.2 % at code 5; we did not look further into why. The kept code moved there for the reason given in `doc/logic.rst` (codes that tie at the trim DAC's ends), not because of the loop. The model's sampling instant against the lane's (`phase_error_ps`) is not measured yet.
+
+## Tie-break by phase window
+
+On the short channel at tt every code's eye is wider than the trim DAC's reach (±120 mV on the recorded characterisation), so the threshold search ends at both DAC ends on every sampler of codes 0 to 5 and those codes tie at a score of 126. The long channel ties on codes 2 and up. The sequencer now measures the two lowest tied codes in phase and keeps the wider one. We take the lowest two because they open the eye with the least boost, and on the short channel at fast code 7 is the one that over-equalises (see above).
+
+For each of the two codes the data trims go to their centres for that code, the CDR relocks with its integrator held, and then the votes are held too and the phase is stepped away from the lock point, one step a probe, on alternate sides. The design is in `doc/logic.rst` (CDR, "Held loop and phase offset", and Training, "Tie-break by phase window"). What follows is how it came to be that way. The runs below used `gustrel.training.train` on the recorded tt characterisation (schematic) on the short channel, with the integrator, phase and offset read by a cocotb monitor added to a scratch copy of the runner and not kept. The bench figures are from `signoff sim signoff/lane.toml logic --out build/runs/logic16_final`.
+
+### The frozen integrator is not the far end's frequency
+
+Our first version froze the votes and let the integrator run on at whatever value it had. At 0 ppm it gave windows of 17 and 20 steps for codes 0 and 1, more than the 16 steps of a UI. The tracked phase had drifted by 4 and 5 steps during the probes. The integrator read 0.012 and 0.020 steps a cycle off the far end at the freeze, because the relock after each code change slews the phase by a few steps and the integrator takes up those one-sided votes, then needs about 300 cycles to settle. Over the 500 cycles of probes that is several steps.
+
+Two changes fixed it. The integrator is held from the first relock of the tie-break to the final lock, so the relocks no longer disturb it. It is also loaded with its mean over 2048 cycles of the sweep's threshold searches, because even a settled integrator wanders by about 0.004 steps a cycle at tracking gains (its correlation time is a few hundred cycles, so a 64-cycle mean is no better). In five runs (0, 88.8, 100 and -100 ppm) the reading at the freeze was 0.0014 to 0.0043 steps a cycle off, and the 2048-cycle mean 0.0001 to 0.0011 off.
+
+The sides alternate (+1, -1, +2, -2, and so on) so that a drift that widens one side narrows the other by about as much.
+
+### A far end off in frequency moves during a probe
+
+With a steady frequency the windows at 0 ppm were 15 on both codes for every seed we tried, but at ±100 ppm they came out 13 or 14 and at 88.8 ppm mostly 14. At 0 ppm every one of the 16 codes in a UI is clean and the window is the whole UI less the lock point. At 100 ppm the far end moves by 16 ps, 0.82 steps, during the 16 counted words of a probe, so a probe covers most of a step, and the codes next to the UI's ends fail on part of their words. The checker sees a UI end as a hard edge, since beyond it every bit is one bit late.
+
+What we tried, with the windows of codes 0 and 1 for seeds 1, 2 and 3 in that order (a dash where a seed was not run), and how many of the windows came out two steps from 15:
+
+| Probe timing | 88.8 ppm | +100 ppm | -100 ppm | Off by two |
+|---|---|---|---|---|
+| 16 words once the offset settles, integrator held but not its mean | 13 14, 13 14, 14 15 | -, 15 15, 14 14 | 16 15, 14 14, 15 15 | 2 of 16 |
+| the same with the mean, 16 words from a mark a cycle before the carry | 14 14, 14 15, 14 14 | 13 14, 13 14, 13 14 | 14 14, 14 14, 14 14 | 3 of 18 |
+| 16 words, mark 3 cycles before the carry | 14 13, 14 15, 14 14 | 14 14, 14 14, 13 13 | 14 14, 14 14, 14 14 | 3 of 18 |
+| two bursts of 8 words, mark 3 cycles before the carry | 14 14, 14 14, 14 13 | 13 14, 13 13, 13 14 | 14 14, 14 13, 14 14 | 6 of 18 |
+| two bursts, mark a cycle before the carry | 14 14, 14 14, 14 14 | 13 14, 13 13, 14 15 | 14 14, 14 14, 14 14 | 3 of 18 |
+| two bursts, mark a cycle after the carry | 14 14, 14 13, 14 15 | 14 15, 14 15, 14 15 | 14 14, 16 14, 14 13 | 2 of 18 |
+| two bursts, mark 4 cycles before the carry | 14 14, 13 14, - | 13 13, 13 15, 14 15 | 14 14, 14 14, 14 14 | 4 of 16 |
+
+The first row still had a drifting integrator, which widened some windows as much as it narrowed others. We kept the two bursts with the mark a cycle after the carry. Each burst covers 0.4 steps, and the bursts of every probe sit at the same point of the integrator's ramp. With seed 4 it gave 14 and 15 at +100 ppm and 14 and 14 at 88.8 ppm. The rows differ by a window or two in 18, which is close to what chance gives, and none removes the misses. The limit is in the measurement: a window in whole steps can differ by one between two alignments of the code grid even when nothing moves, and 0.4 steps of movement make a second step possible. Bursts of 4 words would halve the movement but double a probe's time at 100 ppm.
+
+In the logic bench (seed 9) `tie_break_88ppm` and `tie_break_minus` give windows of 14 and 14 against 15 and 15 at 0 ppm and pass, and `tie_break_plus` gives 13 and 14 and misses by one step. We leave it failing.
+
+### All eight codes do not tie on this model
+
+`tie_all_codes` scales the far end until every code's noise-free eye, within 1/16 UI of its best phase, is 1.5 times the DAC's reach (a swing of 1.76 on the short channel). Codes 0 to 5 then open every side at both DAC ends, but codes 6 and 7 find no error-free trim at all at the phase where the loop locks them (interpolator code 4, against 5 to 8 for the others), so the sweep counts 48 open sides, not 64. It does so at swings of 0.3, 0.5, 1 and 1.76, and the logic before the tie-break (commit e165ff2) does the same. On the long channel at swings of 20 and 80, codes 1 to 7 tie and code 0 has no window. No swing therefore makes all eight codes tie on the recorded characterisation. The case trains in 48.7 us, runs the tie-break on codes 0 and 1 and fails on its 64 open sides; the time is what the case was for, and it is the same as for any other tie because only two codes are measured.
+
+### Timing and area
+
+The quick estimate (`make rtl-synth`, slow corner, no wires) was 0.023 ns before the tie-break, on the sequencer's path from its search side through the next state to the trims. Restarting from the first lock set all eight trims from the next state, so the trims waited for the whole state decode. The first lock now sets the calibrated trims in its own first cycle, and the time-outs that lead there no longer touch the trims. That path now has 2.5 ns.
+
+The CDR's clamp path from the gain select through the shifters to the phase register had 1.9 ns on the old netlist, but ABC mapped it at +0.7 and -0.65 ns on two netlists of the tie-break whose CDR differed only off that path, because it picks gates of very different strength for the shifters' selects, which drive 30 to 180 loads. We register the selected Kp and Ki a cycle ahead, which takes the gain mux off the path (the loop switches to tracking gains a cycle later). The offset step enters the phase adder's integer part from registers and does not lengthen the path either. The final netlist gives 0.354 ns, on that same path from `i_cdr.kp_q` to `i_cdr.phase_q`. We think the path needs a pre-decoded shift select if the estimate keeps moving that much.
+
+The logic grew from 10,670 to 11,716 cells (1,046 more). The learnt mean is about 420 of them (a 37-bit sum, a 12-bit count and a load mux on the integrator), and the rest is the tie-break's state (two sets of centres in place of the kept code's window, two windows, the offset, side and burst counters) and the readback.
