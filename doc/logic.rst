@@ -356,9 +356,10 @@ tie_break_88ppm      as tie_break, far end +88.8 ppm (a step per 220 ns)    it t
                                                                             step of that code's in tie_break
 tie_break_plus       as tie_break, +100 ppm                                 as tie_break_88ppm
 tie_break_minus      as tie_break, -100 ppm                                 as tie_break_88ppm
-tie_all_codes        short channel, far end scaled until every code's       it trains, all 64 sides open, tie-break
-                     noise-free eye within 1/16 UI of its best phase is     on codes 0 and 1
-                     1.5 times the trim DAC's reach (seed 10)
+tie_all_codes        short channel, every code given code 0's response,     it trains, all 64 sides open, tie-break
+                     far end scaled until the noise-free eye within 1/16    on codes 0 and 1
+                     UI of its best phase is 1.5 times the trim DAC's
+                     reach (seed 10)
 ===================  =====================================================  ==========================================
 
 A half eye given in mV is made by scaling the far end's level until the widest

@@ -105,12 +105,13 @@ def load_characterisation(path):
 
 def train(characterisation, work, channel="long", seed=1, ppm=0.0, sampler_offset_mv=None,
           afe_offset_mv=0.0, cal_sees_afe_offset=True, pattern="prbs7", pad_open=None,
-          noise_mv_rms=None, swing=1.0, edge_shift_bits=0, start_code=None, gains=None,
-          demux_delay=3, max_us=120.0, after_lock_cycles=300, sources=SOURCES, build_args=(), vcd=False):
+          noise_mv_rms=None, swing=1.0, flat_equaliser=False, edge_shift_bits=0, start_code=None,
+          gains=None, demux_delay=3, max_us=120.0, after_lock_cycles=300, sources=SOURCES, build_args=(), vcd=False):
     """Run the logic from reset to lock (or to max_us) on one channel and return its figures.
 
     characterisation is the path of a characterisation JSON file. pad_open is
-    (sampler, "upper" or "lower"), swing scales the far end's level, edge_shift_bits
+    (sampler, "upper" or "lower"), swing scales the far end's level, flat_equaliser gives
+    every equaliser code code 0's response, edge_shift_bits
     delays the edge words against the data words, and demux_delay is the demux
     latency in half words. sources and build_args let a netlist of the logic stand in
     for the RTL, and vcd lets its $dumpvars write VCD.
@@ -127,7 +128,8 @@ def train(characterisation, work, channel="long", seed=1, ppm=0.0, sampler_offse
         "sampler_offset_mv": None if sampler_offset_mv is None else [float(v) for v in sampler_offset_mv],
         "afe_offset_mv": float(afe_offset_mv), "cal_sees_afe_offset": bool(cal_sees_afe_offset),
         "pattern": pattern, "pad_open": None if pad_open is None else list(pad_open),
-        "noise_mv_rms": noise_mv_rms, "swing": float(swing), "edge_shift_bits": int(edge_shift_bits),
+        "noise_mv_rms": noise_mv_rms, "swing": float(swing), "flat_equaliser": bool(flat_equaliser),
+        "edge_shift_bits": int(edge_shift_bits),
         "start_code": start_code, "gains": gains, "demux_delay": int(demux_delay),
         "max_us": float(max_us), "after_lock_cycles": int(after_lock_cycles),
         "result": str(result_path),
@@ -199,16 +201,20 @@ class DemuxModel:
         return self.queue.popleft()
 
 
-def scaled_pulses(characterisation, channel, swing):
-    """Pulse responses of every equaliser code for a far end at swing times its level."""
+def scaled_pulses(characterisation, channel, swing, flat_equaliser=False):
+    """Pulse responses of every equaliser code for a far end at swing times its level.
+
+    With flat_equaliser every code gets code 0's response, so the codes can only tie.
+    """
     from gustrel import pulse
 
     pulses = {}
     for eq_code in range(8):
         # Same response and cut as the front end builds for itself
-        response = pulse.pulse_response(characterisation, channel, eq_code, coupling=False).truncated(3e-4)
+        response = pulse.pulse_response(characterisation, channel, 0 if flat_equaliser else eq_code,
+                                        coupling=False).truncated(3e-4)
         pulses[eq_code] = pulse.PulseResponse(response.time_step, response.voltage * swing,
-                                              response.coupling_tau, response.eq_code)
+                                              response.coupling_tau, eq_code)
     return pulses
 
 
@@ -224,8 +230,8 @@ def case_front_end(case):
     options = {}
     if case["noise_mv_rms"] is not None:
         options["noise_mv_rms"] = case["noise_mv_rms"]
-    if case["swing"] != 1.0:
-        options["pulses"] = scaled_pulses(characterisation, case["channel"], case["swing"])
+    if case["swing"] != 1.0 or case["flat_equaliser"]:
+        options["pulses"] = scaled_pulses(characterisation, case["channel"], case["swing"], case["flat_equaliser"])
     return FrontEnd(
         characterisation, channel=case["channel"], seed=case["seed"],
         ppm=case["ppm"], sampler_offset_mv=None if case["sampler_offset_mv"] is None else np.array(case["sampler_offset_mv"]),

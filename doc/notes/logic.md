@@ -126,9 +126,11 @@ The first row still had a drifting integrator, which widened some windows as muc
 
 In the logic bench (seed 9) `tie_break_88ppm` and `tie_break_minus` give windows of 14 and 14 against 15 and 15 at 0 ppm and pass, and `tie_break_plus` gives 13 and 14 and misses by one step. We leave it failing.
 
-### All eight codes do not tie on this model
+### All eight codes tied
 
-`tie_all_codes` scales the far end until every code's noise-free eye, within 1/16 UI of its best phase, is 1.5 times the DAC's reach (a swing of 1.76 on the short channel). Codes 0 to 5 then open every side at both DAC ends, but codes 6 and 7 find no error-free trim at all at the phase where the loop locks them (interpolator code 4, against 5 to 8 for the others), so the sweep counts 48 open sides, not 64. It does so at swings of 0.3, 0.5, 1 and 1.76, and the logic before the tie-break (commit e165ff2) does the same. On the long channel at swings of 20 and 80, codes 1 to 7 tie and code 0 has no window. No swing therefore makes all eight codes tie on the recorded characterisation. The case trains in 48.7 us, runs the tie-break on codes 0 and 1 and fails on its 64 open sides; the time is what the case was for, and it is the same as for any other tie because only two codes are measured.
+On the recorded characterisation no far end makes all eight codes tie. Scaled until every code's noise-free eye, within 1/16 UI of its best phase, was 1.5 times the DAC's reach, codes 0 to 5 of the short channel opened every side at both DAC ends, but codes 6 and 7 found no error-free trim at the phase where the loop locks them (interpolator code 4, against 5 to 8 for the others), so the sweep counted 48 open sides, not 64. It did so at swings of 0.3, 0.5, 1 and 1.76, and the logic before the tie-break (commit e165ff2) did the same. On the long channel at swings of 20 and 80, codes 1 to 7 tied and code 0 had no window.
+
+`tie_all_codes` therefore gives every equaliser code code 0's response (`flat_equaliser` in `gustrel.training.train`) and scales it the same way. What the case checks is the sequencer's cost when everything ties, and only two codes are measured whatever the number of tied codes. With the recorded tt characterisation (swing 0.532) all 64 sides were open, the tie-break measured codes 0 and 1 at 15 steps each, kept code 0 and locked in 47.8 us (`python3 benches/logic.py --case tie_all_codes --work build/runs/logic16_flat`).
 
 ### Timing and area
 
