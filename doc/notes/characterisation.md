@@ -130,3 +130,109 @@ At the slow corner the interpolator then failed its settle check. From the regis
 ## Known limits
 
 A corner costs 191 to 226 CPU s here, 158 to 178 s inside the lane benches and 191 to 207 s inside the model benches of the clean-clone CI run on 4675793, against about 180 s (`characterisation_cpu` in `signoff/pending`), and each lane bench adds one to three holds of about 80 s at tt. The largest parts are the pi transient and, at slow, its settling run, which the interpolator's rebuild with about half the devices will shorten. The trim search is the largest sampler part. Each decision needs its own operating point, and putting the eleven codes of one step in a single transient with eleven samplers cost 9.2 CPU s against 6.5 s for eleven separate transients, so we kept one transient per decision. The trim table is sampled at 11 codes, so the binary steps between them are not seen. The interpolator tables are measured every 8 codes and miss up to about a step of INL between them, which the holds at the trained code make up for in the lane benches but not in the `model` bench. The settling counts and holds are set per corner from the runs above, so a new corner gets the slow counts.
+
+## Input-referred noise
+
+The model's voltage budget and its CDR gain take the sampler's input-referred noise as `NOISE_MV_RMS`, 2.14 mV rms, which was never measured. `gustrel/sampler_noise.py` now measures it on the `sampler` cell with `input_noise(folder, vdd, common_mode, clock, trim=0, level=0.0)`, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and with the same `sampler_deck` and clock shape as the aperture and threshold benches. The result is a dict with `noise_mv_rms` and the parts it is made of.
+
+### Method
+
+A StrongARM turns its input into charge on intp and intn, and the noise of the devices that carry that charge enters the decision the same way as the input does. We therefore measure two things apart. The first is how the decision weighs the input over time (its window w(t)). The second is the noise current into intp and intn at one frozen instant of the integration, referred to the input through the gain at each frequency. The figure is the referred density passed through the window's own power response, plus the kT/C that the reset devices leave behind:
+
+noise² = ∫ S_in(f) |W(f) / W(0)|² df (from 1 kHz) + reset(intp, intn)² + reset(xm, xp)²
+
+For a white density e this is e² / (2T), where T = (∫w)² / ∫w² is the window's effective length (`window_ps`).
+
+| Deck | Contents |
+|---|---|
+| `noise_window.sp` | One decision from the operating point with 2 mV at the input. It gives the clock's mid-rail crossing, the start of regeneration (the common mode of xm and xp 50 mV below its peak, since the clock first kicks both above vdd), the read (where \|xp - xm\| reaches 100 mV, or where the clock has fallen to 90% of vdd if that is earlier), and every net of the sampler at the snapshot, half-way from the crossing to the start of regeneration. |
+| `noise_tiles.sp` | Eleven samplers in one transient, all from one operating point. A reference at 1 mV, one with 1 mV more for the whole run, seven with 1 mV more over one tile each (a 200 ps tile before the clock leaves its low rail, then six equal tiles from there to the read), and two that get 10 aC of opposite signs on intp and intn, or on xm and xp, as the clock passes 90% of vdd. Each decision is xp - xm at the read, less the reference's. |
+| `noise_spectra.sp` | The sampler frozen at the snapshot. The clock is held at its level there, intp and intn are held by sources whose difference in current is the output, and every other net of the sampler (q and qb included) is fed its snapshot voltage through 1 MH. The inductors supply the current that charged each net in the transient and are open at every frequency of the sweep. `.noise` runs from 1 kHz to 100 GHz, referred to the input source, with the bench's 50 ohm made noiseless. |
+
+The tiles must add up to the step within 5%, or the run fails. This shows that the response is linear and that the tiles cover it. At every corner they add up to within 0.2%. A clamped spline through their running sum gives w(t). The gain from the input to the current includes the RC of the pass gates and the pair's gates, and so does w(t), so each device's noise is referred and weighed in the same terms. The reset parts take the capacitance from the injected charge and the decision per volt of each pair's difference from the same run.
+
+The window reaches well past the start of regeneration. At tt the crossing to the start of regeneration takes 152 ps, but a quarter of the weight lies after 196 ps and T is 325 ps, because the input pair still steers the tail current through the cross-coupled nmos into xm and xp while they regenerate. A boxcar from the crossing to the start of regeneration would also pass, through its sinc tail, the rise of the referred density above a few GHz, where the gain falls with the pass gates. It gives 1.55 mV at tt (`boxcar_mv_rms`) against 0.95 mV, and the transient check below disagrees with it at every corner.
+
+The frozen state matters as much as the window. During the integration the clock pulls the gates of the input pair about 54 mV below the input at tt (0.543 V at the snapshot), and this roughly halves the pair's transconductance. An operating point with the gates at the input level therefore understates the noise. Feeding every net its transient voltage keeps that drop.
+
+These assumptions are built in:
+
+- The noise is that of the frozen snapshot and is the same over the whole decision. Moving the snapshot from half-way to a quarter of the way (clock still rising, gm 192 uS) gives 1.11 mV at tt, and moving it to the start of regeneration gives 0.92 mV (`build/runs/noise16_old_snap25_tt`, `build/runs/noise16_old_snap100_tt`).
+- Device noise is weighed over time as the input is. This holds for the pass gates and the pairs, and for the DAC behind the offset pair's gates, which make all but a few µV of the figure. Noise that enters at xm and xp during regeneration is left out.
+- The reset devices leave kT/C on each node. The capacitance is read 5 ps after the charge went in (5.8 fF on intp and intn, 6.0 fF on xm and xp at tt). The difference on intp and intn then shrinks by about a third within 60 ps as the pair's gates recover through the pass gates, so the slower capacitance would give a somewhat larger part.
+- Noise below 1 kHz is an offset drift over milliseconds and is left out. Flicker noise from 1 kHz up is in the figure (`flicker_mv_rms`).
+- The bench's 50 ohm and its 10 uA bias source are noiseless, so the AFE's and the bias block's noise stay in their own budgets.
+- The figure is for one trim code (0 unless asked) and a sampler without mismatch.
+
+Six tiles are enough. Ten give T = 329 ps and 0.943 mV at tt, against 325 ps and 0.949 mV (`build/runs/noise16_old_tiles10_tt`).
+
+### Transient check
+
+ngspice's transient has no device noise, so the window is checked on its own. `transient_check` drives one sampler for 300 cycles with a seeded Gaussian PWL, independent points every 25 ps during each decision, and levels of -2, -1, 0, 1 and 2 times the predicted sigma in a seeded random order. The points are sized so that the measured window predicts a decision sigma equal to `noise_mv_rms`. Each decision is the sign of xp - xm where the clock has fallen to 90% of vdd, as in the threshold search. A probit fit then gives the sigma that the decisions show, with one threshold for each state of q at the rising edge, because the threshold depends on it (see below). Note that this is a consistency check of the window, not a measurement of device noise. It costs 150 to 240 CPU s a corner, so it ran once per corner and is not part of the characterisation.
+
+### Figures, cell without the offset pair
+
+These are from the schematic of the cell before the offset pair (the vcas trim DAC on intp and intn, `smp_trim_dac`), with trim 0, the common mode of `tests/cases/characterisation_CORNER.json` and ph0 from `build/runs/char2_CORNER`. They ran with the header and cells that `signoff sim build/dev/dev.toml dev --corner CORNER --schematic` wrote into `build/runs/noise16_env_CORNER` before the sampler's files changed, through `build/dev/noise_run.py`, in `build/runs/noise16_old_CORNER` (and `noise16_old_check_CORNER` for the check).
+
+| Figure (schematic, old cell) | tt | slow | fast |
+|---|---|---|---|
+| `noise_mv_rms` | 0.95 | 1.12 | 0.81 |
+| Integrating part (mV) | 0.91 | 1.07 | 0.77 |
+| Pass gates / StrongARM / trim DAC (mV) | 0.77 / 0.48 / 0.002 | 0.91 / 0.56 / 0.003 | 0.66 / 0.41 / 0.003 |
+| Flicker part, in the integrating part (mV) | 0.16 | 0.18 | 0.12 |
+| Reset of intp, intn / xm, xp (mV) | 0.11 / 0.24 | 0.13 / 0.30 | 0.11 / 0.22 |
+| Referred density at 1 GHz (nV/rtHz) | 22.8 | 32.4 | 14.8 |
+| gm into intp - intn (uS) | 310 | 212 | 511 |
+| Integration gain, 2 gm over the current (1/V) | 8.6 | 8.6 | 8.5 |
+| Window T (ps) | 325 | 472 | 192 |
+| Crossing to start of regeneration (ps) | 152 | 223 | 92 |
+| Read (ps) | 459 | 613, clock fall | 256 |
+| Boxcar to regeneration (mV) | 1.55 | 1.81 | 1.29 |
+| CPU (s) | 14.3 | 14.5 | 11.4 |
+| Check: predicted sigma (mV) | 0.95 | 1.12 | 0.81 |
+| Check: fitted sigma (mV) | 1.06 ± 0.11 | 1.16 ± 0.12 | 0.83 ± 0.09 |
+| Check: boxcar's prediction (mV) | 1.34 | 1.58 | 1.10 |
+| Check: threshold after q = 0 / 1 (mV) | -0.75 / +0.87 | q stayed at 1, +0.97 | -0.85 / +0.81 |
+
+The CPU is the sum over the three decks (tt and slow two at once, fast alone, on a shared machine), and most of it is the tile transient. An earlier run of the same decks took 10.0, 10.2 and 8.7 s, so the machine's load moves these figures by up to a third.
+
+The pass gates are the largest part, ahead of the input pair. They sit in series with the pair's gates, so their channel noise reaches the gates as the input does. The model's 2.14 mV is about twice what this cell shows.
+
+### Figures, cell with the offset pair
+
+The cell now has an offset pair beside the input pair in `smp_strongarm` (XMop and XMon, 2.6 um, like the input pair, which went from 3 um to 2.6 um). Its gates sit behind their own pass gates (`Xoffset`, a second `smp_input`) and are set by `smp_offset_dac`, a signed current-steering DAC into a pair of rppd resistors (0.5 by 22 um) with a 14 um cmim from offp to offn. `smp_trim_dac.sp` is still in the folder but no longer used. These figures ran on the working tree with `DEV_SCRIPT=build/dev/noise_run.py signoff sim build/dev/dev.toml dev --corner CORNER --schematic`, in `build/runs/noise16_end_tt`, `noise16_end_check_slow` and `noise16_end_fast`, with the same common mode and ph0 as above. The cell was still being sized. The checks at tt and fast ran on the version just before (`noise16_final_check_tt`, `noise16_last_check_fast`), whose DAC devices were written with m in place of ng at the same sizes, and whose figures lie within 1.2% of these.
+
+| Figure (schematic, offset pair) | tt | slow | fast |
+|---|---|---|---|
+| `noise_mv_rms` | 1.65 | 1.96 | 1.36 |
+| Integrating part (mV) | 1.56 | 1.85 | 1.28 |
+| Input pass gates / offset pass gates (mV) | 0.92 / 0.76 | 1.08 / 0.96 | 0.77 / 0.60 |
+| StrongARM (both pairs) / offset DAC (mV) | 0.98 / 0.23 | 1.13 / 0.25 | 0.81 / 0.21 |
+| Flicker part, in the integrating part (mV) | 0.24 | 0.29 | 0.19 |
+| Reset of intp, intn / xm, xp (mV) | 0.21 / 0.49 | 0.25 / 0.61 | 0.20 / 0.41 |
+| Referred density at 1 GHz (nV/rtHz) | 33.9 | 48.9 | 21.4 |
+| gm into intp - intn (uS) | 197 | 133 | 333 |
+| Integration gain, 2 gm over the current (1/V) | 4.6 | 4.5 | 4.8 |
+| Window T (ps) | 250 | 365 | 150 |
+| Crossing to start of regeneration (ps) | 112 | 162 | 70 |
+| Read (ps) | 361 | 541 | 218 |
+| Boxcar to regeneration (mV) | 2.73 | 3.25 | 2.20 |
+| CPU (s) | 8.2 | 9.4 | 7.2 |
+| Check: predicted sigma (mV) | 1.67 | 1.96 | 1.38 |
+| Check: fitted sigma (mV) | 1.76 ± 0.18 | 2.16 ± 0.25 | 1.52 ± 0.16 |
+| Check: boxcar's prediction (mV) | 2.36 | 2.85 | 1.87 |
+| Check: threshold after q = 0 / 1 (mV) | -0.93 / +1.85 | -2.22 / +3.08 | -0.97 / +2.16 |
+
+The offset pair takes half the tail current and none of the signal, so the integration gain falls from about 8.6 to 4.6 per volt. It also adds its own channel noise and that of its pass gates, so the figure is 1.7 to 1.8 times the old cell's. At slow it is 1.96 mV, just under the model's 2.14 mV. The DAC's resistors and currents add only 0.21 to 0.25 mV, behind the 300 fF between offp and offn and the offset pass gates.
+
+### What the checks say
+
+In all six checks the fitted sigma lies within about one standard error (10 to 12%) of the window's prediction, and 2.1 to 3.5 standard errors from the boxcar's. On average it lies 7% above the prediction. One reason may be that the tiles read the window on a decision 1 to 3 mV from the threshold (`imbalance_mv`), while noise decides the cycles near it.
+
+The checks also show a threshold that moves with the state of q at the rising edge. From one state to the other it moves by 1.6 mV at tt and fast in the old cell, and by 2.8 mV (tt) to 5.3 mV (slow) in the new one. After a 1 the threshold rises, so the sampler leans towards alternating decisions. The model carries no such memory. At slow in the old cell the latch did not move q for these small inputs in 299 of 300 cycles, so only the threshold after q = 1 was fitted there.
+
+### What was run and what was not
+
+`input_noise` ran at tt, slow and fast on both cells, with trim 0 and no mismatch, on the schematic. The transient check ran once per corner and cell with seed 16. The snapshot and tile studies ran at tt on the old cell only. The characterisation does not call `input_noise` yet, so `tests/cases/characterisation_CORNER.json` holds no noise and the model still uses `NOISE_MV_RMS`.
+
+The noise at other trim codes was not measured. It needs the code's threshold as `level`, because the reference input must lie near the threshold, and the run fails when the decision puts it more than 10 mV away. The extracted layout, mismatch samples and the noise that enters at xm and xp during regeneration are not covered.
