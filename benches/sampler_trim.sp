@@ -44,7 +44,16 @@ XMlgn 0 lgn 0 0 sg13_lv_nmos w=21u l=0.13u ng=14
 * sampler under test
 Vinpm smp_p inp 0
 Vinnm smp_n inn 0
-Iib vdd ib 10u
+* differential at the pins, for the kickback
+Bpins pins 0 v = v(inp) - v(inn)
+
+* unit current from the bias block, as in the lane
+* Its current is a voltage over rppd, and the DAC turns it back into a voltage over
+* rppd, so the trim range follows that voltage and not the resistors' corner.
+Xbias vdd 0 ib_bias vdd vdd vdd vdd vdd vdd vdd bias
+Vibm ib_bias ib 0
+
+* trim code
 Vts tsign 0 0
 Vt0 t0 0 0
 Vt1 t1 0 0
@@ -71,12 +80,12 @@ set noaskquit
 define bitof(cc, kk) (floor(abs(cc) / kk) - 2 * floor(abs(cc) / (2 * kk)))
 
 * Each job is one transient from its own operating point, with the driver input at zero
-* until it has settled. At the large codes the clock pumps the trim DAC's cascode gate up
-* by about 100 mV and its reference by a few mV, while code 0 hardly moves them. The
-* pre-roll therefore runs cycle by cycle from the fourth on, until the last four cycles
-* show equal clock periods within 1 ps and the DAC nodes and the driver's bias moved less
-* than 1 mV over the last two. Those cycles are discarded, and a transient that has not
-* settled after twelve fails.
+* until it has settled. The clock kicks the offset pair's gates every cycle, and they
+* reach their periodic state through the DAC's resistors. The pre-roll therefore runs
+* cycle by cycle from the fourth on, until the last four cycles show equal clock periods
+* within 1 ps and ib, both DAC outputs and the driver's bias moved less than 1 mV over
+* the last two. Those cycles are discarded, and a transient that has not settled after
+* twelve fails.
 * The transient then pauses after every four cycles to set the next levels.
 * Levels change 0.85 ns after a rising edge. Decisions are read 0.55 ns after it from
 * the StrongARM outputs, and 1.0 ns after it from q. A pause never falls in a clock edge,
@@ -177,19 +186,27 @@ let toggles = 0
 let tfrom = 0
 let tto = 0
 let clkq = vector(2)
-let amps = vector(2)
+let amps = vector(3)
 let amps[0] = 0.04
 let amps[1] = 0.4
+let amps[2] = 0.04
 let power = 0
 let cclk = 0
 let cin = 0
 let swing = 0
+let kickback = 0
+let ib_ua = 0
+let input_cm = 0
+let dac_cm = 0
 
 * driver zero and gain on the sampler input
 op
 let supply = v(vdd)
 let half = supply / 2
 let zero_out = v(smp_p) - v(smp_n)
+let ib_ua = 1e6 * i(Vibm)
+let input_cm = 500 * (v(smp_p) + v(smp_n))
+let dac_cm = 500 * (v(xdut.offp) + v(xdut.offn))
 destroy all
 alter @vinp[pwl] = [ 0 0.005 10n 0.005 ]
 alter @vinn[pwl] = [ 0 -0.005 10n -0.005 ]
@@ -200,7 +217,9 @@ destroy all
 * A deck without mismatch has an exactly symmetric driver, and only such a run measures the
 * linearity codes, which would otherwise triple the CPU of every mismatch sample. The ends
 * and the offset set the end-point line, so there they are searched to about 0.2 mV.
+* A mismatch sample runs only the calibration and the residual search.
 let nominal = abs(zero_out) lt 1e-9
+let job = 3 * (1 - nominal)
 let lastjob = 5 + 8 * nominal
 let passes[0] = 3 + 2 * nominal
 let passes[1] = 3 + nominal
@@ -210,13 +229,18 @@ if gain lt 0.5
   let failed = 1
   echo "sampler_trim: driver gain $&gain is too low"
 end
+* The bias block also rests at zero current, and its start-up must have left that state.
+if ib_ua lt 3
+  let failed = 1
+  echo "sampler_trim: the bias block gives $&ib_ua uA"
+end
 
 * jobs
 * 0, 1, 2: thresholds at codes -63, 0 and +63
 * 3: calibration with zero differential at the driver input, the sign from code 0 and then
 *    the magnitude bit by bit, each probe the majority of three decisions on q
-* 4: threshold at the calibrated code, then in the same transient clock-to-q, power and
-*    input capacitance
+* 4: threshold at the calibrated code, then in the same transient clock-to-q, power,
+*    input capacitance and kickback
 * 5 to 12: thresholds at codes -48, -32, -31, -16, 16, 31, 32 and 48 for the linearity,
 *    each searched within ten steps of the end-point line
 while job lt lastjob
@@ -310,13 +334,15 @@ while job lt lastjob
         let tfrom = first + (c0 - 3) * period - 0.1e-9
         let tto = first + (c0 - 1) * period - 0.1e-9
         meas tran s0 find v(ib) at=$&tfrom
-        meas tran s1 find v(xdut.xtrim.vcas) at=$&tfrom
+        meas tran s1 find v(xdut.offp) at=$&tfrom
+        meas tran s2 find v(xdut.offn) at=$&tfrom
         meas tran s4 find v(vbias) at=$&tfrom
         meas tran e0 find v(ib) at=$&tto
-        meas tran e1 find v(xdut.xtrim.vcas) at=$&tto
+        meas tran e1 find v(xdut.offp) at=$&tto
+        meas tran e2 find v(xdut.offn) at=$&tto
         meas tran e4 find v(vbias) at=$&tto
-        let drift = max(max(abs(e0 - s0), abs(e1 - s1)), abs(e4 - s4))
-        unlet s0 s1 s4 e0 e1 e4
+        let drift = max(max(abs(e0 - s0), abs(e1 - s1)), max(abs(e2 - s2), abs(e4 - s4)))
+        unlet s0 s1 s2 s4 e0 e1 e2 e4
         if (jitter le 1e-12) and (drift le 1e-3)
           let settled = 1
           let worst_jitter = max(worst_jitter, jitter)
@@ -353,8 +379,11 @@ while job lt lastjob
     if mode = 3
       let levels[0] = amps[segment] / gain
       let levels[1] = -levels[0]
+      if segment = 2
+        let levels[1] = levels[0]
+      end
       let levels[2] = levels[0]
-      let levels[3] = -levels[0]
+      let levels[3] = levels[1]
     end
     let pprev = previous / 2
     let nprev = -previous / 2
@@ -396,9 +425,11 @@ while job lt lastjob
     * Passes narrow the window to the interval where the decision turns to 1. Within a
     * few mV of the threshold the StrongARM may not finish before reset and q then holds
     * the previous bit, so the searches read xp against xm just before reset instead of q.
-    * The first pass must bracket the threshold, else the search gets one retry over the
-    * full window. At fast a sample with a large negative offset has its +63 end below the
-    * first level of that search.
+    * The first pass must bracket the threshold, else the search gets one retry over
+    * -0.9..0.9 V at the driver input. The ends at fast_hot and slow_bcs lie beyond the
+    * 0.6 V of their first windows. Those windows stay at 0.6 V, because a wider first pass
+    * put a level inside the decision band at +63 at tt and the search kept the wrong
+    * interval.
     if mode = 1
       let ones = 0
       let j = 0
@@ -415,8 +446,8 @@ while job lt lastjob
       if (pass = 0) and (reads[0] or (reads[3] = 0))
         if retry = 0
           let retry = 1
-          let lo = -0.6 / gain
-          let hi = 0.6 / gain
+          let lo = -0.9 / gain
+          let hi = 0.9 / gain
         else
           let failed = 1
           let busy = 0
@@ -464,16 +495,17 @@ while job lt lastjob
       let started = 0
     end
 
-    * clock-to-q, power and input capacitance
+    * clock-to-q, power, input capacitance and kickback
     * The levels alternate at 40 mV, then at 400 mV on the sampler input. q rises after
-    * the decision of the third cycle and falls after the fourth.
+    * the decision of the third cycle and falls after the fourth. The last segment holds
+    * 40 mV, so q stays high.
     if mode = 3
       let toggles = 0
       let j = 0
       while j lt 4
         let tread = first + (c0 + j) * period + 1.0e-9
         meas tran qread find v(q) at=$&tread
-        let toggles = toggles + ((qread gt half) = (j - 2 * floor(j / 2) = 0))
+        let toggles = toggles + ((qread gt half) = ((j - 2 * floor(j / 2) = 0) or (segment = 2)))
         unlet qread
         let j = j + 1
       end
@@ -482,14 +514,16 @@ while job lt lastjob
         let busy = 0
         echo "sampler_trim: q missed a decision in segment $&segment of job $&job"
       else
-        let tfrom = first + (c0 + 2) * period - 0.2e-9
-        meas tran tclk1 when v(clk)=$&half rise=1 td=$&tfrom
-        meas tran tq1 when v(q)=$&half rise=1 td=$&tfrom
-        let tfrom = first + (c0 + 3) * period - 0.2e-9
-        meas tran tclk2 when v(clk)=$&half rise=1 td=$&tfrom
-        meas tran tq2 when v(q)=$&half fall=1 td=$&tfrom
-        let clkq[segment] = 1e12 * max(tq1 - tclk1, tq2 - tclk2)
-        unlet tclk1 tq1 tclk2 tq2
+        if segment lt 2
+          let tfrom = first + (c0 + 2) * period - 0.2e-9
+          meas tran tclk1 when v(clk)=$&half rise=1 td=$&tfrom
+          meas tran tq1 when v(q)=$&half rise=1 td=$&tfrom
+          let tfrom = first + (c0 + 3) * period - 0.2e-9
+          meas tran tclk2 when v(clk)=$&half rise=1 td=$&tfrom
+          meas tran tq2 when v(q)=$&half fall=1 td=$&tfrom
+          let clkq[segment] = 1e12 * max(tq1 - tclk1, tq2 - tclk2)
+          unlet tclk1 tq1 tclk2 tq2
+        end
         if segment = 0
           let tfrom = first + (c0 + 1) * period - 0.2e-9
           let tto = tfrom + 2 * period
@@ -500,7 +534,8 @@ while job lt lastjob
           meas tran qclk integ i(Vckm) from=$&tfrom to=$&tto
           let cclk = 1e15 * qclk / supply
           unlet isupply qclk
-        else
+        end
+        if segment = 1
           let tfrom = first + (c0 + 2) * period + 0.8e-9
           let tto = tfrom + period
           meas tran qin integ i(Vinpm) from=$&tfrom to=$&tto
@@ -509,6 +544,18 @@ while job lt lastjob
           let swing = abs(vto - vfrom)
           let cin = 1e15 * abs(qin) / swing
           unlet qin vfrom vto
+        end
+        * The largest move of the differential input at the pins over the third cycle,
+        * from just before its clock edge to just before the next, against its value
+        * before the edge.
+        if segment = 2
+          let tfrom = first + (c0 + 2) * period - 0.15e-9
+          let tto = tfrom + period
+          meas tran kref find v(pins) at=$&tfrom
+          meas tran khigh max v(pins) from=$&tfrom to=$&tto
+          meas tran klow min v(pins) from=$&tfrom to=$&tto
+          let kickback = 1000 * max(khigh - kref, kref - klow)
+          unlet kref khigh klow
           let busy = 0
         end
       end
@@ -528,7 +575,7 @@ end
 * thresholds on the sampler input
 * Each is the driver's output at the threshold less its output at zero input, so the
 * driver's own offset counts as part of the error, as it does in the lane.
-let j = 0
+let j = 3 * (1 - nominal)
 while j lt 4 + 8 * nominal
   let p0 = thr[j] / 2
   let n0 = -thr[j] / 2
@@ -558,8 +605,9 @@ let order[10] = 2
 let lsb = (thr[2] - thr[0]) / 126
 let inl = 0
 let monotonic = 1
+let carry = 0
 let j = 0
-while (j lt 11) and nominal
+while (j lt 11) and nominal and (failed = 0)
   let k = order[j]
   let inl = max(inl, abs(thr[k] - thr[0] - (codes[k] + 63) * lsb) / lsb)
   if j gt 0
@@ -568,7 +616,9 @@ while (j lt 11) and nominal
   end
   let j = j + 1
 end
-let carry = min(thr[10] - thr[9], thr[6] - thr[5]) / lsb
+if nominal and (failed = 0)
+  let carry = min(thr[10] - thr[9], thr[6] - thr[5]) / lsb
+end
 
 * figures, only when every run and search completed
 if failed = 0
@@ -584,13 +634,13 @@ if failed = 0
   let driver_offset = 1000 * zero_out
   let jitter_ps = 1e12 * worst_jitter
   let drift_mv = 1000 * worst_drift
-  echo "offset_mv = $&offset"
-  echo "range_mv = $&range"
-  echo "step_mv = $&stepsize"
-  echo "low_end_mv = $&lowend"
-  echo "high_end_mv = $&highend"
   echo "cal_code = $&calcode"
   if nominal
+    echo "offset_mv = $&offset"
+    echo "range_mv = $&range"
+    echo "step_mv = $&stepsize"
+    echo "low_end_mv = $&lowend"
+    echo "high_end_mv = $&highend"
     echo "trim_inl_steps = $&inl"
     echo "trim_monotonic = $&monotonic"
     echo "trim_carry_steps = $&carry"
@@ -619,6 +669,10 @@ if failed = 0
   echo "power_uw = $&power"
   echo "cclk_ff = $&cclk"
   echo "cin_ff = $&cin"
+  echo "kickback_mv = $&kickback"
+  echo "ib_ua = $&ib_ua"
+  echo "input_cm_mv = $&input_cm"
+  echo "dac_cm_mv = $&dac_cm"
   echo "settle_period_ps = $&jitter_ps"
   echo "settle_drift_mv = $&drift_mv"
   echo "preroll_cycles_max = $&longest"

@@ -6,7 +6,7 @@ import numpy as np
 import scipy.special
 
 from gustrel import pda, prbs, pulse
-from gustrel.frontend import NOISE_MV_RMS
+from gustrel.frontend import NOISE_BUDGET_MV_RMS, sampler_noise_mv
 from gustrel.pulse import UNIT_INTERVAL
 
 CYCLE = 32 * UNIT_INTERVAL  # one clk100 period, 32 data and 32 edge samples
@@ -76,7 +76,7 @@ class PhaseDetector:
         slope = np.mean(np.abs(self.slopes))
         return float(np.hypot(noise_mv_rms * 1e-3 / slope, random_jitter_ps_rms * 1e-12))
 
-    def mean_vote(self, early, noise_mv_rms=NOISE_MV_RMS, random_jitter_ps_rms=RANDOM_JITTER_PS_RMS):
+    def mean_vote(self, early, noise_mv_rms=NOISE_BUDGET_MV_RMS, random_jitter_ps_rms=RANDOM_JITTER_PS_RMS):
         """Mean vote per transition with the clock early by `early` seconds from lock; +1 is early."""
         early = np.atleast_1d(np.asarray(early, dtype=float))
         spread = max(self.timing_spread(noise_mv_rms, random_jitter_ps_rms), 1e-15)
@@ -84,7 +84,7 @@ class PhaseDetector:
         after = 0.5 * (1 + scipy.special.erf((self.crossings[None, :] - sample[:, None]) / (np.sqrt(2) * spread)))
         return 2 * after.mean(axis=1) - 1
 
-    def gain(self, noise_mv_rms=NOISE_MV_RMS, random_jitter_ps_rms=RANDOM_JITTER_PS_RMS):
+    def gain(self, noise_mv_rms=NOISE_BUDGET_MV_RMS, random_jitter_ps_rms=RANDOM_JITTER_PS_RMS):
         """Slope of the mean vote at lock, per second of phase error.
 
         It is twice the density of crossings at the lock point, so it falls as ISI
@@ -218,7 +218,7 @@ class JitterTolerance:
     detector_gain_per_ui: float
 
 
-def tolerance_of(eye_result, detector, noise_mv_rms=NOISE_MV_RMS, random_jitter_ps_rms=RANDOM_JITTER_PS_RMS):
+def tolerance_of(eye_result, detector, noise_mv_rms=NOISE_BUDGET_MV_RMS, random_jitter_ps_rms=RANDOM_JITTER_PS_RMS):
     """A = W - 2e - d of a peak-distortion eye and the phase detector at its sampling time.
 
     e is the timing budget's static error plus the distance from the lock point to the
@@ -247,7 +247,7 @@ def tolerance_of(eye_result, detector, noise_mv_rms=NOISE_MV_RMS, random_jitter_
     )
 
 
-def jtol_hf_uipp(characterisation, channel, eq_code, noise_mv_rms=NOISE_MV_RMS,
+def jtol_hf_uipp(characterisation, channel, eq_code, noise_mv_rms=None,
                  random_jitter_ps_rms=RANDOM_JITTER_PS_RMS):
     """A = W - 2e - d at an estimated 1e-12, with the noise and jitter it assumes.
 
@@ -256,6 +256,8 @@ def jtol_hf_uipp(characterisation, channel, eq_code, noise_mv_rms=NOISE_MV_RMS,
     detector's dead zone (PhaseDetector.dead_zone). The dither d is one step, as for a
     loop whose Kp is sized with kp_shift_for_dither.
     """
+    if noise_mv_rms is None:
+        noise_mv_rms = sampler_noise_mv(characterisation)
     response = pda.dc_response(characterisation, channel, eq_code)
     voltage, timing = pda.budgets(characterisation, response, noise_mv_rms, random_jitter_ps_rms)
     eye_result = pda.eye(response, voltage, timing)

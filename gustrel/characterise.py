@@ -108,6 +108,7 @@ def figures(result):
         "trim_63_mv": result["sampler"]["trim_mv"][-1],
         "offset_mv": result["sampler"]["offset_mv"],
         "clk_to_q_ps": result["sampler"]["clk_to_q_ps"],
+        "noise_mv_rms": result["sampler"]["noise_mv_rms"],
         "pi_step_ps": float(np.mean(np.diff(np.unwrap(np.asarray(result["pi"]["measured_phase_ps"]) * 2 * np.pi / 1250)))
                             * 1250 / (2 * np.pi) / np.mean(np.diff(result["pi"]["measured_code"]))),
         "pi_inl_ps": float(np.max(np.abs(result["pi"]["inl_ps"]))),

@@ -12,8 +12,18 @@ SAMPLERS = 8
 HALF_WORD = 16
 PATTERNS = ("prbs7", "zeros", "inverted")
 
-# 14 sigma of input-referred noise is the 30 mV of the voltage budget
-NOISE_MV_RMS = 30.0 / 14
+# The voltage budget's share for noise, 30 mV at 14 sigma; the model itself uses the
+# sampler's measured figure from the characterisation
+NOISE_BUDGET_MV_RMS = 30.0 / 14
+
+
+def sampler_noise_mv(characterisation):
+    """The sampler's input-referred noise in mV rms, as its characterisation measured it."""
+    sampler = characterisation.get("sampler") if isinstance(characterisation, dict) else None
+    value = sampler.get("noise_mv_rms") if isinstance(sampler, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+        raise CharacterisationError(f"the sampler's noise_mv_rms is missing or not a positive number ({value!r})")
+    return float(value)
 
 
 class PhaseTable:
@@ -115,7 +125,7 @@ class FrontEnd:
     AFE's offset is not seen.
     """
 
-    def __init__(self, characterisation, channel="long", seed=1, ppm=0.0, noise_mv_rms=NOISE_MV_RMS,
+    def __init__(self, characterisation, channel="long", seed=1, ppm=0.0, noise_mv_rms=None,
                  sampler_offset_mv=None, afe_offset_mv=0.0, pattern="prbs7", pad_open=None,
                  pulses=None, cal_sees_afe_offset=True):
         if channel not in ("long", "short"):
@@ -123,7 +133,7 @@ class FrontEnd:
         self.characterisation = characterisation
         self.channel = channel
         self.ppm = float(ppm)
-        self.noise_mv_rms = float(noise_mv_rms)
+        self.noise_mv_rms = sampler_noise_mv(characterisation) if noise_mv_rms is None else float(noise_mv_rms)
         self.afe_offset_mv = float(afe_offset_mv)
         self.cal_sees_afe_offset = cal_sees_afe_offset
         self.pattern = pattern

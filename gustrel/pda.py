@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from gustrel import prbs, pulse
-from gustrel.frontend import NOISE_MV_RMS, PhaseTable
+from gustrel.frontend import NOISE_BUDGET_MV_RMS, PhaseTable, sampler_noise_mv
 from gustrel.pulse import UNIT_INTERVAL
 
 PI_STEP = 1250e-12 / 64
@@ -30,7 +30,7 @@ class VoltageBudget:
     offset_mv: float = 12.0
     sensitivity_mv: float = 5.0
     wander_mv: float = 6.0
-    noise_mv_rms: float = NOISE_MV_RMS
+    noise_mv_rms: float = NOISE_BUDGET_MV_RMS
 
     @property
     def total_mv(self):
@@ -162,7 +162,11 @@ def interpolator_inl_not_common_ps(characterisation):
     return float(np.max(np.abs(np.roll(inl, -16) - inl)) / 2)
 
 
-def budgets(characterisation, response_dc, noise_mv_rms=NOISE_MV_RMS, random_jitter_ps_rms=1.0):
+def budgets(characterisation, response_dc, noise_mv_rms=None, random_jitter_ps_rms=1.0):
+    """Voltage and timing budgets at this characterisation; the noise is the sampler's measured one
+    unless given."""
+    if noise_mv_rms is None:
+        noise_mv_rms = sampler_noise_mv(characterisation)
     sampler = characterisation.get("sampler", {})
     pi_table = characterisation.get("pi", {})
     if "phase_spacing_ps" not in pi_table:
@@ -215,7 +219,7 @@ def dc_response(characterisation, channel, eq_code):
     return pulse.pulse_response(characterisation, channel, eq_code, coupling=False, window_ui=GRID_UI)
 
 
-def characterised_eye(characterisation, channel, eq_code, noise_mv_rms=NOISE_MV_RMS, random_jitter_ps_rms=1.0):
+def characterised_eye(characterisation, channel, eq_code, noise_mv_rms=None, random_jitter_ps_rms=1.0):
     response = dc_response(characterisation, channel, eq_code)
     voltage, timing = budgets(characterisation, response, noise_mv_rms, random_jitter_ps_rms)
     return eye(response, voltage, timing)

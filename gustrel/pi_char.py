@@ -143,21 +143,24 @@ PI_INSTANCE = ("Xpi ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 ph0 ph1 ph2 ph3 ph4 ph
 def pi_loads(common_mode):
     """The lane's loads: on every phase one sampler's clocked core and its wire, on every divider clock both demuxes' inputs and their wire.
 
-    The sampler's trim DAC hangs only on its integrating nodes, so the load leaves it out.
+    The offset DAC only holds the offset pair's pass gates, so the load drives them from a
+    source at the common mode, as the DAC does at code 0.
     """
-    lines = [".subckt sampler_clock_load inp inn clk vdd vss",
+    lines = [".subckt sampler_clock_load inp inn cm clk vdd vss",
              "Xinput inp inn gp gn vdd vss smp_input",
-             "Xcore gp gn clk intp intn xm xp vdd vss smp_strongarm",
+             "Xoffset cm cm op on vdd vss smp_input",
+             "Xcore gp gn op on clk intp intn xm xp vdd vss smp_strongarm",
              "Xlatch xm xp q qb vdd vss smp_sr_latch",
              "XCq q vss cparasitic c=8f",
              "XCqb qb vss cparasitic c=8f",
              ".ends sampler_clock_load",
              f"Vload_p load_p 0 {common_mode + LOAD_INPUT / 2:.4f}",
-             f"Vload_n load_n 0 {common_mode - LOAD_INPUT / 2:.4f}"]
+             f"Vload_n load_n 0 {common_mode - LOAD_INPUT / 2:.4f}",
+             f"Vload_cm load_cm 0 {common_mode:.4f}"]
     divider = DIVIDER_WIRE + 2 * DIVIDER_INPUT
     for index in range(8):
         lines += [f"XCw_ph{index} ph{index} 0 cparasitic c={PHASE_WIRE:.3e}",
-                  f"Xload{index} load_p load_n ph{index} vdd 0 sampler_clock_load",
+                  f"Xload{index} load_p load_n load_cm ph{index} vdd 0 sampler_clock_load",
                   f"XCw_dk{index} dk{index} 0 cparasitic c={divider:.3e}"]
     return lines
 

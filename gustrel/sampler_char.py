@@ -13,11 +13,14 @@ SAMPLER_CLOCK_START = 0.3e-9
 SAMPLER_MAX_STEP = 10e-12
 READ_DROP = 0.05          # V below vdd on the StrongARM's common mode, early in regeneration
 TRIM_CODES = (0, 1, 4, 16, 32, 63, -1, -4, -16, -32, -63)
-TRIM_GUESS_MV = 2.0       # mV a code, the centre of each search
-TRIM_SPAN = 50e-3        # either side of the guess, covers 3 mV a code at the slow corner
+TRIM_GUESS_MV = 4.4       # mV a code at tt, the centre of each search
+# Either side of the guess. It covers the table's bow (4.8 mV a code at 16, 4.2 at 63 at
+# tt, first decisions at a fixed input common mode) and the rppd's 10% at fast and slow.
+TRIM_SPAN = 60e-3
 TRIM_STEPS = 7
-WIDE_SPAN = 0.4           # either side of zero, the retry for a DAC far from its expected law
-WIDE_STEPS = 10           # the same 0.78 mV resolution over the wide span
+WIDE_SPAN = 0.5           # either side of zero, the retry for a DAC far from its expected law
+WIDE_STEPS = 10           # about the same 0.9 mV resolution over the wide span
+DAC_PROBES = ("v(x1.offp)", "v(x1.offn)", "v(ib)")   # must not move before the first clock edge
 CLOCK_TO_Q_MV = (5.0, 10.0, 40.0, 80.0)
 CLOCK_TO_Q_PRESET = 0.1   # V, sets q opposite the next decision
 RESET_READ = 0.9          # of vdd on the falling clock, before the reset devices conduct
@@ -164,7 +167,15 @@ def sampler_deck(title, vdd, common_mode, differential_pwl, trim, cycles, extra=
     return lines, stop
 
 
-SAMPLER_PROBES = ["v(clk)", "v(x1.xm)", "v(x1.xp)", "v(q)", "v(x1.xtrim.vcas)", "v(ib)"]
+SAMPLER_PROBES = ["v(clk)", "v(x1.xm)", "v(x1.xp)", "v(q)", *DAC_PROBES]
+
+
+def dac_nodes(table):
+    """The offset DAC's outputs and its reference, by name, from a table that saved DAC_PROBES."""
+    missing = [probe for probe in DAC_PROBES if probe not in table]
+    if missing:
+        raise CharacterisationError(f"the waveform holds no {', '.join(missing)}")
+    return {probe[2:-1].split(".")[-1]: np.asarray(table[probe], dtype=float) for probe in DAC_PROBES}
 
 
 def transition_pwl(moment, amplitude, rising):
@@ -186,7 +197,7 @@ def aperture_decisions(folder, vdd, common_mode, clock, amplitude, cases, tag):
     nodesets = [f".nodeset v(q{suffix})=0 v(qb{suffix})={vdd}" for suffix in suffixes]
     lines, stop = sampler_deck("* Gustrel sampler aperture decisions", vdd, common_mode, inputs, 0, 1,
                                extra=nodesets, clock=clock)
-    probes = ["v(clk)", "v(x1.xtrim.vcas)", "v(ib)"]
+    probes = ["v(clk)", *DAC_PROBES]
     probes += [f"v({node}{suffix})" for suffix in suffixes for node in ("q", "inp", "inn")]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
               f"tran 1p {stop:.6e} 0 {SAMPLER_MAX_STEP:.3e}", f"wrdata aperture_{tag}.txt " + " ".join(probes),
@@ -194,8 +205,7 @@ def aperture_decisions(folder, vdd, common_mode, clock, amplitude, cases, tag):
     run_ngspice(folder, f"aperture_{tag}.sp", "\n".join(lines))
     table = measure.read_table(folder / f"aperture_{tag}.txt", probes)
     times = table["time"]
-    check_idle(times, {"vcas": table["v(x1.xtrim.vcas)"], "ib": table["v(ib)"]}, 0.1e-9, SAMPLER_CLOCK_START,
-               "aperture bench")
+    check_idle(times, dac_nodes(table), 0.1e-9, SAMPLER_CLOCK_START, "aperture bench")
 
     edges = measure.crossings(times, table["v(clk)"], vdd / 2, rising=True)
     if len(edges) != 1:
@@ -307,7 +317,7 @@ def threshold_decisions(folder, vdd, common_mode, inputs, tag):
     lines, stop = sampler_deck("* Gustrel sampler decision per trim code", vdd, common_mode, "0 0", 0, 0.6,
                                extra=["Vguess guess 0 0", "Bdiff_total diff_total 0 v = v(diff) + v(guess)"])
     lines = [line.replace("v(diff)", "v(diff_total)") if line.startswith(("Bdp", "Bdn")) else line for line in lines]
-    probes = ["v(clk)", "v(x1.xm)", "v(x1.xp)", "v(x1.xtrim.vcas)", "v(ib)"]
+    probes = ["v(clk)", "v(x1.xm)", "v(x1.xp)", *DAC_PROBES]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes)]
     for index, (code, level) in enumerate(inputs):
         magnitude, sign = abs(code), 1 if code > 0 else 0
@@ -321,8 +331,7 @@ def threshold_decisions(folder, vdd, common_mode, inputs, tag):
     for index, (code, level) in enumerate(inputs):
         table = measure.read_table(folder / f"decision_{tag}_{index}.txt", probes)
         times = table["time"]
-        check_idle(times, {"vcas": table["v(x1.xtrim.vcas)"], "ib": table["v(ib)"]}, 0.1e-9, SAMPLER_CLOCK_START,
-                   f"trim {code}")
+        check_idle(times, dac_nodes(table), 0.1e-9, SAMPLER_CLOCK_START, f"trim {code}")
         try:
             one, _ = decision_before_reset(times, table["v(clk)"], table["v(x1.xm)"], table["v(x1.xp)"], vdd)
         except CharacterisationError as error:
@@ -492,7 +501,12 @@ def sampler(folder, vdd, common_mode, clock_shape=None):
     table = trim_table(thresholds)
     delays = clock_to_q(folder, vdd, common_mode, thresholds[0])
     sensitivity, tau = sensitivity_mv(delays)
+    from gustrel import sampler_noise
+
+    noise = sampler_noise.input_noise(folder, vdd, common_mode, clock_shape, level=thresholds[0])
     result.update({
+        "noise_mv_rms": float(noise["noise_mv_rms"]),
+        "input_noise": noise,
         "sensitivity_mv": float(sensitivity),
         "regeneration_tau_ps": tau * 1e12,
         "clk_to_q_ps": float(delays[max(CLOCK_TO_Q_MV)] * 1e12),

@@ -193,6 +193,9 @@ def test_samples_sit_on_the_lane_clock_origin_and_the_odd_phases(monkeypatch, la
     lambda c: c["pi"].__setitem__("code", c["pi"]["code"] + 40),
     lambda c: c["sampler"].__setitem__("trim_mv", [1.0] * 126),
     lambda c: c["sampler"].pop("aperture_ps"),
+    lambda c: c["sampler"].pop("noise_mv_rms"),
+    lambda c: c["sampler"].__setitem__("noise_mv_rms", -1.0),
+    lambda c: c["sampler"].__setitem__("noise_mv_rms", "2"),
     lambda c: c["pi"].pop("odd_phase_ps"),
     lambda c: c["pi"].__setitem__("odd_phase_ps", c["pi"]["phase_ps"]),
     lambda c: c["pi"].__setitem__("odd_phase_ps", (c["pi"]["phase_ps"] + 400.0) % 1250),
@@ -257,3 +260,12 @@ def test_trim_table_that_turns_back_fails():
     characterisation["sampler"]["trim_mv"] = table.tolist()
     with pytest.raises(CharacterisationError):
         FrontEnd(characterisation, "long")
+
+
+# Noise from the characterisation
+
+def test_noise_is_the_characterised_one_unless_given():
+    characterisation = ideal_characterisation()
+    characterisation["sampler"]["noise_mv_rms"] = 3.7
+    assert FrontEnd(characterisation, pulses={0: box_pulse()}).noise_mv_rms == pytest.approx(3.7)
+    assert FrontEnd(characterisation, pulses={0: box_pulse()}, noise_mv_rms=0.0).noise_mv_rms == 0.0

@@ -184,3 +184,22 @@ def test_prbs_eye_counts_the_idle_line_before_the_first_bit():
 def test_prbs_eye_garbled_input_fails(bits, window):
     with pytest.raises(ValueError):
         pda.prbs_eye(box_pulse(0.2), np.array(bits), window, UNIT_INTERVAL / 2)
+
+
+# Noise in the voltage budget
+
+def test_budget_noise_is_the_characterised_one():
+    characterisation = synthetic_characterisation()
+    response = pda.dc_response(characterisation, "long", 7)
+    quiet = pda.budgets(characterisation, response)[0]
+    characterisation["sampler"]["noise_mv_rms"] = 4.0
+    noisy = pda.budgets(characterisation, response)[0]
+    assert quiet.noise_mv_rms == pytest.approx(2.0) and noisy.noise_mv_rms == pytest.approx(4.0)
+    assert noisy.total_mv - quiet.total_mv == pytest.approx(2 * pda.SIGMA_1E12 * 2.0)
+
+
+def test_budget_without_a_noise_figure_fails():
+    characterisation = synthetic_characterisation()
+    del characterisation["sampler"]["noise_mv_rms"]
+    with pytest.raises(pulse.CharacterisationError):
+        pda.budgets(characterisation, pda.dc_response(characterisation, "long", 7))

@@ -241,3 +241,79 @@ def test_sampler_needs_the_clock_shape():
         smp.sampler(None, VDD, 0.6)
     with pytest.raises(CharacterisationError):
         smp.sampler(None, VDD, 0.6, clock_shape=None)
+
+
+# trim search
+
+def linear_dac(step_mv, offset_mv=0.0):
+    """decide() for a sampler whose threshold is offset + step * code, and a count of its calls."""
+    calls = []
+
+    def decide(inputs):
+        calls.append(len(inputs))
+        return [level > (offset_mv + step_mv * code) * 1e-3 for code, level in inputs]
+
+    return decide, calls
+
+
+@pytest.mark.parametrize("step_mv", [3.8, 4.4, 5.2])
+def test_trim_search_finds_the_dac_over_corners_in_one_pass(step_mv):
+    decide, calls = linear_dac(step_mv, offset_mv=1.3)
+    guesses = {code: code * smp.TRIM_GUESS_MV * 1e-3 for code in smp.TRIM_CODES}
+    found = smp.search_thresholds(decide, guesses)
+    resolution = 2 * smp.TRIM_SPAN / 2 ** smp.TRIM_STEPS
+    for code in smp.TRIM_CODES:
+        assert found[code] == pytest.approx((1.3 + step_mv * code) * 1e-3, abs=resolution / 2 + 1e-9)
+    assert calls == [len(smp.TRIM_CODES)] * smp.TRIM_STEPS
+
+
+@pytest.mark.parametrize("step_mv", [7.2, -5.5])
+def test_trim_search_measures_a_far_or_reversed_dac_over_the_wide_span(step_mv):
+    decide, calls = linear_dac(step_mv)
+    guesses = {code: code * smp.TRIM_GUESS_MV * 1e-3 for code in smp.TRIM_CODES}
+    found = smp.search_thresholds(decide, guesses)
+    resolution = 2 * smp.WIDE_SPAN / 2 ** smp.WIDE_STEPS
+    assert found[63] == pytest.approx(63 * step_mv * 1e-3, abs=resolution / 2 + 1e-9)
+    assert found[-16] == pytest.approx(-16 * step_mv * 1e-3, abs=resolution / 2 + 1e-9)
+    assert len(calls) == smp.TRIM_STEPS + smp.WIDE_STEPS
+
+
+def test_trim_search_fails_beyond_the_wide_span():
+    decide, _ = linear_dac(8.5)
+    guesses = {code: code * smp.TRIM_GUESS_MV * 1e-3 for code in smp.TRIM_CODES}
+    with pytest.raises(CharacterisationError):
+        smp.search_thresholds(decide, guesses)
+
+
+# offset DAC at rest
+
+def dac_table(moving=None, step=4e-3):
+    times = np.linspace(0, 0.4e-9, 41)
+    table = {"time": times}
+    for probe, level in zip(smp.DAC_PROBES, (0.60, 0.60, 0.39)):
+        table[probe] = np.full_like(times, level)
+    if moving is not None:
+        table[moving] = table[moving] + step * times / times[-1]
+    return table
+
+
+def test_dac_nodes_names_each_output():
+    nodes = smp.dac_nodes(dac_table())
+    assert sorted(nodes) == ["ib", "offn", "offp"]
+    assert nodes["ib"][0] == pytest.approx(0.39)
+
+
+@pytest.mark.parametrize("moving, name", [("v(x1.offp)", "offp"), ("v(x1.offn)", "offn"), ("v(ib)", "ib")])
+def test_a_dac_node_that_moves_while_idle_fails_by_name(moving, name):
+    table = dac_table(moving)
+    with pytest.raises(CharacterisationError, match=name):
+        smp.check_idle(table["time"], smp.dac_nodes(table), 0.1e-9, smp.SAMPLER_CLOCK_START, "trim 63")
+    quiet = dac_table(moving, step=1e-3)
+    smp.check_idle(quiet["time"], smp.dac_nodes(quiet), 0.1e-9, smp.SAMPLER_CLOCK_START, "trim 63")
+
+
+def test_dac_nodes_needs_every_probe():
+    table = dac_table()
+    del table["v(x1.offn)"]
+    with pytest.raises(CharacterisationError):
+        smp.dac_nodes(table)

@@ -33,15 +33,17 @@ Every figure is from a schematic simulation in ngspice with the PDK's models and
 | `afe_ac` | boost, code 0 / code 7 | -4.90 / **1.72 dB** | 1.10 / 17.04 dB | -1.70 / 12.11 dB | **2.63** / 21.94 dB |
 | | gain at 10 MHz, bandwidth at code 0 | 1.56 dB, 1.31 GHz | 0.24 dB, 8.77 GHz | 0.60 dB, 2.15 GHz | 1.35 dB, 11.5 GHz |
 | | power, output common mode | 0.98 mW, 0.566 V | 10.71 mW, 0.570 V | 3.56 mW, 0.563 V | 10.93 mW, 0.632 V |
-| `sampler_trim` | trim range (low end / high end) | **no figure** | 162.7 mV (-178.7 / 162.7) | 186.7 mV (-210.8 / 186.7) | 98.5 mV (-114.5 / 98.5) |
-| | mean step, offset at code 0, residual | no figure | 2.71, 1.8, 0.32 mV | 3.16, 1.8, 0.80 mV | 1.69, 1.8, 0.32 mV |
-| | clock to q, 40 mV / 400 mV | **no figure** | 230 / 156 ps | 520 / 270 ps | 303 / 169 ps |
+| `sampler_trim` | trim range (low end / high end) | **no figure** (217.4 mV, -217.6 / 217.4, see below) | 475.0 mV (-475.0 / 475.0) | 462.2 mV (-462.2 / 462.2) | 267.8 mV (-270.6 / 267.8) |
+| | mean step, INL, monotonic | no figure (3.45 mV, 6.1 steps, no) | 7.54 mV, 0.46 steps, yes | 7.34 mV, 0.61 steps, yes | 4.27 mV, 0.67 steps, yes |
+| | offset at code 0, residual | no figure (-2.4, 0.5 mV) | 0.17, 0.30 mV | 0.50, 0.70 mV | 0.17, 0.30 mV |
+| | clock to q, 40 mV / 400 mV | **no figure** (q missed at 40 mV / 486 ps) | 210 / 158 ps | 490 / 303 ps | 217 / 155 ps |
+| | DAC and input common mode at code 0, ib | no figure (574.1, 566.2 mV, 6.34 uA) | 558.9, 569.9 mV, 16.18 uA | 562.7, 563.4 mV, 15.13 uA | 623.8, 631.8 mV, 7.41 uA |
 | `dr2_demux_pair` | releases misaligned | **no figure** (operating point) | 0 of 8 | 0 of 8 | 0 of 8 |
 | `dr34_pi_phases` | phase spacing error | **116.8 ps** | 11.1 ps | **181.4 ps** | **33.9 ps** |
 | | step, INL | 18.84, 22.8 ps | 19.19, 14.7 ps | 18.70, 27.8 ps | 18.96, 25.9 ps |
 | | dk skew, duty error, power | 2.05 ps, 9.1 %, 2.29 mW | 0.46 ps, 9.1 %, 2.74 mW | 5.53 ps, 12.6 %, 2.14 mW | 8.87 ps, 14.3 %, 3.63 mW |
 
-Figures in bold miss their row. The trim figures come from a sampler fed with 10 uA from an ideal source in the testbench, not from `bias`.
+Figures in bold miss their row. The sampler figures are from the cell with the offset pair and its DAC, fed from `bias` as in the lane (`signoff sim sweeps/crossed.toml sampler_trim --corner slow_cold,fast_hot,slow_bcs,fast_wcs --samples 0 -j 2`, `build/runs/sampler16_crossed`).
 
 ## Failures
 
@@ -68,9 +70,9 @@ At ff, 1.26 V and -40 C with wcs passives, code 0 gives 2.63 dB, above the 2 dB 
 
 ### Sampler at slow_cold: decisions do not finish
 
-`sampler_trim` prints no figures at slow_cold. Its 3 um nmos input pair carries 17 uA at 0.6 V of gate voltage at ss and -40 C, against 51 uA at ss and 125 C, so the StrongARM integrates about three times slower. Read 0.55 ns after the clock edge, xp and xm were both still between 1.18 and 1.22 V at every level of the search at code 0 (within 100 mV of zero), and the searches at codes 0 and +63 could not bracket their thresholds. During calibration q sat at 0.51 V, because the output latch was never set. With a 40 mV input alternating every cycle, q stuck high after the third cycle, so the clock-to-q run failed. At 400 mV the sampler still works, with 336 ps of clock to q (read from the run's log).
+`sampler_trim` prints no figures at slow_cold. Its 2.6 um nmos input pair carries about a third of its current at ss and 125 C, so the StrongARM integrates about three times slower, and a 40 mV input alternating every cycle left q unmoved, which stops the bench at the clock-to-q segment. The trim range follows the bias block's current, which is 6.34 uA there against 10 uA at tt. A copy of the deck that only reports the missed decisions (`build/runs/sampler16_crossed_slow_cold_relaxed`, ngspice, 59 CPU s) gave the figures in brackets above. We read its INL of 6.1 steps and the non-monotonic codes as decisions still open when the clock falls, where the searches read xp - xm before it has split, and not as the DAC's, whose DC step at slow_cold is as even as at the other corners. At 400 mV the sampler works, with 486 ps of clock to q.
 
-The trim range itself has margin at the other corners, but note that the testbench feeds an ideal 10 uA. The `bias` cell gives 6.35 uA at slow_cold and 7.41 uA at fast_wcs, and the DAC step scales with it. At fast_wcs that would bring the 98.5 mV range to roughly 73 mV (an estimate, not a run).
+The wide ranges at fast_hot and slow_bcs come from the same bias current (16.2 and 15.1 uA). Their ends lie beyond the first window of the end searches (0.6 V at the driver input, which gives about 510 mV at fast_hot), so those searches retry over 0.9 V.
 
 ### Demux pair at slow_cold: no operating point
 
@@ -100,8 +102,8 @@ CPU seconds are user plus system time of the `signoff sim` command and its ngspi
 | `term_ac` | 4.4 s for all four | | | |
 | `bias_dc` | 6.4 s for all four | | | |
 | `afe_ac` | 6.5 s for all four | | | |
-| `sampler_trim` | 149 s for all four | | | |
+| `sampler_trim` | 237 s for all four | | | |
 | `dr2_demux_pair` | 117 s (stopped at the operating point) | 1070 s | 1037 s | 1157 s |
 | `dr34_pi_phases` | 448 s | 464 s | 470 s | 524 s |
 
-A whole `make crossed` therefore costs about 91 CPU minutes, most of it in the demux pair, or about 48 minutes on two cores.
+A whole `make crossed` therefore costs about 92 CPU minutes, most of it in the demux pair, or about 49 minutes on two cores.

@@ -1,12 +1,118 @@
 # sampler design notes
 
-These are the parts of the sampler that did not work at first, with what we changed. Figures marked sampler_trim come from that bench. The others come from scratch testbenches built around the same cells, at tt unless stated, all on the schematic.
+The sampler is a StrongARM with always-on input pass gates, an offset pair in parallel with its input pair, a signed current DAC that sets the offset pair's gates, and a set-reset output latch. Figures marked sampler_trim come from that bench and name its run folder under `build/runs/`. The others come from scratch testbenches built around the same cells, mostly copies of the signoff decks, at tt unless stated. All are from the schematic.
 
-## Trim DAC that hardly moved the threshold
+## Offset pair and its DAC
 
-The first DAC had its unit sinks in weak inversion, with their sources on a common node that a clocked foot switch pulled to vss at every rising edge. That node sat at 0.41 V in reset and fell to vss at each rising edge, which kicked the shared unit gate line through the gate-source capacitance of all 63 units, and the line could not recover within a cycle. Code 63 moved the threshold by only 72 mV, and the small codes moved it by uneven amounts.
+The threshold is moved by a second differential pair (`XMop`, `XMon` in `smp_strongarm`) that shares the input pair's tail and drains, the technique of section IV of the reference paper ("A 100Gb/s 1.32pJ/b PAM4 Optical Receiver with Digital CDR in 28nm CMOS"). The offset pair has the input pair's size (2.6 um, two fingers), so the integrating currents balance when the offset pair sees the input's voltages mirrored, that is at an input of on - op. That holds whatever the pairs' large-signal curve, as long as both pairs sit at the same common mode. The offset pair's gates are reached through a second copy of the input pass gates (`Xoffset`, `smp_input`), so both pairs take the same kick from the clock.
 
-The units were then given their sources on vss and static gates, so nothing clocked touches the reference. Two more versions failed after that. With the sign on the unit gates and the switches driven to vdd, the idle array's inner nodes floated, and at codes beyond 48 the decisions depended on earlier cycles. With the sign moved to the switch gates, only the active array's inner nodes were attached, and their charge flowed back into the integrating node as it fell. A current probe on intp at code -63 showed 20 uA in the first 150 ps against 68 uA in the reset phase, and codes of -1 and +1 moved the threshold the wrong way. The next version drove the switches to vcas (about 0.72 V at tt) in both arrays and kept the sign on the unit gates. The switches then stay saturated as cascodes while the integrating node falls to about 0.4 V, the idle array's inner nodes sit below the switch threshold, and both integrating nodes see the same switch load. Its mean step was 2.3 mV at tt, 3.0 mV at slow and 1.7 mV at fast. That DAC was replaced by the steered one below, because its range and linearity were not good enough for the sequencer.
+`smp_offset_dac` makes on - op from the trim code (sign and six bits, code = sign x magnitude, -63..63, a positive code raises the threshold). It works in units of 0.25 uA mirrored from `ib`.
+
+| Part | What it does |
+|---|---|
+| sinks | 63 fixed units on node x, and bit b's 2^b units on x when the bit is set and on y when it is clear, so x - y = 2 x magnitude and x + y = 126 units at every code |
+| sign | four nmos switches put x on offp and y on offn for a positive code, and the other way round for a negative one |
+| pmos sources | 63 units into each output, which return the sinks' mean, so only the difference flows in the resistors |
+| resistor pair | 11.5 kohm rppd from each output to cm, 354 mV across the outputs at code 63 at tt |
+| common mode | cm sits within 10 mV of the AFE's output common mode and falls with the swing as that output does (below) |
+| caps | 300 fF across the outputs, 200 fF from cm to vss |
+
+Every unit array is one device with one finger per unit, and each unit has its own 0.3 um switch finger, so every unit sees the same drop. The DAC has no clocked node, so nothing pumps it. The DAC, the second pass gates and the offset pair hold 56 instances (52 transistors, two rppd, two MIM capacitors), against 59 in the replaced `smp_trim_dac` (57 transistors, two MIM capacitors).
+
+The unit current is the bias block's output, a voltage over rppd, and the DAC turns it back into a voltage over rppd. The step therefore follows the beta multiplier's voltage (98 mV at tt, 128 mV at slow and 83 mV at fast at its resistor, in a scratch operating point of `bias`) and not the resistors' corner, which is why the range at slow is 1.55 times the range at fast. sampler_trim now feeds `ib` from `bias`, as the lane does.
+
+### Common mode
+
+The offset pair follows the input pair only at the same common mode. A few mV of difference is harmless near code 0 but not at the ends, where one device of each pair carries most of the current and its current grows fast with its gate voltage. The AFE's last stage (the driver in sampler_trim) lowers its output common mode as its swing grows:
+
+| Output swing (mV) | 0 | 100 | 200 | 300 | 400 |
+|---|---|---|---|---|---|
+| Common mode at tt (mV) | 597.0 | 594.1 | 586.4 | 575.8 | 564.5 |
+| Common mode at slow (mV) | 563.4 | 561.0 | 554.6 | 545.8 | 536.5 |
+| Common mode at fast (mV) | 631.8 | 629.4 | 622.7 | 612.9 | 602.3 |
+
+So the threshold at a large code is set while the input pair sits up to 30 mV lower than at code 0. The cm node copies this. It is held by a pmos diode and two nmos pull-downs, one a diode and one a pair with its gates on the DAC's outputs (offp and offn). The pair's current grows with the square of the DAC's swing, which pulls cm down as the swing grows, and its share of the pull-down (0.56 of the width) sets how fast. In a DC check with the outputs' swing equal to the driver's, the DAC's common mode less the driver's is:
+
+| Corner | code 0 | code 32 | code 63 |
+|---|---|---|---|
+| tt | -1.9 mV | -0.4 mV | +0.3 mV |
+| slow | +1.6 mV | +1.0 mV | -5.6 mV |
+| fast | -8.2 mV | -6.7 mV | -5.0 mV |
+
+The share was tuned on the INL at the three corners: 0.50 gave 1.00, 0.30 and 0.67 steps at tt, slow and fast, 0.60 gave 0.39, 1.22 and 0.51, and 0.56 gives 0.54, 0.58 and 0.51. At slow the DAC's common mode falls faster with the swing than the AFE's output does, which is why one share cannot suit every corner exactly. If the AFE's last stage changes, the share must be checked again.
+
+The DAC's common mode at code 0 against the input's, as sampler_trim prints them (`dac_cm_mv`, `input_cm_mv`):
+
+| Corner | tt | slow | fast | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|---|
+| DAC (mV) | 595.1 | 565.0 | 623.6 | 574.1 | 558.9 | 562.7 | 623.8 |
+| input (mV) | 597.0 | 563.4 | 631.8 | 566.2 | 569.9 | 563.4 | 631.8 |
+
+### Figures
+
+`signoff sim signoff/lane.toml sampler_trim --corner C --samples 0 -j 1` with the new cell (`build/runs/sampler16_final_C`), and the old cell in the same bench (ngspice on copies of those decks with the old cells, `build/runs/sampler16_old_C`):
+
+| Figure | tt old | tt new | slow old | slow new | fast old | fast new |
+|---|---|---|---|---|---|---|
+| range (mV) | 165.8 | 342.1 | 267.7 | 432.8 | 113.7 | 279.0 |
+| low / high end (mV) | -165.8 / 165.8 | -342.1 / 342.1 | -272.9 / 267.7 | -435.0 / 432.8 | -113.7 / 113.7 | -279.0 / 279.2 |
+| step (mV) | 2.63 | 5.43 | 4.29 | 6.89 | 1.81 | 4.43 |
+| INL (steps) | 13.8 | 0.54 | 16.9 | 0.58 | 10.8 | 0.51 |
+| monotonic | no | yes | no | yes | no | yes |
+| carry (steps) | -3.6 | 0.85 | -4.5 | 1.03 | 0 | 1.00 |
+| offset at code 0 (mV) | 0.17 | 0.17 | -2.43 | 0.17 | 0.17 | 0.17 |
+| cal_code | 0 | 0 | 0 | 0 | 0 | 0 |
+| clock-to-q at 40 mV (ps) | 420.8 | 342.6 | 611.7 | 499.7 | 256.0 | 211.6 |
+| clock-to-q at 400 mV (ps) | 245.7 | 224.7 | 340.5 | 310.0 | 165.6 | 151.2 |
+| input capacitance (fF) | 7.29 | 7.08 | 8.39 | 7.47 | 7.09 | 6.84 |
+| kickback (mV) | 0.342 | 0.290 | 0.288 | 0.184 | 0.485 | 0.307 |
+| power (uW) | 60.2 | 116.7 | 52.3 | 107.5 | 65.3 | 142.1 |
+| clock load (fF) | 16.7 | 16.8 | 15.6 | 15.7 | 18.1 | 18.0 |
+| CPU (s) | 75 | 64 | 73 | 62 | 79 | 67 |
+
+The offset pair doubles the current that discharges the integrating nodes, so the integration is shorter and clock-to-q is faster, although the integration gain is about half. The input pair went from 3 um to 2.6 um to bring the input capacitance back under the old cell's. Power rises by the DAC's standing current, about 47 uA at tt. The kickback is the largest move of the differential input at the sampler's pins over one decision at a steady 40 mV, against its value before the clock edge, through the bench's driver.
+
+`signoff sim signoff/lane.toml sampler_trim --corner tt,slow,fast --samples 20 -j 3` (`build/runs/sampler16_mismatch`) runs the three nominal decks and twenty fixed seeds a corner:
+
+| Corner | Nominal cal_code | Residual, worst sample (mV) | Samples over 12 mV | Calibrated codes | Clock-to-q at 40 mV, worst (ps) | Input capacitance, worst (fF) | Kickback, worst (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 7.70 (sample 18) | 0 of 20 | -6 to 8 | 360 | 7.28 | 0.51 |
+| slow | 0 | 7.71 (sample 9) | 0 of 20 | -5 to 7 | 525 | 7.59 | 0.38 |
+| fast | 0 | 5.70 (sample 7) | 0 of 20 | -7 to 9 | 219 | 6.95 | 0.53 |
+
+The call took 1181 CPU s for its 63 runs. Less the three nominal runs (62 to 67 s each when run alone), a sample costs about 17 CPU s (tt sample 1 alone: 16.8 s), against 72 to 81 s with the steered DAC and 37 to 48 s with the vcas DAC, because a sample now runs only the calibration and the residual search and the DAC settles within the pre-roll's first cycles.
+
+The model's characterisation (`gustrel.sampler_char.sampler`, run by `build/dev/smp16_char.py` through `signoff sim build/dev/dev.toml dev --corner tt --schematic`, `build/runs/sampler16_char_tt`, 49 CPU s for the sampler) measures these thresholds at tt:
+
+| Code | -63 | -32 | -16 | -4 | -1 | 0 | 1 | 4 | 16 | 32 | 63 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Threshold (mV) | -264.5 | -145.0 | -75.6 | -19.0 | -4.9 | -0.5 | 5.8 | 20.9 | 76.5 | 146.0 | 263.6 |
+
+Its step is 4.19 mV against 5.43 mV in sampler_trim, and it bows. At slow and fast it reads 4.79 and 3.78 mV, with 302.0 and 237.4 mV at code 63 (`build/runs/sampler16_char_slow`, `sampler16_char_fast`). Each of its decisions is the first after an operating point, with an ideal common mode at the inputs, so the DAC's common mode falls with the code while the input's stays. With the driver's fall added to its inputs (0.23/V times the square of the swing, 21 mV at 300 mV at tt), the same search gives -299.2 and 298.2 mV at -63 and 63 and -150.2 and 150.2 mV at -32 and 32, within 1% of a line (`build/runs/sampler16_chardroop_tt`). The rest is the first decision against the bench's settled cycles. The old cell showed the same gap (119.4 against 156.5 mV at code 63). The same run gives an aperture of 92.6 ps and a clock-to-q of 302.5 ps at 80 mV, against 133.4 and 367.1 ps for the old cell in `tests/cases/characterisation_tt.json`.
+
+The interpolator's characterisation hangs `smp_input`, `smp_strongarm` and `smp_sr_latch` on each phase as a sampler's clock load. `smp_strongarm` now has the offset pair's gates as ports (`gp gn op on clk ...`), and tying them to the input gates gives the load at code 0.
+
+The crossed corners are in `doc/notes/crossed.md`. The trim range there runs from 217 mV (slow_cold, where the StrongARM does not resolve small inputs in time) to 475 mV (fast_hot).
+
+### Attempts that did not work
+
+- Offset pair gates driven straight from the DAC, without the second pass gates: codes -8, -16 and -32 gave -120, -245 and -474 mV, three times the DAC's voltage (scratch ramps at tt). During reset the tail rises to about 0.43 V, and when the clock rises it pulls the gates down through their gate capacitance. The input gates sit behind the pass gates and fell by up to 150 mV, the DAC's outputs held the offset gates, so the offset pair integrated at a higher common mode. With the same pass gates on both pairs, code -16 gave -95 mV against 82 mV of DAC voltage.
+- cm from a self-biased inverter alone (`build/runs/sampler16_a_tt`): range 428 mV and INL 3.9 steps at tt. At code 48 the offset pair sat 39 mV higher in common mode than the input pair, 22 mV from the driver's fall with the swing, 13 mV from the DAC's own rise with the clock's kicks and 4 mV of static error. With a behavioural source that made cm follow the pins' common mode, the INL was 0.48 steps, also through a 0.5 ns low-pass. Held at the input's common mode at zero swing it was 3.4 steps.
+- A loop that set cm so that small devices on offp and offn carried as much current as small devices on the pins: INL 4.2 to 17.7 steps over four versions, erratic at the large codes (the last two in `build/runs/sampler16_b_tt` and `sampler16_c_tt`). Near weak inversion, equal current sums and the StrongARM's balance are the same equation, so together they do not fix the threshold.
+- A resistive common-mode sense on the pins (50 kohm rhigh a side) with an error amplifier on the pmos sources (`build/runs/sampler16_d_tt`): the input capacitance read 17.5 fF, because the bench integrates the resistive current of a 400 mV step over a period, and the AFE would carry eight such loads.
+- Units of 0.125 uA with 20.8 kohm and 55 fF from each output to vss (`build/runs/sampler16_f_tt`): decisions alternated in a band of 3.3 mV whose centre lay 1.7 mV off at code 0 (offset 1.8 mV, residual 2.3 mV at tt and fast), because each decision's kick on the outputs had not faded by the next one (about 1.3 ns). Units of 0.25 uA with about 11 kohm and 100 fF from each output brought tt back to 0.17 mV, but fast kept 1.8 mV (`build/runs/sampler16_h_fast`). The 300 fF cap across the outputs, with 200 fF at cm, gives 0.17 mV at every corner.
+- pmos switches on y in place of the bit inverters: at slow_cold y sits at 0.50 V, where a pmos switch cannot pass its bit's current, and code 0 fell 0.4 step off (DC check).
+- Unit arrays as multiples (`m=`) of one 0.15 um device: in the first mismatch row, slow sample 6 kept 12.9 mV after calibration and three more kept 7.3 to 7.7 mV. The kit draws the width error once a device, so all 63 copies of the fixed half shared a 2.7% width error, which opened a gap of several units between codes 0 and 1. Fingers (`ng=`) give each array the width error of its whole width.
+- The offset pair with a tail of its own, which would have left the StrongARM's ports as they were (`build/runs/sampler16_m_tt`): INL 0.74 steps and codes +48 and -48 6 mV apart at tt, against 0.54 steps with the shared tail.
+- End searches over -0.9..0.9 V at the driver input, to reach the large ranges of fast_hot and slow_bcs: at tt a first-pass level fell inside the decision band at +63, and the search finished at the edge of the wrong interval (326.3 mV in three runs). The end windows stay at 0.6 V and their retry covers 0.9 V.
+
+## Earlier trim DACs
+
+The cell used to trim by injecting current straight into the integrating nodes, first from two binary arrays of unit sinks behind cascode switches (the vcas DAC, 57 transistors), then from a steered version with two cells per bit (about 150 more devices).
+
+With the vcas DAC the clock pumped the cascode gate line by about 100 mV at the large codes, and the threshold was far from a line, because the input pair compresses at inputs of a few hundred mV while the injected current does not. Its last mismatch row gave ranges of 156.5, 235.0 and 114.8 mV and INL of 12.3, 17.4 and 12.5 steps at tt, slow and fast, with code 32 below code 31. The steered DAC kept a constant total current and reached 119 to 374 mV with 3 to 5 steps of INL, but it nearly doubled a mismatch sample's CPU and still bowed for the same reason.
+
+Lessons that carry over: nothing clocked may touch the DAC's reference, and the large bits need the same drop per unit as the small ones.
 
 ## Hysteresis from the output latch
 
@@ -14,7 +120,7 @@ The first output latch was a NAND pair connected straight to xm and xp. Its inpu
 
 ## Decisions that did not finish in time
 
-With a 2 um input pair, a 4 um tail and a plain NOR latch, clock-to-q was 590 ps at 40 mV at tt. Within about 1.4 mV of the threshold the StrongARM had not resolved when clk fell, so q kept the previous bit, and a rising and a falling staircase gave thresholds 2.8 mV apart. The input pair is now 3 um and the tail 8 um, the cross-coupled pmos is smaller, and the latch inverters trip near 0.8 V and drive q through push-pull stages. Clock-to-q at 40 mV is now 418 ps at tt, 529 ps at slow and 298 ps at fast (sampler_trim).
+With a 2 um input pair, a 4 um tail and a plain NOR latch, clock-to-q was 590 ps at 40 mV at tt. Within about 1.4 mV of the threshold the StrongARM had not resolved when clk fell, so q kept the previous bit, and a rising and a falling staircase gave thresholds 2.8 mV apart. The tail is now 8 um, the cross-coupled pmos is smaller, and the latch inverters trip near 0.8 V and drive q through push-pull stages. With the offset pair the integrating nodes are discharged by both pairs, and clock-to-q at 40 mV is 343 ps at tt, 500 ps at slow and 212 ps at fast (sampler_trim, `build/runs/sampler16_final_C`).
 
 Shrinking the xm and xp reset devices to 0.3 um saved a few ps but left the node that had fallen a few mV low at the next rising edge at the slow corner. With a constant 1 mV input the decisions then alternated from cycle to cycle, and the offset read at code 0 depended on the staircase that led up to it (4.3 mV against 0.3 mV, sampler_trim at slow). Those devices are 1 um now, which costs 6 ps at 40 mV and 2.4 fF of clock load.
 
@@ -24,7 +130,7 @@ The threshold searches in sampler_trim read xp against xm just before reset rath
 
 With cal = 1 the first input stage tied each gate to vcm through its own 0.3 um switch. The clock kicks each gate by up to 0.2 V, and the two switches recovered those kicks at different rates, so calibration trimmed a different offset from the one seen through the pass gates. In one mismatch sample the offset was +13.8 mV with cal = 0 while the calibration chose code +5, which raised the threshold further (tt, 20 samples in an early run of sampler_trim). The gates are now also tied to each other with cal = 1.
 
-Part of the difference remains, because the pass gates carry the same kick in normal operation and calibration cannot see their mismatch. When we switched off mismatch in the pass gates alone, the offset of one sample fell from about 10 mV to 2.5 mV. With the present cell, residuals over six scratch mismatch seeds at tt are 0.3 to 7.7 mV. In an earlier run, pass gates of 1.5 um brought three seeds from 7.4, 6.2 and 3.7 mV to 4.3, 5.6 and 4.3 mV and made clock-to-q 30 ps faster, but they added 3.3 fF to each input (11.8 fF small-signal). We kept 1 um, because the AFE drives 16 of these inputs.
+Part of the difference remains, because the pass gates carry the same kick in normal operation and calibration cannot see their mismatch. When we switched off mismatch in the pass gates alone, the offset of one sample fell from about 10 mV to 2.5 mV. With the vcas DAC, residuals over six scratch mismatch seeds at tt were 0.3 to 7.7 mV. In an earlier run, pass gates of 1.5 um brought three seeds from 7.4, 6.2 and 3.7 mV to 4.3, 5.6 and 4.3 mV and made clock-to-q 30 ps faster, but they added 3.3 fF to each input (11.8 fF small-signal). We kept 1 um, because the AFE drives 16 of these inputs.
 
 ## Calibration through the AFE's own output
 
@@ -32,153 +138,19 @@ Calibration now runs with the sampler's pass gates on and the AFE's first stage 
 
 Every threshold is the driver's static output at the threshold less its output at zero input. The driver's offset therefore counts in `offset_mv` and `residual_mv`, as it does in the lane. `driver_offset_mv` and `driver_gain` are printed as well. The stage's differential gain is about 1.0 from input to output.
 
-## Trim DAC that is pumped by the clock
+## Settling in sampler_trim
 
-Searches that started from an operating point read the trim DAC before it had settled. At code 63 the clock pumps the cascode gate line (vcas) up by about 100 mV, from 717 mV to 822 mV at tt, and the reference (ib and the active unit gate line) by 2 to 4 mV. At code 0 neither moves by more than 0.1 mV. The pmos diode that makes vcas can only source current, so the upward kicks from the switch gates are removed only by the 2.5 uA sink. At code 63 vcas needs about four cycles and the reference about five to come within 1 mV over two cycles. This is the same effect that kept q at 0 for the first cycles of the lane's trim search.
+Every transient starts from its operating point with zero at the driver input and runs a pre-roll cycle by cycle from the fourth cycle on. The pre-roll ends at the first cycle where the last rising edges give periods equal within 1 ps, and ib, both DAC outputs and the driver's bias moved less than 1 mV over the last two cycles. A transient that has not settled after twelve cycles fails. With the offset DAC the pre-roll ends after five or six cycles. A calibration probe is a transient of its own. The threshold searches pause every four cycles (ngspice `stop` and `resume`) to set the next levels, so the pre-roll is paid once per threshold. Clock-to-q, power, input capacitance and kickback follow the residual search in the same transient, because they use the same code. Every code table is cleared before use, because ngspice's `vector(n)` holds 0 to n - 1 (an earlier bench read its offset at code +1).
 
-We tried larger decoupling on ib (10 um square) and vcas (8 um square), twice the vcas current and 6 um caps on each unit gate line. The shifts fell to about 25 mV on vcas and 7 mV on the reference, but they now took more than ten cycles, so the cell was left as it was.
-
-We then tried a long nmos diode (0.3/1 um) from vcas to vss beside the pmos diode, so that the line can sink the upward kicks. In a scratch testbench at code 63, vcas settled within the first cycle at every corner (660 mV at tt, 628 mV at slow, 687 mV at fast), but the reference still took three to four cycles, because its own diode and the 63 unit gates set its time constant. The lower vcas also weakened the DAC. The nominal range at tt fell from 165.8 mV to 87.8 mV (step 1.39 mV), and at fast both ends fell inside the first pass of their searches (sampler_trim, schematic, 40 ps step). We kept the cell without it.
-
-Every transient in sampler_trim now starts from its operating point with zero at the driver input and runs a pre-roll cycle by cycle from the fourth cycle on. The pre-roll ends at the first cycle where the last three rising edges give periods equal within 1 ps, and ib, vcas, both unit gate lines and the driver's bias moved less than 1 mV over the last two cycles. A transient that has not settled after twelve cycles fails. With the vcas DAC, codes near 0 settled in four cycles, and codes 63 and -63 in seven. The steered DAC below no longer pumps vcas, but the reference still takes up to ten cycles. A calibration probe is still a transient of its own, because after a change of sign the newly biased unit gate line takes its charge from ib, and after a change of magnitude the reference needs four to five cycles anyway. The threshold searches pause every four cycles (ngspice `stop` and `resume`) to set the next levels, so the pre-roll is paid once per threshold. Clock-to-q, power and input capacitance now follow the residual search in the same transient, because they use the same code.
+A run without mismatch measures eight more codes (-48, -32, -31, -16, 16, 31, 32, 48), each searched within ten steps of the line through the -63 and +63 thresholds, and prints `trim_inl_steps` (the largest distance of any measured threshold from that line, in its steps), `trim_monotonic` and `trim_carry_steps` (the smaller step at the 31/32 carries). A mismatch sample runs only the calibration and the residual search, and prints no range, ends or INL.
 
 ## Clock check at the fast corner
 
 With an 80 ps maximum step, three of five runs at fast failed the clock check of a pre-roll with successive periods 1.7 to 3.2 ps apart. The clock is an ideal pulse through two bench inverters, and the periods read from the same run with finer steps agree. In a scratch testbench (fast corner, mismatch sample 2, 11 cycles at code 0) the largest difference of successive periods was 2.3 ps at 80 ps, 0.01 ps at 40 ps and 30 ps, and 0.002 ps at 20 ps and 5 ps, leaving out the first two periods after the operating point. At 80 ps a cycle holds about 40 time points and a clk rising edge only two or three of them, and the points fall at a different place on the edge in every cycle. From 40 ps down they fall at the same place in every cycle, and the interpolated edge times then agree. So the cause was the reading of the edges, not the clock. The step is now 40 ps, and the 1 ps and 1 mV limits are unchanged.
 
-## Step and CPU
+## Step and clock source
 
-Each figure of a 40 ps run was compared with a run of the same deck at 20 ps (scratch copies of the signoff decks, schematic, nominal).
-
-| Figure | tt, 40 ps | tt, 20 ps | fast, 40 ps | fast, 20 ps |
-|---|---|---|---|---|
-| offset_mv | 1.80 | 1.80 | 0.17 | 0.17 |
-| low_end_mv | -171.0 | -165.8 | -113.7 | -113.7 |
-| high_end_mv | 165.8 | 165.8 | 113.7 | 113.7 |
-| range_mv | 165.8 | 165.8 | 113.7 | 113.7 |
-| cal_code | 0 | 0 | 0 | 0 |
-| residual_mv | 0.30 | 0.30 | 0.30 | 0.30 |
-| clkq_40mv_ps | 428.1 | 424.6 | 259.2 | 261.9 |
-| cin_ff | 9.71 | 9.68 | 8.37 | 8.27 |
-| CPU (s) | 36.5 | 43.0 | 34.7 | 44.0 |
-
-Every threshold agrees exactly except the low end at tt, which fell into the neighbouring interval of its 5.2 mV search. The end searches cannot show a smaller difference, so all we can say is that this end moved by less than one interval. The +63 end, which moved by 10 mV at 80 ps, now agrees. Clock-to-q agrees within 3.5 ps and the input capacitance within 0.1 fF. The 80 ps runs of the earlier bench took 48 s at tt, and the 20 ps runs 72 s. A nominal run now needs about 36 CPU s, because the pre-roll stops when the DAC has settled and clock-to-q no longer needs a transient of its own.
-
-## Trim DAC steered between the integrating nodes (tried, not kept)
-
-The cell keeps the vcas DAC. The steered DAC below reached the range that the
-sequencer wants, but it adds about 150 devices to every sampler. In the lane that is
-about 1,200 more transistors, which would raise a lane run's CPU by about half, and
-the mismatch row rose from about 40 to about 80 CPU s a sample. Its INL stayed at 2
-to 6 steps, so it would not have met the centring aim either. What follows is the
-record of that attempt.
-
-The sequencer needs the trim to reach at least ±190 mV at tt, about 3 mV a step, and it centres a data sampler at the middle code of its window, so the threshold must also be close to a line in the code. The vcas DAC above reached 156 mV at tt, and its thresholds were far from a line. We measure the line in sampler_trim. Runs without mismatch search eight more codes (±16, ±31, ±32, ±48), each within ten steps of the line through the ±63 thresholds, and print `trim_inl_steps`, the largest distance of any measured threshold (the ends, code 0 and the eight) from that line, in steps of that line. `trim_monotonic` is 1 when the eleven thresholds rise with the code, and `trim_carry_steps` is the smaller of the two steps at the ±31/±32 carries, in the same steps. The ends are then searched to 0.2 mV, the offset to 0.3 mV and the other codes to 0.16 step. The driver of a run without mismatch has an offset under 1 nV, and the bench uses that to tell the nominal run from a mismatch sample. The extra codes would otherwise triple the CPU of every sample.
-
-The vcas DAC gave these thresholds (tt, schematic, sampler_trim):
-
-| Code | -63 | -48 | -32 | -31 | -16 | 16 | 31 | 32 | 48 | 63 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Threshold (mV) | -164.6 | -96.0 | -48.0 | -57.6 | -28.8 | 26.0 | 57.6 | 48.0 | 96.0 | 155.7 |
-
-The step grows from 1.6 mV at the small codes to 4.3 mV above 48, code 32 sits 3.8 steps below code 31, and the INL is 14.9 steps. We see three causes:
-
-- The clock pumps vcas up by as much as 100 mV at the large codes, and the unit sinks sit close to the edge of saturation below their cascodes, so a large code raises its own current.
-- Every unit of the active array is switched on and off, while the idle array's inner nodes are left without current. The sum of the currents on the two integrating nodes then grows with the code.
-- Bit 5 (32 units) gives less per unit than bits 0 to 4, so the thresholds fall at the 31 to 32 carry.
-
-The DAC now has two equal current cells per bit, each 2^b units of 0.3/0.8 um on the reference ib, and a cell is never switched off. Cell a rests on intn and cell b on intp, so a clear bit adds the same current to both nodes. A set bit moves both cells to intn for a positive code and both to intp for a negative one. The sum of the currents on the two nodes is then 126 units at every code, and the reference and the cells' inner nodes never see a change of sign. Each cell reaches its node through an nmos switch whose gate is driven to vcas or to vss, as before. The vcas line now carries 16 uA and 100 fF, and it moves by less than 1 mV during a cycle at any code, against 100 mV before. Because the step of one code moves two cells, each unit now carries 0.37 uA (10 uA over 27 in the reference mirror).
-
-| Device | Size | Reason |
-|---|---|---|
-| XMd, reference diode | 0.3/0.8 um, m=27 | 0.37 uA per unit, for about 3 mV a step at tt |
-| XMr, vcas sink | 0.3/0.8 um, m=43 | 16 uA, so the switch gate kicks are undone within a cycle |
-| XMc, vcas diode | 6.4/0.13 um, ng=4 | keeps vcas near 0.73 V at 16 uA |
-| XCc, vcas cap | cmim 8 x 8 um | about 100 fF against the gate kicks |
-| Cells of bit b | 2 x 2^b units of 0.3/0.8 um | never switched off |
-| Switches, bits 0 to 5 | 0.15, 0.15, 0.15, 0.3, 0.6, 1.2 um | about 10 uA/um from bit 2 up, so every cell sees the same inner node voltage |
-| Switch gate drivers, pmos | 0.6 um for bits 0 to 3, 1.2 um for bit 4, 2.4 um for bit 5 | see below |
-
-The attempts, all on the schematic with `signoff sim signoff/lane.toml sampler_trim` or a copy of its tt and fast decks:
-
-| Version | Corner | Range (mV) | Step (mV) | INL (steps) | Carry (steps) | Monotonic |
-|---|---|---|---|---|---|---|
-| vcas DAC | tt | 155.7 | 2.54 | 14.9 | -3.8 | no |
-| steered, 0.5 uA units, one driver size | tt | 371.7 | 5.90 | 5.96 | -1.5 | no |
-| steered, 0.5 uA units, one driver size | fast | 246.1 | 3.91 | 3.65 | -1.2 | no |
-| steered, 0.3 uA units, one driver size | tt | 139.9 | 2.23 | 3.21 | -2.0 | no |
-| steered, 0.37 uA units, drivers scaled | tt | 203.1 | 3.37 | 4.12 | 0.8 | yes |
-| steered, 0.37 uA units, drivers scaled | slow | 373.9 | 6.04 | 5.03 | 0.7 | yes |
-| steered, 0.37 uA units, drivers scaled | fast | 119.1 | 1.90 | 3.05 | 1.8 | yes |
-
-With one driver size for every bit, bits 4 and 5 gave 9% and 13% less threshold per unit than bits 0 to 3 (0.3 uA units at tt), and code 32 fell 2 steps below code 31. The large switches' gates sit behind the same driver resistance as the small ones, and the falling integrating node pulls them down further through their gate capacitance. The pmos drivers of bits 4 and 5 are now 1.2 and 2.4 um, and the carry became a step of 0.8 to 1.0 at tt.
-
-Two effects remain, and neither is in the bit weights any more. The threshold grows faster than the current at large codes, because the input pair compresses at inputs of a few hundred mV. Between 0.3 and 0.5 uA units the tt range grew from 140 mV to 372 mV, and at 0.5 uA the step rose from 4.6 mV at code 16 to 5.9 mV at code 63. At slow the range is 374 mV, and the thresholds form the S that this gives: codes -48 to -16 lie 4 to 5 steps outside the line and codes 16 to 48 lie 2 to 3.5 steps inside it. At fast (119 mV) every code lies within 1 step of the line except -48 (3 steps). The other effect is a difference between the two signs. At tt the negative thresholds lie further out than the positive ones by 1.2 mV at code 16, 4 to 5 mV at 31 and 32, 12 mV at 48 and 18 mV at 63, so the negative half lies up to 4.1 steps off the line (4.9 in the first run) while the positive half stays within 1 step. The circuit without mismatch is symmetric, and ib and vcas settle to the same values in both end jobs (318.3 and 727 mV), so we suspect the search itself (the levels always rise within a pass) or a memory in the StrongARM at large inputs. We have not found it. The INL aim of 0.5 step is not met at any corner.
-
-## Clock inverter nodes
-
-At slow, mismatch samples 12 and 14 stopped with "timestep too small" at ck_a and ck_b during the +63 end search, 88 ps after the end of a clock source edge, which is where the first bench inverter switches at slow. Behind the 50 ohm source, ck_a carried only the gates of the first bench inverter (a few fF, a time constant of about 0.2 ps), and ck_b only the gates of the second. We took that stiff node to be the cause and gave both nodes a wire load (20 fF on ck_a, 5 fF on ck_b). With the vcas DAC, samples 12 and 14 then ran to the end (ngspice on copies of their signoff decks, 47 and 44 CPU s): offset 1.8 and -14.5 mV, cal_code 0 and 5, residual 1.9 and 4.9 mV. With the steered DAC all 20 slow samples ran as well.
-
-The load is not the cure. With the steered DAC, fast mismatch sample 8 stopped in the same way at ck_a at 16.79 ns, 43 ps after the end of a source edge, during the first search segment of the -63 end. In every one of the three failures the transient had been paused, its input PWL rewritten with `alter` and resumed, and the failure came within three cycles after that, always just after a clock source edge. We have not found what in the inverters fails, so the bench inverters are gone. The 50 ohm source with its 60 ps edges now drives clk and its 5 fF wire directly, and the sampler's clock input is a few fF, so the edge at clk is the source's own. Fast sample 8 then ran to the end (ngspice on a copy of its signoff deck, 79 CPU s): offset 3.4 mV, range 113.4 mV, cal_code -1, residual 2.30 mV, clock-to-q 242 ps at 40 mV. With this bench, the nominal runs (`signoff sim signoff/lane.toml sampler_trim --corner C --samples 0 -j 1`) give:
-
-| Corner | cal_code | Range (mV) | Ends (mV) | Step (mV) | INL (steps) | Carry (steps) | Monotonic | Clock-to-q at 40 mV (ps) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 226.8 | -226.8 / 235.6 | 3.67 | 3.92 | 1.0 | yes | 359 | 129 |
-| slow | 0 | 364.6 | -364.6 / 364.6 | 5.79 | 6.13 | 0.7 | yes | 488 | 141 |
-| fast | 1 | 125.1 | -128.3 / 125.1 | 2.01 | 2.10 | 1.8 | yes | 241 | 148 |
-
-The twenty mismatch samples of each corner in the next section ran with the bench inverters, before this change, and have not been rerun. Note that the tt ends moved by 5 and 32 mV with the clock edge, and the larger end is now +63 where it was -63 before, while codes -48 to 48 moved by at most 12 mV. The tt INL now comes from the +63 end, and the thresholds from -48 to +48 lie within 1.5 mV of being odd in the code. We take this as a sign that the ±63 searches, which start from a 130 mV first pass, read the ends with an error of their own, and the remaining asymmetry below is more likely in the search than in the DAC.
-
-
-## Offset read at code +1
-
-ngspice's `vector(4)` holds 0, 1, 2, 3, and the bench only set entries 0 and 2 of its code table. The offset job therefore searched code +1, so the `offset_mv` figures above this section (1.80 mV at tt, for example) are the threshold at +1. Every table is now cleared before use, and `offset_mv` is the threshold at code 0 (0.17 mV at tt). The residual search always used the calibrated code and is not affected.
-
-## Residual offset after calibration
-
-These come from sampler_trim on the schematic with the steered DAC, the bench inverters still in the clock path and a 40 ps maximum step, `signoff sim signoff/lane.toml sampler_trim --corner C --samples 20 -j 3`, which runs the nominal deck and the row's twenty fixed seeds. The nominal deck also measures the linearity codes.
-
-| Corner | Nominal cal_code | Nominal range (mV) | Nominal step (mV) | Nominal INL (steps) | Residual, worst sample (mV) | Samples over 12 mV | Offset before calibration, worst (mV) | Smallest range of a sample (mV) | Clock-to-q at 40 mV, nominal / worst (ps) | Input capacitance, nominal / worst (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 203.1 | 3.37 | 4.12 | 7.30 (sample 16) | 0 of 20 | 40.5 (sample 9) | 156.1 (sample 9) | 353 / 371 | 9.4 / 9.5 |
-| slow | 0 | 373.9 | 6.04 | 5.03 | 7.70 (sample 7) | 0 of 20 | 47.0 (sample 9) | 303.8 (sample 3) | 485 / 509 | 8.4 / 9.5 |
-| fast | 1 | 119.1 | 1.90 | 3.05 | 4.30 (sample 1), 19 of 20 ran | 0 of 19 | 38.9 (sample 9) | 76.9 (sample 9) | 239 / 255 | 9.2 / 9.4 |
-
-The calls took 1720 CPU s at tt, 1589 s at slow and 1772 s at fast, about 80 CPU s per run (the call's CPU time over its 21 runs, on a shared machine). Taking the nominal runs at the 129 to 148 s measured alone, a mismatch sample costs about 80 CPU s at tt, 72 s at slow and 81 s at fast, so the whole mismatch row costs about 85 CPU minutes against the aim of 20. The nominal runs are the longest, because they search eleven more thresholds. A mismatch sample runs five transients of searches and seven calibration probes, and the steered DAC's 150 more devices make every cycle slower than with the vcas DAC. Fast sample 8 stopped in the clock inverters (see above), so the fast row is not complete. At tt the first run of this cell with the three-edge settle check stopped sample 7 on the 0.76 ps alternation, and gave the same range, 4.90 steps of INL and 0.30 to 4.30 mV residuals in the ten samples that we read before the next run cleared them. The second run's thresholds at ±31 and ±32 moved by up to 2.2 mV, because the pre-roll now ends a cycle later in some jobs, which tells how well the windowed searches repeat.
-
-The standing currents of the steered DAC add their own mismatch at code 0, because each node carries 63 units (23 uA) at every code. The worst offset before calibration rose from about 30 mV with the vcas DAC to 40 to 47 mV (sample 9 at every corner), and calibration takes it out with the rest. The smallest range of any sample still covers it with room to spare.
-
-With the vcas DAC, the same command gave these figures (offset at code +1, see above). At slow, samples 12 and 14 then stopped in the clock inverters.
-
-| Corner | Nominal cal_code | Nominal range (mV) | Residual, worst sample (mV) | Samples over 12 mV | Clock-to-q at 40 mV, nominal / worst (ps) | Input capacitance, nominal / worst (fF) | CPU per run (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 165.8 | 2.30 (sample 1) | 0 of 20 | 428 / 447 | 9.7 / 10.4 | 37.4 |
-| slow | 0 | 242.5 | 4.90 (sample 7), 18 of 20 ran | 0 of 18 | 616 / 644 | 11.2 / 11.7 | 40.2 |
-| fast | 0 | 113.7 | 1.30 (sample 13) | 0 of 20 | 259 / 268 | 8.4 / 8.7 | 48.4 |
-
-At fast, sample 9's +63 end lay below the 80 mV first level of its search. The searches for the ends and the offset get the same single retry over the full window as the residual search, which makes that end's resolution 9.6 mV when it is used.
-
-## AFE boost with the steered DAC
-
-Before afe_ac carried the eight real samplers, `signoff sim signoff/lane.toml afe_ac --corner slow --samples 0 -j 1` gave boost_min -1.01 dB (at most 2) and boost_max 14.22 dB (at least 11), schematic, 2.4 CPU s. That bench loads the AFE with an estimate of the sampler inputs, not with the sampler cell, so the DAC does not enter it. The input capacitance that sampler_trim measures on the cell is 9.4 fF at tt, 8.4 fF at slow and 9.2 fF at fast, against 9.7, 11.2 and 8.4 fF with the vcas DAC.
-
-## Residual offset with the vcas DAC, the direct clock and Gear integration
-
-The cell keeps the vcas DAC, and the bench drives clk straight from its 50 ohm source
-and integrates with Gear's method. With the trapezoidal rule, fast sample 19 still
-stopped on a timestep too small at the clock node (ck_c) just after a paused transient
-was resumed, and the same deck with `.option method=gear` ran to the end (residual
-1.30 mV). All 63 runs of `signoff sim signoff/lane.toml sampler_trim --corner
-tt,slow,fast --samples 20 -j 5` then completed (schematic, 40 ps maximum step):
-
-| Corner | Nominal cal_code | Nominal range (mV) | Nominal INL (steps) | Clock-to-q at 40 mV, nominal (ps) | Residual, worst of 20 (mV) | Samples over 12 mV |
-|---|---|---|---|---|---|---|
-| tt | 0 | 156.5 | 12.3 | 421 | 2.70 | 0 |
-| slow | 1 | 235.0 | 17.4 | 614 | 4.90 | 0 |
-| fast | 0 | 114.8 | 12.5 | 256 | 2.30 | 0 |
-
-The INL of the vcas DAC is the bow described above, and it is what keeps the logic
-bench's asymmetric-eye case from centring within one step (doc/notes/logic.md).
+Each figure of a 40 ps run agreed with a run of the same deck at 20 ps within one search interval, clock-to-q within 3.5 ps and the input capacitance within 0.1 fF (scratch copies of the signoff decks with the vcas DAC, tt and fast), at 36 against 43 CPU s. Two bench inverters used to shape the clock, and three mismatch samples stopped with a timestep too small at their nodes, always within three cycles of a paused and resumed transient and just after a source edge. The 50 ohm source with its 60 ps edges now drives clk directly, and the deck integrates with Gear's method, because with the trapezoidal rule one fast sample still stopped on a timestep too small just after a paused transient was resumed.
 
 ## Aperture read from q
 
@@ -188,7 +160,7 @@ The lane's model puts each sampling instant at the clock's mid-rail rising cross
 
 The clk pin is driven by a PWL source straight at the pin that repeats the edges of ph0 as the lane sees it. `clock_shape` takes them from the last complete period of the waveform, each edge from within 2% of one rail to within 2% of the other. The interpolator's rising edge is much slower than the old linear one, 109 ps from 10% to 90% at tt, 156 ps at slow and 79 ps at fast, against 48 ps.
 
-The figures below are from the schematic. We ran `sampler_aperture` by hand at each corner with signoff's corner headers and cells (`build/runs/aperture_CORNER`), with ph0 from the `lane_long` run at the same corner. The old figure at tt is from `signoff sim signoff/lane.toml characterise --corner tt --schematic` in `build/runs/aperture_tt`, and at slow and fast from the impulse bench run in the same folders.
+The figures below are from the schematic of the cell before the offset pair. With the offset pair the characterisation gives 92.6 ps at tt (`build/runs/sampler16_char_tt`). We ran `sampler_aperture` by hand at each corner with signoff's corner headers and cells (`build/runs/aperture_CORNER`), with ph0 from the `lane_long` run at the same corner. The old figure at tt is from `signoff sim signoff/lane.toml characterise --corner tt --schematic` in `build/runs/aperture_tt`, and at slow and fast from the impulse bench run in the same folders.
 
 | Figure (schematic) | tt | fast | slow |
 |---|---|---|---|
