@@ -23,6 +23,7 @@ WINDOW_BOUND_STEPS = 1
 TIE_REFERENCE = "tie_break"
 # tie_all_codes scales the far end until every code's eye is this many times the trim DAC's reach
 TIE_SWING_MARGIN = 1.5
+OFFSET_BEYOND_REACH = 1.5
 
 
 def eye_centre_trims(characterisation, options, eq_code, pi_code):
@@ -220,7 +221,7 @@ def training_step_mv(characterisation):
 CASES = {
     "train_long": (dict(channel="long"), check_train),
     "train_short": (dict(channel="short"), check_train),
-    "cal_fail": (dict(channel="long", sampler_offset_mv=[0, 0, 200, 0, 0, 0, 0, 0]), check_cal_fail),
+    "cal_fail": (dict(channel="long", offset_beyond_reach=2), check_cal_fail),
     "ppm_plus": (dict(channel="long", ppm=100.0, seed=2), check_train),
     "ppm_minus": (dict(channel="long", ppm=-100.0, seed=3), check_train),
     "scan_ppm": (dict(channel="short", ppm=100.0, seed=4), check_scan_phase),
@@ -270,6 +271,14 @@ def main():
                 options = {key: value for key, value in options.items() if key != "eye_mv"}
                 options["swing"] = eye_swing(characterisation, options["channel"], CASES[name][0]["eye_mv"])
                 figures["swing"] = options["swing"]
+            # A case with offset_beyond_reach gives that sampler an offset of 1.5 times the trim's reach
+            if "offset_beyond_reach" in options:
+                options = dict(options)
+                sampler = options.pop("offset_beyond_reach")
+                offsets = [0.0] * 8
+                offsets[sampler] = OFFSET_BEYOND_REACH * FrontEnd(characterisation, noise_mv_rms=0.0).threshold.reach_mv
+                options["sampler_offset_mv"] = offsets
+                figures["offset_mv"] = offsets[sampler]
             if options.get("tie_swing"):
                 options = {key: value for key, value in options.items() if key != "tie_swing"}
                 options["swing"] = tie_swing(characterisation, options["channel"],

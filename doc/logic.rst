@@ -332,7 +332,7 @@ Case                 Set-up                                                 Pass
 ===================  =====================================================  ==========================================
 train_long           long channel                                           it trains
 train_short          short channel                                          it trains
-cal_fail             d2 offset +200 mV, beyond the trim range               ``cal_fail`` is exactly d2, lock never
+cal_fail             d2 offset 1.5 times the trim DAC's reach               ``cal_fail`` is exactly d2, lock never
                                                                             reported, sequencer halted
 ppm_plus             long channel, far end +100 ppm                         it trains
 ppm_minus            long channel, far end -100 ppm                         it trains

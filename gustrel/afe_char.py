@@ -335,4 +335,17 @@ def afe_large_signal(folder, vdd, frequency, transfer):
         result["compression"]["fit_rms_mv"][key] = float(np.sqrt(np.mean(fit_error ** 2))) * 1e3
         result["compression"]["peak_mv"][key] = float(np.max(np.abs(output[window]))) * 1e3
         result["compression"]["linear_peak_mv"][key] = float(np.max(np.abs(linear[window]))) * 1e3
+        common_mode = (table["v(smp_p)"] + table["v(smp_n)"]) / 2
+        idle = float(np.mean(common_mode[times <= TX_START]))
+        result.setdefault("common_mode_droop_per_v", {})[key] = common_mode_droop(output[window],
+                                                                               common_mode[window] - idle)
     return result
+
+
+def common_mode_droop(differential, shift):
+    """k in shift = -k * differential^2, by least squares; the output's common mode falls as it swings."""
+    differential, shift = np.asarray(differential, dtype=float), np.asarray(shift, dtype=float)
+    square = differential ** 2
+    if differential.shape != shift.shape or square.sum() <= 0 or not np.all(np.isfinite(shift)):
+        raise CharacterisationError("the common mode's droop needs a swing and a finite common mode")
+    return float(-np.dot(square, shift) / np.dot(square, square))

@@ -30,7 +30,8 @@ def characterise(folder, vdd, corner):
     coupling_tau, coupling = timed("afe_coupling", afe_char.coupling_sweep, folder, vdd)
     readings, settle_drift, (times, clock) = timed("pi", pi_char.pi_phases, folder, vdd, corner, common_mode)
     shape = sampler_char.clock_shape(times, clock, vdd)
-    sampled = timed("sampler", sampler_char.sampler, folder, vdd, common_mode, shape)
+    droop = float(np.mean(list(large["common_mode_droop_per_v"].values())))
+    sampled = timed("sampler", sampler_char.sampler, folder, vdd, common_mode, shape, droop)
 
     return {
         "generator": "gustrel/characterise.py",

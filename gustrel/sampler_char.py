@@ -6,7 +6,7 @@ from typing import NamedTuple
 import numpy as np
 
 from gustrel import measure
-from gustrel.char_common import CLOCK_EDGE, CLOCK_PERIOD, CharacterisationError, bits_of, check_idle
+from gustrel.char_common import CLOCK_EDGE, CLOCK_PERIOD, CharacterisationError, bits_of, check_idle, operating_value
 from gustrel.spice import child_cpu_seconds, header_lines, run_ngspice
 
 SAMPLER_CLOCK_START = 0.3e-9
@@ -18,6 +18,7 @@ TRIM_GUESS_MV = 4.4       # mV a code at tt, the centre of each search
 # tt, first decisions at a fixed input common mode) and the rppd's 10% at fast and slow.
 TRIM_SPAN = 60e-3
 TRIM_STEPS = 7
+IB_NOMINAL = 10e-6       # A into each sampler's ib where a deck does not take the bias block's
 WIDE_SPAN = 0.5           # either side of zero, the retry for a DAC far from its expected law
 WIDE_STEPS = 10           # about the same 0.9 mV resolution over the wide span
 DAC_PROBES = ("v(x1.offp)", "v(x1.offn)", "v(ib)")   # must not move before the first clock edge
@@ -121,18 +122,24 @@ def clock_pwl(clock, vdd, cycles):
     return " ".join(f"{moment:.6e} {level * vdd:.6f}" for moment, level in points)
 
 
-def input_lines(suffix, differential_pwl):
-    """One sampler's differential source about cm, behind 50 ohm a side."""
+def input_lines(suffix, differential_pwl, droop_per_v=0.0):
+    """One sampler's differential source about cm, behind 50 ohm a side.
+
+    droop_per_v lowers the common mode by that much times the square of the differential
+    input, as the AFE's last stage does when it swings.
+    """
+    droop = f" - {droop_per_v:.6g} * v(diff{suffix}) * v(diff{suffix})" if droop_per_v else ""
     return [
-        f"Bdp{suffix} inp_src{suffix} cm v = 0.5 * v(diff{suffix})",
-        f"Bdn{suffix} inn_src{suffix} cm v = -0.5 * v(diff{suffix})",
+        f"Bdp{suffix} inp_src{suffix} cm v = 0.5 * v(diff{suffix}){droop}",
+        f"Bdn{suffix} inn_src{suffix} cm v = -0.5 * v(diff{suffix}){droop}",
         f"Vdiff{suffix} diff{suffix} 0 pwl({differential_pwl})",
         f"Rinp{suffix} inp_src{suffix} inp{suffix} 50",
         f"Rinn{suffix} inn_src{suffix} inn{suffix} 50",
     ]
 
 
-def sampler_deck(title, vdd, common_mode, differential_pwl, trim, cycles, extra=(), clock=None):
+def sampler_deck(title, vdd, common_mode, differential_pwl, trim, cycles, extra=(), clock=None,
+                 droop_per_v=0.0, ib=IB_NOMINAL):
     """Samplers at one trim code, one for each differential PWL (a string gives one), nodes of the
     second and later suffixed by their number.
 
@@ -157,9 +164,9 @@ def sampler_deck(title, vdd, common_mode, differential_pwl, trim, cycles, extra=
 
     for index, pwl in enumerate(inputs, start=1):
         suffix = "" if index == 1 else str(index)
-        lines += input_lines(suffix, pwl)
+        lines += input_lines(suffix, pwl, droop_per_v)
         lines += [
-            f"Iib{suffix} vdd ib{suffix} 10u",
+            f"Iib{suffix} vdd ib{suffix} {ib:.6e}",
             f"X{index} inp{suffix} inn{suffix} clk t0 t1 t2 t3 t4 t5 ts ib{suffix} q{suffix} qb{suffix} vdd 0 sampler",
             f"Cq{suffix} q{suffix} 0 8f", f"Cqb{suffix} qb{suffix} 0 8f",
         ]
@@ -308,14 +315,15 @@ def decision_before_reset(times, clock, minus, plus, vdd):
     return differential > 0, differential
 
 
-def threshold_decisions(folder, vdd, common_mode, inputs, tag):
+def threshold_decisions(folder, vdd, common_mode, inputs, tag, droop_per_v=0.0, ib=IB_NOMINAL):
     """Decision of the first cycle after the operating point, for each (trim code, input) pair.
 
     Every pair gets its own operating point (alter and a fresh tran), so the DAC reference
     starts settled and no earlier decision is remembered.
     """
     lines, stop = sampler_deck("* Gustrel sampler decision per trim code", vdd, common_mode, "0 0", 0, 0.6,
-                               extra=["Vguess guess 0 0", "Bdiff_total diff_total 0 v = v(diff) + v(guess)"])
+                               extra=["Vguess guess 0 0", "Bdiff_total diff_total 0 v = v(diff) + v(guess)"],
+                               droop_per_v=droop_per_v, ib=ib)
     lines = [line.replace("v(diff)", "v(diff_total)") if line.startswith(("Bdp", "Bdn")) else line for line in lines]
     probes = ["v(clk)", "v(x1.xm)", "v(x1.xp)", *DAC_PROBES]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes)]
@@ -367,13 +375,17 @@ def bisect_thresholds(decide, guesses, span, steps):
     return {code: (low[code] + high[code]) / 2 for code in guesses}
 
 
-def trim_thresholds(folder, vdd, common_mode):
-    """Threshold at each trim code: a one above it, a zero below it."""
+def trim_thresholds(folder, vdd, common_mode, droop_per_v=0.0, ib=IB_NOMINAL):
+    """Threshold at each trim code: a one above it, a zero below it.
+
+    The inputs droop as the AFE's output does and ib is the bias block's, so the table is
+    the one that the lane's samplers see.
+    """
     guesses = {code: code * TRIM_GUESS_MV * 1e-3 for code in TRIM_CODES}
     calls = iter(range(100))
 
     def decide(inputs):
-        return threshold_decisions(folder, vdd, common_mode, inputs, f"pass{next(calls)}")
+        return threshold_decisions(folder, vdd, common_mode, inputs, f"pass{next(calls)}", droop_per_v, ib)
 
     return search_thresholds(decide, guesses)
 
@@ -493,11 +505,27 @@ def sensitivity_mv(delays):
     return sensitivity, tau
 
 
-def sampler(folder, vdd, common_mode, clock_shape=None):
+def bias_current(folder, vdd):
+    """The bias block's output current into the samplers' DAC references, in A (operating point)."""
+    lines = ["* Gustrel sampler bias current", header_lines(), f"Vdd vdd 0 {vdd}",
+             "Xbias vdd 0 " + " ".join(f"ib{k}" for k in range(8)) + " bias"]
+    for k in range(8):
+        lines += [f"Vm{k} ib{k} ref{k} 0",
+                  f"Xdac{k} offp{k} offn{k} 0 0 0 0 0 0 0 ref{k} vdd 0 smp_offset_dac"]
+    lines += [".control", "op", "print " + " ".join(f"i(vm{k})" for k in range(8)), ".endc", ".end", ""]
+    text = run_ngspice(folder, "sampler_bias.sp", "\n".join(lines)).read_text()
+    currents = [operating_value(text, f"i(vm{k})") for k in range(8)]
+    if not all(np.isfinite(currents)) or min(currents) <= 0:
+        raise CharacterisationError(f"the bias block gives {currents} A to the samplers")
+    return float(np.mean(currents))
+
+
+def sampler(folder, vdd, common_mode, clock_shape=None, droop_per_v=0.0):
     if clock_shape is None:
         raise CharacterisationError("the sampler's aperture needs the interpolator's clock shape at the sampler's clock pin")
     result = sampler_aperture(folder, vdd, common_mode, clock_shape)
-    thresholds = trim_thresholds(folder, vdd, common_mode)
+    ib = bias_current(folder, vdd)
+    thresholds = trim_thresholds(folder, vdd, common_mode, droop_per_v, ib)
     table = trim_table(thresholds)
     delays = clock_to_q(folder, vdd, common_mode, thresholds[0])
     sensitivity, tau = sensitivity_mv(delays)
@@ -517,5 +545,7 @@ def sampler(folder, vdd, common_mode, clock_shape=None):
         "trim_mv": (table * 1e3).tolist(),
         "trim_measured": {str(code): thresholds[code] * 1e3 for code in sorted(thresholds)},
         "trim_table_note": "linear between the measured codes",
+        "trim_ib_ua": ib * 1e6,
+        "trim_droop_per_v": float(droop_per_v),
     })
     return result

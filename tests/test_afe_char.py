@@ -66,3 +66,19 @@ def test_garbled_sweep_fails(change):
     frequency, transfer = change(SWEEP.copy(), highpass(200e-9))
     with pytest.raises(CharacterisationError):
         afe_char.fit_coupling(frequency, transfer)
+
+
+# Common mode's droop with swing
+
+def test_droop_of_a_known_parabola():
+    differential = np.linspace(-0.4, 0.4, 81)
+    assert afe_char.common_mode_droop(differential, -0.23 * differential ** 2) == pytest.approx(0.23)
+    assert afe_char.common_mode_droop(differential, -0.46 * differential ** 2) == pytest.approx(0.46)
+    assert afe_char.common_mode_droop(differential, 0.1 * differential ** 2) == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("differential, shift", [(np.zeros(5), np.zeros(5)), (np.ones(5), np.full(5, np.nan)),
+                                                 (np.ones(5), np.zeros(4))])
+def test_droop_without_a_swing_fails(differential, shift):
+    with pytest.raises(CharacterisationError):
+        afe_char.common_mode_droop(differential, shift)

@@ -158,8 +158,8 @@ def test_all_codes_rule_needs_every_side_open():
 
 
 def test_tie_swing_grows_with_the_margin(characterisation):
-    small = bench.tie_swing(characterisation, "long", 1.0)
-    large = bench.tie_swing(characterisation, "long", 2.0)
+    small = bench.tie_swing(characterisation, "long", margin=1.0)
+    large = bench.tie_swing(characterisation, "long", margin=2.0)
     # The long channel is linear, so twice the eye takes twice the swing
     assert large == pytest.approx(2 * small, rel=1e-3)
     assert small > 0
@@ -168,4 +168,10 @@ def test_tie_swing_grows_with_the_margin(characterisation):
 def test_tie_swing_fails_where_no_swing_opens_every_code(characterisation):
     # The short channel's large-signal limit caps its eyes well below 100 times the DAC's reach
     with pytest.raises(RuntimeError):
-        bench.tie_swing(characterisation, "short", 100.0)
+        bench.tie_swing(characterisation, "short", margin=100.0)
+
+
+def test_a_flat_equaliser_ties_at_code_zeros_swing(characterisation):
+    flat = bench.tie_swing(characterisation, "long", flat_equaliser=True, margin=1.0)
+    # Every code is code 0, which needs more swing than the best-boosted codes
+    assert flat >= bench.tie_swing(characterisation, "long", margin=1.0)

@@ -132,7 +132,7 @@ def test_deck_drives_the_pin_straight_from_the_shape(kit):
     assert any(line.startswith("Vclk clk 0 pwl(") for line in lines)
     assert not any(line.startswith("Rclk") for line in lines)
     assert sum(line.endswith(" sampler") for line in lines) == 2
-    assert "Iib2 vdd ib2 10u" in lines
+    assert "Iib2 vdd ib2 1.000000e-05" in lines
     plain, _ = smp.sampler_deck("* t", VDD, 0.6, "0 0", 0, 1)
     assert "Rclk clk_src clk 50" in plain
 
@@ -317,3 +317,12 @@ def test_dac_nodes_needs_every_probe():
     del table["v(x1.offn)"]
     with pytest.raises(CharacterisationError):
         smp.dac_nodes(table)
+
+
+def test_deck_droops_the_common_mode_and_takes_the_bias_current(kit):
+    lines, _ = smp.sampler_deck("* t", 1.2, 0.6, "0 0.1", 0, 1, droop_per_v=0.23, ib=12.5e-6)
+    assert "Bdp inp_src cm v = 0.5 * v(diff) - 0.23 * v(diff) * v(diff)" in lines
+    assert "Bdn inn_src cm v = -0.5 * v(diff) - 0.23 * v(diff) * v(diff)" in lines
+    assert "Iib vdd ib 1.250000e-05" in lines
+    plain, _ = smp.sampler_deck("* t", 1.2, 0.6, "0 0.1", 0, 1)
+    assert "Bdp inp_src cm v = 0.5 * v(diff)" in plain

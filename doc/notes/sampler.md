@@ -82,15 +82,25 @@ The offset pair doubles the current that discharges the integrating nodes, so th
 
 The call took 1181 CPU s for its 63 runs. Less the three nominal runs (62 to 67 s each when run alone), a sample costs about 17 CPU s (tt sample 1 alone: 16.8 s), against 72 to 81 s with the steered DAC and 37 to 48 s with the vcas DAC, because a sample now runs only the calibration and the residual search and the DAC settles within the pre-roll's first cycles.
 
-The model's characterisation (`gustrel.sampler_char.sampler`, run by `build/dev/smp16_char.py` through `signoff sim build/dev/dev.toml dev --corner tt --schematic`, `build/runs/sampler16_char_tt`, 49 CPU s for the sampler) measures these thresholds at tt:
+The model's characterisation (`gustrel.sampler_char.sampler`) searches eleven codes, each decision the first after an operating point. It first ran with an ideal 10 uA into `ib` and an ideal common mode at the inputs (`build/dev/smp16_char.py` through `signoff sim build/dev/dev.toml dev --corner tt --schematic`, `build/runs/sampler16_char_tt`, 49 CPU s for the sampler):
 
 | Code | -63 | -32 | -16 | -4 | -1 | 0 | 1 | 4 | 16 | 32 | 63 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Threshold (mV) | -264.5 | -145.0 | -75.6 | -19.0 | -4.9 | -0.5 | 5.8 | 20.9 | 76.5 | 146.0 | 263.6 |
 
-Its step is 4.19 mV against 5.43 mV in sampler_trim, and it bows. At slow and fast it reads 4.79 and 3.78 mV, with 302.0 and 237.4 mV at code 63 (`build/runs/sampler16_char_slow`, `sampler16_char_fast`). Each of its decisions is the first after an operating point, with an ideal common mode at the inputs, so the DAC's common mode falls with the code while the input's stays. With the driver's fall added to its inputs (0.23/V times the square of the swing, 21 mV at 300 mV at tt), the same search gives -299.2 and 298.2 mV at -63 and 63 and -150.2 and 150.2 mV at -32 and 32, within 1% of a line (`build/runs/sampler16_chardroop_tt`). The rest is the first decision against the bench's settled cycles. The old cell showed the same gap (119.4 against 156.5 mV at code 63). The same run gives an aperture of 92.6 ps and a clock-to-q of 302.5 ps at 80 mV, against 133.4 and 367.1 ps for the old cell in `tests/cases/characterisation_tt.json`.
+Its step was 4.19 mV against 5.43 mV in sampler_trim, and it bowed (code 32 lies 2.7 steps off the line through the ends). With an input common mode that fell as sampler_trim's driver falls with a static swing (0.23/V times the square of the swing, 21 mV at 300 mV at tt), the same search gave -299.2 and 298.2 mV at -63 and 63 and -150.2 and 150.2 mV at -32 and 32, within 1% of a line (`build/runs/sampler16_chardroop_tt`).
 
-The interpolator's characterisation hangs `smp_input`, `smp_strongarm` and `smp_sr_latch` on each phase as a sampler's clock load. `smp_strongarm` now has the offset pair's gates as ports (`gp gn op on clk ...`), and tying them to the input gates gives the load at code 0.
+The characterisation now takes `ib` from an operating point of the bias block loaded by eight DACs (`bias_current`, 10.0, 11.6 and 9.6 uA at tt, slow and fast) and lowers the inputs' common mode by the AFE's own droop, fitted on the AFE's full-swing transient of the characterisation (`common_mode_droop_per_v`, 0.057, 0.048 and 0.050 per V at tt, slow and fast, the mean of codes 0 and 7). That droop is a quarter of the driver's static one, because at 3.2 GBd the AFE's common mode does not follow each bit. The recorded characterisations in `tests/cases/` (`signoff sim signoff/lane.toml characterise --corner C --schematic`, `build/runs/char16b_C`) give:
+
+| Corner | Step (mV) | Code -63 / 63 (mV) | Code 32 (mV) | Code 32 from the line (steps) | Aperture (ps) | Noise (mV rms) | Sensitivity (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 4.30 | -271.1 / 270.2 | 146.9 | 2.2 | 92.6 | 1.66 | 0.04 |
+| slow | 5.63 | -354.0 / 356.0 | 186.0 | 1.0 | 128.9 | 1.98 | 4.56 |
+| fast | 3.74 | -237.4 / 233.6 | 122.5 | 0.8 | 55.6 | 1.37 | 0.00 |
+
+So the model's table still bows by up to 2.2 steps at tt. The DAC's common mode is tuned to the driver's static droop, and in the lane the input's common mode falls less than that at a large code, so the offset pair integrates a little lower than the input pair there. The sampler_trim rows hold the DAC against the static driver. The logic's centring meets its case on the model's table (`asymmetric_eye` within one step, doc/logic.rst), and `trim_table_bow` in `signoff/pending` keeps the difference open. The old cell showed the same gap between the two benches (119.4 against 156.5 mV at code 63).
+
+The interpolator's characterisation hangs `smp_input`, `smp_strongarm` and `smp_sr_latch` on each phase as a sampler's clock load, and a second `smp_input` from a source at the AFE's common mode onto the offset pair's gates, as the DAC holds them at code 0.
 
 The crossed corners are in `doc/notes/crossed.md`. The trim range there runs from 217 mV (slow_cold, where the StrongARM does not resolve small inputs in time) to 475 mV (fast_hot).
 
