@@ -369,41 +369,49 @@ of every data window inside the DAC's reach, which the centring checks need.
 Results
 -------
 
-These figures come from ``signoff sim signoff/lane.toml logic --out
-build/runs/logic16_final`` on the working tree after commit e165ff2, with the
-tie-break, on the front end built from the recorded tt characterisation
-(schematic), one run of each case. CPU is the Icarus and Python time of the case
-on one core, 245 s in all, on a machine shared with other jobs. Three cases fail;
-they are written up in ``doc/notes/logic.md``.
+These figures come from the logic bench of the clean-clone CI run on commit 0475a6c,
+on the front end built from the recorded tt characterisation of the offset-pair
+sampler (schematic), one run of each case. CPU is the Icarus and Python time of the
+case on one core, 263 s in all. One case fails; it is written up in
+``doc/notes/logic.md``.
 
 ===================  ======  ==========  ==========  =======  =====  ================================
 Case                 Passed  Lock (us)   Errors      Code     CPU s  Other figures
 ===================  ======  ==========  ==========  =======  =====  ================================
-train_long           yes     48.9        0           3        16     tie 2 and 3, windows 11 and 13
-train_short          yes     48.7        0           0        15     tie 0 and 1, windows 15 and 15
-cal_fail             yes     none        0                    4
-ppm_plus             yes     55.0        0           3        18     tie 2 and 3, windows 11 and 13
-ppm_minus            yes     55.0        0           3        19     tie 2 and 3, windows 11 and 13
-scan_ppm             yes     52.0        0           0        15     1.75 steps from the line
-asymmetric_eye       no      34.4        0           1        9      2.95 steps from the centre
-start_code_zero      yes     45.2        0           3        14     tie 2 and 3, windows 11 and 13
-silent_far_end       yes     none        0                    20
+train_long           yes     37.0        0           4        15
+train_short          yes     49.7        0           0        16     tie 0 and 1, windows 15 and 15, 32 sides open
+cal_fail             yes     none        0                    4      offset 406 mV
+ppm_plus             yes     37.0        0           4        14
+ppm_minus            yes     37.0        0           4        15
+scan_ppm             yes     52.1        0           0        16     tie 0 and 1, windows 14 and 14, 1.7 steps from the line
+asymmetric_eye       yes     33.8        0           4        11     0.41 steps from the centre
+start_code_zero      yes     32.6        0           4        14
+silent_far_end       yes     none        0                    24
 inverted_data        yes     none        0                    21
-open_side            yes     34.4        0           1        9      d0 kept, 0.68 steps from centre
-afe_offset           yes     36.3        0           4        13     mean shift 14, offset 13.2 steps
-misaligned_edges     yes     none        0                    7      halted at code 2, 9.9 us
-tie_break            yes     48.7        0           0        12     tie 0 and 1, windows 15 and 15
-tie_break_88ppm      yes     54.1        0           0        13     windows 14 and 14
-tie_break_plus       no      53.0        0           1        12     windows 13 and 14
-tie_break_minus      yes     55.2        0           0        15     windows 14 and 14
-tie_all_codes        no      48.7        0           0        13     48 sides open, swing 1.76
+open_side            yes     35.0        0           1        8      6 sides open, d0 kept, 0.77 steps from the centre
+afe_offset           yes     46.6        0           5        14     tie 4 and 5, windows 12 and 14, mean shift 6, offset 5.8 steps
+misaligned_edges     yes     none        0                    5      halted
+tie_break            yes     49.4        0           0        16     tie 0 and 1, windows 15 and 15, 32 sides open
+tie_break_88ppm      no      54.0        0           0        17     windows 14 and 13
+tie_break_plus       yes     52.6        0           0        18     windows 15 and 14
+tie_break_minus      yes     53.8        0           0        18     windows 14 and 14
+tie_all_codes        yes     51.3        0           0        17     64 sides open, windows 15 and 15, swing 1.68
 ===================  ======  ==========  ==========  =======  =====  ================================
 
-Every case whose codes tie now trains 13 to 16 us later than before the
-tie-break, and no case that trained before misses 100 us. The cases with a half
-eye given in mV keep sides closed, so they run no tie-break and train as before.
-The long channel now keeps code 3, the wider of codes 2 and 3 in phase, where it
-kept code 4 before.
+With the trim DAC's reach at 271 mV the long channel's eyes close both sides of
+every scan at every code, so it runs no tie-break and keeps code 4 (the model
+benches at tt, slow and fast keep code 5 on their own characterisations, with no
+side open). The short channel's eyes still pass both DAC ends at codes 0 to 3, so
+those codes tie, and the tie-break keeps code 0 and costs about 13 us. The
+asymmetric eye now centres within 0.41 steps, because the DAC's thresholds lie on
+a line. ``cal_fail`` gives d2 an offset of 1.5 times the DAC's reach, since the 200
+mV it used before is inside the new reach.
+
+A run of the same bench before the new sampler (``build/runs/logic16_final``, the
+old characterisation with 120 mV of reach) had the long channel tie on codes 2 and
+3 (windows 11 and 13), ``asymmetric_eye`` fail at 2.95 steps and
+``tie_break_plus`` fail with windows of 13 and 14 against 15 and 15, while
+``tie_break_88ppm`` passed.
 
 The table below is from the revision before the tie-break (commit 765bbbf):
 
@@ -442,20 +450,20 @@ channels with the registered vote (0.40 to 0.50 steps rms). Before the change it
 was one step as well, except two steps on the short channel at tt. The long
 channel's kept code moves at tt and slow because the codes from 2 up all reach
 the trim DAC's ends in the threshold search and tie, so small changes in each
-search's phase decided which of the tied codes scored highest (``trim_dac_range``
-in ``signoff/pending``). The tie-break now measures the two lowest of them in
-phase instead.
+search's phase decided which of the tied codes scored highest. With the
+offset-pair sampler no side of the long channel reaches a DAC end, and the
+tie-break measures the two lowest of any tied codes in phase.
 
-Errors are bit errors counted by the logic in the 9600 bits after lock. The
-asymmetric eye fails because the logic centres each window in trim codes and the
-characterised trim DAC is bowed (12 steps of INL at tt), so the middle code of a
-window is not its middle threshold. An earlier run on an older characterisation
+Errors are bit errors counted by the logic in the 9600 bits after lock. With the
+bowed DAC of the old sampler (12 steps of INL at tt) the asymmetric eye failed,
+because the logic centres each window in trim codes and the middle code of a
+window was not its middle threshold. An earlier run on an older characterisation
 also missed ``open_side`` by 1.67 steps, which is the noise on the window edges of a
-128-bit probe (2.1 mV rms against steps of 1.3 to 2.2 mV) and the rounding of the
-centre; on the present one it lands 0.68 steps from its centre.
+128-bit probe and the rounding of the centre; on the present one it lands 0.77
+steps from its centre.
 
-``tie_break_plus`` misses by one step: at +100 ppm code 0's window is 13 against
-15 at 0 ppm. ``tie_all_codes`` cannot be met by the far end's swing, because codes
-6 and 7 on the short channel leave no error-free trim at the phase where the loop
+``tie_break_88ppm`` misses by one step: at +88.8 ppm code 1's window is 13 against
+15 at 0 ppm. ``tie_all_codes`` gives every code code 0's response, because codes 6
+and 7 on the short channel leave no error-free trim at the phase where the loop
 locks them, at any swing. Both are written up in ``doc/notes/logic.md``.
 

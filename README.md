@@ -5,7 +5,8 @@ or a short cable, in IHP SG13G2 1.2 V CMOS. It takes the differential signal at 
 pads to a 32-bit word at 100 MHz. Equalisation is CTLE only: two inverter CTLE
 stages and two inverter VGA stages, each peaked by an inverter active inductor,
 recover up to 16 dB of channel loss at 1.6 GHz with no DFE or FFE, so the data
-latency stays short. A quarter-rate bank of StrongARM samplers is clocked by a
+latency stays short. A quarter-rate bank of StrongARM samplers, each with an offset
+pair set by its own current DAC that moves its threshold by at least ±250 mV, is clocked by a
 phase interpolator that rotates quadrature 800 MHz clocks, and a TSPC demux brings
 the data to 16 bits at 200 MHz. The lane is hand-written SPICE on the PDK's
 devices, sized from gm/ID and inverter delay tables generated in ngspice.
@@ -24,7 +25,7 @@ netlist. The logic goes through the stock OpenROAD flow (`flow/run.sh`).
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone on commit f831512
+Figures from one run of `.ci/run` in a clean clone on commit 0475a6c
 (`signoff run signoff/afe.toml`, then `signoff run signoff/lane.toml`). Every bench that holds the AFE simulated its
 netlist extracted from the layout (`layout/afe.py`, capacitance only); the other
 blocks are schematics with estimated wire loads. The Source column says which. Every
@@ -34,72 +35,85 @@ still open are marked pending; their reasons are in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 165 bits | 0 of 166 bits | 0 of 164 bits | lane_long, extracted AFE | met |
-| PRBS7 errors, short channel (`prbs_short`) | 0 | 0 of 183 bits | | | lane_short, extracted AFE | met |
-| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 325 mV | 387 mV | 206 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
-| Model's eye against the lane (`model_agreement`) | at most 20 % | 8.0 % | 6.8 % | 6.0 % | lane_long, model against the lane with the extracted AFE | met |
-| Lane's sampling instant less the model's, long channel (`phase_error_long`) | within 10 ps | -0.27 ps | +0.09 ps | -0.28 ps | lane_long, extracted AFE, against the model at the held code | met |
-| Edge samplers' instant less the input's zero crossing, long channel (`edge_balance_long`) | within 19.5 ps | -1.95 ps | +7.04 ps | -1.57 ps | lane_long, extracted AFE, median of 23 transitions | met |
-| The same, short channel (`phase_error_short`, `edge_balance_short`) | within 10 ps / 19.5 ps | -0.26 / -0.68 ps | | | lane_short, extracted AFE, 25 transitions | met |
-| Boost at 1.6 GHz, code 0 / code 7 (`boost_min`, `boost_max`) | at most 2 dB / at least 11 dB | | -1.53 / 13.48 dB | | afe_ac with eight real samplers, extracted AFE | met |
+| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 164 bits | 0 of 165 bits | 0 of 164 bits | lane_long, extracted AFE | met |
+| PRBS7 errors, short channel (`prbs_short`) | 0 | 0 of 182 bits | | | lane_short, extracted AFE | met |
+| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 462 mV | 393 mV | 393 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
+| Model's eye against the lane (`model_agreement`) | at most 20 % | 10.1 % | 3.5 % | 11.3 % | lane_long, model against the lane with the extracted AFE | met |
+| Lane's sampling instant less the model's, long channel (`phase_error_long`) | within 10 ps | -0.23 ps | +0.04 ps | -0.34 ps | lane_long, extracted AFE, against the model at the held code | met |
+| Edge samplers' instant less the input's zero crossing, long channel (`edge_balance_long`) | within 19.5 ps | -9.36 ps | -3.17 ps | -19.09 ps | lane_long, extracted AFE, median of 23 transitions | met |
+| The same, short channel (`phase_error_short`, `edge_balance_short`) | within 10 ps / 19.5 ps | -0.20 / +16.02 ps | | | lane_short, extracted AFE, 25 transitions | met |
+| Boost at 1.6 GHz, code 0 / code 7 (`boost_min`, `boost_max`) | at most 2 dB / at least 11 dB | | -1.49 / 13.52 dB | | afe_ac with eight real samplers, extracted AFE | met |
 | AFE alone, boost at code 7 (`afe_boost_code7`, signoff/afe.toml) | at least 11 dB | 18.65 dB | 13.66 dB | 20.03 dB | afe_boost, extracted AFE | met |
 | AFE DRC and LVS (signoff/afe.toml) | 0 errors, match | 0 errors, match | | | KLayout deck, Magic and netgen | met |
-| Trim range (`trim_range`) | at least 48 mV | 156 mV | 235 mV | 115 mV | sampler_trim, schematic (no AFE) | met |
-| Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | 0 | 1 | 0 | sampler_trim, schematic (no AFE) | met |
-| Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | worst 2.70 mV | worst 4.90 mV | worst 2.30 mV | sampler_trim, schematic (no AFE) | met |
-| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.50 ns | 14.83 ns | 14.39 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
-| Training from reset to lock, long channel (`train_long`) | at most 100 us | 37.0 us | 40.1 us | 38.2 us | model (logic in Icarus on the model of the extracted AFE) | met |
-| Training from reset to lock, short channel (`train_short`) | at most 100 us | 35.0 us | 36.3 us | 37.6 us | model | met |
-| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | 1 of 13 fails | | | logic, on the recorded tt characterisation (schematic AFE) | pending (DR7 centring) |
-| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | 0.112 UIpp | 0.201 UIpp | -0.049 UIpp | model, 2.14 mV rms noise, 1 ps rms random jitter | printed |
-| Lane power with clock buffers (`lane_power`) | stretch | 11.65 mW | | | lane_long, extracted AFE | printed |
-| Logic power, typical Liberty (`logic_power`) | stretch | 12.69 mW | | | flow, routed logic with its own activity from the logic bench's training case | printed |
-| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | 7.61 pJ/bit | | | lane_long and flow | met |
+| Trim range (`trim_range`) | at least 48 mV | 342 mV | 433 mV | 279 mV | sampler_trim, schematic (no AFE) | met |
+| Threshold reach, INL and monotonicity of the offset pair (`trim_reach`, `trim_inl`, `trim_monotonic`) | at least 250 mV, at most 1 step, 1 | 342 mV, 0.54, 1 | 433 mV, 0.58, 1 | 279 mV, 0.51, 1 | sampler_trim, schematic (no AFE) | met |
+| Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | 0 | 0 | 0 | sampler_trim, schematic (no AFE) | met |
+| Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | worst 7.70 mV | worst 7.71 mV | worst 5.70 mV | sampler_trim, schematic (no AFE) | met |
+| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.53 ns | 14.88 ns | 14.35 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
+| Training from reset to lock, long channel (`train_long`) | at most 100 us | 40.8 us | 37.0 us | 38.2 us | model (logic in Icarus on the model of the extracted AFE) | met |
+| Training from reset to lock, short channel (`train_short`) | at most 100 us | 48.4 us | 47.1 us | 50.4 us | model | met |
+| Scan sides at a DAC end, long channel (`open_sides_long`) | 0 | 0 | 0 | 0 | model | met |
+| Trained code's estimated 1e-12 eye over the best code's, long channel (`trained_eye_ratio_long`) | at least 0.8 | 1.00 | 1.00 | 0.89 | model | met |
+| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | 1 of 18 fails | | | logic, on the recorded tt characterisation (schematic AFE) | pending (`tie_break_88ppm`) |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | 0.464 UIpp | 0.237 UIpp | 0.421 UIpp | model, the sampler's measured noise (1.66, 1.98, 1.37 mV rms), 1 ps rms random jitter | met |
+| Lane power with clock buffers (`lane_power`) | stretch | 12.51 mW | | | lane_long, extracted AFE | printed |
+| Logic power, typical Liberty (`logic_power`) | stretch | 13.97 mW | | | flow, routed logic with its own activity from the logic bench's training case | printed |
+| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | 8.27 pJ/bit | | | lane_long and flow | met |
 | Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -22.7 dB | -21.0 dB | -22.1 dB | term_ac, schematic | met |
-| Setup and hold slack of the routed logic, slow corner (`setup_slack_slow`, `hold_slack_slow`) | at least 0 | 0.90 / 0.37 ns | | | flow, routed, 5% derate | met |
-| Setup and hold slack of the routed logic, fast corner (`setup_slack_fast`, `hold_slack_fast`) | at least 0 | 2.61 / 0.09 ns | | | flow, routed, 5% derate | met |
+| Setup and hold slack of the routed logic, slow corner (`setup_slack_slow`, `hold_slack_slow`) | at least 0 | 1.37 / 0.36 ns | | | flow, routed, 5% derate | met |
+| Setup and hold slack of the routed logic, fast corner (`setup_slack_fast`, `hold_slack_fast`) | at least 0 | 2.65 / 0.09 ns | | | flow, routed, 5% derate | met |
 | Detailed routing violations (`route_violations`) | 0 | 0 | | | flow | met |
 
 Codes that the logic found on the model, with which the transistor lane then ran
-(CI on f831512, extracted AFE). The lane benches hold the interpolator at the mean of
+(CI on 0475a6c, extracted AFE). The lane benches hold the interpolator at the mean of
 the loop's dither over its last lock window, measure that hold on every output and
 train again until the code repeats. The short channel at slow and fast is trained by
 the `model` bench only.
 
-| Channel | Corner | Equaliser code | Interpolator code (dither's mean) | Trims | Training | Model PRBS7 eye | Lane eye | `phase_error_ps` | `edge_balance_ps` | Edge votes early / late |
+| Channel | Corner | Equaliser code | Interpolator code (dither's mean) | Data trims | Training | Model PRBS7 eye | Lane eye | `phase_error_ps` | `edge_balance_ps` | Edge votes early / late |
 |---|---|---|---|---|---|---|---|---|---|---|
-| long | tt | 3 | 9 (8.64), two holds | -1 | 36.3 us | | 325 mV | -0.27 | -1.95 | 21 / 2 |
-| long | slow | 5 | 10 (9.56), one hold | 0 | 40.8 us | 410 mV | 387 mV | +0.09 | +7.04 | 23 / 0 |
-| long | fast | 2 | 9 (8.59), one hold | -2 to -1 | 38.9 us | 246 mV | 206 mV | -0.28 | -1.57 | 13 / 10 |
-| short | tt | 0 | 8 (7.53), one hold | -1 | 35.0 us | 703 mV | 625 mV | -0.26 | -0.68 | 25 / 0 |
-| short | slow | 0 | 7 | 0 | 36.3 us | 587 mV | not run in CI | | | |
-| short | fast | 0 | 6 | -2 to -1 | 37.6 us | 642 mV | not run in CI | | | |
+| long | tt | 5 | 58 (58.16), two holds | -1 to 1 | 38.9 us | 507 mV | 462 mV | -0.23 | -9.36 | 10 / 13 |
+| long | slow | 5 | 60 (60.17), two holds | -2 | 37.0 us | 416 mV | 393 mV | +0.04 | -3.17 | 15 / 8 |
+| long | fast | 5 | 8 (8.41), one hold | -2 to -1 | 38.2 us | 429 mV | 393 mV | -0.34 | -19.09 | 20 / 3 |
+| short | tt | 0 | 58 (57.52), two holds | -1 | 48.2 us | 705 mV | 625 mV | -0.20 | +16.02 | 4 / 21 |
+| short | slow | 2 | 9 | -1 to 0 | 47.1 us | 772 mV | not run in CI | | | |
+| short | fast | 0 | 8 | -1 | 50.4 us | 641 mV | not run in CI | | | |
 
-The model PRBS7 eye is the `model` bench's eye over the lane's bits at the model's
-own sampling phase and code, while `model_agreement` compares the lane with the
-model at the lane's phase. At tt the `model` bench kept equaliser code 2 where the
-lane bench, after its holds, kept 3, so its eye is not given against the lane's. The
-training times are the lane benches' last rounds, and the `train_long` and
-`train_short` rows take the `model` bench's. The lane's sampling instant now lies
-within 0.3 ps of the model's at every corner, where it was 57 ps late at fast, and
-the long channel at fast makes no error at the held code 9 with its edge votes split
-13 to 10 (`doc/notes/lane.md`). On the long channel every code from 2 up still opens
-wider than the trim DAC reaches in the threshold search, and the tie goes to the
-lowest (DR11, pending as `trim_dac_range`). The jitter tolerance is negative at fast
-because the kept code 2 leaves a 114 mV peak-distortion eye there and the odd phases
-sit 32 ps early, which the timing budget now counts.
+The `model` bench at each corner (CI on 0475a6c, model of the extracted AFE) gives the
+kept code's estimated 1e-12 eye beside the best code's, how many of the 64 scan sides
+(four data samplers, two sides, eight codes) reached a DAC end, and the jitter
+tolerance on the long channel at the kept code:
 
-Power at tt by block (lane_long in CI, extracted AFE): AFE 7.11 mW, eight samplers
-0.40 mW, `pi` 2.83 mW, data demux 0.61 mW, edge demux 0.61 mW (counted as a copy
-of the data demux, see below), bias 0.10 mW; 11.65 mW in all. The routed logic
-adds 12.69 mW from its own activity (`flow`), so lane and logic come to 7.61 pJ
-a bit.
+| Channel | Corner | Kept code | Its 1e-12 eye | Best code | Its 1e-12 eye | Ratio | Open sides | `jtol_hf` |
+|---|---|---|---|---|---|---|---|---|
+| long | tt | 5 | 341.8 mV | 5 | 341.8 mV | 1.00 | 0 | 0.464 UIpp |
+| long | slow | 5 | 229.0 mV | 5 | 229.0 mV | 1.00 | 0 | 0.237 UIpp |
+| long | fast | 5 | 286.8 mV | 6 | 322.2 mV | 0.89 | 0 | 0.421 UIpp |
+| short | tt | 0 | 618.5 mV | 4 | 709.9 mV | 0.87 | 40 | |
+| short | slow | 2 | 682.0 mV | 4 | 698.1 mV | 0.98 | 0 | |
+| short | fast | 0 | 649.4 mV | 7 | 714.3 mV | 0.91 | 40 | |
 
-The plots below come from one `signoff sim signoff/lane.toml lane_long --corner
-slow` run at ec44e4e, whose figures the CI run on f831512 repeated (`doc/plots.py`
+The samplers' offset pair reaches 271 to 356 mV at the sampler input in the model's
+characterisation, so no scan side of the long channel is open at any code or corner,
+and the widest window now picks code 5 at every corner, where the old trim DAC's
+ties kept code 2 or 3. On the short channel the eyes still pass both DAC ends at the
+low codes, the tie-break measures the two lowest tied codes in phase and keeps code 0
+(tt and fast); at slow no side is open and code 2 wins outright. The jitter
+tolerance uses the sampler's measured input-referred noise (1.66, 1.98 and 1.37 mV
+rms) in place of the assumed 2.14 mV. The lane's edge balance at fast, -19.09 ps,
+is within its 19.5 ps limit by 0.4 ps: the held code 8 sits almost a step early of
+the lane's own balance point there (20 early votes to 3).
+
+Power at tt by block (lane_long in CI, extracted AFE): AFE 7.78 mW, eight samplers
+0.61 mW (the offset DACs' standing current, about 47 uA a sampler), `pi` 2.80 mW,
+data demux 0.61 mW, edge demux 0.61 mW (counted as a copy of the data demux, see
+below), bias 0.10 mW; 12.51 mW in all. The routed logic adds 13.97 mW from its own
+activity (`flow`), so lane and logic come to 8.27 pJ a bit.
+
+The plots below come from the CI run's `lane_long` at slow on 0475a6c (`doc/plots.py`
 on its folder, as `make plots` does): the sampler input of the transistor lane with
 the extracted AFE, folded on the data samplers' clock edges with the characterised
-sampling instant marked (387 mV, 0 errors in 166 bits), the model's eye height
+sampling instant marked (393 mV, 0 errors in 165 bits), the model's eye height
 against the sampling phase at the trained code with its voltage budget, and the
 logic's training trace on the model of that corner.
 
@@ -193,8 +207,10 @@ The logic (`rtl/`, `doc/logic.rst`) gears the demux words to 32 bits, checks PRB
 closes a bang-bang CDR with a proportional-integral filter onto the interpolator's
 Gray code, and trains the lane: sampler calibration with `cal` asserted, first lock
 at a start code, a threshold search of every data sampler at each equaliser code,
-the code with the widest narrowest window, centring, relock and data lock. It
-passes `verilator --lint-only -Wall` with no warning, synthesises in Yosys to 10,670
+the code with the widest narrowest window (ties broken by measuring the two lowest
+tied codes' phase windows with the loop's votes held), centring, relock and data
+lock. It reads back the scan's open sides and the tie-break on the register bus. It
+passes `verilator --lint-only -Wall` with no warning, synthesises in Yosys to 11,716
 generic cells, and passes an Icarus reset test that fails on any X or Z output.
 `make rtl-synth` also maps it onto the kit's slow Liberty and times it with an
 ideal clock and no wires, a quick estimate that names the worst register path in
@@ -208,11 +224,12 @@ The model (`gustrel/pulse.py`, `frontend.py`, `pda.py`, `cdr.py`, `doc/model.md`
 builds the pulse response from the channel and the characterised AFE, gives the logic
 four data and four edge decisions per 800 MHz cycle with seeded noise and a far-end
 offset of up to 100 ppm, and computes the peak-distortion eye and the linearised CDR
-with its jitter tolerance. A rate from the model is an estimate: it assumes 2.14 mV
-rms of input-referred noise and 1 ps rms of random jitter.
+with its jitter tolerance. A rate from the model is an estimate: it assumes the
+sampler's input-referred noise that the characterisation measures at that corner
+(1.66 mV rms at tt, 1.98 at slow, 1.37 at fast) and 1 ps rms of random jitter.
 
 The logic bench (`benches/logic.py`, on the recorded tt characterisation in
-`tests/cases/`) runs thirteen self-checking cases, each with its own row.
+`tests/cases/`) runs eighteen self-checking cases, each with its own row.
 
 ## The AFE layout
 
@@ -260,20 +277,20 @@ the power are in `doc/notes/logic_flow.md`.
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow Liberty (1.08 V, 125 C), routed | 0.90 ns |
-| Worst hold slack, slow Liberty | 0.37 ns |
-| Worst setup slack, fast Liberty (1.32 V, -40 C) | 2.61 ns |
+| Worst setup slack, slow Liberty (1.08 V, 125 C), routed | 1.37 ns |
+| Worst hold slack, slow Liberty | 0.36 ns |
+| Worst setup slack, fast Liberty (1.32 V, -40 C) | 2.65 ns |
 | Worst hold slack, fast Liberty | 0.09 ns |
 | Detailed routing violations, passes | 0, 5 |
-| Power, typical Liberty, the logic's own activity | 12.69 mW |
-| Cells (without fill) | 13,316 |
-| Cell area / die area | 174,257 / 328,346 um2 |
-| The flow's own CPU (two threads), the gate-level run | 46.2 CPU min, 89 CPU s |
+| Power, typical Liberty, the logic's own activity | 13.97 mW |
+| Cells (without fill) | 14,721 |
+| Cell area / die area | 194,535 / 363,506 um2 |
+| The flow's own CPU (two threads), the gate-level run | 47.0 CPU min, 64 CPU s |
 
-These come from the `flow` bench of the CI run on f831512, which gave the same
-timing and routing as the run on 6464a08 before it. The power is the mean over the
-4,825 simulated cycles of the logic bench's training case on the recorded tt
-characterisation made again at 2f922e9, training included, and counts no glitches. Detailed routing is two thirds of its CPU, and the aim of about 20 CPU
+These come from the `flow` bench of the CI run on 0475a6c, with the tie-break in the
+sequencer. The power is the mean over the 4,698 simulated cycles of the logic
+bench's training case on the recorded tt characterisation made again at 0475a6c,
+training included, and counts no glitches. Detailed routing is two thirds of its CPU, and the aim of about 20 CPU
 minutes is not met (`flow_cpu` in `signoff/pending`).
 
 ![Routed logic](doc/logic_layout.png)
@@ -323,12 +340,16 @@ The design review and the coverage of each finding are in `doc/design_review.rst
 
 `sweeps/crossed.toml` runs each block's shortest bench at four crossings of the
 specification's ranges (ss at 1.14 V and -40 C; ff at 1.14 V and 125 C; ss with bcs
-passives; ff with wcs passives). Its limits are its own and CI never runs it. Run
-once (schematic, `doc/notes/crossed.md`), the termination, the bias and the demux
-work at every crossing, while the AFE loses its boost at slow and cold (1.72 dB at
-code 7), peaks to 2.63 dB at code 0 at fast and cold with wcs passives, the sampler
-does not resolve small inputs at slow and cold, and the interpolator's phase
-spacing misses 15 ps at three crossings. Each failure stands in `signoff/pending`.
+passives; ff with wcs passives). Its limits are its own and CI never runs it. The
+last whole `make crossed` ran on a worktree of 0475a6c (schematic, 75 CPU minutes,
+`doc/notes/crossed.md`) and ended in SIGNOFF FAIL. The termination and the bias
+work at every crossing, and the demux and the sampler's offset pair at every
+crossing but slow and cold (the demux bench finds no operating point there, and the
+sampler reaches 268 to 475 mV with 0.46 to 0.67 steps of INL elsewhere). The AFE
+loses its boost at slow and cold (4.30 dB at code 7), peaks to 2.64 dB at code 0 at
+fast and cold with wcs passives, the sampler does not resolve small inputs at slow
+and cold, and the interpolator's phase spacing misses 15 ps at three crossings.
+Each failure stands in `signoff/pending`.
 
 ## Not built yet
 
@@ -344,20 +365,20 @@ layout fault) and `signoff run signoff/lane.toml` whole (the review benches and 
 faults with it), prints `signoff/pending`, and prints its wall time and the CPU time
 of everything it ran.
 
-The last complete run on a clean clone (commit 50b9a74, with `../shared` beside it
-and an empty HOME) took 3093 s on 8 cores and 274.3 CPU minutes, exited 0 and gave
-the same verdicts and figures. The one before it (commit 4675793) took 2884 s on 8
-cores and 258.5 CPU minutes, and exited 0.
+The last complete run on a clean clone (commit 0475a6c, with `../shared` beside it
+and an empty HOME) took 3708 s on 8 cores and 285.2 CPU minutes and exited 0, while
+a `make crossed` on two cores shared the machine for its first 45 minutes.
 `signoff/afe.toml` ended in SIGNOFF PASS, and `signoff/lane.toml` in SIGNOFF OPEN
-with 45 of its 48 rows met, every miss on `signoff/pending`, and its three faults
-caught. It gave the same figures as the run on f831512 that the Results give (3751 s
-and 324.4 CPU minutes, on a machine that ran every deck 14 to 50% slower). The CPU
-of each bench is in `doc/notes/lane.md`. The four transistor lanes take about 111
-CPU minutes of it (each now characterises its corner for about 3 minutes and holds
-the interpolator at the trained code once or twice), the review benches about 51,
-the flow about 40 and the sampler's mismatch row about 27, so CI is over the 200
-CPU minutes that a 2-core machine fits in 100 minutes and the 45 minutes on 8 cores
-(`ci_cpu` in `signoff/pending`).
+with 55 of its 58 rows met, every miss on `signoff/pending` (`logic_bench`,
+`logic_tie_break_88ppm`, `dr5_runts`), and its three faults caught. The CPU of each
+bench is in `doc/notes/lane.md`. The four transistor lanes take about 121 CPU
+minutes of it (each characterises its corner for 3 to 4.5 minutes and holds the
+interpolator at the trained code once or twice), the review benches about 65 of
+wall time on a loaded machine, the flow 48, the sampler's mismatch row about 28 and
+the model runs about 11, so CI is over the 200 CPU minutes that a 2-core machine
+fits in 100 minutes and the 45 minutes on 8 cores (`ci_cpu` in `signoff/pending`).
+The run before it, on 50b9a74 with the old sampler, took 3093 s and 274.3 CPU
+minutes.
 
 ### Release check
 

@@ -4,21 +4,20 @@ Gustrel is one 3.2 GBd NRZ receive lane in IHP SG13G2 1.2 V CMOS, from the pads 
 32-bit word at 100 MHz. The line is terminated in 100 ohm of rppd and AC coupled on
 chip into two inverter CTLE stages and two inverter VGA stages, each loaded by an
 inverter active inductor. They recover up to 16 dB of channel loss at 1.6 GHz with no
-DFE or FFE. A quarter-rate bank of four data and four edge StrongARM samplers is
+DFE or FFE. A quarter-rate bank of four data and four edge StrongARM samplers, each
+with an offset pair whose current DAC moves its threshold by at least ±250 mV, is
 clocked by a phase interpolator that rotates the quadrature 800 MHz clocks in 64
 steps, and a TSPC demux takes the data to 16 bits at 200 MHz. The logic, on the
 100 MHz word clock, gears the data to 32 bits, checks PRBS7, closes a bang-bang CDR
 onto the interpolator code, and after reset trains the equaliser code and the eight
 sampler trims.
 
-Every figure below comes from the clean-clone CI run on commit f831512 (`.ci/run`,
+Every figure below comes from the clean-clone CI run on commit 0475a6c (`.ci/run`,
 which runs `signoff run signoff/afe.toml` and then `signoff run signoff/lane.toml`),
 unless a row says otherwise. We call it the CI run. Its records are
 `build/signoff/lane/report.json` and `build/signoff/afe/report.json`, with
-`spec/values.csv`, `spec/table.md` and each bench's `command.log` beside them. The
-commits up to 4675793 changed only the lane bench's printed names and the
-characterisation's CPU bookkeeping, and the clean-clone run on 4675793 gave the same
-figures. Later commits changed documents only.
+`spec/values.csv`, `spec/table.md` and each bench's `command.log` beside them. Later
+commits changed documents, plots and the pending list only.
 
 Each figure is of one of three kinds:
 
@@ -82,13 +81,13 @@ been simulated on transistors at slow or fast.
 
 | Channel | Corner | Errors in bits compared | Eye at the sampler input | Model's eye, same bits | Model's error | Latency | Sampling instant less the model's | Edge instant less the crossing | Edge votes early / late |
 |---|---|---|---|---|---|---|---|---|---|
-| long | tt | 0 of 165 | 325 mV | 351 mV | 8.0 % | 14.50 ns | -0.27 ps | -1.95 ps | 21 / 2 |
-| long | slow | 0 of 166 | 387 mV | 414 mV | 6.8 % | 14.83 ns | +0.09 ps | +7.04 ps | 23 / 0 |
-| long | fast | 0 of 164 | 206 mV | 219 mV | 6.0 % | 14.39 ns | -0.28 ps | -1.57 ps | 13 / 10 |
-| short | tt | 0 of 183 | 625 mV | 702 mV | 12.4 % | 14.57 ns | -0.26 ps | -0.68 ps | 25 / 0 |
+| long | tt | 0 of 164 | 462 mV | 509 mV | 10.1 % | 14.53 ns | -0.23 ps | -9.36 ps | 10 / 13 |
+| long | slow | 0 of 165 | 393 mV | 406 mV | 3.5 % | 14.88 ns | +0.04 ps | -3.17 ps | 15 / 8 |
+| long | fast | 0 of 164 | 393 mV | 437 mV | 11.3 % | 14.35 ns | -0.34 ps | -19.09 ps | 20 / 3 |
+| short | tt | 0 of 182 | 625 mV | 705 mV | 12.7 % | 14.63 ns | -0.20 ps | +16.02 ps | 4 / 21 |
 
 These figures come from the CI run's `lane_long` at each corner and `lane_short` at
-tt, on the transistor lane with the extracted AFE. The bits are those compared after
+tt (commit 0475a6c), on the transistor lane with the extracted AFE. The bits are those compared after
 settling. A run of this length proves no low error rate, and ngspice's devices are
 silent in transient, so each count is only what was simulated.
 
@@ -106,24 +105,25 @@ set against the model's instant at the held code (`phase_error_ps`, within 10 ps
 and the edge instant is set against the sampler input's zero crossing over the 0011
 and 1100 transitions (`edge_balance_ps`, within one interpolator step). Both are met
 at every corner the lane runs. The simulator adds no noise, so a balance of a ps or
-two can still send every vote one way. At slow the votes are all early while the
-balance is 7 ps late, because near its balance point the slow StrongARM has not
-decided when its clock falls (`doc/notes/lane.md`). The model's error on the short
+two can still send every vote one way. At fast the edge instant is 19.09 ps early,
+0.4 ps inside its limit: the held code 8 lies nearly a step early of the lane's own
+balance point there, and the edge votes are 20 to 3. The model's error on the short
 channel is not held to a row, since `model_agreement` is set on the long channel.
 
 ### Eye
 
-The eye, the margin scan and the training trace come from one `signoff sim
-signoff/lane.toml lane_long --corner slow` run at ec44e4e, whose figures the CI run
-repeated at slow.
+The eye, the margin scan and the training trace come from the CI run's `lane_long`
+at slow on 0475a6c, drawn by `doc/plots.py` from its folder (393 mV, 0 errors in 165
+bits).
 
 ![Eye at the sampler input, long channel, slow corner](eye_long_slow.png)
 
 ### Margin scan
 
 The model's eye height against the sampling phase at the trained code, with the
-voltage budget that it must clear (noise 2.14 mV rms taken to an estimated 1e-12,
-1 ps rms of random jitter), from the same slow run's characterisation.
+voltage budget that it must clear (the sampler's measured noise, 1.98 mV rms at
+slow, taken to an estimated 1e-12, and 1 ps rms of random jitter), from the same slow
+run's characterisation.
 
 ![Margin scan from the model, long channel, slow corner](margin_scan_long_slow.png)
 
@@ -131,37 +131,49 @@ voltage budget that it must clear (noise 2.14 mV rms taken to an estimated 1e-12
 
 | Channel | Corner | Equaliser code | Interpolator code | Trims d0 d1 d2 d3 | Trims e0 e1 e2 e3 | Training, reset to lock |
 |---|---|---|---|---|---|---|
-| long | tt | 3 | 9 | -1 -1 -1 -1 | -1 -1 -1 -1 | 36.3 us |
-| long | slow | 5 | 10 | 0 0 0 0 | 0 0 0 0 | 40.8 us |
-| long | fast | 2 | 9 | -2 -2 -2 -1 | -2 -1 -1 -1 | 38.9 us |
-| short | tt | 0 | 8 | -1 -1 -1 -1 | -1 -1 -1 -1 | 35.0 us |
-| short | slow | 0 | 7 | 0 0 0 0 | 0 0 0 0 | 36.3 us |
-| short | fast | 0 | 6 | -2 -2 -2 -1 | -2 -1 -1 -1 | 37.6 us |
+| long | tt | 5 | 58 | 0 1 0 -1 | 0 0 0 0 | 38.9 us |
+| long | slow | 5 | 60 | -2 -2 -2 -2 | -2 -2 -2 -2 | 37.0 us |
+| long | fast | 5 | 8 | -2 -1 -1 -1 | -2 -2 -2 -2 | 38.2 us |
+| short | tt | 0 | 58 | -1 -1 -1 -1 | -1 -1 -1 -1 | 48.2 us |
+| short | slow | 2 | 9 | -1 0 -1 0 | not printed | 47.1 us |
+| short | fast | 0 | 8 | -1 -1 -1 -1 | not printed | 50.4 us |
 
-The lanes' codes come from the CI run's `lane_long` and `lane_short`, which train the
-RTL logic in Icarus through cocotb on the model of their corner (noise seed 1, far
-end at 0 ppm), hold the interpolator at the mean of the loop's dither over its last
-lock window, add that settled hold on all eight outputs to the model, and train
-again until the code repeats (two holds on the long channel at tt, one elsewhere).
-The short channel at slow and fast comes from the `model` bench, which trains once.
-At tt the `model` bench kept equaliser code 2 and interpolator code 10 on the long
-channel in 37.0 us, the time that the `train_long` row holds.
+The lanes' codes come from the CI run's `lane_long` and `lane_short` (commit
+0475a6c), which train the RTL logic in Icarus through cocotb on the model of their
+corner (noise seed 1, far end at 0 ppm), hold the interpolator at the mean of the
+loop's dither over its last lock window, add that settled hold on all eight outputs
+to the model, and train again until the code repeats (two holds at tt and slow on
+the long channel and at tt on the short one, one at fast). The short channel at slow
+and fast comes from the `model` bench, which trains once and prints the data trims
+only. At tt the `model` bench kept equaliser code 5 and interpolator code 59 on the
+long channel in 40.8 us, the time that the `train_long` row holds.
 
 The equaliser code is `4 * ctle1 + 2 * ctle0 + vga0`. The interpolator code is
 binary here (0 to 63) and reaches the `pi` cell Gray coded on `g5..g0`, and a rising
 code moves every phase later by 1/64 of the 800 MHz period (19.5 ps). A trim is a
 signed code from -63 to 63 whose positive values raise the sampler's threshold. The
-characterisation gives a mean step of 1.90 mV at tt, 2.37 mV at slow and 1.27 mV at
-fast.
+characterisation gives a mean step of 4.30 mV at tt, 5.63 mV at slow and 3.74 mV at
+fast, so the threshold scan reaches 234 to 356 mV.
 
-On the long channel at every corner the kept code's narrowest window spans the whole
-trim range (a score of 126 codes in every training round of the CI run): its eyes
-open wider than the trim DAC reaches in the threshold search (119 mV at code 63 at
-tt, 149 mV at slow, 80 mV at fast, from the characterisation). The codes that do so
-tie, and ties go to the lowest of them, 2 or 3 at tt, 5 at slow and 2 at fast. Which
-of the low codes ties first moves with small changes in the phase, so on the long
-channel at tt the first round kept code 2 and the rounds after the holds kept 3.
-This is pending as `trim_dac_range` (DR11).
+On the long channel no scan side reaches a DAC end at any code or corner
+(`open_sides_long`), so the narrowest window decides, and code 5 wins at every
+corner. Its estimated 1e-12 eye is the best code's at tt and slow and 0.89 of it at
+fast, where code 6 is best (`trained_eye_ratio_long`):
+
+| Channel | Corner | Kept code, estimated 1e-12 eye | Best code, estimated 1e-12 eye | Ratio | Scan sides at a DAC end (of 64) |
+|---|---|---|---|---|---|
+| long | tt | 5, 341.8 mV | 5, 341.8 mV | 1.00 | 0 |
+| long | slow | 5, 229.0 mV | 5, 229.0 mV | 1.00 | 0 |
+| long | fast | 5, 286.8 mV | 6, 322.2 mV | 0.89 | 0 |
+| short | tt | 0, 618.5 mV | 4, 709.9 mV | 0.87 | 40 |
+| short | slow | 2, 682.0 mV | 4, 698.1 mV | 0.98 | 0 |
+| short | fast | 0, 649.4 mV | 7, 714.3 mV | 0.91 | 40 |
+
+These are the CI run's `model` benches. On the short channel at tt and fast the
+eyes of codes 0 to 4 pass both DAC ends, those codes tie, and the sequencer measures
+the phase windows of the two lowest (codes 0 and 1, 15 steps each) and keeps code 0.
+The scan and the peak-distortion eye measure different things, so the kept code
+need not be the best code's.
 
 On the short channel at fast the start code 7 over-equalises, and about half of the
 edge samples between equal bits disagree with them at every interpolator code, as
@@ -180,28 +192,29 @@ long channel at the code that the logic kept at that corner.
 
 | Corner | Code | Tolerance A | Opening W | Static error e: budget + lock point + half the dead zone | Dither d | Peak-distortion eye | Eye less the voltage budget |
 |---|---|---|---|---|---|---|---|
-| tt | 2 | 0.112 UIpp | 0.269 UI | 7.24 + 5.90 + 1.56 = 14.71 ps | 19.53 ps | 108.2 mV | 47.4 mV |
-| slow | 5 | 0.201 UIpp | 0.461 UI | 14.04 + 15.26 + 1.53 = 30.83 ps | 19.53 ps | 288.8 mV | 204.7 mV |
-| fast | 2 | -0.049 UIpp | 0.291 UI | 35.61 + 6.06 + 1.65 = 43.31 ps | 19.53 ps | 114.3 mV | 52.5 mV |
+| tt | 5 | 0.464 UIpp | 0.627 UI | 7.24 + 7.87 + 0.61 = 15.72 ps | 19.53 ps | 395.4 mV | 341.8 mV |
+| slow | 5 | 0.237 UIpp | 0.496 UI | 14.02 + 15.12 + 1.53 = 30.67 ps | 19.53 ps | 291.0 mV | 229.0 mV |
+| fast | 5 | 0.421 UIpp | 0.726 UI | 35.77 + 1.72 + 0.43 = 37.93 ps | 19.53 ps | 337.8 mV | 286.8 mV |
 
 These are the model's `jtol_*` and `pda_*_long` figures from the CI run's `model`
-bench at each corner, for the code that bench kept; the lock point's share is
-recomputed from the same characterisation with `cdr.jtol_hf_uipp`. A negative
+bench at each corner (commit 0475a6c), for the code that bench kept; e is (W - d - A)
+/ 2 from the printed figures, and the lock point's share is e less the printed budget
+and half the dead zone. A negative
 tolerance means the opening that clears the voltage budget is narrower than 2e + d.
 The budget's static error now carries the worst of the eight measured phases against
-their spacing, so at fast the odd phases' 32 ps is in it. At tt and fast the opening
-is small because the kept code 2 leaves a low peak-distortion eye.
+their spacing, so at fast the odd phases' 32 ps is in it. At fast the odd phases' 32 ps
+early sets most of e.
 
 The 1e-12 is an estimate from Gaussian tails, not a count of errors. The model
 assumes:
 
 | Quantity | Assumed |
 |---|---|
-| Input-referred noise | 2.14 mV rms, Gaussian, independent per decision (14 sigma is 30 mV) |
+| Input-referred noise | the sampler's, measured by the characterisation at that corner (1.66 mV rms at tt, 1.98 at slow, 1.37 at fast), Gaussian, independent per decision |
 | Random jitter | 1 ps rms at each sampler |
 | Estimated 1e-12 | 7 sigma on each side of the eye |
 | Residual offset after centring | 12 mV, counted twice |
-| Sampler sensitivity | from the characterisation (0.54 mV at tt, 24.3 mV at slow, under 0.01 mV at fast) |
+| Sampler sensitivity | from the characterisation (0.04 mV at tt, 4.56 mV at slow, under 0.01 mV at fast) |
 | Baseline wander | peak to peak over a settled PRBS7 pattern of the coupling's shift (time constant measured down to 100 kHz) and the response beyond one PRBS7 period, added bit by bit |
 | Static error e | the worst of the eight phases against 156.25 ps spacing and the interpolator INL that data and edge phases do not share (both from the characterisation), and 3 ps of aperture mismatch |
 | Lock point | the distance from where early and late votes balance (the middle of the detector's dead zone where there is one) to the centre of the opening, added to e with half the dead zone |
@@ -213,19 +226,19 @@ The training runs use the same noise with no timing jitter.
 
 | Block | long, tt | long, slow | long, fast | short, tt |
 |---|---|---|---|---|
-| AFE (four stages and replica) | 7.11 mW | 5.02 mW | 12.38 mW | 9.21 mW |
-| Eight samplers with trim DACs | 0.40 mW | 0.35 mW | 0.45 mW | 0.39 mW |
-| Interpolator and buffers (`pi`) | 2.83 mW | 2.12 mW | 3.82 mW | 2.84 mW |
-| Data demux | 0.61 mW | 0.54 mW | 0.70 mW | 0.60 mW |
-| Edge demux, as a copy of the data demux | 0.61 mW | 0.54 mW | 0.70 mW | 0.60 mW |
+| AFE (four stages and replica) | 7.78 mW | 5.02 mW | 13.27 mW | 9.22 mW |
+| Eight samplers with offset DACs | 0.61 mW | 0.48 mW | 0.84 mW | 0.60 mW |
+| Interpolator and buffers (`pi`) | 2.80 mW | 2.08 mW | 3.86 mW | 2.80 mW |
+| Data demux | 0.61 mW | 0.54 mW | 0.70 mW | 0.61 mW |
+| Edge demux, as a copy of the data demux | 0.61 mW | 0.54 mW | 0.70 mW | 0.61 mW |
 | Bias | 0.10 mW | 0.09 mW | 0.11 mW | 0.09 mW |
-| Lane with clock buffers | 11.65 mW | 8.65 mW | 18.17 mW | 13.75 mW |
-| Logic (routed, typical Liberty, its own activity) | 12.69 mW | not run | not run | not run |
-| Energy per bit, lane and logic | 7.61 pJ | not run | not run | not run |
-| Energy per bit, lane alone | 3.64 pJ | 2.70 pJ | 5.68 pJ | 4.30 pJ |
+| Lane with clock buffers | 12.51 mW | 8.74 mW | 19.48 mW | 13.93 mW |
+| Logic (routed, typical Liberty, its own activity) | 13.97 mW | not run | not run | not run |
+| Energy per bit, lane and logic | 8.27 pJ | not run | not run | not run |
+| Energy per bit, lane alone | 3.91 pJ | 2.73 pJ | 6.09 pJ | 4.35 pJ |
 
 The lane's figures come from the CI run's `lane_long` at each corner and
-`lane_short` at tt, on the transistor lane with the extracted AFE. Each block has its
+`lane_short` at tt (commit 0475a6c), on the transistor lane with the extracted AFE. Each block has its
 own supply in `rx_lane`, and the figure is its mean supply power over the compared
 window. The edge demux is not simulated in the lane (only its loads are), so its
 power is counted as a copy of the data demux's. The logic's power comes from the
@@ -237,7 +250,8 @@ reset through lock and 1,000 locked cycles of PRBS7, read by OpenSTA with the
 extracted wires and the clock tree. It is the mean over the whole run, training
 included, and counts no glitches. The energy per bit is (`lane_power` +
 `logic_power`) / 3.2 Gb/s, with `lane_power` the long channel at tt, and meets its
-limit of 15 pJ with the logic at 7.61 pJ.
+limit of 15 pJ with the logic at 8.27 pJ. The samplers draw 0.2 mW more than with
+the old trim DAC, the standing current of the offset DACs (about 47 uA a sampler).
 
 The AFE draws more in the lane than at the operating point of its block bench
 (5.80 mW at tt, below), and most on the short channel, whose signal is the largest.
@@ -257,7 +271,7 @@ Boost at 1.6 GHz by equaliser code, slow corner, with the eight real samplers as
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Boost | -1.53 dB | 1.82 dB | 3.92 dB | 7.21 dB | 5.10 dB | 8.46 dB | 10.18 dB | 13.48 dB |
+| Boost | -1.49 dB | 1.86 dB | 3.95 dB | 7.25 dB | 5.14 dB | 8.50 dB | 10.22 dB | 13.52 dB |
 
 Code 3 gives more boost than code 4, so the code no longer rises with boost. The
 training searches every code and does not rely on the order, but a user who sets the
@@ -278,13 +292,17 @@ The rails' current density at fast has not been compared with the kit's limits
 
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Sampler trim range, the smaller of the two signs | 156.5 mV | 235.0 mV | 114.8 mV | `sampler_trim`, schematic |
-| Residual offset after trim, worst of 20 fixed-seed samples | 2.70 mV | 4.90 mV | 2.30 mV | `sampler_trim`, schematic |
-| Calibrated trim code without mismatch | 0 | 1 | 0 | `sampler_trim`, schematic |
+| Sampler trim range, the smaller of the two signs | 342.1 mV | 432.8 mV | 279.0 mV | `sampler_trim`, schematic |
+| Trim step, INL (line through the ends), monotonic | 5.43 mV, 0.54 steps, yes | 6.89 mV, 0.58 steps, yes | 4.43 mV, 0.51 steps, yes | `sampler_trim`, schematic |
+| Residual offset after trim, worst of 20 fixed-seed samples | 7.70 mV | 7.71 mV | 5.70 mV | `sampler_trim`, schematic |
+| Calibrated trim code without mismatch | 0 | 0 | 0 | `sampler_trim`, schematic |
+| Sampler clock to q at 40 mV and at 400 mV | 343 / 225 ps | 500 / 310 ps | 212 / 151 ps | `sampler_trim`, schematic |
+| Sampler input capacitance, kickback at 40 mV | 7.08 fF, 0.29 mV | 7.47 fF, 0.18 mV | 6.84 fF, 0.31 mV | `sampler_trim`, schematic |
+| Sampler input-referred noise | 1.66 mV rms | 1.98 mV rms | 1.37 mV rms | characterisation, schematic |
 | Differential termination | 99.9 ohm | 108.4 ohm | 92.1 ohm | `term_ac`, schematic |
 | Pad capacitance per side | 200 fF | 217 fF | 182 fF | `term_ac`, schematic |
 | Differential return loss at 1.6 GHz | -22.7 dB | -21.0 dB | -22.1 dB | `term_ac`, schematic |
-| Phase spacing error of the eight phases | 6.97 ps | not run | not run | `dr34_pi_phases`, schematic |
+| Phase spacing error of the eight phases | 6.88 ps | not run | not run | `dr34_pi_phases`, schematic |
 | Intervals further than one code step from 1250 ps | 18 | not run | not run | `dr5_pi_steps`, schematic |
 | PRBS7 errors through four samplers and the data demux, 40 and 400 mVppd | 0 of 137 at each | not run | not run | `dr1_demux_samplers`, schematic |
 | Edge words misaligned after a reset release | 0 of 8 | not run | not run | `dr2_demux_pair`, schematic |
@@ -298,24 +316,27 @@ and `make review-corners` runs them at slow and fast outside CI. There
 
 | Row | Limit | Held at | Result |
 |---|---|---|---|
-| PRBS7 errors, long channel (`prbs_long`, `prbs_long_tt`) | 0, at least 127 bits | every corner | met (0 of 165, 166 and 164) |
-| Lane's sampling instant less the model's (`phase_error_long`, `phase_error_short`) | within 10 ps | every corner the lane runs | met, -0.28 to +0.09 ps |
-| Edge instant less the input's zero crossing (`edge_balance_long`, `edge_balance_short`) | within 19.5 ps | every corner the lane runs | met, -1.95 to +7.04 ps |
+| PRBS7 errors, long channel (`prbs_long`, `prbs_long_tt`) | 0, at least 127 bits | every corner | met (0 of 164, 165 and 164) |
+| Lane's sampling instant less the model's (`phase_error_long`, `phase_error_short`) | within 10 ps | every corner the lane runs | met, -0.34 to +0.04 ps |
+| Edge instant less the input's zero crossing (`edge_balance_long`, `edge_balance_short`) | within 19.5 ps | every corner the lane runs | met, -19.09 to +16.02 ps |
 | PRBS7 errors, short channel (`prbs_short`) | 0, at least 127 bits | tt | met |
 | Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | slow | met |
 | Boost at 1.6 GHz, code 0 and code 7 (`boost_min`, `boost_max`) | at most 2 dB, at least 11 dB | slow | met |
 | Residual offset after trim (`residual_offset`) | at most 12 mV | every corner | met |
 | Latency, pad to 32-bit register (`latency`) | at most 40 ns | every corner | met |
-| Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | met, 7.61 pJ/bit |
+| Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | met, 8.27 pJ/bit |
 | Training from reset to lock (`train_long`, `train_short`) | at most 100 us | every corner | met |
-| Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | every corner | met at slow, missed at tt and fast |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | every corner | met, 0.237 to 0.464 UIpp |
 | Differential return loss at 1.6 GHz (`return_loss`), stretch | at most -15 dB | every corner | met |
 | Model's eye against the lane, long channel (`model_agreement`) | at most 20 % | every corner | met |
 | Sampler trim range (`trim_range`) | at least 48 mV | every corner | met |
+| Threshold reach, INL and monotonicity (`trim_reach`, `trim_inl`, `trim_monotonic`) | at least 250 mV, at most 1 step, monotonic | tt, slow, fast | met |
+| Scan sides at a DAC end, long channel (`open_sides_long`) | 0 | tt, slow, fast | met |
+| Trained code's estimated 1e-12 eye over the best code's, long channel (`trained_eye_ratio_long`) | at least 0.8 | tt, slow, fast | met, 0.89 to 1.00 |
 | Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | every corner | met |
 | AFE alone, boost at code 7 (`afe_boost_code7`) | at least 11 dB | every corner | met |
 | AFE DRC and LVS | no violation, match | layout | met |
-| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | recorded tt characterisation | 1 of 13 fails (`asymmetric_eye`, DR7), pending |
+| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | recorded tt characterisation | 1 of 18 fails (`tie_break_88ppm`), pending |
 | Review benches (`dr1_*`, `dr2_*`, `dr34_spacing`, `dr5_runts`) | as in the table above | tt | met, except `dr5_runts` (18 intervals), pending |
 | Logic slack and routing (`setup_slack_*`, `hold_slack_*`, `route_violations`) | at least 0 ns, 0 violations | slow and fast Liberty corners | met |
 

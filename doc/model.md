@@ -39,7 +39,7 @@ Each decision is `value > 0`, where
 
 | Term | Source |
 |---|---|
-| noise | seeded Gaussian, `noise_mv_rms` (default 30/14 = 2.14 mV) |
+| noise | seeded Gaussian, `noise_mv_rms` (by default the characterisation's `sampler.noise_mv_rms`) |
 | sampler offset | `sampler_offset_mv[k]` plus the characterisation's `offset_mv`; positive favours ones |
 | AFE offset | `afe_offset_mv`, common to all eight samplers |
 | threshold | `trim_mv` relative to its trim-0 entry, or trim x `trim_step_mv`; a higher trim makes ones rarer |
@@ -118,7 +118,7 @@ with N the votes per cycle, Kbb the gain per second and step 19.53 ps. The jitte
 
 | Quantity | Assumed | Why |
 |---|---|---|
-| Input-referred noise | 2.14 mV rms, Gaussian, independent per sample | 14 sigma is the 30 mV of the voltage budget; ngspice's devices are silent in transient |
+| Input-referred noise | the sampler's, measured by the characterisation (`gustrel/sampler_noise.py`: 1.66, 1.98 and 1.37 mV rms at tt, slow and fast, schematic), Gaussian, independent per sample | ngspice's devices are silent in transient, so a `.noise` run of the sampler frozen in its integrating phase, weighted by its measured decision window, gives the figure; a characterisation without it fails |
 | Random jitter | 1 ps rms at each sampler | the bench clocks are ideal sources behind 50 ohm, so no simulation gives a figure |
 | Coupling tau | none: measured by an AC sweep and a one-pole fit, and a characterisation without it fails | the 150 ns design value was 43% short at tt |
 | Response beyond 127 UI | through a settled PRBS7 pattern into the wander term, not as a worst case | the eye is the PRBS7 eye's target, and a worst-case sum over the tail did not converge with the window |

@@ -133,7 +133,7 @@ A corner costs 191 to 226 CPU s here, 158 to 178 s inside the lane benches and 1
 
 ## Input-referred noise
 
-The model's voltage budget and its CDR gain take the sampler's input-referred noise as `NOISE_MV_RMS`, 2.14 mV rms, which was never measured. `gustrel/sampler_noise.py` now measures it on the `sampler` cell with `input_noise(folder, vdd, common_mode, clock, trim=0, level=0.0)`, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and with the same `sampler_deck` and clock shape as the aperture and threshold benches. The result is a dict with `noise_mv_rms` and the parts it is made of.
+The model's voltage budget and its CDR gain took the sampler's input-referred noise as 2.14 mV rms (30 mV at 14 sigma), which was never measured. They now take `sampler.noise_mv_rms` from the characterisation, and a characterisation without it fails. `gustrel/sampler_noise.py` now measures it on the `sampler` cell with `input_noise(folder, vdd, common_mode, clock, trim=0, level=0.0)`, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and with the same `sampler_deck` and clock shape as the aperture and threshold benches. The result is a dict with `noise_mv_rms` and the parts it is made of.
 
 ### Method
 
@@ -200,7 +200,7 @@ The pass gates are the largest part, ahead of the input pair. They sit in series
 
 ### Figures, cell with the offset pair
 
-The cell now has an offset pair beside the input pair in `smp_strongarm` (XMop and XMon, 2.6 um, like the input pair, which went from 3 um to 2.6 um). Its gates sit behind their own pass gates (`Xoffset`, a second `smp_input`) and are set by `smp_offset_dac`, a signed current-steering DAC into a pair of rppd resistors (0.5 by 22 um) with a 14 um cmim from offp to offn. `smp_trim_dac.sp` is still in the folder but no longer used. These figures ran on the working tree with `DEV_SCRIPT=build/dev/noise_run.py signoff sim build/dev/dev.toml dev --corner CORNER --schematic`, in `build/runs/noise16_end_tt`, `noise16_end_check_slow` and `noise16_end_fast`, with the same common mode and ph0 as above. The cell was still being sized. The checks at tt and fast ran on the version just before (`noise16_final_check_tt`, `noise16_last_check_fast`), whose DAC devices were written with m in place of ng at the same sizes, and whose figures lie within 1.2% of these.
+The cell now has an offset pair beside the input pair in `smp_strongarm` (XMop and XMon, 2.6 um, like the input pair, which went from 3 um to 2.6 um). Its gates sit behind their own pass gates (`Xoffset`, a second `smp_input`) and are set by `smp_offset_dac`, a signed current-steering DAC into a pair of rppd resistors (0.5 by 22 um) with a 14 um cmim from offp to offn. `smp_trim_dac.sp` has since been removed. These figures ran on the working tree with `DEV_SCRIPT=build/dev/noise_run.py signoff sim build/dev/dev.toml dev --corner CORNER --schematic`, in `build/runs/noise16_end_tt`, `noise16_end_check_slow` and `noise16_end_fast`, with the same common mode and ph0 as above. The cell was still being sized. The checks at tt and fast ran on the version just before (`noise16_final_check_tt`, `noise16_last_check_fast`), whose DAC devices were written with m in place of ng at the same sizes, and whose figures lie within 1.2% of these. The final cell, as committed at 0475a6c, gives 1.66, 1.98 and 1.37 mV rms at tt, slow and fast inside the characterisation of the CI run on that commit (schematic sampler, `noise_mv_rms` in the `model` benches' output).
 
 | Figure (schematic, offset pair) | tt | slow | fast |
 |---|---|---|---|

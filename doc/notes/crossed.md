@@ -22,7 +22,7 @@ Each block is run through the shortest bench that exercises it. The rows copy th
 
 ## Results
 
-Every figure is from a schematic simulation in ngspice with the PDK's models and estimated wire loads. The first four benches were run with `signoff sim -j 2 sweeps/crossed.toml BENCH` (all four corners in one command). The demux and interpolator benches were run one corner at a time with `signoff sim -j 1 --out build/signoff/crossed.sim.BENCH.CORNER sweeps/crossed.toml BENCH --corner CORNER`, two at once. A whole `signoff run sweeps/crossed.toml` was not run, so `make crossed` has not yet been run end to end. While the failures below stand it will end in SIGNOFF FAIL, because this configuration keeps no pending rows.
+Every figure is from a schematic simulation in ngspice with the PDK's models and estimated wire loads. The first four benches were run with `signoff sim -j 2 sweeps/crossed.toml BENCH` (all four corners in one command). The demux and interpolator benches were run one corner at a time with `signoff sim -j 1 --out build/signoff/crossed.sim.BENCH.CORNER sweeps/crossed.toml BENCH --corner CORNER`, two at once. While the failures below stand, `make crossed` ends in SIGNOFF FAIL, because this configuration keeps no pending rows.
 
 | Bench | Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|
@@ -44,6 +44,17 @@ Every figure is from a schematic simulation in ngspice with the PDK's models and
 | | dk skew, duty error, power | 2.05 ps, 9.1 %, 2.29 mW | 0.46 ps, 9.1 %, 2.74 mW | 5.53 ps, 12.6 %, 2.14 mW | 8.87 ps, 14.3 %, 3.63 mW |
 
 Figures in bold miss their row. The sampler figures are from the cell with the offset pair and its DAC, fed from `bias` as in the lane (`signoff sim sweeps/crossed.toml sampler_trim --corner slow_cold,fast_hot,slow_bcs,fast_wcs --samples 0 -j 2`, `build/runs/sampler16_crossed`).
+
+### Whole run with the offset-pair sampler
+
+`make crossed CORES=2` ran end to end on a worktree of commit 0475a6c (the offset-pair sampler and its DAC, schematic throughout, 45.5 minutes of wall time, 75.4 CPU minutes by `/usr/bin/time`). It ended in SIGNOFF FAIL with the same four rows missed as the table above: `boost_min` at fast_wcs, `boost_max` at slow_cold, `trim_range` with no figure at slow_cold, and `demux_misaligned` with no operating point at slow_cold. `afe_ac` and `dr34_pi_phases` load the AFE and the interpolator with the new sampler, so their figures moved:
+
+| Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| `afe_ac` boost, code 0 / code 7 | -3.41 / **4.30 dB** | 1.10 / 20.11 dB | -1.66 / 14.55 dB | **2.64** / 25.67 dB |
+| `sampler_trim` range, INL, monotonic | **no figure** | 475.0 mV, 0.46 steps, yes | 462.2 mV, 0.61 steps, yes | 267.8 mV, 0.67 steps, yes |
+| `dr2_demux_pair` misaligned | **no figure** | 0 of 8 | 0 of 8 | 0 of 8 |
+| `dr34_pi_phases` spacing error, step | **132.2 ps**, 18.81 ps | 12.0 ps, 19.19 ps | **208.2 ps**, 18.61 ps | **34.1 ps**, 18.96 ps |
 
 ## Failures
 

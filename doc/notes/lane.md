@@ -89,52 +89,58 @@ is held, so a smaller interpolator would be the next step.
 
 ### CPU per run in CI
 
-From the clean-clone run of `.ci/run` on 4675793 (extracted AFE, 8 ps maximum step,
-KLU, benches sharing 8 cores), CPU seconds of each part as the command benches
-print them. "Training and holds" is every round of training on the model with the
-interpolator held at each trained code (`train_and_hold_cpu_s`). The run on f831512
-gave the same figures at 14 to 50% more CPU on every deck, so we give this one.
+From the clean-clone run of `.ci/run` on 0475a6c (extracted AFE, 8 ps maximum step,
+KLU, benches sharing 8 cores, with a `make crossed` on two more cores for the first
+45 minutes), CPU seconds of each part as the command benches print them. "Training
+and holds" is every round of training on the model with the interpolator held at
+each trained code (`train_and_hold_cpu_s`).
 
 | Run | Characterisation | Training and holds | Transistor lane | Whole bench |
 |---|---|---|---|---|
-| lane_long, tt | 175 | 196 (two holds) | 1389 | 1760 |
-| lane_long, slow | 178 | 120 (one hold) | 1294 | 1592 |
-| lane_long, fast | 158 | 113 (one hold) | 1451 | 1721 |
-| lane_short, tt | 170 | 101 (one hold) | 1314 | 1585 |
-| model, tt | 194 | 15 and 13 | | 222 |
-| model, slow | 207 | 16 and 14 | | 237 |
-| model, fast | 191 | 15 and 13 | | 219 |
-| logic (13 cases) | | 165 in all | | 165 |
-| flow | | | | 2391 (the flow's 38.9 minutes and 57 s of gate-level run) |
+| lane_long, tt | 196 | 210 (two holds) | 1423 | 1829 |
+| lane_long, slow | 263 | 220 (two holds) | 1418 | 1900 |
+| lane_long, fast | 200 | 118 (one hold) | 1484 | 1801 |
+| lane_short, tt | 197 | 206 (two holds) | 1310 | 1713 |
+| model, tt | 181 | 12 and 15 | | 208 |
+| model, slow | 237 | 15 and 16 | | 268 |
+| model, fast | 175 | 14 and 16 | | 205 |
+| logic (18 cases) | | 263 in all | | 263 |
+| flow | | | | 2882 (the flow's 47.0 minutes and 64 s of gate-level run) |
 
 The deck benches print no CPU, so for them we give the wall time of each one-thread
 ngspice run, from its folder's first file to its log's last write. With at most eight
-runs on eight cores it is close to each run's CPU, but it is not a CPU count.
+runs on eight cores it is close to each run's CPU, but it is not a CPU count, and in
+this run ten runs shared the eight cores for most of the review benches.
 
 | Deck bench | Wall time of each run |
 |---|---|
-| dr1_demux_samplers, tt | 556 s |
-| dr2_demux_pair, tt | 824 s |
-| dr34_pi_phases, tt | 408 s |
-| dr5_pi_steps, tt | 1254 s |
-| sampler_trim, nominal at tt, slow and fast | 52, 48 and 54 s |
-| sampler_trim, each of 60 mismatch samples | 15 to 31 s, about 24 s on average |
-| afe_ac, slow | 12 s |
+| dr1_demux_samplers, tt | 686 s |
+| dr2_demux_pair, tt | 1089 s |
+| dr34_pi_phases, tt | 552 s |
+| dr5_pi_steps, tt | 1544 s |
+| sampler_trim, nominal at tt, slow and fast | 85, 78 and 75 s |
+| sampler_trim, each of 60 mismatch samples | 18 to 33 s, 24 s on average, 1425 s in all |
+| afe_ac, slow | 11 s |
 
-The faults took 396 s of wall time. The whole run took 2884 s and 258.5 CPU minutes
+The faults took 469 s of wall time. The whole run took 3708 s and 285.2 CPU minutes
 (`.ci/run`'s own count of every child it waited for). The four lane runs cost about
-111 CPU minutes between them, the review benches about 51, the flow about 40, the
-mismatch row about 27 and the model runs about 11.
+121 CPU minutes between them, the review benches about 65 minutes of wall time, the
+flow 48, the mismatch row about 28, the model runs about 11 and the logic bench 4.
 
-Against the run on 6464a08 (254.7 CPU minutes, lanes about 106) the lane benches now
-characterise with the lane's loads on every interpolator output, the aperture
-bisected on `q` and the coupling's sweep (about 40 s more each), and hold the
-interpolator at the trained code once or twice (100 to 200 s with the training
-rounds), while their transistor runs cost about the same. To fit the 200 CPU
-minutes of a 2-core machine, the leaner interpolator and sampler of the next
-building work have to take the rest: `pi` holds half of each lane's transistors,
-sets most of the characterisation's and every hold's CPU, and is the cell of two of
-the four review benches.
+Against the run on 50b9a74 (274.3 CPU minutes on a quiet machine; 4675793 gave 258.5)
+the lanes cost about 10 CPU minutes more. Their transistor runs are as before (the
+new sampler has 56 instances in its trim path against 59), but the characterisation
+now also measures the sampler's noise and the bias current (about 15 s), the trim
+search takes longer on the wider DAC, and the slow and short lanes needed a second
+interpolator hold. The flow costs 8 minutes more on a logic of 11,716 generic cells
+against 10,670 (the tie-break), and the review benches ran about 25% longer on the
+shared machine. A mismatch sample runs only the calibration and the residual search
+now; in a quiet run of the row alone it costs about 17 CPU s (`doc/notes/sampler.md`),
+against 72 to 81 s for the steered DAC. The row's 28 minutes here are wall time on a
+loaded machine. To fit the 200 CPU minutes of a 2-core machine, the leaner
+interpolator is the next step: `pi` holds half of each lane's transistors, sets most
+of the characterisation's and every hold's CPU, and is the cell of two of the four
+review benches.
 
 ## Eye at the sampling instant
 

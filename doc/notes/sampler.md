@@ -104,6 +104,10 @@ The interpolator's characterisation hangs `smp_input`, `smp_strongarm` and `smp_
 
 The crossed corners are in `doc/notes/crossed.md`. The trim range there runs from 217 mV (slow_cold, where the StrongARM does not resolve small inputs in time) to 475 mV (fast_hot).
 
+### Threshold that remembers the last decision
+
+The transient check of the noise measurement (doc/notes/characterisation.md) fits one threshold for each state of q at the rising edge. In the new cell the two lie 2.8 mV apart at tt and 5.3 mV at slow, against 1.6 mV in the old cell, and the threshold rises after a 1. We have not measured where this comes from. Our reading is that each decision kicks the offset pair's gates through their gate-drain capacitance as the integrating nodes split, the kick passes the second pass gates into the 300 fF across the DAC's outputs, and it decays there with the DAC's resistance (about 7 ns, five or six periods). A run of equal decisions then shifts the threshold by the kick's charge times the resistance over the period, whatever the capacitor, so a larger capacitor only stretches the memory. Two ways out that we have not tried are a lower DAC resistance with more unit current, and cross-coupled dummy devices that cancel the kick at the offset pair's gates. The model carries no such memory; `sampler_threshold_memory` in `signoff/pending` keeps it open.
+
 ### Attempts that did not work
 
 - Offset pair gates driven straight from the DAC, without the second pass gates: codes -8, -16 and -32 gave -120, -245 and -474 mV, three times the DAC's voltage (scratch ramps at tt). During reset the tail rises to about 0.43 V, and when the clock rises it pulls the gates down through their gate capacitance. The input gates sit behind the pass gates and fell by up to 150 mV, the DAC's outputs held the offset gates, so the offset pair integrated at a higher common mode. With the same pass gates on both pairs, code -16 gave -95 mV against 82 mV of DAC voltage.
