@@ -529,6 +529,7 @@ def sampler(folder, vdd, common_mode, clock_shape=None, droop_per_v=0.0):
     table = trim_table(thresholds)
     delays = clock_to_q(folder, vdd, common_mode, thresholds[0])
     sensitivity, tau = sensitivity_mv(delays)
+    # imported here because sampler_noise builds its decks with this module
     from gustrel import sampler_noise
 
     noise = sampler_noise.input_noise(folder, vdd, common_mode, clock_shape, level=thresholds[0])
