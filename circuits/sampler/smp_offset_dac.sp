@@ -76,7 +76,7 @@ XMnc cm cm vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1            $ the rest, inde
 XMpc cm cm vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1             $ P/N 1.1 puts cm on the AFE output at tt
 
 * decoupling
-XCd offp offn cap_cmim w=14u l=14u                              $ 300 fF, the decision's kick fades before the next one
+XCd offp offn cap_cmim w=14u l=14u                              $ 300 fF, spreads each decision's kick thin (2RC about 7 ns)
 XCm cm vss cap_cmim w=11.5u l=11.5u                             $ 200 fF, takes the clock's common-mode kick
 
 .ends smp_offset_dac
