@@ -18,57 +18,57 @@ Rckqn sqn ckqn 50
 * A step comes every 1.2891 ns, two code steps longer than a period, so the arrival
 * slides 19.5 ps a step against the rotating register clock on the way up and
 * 58.6 ps a step on the way down, and sweeps every arrival phase in both directions.
-Vg0 sg0 0 pwl(0 0 10.0000n 0 10.0600n {vdd} 12.5781n {vdd} 12.6381n 0 15.1562n 0
-+ 15.2163n {vdd} 17.7344n {vdd} 17.7944n 0 20.3125n 0 20.3725n {vdd} 22.8906n {vdd}
-+ 22.9506n 0 25.4688n 0 25.5287n {vdd} 28.0469n {vdd} 28.1069n 0 30.6250n 0
-+ 30.6850n {vdd} 33.2031n {vdd} 33.2631n 0 35.7812n 0 35.8413n {vdd} 38.3594n {vdd}
-+ 38.4194n 0 40.9375n 0 40.9975n {vdd} 43.5156n {vdd} 43.5756n 0 46.0938n 0
-+ 46.1538n {vdd} 48.6719n {vdd} 48.7319n 0 51.2500n 0 51.3100n {vdd} 53.8281n {vdd}
-+ 53.8881n 0 56.4062n 0 56.4663n {vdd} 58.9844n {vdd} 59.0444n 0 61.5625n 0
-+ 61.6225n {vdd} 64.1406n {vdd} 64.2006n 0 66.7188n 0 66.7788n {vdd} 69.2969n {vdd}
-+ 69.3569n 0 71.8750n 0 71.9350n {vdd} 74.4531n {vdd} 74.5131n 0 77.0312n 0
-+ 77.0913n {vdd} 79.6094n {vdd} 79.6694n 0 82.1875n 0 82.2475n {vdd} 84.7656n {vdd}
-+ 84.8256n 0 87.3438n 0 87.4038n {vdd} 89.9219n {vdd} 89.9819n 0 93.7891n 0
-+ 93.8491n {vdd} 96.3672n {vdd} 96.4272n 0 98.9453n 0 99.0053n {vdd} 101.5234n {vdd}
-+ 101.5834n 0 104.1016n 0 104.1616n {vdd} 106.6797n {vdd} 106.7397n 0 109.2578n 0
-+ 109.3178n {vdd} 111.8359n {vdd} 111.8959n 0 114.4141n 0 114.4741n {vdd} 116.9922n {vdd}
-+ 117.0522n 0 119.5703n 0 119.6303n {vdd} 122.1484n {vdd} 122.2084n 0 124.7266n 0
-+ 124.7866n {vdd} 127.3047n {vdd} 127.3647n 0 129.8828n 0 129.9428n {vdd} 132.4609n {vdd}
-+ 132.5209n 0 135.0391n 0 135.0991n {vdd} 137.6172n {vdd} 137.6772n 0 140.1953n 0
-+ 140.2553n {vdd} 142.7734n {vdd} 142.8334n 0 145.3516n 0 145.4116n {vdd} 147.9297n {vdd}
-+ 147.9897n 0 150.5078n 0 150.5678n {vdd} 153.0859n {vdd} 153.1459n 0 155.6641n 0
-+ 155.7241n {vdd} 158.2422n {vdd} 158.3022n 0 160.8203n 0 160.8803n {vdd} 163.3984n {vdd}
-+ 163.4584n 0 165.9766n 0 166.0366n {vdd} 168.5547n {vdd} 168.6147n 0 171.1328n 0
-+ 171.1928n {vdd} 173.7109n {vdd} 173.7709n 0)
+Vg0 sg0 0 pwl(0 0 18.0000n 0 18.0600n {vdd} 20.5781n {vdd} 20.6381n 0 23.1562n 0
++ 23.2163n {vdd} 25.7344n {vdd} 25.7944n 0 28.3125n 0 28.3725n {vdd} 30.8906n {vdd}
++ 30.9506n 0 33.4688n 0 33.5287n {vdd} 36.0469n {vdd} 36.1069n 0 38.6250n 0
++ 38.6850n {vdd} 41.2031n {vdd} 41.2631n 0 43.7812n 0 43.8413n {vdd} 46.3594n {vdd}
++ 46.4194n 0 48.9375n 0 48.9975n {vdd} 51.5156n {vdd} 51.5756n 0 54.0938n 0
++ 54.1538n {vdd} 56.6719n {vdd} 56.7319n 0 59.2500n 0 59.3100n {vdd} 61.8281n {vdd}
++ 61.8881n 0 64.4062n 0 64.4663n {vdd} 66.9844n {vdd} 67.0444n 0 69.5625n 0
++ 69.6225n {vdd} 72.1406n {vdd} 72.2006n 0 74.7188n 0 74.7788n {vdd} 77.2969n {vdd}
++ 77.3569n 0 79.8750n 0 79.9350n {vdd} 82.4531n {vdd} 82.5131n 0 85.0312n 0
++ 85.0913n {vdd} 87.6094n {vdd} 87.6694n 0 90.1875n 0 90.2475n {vdd} 92.7656n {vdd}
++ 92.8256n 0 95.3438n 0 95.4038n {vdd} 97.9219n {vdd} 97.9819n 0 101.7891n 0
++ 101.8491n {vdd} 104.3672n {vdd} 104.4272n 0 106.9453n 0 107.0053n {vdd} 109.5234n {vdd}
++ 109.5834n 0 112.1016n 0 112.1616n {vdd} 114.6797n {vdd} 114.7397n 0 117.2578n 0
++ 117.3178n {vdd} 119.8359n {vdd} 119.8959n 0 122.4141n 0 122.4741n {vdd} 124.9922n {vdd}
++ 125.0522n 0 127.5703n 0 127.6303n {vdd} 130.1484n {vdd} 130.2084n 0 132.7266n 0
++ 132.7866n {vdd} 135.3047n {vdd} 135.3647n 0 137.8828n 0 137.9428n {vdd} 140.4609n {vdd}
++ 140.5209n 0 143.0391n 0 143.0991n {vdd} 145.6172n {vdd} 145.6772n 0 148.1953n 0
++ 148.2553n {vdd} 150.7734n {vdd} 150.8334n 0 153.3516n 0 153.4116n {vdd} 155.9297n {vdd}
++ 155.9897n 0 158.5078n 0 158.5678n {vdd} 161.0859n {vdd} 161.1459n 0 163.6641n 0
++ 163.7241n {vdd} 166.2422n {vdd} 166.3022n 0 168.8203n 0 168.8803n {vdd} 171.3984n {vdd}
++ 171.4584n 0 173.9766n 0 174.0366n {vdd} 176.5547n {vdd} 176.6147n 0 179.1328n 0
++ 179.1928n {vdd} 181.7109n {vdd} 181.7709n 0)
 Rg0 sg0 g0 50
-Vg1 sg1 0 pwl(0 0 11.2891n 0 11.3491n {vdd} 16.4453n {vdd} 16.5053n 0 21.6016n 0
-+ 21.6616n {vdd} 26.7578n {vdd} 26.8178n 0 31.9141n 0 31.9741n {vdd} 37.0703n {vdd}
-+ 37.1303n 0 42.2266n 0 42.2866n {vdd} 47.3828n {vdd} 47.4428n 0 52.5391n 0
-+ 52.5991n {vdd} 57.6953n {vdd} 57.7553n 0 62.8516n 0 62.9116n {vdd} 68.0078n {vdd}
-+ 68.0678n 0 73.1641n 0 73.2241n {vdd} 78.3203n {vdd} 78.3803n 0 83.4766n 0
-+ 83.5366n {vdd} 88.6328n {vdd} 88.6928n 0 95.0781n 0 95.1381n {vdd} 100.2344n {vdd}
-+ 100.2944n 0 105.3906n 0 105.4506n {vdd} 110.5469n {vdd} 110.6069n 0 115.7031n 0
-+ 115.7631n {vdd} 120.8594n {vdd} 120.9194n 0 126.0156n 0 126.0756n {vdd} 131.1719n {vdd}
-+ 131.2319n 0 136.3281n 0 136.3881n {vdd} 141.4844n {vdd} 141.5444n 0 146.6406n 0
-+ 146.7006n {vdd} 151.7969n {vdd} 151.8569n 0 156.9531n 0 157.0131n {vdd} 162.1094n {vdd}
-+ 162.1694n 0 167.2656n 0 167.3256n {vdd} 172.4219n {vdd} 172.4819n 0)
+Vg1 sg1 0 pwl(0 0 19.2891n 0 19.3491n {vdd} 24.4453n {vdd} 24.5053n 0 29.6016n 0
++ 29.6616n {vdd} 34.7578n {vdd} 34.8178n 0 39.9141n 0 39.9741n {vdd} 45.0703n {vdd}
++ 45.1303n 0 50.2266n 0 50.2866n {vdd} 55.3828n {vdd} 55.4428n 0 60.5391n 0
++ 60.5991n {vdd} 65.6953n {vdd} 65.7553n 0 70.8516n 0 70.9116n {vdd} 76.0078n {vdd}
++ 76.0678n 0 81.1641n 0 81.2241n {vdd} 86.3203n {vdd} 86.3803n 0 91.4766n 0
++ 91.5366n {vdd} 96.6328n {vdd} 96.6928n 0 103.0781n 0 103.1381n {vdd} 108.2344n {vdd}
++ 108.2944n 0 113.3906n 0 113.4506n {vdd} 118.5469n {vdd} 118.6069n 0 123.7031n 0
++ 123.7631n {vdd} 128.8594n {vdd} 128.9194n 0 134.0156n 0 134.0756n {vdd} 139.1719n {vdd}
++ 139.2319n 0 144.3281n 0 144.3881n {vdd} 149.4844n {vdd} 149.5444n 0 154.6406n 0
++ 154.7006n {vdd} 159.7969n {vdd} 159.8569n 0 164.9531n 0 165.0131n {vdd} 170.1094n {vdd}
++ 170.1694n 0 175.2656n 0 175.3256n {vdd} 180.4219n {vdd} 180.4819n 0)
 Rg1 sg1 g1 50
-Vg2 sg2 0 pwl(0 0 13.8672n 0 13.9272n {vdd} 24.1797n {vdd} 24.2397n 0 34.4922n 0
-+ 34.5522n {vdd} 44.8047n {vdd} 44.8647n 0 55.1172n 0 55.1772n {vdd} 65.4297n {vdd}
-+ 65.4897n 0 75.7422n 0 75.8022n {vdd} 86.0547n {vdd} 86.1147n 0 97.6562n 0
-+ 97.7163n {vdd} 107.9688n {vdd} 108.0288n 0 118.2812n 0 118.3413n {vdd} 128.5938n {vdd}
-+ 128.6538n 0 138.9062n 0 138.9663n {vdd} 149.2188n {vdd} 149.2788n 0 159.5312n 0
-+ 159.5913n {vdd} 169.8438n {vdd} 169.9038n 0)
+Vg2 sg2 0 pwl(0 0 21.8672n 0 21.9272n {vdd} 32.1797n {vdd} 32.2397n 0 42.4922n 0
++ 42.5522n {vdd} 52.8047n {vdd} 52.8647n 0 63.1172n 0 63.1772n {vdd} 73.4297n {vdd}
++ 73.4897n 0 83.7422n 0 83.8022n {vdd} 94.0547n {vdd} 94.1147n 0 105.6562n 0
++ 105.7163n {vdd} 115.9688n {vdd} 116.0288n 0 126.2812n 0 126.3413n {vdd} 136.5938n {vdd}
++ 136.6538n 0 146.9062n 0 146.9663n {vdd} 157.2188n {vdd} 157.2788n 0 167.5312n 0
++ 167.5913n {vdd} 177.8438n {vdd} 177.9038n 0)
 Rg2 sg2 g2 50
-Vg3 sg3 0 pwl(0 0 19.0234n 0 19.0834n {vdd} 39.6484n {vdd} 39.7084n 0 60.2734n 0
-+ 60.3334n {vdd} 80.8984n {vdd} 80.9584n 0 102.8125n 0 102.8725n {vdd} 123.4375n {vdd}
-+ 123.4975n 0 144.0625n 0 144.1225n {vdd} 164.6875n {vdd} 164.7475n 0)
+Vg3 sg3 0 pwl(0 0 27.0234n 0 27.0834n {vdd} 47.6484n {vdd} 47.7084n 0 68.2734n 0
++ 68.3334n {vdd} 88.8984n {vdd} 88.9584n 0 110.8125n 0 110.8725n {vdd} 131.4375n {vdd}
++ 131.4975n 0 152.0625n 0 152.1225n {vdd} 172.6875n {vdd} 172.7475n 0)
 Rg3 sg3 g3 50
-Vg4 sg4 0 pwl(0 0 29.3359n 0 29.3959n {vdd} 70.5859n {vdd} 70.6459n 0 113.1250n 0
-+ 113.1850n {vdd} 154.3750n {vdd} 154.4350n 0)
+Vg4 sg4 0 pwl(0 0 37.3359n 0 37.3959n {vdd} 78.5859n {vdd} 78.6459n 0 121.1250n 0
++ 121.1850n {vdd} 162.3750n {vdd} 162.4350n 0)
 Rg4 sg4 g4 50
-Vg5 sg5 0 pwl(0 0 49.9609n 0 50.0209n {vdd} 91.2109n {vdd} 91.2709n 0 92.5000n 0
-+ 92.5600n {vdd} 133.7500n {vdd} 133.8100n 0)
+Vg5 sg5 0 pwl(0 0 57.9609n 0 58.0209n {vdd} 99.2109n {vdd} 99.2709n 0 100.5000n 0
++ 100.5600n {vdd} 141.7500n {vdd} 141.8100n 0)
 Rg5 sg5 g5 50
 
 Xpi ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
@@ -126,17 +126,17 @@ XCclk100 clk100 0 cparasitic c=20f
 
 .control
 set num_threads=1
-tran 20p 177.000n uic
+tran 20p 185.000n uic
 
 let vh = 0.5 * v(vdd)[length(v(vdd)) - 1]
 let period = 1.25n
-let tsettle = 4.000n
-let tstart = 10.000n
-let tend = 175.000n
+let tsettle = 12.000n
+let tstart = 18.000n
+let tend = 183.000n
 let failed = 0
 
 * settled before the sweep
-* Code 0 is held until 10 ns, so every ph0 period from 4 ns on must be 1250 ps within 1 ps.
+* Code 0 is held until 18 ns, so every ph0 period from 12 ns on must be 1250 ps within 1 ps.
 let settle_error = 0
 let count = 0
 let previous = -1
@@ -242,11 +242,17 @@ foreach sig ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dk0 dk1 dk2 dk3 dk4 dk5 dk6 dk7
 
   * every interval within that step of the period
   * Phases closer than the merge width count as one, so the limit carries it too.
+  * Each interval outside is printed without an equals sign, so it is no figure.
+  let limit_ps = floor((widest + merge) * 1e13 + 0.5) / 10
+  let period_ps = floor(period * 1e13 + 0.5) / 10
   let k = 0
   while k < count - 1
     let move = abs(edges[k + 1] - edges[k] - period)
     if move > widest + merge
       let runts = runts + 1
+      let at_ns = floor(edges[k + 1] * 1e12 + 0.5) / 1000
+      let interval_ps = floor((edges[k + 1] - edges[k]) * 1e13 + 0.5) / 10
+      echo "outside: $sig rise at $&at_ns ns, interval $&interval_ps ps, limit $&period_ps +- $&limit_ps ps"
     end
     if move - widest - merge > excess
       let excess = move - widest - merge
@@ -256,12 +262,20 @@ foreach sig ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dk0 dk1 dk2 dk3 dk4 dk5 dk6 dk7
 end
 
 * clk100 periods over the stepping
+* The search stops at the last rising edge of the run, because a search past it fails
+* and signoff voids the run.
+let t = -1
+meas tran t when v(clk100)=$&vh rise=last
+let clk_last = t
 let clk_min = 1
 let clk_max = 0
 let previous = -1
 let count = 0
 let n = 1
 while n <= 30
+  if previous > clk_last - 1p
+    break
+  end
   let t = -1
   meas tran t when v(clk100)=$&vh rise=$&n td=$&tstart
   if t < 0

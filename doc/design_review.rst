@@ -375,10 +375,20 @@ will cover it stand on ``signoff/pending`` until it is built.
        against 10.2 to 10.9 ps settled); the odd phases are 34 ps early at fast; at
        slow the I' register takes the decoder's output before it settles; ``pi``
        holds 1,432 devices.
-     - Settle check before every read, blender ramps set by current, the I'
-       register loading from the Q' register, quadrant selects on their own loads,
-       binary slices. Not built yet.
-     - ``pi_spacing_slow_fast``, ``dr5_slow_fast`` and ``dr5_runts`` (pending).
+     - Built: a settle check before every read (``dr34_pi_phases`` holds each code
+       until every phase's period stays within 1 ps for two periods, and fails a
+       code that never settles); the I' register loading from the Q' register
+       three quarters of a period later, so the decoder has a whole period; quadrant
+       selects on their own loads, changing only while their line carries no
+       weight; binary slices of unit devices in parallel, 778 devices against
+       1,432. Tried and not built: blender ramps set by a current from ``bias``
+       (four variants in ``doc/notes/pi.md``; the starved stage loses its swing at
+       slow, where the supply-over-rppd reference also falls by 23%).
+     - ``dr34_spacing`` at tt, slow and fast (met at tt, pending at slow and fast);
+       ``dr5_runts`` at tt and ``dr5_carries_runts`` at slow and fast
+       (``dr5_pi_carries``, pending); ``pi_carry_monotonic`` (20 mismatch samples
+       at tt); ``phase_error_long`` and ``edge_balance_long`` at every lane
+       corner.
    * - T7
      - moderate
      - The peak-distortion eye is not converged in its cursor span, the coupling τ

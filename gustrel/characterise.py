@@ -28,7 +28,7 @@ def characterise(folder, vdd, corner):
     frequency, transfer, common_mode = timed("afe_ac", afe_char.afe_transfer, folder, vdd)
     large = timed("afe_swing", afe_char.afe_large_signal, folder, vdd, frequency, transfer)
     coupling_tau, coupling = timed("afe_coupling", afe_char.coupling_sweep, folder, vdd)
-    readings, settle_drift, (times, clock) = timed("pi", pi_char.pi_phases, folder, vdd, corner, common_mode)
+    readings, settle_drift, (times, clock), latency = timed("pi", pi_char.pi_phases, folder, vdd, corner, common_mode)
     shape = sampler_char.clock_shape(times, clock, vdd)
     droop = float(np.mean(list(large["common_mode_droop_per_v"].values())))
     sampled = timed("sampler", sampler_char.sampler, folder, vdd, common_mode, shape, droop)
@@ -45,7 +45,7 @@ def characterise(folder, vdd, corner):
         "afe_coupling_tau_s": coupling_tau,
         "afe_coupling_sweep": coupling,
         "sampler": sampled,
-        "pi": pi_char.pi_result(readings, settle_drift, corner),
+        "pi": pi_char.pi_result(readings, settle_drift, corner, latency),
         "cpu_s": cpu,
     }
 

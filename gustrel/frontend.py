@@ -26,6 +26,15 @@ def sampler_noise_mv(characterisation):
     return float(value)
 
 
+def pi_latency_bits(characterisation):
+    """Bits from a code change at the logic to the first bit that samples at the new code."""
+    pi = characterisation.get("pi") if isinstance(characterisation, dict) else None
+    value = pi.get("latency_ps") if isinstance(pi, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value < 0:
+        raise CharacterisationError(f"the pi's latency_ps is missing or not a number of ps ({value!r})")
+    return int(np.ceil(value * 1e-12 / UNIT_INTERVAL))
+
+
 class PhaseTable:
     """Time of ph0's rising edge (or ph1's, with key odd_phase_ps) after the I clock's
     reference, against the interpolator code, wrapped codes included.
@@ -147,6 +156,7 @@ class FrontEnd:
         self.threshold = ThresholdTable(sampler)
         self.phase_table = PhaseTable(characterisation)
         self.edge_table = PhaseTable(characterisation, "odd_phase_ps")
+        self.pi_latency_bits = pi_latency_bits(characterisation)
         codes = np.arange(PI_STEPS)
         lead = (self.edge_table.phase(codes) - self.phase_table.phase(codes)) % CLOCK_PERIOD
         if np.any(lead <= 0) or np.any(lead >= UNIT_INTERVAL):
@@ -170,6 +180,7 @@ class FrontEnd:
         self.calls = 0
         self.highest_bit = -1
         self._unwrapped_code = None
+        self._codes = []
 
     # far end
 
@@ -229,18 +240,35 @@ class FrontEnd:
         level, _ = pulse.large_signal(self.characterisation, eq_code)
         return level * np.tanh(linear / level)
 
+    def _bit_codes(self, code):
+        """The unwrapped code that each bit of this half word samples with.
+
+        A new code reaches the sampling clocks pi_latency_bits after the half word in
+        which the logic sets it, through the interpolator's registers, so the bits
+        before that still sample at the code before it.
+        """
+        first = self.calls * HALF_WORD
+        if not self._codes or self._codes[-1][1] != code:
+            self._codes.append((first + self.pi_latency_bits, code))
+        bits = first + np.arange(HALF_WORD)
+        codes = np.full(HALF_WORD, self._codes[0][1], dtype=float)
+        for effective, later in self._codes[1:]:
+            codes[bits >= effective] = later
+        while len(self._codes) > 1 and self._codes[1][0] <= first:
+            self._codes.pop(0)
+        return bits, codes
+
     def half_word(self, eq_code, pi_code, trims, cal=False):
         """Sixteen data and sixteen edge decisions as uint8, earliest bit first."""
         trims = np.asarray(trims)
         if trims.shape != (SAMPLERS,):
             raise ValueError("trims needs one value per sampler (d0..d3, e0..e3)")
         threshold_mv = self.threshold(trims)
-        unwrapped = self._code_step(int(pi_code))
+        bits, codes = self._bit_codes(self._code_step(int(pi_code)))
 
-        phase = self.phase_table.phase(unwrapped)
-        start = CLOCK_ORIGIN + self.calls * HALF_WORD * UNIT_INTERVAL + phase + self.aperture
-        lead = (self.edge_table.phase(unwrapped) - phase) % CLOCK_PERIOD
-        data_times = start + np.arange(HALF_WORD) * UNIT_INTERVAL
+        phase = self.phase_table.phase(codes)
+        data_times = CLOCK_ORIGIN + bits * UNIT_INTERVAL + phase + self.aperture
+        lead = (self.edge_table.phase(codes) - phase) % CLOCK_PERIOD
         times = np.concatenate([data_times, data_times + lead])
         samplers = np.concatenate([np.arange(HALF_WORD) % 4, 4 + np.arange(HALF_WORD) % 4])
 

@@ -12,17 +12,17 @@ from gustrel.spice import header_lines, run_ngspice, setting
 
 PI_CODES = (0, 8)
 PI_PREROLL_PERIODS = 1
-PI_LATENCY_PERIODS = 1.75   # the first new ph0 edge came 1.94 periods after the pins at slow, 2.7 at tt
+PI_LATENCY_PERIODS = 1.75   # the first moved edge came 2.70 periods after the pins at tt, 2.77 at fast, 2.04 at slow
 PI_MAX_STEP = 10e-12      # 20 ps moved edges by up to 3.5 ps, a sixth of a code step
 PI_CLOCK_START = 0.2e-9   # at most a fifth of a period, so both clock pairs are flat at time zero
-# Periods of the clocked path's settling run and of each later code, per corner. The slow
-# corner carries about a quarter of each edge into the next period, so it gets the most,
-# and a corner not named here gets the slow counts.
-PI_SETTLE_PERIODS = {"tt": 4, "fast": 4}   # the latest output's second edge comes 3.76 periods in at tt
-PI_HOLD_PERIODS = {"tt": 5, "fast": 5}
+# Periods of the clocked path's settling run and of each later code, per corner. At tt
+# the last output took a new code 3.7 periods after the pins, and every period was within
+# 0.1 ps of 1250 ps 6.3 periods after them. The slow corner settles slowest, so it gets
+# the most, and a corner not named here gets the slow counts.
+PI_SETTLE_PERIODS = {"tt": 4, "fast": 4}   # the latest output's second edge comes 2.84 periods in at tt, code 0
+PI_HOLD_PERIODS = {"tt": 7, "fast": 7}     # 6 left ph5's last period 1.9 ps long at tt, ph6's 0.6 ps at fast
 PI_SLOW_SETTLE_PERIODS = 7
-PI_SLOW_HOLD_PERIODS = 6
-PI_WEIGHT_BITS = 16
+PI_SLOW_HOLD_PERIODS = 9   # the even outputs' periods came within 0.3 ps 7.4 periods after the pins
 
 PERIOD_TOLERANCE = 1e-12
 PI_FOLLOW_STEPS = 4
@@ -78,51 +78,108 @@ def pi_stop(schedule):
 PI_OUTPUTS = {f"ph{index}": ("odd" if index % 2 else "even", 16 * (index // 2)) for index in range(8)}
 
 
-def decoder_levels(folder, vdd, code):
-    """The decoder's sixteen weight outputs for one code, and every node of it as it stands inside the pi, from its own operating point with ideal Gray inputs."""
+PI_DECODER_OUTPUTS = ("t0", "t1", "t2", "t3", "te", "z1", "z0")
+
+
+def decoded(code):
+    """The decoder's outputs for a code: the B line's weight is 8 t3 + 4 t2 + 2 t1 + t0 + te, and
+    z1 and z0 flag the A and B lines with no weight."""
+    gray_bits = bits_of(gray(code), 6)
+    t3 = gray_bits[3]
+    t2 = t3 ^ gray_bits[2]
+    t1 = t2 ^ gray_bits[1]
+    t0 = t1 ^ gray_bits[0]
+    te = gray_bits[5] ^ gray_bits[4]
+    weight_bits = (t0, t1, t2, t3, te)
+    return {"t0": t0, "t1": t1, "t2": t2, "t3": t3, "te": te,
+            "z1": int(all(weight_bits)), "z0": int(not any(weight_bits))}
+
+
+def code_bits(code):
+    """Every bit a register of the pi holds for the code: the Gray bits g0..g5 and the decoder's outputs."""
+    bits = {f"g{bit}": level for bit, level in enumerate(bits_of(gray(code), 6))}
+    bits.update(decoded(code))
+    return bits
+
+
+# register flops of the pi: output, complement, and the bit held once a code has settled
+PI_FLOPS = {f"xg{bit}": (f"gq{bit}", f"gqb{bit}", f"g{bit}") for bit in range(6)}
+PI_FLOPS.update({f"xq{bit}": (f"qt{bit}", f"qtb{bit}", f"t{bit}") for bit in range(4)})
+PI_FLOPS.update(xqe=("qte", "qteb", "te"), xqz1=("wz1", "wz1b", "z1"), xqz0=("wz0", "wz0b", "z0"),
+                xqg4=("wg4", "wg4b", "g4"), xqg5=("wg5", "wg5b", "g5"),
+                xs4=("s4", "s4b", "g4"), xs5=("s5", "s5b", "g5"),
+                xc4=("isa", "isab", "g4"), xc5=("isb", "isbb", "g5"))
+PI_FLOPS.update({f"xi{bit}": (f"it{bit}", f"itb{bit}", f"t{bit}") for bit in range(4)})
+PI_FLOPS["xie"] = ("ite", "iteb", "te")
+
+# flops whose outputs the mixers read
+PI_MIXER_FLOPS = tuple(f"xq{bit}" for bit in range(4)) + ("xqe", "xs4", "xs5", "xc4", "xc5") + \
+    tuple(f"xi{bit}" for bit in range(4)) + ("xie",)
+
+# register nodes between flops: the Q' register's quadrant inputs and the select muxes
+PI_REGISTER_NODES = {"dg4": "g4", "dg5": "g5", "ds4": "g4", "ds5": "g5"}
+
+
+def decoder_state(folder, vdd, code):
+    """Every node of the decoder as it stands inside the pi at the code, from its own operating point with ideal Gray inputs.
+
+    The outputs must read the code's bits at logic levels, so a decoder that disagrees with
+    the registers' contents fails here.
+    """
     lines = ["* Gustrel interpolator decoder at one code", header_lines(), f"Vdd vdd 0 {vdd}"]
     pins = []
     for bit, level in enumerate(bits_of(gray(code), 6)):
-        lines += [f"Vg{bit} g{bit} 0 {level * vdd}", f"Vgb{bit} gb{bit} 0 {(1 - level) * vdd}"]
-        pins += [f"g{bit}", f"gb{bit}"]
-    weights = [f"wb{index}" for index in range(PI_WEIGHT_BITS)]
-    lines.append("XD " + " ".join(pins + weights) + " vdd 0 pi_decode")
-    lines += [".control", "set filetype=ascii", "op", "print " + " ".join(f"v({name})" for name in weights),
-              f"write pi_decode{code}.raw", ".endc", ".end", ""]
+        lines += [f"Vg{bit} gq{bit} 0 {level * vdd}", f"Vgb{bit} gqb{bit} 0 {(1 - level) * vdd}"]
+        pins += [f"gq{bit}", f"gqb{bit}"]
+    outputs = [f"d{name}" for name in PI_DECODER_OUTPUTS]
+    lines.append("XD " + " ".join(pins + outputs) + " vdd 0 pi_decode")
+    lines += [".control", "set filetype=ascii", "op"] + [f"print v({name})" for name in outputs]
+    lines += [f"write pi_decode{code}.raw", ".endc", ".end", ""]
     log = run_ngspice(folder, f"pi_decode{code}.sp", "\n".join(lines))
     text = log.read_text()
-    levels = []
-    for name in weights:
-        value = operating_value(text, f"v({name})")
+    expected = decoded(code)
+    for name in PI_DECODER_OUTPUTS:
+        value = operating_value(text, f"v(d{name})")
         if min(value, vdd - value) > 0.1 * vdd:
             raise CharacterisationError(f"decoder at code {code}: {name} sits at {value:.3f} V, not a logic level")
-        levels.append(int(value > vdd / 2))
-    state = {}
-    for node, value in read_state(folder / f"pi_decode{code}.raw").items():
-        if node.startswith(("xd.", "wb")):
-            state["xpi." + node] = value
-        elif re.fullmatch(r"gb?\d", node):
-            state["xpi.gq" + node[1:]] = value
-    return levels, state
+        if int(value > vdd / 2) != expected[name]:
+            raise CharacterisationError(f"decoder at code {code}: {name} reads {int(value > vdd / 2)}, "
+                                        f"the code needs {expected[name]}")
+    names = set(pins + outputs)
+    return {"xpi." + node: value for node, value in read_state(folder / f"pi_decode{code}.raw").items()
+            if node.startswith("xd.") or node in names}
 
 
-def register_conditions(code, weights, vdd):
+def register_conditions(code, vdd):
     """`.ic` lines that hold every register flop of the pi at its settled content for the code.
 
     A C2MOS flop leaves its master or its slave floating whenever the clock is static, which is
     why the pi finds no operating point. Forcing both nodes to the value the flop holds in a
     settled run gives it one, and the registers then load the same code on every edge.
     """
-    gray_bits = bits_of(gray(code), 6)
-    contents = {f"xpi.xg{bit}": level for bit, level in enumerate(gray_bits)}
-    for register in ("xwi", "xwq"):
-        contents.update({f"xpi.{register}.xf{index}": level for index, level in enumerate(weights)})
-        contents[f"xpi.{register}.xfa"] = gray_bits[4]
-        contents[f"xpi.{register}.xfb"] = gray_bits[5]
+    bits = code_bits(code)
     conditions = []
-    for flop, level in contents.items():
-        conditions += [f"v({flop}.master)={(1 - level) * vdd:.3f}", f"v({flop}.slave)={level * vdd:.3f}"]
+    for flop, (_, _, bit) in PI_FLOPS.items():
+        level = bits[bit]
+        conditions += [f"v(xpi.{flop}.master)={(1 - level) * vdd:.3f}", f"v(xpi.{flop}.slave)={level * vdd:.3f}"]
     return [".ic " + " ".join(conditions[start:start + 8]) for start in range(0, len(conditions), 8)]
+
+
+def register_levels(code, vdd):
+    """Every flop output of the pi, and the nodes between flops, as they stand when the registers hold the code."""
+    bits = code_bits(code)
+    levels = {}
+    for output, complement, bit in PI_FLOPS.values():
+        levels[output] = bits[bit] * vdd
+        levels[complement] = (1 - bits[bit]) * vdd
+    levels.update({node: bits[bit] * vdd for node, bit in PI_REGISTER_NODES.items()})
+    return levels
+
+
+def register_outputs(code, vdd):
+    """The register outputs that the mixers read, as they stand when the registers hold the code."""
+    levels = register_levels(code, vdd)
+    return {name: levels[name] for flop in PI_MIXER_FLOPS for name in PI_FLOPS[flop][:2]}
 
 
 def pi_clock_lines(vdd):
@@ -185,42 +242,57 @@ def subcircuit_lines(netlist, name):
     raise CharacterisationError(f"no subcircuit {name} in the netlist")
 
 
-PI_REGISTERS = re.compile(r"x(g\d|d|wi|wq)$")
+# Gray register, decoder, Q' register, quadrant selects and I' register
+PI_REGISTERS = re.compile(r"x(g\d|d|ig[45]|q(\d|e|z[01]|g[45])|ms[45]|s[45]|c[45]|i(\d|e))$")
+
+# register clocks, which the taps in the clocked path drive
+PI_REGISTER_CLOCKS = ("qck", "qckb", "ick", "ickb")
 
 
-def register_outputs(code, weights, vdd):
-    """The weight registers' outputs inside the pi as they stand when the registers hold the code."""
-    gray_bits = bits_of(gray(code), 6)
-    levels = {}
-    for index, level in enumerate(weights):
-        levels[f"iwb{index}"] = levels[f"qwb{index}"] = level
-        levels[f"iw{index}"] = levels[f"qw{index}"] = 1 - level
-    levels.update(isa=gray_bits[4], isab=1 - gray_bits[4], isb=gray_bits[5], isbb=1 - gray_bits[5],
-                  qsb=gray_bits[4], qsbb=1 - gray_bits[4], qsab=gray_bits[5], qsa=1 - gray_bits[5])
-    return {name: level * vdd for name, level in levels.items()}
+def instance_nodes(line):
+    """The nodes of one netlist line, lower case, and none for a comment or a dot line."""
+    words = [word.lower() for word in line.split("$")[0].split() if "=" not in word]
+    if not words or words[0].startswith(("*", ".")):
+        return set()
+    if words[0].startswith("x"):
+        return set(words[1:-1])
+    return set(words[1:3])
 
 
 def clocked_path(netlist, outputs):
-    """The pi without its registers and decoder, the register outputs held by sources at their levels."""
+    """The pi without its registers and decoder, the register outputs held by sources at their levels.
+
+    Every node that the remaining instances share with the registers must be held, apart from
+    the register clocks, and every held node must be read, so a renamed node fails here.
+    """
     body = subcircuit_lines(netlist, "pi")
     words = body[0].split()
     lines = [" ".join([words[0], "pi_clocked"] + words[2:])]
+    kept, dropped = set(), set()
     for line in body[1:-1]:
         if line and PI_REGISTERS.match(line.split()[0].lower()):
+            dropped |= instance_nodes(line)
             continue
+        kept |= instance_nodes(line)
         lines.append(line)
+    unheld = (kept & dropped) - set(outputs) - set(PI_REGISTER_CLOCKS) - {"vdd", "vss"}
+    if unheld:
+        raise CharacterisationError(f"the clocked path reads {', '.join(sorted(unheld))} from the registers unheld")
+    unread = set(outputs) - kept
+    if unread:
+        raise CharacterisationError(f"the clocked path does not read {', '.join(sorted(unread))}")
     lines += [f"Vhold_{name} {name} vss {level:.4f}" for name, level in outputs.items()]
     return lines + [".ends pi_clocked"]
 
 
-def settle_clocked_path(folder, vdd, code, weights, periods, common_mode, tag=""):
-    """The clock receivers, mixers, taps and blenders run some periods at the code with the register outputs held, and their node voltages at the end become the start of the pi transient.
+def settle_clocked_path(folder, vdd, code, periods, common_mode, tag=""):
+    """The clock receivers, ramp mirror, mixers, taps and blenders run some periods at the code with the register outputs held, and their node voltages at the end become the start of the pi transient.
 
-    Their line drivers and output stages do not complete a ramp within half a period at
-    the slow corner, so an edge carries part of the previous one (about a quarter per
-    period there) and a start from rails takes six periods to settle within 1 ps.
+    The mixers' output stages charge their loads at a nearly constant current and do not
+    finish a ramp within half a period at the slow corner, so an edge carries part of the
+    previous one into the next period, and a start from rails takes several periods to settle.
     """
-    outputs = register_outputs(code, weights, vdd)
+    outputs = register_outputs(code, vdd)
     stop = periods * CLOCK_PERIOD
     lines = ["* Gustrel interpolator clocked path settling at one code", header_lines(), f"Vdd vdd 0 {vdd}"]
     lines += clocked_path(Path(setting("SIGNOFF_NETLIST")).read_text(), outputs)
@@ -248,15 +320,16 @@ def pi_phases(folder, vdd, corner, common_mode, codes=PI_CODES, tag=""):
     settle, hold = pi_counts(corner)
     schedule = pi_schedule(hold, codes)
     stop = pi_stop(schedule)
-    weights, decoder = decoder_levels(folder, vdd, schedule[0])
-    state, drift = settle_clocked_path(folder, vdd, schedule[0], weights, settle, common_mode, tag)
+    decoder = decoder_state(folder, vdd, schedule[0])
+    state, drift = settle_clocked_path(folder, vdd, schedule[0], settle, common_mode, tag)
     state.update(decoder)
+    state.update({f"xpi.{name}": level for name, level in register_levels(schedule[0], vdd).items()})
 
     # Start from an operating point with every named node held, not from uic. The PSP
     # devices' internal nodes cannot be named in .ic, and at 0 V they moved the first edges
     # by up to 190 ps.
     lines = ["* Gustrel interpolator phase per code", header_lines(), f"Vdd vdd 0 {vdd}"]
-    lines += register_conditions(schedule[0], weights, vdd)
+    lines += register_conditions(schedule[0], vdd)
     conditions = [f"v({node})={value:.5f}" for node, value in sorted(state.items())
                   if node not in ("vdd", "0") and not node.endswith("_src") and not node.startswith("g")
                   and not node.startswith("load_")]
@@ -272,7 +345,9 @@ def pi_phases(folder, vdd, corner, common_mode, codes=PI_CODES, tag=""):
     run_ngspice(folder, f"pi_phase{tag}.sp", "\n".join(lines))
     table = measure.read_table(folder / f"pi_phase{tag}.txt", probes)
     last = table["time"] > stop - 2 * CLOCK_PERIOD
-    return reduce_pi(table, schedule, vdd), drift, (table["time"][last], table["v(ph0)"][last])
+    readings = reduce_pi(table, schedule, vdd)
+    latency = code_latency(table, schedule, readings, vdd)
+    return readings, drift, (table["time"][last], table["v(ph0)"][last]), latency
 
 
 def reduce_pi(table, schedule, vdd):
@@ -319,6 +394,28 @@ def reduce_pi(table, schedule, vdd):
     return readings
 
 
+def code_latency(table, schedule, readings, vdd):
+    """Time from a change of the Gray pins to the first rising edge nearer the new code's phase than the old's,
+    the latest over every output and every change; None when the schedule holds one code."""
+    changes = [index for index in range(1, len(schedule)) if schedule[index] != schedule[index - 1]]
+    if not changes:
+        return None
+    times = table["time"]
+    reference = (PI_CLOCK_START + CLOCK_EDGE / 2) % CLOCK_PERIOD
+    worst = 0.0
+    for name in PI_OUTPUTS:
+        edges = measure.crossings(times, table[f"v({name})"], vdd / 2, rising=True)
+        for index in changes:
+            old, new = readings[schedule[index - 1]][name], readings[schedule[index]][name]
+            later = edges[edges > change_time(index)]
+            arrived = [edge for edge in later
+                       if abs(circular((edge - reference) % CLOCK_PERIOD - new)) < abs(circular((edge - reference) % CLOCK_PERIOD - old))]
+            if not arrived:
+                raise CharacterisationError(f"{name} never reached code {schedule[index]}")
+            worst = max(worst, arrived[0] - change_time(index))
+    return worst
+
+
 def labelled(readings, parity):
     """Even (ph0's) or odd (ph1's) phase per code from every hold, and the output each came from."""
     phases, sources = {}, {}
@@ -346,8 +443,8 @@ def phase_spacing(readings):
     return worst
 
 
-def pi_result(readings, drift, corner):
-    """The characterisation's pi entry from every hold read so far."""
+def pi_result(readings, drift, corner, latency):
+    """The characterisation's pi entry from every hold read so far, with the latency from the Gray pins."""
     step = CLOCK_PERIOD / PI_STEPS
     even, even_sources = labelled(readings, "even")
     odd, odd_sources = labelled(readings, "odd")
@@ -372,6 +469,7 @@ def pi_result(readings, drift, corner):
         "phase_spacing_ps": max(spacing.values()) * 1e12,
         "phase_spacing_by_hold_ps": {str(code): value * 1e12 for code, value in spacing.items()},
         "odd_lead_error_ps": float(np.mean(lead - UI / 2) * 1e12),
+        "latency_ps": float(latency * 1e12),
         "reference": "I clock source's mid-rail time; the lane deck's clock origin is gustrel.timebase.CLOCK_ORIGIN",
         "step_ps": float(step * 1e12),
         "max_step_ps": PI_MAX_STEP * 1e12,
@@ -385,9 +483,10 @@ def hold_code(folder, vdd, corner, common_mode, pi, code):
     """The pi entry with one more settled hold, at code, read on every output."""
     readings = {int(held): {name: phase * 1e-12 for name, phase in outputs.items()}
                 for held, outputs in pi["holds"].items()}
-    held, drift, _ = pi_phases(folder, vdd, corner, common_mode, codes=(code,), tag=f"_hold{code}")
+    held, drift, _, _ = pi_phases(folder, vdd, corner, common_mode, codes=(code,), tag=f"_hold{code}")
     readings.update(held)
-    result = pi_result(readings, {name: value * 1e-12 for name, value in pi["settle_drift_ps"].items()}, corner)
+    result = pi_result(readings, {name: value * 1e-12 for name, value in pi["settle_drift_ps"].items()}, corner,
+                       pi["latency_ps"] * 1e-12)
     result["trained_hold_code"] = int(code)
     result["trained_hold_drift_ps"] = {name: value * 1e12 for name, value in drift.items()}
     return result

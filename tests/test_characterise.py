@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -330,11 +331,33 @@ def test_phase_spacing_needs_all_eight_outputs():
         pi.phase_spacing({0: outputs})
 
 
+@pytest.mark.parametrize("delay", [2, 4])
+def test_pi_latency_is_the_latest_output_from_the_pins(delay):
+    # a two-code move wraps no output past the period, which the synthetic clocks cannot draw
+    schedule = pi.pi_schedule(codes=(0, 2))
+    table = synthetic_pi_table(schedule, even_phase, delay=delay)
+    readings = pi.reduce_pi(table, schedule, 1.2)
+    change = schedule.index(2)
+    latest = max(readings[2].values())
+    expected = pi.PI_CLOCK_START + pi.CLOCK_EDGE / 2 + (change + delay) * PERIOD + latest - pi.change_time(change)
+    assert pi.code_latency(table, schedule, readings, 1.2) == pytest.approx(expected, abs=0.5e-12)
+    assert pi.code_latency(table, [0, 0, 0], {0: readings[0]}, 1.2) is None
+
+
+def test_pi_latency_fails_where_an_output_never_takes_the_new_code():
+    schedule = pi.pi_schedule()
+    table = synthetic_pi_table(schedule, even_phase)
+    readings = pi.reduce_pi(table, schedule, 1.2)
+    readings[8] = dict(readings[8], ph3=(readings[8]["ph3"] + PERIOD / 2) % PERIOD)
+    with pytest.raises(CharacterisationError):
+        pi.code_latency(table, schedule, readings, 1.2)
+
+
 def test_pi_result_carries_both_tables_and_a_later_hold_wins():
     schedule = pi.pi_schedule()
     readings = pi.reduce_pi(synthetic_pi_table(schedule, even_phase), schedule, 1.2)
     drift = {name: 0.0 for name in pi.PI_OUTPUTS}
-    result = pi.pi_result(readings, drift, "tt")
+    result = pi.pi_result(readings, drift, "tt", 3e-9)
     assert len(result["phase_ps"]) == len(result["odd_phase_ps"]) == 64
     lead = (np.array(result["odd_phase_ps"]) - np.array(result["phase_ps"])) % 1250
     assert lead == pytest.approx(156.25, abs=1.5)
@@ -344,10 +367,11 @@ def test_pi_result_carries_both_tables_and_a_later_hold_wins():
     readings[60] = {name: (even_phase(60 + pi.PI_OUTPUTS[name][1]) + (PERIOD / 8 if pi.PI_OUTPUTS[name][0] == "odd" else 0)
                            + 9e-12) % PERIOD for name in pi.PI_OUTPUTS}
     readings[8] = moved
-    result = pi.pi_result(readings, drift, "tt")
+    result = pi.pi_result(readings, drift, "tt", 3e-9)
     assert result["phase_ps"][60] == pytest.approx((even_phase(60) + 9e-12) * 1e12 % 1250, abs=0.01)
     assert result["phase_ps"][8] == pytest.approx(moved["ph0"] * 1e12, abs=0.01)
     assert sorted(result["holds"]) == ["0", "60", "8"]
+    assert result["latency_ps"] == pytest.approx(3000.0)
 
 
 def test_pi_reduction_fails_a_code_that_has_not_settled():
@@ -373,16 +397,82 @@ def test_single_hold_reads_its_code_from_a_settled_start():
 
 
 def test_register_conditions_hold_every_flop_at_its_code():
-    weights = [1] * 5 + [0] * 11
-    lines = pi.register_conditions(5, weights, 1.2)
+    lines = pi.register_conditions(5, 1.2)
     assert all(line.startswith(".ic ") for line in lines)
     conditions = dict(item.split("=") for line in lines for item in line.split()[1:])
-    assert len(conditions) == 2 * (6 + 2 * 18)
-    # gray(5) = 0b000111
+    assert len(conditions) == 2 * 24
+    # gray(5) = 0b000111, so t3..t0 = 0101 and te = 0
     assert conditions["v(xpi.xg2.slave)"] == "1.200" and conditions["v(xpi.xg2.master)"] == "0.000"
     assert conditions["v(xpi.xg3.slave)"] == "0.000" and conditions["v(xpi.xg3.master)"] == "1.200"
-    assert conditions["v(xpi.xwq.xf4.slave)"] == "1.200" and conditions["v(xpi.xwi.xf5.slave)"] == "0.000"
-    assert conditions["v(xpi.xwi.xfa.slave)"] == "0.000"
+    assert conditions["v(xpi.xq2.slave)"] == "1.200" and conditions["v(xpi.xi1.slave)"] == "0.000"
+    assert conditions["v(xpi.xi0.slave)"] == "1.200" and conditions["v(xpi.xqe.slave)"] == "0.000"
+    assert conditions["v(xpi.xc4.slave)"] == "0.000" and conditions["v(xpi.xqz0.master)"] == "1.200"
+
+
+def weight(bits):
+    return 8 * bits["t3"] + 4 * bits["t2"] + 2 * bits["t1"] + bits["t0"] + bits["te"]
+
+
+def test_decoder_weight_rises_then_falls_through_each_quadrant_pair():
+    for code in range(64):
+        within = code % 16
+        expected = within if (code // 16) % 2 == 0 else 16 - within
+        assert weight(pi.decoded(code)) == expected, code
+
+
+@pytest.mark.parametrize("code, low_bits, quadrant", [
+    (5, (0, 1, 0, 1, 0), (0, 0)),     # gray 000111
+    (21, (1, 0, 1, 0, 1), (1, 0)),    # gray 011111
+    (37, (0, 1, 0, 1, 0), (1, 1)),    # gray 110111
+    (53, (1, 0, 1, 0, 1), (0, 1)),    # gray 101111
+])
+def test_register_outputs_hold_the_decoded_code_in_each_quadrant(code, low_bits, quadrant):
+    outputs = pi.register_outputs(code, 1.2)
+    held = {name: int(outputs[name] > 0.6) for name in outputs}
+    assert (held["it3"], held["it2"], held["it1"], held["it0"], held["ite"]) == low_bits
+    assert (held["qt3"], held["qt2"], held["qt1"], held["qt0"], held["qte"]) == low_bits
+    assert all(held[f"itb{bit}"] == 1 - held[f"it{bit}"] and held[f"qtb{bit}"] == 1 - held[f"qt{bit}"] for bit in range(4))
+    assert held["iteb"] == held["qteb"] == 1 - low_bits[4]
+    assert (held["isa"], held["isb"]) == (held["s4"], held["s5"]) == quadrant
+    assert (held["isab"], held["isbb"]) == (held["s4b"], held["s5b"]) == (1 - quadrant[0], 1 - quadrant[1])
+    assert len(outputs) == 2 * 14
+
+
+@pytest.mark.parametrize("code, z1, z0", [(0, 0, 1), (16, 1, 0), (32, 0, 1), (48, 1, 0), (8, 0, 0), (47, 0, 0)])
+def test_zero_flags_mark_a_line_without_weight(code, z1, z0):
+    assert (pi.decoded(code)["z1"], pi.decoded(code)["z0"]) == (z1, z0)
+    levels = pi.register_levels(code, 1.2)
+    assert (levels["wz1"], levels["wz1b"], levels["wz0"], levels["wz0b"]) == (1.2 * z1, 1.2 * (1 - z1), 1.2 * z0, 1.2 * (1 - z0))
+
+
+def decoder_log(monkeypatch, values):
+    """Make decoder_state read a log with these output voltages."""
+    def fake_run(folder, deck, text):
+        log = folder / deck.replace(".sp", ".log")
+        log.write_text("".join(f"v(d{name}) = {value:.6e}\n" for name, value in values.items()))
+        return log
+    monkeypatch.setattr(pi, "header_lines", lambda: "")
+    monkeypatch.setattr(pi, "run_ngspice", fake_run)
+
+
+def test_decoder_that_disagrees_with_the_code_fails(tmp_path, monkeypatch):
+    values = {name: 1.2 * level for name, level in pi.decoded(21).items()}
+    values["t2"] = 1.2
+    decoder_log(monkeypatch, values)
+    with pytest.raises(CharacterisationError, match="t2 reads 1"):
+        pi.decoder_state(tmp_path, 1.2, 21)
+
+
+def test_decoder_output_between_levels_or_missing_fails(tmp_path, monkeypatch):
+    values = {name: 1.2 * level for name, level in pi.decoded(0).items()}
+    values["z0"] = 0.6
+    decoder_log(monkeypatch, values)
+    with pytest.raises(CharacterisationError, match="not a logic level"):
+        pi.decoder_state(tmp_path, 1.2, 0)
+    del values["z0"], values["t3"]
+    decoder_log(monkeypatch, values)
+    with pytest.raises(CharacterisationError, match="t3"):
+        pi.decoder_state(tmp_path, 1.2, 0)
 
 
 def test_pi_table_interpolates_and_wraps():
@@ -491,45 +581,75 @@ def test_state_of_a_cut_raw_file_fails(tmp_path):
         common.read_state(tmp_path / "missing.raw")
 
 
-NETLIST = """.subckt pi ckip ckin ckqp ckqn g0 vdd vss
+NETLIST = """.subckt pi ckip ckin ckqp ckqn g0 g4 vdd vss
 XRi ckip ckin ci cib vdd vss pi_clkrx
-XG0 g0 qck qckb gq0 gqb0 vdd vss pi_dff
-XD gq0 gqb0
-+ wb0 vdd vss pi_decode
-XWi ick ickb wb0 gq4 gq5
-+ iwb0 iw0 isa isab isb isbb vdd vss pi_weights
-XMi ci cib cq cqb isa isab isb isbb
-+ iw0 iwb0 i_n vdd vss pi_mixer
+XG0 g0 qck qckb gq0 gqb0 vdd vss pi_dff wq=0.5u wqb=0.5u
+XG4 g4 qck qckb gq4 gqb4 vdd vss pi_dff
+XD gq0 gqb0 gq4 gqb4
++ dt0 dte dz1 vdd vss pi_decode
+XIg4 gqb4 dg4 vdd vss pi_inv wn=0.3u wp=0.6u
+XQ0 dt0 qck qckb qt0 qtb0 vdd vss pi_dff
+XQe dte qck qckb qte qteb vdd vss pi_dff
+XQz1 dz1 qck qckb wz1 wz1b vdd vss pi_dff
+XQg4 dg4 qck qckb wg4 wg4b vdd vss pi_dff
+XMs4 wg4 gq4 wz1 wz1b ds4 vdd vss pi_tgmux
+XS4 ds4 qckb qck s4 s4b vdd vss pi_dff
+XC4 s4 qck qckb isa isab vdd vss pi_dff
+XI0 qt0 ick ickb it0 itb0 vdd vss pi_dff
+XIe qte ick ickb ite iteb vdd vss pi_dff
+XMi ci cib isa isab it0 ite
++ itb0 iteb i_n vdd vss pi_mixer
+XMq ci cib s4 s4b qtb0 qteb qt0 qte q_n vdd vss pi_mixer
+XTib i_n qck qckb vdd vss pi_tap
+XTq q_n ick ickb vdd vss pi_tap
+XB0 i_n q_n ph0 dk0 vdd vss pi_blend
 .ends pi
 """
 
+HELD = {"isa": 1.2, "isab": 0.0, "it0": 0.0, "itb0": 1.2, "ite": 0.0, "iteb": 1.2,
+        "s4": 1.2, "s4b": 0.0, "qt0": 0.0, "qtb0": 1.2, "qte": 0.0, "qteb": 1.2}
+
 
 def test_clocked_path_drops_the_registers_and_holds_their_outputs():
-    lines = pi.clocked_path(NETLIST, {"iwb0": 1.2, "iw0": 0.0})
+    lines = pi.clocked_path(NETLIST, HELD)
     assert lines[0].split()[:3] == [".subckt", "pi_clocked", "ckip"]
     assert lines[-1] == ".ends pi_clocked"
     names = [line.split()[0] for line in lines[1:-1]]
-    assert names == ["XRi", "XMi", "Vhold_iwb0", "Vhold_iw0"]
-    assert lines[2].endswith("iw0 iwb0 i_n vdd vss pi_mixer")
-    assert lines[3] == "Vhold_iwb0 iwb0 vss 1.2000"
+    assert names == ["XRi", "XMi", "XMq", "XTib", "XTq", "XB0"] + [f"Vhold_{name}" for name in HELD]
+    assert lines[2].endswith("itb0 iteb i_n vdd vss pi_mixer")
+    assert lines[7] == "Vhold_isa isa vss 1.2000"
     with pytest.raises(CharacterisationError):
         pi.clocked_path(NETLIST.replace("pi ", "pj "), {})
 
 
+def test_clocked_path_fails_an_unheld_or_unread_register_output():
+    with pytest.raises(CharacterisationError, match="isab"):
+        pi.clocked_path(NETLIST, {name: level for name, level in HELD.items() if name != "isab"})
+    with pytest.raises(CharacterisationError, match="iw0"):
+        pi.clocked_path(NETLIST, HELD | {"iw0": 0.0})
+
+
+def test_clocked_path_of_the_cell_keeps_receivers_mixers_taps_and_blenders():
+    netlist = (Path(__file__).resolve().parents[1] / "circuits" / "pi" / "pi.sp").read_text()
+    lines = pi.clocked_path(netlist, pi.register_outputs(21, 1.2))
+    names = [line.split()[0] for line in lines[1:-1] if line and not line.startswith(("*", "Vhold_"))]
+    assert names == ["XRi", "XRq", "XMi", "XMib", "XMq", "XMqb",
+                     "XTib", "XTq", "XTi", "XTqb"] + [f"XB{index}" for index in range(8)]
+
+
 def test_slow_counts_for_a_corner_not_named():
-    assert pi.pi_counts("tt") == (4, 5)
+    assert pi.pi_counts("tt") == (4, 7)
     assert pi.pi_counts("slow") == pi.pi_counts("ss_hot") == (pi.PI_SLOW_SETTLE_PERIODS, pi.PI_SLOW_HOLD_PERIODS)
     assert len(pi.pi_schedule(5)) == pi.PI_PREROLL_PERIODS + 5 * (len(pi.PI_CODES) - 1)
 
 
 def test_register_outputs_follow_the_gray_code():
-    # gray(48) = 0b101000, so the top bit is set and bit 4 is clear
-    weights = [1] * 3 + [0] * 13
-    outputs = pi.register_outputs(48, weights, 1.2)
-    assert outputs["iwb0"] == outputs["qwb0"] == 1.2 and outputs["iw0"] == outputs["qw0"] == 0.0
-    assert outputs["iwb5"] == 0.0 and outputs["iw5"] == 1.2
+    # gray(48) = 0b101000, so the top bit is set and bit 4 is clear, and every slice is on B
+    outputs = pi.register_outputs(48, 1.2)
+    assert outputs["it0"] == outputs["qt0"] == 1.2 and outputs["itb0"] == outputs["qtb0"] == 0.0
+    assert outputs["it3"] == outputs["ite"] == 1.2 and outputs["iteb"] == 0.0
     assert outputs["isa"] == 0.0 and outputs["isb"] == 1.2 and outputs["isbb"] == 0.0
-    assert outputs["qsb"] == 0.0 and outputs["qsab"] == 1.2 and outputs["qsa"] == 0.0
+    assert outputs["s4"] == 0.0 and outputs["s5b"] == 0.0 and outputs["s5"] == 1.2
 
 
 def test_correlation_lag_sign_and_size():

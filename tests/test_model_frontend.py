@@ -19,7 +19,8 @@ def ideal_characterisation(trim_step_mv=2.33):
     codes = np.arange(0, 64, 8)
     origin_ps = CLOCK_ORIGIN * 1e12
     characterisation["pi"] = {"code": codes, "phase_ps": (56.25 - origin_ps + 19.53125 * codes) % 1250,
-                              "odd_phase_ps": (212.5 - origin_ps + 19.53125 * codes) % 1250}
+                              "odd_phase_ps": (212.5 - origin_ps + 19.53125 * codes) % 1250,
+                              "latency_ps": 3000.0}
     characterisation["sampler"]["trim_mv"] = None
     characterisation["sampler"]["trim_step_mv"] = trim_step_mv
     return characterisation
@@ -184,6 +185,36 @@ def test_samples_sit_on_the_lane_clock_origin_and_the_odd_phases(monkeypatch, la
     assert np.allclose(first[16:] - first[:16], UNIT_INTERVAL / 2 + late_ps * 1e-12)
 
 
+@pytest.mark.parametrize("latency_ps, late_bits", [(0.0, 0), (3000.0, 10), (6000.0, 20)])
+def test_a_new_code_reaches_the_bits_after_the_interpolator_latency(monkeypatch, latency_ps, late_bits):
+    characterisation = ideal_characterisation()
+    characterisation["pi"]["latency_ps"] = latency_ps
+    front_end = FrontEnd(characterisation, pulses={0: box_pulse()}, noise_mv_rms=0.0)
+    seen = []
+    monkeypatch.setattr(front_end, "signal", lambda times, eq_code: seen.append(np.array(times)) or np.zeros(len(times)))
+    for code in (0, 0, 8, 8, 8):
+        front_end.half_word(0, code, ZERO_TRIMS)
+
+    data = np.concatenate([times[:16] for times in seen])
+    slots = data - CLOCK_ORIGIN - np.arange(data.size) * UNIT_INTERVAL
+    moved = np.flatnonzero(~np.isclose(slots, slots[0], atol=1e-15))
+    assert moved[0] == 32 + late_bits
+    assert slots[moved[0]] - slots[0] == pytest.approx(8 * STEP, abs=1e-15)
+    assert np.allclose(slots[moved[0]:], slots[moved[0]])
+
+
+def test_a_code_held_for_one_half_word_reaches_sixteen_bits_later(monkeypatch):
+    front_end = FrontEnd(ideal_characterisation(), pulses={0: box_pulse()}, noise_mv_rms=0.0)
+    seen = []
+    monkeypatch.setattr(front_end, "signal", lambda times, eq_code: seen.append(np.array(times)) or np.zeros(len(times)))
+    for code in (0, 0, 8, 0, 0, 0):
+        front_end.half_word(0, code, ZERO_TRIMS)
+
+    data = np.concatenate([times[:16] for times in seen])
+    slots = data - CLOCK_ORIGIN - np.arange(data.size) * UNIT_INTERVAL
+    assert np.count_nonzero(~np.isclose(slots, slots[0], atol=1e-15)) == 16
+
+
 # Garbled input
 
 @pytest.mark.parametrize("change", [
@@ -197,6 +228,9 @@ def test_samples_sit_on_the_lane_clock_origin_and_the_odd_phases(monkeypatch, la
     lambda c: c["sampler"].__setitem__("noise_mv_rms", -1.0),
     lambda c: c["sampler"].__setitem__("noise_mv_rms", "2"),
     lambda c: c["pi"].pop("odd_phase_ps"),
+    lambda c: c["pi"].pop("latency_ps"),
+    lambda c: c["pi"].__setitem__("latency_ps", -1.0),
+    lambda c: c["pi"].__setitem__("latency_ps", "3000"),
     lambda c: c["pi"].__setitem__("odd_phase_ps", c["pi"]["phase_ps"]),
     lambda c: c["pi"].__setitem__("odd_phase_ps", (c["pi"]["phase_ps"] + 400.0) % 1250),
 ])

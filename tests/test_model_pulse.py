@@ -41,7 +41,7 @@ def synthetic_characterisation(afe=None, pi_codes=range(0, 64, 4), tau=150e-9):
         "sampler": {"aperture_ps": 100.0, "aperture_width_ps": 20.0, "sensitivity_mv": 5.0,
                     "trim_step_mv": 2.33, "trim_mv": (2.33 * np.arange(-63, 64)).tolist(),
                     "offset_mv": 0.0, "clk_to_q_ps": 418.0, "noise_mv_rms": 2.0},
-        "pi": {"code": codes, "phase_ps": (100.0 + 19.53125 * codes) % 1250.0,
+        "pi": {"code": codes, "phase_ps": (100.0 + 19.53125 * codes) % 1250.0, "latency_ps": 3000.0,
                "odd_phase_ps": (256.25 + 19.53125 * codes) % 1250.0, "phase_spacing_ps": 6.0},
     }
 

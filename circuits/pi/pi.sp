@@ -8,57 +8,71 @@ XRq ckqp ckqn cq cqb vdd vss pi_clkrx
 
 * Gray register
 * The code arrives at any time in the clk100 cycle. One Gray bit changes per step, so
-* a late flop here can only give the old or the new code. It shares its clock with the
-* Q' weights, which leaves the decoder three quarters of a period before the I' weights
-* take its output. The output drivers are larger than in the weight flops because each
-* bit fans out to ten or more decoder gates.
-XG0 g0 qck qckb gq0 gqb0 vdd vss pi_dff wq=1u wqb=0.5u
-XG1 g1 qck qckb gq1 gqb1 vdd vss pi_dff wq=1u wqb=0.5u
-XG2 g2 qck qckb gq2 gqb2 vdd vss pi_dff wq=1u wqb=0.5u
-XG3 g3 qck qckb gq3 gqb3 vdd vss pi_dff wq=1u wqb=0.5u
-XG4 g4 qck qckb gq4 gqb4 vdd vss pi_dff wq=1u wqb=0.5u
-XG5 g5 qck qckb gq5 gqb5 vdd vss pi_dff wq=1u wqb=0.5u
+* a late flop here can only give the old or the new code.
+XG0 g0 qck qckb gq0 gqb0 vdd vss pi_dff wq=0.5u wqb=0.5u
+XG1 g1 qck qckb gq1 gqb1 vdd vss pi_dff wq=0.5u wqb=0.5u
+XG2 g2 qck qckb gq2 gqb2 vdd vss pi_dff wq=0.5u wqb=0.5u
+XG3 g3 qck qckb gq3 gqb3 vdd vss pi_dff wq=0.5u wqb=0.5u
+XG4 g4 qck qckb gq4 gqb4 vdd vss pi_dff wq=0.5u wqb=0.5u
+XG5 g5 qck qckb gq5 gqb5 vdd vss pi_dff wq=0.5u wqb=0.5u
 
-XD gq0 gqb0 gq1 gqb1 gq2 gqb2 gq3 gqb3 gq4 gqb4 gq5 gqb5
-+ wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13 wb14 wb15 vdd vss pi_decode
+XD gq0 gqb0 gq1 gqb1 gq2 gqb2 gq3 gqb3 gq4 gqb4 gq5 gqb5 dt0 dt1 dt2 dt3 dte dz1 dz0 vdd vss pi_decode
 
-* weight registers
-* Each register loads a quarter period after its own output edge, where the slices
-* it switches see equal inputs.
-XWi ick ickb wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13 wb14 wb15 gq4 gq5
-+ iwb0 iwb1 iwb2 iwb3 iwb4 iwb5 iwb6 iwb7 iwb8 iwb9 iwb10 iwb11 iwb12 iwb13 iwb14 iwb15
-+ iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13 iw14 iw15
-+ isa isab isb isbb vdd vss pi_weights
-XWq qck qckb wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13 wb14 wb15 gq4 gq5
-+ qwb0 qwb1 qwb2 qwb3 qwb4 qwb5 qwb6 qwb7 qwb8 qwb9 qwb10 qwb11 qwb12 qwb13 qwb14 qwb15
-+ qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 qw14 qw15
-+ qsb qsbb qsab qsa vdd vss pi_weights
+* Q' register
+* It takes the decoder's output a whole period after the Gray register, on the quarter
+* period after Q''s own edge where the slices it switches see equal inputs. The code's
+* quadrant bits and zero flags ride along for the selects.
+XIg4 gqb4 dg4 vdd vss pi_inv wn=0.3u wp=0.6u    $ a gate's delay of hold margin on the flop-to-flop path
+XIg5 gqb5 dg5 vdd vss pi_inv wn=0.3u wp=0.6u    $ a gate's delay of hold margin on the flop-to-flop path
+XQ0 dt0 qck qckb qt0 qtb0 vdd vss pi_dff
+XQ1 dt1 qck qckb qt1 qtb1 vdd vss pi_dff wq=0.6u wqb=0.6u
+XQ2 dt2 qck qckb qt2 qtb2 vdd vss pi_dff wq=0.8u wqb=0.8u
+XQ3 dt3 qck qckb qt3 qtb3 vdd vss pi_dff wq=1.2u wqb=1.2u
+XQe dte qck qckb qte qteb vdd vss pi_dff
+XQz1 dz1 qck qckb wz1 wz1b vdd vss pi_dff
+XQz0 dz0 qck qckb wz0 wz0b vdd vss pi_dff
+XQg4 dg4 qck qckb wg4 wg4b vdd vss pi_dff
+XQg5 dg5 qck qckb wg5 wg5b vdd vss pi_dff
+
+* quadrant selects
+* A select loads half a period after the Q' weights. While the Q' register holds a zero
+* weight on that line it takes the next code's quadrant from the Gray register, and
+* otherwise the quadrant of the code the weights hold. So it changes only while its
+* line carries no weight: after the weight reaches zero, and half a period before the
+* weight leaves it. The I' selects copy the Q' selects half a period later, which puts
+* them inside the zero weight of the I' register, three quarters of a period behind.
+XMs4 wg4 gq4 wz1 wz1b ds4 vdd vss pi_tgmux
+XMs5 wg5 gq5 wz0 wz0b ds5 vdd vss pi_tgmux
+XS4 ds4 qckb qck s4 s4b vdd vss pi_dff
+XS5 ds5 qckb qck s5 s5b vdd vss pi_dff
+XC4 s4 qck qckb isa isab vdd vss pi_dff
+XC5 s5 qck qckb isb isbb vdd vss pi_dff
+
+* I' register
+* It copies the Q' weights on its own quiet phase, three quarters of a period later,
+* so the decoder has a whole period at every corner.
+XI0 qt0 ick ickb it0 itb0 vdd vss pi_dff
+XI1 qt1 ick ickb it1 itb1 vdd vss pi_dff wq=0.6u wqb=0.6u
+XI2 qt2 ick ickb it2 itb2 vdd vss pi_dff wq=0.8u wqb=0.8u
+XI3 qt3 ick ickb it3 itb3 vdd vss pi_dff wq=1.2u wqb=1.2u
+XIe qte ick ickb ite iteb vdd vss pi_dff
 
 * interpolators
-* Q' runs 16 codes ahead of I', which swaps its weights and its A-side select. Every
-* output has its own mixer, so each phase edge comes from the same kind of transition.
-XMi ci cib cq cqb isa isab isb isbb
-+ iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13 iw14 iw15
-+ iwb0 iwb1 iwb2 iwb3 iwb4 iwb5 iwb6 iwb7 iwb8 iwb9 iwb10 iwb11 iwb12 iwb13 iwb14 iwb15
-+ i_n vdd vss pi_mixer
-XMib cib ci cqb cq isa isab isb isbb
-+ iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13 iw14 iw15
-+ iwb0 iwb1 iwb2 iwb3 iwb4 iwb5 iwb6 iwb7 iwb8 iwb9 iwb10 iwb11 iwb12 iwb13 iwb14 iwb15
-+ ib_n vdd vss pi_mixer
-XMq ci cib cq cqb qsa qsab qsb qsbb
-+ qwb0 qwb1 qwb2 qwb3 qwb4 qwb5 qwb6 qwb7 qwb8 qwb9 qwb10 qwb11 qwb12 qwb13 qwb14 qwb15
-+ qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 qw14 qw15
-+ q_n vdd vss pi_mixer
-XMqb cib ci cqb cq qsa qsab qsb qsbb
-+ qwb0 qwb1 qwb2 qwb3 qwb4 qwb5 qwb6 qwb7 qwb8 qwb9 qwb10 qwb11 qwb12 qwb13 qwb14 qwb15
-+ qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 qw14 qw15
-+ qb_n vdd vss pi_mixer
+* Q' runs 16 codes ahead of I', which complements its weights and swaps its selects.
+* Every output has its own mixer, so each phase edge comes from the same kind of
+* transition.
+XMi ci cib cq cqb isa isab isb isbb it0 it1 it2 it3 ite itb0 itb1 itb2 itb3 iteb i_n vdd vss pi_mixer
+XMib cib ci cqb cq isa isab isb isbb it0 it1 it2 it3 ite itb0 itb1 itb2 itb3 iteb ib_n vdd vss pi_mixer
+XMq ci cib cq cqb s5b s5 s4 s4b qtb0 qtb1 qtb2 qtb3 qteb qt0 qt1 qt2 qt3 qte q_n vdd vss pi_mixer
+XMqb cib ci cqb cq s5b s5 s4 s4b qtb0 qtb1 qtb2 qtb3 qteb qt0 qt1 qt2 qt3 qte qb_n vdd vss pi_mixer
 
-* register clock taps, one on every output for equal loads
-XTi i_n spare_ick spare_ickb vdd vss pi_tap
+* register clock taps
+* The two outputs without a register clock carry the tap's input alone, so every
+* output sees the same load.
 XTib ib_n qck qckb vdd vss pi_tap
 XTq q_n ick ickb vdd vss pi_tap
-XTqb qb_n spare_qck spare_qckb vdd vss pi_tap
+XTi i_n spare_i vdd vss pi_inv wn=0.4u wp=0.8u     $ the tap's input inverter
+XTqb qb_n spare_qb vdd vss pi_inv wn=0.4u wp=0.8u  $ the tap's input inverter
 
 * blenders
 XB0 i_n i_n ph0 dk0 vdd vss pi_blend

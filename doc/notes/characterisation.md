@@ -33,12 +33,12 @@ The pi cell has no operating point of its own, because every C2MOS flop leaves i
 We therefore start the pi transient from a settled state at the first code, built in three runs:
 
 1. The decoder alone finds its operating point at the code (`pi_decode0.sp`).
-2. The clocked path alone runs from its own operating point with the register outputs held by sources at the code's levels (`pi_settle.sp`). This is the pi netlist without the Gray register, the decoder and both weight registers, so it keeps the clock receivers, the four mixers, the taps and the blenders. It runs seven periods at slow and four at tt and fast, with the same 10 ps maximum step as the pi transient. Three were enough while only the even outputs were read at code 0, but a hold at code 9 at tt gives ph7 its second edge 3.76 periods in. A corner that is not named in `PI_SETTLE_PERIODS` gets the slow counts.
-3. The whole pi (`pi_phase.sp`) starts from `.ic` on every node of the clocked path at the end of the settling run, on every decoder node, and on the master and slave of all 42 flops at the code's content.
+2. The clocked path alone runs from its own operating point with the register outputs held by sources at the code's levels (`pi_settle.sp`). This is the pi netlist without the Gray register, the decoder and the weight, flag and select registers, so it keeps the clock receivers, the four mixers, the taps and the blenders. It runs seven periods at slow and four at tt and fast, with the same 10 ps maximum step as the pi transient. Three were enough while only the even outputs were read at code 0, but a hold at code 9 at tt gives ph7 its second edge 3.76 periods in. A corner that is not named in `PI_SETTLE_PERIODS` gets the slow counts.
+3. The whole pi (`pi_phase.sp`) starts from `.ic` on every node of the clocked path at the end of the settling run, on every decoder node, and on the master and slave of all 24 flops at the code's content.
 
 The clock pulses start 200 ps into each run, so both clock pairs are flat at time zero and the settling run ends on a whole period. Its last point is therefore a valid state for the start of the pi transient. We take an operating point with the nodes held and not `uic`, because the PSP model's internal nodes (gate, source and noise nodes of every device) cannot be named in `.ic`. Under `uic` they started at 0 V and the first edges moved by up to 190 ps. With every named node held the operating point costs about 3 CPU s, where the operating point with only the flops held needed gmin stepping and about 20 CPU s at tt.
 
-The pins stay one period at code 0 and then go to code 8, where they stay six periods at slow and five at tt and fast. Code 0 is read on the last two edges of each output up to 1.75 periods after the change. The new code came to ph0 1.94 periods after the pins at slow, 2.7 at tt and 2.5 at fast, and to ph6 later still (3.5 periods at tt). Code 8 is read on the last two edges before the end, which lies half a period after the last clock edge. Both edges of every reading must be a period apart within 1 ps, and the phase must move by the code difference within four steps, which fails the run if an output still showed the old code or already showed the new one. `settle_drift_ps` in the file is the last whole period of each output in the settling run, less 1250 ps. At tt and fast the settling run has one or two whole periods of each output, so that figure is mostly the start-up transient, and the settled state is shown by the pi transient's own first reading.
+The pins stay one period at code 0 and then go to code 8, where they stay nine periods at slow and seven at tt and fast. Code 0 is read on the last two edges of each output up to 1.75 periods after the change. In the rebuilt cell the first moved edge came 2.70 periods after the pins at tt, 2.77 at fast and 2.04 at slow, and the last output took the new code 4.1 to 4.3 periods after them (`latency_ps`, below). Code 8 is read on the last two edges before the end, which lies half a period after the last clock edge. Both edges of every reading must be a period apart within 1 ps, and the phase must move by the code difference within four steps, which fails the run if an output still showed the old code or already showed the new one. `settle_drift_ps` in the file is the last whole period of each output in the settling run, less 1250 ps. At tt and fast the settling run has one or two whole periods of each output, so that figure is mostly the start-up transient, and the settled state is shown by the pi transient's own first reading.
 
 At tt the phases from this start agree with those from the earlier start (registers only, two periods of code 0) within 0.03 ps. The slow transient read code 0 with periods within 0.24 ps of 1250 ps and code 8 within 0.14 ps.
 
@@ -236,3 +236,20 @@ The checks also show a threshold that moves with the state of q at the rising ed
 `input_noise` ran at tt, slow and fast on both cells, with trim 0 and no mismatch, on the schematic. The transient check ran once per corner and cell with seed 16. The snapshot and tile studies ran at tt on the old cell only. The characterisation does not call `input_noise` yet, so `tests/cases/characterisation_CORNER.json` holds no noise and the model still uses `NOISE_MV_RMS`.
 
 The noise at other trim codes was not measured. It needs the code's threshold as `level`, because the reference input must lie near the threshold, and the run fails when the decision puts it more than 10 mV away. The extracted layout, mismatch samples and the noise that enters at xm and xp during regeneration are not covered.
+
+## The rebuilt interpolator
+
+The interpolator was rebuilt with binary slices and a two-stage weight pipeline (`doc/notes/pi.md`), 778 devices against 1,432. Its characterisation keeps the method above with the new register map: the clocked path drops 24 flops, the decoder, the two select muxes and the two hold inverters, and holds the 28 register outputs that the mixers read. The code takes a period longer to reach the outputs, so each code is held seven periods at tt and fast and nine at slow.
+
+`latency_ps` is new: the time from a change of the Gray pins to the first rising edge nearer the new code's phase than the old one's, the latest over the eight outputs. The model's front end keeps a new code off the bits inside that time (`gustrel/frontend.py`, `pi_latency_bits`), so the loop sees the interpolator's pipeline as the lane does. The pins change a quarter period after the I clock here; in the lane they follow `clk100`, so the figure stands for the lane's latency to within the period that the Gray register may wait.
+
+| Figure (`signoff sim signoff/lane.toml characterise --corner C --schematic`) | tt | slow | fast |
+|---|---|---|---|
+| `pi_step_ps` | 19.17 | 19.19 | 19.54 |
+| `pi_inl_ps` (even / odd) | 12.2 / 11.2 | 13.9 / 11.4 | 1.7 / 0.8 |
+| `pi_phase_spacing_ps` | 2.35 | 14.30 | 34.10 |
+| `pi_odd_lead_error_ps` | +0.43 | -12.25 | -33.08 |
+| `latency_ps` | 5410 | 5105 | 5121 |
+| CPU of the pi part / of the whole characterisation (s) | 37.4 / 82.0 | 51.9 / 115.6 | 38.8 / 85.6 |
+
+The recorded characterisations in `tests/cases/` are these three runs, made by their generator. The whole characterisation now costs 82 to 116 CPU s a corner against about 180 s, with the pi part at 37 to 52 s where the old cell took 120 to 139 s. The odd phases still sit 33 ps early at fast and 12 ps early at slow, because the blenders are those of the old cell.

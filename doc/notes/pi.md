@@ -1,32 +1,126 @@
 # pi design notes
 
-These are the things that did not work on the way to the present interpolator, with what we changed. Figures come from schematic runs at tt in scratch testbenches built around the same cells.
+The interpolator was rebuilt around binary-weighted slices, a two-stage weight pipeline
+and quadrant selects with their own load, and went from 1,432 to 778 devices. The
+sections below first describe that cell and what failed while building it, then keep
+the notes on the earlier cell that led to it. Figures come from schematic runs.
 
-## Operating point
+## The present cell
+
+Each mixer has five slices of 8, 4, 2, 1 and 1 units. The weight on the B line is
+`8 t3 + 4 t2 + 2 t1 + t0 + te`. In an odd quadrant the low four bits of a reflected
+Gray code count down, which is exactly the falling side of the weight, so the decoder
+is the XOR chain `t3 = g3`, `t2 = t3 ^ g2`, `t1 = t2 ^ g1`, `t0 = t1 ^ g0`, and the extra
+unit is `te = g5 ^ g4`, on B in odd quadrants. Q' runs 16 codes ahead of I', which is the
+complement of every weight bit and swapped selects. Two NOR5 gates flag a zero weight on
+either line (`z1`: every slice on B, `z0`: every slice on A).
+
+| Register | Clock | Holds |
+|---|---|---|
+| Gray, XG0..XG5 | `qck` | the pins |
+| Q' weights, XQ0..XQ3, XQe | `qck`, a period later | the decoder's t bits |
+| zero flags and quadrant bits, XQz1, XQz0, XQg4, XQg5 | `qck` | z1, z0, g4 and g5 of the same code |
+| Q' selects, XS4, XS5 | falling `qck` | see below |
+| I' selects, XC4, XC5 | `qck` | the Q' selects, half a period later |
+| I' weights, XI0..XI3, XIe | `ick` | the Q' weights, three quarters of a period later |
+
+The decoder has a whole period, and the I' register copies a register, so no weight
+is taken from a decoder that is still settling at slow. A select loads half a period
+after the Q' weights: while the Q' register holds a zero weight on that select's line
+it takes the next code's quadrant bit from the Gray register, otherwise the quadrant bit
+of the code the weights hold. So a select changes only while its line carries no
+weight, after the weight reaches zero and half a period before it leaves zero, and the
+I' copy lands inside the I' register's own zero weight. Because the select reloads
+every period from registers, a wrong select after power-up is corrected within three
+periods.
+
+The mixers, their slow line drivers and output inverters, the blenders, the taps and
+the clock receivers are those of the earlier cell, only with binary slices in place of
+sixteen unit slices. `pi_carry` checks that the phase still rises at the carries 3 to 4,
+7 to 8 and 11 to 12 of one mixer in 20 mismatch samples at tt.
+
+| Part | Devices |
+|---|---|
+| clock receivers | 24 |
+| 24 flops with keepers | 336 |
+| decoder, select muxes, hold inverters | 66 |
+| four mixers | 240 |
+| taps and the two tap dummies | 16 |
+| eight blenders | 96 |
+| whole cell (`pi`) | 778, of 1,432 before |
+
+## Failures while rebuilding
+
+**t3 not driven.** The first decoder left its `t3` port unconnected, since `t3` is
+just `g3`. The interpolator characterisation stopped on it (no value for `dt3`). An
+inverter from `g3b` now drives it, which also gives the Q' flop a gate of hold margin.
+
+**Start-up deadlock.** The register clocks come from the interpolators' own outputs.
+In one start-up the I' select flop came up with its slave node at mid-rail, its
+outputs at 0.6 V, so the I line mux passed half of I and half of Ib and the I'
+mixer never toggled. Its register clock never started, so nothing ever reloaded
+the select. Each flop's slave node now has a weak keeper, which resolves a mid-rail
+level on its own.
+
+**Keeper too strong.** With a keeper of 0.15/0.5 um the slave stack of the Q'
+weight flop with the largest output driver could not flip it at tt (the slave reached
+0.65 V and was pulled back), so that bit loaded about three periods late. The keeper is
+now 0.15/2 um.
+
+**Current-set blender ramps.** The plan was to set the blenders' input ramps by a
+current from `bias`, so the odd phases keep 45 degrees when the ramps change speed over
+corners. Four variants were tried in a scratch testbench of `pi` with 40 fF on every
+ph and 44 fF on every dk (spacing error at code 0 unless a code is named, worst of the
+eight phases):
+
+| Variant | tt | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| output stage starved from a supply-over-rppd reference in `bias` (40 uA at tt, 30.5 at slow, 51.7 at fast), line drivers as before | 6.1 | 57.6 (the mixer output tops out at 1.01 V) | 3.9 | 39.9 | 7.2 |
+| the same with twice the output current and shorter line drivers | 6.3 at code 0, 15.4 at codes 5 and 37 | 30.4 | 10.5 | 29.7 | |
+| the same with ideal currents a beta multiplier would give (46.4 uA at slow, 38.4 at fast) | 6.0 | 20.1 | 4.5 | 33.1 | |
+| output stage starved with 12 um sources (163 uA at slow) | 13.7 at code 5 | 51 at code 5, 90 at code 8 (outputs do not settle) | 20.5 at code 5 | | |
+| inverter output through 10 or 15 kohm of rppd (RC-set ramps) | 31.6 to 45.9 | 15.2 to 31.4 | 37.4 to 54.0 | 9.7 to 20.5 | |
+| capacitive averaging blender (two 10 fF MIM caps, self-biased buffer) | 55.0 | no toggling | 63.9 | 108 | |
+| present cell: inverter output stage and 5:1 blender | 3.9 | 20.2 | 36.3 | 20.2 | 4.6 |
+
+The current-starved stage does what it should at tt and fast, but at slow the starved
+pmos source runs out of headroom before the mixer output reaches the rail, and at codes
+where the mixer mixes the outputs stop settling. The supply-over-rppd reference also
+falls by 23% at slow, the opposite of what slow needs. A beta multiplier moves the right
+way (+16% at slow) but the one in `bias` takes about 100 ns to start from cold, which
+every lane run and short bench would then have to wait for. So the present cell keeps
+the inverter output stage and the 5:1 blender, and the spacing rows at slow and fast
+stay open (`pi_spacing_slow_fast` in `signoff/pending`).
+
+## The earlier cell
+
+These are the things that did not work on the way to the earlier interpolator, with what we changed. Figures come from schematic runs at tt in scratch testbenches built around the same cells.
+
+### Operating point
 
 The operating point does not converge, because the flops have dynamic nodes and the clock receivers and the old output splitter had cross-coupled pairs. The pi benches therefore start the transient with `uic` and ramp the supply over 200 ps, and the first measurement window opens after the registers have been loaded.
 
-## Mixer linearity
+### Mixer linearity
 
 The first mixer had long-channel slices and a large capacitor on the shared node, driven by fast line edges. The slices fought while the two lines disagreed, so the node sat near mid-rail and the crossing followed the later input. Steps ran from 33 ps down to 8 ps per code across a quadrant. We moved the slowing to the inputs. Each line is now charged by long devices at a nearly constant current, so both inputs are still ramping when the shared node crosses, and the slices are short-channel. The remaining bow is about 15 ps at mid-weight.
 
-## Lines that never reached the rails
+### Lines that never reached the rails
 
 With a weak driver and a large capacitor the lines became triangles, and their mid-level then depended on the pmos to nmos balance of the driver. A small change of the driver ratio moved the line high time from 656 ps to 454 ps. The line and output drivers are sized so that the ramp reaches the rail well within the 625 ps half period, which pins the crossing to the ramp itself.
 
-## Rising and falling edges of one mixer
+### Rising and falling edges of one mixer
 
 A single mixer with a complementary splitter gives I' and I'b from opposite transitions of its shared node. Those transitions had different delays, so ph4 was not 180 degrees from ph0. Every output now has its own mixer (I', I'b, Q', Q'b), and every rising edge of ph0 to ph7 comes from the same kind of transition. The falling edges still differ, which shows up as duty error only.
 
-## Blending two phases 312 ps apart
+### Blending two phases 312 ps apart
 
 The blenders mix I' and Q', which are 90 degrees apart, not 45. With sharp inputs the odd phases landed only 57 ps before the next even phase. With the slow mixer outputs and equal pmos and nmos the odd phases were still about 36 ps late. A pmos five times the nmos in both blender inverters centres the rising crossing, and the even blenders carry the same sizes. The first buffer after the blend node is skewed the same way to bring the duty back towards 50%.
 
-## Decoder timing
+### Decoder timing
 
 The Gray register first ran on the Q'b phase, a half period before the I' weight register. The decoder needed about 500 ps, and a bit that settled late was taken one cycle after the others. The Gray register now shares the clock of the Q' weight register, which gives the decoder three quarters of a period before the I' weights load, and the XOR chain inverters are larger.
 
-## One-cycle hop at every v = 7/8 change
+### One-cycle hop at every v = 7/8 change
 
 The review bench `dr5_pi_steps` found every output moving the wrong way for one cycle at 19.9, 41.5, 61.8 and 82.1 ns on the way up and at 104.7 ns on the way down (154 intervals outside the limit, the worst 78 ps beyond it). These are not the quadrant switches. Each comes just after a change of g3, that is between codes 7 and 8, 23 and 24, 39 and 40, or 55 and 56, where the low four bits go between 0111 and 1000.
 
