@@ -37,8 +37,9 @@ Xpi ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 * loads
 * Every ph clocks one real sampler (trims 0) through 10 fF of wire. Its inputs sit
 * 10 mV apart about mid-rail so that no decision hangs. The samplers' DAC references
-* come from sources, because the bias block takes about 100 ns to start from cold,
-* which this run would otherwise have to wait for.
+* come from 10 uA sources, what the bias block gives once it has started (about 100 ns
+* from cold). A sampler's clock pin does not load the phase any differently meanwhile:
+* one clocked through 1 kohm gave the same edge within 0.003 ps from 5 to 75 ns.
 * Every dk drives the data demux and the rotated edge demux through 40 fF of wire.
 Vload vload 0 pwl(0 0 0.2n {vdd})
 Vinp inp 0 {vdd/2 + 0.005}

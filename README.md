@@ -310,29 +310,68 @@ pulse is checked against an FFT of the line's S21 from scikit-rf
 
 ![Insertion loss of both channels](doc/channel_loss.png)
 
+## The interpolator
+
+`pi` rotates the bench's quadrature 800 MHz clocks in 64 steps of 19.5 ps. Each of
+its four mixers (I', I'b, Q', Q'b) holds binary-weighted slices of 8, 4, 2, 1 and 1
+units, each wider slice built of unit devices in parallel, so the Gray-to-binary XOR
+chain is the whole decoder. The Gray register loads on the Q' clock, the Q'
+weights a period later, and the I' weights copy the Q' weights three quarters of a
+period after that, so the decoder has a whole period at every corner. Each quadrant
+select loads on its own edge and changes only while its line carries no weight, half
+a period after the weight reaches zero and at least half a period before it leaves
+it. Eight blenders make the odd phases, with separate sampler and demux buffers.
+The cell holds 778 devices, against 1,432 in the cell it replaces, and a lane run
+now costs 12 to 13 CPU minutes against 28 to 32 (`doc/notes/pi.md`,
+`doc/notes/lane.md`).
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| Step, fitted over codes 0 to 56 (ps) | 19.17 | 19.19 | 19.54 | characterise, schematic, the lane's loads |
+| INL at codes 0 to 56, even / odd phases (ps) | 12.2 / 11.2 | 13.9 / 11.4 | 1.7 / 0.8 | characterise |
+| Worst phase spacing error (ps) | 2.35 | 14.30 | 34.10 | characterise |
+| Same, `dr34_spacing` (at most 15 ps) | 3.68 | 17.65 | 37.01 | dr34_pi_phases, schematic |
+| Step, INL over codes 0, 5, 16, 37, 53 (ps) | 19.02, 23.2 | 19.17, 16.9 | 18.97, 25.6 | dr34_pi_phases |
+| Latency, Gray pins to the last output (ps) | 5410 | 5105 | 5121 | characterise |
+| Power (mW) | 2.71 | 2.00 | 3.76 | lane_long, from `vdd_pi` |
+| Smallest step at the carries 3-4, 7-8, 11-12, 20 mismatch samples (ps) | 12.5 | | | pi_carry, schematic |
+
+The odd phases keep the old blenders, so they sit 33 ps early at fast and 12 ps at
+slow, and `dr34_spacing` is met at tt only. The binary carries switch up to 15 units
+at once, and in `dr5_pi_steps`, which changes the code every 1.03 periods, the 7-8
+carries overshoot the step limit (79 intervals at tt). Both are on
+`signoff/pending` with their attempts.
+
 ## Review benches
 
-The benches that the design review asked for have rows in `signoff/lane.toml` at
-the typical corner, so `signoff run` runs them and a miss fails CI. `dr5_pi_steps`
-holds every rising-to-rising interval of every phase within 1250 ps plus or minus
-the largest single-code step that the same run measures, which a one-cycle hop of
-137 ps cannot pass.
+The benches that the design review asked for have rows in `signoff/lane.toml`, so
+`signoff run` runs them and a miss fails CI. `dr5_pi_steps` holds every
+rising-to-rising interval of every phase within 1250 ps plus or minus the largest
+single-code step that the same run measures, which a one-cycle hop of 137 ps cannot
+pass, and prints each interval outside that limit with its time and output.
 
-| Bench | What it checks | Rows |
+| Bench | What it checks | Rows and corners |
 |---|---|---|
-| `dr1_demux_samplers` | data demux driven by four real samplers, PRBS7 at 40 mVppd and 400 mVppd | `dr1_errors_40mv`, `dr1_errors_full` (0), bits at least 137 |
-| `dr2_demux_pair` | data and edge demux pair, reset released at each of the eight phase positions | `dr2_misaligned` (0 of 8) |
-| `dr34_pi_phases` | `pi` with eight real samplers and two real demuxes as loads, codes 0, 5, 16, 37 and 53 | `dr34_spacing` (at most 15 ps) |
-| `dr5_pi_steps` | `pi` stepping every Gray code up and down through both wraps, code arrival sliding over the period, demux dividers attached | `dr5_runts` (0) |
+| `dr1_demux_samplers` | data demux driven by four real samplers, PRBS7 at 40 mVppd and 400 mVppd | `dr1_errors_40mv`, `dr1_errors_full` (0), bits at least 137; tt |
+| `dr2_demux_pair` | data and edge demux pair, reset released at each of the eight phase positions | `dr2_misaligned` (0 of 8); tt |
+| `dr34_pi_phases` | `pi` with eight real samplers and two real demuxes as loads, codes 0, 5, 16, 37 and 53, each read only once every phase has held its period within 1 ps for two periods | `dr34_spacing` (at most 15 ps); tt, slow, fast |
+| `dr5_pi_steps` | `pi` stepping every Gray code up and down through both wraps, code arrival sliding over the period, demux dividers attached | `dr5_runts` (0); tt |
+| `dr5_pi_carries` | the same cell over the risky transitions only: the carries 3-4, 7-8 and 11-12 in an odd and an even quadrant, the four quadrant boundaries and the wrap, each up, down and up again | `dr5_carries_runts` (0); slow, fast |
+| `pi_carry` | one mixer at codes 3, 4, 7, 8, 11 and 12 | `pi_carry_monotonic` (every step positive, 20 mismatch samples); tt |
 
-`make review-corners` runs them at slow and fast. Figures from single `signoff sim`
-runs (schematic, `doc/notes/review.md`); `dr5_pi_steps` was not run there.
+Figures from single `signoff sim` runs on the rebuilt interpolator (schematic):
 
-| Bench | slow | fast |
-|---|---|---|
-| `dr1_demux_samplers` | 0 errors in 137 bits at both swings, 0.54 mW | 0 errors in 137 bits at both swings, 0.69 mW |
-| `dr2_demux_pair` | 0 of 8 misaligned | 0 of 8 misaligned |
-| `dr34_pi_phases` | spacing error 181.6 ps (fails 15 ps), INL 27.6 ps | spacing error 34.1 ps (fails 15 ps), INL 25.9 ps |
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| `dr34_pi_phases` | spacing 3.68 ps, step 19.02 ps, INL 23.2 ps, dk skew 0.38 ps, duty 7.5 %, 2.68 mW, 395 CPU s | spacing 17.65 ps, step 19.17 ps, INL 16.9 ps, dk skew 0.43 ps, duty 5.4 %, 2.17 mW, 349 CPU s | spacing 37.01 ps, step 18.97 ps, INL 25.6 ps, dk skew 9.27 ps, duty 14.2 %, 3.39 mW, 397 CPU s |
+| `dr5_pi_steps` | 79 runts, widest gap 45.4 ps, narrowest pulse 433 ps, 530 CPU s | | |
+| `dr5_pi_carries` | | 80 runts, widest gap 46.9 ps, narrowest pulse 128 ps, 377 CPU s | 18 runts, widest gap 42.7 ps, narrowest pulse 374 ps, 412 CPU s |
+| `pi_carry` | 3-4 13.8 ps, 7-8 28.2 ps, 11-12 24.5 ps; smallest over 20 mismatch samples 12.5 ps, 114 CPU s for the 20 | | |
+
+`make review-corners` runs `dr1_demux_samplers`, `dr2_demux_pair`, `dr34_pi_phases`
+and `dr5_pi_steps` at slow and fast. `dr1` and `dr2` were last run there on the old
+interpolator, with 0 errors and 0 misaligned releases at both corners
+(`doc/notes/review.md`); `dr5_pi_steps` has not been run at slow or fast.
 
 The design review and the coverage of each finding are in `doc/design_review.rst`.
 

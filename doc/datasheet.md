@@ -302,15 +302,21 @@ The rails' current density at fast has not been compared with the kit's limits
 | Differential termination | 99.9 ohm | 108.4 ohm | 92.1 ohm | `term_ac`, schematic |
 | Pad capacitance per side | 200 fF | 217 fF | 182 fF | `term_ac`, schematic |
 | Differential return loss at 1.6 GHz | -22.7 dB | -21.0 dB | -22.1 dB | `term_ac`, schematic |
-| Phase spacing error of the eight phases | 6.88 ps | not run | not run | `dr34_pi_phases`, schematic |
-| Intervals further than one code step from 1250 ps | 18 | not run | not run | `dr5_pi_steps`, schematic |
+| Interpolator step and INL over codes 0 to 56 | 19.17 / 12.2 ps | 19.19 / 13.9 ps | 19.54 / 1.7 ps | characterisation, schematic, the lane's loads |
+| Interpolator latency, Gray pins to the last output | 5.41 ns | 5.10 ns | 5.12 ns | characterisation, schematic |
+| Phase spacing error of the eight phases | 3.68 ps | 17.65 ps | 37.01 ps | `dr34_pi_phases`, schematic |
+| Intervals further than one code step from 1250 ps | 79 | 80 (risky steps only) | 18 (risky steps only) | `dr5_pi_steps` at tt, `dr5_pi_carries` at slow and fast, schematic |
+| Smallest interpolator step at a binary carry, 20 mismatch samples | 12.5 ps | | | `pi_carry`, schematic |
 | PRBS7 errors through four samplers and the data demux, 40 and 400 mVppd | 0 of 137 at each | not run | not run | `dr1_demux_samplers`, schematic |
 | Edge words misaligned after a reset release | 0 of 8 | not run | not run | `dr2_demux_pair`, schematic |
 
-All of these come from the CI run. CI runs the review benches (`dr*`) at tt only,
-and `make review-corners` runs them at slow and fast outside CI. There
-`dr34_pi_phases` missed its 15 ps at both corners (`pi_spacing_slow_fast`,
-`doc/notes/review.md`), and `dr5_pi_steps` has not been run at slow or fast.
+The sampler, termination and demux figures come from the CI run on 0475a6c; the
+interpolator's come from single `signoff sim` runs of the rebuilt cell, which
+`.ci/run` repeats. CI runs `dr34_pi_phases` at every corner, `dr5_pi_steps` at tt and
+`dr5_pi_carries` at slow and fast; `make review-corners` runs the demux benches at
+slow and fast outside CI. The phase spacing misses its 15 ps at slow and fast, and
+the steps overshoot their limit at every corner (`signoff/pending`,
+`doc/notes/pi.md`).
 
 ## Specification rows
 

@@ -25,9 +25,9 @@ With the coupling in, every response sums to zero over its window (DR8). We ther
 
 `FrontEnd.half_word(eq_code, pi_code, trims, cal)` returns 16 data and 16 edge decisions in `dout`/`eout` order. Time counts from the start of the far end's bit 0, as in the lane deck, where the far end starts at `TX_START` and the I clock source's first mid-rail time lies `CLOCK_ORIGIN` (-270 ps, `gustrel/timebase.py`) from it. Data bit i of call c is sampled at
 
-    t = CLOCK_ORIGIN + (16 c + i) UI + phase(pi_code) + aperture
+    t = CLOCK_ORIGIN + (16 c + i) UI + phase(code) + aperture
 
-and edge bit i at the same time plus ph1's lead on ph0 at that code, from the characterisation's two tables (`phase_ps` and `odd_phase_ps`). The lead is about half a UI, but the odd phases sit 32 ps early at fast, and the edge samples carry that. Both tables are interpolated between measured codes. The code is tracked unwrapped, so a step from 63 to 0 is one step later and never a jump back by a clock period. The far end's bit time is UI / (1 + ppm 1e-6), so a positive offset makes the samples drift later through the bits and the edge votes turn late.
+and edge bit i at the same time plus ph1's lead on ph0 at that code, from the characterisation's two tables (`phase_ps` and `odd_phase_ps`). The lead is about half a UI, but the odd phases sit 32 ps early at fast, and the edge samples carry that. Both tables are interpolated between measured codes. The code is tracked unwrapped, so a step from 63 to 0 is one step later and never a jump back by a clock period. A code that the logic sets in call c reaches bit 16 c + n, with n the interpolator's latency from its Gray pins in bits (`pi.latency_ps` of the characterisation, 5.1 to 5.4 ns, so 17 or 18 bits), and the bits before it keep the code before. The interpolator registers the code, then the Q' weights and then the I' weights, and the model carries that pipeline this way. The far end's bit time is UI / (1 + ppm 1e-6), so a positive offset makes the samples drift later through the bits and the edge votes turn late.
 
 Before the time origin was shared, the model took the I clock's edge at the far end's first bit, while the deck starts the clock 270 ps earlier. That is 42.5 ps modulo one UI, and the lane held a code that sampled that much later than the model meant. The pulse the front end sums is built on the 4096-UI grid and cut where it stays below 3e-4 of its peak, so the long channel's tail no longer wraps into its start.
 

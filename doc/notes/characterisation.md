@@ -129,7 +129,7 @@ At the slow corner the interpolator then failed its settle check. From the regis
 
 ## Known limits
 
-A corner costs 191 to 226 CPU s here, 158 to 178 s inside the lane benches and 191 to 207 s inside the model benches of the clean-clone CI run on 4675793, against about 180 s (`characterisation_cpu` in `signoff/pending`), and each lane bench adds one to three holds of about 80 s at tt. The largest parts are the pi transient and, at slow, its settling run, which the interpolator's rebuild with about half the devices will shorten. The trim search is the largest sampler part. Each decision needs its own operating point, and putting the eleven codes of one step in a single transient with eleven samplers cost 9.2 CPU s against 6.5 s for eleven separate transients, so we kept one transient per decision. The trim table is sampled at 11 codes, so the binary steps between them are not seen. The interpolator tables are measured every 8 codes and miss up to about a step of INL between them, which the holds at the trained code make up for in the lane benches but not in the `model` bench. The settling counts and holds are set per corner from the runs above, so a new corner gets the slow counts.
+A corner costs 191 to 226 CPU s here, 158 to 178 s inside the lane benches and 191 to 207 s inside the model benches of the clean-clone CI run on 4675793, against about 180 s (then `characterisation_cpu` in `signoff/pending`, met since the rebuilt interpolator, below), and each lane bench adds one to three holds of about 80 s at tt. The largest parts are the pi transient and, at slow, its settling run, which the interpolator's rebuild with about half the devices will shorten. The trim search is the largest sampler part. Each decision needs its own operating point, and putting the eleven codes of one step in a single transient with eleven samplers cost 9.2 CPU s against 6.5 s for eleven separate transients, so we kept one transient per decision. The trim table is sampled at 11 codes, so the binary steps between them are not seen. The interpolator tables are measured every 8 codes and miss up to about a step of INL between them, which the holds at the trained code make up for in the lane benches but not in the `model` bench. The settling counts and holds are set per corner from the runs above, so a new corner gets the slow counts.
 
 ## Input-referred noise
 

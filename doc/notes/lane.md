@@ -142,6 +142,26 @@ interpolator is the next step: `pi` holds half of each lane's transistors, sets 
 of the characterisation's and every hold's CPU, and is the cell of two of the four
 review benches.
 
+### CPU with the rebuilt interpolator
+
+The rebuilt `pi` holds 778 devices against 1,432, so the lane's cells hold about 2,300
+against about 2,950. Single `signoff sim` runs of each lane bench on the rebuilt cell
+(extracted AFE, up to ten runs sharing eight cores), CPU seconds as the benches print
+them and the whole command's user CPU:
+
+| Run | Characterisation | Training and holds | Transistor lane | Whole command |
+|---|---|---|---|---|
+| lane_long, tt | 94 | 68 (two holds) | 631 | 794 |
+| lane_long, slow | 123 | 42 (one hold) | 579 | 745 |
+| lane_long, fast | 98 | 39 (one hold) | 647 | 786 |
+| lane_short, tt | 96 | 41 (one hold) | 573 | 711 |
+
+A lane now costs 12 to 13 CPU minutes where the clean-clone run on 0475a6c gave 28.5
+to 31.7. The transistor lane is about 10 CPU minutes against 22 to 25, a larger cut
+than the device count alone (0.78 of the old) would give; we have not looked at the
+step count to say why. The characterisation is 94 to 123 s against 196 to 263 s. The
+CI run's figures are in the README.
+
 ## Eye at the sampling instant
 
 `eye_mv` is read on the sampler input at the instants where the data samplers

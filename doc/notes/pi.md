@@ -67,6 +67,22 @@ weight flop with the largest output driver could not flip it at tt (the slave re
 0.65 V and was pulled back), so that bit loaded about three periods late. The keeper is
 now 0.15/2 um.
 
+**Wide slices.** The first binary slices were single devices of 8, 4 and 2 times
+the unit width. At tt the 7 to 8 step came out 47 ps against 20 to 30 ps elsewhere.
+Built of unit devices in parallel (`m`), the same slices give 28 ps there, and
+`dr5_pi_steps` went from 94 to 79 intervals outside its limit.
+
+**Binary carries.** At a carry every weight bit changes, and at 7 to 8 up to 15 units
+move between the lines at once. The lines ramp for about 400 ps and are 312 ps apart,
+so no register clock finds both of a mixer's lines at a rail, and the mix node takes
+the switch. Stepped every 8 periods at tt, ph1 to ph3 hop 25 to 43 ps the wrong way
+and back at that carry; stepped every 1.03 periods (`dr5_pi_steps`) the steps there
+overshoot their limit. Two retries did not mend it: the weight flops' drivers scaled
+to the units of their bit made the hop larger (up to 199 ps), and both register
+clocks a quarter period earlier or later moved it to the other pair of mixers. The
+thermometer code of the old cell moved one unit a step and did not show it
+(`doc/notes/review.md`).
+
 **Current-set blender ramps.** The plan was to set the blenders' input ramps by a
 current from `bias`, so the odd phases keep 45 degrees when the ramps change speed over
 corners. Four variants were tried in a scratch testbench of `pi` with 40 fF on every
@@ -90,7 +106,7 @@ falls by 23% at slow, the opposite of what slow needs. A beta multiplier moves t
 way (+16% at slow) but the one in `bias` takes about 100 ns to start from cold, which
 every lane run and short bench would then have to wait for. So the present cell keeps
 the inverter output stage and the 5:1 blender, and the spacing rows at slow and fast
-stay open (`pi_spacing_slow_fast` in `signoff/pending`).
+stay open (`dr34_spacing` in `signoff/pending`).
 
 ## The earlier cell
 

@@ -102,6 +102,63 @@ looked at before the review rows can be held at slow and fast.
 `dr5_pi_steps` costs about 33 CPU minutes a corner, so its slow and fast runs did
 not fit beside the others this time. Its tt failure is the quadrant hop above.
 
+## Review benches on the rebuilt interpolator
+
+`dr34_pi_phases` no longer reads a fixed window after a code change. Each code is
+held 12 periods (code 0 runs through the start-up to 17.35 ns), and for every phase
+the window is the edge that completes two periods within 1 ps of 1250 ps after that
+phase's last period outside 1 ps. A phase that does not settle before the next code
+change, or never moves after one, fails the run. At slow the slowest code change
+needed 10.9 periods (code 37) and the start-up settled at 14.35 ns, which set the
+hold and the first change. The rule judges periods, not phases: on ideal waveforms a
+phase that still crept towards its place by 0.8 of its error a period read 3 ps off.
+Its row `dr34_spacing` now holds at tt, slow and fast.
+
+`dr5_pi_steps` prints every interval outside its limit as a line of its own
+(`outside: ph3 rise at 41.230 ns, interval 1302.1 ps, limit 1250 +- 32.8 ps`), and its
+sweep starts 8 ns later. `dr5_pi_carries` steps only the risky transitions of the
+same cell, with the same loads, the same settle check and the same interval rule. It
+holds code 15, then walks up one code every 1.2891 ns over the wrap to code 0,
+crossing each of 15-16, 19-20, 23-24, 27-28, 31-32, 35-36, 39-40, 43-44, 47-48 and
+63-0 up, down and up again, and holds code 0 to the end. The walk covers 49 codes
+because the limit needs the settled phases of neighbouring codes on both sides of
+every crossing, and the four boundaries span 48 codes, so it costs about two thirds
+of the full sweep. Checked on ideal waveforms with a known worst step of 25.37 ps, it
+read 25.4 ps and no runts, and caught hops planted in the middle of the walk, beyond
+either end and at every risky crossing in either direction; a hop of less than a
+step plus 3 ps that takes the only edge of a code passed once is not caught. At slow
+the outputs still moved by more than the merge width 10 ns after the last change, so
+the run closes 15 ns after it.
+
+`pi_carry` holds one mixer in quadrant 0 with the loads it has in `pi` and steps its
+weights through codes 3, 4, 7, 8, 11 and 12, each switched where the falling A line
+crosses the rising B line, and reads the output's falling edge, the one that raises a
+ph. Run in the reverse order it gave exactly the negative steps, and a run whose
+crossing cannot be measured exits 1.
+
+| Bench (schematic, rebuilt cell) | tt | slow | fast |
+|---|---|---|---|
+| `dr34_pi_phases` | spacing 3.68 ps, step 19.02 ps, INL 23.2 ps, 2.68 mW, settled within 8 periods | spacing 17.65 ps, step 19.17 ps, INL 16.9 ps, 2.17 mW, 11 periods | spacing 37.01 ps, step 18.97 ps, INL 25.6 ps, 3.39 mW, 7 periods |
+| `dr5_pi_steps` | 79 runts, widest gap 45.4 ps, narrowest pulse 433 ps | | |
+| `dr5_pi_carries` | | 80 runts, widest gap 46.9 ps, narrowest pulse 128 ps | 18 runts, widest gap 42.7 ps |
+| `pi_carry` | steps 13.8, 28.2 and 24.5 ps; smallest of 20 mismatch samples 12.5 ps | | |
+
+The runts at tt sit at the 7-8 carries: up at 32.5 and 73.1 ns, where the B line's
+weight goes from 7 to 8, and down at 115.8 and 157.7 ns in the odd quadrants, where it
+does the same. There every weight bit changes and up to 15 units move between the
+lines at once, while the slow lines are never both settled: each line ramps for about
+400 ps and the two lines of a mixer are 312 ps apart, so no instant finds both at a
+rail. The old cell moved one unit per step and so disturbed its mixers by a sixteenth
+of this. A scratch run of `pi` at tt stepping 6, 7, 8, 9 and back every 8 periods,
+as the loop does at most, shows it without the fast stepping: ph0 overshoots by at
+most 10 ps, but at the 7-8 carry ph1, ph2 and ph3 first step 25 to 43 ps the wrong way
+and then 49 to 71 ps forward, a hop of one period. Taking both register clocks a
+quarter period earlier or later moved the hop to the other pair of mixers (ph4 to ph7,
+or ph0), and driving each weight bit in proportion to its units made it larger (up
+to 199 ps). So the carries stay open (`dr5_runts`, `dr5_carries_runts`). In the lane
+the code is held, so no lane run meets a carry; a loop that dithers across one would
+sample for one period up to 43 ps off on those phases.
+
 ## AFE load
 
 `afe_ac` loaded the AFE with an estimated 40 fF a side for the eight samplers,
