@@ -56,6 +56,28 @@ Figures in bold miss their row. The sampler figures are from the cell with the o
 | `dr2_demux_pair` misaligned | **no figure** | 0 of 8 | 0 of 8 | 0 of 8 |
 | `dr34_pi_phases` spacing error, step | **132.2 ps**, 18.81 ps | 12.0 ps, 19.19 ps | **208.2 ps**, 18.61 ps | **34.1 ps**, 18.96 ps |
 
+### Whole run with the rebuilt interpolator
+
+`make crossed CORES=3` ran end to end on a worktree of commit 57d3575 (the rebuilt
+interpolator and the settled `dr34_pi_phases`, schematic throughout, 21.7 minutes of
+wall time on three cores and 50.1 CPU minutes by `time`, beside other runs). It ended
+in SIGNOFF FAIL with the same four rows missed as before (`boost_min` at fast_wcs,
+2.64 dB; `boost_max` at slow_cold, 4.30 dB; `trim_range` with no figure at slow_cold;
+`demux_misaligned` with no operating point at slow_cold). The interpolator's rows are
+stretch rows here and print:
+
+| `dr34_pi_phases` | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| spacing error | **19.53 ps** | 4.34 ps | **17.68 ps** | **36.86 ps** |
+| step, INL | 18.95, 25.9 ps | 19.21, 14.5 ps | 19.16, 17.1 ps | 18.97, 25.6 ps |
+| dk skew, duty error, power | 0.51 ps, 6.6 %, 2.22 mW | 0.68 ps, 8.7 %, 2.61 mW | 0.38 ps, 5.4 %, 2.08 mW | 9.19 ps, 14.1 %, 3.49 mW |
+| periods to settle, worst code | 10 | 9 | 11 | 7 |
+
+Read once every phase has settled, the slow crossings fall from 132.2 and 208.2 ps to
+19.5 and 17.7 ps: most of the old figures were a window read before the cell settled.
+What remains is the odd phases sitting early wherever the blenders' ramps are not
+those of tt, as at the sign-off slow and fast corners (`doc/notes/pi.md`).
+
 ## Failures
 
 Every failing case stays in the configuration, and each stands in `signoff/pending` with its figure. None was mended yet. The interpolator is discussed last.
