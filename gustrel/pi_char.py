@@ -286,7 +286,7 @@ def clocked_path(netlist, outputs):
 
 
 def settle_clocked_path(folder, vdd, code, periods, common_mode, tag=""):
-    """The clock receivers, ramp mirror, mixers, taps and blenders run some periods at the code with the register outputs held, and their node voltages at the end become the start of the pi transient.
+    """The clock receivers, mixers, taps and blenders run some periods at the code with the register outputs held, and their node voltages at the end become the start of the pi transient.
 
     The mixers' output stages charge their loads at a nearly constant current and do not
     finish a ramp within half a period at the slow corner, so an edge carries part of the

@@ -19,8 +19,9 @@ XG5 g5 qck qckb gq5 gqb5 vdd vss pi_dff wq=0.5u wqb=0.5u
 XD gq0 gqb0 gq1 gqb1 gq2 gqb2 gq3 gqb3 gq4 gqb4 gq5 gqb5 dt0 dt1 dt2 dt3 dte dz1 dz0 vdd vss pi_decode
 
 * Q' register
-* It takes the decoder's output a whole period after the Gray register, on the quarter
-* period after Q''s own edge where the slices it switches see equal inputs. The code's
+* It takes the decoder's output a whole period after the Gray register, a quarter
+* period after Q''s own edge. With 400 ps line ramps the slices never see both lines at
+* a rail, so a carry that moves many units still disturbs the mixer there. The code's
 * quadrant bits and zero flags ride along for the selects.
 XIg4 gqb4 dg4 vdd vss pi_inv wn=0.3u wp=0.6u    $ a gate's delay of hold margin on the flop-to-flop path
 XIg5 gqb5 dg5 vdd vss pi_inv wn=0.3u wp=0.6u    $ a gate's delay of hold margin on the flop-to-flop path
@@ -49,8 +50,8 @@ XC4 s4 qck qckb isa isab vdd vss pi_dff
 XC5 s5 qck qckb isb isbb vdd vss pi_dff
 
 * I' register
-* It copies the Q' weights on its own quiet phase, three quarters of a period later,
-* so the decoder has a whole period at every corner.
+* It copies the Q' weights a quarter period after I''s own edge, three quarters of a
+* period after the Q' register, so the decoder has a whole period at every corner.
 XI0 qt0 ick ickb it0 itb0 vdd vss pi_dff
 XI1 qt1 ick ickb it1 itb1 vdd vss pi_dff wq=0.6u wqb=0.6u
 XI2 qt2 ick ickb it2 itb2 vdd vss pi_dff wq=0.8u wqb=0.8u

@@ -12,12 +12,12 @@ steps, and a TSPC demux takes the data to 16 bits at 200 MHz. The logic, on the
 onto the interpolator code, and after reset trains the equaliser code and the eight
 sampler trims.
 
-Every figure below comes from the clean-clone CI run on commit 0475a6c (`.ci/run`,
+Every figure below comes from the clean-clone CI run on commit eaf8620 (`.ci/run`,
 which runs `signoff run signoff/afe.toml` and then `signoff run signoff/lane.toml`),
 unless a row says otherwise. We call it the CI run. Its records are
 `build/signoff/lane/report.json` and `build/signoff/afe/report.json`, with
 `spec/values.csv`, `spec/table.md` and each bench's `command.log` beside them. Later
-commits changed documents, plots and the pending list only.
+commits changed documents, comments, plots and the pending list only.
 
 Each figure is of one of three kinds:
 
@@ -81,13 +81,13 @@ been simulated on transistors at slow or fast.
 
 | Channel | Corner | Errors in bits compared | Eye at the sampler input | Model's eye, same bits | Model's error | Latency | Sampling instant less the model's | Edge instant less the crossing | Edge votes early / late |
 |---|---|---|---|---|---|---|---|---|---|
-| long | tt | 0 of 164 | 462 mV | 509 mV | 10.1 % | 14.53 ns | -0.23 ps | -9.36 ps | 10 / 13 |
-| long | slow | 0 of 165 | 393 mV | 406 mV | 3.5 % | 14.88 ns | +0.04 ps | -3.17 ps | 15 / 8 |
-| long | fast | 0 of 164 | 393 mV | 437 mV | 11.3 % | 14.35 ns | -0.34 ps | -19.09 ps | 20 / 3 |
-| short | tt | 0 of 182 | 625 mV | 705 mV | 12.7 % | 14.63 ns | -0.20 ps | +16.02 ps | 4 / 21 |
+| long | tt | 0 of 164 | 460 mV | 509 mV | 10.6 % | 14.54 ns | -2.59 ps | -9.31 ps | 10 / 13 |
+| long | slow | 0 of 165 | 385 mV | 412 mV | 7.2 % | 14.89 ns | -4.45 ps | +1.94 ps | 12 / 11 |
+| long | fast | 0 of 164 | 390 mV | 436 mV | 11.9 % | 14.36 ns | -1.64 ps | -16.58 ps | 20 / 3 |
+| short | tt | 0 of 183 | 666 mV | 758 mV | 13.9 % | 14.58 ns | -2.52 ps | -21.87 ps | 21 / 4 |
 
 These figures come from the CI run's `lane_long` at each corner and `lane_short` at
-tt (commit 0475a6c), on the transistor lane with the extracted AFE. The bits are those compared after
+tt (commit eaf8620), on the transistor lane with the extracted AFE. The bits are those compared after
 settling. A run of this length proves no low error rate, and ngspice's devices are
 silent in transient, so each count is only what was simulated.
 
@@ -104,16 +104,17 @@ The lane's sampling instant is its data clocks' mid-rail crossings plus the aper
 set against the model's instant at the held code (`phase_error_ps`, within 10 ps),
 and the edge instant is set against the sampler input's zero crossing over the 0011
 and 1100 transitions (`edge_balance_ps`, within one interpolator step). Both are met
-at every corner the lane runs. The simulator adds no noise, so a balance of a ps or
-two can still send every vote one way. At fast the edge instant is 19.09 ps early,
-0.4 ps inside its limit: the held code 8 lies nearly a step early of the lane's own
-balance point there, and the edge votes are 20 to 3. The model's error on the short
+on the long channel at every corner. The simulator adds no noise, so a balance of a ps
+or two can still send every vote one way. On the short channel at tt the edge instant
+is 21.87 ps early and misses its limit: the loop's dither spent exactly half its lock
+window on codes 8 and 9, so the held code 8 lies half a step early of the loop's own
+balance, and the edge votes are 21 to 4 (`signoff/pending`). The model's error on the short
 channel is not held to a row, since `model_agreement` is set on the long channel.
 
 ### Eye
 
 The eye, the margin scan and the training trace come from the CI run's `lane_long`
-at slow on 0475a6c, drawn by `doc/plots.py` from its folder (393 mV, 0 errors in 165
+at slow on eaf8620, drawn by `doc/plots.py` from its folder (385 mV, 0 errors in 165
 bits).
 
 ![Eye at the sampler input, long channel, slow corner](eye_long_slow.png)
@@ -131,19 +132,19 @@ run's characterisation.
 
 | Channel | Corner | Equaliser code | Interpolator code | Trims d0 d1 d2 d3 | Trims e0 e1 e2 e3 | Training, reset to lock |
 |---|---|---|---|---|---|---|
-| long | tt | 5 | 58 | 0 1 0 -1 | 0 0 0 0 | 38.9 us |
-| long | slow | 5 | 60 | -2 -2 -2 -2 | -2 -2 -2 -2 | 37.0 us |
-| long | fast | 5 | 8 | -2 -1 -1 -1 | -2 -2 -2 -2 | 38.2 us |
-| short | tt | 0 | 58 | -1 -1 -1 -1 | -1 -1 -1 -1 | 48.2 us |
+| long | tt | 5 | 58 | 0 1 -2 -2 | -1 -1 -1 -1 | 38.9 us |
+| long | slow | 5 | 60 | -3 -4 -4 -2 | -4 -4 -4 -4 | 39.5 us |
+| long | fast | 5 | 8 | -3 -1 -1 -2 | -2 -2 -2 -2 | 39.5 us |
+| short | tt | 1 | 8 | -1 -1 -1 -1 | -1 -1 -1 -1 | 48.1 us |
 | short | slow | 2 | 9 | -1 0 -1 0 | not printed | 47.1 us |
-| short | fast | 0 | 8 | -1 -1 -1 -1 | not printed | 50.4 us |
+| short | fast | 0 | 7 | -1 -1 -1 -1 | not printed | 50.8 us |
 
 The lanes' codes come from the CI run's `lane_long` and `lane_short` (commit
-0475a6c), which train the RTL logic in Icarus through cocotb on the model of their
+eaf8620), which train the RTL logic in Icarus through cocotb on the model of their
 corner (noise seed 1, far end at 0 ppm), hold the interpolator at the mean of the
 loop's dither over its last lock window, add that settled hold on all eight outputs
-to the model, and train again until the code repeats (two holds at tt and slow on
-the long channel and at tt on the short one, one at fast). The short channel at slow
+to the model, and train again until the code repeats (two holds at tt on the long
+channel, one elsewhere). The short channel at slow
 and fast comes from the `model` bench, which trains once and prints the data trims
 only. At tt the `model` bench kept equaliser code 5 and interpolator code 59 on the
 long channel in 40.8 us, the time that the `train_long` row holds.
@@ -164,14 +165,15 @@ fast, where code 6 is best (`trained_eye_ratio_long`):
 |---|---|---|---|---|---|
 | long | tt | 5, 341.8 mV | 5, 341.8 mV | 1.00 | 0 |
 | long | slow | 5, 229.0 mV | 5, 229.0 mV | 1.00 | 0 |
-| long | fast | 5, 286.8 mV | 6, 322.2 mV | 0.89 | 0 |
-| short | tt | 0, 618.5 mV | 4, 709.9 mV | 0.87 | 40 |
+| long | fast | 5, 286.9 mV | 6, 322.3 mV | 0.89 | 0 |
+| short | tt | 1, 691.2 mV | 4, 709.9 mV | 0.97 | 40 |
 | short | slow | 2, 682.0 mV | 4, 698.1 mV | 0.98 | 0 |
-| short | fast | 0, 649.4 mV | 7, 714.3 mV | 0.91 | 40 |
+| short | fast | 0, 649.4 mV | 7, 714.4 mV | 0.91 | 40 |
 
 These are the CI run's `model` benches. On the short channel at tt and fast the
 eyes of codes 0 to 4 pass both DAC ends, those codes tie, and the sequencer measures
-the phase windows of the two lowest (codes 0 and 1, 15 steps each) and keeps code 0.
+the phase windows of the two lowest (codes 0 and 1) and keeps the wider: code 1 at tt,
+code 0 at fast.
 The scan and the peak-distortion eye measure different things, so the kept code
 need not be the best code's.
 
@@ -192,18 +194,17 @@ long channel at the code that the logic kept at that corner.
 
 | Corner | Code | Tolerance A | Opening W | Static error e: budget + lock point + half the dead zone | Dither d | Peak-distortion eye | Eye less the voltage budget |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | 0.464 UIpp | 0.627 UI | 7.24 + 7.87 + 0.61 = 15.72 ps | 19.53 ps | 395.4 mV | 341.8 mV |
-| slow | 5 | 0.237 UIpp | 0.496 UI | 14.02 + 15.12 + 1.53 = 30.67 ps | 19.53 ps | 291.0 mV | 229.0 mV |
-| fast | 5 | 0.421 UIpp | 0.726 UI | 35.77 + 1.72 + 0.43 = 37.93 ps | 19.53 ps | 337.8 mV | 286.8 mV |
+| tt | 5 | 0.461 UIpp | 0.627 UI | 7.65 + 7.87 + 0.61 = 16.13 ps | 19.53 ps | 395.4 mV | 341.8 mV |
+| slow | 5 | 0.187 UIpp | 0.496 UI | 21.80 + 15.11 + 1.53 = 38.45 ps | 19.53 ps | 291.0 mV | 229.0 mV |
+| fast | 5 | 0.402 UIpp | 0.730 UI | 38.74 + 2.22 + 0.43 = 41.39 ps | 19.53 ps | 337.8 mV | 286.9 mV |
 
 These are the model's `jtol_*` and `pda_*_long` figures from the CI run's `model`
-bench at each corner (commit 0475a6c), for the code that bench kept; e is (W - d - A)
+bench at each corner (commit eaf8620), for the code that bench kept; e is (W - d - A)
 / 2 from the printed figures, and the lock point's share is e less the printed budget
 and half the dead zone. A negative
 tolerance means the opening that clears the voltage budget is narrower than 2e + d.
 The budget's static error now carries the worst of the eight measured phases against
-their spacing, so at fast the odd phases' 32 ps is in it. At fast the odd phases' 32 ps
-early sets most of e.
+their spacing, so at fast the odd phases' 34 ps early is in it and sets most of e.
 
 The 1e-12 is an estimate from Gaussian tails, not a count of errors. The model
 assumes:
@@ -226,31 +227,31 @@ The training runs use the same noise with no timing jitter.
 
 | Block | long, tt | long, slow | long, fast | short, tt |
 |---|---|---|---|---|
-| AFE (four stages and replica) | 7.78 mW | 5.02 mW | 13.27 mW | 9.22 mW |
-| Eight samplers with offset DACs | 0.61 mW | 0.48 mW | 0.84 mW | 0.60 mW |
-| Interpolator and buffers (`pi`) | 2.80 mW | 2.08 mW | 3.86 mW | 2.80 mW |
+| AFE (four stages and replica) | 7.78 mW | 5.02 mW | 13.27 mW | 9.43 mW |
+| Eight samplers with offset DACs | 0.61 mW | 0.48 mW | 0.84 mW | 0.61 mW |
+| Interpolator and buffers (`pi`) | 2.71 mW | 2.00 mW | 3.76 mW | 2.75 mW |
 | Data demux | 0.61 mW | 0.54 mW | 0.70 mW | 0.61 mW |
 | Edge demux, as a copy of the data demux | 0.61 mW | 0.54 mW | 0.70 mW | 0.61 mW |
 | Bias | 0.10 mW | 0.09 mW | 0.11 mW | 0.09 mW |
-| Lane with clock buffers | 12.51 mW | 8.74 mW | 19.48 mW | 13.93 mW |
+| Lane with clock buffers | 12.42 mW | 8.67 mW | 19.38 mW | 14.10 mW |
 | Logic (routed, typical Liberty, its own activity) | 13.97 mW | not run | not run | not run |
-| Energy per bit, lane and logic | 8.27 pJ | not run | not run | not run |
-| Energy per bit, lane alone | 3.91 pJ | 2.73 pJ | 6.09 pJ | 4.35 pJ |
+| Energy per bit, lane and logic | 8.25 pJ | not run | not run | not run |
+| Energy per bit, lane alone | 3.88 pJ | 2.71 pJ | 6.06 pJ | 4.40 pJ |
 
 The lane's figures come from the CI run's `lane_long` at each corner and
-`lane_short` at tt (commit 0475a6c), on the transistor lane with the extracted AFE. Each block has its
+`lane_short` at tt (commit eaf8620, the rebuilt interpolator), on the transistor lane with the extracted AFE. Each block has its
 own supply in `rx_lane`, and the figure is its mean supply power over the compared
 window. The edge demux is not simulated in the lane (only its loads are), so its
 power is counted as a copy of the data demux's. The logic's power comes from the
 routed logic at the typical Liberty corner (`logic_power`, from the CI run's `flow`
 bench as in the Logic section), the only corner at which that row is held. Its
 activity is the logic's own: the routed netlist simulated in Icarus (zero delay)
-through the logic bench's long-channel training case, 4,825 `clk100` cycles from
+through the logic bench's long-channel training case, 4,890 `clk100` cycles from
 reset through lock and 1,000 locked cycles of PRBS7, read by OpenSTA with the
 extracted wires and the clock tree. It is the mean over the whole run, training
 included, and counts no glitches. The energy per bit is (`lane_power` +
 `logic_power`) / 3.2 Gb/s, with `lane_power` the long channel at tt, and meets its
-limit of 15 pJ with the logic at 8.27 pJ. The samplers draw 0.2 mW more than with
+limit of 15 pJ with the logic at 8.25 pJ. The samplers draw 0.2 mW more than with
 the old trim DAC, the standing current of the offset DACs (about 47 uA a sampler).
 
 The AFE draws more in the lane than at the operating point of its block bench
@@ -310,9 +311,10 @@ The rails' current density at fast has not been compared with the kit's limits
 | PRBS7 errors through four samplers and the data demux, 40 and 400 mVppd | 0 of 137 at each | not run | not run | `dr1_demux_samplers`, schematic |
 | Edge words misaligned after a reset release | 0 of 8 | not run | not run | `dr2_demux_pair`, schematic |
 
-The sampler, termination and demux figures come from the CI run on 0475a6c; the
-interpolator's come from single `signoff sim` runs of the rebuilt cell, which
-`.ci/run` repeats. CI runs `dr34_pi_phases` at every corner, `dr5_pi_steps` at tt and
+These come from the CI run on eaf8620, except the interpolator's step, INL and
+latency, which come from the `characterise` bench of the same cell (the recorded
+characterisations in `tests/cases/`), and the noise, which comes from the
+characterisation too. CI runs `dr34_pi_phases` at every corner, `dr5_pi_steps` at tt and
 `dr5_pi_carries` at slow and fast; `make review-corners` runs the demux benches at
 slow and fast outside CI. The phase spacing misses its 15 ps at slow and fast, and
 the steps overshoot their limit at every corner (`signoff/pending`,
@@ -323,16 +325,16 @@ the steps overshoot their limit at every corner (`signoff/pending`,
 | Row | Limit | Held at | Result |
 |---|---|---|---|
 | PRBS7 errors, long channel (`prbs_long`, `prbs_long_tt`) | 0, at least 127 bits | every corner | met (0 of 164, 165 and 164) |
-| Lane's sampling instant less the model's (`phase_error_long`, `phase_error_short`) | within 10 ps | every corner the lane runs | met, -0.34 to +0.04 ps |
-| Edge instant less the input's zero crossing (`edge_balance_long`, `edge_balance_short`) | within 19.5 ps | every corner the lane runs | met, -19.09 to +16.02 ps |
+| Lane's sampling instant less the model's (`phase_error_long`, `phase_error_short`) | within 10 ps | every corner the lane runs | met, -4.45 to -1.64 ps |
+| Edge instant less the input's zero crossing (`edge_balance_long`, `edge_balance_short`) | within 19.5 ps | every corner the lane runs | long channel met, -16.58 to +1.94 ps; short channel -21.87 ps, pending |
 | PRBS7 errors, short channel (`prbs_short`) | 0, at least 127 bits | tt | met |
 | Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | slow | met |
 | Boost at 1.6 GHz, code 0 and code 7 (`boost_min`, `boost_max`) | at most 2 dB, at least 11 dB | slow | met |
 | Residual offset after trim (`residual_offset`) | at most 12 mV | every corner | met |
 | Latency, pad to 32-bit register (`latency`) | at most 40 ns | every corner | met |
-| Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | met, 8.27 pJ/bit |
+| Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | met, 8.25 pJ/bit |
 | Training from reset to lock (`train_long`, `train_short`) | at most 100 us | every corner | met |
-| Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | every corner | met, 0.237 to 0.464 UIpp |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | every corner | met, 0.187 to 0.461 UIpp |
 | Differential return loss at 1.6 GHz (`return_loss`), stretch | at most -15 dB | every corner | met |
 | Model's eye against the lane, long channel (`model_agreement`) | at most 20 % | every corner | met |
 | Sampler trim range (`trim_range`) | at least 48 mV | every corner | met |
@@ -342,8 +344,9 @@ the steps overshoot their limit at every corner (`signoff/pending`,
 | Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | every corner | met |
 | AFE alone, boost at code 7 (`afe_boost_code7`) | at least 11 dB | every corner | met |
 | AFE DRC and LVS | no violation, match | layout | met |
-| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | recorded tt characterisation | 1 of 18 fails (`tie_break_88ppm`), pending |
-| Review benches (`dr1_*`, `dr2_*`, `dr34_spacing`, `dr5_runts`) | as in the table above | tt | met, except `dr5_runts` (18 intervals), pending |
+| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | recorded tt characterisation | 1 of 18 fails (`tie_break_plus`), pending |
+| Review benches (`dr1_*`, `dr2_*`, `dr5_runts`) | as in the table above | tt | met, except `dr5_runts` (79 intervals), pending |
+| Interpolator rows (`dr34_spacing`; `dr5_carries_runts`; `pi_carry_monotonic`) | 15 ps; 0; above 0 in 20 mismatch samples | every corner; slow and fast; tt | `dr34_spacing` met at tt, missed at slow and fast; `dr5_carries_runts` missed (80, 18); `pi_carry_monotonic` met (12.5 ps); pending where missed |
 | Logic slack and routing (`setup_slack_*`, `hold_slack_*`, `route_violations`) | at least 0 ns, 0 violations | slow and fast Liberty corners | met |
 
 A stretch row is printed and gates nothing. Every open row and its reason stand in

@@ -89,7 +89,41 @@ is held, so a smaller interpolator would be the next step.
 
 ### CPU per run in CI
 
-From the clean-clone run of `.ci/run` on 0475a6c (extracted AFE, 8 ps maximum step,
+From the clean-clone run of `.ci/run` on eaf8620, the rebuilt interpolator (extracted
+AFE, 8 ps maximum step, KLU, benches sharing 8 cores, with a `make crossed` on three
+more cores for the first 8 minutes), CPU seconds as the command benches print them:
+
+| Run | Characterisation | Training and holds | Transistor lane | Wall time of the run |
+|---|---|---|---|---|
+| lane_long, tt | 88 | 70 (two holds) | 673 | 910 |
+| lane_long, slow | 116 | 46 (one hold) | 618 | 844 |
+| lane_long, fast | 89 | 39 (one hold) | 685 | 888 |
+| lane_short, tt | 88 | 40 (one hold) | 588 | 776 |
+| model, tt | 89 | 9 and 9 | | 118 |
+| model, slow | 116 | 9 and 10 | | 145 |
+| model, fast | 92 | 8 and 9 | | 119 |
+| logic (18 cases) | | 152 in all | | 175 |
+| flow | | | | 1028 (the flow's 26.4 minutes on two threads and 35 s of gate-level run) |
+
+| Deck bench | Wall time of each run |
+|---|---|
+| dr1_demux_samplers, tt | 269 s |
+| dr2_demux_pair, tt | 459 s |
+| dr34_pi_phases, tt, slow, fast | 432, 404 and 436 s |
+| dr5_pi_steps, tt | 561 s |
+| dr5_pi_carries, slow, fast | 417 and 446 s |
+| pi_carry, 20 mismatch samples at tt | 120 s in all |
+| sampler_trim, nominal at tt, slow and fast | 33, 36 and 36 s |
+| sampler_trim, each of 60 mismatch samples | 11 to 12 s, 658 s in all |
+
+The whole run took 1780 s and 168.1 CPU minutes. Against 0475a6c below, the lanes
+fell from about 121 to 57 CPU minutes and the flow from 48 to 26 on the same logic,
+and the review benches came to about 58 minutes against 65, although
+`dr34_pi_phases` now runs at three corners and `dr5_pi_carries` at two. The deck
+benches' wall times on this quieter machine are about 40% of those below (dr1 269
+against 686 s), so part of the fall is the machine's load, not the circuits.
+
+The run before, on 0475a6c (extracted AFE, 8 ps maximum step,
 KLU, benches sharing 8 cores, with a `make crossed` on two more cores for the first
 45 minutes), CPU seconds of each part as the command benches print them. "Training
 and holds" is every round of training on the model with the interpolator held at
