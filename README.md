@@ -320,9 +320,9 @@ units, each wider slice built of unit devices in parallel, so the Gray-to-binary
 chain is the whole decoder. The Gray register loads on the Q' clock, the Q'
 weights a period later, and the I' weights copy the Q' weights three quarters of a
 period after that, so the decoder has a whole period at every corner. Each quadrant
-select loads on its own edge and changes only while its line carries no weight, half
-a period after the weight reaches zero and at least half a period before it leaves
-it. Eight blenders make the odd phases, with separate sampler and demux buffers.
+select loads on its own edge and changes only while its line carries no weight, at
+least a quarter period after the weight reaches zero and at least half a period
+before it leaves it. Eight blenders make the odd phases, with separate sampler and demux buffers.
 The cell holds 778 devices, against 1,432 in the cell it replaces, and a lane run
 now costs 12 to 13 CPU minutes against 28 to 32 (`doc/notes/pi.md`,
 `doc/notes/lane.md`).
@@ -421,9 +421,11 @@ minutes on 8 cores. The four transistor lanes take about 57 CPU minutes of it (1
 0475a6c), the review and interpolator benches about 58 (`dr34_pi_phases` at three
 corners 21, `dr5_pi_steps` 9, `dr5_pi_carries` at two corners 14, `dr1` and `dr2` 12,
 `pi_carry`'s 20 samples 2), the flow 26, the sampler's mismatch row 11, the model runs
-6, the logic bench 3 and the faults 4, by the wall time of each one-thread run. The
-run before it, on 0475a6c with the old interpolator, took 3708 s and 285.2 CPU
-minutes on a busier machine (`doc/notes/lane.md`).
+6, the logic bench 3 and the faults 4, by the wall time of each one-thread run. A second
+clean-clone run on 8af9c5d, after comments and documents alone had changed, gave
+every figure and verdict again, in 1817 s and 175.2 CPU minutes on a quiet machine
+(the flow 27.5 of them). The run before these, on 0475a6c with the old interpolator,
+took 3708 s and 285.2 CPU minutes on a busier machine (`doc/notes/lane.md`).
 
 ### Release check
 

@@ -116,7 +116,8 @@ Its row `dr34_spacing` now holds at tt, slow and fast.
 
 `dr5_pi_steps` prints every interval outside its limit as a line of its own
 (`outside: ph3 rise at 41.230 ns, interval 1302.1 ps, limit 1250 +- 32.8 ps`), and its
-sweep starts 8 ns later. `dr5_pi_carries` steps only the risky transitions of the
+sweep starts 8 ns later, which a version of the cell with current-set ramps needed to
+settle; the present cell would not need it. `dr5_pi_carries` steps only the risky transitions of the
 same cell, with the same loads, the same settle check and the same interval rule. It
 holds code 15, then walks up one code every 1.2891 ns over the wrap to code 0,
 crossing each of 15-16, 19-20, 23-24, 27-28, 31-32, 35-36, 39-40, 43-44, 47-48 and
