@@ -350,6 +350,11 @@ def pi_phases(folder, vdd, corner, common_mode, codes=PI_CODES, tag=""):
     return readings, drift, (table["time"][last], table["v(ph0)"][last]), latency
 
 
+def edge_phase(edge):
+    """An edge's phase after the I clock source's mid-rail time, within one period."""
+    return (edge - (PI_CLOCK_START + CLOCK_EDGE / 2)) % CLOCK_PERIOD
+
+
 def reduce_pi(table, schedule, vdd):
     """Phase of every output at each held code, from the last two edges that still show the code.
 
@@ -363,7 +368,6 @@ def reduce_pi(table, schedule, vdd):
     clock = measure.crossings(times, table["v(ckip)"], vdd / 2, rising=True)
     if len(clock) < 2 or abs(np.diff(clock[-2:])[0] - CLOCK_PERIOD) > PERIOD_TOLERANCE:
         raise CharacterisationError("the I clock at the pin is not periodic")
-    reference = (PI_CLOCK_START + CLOCK_EDGE / 2) % CLOCK_PERIOD
     # a code is read up to the moment its successor could first reach an output
     latency = PI_LATENCY_PERIODS * CLOCK_PERIOD
     ends = [change_time(index) + latency for index in range(1, len(schedule)) if schedule[index] != schedule[index - 1]]
@@ -382,7 +386,7 @@ def reduce_pi(table, schedule, vdd):
             period = before[-1] - before[-2]
             if abs(period - CLOCK_PERIOD) > PERIOD_TOLERANCE:
                 raise CharacterisationError(f"{name} at code {code}: period {period * 1e12:.2f} ps, not settled")
-            phase = (before[-1] - reference) % CLOCK_PERIOD
+            phase = edge_phase(before[-1])
             if previous is not None:
                 moved = circular(phase - previous[0])
                 expected = (code - previous[1]) * step
@@ -401,16 +405,15 @@ def code_latency(table, schedule, readings, vdd):
     if not changes:
         return None
     times = table["time"]
-    reference = (PI_CLOCK_START + CLOCK_EDGE / 2) % CLOCK_PERIOD
     worst = 0.0
     for name in PI_OUTPUTS:
         edges = measure.crossings(times, table[f"v({name})"], vdd / 2, rising=True)
         for index in changes:
             old, new = readings[schedule[index - 1]][name], readings[schedule[index]][name]
             later = edges[edges > change_time(index)]
-            arrived = [edge for edge in later
-                       if abs(circular((edge - reference) % CLOCK_PERIOD - new)) < abs(circular((edge - reference) % CLOCK_PERIOD - old))]
-            if not arrived:
+            phases = edge_phase(later)
+            arrived = later[np.abs(circular(phases - new)) < np.abs(circular(phases - old))]
+            if arrived.size == 0:
                 raise CharacterisationError(f"{name} never reached code {schedule[index]}")
             worst = max(worst, arrived[0] - change_time(index))
     return worst
