@@ -50,12 +50,12 @@ Rtbe stbe tbe 50
 Xdut ci cib cq cqb 0 vdd 0 vdd t0 t1 t2 t3 te tb0 tb1 tb2 tb3 tbe outn vdd 0 pi_mixer
 
 * load of one mixer output inside pi
-* It drives four blender inputs, two of them in one blender, and a tap's input inverter.
-XLa outn blend0 vdd 0 pi_inv wn=0.3u wp=1.5u
-XLb outn blend0 vdd 0 pi_inv wn=0.3u wp=1.5u
-XLc outn blend1 vdd 0 pi_inv wn=0.3u wp=1.5u
-XLd outn blend7 vdd 0 pi_inv wn=0.3u wp=1.5u
-XLt outn tap vdd 0 pi_inv wn=0.4u wp=0.8u
+* It drives four blender inputs, two of them in one blender, and the output load inverter.
+XLa outn blend0 vdd 0 pi_inv wn=0.3u wp=1.2u
+XLb outn blend0 vdd 0 pi_inv wn=0.3u wp=1.2u
+XLc outn blend1 vdd 0 pi_inv wn=0.3u wp=1.2u
+XLd outn blend7 vdd 0 pi_inv wn=0.3u wp=1.2u
+XLt outn spare vdd 0 pi_inv wn=0.6u wp=1.2u
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ from gustrel.spice import header_lines, run_ngspice, setting
 
 PI_CODES = (0, 8)
 PI_PREROLL_PERIODS = 1
-PI_LATENCY_PERIODS = 1.75   # the first moved edge came 2.70 periods after the pins at tt, 2.77 at fast, 2.04 at slow
+PI_LATENCY_PERIODS = 1.25   # the first moved edge came 2.46 periods after the pins at tt, 2.26 at fast, 2.57 at slow
 PI_MAX_STEP = 10e-12      # 20 ps moved edges by up to 3.5 ps, a sixth of a code step
 PI_CLOCK_START = 0.2e-9   # at most a fifth of a period, so both clock pairs are flat at time zero
 # Periods of the clocked path's settling run and of each later code, per corner. At tt
@@ -55,7 +55,7 @@ def pi_schedule(hold=PI_SLOW_HOLD_PERIODS, codes=PI_CODES):
 
 
 def gray_pwl(schedule, bit, vdd):
-    """One Gray pin, switched a quarter period after each I clock rising edge with 60 ps edges."""
+    """One Gray pin, switched three quarters of a period after an I clock rising edge with 60 ps edges."""
     values = [((gray(code) >> bit) & 1) * vdd for code in schedule]
     points = [(0.0, values[0])]
     for index in range(1, len(values)):
@@ -66,7 +66,11 @@ def gray_pwl(schedule, bit, vdd):
 
 
 def change_time(index):
-    return PI_CLOCK_START + index * CLOCK_PERIOD + CLOCK_PERIOD / 4
+    """Three quarters of a period after an I clock edge: the Gray register loads on the Q or
+    the Ib pin's edge, a quarter or half a period after the I edge, and pins that changed a
+    quarter period after it met that load within 110 to 200 ps, where a change of two Gray
+    bits could be taken half."""
+    return PI_CLOCK_START + index * CLOCK_PERIOD + 3 * CLOCK_PERIOD / 4
 
 
 def pi_stop(schedule):
@@ -245,8 +249,8 @@ def subcircuit_lines(netlist, name):
 # Gray register, decoder, Q' register, quadrant selects and I' register
 PI_REGISTERS = re.compile(r"x(g\d|d|ig[45]|q(\d|e|z[01]|g[45])|ms[45]|s[45]|c[45]|i(\d|e))$")
 
-# register clocks, which the taps in the clocked path drive
-PI_REGISTER_CLOCKS = ("qck", "qckb", "ick", "ickb")
+# register clocks, which the clock muxes in the clocked path drive from the input pins
+PI_REGISTER_CLOCKS = ("ckq", "ckqb", "cki", "ckib")
 
 
 def instance_nodes(line):
@@ -286,7 +290,7 @@ def clocked_path(netlist, outputs):
 
 
 def settle_clocked_path(folder, vdd, code, periods, common_mode, tag=""):
-    """The clock receivers, mixers, taps and blenders run some periods at the code with the register outputs held, and their node voltages at the end become the start of the pi transient.
+    """The clock receivers, the register clock muxes, the mixers and the blenders run some periods at the code with the register outputs held, and their node voltages at the end become the start of the pi transient.
 
     The mixers' output stages charge their loads at a nearly constant current and do not
     finish a ramp within half a period at the slow corner, so an edge carries part of the

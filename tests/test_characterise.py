@@ -272,7 +272,7 @@ def synthetic_pi_table(schedule, phase_of, vdd=1.2, step=0.25e-12, ratio=0.0, de
     for name, (kind, offset) in pi.PI_OUTPUTS.items():
         of = odd_of if kind == "odd" else phase_of
         edges, error, previous = [], 0.0, None
-        # the pins change a quarter period after the I clock and reach the outputs delay periods later
+        # the pins change three quarters of a period after the I clock and reach the outputs on the edge delay periods after it
         for index, edge in enumerate(clock_edges):
             code = schedule[min(max(index - delay, 0), len(schedule) - 1)]
             phase = of((code + offset) % 64)
@@ -583,25 +583,27 @@ def test_state_of_a_cut_raw_file_fails(tmp_path):
 
 NETLIST = """.subckt pi ckip ckin ckqp ckqn g0 g4 vdd vss
 XRi ckip ckin ci cib vdd vss pi_clkrx
-XG0 g0 qck qckb gq0 gqb0 vdd vss pi_dff wq=0.5u wqb=0.5u
-XG4 g4 qck qckb gq4 gqb4 vdd vss pi_dff
+XG0 g0 ckq ckqb gq0 gqb0 vdd vss pi_dff wq=0.5u wqb=0.5u
+XG4 g4 ckq ckqb gq4 gqb4 vdd vss pi_dff
 XD gq0 gqb0 gq4 gqb4
 + dt0 dte dz1 vdd vss pi_decode
 XIg4 gqb4 dg4 vdd vss pi_inv wn=0.3u wp=0.6u
-XQ0 dt0 qck qckb qt0 qtb0 vdd vss pi_dff
-XQe dte qck qckb qte qteb vdd vss pi_dff
-XQz1 dz1 qck qckb wz1 wz1b vdd vss pi_dff
-XQg4 dg4 qck qckb wg4 wg4b vdd vss pi_dff
+XQ0 dt0 ckq ckqb qt0 qtb0 vdd vss pi_dff
+XQe dte ckq ckqb qte qteb vdd vss pi_dff
+XQz1 dz1 ckq ckqb wz1 wz1b vdd vss pi_dff
+XQg4 dg4 ckq ckqb wg4 wg4b vdd vss pi_dff
 XMs4 wg4 gq4 wz1 wz1b ds4 vdd vss pi_tgmux
-XS4 ds4 qckb qck s4 s4b vdd vss pi_dff
-XC4 s4 qck qckb isa isab vdd vss pi_dff
-XI0 qt0 ick ickb it0 itb0 vdd vss pi_dff
-XIe qte ick ickb ite iteb vdd vss pi_dff
+XS4 ds4 ckqb ckq s4 s4b vdd vss pi_dff
+XC4 s4 ckib cki isa isab vdd vss pi_dff
+XI0 qt0 cki ckib it0 itb0 vdd vss pi_dff
+XIe qte cki ckib ite iteb vdd vss pi_dff
+XP qte ckq ckqb pq pqb vdd vss pi_dff
+XKq ckqn kq vdd vss pi_inv wn=0.6u wp=1.2u
+XMq1 kq ki sel selb yq vdd vss pi_tgmux
+XBq yq ckq vdd vss pi_inv wn=1.2u wp=2.4u
 XMi ci cib isa isab it0 ite
 + itb0 iteb i_n vdd vss pi_mixer
 XMq ci cib s4 s4b qtb0 qteb qt0 qte q_n vdd vss pi_mixer
-XTib i_n qck qckb vdd vss pi_tap
-XTq q_n ick ickb vdd vss pi_tap
 XB0 i_n q_n ph0 dk0 vdd vss pi_blend
 .ends pi
 """
@@ -615,9 +617,9 @@ def test_clocked_path_drops_the_registers_and_holds_their_outputs():
     assert lines[0].split()[:3] == [".subckt", "pi_clocked", "ckip"]
     assert lines[-1] == ".ends pi_clocked"
     names = [line.split()[0] for line in lines[1:-1]]
-    assert names == ["XRi", "XMi", "XMq", "XTib", "XTq", "XB0"] + [f"Vhold_{name}" for name in HELD]
-    assert lines[2].endswith("itb0 iteb i_n vdd vss pi_mixer")
-    assert lines[7] == "Vhold_isa isa vss 1.2000"
+    assert names == ["XRi", "XP", "XKq", "XMq1", "XBq", "XMi", "XMq", "XB0"] + [f"Vhold_{name}" for name in HELD]
+    assert lines[6].endswith("itb0 iteb i_n vdd vss pi_mixer")
+    assert lines[9] == "Vhold_isa isa vss 1.2000"
     with pytest.raises(CharacterisationError):
         pi.clocked_path(NETLIST.replace("pi ", "pj "), {})
 
@@ -629,12 +631,14 @@ def test_clocked_path_fails_an_unheld_or_unread_register_output():
         pi.clocked_path(NETLIST, HELD | {"iw0": 0.0})
 
 
-def test_clocked_path_of_the_cell_keeps_receivers_mixers_taps_and_blenders():
+def test_clocked_path_of_the_cell_keeps_receivers_clock_muxes_mixers_and_blenders():
     netlist = (Path(__file__).resolve().parents[1] / "circuits" / "pi" / "pi.sp").read_text()
     lines = pi.clocked_path(netlist, pi.register_outputs(21, 1.2))
     names = [line.split()[0] for line in lines[1:-1] if line and not line.startswith(("*", "Vhold_"))]
-    assert names == ["XRi", "XRq", "XMi", "XMib", "XMq", "XMqb",
-                     "XTib", "XTq", "XTi", "XTqb"] + [f"XB{index}" for index in range(8)]
+    clocks = ["XP", "XNsq", "XNsi", "XEq", "XEqb", "XLq", "XEi", "XEib", "XLi", "XSq", "XSqb", "XSi", "XSib",
+              "XKq", "XKqb", "XKi", "XKib", "XMq1", "XMq2", "XMi1", "XMi2", "XBq", "XBqb", "XBi", "XBib"]
+    assert names == ["XRi", "XRq"] + clocks + ["XMi", "XMib", "XMq", "XMqb",
+                                               "XTi", "XTib", "XTq", "XTqb"] + [f"XB{index}" for index in range(8)]
 
 
 def test_slow_counts_for_a_corner_not_named():

@@ -4,8 +4,10 @@
 * The odd blenders see two ramps 312 ps apart. A strong pmos puts the crossing of their
 * rising edge midway between the inputs, and the even blenders carry the same sizes so
 * that all eight match. The first buffer is skewed the same way to bring the duty back.
-XIa a mid vdd vss pi_inv wn=0.3u wp=1.5u     $ half the blend current
-XIb b mid vdd vss pi_inv wn=0.3u wp=1.5u     $ half the blend current
+* The 4:1 ratio goes with the load on the mixer outputs (see pi): 5:1 left the odd
+* phases 33 ps early at fast.
+XIa a mid vdd vss pi_inv wn=0.3u wp=1.2u     $ half the blend current, 4:1
+XIb b mid vdd vss pi_inv wn=0.3u wp=1.2u     $ half the blend current, 4:1
 
 * sampler branch
 XIph1 mid ph_n vdd vss pi_inv wn=0.2u wp=1.6u   $ same input as the demux branch

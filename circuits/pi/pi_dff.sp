@@ -13,10 +13,9 @@ XM6 slave ckb s1 vdd sg13_lv_pmos w=0.4u l=0.13u  $ minimum stack
 XM7 slave ck s2 vss sg13_lv_nmos w=0.3u l=0.13u   $ minimum stack
 XM8 s2 master vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum stack
 
-* The slave node only ever drives this inverter. A weak keeper makes it static, so a
-* flop whose clock has not started yet never holds a mid-rail level: the register clocks
-* come from the interpolators, and a select at mid-rail would stall them for good.
+* The slave node only ever drives this inverter and holds for half a period at most.
+* Every register clock comes from the input pins, so the flops clock from the first
+* edge on and a mid-rail start is overwritten there; no keeper is needed.
 XIqb slave qb vdd vss pi_inv wn={wqb} wp={2*wqb}  $ two slice gates by default
-XIk qb slave vdd vss pi_inv wn=0.15u wp=0.15u l=2u    $ keeper, weak enough that the slave stack overrides it
 XIq qb q vdd vss pi_inv wn={wq} wp={2*wq}        $ two slice gates by default
 .ends pi_dff

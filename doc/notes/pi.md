@@ -1,9 +1,10 @@
 # pi design notes
 
 The interpolator was rebuilt around binary-weighted slices, a two-stage weight pipeline
-and quadrant selects with their own load, and went from 1,432 to 778 devices. The
-sections below first describe that cell and what failed while building it, then keep
-the notes on the earlier cell that led to it. Figures come from schematic runs.
+and quadrant selects with their own load, and then given register clocks taken from the
+input pins and a blender ratio that holds over corners. It went from 1,432 to 802
+devices. The sections below first describe that cell and what failed while building it,
+then keep the notes on the earlier cell that led to it. Figures come from schematic runs.
 
 ## The present cell
 
@@ -17,37 +18,93 @@ either line (`z1`: every slice on B, `z0`: every slice on A).
 
 | Register | Clock | Holds |
 |---|---|---|
-| Gray, XG0..XG5 | `qck` | the pins |
-| Q' weights, XQ0..XQ3, XQe | `qck`, a period later | the decoder's t bits |
-| zero flags and quadrant bits, XQz1, XQz0, XQg4, XQg5 | `qck` | z1, z0, g4 and g5 of the same code |
-| Q' selects, XS4, XS5 | falling `qck` | see below |
-| I' selects, XC4, XC5 | `qck` | the Q' selects, half a period later |
-| I' weights, XI0..XI3, XIe | `ick` | the Q' weights, three quarters of a period later |
+| Gray, XG0..XG5 | `ckq` | the pins |
+| Q' weights, XQ0..XQ3, XQe | `ckq`, a period later | the decoder's t bits |
+| zero flags and quadrant bits, XQz1, XQz0, XQg4, XQg5 | `ckq` | z1, z0, g4 and g5 of the same code |
+| parity a period later, XP | `ckq` | the Q' register's te |
+| Q' selects, XS4, XS5 | falling `ckq` | see below |
+| I' weights, XI0..XI3, XIe | `cki`, three quarters of a period after `ckq` | the Q' weights |
+| I' selects, XC4, XC5 | falling `cki` | the Q' selects |
 
-The decoder has a whole period, and the I' register copies a register, so no weight
-is taken from a decoder that is still settling at slow. A select loads half a period
-after the Q' weights: while the Q' register holds a zero weight on that select's line
-it takes the next code's quadrant bit from the Gray register, otherwise the quadrant bit
-of the code the weights hold. So a select changes only while its line carries no
-weight, after the weight reaches zero and half a period before it leaves zero, and the
-I' copy lands inside the I' register's own zero weight. Because the select reloads
-every period from registers, a wrong select after power-up is corrected within three
-periods.
+### Register clocks
 
-The mixers, their slow line drivers and output inverters, the blenders, the taps and
-the clock receivers are those of the earlier cell, only with binary slices in place of
-sixteen unit slices. `pi_carry` checks that the phase still rises at the carries 3 to 4,
-7 to 8 and 11 to 12 of one mixer in 20 mismatch samples at tt.
+A weight change moves a mixer's output the wrong way for a period unless both of the
+mixer's lines stand on the same side of mid-rail while its slices switch. The lines
+ramp for about 400 ps and sit a quarter period apart, so that window is about a quarter
+period long, it repeats every half period, and it follows the input clocks. The earlier
+register clocks came from the interpolator's own outputs, which move a quarter period
+across a quadrant and, in a scratch run of the step from code 7 to 8, sat 335 ps later
+at slow and 253 ps earlier at fast than at tt, while the lines moved 100 ps. No delay
+from an output meets the window at every code and corner.
+
+The registers now load from the input pins. The Q' group (Gray register, Q' weights,
+Q' selects) takes the Q pin while the code's quadrant is even and the Ib pin while it
+is odd; the I' group takes the I pin or the Q pin, a quarter period earlier, which is
+three quarters of a period after the Q' group. The source follows the quadrant's parity
+because the window moves a quarter period from one quadrant to the next. The parity is
+the Q' register's te bit, p, and the same bit a period later, p'. The Q' clock takes its
+odd source while p or p' is set and the I' clock only while both are, so during a
+change the I' clock never comes a whole period after the Q' clock, where the I' register
+would load while the Q' register changes. Each source select is a C2MOS latch that opens
+only while both pins its muxes choose between are low, so a change of source leaves no
+runt. `ck` and `ckb` each have their own mux and one inverter, and one inverter on each
+pin keeps the muxes off the clock receivers.
+
+The Q' selects load half a period after the Q' weights. While the Q' register holds a
+zero weight on a select's line, it takes the next code's quadrant bit from the Gray
+register, otherwise the quadrant bit of the code the weights hold. So a select changes
+only while its line carries no weight, after the weight reaches zero and half a period
+before it leaves zero. The I' selects copy them half a period after the I' weights,
+inside the I' register's own zero weight. A wrong select after power-up is corrected
+within three periods. Every flop now clocks from the first pin edge, so the keepers
+that the output-timed registers needed (see below) are gone.
+
+### Scan of the window
+
+With the Gray, Q' and select registers on an ideal clock at a phase Y after the I pin's
+edge and the I' registers 939 ps later (`build/scratch/scan2.py`, flops without
+keepers, code 7 held, then 8, then 7), every phase took each step once and in the right
+direction for Y from 320 to 560 ps at tt, 440 to about 520 ps at slow and 240 to 520 ps
+at fast. The cell's own `ckq` crosses mid-rail at 455, 510 and 420 ps there. At slow
+the I' and Q' outputs (ph0, ph2) still overshoot the step down from 8 to 7 by 12 ps at
+the best Y, and their complementary outputs do not; that remainder is what
+`dr5_carries_runts` still counts at slow.
+
+### Blenders
+
+The mixers, their line drivers and output stages and the taps' old load are as before;
+each mixer output carries one inverter's gate beside its four blender inputs. The
+blenders' pmos ratio went from 5:1 to 4:1 and the output load from 0.4/0.8 um to
+0.6/1.2 um together: more load slows the output ramps and moves the odd phases later,
+much more at fast than at slow, and a stronger pmos moves them earlier at every corner.
+Error of ph1 at code 5 in scratch holds (`build/scratch/hold.py`, 40 fF on every ph,
+44 fF on every dk, the even phases' mean as reference), ps:
+
+| Output load (nmos/pmos um), ratio | tt | slow | fast |
+|---|---|---|---|
+| 0.4/0.8, 5:1 (earlier cell) | -2.6 | -14.5 | -33.9 |
+| none, 5:1 | | -11.0 | -54.2 |
+| 0.4/0.8, 4:1 | 13.3 | -7.9 | -10.3 |
+| 0.6/1.2, 4.4:1 | 4.2 | -12.9 | -16.3 |
+| 0.6/1.2, 4:1 (present) | 9.4 | -10.9 | -7.1 |
+| 0.6/1.2, 3.7:1 | 15.3 | -8.4 | 4.3 |
+| 0.8/1.6, 4:1 | 5.5 | -13.2 | -4.5 |
+| 1.2/2.4, 4:1 | -1.8 | -16.2 | -0.9 |
+
+The present pair gives -9.8, 5.4, -10.9 and -6.9 ps at slow_cold, fast_hot, slow_bcs
+and fast_wcs in the same hold (against -18.9, -3.3, -14.5 and -33.5 with the earlier
+pair).
 
 | Part | Devices |
 |---|---|
 | clock receivers | 24 |
-| 24 flops with keepers | 336 |
+| 25 flops | 300 |
 | decoder, select muxes, hold inverters | 66 |
+| register clocks: pin inverters, four muxes, buffers, two latches, their enables and select gates | 68 |
 | four mixers | 240 |
-| taps and the two tap dummies | 16 |
+| four output loads | 8 |
 | eight blenders | 96 |
-| whole cell (`pi`) | 778, of 1,432 before |
+| whole cell (`pi`) | 802, of 1,432 before |
 
 ## Failures while rebuilding
 
@@ -59,13 +116,14 @@ inverter from `g3b` now drives it, which also gives the Q' flop a gate of hold m
 In one start-up the I' select flop came up with its slave node at mid-rail, its
 outputs at 0.6 V, so the I line mux passed half of I and half of Ib and the I'
 mixer never toggled. Its register clock never started, so nothing ever reloaded
-the select. Each flop's slave node now has a weak keeper, which resolves a mid-rail
-level on its own.
+the select. Each flop's slave node then got a weak keeper, which resolves a mid-rail
+level on its own. Since the register clocks come from the input pins, every flop clocks
+from the first edge, and the keepers went.
 
 **Keeper too strong.** With a keeper of 0.15/0.5 um the slave stack of the Q'
 weight flop with the largest output driver could not flip it at tt (the slave reached
-0.65 V and was pulled back), so that bit loaded about three periods late. The keeper is
-now 0.15/2 um.
+0.65 V and was pulled back), so that bit loaded about three periods late. The keeper
+became 0.15/2 um, until the keepers went with the output-timed clocks.
 
 **Wide slices.** The first binary slices were single devices of 8, 4 and 2 times
 the unit width. At tt the 7 to 8 step came out 47 ps against 20 to 30 ps elsewhere.
@@ -74,14 +132,25 @@ Built of unit devices in parallel (`m`), the same slices give 28 ps there, and
 
 **Binary carries.** At a carry every weight bit changes, and at 7 to 8 up to 15 units
 move between the lines at once. The lines ramp for about 400 ps and are 312 ps apart,
-so no register clock finds both of a mixer's lines at a rail, and the mix node takes
-the switch. Stepped every 8 periods at tt, ph1 to ph3 hop 25 to 43 ps the wrong way
-and back at that carry; stepped every 1.03 periods (`dr5_pi_steps`) the steps there
-overshoot their limit. Two retries did not mend it: the weight flops' drivers scaled
-to the units of their bit made the hop larger (up to 199 ps), and both register
-clocks a quarter period earlier or later moved it to the other pair of mixers. The
-thermometer code of the old cell moved one unit a step and did not show it
-(`doc/notes/review.md`).
+so the mix node takes a switch unless both lines stand on the same side of mid-rail
+then. With the registers clocked from the outputs, stepped every 8 periods at tt, ph1 to
+ph3 hopped 25 to 43 ps the wrong way and back at that carry, and `dr5_pi_steps` counted
+79 intervals outside its limit. The attempts, in order:
+
+| Attempt | Result |
+|---|---|
+| weight flops' drivers scaled to the units of their bit | hop up to 199 ps, reverted |
+| both register clocks a quarter period earlier or later | the hop moved to the other pair of mixers |
+| every weight flop alike, with an inverter pair sized to its bit's slices, so the bits switch within 100 ps of each other against 190 ps (scratch, tt) | ph2 moved 137 ps the wrong way at 7 to 8, against 43 before: switching every bit at once in the wrong window is worse than a skewed switch |
+| Q' weights on the Q' output's clock and I' weights on the I' output's, each a quarter period after its own edge (scratch) | clean at tt for ph0 and ph2, while ph4 and ph6 still moved 44 and 20 ps the wrong way, at the window's edge; the output clocks move 335 ps at slow and 253 ps at fast against the lines' 100, so no fixed delay holds |
+| register clocks from the input pins, muxed by the quadrant's parity (present) | every step of the 7 to 8 scratch run goes the right way at tt, slow, fast, slow_cold and fast_hot; figures of the benches below |
+| lines delayed by a weaker or longer pre-driver, to move the window later instead | at l = 0.3 um the falling line edge moved 157 ps and the rising 16 ps; at half width the mixers stopped at slow, and at l = 0.45 um at tt and slow |
+| the slices' stacks turned over, line-gated devices at the mix node (scratch) | the mixers stopped settling at slow |
+
+The first clock muxes took the clock receivers' first-stage nodes straight into the
+transmission gates. The receiver's load then changed with the mux state, and the even
+phases of a hold moved by up to 12.7 ps at tt (2.3 ps before). One inverter on each pin
+now feeds the muxes, and the even phases sit within 0.2 ps of each other again.
 
 **Current-set blender ramps.** The plan was to set the blenders' input ramps by a
 current from `bias`, so the odd phases keep 45 degrees when the ramps change speed over
@@ -97,16 +166,16 @@ eight phases):
 | output stage starved with 12 um sources (163 uA at slow) | 13.7 at code 5 | 51 at code 5, 90 at code 8 (outputs do not settle) | 20.5 at code 5 | | |
 | inverter output through 10 or 15 kohm of rppd (RC-set ramps) | 31.6 to 45.9 | 15.2 to 31.4 | 37.4 to 54.0 | 9.7 to 20.5 | |
 | capacitive averaging blender (two 10 fF MIM caps, self-biased buffer) | 55.0 | no toggling | 63.9 | 108 | |
-| present cell: inverter output stage and 5:1 blender | 3.9 | 20.2 | 36.3 | 20.2 | 4.6 |
+| earlier cell: inverter output stage and 5:1 blender | 3.9 | 20.2 | 36.3 | 20.2 | 4.6 |
 
 The current-starved stage does what it should at tt and fast, but at slow the starved
 pmos source runs out of headroom before the mixer output reaches the rail, and at codes
 where the mixer mixes the outputs stop settling. The supply-over-rppd reference also
 falls by 23% at slow, the opposite of what slow needs. A beta multiplier moves the right
 way (+16% at slow) but the one in `bias` takes about 100 ns to start from cold, which
-every lane run and short bench would then have to wait for. So the present cell keeps
-the inverter output stage and the 5:1 blender, and the spacing rows at slow and fast
-stay open (`dr34_spacing` in `signoff/pending`).
+every lane run and short bench would then have to wait for. The inverter output stage
+stays; the blender ratio and the output load were instead chosen together (Blenders,
+above), which holds the odd phases within 11 ps at every corner run.
 
 ## The earlier cell
 
