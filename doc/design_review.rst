@@ -380,15 +380,21 @@ will cover it stand on ``signoff/pending`` until it is built.
        code that never settles); the I' register loading from the Q' register
        three quarters of a period later, so the decoder has a whole period; quadrant
        selects on their own loads, changing only while their line carries no
-       weight; binary slices of unit devices in parallel, 778 devices against
-       1,432. Tried and not built: blender ramps set by a current from ``bias``
-       (four variants in ``doc/notes/pi.md``; the starved stage loses its swing at
-       slow, where the supply-over-rppd reference also falls by 23%).
-     - ``dr34_spacing`` at tt, slow and fast (met at tt, pending at slow and fast);
-       ``dr5_runts`` at tt and ``dr5_carries_runts`` at slow and fast
-       (``dr5_pi_carries``, pending); ``pi_carry_monotonic`` (20 mismatch samples
-       at tt); ``phase_error_long`` and ``edge_balance_long`` at every lane
-       corner.
+       weight; binary slices of unit devices in parallel; register clocks taken
+       from the input pins and muxed by the quadrant's parity, so each weight
+       change lands while both of a mixer's lines stand on the same side of
+       mid-rail; blenders at 4:1 with a heavier mixer output load, so the odd
+       phases stay within 11 ps at every corner run; 802 devices against 1,432.
+       Tried and not built: blender ramps set by a current from ``bias`` (four
+       variants in ``doc/notes/pi.md``; the starved stage loses its swing at slow,
+       where the supply-over-rppd reference also falls by 23%); register clocks
+       taken from the outputs, weight bits switched together, slowed line
+       pre-drivers and turned-over slice stacks (``doc/notes/pi.md``).
+     - ``dr34_spacing`` at tt, slow and fast (met at all three); ``dr5_runts`` at
+       tt and ``dr5_carries_runts`` at slow and fast (``dr5_pi_carries``, both
+       pending: the worst interval 8.4, 16.1 and 0.5 ps beyond the limit);
+       ``pi_carry_monotonic`` (20 mismatch samples at tt); ``phase_error_long``
+       and ``edge_balance_long`` at every lane corner.
    * - T7
      - moderate
      - The peak-distortion eye is not converged in its cursor span, the coupling τ

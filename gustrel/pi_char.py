@@ -68,7 +68,7 @@ def gray_pwl(schedule, bit, vdd):
 def change_time(index):
     """Three quarters of a period after an I clock edge: the Gray register loads on the Q or
     the Ib pin's edge, a quarter or half a period after the I edge, and pins that changed a
-    quarter period after it met that load within 110 to 200 ps, where a change of two Gray
+    quarter period after it met that load within 80 to 170 ps, where a change of two Gray
     bits could be taken half."""
     return PI_CLOCK_START + index * CLOCK_PERIOD + 3 * CLOCK_PERIOD / 4
 

@@ -317,32 +317,39 @@ pulse is checked against an FFT of the line's S21 from scikit-rf
 `pi` rotates the bench's quadrature 800 MHz clocks in 64 steps of 19.5 ps. Each of
 its four mixers (I', I'b, Q', Q'b) holds binary-weighted slices of 8, 4, 2, 1 and 1
 units, each wider slice built of unit devices in parallel, so the Gray-to-binary XOR
-chain is the whole decoder. The Gray register loads on the Q' clock, the Q'
+chain is the whole decoder. The Gray register loads on the Q' group's clock, the Q'
 weights a period later, and the I' weights copy the Q' weights three quarters of a
-period after that, so the decoder has a whole period at every corner. Each quadrant
-select loads on its own edge and changes only while its line carries no weight, at
-least a quarter period after the weight reaches zero and at least half a period
-before it leaves it. Eight blenders make the odd phases, with separate sampler and demux buffers.
-The cell holds 778 devices, against 1,432 in the cell it replaces, and a lane run
-now costs 12 to 13 CPU minutes against 28 to 32 (`doc/notes/pi.md`,
-`doc/notes/lane.md`).
+period after that, so the decoder has a whole period at every corner. The register
+clocks come from the input pins: the Q' group loads on the Q pin in an even quadrant
+and on the Ib pin in an odd one, the I' group a quarter period earlier, so every
+weight change lands while both of a mixer's lines stand on the same side of mid-rail,
+at every code and corner. Clocks taken from the interpolator's own outputs moved by
+hundreds of ps over corners, and the binary carries hopped the wrong way for a
+period. Each quadrant select loads on its own edge and changes only while its line
+carries no weight. Eight blenders with a 4:1 pmos ratio make the odd phases, with
+separate sampler and demux buffers. The cell holds 802 devices, against 1,432 in the
+cell it replaces (`doc/notes/pi.md`).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Step, fitted over codes 0 to 56 (ps) | 19.17 | 19.19 | 19.54 | characterise, schematic, the lane's loads |
-| INL at codes 0 to 56, even / odd phases (ps) | 12.2 / 11.2 | 13.9 / 11.4 | 1.7 / 0.8 | characterise |
-| Worst phase spacing error (ps) | 2.35 | 14.30 | 34.10 | characterise |
-| Same, `dr34_spacing` (at most 15 ps) | 3.68 | 17.65 | 37.01 | dr34_pi_phases, schematic |
-| Step, INL over codes 0, 5, 16, 37, 53 (ps) | 19.02, 23.2 | 19.17, 16.9 | 18.97, 25.6 | dr34_pi_phases |
-| Latency, Gray pins to the last output (ps) | 5410 | 5105 | 5121 | characterise |
-| Power (mW) | 2.71 | 2.00 | 3.76 | lane_long, from `vdd_pi` |
+| Step, fitted over codes 0 to 56 (ps) | 19.20 | 19.22 | 19.54 | characterise, schematic, the lane's loads |
+| INL at codes 0 to 56, even / odd phases (ps) | 9.5 / 10.2 | 8.9 / 8.9 | 0.3 / 0.2 | characterise |
+| Worst phase spacing error (ps) | 10.75 | 11.15 | 6.85 | characterise |
+| Same, `dr34_spacing` (at most 15 ps) | 10.26 | 11.02 | 8.52 | dr34_pi_phases, schematic |
+| Step, INL over codes 0, 5, 16, 37, 53 (ps) | 19.03, 22.8 | 19.18, 15.7 | 18.97, 25.3 | dr34_pi_phases |
+| Latency, Gray pins to the last output (ps) | 4799 | 5121 | 4527 | characterise |
+| Power (mW) | 2.72 | 2.19 | 3.42 | dr34_pi_phases, with eight samplers and two demuxes as loads |
 | Smallest step at the carries 3-4, 7-8, 11-12, 20 mismatch samples (ps) | 12.5 | | | pi_carry, schematic |
 
-The odd phases keep the old blenders, so they sit 33 ps early at fast and 12 ps at
-slow, and `dr34_spacing` is met at tt only. The binary carries switch up to 15 units
-at once, and in `dr5_pi_steps`, which changes the code every 1.03 periods, the 7-8
-carries overshoot the step limit (79 intervals at tt). Both are on
-`signoff/pending` with their attempts.
+These come from single `signoff sim` runs on commit 3fe437b, the cell that the
+characterisations in `tests/cases/` were made on. `dr34_spacing` is met at all three
+corners. The binary carries no longer hop: the worst interval of `dr5_pi_steps` lies
+8.4 ps beyond its limit at tt, against 91.8 ps with the output-timed clocks, but the
+bench still counts 166 intervals outside, 148 of them on ph1 and ph5 at mid-quadrant,
+where its limit (the widest gap between the phases an output visited, 24.4 to 25.0
+ps) lies below the settled step there (28.7 ps in a scratch run). At slow the I' and
+Q' outputs overshoot a step down by about 12 ps, and `dr5_pi_carries` counts 74
+intervals there (4 at fast). Both rows are on `signoff/pending` with their attempts.
 
 ## Review benches
 
@@ -361,14 +368,15 @@ pass, and prints each interval outside that limit with its time and output.
 | `dr5_pi_carries` | the same cell over the risky transitions only: the carries 3-4, 7-8 and 11-12 in an odd and an even quadrant, the four quadrant boundaries and the wrap, each up, down and up again | `dr5_carries_runts` (0); slow, fast |
 | `pi_carry` | one mixer at codes 3, 4, 7, 8, 11 and 12 | `pi_carry_monotonic` (every step positive, 20 mismatch samples); tt |
 
-Figures from single `signoff sim` runs on the rebuilt interpolator (schematic):
+Figures from single `signoff sim` runs on commit 3fe437b (schematic; wall time of each
+run on its own core, with the machine's eight cores busy):
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `dr34_pi_phases` | spacing 3.68 ps, step 19.02 ps, INL 23.2 ps, dk skew 0.38 ps, duty 7.5 %, 2.68 mW, 395 CPU s | spacing 17.65 ps, step 19.17 ps, INL 16.9 ps, dk skew 0.43 ps, duty 5.4 %, 2.17 mW, 349 CPU s | spacing 37.01 ps, step 18.97 ps, INL 25.6 ps, dk skew 9.27 ps, duty 14.2 %, 3.39 mW, 397 CPU s |
-| `dr5_pi_steps` | 79 runts, widest gap 45.4 ps, narrowest pulse 433 ps, 530 CPU s | | |
-| `dr5_pi_carries` | | 80 runts, widest gap 46.9 ps, narrowest pulse 128 ps, 377 CPU s | 18 runts, widest gap 42.7 ps, narrowest pulse 374 ps, 412 CPU s |
-| `pi_carry` | 3-4 13.8 ps, 7-8 28.2 ps, 11-12 24.5 ps; smallest over 20 mismatch samples 12.5 ps, 114 CPU s for the 20 | | |
+| `dr34_pi_phases` | spacing 10.26 ps, step 19.03 ps, INL 22.8 ps, dk skew 0.35 ps, duty 5.1 %, 2.72 mW, 451 s | spacing 11.02 ps, step 19.18 ps, INL 15.7 ps, dk skew 0.68 ps, duty 2.7 %, 2.19 mW, 432 s | spacing 8.52 ps, step 18.97 ps, INL 25.3 ps, dk skew 5.05 ps, duty 10.8 %, 3.42 mW, 491 s |
+| `dr5_pi_steps` | 166 runts, the worst 8.4 ps beyond its limit, widest gap 31.3 ps, narrowest pulse 514 ps, 622 s | | |
+| `dr5_pi_carries` | | 74 runts, the worst 16.1 ps beyond, widest gap 31.7 ps, narrowest pulse 497 ps, 483 s | 4 runts, the worst 0.5 ps beyond, widest gap 40.8 ps, narrowest pulse 451 ps, 492 s |
+| `pi_carry` | over 20 mismatch samples 3-4 12.5 to 16.9 ps, 7-8 22.6 to 33.4 ps, 11-12 19.3 to 27.7 ps, 124 s for the 20 | | |
 
 `make review-corners` runs `dr1_demux_samplers`, `dr2_demux_pair`, `dr34_pi_phases`
 and `dr5_pi_steps` at slow and fast. `dr1` and `dr2` were last run there on the old

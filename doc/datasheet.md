@@ -303,10 +303,10 @@ The rails' current density at fast has not been compared with the kit's limits
 | Differential termination | 99.9 ohm | 108.4 ohm | 92.1 ohm | `term_ac`, schematic |
 | Pad capacitance per side | 200 fF | 217 fF | 182 fF | `term_ac`, schematic |
 | Differential return loss at 1.6 GHz | -22.7 dB | -21.0 dB | -22.1 dB | `term_ac`, schematic |
-| Interpolator step and INL over codes 0 to 56 | 19.17 / 12.2 ps | 19.19 / 13.9 ps | 19.54 / 1.7 ps | characterisation, schematic, the lane's loads |
-| Interpolator latency, Gray pins to the last output | 5.41 ns | 5.10 ns | 5.12 ns | characterisation, schematic |
-| Phase spacing error of the eight phases | 3.68 ps | 17.65 ps | 37.01 ps | `dr34_pi_phases`, schematic |
-| Intervals further than one code step from 1250 ps | 79 | 80 (risky steps only) | 18 (risky steps only) | `dr5_pi_steps` at tt, `dr5_pi_carries` at slow and fast, schematic |
+| Interpolator step and INL over codes 0 to 56 | 19.20 / 9.5 ps | 19.22 / 8.9 ps | 19.54 / 0.3 ps | characterisation, schematic, the lane's loads |
+| Interpolator latency, Gray pins to the last output | 4.80 ns | 5.12 ns | 4.53 ns | characterisation, schematic |
+| Phase spacing error of the eight phases | 10.26 ps | 11.02 ps | 8.52 ps | `dr34_pi_phases`, schematic |
+| Intervals further than one code step from 1250 ps, the worst beyond it | 166, 8.4 ps | 74, 16.1 ps (risky steps only) | 4, 0.5 ps (risky steps only) | `dr5_pi_steps` at tt, `dr5_pi_carries` at slow and fast, schematic |
 | Smallest interpolator step at a binary carry, 20 mismatch samples | 12.5 ps | | | `pi_carry`, schematic |
 | PRBS7 errors through four samplers and the data demux, 40 and 400 mVppd | 0 of 137 at each | not run | not run | `dr1_demux_samplers`, schematic |
 | Edge words misaligned after a reset release | 0 of 8 | not run | not run | `dr2_demux_pair`, schematic |
@@ -316,9 +316,9 @@ latency, which come from the `characterise` bench of the same cell (the recorded
 characterisations in `tests/cases/`), and the noise, which comes from the
 characterisation too. CI runs `dr34_pi_phases` at every corner, `dr5_pi_steps` at tt and
 `dr5_pi_carries` at slow and fast; `make review-corners` runs the demux benches at
-slow and fast outside CI. The phase spacing misses its 15 ps at slow and fast, and
-the steps overshoot their limit at every corner (`signoff/pending`,
-`doc/notes/pi.md`).
+slow and fast outside CI. The phase spacing meets its 15 ps at tt, slow and fast. The
+binary carries no longer hop, but `dr5_pi_steps` and `dr5_pi_carries` still count
+intervals beyond their limit at every corner (`signoff/pending`, `doc/notes/pi.md`).
 
 ## Specification rows
 
@@ -344,9 +344,9 @@ the steps overshoot their limit at every corner (`signoff/pending`,
 | Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | every corner | met |
 | AFE alone, boost at code 7 (`afe_boost_code7`) | at least 11 dB | every corner | met |
 | AFE DRC and LVS | no violation, match | layout | met |
-| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | recorded tt characterisation | 1 of 18 fails (`tie_break_plus`), pending |
-| Review benches (`dr1_*`, `dr2_*`, `dr5_runts`) | as in the table above | tt | met, except `dr5_runts` (79 intervals), pending |
-| Interpolator rows (`dr34_spacing`; `dr5_carries_runts`; `pi_carry_monotonic`) | 15 ps; 0; above 0 in 20 mismatch samples | every corner; slow and fast; tt | `dr34_spacing` met at tt, missed at slow and fast; `dr5_carries_runts` missed (80, 18); `pi_carry_monotonic` met (12.5 ps); pending where missed |
+| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | recorded tt characterisation | met, 18 of 18 |
+| Review benches (`dr1_*`, `dr2_*`, `dr5_runts`) | as in the table above | tt | met, except `dr5_runts` (166 intervals, the worst 8.4 ps beyond the limit), pending |
+| Interpolator rows (`dr34_spacing`; `dr5_carries_runts`; `pi_carry_monotonic`) | 15 ps; 0; above 0 in 20 mismatch samples | every corner; slow and fast; tt | `dr34_spacing` met at tt, slow and fast; `dr5_carries_runts` missed (74, 4); `pi_carry_monotonic` met (12.5 ps); pending where missed |
 | Logic slack and routing (`setup_slack_*`, `hold_slack_*`, `route_violations`) | at least 0 ns, 0 violations | slow and fast Liberty corners | met |
 
 A stretch row is printed and gates nothing. Every open row and its reason stand in

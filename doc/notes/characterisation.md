@@ -239,17 +239,19 @@ The noise at other trim codes was not measured. It needs the code's threshold as
 
 ## The rebuilt interpolator
 
-The interpolator was rebuilt with binary slices and a two-stage weight pipeline (`doc/notes/pi.md`), 778 devices against 1,432. Its characterisation keeps the method above with the new register map: the clocked path drops 24 flops, the decoder, the two select muxes and the two hold inverters, and holds the 28 register outputs that the mixers read. The code takes a period longer to reach the outputs, so each code is held seven periods at tt and fast and nine at slow.
+The interpolator was rebuilt with binary slices and a two-stage weight pipeline (`doc/notes/pi.md`), now 802 devices against 1,432. Its characterisation keeps the method above with the new register map: the clocked path drops 24 flops (the parity flop and the register clock logic stay in it), the decoder, the two select muxes and the two hold inverters, and holds the 28 register outputs that the mixers read. The code takes a period longer to reach the outputs, so each code is held seven periods at tt and fast and nine at slow.
 
-`latency_ps` is new: the time from a change of the Gray pins to the first rising edge nearer the new code's phase than the old one's, the latest over the eight outputs. The model's front end keeps a new code off the bits inside that time (`gustrel/frontend.py`, `pi_latency_bits`), so the loop sees the interpolator's pipeline as the lane does. The pins change a quarter period after the I clock here; in the lane they follow `clk100`, so the figure stands for the lane's latency to within the period that the Gray register may wait.
+`latency_ps` is new: the time from a change of the Gray pins to the first rising edge nearer the new code's phase than the old one's, the latest over the eight outputs. The model's front end keeps a new code off the bits inside that time (`gustrel/frontend.py`, `pi_latency_bits`), so the loop sees the interpolator's pipeline as the lane does. In the lane the pins follow `clk100`, so the figure stands for the lane's latency to within the period that the Gray register may wait.
+
+Since the register clocks come from the input pins, the Gray register loads on the Q or the Ib pin's edge, 420 to 510 ps after the I edge over the three corners in an even quadrant (scratch runs of `pi`). Pins that changed a quarter period after the I edge, their mid-rail 342 ps after it, met that load within 80 to 170 ps: at fast the step from code 0 to 8, which changes two Gray bits, reached the outputs a period early and the hold at code 0 failed its settling check (ph1's period 1235 ps). The pins now change three quarters of a period after the I edge, and a code is read up to 1.25 periods after the change; the first moved edge came 2.46, 2.57 and 2.26 periods after the pins at tt, slow and fast.
 
 | Figure (`signoff sim signoff/lane.toml characterise --corner C --schematic`) | tt | slow | fast |
 |---|---|---|---|
-| `pi_step_ps` | 19.17 | 19.19 | 19.54 |
-| `pi_inl_ps` (even / odd) | 12.2 / 11.2 | 13.9 / 11.4 | 1.7 / 0.8 |
-| `pi_phase_spacing_ps` | 2.35 | 14.30 | 34.10 |
-| `pi_odd_lead_error_ps` | +0.43 | -12.25 | -33.08 |
-| `latency_ps` | 5410 | 5105 | 5121 |
-| CPU of the pi part / of the whole characterisation (s) | 37.4 / 82.0 | 51.9 / 115.6 | 38.8 / 85.6 |
+| `pi_step_ps` | 19.20 | 19.22 | 19.54 |
+| `pi_inl_ps` (even / odd) | 9.5 / 10.2 | 8.9 / 8.9 | 0.3 / 0.2 |
+| `pi_phase_spacing_ps` | 10.75 | 11.15 | 6.85 |
+| `pi_odd_lead_error_ps` | +9.98 | -10.93 | -6.48 |
+| `latency_ps` | 4799 | 5121 | 4527 |
+| CPU of the pi part / of the whole characterisation (s) | 39.8 / 81.7 | 52.6 / 115.6 | 42.1 / 83.1 |
 
-The recorded characterisations in `tests/cases/` are these three runs, made by their generator. The whole characterisation now costs 82 to 116 CPU s a corner against about 180 s, with the pi part at 37 to 52 s where the old cell took 120 to 139 s. The odd phases still sit 33 ps early at fast and 12 ps early at slow, because the blenders are those of the old cell.
+The recorded characterisations in `tests/cases/` are these three runs of the cell with register clocks from the pins and the 4:1 blenders, made by their generator. The odd phases now sit within 11 ps of their place at the three corners, against 33 ps early at fast with the 5:1 blenders (`doc/notes/pi.md`).

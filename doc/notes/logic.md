@@ -124,7 +124,7 @@ What we tried, with the windows of codes 0 and 1 for seeds 1, 2 and 3 in that or
 
 The first row still had a drifting integrator, which widened some windows as much as it narrowed others. We kept the two bursts with the mark a cycle after the carry. Each burst covers 0.4 steps, and the bursts of every probe sit at the same point of the integrator's ramp. With seed 4 it gave 14 and 15 at +100 ppm and 14 and 14 at 88.8 ppm. The rows differ by a window or two in 18, which is close to what chance gives, and none removes the misses. The limit is in the measurement: a window in whole steps can differ by one between two alignments of the code grid even when nothing moves, and 0.4 steps of movement make a second step possible. Bursts of 4 words would halve the movement but double a probe's time at 100 ppm.
 
-In the logic bench (seed 9) on the old sampler's characterisation `tie_break_88ppm` and `tie_break_minus` gave windows of 14 and 14 against 15 and 15 at 0 ppm and passed, and `tie_break_plus` gave 13 and 14 and missed by one step. On the offset-pair sampler's characterisation (CI run on 0475a6c) `tie_break_plus` gives 15 and 14 and `tie_break_minus` 14 and 14 and both pass, while `tie_break_88ppm` gives 14 and 13 and misses by one step. Which case misses moves with the characterisation, as the table above leads us to expect. We leave it failing, listed in `signoff/pending`.
+In the logic bench (seed 9) on the old sampler's characterisation `tie_break_88ppm` and `tie_break_minus` gave windows of 14 and 14 against 15 and 15 at 0 ppm and passed, and `tie_break_plus` gave 13 and 14 and missed by one step. On the offset-pair sampler's characterisation (CI run on 0475a6c) `tie_break_plus` gives 15 and 14 and `tie_break_minus` 14 and 14 and both pass, while `tie_break_88ppm` gives 14 and 13 and misses by one step. Which case misses moves with the characterisation, as the table above leads us to expect. On the characterisation of the interpolator with register clocks from the pins (`signoff sim signoff/lane.toml logic`, build/runs17) the windows are 14 and 14 at 0 ppm, 14 and 14 at +100 ppm, 14 and 13 at 88.8 ppm and 14 and 13 at -100 ppm, and all 18 cases pass. The measurement's one-step grain is unchanged, so a later characterisation may bring a miss back.
 
 ### All eight codes tied
 

@@ -137,28 +137,49 @@ crosses the rising B line, and reads the output's falling edge, the one that rai
 ph. Run in the reverse order it gave exactly the negative steps, and a run whose
 crossing cannot be measured exits 1.
 
-| Bench (schematic, rebuilt cell) | tt | slow | fast |
+| Bench (schematic, rebuilt cell with output-timed register clocks) | tt | slow | fast |
 |---|---|---|---|
 | `dr34_pi_phases` | spacing 3.68 ps, step 19.02 ps, INL 23.2 ps, 2.68 mW, settled within 8 periods | spacing 17.65 ps, step 19.17 ps, INL 16.9 ps, 2.17 mW, 11 periods | spacing 37.01 ps, step 18.97 ps, INL 25.6 ps, 3.39 mW, 7 periods |
 | `dr5_pi_steps` | 79 runts, widest gap 45.4 ps, narrowest pulse 433 ps | | |
 | `dr5_pi_carries` | | 80 runts, widest gap 46.9 ps, narrowest pulse 128 ps | 18 runts, widest gap 42.7 ps |
 | `pi_carry` | steps 13.8, 28.2 and 24.5 ps; smallest of 20 mismatch samples 12.5 ps | | |
 
-The runts at tt sit at the 7-8 carries: up at 32.5 and 73.1 ns, where the B line's
+The runts at tt sat at the 7-8 carries: up at 32.5 and 73.1 ns, where the B line's
 weight goes from 7 to 8, and down at 115.8 and 157.7 ns in the odd quadrants, where it
 does the same. There every weight bit changes and up to 15 units move between the
 lines at once, while the slow lines are never both settled: each line ramps for about
-400 ps and the two lines of a mixer are 312 ps apart, so no instant finds both at a
-rail. The old cell moved one unit per step and so disturbed its mixers by a sixteenth
-of this. A scratch run of `pi` at tt stepping 6, 7, 8, 9 and back every 8 periods,
-as the loop does at most, shows it without the fast stepping: ph0 overshoots by at
-most 10 ps, but at the 7-8 carry ph1, ph2 and ph3 first step 25 to 43 ps the wrong way
-and then 49 to 71 ps forward, a hop of one period. Taking both register clocks a
-quarter period earlier or later moved the hop to the other pair of mixers (ph4 to ph7,
-or ph0), and driving each weight bit in proportion to its units made it larger (up
-to 199 ps). So the carries stay open (`dr5_runts`, `dr5_carries_runts`). In the lane
-the code is held, so no lane run meets a carry; a loop that dithers across one would
-sample for one period up to 43 ps off on those phases.
+400 ps and the two lines of a mixer are 312 ps apart. The old cell moved one unit per
+step and so disturbed its mixers by a sixteenth of this. A scratch run of `pi` at tt
+stepping 6, 7, 8, 9 and back every 8 periods, as the loop does at most, showed it
+without the fast stepping: ph0 overshot by at most 10 ps, but at the 7-8 carry ph1,
+ph2 and ph3 first stepped 25 to 43 ps the wrong way and then 49 to 71 ps forward, a
+hop of one period. Taking both register clocks a quarter period earlier or later moved
+the hop to the other pair of mixers (ph4 to ph7, or ph0), and driving each weight bit
+in proportion to its units made it larger (up to 199 ps).
+
+A scan with ideal register clocks (`doc/notes/pi.md`) showed that a weight change is
+clean only while both of a mixer's lines stand on the same side of mid-rail, a window
+that follows the input clocks, while the output-timed clocks moved by 253 to 335 ps
+over corners. The register clocks now come from the input pins, muxed by the
+quadrant's parity, and the blenders went to 4:1 with a heavier output load:
+
+| Bench (schematic, commit 3fe437b) | tt | slow | fast |
+|---|---|---|---|
+| `dr34_pi_phases` | spacing 10.26 ps, step 19.03 ps, INL 22.8 ps, 2.72 mW | spacing 11.02 ps, step 19.18 ps, INL 15.7 ps, 2.19 mW | spacing 8.52 ps, step 18.97 ps, INL 25.3 ps, 3.42 mW |
+| `dr5_pi_steps` | 166 runts, the worst 8.4 ps beyond the limit, widest gap 31.3 ps, narrowest pulse 514 ps | | |
+| `dr5_pi_carries` | | 74 runts, the worst 16.1 ps beyond, widest gap 31.7 ps, narrowest pulse 497 ps | 4 runts, the worst 0.5 ps beyond, widest gap 40.8 ps |
+| `pi_carry` | smallest of 20 mismatch samples 12.5 ps | | |
+
+No output hops at a carry any more; the worst interval at tt fell from 91.8 to 8.4 ps
+beyond the limit. Of the 166 intervals at tt, 148 are ph1, ph5, dk1 and dk5 at
+mid-quadrant, +25 to +30 and -25 to -33 ps against limits of 24.4 to 25.0 ps. The bench
+takes an output's limit as the widest gap between the phases it visited, and for these
+outputs that gap lies below the settled step at mid-quadrant, 28.7 ps for ph1 in a
+scratch run stepping every 4 periods; why the odd outputs visit phases between their
+settled ones is not traced. At slow the I' and Q' outputs overshoot a step down by
+about 12 ps even at the best clock phase of the scan, where I'b and Q'b do not.
+Both rows stay open (`dr5_runts`, `dr5_carries_runts`). In the lane the code is held,
+so no lane run meets a carry.
 
 ## AFE load
 
