@@ -390,18 +390,17 @@ The design review and the coverage of each finding are in `doc/design_review.rst
 `sweeps/crossed.toml` runs each block's shortest bench at four crossings of the
 specification's ranges (ss at 1.14 V and -40 C; ff at 1.14 V and 125 C; ss with bcs
 passives; ff with wcs passives). Its limits are its own and CI never runs it. The
-last whole `make crossed` ran on a worktree of 57d3575, the rebuilt interpolator
-(schematic, 50 CPU minutes on three cores, `doc/notes/crossed.md`), and ended in
-SIGNOFF FAIL on the same four rows as the run before it. The termination and the
+last whole `make crossed` ran on a worktree of 3fe437b, the interpolator with
+register clocks from the pins (schematic, 1366 s of wall time on three cores,
+`doc/notes/crossed.md`), and ended in SIGNOFF FAIL on the same four rows as the run
+before it. The termination and the
 bias work at every crossing, and the demux and the sampler's offset pair at every
 crossing but slow and cold (the demux bench finds no operating point there, and the
 sampler reaches 268 to 475 mV with 0.46 to 0.67 steps of INL elsewhere). The AFE
 loses its boost at slow and cold (4.30 dB at code 7), peaks to 2.64 dB at code 0 at
 fast and cold with wcs passives, and the sampler does not resolve small inputs at
-slow and cold. The interpolator, now read only once settled, misses its 15 ps of
-phase spacing by 19.5 ps at slow and cold, 17.7 ps at slow with bcs passives and
-36.9 ps at fast with wcs passives (4.3 ps at fast and hot). Each failure stands in
-`signoff/pending`.
+slow and cold. The interpolator's phase spacing holds its 15 ps at every crossing
+(6.9 to 11.1 ps). Each failure stands in `signoff/pending`.
 
 ## Not built yet
 
