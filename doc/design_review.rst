@@ -341,8 +341,10 @@ will cover it stand on ``signoff/pending`` until it is built.
        (sampler_trim); ``open_sides_long`` and ``trained_eye_ratio_long`` at tt,
        slow and fast (model); ``logic_asymmetric_eye`` (DR7), ``logic_tie_break``,
        ``logic_tie_break_88ppm``, ``logic_tie_break_plus``,
-       ``logic_tie_break_minus`` and ``logic_tie_all_codes`` (logic bench).
-       ``logic_tie_break_88ppm`` is pending.
+       ``logic_tie_break_minus`` and ``logic_tie_all_codes`` (logic bench),
+       all met on the present recorded characterisation (CI on a85eafe); which
+       case misses has moved with the characterisation before
+       (``doc/notes/logic.md``).
    * - T3
      - serious
      - A self-biased inverter's current spreads twelve times over supply and

@@ -373,7 +373,8 @@ These figures come from the logic bench of the clean-clone CI run on commit 0475
 on the front end built from the recorded tt characterisation of the offset-pair
 sampler (schematic), one run of each case. CPU is the Icarus and Python time of the
 case on one core, 263 s in all. One case fails; it is written up in
-``doc/notes/logic.md``.
+``doc/notes/logic.md``. On the recorded characterisation of the interpolator with
+register clocks from the pins (CI on a85eafe) all 18 cases pass, in 166 CPU s.
 
 ===================  ======  ==========  ==========  =======  =====  ================================
 Case                 Passed  Lock (us)   Errors      Code     CPU s  Other figures

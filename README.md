@@ -25,8 +25,8 @@ netlist. The logic goes through the stock OpenROAD flow (`flow/run.sh`).
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone on commit eaf8620, the rebuilt interpolator
-(`signoff run signoff/afe.toml`, then `signoff run signoff/lane.toml`). Every bench that holds the AFE simulated its
+Figures from one run of `.ci/run` in a clean clone on commit a85eafe, the interpolator with
+register clocks from the pins (`signoff run signoff/afe.toml`, then `signoff run signoff/lane.toml`). Every bench that holds the AFE simulated its
 netlist extracted from the layout (`layout/afe.py`, capacitance only); the other
 blocks are schematics with estimated wire loads. The Source column says which. Every
 lane ran with the codes that the logic found on the model of its own corner, after
@@ -35,13 +35,13 @@ still open are marked pending; their reasons are in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 164 bits | 0 of 165 bits | 0 of 164 bits | lane_long, extracted AFE | met |
-| PRBS7 errors, short channel (`prbs_short`) | 0 | 0 of 183 bits | | | lane_short, extracted AFE | met |
-| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 460 mV | 385 mV | 390 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
-| Model's eye against the lane (`model_agreement`) | at most 20 % | 10.6 % | 7.2 % | 11.9 % | lane_long, model against the lane with the extracted AFE | met |
-| Lane's sampling instant less the model's, long channel (`phase_error_long`) | within 10 ps | -2.59 ps | -4.45 ps | -1.64 ps | lane_long, extracted AFE, against the model at the held code | met |
-| Edge samplers' instant less the input's zero crossing, long channel (`edge_balance_long`) | within 19.5 ps | -9.31 ps | +1.94 ps | -16.58 ps | lane_long, extracted AFE, median of 23 transitions | met |
-| The same, short channel (`phase_error_short`, `edge_balance_short`) | within 10 ps / 19.5 ps | -2.52 / -21.87 ps | | | lane_short, extracted AFE, 25 transitions | met / pending |
+| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 168 bits | 0 of 153 bits | 0 of 168 bits | lane_long, extracted AFE | met |
+| PRBS7 errors, short channel (`prbs_short`) | 0 | 0 of 187 bits | | | lane_short, extracted AFE | met |
+| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 456 mV | 389 mV | 414 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
+| Model's eye against the lane (`model_agreement`) | at most 20 % | 11.6 % | 2.7 % | 8.3 % | lane_long, model against the lane with the extracted AFE | met |
+| Lane's sampling instant less the model's, long channel (`phase_error_long`) | within 10 ps | -0.20 ps | -0.18 ps | -0.34 ps | lane_long, extracted AFE, against the model at the held code | met |
+| Edge samplers' instant less the input's zero crossing, long channel (`edge_balance_long`) | within 19.5 ps | +6.14 ps | -9.37 ps | -17.21 ps | lane_long, extracted AFE, median of 23 transitions | met |
+| The same, short channel (`phase_error_short`, `edge_balance_short`) | within 10 ps / 19.5 ps | -0.26 / +4.17 ps | | | lane_short, extracted AFE, 25 transitions | met |
 | Boost at 1.6 GHz, code 0 / code 7 (`boost_min`, `boost_max`) | at most 2 dB / at least 11 dB | | -1.49 / 13.52 dB | | afe_ac with eight real samplers, extracted AFE | met |
 | AFE alone, boost at code 7 (`afe_boost_code7`, signoff/afe.toml) | at least 11 dB | 18.65 dB | 13.66 dB | 20.03 dB | afe_boost, extracted AFE | met |
 | AFE DRC and LVS (signoff/afe.toml) | 0 errors, match | 0 errors, match | | | KLayout deck, Magic and netgen | met |
@@ -49,72 +49,70 @@ still open are marked pending; their reasons are in `signoff/pending`.
 | Threshold reach, INL and monotonicity of the offset pair (`trim_reach`, `trim_inl`, `trim_monotonic`) | at least 250 mV, at most 1 step, 1 | 342 mV, 0.54, 1 | 433 mV, 0.58, 1 | 279 mV, 0.51, 1 | sampler_trim, schematic (no AFE) | met |
 | Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | 0 | 0 | 0 | sampler_trim, schematic (no AFE) | met |
 | Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | worst 7.70 mV | worst 7.71 mV | worst 5.70 mV | sampler_trim, schematic (no AFE) | met |
-| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.54 ns | 14.89 ns | 14.36 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
-| Training from reset to lock, long channel (`train_long`) | at most 100 us | 40.8 us | 40.8 us | 39.5 us | model (logic in Icarus on the model of the extracted AFE) | met |
-| Training from reset to lock, short channel (`train_short`) | at most 100 us | 48.1 us | 47.1 us | 50.8 us | model | met |
+| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.54 ns | 14.87 ns | 14.36 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
+| Training from reset to lock, long channel (`train_long`) | at most 100 us | 37.6 us | 39.5 us | 54.3 us | model (logic in Icarus on the model of the extracted AFE) | met |
+| Training from reset to lock, short channel (`train_short`) | at most 100 us | 49.4 us | 47.1 us | 49.4 us | model | met |
 | Scan sides at a DAC end, long channel (`open_sides_long`) | 0 | 0 | 0 | 0 | model | met |
-| Trained code's estimated 1e-12 eye over the best code's, long channel (`trained_eye_ratio_long`) | at least 0.8 | 1.00 | 1.00 | 0.89 | model | met |
-| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | 1 of 18 fails | | | logic, on the recorded tt characterisation (schematic AFE) | pending (`tie_break_plus`) |
-| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | 0.461 UIpp | 0.187 UIpp | 0.402 UIpp | model, the sampler's measured noise (1.66, 1.98, 1.37 mV rms), 1 ps rms random jitter | met |
-| Lane power with clock buffers (`lane_power`) | stretch | 12.42 mW | | | lane_long, extracted AFE | printed |
-| Logic power, typical Liberty (`logic_power`) | stretch | 13.97 mW | | | flow, routed logic with its own activity from the logic bench's training case | printed |
-| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | 8.25 pJ/bit | | | lane_long and flow | met |
+| Trained code's estimated 1e-12 eye over the best code's, long channel (`trained_eye_ratio_long`) | at least 0.8 | 1.00 | 1.00 | 0.88 | model | met |
+| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | 0 of 18 fail | | | logic, on the recorded tt characterisation (schematic AFE) | met |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | 0.420 UIpp | 0.234 UIpp | 0.499 UIpp | model, the sampler's measured noise (1.66, 1.98, 1.37 mV rms), 1 ps rms random jitter | met |
+| Lane power with clock buffers (`lane_power`) | stretch | 12.44 mW | | | lane_long, extracted AFE | printed |
+| Logic power, typical Liberty (`logic_power`) | stretch | 13.93 mW | | | flow, routed logic with its own activity from the logic bench's training case | printed |
+| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | 8.24 pJ/bit | | | lane_long and flow | met |
 | Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -22.7 dB | -21.0 dB | -22.1 dB | term_ac, schematic | met |
 | Setup and hold slack of the routed logic, slow corner (`setup_slack_slow`, `hold_slack_slow`) | at least 0 | 1.37 / 0.36 ns | | | flow, routed, 5% derate | met |
 | Setup and hold slack of the routed logic, fast corner (`setup_slack_fast`, `hold_slack_fast`) | at least 0 | 2.65 / 0.09 ns | | | flow, routed, 5% derate | met |
 | Detailed routing violations (`route_violations`) | 0 | 0 | | | flow | met |
 
 Codes that the logic found on the model, with which the transistor lane then ran
-(CI on eaf8620, extracted AFE). The lane benches hold the interpolator at the mean of
+(CI on a85eafe, extracted AFE). The lane benches hold the interpolator at the mean of
 the loop's dither over its last lock window, measure that hold on every output and
 train again until the code repeats. The short channel at slow and fast is trained by
 the `model` bench only.
 
 | Channel | Corner | Equaliser code | Interpolator code (dither's mean) | Data trims | Training | Model PRBS7 eye | Lane eye | `phase_error_ps` | `edge_balance_ps` | Edge votes early / late |
 |---|---|---|---|---|---|---|---|---|---|---|
-| long | tt | 5 | 58 (58.20), two holds | -2 to 1 | 38.9 us | 509 mV | 460 mV | -2.59 | -9.31 | 10 / 13 |
-| long | slow | 5 | 60 (59.64), one hold | -4 to -2 | 39.5 us | 412 mV | 385 mV | -4.45 | +1.94 | 12 / 11 |
-| long | fast | 5 | 8 (8.28), one hold | -3 to -1 | 39.5 us | 436 mV | 390 mV | -1.64 | -16.58 | 20 / 3 |
-| short | tt | 1 | 8 (8.50), one hold | -1 | 48.1 us | 758 mV | 666 mV | -2.52 | -21.87 | 21 / 4 |
-| short | slow | 2 | 9 | -1 to 0 | 47.1 us | | not run in CI | | | |
-| short | fast | 0 | 7 | -1 | 50.8 us | | not run in CI | | | |
+| long | tt | 5 | 58 (57.52), two holds | 0 to 1 | 40.1 us | 508 mV | 456 mV | -0.20 | +6.14 | 5 / 18 |
+| long | slow | 5 | 59 (59.41), two holds | -3 to -1 | 41.4 us | 399 mV | 389 mV | -0.18 | -9.37 | 18 / 5 |
+| long | fast | 4 | 8 (8.41), one hold | -2 to 0 | 54.3 us | 449 mV | 414 mV | -0.34 | -17.21 | 20 / 3 |
+| short | tt | 0 | 9 (8.55), one hold | -1 | 48.7 us | 704 mV | 632 mV | -0.26 | +4.17 | 9 / 16 |
+| short | slow | 2 | 8 | -1 to 0 | 47.1 us | | not run in CI | | | |
+| short | fast | 1 | 6 | -1 | 49.4 us | | not run in CI | | | |
 
-The `model` bench at each corner (CI on eaf8620, model of the extracted AFE) gives the
+The `model` bench at each corner (CI on a85eafe, model of the extracted AFE) gives the
 kept code's estimated 1e-12 eye beside the best code's, how many of the 64 scan sides
 (four data samplers, two sides, eight codes) reached a DAC end, and the jitter
 tolerance on the long channel at the kept code:
 
 | Channel | Corner | Kept code | Its 1e-12 eye | Best code | Its 1e-12 eye | Ratio | Open sides | `jtol_hf` |
 |---|---|---|---|---|---|---|---|---|
-| long | tt | 5 | 341.8 mV | 5 | 341.8 mV | 1.00 | 0 | 0.461 UIpp |
-| long | slow | 5 | 229.0 mV | 5 | 229.0 mV | 1.00 | 0 | 0.187 UIpp |
-| long | fast | 5 | 286.9 mV | 6 | 322.3 mV | 0.89 | 0 | 0.402 UIpp |
-| short | tt | 1 | 691.2 mV | 4 | 709.9 mV | 0.97 | 40 | |
+| long | tt | 5 | 341.8 mV | 5 | 341.8 mV | 1.00 | 0 | 0.420 UIpp |
+| long | slow | 5 | 229.0 mV | 5 | 229.0 mV | 1.00 | 0 | 0.234 UIpp |
+| long | fast | 4 | 284.8 mV | 6 | 322.2 mV | 0.88 | 0 | 0.499 UIpp |
+| short | tt | 0 | 618.5 mV | 4 | 709.9 mV | 0.87 | 40 | |
 | short | slow | 2 | 682.0 mV | 4 | 698.1 mV | 0.98 | 0 | |
-| short | fast | 0 | 649.4 mV | 7 | 714.4 mV | 0.91 | 40 | |
+| short | fast | 1 | 685.3 mV | 7 | 714.3 mV | 0.96 | 48 | |
 
 The samplers' offset pair reaches 234 to 356 mV at the sampler input in the model's
-characterisation, so no scan side of the long channel is open at any code or corner,
-and the widest window picks code 5 at every corner. On the short channel the eyes
-still pass both DAC ends at the low codes, and the tie-break measures the two lowest
-tied codes in phase: it kept code 1 at tt and code 0 at fast; at slow no side is open
-and code 2 wins outright. The jitter tolerance uses the sampler's measured
-input-referred noise (1.66, 1.98 and 1.37 mV rms). The short channel's edge balance,
--21.87 ps, misses its 19.5 ps: the loop dithered between codes 8 and 9 for exactly half
-its lock window, so the held code 8 sits half a step, 9.8 ps, early of the loop's own
-balance, and the rest lies between the model's edge instant and the lane's
-(`signoff/pending`).
+characterisation, so no scan side of the long channel is open at any code or corner;
+the widest window picks code 5 at tt and slow and code 4 at fast. On the short
+channel the eyes still pass both DAC ends at the low codes, and the tie-break measures
+the two lowest tied codes in phase: it kept code 0 at tt and code 1 at fast; at slow
+no side is open and code 2 wins outright. The jitter tolerance uses the sampler's
+measured input-referred noise (1.66, 1.98 and 1.37 mV rms). The short channel's edge
+balance, +4.17 ps, now meets its 19.5 ps (-21.87 ps on the previous characterisation,
+when the loop dithered between codes 8 and 9 for exactly half its lock window).
 
 Power at tt by block (lane_long in CI, extracted AFE): AFE 7.78 mW, eight samplers
-0.61 mW (the offset DACs' standing current, about 47 uA a sampler), `pi` 2.71 mW,
-data demux 0.61 mW, edge demux 0.61 mW (counted as a copy of the data demux, see
-below), bias 0.10 mW; 12.42 mW in all. The routed logic adds 13.97 mW from its own
-activity (`flow`), so lane and logic come to 8.25 pJ a bit.
+0.61 mW (the offset DACs' standing current, about 47 uA a sampler), `pi` 2.74 mW,
+data demux 0.60 mW, edge demux 0.60 mW (counted as a copy of the data demux, see
+below), bias 0.10 mW; 12.44 mW in all. The routed logic adds 13.93 mW from its own
+activity (`flow`), so lane and logic come to 8.24 pJ a bit.
 
-The plots below come from the CI run's `lane_long` at slow on eaf8620 (`doc/plots.py`
+The plots below come from the CI run's `lane_long` at slow on a85eafe (`doc/plots.py`
 on its folder, as `make plots` does): the sampler input of the transistor lane with
 the extracted AFE, folded on the data samplers' clock edges with the characterised
-sampling instant marked (385 mV, 0 errors in 165 bits), the model's eye height
+sampling instant marked (389 mV, 0 errors in 153 bits), the model's eye height
 against the sampling phase at the trained code with its voltage budget, and the
 logic's training trace on the model of that corner.
 
@@ -283,17 +281,17 @@ the power are in `doc/notes/logic_flow.md`.
 | Worst setup slack, fast Liberty (1.32 V, -40 C) | 2.65 ns |
 | Worst hold slack, fast Liberty | 0.09 ns |
 | Detailed routing violations, passes | 0, 5 |
-| Power, typical Liberty, the logic's own activity | 13.97 mW |
+| Power, typical Liberty, the logic's own activity | 13.93 mW |
 | Cells (without fill) | 14,721 |
 | Cell area / die area | 194,535 / 363,506 um2 |
-| The flow's own CPU (two threads), the gate-level run | 26.4 CPU min, 35 CPU s |
+| The flow's own CPU (two threads), the gate-level run | 27.5 CPU min, 41 CPU s |
 
-These come from the `flow` bench of the CI run on eaf8620 (the logic is that of
-0475a6c). The power is the mean over the 4,890 simulated cycles of the logic bench's
-training case on the recorded tt characterisation of the rebuilt interpolator,
-training included, and counts no glitches. The flow took 26.4 CPU minutes there
-against 47.0 on 0475a6c, on the same logic and a quieter machine, and the aim of
-about 20 CPU minutes is still not met (`flow_cpu` in `signoff/pending`).
+These come from the `flow` bench of the CI run on a85eafe (the logic is that of
+0475a6c). The power is the mean over the 4,762 simulated cycles of the logic bench's
+training case on the recorded tt characterisation of the interpolator with register
+clocks from the pins, training included, and counts no glitches. The flow took 27.5
+CPU minutes there (26.4 on eaf8620, 47.0 on 0475a6c on a busier machine), and the aim
+of about 20 CPU minutes is still not met (`flow_cpu` in `signoff/pending`).
 
 ![Routed logic](doc/logic_layout.png)
 
@@ -328,7 +326,9 @@ hundreds of ps over corners, and the binary carries hopped the wrong way for a
 period. Each quadrant select loads on its own edge and changes only while its line
 carries no weight. Eight blenders with a 4:1 pmos ratio make the odd phases, with
 separate sampler and demux buffers. The cell holds 802 devices, against 1,432 in the
-cell it replaces (`doc/notes/pi.md`).
+cell it replaces, and a lane's transistor simulation costs 11 to 12.5 CPU minutes in
+the CI run on a85eafe against 22 to 25 with that cell (`doc/notes/pi.md`,
+`doc/notes/lane.md`).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -416,23 +416,19 @@ layout fault) and `signoff run signoff/lane.toml` whole (the review benches and 
 faults with it), prints `signoff/pending`, and prints its wall time and the CPU time
 of everything it ran.
 
-The last complete run on a clean clone (commit eaf8620, the rebuilt interpolator,
-with `../shared` beside it and an empty HOME) took 1780 s on 8 cores and 168.1 CPU
-minutes and exited 0, while a `make crossed` on three cores shared the machine for its
-first 8 minutes. `signoff/afe.toml` ended in SIGNOFF PASS, and `signoff/lane.toml` in
-SIGNOFF OPEN with 54 of its 60 rows met, every miss on `signoff/pending`
-(`logic_bench`, `logic_tie_break_plus`, `edge_balance_short`, `dr34_spacing` at slow
-and fast, `dr5_runts`, `dr5_carries_runts`), and its three faults caught. So CI now
-fits both the 200 CPU minutes that a 2-core machine runs in 100 minutes and the 45
-minutes on 8 cores. The four transistor lanes take about 57 CPU minutes of it (121 on
-0475a6c), the review and interpolator benches about 58 (`dr34_pi_phases` at three
-corners 21, `dr5_pi_steps` 9, `dr5_pi_carries` at two corners 14, `dr1` and `dr2` 12,
-`pi_carry`'s 20 samples 2), the flow 26, the sampler's mismatch row 11, the model runs
-6, the logic bench 3 and the faults 4, by the wall time of each one-thread run. A second
-clean-clone run on 8af9c5d, after comments and documents alone had changed, gave
-every figure and verdict again, in 1817 s and 175.2 CPU minutes on a quiet machine
-(the flow 27.5 of them). The run before these, on 0475a6c with the old interpolator,
-took 3708 s and 285.2 CPU minutes on a busier machine (`doc/notes/lane.md`).
+The last complete run on a clean clone (commit a85eafe, the interpolator with register
+clocks from the pins, with `../shared` beside it and an empty HOME) took 1928 s on 8
+cores and 186.0 CPU minutes on a quiet machine and exited 0. `signoff/afe.toml` ended in
+SIGNOFF PASS, and `signoff/lane.toml` in SIGNOFF OPEN with 58 of its 60 rows met, both
+misses on `signoff/pending` (`dr5_runts`, `dr5_carries_runts`), and its three faults
+caught. So CI fits both the 200 CPU minutes that a 2-core machine runs in 100 minutes
+and the 45 minutes on 8 cores. The four transistor lanes take about 63 CPU minutes of
+it (57 on eaf8620), the review and interpolator benches about 65 (`dr34_pi_phases` at
+three corners 24, `dr5_pi_steps` 10, `dr5_pi_carries` at two corners 16, `dr1` and
+`dr2` 14, `pi_carry`'s 20 samples 2), the flow 27.5, the sampler's mismatch row 13, the
+model runs 7, the logic bench 3 and the faults 4, by the wall time of each one-thread
+run. The run before it, on eaf8620 with the output-timed register clocks, took 1780 s
+and 168.1 CPU minutes, and a second run there 1817 s and 175.2 (`doc/notes/lane.md`).
 
 ### Release check
 

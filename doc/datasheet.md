@@ -12,7 +12,7 @@ steps, and a TSPC demux takes the data to 16 bits at 200 MHz. The logic, on the
 onto the interpolator code, and after reset trains the equaliser code and the eight
 sampler trims.
 
-Every figure below comes from the clean-clone CI run on commit eaf8620 (`.ci/run`,
+Every figure below comes from the clean-clone CI run on commit a85eafe (`.ci/run`,
 which runs `signoff run signoff/afe.toml` and then `signoff run signoff/lane.toml`),
 unless a row says otherwise. We call it the CI run. Its records are
 `build/signoff/lane/report.json` and `build/signoff/afe/report.json`, with
@@ -47,8 +47,9 @@ corners.
 
 The crossed corners (ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss with bcs
 passives, ff with wcs passives) are not part of CI. One run of `sweeps/crossed.toml`
-on the schematic found failures there in the AFE, the sampler and the interpolator,
-and the demux pair bench found no operating point at slow and cold. Each stands in
+on the schematic found failures there in the AFE and the sampler, and the demux pair
+bench found no operating point at slow and cold; the interpolator's phase spacing held
+at all four (6.9 to 11.1 ps). Each stands in
 `signoff/pending`, and the lane is not signed off at those crossings.
 
 The lane benches drive the lane as follows.
@@ -81,13 +82,13 @@ been simulated on transistors at slow or fast.
 
 | Channel | Corner | Errors in bits compared | Eye at the sampler input | Model's eye, same bits | Model's error | Latency | Sampling instant less the model's | Edge instant less the crossing | Edge votes early / late |
 |---|---|---|---|---|---|---|---|---|---|
-| long | tt | 0 of 164 | 460 mV | 509 mV | 10.6 % | 14.54 ns | -2.59 ps | -9.31 ps | 10 / 13 |
-| long | slow | 0 of 165 | 385 mV | 412 mV | 7.2 % | 14.89 ns | -4.45 ps | +1.94 ps | 12 / 11 |
-| long | fast | 0 of 164 | 390 mV | 436 mV | 11.9 % | 14.36 ns | -1.64 ps | -16.58 ps | 20 / 3 |
-| short | tt | 0 of 183 | 666 mV | 758 mV | 13.9 % | 14.58 ns | -2.52 ps | -21.87 ps | 21 / 4 |
+| long | tt | 0 of 168 | 456 mV | 508 mV | 11.6 % | 14.54 ns | -0.20 ps | +6.14 ps | 5 / 18 |
+| long | slow | 0 of 153 | 389 mV | 399 mV | 2.7 % | 14.87 ns | -0.18 ps | -9.37 ps | 18 / 5 |
+| long | fast | 0 of 168 | 414 mV | 449 mV | 8.3 % | 14.36 ns | -0.34 ps | -17.21 ps | 20 / 3 |
+| short | tt | 0 of 187 | 632 mV | 704 mV | 11.5 % | 14.61 ns | -0.26 ps | +4.17 ps | 9 / 16 |
 
 These figures come from the CI run's `lane_long` at each corner and `lane_short` at
-tt (commit eaf8620), on the transistor lane with the extracted AFE. The bits are those compared after
+tt (commit a85eafe), on the transistor lane with the extracted AFE. The bits are those compared after
 settling. A run of this length proves no low error rate, and ngspice's devices are
 silent in transient, so each count is only what was simulated.
 
@@ -104,17 +105,15 @@ The lane's sampling instant is its data clocks' mid-rail crossings plus the aper
 set against the model's instant at the held code (`phase_error_ps`, within 10 ps),
 and the edge instant is set against the sampler input's zero crossing over the 0011
 and 1100 transitions (`edge_balance_ps`, within one interpolator step). Both are met
-on the long channel at every corner. The simulator adds no noise, so a balance of a ps
-or two can still send every vote one way. On the short channel at tt the edge instant
-is 21.87 ps early and misses its limit: the loop's dither spent exactly half its lock
-window on codes 8 and 9, so the held code 8 lies half a step early of the loop's own
-balance, and the edge votes are 21 to 4 (`signoff/pending`). The model's error on the short
-channel is not held to a row, since `model_agreement` is set on the long channel.
+on the long channel at every corner and on the short channel at tt. The simulator adds
+no noise, so a balance of a ps or two can still send every vote one way. The model's
+error on the short channel is not held to a row, since `model_agreement` is set on the
+long channel.
 
 ### Eye
 
 The eye, the margin scan and the training trace come from the CI run's `lane_long`
-at slow on eaf8620, drawn by `doc/plots.py` from its folder (385 mV, 0 errors in 165
+at slow on a85eafe, drawn by `doc/plots.py` from its folder (389 mV, 0 errors in 153
 bits).
 
 ![Eye at the sampler input, long channel, slow corner](eye_long_slow.png)
@@ -132,22 +131,22 @@ run's characterisation.
 
 | Channel | Corner | Equaliser code | Interpolator code | Trims d0 d1 d2 d3 | Trims e0 e1 e2 e3 | Training, reset to lock |
 |---|---|---|---|---|---|---|
-| long | tt | 5 | 58 | 0 1 -2 -2 | -1 -1 -1 -1 | 38.9 us |
-| long | slow | 5 | 60 | -3 -4 -4 -2 | -4 -4 -4 -4 | 39.5 us |
-| long | fast | 5 | 8 | -3 -1 -1 -2 | -2 -2 -2 -2 | 39.5 us |
-| short | tt | 1 | 8 | -1 -1 -1 -1 | -1 -1 -1 -1 | 48.1 us |
-| short | slow | 2 | 9 | -1 0 -1 0 | not printed | 47.1 us |
-| short | fast | 0 | 7 | -1 -1 -1 -1 | not printed | 50.8 us |
+| long | tt | 5 | 58 | 0 1 0 0 | 0 0 0 0 | 40.1 us |
+| long | slow | 5 | 59 | -1 -2 -3 -2 | -2 -2 -2 -2 | 41.4 us |
+| long | fast | 4 | 8 | 0 0 -2 -1 | -1 -1 -1 -1 | 54.3 us |
+| short | tt | 0 | 9 | -1 -1 -1 -1 | -1 -1 -1 -1 | 48.7 us |
+| short | slow | 2 | 8 | -1 0 -1 0 | -1 -1 -1 -1 | 47.1 us |
+| short | fast | 1 | 6 | -1 -1 -1 -1 | -1 -1 -1 -1 | 49.4 us |
 
 The lanes' codes come from the CI run's `lane_long` and `lane_short` (commit
-eaf8620), which train the RTL logic in Icarus through cocotb on the model of their
+a85eafe), which train the RTL logic in Icarus through cocotb on the model of their
 corner (noise seed 1, far end at 0 ppm), hold the interpolator at the mean of the
 loop's dither over its last lock window, add that settled hold on all eight outputs
-to the model, and train again until the code repeats (two holds at tt on the long
-channel, one elsewhere). The short channel at slow
-and fast comes from the `model` bench, which trains once and prints the data trims
-only. At tt the `model` bench kept equaliser code 5 and interpolator code 59 on the
-long channel in 40.8 us, the time that the `train_long` row holds.
+to the model, and train again until the code repeats (two holds on the long channel
+at tt and slow, one elsewhere). The short channel at slow and fast comes from the
+`model` bench, which trains once. At tt the `model` bench kept equaliser code 5 and
+interpolator code 58 on the long channel in 37.6 us, the time that the `train_long`
+row holds.
 
 The equaliser code is `4 * ctle1 + 2 * ctle0 + vga0`. The interpolator code is
 binary here (0 to 63) and reaches the `pi` cell Gray coded on `g5..g0`, and a rising
@@ -157,23 +156,23 @@ characterisation gives a mean step of 4.30 mV at tt, 5.63 mV at slow and 3.74 mV
 fast, so the threshold scan reaches 234 to 356 mV.
 
 On the long channel no scan side reaches a DAC end at any code or corner
-(`open_sides_long`), so the narrowest window decides, and code 5 wins at every
-corner. Its estimated 1e-12 eye is the best code's at tt and slow and 0.89 of it at
-fast, where code 6 is best (`trained_eye_ratio_long`):
+(`open_sides_long`), so the narrowest window decides: code 5 wins at tt and slow and
+code 4 at fast. The kept code's estimated 1e-12 eye is the best code's at tt and slow
+and 0.88 of it at fast, where code 6 is best (`trained_eye_ratio_long`):
 
 | Channel | Corner | Kept code, estimated 1e-12 eye | Best code, estimated 1e-12 eye | Ratio | Scan sides at a DAC end (of 64) |
 |---|---|---|---|---|---|
 | long | tt | 5, 341.8 mV | 5, 341.8 mV | 1.00 | 0 |
 | long | slow | 5, 229.0 mV | 5, 229.0 mV | 1.00 | 0 |
-| long | fast | 5, 286.9 mV | 6, 322.3 mV | 0.89 | 0 |
-| short | tt | 1, 691.2 mV | 4, 709.9 mV | 0.97 | 40 |
+| long | fast | 4, 284.8 mV | 6, 322.2 mV | 0.88 | 0 |
+| short | tt | 0, 618.5 mV | 4, 709.9 mV | 0.87 | 40 |
 | short | slow | 2, 682.0 mV | 4, 698.1 mV | 0.98 | 0 |
-| short | fast | 0, 649.4 mV | 7, 714.4 mV | 0.91 | 40 |
+| short | fast | 1, 685.3 mV | 7, 714.3 mV | 0.96 | 48 |
 
 These are the CI run's `model` benches. On the short channel at tt and fast the
 eyes of codes 0 to 4 pass both DAC ends, those codes tie, and the sequencer measures
-the phase windows of the two lowest (codes 0 and 1) and keeps the wider: code 1 at tt,
-code 0 at fast.
+the phase windows of the two lowest (codes 0 and 1) and keeps the wider: code 0 at tt,
+code 1 at fast.
 The scan and the peak-distortion eye measure different things, so the kept code
 need not be the best code's.
 
@@ -194,17 +193,18 @@ long channel at the code that the logic kept at that corner.
 
 | Corner | Code | Tolerance A | Opening W | Static error e: budget + lock point + half the dead zone | Dither d | Peak-distortion eye | Eye less the voltage budget |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | 0.461 UIpp | 0.627 UI | 7.65 + 7.87 + 0.61 = 16.13 ps | 19.53 ps | 395.4 mV | 341.8 mV |
-| slow | 5 | 0.187 UIpp | 0.496 UI | 21.80 + 15.11 + 1.53 = 38.45 ps | 19.53 ps | 291.0 mV | 229.0 mV |
-| fast | 5 | 0.402 UIpp | 0.730 UI | 38.74 + 2.22 + 0.43 = 41.39 ps | 19.53 ps | 337.8 mV | 286.9 mV |
+| tt | 5 | 0.420 UIpp | 0.627 UI | 14.11 + 7.87 + 0.61 = 22.59 ps | 19.53 ps | 395.4 mV | 341.8 mV |
+| slow | 5 | 0.234 UIpp | 0.496 UI | 14.57 + 15.11 + 1.53 = 31.22 ps | 19.53 ps | 291.0 mV | 229.0 mV |
+| fast | 4 | 0.499 UIpp | 0.637 UI | 9.91 + 0.75 + 1.05 = 11.71 ps | 19.53 ps | 335.8 mV | 284.8 mV |
 
 These are the model's `jtol_*` and `pda_*_long` figures from the CI run's `model`
-bench at each corner (commit eaf8620), for the code that bench kept; e is (W - d - A)
+bench at each corner (commit a85eafe), for the code that bench kept; e is (W - d - A)
 / 2 from the printed figures, and the lock point's share is e less the printed budget
 and half the dead zone. A negative
 tolerance means the opening that clears the voltage budget is narrower than 2e + d.
-The budget's static error now carries the worst of the eight measured phases against
-their spacing, so at fast the odd phases' 34 ps early is in it and sets most of e.
+The budget's static error carries the worst of the eight measured phases against
+their spacing, 10.7, 11.2 and 6.9 ps at tt, slow and fast since the 4:1 blenders (the
+odd phases' 34 ps early at fast set most of e before).
 
 The 1e-12 is an estimate from Gaussian tails, not a count of errors. The model
 assumes:
@@ -227,31 +227,31 @@ The training runs use the same noise with no timing jitter.
 
 | Block | long, tt | long, slow | long, fast | short, tt |
 |---|---|---|---|---|
-| AFE (four stages and replica) | 7.78 mW | 5.02 mW | 13.27 mW | 9.43 mW |
-| Eight samplers with offset DACs | 0.61 mW | 0.48 mW | 0.84 mW | 0.61 mW |
-| Interpolator and buffers (`pi`) | 2.71 mW | 2.00 mW | 3.76 mW | 2.75 mW |
-| Data demux | 0.61 mW | 0.54 mW | 0.70 mW | 0.61 mW |
-| Edge demux, as a copy of the data demux | 0.61 mW | 0.54 mW | 0.70 mW | 0.61 mW |
+| AFE (four stages and replica) | 7.78 mW | 5.02 mW | 13.13 mW | 9.22 mW |
+| Eight samplers with offset DACs | 0.61 mW | 0.48 mW | 0.83 mW | 0.60 mW |
+| Interpolator and buffers (`pi`) | 2.74 mW | 2.05 mW | 3.79 mW | 2.77 mW |
+| Data demux | 0.60 mW | 0.54 mW | 0.69 mW | 0.61 mW |
+| Edge demux, as a copy of the data demux | 0.60 mW | 0.54 mW | 0.69 mW | 0.61 mW |
 | Bias | 0.10 mW | 0.09 mW | 0.11 mW | 0.09 mW |
-| Lane with clock buffers | 12.42 mW | 8.67 mW | 19.38 mW | 14.10 mW |
-| Logic (routed, typical Liberty, its own activity) | 13.97 mW | not run | not run | not run |
-| Energy per bit, lane and logic | 8.25 pJ | not run | not run | not run |
-| Energy per bit, lane alone | 3.88 pJ | 2.71 pJ | 6.06 pJ | 4.40 pJ |
+| Lane with clock buffers | 12.44 mW | 8.72 mW | 19.26 mW | 13.90 mW |
+| Logic (routed, typical Liberty, its own activity) | 13.93 mW | not run | not run | not run |
+| Energy per bit, lane and logic | 8.24 pJ | not run | not run | not run |
+| Energy per bit, lane alone | 3.89 pJ | 2.72 pJ | 6.02 pJ | 4.34 pJ |
 
 The lane's figures come from the CI run's `lane_long` at each corner and
-`lane_short` at tt (commit eaf8620, the rebuilt interpolator), on the transistor lane with the extracted AFE. Each block has its
+`lane_short` at tt (commit a85eafe, the interpolator with register clocks from the pins), on the transistor lane with the extracted AFE. Each block has its
 own supply in `rx_lane`, and the figure is its mean supply power over the compared
 window. The edge demux is not simulated in the lane (only its loads are), so its
 power is counted as a copy of the data demux's. The logic's power comes from the
 routed logic at the typical Liberty corner (`logic_power`, from the CI run's `flow`
 bench as in the Logic section), the only corner at which that row is held. Its
 activity is the logic's own: the routed netlist simulated in Icarus (zero delay)
-through the logic bench's long-channel training case, 4,890 `clk100` cycles from
+through the logic bench's long-channel training case, 4,762 `clk100` cycles from
 reset through lock and 1,000 locked cycles of PRBS7, read by OpenSTA with the
 extracted wires and the clock tree. It is the mean over the whole run, training
 included, and counts no glitches. The energy per bit is (`lane_power` +
 `logic_power`) / 3.2 Gb/s, with `lane_power` the long channel at tt, and meets its
-limit of 15 pJ with the logic at 8.25 pJ. The samplers draw 0.2 mW more than with
+limit of 15 pJ with the logic at 8.24 pJ. The samplers draw 0.2 mW more than with
 the old trim DAC, the standing current of the offset DACs (about 47 uA a sampler).
 
 The AFE draws more in the lane than at the operating point of its block bench
@@ -311,7 +311,7 @@ The rails' current density at fast has not been compared with the kit's limits
 | PRBS7 errors through four samplers and the data demux, 40 and 400 mVppd | 0 of 137 at each | not run | not run | `dr1_demux_samplers`, schematic |
 | Edge words misaligned after a reset release | 0 of 8 | not run | not run | `dr2_demux_pair`, schematic |
 
-These come from the CI run on eaf8620, except the interpolator's step, INL and
+These come from the CI run on a85eafe, except the interpolator's step, INL and
 latency, which come from the `characterise` bench of the same cell (the recorded
 characterisations in `tests/cases/`), and the noise, which comes from the
 characterisation too. CI runs `dr34_pi_phases` at every corner, `dr5_pi_steps` at tt and
@@ -324,23 +324,23 @@ intervals beyond their limit at every corner (`signoff/pending`, `doc/notes/pi.m
 
 | Row | Limit | Held at | Result |
 |---|---|---|---|
-| PRBS7 errors, long channel (`prbs_long`, `prbs_long_tt`) | 0, at least 127 bits | every corner | met (0 of 164, 165 and 164) |
-| Lane's sampling instant less the model's (`phase_error_long`, `phase_error_short`) | within 10 ps | every corner the lane runs | met, -4.45 to -1.64 ps |
-| Edge instant less the input's zero crossing (`edge_balance_long`, `edge_balance_short`) | within 19.5 ps | every corner the lane runs | long channel met, -16.58 to +1.94 ps; short channel -21.87 ps, pending |
+| PRBS7 errors, long channel (`prbs_long`, `prbs_long_tt`) | 0, at least 127 bits | every corner | met (0 of 168, 153 and 168) |
+| Lane's sampling instant less the model's (`phase_error_long`, `phase_error_short`) | within 10 ps | every corner the lane runs | met, -0.34 to -0.18 ps |
+| Edge instant less the input's zero crossing (`edge_balance_long`, `edge_balance_short`) | within 19.5 ps | every corner the lane runs | met, -17.21 to +6.14 ps on the long channel, +4.17 ps on the short |
 | PRBS7 errors, short channel (`prbs_short`) | 0, at least 127 bits | tt | met |
 | Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | slow | met |
 | Boost at 1.6 GHz, code 0 and code 7 (`boost_min`, `boost_max`) | at most 2 dB, at least 11 dB | slow | met |
 | Residual offset after trim (`residual_offset`) | at most 12 mV | every corner | met |
 | Latency, pad to 32-bit register (`latency`) | at most 40 ns | every corner | met |
-| Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | met, 8.25 pJ/bit |
+| Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | met, 8.24 pJ/bit |
 | Training from reset to lock (`train_long`, `train_short`) | at most 100 us | every corner | met |
-| Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | every corner | met, 0.187 to 0.461 UIpp |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | every corner | met, 0.234 to 0.499 UIpp |
 | Differential return loss at 1.6 GHz (`return_loss`), stretch | at most -15 dB | every corner | met |
 | Model's eye against the lane, long channel (`model_agreement`) | at most 20 % | every corner | met |
 | Sampler trim range (`trim_range`) | at least 48 mV | every corner | met |
 | Threshold reach, INL and monotonicity (`trim_reach`, `trim_inl`, `trim_monotonic`) | at least 250 mV, at most 1 step, monotonic | tt, slow, fast | met |
 | Scan sides at a DAC end, long channel (`open_sides_long`) | 0 | tt, slow, fast | met |
-| Trained code's estimated 1e-12 eye over the best code's, long channel (`trained_eye_ratio_long`) | at least 0.8 | tt, slow, fast | met, 0.89 to 1.00 |
+| Trained code's estimated 1e-12 eye over the best code's, long channel (`trained_eye_ratio_long`) | at least 0.8 | tt, slow, fast | met, 0.88 to 1.00 |
 | Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | every corner | met |
 | AFE alone, boost at code 7 (`afe_boost_code7`) | at least 11 dB | every corner | met |
 | AFE DRC and LVS | no violation, match | layout | met |
@@ -361,13 +361,13 @@ at a time, `clk100` at 10 ns and a 5% derate. The figures come from the CI run's
 
 | Figure | Value |
 |---|---|
-| Setup slack, slow Liberty (1.08 V, 125 C) | 0.90 ns |
-| Hold slack, slow Liberty | 0.37 ns |
-| Setup slack, fast Liberty (1.32 V, -40 C) | 2.61 ns |
+| Setup slack, slow Liberty (1.08 V, 125 C) | 1.37 ns |
+| Hold slack, slow Liberty | 0.36 ns |
+| Setup slack, fast Liberty (1.32 V, -40 C) | 2.65 ns |
 | Hold slack, fast Liberty | 0.09 ns |
 | Detailed routing violations, router passes | 0, 5 |
-| Power, typical Liberty, the logic's own activity | 12.69 mW |
-| Cells without fill, cell area, die area | 13,316, 174,257 um2, 328,346 um2 |
+| Power, typical Liberty, the logic's own activity | 13.93 mW |
+| Cells without fill, cell area, die area | 14,721, 194,535 um2, 363,506 um2 |
 
 The CDR's vote is registered ahead of its loop filter, so the loop holds four
 `clk100` cycles from the samples to the code register, and the tracking Kp's reset

@@ -89,9 +89,41 @@ is held, so a smaller interpolator would be the next step.
 
 ### CPU per run in CI
 
-From the clean-clone run of `.ci/run` on eaf8620, the rebuilt interpolator (extracted
-AFE, 8 ps maximum step, KLU, benches sharing 8 cores, with a `make crossed` on three
-more cores for the first 8 minutes), CPU seconds as the command benches print them:
+From the clean-clone run of `.ci/run` on a85eafe, the interpolator with register clocks
+from the pins and 802 devices (extracted AFE, 8 ps maximum step, KLU, benches sharing 8
+cores on a quiet machine), CPU seconds as the command benches print them:
+
+| Run | Characterisation | Training and holds | Transistor lane | Wall time of the run |
+|---|---|---|---|---|
+| lane_long, tt | 123 | 91 (two holds) | 727 | 1000 |
+| lane_long, slow | 144 | 98 (two holds) | 669 | 962 |
+| lane_long, fast | 109 | 53 (one hold) | 745 | 958 |
+| lane_short, tt | 104 | 49 (one hold) | 652 | 843 |
+| model, tt | 97 | 9 and 9 | | 119 |
+| model, slow | 131 | 8 and 9 | | 153 |
+| model, fast | 100 | 11 and 9 | | 123 |
+| logic (18 cases) | | 166 in all | | 172 |
+| flow | | | | 1088 (the flow's 27.5 minutes on two threads and 41 s of gate-level run) |
+
+| Deck bench | Wall time of each run |
+|---|---|
+| dr1_demux_samplers, tt | 288 s |
+| dr2_demux_pair, tt | 523 s |
+| dr34_pi_phases, tt, slow, fast | 473, 463 and 477 s |
+| dr5_pi_steps, tt | 618 s |
+| dr5_pi_carries, slow, fast | 446 and 494 s |
+| pi_carry, 20 mismatch samples at tt | 126 s in all |
+| sampler_trim, nominal at tt, slow and fast | 37, 37 and 38 s |
+| sampler_trim, each of 60 mismatch samples | 9 to 16 s, 663 s in all |
+
+The whole run took 1928 s and 186.0 CPU minutes. Against eaf8620 below, the transistor
+lanes went from about 57 to 63 CPU minutes (the interpolator went from 778 to 802
+devices, and its holds now reach two at slow), and the deck benches took 5 to 10% more
+wall time each, on the same quiet machine; part of that is the machine, since the
+unchanged `dr1` and `dr2` took 7 and 14% more too.
+
+The run on eaf8620 (the interpolator with output-timed register clocks, 778 devices,
+extracted AFE, with a `make crossed` on three more cores for the first 8 minutes):
 
 | Run | Characterisation | Training and holds | Transistor lane | Wall time of the run |
 |---|---|---|---|---|
@@ -116,7 +148,7 @@ more cores for the first 8 minutes), CPU seconds as the command benches print th
 | sampler_trim, nominal at tt, slow and fast | 33, 36 and 36 s |
 | sampler_trim, each of 60 mismatch samples | 11 to 12 s, 658 s in all |
 
-The whole run took 1780 s and 168.1 CPU minutes. Against 0475a6c below, the lanes
+That run took 1780 s and 168.1 CPU minutes. Against 0475a6c below, the lanes
 fell from about 121 to 57 CPU minutes and the flow from 48 to 26 on the same logic,
 and the review benches came to about 58 minutes against 65, although
 `dr34_pi_phases` now runs at three corners and `dr5_pi_carries` at two. The deck
@@ -195,6 +227,13 @@ to 31.7. The transistor lane is about 10 CPU minutes against 22 to 25, a larger 
 than the device count alone (0.78 of the old) would give; we have not looked at the
 step count to say why. The characterisation is 94 to 123 s against 196 to 263 s. The
 CI run's figures are in the README.
+
+With register clocks from the pins `pi` holds 802 devices. Single `signoff sim` runs of
+the lane benches on that cell (commit 3fe437b, extracted AFE, seven to eight runs
+sharing eight cores) gave 710, 658, 741 and 619 CPU s of transistor lane for
+lane_long at tt, slow and fast and lane_short at tt, and the clean-clone CI run on
+a85eafe 727, 669, 745 and 652 s (table above): about 11 to 12.5 CPU minutes a lane
+of transistor simulation, 5 to 10% above the 778-device cell.
 
 ## Eye at the sampling instant
 

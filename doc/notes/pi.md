@@ -106,6 +106,10 @@ pair).
 | eight blenders | 96 |
 | whole cell (`pi`) | 802, of 1,432 before |
 
+In the clean-clone CI run on a85eafe the transistor part of each lane run cost 652 to
+745 CPU s (11 to 12.5 minutes), against 588 to 685 s with the 778-device cell and 22 to
+25 minutes with the 1,432-device one (`doc/notes/lane.md`).
+
 ## Failures while rebuilding
 
 **t3 not driven.** The first decoder left its `t3` port unconnected, since `t3` is
