@@ -51,8 +51,8 @@ XC5 s5 ckib cki isb isbb vdd vss pi_dff
 
 * I' register
 * It copies the Q' weights three quarters of a period after the Q' register, a quarter
-* period before the Q' register's next load, so the decoder has a whole period at every
-* corner and the copy never meets a changing Q' register.
+* period before the Q' register's next load, so it never takes the decoder's output and
+* the copy never meets a changing Q' register.
 XI0 qt0 cki ckib it0 itb0 vdd vss pi_dff
 XI1 qt1 cki ckib it1 itb1 vdd vss pi_dff wq=0.6u wqb=0.6u
 XI2 qt2 cki ckib it2 itb2 vdd vss pi_dff wq=0.8u wqb=0.8u
