@@ -347,7 +347,10 @@ corners. The binary carries no longer hop: the worst interval of `dr5_pi_steps` 
 8.4 ps beyond its limit at tt, against 91.8 ps with the output-timed clocks, but the
 bench still counts 166 intervals outside, 148 of them on ph1 and ph5 at mid-quadrant,
 where its limit (the widest gap between the phases an output visited, 24.4 to 25.0
-ps) lies below the settled step there (28.7 ps in a scratch run). At slow the I' and
+ps) lies below the settled step there (28.7 ps in a scratch run): the odd outputs
+blend I' and Q', which take a code three quarters of a period apart, so the up and
+down sweeps leave them at phases a median 5.6 ps apart and fill each other's gaps
+(`doc/notes/review.md`). At slow the I' and
 Q' outputs overshoot a step down by about 12 ps, and `dr5_pi_carries` counts 74
 intervals there (4 at fast). Both rows are on `signoff/pending` with their attempts.
 

@@ -175,8 +175,13 @@ beyond the limit. Of the 166 intervals at tt, 148 are ph1, ph5, dk1 and dk5 at
 mid-quadrant, +25 to +30 and -25 to -33 ps against limits of 24.4 to 25.0 ps. The bench
 takes an output's limit as the widest gap between the phases it visited, and for these
 outputs that gap lies below the settled step at mid-quadrant, 28.7 ps for ph1 in a
-scratch run stepping every 4 periods; why the odd outputs visit phases between their
-settled ones is not traced. At slow the I' and Q' outputs overshoot a step down by
+scratch run stepping every 4 periods. A copy of the bench at tt that also wrote ph0 to
+ph5 (`build/dbg5`, not committed) shows why: the up and down sweeps leave ph1 at phases
+a median 5.6 ps apart (ph0 0.9 ps), because ph1 blends I' and Q', which take each code
+three quarters of a period apart, so with a step every 1.03 periods the edge that a
+sweep reads mixes two codes differently in each direction. ph1 then visits 120
+distinct phases against ph0's 80, and the widest gap of their union falls to 22 ps
+where each direction alone has 33 to 37 ps. At slow the I' and Q' outputs overshoot a step down by
 about 12 ps even at the best clock phase of the scan, where I'b and Q'b do not.
 Both rows stay open (`dr5_runts`, `dr5_carries_runts`). In the lane the code is held,
 so no lane run meets a carry.
