@@ -246,7 +246,8 @@ def subcircuit_lines(netlist, name):
     raise CharacterisationError(f"no subcircuit {name} in the netlist")
 
 
-# Gray register, decoder, Q' register, quadrant selects and I' register
+# Gray register, decoder, Q' register, quadrant selects and I' register; the parity flop
+# XP stays in the clocked path with the register clock muxes that it steers
 PI_REGISTERS = re.compile(r"x(g\d|d|ig[45]|q(\d|e|z[01]|g[45])|ms[45]|s[45]|c[45]|i(\d|e))$")
 
 # register clocks, which the clock muxes in the clocked path drive from the input pins

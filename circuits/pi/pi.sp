@@ -63,8 +63,9 @@ XIe qte cki ckib ite iteb vdd vss pi_dff
 * A weight change moves a mixer's output the wrong way for a period unless both of the
 * mixer's lines stand on the same side of mid-rail when its slices switch. That window
 * is about a quarter period long and follows the input clocks, while the interpolator's
-* outputs move a quarter period across a quadrant and about 400 ps over corners, so no
-* register clock taken from an output meets it at every code. The registers load from
+* outputs move a quarter period across a quadrant and, in a scratch run, 335 ps later at
+* slow and 253 ps earlier at fast than at tt, so no register clock taken from an output
+* meets it at every code. The registers load from
 * the input pins instead: the Q' group (Gray register, Q' register, Q' selects) on the Q
 * clock while the code's quadrant is even and on Ib while it is odd, and the I' group
 * (I' register, I' selects) a quarter period earlier, on I or on Q. A clock source
@@ -90,9 +91,11 @@ XSq selqx selq vdd vss pi_inv wn=0.3u wp=0.6u          $ two mux gates
 XSqb selq selqb vdd vss pi_inv wn=0.3u wp=0.6u         $ two mux gates
 XSi selix seli vdd vss pi_inv wn=0.3u wp=0.6u          $ two mux gates
 XSib seli selib vdd vss pi_inv wn=0.3u wp=0.6u         $ two mux gates
-* One inverter on every pin keeps the mux loads off the pins' receivers, whose load
-* would otherwise change with the mux state and move the even phases by up to 12 ps.
-* Each pin carries one such inverter and the two clock receivers alike.
+* One inverter on every pin feeds the muxes. With the muxes on the receivers' first-stage
+* nodes instead, their load changed with the mux state and moved the even phases by up
+* to 12.7 ps. Each pin carries one such inverter beside its receiver; the enables' NOR
+* gates add two inputs on ckqp, one on ckip and ckin and none on ckqn, behind the pins'
+* 50 ohm sources.
 XKq ckqn kq vdd vss pi_inv wn=0.6u wp=1.2u             $ two mux inputs and one buffer gate
 XKqb ckqp kqb vdd vss pi_inv wn=0.6u wp=1.2u           $ two mux inputs and one buffer gate
 XKi ckin ki vdd vss pi_inv wn=0.6u wp=1.2u             $ two mux inputs and one buffer gate
@@ -103,8 +106,8 @@ XMq1 kqb ki selq selqb yq1 vdd vss pi_tgmux            $ even: Qb, odd: I, inver
 XMq2 kq kib selq selqb yq2 vdd vss pi_tgmux            $ even: Q, odd: Ib, inverted into ckqb
 XMi1 kib kqb seli selib yi1 vdd vss pi_tgmux           $ even: Ib, odd: Qb, inverted into cki
 XMi2 ki kq seli selib yi2 vdd vss pi_tgmux             $ even: I, odd: Q, inverted into ckib
-XBq yq1 ckq vdd vss pi_inv wn=1.2u wp=2.4u             $ 19 flops, about 15 fF
-XBqb yq2 ckqb vdd vss pi_inv wn=1.2u wp=2.4u           $ 19 flops, about 15 fF
+XBq yq1 ckq vdd vss pi_inv wn=1.2u wp=2.4u             $ 18 flops, about 15 fF
+XBqb yq2 ckqb vdd vss pi_inv wn=1.2u wp=2.4u           $ 18 flops, about 15 fF
 XBi yi1 cki vdd vss pi_inv wn=0.8u wp=1.6u             $ 7 flops, about 6 fF
 XBib yi2 ckib vdd vss pi_inv wn=0.8u wp=1.6u           $ 7 flops, about 6 fF
 

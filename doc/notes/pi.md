@@ -154,7 +154,10 @@ ph3 hopped 25 to 43 ps the wrong way and back at that carry, and `dr5_pi_steps` 
 The first clock muxes took the clock receivers' first-stage nodes straight into the
 transmission gates. The receiver's load then changed with the mux state, and the even
 phases of a hold moved by up to 12.7 ps at tt (2.3 ps before). One inverter on each pin
-now feeds the muxes, and the even phases sit within 0.2 ps of each other again.
+now feeds the muxes, and the even phases sit within 0.2 ps of each other again. The
+latch enables' NOR gates still load the pins unequally (two inputs on ckqp, one on
+ckip and ckin, none on ckqn); behind the pins' 50 ohm sources the holds above include
+that load.
 
 **Current-set blender ramps.** The plan was to set the blenders' input ramps by a
 current from `bias`, so the odd phases keep 45 degrees when the ramps change speed over
