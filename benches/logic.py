@@ -132,6 +132,11 @@ def trained(result):
             and not result["align_fail"] and not result["inverted"])
 
 
+def lines_follow_code(result):
+    """Every case must also keep eq_o on the thermometer of eq_code_o in every cycle."""
+    return result.get("eq_mismatch_cycles") == 0
+
+
 def check_train(result, figures, **_):
     return trained(result)
 
@@ -286,7 +291,8 @@ def main():
                 figures["swing"] = options["swing"]
             result = training.train(arguments.characterisation, arguments.work / name, **options)
             results[name] = result
-            passed = check(result, figures, characterisation=characterisation, options=options, results=results)
+            passed = (check(result, figures, characterisation=characterisation, options=options, results=results)
+                      and lines_follow_code(result))
         except Exception as error:
             print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
             result, passed = None, False
@@ -297,6 +303,7 @@ def main():
             print(f"{name}_train_us = {result['train_us'] if result['locked'] else -1}")
             print(f"{name}_errors = {result['errors']}")
             print(f"{name}_eq_code = {result['eq_code']}")
+            print(f"{name}_eq_mismatch_cycles = {result['eq_mismatch_cycles']}")
             print(f"{name}_cpu_s = {result['cpu_s']:.1f}")
             print(f"{name}_open_sides = {result['open_sides']}")
             print(f"{name}_tie_ran = {int(result['tie_ran'])}")

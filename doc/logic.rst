@@ -13,7 +13,8 @@ Modules
 =======================  ==========================================================
 Module                   Function
 =======================  ==========================================================
-``gustrel_logic``        top: reset synchroniser, trims to sign and magnitude
+``gustrel_logic``        top: reset synchroniser, trims to sign and magnitude,
+                         equaliser lines
 ``gustrel_gearbox``      2 x 16 to 32 bits for data and edges; the older half is
                          taken on the falling edge of ``clk100``
 ``gustrel_prbs7_check``  self-synchronising PRBS7 check that runs its generator free
@@ -197,9 +198,10 @@ given for every step that waits on the lane.
    either goes back to the first lock with the calibrated trims and counts a
    retry.
 
-``eq_code_o``, ``trim_o`` and ``cal_o`` change only in these steps, never while
-lock is reported. On a PRBS7 far end one pass takes 45 to 55 us (results below),
-of which the tie-break takes about 14 us, against the specification's 100 us.
+``eq_code_o``, ``eq_o``, ``trim_o`` and ``cal_o`` change only in these steps,
+never while lock is reported (unless the host overrides the code). On a PRBS7 far
+end one pass takes 45 to 55 us (results below), of which the tie-break takes about
+14 us, against the specification's 100 us.
 
 Tie-break by phase window
     Codes tie where their eyes are wider than the trim DAC's reach, which is the
@@ -314,18 +316,21 @@ reported (from the release of reset), the final codes and trims, the calibrated
 trims, the status flags, the bit errors after lock and a per-cycle trace for
 plots. At the end of the run it reads CODES, SCAN, TIE_BREAK and STATUS over the
 register bus (never the hierarchy, so the routed netlist runs the same way) and
-returns ``open_sides``, ``tie_ran``, ``tie_codes`` and ``tie_windows``.
+returns ``open_sides``, ``tie_ran``, ``tie_codes`` and ``tie_windows``. In every
+cycle it also compares ``eq_o`` with the thermometer of ``eq_code_o`` and returns
+the number of cycles where they differ as ``eq_mismatch_cycles``.
 
 ``benches/logic.py`` is the command bench ``logic``. It reads the recorded tt
 characterisation ``tests/cases/characterisation_tt.json`` and fails if it is
 missing, runs the cases below, and prints ``failures``, ``cases`` and, for every
 case, ``<case>_pass``, ``<case>_train_us`` (-1 where lock was not reported),
-``<case>_errors``, ``<case>_eq_code``, ``<case>_cpu_s``, ``<case>_open_sides``
-and ``<case>_tie_ran``, and where the tie-break ran ``<case>_tie_code_first``,
-``<case>_tie_window_first`` and the same for the second code. "Trains" below means
-lock within 100 us, no bit error in the 300 cycles (9600 bits) after lock, and no
-flag set. The cases run in the table's order, and a case that compares with an
-earlier one fails if that one did not run.
+``<case>_errors``, ``<case>_eq_code``, ``<case>_eq_mismatch_cycles``,
+``<case>_cpu_s``, ``<case>_open_sides`` and ``<case>_tie_ran``, and where the
+tie-break ran ``<case>_tie_code_first``, ``<case>_tie_window_first`` and the same
+for the second code. "Trains" below means lock within 100 us, no bit error in the
+300 cycles (9600 bits) after lock, and no flag set. Every case also needs
+``<case>_eq_mismatch_cycles`` to be 0 to pass. The cases run in the table's order,
+and a case that compares with an earlier one fails if that one did not run.
 
 ===================  =====================================================  ==========================================
 Case                 Set-up                                                 Passes when

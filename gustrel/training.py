@@ -49,6 +49,11 @@ def gray_to_binary(gray):
     return code
 
 
+def eq_lines(code):
+    """The thermometer that eq_o[7:1] must carry for an equaliser code, eq1 at bit 0."""
+    return (1 << code) - 1
+
+
 def unpack_trims(bus):
     """Eight signed trims from the 56-bit sign and magnitude bus, d0 first."""
     trims = []
@@ -282,6 +287,7 @@ async def simulate(dut, case, front_end=None):
     lock_ns = None
     locked_cycles = 0
     halt_cycles = 0
+    eq_mismatch_cycles = 0
     errors = 0
     status = decode_status(0)
     max_cycles = int(case["max_us"] * 1000 / CLOCK_NS) + reset_cycles
@@ -308,6 +314,7 @@ async def simulate(dut, case, front_end=None):
             dut.reg_addr_i.value = ADDR_ERRORS
 
         eq_code, pi_code, trims, cal = outputs()
+        eq_mismatch_cycles += int(dut.eq_o.value.to_unsigned()) != eq_lines(eq_code)
         data, edges = demux.half_word(eq_code, pi_code, trims, cal)
         dut.dout_i.value = pack(data)
         dut.eout_i.value = pack(edges)
@@ -360,6 +367,7 @@ async def simulate(dut, case, front_end=None):
         "locked": lock_ns is not None,
         "train_us": None if lock_ns is None else (lock_ns - release_ns) / 1000,
         "eq_code": eq_code,
+        "eq_mismatch_cycles": eq_mismatch_cycles,
         "trained_code": codes >> 8 & 0x7,
         "score": codes >> 24 & 0x7F,
         "open_sides": scan & 0x7F,

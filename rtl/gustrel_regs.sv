@@ -17,6 +17,9 @@ module gustrel_regs
   output logic        pi_override_o,
   output logic [5:0]  pi_override_code_o,
   output logic [2:0]  start_code_o,
+  output logic        eq_override_next_o,
+  output logic [2:0]  eq_override_code_next_o,
+  output logic [2:0]  start_code_next_o,
   output logic [3:0]  kp_acquire_o,
   output logic [3:0]  ki_acquire_o,
   output logic [3:0]  kp_track_o,
@@ -58,14 +61,21 @@ module gustrel_regs
 
   localparam logic [15:0] GainsReset = 16'hc5_a3;
 
-  logic        start_q, eq_override_q, pi_override_q;
-  logic [2:0]  eq_override_code_q, start_code_q;
+  logic        start_q, eq_override_q, eq_override_d, pi_override_q;
+  logic [2:0]  eq_override_code_q, eq_override_code_d, start_code_q, start_code_d;
   logic [5:0]  pi_override_code_q;
   logic [15:0] gains_q;
   logic [31:0] errors_q;
   logic [31:0] lock_cycles_q;
   logic        lock_seen_q;
   logic [32:0] errors_sum;
+
+  // Equaliser controls
+  // Their next values also leave the block, because the equaliser lines are
+  // registered from the next code
+  assign eq_override_d      = write_i && addr_i == AddrControl    ? wdata_i[1]   : eq_override_q;
+  assign eq_override_code_d = write_i && addr_i == AddrEqOverride ? wdata_i[2:0] : eq_override_code_q;
+  assign start_code_d       = write_i && addr_i == AddrStartCode  ? wdata_i[2:0] : start_code_q;
 
   // Control registers
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -78,16 +88,14 @@ module gustrel_regs
       start_code_q       <= 3'd7;
       gains_q            <= GainsReset;
     end else begin
-      start_q <= write_i && addr_i == AddrControl && wdata_i[0];
+      start_q            <= write_i && addr_i == AddrControl && wdata_i[0];
+      eq_override_q      <= eq_override_d;
+      eq_override_code_q <= eq_override_code_d;
+      start_code_q       <= start_code_d;
       if (write_i) begin
         unique case (addr_i)
-          AddrControl: begin
-            eq_override_q <= wdata_i[1];
-            pi_override_q <= wdata_i[2];
-          end
+          AddrControl:    pi_override_q      <= wdata_i[2];
           AddrGains:      gains_q            <= wdata_i[15:0];
-          AddrStartCode:  start_code_q       <= wdata_i[2:0];
-          AddrEqOverride: eq_override_code_q <= wdata_i[2:0];
           AddrPiOverride: pi_override_code_q <= wdata_i[5:0];
           default: ;
         endcase
@@ -156,15 +164,18 @@ module gustrel_regs
     endcase
   end
 
-  assign start_o            = start_q;
-  assign eq_override_o      = eq_override_q;
-  assign eq_override_code_o = eq_override_code_q;
-  assign pi_override_o      = pi_override_q;
-  assign pi_override_code_o = pi_override_code_q;
-  assign start_code_o       = start_code_q;
-  assign kp_acquire_o       = gains_q[3:0];
-  assign ki_acquire_o       = gains_q[7:4];
-  assign kp_track_o         = gains_q[11:8];
-  assign ki_track_o         = gains_q[15:12];
+  assign start_o                 = start_q;
+  assign eq_override_o           = eq_override_q;
+  assign eq_override_code_o      = eq_override_code_q;
+  assign pi_override_o           = pi_override_q;
+  assign pi_override_code_o      = pi_override_code_q;
+  assign start_code_o            = start_code_q;
+  assign eq_override_next_o      = eq_override_d;
+  assign eq_override_code_next_o = eq_override_code_d;
+  assign start_code_next_o       = start_code_d;
+  assign kp_acquire_o            = gains_q[3:0];
+  assign ki_acquire_o            = gains_q[7:4];
+  assign kp_track_o              = gains_q[11:8];
+  assign ki_track_o              = gains_q[15:12];
 
 endmodule

@@ -23,6 +23,7 @@ module gustrel_seq (
   input  logic              rst_ni,
   input  logic              start_i,
   input  logic [2:0]        start_code_i,
+  input  logic [2:0]        start_code_next_i,
   input  logic [31:0]       data_i,
   input  logic [31:0]       edge_i,
   input  logic [31:0]       mismatch_i,
@@ -34,6 +35,7 @@ module gustrel_seq (
   input  logic signed [5:0] cdr_offset_i,
   input  logic              cdr_mark_i,
   output logic [2:0]        eq_code_o,
+  output logic [2:0]        eq_code_next_o,
   output logic [7:0][6:0]   trim_o,
   output logic              cal_o,
   output logic              cdr_enable_o,
@@ -88,6 +90,16 @@ module gustrel_seq (
       count = count + 4'(bits[k + 4*j]);
     end
     return count;
+  endfunction
+
+  // Equaliser code that a state applies
+  function automatic logic [2:0] applied_code(input state_e state, input logic [2:0] start_code,
+                                              input logic [2:0] kept_code, input logic [2:0] scanned_code);
+    case (state)
+      FirstLock:                   return start_code;
+      FinalLock, DataLock, Locked: return kept_code;
+      default:                     return scanned_code;
+    endcase
   endfunction
 
   function automatic logic signed [7:0] clamp_trim(input logic signed [8:0] value);
@@ -777,21 +789,19 @@ module gustrel_seq (
   end
 
   // Outputs
-  logic [2:0] kept_code;
+  logic [2:0] kept_code, kept_code_d;
 
-  assign kept_code = use_second_q ? tie_code_q : best_code_q;
+  assign kept_code   = use_second_q ? tie_code_q : best_code_q;
+  assign kept_code_d = use_second_d ? tie_code_d : best_code_d;
 
   always_comb begin
     for (int k = 0; k < 8; k++) begin
       trim_o[k] = 7'(trim_q[k]);
     end
-    unique case (state_q)
-      FirstLock:                  eq_code_o = start_code_i;
-      FinalLock, DataLock, Locked: eq_code_o = kept_code;
-      default:                    eq_code_o = code_q;
-    endcase
   end
 
+  assign eq_code_o      = applied_code(state_q, start_code_i, kept_code, code_q);
+  assign eq_code_next_o = applied_code(state_d, start_code_next_i, kept_code_d, code_d);
   assign cal_o          = state_q == Calibrate;
   assign cdr_enable_o   = cdr_enable_q;
   assign cdr_track_o    = cdr_track_q;

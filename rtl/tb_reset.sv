@@ -12,6 +12,7 @@ module tb_reset;
   logic [31:0] word, reg_rdata;
   logic [5:0]  pi_code;
   logic [2:0]  eq_code;
+  logic [7:1]  eq;
   logic [55:0] trim;
   logic        cal, lock;
   int          failures = 0;
@@ -25,6 +26,7 @@ module tb_reset;
     .word_o      ( word      ),
     .pi_code_o   ( pi_code   ),
     .eq_code_o   ( eq_code   ),
+    .eq_o        ( eq        ),
     .trim_o      ( trim      ),
     .cal_o       ( cal       ),
     .reg_addr_i  ( reg_addr  ),
@@ -50,10 +52,10 @@ module tb_reset;
     checks++;
     // Test each output alone, because Icarus gave a wrong $isunknown on their concatenation
     if ($isunknown(word) || $isunknown(reg_rdata) || $isunknown(pi_code) || $isunknown(eq_code) ||
-        $isunknown(trim) || $isunknown(cal) || $isunknown(lock)) begin
+        $isunknown(eq) || $isunknown(trim) || $isunknown(cal) || $isunknown(lock)) begin
       failures++;
-      $display("unknown output %s at %0t: word=%h rdata=%h pi=%b eq=%b trim=%h cal=%b lock=%b",
-               when, $time, word, reg_rdata, pi_code, eq_code, trim, cal, lock);
+      $display("unknown output %s at %0t: word=%h rdata=%h pi=%b eq_code=%b eq=%b trim=%h cal=%b lock=%b",
+               when, $time, word, reg_rdata, pi_code, eq_code, eq, trim, cal, lock);
     end
   endtask
 

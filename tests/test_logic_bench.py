@@ -116,6 +116,12 @@ def test_no_lock_rules():
     assert not bench.check_no_lock(dict(silent, simulated_us=50.0), {})
 
 
+def test_every_case_needs_the_equaliser_lines_on_their_code():
+    assert bench.lines_follow_code(result(eq_mismatch_cycles=0))
+    assert not bench.lines_follow_code(result(eq_mismatch_cycles=1))
+    assert not bench.lines_follow_code(result())
+
+
 def test_bench_fails_without_its_characterisation(tmp_path):
     run = subprocess.run([sys.executable, str(BENCH), "--characterisation", str(tmp_path / "absent.json"),
                           "--work", str(tmp_path)], capture_output=True, text=True)

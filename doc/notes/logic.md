@@ -139,3 +139,7 @@ The quick estimate (`make rtl-synth`, slow corner, no wires) was 0.023 ns before
 The CDR's clamp path from the gain select through the shifters to the phase register had 1.9 ns on the old netlist, but ABC mapped it at +0.7 and -0.65 ns on two netlists of the tie-break whose CDR differed only off that path, because it picks gates of very different strength for the shifters' selects, which drive 30 to 180 loads. We register the selected Kp and Ki a cycle ahead, which takes the gain mux off the path (the loop switches to tracking gains a cycle later). The offset step enters the phase adder's integer part from registers and does not lengthen the path either. The final netlist gives 0.354 ns, on that same path from `i_cdr.kp_q` to `i_cdr.phase_q`. We think the path needs a pre-decoded shift select if the estimate keeps moving that much.
 
 The logic grew from 10,670 to 11,716 cells (1,046 more). The learnt mean is about 420 of them (a 37-bit sum, a 12-bit count and a load mux on the integrator), and the rest is the tie-break's state (two sets of centres in place of the kept code's window, two windows, the offset, side and burst counters) and the readback.
+
+## Thermometer equaliser lines
+
+The AFE takes its boost from seven lines, `eq_o[7:1]`. A high `eq_o[k]` opens segment k, and code c raises lines 1 to c (code 3 gives `0000111` on `eq_o[7:1]`, code 7 raises all seven). We decode them in `gustrel_logic` from the code on `eq_code_o`, which stays as it was because the CODES register and the model read it. The lines come from flops on `clk100` that reset to zero. The code itself is decoded from flops in the sequencer and the register block, so to move on the same edge the line flops load the thermometer of the code's next value. Both blocks therefore bring out their next state (`eq_code_next_o` from the sequencer, and `eq_override_next_o`, `eq_override_code_next_o` and `start_code_next_o` from the register block). The lines keep the code's rule and never change while lock is reported, unless the host overrides the code. The logic bench prints `<case>_eq_mismatch_cycles`, the number of cycles in which `eq_o` differs from the thermometer of `eq_code_o`, and a case passes only at 0. All 18 cases gave 0 in `signoff sim signoff/lane.toml logic`. `tests/test_logic_eq_lines.py` checks the known lines of all eight codes on the RTL and must fail on a copy whose lines come a cycle late or in reverse order. The quick slow-corner estimate (`make rtl-synth`) gave 0.728 ns on 11,757 cells against 0.354 ns on 11,716 before, with the worst path in the CDR both times (ABC's mapping alone moves it by a few hundred ps).
