@@ -1,9 +1,12 @@
 Gustrel data and edge demux pair, reset released at each of the eight phases
 
-.param release=300p
+.param release=1550p
 
 * supplies
-Vdd vdd 0 {vdd}
+* The TSPC nodes have no DC state, which stops the operating point at slow and cold.
+* The run starts from zero with the supply ramp and uic, and every source starts one
+* period late to give the reset time to settle before the first release.
+Vdd vdd 0 pwl(0 0 0.2n {vdd})
 
 * phase buffer
 .subckt bench_inverter in out vdd vss
@@ -12,36 +15,36 @@ XMp out in vdd vdd sg13_lv_pmos w=2u l=0.13u   $ two demux phase pins and wire
 .ends bench_inverter
 
 * eight phases at 800 MHz
-* Each source is inverted so its buffer output rises at t0 + j*156.25 ps (t0 = 200 ps).
-Vphase0 phase0s 0 PULSE({vdd} 0 170.00p 60p 60p 565p 1250p)
+* Each source is inverted so its buffer output rises at t0 + j*156.25 ps (t0 = 1450 ps).
+Vphase0 phase0s 0 PULSE({vdd} 0 1420.00p 60p 60p 565p 1250p)
 Rphase0 phase0s phase0 50
 Xdk0 phase0 dk0 vdd 0 bench_inverter
 XCdk0 dk0 0 cparasitic c=10f
-Vphase1 phase1s 0 PULSE({vdd} 0 326.25p 60p 60p 565p 1250p)
+Vphase1 phase1s 0 PULSE({vdd} 0 1576.25p 60p 60p 565p 1250p)
 Rphase1 phase1s phase1 50
 Xdk1 phase1 dk1 vdd 0 bench_inverter
 XCdk1 dk1 0 cparasitic c=10f
-Vphase2 phase2s 0 PULSE({vdd} 0 482.50p 60p 60p 565p 1250p)
+Vphase2 phase2s 0 PULSE({vdd} 0 1732.50p 60p 60p 565p 1250p)
 Rphase2 phase2s phase2 50
 Xdk2 phase2 dk2 vdd 0 bench_inverter
 XCdk2 dk2 0 cparasitic c=10f
-Vphase3 phase3s 0 PULSE({vdd} 0 638.75p 60p 60p 565p 1250p)
+Vphase3 phase3s 0 PULSE({vdd} 0 1888.75p 60p 60p 565p 1250p)
 Rphase3 phase3s phase3 50
 Xdk3 phase3 dk3 vdd 0 bench_inverter
 XCdk3 dk3 0 cparasitic c=10f
-Vphase4 phase4s 0 PULSE({vdd} 0 795.00p 60p 60p 565p 1250p)
+Vphase4 phase4s 0 PULSE({vdd} 0 2045.00p 60p 60p 565p 1250p)
 Rphase4 phase4s phase4 50
 Xdk4 phase4 dk4 vdd 0 bench_inverter
 XCdk4 dk4 0 cparasitic c=10f
-Vphase5 phase5s 0 PULSE({vdd} 0 951.25p 60p 60p 565p 1250p)
+Vphase5 phase5s 0 PULSE({vdd} 0 2201.25p 60p 60p 565p 1250p)
 Rphase5 phase5s phase5 50
 Xdk5 phase5 dk5 vdd 0 bench_inverter
 XCdk5 dk5 0 cparasitic c=10f
-Vphase6 phase6s 0 PULSE({vdd} 0 1107.50p 60p 60p 565p 1250p)
+Vphase6 phase6s 0 PULSE({vdd} 0 2357.50p 60p 60p 565p 1250p)
 Rphase6 phase6s phase6 50
 Xdk6 phase6 dk6 vdd 0 bench_inverter
 XCdk6 dk6 0 cparasitic c=10f
-Vphase7 phase7s 0 PULSE({vdd} 0 1263.75p 60p 60p 565p 1250p)
+Vphase7 phase7s 0 PULSE({vdd} 0 2513.75p 60p 60p 565p 1250p)
 Rphase7 phase7s phase7 50
 Xdk7 phase7 dk7 vdd 0 bench_inverter
 XCdk7 dk7 0 cparasitic c=10f
@@ -49,41 +52,41 @@ XCdk7 dk7 0 cparasitic c=10f
 * Sampler outputs: data bit n is PRBS7 (x^7 + x^6 + 1) and edge bit n is data n xor data n+1.
 * Each changes 450 ps after its own sampler clock, ph(2k) for data and ph(2k+1) for edges.
 Vdata0 d0_source 0 PWL(
-+ 0.00p 0 4370.00p 0 4430.00p {vdd} 5620.00p {vdd} 5680.00p 0 6870.00p 0
-+ 6930.00p {vdd} 9370.00p {vdd} 9430.00p 0 11870.00p 0 11930.00p {vdd} 15620.00p {vdd}
-+ 15680.00p 0)
++ 0.00p 0 5620.00p 0 5680.00p {vdd} 6870.00p {vdd} 6930.00p 0 8120.00p 0
++ 8180.00p {vdd} 10620.00p {vdd} 10680.00p 0 13120.00p 0 13180.00p {vdd} 16870.00p {vdd}
++ 16930.00p 0)
 Rdata0 d0_source d0 100
 Vdata1 d1_source 0 PWL(
-+ 0.00p 0 4682.50p 0 4742.50p {vdd} 5932.50p {vdd} 5992.50p 0 8432.50p 0
-+ 8492.50p {vdd} 9682.50p {vdd} 9742.50p 0 12182.50p 0 12242.50p {vdd} 14682.50p {vdd}
-+ 14742.50p 0 15932.50p 0 15992.50p {vdd})
++ 0.00p 0 5932.50p 0 5992.50p {vdd} 7182.50p {vdd} 7242.50p 0 9682.50p 0
++ 9742.50p {vdd} 10932.50p {vdd} 10992.50p 0 13432.50p 0 13492.50p {vdd} 15932.50p {vdd}
++ 15992.50p 0 17182.50p 0 17242.50p {vdd})
 Rdata1 d1_source d1 100
 Vdata2 d2_source 0 PWL(
-+ 0.00p 0 2495.00p 0 2555.00p {vdd} 3745.00p {vdd} 3805.00p 0 6245.00p 0
-+ 6305.00p {vdd} 7495.00p {vdd} 7555.00p 0 8745.00p 0 8805.00p {vdd} 12495.00p {vdd}
-+ 12555.00p 0 13745.00p 0 13805.00p {vdd})
++ 0.00p 0 3745.00p 0 3805.00p {vdd} 4995.00p {vdd} 5055.00p 0 7495.00p 0
++ 7555.00p {vdd} 8745.00p {vdd} 8805.00p 0 9995.00p 0 10055.00p {vdd} 13745.00p {vdd}
++ 13805.00p 0 14995.00p 0 15055.00p {vdd})
 Rdata2 d2_source d2 100
 Vdata3 d3_source 0 PWL(
-+ 0.00p 0 9057.50p 0 9117.50p {vdd} 10307.50p {vdd} 10367.50p 0)
++ 0.00p 0 10307.50p 0 10367.50p {vdd} 11557.50p {vdd} 11617.50p 0)
 Rdata3 d3_source d3 100
 Vedge0 e0_source 0 PWL(
-+ 0.00p 0 7026.25p 0 7086.25p {vdd} 8276.25p {vdd} 8336.25p 0 14526.25p 0
-+ 14586.25p {vdd})
++ 0.00p 0 8276.25p 0 8336.25p {vdd} 9526.25p {vdd} 9586.25p 0 15776.25p 0
++ 15836.25p {vdd})
 Redge0 e0_source e0 100
 Vedge1 e1_source 0 PWL(
-+ 0.00p 0 2338.75p 0 2398.75p {vdd} 3588.75p {vdd} 3648.75p 0 4838.75p 0
-+ 4898.75p {vdd} 7338.75p {vdd} 7398.75p 0 9838.75p 0 9898.75p {vdd} 13588.75p {vdd}
-+ 13648.75p 0 14838.75p 0 14898.75p {vdd})
++ 0.00p 0 3588.75p 0 3648.75p {vdd} 4838.75p {vdd} 4898.75p 0 6088.75p 0
++ 6148.75p {vdd} 8588.75p {vdd} 8648.75p 0 11088.75p 0 11148.75p {vdd} 14838.75p {vdd}
++ 14898.75p 0 16088.75p 0 16148.75p {vdd})
 Redge1 e1_source e1 100
 Vedge2 e2_source 0 PWL(
-+ 0.00p 0 2651.25p 0 2711.25p {vdd} 3901.25p {vdd} 3961.25p 0 6401.25p 0
-+ 6461.25p {vdd} 7651.25p {vdd} 7711.25p 0 10151.25p 0 10211.25p {vdd} 12651.25p {vdd}
-+ 12711.25p 0 13901.25p 0 13961.25p {vdd})
++ 0.00p 0 3901.25p 0 3961.25p {vdd} 5151.25p {vdd} 5211.25p 0 7651.25p 0
++ 7711.25p {vdd} 8901.25p {vdd} 8961.25p 0 11401.25p 0 11461.25p {vdd} 13901.25p {vdd}
++ 13961.25p 0 15151.25p 0 15211.25p {vdd})
 Redge2 e2_source e2 100
 Vedge3 e3_source 0 PWL(
-+ 0.00p 0 4213.75p 0 4273.75p {vdd} 5463.75p {vdd} 5523.75p 0 6713.75p 0
-+ 6773.75p {vdd} 10463.75p {vdd} 10523.75p 0 11713.75p 0 11773.75p {vdd} 15463.75p {vdd}
-+ 15523.75p 0)
++ 0.00p 0 5463.75p 0 5523.75p {vdd} 6713.75p {vdd} 6773.75p 0 7963.75p 0
++ 8023.75p {vdd} 11713.75p {vdd} 11773.75p 0 12963.75p 0 13023.75p {vdd} 16713.75p {vdd}
++ 16773.75p 0)
 Redge3 e3_source e3 100
 
 * host reset
@@ -143,21 +146,21 @@ set num_threads=1
 set misaligned = 0
 set releases = 0
 foreach position 0 1 2 3 4 5 6 7
-  let release = 300p + $position*156.25p
+  let release = 1550p + $position*156.25p
   set release_time = $&release
   alterparam release = $release_time
   reset
-  tran 25p 16n
+  tran 25p 17.25n uic
   linearize v(vdd) v(clk100) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(eout0) v(eout1) v(eout2) v(eout3) v(eout4) v(eout5) v(eout6) v(eout7) v(eout8) v(eout9) v(eout10) v(eout11) v(eout12) v(eout13) v(eout14) v(eout15)
 
-  * data and edge words at the 2nd and 3rd clk100 edges
-  let half = mean(v(vdd))/2
-  let level = v(clk100) gt half
+  * data and edge words at the 2nd and 3rd clk100 edges after the release
   let points = length(time)
+  let half = v(vdd)[points-1]/2
+  let level = v(clk100) gt half
   let data = vector(32)*0
   let edges = vector(32)*0
   let words = 0
-  let index = 1
+  let index = floor($release_time/25p) + 1
   while index < points
     if level[index] ne level[index-1]
       if words ge 1

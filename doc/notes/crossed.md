@@ -127,9 +127,20 @@ At ff, 1.26 V and -40 C with wcs passives, code 0 gives 2.63 dB, above the 2 dB 
 
 The wide ranges at fast_hot and slow_bcs come from the same bias current (16.2 and 15.1 uA). Their ends lie beyond the first window of the end searches (0.6 V at the driver input, which gives about 510 mV at fast_hot), so those searches retry over 0.9 V.
 
-### Demux pair at slow_cold: no operating point
+### Demux pair at slow_cold: no operating point (bench mended)
 
-`dr2_demux_pair` at slow_cold failed before its first transient. Gmin stepping, source stepping and the transient operating point all failed, so no release was simulated. The dynamic TSPC nodes have no defined DC state, which is why the `pi` benches start with `uic` and a supply ramp. To see whether the demux itself works at this corner, we ran a scratch copy of the bench on the same netlist with the supply ramped over 200 ps and the transient started with `uic`, for the releases at positions 0 and 4 only. Both gave 0 wrong edge bits (253 CPU seconds), so the failure is the bench's operating point, not the demux. The bench itself has not been changed.
+`dr2_demux_pair` at slow_cold used to fail before its first transient. Gmin stepping, source stepping and the transient operating point all failed, because the dynamic TSPC nodes have no defined DC state, and no release was simulated. A scratch copy started with `uic` and a 200 ps supply ramp gave 0 wrong edge bits at the releases at positions 0 and 4 (253 CPU seconds), so the failure was the bench's operating point and not the demux.
+
+The bench now starts as the `pi` benches do. The supply ramps from 0 V over 200 ps and the transient starts with `uic`. Every phase, data and edge source and all eight releases also come one period (1.25 ns) later than before, and the run is 17.25 ns long. We added that delay because the synchroniser flops come up with the supply before the asserted reset can pull them down. In a single-release scratch run at slow_cold without it, the relaunch flop's output rose to 0.62 V during the ramp and was still at 0.29 V at the first release (300 ps). With the delay, every node of the reset chain and the dividers is at 0 V when the first release comes at 1550 ps. The words are still read at the 2nd and 3rd clk100 edges, now counted from the release, and the logic threshold is half the final supply. At tt a single release gave the same data and edge words as the old bench, with the clocks 1.25 ns later to within 3 ps. These scratch runs took about 60 CPU seconds each.
+
+The whole bench was then run at tt and at slow_cold, both at once beside other jobs on the machine:
+
+| Corner | Command | Misaligned | Releases | Wrong edge bits | CPU |
+|---|---|---|---|---|---|
+| tt | `signoff sim signoff/lane.toml dr2_demux_pair --corner tt -j 1 --out build/helper_dr2_tt` | 0 | 8 | 0 at every release | 456 s |
+| slow_cold | `signoff sim sweeps/crossed.toml dr2_demux_pair --corner slow_cold -j 1 --out build/helper_dr2_cold` | 0 | 8 | 0 at every release | 453 s |
+
+Both met their rows (`dr2_misaligned` and `dr2_releases` at tt, `demux_misaligned` at slow_cold), and tt gives the 0 of 8 recorded before. The other three crossed corners, the sign-off slow and fast corners and a whole `make crossed` have not been run with the new start, so the other tables in this note still show the old bench.
 
 ### Interpolator at slow_cold, slow_bcs and fast_wcs: odd phases off (5:1 blenders, mended)
 
