@@ -23,7 +23,7 @@ layout: deps
 	$(PYTHON) layout/afe.py build/gds/afe.gds
 
 layout-png: layout
-	$${PYTHON_EXE:-python3} layout/render.py build/gds/afe.gds doc/afe_layout.png
+	$${PYTHON_EXE:-python3} layout/render.py build/gds/afe.gds doc/afe_layout.png 1400 420
 
 # The logic through the stock OpenROAD flow, as the flow bench runs it
 flow:

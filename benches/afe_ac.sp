@@ -11,12 +11,17 @@ Rsp srcp inp 50
 Rsn srcn inn 50
 Xterm inp inn vdd 0 rx_term
 
-* code bits
-Vctle1 ctle1 0 0
-Vctle0 ctle0 0 0
-Vvga0 vga0 0 0
+* thermometer code lines
+Veq1 eq1 0 0
+Veq2 eq2 0 0
+Veq3 eq3 0 0
+Veq4 eq4 0 0
+Veq5 eq5 0 0
+Veq6 eq6 0 0
+Veq7 eq7 0 0
 
-Xafe inp inn outp outn ctle0 ctle1 vga0 0 vdd_afe 0 afe
+* the loop closed as in the lane
+Xafe inp inn outp outn eq1 eq2 eq3 eq4 eq5 eq6 eq7 0 afe_ctl afe_ctl vafe vnw vbias vdd_afe 0 afe
 
 * route to the sampler bank, as in the lane
 XWp outp 0 cparasitic c=30f
@@ -68,6 +73,7 @@ let power = -i(Vafe) * supply * 1000
 let vcm = (v(outp) + v(outn)) / 2
 echo "power_mw = $&power"
 echo "vcm_out_v = $&vcm"
+echo "vafe_v = $&v(vafe)"
 set supply = "$&supply"
 destroy all
 
@@ -81,18 +87,17 @@ destroy all
 
 * boost per code
 * Every figure comes from vectors of the same pass, and the plots are destroyed after
-* each code, so a failed analysis leaves no number behind to be printed again.
+* each code, so a failed analysis leaves no number behind to be printed again. The
+* step and its running minimum are carried between codes as strings.
 foreach code 0 1 2 3 4 5 6 7
   unset lowband
-  let bit2 = floor($code / 4)
-  let bit1 = floor($code / 2) - 2 * bit2
-  let bit0 = $code - 4 * bit2 - 2 * bit1
-  let level2 = bit2 * $supply
-  let level1 = bit1 * $supply
-  let level0 = bit0 * $supply
-  alter Vctle1 dc = $&level2
-  alter Vctle0 dc = $&level1
-  alter Vvga0 dc = $&level0
+  foreach line 1 2 3 4 5 6 7
+    if $line <= $code
+      alter Veq{$line} dc = $supply
+    else
+      alter Veq{$line} dc = 0
+    end
+  end
   destroy all
 
   ac lin 1 10meg 10meg
@@ -107,6 +112,20 @@ foreach code 0 1 2 3 4 5 6 7
   end
   if $code = 7
     echo "boost_max_db = $&boost"
+  end
+  if $code > 0
+    let step = boost - $last
+    echo "boost_step{$code}_db = $&step"
+    if $code = 1
+      set smallest = "$&step"
+    end
+    if step < $smallest
+      set smallest = "$&step"
+    end
+  end
+  set last = "$&boost"
+  if $code = 7
+    echo "boost_step_min_db = $smallest"
   end
   destroy all
 end

@@ -8,10 +8,14 @@ Gustrel afe on its own: boost at 1.6 GHz at codes 0 and 7
 Vdd vdd 0 {vdd}
 Vsp inp 0 dc 0.6 ac 0.5
 Vsn inn 0 dc 0.6 ac -0.5
-Vctle1 ctle1 0 0
-Vctle0 ctle0 0 0
-Vvga0 vga0 0 0
-Xafe inp inn outp outn ctle0 ctle1 vga0 0 vdd 0 afe
+Veq1 eq1 0 0
+Veq2 eq2 0 0
+Veq3 eq3 0 0
+Veq4 eq4 0 0
+Veq5 eq5 0 0
+Veq6 eq6 0 0
+Veq7 eq7 0 0
+Xafe inp inn outp outn eq1 eq2 eq3 eq4 eq5 eq6 eq7 0 ctl ctl vafe vnw vbias vdd 0 afe
 XLp outp 0 cparasitic c=100f
 XLn outn 0 cparasitic c=100f
 
@@ -27,9 +31,13 @@ destroy all
 foreach code 0 7
   unset lowband
   let level = $code / 7 * $supply
-  alter Vctle1 dc = $&level
-  alter Vctle0 dc = $&level
-  alter Vvga0 dc = $&level
+  alter Veq1 dc = $&level
+  alter Veq2 dc = $&level
+  alter Veq3 dc = $&level
+  alter Veq4 dc = $&level
+  alter Veq5 dc = $&level
+  alter Veq6 dc = $&level
+  alter Veq7 dc = $&level
   destroy all
   ac lin 1 10meg 10meg
   let lowband = db((v(outp) - v(outn)) / (v(inp) - v(inn)))

@@ -16,15 +16,19 @@ Vckm ck_c clk 0
 * driver, the VGA2 stage of the AFE with its mismatch
 * Its inputs rest at a replica's trip point, as behind VGA1. They carry zero differential
 * while calibrating, as the mute gives, and the test levels otherwise. The control block
-* rewrites both PWL lists at every pause of a transient, one level per clock cycle.
+* rewrites both PWL lists at every pause of a transient, one level per clock cycle. The
+* stage sits on the supply rather than the AFE's held rail, so the input common mode is
+* the 0.57 to 0.62 V that the offset DAC's common mode was tuned to; the AFE in the lane
+* now gives 0.52 to 0.53 V at tt, slow and fast.
 .include $ROOT/circuits/afe/afe_stage.sp
+.include $ROOT/circuits/afe/afe_slice.sp
 .include $ROOT/circuits/afe/afe_replica.sp
-Xrep vbias vdda 0 afe_replica
+Xrep vbias vdda vdda 0 afe_replica
 Vinp drv_p vbias PWL(0 0 10n 0)
 Vinn drv_n vbias PWL(0 0 10n 0)
-Vboost boost 0 0
-Xdrv drv_p drv_n smp_p smp_n boost vdda 0 afe_stage
-+ units=20 load=18 cross=0.6u wtg=40u cgate=6u wfix=2u lfix=0.5u wseg=1u lseg=0.6u
+Xdrv drv_p drv_n smp_p smp_n vdda vdda 0 afe_stage units=20 flat=14 cross=0.6u lflat=8u
+Xslp smp_p 0 vdda vdda vdda 0 afe_slice units=6
+Xsln smp_n 0 vdda vdda vdda 0 afe_slice units=6
 
 * route to the eight samplers
 XCwp smp_p 0 cparasitic c=30f
@@ -185,11 +189,16 @@ let retry = 0
 let toggles = 0
 let tfrom = 0
 let tto = 0
-let clkq = vector(2)
-let amps = vector(3)
+let clkq = vector(4) * 0
+let clkq5 = 0
+let clkq5_missed = 0
+let high_ps = 0
+let late = 0
+let amps = vector(4)
 let amps[0] = 0.04
 let amps[1] = 0.4
 let amps[2] = 0.04
+let amps[3] = 0.005
 let power = 0
 let cclk = 0
 let cin = 0
@@ -239,8 +248,8 @@ end
 * 0, 1, 2: thresholds at codes -63, 0 and +63
 * 3: calibration with zero differential at the driver input, the sign from code 0 and then
 *    the magnitude bit by bit, each probe the majority of three decisions on q
-* 4: threshold at the calibrated code, then in the same transient clock-to-q, power,
-*    input capacitance and kickback
+* 4: threshold at the calibrated code, then in the same transient clock-to-q at 40 mV,
+*    400 mV and 5 mV, power, input capacitance and kickback
 * 5 to 12: thresholds at codes -48, -32, -31, -16, 16, 31, 32 and 48 for the linearity,
 *    each searched within ten steps of the end-point line
 while job lt lastjob
@@ -382,6 +391,12 @@ while job lt lastjob
       if segment = 2
         let levels[1] = levels[0]
       end
+      * The 5 mV levels sit either side of the threshold just searched, so that a mismatch
+      * sample's residual offset does not eat the overdrive.
+      if segment = 3
+        let levels[0] = thr[slot] + amps[3] / gain
+        let levels[1] = thr[slot] - amps[3] / gain
+      end
       let levels[2] = levels[0]
       let levels[3] = levels[1]
     end
@@ -497,8 +512,10 @@ while job lt lastjob
 
     * clock-to-q, power, input capacitance and kickback
     * The levels alternate at 40 mV, then at 400 mV on the sampler input. q rises after
-    * the decision of the third cycle and falls after the fourth. The last segment holds
-    * 40 mV, so q stays high.
+    * the decision of the third cycle and falls after the fourth. The third segment holds
+    * 40 mV, so q stays high, and the last alternates at 5 mV. A missed 5 mV decision
+    * voids only its own figure, because the slow corner may miss it while every other
+    * figure still holds.
     if mode = 3
       let toggles = 0
       let j = 0
@@ -509,20 +526,40 @@ while job lt lastjob
         unlet qread
         let j = j + 1
       end
-      if toggles lt 4
+      if (toggles lt 4) and (segment lt 3)
         let failed = 1
         let busy = 0
         echo "sampler_trim: q missed a decision in segment $&segment of job $&job"
-      else
-        if segment lt 2
+      end
+      if (toggles lt 4) and (segment = 3)
+        let clkq5_missed = 1
+        let busy = 0
+        echo "sampler_trim: q missed a 5 mV decision in job $&job"
+      end
+      if toggles = 4
+        * The reads 1 ns after the edge also pass a decision that lands after the clock
+        * falls. Each 5 mV edge is therefore held to the fall of its own cycle.
+        if (segment lt 2) or (segment = 3)
           let tfrom = first + (c0 + 2) * period - 0.2e-9
           meas tran tclk1 when v(clk)=$&half rise=1 td=$&tfrom
+          meas tran tfall1 when v(clk)=$&half fall=1 td=$&tfrom
           meas tran tq1 when v(q)=$&half rise=1 td=$&tfrom
           let tfrom = first + (c0 + 3) * period - 0.2e-9
           meas tran tclk2 when v(clk)=$&half rise=1 td=$&tfrom
+          meas tran tfall2 when v(clk)=$&half fall=1 td=$&tfrom
           meas tran tq2 when v(q)=$&half fall=1 td=$&tfrom
           let clkq[segment] = 1e12 * max(tq1 - tclk1, tq2 - tclk2)
-          unlet tclk1 tq1 tclk2 tq2
+          let late = (tq1 ge tfall1) or (tq2 ge tfall2)
+          let high_ps = 1e12 * min(tfall1 - tclk1, tfall2 - tclk2)
+          unlet tclk1 tfall1 tq1 tclk2 tfall2 tq2
+        end
+        if segment = 3
+          let clkq5 = clkq[3]
+          let busy = 0
+          if late
+            let clkq5_missed = 1
+            echo "sampler_trim: at 5 mV q switched $&clkq5 ps after the clock edge, after the clock fell at $&high_ps ps"
+          end
         end
         if segment = 0
           let tfrom = first + (c0 + 1) * period - 0.2e-9
@@ -556,7 +593,6 @@ while job lt lastjob
           meas tran klow min v(pins) from=$&tfrom to=$&tto
           let kickback = 1000 * max(khigh - kref, kref - klow)
           unlet kref khigh klow
-          let busy = 0
         end
       end
       let segment = segment + 1
@@ -665,6 +701,11 @@ if failed = 0
   echo "driver_offset_mv = $&driver_offset"
   echo "driver_gain = $&gain"
   echo "clkq_40mv_ps = $&clkq40"
+  if clkq5_missed = 0
+    echo "clkq_5mv_ps = $&clkq5"
+  else
+    echo "sampler_trim: no clkq_5mv_ps, q did not switch before the clock fell at 5 mV"
+  end
   echo "clkq_full_ps = $&clkqfull"
   echo "power_uw = $&power"
   echo "cclk_ff = $&cclk"

@@ -12,7 +12,7 @@ Rsn sn padn 50
 Xterm padp padn vdd 0 rx_term
 
 * afe as the load, codes low, its outputs on an estimate of the sampler inputs
-Xafe padp padn aoutp aoutn 0 0 0 0 vdd 0 afe
+Xafe padp padn aoutp aoutn 0 0 0 0 0 0 0 0 afe_ctl afe_ctl afe_vafe afe_vnw afe_vbias vdd 0 afe
 XCap aoutp 0 cparasitic c=100f
 XCan aoutn 0 cparasitic c=100f
 

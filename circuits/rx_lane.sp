@@ -1,5 +1,5 @@
 * Gustrel receive lane: blocks and their wire loads
-.subckt rx_lane padp padn ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 ctle0 ctle1 vga0 cal
+.subckt rx_lane padp padn ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 eq1 eq2 eq3 eq4 eq5 eq6 eq7 cal
 + td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_s td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 td1_s td2_0 td2_1 td2_2 td2_3 td2_4 td2_5 td2_s td3_0 td3_1 td3_2 td3_3 td3_4 td3_5 td3_s te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_s te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 te1_s te2_0 te2_1 te2_2 te2_3 te2_4 te2_5 te2_s te3_0 te3_1 te3_2 te3_3 te3_4 te3_5 te3_s
 + rstb dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clk200 clk100
 + vdd_term vdd_afe vdd_smp vdd_pi vdd_dmx vdd_bias vss
@@ -8,7 +8,7 @@
 Xterm padp padn vdd_term vss rx_term
 
 * equaliser
-Xafe padp padn smp_p smp_n ctle0 ctle1 vga0 cal vdd_afe vss afe
+Xafe padp padn smp_p smp_n eq1 eq2 eq3 eq4 eq5 eq6 eq7 cal afe_ctl afe_ctl afe_vafe afe_vnw afe_vbias vdd_afe vss afe   $ the rail loop closed here
 XCw_smp_p smp_p vss cparasitic c=30f   $ route to eight samplers
 XCw_smp_n smp_n vss cparasitic c=30f
 

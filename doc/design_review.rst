@@ -351,26 +351,43 @@ will cover it stand on ``signoff/pending`` until it is built.
        temperature. At ss, 1.14 V, -40 °C code 7 gives 4.3 dB of boost, and the
        boost transmission gate measures 1,189 Ω; at ff, -40 °C with wcs passives
        code 0 gives 2.63 dB.
-     - Stages held by a loop to a constant-gm reference on rppd, adding drive
-       through the pmos n-wells where the stages are weak; boost switches
-       referenced to a rail. Not built yet.
-     - ``crossed_afe_slow_cold`` and ``crossed_afe_fast_wcs`` (pending).
+     - Built: the stages on a rail ``vafe`` that a loop holds so that a replica
+       inverter carries the current of a constant-gm reference on rppd; the pass
+       device takes drive away where the stages are strong, and a follower
+       forward-biases the stages' pmos n-wells where the supply alone gives too
+       little (0.51 V at ss, 1.14 V, -40 °C). Boost segments switched at their
+       sources, on the rails (``doc/notes/afe.md``).
+     - ``boost_min`` and ``boost_max`` at slow (``afe_ac``, extracted);
+       ``afe_boost_code7`` at tt, slow and fast (``signoff/afe.toml``);
+       ``afe_loop_headroom``, ``afe_loop_phase_margin``, ``afe_loop_startup`` and
+       ``afe_loop_startup_error`` at tt, slow and fast, with the replica's gm
+       printed; ``boost_min``, ``boost_max`` and the loop's rows at the four
+       crossed corners in ``make crossed`` (``doc/notes/crossed.md``);
+       ``lane_long`` and ``lane_short`` print the rail's drift once bits are
+       compared.
    * - T4
      - serious
      - The binary code bus puts code 3 above code 4 on the extracted AFE at slow
        (7.21 against 5.10 dB), and the order of the two flips between corners.
-     - Seven equal segments on a thermometer code decoded in the logic. Not built
-       yet.
-     - ``afe_code_order`` (pending).
+     - Built: seven equal segments, each a slice pair steered by one thermometer
+       line ``eq1..eq7`` that the logic decodes from the code (``eq_o``), going
+       round the stages so each takes its first slice before any takes a second.
+     - ``boost_step`` (every code adds at least 1 dB) at tt, slow and fast
+       (``afe_ac``, extracted) and at the crossed corners;
+       ``<case>_eq_mismatch_cycles`` in every logic bench case.
    * - T5
      - serious
      - At 0.57 V of input common mode the StrongARM's input pair carries 13 µA at
        ss, 1.14 V, -40 °C against 52 µA at tt, and does not resolve 5 mV before its
        clock falls.
-     - More gate drive for the input pair at that corner. Not built yet.
-     - ``crossed_sampler_slow_cold`` (pending). With the offset pair the sampler
-       resolves 4.6 mV before its clock falls at slow (the characterisation's
-       sensitivity, schematic), within the 5 mV of the voltage budget.
+     - Partly built: on the held rail the AFE's output common mode rises to
+       0.595 V at ss, 1.14 V, -40 °C (0.566 V before), which is not enough; a
+       scratch study put the need at about 0.74 V there and 0.63 V at slow. Skewing
+       the last stage's load raised it by 20 to 40 mV at a cost of 1.5 dB of boost,
+       and was not kept. The rest is the sampler's regeneration.
+     - ``sampler_clkq_5mv`` at the crossed corners (``make crossed``) and printed
+       at tt, slow and fast with ``sampler_clkq_40mv`` (``sampler_trim``);
+       ``crossed_sampler_slow_cold`` (pending).
    * - T6
      - serious
      - ``dr34_pi_phases`` read its window before ``pi`` settled at slow (207.6 ps

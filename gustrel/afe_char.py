@@ -5,7 +5,7 @@ from scipy import optimize
 
 from gustrel import measure
 from gustrel.char_common import SAMPLERS, UI, CharacterisationError, check_idle, operating_value
-from gustrel.lanedeck import transmitter_pwl
+from gustrel.lanedeck import equaliser_lines, transmitter_pwl
 from gustrel.spice import header_lines, run_ngspice
 
 HARMONICS = 400
@@ -24,7 +24,7 @@ LARGE_SIGNAL_MAX_STEP = 10e-12
 
 
 def equaliser_levels(code, vdd):
-    return {"ctle1": ((code >> 2) & 1) * vdd, "ctle0": ((code >> 1) & 1) * vdd, "vga0": (code & 1) * vdd}
+    return {name: bit * vdd for name, bit in equaliser_lines(code).items()}
 
 
 def sampler_loads(positive, negative, vdd, instances=SAMPLERS):
@@ -52,7 +52,10 @@ def front_end_lines(vdd, code, sources, lumped=False):
         "Rsn src_n padn 50",
         f"Vdd vdd 0 {vdd}",
         "Xterm padp padn vdd 0 rx_term",
-        "Xafe padp padn smp_p smp_n ctle0 ctle1 vga0 0 vdd 0 afe",
+        "Xafe padp padn smp_p smp_n eq1 eq2 eq3 eq4 eq5 eq6 eq7 0 afe_ctl afe_ctl afe_vafe afe_vnw vbias vdd 0 afe",
+        # From all nodes at 0 V the input bias network hangs on a replica with no rail, a
+        # floating node for Newton's first step, so the search starts near the held rail.
+        f".nodeset v(afe_vafe)={0.85 * vdd:.3f} v(vbias)={0.43 * vdd:.3f}",
         "XCw_smp_p smp_p 0 cparasitic c=30f",
         "XCw_smp_n smp_n 0 cparasitic c=30f",
         *loads,
@@ -295,7 +298,7 @@ def afe_large_signal(folder, vdd, frequency, transfer):
     sources = [f"Vsp src_p 0 pwl({transmitter_pwl(LARGE_SIGNAL_BITS, +1, IDLE_AFTER)})",
                f"Vsn src_n 0 pwl({transmitter_pwl(LARGE_SIGNAL_BITS, -1, IDLE_AFTER)})"]
     deck = ["* Gustrel AFE at full swing", header_lines()] + front_end_lines(vdd, 0, sources, lumped=True)
-    probes = ["v(smp_p)", "v(smp_n)", "v(xafe.vbias)"]
+    probes = ["v(smp_p)", "v(smp_n)", "v(vbias)"]
     deck += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes)]
     for code in LARGE_SIGNAL_CODES:
         for name, level in equaliser_levels(code, vdd).items():
@@ -311,7 +314,7 @@ def afe_large_signal(folder, vdd, frequency, transfer):
         times = table["time"]
         output = table["v(smp_p)"] - table["v(smp_n)"]
         check_idle(times, {"output": output, "common mode": (table["v(smp_p)"] + table["v(smp_n)"]) / 2,
-                           "vbias": table["v(xafe.vbias)"]}, 0.1e-9, TX_START, f"AFE at code {code}")
+                           "vbias": table["v(vbias)"]}, 0.1e-9, TX_START, f"AFE at code {code}")
         source = source_wave(LARGE_SIGNAL_BITS, times)
         linear = linear_response(frequency, transfer[code], LARGE_SIGNAL_BITS, times)
         window = times > TX_START + 2 * UI

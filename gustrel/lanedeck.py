@@ -1,5 +1,6 @@
 """Decks of the transistor lane: transmitter, clocks, code sources, supplies and the lane itself."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -66,9 +67,15 @@ def gray_sources(pi_code, vdd):
     return "\n".join(f"Vg{bit} g{bit} 0 {level((pi_gray >> bit) & 1, vdd)}" for bit in range(6))
 
 
+def equaliser_lines(eq_code):
+    """Thermometer lines eq1..eq7 of a code, as the logic decodes it: eq_k is high for k <= code."""
+    if not 0 <= eq_code <= 7:
+        raise ValueError(f"equaliser code {eq_code} is outside 0..7")
+    return {f"eq{line}": int(line <= eq_code) for line in range(1, 8)}
+
+
 def equaliser_sources(eq_code, vdd):
-    bits = {"ctle1": (eq_code >> 2) & 1, "ctle0": (eq_code >> 1) & 1, "vga0": eq_code & 1}
-    return "\n".join(f"V{name} {name} 0 {level(bit, vdd)}" for name, bit in bits.items())
+    return "\n".join(f"V{name} {name} 0 {level(bit, vdd)}" for name, bit in equaliser_lines(eq_code).items())
 
 
 def trim_bits(value):
@@ -144,6 +151,71 @@ def transmitter_lines(bits):
     ])
 
 
+# the front end's operating point
+
+# Nets that the front-end deck shares with rx_lane by name; every other net of the AFE
+# lies inside its instance.
+FRONT_END_NETS = {"smp_p": "xlane.smp_p", "smp_n": "xlane.smp_n", "afe_ctl": "xlane.afe_ctl",
+                  "afe_vafe": "xlane.afe_vafe", "afe_vnw": "xlane.afe_vnw", "afe_vbias": "xlane.afe_vbias"}
+NODE_LINE = re.compile(r"^\s*([a-z0-9_.]+)\s*=\s*([-+0-9.e]+)\s*$", re.IGNORECASE)
+
+
+def front_end_deck(channel_file, channel_name, eq_code, vdd):
+    """Far end idle, channel, termination and AFE, for a DC operating point of the nets that
+    the lane would otherwise start from 0 V."""
+    return "\n".join([
+        "* Gustrel lane front end at its operating point",
+        header_lines(),
+        f".include {channel_file}",
+        f"Vtxp txp_src 0 {TX_COMMON}",
+        f"Vtxn txn_src 0 {TX_COMMON}",
+        "Rtxp txp_src txp 50",
+        "Rtxn txn_src txn 50",
+        f"Xch txp txn padp padn {channel_name}",
+        equaliser_sources(eq_code, vdd),
+        f"Vvdd_term vdd_term 0 {vdd}",
+        f"Vvdd_afe vdd_afe 0 {vdd}",
+        "Xterm padp padn vdd_term 0 rx_term",
+        "Xafe padp padn smp_p smp_n eq1 eq2 eq3 eq4 eq5 eq6 eq7 0 afe_ctl afe_ctl afe_vafe afe_vnw afe_vbias "
+        "vdd_afe 0 afe",
+        # from all nodes at 0 V the input bias network hangs on a replica with no rail
+        f".nodeset v(afe_vafe)={0.85 * vdd:.3f} v(afe_vbias)={0.43 * vdd:.3f}",
+        ".control", "op", "print all", ".endc", ".end", "",
+    ])
+
+
+def initial_conditions(log_text):
+    """.ic lines for the lane from the front end's printed operating point: the channel's,
+    the pads' and the AFE's nets, named as the lane deck names them."""
+    values = {}
+    for line in log_text.splitlines():
+        match = NODE_LINE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [net for net in FRONT_END_NETS if net not in values]
+    if missing:
+        raise spice.BenchError(f"the front end's operating point has no value for {', '.join(missing)}")
+    lines = []
+    for name, value in sorted(values.items()):
+        if name in FRONT_END_NETS:
+            target = FRONT_END_NETS[name]
+        elif name.startswith("xafe."):
+            target = "xlane." + name
+        elif name in ("txp", "txn", "padp", "padn") or name.startswith("xch."):
+            target = name
+        else:
+            continue
+        lines.append(f".ic v({target})={value:.6g}")
+    if not any(line.startswith(".ic v(xlane.xafe.") for line in lines):
+        raise spice.BenchError("the front end's operating point printed no net inside the AFE")
+    return lines
+
+
+def front_end_initial_conditions(folder, channel_file, channel_name, eq_code, vdd):
+    log = spice.run_ngspice(folder, "front_end_op.sp", front_end_deck(channel_file, channel_name, eq_code, vdd))
+    return initial_conditions(Path(log).read_text())
+
+
 # the lane
 
 def lane_probes():
@@ -153,6 +225,7 @@ def lane_probes():
     probes += [f"v(xlane.q{name})" for name in SAMPLERS]
     probes += [f"v(dout{i})" for i in range(16)]
     probes += [f"i(v{node})" for node in BLOCKS.values()]
+    probes += ["v(xlane.afe_vafe)"]
     return probes
 
 
@@ -160,14 +233,22 @@ def lane_stop(bit_count=BIT_COUNT):
     return TX_START + bit_count * UI + 1e-9
 
 
-def lane_deck(channel_file, channel_name, bits, codes, vdd, stop, max_step=MAX_STEP, options=LANE_OPTIONS):
-    """Whole lane deck and the vectors it writes to lane.txt; `options` are extra `.option` settings."""
+def lane_deck(channel_file, channel_name, bits, codes, vdd, stop, max_step=MAX_STEP, options=LANE_OPTIONS,
+              initial=()):
+    """Whole lane deck and the vectors it writes to lane.txt; `options` are extra `.option` settings
+    and `initial` the .ic lines of the nets that start at their operating point."""
     if max_step <= 0:
         raise ValueError(f"maximum step {max_step} is not positive")
     probes = lane_probes()
     dout = " ".join(f"dout{i}" for i in range(16))
     trim_ports = " ".join(node for name in SAMPLERS for node in trim_nodes(f"t{name}"))
-    supplies = "\n".join(supply(node, node, vdd) for node in BLOCKS.values())
+    # With the front end's nets given, the run starts from an operating point taken at
+    # t = 0, where the clocked blocks' supplies are still at 0 V and have exactly one state,
+    # and the front end's supplies stand at vdd. Starting the held rail with `uic` left the
+    # devices' inner nodes at 0 V, and their charge kicked the rail 0.5 V off.
+    steady = ("vdd_term", "vdd_afe") if initial else ()
+    supplies = "\n".join(f"V{node} {node} 0 {vdd}" if node in steady else supply(node, node, vdd)
+                          for node in BLOCKS.values())
     lines = [
         "* Gustrel transistor lane",
         header_lines(),
@@ -181,15 +262,16 @@ def lane_deck(channel_file, channel_name, bits, codes, vdd, stop, max_step=MAX_S
         "Rrstb rstb_src rstb 50",
         "Vcal cal 0 0",
         supplies,
-        f"Xlane padp padn ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 ctle0 ctle1 vga0 cal {trim_ports}",
+        f"Xlane padp padn ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 eq1 eq2 eq3 eq4 eq5 eq6 eq7 cal {trim_ports}",
         f"+ rstb {dout} clk200 clk100 {' '.join(BLOCKS.values())} 0 rx_lane",
     ]
+    lines += list(initial)
     lines += [f".option {option}" for option in options]
     lines += [
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         "save " + " ".join(probes),
-        f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e} uic",
+        f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}{'' if initial else ' uic'}",
         "wrdata lane.txt " + " ".join(probes),
         ".endc", ".end", "",
     ]

@@ -8,6 +8,7 @@ from gustrel.measure import MeasurementError
 from gustrel.prbs import prbs7
 
 PHASE_SPREAD_LIMIT = UI / 4
+RAIL_SPAN = 20 * UI       # the rail is averaged over 20 bits at each end of the compared window
 
 
 def word_times(time, clk100, threshold, stop):
@@ -133,6 +134,12 @@ def evaluate(table, bits, vdd, stop, aperture, *, model_data, model_edge):
                                                 data_bits[settled], edge_times + aperture)
     figures["edge_balance_ps"] = balance * 1e12
     figures["edge_balance_transitions"] = transitions
+
+    # the AFE's held rail once bits are compared
+    settle, ripple = measure.rail_settling(time, table["v(xlane.afe_vafe)"], settled_time, min(eye_stop, time[-1]),
+                                           RAIL_SPAN)
+    figures["afe_rail_settle_mv"] = settle * 1e3
+    figures["afe_rail_ripple_mv"] = ripple * 1e3
 
     # power by block
     for block, node in BLOCKS.items():

@@ -326,3 +326,19 @@ def supply_power(time, current, volts, start, stop):
         raise MeasurementError("the power window holds no samples")
     energy = -volts * np.trapezoid(current[window], time[window])
     return float(energy / (time[window][-1] - time[window][0]))
+
+
+def rail_settling(time, rail, first, stop, span):
+    """How far a rail still moves once bits are compared: its mean over `span` after `first`
+    against its mean over the last `span` before `stop`, and its peak-to-peak in between."""
+    if not first + span < stop - span:
+        raise MeasurementError(f"rail window {first:.3e}..{stop:.3e} s is shorter than two spans of {span:.3e} s")
+    if time[0] > first or time[-1] < stop:
+        raise MeasurementError("the rail's waveform does not cover the compared window")
+    grid = np.linspace(first, stop, 2001)
+    sampled = np.interp(grid, time, rail)
+    if not np.all(np.isfinite(sampled)):
+        raise MeasurementError("the rail's waveform holds a value that is not a number")
+    early = sampled[grid <= first + span].mean()
+    late = sampled[grid >= stop - span].mean()
+    return float(abs(late - early)), float(sampled.max() - sampled.min())

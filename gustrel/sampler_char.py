@@ -13,14 +13,15 @@ SAMPLER_CLOCK_START = 0.3e-9
 SAMPLER_MAX_STEP = 10e-12
 READ_DROP = 0.05          # V below vdd on the StrongARM's common mode, early in regeneration
 TRIM_CODES = (0, 1, 4, 16, 32, 63, -1, -4, -16, -32, -63)
-TRIM_GUESS_MV = 4.4       # mV a code at tt, the centre of each search
-# Either side of the guess. It covers the table's bow (4.8 mV a code at 16, 4.2 at 63 at
-# tt, first decisions at a fixed input common mode) and the rppd's 10% at fast and slow.
+TRIM_GUESS_MV = 7.2       # mV a code at tt, the centre of each search
+# Either side of the guess. The AFE's output common mode now follows its held rail and
+# sits below the offset DAC's, so a code moves the threshold by 7.2 mV at tt (4.4 mV when
+# the two common modes met). The span covers the table's bow and fast's 7.6 mV a code.
 TRIM_SPAN = 60e-3
 TRIM_STEPS = 7
 IB_NOMINAL = 10e-6       # A into each sampler's ib where a deck does not take the bias block's
-WIDE_SPAN = 0.5           # either side of zero, the retry for a DAC far from its expected law
-WIDE_STEPS = 10           # about the same 0.9 mV resolution over the wide span
+WIDE_SPAN = 0.75          # either side of zero, the retry for a DAC far from its expected law
+WIDE_STEPS = 11           # about 0.7 mV of resolution over the wide span
 DAC_PROBES = ("v(x1.offp)", "v(x1.offn)", "v(ib)")   # must not move before the first clock edge
 CLOCK_TO_Q_MV = (5.0, 10.0, 40.0, 80.0)
 CLOCK_TO_Q_PRESET = 0.1   # V, sets q opposite the next decision

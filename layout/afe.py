@@ -2,15 +2,14 @@
 
 The devices of circuits/afe/*.sp are drawn here as shapes on the SG13G2 layers and
 wired by explicit paths. Rule values are from the kit's layout rules (SG13G2 layout
-rules, sections Activ, GatPoly, pSD, Cont, Metal1-5, Via1-4, TopVia1, TopMetal1, MIM,
-Rppd and Rhigh); DRC, LVS and extraction are signoff's.
+rules, sections NWell, Activ, GatPoly, pSD, Cont, Metal1-5, Via1-4, TopVia1, TopMetal1,
+MIM, Rppd and Rhigh); DRC, LVS and extraction are signoff's.
 
-The stages' sizes are read from the schematic. The few devices outside the stages
-(coupling and replica capacitors, rhigh, mute, replica and code inverters) are drawn at
-the sizes written here, which LVS holds to the schematic's.
+Every size is read from the schematic, so the drawing follows circuits/afe/*.sp.
 
 Run: python3 layout/afe.py [build/gds/afe.gds]
 """
+import re
 import sys
 from pathlib import Path
 
@@ -42,6 +41,7 @@ POLYRES = (128, 0)
 VMIM = (129, 0)
 
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
+CUTS = [VIA1, VIA2, VIA3, VIA4]
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2), METAL5: (67, 2), TOPMETAL1: (126, 2)}
 
 GRID = 0.005
@@ -54,10 +54,15 @@ ENC = 0.10          # metal around a via on every side: Vn.c1 end cap, and a sin
 GATE_EXT = 0.18     # Gat.b poly end cap beyond Activ
 SD = 0.38           # source or drain strip between gates: contact plus twice Cnt.f (0.11)
 L_MIN = 0.13
+TM1_MIN = 1.64      # TM1.a
 
 
 def snap(v):
     return round(v / GRID) * GRID
+
+
+def mos_width(nf, l=L_MIN):
+    return nf * (SD + l) + SD
 
 
 class Layout:
@@ -106,8 +111,7 @@ class Layout:
             self.rect(METAL5, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
             self.rect(TOPMETAL1, x0 - 0.42, y0 - 0.42, x1 + 0.42, y1 + 0.42)
             return n
-        cut = [VIA1, VIA2, VIA3, VIA4][lo - 1]
-        n = self.cut_array(cut, VIA, VIA_PITCH, x0, y0, x1, y1)
+        n = self.cut_array(CUTS[lo - 1], VIA, VIA_PITCH, x0, y0, x1, y1)
         self.rect(METALS[lo - 1], x0 - ENC, y0 - ENC, x1 + ENC, y1 + ENC)
         self.rect(METALS[lo], x0 - ENC, y0 - ENC, x1 + ENC, y1 + ENC)
         return n
@@ -121,7 +125,7 @@ class Layout:
     def mos(self, kind, x, y, wf, nf, l=L_MIN, flip=False):
         """A multi-finger transistor, fingers vertical, Activ from (x, y) upwards by wf
         (downwards when flip). Returns the source/drain strip x ranges (alternating,
-        first is a source), the Activ box and the y of its far and near gate ends."""
+        first is a source), the Activ box and the finger pitch."""
         sgn = -1 if flip else 1
         ya, yb = sorted((y, y + sgn * wf))
         pitch = SD + l
@@ -140,13 +144,14 @@ class Layout:
         if kind == "p":
             self.rect(PSD, xa - 0.18, ya - 0.30, xb + 0.18, yb + 0.30)
             self.rect(NWELL, xa - 0.31, ya - 0.31, xb + 0.31, yb + 0.31)
-        return {"strips": strips, "box": (xa, ya, xb, yb), "pitch": pitch}
+        return {"strips": strips, "box": (xa, ya, xb, yb), "pitch": pitch, "l": l}
 
-    def gate_bar(self, dev, side, l=L_MIN, left=0.0, right=0.0):
+    def gate_bar(self, dev, side, left=0.0, right=0.0):
         """Poly bar joining every finger on `side` ('top' or 'bottom'), 0.22 um off the
         Activ (Gat.d, Cnt.e), with contacts and a Metal1 strip over it. It reaches `left`
         and `right` beyond the outer gates. Returns the Metal1 box of the bar."""
         xa, ya, xb, yb = dev["box"]
+        l = dev["l"]
         if side == "top":
             b0, b1 = yb + 0.22, yb + 0.52
         else:
@@ -194,11 +199,14 @@ class Layout:
 
     def mim(self, x, y, w, l):
         """cap_cmim of w x l with its MIM at (x, y): Metal5 bottom plate 0.6 beyond it,
-        TopMetal1 over the Vmim field 0.48 inside. Returns (bottom M5, top TM1) boxes."""
+        TopMetal1 over the Vmim field, 0.48 inside or 1.64 wide on a small one. Returns
+        (bottom M5, top TM1) boxes."""
         self.rect(MIM, x, y, x + w, y + l)
         bot = self.rect(METAL5, x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6)
         self.cut_array(VMIM, 0.42, 1.26, x + 0.9, y + 0.9, x + w - 0.9, y + l - 0.9)
-        top = self.rect(TOPMETAL1, x + 0.48, y + 0.48, x + w - 0.48, y + l - 0.48)
+        ix = min(0.48, (w - TM1_MIN) / 2)
+        iy = min(0.48, (l - TM1_MIN) / 2)
+        top = self.rect(TOPMETAL1, x + ix, y + iy, x + w - ix, y + l - iy)
         return bot, top
 
     def tap(self, kind, x0, y0, x1, y1):
@@ -217,32 +225,146 @@ class Layout:
 
 
 # ---------------------------------------------------------------------------------------
+# Schematic
+
+CIRCUITS = Path(__file__).resolve().parent.parent / "circuits" / "afe"
+SCHEMATIC = CIRCUITS / "afe.sp"
+
+
+def value(text, env=None):
+    """A SPICE value or {expression}, in um for lengths and as a plain number for counts."""
+    expr = text.strip().strip("{}")
+    expr = re.sub(r"(?<![\w.])(\d+(?:\.\d*)?(?:e[-+]?\d+)?)u\b", r"(\1)", expr)
+    try:
+        return float(eval(expr, {"__builtins__": {}, "max": max, "min": min}, dict(env or {})))
+    except Exception as err:
+        raise SystemExit(f"layout/afe.py: cannot read the value {text!r} ({err})")
+
+
+class Netlist:
+    """The subcircuits of the AFE's SPICE files: ports, default parameters and devices."""
+
+    def __init__(self, top=SCHEMATIC):
+        self.subckts = {}
+        paths = [Path(top)] + sorted(p for p in CIRCUITS.glob("*.sp") if p.name != Path(top).name)
+        for path in paths:
+            self.read(path)
+        if "afe" not in self.subckts:
+            raise SystemExit(f"layout/afe.py: {top} holds no subcircuit afe")
+
+    def read(self, path):
+        text = Path(path).read_text().replace("\n+", " ")
+        current = None
+        for raw in text.splitlines():
+            line = raw.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            plain = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            if words[0].lower() == ".subckt":
+                if words[1] in self.subckts:
+                    continue
+                current = {"ports": plain[1:], "params": params, "devices": {}}
+                self.subckts[words[1]] = current
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None and words[0][0] in "Xx":
+                current["devices"][words[0]] = {"nodes": plain[:-1], "model": plain[-1], "params": params}
+
+    def devices(self, subckt, model=None):
+        found = self.subckts[subckt]["devices"]
+        return {n: d for n, d in found.items() if model is None or d["model"] == model}
+
+    def device(self, subckt, name):
+        try:
+            return self.subckts[subckt]["devices"][name]
+        except KeyError:
+            raise SystemExit(f"layout/afe.py: the schematic lacks {name} in {subckt}") from None
+
+    def env(self, subckt, instance=None):
+        env = {k: value(v) for k, v in self.subckts[subckt]["params"].items()}
+        env.update({k: value(v) for k, v in (instance or {}).items()})
+        return env
+
+    def size(self, subckt, name, env=None):
+        """w, l and ng (or the resistor's and capacitor's w and l) of one device."""
+        d = self.device(subckt, name)
+        env = self.env(subckt) if env is None else env
+        size = {k: value(v, env) for k, v in d["params"].items() if k in ("w", "l", "ng")}
+        size.setdefault("ng", 1)
+        size["ng"] = int(round(size["ng"]))
+        return size
+
+
+def read_stages(path, order):
+    """The afe_stage instances of the schematic in signal order, each with its device
+    sizes, and the track that each half of the block carries through it."""
+    net = Netlist(path)
+    found = net.devices("afe", "afe_stage")
+    missing = [n for n in order if n not in found]
+    if missing:
+        raise SystemExit(f"layout/afe.py: {path} lacks the stage(s) {missing}")
+    ports = net.subckts["afe_stage"]["ports"]
+    stages = []
+    top = found[order[0]]["nodes"][ports.index("inp")]
+    bottom = found[order[0]]["nodes"][ports.index("inn")]
+    for name in order:
+        inst = found[name]
+        pin = dict(zip(ports, inst["nodes"]))
+        env = net.env("afe_stage", inst["params"])
+        # each inverter drives the output of the opposite sign
+        out = {pin["inp"]: pin["outn"], pin["inn"]: pin["outp"]}
+        if {top, bottom} != set(out):
+            raise SystemExit(f"layout/afe.py: {name} does not follow the previous stage")
+        gm_n, gm_p = net.size("afe_stage", "XMn1", env), net.size("afe_stage", "XMp1", env)
+        flat_n, flat_p = net.size("afe_stage", "XMn5", env), net.size("afe_stage", "XMp5", env)
+        stages.append({
+            "name": name,
+            "units": int(round(env["units"])),
+            "gm": (gm_n["w"] / gm_n["ng"], gm_p["w"] / gm_p["ng"], gm_n["ng"]),
+            "cross": (net.size("afe_stage", "XMn3", env)["w"], net.size("afe_stage", "XMp3", env)["w"]),
+            "flat": (flat_n["w"] / flat_n["ng"], flat_p["w"] / flat_p["ng"], flat_n["ng"]),
+            "rflat": net.size("afe_stage", "XRf5", env),
+            "cflat": net.size("afe_stage", "XCf5", env),
+            "nets": {"top": (top, out[top]), "bottom": (bottom, out[bottom])},
+        })
+        top, bottom = out[top], out[bottom]
+    return stages
+
+
+# ---------------------------------------------------------------------------------------
 # Floorplan
 #
-# Signal flows left to right: pads' side (coupling capacitors and rhigh), the input column
-# (calibration mute, bias replica), then the four stages. Each stage is two halves
-# mirrored about the horizontal centre line, which carries the vss rail and its substrate
-# ties; the vdd rails with their well ties run along the top and bottom edges. The top half
-# of every stage holds the top track (inp, ap, c1n, c2p, v1n, outp) and the bottom half the
-# bottom track (inn, an, c1p, c2n, v1p, outn), so no signal crosses the centre between
-# stages; only the cross-coupled inverters cross it, on two Metal3 lines.
+# Signal flows left to right: pads' side (coupling capacitors and the bias rhigh), the
+# input column (calibration mute, code inverters), the four stages with their slices,
+# then the rail loop with its capacitors. The top half of the block carries the track of
+# ap (ap, c1n, c2p, v1n, outp) and the bottom half its mirror image, so no signal crosses
+# the centre between stages. Only the cross-coupled inverters' gate lines and the code
+# lines cross it.
 #
-# In a half, u is the distance from the centre line. The nmos row has its Activ tops at
-# U_NT, the pmos row its Activ bottoms at U_PB; between them is the gap with the gate bars
-# and the Metal2 tracks. Metal1 is local, Metal2 runs horizontally, Metal3 vertically,
-# Metal4 joins the VGA code lines, and Metal5 with TopMetal1 carries the MIM capacitors.
+# In a half, u is the distance from the centre line. From the centre outwards: the code
+# bus on Metal4, two rows of rppd (the stages' flat-load resistors), the vss rail, the
+# nmos row, the gap with the gate bars and the track, the pmos row in the vnw well, the
+# vafe rail and the vnw tie. Metal1 is local, Metal2 runs along the rows, Metal3 across
+# them, Metal4 carries the code bus, and Metal5 with TopMetal1 the MIM capacitors.
 
-U_RAIL = 0.9        # vss rail half width (Metal1 and Metal2, 1.8 um)
-U_NT = 6.5          # nmos Activ tops: 1.5 um above the rail plus the widest finger (5 um)
-U_PB = 9.5          # pmos Activ bottoms: gap of 3 um for bars and two Metal2 tracks
-U_VR = 15.0         # vdd rail bottom: above the widest pmos finger (5 um) and 0.5 um
-U_TOP = 16.8        # vdd rail top (1.8 um)
-U_A = U_NT + 1.1    # track A: a stage's output to the next stage's input
-U_C = U_NT + 1.9    # track C: the code inverter's output (top half only)
-U_NBAR = U_NT + 0.37   # nmos gate bar centre
-U_PBAR = U_PB - 0.37   # pmos gate bar centre
-RING_U = 18.4       # substrate tie ring, inner edge (outside the coupling caps' plates)
-RING_W = 1.0
+BUS_PITCH = 0.42    # Metal4 lines of 0.21 um, so a bare Via3 sits in a line
+ROW = (0.41, 2.23)  # rppd rows, body bottoms (Sal.b 0.42 between the two halves' inner rows)
+RAIL = (3.7, 4.9)   # vss rail, Metal1 and Metal2 over a substrate tie
+N0, N1 = 5.7, 11.7  # nmos row: a slice's 6 um finger; the stages' fingers sit at its top
+P0, P1 = 14.7, 23.7 # pmos row: a slice's 9 um finger
+U_N = N1 + 0.37     # nmos gate bar centre
+U_P = P0 - 0.37     # pmos gate bar centre
+U_A = 13.2          # track A: a stage's output to the next stage's input
+U_SN = N1 - 0.25    # nmos drain strap
+U_SP = P0 + 0.25    # pmos drain strap
+U_G = N0 - 0.37     # a slice's peaking gate, contacted below its nmos
+U_Y, U_X = 12.75, 13.65  # a slice's code lines cross over in the gap on Metal3 and Metal4
+VR = (24.2, 25.4)   # vafe (or vdd) rail
+TIE = (25.75, 26.25)     # well tie
+WELL = (P0 - 0.62, TIE[1] + 0.24)
+RING = (26.75, 27.75)    # substrate tie ring
 
 
 class Half:
@@ -258,53 +380,61 @@ class Half:
     def rect(self, layer, x0, u0, x1, u1):
         return self.L.rect(layer, x0, self.y(u0), x1, self.y(u1))
 
+    def cut(self, layer, x, u, size=VIA):
+        return self.rect(layer, x - size / 2, u - size / 2, x + size / 2, u + size / 2)
+
     def via(self, lo, hi, x, u, half=0.095):
         """Single-cut via stack from metal lo to metal hi centred on (x, u)."""
         for m in range(lo, hi):
             self.L.via(m, x - half, self.y(u) - half, x + half, self.y(u) + half)
 
     def bar_via(self, hi, x, u):
-        """Via stack from a gate bar's Metal1 up to metal hi. The bar (0.26 um) is the
-        Metal1 pad (V1.c 0.01, V1.c1 0.05 along the bar), so no wider pad comes within
-        M1.b of the strips 0.22 um below it."""
-        y = self.y(u)
-        self.L.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.L.rect(METAL2, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
-        for m in range(2, hi):
-            self.L.via(m, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        """Via stack from a gate bar's, a gate head's or a resistor head's Metal1 up to
+        metal hi. That Metal1 is the pad (V1.c 0.01, V1.c1 0.05 along it), so no wider pad
+        comes within M1.b of the strips 0.22 um away."""
+        self.cut(VIA1, x, u)
+        self.rect(METAL2, x - 0.195, u - 0.195, x + 0.195, u + 0.195)
+        if hi > 2:
+            self.via(2, hi, x, u)
+
+    def m2(self, x0, x1, u, w=0.3):
+        return self.rect(METAL2, x0, u - w / 2, x1, u + w / 2)
 
     def m3(self, x, u0, u1, w=0.3):
         return self.rect(METAL3, x - w / 2, u0, x + w / 2, u1)
 
-    def m2(self, x0, x1, u, w=0.4):
-        return self.rect(METAL2, x0, u - w / 2, x1, u + w / 2)
+    def jumper(self, x):
+        """Metal1 across the gap from an nmos gate bar to the pmos gate bar above it."""
+        return self.rect(METAL1, x - 0.15, N1 + 0.24, x + 0.15, P0 - 0.24)
 
-    def nmos(self, x, wf, nf, left=0.0, right=0.0, top=U_NT):
-        d = self.L.mos("n", x, self.y(top - wf), wf, nf, flip=self.s < 0)
+    def nmos(self, x, wf, nf, l=L_MIN, left=0.0, right=0.0, top=N1):
+        d = self.L.mos("n", x, self.y(top - wf), wf, nf, l=l, flip=self.s < 0)
         d["bar"] = self.L.gate_bar(d, "top" if self.s > 0 else "bottom", left=left, right=right)
         d["u"] = (top - wf, top)
         return d
 
-    def pmos(self, x, wf, nf, left=0.0, right=0.0, bottom=U_PB):
-        d = self.L.mos("p", x, self.y(bottom), wf, nf, flip=self.s < 0)
+    def pmos(self, x, wf, nf, l=L_MIN, left=0.0, right=0.0, bottom=P0):
+        d = self.L.mos("p", x, self.y(bottom), wf, nf, l=l, flip=self.s < 0)
         d["bar"] = self.L.gate_bar(d, "bottom" if self.s > 0 else "top", left=left, right=right)
         d["u"] = (bottom, bottom + wf)
         return d
 
-    def sources_to_rail(self, d, kind, parity=0):
-        """Metal1 from every strip of `parity` to the rail of its row."""
+    def sources_to(self, d, u_rail, parity=0):
+        """Metal1 from every strip of `parity` to a rail at u_rail."""
         u0, u1 = d["u"]
         for i, (sx0, sx1) in enumerate(d["strips"]):
             if i % 2 == parity:
-                if kind == "n":
-                    self.rect(METAL1, sx0 + 0.085, U_RAIL - 0.1, sx1 - 0.085, u0)
+                if u_rail < u0:
+                    self.rect(METAL1, sx0 + 0.085, u_rail, sx1 - 0.085, u0)
                 else:
-                    self.rect(METAL1, sx0 + 0.085, u1, sx1 - 0.085, U_VR + 0.1)
+                    self.rect(METAL1, sx0 + 0.085, u1, sx1 - 0.085, u_rail)
 
-    def strap(self, devs, parity, u, x_from=None, x_to=None):
+    def strap(self, devs, parity, u, x_from=None, x_to=None, extra=()):
         """Metal2 strap at u over the strips of `parity`, with a Via1 on each, optionally
         stretched to x_from or x_to. Returns the strap's x range."""
-        xs = []
+        xs = list(extra)
+        for x in extra:
+            self.via(1, 2, x, u)
         for d in devs:
             for i, (sx0, sx1) in enumerate(d["strips"]):
                 if i % 2 == parity:
@@ -316,320 +446,749 @@ class Half:
         self.m2(x0, x1, u)
         return x0, x1
 
+    def head(self, gx, u, l=L_MIN):
+        """Poly head on a gate at gx with one contact and a Metal1 pad long enough in u
+        for a Via1's end caps. Returns the head's centre x."""
+        cx = gx + l / 2
+        self.rect(GATPOLY, cx - 0.15, u - 0.15, cx + 0.15, u + 0.15)
+        self.cut(CONT, cx, u, CNT)
+        self.rect(METAL1, cx - 0.13, u - 0.18, cx + 0.13, u + 0.18)
+        return cx
 
-SCHEMATIC = Path(__file__).resolve().parent.parent / "circuits" / "afe" / "afe.sp"
 
-
-def read_stages(path, order):
-    """The afe_stage instances of the schematic with their sizes (um, or counts), so the
-    drawing follows circuits/afe/afe.sp and never repeats its numbers."""
-    text = Path(path).read_text().replace("\n+", " ")
+def read_slices(net, stages):
+    """The afe_slice instances grouped by stage and half, in code order, with the
+    slice's device sizes."""
+    ports = net.subckts["afe_slice"]["ports"]
     found = {}
-    for line in text.splitlines():
-        f = line.split("$")[0].split()
-        if f and f[0] in order and "afe_stage" in f:
-            code = f[f.index("afe_stage") - 3]       # ports: inp inn outp outn boost vdd vss
-            vals = dict(a.split("=") for a in f if "=" in a)
-            p = {k: float(v.rstrip("u")) for k, v in vals.items()}
-            p["units"], p["load"] = int(p["units"]), int(p["load"])
-            p["name"] = code
-            found[f[0]] = p
-    missing = [n for n in order if n not in found]
-    if missing:
-        raise SystemExit(f"layout/afe.py: {path} lacks the stage(s) {missing}")
-    return [found[n] for n in order]
-
-
-def mos_width(nf, l=L_MIN):
-    return nf * (SD + l) + SD
+    for name, inst in sorted(net.devices("afe", "afe_slice").items()):
+        pin = dict(zip(ports, inst["nodes"]))
+        env = net.env("afe_slice", inst["params"])
+        size = {
+            "n": net.size("afe_slice", "XMan", env)["w"],
+            "p": net.size("afe_slice", "XMap", env)["w"],
+            "r": net.size("afe_slice", "XRb", env),
+        }
+        for k, p in enumerate(stages):
+            for side, (_, out) in p["nets"].items():
+                if pin["out"] == out:
+                    found.setdefault((k, side), []).append((pin["sel"], pin["selb"], size))
+        if not any(pin["out"] == out for p in stages for _, out in p["nets"].values()):
+            raise SystemExit(f"layout/afe.py: {name} hangs on {pin['out']}, no stage output")
+    for key in found:
+        found[key].sort(key=lambda t: int(re.sub(r"\D", "", t[0]) or 0))
+    for k in range(len(stages)):
+        top = [t[:2] for t in found.get((k, "top"), [])]
+        if top != [t[:2] for t in found.get((k, "bottom"), [])]:
+            raise SystemExit(f"layout/afe.py: {stages[k]['name']} has different slices on its two sides")
+    return found
 
 
 class AFE(Layout):
-    """The whole block, built from the stage and input-section drawers below."""
+    """The whole block, built from the drawers below."""
 
     STAGE_ORDER = ["Xctle1", "Xctle2", "Xvga1", "Xvga2"]   # signal order
-    CAP_W, CAP_L = 52.0, 13.0      # coupling capacitors (XCcp, XCcn)
-    RHIGH_L = 37.0                 # each of the two rhigh segments of XRbp and XRbn
-    REP_CAP = 10.0                 # XCd of the replica
+    SLICE_PITCH = 4.52     # stack, rhigh and their well clearances
 
     def __init__(self, schematic=SCHEMATIC):
         super().__init__("afe")
-        self.code_lines = {}       # port name -> list of Metal3 line x (boost inputs)
+        self.net = Netlist(schematic)
         self.stages = read_stages(schematic, self.STAGE_ORDER)
+        self.slices = read_slices(self.net, self.stages)
+        codes = sorted({c for group in self.slices.values() for c, _, _ in group},
+                       key=lambda c: int(re.sub(r"\D", "", c)))
+        inverse = {c: cb for group in self.slices.values() for c, cb, _ in group}
+        # code bus on Metal4, top to bottom; vbias and vdd in the middle, where the
+        # rhigh join and the supplies reach it
+        bus = [n for c in codes for n in (c, inverse[c])]
+        middle = len(bus) // 2
+        self.bus = bus[:middle] + ["vbias", "vdd"] + bus[middle:]
+        self.codes = [(c, inverse[c]) for c in codes]
+        self.taps = {n: [] for n in self.bus}
+        self.notches = []          # (x0, x1, u_top) cut out of the vnw well and the pSD band
+
+    def u_bus(self, name):
+        j = self.bus.index(name)
+        return (len(self.bus) - 1) / 2 * BUS_PITCH - j * BUS_PITCH
+
+    def tap_bus(self, name, x):
+        self.taps[name].append(x)
+
+    # ---- pads' side ---------------------------------------------------------------------
+    def pads_side(self):
+        """Coupling capacitors with the two rhigh pairs between them. Returns x_ap, the
+        Metal3 line where each top plate comes down to its track."""
+        cap = self.net.size("afe", "XCcp")
+        rb = self.net.size("afe", "XRbp1")
+        cx0 = 2.6
+        plate_end = cx0 + cap["w"] + 0.6
+        x_ap = plate_end + 0.8
+        rx = plate_end - 1.0 - 0.41 - rb["l"]
+        u_out, u_in = 2.75, 1.35
+        for s in (1, -1):
+            h = Half(self, s)
+            self.mim(cx0, min(h.y(U_A - cap["l"] / 2), h.y(U_A + cap["l"] / 2)), cap["w"], cap["l"])
+            self.label(METAL5, "inp" if s > 0 else "inn", cx0 + 1.0, h.y(U_A))
+            # top plate over to the landing on x_ap
+            h.rect(TOPMETAL1, cx0 + cap["w"] - 1.0, U_A - 0.82, x_ap + 0.63, U_A + 0.82)
+            self.via(5, x_ap - 0.21, h.y(U_A) - 0.21, x_ap + 0.21, h.y(U_A) + 0.21)
+            h.via(2, 5, x_ap, U_A)
+            # rhigh: two segments in series, ap (outer right head) to vbias (inner right head)
+            for u in (u_out, u_in):
+                self.resistor("rhigh", rx, h.y(u) - rb["w"] / 2, rb["w"], rb["l"], horizontal=True)
+            h.rect(METAL1, rx - 0.41, u_in, rx - 0.15, u_out)
+            hx = rx + rb["l"] + 0.15
+            h.rect(METAL1, hx, u_out - 0.15, x_ap + 0.2, u_out + 0.15)
+            h.via(1, 3, x_ap, u_out)
+        # the inner heads are vbias
+        hx = rx + rb["l"] + 0.15
+        self.rect(METAL1, hx, -u_in, hx + 0.26, u_in)
+        x_vb = hx + 0.13
+        Half(self, 1).bar_via(3, x_vb, self.u_bus("vbias"))
+        self.tap_bus("vbias", x_vb)
+        self.tap("p", 1.0, -0.4, rx + rb["l"] - 0.5, 0.4)
+        self.rect(METAL1, 0.5, -0.37, 1.5, 0.37)                                 # to the ring
+        return x_ap
+
+    # ---- input column -------------------------------------------------------------------
+    def input_column(self, x_ap):
+        """Calibration mute in the top half; the cal and code inverters in the bottom half.
+        Returns the x where the first stage begins."""
+        x_an = x_ap + 0.8          # an up to the mute in the top half
+        x_mute = x_ap + 1.6
+        mn = self.net.size("afe", "XMmn")
+        mp = self.net.size("afe", "XMmp")
+        t = Half(self, 1)
+        dn = t.nmos(x_mute, mn["w"] / mn["ng"], mn["ng"])
+        dp = t.pmos(x_mute, mp["w"] / mp["ng"], mp["ng"])
+        u_na, u_nb = N1 - mn["w"] / mn["ng"] + 0.4, N1 - 0.4
+        u_pa, u_pb = P0 + mp["w"] / mp["ng"] - 0.4, P0 + 0.4
+        t.strap([dn], 0, u_na, x_from=x_ap)
+        t.strap([dn], 1, u_nb, x_from=x_an)
+        t.strap([dp], 0, u_pa, x_from=x_ap)
+        t.strap([dp], 1, u_pb, x_from=x_an)
+        for u in (u_na, u_pa, U_A):
+            t.via(2, 3, x_ap, u)
+        for u in (u_nb, u_pb):
+            t.via(2, 3, x_an, u)
+        t.m3(x_ap, 2.55, u_pa + 0.2)
+        Half(self, -1).m3(x_ap, 2.55, U_A + 0.2)
+        Half(self, -1).via(2, 3, x_ap, U_A)
+        self.m3_line(x_an, -(U_A + 0.2), u_pb + 0.2)
+        self.via(2, x_an - 0.095, -U_A - 0.095, x_an + 0.095, -U_A + 0.095)
+
+        # inverters: cal first, under the mute, then one per code
+        b = Half(self, -1)
+        x_i = x_ap + 2.85
+        pairs = [("cal",) + self.inverter("cal")]
+        for code, inverse in self.codes:
+            found = self.inverter(code)
+            if found[0] != inverse:
+                raise SystemExit(f"layout/afe.py: {code} is inverted onto {found[0]}, the slices read {inverse}")
+            pairs.append((code,) + found)
+        for j, (name, inverse, dev_n, dev_p) in enumerate(pairs):
+            x = x_i + 1.65 * j
+            sn, sp = self.net.size("afe", dev_n), self.net.size("afe", dev_p)
+            xj, xd = x - 0.35, x + SD + L_MIN + SD / 2
+            reach = x + SD - (xj - 0.15)
+            n = b.nmos(x, sn["w"], 1, left=reach)
+            p = b.pmos(x, sp["w"], 1, left=reach)
+            b.jumper(xj)
+            b.sources_to(n, RAIL[1] - 0.1)
+            b.sources_to(p, VR[0] + 0.1)
+            b.via(1, 3, xd, N1 - sn["w"] / 2)
+            b.via(1, 3, xd, U_SP)
+            b.via(1, 3, xj, U_N + 0.53)          # clear of the an track at U_A
+            if name == "cal":
+                # cal comes down from the top edge over the mute's nmos bar; calb goes up
+                # to the mute's pmos bar
+                self.m3_line(xj, -(U_N + 0.73), RING[1])
+                t.bar_via(3, xj, U_N)
+                self.m3_line(xd, -(U_SP + 0.2), U_P + 0.2)
+                t.bar_via(3, xd, U_P)
+                self.label(METAL3, "cal", xj, RING[1] - 0.3)
+            else:
+                self.m3_line(xj, -RING[1], self.u_bus(name) + 0.2)
+                self.m3_line(xd, -(U_SP + 0.2), self.u_bus(inverse) + 0.2)
+                self.tap_bus(name, xj)
+                self.tap_bus(inverse, xd)
+                self.label(METAL3, name, xj, -(RING[1] - 0.3))
+        x_last = x_i + 1.65 * (len(pairs) - 1) + mos_width(1)
+        # vdd rails, ties and wells of the column, joined across the centre by x_vdd
+        x_vdd = x_last + 0.6
+        for s in (1, -1):
+            h = Half(self, s)
+            h.rect(METAL1, x_mute - 0.3, VR[0], x_vdd + 0.35, VR[1])
+            h.rect(METAL2, x_mute - 0.3, VR[0], x_vdd + 0.35, VR[1])
+            self.cut_array(VIA1, VIA, VIA_PITCH, x_mute, min(h.y(VR[0] + 0.3), h.y(VR[1] - 0.3)),
+                           x_vdd, max(h.y(VR[0] + 0.3), h.y(VR[1] - 0.3)))
+            self.tap("n", x_mute, min(h.y(TIE[0]), h.y(TIE[1])), x_last, max(h.y(TIE[0]), h.y(TIE[1])))
+            h.rect(METAL1, x_mute, VR[1] - 0.1, x_last, TIE[0] + 0.1)
+            h.rect(NWELL, x_mute - 0.31, WELL[0], x_last + 0.31, WELL[1])
+            h.via(2, 3, x_vdd, (VR[0] + VR[1]) / 2)
+        self.m3_line(x_vdd, -(VR[0] + VR[1]) / 2 - 0.2, (VR[0] + VR[1]) / 2 + 0.2)
+        self.tap_bus("vdd", x_vdd)
+        # the first stage's vnw well stays NW.b1 (1.8 um) clear of this vdd well
+        return x_last + 0.31 + 1.8 + 0.31 - 0.95
+
+    def inverter(self, net_in):
+        """Output net, nmos and pmos of the top cell's inverter on net_in."""
+        found = {d["model"]: (n, d["nodes"][0]) for n, d in self.net.devices("afe").items()
+                 if d["model"].startswith("sg13_lv_") and d["nodes"][1] == net_in
+                 and d["nodes"][2] in ("vss", "vdd")}
+        if set(found) != {"sg13_lv_nmos", "sg13_lv_pmos"}:
+            raise SystemExit(f"layout/afe.py: no single inverter on {net_in} in the schematic")
+        (n, out), (p, out_p) = found["sg13_lv_nmos"], found["sg13_lv_pmos"]
+        if out != out_p:
+            raise SystemExit(f"layout/afe.py: the inverter on {net_in} has two outputs")
+        return out, n, p
+
+    def m3_line(self, x, y0, y1, w=0.3):
+        return self.rect(METAL3, x - w / 2, y0, x + w / 2, y1)
 
     # ---- one stage ------------------------------------------------------------------
-    def stage(self, X, p, prev_track):
-        """Draws one afe_stage from x = X. prev_track: x where the previous track A ends
-        (the input arrives there on Metal2 in both halves). Returns (end x, track A start)."""
-        nu, nl = p["units"] // 2, p["load"] // 2
-        wt = p["wtg"] / 8.0
-        x_gj = X + 0.65                          # input jumper (n bar to p bar)
-        x_gm = X + 1.0
+    def stage(self, k, X, track_from):
+        """Draws one afe_stage with its slices from x = X. track_from: x where the previous
+        track A ends. Returns (end x, x where this stage's track A starts)."""
+        p = self.stages[k]
+        wgn, wgp, nu = p["gm"]
+        wcn, wcp = p["cross"]
+        wfn, wfp, nf = p["flat"]
+        x_in = X + 0.5                           # input jumper
+        x_gm = X + 0.95
         gm_end = x_gm + mos_width(nu)
-        x_o, x_1, x_2 = gm_end + 0.5, gm_end + 1.2, gm_end + 1.9
+        x_o = gm_end + 0.5                       # output join and the resistor's output head
+        x_1, x_2 = gm_end + 1.2, gm_end + 1.9    # cross-coupling lines
         x_cr = gm_end + 2.6
-        x_cj = gm_end + 2.55                     # cross jumper
         cr_end = x_cr + mos_width(1)
-        x_ld = cr_end + 0.8
-        ld_end = x_ld + mos_width(nl)
-        x_jl = ld_end + 0.6                      # load gate line
-        x_tg = ld_end + 1.2
-        tg_end = x_tg + mos_width(8)
-        x_b, x_bb = x_tg + 1.4, x_tg + 2.6       # code and inverted code lines
-        x_mid = tg_end + 0.6
-        x_rs = tg_end + 1.6
-        x_rf = x_rs + p["lseg"] + 0.56
-        x_inv = x_rf + p["lfix"] + 1.2
-        end = x_inv + mos_width(1) + 1.0
-        for s in (1, -1):
+        x_fl = cr_end + 0.7
+        fl_end = x_fl + mos_width(nf)
+        x_fj = fl_end + 0.5                      # flat-load gate line
+        x_s0 = x_fj + 0.4
+        groups = {side: self.slices.get((k, side), []) for side in ("top", "bottom")}
+        count = len(groups["top"])
+        end = x_s0 + max(count - 1, 0) * self.SLICE_PITCH + 3.87
+        row = k % 2
+        x_track = None
+        for s, side in ((1, "top"), (-1, "bottom")):
             h = Half(self, s)
-            # gm inverter: gate bar reaches left to the input jumper
-            gn = h.nmos(x_gm, 2.0, nu, left=x_gm + SD - (x_gj - 0.15))
-            gp = h.pmos(x_gm, 3.0, nu, left=x_gm + SD - (x_gj - 0.15))
-            h.rect(METAL1, x_gj - 0.15, U_NT + 0.24, x_gj + 0.15, U_PB - 0.24)
-            h.m2(prev_track, x_gj + 0.2, U_A)
-            h.via(1, 2, x_gj, U_A)
-            # cross-coupled inverter: bars reach left over the two crossing lines
-            reach = x_cr + SD - (x_1 - 0.3)
-            cn = h.nmos(x_cr, p["cross"], 1, left=reach)
-            cp = h.pmos(x_cr, p["cross"] * 1.5, 1, left=reach)
-            h.rect(METAL1, x_cj - 0.15, U_NT + 0.24, x_cj + 0.15, U_PB - 0.24)
-            # active-inductor load: bars reach right to the load gate line
-            ln = h.nmos(x_ld, 2.0, nl, right=x_jl + 0.3 - (ld_end - SD))
-            lp = h.pmos(x_ld, 3.0, nl, right=x_jl + 0.3 - (ld_end - SD))
-            for d in (gn, cn, ln):
-                h.sources_to_rail(d, "n")
-            for d in (gp, cp, lp):
-                h.sources_to_rail(d, "p")
-            # drains: the half's output on two Metal2 straps joined by a Metal3 line at x_o
-            h.strap([gn, cn, ln], 1, U_NT - 0.25, x_from=x_o)
-            h.strap([gp, cp, lp], 1, U_PB + 0.25, x_from=x_o)
-            h.m3(x_o, U_NT - 0.25, U_PB + 0.25)
-            h.via(2, 3, x_o, U_NT - 0.25)
-            h.via(2, 3, x_o, U_PB + 0.25)
-            h.via(2, 3, x_o, U_A)
-            # transmission gate: even strips mid, odd strips the load gate
-            tn = h.nmos(x_tg, wt, 8)
-            tp = h.pmos(x_tg, wt, 8)
-            u_gn, u_mn = U_NT - wt + 0.3, U_NT - 0.3
-            u_gp, u_mp = U_PB + wt - 0.3, U_PB + 0.3
-            h.strap([tn], 1, u_gn, x_from=x_jl, x_to=x_rs - 0.28)
-            h.strap([tn], 0, u_mn, x_to=x_rf - 0.28)
-            h.strap([tp], 1, u_gp, x_from=x_jl)
-            h.strap([tp], 0, u_mp, x_to=x_mid)
-            h.m3(x_jl, min(u_gn, 0.3 + p["cgate"] / 2), u_gp)    # down to the capacitor's island
-            for u in (u_gn, u_gp):
-                h.via(2, 3, x_jl, u)
-            for u in (U_NBAR, U_PBAR):
-                h.bar_via(3, x_jl, u)
-            h.m3(x_mid, u_mn, u_mp)
-            h.via(2, 3, x_mid, u_mn)
-            h.via(2, 3, x_mid, u_mp)
-            # boost segment Rs (mid to gate) and fixed part Rf (out to mid), horizontal
-            rs = self.resistor("rppd", x_rs, h.y(u_gn) - p["wseg"] / 2, p["wseg"], p["lseg"], horizontal=True)
-            rf = self.resistor("rppd", x_rf, h.y(u_mn) - p["wfix"] / 2, p["wfix"], p["lfix"], horizontal=True)
-            self.via(1, x_rs - 0.375, h.y(u_gn) - 0.095, x_rs - 0.185, h.y(u_gn) + 0.095)
-            self.via(1, x_rf - 0.375, h.y(u_mn) - 0.095, x_rf - 0.185, h.y(u_mn) + 0.095)
-            hx = x_rs + p["lseg"] + 0.15
-            h.rect(METAL1, hx, u_gn, hx + 0.26, u_mn)          # Rs mid head up to Rf mid head
-            ox = x_rf + p["lfix"] + 0.28
-            h.rect(METAL1, ox - 0.13, u_mn, ox + 0.13, U_A)     # Rf out head up to track A
-            h.via(1, 2, ox, U_A)
-            # load gate capacitor over the transmission gate: bottom plate to the vss rail
-            c = p["cgate"]
-            mx0 = x_tg + 1.0
-            self.mim(mx0, min(h.y(0.6), h.y(0.6 + c)), c, c)
-            uc = 0.6 + c / 2
-            h.via(2, 5, mx0 + c - 0.3, 0.45)                   # bottom plate to the rail's Metal2
-            h.via(3, 5, x_jl, uc)                               # top plate down to the gate line
-            self.via(5, x_jl - 0.21, h.y(uc) - 0.21, x_jl + 0.21, h.y(uc) + 0.21)
-            self.rect(TOPMETAL1, x_jl - 0.63, h.y(uc - 0.82), mx0 + 1.0, h.y(uc + 0.82))
+            reach = x_gm + SD - (x_in - 0.15)
+            gn = h.nmos(x_gm, wgn, nu, left=reach)
+            gp = h.pmos(x_gm, wgp, nu, left=reach)
+            h.jumper(x_in)
+            h.via(1, 2, x_in, U_A)
+            h.m2(track_from, x_in + 0.2, U_A)
+            cn = h.nmos(x_cr, wcn, 1, left=x_cr + SD - (x_1 - 0.3))
+            cp = h.pmos(x_cr, wcp, 1, left=SD + 0.2)
+            h.jumper(x_cr - 0.05)
+            right = x_fj + 0.3 - (fl_end - SD)
+            fn = h.nmos(x_fl, wfn, nf, right=right)
+            fp = h.pmos(x_fl, wfp, nf, right=right)
+            h.jumper(x_fj)
+            for d in (gn, cn, fn):
+                h.sources_to(d, RAIL[1] - 0.1)
+            for d in (gp, cp, fp):
+                h.sources_to(d, VR[0] + 0.1)
+            outs = []
+            for j, (sel, selb, size) in enumerate(groups[side]):
+                xs = x_s0 + j * self.SLICE_PITCH
+                outs.append(self.slice(h, xs, size))
+                if s > 0:
+                    xa, xb = xs + SD + L_MIN / 2, xs + 3 * (SD + L_MIN) + SD + L_MIN / 2
+                    self.m3_line(xa, -(U_N + 0.195), U_N + 0.195)      # selb
+                    self.m3_line(xb, -U_N, U_N)                        # sel
+                    self.tap_bus(selb, xa)
+                    self.tap_bus(sel, xb)
+            # output node: both drain straps, joined at x_o and at every slice
+            h.strap([gn, cn, fn], 1, U_SN, x_from=x_o, extra=outs)
+            h.strap([gp, cp, fp], 1, U_SP, x_from=x_o)
+            u_row = ROW[row] + p["rflat"]["w"] / 2
+            h.m3(x_o, u_row - 0.2, U_SP + 0.2)
+            h.via(2, 3, x_o, U_SN)
+            h.via(2, 3, x_o, U_SP)
+            x_track = outs[-1] if outs else x_o
             # cross-coupling: this half's cross gate to the other half's nmos drain strap
             xl = x_1 if s > 0 else x_2
-            h.bar_via(3, xl, U_NBAR)
-            self.rect(METAL3, xl - 0.15, h.y(U_NBAR), xl + 0.15, -h.y(U_NT - 0.25))
-            self.via(2, xl - 0.095, -h.y(U_NT - 0.25) - 0.095, xl + 0.095, -h.y(U_NT - 0.25) + 0.095)
-        # code inverter in the top half, and the code lines over the transmission gates
-        h = Half(self, 1)
-        vn = h.nmos(x_inv, 0.5, 1)
-        vp = h.pmos(x_inv, 1.0, 1, left=x_inv + SD - (x_tg + SD))   # boost bar joins the tg's p bar
-        h.rect(METAL1, x_inv + SD - 0.02, U_NT + 0.24, x_inv + SD + 0.28, U_PB - 0.24)
-        h.sources_to_rail(vn, "n")
-        h.sources_to_rail(vp, "p")
-        xd = (vn["strips"][1][0] + vn["strips"][1][1]) / 2
-        h.via(1, 3, xd, U_NT - 0.25)
-        h.via(1, 3, xd, U_PB + 0.25)
-        h.m3(xd, U_NT - 0.25, U_PB + 0.25)
-        h.via(2, 3, xd, U_C)
-        h.m2(x_bb - 0.2, xd + 0.2, U_C)
-        h.via(2, 3, x_bb, U_C)
-        self.rect(METAL3, x_bb - 0.15, -U_NBAR, x_bb + 0.15, U_C + 0.15)
-        for s in (1, -1):
-            Half(self, s).bar_via(3, x_bb, U_NBAR)
-        # code input line: both p bars, up to the top edge for the port
-        self.rect(METAL3, x_b - 0.15, -U_PBAR, x_b + 0.15, RING_U + RING_W)
-        for s in (1, -1):
-            Half(self, s).bar_via(3, x_b, U_PBAR)
-        self.code_lines.setdefault(p["name"], []).append(x_b)
-        return end, x_o
+            h.bar_via(3, xl, U_N)
+            self.rect(METAL3, xl - 0.15, h.y(U_N), xl + 0.15, -h.y(U_SN))
+            Half(self, -s).via(2, 3, xl, U_SN)
+            self.flat_load(h, p, row, x_o, x_fj)
+        return end, x_track
 
-    # ---- rails, ring and straps ---------------------------------------------------------
-    def rails(self, x0, x1, vdd=True):
-        """Centre vss rail with its substrate ties; vdd rails with well ties on both edges,
-        and the nwell of both pmos rows. Each rail is 1.8 um of Metal1 over 1.8 um of
-        Metal2: the AFE draws 4.8 mA at tt and 8.7 mA at fast (afe_boost, extracted),
-        2.4 mA per um of rail width at most if all of it entered at one end
-        (doc/notes/afe_layout.md)."""
-        self.rect(METAL1, x0, -U_RAIL, x1, U_RAIL)
-        self.rect(METAL2, x0, -U_RAIL, x1, U_RAIL)
-        self.cut_array(VIA1, VIA, VIA_PITCH, x0 + 0.3, -0.5, x1 - 0.3, 0.5)
-        self.tap("p", x0 + 0.3, -0.4, x1 - 0.3, 0.4)
-        if not vdd:
-            return
+    def flat_load(self, h, p, row, x_o, x_fj):
+        """The flat load's gate resistor in its rppd row, with its output head at x_o, and
+        the gate capacitor over the nmos row. The gate line comes back over the resistor
+        and up x_fj to the load's gate jumper."""
+        w, l = p["rflat"]["w"], p["rflat"]["l"]
+        if w > ROW[1] - ROW[0] - 0.82:
+            raise SystemExit("layout/afe.py: the flat-load resistor is wider than its row")
+        u_c = ROW[row] + w / 2
+        x0 = x_o + 0.28
+        self.resistor("rppd", x0, min(h.y(ROW[row]), h.y(ROW[row] + w)), w, l, horizontal=True)
+        h.bar_via(3, x_o, u_c)
+        x_e = x0 + l + 0.28
+        h.bar_via(2, x_e, u_c)
+        h.m2(x_fj, x_e, u_c, w=0.39)
+        h.via(2, 3, x_fj, u_c)
+        h.m3(x_fj, u_c - 0.2, U_A + 0.2)
+        h.via(1, 3, x_fj, U_A)
+        # capacitor: top plate to a landing on the gate line, bottom plate to the rail
+        c = p["cflat"]
+        u_l = 10.4
+        u0 = u_l - 1.15 - c["l"]
+        self.mim(x_fj - c["w"] / 2, min(h.y(u0), h.y(u0 + c["l"])), c["w"], c["l"])
+        h.rect(TOPMETAL1, x_fj - TM1_MIN / 2, u0 + c["l"] / 2, x_fj + TM1_MIN / 2, u_l + 0.82)
+        self.via(5, x_fj - 0.21, h.y(u_l) - 0.21, x_fj + 0.21, h.y(u_l) + 0.21)
+        h.via(3, 5, x_fj, u_l)
+        h.rect(METAL5, x_fj - c["w"] / 2 - 0.3, RAIL[0] + 0.4, x_fj - c["w"] / 2 + 0.3, u0 - 0.6)
+        h.via(2, 5, x_fj - c["w"] / 2, (RAIL[0] + RAIL[1]) / 2)
+
+    # ---- one slice ------------------------------------------------------------------
+    def slice(self, h, xs, size):
+        """One afe_slice from x = xs: the nmos and the pmos stack (switch, diode, peaking
+        device, switch, on one Activ each, sharing the output strip in the middle), the
+        rhigh beside them, and the code lines' crossover in the gap. Returns the output
+        strip's x."""
+        pitch = SD + L_MIN
+        width = 4 * pitch + SD
+        n0, p1 = N1 - size["n"], P0 + size["p"]
+        if n0 < RAIL[1] + 0.8 - 1e-6 or p1 > VR[0] - 0.5 + 1e-6:
+            raise SystemExit("layout/afe.py: a slice's fingers no longer fit their rows")
+        u_g = n0 - 0.37
+        h.rect(ACTIV, xs, n0, xs + width, N1)
+        h.rect(ACTIV, xs, P0, xs + width, p1)
+        for i in range(5):
+            sx = xs + i * pitch
+            for a, b in ((n0, N1), (P0, p1)):
+                y0, y1 = sorted((h.y(a + 0.07), h.y(b - 0.07)))
+                self.contacts(sx + 0.11, y0, sx + SD - 0.11, y1)
+                h.rect(METAL1, sx + 0.085, a, sx + SD - 0.085, b)
+        for i in (0, 4):
+            sx = xs + i * pitch
+            h.rect(METAL1, sx + 0.085, RAIL[1] - 0.1, sx + SD - 0.085, n0)
+            h.rect(METAL1, sx + 0.085, p1, sx + SD - 0.085, VR[0] + 0.1)
+        gx = [xs + SD + g * pitch for g in range(4)]
+        # the switches end at their heads in the gap; diode and peaking gate cross it
+        for g in (0, 3):
+            h.rect(GATPOLY, gx[g], n0 - GATE_EXT, gx[g] + L_MIN, U_N)
+            h.rect(GATPOLY, gx[g], U_P, gx[g] + L_MIN, p1 + GATE_EXT)
+        h.rect(GATPOLY, gx[1], n0 - GATE_EXT, gx[1] + L_MIN, p1 + GATE_EXT)
+        h.rect(GATPOLY, gx[2], u_g, gx[2] + L_MIN, p1 + GATE_EXT)
+        xa, xd, xg, xb = (h.head(gx[0], U_N), h.head(gx[1], U_A), h.head(gx[2], u_g), h.head(gx[3], U_N))
+        h.head(gx[0], U_P)
+        h.head(gx[3], U_P)
+        # output strip: up to the pmos strip, and the diode's gate onto it
+        x_out = xs + 2 * pitch + SD / 2
+        h.rect(METAL2, x_out - 0.15, U_SN, x_out + 0.15, U_SP)
+        h.via(1, 2, x_out, U_SP)
+        h.bar_via(2, xd, U_A)
+        # peaking gate: rhigh from the gate head, beside the stack, to the output strip
+        r = size["r"]
+        xr = xs + width + 0.80
+        y0 = u_g + 0.28
+        self.resistor("rhigh", xr, min(h.y(y0), h.y(y0 + r["l"])), r["w"], r["l"])
+        u_top = y0 + r["l"] + 0.28
+        xrc = xr + r["w"] / 2
+        h.bar_via(2, xrc, u_g)
+        h.bar_via(2, xg, u_g)
+        h.m2(xg, xrc, u_g)
+        h.bar_via(2, xrc, u_top)
+        h.via(1, 2, x_out, u_top)
+        h.m2(x_out, xrc, u_top)
+        self.notches.append((xr - 0.49, xr + r["w"] + 0.49, y0 + r["l"] + 0.61 + 0.33))
+        # code lines: selb on the nmos at xa and the pmos at xb, sel the other way round;
+        # sel crosses over on Metal3 at U_Y, selb on Metal4 at U_X
+        h.bar_via(3, xa, U_N)
+        h.bar_via(3, xb, U_N)
+        h.bar_via(3, xa, U_P)
+        h.bar_via(3, xb, U_P)
+        h.via(3, 4, xa, U_N)
+        h.via(3, 4, xb, U_P)
+        h.m3(xb, U_N, U_Y + 0.15)
+        h.rect(METAL3, xa - 0.15, U_Y - 0.15, xb + 0.15, U_Y + 0.15)
+        h.m3(xa, U_Y - 0.15, U_P)
+        h.rect(METAL4, xa - 0.15, U_N, xa + 0.15, U_X + 0.15)
+        h.rect(METAL4, xa - 0.15, U_X - 0.15, xb + 0.15, U_X + 0.15)
+        h.rect(METAL4, xb - 0.15, U_X - 0.15, xb + 0.15, U_P)
+        return x_out
+
+    # ---- supplies, bus and ring -----------------------------------------------------------
+    def band(self, h, layer, x0, x1, u0, u1):
+        """A layer over [x0, x1] x [u0, u1] with every rhigh notch left open."""
+        notches = sorted(set(n for n in self.notches if x0 < n[0] < x1))
+        top = max([u0] + [n[2] for n in notches])
+        h.rect(layer, x0, top, x1, u1)
+        edges = [x0] + [e for n in notches for e in n[:2]] + [x1]
+        for a, b in zip(edges[::2], edges[1::2]):
+            h.rect(layer, a, u0, b, top)
+
+    def supplies(self, x0, rail_end):
+        """vafe rails, vnw ties, the vnw wells and the pmos rows' pSD of the stages."""
+        x1 = self.vnw_end
         for s in (1, -1):
             h = Half(self, s)
-            h.rect(METAL1, x0, U_VR, x1, U_TOP)
-            h.rect(METAL2, x0, U_VR, x1, U_TOP)
-            self.cut_array(VIA1, VIA, VIA_PITCH, x0 + 0.3, h.y(U_VR + 0.5), x1 - 0.3, h.y(U_TOP - 0.5))
-            self.tap("n", x0 + 0.3, min(h.y(U_VR + 0.45), h.y(U_TOP - 0.45)),
-                     x1 - 0.3, max(h.y(U_VR + 0.45), h.y(U_TOP - 0.45)))
-            h.rect(NWELL, x0, U_PB - 0.62, x1, U_TOP + 0.3)
-            h.rect(PSD, x0, U_PB - 0.62, x1, U_VR - 0.3)
+            for layer in (METAL1, METAL2):
+                h.rect(layer, x0 + 0.3, VR[0], rail_end[s], VR[1])
+            self.cut_array(VIA1, VIA, VIA_PITCH, x0 + 0.6, min(h.y(VR[0] + 0.3), h.y(VR[1] - 0.3)),
+                           rail_end[s] - 0.3, max(h.y(VR[0] + 0.3), h.y(VR[1] - 0.3)))
+            self.tap("n", x0 + 0.9, min(h.y(TIE[0]), h.y(TIE[1])), x1 - 0.3, max(h.y(TIE[0]), h.y(TIE[1])))
+            self.band(h, NWELL, x0 + 0.64, x1, WELL[0], WELL[1])
+            self.band(h, PSD, x0 + 0.64, x1, WELL[0], P1 + 0.3)
 
-    def vdd_strap(self, x):
-        """Metal4 strap from the bottom vdd rail to the top one, over the centre."""
-        self.rect(METAL4, x - 0.5, -U_TOP, x + 0.5, U_TOP)
+    def vss_rails(self, x0, x1):
         for s in (1, -1):
-            self.stack(2, 4, x - 0.35, s * (U_VR + 0.9) - 0.35, x + 0.35, s * (U_VR + 0.9) + 0.35)
+            h = Half(self, s)
+            for layer in (METAL1, METAL2):
+                h.rect(layer, x0, RAIL[0], x1, RAIL[1])
+            self.cut_array(VIA1, VIA, VIA_PITCH, x0 + 0.3, min(h.y(RAIL[0] + 0.3), h.y(RAIL[1] - 0.3)),
+                           x1 - 0.3, max(h.y(RAIL[0] + 0.3), h.y(RAIL[1] - 0.3)))
+            # a narrow tie, so its pSD stays pSD.b clear of the rhigh implants above it
+            self.tap("p", x0 + 0.5, min(h.y(RAIL[0] + 0.15), h.y(RAIL[1] - 0.45)),
+                     x1 - 0.5, max(h.y(RAIL[0] + 0.15), h.y(RAIL[1] - 0.45)))
+
+    def draw_bus(self):
+        for name, xs in self.taps.items():
+            if not xs:
+                continue
+            u = self.u_bus(name)
+            self.rect(METAL4, min(xs) - 0.4, u - 0.105, max(xs) + 0.4, u + 0.105)
+            for x in xs:
+                self.rect(VIA3, x - VIA / 2, u - VIA / 2, x + VIA / 2, u + VIA / 2)
 
     def ring(self, x1):
         """Substrate tie ring around the block (vss)."""
-        u0, u1 = RING_U, RING_U + RING_W
-        self.tap("p", 0, -u1, RING_W, u1)
-        self.tap("p", x1 - RING_W, -u1, x1, u1)
+        u0, u1 = RING
+        self.tap("p", 0, -u1, u1 - u0, u1)
+        self.tap("p", x1 - (u1 - u0), -u1, x1, u1)
         for y0, y1 in ((u0, u1), (-u1, -u0)):
-            self.rect(ACTIV, RING_W, y0, x1 - RING_W, y1)
-            self.rect(PSD, RING_W, y0 - 0.03, x1 - RING_W, y1 + 0.03)
-            self.contacts(RING_W + 0.3, y0 + 0.08, x1 - RING_W - 0.3, y1 - 0.08)
+            self.rect(ACTIV, u1 - u0, y0, x1 - (u1 - u0), y1)
+            self.rect(PSD, u1 - u0, y0 - 0.03, x1 - (u1 - u0), y1 + 0.03)
+            self.contacts(u1 - u0 + 0.3, y0 + 0.08, x1 - (u1 - u0) - 0.3, y1 - 0.08)
         self.rect(METAL1, 0.03, u0 + 0.03, x1 - 0.03, u1 - 0.03)
         self.rect(METAL1, 0.03, -u1 + 0.03, x1 - 0.03, -u0 - 0.03)
 
-    # ---- pads' side and input column ------------------------------------------------------
-    def inputs(self):
-        """Coupling capacitors, rhigh, calibration mute and bias replica. Returns the x
-        where the stages start and where track A starts (Metal3 line of ap and an)."""
-        cx0, cy0 = 2.6, 4.0
-        x_ap = 56.6        # ap (top) and an (bottom) lines
-        x_an2 = 57.4       # an up to the mute devices in the top half
-        x_rep = 58.0       # vbias
-        x_cal, x_calb = 59.9, 62.5
-        for s in (1, -1):
-            h = Half(self, s)
-            # coupling capacitor: bottom plate (Metal5) on the pad, top plate to the amplifier
-            self.mim(cx0, min(h.y(cy0), h.y(cy0 + self.CAP_L)), self.CAP_W, self.CAP_L)
-            self.label(METAL5, "inp" if s > 0 else "inn", cx0 + 1.0, h.y(cy0 + self.CAP_L / 2))
-            # top plate over to the ap / an line
-            ui = cy0 + self.CAP_L / 2
-            self.rect(TOPMETAL1, cx0 + self.CAP_W - 1.0, h.y(ui - 0.82), x_ap + 0.63, h.y(ui + 0.82))
-            self.via(5, x_ap - 0.21, h.y(ui) - 0.21, x_ap + 0.21, h.y(ui) + 0.21)
-            h.via(3, 5, x_ap, ui)
-            # rhigh: two segments in series, ap (outer right head) to vbias (inner right head)
-            rx = 17.0
-            self.resistor("rhigh", rx, h.y(2.75) - 0.25, 0.5, self.RHIGH_L, horizontal=True)
-            self.resistor("rhigh", rx, h.y(1.35) - 0.25, 0.5, self.RHIGH_L, horizontal=True)
-            h.rect(METAL1, rx - 0.41, 1.35, rx - 0.15, 2.75)                     # the link
-            hx = rx + self.RHIGH_L + 0.15
-            h.rect(METAL1, hx, 2.6, x_ap + 0.2, 2.9)                            # ap head to the line
-            h.via(1, 3, x_ap, 2.75)
-            h.m3(x_ap, 2.4, ui + 0.3 if s < 0 else U_PB + 1.8)
-            h.via(2, 3, x_ap, U_A)
-        self.rect(METAL1, 54.15, -1.35, 54.41, 1.35)                               # vbias heads joined
-        self.tap("p", 1.0, -0.4, 52.0, 0.4)
-        self.rect(METAL1, 0.5, -0.37, 1.5, 0.37)                                 # to the ring
-        # an up to the top half's mute devices
-        self.rect(METAL3, x_an2 - 0.15, -U_A, x_an2 + 0.15, U_PB + 0.4)
-        self.via(2, x_an2 - 0.095, -U_A - 0.095, x_an2 + 0.095, -U_A + 0.095)
-        # calibration mute (top half): n gate cal, p gate calb, strips alternate ap and an
-        t = Half(self, 1)
-        mn = t.nmos(59.0, 2.0, 4)
-        mp = t.pmos(59.0, 2.0, 8)
-        t.strap([mn], 0, U_NT - 1.6, x_from=x_ap)
-        t.strap([mn], 1, U_NT - 0.4, x_from=x_an2)
-        t.strap([mp], 0, U_PB + 1.6, x_from=x_ap)
-        t.strap([mp], 1, U_PB + 0.4, x_from=x_an2)
-        t.via(2, 3, x_ap, U_NT - 1.6)
-        t.via(2, 3, x_ap, U_PB + 1.6)
-        t.via(2, 3, x_an2, U_NT - 0.4)
-        t.via(2, 3, x_an2, U_PB + 0.4)
-        t.bar_via(3, x_cal, U_NBAR)
-        t.bar_via(3, x_calb, U_PBAR)
-        # replica and calibration inverter (bottom half)
-        b = Half(self, -1)
-        rn = b.nmos(58.4, 2.0, 1, left=58.4 + SD - (x_rep - 0.15))
-        rp = b.pmos(58.4, 3.0, 1, left=58.4 + SD - (x_rep - 0.15))
-        b.rect(METAL1, x_rep - 0.15, U_NT + 0.24, x_rep + 0.15, U_PB - 0.24)
-        b.sources_to_rail(rn, "n")
-        b.sources_to_rail(rp, "p")
-        b.strap([rn], 1, U_NT - 0.25, x_from=x_rep)
-        b.strap([rp], 1, U_PB + 0.25, x_from=x_rep)
-        b.m3(x_rep, 1.15, U_PB + 0.25)
-        for u in (U_NT - 0.25, U_PB + 0.25):
-            b.via(2, 3, x_rep, u)
-        b.bar_via(3, x_rep, U_NBAR)
-        self.via(1, 54.185, -1.445, 54.375, -1.255)
-        b.m2(54.1, x_rep + 0.2, 1.35)
-        b.via(2, 3, x_rep, 1.35)
-        ci_x = 60.9
-        cn = b.nmos(ci_x, 0.5, 1, left=ci_x + SD - (x_cal - 0.3))
-        cp = b.pmos(ci_x, 1.0, 1, left=ci_x + SD - (x_cal - 0.3))
-        b.rect(METAL1, ci_x + SD - 0.02, U_NT + 0.24, ci_x + SD + 0.28, U_PB - 0.24)
-        b.sources_to_rail(cn, "n")
-        b.sources_to_rail(cp, "p")
-        b.strap([cn], 1, U_NT - 0.25, x_to=x_calb)
-        b.strap([cp], 1, U_PB + 0.25, x_to=x_calb)
-        b.via(2, 3, x_calb, U_NT - 0.25)
-        b.via(2, 3, x_calb, U_PB + 0.25)
-        b.bar_via(3, x_cal, U_NBAR)
-        self.rect(METAL3, x_cal - 0.15, -U_NBAR, x_cal + 0.15, RING_U + RING_W)
-        self.rect(METAL3, x_calb - 0.15, -(U_PB + 0.25), x_calb + 0.15, U_PBAR)
-        self.label(METAL3, "cal", x_cal, RING_U + RING_W - 0.3)
-        # replica decoupling capacitor over the bottom half of the column
-        mx0, c = 59.5, self.REP_CAP
-        self.mim(mx0, -0.6 - c, c, c)
-        b.via(2, 5, mx0 + c - 0.3, 0.45)
-        uc = 0.6 + c / 2
-        b.via(3, 5, x_rep, uc)
-        self.via(5, x_rep - 0.21, -uc - 0.21, x_rep + 0.21, -uc + 0.21)
-        self.rect(TOPMETAL1, x_rep - 0.63, -uc - 0.82, mx0 + 1.0, -uc + 0.82)
-        self.rails(55.0, 70.6)
-        self.vdd_strap(64.5)
-        return 70.6, x_ap
+    # ---- rail loop ------------------------------------------------------------------------
+    def loop_column(self, x0):
+        """The rail loop, off the signal path after the last stage. Top half: the replica
+        on vafe in the stages' vnw well, then the reference, amplifier and start-up devices
+        with a channel between their rows. Bottom half: the n-well follower in the vnw well
+        and the pass device. The capacitors lie over all of it. Returns the column's end."""
+        net = self.net
+        size = lambda name: net.size("afe_loop", name)
+        t, b = Half(self, 1), Half(self, -1)
+
+        # replica (top) and n-well follower (bottom), in the stages' vnw wells
+        rn, rp = net.size("afe_replica", "XMn"), net.size("afe_replica", "XMp")
+        x_r = x0 + 0.6
+        x_rd = x_r + SD + L_MIN + SD / 2
+        dn = t.nmos(x_r, rn["w"] / rn["ng"], rn["ng"], right=x_rd + 0.3 - (x_r + SD + L_MIN))
+        dp = t.pmos(x_r, rp["w"] / rp["ng"], rp["ng"], right=x_rd + 0.3 - (x_r + SD + L_MIN))
+        t.sources_to(dn, RAIL[1] - 0.1)
+        t.sources_to(dp, VR[0] + 0.1)
+        for u in (U_SN, U_SP):
+            t.via(1, 3, x_rd, u)
+        t.bar_via(3, x_rd, U_N)
+        t.bar_via(3, x_rd, U_P)
+        t.m3(x_rd, self.u_bus("vbias") - 0.2, U_SP + 0.2)
+        self.tap_bus("vbias", x_rd)
+        self.label(METAL3, "vbias", x_rd, 9.0)
+        ps = size("XPs")
+        ds = b.pmos(x_r, ps["w"] / ps["ng"], ps["ng"], left=0.95)
+        x_vpg = x_r - 0.3
+        b.sources_to(ds, TIE[0] + 0.1)
+        x_sd = (ds["strips"][1][0] + ds["strips"][1][1]) / 2
+        b.strap([ds], 1, U_SP)
+        b.via(2, 3, x_sd, U_SP)
+        b.m3(x_sd, (RAIL[0] + RAIL[1]) / 2 - 0.2, U_SP + 0.2)
+        b.via(2, 3, x_sd, (RAIL[0] + RAIL[1]) / 2)
+        b.bar_via(3, x_vpg, U_P)
+        self.vnw_end = x_r + mos_width(max(rp["ng"], ps["ng"])) + 0.31
+        self.vafe_end = {-1: x0 + 0.3}
+
+        # pass device: vertical fingers between the bottom vss rail and the vdd rail, in
+        # its own vdd well, gate bar towards the centre. A strip carries a third of a mA,
+        # above the 0.21 mA of its Metal1 (1 mA/um in the kit's LEF), so every strip has
+        # Metal2 over it: the sources' run out to the vdd rail, the drains' end under a
+        # Metal3 collector, and two risers take vafe down to a Metal4 line.
+        pp = size("XPpass")
+        x_p = self.vnw_end + 1.8 + 0.62
+        wf = pp["w"] / pp["ng"]
+        ya = -(RAIL[1] + 1.1) - wf
+        dpass = self.mos("p", x_p, ya, wf, pp["ng"], l=pp["l"])
+        bar = self.gate_bar(dpass, "top")
+        u_bar = -(bar[1] + bar[3]) / 2
+        split, top = ya + wf / 2, ya + wf
+        drains = []
+        for i, (sx0, sx1) in enumerate(dpass["strips"]):
+            c0, c1 = sx0 + 0.095, sx1 - 0.095
+            if i % 2 == 0:
+                self.rect(METAL1, sx0 + 0.085, -(VR[0] + 0.1), sx1 - 0.085, ya)
+                self.rect(METAL2, sx0 + 0.065, -(VR[0] + 0.1), sx1 - 0.065, split - 0.3)
+                self.cut_array(VIA1, VIA, VIA_PITCH, c0, ya + 0.15, c1, split - 0.4)
+            else:
+                self.rect(METAL2, sx0 + 0.065, split + 0.3, sx1 - 0.065, top - 0.05)
+                self.cut_array(VIA1, VIA, VIA_PITCH, c0, split + 0.4, c1, top - 0.15)
+                self.cut_array(VIA2, VIA, VIA_PITCH, c0, split + 1.0, c1, top - 0.15)
+                drains.append((sx0 + sx1) / 2)
+        self.rect(METAL3, x_p + 0.1, split + 0.9, x_p + mos_width(pp["ng"]) - 0.1, top)
+        u_vafe = (VR[0] + VR[1]) / 2
+        for x in (drains[1], drains[-2]):
+            b.rect(METAL3, x - 0.4, u_vafe + 0.4, x + 0.4, -(split + 0.9))
+            b.rect(METAL4, x - 0.4, u_vafe - 0.4, x + 0.4, u_vafe + 0.4)
+            self.cut_array(VIA3, VIA, VIA_PITCH, x - 0.35, -u_vafe - 0.35, x + 0.35, -u_vafe + 0.35)
+        # the vafe line reaches back over the last stage's bottom rail
+        x_feed = x0 - 3.6
+        self.stack(2, 4, x_feed, -u_vafe - 0.35, x0 - 1.0, -u_vafe + 0.35)
+        # gate: the bar's Metal1 runs on to the follower's gate line
+        b.rect(METAL1, x_vpg - 0.15, u_bar - 0.13, x_p + 0.5, u_bar + 0.13)
+        b.via(1, 3, x_vpg, u_bar)
+        b.m3(x_vpg, u_bar - 0.2, U_P + 0.2)
+        self.label(METAL3, "vpg", x_vpg, -10.0)
+        self.rect(NWELL, x_p - 0.31, -WELL[1], x_p + mos_width(pp["ng"]) + 0.31, ya + wf + 0.31)
+
+        # reference, sense, second stage and start-up: nmos row, channel, pmos row
+        nt = 9.7                       # nmos tops
+        u_nb, u_ns = nt + 0.37, nt - 0.25
+        tracks = dict(zip(["n1", "kick", "p1", "n4", "vctl", "err"], [nt + 1.15 + 0.56 * j for j in range(6)]))
+        pins, lines = [], []
+
+        def place(h, kind, name, x, left=0.0, right=0.0):
+            s = size(name)
+            wf, nf = s["w"] / s["ng"], s["ng"]
+            if kind == "n":
+                d = h.nmos(x, wf, nf, l=s["l"], left=left, right=right, top=nt)
+            else:
+                d = h.pmos(x, wf, nf, l=s["l"], left=left, right=right)
+            d["gate"] = x + SD + s["l"] / 2
+            d["mid"] = [(a + c) / 2 for a, c in d["strips"]]
+            return d
+
+        def pin(net_name, x, u, kind):
+            """kind: 'bar' for a gate bar, 'strip' for a drain or source strip."""
+            if kind == "bar":
+                t.bar_via(3, x, u)
+            else:
+                t.via(1, 3, x, u)
+            pins.append((net_name, x, u))
+
+        x = x0 + 2.4
+        ms = place(t, "n", "XMs", x, left=0.55)
+        t.sources_to(ms, RAIL[1] - 0.1)
+        t.bar_via(3, x, u_nb)
+        t.m3(x, self.u_bus("vbias") - 0.2, u_nb + 0.2)
+        self.tap_bus("vbias", x)
+        lines.append((x, self.u_bus("vbias"), u_nb))
+        pin("err", ms["mid"][1], u_ns, "strip")
+        x = ms["box"][2] + 1.1
+        su2 = place(t, "n", "XSu2", x, left=SD + 0.55)
+        t.sources_to(su2, RAIL[1] - 0.1)
+        pin("n1", x - 0.3, u_nb, "bar")
+        pin("kick", su2["mid"][1], u_ns, "strip")
+        x = su2["box"][2] + 1.2
+        su3 = place(t, "n", "XSu3", x, left=SD + 0.75)
+        pin("kick", x - 0.5, u_nb, "bar")
+        pin("n1", su3["mid"][0], u_ns, "strip")
+        pin("p1", su3["mid"][1], u_ns, "strip")
+        x = su3["box"][2] + 0.9
+        m1 = place(t, "n", "XM1", x)
+        t.sources_to(m1, RAIL[1] - 0.1)
+        t.strap([m1], 1, u_ns)
+        t.bar_via(3, m1["mid"][1], u_nb)
+        pin("n1", m1["mid"][1], u_ns, "strip")
+        x = m1["box"][2] + 0.9
+        m2 = place(t, "n", "XM2", x)
+        t.strap([m2], 1, u_ns)
+        pin("p1", m2["mid"][3], u_ns, "strip")
+        pin("n1", m2["mid"][5], u_nb, "bar")
+        u_s2 = nt - size("XM2")["w"] / size("XM2")["ng"] + 0.25
+        t.strap([m2], 0, u_s2)
+        x_s2 = m2["mid"][8]
+        x = m2["box"][2] + 0.9
+        n4d = place(t, "n", "XN4d", x, right=0.45)
+        t.sources_to(n4d, RAIL[1] - 0.1)
+        t.bar_via(3, n4d["mid"][1], u_nb)
+        pin("n4", n4d["mid"][1], u_ns, "strip")
+        x = n4d["box"][2] + 0.9
+        n4 = place(t, "n", "XN4", x)
+        t.sources_to(n4, RAIL[1] - 0.1)
+        pin("n4", n4["gate"], u_nb, "bar")
+        pin("vctl", n4["mid"][1], u_ns, "strip")
+        self.label(METAL3, "vctl", n4["mid"][1], u_ns + 0.5)
+
+        x = self.vnw_end + 1.8 + 0.62 + 1.0
+        p3 = place(t, "p", "XP3", x)
+        pin("p1", p3["gate"], U_P, "bar")
+        pin("err", p3["mid"][1], U_SP, "strip")
+        x = p3["box"][2] + 1.0
+        p4 = place(t, "p", "XP4", x, left=SD + 0.55)
+        pin("err", x - 0.3, U_P, "bar")
+        pin("vctl", p4["mid"][1], U_SP, "strip")
+        x = p4["box"][2] + 0.9
+        p1 = place(t, "p", "XP1", x)
+        pin("p1", p1["gate"], U_P, "bar")
+        pin("n1", p1["mid"][1], U_SP, "strip")
+        x = p1["box"][2] + 0.9
+        p2 = place(t, "p", "XP2", x, right=0.45)
+        t.bar_via(3, p2["mid"][1], U_P)
+        pin("p1", p2["mid"][1], U_SP, "strip")
+        x = p2["box"][2] + 0.9
+        p5 = place(t, "p", "XP5", x)
+        pin("p1", p5["gate"], U_P, "bar")
+        pin("n4", p5["mid"][1], U_SP, "strip")
+        x = p5["box"][2] + 0.9
+        pu = place(t, "p", "XPu", x)
+        pin("p1", pu["gate"], U_P, "bar")
+        t.via(1, 3, pu["mid"][1], U_SP)
+        t.m3(pu["mid"][1], U_SP - 0.2, (TIE[0] + TIE[1]) / 2 + 0.15)
+        t.via(1, 3, x_r + 0.35, (TIE[0] + TIE[1]) / 2)
+        x = pu["box"][2] + 0.9
+        su1 = place(t, "p", "XSu1", x)
+        pin("kick", su1["mid"][1], U_SP, "strip")
+        t.bar_via(3, su1["gate"], U_P)
+        t.m3(su1["gate"], (RAIL[0] + RAIL[1]) / 2 - 0.2, U_P + 0.2)
+        t.via(2, 3, su1["gate"], (RAIL[0] + RAIL[1]) / 2)
+        lines.append((su1["gate"], (RAIL[0] + RAIL[1]) / 2, U_P))
+        x_pend = su1["box"][2]
+
+        # resistors in the band: XRs from XM2's sources to vss, XRz from vctl to the
+        # compensation capacitor's bottom plate
+        rs, rz = size("XRs"), size("XRz")
+        xs0 = x_s2 + 0.28
+        self.resistor("rppd", xs0, ROW[1], rs["w"], rs["l"], horizontal=True)
+        t.bar_via(3, x_s2, ROW[1] + rs["w"] / 2)
+        t.m3(x_s2, ROW[1] + rs["w"] / 2 - 0.2, u_s2 + 0.2)
+        t.via(2, 3, x_s2, u_s2)
+        x_e = xs0 + rs["l"] + 0.28
+        t.rect(METAL1, x_e - 0.13, ROW[1] + rs["w"] / 2, x_e + 0.13, RAIL[0] + 0.2)
+        xz0 = x0 + 4.0
+        x_vz = xz0 - 0.28
+        self.resistor("rppd", xz0, ROW[0], rz["w"], rz["l"], horizontal=True)
+        t.bar_via(3, x_vz, ROW[0] + rz["w"] / 2)
+        pins.append(("vctl", x_vz, ROW[0] + rz["w"] / 2))
+        x_cz = xz0 + rz["l"] + 0.28
+
+        # capacitors
+        cd, cc, cr = size("XCd"), size("XCc"), net.size("afe_replica", "XCd")
+        xc = self.vnw_end + 0.8
+        u_cd = 4.0
+        self.mim(xc, u_cd - cd["l"], cd["w"], cd["l"])
+        u_c = u_cd + 1.45
+        self.mim(xc, u_c, cr["w"], cr["l"])
+        self.rect(METAL5, xc - 0.6, u_cd, xc + cr["w"] + 0.6, u_c)          # both bottom plates are vss
+        xcc = xc + cd["w"] - cc["w"]
+        if xcc - 0.6 < xc + cr["w"] + 0.6 + 0.21:
+            raise SystemExit("layout/afe.py: the loop's capacitors overlap")
+        self.mim(xcc, u_c, cc["w"], cc["l"])
+        if not xcc - 0.6 < x_cz < xcc + cc["w"] + 0.6:
+            raise SystemExit("layout/afe.py: XRz no longer ends under the compensation capacitor")
+        # decoupling: top plate to a landing on the vafe line, bottom plate to the vss rail
+        u_l = -(VR[0] + VR[1]) / 2
+        self.rect(TOPMETAL1, x_rd - 0.63, u_l - 0.82, xc + 1.5, u_l + 0.82)
+        self.via(5, x_rd - 0.21, u_l - 0.21, x_rd + 0.21, u_l + 0.21)
+        b.via(4, 5, x_rd, -u_l)
+        x_vss = xc + cd["w"] - 3.0
+        b.via(2, 5, x_vss, (RAIL[0] + RAIL[1]) / 2)
+        # replica capacitor: top plate to a landing on x_rd
+        u_rl = 8.0
+        self.rect(TOPMETAL1, x_rd - 0.63, u_rl - 0.82, xc + 1.5, u_rl + 0.82)
+        self.via(5, x_rd - 0.21, u_rl - 0.21, x_rd + 0.21, u_rl + 0.21)
+        t.via(3, 5, x_rd, u_rl)
+        # compensation: top plate (err) to a landing above it, bottom plate (ccz) down to XRz
+        x_err = (su1["gate"] + su1["mid"][1]) / 2          # between XSu1's two lines
+        if not xcc + 1.3 < x_err < xcc + cc["w"] - 1.3:
+            raise SystemExit("layout/afe.py: the compensation capacitor's landing misses its plate")
+        u_el = u_c + cc["l"] + 1.6
+        self.rect(TOPMETAL1, x_err - 0.82, u_c + cc["l"] - 1.5, x_err + 0.82, u_el + 0.82)
+        self.via(5, x_err - 0.21, u_el - 0.21, x_err + 0.21, u_el + 0.21)
+        t.via(3, 5, x_err, u_el)
+        pins.append(("err", x_err, u_el))
+        t.via(3, 5, x_cz, u_c + 0.3)
+        t.bar_via(3, x_cz, ROW[0] + rz["w"] / 2)
+        t.m3(x_cz, ROW[0] + rz["w"] / 2 - 0.2, u_c + 0.5)
+
+        # channel: one Metal2 track per net, Metal3 from every pin to its track
+        spans = []
+        for name, x, u in pins:
+            ut = tracks[name]
+            lo, hi = sorted((u, ut))
+            t.m3(x, lo - 0.2, hi + 0.2)
+            t.via(2, 3, x, ut)
+            spans.append((x, lo - 0.2, hi + 0.2, name))
+        for name, ut in tracks.items():
+            xs = [x for n, x, _ in pins if n == name]
+            t.m2(min(xs) - 0.2, max(xs) + 0.2, ut)
+        spans += [(x, lo - 0.2, hi + 0.2, None) for x, lo, hi in lines]
+        for i, (xa, a0, a1, na) in enumerate(spans):
+            for xb, b0, b1, nb in spans[i + 1:]:
+                if (na != nb or na is None) and abs(xa - xb) < 0.6 and a0 < b1 + 0.21 and b0 < a1 + 0.21:
+                    raise SystemExit(f"layout/afe.py: loop channel lines {na} and {nb} meet at x {xa:.2f}")
+
+        # supplies at the column's far side: vafe up from the pass device to the top rail,
+        # the two halves' vnw ties joined, and vdd from the bus to both vdd rails. The top
+        # vdd rail sits under the vafe rail, which runs on over the column.
+        x_va = max(x_pend, x_cz, xc + cd["w"]) + 0.9
+        x_nw, x_vdd = x_va + 0.9, x_va + 1.5
+        x_end = x_vdd + 0.4
+        x_w = self.vnw_end + 1.8
+        b.rect(METAL4, x_feed - 0.1, u_vafe - 0.4, x_va + 0.4, u_vafe + 0.4)
+        self.m3_line(x_va, -u_vafe - 0.4, u_vafe + 0.4, w=0.8)
+        self.cut_array(VIA3, VIA, VIA_PITCH, x_va - 0.35, -u_vafe - 0.35, x_va + 0.35, -u_vafe + 0.35)
+        self.cut_array(VIA2, VIA, VIA_PITCH, x_va - 0.35, u_vafe - 0.35, x_va + 0.35, u_vafe + 0.35)
+        self.vafe_end[1] = x_end
+        top = max(size(n)["w"] / size(n)["ng"] for n in ("XP1", "XP2", "XP3", "XP4", "XP5", "XPu", "XSu1"))
+        vr_top = (P0 + top + 0.5, P0 + top + 1.7)
+        tie_top = (vr_top[1] + 0.35, vr_top[1] + 0.85)
+        if tie_top[1] + 0.24 > VR[0] - 0.2:
+            raise SystemExit("layout/afe.py: the loop's pmos no longer fit under the vafe rail")
+        for h, vr, tie in ((t, vr_top, tie_top), (b, VR, TIE)):
+            for layer in (METAL1, METAL2):
+                h.rect(layer, x_w + 0.3, vr[0], x_end, vr[1])
+            self.cut_array(VIA1, VIA, VIA_PITCH, x_w + 0.6, min(h.y(vr[0] + 0.3), h.y(vr[1] - 0.3)),
+                           x_end - 0.3, max(h.y(vr[0] + 0.3), h.y(vr[1] - 0.3)))
+            self.tap("n", x_w + 0.3, min(h.y(tie[0]), h.y(tie[1])), x_end - 0.3, max(h.y(tie[0]), h.y(tie[1])))
+            h.rect(METAL1, x_w + 0.3, vr[1] - 0.1, x_end - 0.3, tie[0] + 0.1)
+            h.via(2, 3, x_vdd, (vr[0] + vr[1]) / 2)
+        for d in (p3, p4, p1, p2, p5, pu, su1):
+            t.sources_to(d, vr_top[0] + 0.1)
+        t.rect(NWELL, x_w, WELL[0], x_end + 0.2, tie_top[1] + 0.24)
+        b.rect(NWELL, x_w, -WELL[1], x_end + 0.2, -(TIE[0] - 0.5))
+        self.m3_line(x_vdd, -(VR[0] + VR[1]) / 2 - 0.2, (vr_top[0] + vr_top[1]) / 2 + 0.2)
+        self.tap_bus("vdd", x_vdd)
+        u_t = (TIE[0] + TIE[1]) / 2
+        for h in (t, b):
+            h.rect(METAL3, x_r + 0.2, u_t - 0.15, x_nw + 0.15, u_t + 0.15)
+        b.via(1, 3, x_r + 0.35, u_t)
+        self.m3_line(x_nw, -u_t - 0.15, u_t + 0.15)
+        # the supply pin sits where the pass device draws its current
+        self.label(METAL2, "vdd", x_end - 0.8, -(VR[0] + VR[1]) / 2)
+        return x_end + 1.5
 
     def build(self):
-        x, track = self.inputs()
-        for p in self.stages:
-            end, track = self.stage(x, p, track)
-            self.rails(x, end)
-            self.vdd_strap(end - 0.6)
-            x = end
-        # outputs: track A of the last stage to the right edge
-        xend = x + 2.0
+        x_ap = self.pads_side()
+        x = self.input_column(x_ap)
+        x_stages = x
+        track = x_ap
+        for k in range(len(self.stages)):
+            x, track = self.stage(k, x, track)
+        # outputs: the last track to the top edge (outp) and the bottom edge (outn)
+        x_out = x + 0.3
         for s in (1, -1):
             h = Half(self, s)
-            h.m2(track, xend - 1.2, U_A)
-            self.label(METAL2, "outp" if s > 0 else "outn", xend - 1.5, h.y(U_A))
-        self.rect(METAL1, x - 0.1, -U_RAIL, xend - 0.5, U_RAIL)   # centre rail to the ring
+            h.m2(track, x_out + 0.2, U_A)
+            h.via(2, 3, x_out, U_A)
+            h.m3(x_out, U_A - 0.2, RING[1])
+            name = self.stages[-1]["nets"]["top" if s > 0 else "bottom"][1]
+            self.label(METAL3, name, x_out, h.y(RING[1] - 0.3))
+        xend = self.loop_column(x_out + 0.5)
+        self.supplies(x_stages, self.vafe_end)
+        self.vss_rails(0.5, xend - 0.5)
+        self.draw_bus()
         self.ring(xend)
-        # code ports: Metal3 lines to the top edge; the two VGA stages share vga0 on Metal4
-        for name, xs in self.code_lines.items():
-            if len(xs) > 1:
-                self.rect(METAL4, min(xs) - 0.3, RING_U + 0.2, max(xs) + 0.3, RING_U + 0.8)
-                for xl in xs:
-                    self.via(3, xl - 0.095, RING_U + 0.405, xl + 0.095, RING_U + 0.595)
-            self.label(METAL3, name, xs[0], RING_U + RING_W - 0.3)
-        self.label(METAL2, "vdd", 66.0, U_VR + 0.9)
-        self.label(METAL2, "vss", 66.0, 0.0)
+        self.label(METAL2, "vss", x_stages - 1.0, (RAIL[0] + RAIL[1]) / 2)
+        self.label(METAL2, "vafe", x_stages + 1.0, (VR[0] + VR[1]) / 2)
+        self.label(METAL1, "vnw", x_stages + 1.5, (TIE[0] + TIE[1]) / 2)
         self.xend = xend
+        self.height = 2 * RING[1]
 
 
 def main(argv):
@@ -637,7 +1196,7 @@ def main(argv):
     afe = AFE()
     afe.build()
     afe.write(out)
-    print(f"wrote {out}: {afe.xend:.1f} x {2 * (RING_U + RING_W):.1f} um")
+    print(f"wrote {out}: {afe.xend:.1f} x {afe.height:.1f} um")
 
 
 if __name__ == "__main__":

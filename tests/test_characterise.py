@@ -64,7 +64,7 @@ def test_threshold_search_retries_over_the_whole_reach():
 def test_threshold_search_fails_beyond_the_whole_reach():
     guesses = {0: 0.0, 63: 0.126}
     with pytest.raises(CharacterisationError):
-        smp.search_thresholds(lambda inputs: [level > 0.6 for _, level in inputs], guesses)
+        smp.search_thresholds(lambda inputs: [level > 0.8 for _, level in inputs], guesses)
 
 
 @pytest.mark.parametrize("thresholds", [

@@ -50,11 +50,26 @@ def test_neighbouring_pi_codes_differ_in_one_pin():
 
 # equaliser pins
 
-def test_equaliser_code_bits():
+def test_equaliser_lines_are_a_thermometer():
     pins = levels(lanedeck.equaliser_sources(5, VDD))
-    assert pins == {"ctle1": 1, "ctle0": 0, "vga0": 1}
-    pins = levels(lanedeck.equaliser_sources(6, VDD))
-    assert pins == {"ctle1": 1, "ctle0": 1, "vga0": 0}
+    assert pins == {"eq1": 1, "eq2": 1, "eq3": 1, "eq4": 1, "eq5": 1, "eq6": 0, "eq7": 0}
+    pins = levels(lanedeck.equaliser_sources(0, VDD))
+    assert set(pins.values()) == {0}
+    pins = levels(lanedeck.equaliser_sources(7, VDD))
+    assert set(pins.values()) == {1}
+
+
+def test_each_code_raises_one_more_line():
+    for code in range(1, 8):
+        below = levels(lanedeck.equaliser_sources(code - 1, VDD))
+        here = levels(lanedeck.equaliser_sources(code, VDD))
+        assert [line for line in here if here[line] != below[line]] == [f"eq{code}"]
+
+
+@pytest.mark.parametrize("code", [-1, 8])
+def test_equaliser_code_out_of_range_fails(code):
+    with pytest.raises(ValueError):
+        lanedeck.equaliser_sources(code, VDD)
 
 
 # trim pins
@@ -155,3 +170,59 @@ def test_netlist_source_names_the_extracted_cells():
     text = "* The cells of bench model\n* afe, extracted by Magic\n.subckt afe a b\n.ends\n* sampler\n.subckt sampler a\n.ends\n"
     assert netlist_source(text) == "extracted afe, other cells schematic"
     assert netlist_source("* rx_term\n.subckt rx_term a\n.ends\n") == "schematic"
+
+
+# front end operating point
+
+OPERATING_POINT = """
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+padp = 5.912e-01
+xch.n3p = 5.95e-01
+txp = 5.99e-01
+smp_p = 5.31e-01
+smp_n = 5.31e-01
+afe_ctl = 5.4e-01
+afe_vafe = 1.036e+00
+afe_vnw = 9.1e-01
+afe_vbias = 5.2e-01
+xafe.xloop.n1 = 4.7e-01
+xafe.xreplica.xmn.n#dbody = 1.0e-03
+vvdd_afe#branch = -2.3e-03
+vdd_afe = 1.2e+00
+"""
+
+
+def test_initial_conditions_name_nets_as_the_lane_does():
+    lines = lanedeck.initial_conditions(OPERATING_POINT)
+    assert ".ic v(xlane.afe_vafe)=1.036" in lines
+    assert ".ic v(xlane.afe_vbias)=0.52" in lines
+    assert ".ic v(xlane.smp_p)=0.531" in lines
+    assert ".ic v(xlane.xafe.xloop.n1)=0.47" in lines
+    assert ".ic v(padp)=0.5912" in lines
+    assert ".ic v(xch.n3p)=0.595" in lines
+    assert ".ic v(txp)=0.599" in lines
+    assert not any("vdd_afe" in line or "#" in line for line in lines)
+
+
+def test_initial_conditions_fail_without_the_rail():
+    with pytest.raises(lanedeck.spice.BenchError):
+        lanedeck.initial_conditions(OPERATING_POINT.replace("afe_vafe = 1.036e+00", ""))
+
+
+def test_initial_conditions_fail_without_the_afe_inside():
+    with pytest.raises(lanedeck.spice.BenchError):
+        lanedeck.initial_conditions(OPERATING_POINT.replace("xafe.xloop.n1 = 4.7e-01", ""))
+
+
+def test_initial_conditions_fail_on_an_empty_log():
+    with pytest.raises(lanedeck.spice.BenchError):
+        lanedeck.initial_conditions("ngspice stopped before the operating point")
+
+
+def test_lane_with_initial_conditions_holds_the_front_end_supplies(header):
+    codes = lanedeck.LaneCodes(5, 10, [0] * 8)
+    text, _ = lanedeck.lane_deck("channel.sp", "channel_long", [1, 0, 1], codes, VDD, 2e-9,
+                                 initial=[".ic v(xlane.afe_vafe)=1.0"])
+    assert f"Vvdd_afe vdd_afe 0 {VDD}" in text and ".ic v(xlane.afe_vafe)=1.0" in text
+    assert "Vvdd_pi vdd_pi 0 pwl(" in text
+    assert not any(line.startswith("tran") and "uic" in line for line in text.splitlines())

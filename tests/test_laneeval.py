@@ -196,6 +196,7 @@ def synthetic_lane(bits, edge_offset, flip=None, skews=None):
     table["v(clk200)"] = clock(time, 2.5e-9, 5e-9)
     for node in BLOCKS.values():
         table[f"i(v{node})"] = np.full_like(time, -1e-3)
+    table["v(xlane.afe_vafe)"] = 1.02 + 0.003 * (time > 40e-9)
     return table, time[-1]
 
 
@@ -234,6 +235,8 @@ def test_synthetic_lane_figures(bits):
     assert figures["phase_error_spread_ps"] == pytest.approx(0, abs=1e-3)
     assert figures["power_afe_mw"] == pytest.approx(1.2, rel=1e-6)
     assert figures["power_mw"] == pytest.approx(1.2 * (len(BLOCKS) + 1), rel=1e-6)
+    assert figures["afe_rail_settle_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["afe_rail_ripple_mv"] == pytest.approx(3.0, abs=1e-6)
 
 
 def test_synthetic_lane_late_clock_votes_down(bits):
@@ -259,7 +262,7 @@ def test_synthetic_lane_counts_a_flipped_bit(bits):
     assert lane_figures(table, bits, stop)["errors"] == 1
 
 
-@pytest.mark.parametrize("vector", ["v(xlane.ph4)", "v(xlane.ph5)", "v(xlane.smp_n)"])
+@pytest.mark.parametrize("vector", ["v(xlane.ph4)", "v(xlane.ph5)", "v(xlane.smp_n)", "v(xlane.afe_vafe)"])
 def test_synthetic_lane_without_a_vector_fails(bits, vector):
     table, stop = synthetic_lane(bits, -30e-12)
     del table[vector]

@@ -1,4 +1,5 @@
-"""The AFE layout script reads its stage sizes from the schematic."""
+"""The AFE layout script reads its sizes from the schematic."""
+import re
 import sys
 from pathlib import Path
 
@@ -8,12 +9,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 import afe  # noqa: E402
 
 
+def instance_param(name, key):
+    text = afe.SCHEMATIC.read_text()
+    line = re.search(rf"^{name} .*$", text, re.M).group(0)
+    return float(re.search(rf"\b{key}=([\d.]+)", line).group(1))
+
+
+def test_values_and_expressions():
+    assert afe.value("0.13u") == pytest.approx(0.13)
+    assert afe.value("{units*1.5u}", {"units": 6}) == pytest.approx(9.0)
+    assert afe.value("{max(1,flat/2)}", {"flat": 2}) == 1
+
+
 def test_stages_follow_the_schematic_in_signal_order():
     stages = afe.read_stages(afe.SCHEMATIC, afe.AFE.STAGE_ORDER)
-    assert [p["name"] for p in stages] == ["ctle1", "ctle0", "vga0", "vga0"]
-    assert [p["units"] for p in stages] == [14, 12, 16, 20]
-    assert stages[0]["lseg"] == 5.0 and stages[0]["wseg"] == 0.5
-    assert stages[3]["wtg"] == 40.0 and stages[3]["cgate"] == 6.0
+    assert [p["name"] for p in stages] == afe.AFE.STAGE_ORDER
+    assert [p["nets"]["top"][1] for p in stages] == ["c1n", "c2p", "v1n", "outp"]
+    assert [p["nets"]["bottom"][1] for p in stages] == ["c1p", "c2n", "v1p", "outn"]
+    for p in stages:
+        assert p["units"] == instance_param(p["name"], "units")
+        assert p["gm"] == (pytest.approx(2.0), pytest.approx(3.0), p["units"] // 2)
+        assert p["rflat"]["l"] == pytest.approx(instance_param(p["name"], "lflat"))
+        assert p["flat"][2] == max(1, int(instance_param(p["name"], "flat")) // 2)
 
 
 def test_a_stage_missing_from_the_schematic_fails(tmp_path):
@@ -24,6 +41,16 @@ def test_a_stage_missing_from_the_schematic_fails(tmp_path):
         afe.read_stages(cut, afe.AFE.STAGE_ORDER)
 
 
+def test_slices_hang_on_their_stages_outputs():
+    stages = afe.read_stages(afe.SCHEMATIC, afe.AFE.STAGE_ORDER)
+    slices = afe.read_slices(afe.Netlist(), stages)
+    codes = {k: [sel for sel, _, _ in slices[(k, "top")]] for k in range(4)}
+    assert codes == {0: ["eq1", "eq5"], 1: ["eq2", "eq6"], 2: ["eq3", "eq7"], 3: ["eq4"]}
+    assert all(sel + "b" == selb for group in slices.values() for sel, selb, _ in group)
+    size = slices[(0, "top")][0][2]
+    assert (size["n"], size["p"], size["r"]["l"]) == (pytest.approx(6.0), pytest.approx(9.0), pytest.approx(12.0))
+
+
 def test_the_block_is_drawn(tmp_path):
     out = tmp_path / "afe.gds"
     block = afe.AFE()
@@ -31,3 +58,4 @@ def test_the_block_is_drawn(tmp_path):
     block.write(out)
     assert out.stat().st_size > 100_000
     assert 150 < block.xend < 220
+    assert block.height < 60

@@ -301,3 +301,35 @@ def test_supply_power_sign_and_scale():
     assert measure.supply_power(time, 2 * current, 1.2, 0, 10e-9) == pytest.approx(2.4e-3)
     with pytest.raises(MeasurementError):
         measure.supply_power(time, current, 1.2, 20e-9, 30e-9)
+
+
+# rail settling
+
+def test_rail_settling_reads_a_step_and_a_ripple():
+    time = np.linspace(0, 100e-9, 10001)
+    rail = 1.0 + 0.004 * (time > 50e-9) + 0.001 * np.sin(2 * np.pi * time / 1e-9)
+    settle, ripple = measure.rail_settling(time, rail, 10e-9, 90e-9, 10e-9)
+    assert settle == pytest.approx(0.004, abs=2e-4)
+    assert ripple == pytest.approx(0.006, abs=3e-4)
+
+
+def test_rail_settling_is_a_magnitude_either_way():
+    time = np.linspace(0, 100e-9, 10001)
+    rising = measure.rail_settling(time, 1.0 + 0.01 * time / 100e-9, 10e-9, 90e-9, 10e-9)[0]
+    falling = measure.rail_settling(time, 1.0 - 0.01 * time / 100e-9, 10e-9, 90e-9, 10e-9)[0]
+    assert rising == pytest.approx(falling) and rising == pytest.approx(0.007, rel=0.02)
+
+
+@pytest.mark.parametrize("first, stop", [(10e-9, 25e-9), (-5e-9, 90e-9), (10e-9, 120e-9)])
+def test_rail_settling_fails_on_a_short_or_uncovered_window(first, stop):
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(measure.MeasurementError):
+        measure.rail_settling(time, np.ones_like(time), first, stop, 10e-9)
+
+
+def test_rail_settling_fails_on_a_garbled_sample():
+    time = np.linspace(0, 100e-9, 1001)
+    rail = np.ones_like(time)
+    rail[500] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.rail_settling(time, rail, 10e-9, 90e-9, 10e-9)

@@ -256,7 +256,7 @@ def linear_dac(step_mv, offset_mv=0.0):
     return decide, calls
 
 
-@pytest.mark.parametrize("step_mv", [3.8, 4.4, 5.2])
+@pytest.mark.parametrize("step_mv", [6.4, 7.2, 7.9])
 def test_trim_search_finds_the_dac_over_corners_in_one_pass(step_mv):
     decide, calls = linear_dac(step_mv, offset_mv=1.3)
     guesses = {code: code * smp.TRIM_GUESS_MV * 1e-3 for code in smp.TRIM_CODES}
@@ -267,7 +267,7 @@ def test_trim_search_finds_the_dac_over_corners_in_one_pass(step_mv):
     assert calls == [len(smp.TRIM_CODES)] * smp.TRIM_STEPS
 
 
-@pytest.mark.parametrize("step_mv", [7.2, -5.5])
+@pytest.mark.parametrize("step_mv", [10.5, 4.4, -5.5])
 def test_trim_search_measures_a_far_or_reversed_dac_over_the_wide_span(step_mv):
     decide, calls = linear_dac(step_mv)
     guesses = {code: code * smp.TRIM_GUESS_MV * 1e-3 for code in smp.TRIM_CODES}
@@ -279,7 +279,7 @@ def test_trim_search_measures_a_far_or_reversed_dac_over_the_wide_span(step_mv):
 
 
 def test_trim_search_fails_beyond_the_wide_span():
-    decide, _ = linear_dac(8.5)
+    decide, _ = linear_dac(12.5)
     guesses = {code: code * smp.TRIM_GUESS_MV * 1e-3 for code in smp.TRIM_CODES}
     with pytest.raises(CharacterisationError):
         smp.search_thresholds(decide, guesses)

@@ -1,5 +1,5 @@
-* Gustrel AFE: AC coupling, two CTLE stages and two VGA stages
-.subckt afe inp inn outp outn ctle0 ctle1 vga0 cal vdd vss
+* Gustrel AFE: AC coupling, two CTLE stages and two VGA stages on a held rail
+.subckt afe inp inn outp outn eq1 eq2 eq3 eq4 eq5 eq6 eq7 cal vctl vpg vafe vnw vbias vdd vss
 
 * AC coupling
 * The top plate faces the amplifier and the bottom plate the pad, where its substrate
@@ -10,7 +10,11 @@ XRbp1 ap rbp vss rhigh w=0.5u l=37u b=0 m=1     $ with XRbp2 148 squares, tau ab
 XRbp2 rbp vbias vss rhigh w=0.5u l=37u b=0 m=1  $ second segment of XRbp1
 XRbn1 an rbn vss rhigh w=0.5u l=37u b=0 m=1     $ as XRbp1
 XRbn2 rbn vbias vss rhigh w=0.5u l=37u b=0 m=1  $ as XRbp2
-Xreplica vbias vdd vss afe_replica
+Xreplica vbias vafe vnw vss afe_replica
+
+* rail loop
+* vctl and vpg are joined outside the block, so that a bench can open the loop there.
+Xloop vbias vctl vpg vafe vnw vdd vss afe_loop
 
 * calibration mute
 * With cal asserted the first stage's inputs are shorted behind the coupling caps, so
@@ -20,19 +24,44 @@ XMcp calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         $ twice the nmos fo
 XMmn ap cal an vss sg13_lv_nmos w=8u l=0.13u ng=4            $ about 150 ohm with the pmos, well under the 1 pF's 1 kohm at 160 MHz
 XMmp ap calb an vdd sg13_lv_pmos w=16u l=0.13u ng=8          $ carries the short where vbias leaves the nmos little overdrive
 
-* CTLE stage 1, largest step (ctle1)
-* Fourteen units, because with ten the output node capped this step near 7 dB at the slow corner.
-Xctle1 ap an c1p c1n ctle1 vdd vss afe_stage
-+ units=14 load=12 cross=0.3u wtg=32u cgate=6u wfix=1u lfix=0.5u wseg=0.5u lseg=5u   $ 10-square segment, 8.3 dB step (afe_ac, slow, schematic)
+* stages
+Xctle1 ap an c1p c1n vafe vnw vss afe_stage units=14 flat=2 cross=0.3u lflat=30u
+Xctle2 c1p c1n c2p c2n vafe vnw vss afe_stage units=12 flat=2 cross=0.3u lflat=30u
+Xvga1 c2p c2n v1p v1n vafe vnw vss afe_stage units=16 flat=4 cross=0.6u lflat=20u
+Xvga2 v1p v1n outp outn vafe vnw vss afe_stage units=20 flat=14 cross=0.6u lflat=8u
 
-* CTLE stage 2, middle step (ctle0)
-Xctle2 c1p c1n c2p c2n ctle0 vdd vss afe_stage
-+ units=12 load=10 cross=0.3u wtg=28u cgate=4u wfix=1u lfix=0.5u wseg=0.5u lseg=3.6u   $ 7.2 squares: 4.8 gave 5.1 dB (afe_ac, slow, schematic) before the extracted strips' mid-to-gate coupling shunted it
+* boost segments
+* Segment k is one slice pair, steered by eq_k. The segments go round the stages, so
+* each stage takes its first slice before any takes a second and every code adds
+* nearly the same boost (1.7 to 2.1 dB, afe_ac, schematic).
+Xs1p c1n eq1 eq1b vafe vnw vss afe_slice units=6
+Xs1n c1p eq1 eq1b vafe vnw vss afe_slice units=6
+Xs2p c2n eq2 eq2b vafe vnw vss afe_slice units=6
+Xs2n c2p eq2 eq2b vafe vnw vss afe_slice units=6
+Xs3p v1n eq3 eq3b vafe vnw vss afe_slice units=6
+Xs3n v1p eq3 eq3b vafe vnw vss afe_slice units=6
+Xs4p outp eq4 eq4b vafe vnw vss afe_slice units=6
+Xs4n outn eq4 eq4b vafe vnw vss afe_slice units=6
+Xs5p c1n eq5 eq5b vafe vnw vss afe_slice units=6
+Xs5n c1p eq5 eq5b vafe vnw vss afe_slice units=6
+Xs6p c2n eq6 eq6b vafe vnw vss afe_slice units=6
+Xs6n c2p eq6 eq6b vafe vnw vss afe_slice units=6
+Xs7p v1n eq7 eq7b vafe vnw vss afe_slice units=6
+Xs7n v1p eq7 eq7b vafe vnw vss afe_slice units=6
 
-* VGA stages, smallest step (vga0) shared by both
-Xvga1 c2p c2n v1p v1n vga0 vdd vss afe_stage
-+ units=16 load=14 cross=0.6u wtg=32u cgate=5u wfix=2u lfix=0.5u wseg=1u lseg=1.35u   $ 16 units to drive the last stage; segment 1.5x the schematic's 0.9u, for the extracted coupling as in Xctle2
-Xvga2 v1p v1n outp outn vga0 vdd vss afe_stage
-+ units=20 load=18 cross=0.6u wtg=40u cgate=6u wfix=2u lfix=0.5u wseg=1u lseg=0.9u   $ 20 units for the sampler load; segment 1.5x the schematic's 0.6u, as in Xvga1
-
+* code inverses
+XMi1n eq1b eq1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi1p eq1b eq1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMi2n eq2b eq2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi2p eq2b eq2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMi3n eq3b eq3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi3p eq3b eq3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMi4n eq4b eq4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi4p eq4b eq4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMi5n eq5b eq5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi5p eq5b eq5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMi6n eq6b eq6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi6p eq6b eq6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMi7n eq7b eq7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi7p eq7b eq7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends afe

@@ -233,18 +233,18 @@ The logic bench (`benches/logic.py`, on the recorded tt characterisation in
 ## The AFE layout
 
 `layout/afe.py` draws the AFE with gdstk, device by device on the kit's layers, and
-wires it by explicit paths; it reads the stages' sizes from `circuits/afe/afe.sp`.
+wires it by explicit paths; it reads every device size from `circuits/afe/*.sp`.
 `signoff/afe.toml` (kind analog) checks it with the kit's KLayout DRC deck and with
 Magic and netgen, and runs the block bench `afe_boost` (the AFE alone with 100 fF per
 output) at tt, slow and fast on the extracted netlist. `signoff/lane.toml` gives the
 AFE its `layout` key, so `afe_ac`, `model`, `lane_long`, `lane_short` and every other
 bench that holds the AFE simulate the extracted block; the other blocks are still
 schematics with estimated wire loads. The floorplan, the failures found while
-drawing and what the extraction changed are in `doc/notes/afe_layout.md`: the
-extracted wiring took 3 dB of boost at code 7 at slow, and the boost segments of the
-last three stages were lengthened by half.
+drawing and what the extraction changed are in `doc/notes/afe_layout.md`. On the
+block with slices and a held rail, the extracted wiring takes 0.6 dB of boost at code 7
+at slow (13.32 dB against 13.92 dB on the schematic, `afe_boost`).
 
-![AFE layout: pads' side at the left, input column, four stages](doc/afe_layout.png)
+![AFE layout: pads' side at the left, input column, four stages with their slices, rail loop](doc/afe_layout.png)
 
 ## The logic through the flow
 

@@ -1,141 +1,167 @@
 # afe: the drawn block and what its extraction changed
 
 `layout/afe.py` draws the AFE with gdstk and `make layout` writes `build/gds/afe.gds`
-(generated, never committed). `signoff run signoff/afe.toml` runs the kit's KLayout
-DRC deck, Magic's extraction with netgen's match, and the block bench `afe_boost` at
-tt, slow and fast on the extracted netlist. `signoff/lane.toml` gives `afe` its
-`layout` key, so every lane bench simulates the extracted AFE; the other blocks are
-still schematics with estimated wire loads.
+(generated, never committed). Every device size comes from `circuits/afe/*.sp`: the
+stages' instance parameters, the slices', the loop's and the replica's devices, the
+mute, the code inverters, the coupling capacitors and the bias rhigh, so a retuned
+`lflat`, loop resistor or XP3 is drawn as written. The script checks that the slices,
+the flat-load resistors and the loop's pmos still fit their rows and stops with a
+message when they do not. `signoff run signoff/afe.toml` runs the kit's
+KLayout DRC deck, Magic's extraction with netgen's match, the block bench `afe_boost` at
+tt, slow and fast on the extracted netlist, and the layout fault. `signoff/lane.toml`
+gives `afe` its `layout` key, so every lane bench simulates the extracted block.
 
 ## Floorplan
 
-Signal flows left to right, 182.9 x 38.8 um as the script prints it, and 7,109 um2 in signoff's `afe.area_um2` (the substrate ring's implant reaches 0.03 um past that outline):
+The block is 189.6 x 55.5 um as the script prints it (the outline of its substrate tie
+ring), 10,540 um2 in signoff's `afe.area_um2`. Signal flows left to right through four
+columns:
 
-- Pads' side: the two coupling capacitors (MIM, 52 x 13 um each, bottom plate on
-  Metal5 to the pad, top plate to the amplifier) with the four rhigh segments between
-  them on the centre line.
-- Input column: the calibration mute (top half), the bias replica with its 10 x 10 um
-  decoupling MIM and the `cal` inverter (bottom half).
-- Four stages. Each stage is two halves mirrored about the horizontal centre line,
-  which carries the vss rail with its substrate ties; the vdd rails with their well
-  ties run along the top and bottom edges. The top half of every stage holds the top
-  track (inp, ap, c1n, c2p, v1n, outp) and the bottom half the bottom track, so no
-  signal crosses the centre between stages; only the cross-coupled inverters cross it,
-  on two Metal3 lines. In a half: gm inverter, cross-coupled inverter, active-inductor
-  load, transmission gate with its load-gate MIM above it, the boost segment and the
-  fixed resistor; the code inverter sits in the top half only.
-- A substrate tie ring (vss) around the block. Ports are labelled on metal in the top
-  cell: inp, inn on Metal5, outp, outn, vdd, vss on Metal2, cal, ctle0, ctle1, vga0 on
-  Metal3 at the top edge.
+| Column | x (um) | Contents |
+|---|---|---|
+| Pads' side | 0 to 56.0 | the coupling capacitors (MIM, 52 x 13 um, bottom plate to the pad) and the two rhigh pairs between them on the centre line |
+| Input column | 56.0 to 72.8 | the calibration mute in the top half; the cal inverter and the seven code inverters in the bottom half, all in vdd wells |
+| Stages | 72.8 to 150.4 | the four stages, 18.8 to 20.3 um each, each with its own slices |
+| Loop | 151.2 to 189.6 | replica, reference, amplifier, start-up, follower and pass device under the three loop capacitors |
 
-Supply current: 4.8 mA at tt and 8.7 mA at fast (`afe_boost` power 5.80 and 10.93 mW,
-extracted). The centre vss rail is 1.8 um of Metal1 over 1.8 um of Metal2 with a Via1
-field; fed from one end with the whole fast-corner current it would carry 2.4 mA per
-um of width, 1.2 mA per um on each vdd rail. The block's ports sit in the input
-column, and no lane top is drawn yet to join them along their length. The
-kit's current-density limits were not compared here: the text of the kit's PDF rule
-and process documents could not be read with the tools on this machine, so this
-figure stands unchecked against a limit.
+The top half carries the track of ap (ap, c1n, c2p, v1n, outp) and the bottom half is
+its mirror image, so the p and n sides see the same wiring. Only the cross-coupled
+inverters' gate lines and the code lines cross the centre. From the centre outwards a
+half holds:
 
-## Design failures found while drawing
+| u (um) | What |
+|---|---|
+| 0 to 3.3 | code bus on Metal4: eq1 to eq7, their inverses, vbias and vdd, 0.42 um pitch |
+| 0.41 to 1.41, 2.23 to 3.23 | two rows of rppd for the flat loads' gate resistors |
+| 3.7 to 4.9 | vss rail, Metal1 and Metal2 over a substrate tie |
+| 5.7 to 11.7 | nmos row, tall enough for a slice's 6 um finger; the stages' 2 um fingers sit at its top |
+| 11.7 to 14.7 | gap: gate bars, the slices' gate heads and track A at 13.2 |
+| 14.7 to 23.7 | pmos row in the vnw well, for a slice's 9 um finger |
+| 24.2 to 25.4 | vafe rail |
+| 25.75 to 26.25 | vnw tie |
+| 26.75 to 27.75 | substrate tie ring |
 
-1. **Load-gate capacitor open in the second stage** (LVS). The top plate's island
-   stack lands on the load-gate Metal3 line, which ran only between the two gate straps
-   of the transmission gate. With the second stage's 4 um capacitor the island lay
-   below the line's end. Fix: the line runs down to the island.
-2. **Code inverter's output open** (LVS). Track C joins the inverter to the `boostb`
-   line over the transmission gates above the nmos gate bar, and the line stopped at
-   the bar. Fix: the line reaches track C.
-3. **DRC, first run: 9 rules.** Two contact grids on top of each other where the code
-   inverter's pmos gate bar reaches over the transmission gate's bar (CntB.a1, CntB.b,
-   CntB.b2): a bar now carries contacts only over its own gates. Via pads 0.39 um tall
-   on 0.26 um gate bars came 0.175 um from the strips below (M1.b): the bar is now the
-   via's Metal1 pad. Via stacks on the rails put a second Via1 grid over the rails' own
-   (V1.a, V1.b): they start at Metal2. The ring's corners left notches (Act.b, pSD.b),
-   the rhigh segments' salicide blocks stood 0.30 um apart (Sal.b, now 0.50), and a
-   one-finger bar ended at its gate, short of its contact (Cnt.d).
+A stage column holds, left to right, the gm inverter with its input jumper, the output
+join, the two cross-coupling lines, the cross-coupled inverter, the flat load with its
+gate line and then its slices. Its output is two Metal2 straps over the drains, one in
+each row, and track A leaves from the last slice to the next stage's input, so an
+output node spans one column. The flat load's gate resistor (30 um for the CTLE stages)
+is longer than a column. It starts under its own stage's output and runs on under the
+next stage, which is why there are two rows: the first and third stages use one, the
+second and fourth the other. The gate line comes back over the resistor to the load,
+and the 2 x 2 um gate capacitor sits over the nmos row beside it.
+
+A slice is one Activ per row, 2.42 um wide, with four single fingers: switch, diode,
+peaking device, switch. Diode and peaking device share the output strip in the middle.
+The diode's and the peaking device's gates run straight across the gap from nmos to
+pmos. The switches' gates cannot, because the nmos takes selb on the left and sel on
+the right while the pmos takes them the other way round. So each switch gate ends in
+its own head in the gap, and the code lines cross over there, sel on Metal3 and selb
+on Metal4. The slice's rhigh stands beside its stack, from the peaking gate's contact
+under the nmos up to the pmos output strip. Its bulk is the substrate, so the vnw well
+and the pmos rows' pSD leave a notch around it. A slice takes 4.52 um of the column.
+
+The stages, the replica and the follower sit in vnw wells; the mute, the code inverters
+and the loop's own pmos sit in vdd wells, at least 1.8 um away (NW.b1). Each half's
+vnw well has its own tie, and the two ties, like the two vafe rails, are joined at the
+loop column's far side.
+
+In the loop column the top half holds the replica in the stages' vnw well, then the
+loop's nmos row, a channel with one Metal2 track for each of n1, kick, p1, n4, vctl and
+err, and the loop's pmos row. Their vdd rail runs under the vafe rail, which goes on
+over the column. The bottom half holds the follower in the vnw well and the pass device
+(sixteen 10 um fingers) in its own vdd well. The 30 x 30 um decoupling capacitor lies
+over the bottom half and the centre, the compensation capacitor and the replica's
+capacitor over the top half, and XRz and XRs use the rppd rows.
+
+| Port | Layer | Place |
+|---|---|---|
+| inp, inn | Metal5 | bottom plates of the coupling capacitors |
+| outp, outn | Metal3 | top and bottom edges after the last stage |
+| eq1 to eq7 | Metal3 | bottom edge of the input column |
+| cal | Metal3 | top edge of the input column |
+| vdd | Metal2 | the loop's bottom vdd rail, where the pass device draws its current |
+| vss, vafe | Metal2 | top vss and vafe rails at the first stage |
+| vnw | Metal1 | top vnw tie at the first stage |
+| vbias, vctl, vpg | Metal3 | their lines in the loop column; vctl and vpg are not joined inside the block |
+
+## Supply current
+
+The kit's tech LEF (`sg13g2_tech.lef`) allows an average DC current of 1 mA per um of
+Metal1, 2 mA per um of Metal2 to Metal4 and 0.4 mA per via cut. The block draws 2.41 mA
+at tt and 2.70 mA at fast (`afe_boost`, 2.90 mW at 1.2 V and 3.41 mW at 1.26 V), nearly
+all of it through the pass device. A strip of the pass device carries about a third of
+a mA, more than its 0.21 um of Metal1 takes, so every strip has Metal2 over it with a
+column of vias. The sources' Metal2 runs out to the vdd rail and the drains' ends under
+a Metal3 collector. Two 0.8 um risers take vafe to a 0.8 um Metal4 line, which feeds
+the bottom vafe rail through a 12-cut stack and the top rail through a 0.8 um Metal3
+riser, each with at least four cuts at every change of layer. The rails are 1.2 um of
+Metal1 and Metal2 (3.6 mA). The code lines, vbias and the input column's vdd carry only
+gate and leakage current, so 0.21 um bus lines serve them.
+
+## Failures found while drawing
+
+1. **Cross-coupled pmos gate open** (found by DRC). The single-finger pmos's gate bar
+   stopped 0.2 um short of the jumper to the nmos gate. It showed up as a Metal1 stub
+   under the minimum area (M1.d). Fix: the pmos bar reaches over the jumper as the nmos
+   bar does.
+2. **DRC of the first stage chain: five more rules.** The stages' vnw tie began 1.56 um
+   from the input column's vdd well (NW.b1), so it now starts inside the first gm
+   inverter's well edge. The vss rail's substrate tie came 0.22 um from the rhigh
+   implants (pSD.b), so the tie is 0.6 um tall. The last rhigh's salicide block touched
+   the next stage's input gate bars (Sal.d), so a column ends 0.3 um later. A bus line
+   with a single tap fell under the minimum area (M4.d), so lines run 0.4 um past their
+   outer taps. On the fourth stage the short resistor's gate line return made a notch
+   between two via pads (M2.b), so the return is as wide as the pads.
+3. **The loop's channel** (M2.b, M3.b, V1.c1). The lowest track's via pads came 0.19 um
+   from the gate bars' pads, and lines of different nets met end to end. The tracks
+   now start 1.15 um above the nmos tops at 0.56 um pitch, and the script stops and
+   names both nets when two of its vertical lines come within 0.6 um side by side or
+   0.21 um end to end. Gate bars that ended at their via now reach further past it.
+4. **LVS: outn shorted to vafe.** The Metal3 line from the pass device to the bottom
+   vafe rail started left of the loop column and ran over the outn line. vafe now runs
+   on Metal4 there.
+5. **LVS: two vnw nets and two vafe nets.** Each half's vnw well has its own tie, and
+   the vafe rails met only through the pass device's side. Both pairs are now joined at
+   the loop column's far side.
+6. **LVS: an open follower drain.** The schematic went to four fingers for XPs (16 um)
+   while the column was drawn, and the second drain strip was left open. A strap now
+   collects every drain strip, whatever the finger count.
+7. **DRC at the right edge** (NW.f, NW.c). The loop's vdd well reached the ring, so the
+   ring moved out.
+8. **Current density.** The first pass device had bare Metal1 strips and single-cut vias
+   on its vafe path. It is now drawn as described under Supply current.
 
 ## What the extraction changed
 
-With the extracted netlist the boost at code 7 fell from 14.37 dB to 11.38 dB at slow
-(`afe_boost`, AFE alone with 100 fF per output; `signoff sim signoff/afe.toml
-afe_boost --corner slow`, schematic against extracted), 0.4 dB above the 11 dB of
-`boost_max`. Removing the extracted capacitors by class from a copy of the netlist and
-rerunning that bench at slow gave back 1.65 dB for the stage outputs, 1.36 dB for the
-mid nodes and 1.0 dB for the load gates; all together 2.7 dB. Of the mid nodes' share,
-1.2 dB is their coupling to the load gate (9.2 fF in the first stage), which shunts the
-boost segment that lies between the two.
+Boost at 1.6 GHz on the AFE alone with 100 fF per output (`afe_boost`; schematic from
+`signoff sim signoff/afe.toml afe_boost --schematic`, extracted from `signoff run
+signoff/afe.toml`):
 
-Fix: the boost segments of the second, third and fourth stages are 1.5 times longer
-(3.6, 1.35 and 0.9 um). Code 7 is then 13.66 dB at slow, 18.65 dB at tt and 20.03 dB
-at fast on the AFE alone, and `afe_ac` with the eight samplers gives -1.53 dB at code 0
-and 13.48 dB at code 7 at slow (all extracted). Lengthening the first stage's segment
-did not help: 1.4 times gave 0.1 dB less, as the first stage's output node limits its
-step (doc/notes/afe.md).
-
-Left open: the code is no longer monotonic. Code 4 (the first stage alone) gives
-5.10 dB at slow and code 3 (the second stage with the VGA) 7.21 dB; at tt 9.08 and
-10.44 dB (`afe_ac`, extracted). Before the longer segments the two were within
-0.07 dB at slow. The training searches every code and keeps the table as
-characterised, so the logic does not rely on the order, but a register code that does
-not rise with boost is a fault for a user who sets it by hand. Mending it needs a
-first-stage step above the other two together. Attempts on a copy of the project,
-each drawn, extracted and run through `afe_ac` at slow:
-
-| First stage | Step of the first stage (code 4 - code 0) | Code 3 | Code 7 |
-|---|---|---|---|
-| as drawn: 14/12 units, 6 um capacitor, 5 um segment | 6.63 dB | 7.21 dB | 13.48 dB |
-| 18/16 units, 6 um, 5 um | 6.74 dB | 8.14 dB | 14.56 dB |
-| 14/12 units, 4 um, 5 um | 6.50 dB | 6.99 dB | 13.15 dB |
-| 14/12 units, 4 um, 7 um | 6.49 dB | 7.01 dB | 13.15 dB |
-| 14/12 units, 3 um, 8 um | 6.34 dB | 6.93 dB | 12.94 dB |
-
-The first stage's step stays near 6.5 dB whatever its gm, capacitor or segment, so
-the limit lies elsewhere (its input node behind the coupling capacitor, or its
-transmission gate's off capacitance, are the next suspects); shortening the other
-stages' segments instead would bring code 7 back to about 11.2 dB, at the bar.
-
-## Characterisation that the extracted AFE broke
-
-The characterisation matched each crossing of the AC sweep's prediction to the
-source's crossing within half a UI to get the small-signal delay. At code 7 the
-extracted AFE peaks enough (18.5 dB at tt) to move a crossing of the prediction by
-0.17 ns, and at slow the AFE's own delay reached 152 ps, half a UI (`model` at tt and
-`lane_long` at slow both stopped with "no crossing near the reference crossing").
-Fix (`gustrel/characterise.py`): the excess delay is now the normalised shape lag of
-the output behind the prediction, and the output's crossings are matched around the
-delay that best aligns it with the source, searched from 0 to 1 UI.
-
-## The lane on the extracted AFE: the long channel at fast
-
-Single runs of `signoff sim signoff/lane.toml lane_long` on the extracted AFE (other
-blocks schematic), each with the codes that the logic found on the model of its corner:
-
-| Corner | Equaliser / interpolator code | Errors | Eye at the sampler input | Edge votes early / late |
+| Corner | Code 0, schematic | Code 0, extracted | Code 7, schematic | Code 7, extracted |
 |---|---|---|---|---|
-| tt | 2 / 0 | 0 of 164 bits | 203 mV | |
-| slow | 5 / 63 | 0 of 165 bits | 388 mV | |
-| fast | 2 / 60 | 2 of 163 bits | 155 mV | 0 / 24 |
+| tt | 1.37 dB | 1.23 dB | 16.40 dB | 16.14 dB |
+| slow | 0.39 dB | 0.02 dB | 13.92 dB | 13.32 dB |
+| fast | 1.82 dB | 1.85 dB | 17.96 dB | 17.97 dB |
 
-On the schematic the long channel had trained to code 4, 4 and 3. Each stage's step is
-now larger, so at tt and fast the eyes of codes 2 to 7 all pass both ends of the trim
-DAC's reach in the threshold search and tie, and the logic keeps the lowest (DR11,
-pending as `trim_dac_range`). At fast both errors are isolated zeros between ones
-(bits 87 and 181 of the pattern, samplers d0 and d2). Their input reaches -122 mV about
-50 ps before the data clock's mid-rail crossing, but the characterised sampling
-instant (crossing plus 35 ps) reads -76 mV on the way back up, and 75 ps after the
-crossing it is -13 mV; the samplers decide one. The edge samplers vote 24 times late
-and never early at the held code, so the model's interpolator code is later than
-the transistor lane's eye centre for this pulse.
+The extraction costs 0.6 dB of code 7 at slow, against 3 dB on the previous block, and
+`afe_boost_code7` keeps 2.3 dB over its 11 dB. The extraction finds 1,002 fF of wiring
+(`afe.wiring_fF`). Each stage output carries 30 to 34 fF of it, of which 8 to 9 fF
+couple to vss, 3.7 to 4.9 fF to vafe (7.5 fF on outp) and about 4 fF to the other side
+of its stage, mostly along the two cross-coupling lines. The flat loads' gates carry 6.2 to 7.6 fF
+and the slices' peaking gates 1.8 fF. Capacitance on those gate nodes raises the
+peaking, which is why the outputs' wiring costs less than it would alone. On the
+schematic at slow, 4 fF added to every stage output took code 7 from 13.92 to 13.55 dB,
+4 fF on every flat-load gate raised it to 14.46 dB and 3 fF on every peaking gate to
+14.99 dB (one change at a time, in a copy of the project).
 
-Attempts:
-1. Boost segments of stages two to four 1.5 times the schematic's (as drawn): 2 errors
-   in 163 bits, eye 155 mV, model's eye 147 mV.
-2. 1.25 times, on a copy of the project: the logic again kept code 2 with interpolator
-   code 60, and the lane gave 5 errors in 163 bits with a 116 mV eye (model 107 mV).
-   Not kept.
+With the eight real samplers as load, `afe_ac` at slow on the extracted block gives
+-0.05 dB at code 0 and 13.28 dB at code 7, and every code adds between 1.57 and 2.42 dB
+(`signoff sim signoff/lane.toml afe_ac --corner slow`). The rail loop's bench on the
+extracted block (`afe_loop`) meets all its rows at tt, slow and fast, with 70.2, 72.5
+and 68.9 degrees of phase margin and start-up within 0.97 us. The lane benches
+(`lane_long`, `lane_short`, `model`) were not run on this block.
 
-The fix lies in the training rather than the AFE: a tie-break that does not fall to the
-lowest code when the DAC cannot see the eye's edges, or a wider trim DAC (DR11), and a
-model whose held phase matches the lane's (the edge votes at tt were already 0 / 23 on
-the schematic).
+The extracted netlist holds 374 transistors, one for each finger of the schematic, 28
+resistors and 13 capacitors; netgen matches 237 devices once parallel fingers are
+merged, and 19 ports.
