@@ -7,8 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gustrel import cdr, channel, characterise, measure, pda, pulse, training  # noqa: E402
-from gustrel.lanedeck import (BIT_COUNT, SAMPLERS, UI, LaneCodes, front_end_initial_conditions, lane_deck,  # noqa: E402
-                              lane_stop)
+from gustrel.lanedeck import BIT_COUNT, SAMPLERS, UI, LaneCodes, lane_deck, lane_stop  # noqa: E402
 from gustrel.frontend import PhaseTable  # noqa: E402
 from gustrel.laneeval import evaluate  # noqa: E402
 from gustrel.measure import MeasurementError  # noqa: E402
@@ -179,8 +178,7 @@ def lane_bench(folder, vdd, which):
     channel.write_ladder(channel.channel(which), channel_file)
     bits = prbs7(BIT_COUNT)
     stop = lane_stop()
-    initial = front_end_initial_conditions(folder, channel_file, channel_name, codes.eq_code, vdd)
-    text, probes = lane_deck(channel_file, channel_name, bits, codes, vdd, stop, initial=initial)
+    text, probes = lane_deck(channel_file, channel_name, bits, codes, vdd, stop)
     before = child_cpu_seconds()
     run_ngspice(folder, "lane.sp", text)
     show("lane_cpu_s", child_cpu_seconds() - before)

@@ -13,22 +13,24 @@ Rck ck_src ck_c 50
 XCwck ck_c 0 cparasitic c=5f
 Vckm ck_c clk 0
 
-* driver, the VGA2 stage of the AFE with its mismatch
+* driver, the VGA2 stage of the AFE with its mismatch, on the AFE's held rail
 * Its inputs rest at a replica's trip point, as behind VGA1. They carry zero differential
 * while calibrating, as the mute gives, and the test levels otherwise. The control block
 * rewrites both PWL lists at every pause of a transient, one level per clock cycle. The
-* stage sits on the supply rather than the AFE's held rail, so the input common mode is
-* the 0.57 to 0.62 V that the offset DAC's common mode was tuned to; the AFE in the lane
-* now gives 0.52 to 0.53 V at tt, slow and fast.
+* rail loop senses only its replica, so the rail, and with it the input common mode,
+* sits where it does in the AFE.
 .include $ROOT/circuits/afe/afe_stage.sp
 .include $ROOT/circuits/afe/afe_slice.sp
 .include $ROOT/circuits/afe/afe_replica.sp
-Xrep vbias vdda vdda 0 afe_replica
+.include $ROOT/circuits/afe/afe_loop.sp
+Xrep vbias vafe vnw 0 afe_replica
+Xloop vbias ctl ctl vafe vnw vdda 0 afe_loop
+.nodeset v(vafe)={0.85 * vdd} v(vbias)={0.47 * vdd}
 Vinp drv_p vbias PWL(0 0 10n 0)
 Vinn drv_n vbias PWL(0 0 10n 0)
-Xdrv drv_p drv_n smp_p smp_n vdda vdda 0 afe_stage units=20 flat=14 cross=0.6u lflat=8u
-Xslp smp_p 0 vdda vdda vdda 0 afe_slice units=6
-Xsln smp_n 0 vdda vdda vdda 0 afe_slice units=6
+Xdrv drv_p drv_n smp_p smp_n vafe vnw 0 afe_stage units=20 flat=14 cross=0.6u lflat=10u
+Xslp smp_p 0 vdda vafe vnw 0 afe_slice units=6
+Xsln smp_n 0 vdda vafe vnw 0 afe_slice units=6
 
 * route to the eight samplers
 XCwp smp_p 0 cparasitic c=30f
@@ -232,6 +234,14 @@ let job = 3 * (1 - nominal)
 let lastjob = 5 + 8 * nominal
 let passes[0] = 3 + 2 * nominal
 let passes[1] = 3 + nominal
+* The AFE's last stage compresses on its held rail, so a linearity code can fall outside
+* its window on the driver's input and go to the wide retry, which needs five passes to
+* come back to about 0.6 mV.
+let k = 4
+while k lt 12
+  let passes[k] = 5
+  let k = k + 1
+end
 let passes[2] = 3 + 2 * nominal
 
 if gain lt 0.5
@@ -251,7 +261,7 @@ end
 * 4: threshold at the calibrated code, then in the same transient clock-to-q at 40 mV,
 *    400 mV and 5 mV, power, input capacitance and kickback
 * 5 to 12: thresholds at codes -48, -32, -31, -16, 16, 31, 32 and 48 for the linearity,
-*    each searched within ten steps of the end-point line
+*    each searched within twenty steps of the end-point line, since the driver compresses
 while job lt lastjob
   if failed
     break
@@ -267,8 +277,8 @@ while job lt lastjob
   end
   if job ge 5
     let step = (thr[2] - thr[0]) / 126
-    let wlo[slot] = gain * (thr[0] + (code + 53) * step)
-    let whi[slot] = gain * (thr[0] + (code + 73) * step)
+    let wlo[slot] = gain * (thr[0] + (code + 43) * step)
+    let whi[slot] = gain * (thr[0] + (code + 83) * step)
   end
   let mag = 0
   let signbit = 0

@@ -288,6 +288,19 @@ def tanh_level(linear, actual):
     return float(fit.x)
 
 
+def compression(linear, actual):
+    """Saturation level of the actual wave against the linear one and the fit's rms error.
+
+    On the held rail the stages run near weak inversion at the cold corners, where a full
+    swing can exceed the AC sweep's prediction. That is no compression, and the level is
+    None: the model then takes the AFE as linear.
+    """
+    if np.max(np.abs(actual)) >= np.max(np.abs(linear)):
+        return None, float(np.sqrt(np.mean((linear - actual) ** 2)))
+    level = tanh_level(linear, actual)
+    return level, float(np.sqrt(np.mean((level * np.tanh(linear / level) - actual) ** 2)))
+
+
 def afe_large_signal(folder, vdd, frequency, transfer):
     """Delay and compression of the AFE driven at full swing, one transient per code from its operating point.
 
@@ -332,10 +345,9 @@ def afe_large_signal(folder, vdd, frequency, transfer):
         result["delay_ps"][key] = large * 1e12
         result["small_signal_delay_ps"][key] = (large - excess) * 1e12
         result["excess_delay_ps"][key] = excess * 1e12
-        level = tanh_level(aligned[window], output[window])
-        result["compression"]["tanh_level_mv"][key] = level * 1e3
-        fit_error = level * np.tanh(aligned[window] / level) - output[window]
-        result["compression"]["fit_rms_mv"][key] = float(np.sqrt(np.mean(fit_error ** 2))) * 1e3
+        level, fit_rms = compression(aligned[window], output[window])
+        result["compression"]["tanh_level_mv"][key] = None if level is None else level * 1e3
+        result["compression"]["fit_rms_mv"][key] = fit_rms * 1e3
         result["compression"]["peak_mv"][key] = float(np.max(np.abs(output[window]))) * 1e3
         result["compression"]["linear_peak_mv"][key] = float(np.max(np.abs(linear[window]))) * 1e3
         common_mode = (table["v(smp_p)"] + table["v(smp_n)"]) / 2

@@ -238,7 +238,7 @@ class FrontEnd:
         if not self.large_swing:
             return linear
         level, _ = pulse.large_signal(self.characterisation, eq_code)
-        return level * np.tanh(linear / level)
+        return linear if np.isinf(level) else level * np.tanh(linear / level)
 
     def _bit_codes(self, code):
         """The unwrapped code that each bit of this half word samples with.

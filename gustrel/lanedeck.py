@@ -1,6 +1,5 @@
 """Decks of the transistor lane: transmitter, clocks, code sources, supplies and the lane itself."""
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,8 +18,12 @@ SETTLE_BITS = 24          # the AFE leaves the idle state
 RESET_RELEASE = 2.0e-9
 MAX_STEP = 8e-12          # a longer step moves the sampler input, see doc/notes/lane.md
 # KLU gives the same time points as Sparse on the lane and saves about 12% of its CPU time.
-LANE_OPTIONS = ("klu",)
-SUPPLY_RAMP = 0.2e-9      # every run starts from 0 V: the clocked cells have no unique operating point
+# The unpowered clocked blocks leave nodes that only off devices touch in the starting
+# operating point, which Newton meets as a singular matrix; 1 Tohm from every node to
+# ground gives them a value and passes 1 pA a volt.
+LANE_OPTIONS = ("klu", "rshunt=1e12")
+SUPPLY_RAMP = 0.2e-9      # the clocked blocks start unpowered: with supply they have no unique operating point
+FRONT_END_SUPPLIES = ("vdd_term", "vdd_afe")
 TRIM_LIMIT = 63
 SAMPLERS = ["d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"]
 SAMPLER_PHASES = {"d0": 0, "d1": 2, "d2": 4, "d3": 6, "e0": 1, "e1": 3, "e2": 5, "e3": 7}
@@ -151,71 +154,6 @@ def transmitter_lines(bits):
     ])
 
 
-# the front end's operating point
-
-# Nets that the front-end deck shares with rx_lane by name; every other net of the AFE
-# lies inside its instance.
-FRONT_END_NETS = {"smp_p": "xlane.smp_p", "smp_n": "xlane.smp_n", "afe_ctl": "xlane.afe_ctl",
-                  "afe_vafe": "xlane.afe_vafe", "afe_vnw": "xlane.afe_vnw", "afe_vbias": "xlane.afe_vbias"}
-NODE_LINE = re.compile(r"^\s*([a-z0-9_.]+)\s*=\s*([-+0-9.e]+)\s*$", re.IGNORECASE)
-
-
-def front_end_deck(channel_file, channel_name, eq_code, vdd):
-    """Far end idle, channel, termination and AFE, for a DC operating point of the nets that
-    the lane would otherwise start from 0 V."""
-    return "\n".join([
-        "* Gustrel lane front end at its operating point",
-        header_lines(),
-        f".include {channel_file}",
-        f"Vtxp txp_src 0 {TX_COMMON}",
-        f"Vtxn txn_src 0 {TX_COMMON}",
-        "Rtxp txp_src txp 50",
-        "Rtxn txn_src txn 50",
-        f"Xch txp txn padp padn {channel_name}",
-        equaliser_sources(eq_code, vdd),
-        f"Vvdd_term vdd_term 0 {vdd}",
-        f"Vvdd_afe vdd_afe 0 {vdd}",
-        "Xterm padp padn vdd_term 0 rx_term",
-        "Xafe padp padn smp_p smp_n eq1 eq2 eq3 eq4 eq5 eq6 eq7 0 afe_ctl afe_ctl afe_vafe afe_vnw afe_vbias "
-        "vdd_afe 0 afe",
-        # from all nodes at 0 V the input bias network hangs on a replica with no rail
-        f".nodeset v(afe_vafe)={0.85 * vdd:.3f} v(afe_vbias)={0.43 * vdd:.3f}",
-        ".control", "op", "print all", ".endc", ".end", "",
-    ])
-
-
-def initial_conditions(log_text):
-    """.ic lines for the lane from the front end's printed operating point: the channel's,
-    the pads' and the AFE's nets, named as the lane deck names them."""
-    values = {}
-    for line in log_text.splitlines():
-        match = NODE_LINE.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    missing = [net for net in FRONT_END_NETS if net not in values]
-    if missing:
-        raise spice.BenchError(f"the front end's operating point has no value for {', '.join(missing)}")
-    lines = []
-    for name, value in sorted(values.items()):
-        if name in FRONT_END_NETS:
-            target = FRONT_END_NETS[name]
-        elif name.startswith("xafe."):
-            target = "xlane." + name
-        elif name in ("txp", "txn", "padp", "padn") or name.startswith("xch."):
-            target = name
-        else:
-            continue
-        lines.append(f".ic v({target})={value:.6g}")
-    if not any(line.startswith(".ic v(xlane.xafe.") for line in lines):
-        raise spice.BenchError("the front end's operating point printed no net inside the AFE")
-    return lines
-
-
-def front_end_initial_conditions(folder, channel_file, channel_name, eq_code, vdd):
-    log = spice.run_ngspice(folder, "front_end_op.sp", front_end_deck(channel_file, channel_name, eq_code, vdd))
-    return initial_conditions(Path(log).read_text())
-
-
 # the lane
 
 def lane_probes():
@@ -233,21 +171,19 @@ def lane_stop(bit_count=BIT_COUNT):
     return TX_START + bit_count * UI + 1e-9
 
 
-def lane_deck(channel_file, channel_name, bits, codes, vdd, stop, max_step=MAX_STEP, options=LANE_OPTIONS,
-              initial=()):
-    """Whole lane deck and the vectors it writes to lane.txt; `options` are extra `.option` settings
-    and `initial` the .ic lines of the nets that start at their operating point."""
+def lane_deck(channel_file, channel_name, bits, codes, vdd, stop, max_step=MAX_STEP, options=LANE_OPTIONS):
+    """Whole lane deck and the vectors it writes to lane.txt; `options` are extra `.option` settings."""
     if max_step <= 0:
         raise ValueError(f"maximum step {max_step} is not positive")
     probes = lane_probes()
     dout = " ".join(f"dout{i}" for i in range(16))
     trim_ports = " ".join(node for name in SAMPLERS for node in trim_nodes(f"t{name}"))
-    # With the front end's nets given, the run starts from an operating point taken at
-    # t = 0, where the clocked blocks' supplies are still at 0 V and have exactly one state,
-    # and the front end's supplies stand at vdd. Starting the held rail with `uic` left the
-    # devices' inner nodes at 0 V, and their charge kicked the rail 0.5 V off.
-    steady = ("vdd_term", "vdd_afe") if initial else ()
-    supplies = "\n".join(f"V{node} {node} 0 {vdd}" if node in steady else supply(node, node, vdd)
+    # The run starts from an operating point taken at t = 0, where the clocked blocks'
+    # supplies are still at 0 V and have exactly one state, and the channel, termination and
+    # AFE supplies stand at vdd. Starting the AFE's held rail from 0 V with `uic` left the
+    # devices' inner nodes at 0 V, and their charge kicked the rail 0.5 V off; the loop and
+    # the coupling capacitors then settle over microseconds.
+    supplies = "\n".join(f"V{node} {node} 0 {vdd}" if node in FRONT_END_SUPPLIES else supply(node, node, vdd)
                           for node in BLOCKS.values())
     lines = [
         "* Gustrel transistor lane",
@@ -265,13 +201,14 @@ def lane_deck(channel_file, channel_name, bits, codes, vdd, stop, max_step=MAX_S
         f"Xlane padp padn ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 eq1 eq2 eq3 eq4 eq5 eq6 eq7 cal {trim_ports}",
         f"+ rstb {dout} clk200 clk100 {' '.join(BLOCKS.values())} 0 rx_lane",
     ]
-    lines += list(initial)
+    # from all nodes at 0 V the input bias network hangs on a replica with no rail
+    lines.append(f".nodeset v(xlane.afe_vafe)={0.85 * vdd:.3f} v(xlane.afe_vbias)={0.47 * vdd:.3f}")
     lines += [f".option {option}" for option in options]
     lines += [
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         "save " + " ".join(probes),
-        f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}{'' if initial else ' uic'}",
+        f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
         "wrdata lane.txt " + " ".join(probes),
         ".endc", ".end", "",
     ]

@@ -174,19 +174,32 @@ def large_signal(characterisation, eq_code):
 
     The AFE output follows level * tanh(linear / level), fitted from a full-swing
     transient at the measured codes; the extra delay is the full-swing delay less the
-    small-signal one.
+    small-signal one. A code at which the full swing did not compress is recorded with
+    no level, and its level is infinite: between codes the inverse level is interpolated.
     """
     table = _field(characterisation, "afe_large_signal")
     codes = _array(_field(table, "codes"), "afe_large_signal codes").astype(int).ravel()
     if codes.size == 0 or np.any((codes < 0) | (codes > 7)):
         raise CharacterisationError("afe_large_signal codes must lie in 0..7")
-    level = _per_code(_field(table, "compression", "tanh_level_mv"), eq_code, "tanh_level_mv", codes) * 1e-3
+    levels = _field(table, "compression", "tanh_level_mv")
+    if not isinstance(levels, dict):
+        raise CharacterisationError("tanh_level_mv must be given per measured code")
+    inverse = {}
+    for key, value in levels.items():
+        if value is None:
+            inverse[key] = 0.0
+        else:
+            level_mv = float(_array(value, "tanh_level_mv"))
+            if not level_mv > 0:
+                raise CharacterisationError(f"saturation level {level_mv} mV at code {key} is not positive")
+            inverse[key] = 1e3 / level_mv
+    per_volt = _per_code(inverse, eq_code, "tanh_level_mv", codes)
     delay = _per_code(_field(table, "excess_delay_ps"), eq_code, "excess_delay_ps", codes) * 1e-12
-    if not 0.05 < level < 2.0:
-        raise CharacterisationError(f"saturation level {level} V at code {eq_code} is not an AFE output swing")
+    if not 0 <= per_volt < 20:
+        raise CharacterisationError(f"saturation level {1 / per_volt} V at code {eq_code} is not an AFE output swing")
     if abs(delay) > 200e-12:
         raise CharacterisationError(f"extra delay {delay} s at code {eq_code} is not a large-signal delay")
-    return level, delay
+    return (np.inf if per_volt == 0 else 1 / per_volt), delay
 
 
 # Transfer on an FFT grid

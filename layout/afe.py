@@ -122,7 +122,7 @@ class Layout:
             self.via(m, x0, y0, x1, y1)
 
     # ---- devices ----------------------------------------------------------------------
-    def mos(self, kind, x, y, wf, nf, l=L_MIN, flip=False):
+    def mos(self, kind, x, y, wf, nf, l=L_MIN, flip=False, pad="start"):
         """A multi-finger transistor, fingers vertical, Activ from (x, y) upwards by wf
         (downwards when flip). Returns the source/drain strip x ranges (alternating,
         first is a source), the Activ box and the finger pitch."""
@@ -132,18 +132,35 @@ class Layout:
         xa = x
         xb = x + nf * pitch + SD
         self.rect(ACTIV, xa, ya, xb, yb)
+        # A finger too narrow to enclose a contact gets a dogbone: each strip widens to
+        # 0.3 um on the side away from its gate bar (`pad`), 0.08 um clear of the gate
+        # (Gat.d), and its contact moves out to keep Cnt.f with that step.
+        narrow = wf < CNT + 0.14 - 1e-6
+        if narrow and nf != 1:
+            raise SystemExit(f"layout/afe.py: a {wf:.2f} um finger is drawn with one finger only")
+        if narrow:
+            grow = sgn if pad == "end" else -sgn
+            edge = y + sgn * wf if pad == "end" else y
+            pa, pb = sorted((edge + grow * (CNT + 0.14 - wf), y if pad == "end" else y + sgn * wf))
         strips = []
         for i in range(nf + 1):
             sx = x + i * pitch
             strips.append((sx, sx + SD))
+            if narrow:
+                shift = -0.04 if i == 0 else 0.04
+                self.rect(ACTIV, sx + max(shift, 0) * 2, pa, sx + SD + min(shift, 0) * 2, pb)
+                self.contacts(sx + 0.11 + shift, pa + 0.07, sx + SD - 0.11 + shift, pb - 0.07)
+                self.rect(METAL1, sx + 0.085 + shift, pa, sx + SD - 0.085 + shift, pb)
+                continue
             self.contacts(sx + 0.11, ya + 0.07, sx + SD - 0.11, yb - 0.07)
             self.rect(METAL1, sx + 0.085, ya, sx + SD - 0.085, yb)     # 0.21 wide: takes a Via1
         for i in range(nf):
             gx = x + SD + i * pitch
             self.rect(GATPOLY, gx, ya - GATE_EXT, gx + l, yb + GATE_EXT)
         if kind == "p":
-            self.rect(PSD, xa - 0.18, ya - 0.30, xb + 0.18, yb + 0.30)
-            self.rect(NWELL, xa - 0.31, ya - 0.31, xb + 0.31, yb + 0.31)
+            ea, eb = (min(ya, pa), max(yb, pb)) if narrow else (ya, yb)
+            self.rect(PSD, xa - 0.18, ea - 0.30, xb + 0.18, eb + 0.30)
+            self.rect(NWELL, xa - 0.31, ea - 0.31, xb + 0.31, eb + 0.31)
         return {"strips": strips, "box": (xa, ya, xb, yb), "pitch": pitch, "l": l}
 
     def gate_bar(self, dev, side, left=0.0, right=0.0):
@@ -414,7 +431,7 @@ class Half:
         return d
 
     def pmos(self, x, wf, nf, l=L_MIN, left=0.0, right=0.0, bottom=P0):
-        d = self.L.mos("p", x, self.y(bottom), wf, nf, l=l, flip=self.s < 0)
+        d = self.L.mos("p", x, self.y(bottom), wf, nf, l=l, flip=self.s < 0, pad="end")
         d["bar"] = self.L.gate_bar(d, "bottom" if self.s > 0 else "top", left=left, right=right)
         d["u"] = (bottom, bottom + wf)
         return d
@@ -467,8 +484,16 @@ def read_slices(net, stages):
         size = {
             "n": net.size("afe_slice", "XMan", env)["w"],
             "p": net.size("afe_slice", "XMap", env)["w"],
+            "sn": net.size("afe_slice", "XSan", env)["w"],
+            "sp": net.size("afe_slice", "XSap", env)["w"],
             "r": net.size("afe_slice", "XRb", env),
         }
+        pairs = {"XMan": "XMbn", "XMap": "XMbp", "XSan": "XSbn", "XSap": "XSbp"}
+        for a, b in pairs.items():
+            if net.size("afe_slice", a, env) != net.size("afe_slice", b, env):
+                raise SystemExit(f"layout/afe.py: {a} and {b} differ in {name}, a slice draws them alike")
+        if size["n"] > size["sn"] or size["p"] > size["sp"]:
+            raise SystemExit(f"layout/afe.py: {name} has devices wider than its switches")
         for k, p in enumerate(stages):
             for side, (_, out) in p["nets"].items():
                 if pin["out"] == out:
@@ -751,29 +776,36 @@ class AFE(Layout):
         strip's x."""
         pitch = SD + L_MIN
         width = 4 * pitch + SD
-        n0, p1 = N1 - size["n"], P0 + size["p"]
+        gx = [xs + SD + g * pitch for g in range(4)]
+        n0, p1 = N1 - size["sn"], P0 + size["sp"]
+        m0, m1 = N1 - size["n"], P0 + size["p"]
         if n0 < RAIL[1] + 0.8 - 1e-6 or p1 > VR[0] - 0.5 + 1e-6:
             raise SystemExit("layout/afe.py: a slice's fingers no longer fit their rows")
         u_g = n0 - 0.37
-        h.rect(ACTIV, xs, n0, xs + width, N1)
-        h.rect(ACTIV, xs, P0, xs + width, p1)
-        for i in range(5):
-            sx = xs + i * pitch
-            for a, b in ((n0, N1), (P0, p1)):
-                y0, y1 = sorted((h.y(a + 0.07), h.y(b - 0.07)))
+        # Where the diode and the peaking device are narrower than the switches, the
+        # Activ steps down in the switches' drain strips, 0.08 um clear of the inner
+        # gates. Those strips are contacted only along the inner devices.
+        for (a, b, c), edge in (((n0, m0, N1), N1), ((p1, m1, P0), P0)):
+            h.rect(ACTIV, xs, b, xs + width, c)
+            if abs(a - b) > 1e-6:
+                h.rect(ACTIV, xs, a, gx[1] - 0.08, b)
+                h.rect(ACTIV, gx[2] + L_MIN + 0.08, a, xs + width, b)
+            for i in range(5):
+                sx = xs + i * pitch
+                far = a if i in (0, 4) else b
+                y0, y1 = sorted((h.y(far + 0.07 * (1 if far < edge else -1)), h.y(edge - 0.07 * (1 if far < edge else -1))))
                 self.contacts(sx + 0.11, y0, sx + SD - 0.11, y1)
-                h.rect(METAL1, sx + 0.085, a, sx + SD - 0.085, b)
+                h.rect(METAL1, sx + 0.085, far, sx + SD - 0.085, edge)
         for i in (0, 4):
             sx = xs + i * pitch
             h.rect(METAL1, sx + 0.085, RAIL[1] - 0.1, sx + SD - 0.085, n0)
             h.rect(METAL1, sx + 0.085, p1, sx + SD - 0.085, VR[0] + 0.1)
-        gx = [xs + SD + g * pitch for g in range(4)]
         # the switches end at their heads in the gap; diode and peaking gate cross it
         for g in (0, 3):
             h.rect(GATPOLY, gx[g], n0 - GATE_EXT, gx[g] + L_MIN, U_N)
             h.rect(GATPOLY, gx[g], U_P, gx[g] + L_MIN, p1 + GATE_EXT)
-        h.rect(GATPOLY, gx[1], n0 - GATE_EXT, gx[1] + L_MIN, p1 + GATE_EXT)
-        h.rect(GATPOLY, gx[2], u_g, gx[2] + L_MIN, p1 + GATE_EXT)
+        h.rect(GATPOLY, gx[1], m0 - GATE_EXT, gx[1] + L_MIN, m1 + GATE_EXT)
+        h.rect(GATPOLY, gx[2], u_g, gx[2] + L_MIN, m1 + GATE_EXT)
         xa, xd, xg, xb = (h.head(gx[0], U_N), h.head(gx[1], U_A), h.head(gx[2], u_g), h.head(gx[3], U_N))
         h.head(gx[0], U_P)
         h.head(gx[3], U_P)
@@ -906,7 +938,7 @@ class AFE(Layout):
         self.vafe_end = {-1: x0 + 0.3}
 
         # pass device: vertical fingers between the bottom vss rail and the vdd rail, in
-        # its own vdd well, gate bar towards the centre. A strip carries a third of a mA,
+        # its own vdd well, gate bar towards the centre. A strip carries a quarter of a mA,
         # above the 0.21 mA of its Metal1 (1 mA/um in the kit's LEF), so every strip has
         # Metal2 over it: the sources' run out to the vdd rail, the drains' end under a
         # Metal3 collector, and two risers take vafe down to a Metal4 line.
@@ -979,7 +1011,10 @@ class AFE(Layout):
         self.tap_bus("vbias", x)
         lines.append((x, self.u_bus("vbias"), u_nb))
         pin("err", ms["mid"][1], u_ns, "strip")
-        x = ms["box"][2] + 1.1
+        # XSu2's n1 line must stay 0.6 um clear of XRz's vctl line at x_vz
+        xz0 = x0 + 4.0
+        x_vz = xz0 - 0.28
+        x = max(ms["box"][2] + 1.1, x_vz + 0.6 + 0.3 + 0.28)
         su2 = place(t, "n", "XSu2", x, left=SD + 0.55)
         t.sources_to(su2, RAIL[1] - 0.1)
         pin("n1", x - 0.3, u_nb, "bar")
@@ -1060,8 +1095,6 @@ class AFE(Layout):
         t.via(2, 3, x_s2, u_s2)
         x_e = xs0 + rs["l"] + 0.28
         t.rect(METAL1, x_e - 0.13, ROW[1] + rs["w"] / 2, x_e + 0.13, RAIL[0] + 0.2)
-        xz0 = x0 + 4.0
-        x_vz = xz0 - 0.28
         self.resistor("rppd", xz0, ROW[0], rz["w"], rz["l"], horizontal=True)
         t.bar_via(3, x_vz, ROW[0] + rz["w"] / 2)
         pins.append(("vctl", x_vz, ROW[0] + rz["w"] / 2))

@@ -82,3 +82,17 @@ def test_droop_of_a_known_parabola():
 def test_droop_without_a_swing_fails(differential, shift):
     with pytest.raises(CharacterisationError):
         afe_char.common_mode_droop(differential, shift)
+
+
+# compression at full swing
+
+def test_compression_reads_a_tanh_level():
+    linear = np.linspace(-1.2, 1.2, 401)
+    level, fit_rms = afe_char.compression(linear, 0.5 * np.tanh(linear / 0.5))
+    assert level == pytest.approx(0.5, rel=1e-3) and fit_rms < 1e-4
+
+
+def test_an_expanding_wave_has_no_compression_level():
+    linear = np.linspace(-0.4, 0.4, 401)
+    level, fit_rms = afe_char.compression(linear, 1.27 * linear)
+    assert level is None and fit_rms == pytest.approx(0.27 * np.sqrt(np.mean(linear ** 2)), rel=1e-6)

@@ -124,7 +124,7 @@ def lane_text(**keywords):
 
 def test_lane_deck_takes_the_maximum_step(header):
     text = lane_text(max_step=16e-12)
-    assert re.search(r"^tran 1\.600e-11 \S+ 0 1\.600e-11 uic$", text, re.MULTILINE)
+    assert re.search(r"^tran 1\.600e-11 \S+ 0 1\.600e-11$", text, re.MULTILINE)
     assert "tran 8.000e-12" in lane_text()
     with pytest.raises(ValueError):
         lane_text(max_step=0)
@@ -172,57 +172,12 @@ def test_netlist_source_names_the_extracted_cells():
     assert netlist_source("* rx_term\n.subckt rx_term a\n.ends\n") == "schematic"
 
 
-# front end operating point
+# start of the run
 
-OPERATING_POINT = """
-Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-padp = 5.912e-01
-xch.n3p = 5.95e-01
-txp = 5.99e-01
-smp_p = 5.31e-01
-smp_n = 5.31e-01
-afe_ctl = 5.4e-01
-afe_vafe = 1.036e+00
-afe_vnw = 9.1e-01
-afe_vbias = 5.2e-01
-xafe.xloop.n1 = 4.7e-01
-xafe.xreplica.xmn.n#dbody = 1.0e-03
-vvdd_afe#branch = -2.3e-03
-vdd_afe = 1.2e+00
-"""
-
-
-def test_initial_conditions_name_nets_as_the_lane_does():
-    lines = lanedeck.initial_conditions(OPERATING_POINT)
-    assert ".ic v(xlane.afe_vafe)=1.036" in lines
-    assert ".ic v(xlane.afe_vbias)=0.52" in lines
-    assert ".ic v(xlane.smp_p)=0.531" in lines
-    assert ".ic v(xlane.xafe.xloop.n1)=0.47" in lines
-    assert ".ic v(padp)=0.5912" in lines
-    assert ".ic v(xch.n3p)=0.595" in lines
-    assert ".ic v(txp)=0.599" in lines
-    assert not any("vdd_afe" in line or "#" in line for line in lines)
-
-
-def test_initial_conditions_fail_without_the_rail():
-    with pytest.raises(lanedeck.spice.BenchError):
-        lanedeck.initial_conditions(OPERATING_POINT.replace("afe_vafe = 1.036e+00", ""))
-
-
-def test_initial_conditions_fail_without_the_afe_inside():
-    with pytest.raises(lanedeck.spice.BenchError):
-        lanedeck.initial_conditions(OPERATING_POINT.replace("xafe.xloop.n1 = 4.7e-01", ""))
-
-
-def test_initial_conditions_fail_on_an_empty_log():
-    with pytest.raises(lanedeck.spice.BenchError):
-        lanedeck.initial_conditions("ngspice stopped before the operating point")
-
-
-def test_lane_with_initial_conditions_holds_the_front_end_supplies(header):
+def test_lane_starts_from_its_operating_point_with_the_front_end_powered(header):
     codes = lanedeck.LaneCodes(5, 10, [0] * 8)
-    text, _ = lanedeck.lane_deck("channel.sp", "channel_long", [1, 0, 1], codes, VDD, 2e-9,
-                                 initial=[".ic v(xlane.afe_vafe)=1.0"])
-    assert f"Vvdd_afe vdd_afe 0 {VDD}" in text and ".ic v(xlane.afe_vafe)=1.0" in text
-    assert "Vvdd_pi vdd_pi 0 pwl(" in text
+    text, _ = lanedeck.lane_deck("channel.sp", "channel_long", [1, 0, 1], codes, VDD, 2e-9)
+    assert f"Vvdd_afe vdd_afe 0 {VDD}" in text and f"Vvdd_term vdd_term 0 {VDD}" in text
+    assert "Vvdd_pi vdd_pi 0 pwl(0 0 " in text and "Vvdd_dmx vdd_dmx 0 pwl(0 0 " in text
+    assert ".nodeset v(xlane.afe_vafe)=" in text
     assert not any(line.startswith("tran") and "uic" in line for line in text.splitlines())

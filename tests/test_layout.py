@@ -28,7 +28,7 @@ def test_stages_follow_the_schematic_in_signal_order():
     assert [p["nets"]["bottom"][1] for p in stages] == ["c1p", "c2n", "v1p", "outn"]
     for p in stages:
         assert p["units"] == instance_param(p["name"], "units")
-        assert p["gm"] == (pytest.approx(2.0), pytest.approx(3.0), p["units"] // 2)
+        assert p["gm"] == (pytest.approx(1.0), pytest.approx(3.0), p["units"] // 2)
         assert p["rflat"]["l"] == pytest.approx(instance_param(p["name"], "lflat"))
         assert p["flat"][2] == max(1, int(instance_param(p["name"], "flat")) // 2)
 
@@ -48,7 +48,8 @@ def test_slices_hang_on_their_stages_outputs():
     assert codes == {0: ["eq1", "eq5"], 1: ["eq2", "eq6"], 2: ["eq3", "eq7"], 3: ["eq4"]}
     assert all(sel + "b" == selb for group in slices.values() for sel, selb, _ in group)
     size = slices[(0, "top")][0][2]
-    assert (size["n"], size["p"], size["r"]["l"]) == (pytest.approx(6.0), pytest.approx(9.0), pytest.approx(12.0))
+    assert (size["n"], size["p"], size["r"]["l"]) == (pytest.approx(3.0), pytest.approx(9.0), pytest.approx(12.0))
+    assert (size["sn"], size["sp"]) == (pytest.approx(6.0), pytest.approx(9.0))
 
 
 def test_the_block_is_drawn(tmp_path):

@@ -100,7 +100,24 @@ def test_large_signal_level_and_delay_between_measured_codes():
     assert pulse.large_signal(characterisation, 0) == pytest.approx((0.5, 20e-12))
     assert pulse.large_signal(characterisation, 7) == pytest.approx((0.6, 40e-12))
     level, delay = pulse.large_signal(characterisation, 5)
-    assert level == pytest.approx(0.5 + 0.1 * 5 / 7) and delay == pytest.approx(20e-12 + 20e-12 * 5 / 7)
+    inverse = 1 / 0.5 + (1 / 0.6 - 1 / 0.5) * 5 / 7
+    assert level == pytest.approx(1 / inverse) and delay == pytest.approx(20e-12 + 20e-12 * 5 / 7)
+
+
+def test_a_code_without_compression_is_linear_and_its_neighbours_compress_less():
+    characterisation = synthetic_characterisation()
+    characterisation["afe_large_signal"]["compression"]["tanh_level_mv"]["0"] = None
+    assert pulse.large_signal(characterisation, 0)[0] == np.inf
+    assert pulse.large_signal(characterisation, 7)[0] == pytest.approx(0.6)
+    assert pulse.large_signal(characterisation, 5)[0] == pytest.approx(0.6 * 7 / 5)
+
+
+@pytest.mark.parametrize("level_mv", [-500.0, 0.0, 20.0])
+def test_a_level_that_is_no_swing_fails(level_mv):
+    characterisation = synthetic_characterisation()
+    characterisation["afe_large_signal"]["compression"]["tanh_level_mv"]["7"] = level_mv
+    with pytest.raises(CharacterisationError):
+        pulse.large_signal(characterisation, 7)
 
 
 def test_more_boost_opens_the_long_channel_eye():

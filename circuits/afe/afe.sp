@@ -25,10 +25,10 @@ XMmn ap cal an vss sg13_lv_nmos w=8u l=0.13u ng=4            $ about 150 ohm wit
 XMmp ap calb an vdd sg13_lv_pmos w=16u l=0.13u ng=8          $ carries the short where vbias leaves the nmos little overdrive
 
 * stages
-Xctle1 ap an c1p c1n vafe vnw vss afe_stage units=14 flat=2 cross=0.3u lflat=30u
-Xctle2 c1p c1n c2p c2n vafe vnw vss afe_stage units=12 flat=2 cross=0.3u lflat=30u
-Xvga1 c2p c2n v1p v1n vafe vnw vss afe_stage units=16 flat=4 cross=0.6u lflat=20u
-Xvga2 v1p v1n outp outn vafe vnw vss afe_stage units=20 flat=14 cross=0.6u lflat=8u
+Xctle1 ap an c1p c1n vafe vnw vss afe_stage units=14 flat=2 cross=0.3u lflat=36u
+Xctle2 c1p c1n c2p c2n vafe vnw vss afe_stage units=12 flat=2 cross=0.3u lflat=36u
+Xvga1 c2p c2n v1p v1n vafe vnw vss afe_stage units=16 flat=4 cross=0.6u lflat=24u
+Xvga2 v1p v1n outp outn vafe vnw vss afe_stage units=20 flat=14 cross=0.6u lflat=10u
 
 * boost segments
 * Segment k is one slice pair, steered by eq_k. The segments go round the stages, so

@@ -8,13 +8,13 @@
 * gate corner moves with the code.
 
 * diode slice, on while sel is low
-XMan out out flatn vss sg13_lv_nmos w={units*1u} l=0.13u ng=1
+XMan out out flatn vss sg13_lv_nmos w={units*0.5u} l=0.13u ng=1
 XMap out out flatp vnw sg13_lv_pmos w={units*1.5u} l=0.13u ng=1
 XSan flatn selb vss vss sg13_lv_nmos w={units*1u} l=0.13u ng=1        $ as wide as the slice, a few mV dropped
 XSap flatp sel vafe vnw sg13_lv_pmos w={units*1.5u} l=0.13u ng=1
 
 * active-inductor slice, on while sel is high
-XMbn out gate peakn vss sg13_lv_nmos w={units*1u} l=0.13u ng=1
+XMbn out gate peakn vss sg13_lv_nmos w={units*0.5u} l=0.13u ng=1
 XMbp out gate peakp vnw sg13_lv_pmos w={units*1.5u} l=0.13u ng=1
 XRb out gate vss rhigh w=0.5u l=12u b=0 m=1                                      $ about 30 kohm, puts the gate corner near 0.4 GHz
 XSbn peakn sel vss vss sg13_lv_nmos w={units*1u} l=0.13u ng=1

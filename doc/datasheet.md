@@ -148,7 +148,7 @@ at tt and slow, one elsewhere). The short channel at slow and fast comes from th
 interpolator code 58 on the long channel in 37.6 us, the time that the `train_long`
 row holds.
 
-The equaliser code is `4 * ctle1 + 2 * ctle0 + vga0`. The interpolator code is
+The equaliser code reaches the AFE as seven thermometer lines `eq1..eq7`, decoded in the logic (`eq_o`). The interpolator code is
 binary here (0 to 63) and reaches the `pi` cell Gray coded on `g5..g0`, and a rising
 code moves every phase later by 1/64 of the 800 MHz period (19.5 ps). A trim is a
 signed code from -63 to 63 whose positive values raise the sampler's threshold. The
@@ -443,7 +443,7 @@ Inside the lane, `rx_lane` and the logic are joined as follows.
 | `rx_lane` | Logic | Function |
 |---|---|---|
 | `g5..g0` | `pi_code_o[5:0]` | interpolator code, Gray coded |
-| `ctle1`, `ctle0`, `vga0` | `eq_code_o[2]`, `[1]`, `[0]` | equaliser code |
+| `eq1..eq7` | `eq_o[1]..eq_o[7]` | equaliser code as a thermometer, `eq_k` high for k up to the code |
 | `cal` | `cal_o` | calibration (mutes the AFE's first stage) |
 | `tdK_0..tdK_5`, `tdK_s` | `trim_o[7K+5:7K]`, `trim_o[7K+6]` | data sampler K's trim magnitude and sign (sign 1 for a positive trim) |
 | `teK_0..teK_5`, `teK_s` | `trim_o[7K+33:7K+28]`, `trim_o[7K+34]` | edge sampler K's trim magnitude and sign |
@@ -457,7 +457,7 @@ The cells and their ports:
 | Cell | Ports |
 |---|---|
 | `rx_term` | `padp padn vdd vss` |
-| `afe` | `inp inn outp outn ctle0 ctle1 vga0 cal vdd vss` |
+| `afe` | `inp inn outp outn eq1..eq7 cal vctl vpg vafe vnw vbias vdd vss` (`vctl` and `vpg` joined by `rx_lane`) |
 | `sampler` | `inp inn clk t0..t5 tsign ib q qb vdd vss` |
 | `pi` | `ckip ckin ckqp ckqn g0..g5 ph0..ph7 dk0..dk7 vdd vss` |
 | `demux` | `d0..d3 dk0..dk7 rstb rsync drstb dout0..dout15 clk200 clk100 vdd vss` |

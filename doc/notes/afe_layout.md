@@ -34,7 +34,7 @@ half holds:
 | 0 to 3.3 | code bus on Metal4: eq1 to eq7, their inverses, vbias and vdd, 0.42 um pitch |
 | 0.41 to 1.41, 2.23 to 3.23 | two rows of rppd for the flat loads' gate resistors |
 | 3.7 to 4.9 | vss rail, Metal1 and Metal2 over a substrate tie |
-| 5.7 to 11.7 | nmos row, tall enough for a slice's 6 um finger; the stages' 2 um fingers sit at its top |
+| 5.7 to 11.7 | nmos row, tall enough for a slice's 6 um switch finger; the stages' 1 um fingers sit at its top |
 | 11.7 to 14.7 | gap: gate bars, the slices' gate heads and track A at 13.2 |
 | 14.7 to 23.7 | pmos row in the vnw well, for a slice's 9 um finger |
 | 24.2 to 25.4 | vafe rail |
@@ -45,7 +45,7 @@ A stage column holds, left to right, the gm inverter with its input jumper, the 
 join, the two cross-coupling lines, the cross-coupled inverter, the flat load with its
 gate line and then its slices. Its output is two Metal2 straps over the drains, one in
 each row, and track A leaves from the last slice to the next stage's input, so an
-output node spans one column. The flat load's gate resistor (30 um for the CTLE stages)
+output node spans one column. The flat load's gate resistor (36 um for the CTLE stages)
 is longer than a column. It starts under its own stage's output and runs on under the
 next stage, which is why there are two rows: the first and third stages use one, the
 second and fourth the other. The gate line comes back over the resistor to the load,
@@ -53,6 +53,9 @@ and the 2 x 2 um gate capacitor sits over the nmos row beside it.
 
 A slice is one Activ per row, 2.42 um wide, with four single fingers: switch, diode,
 peaking device, switch. Diode and peaking device share the output strip in the middle.
+In the nmos row they are 3 um wide against the switches' 6 um, so the Activ steps down
+inside the two switch drain strips, 0.08 um clear of the inner gates (Gat.d), and those
+strips are contacted only along the 3 um part. The pmos row is one 9 um rectangle.
 The diode's and the peaking device's gates run straight across the gap from nmos to
 pmos. The switches' gates cannot, because the nmos takes selb on the left and sel on
 the right while the pmos takes them the other way round. So each switch gate ends in
@@ -60,6 +63,12 @@ its own head in the gap, and the code lines cross over there, sel on Metal3 and 
 on Metal4. The slice's rhigh stands beside its stack, from the peaking gate's contact
 under the nmos up to the pmos output strip. Its bulk is the substrate, so the vnw well
 and the pmos rows' pSD leave a notch around it. A slice takes 4.52 um of the column.
+
+The cross-coupled nmos of the CTLE stages is 0.15 um wide, too narrow to enclose a
+contact. It is drawn as a dogbone: each strip widens to 0.3 um on the side away from the
+gate bar, 0.08 um from the gate, with its contact moved 0.04 um outwards to keep Cnt.f.
+The script draws any single finger under 0.3 um this way and stops on a narrow
+multi-finger device.
 
 The stages, the replica and the follower sit in vnw wells; the mute, the code inverters
 and the loop's own pmos sit in vdd wells, at least 1.8 um away (NW.b1). Each half's
@@ -88,11 +97,11 @@ capacitor over the top half, and XRz and XRs use the rppd rows.
 ## Supply current
 
 The kit's tech LEF (`sg13g2_tech.lef`) allows an average DC current of 1 mA per um of
-Metal1, 2 mA per um of Metal2 to Metal4 and 0.4 mA per via cut. The block draws 2.41 mA
-at tt and 2.70 mA at fast (`afe_boost`, 2.90 mW at 1.2 V and 3.41 mW at 1.26 V), nearly
-all of it through the pass device. A strip of the pass device carries about a third of
-a mA, more than its 0.21 um of Metal1 takes, so every strip has Metal2 over it with a
-column of vias. The sources' Metal2 runs out to the vdd rail and the drains' ends under
+Metal1, 2 mA per um of Metal2 to Metal4 and 0.4 mA per via cut. The extracted block draws
+1.86 mA at tt and 2.15 mA at fast (`afe_boost`, 2.23 mW at 1.2 V and 2.71 mW at 1.26 V),
+nearly all of it through the pass device. A strip of the pass device carries about a
+quarter of a mA, more than its 0.21 um of Metal1 takes, so every strip has Metal2 over it
+with a column of vias. The sources' Metal2 runs out to the vdd rail and the drains' ends under
 a Metal3 collector. Two 0.8 um risers take vafe to a 0.8 um Metal4 line, which feeds
 the bottom vafe rail through a 12-cut stack and the top rail through a 0.8 um Metal3
 riser, each with at least four cuts at every change of layer. The rails are 1.2 um of
@@ -131,6 +140,10 @@ gate and leakage current, so 0.21 um bus lines serve them.
    ring moved out.
 8. **Current density.** The first pass device had bare Metal1 strips and single-cut vias
    on its vafe path. It is now drawn as described under Supply current.
+9. **The loop's channel after XMs went to one finger.** XMs shrank from two 2 um fingers
+   to one, the start-up devices moved 0.5 um left, and the script stopped because XSu2's
+   n1 line came 0.37 um from XRz's vctl line. XSu2 now starts no closer than 1.18 um to
+   that line, so the rest of the column keeps its place.
 
 ## What the extraction changed
 
@@ -140,28 +153,26 @@ signoff/afe.toml`):
 
 | Corner | Code 0, schematic | Code 0, extracted | Code 7, schematic | Code 7, extracted |
 |---|---|---|---|---|
-| tt | 1.37 dB | 1.23 dB | 16.40 dB | 16.14 dB |
-| slow | 0.39 dB | 0.02 dB | 13.92 dB | 13.32 dB |
-| fast | 1.82 dB | 1.85 dB | 17.96 dB | 17.97 dB |
+| tt | 0.82 dB | 0.52 dB | 16.11 dB | 15.78 dB |
+| slow | -0.73 dB | -1.40 dB | 12.87 dB | 12.02 dB |
+| fast | 1.64 dB | 1.63 dB | 18.24 dB | 18.36 dB |
 
-The extraction costs 0.6 dB of code 7 at slow, against 3 dB on the previous block, and
-`afe_boost_code7` keeps 2.3 dB over its 11 dB. The extraction finds 1,002 fF of wiring
-(`afe.wiring_fF`). Each stage output carries 30 to 34 fF of it, of which 8 to 9 fF
-couple to vss, 3.7 to 4.9 fF to vafe (7.5 fF on outp) and about 4 fF to the other side
-of its stage, mostly along the two cross-coupling lines. The flat loads' gates carry 6.2 to 7.6 fF
-and the slices' peaking gates 1.8 fF. Capacitance on those gate nodes raises the
-peaking, which is why the outputs' wiring costs less than it would alone. On the
-schematic at slow, 4 fF added to every stage output took code 7 from 13.92 to 13.55 dB,
+The extraction costs 0.86 dB of code 7 at slow, and `afe_boost_code7` keeps 1.0 dB over
+its 11 dB. Most of the drop from the previous sizing (13.32 dB extracted at slow) is
+already in the schematic. The extraction finds 978 fF of wiring (`afe.wiring_fF`). Each
+stage output carries 27 to 31 fF of it, of which 6.5 to 7.6 fF couple to vss, 3.7 to
+4.9 fF to vafe (7.5 to 7.7 fF on outp and outn) and about 4 fF to the other side of its
+stage, mostly along the two cross-coupling lines. The flat loads' gates carry 6.5 to
+8.3 fF and the slices' peaking gates 1.9 fF. Capacitance on those gate nodes raises the
+peaking, which is why the outputs' wiring costs less than it would alone. On the previous
+sizing at slow, 4 fF added to every stage output took code 7 from 13.92 to 13.55 dB,
 4 fF on every flat-load gate raised it to 14.46 dB and 3 fF on every peaking gate to
-14.99 dB (one change at a time, in a copy of the project).
+14.99 dB (one change at a time, in a copy of the project). That was not repeated on
+the present sizing.
 
-With the eight real samplers as load, `afe_ac` at slow on the extracted block gives
--0.05 dB at code 0 and 13.28 dB at code 7, and every code adds between 1.57 and 2.42 dB
-(`signoff sim signoff/lane.toml afe_ac --corner slow`). The rail loop's bench on the
-extracted block (`afe_loop`) meets all its rows at tt, slow and fast, with 70.2, 72.5
-and 68.9 degrees of phase margin and start-up within 0.97 us. The lane benches
-(`lane_long`, `lane_short`, `model`) were not run on this block.
+The lane benches (`afe_ac` with the eight real samplers, `afe_loop`, `lane_long`,
+`lane_short`, `model`) have not been run on this block yet.
 
-The extracted netlist holds 374 transistors, one for each finger of the schematic, 28
+The extracted netlist holds 373 transistors, one for each finger of the schematic, 28
 resistors and 13 capacitors; netgen matches 237 devices once parallel fingers are
 merged, and 19 ports.
