@@ -355,7 +355,7 @@ will cover it stand on ``signoff/pending`` until it is built.
        inverter carries the current of a constant-gm reference on rppd; the pass
        device takes drive away where the stages are strong, and a follower
        forward-biases the stages' pmos n-wells where the supply alone gives too
-       little (0.51 V at ss, 1.14 V, -40 °C). Boost segments switched at their
+       little (0.53 V at ss, 1.14 V, -40 °C). Boost segments switched at their
        sources, on the rails (``doc/notes/afe.md``).
      - ``boost_min`` and ``boost_max`` at slow (``afe_ac``, extracted);
        ``afe_boost_code7`` at tt, slow and fast (``signoff/afe.toml``);
@@ -381,10 +381,11 @@ will cover it stand on ``signoff/pending`` until it is built.
        ss, 1.14 V, -40 °C against 52 µA at tt, and does not resolve 5 mV before its
        clock falls.
      - Partly built: on the held rail the AFE's output common mode rises to
-       0.595 V at ss, 1.14 V, -40 °C (0.566 V before), which is not enough; a
+       0.628 V at ss, 1.14 V, -40 °C (0.566 V before), which is not enough; a
        scratch study put the need at about 0.74 V there and 0.63 V at slow. Skewing
-       the last stage's load raised it by 20 to 40 mV at a cost of 1.5 dB of boost,
-       and was not kept. The rest is the sampler's regeneration.
+       the last stage's load raised it by 20 to 40 mV at a cost of 1.5 dB of boost
+       and was not kept; half-width nmos in every stage lifted it by 55 mV. The rest is
+       the sampler's regeneration.
      - ``sampler_clkq_5mv`` at the crossed corners (``make crossed``) and printed
        at tt, slow and fast with ``sampler_clkq_40mv`` (``sampler_trim``);
        ``crossed_sampler_slow_cold`` (pending).

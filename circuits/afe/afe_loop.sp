@@ -18,9 +18,9 @@ XSu2 kick n1 vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 XSu3 p1 kick n1 vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * sense
-* XMs copies the replica's nmos at twice its width, against 0.9 of the reference current.
+* XMs copies the replica's nmos at twice its width, against 0.85 of the reference current.
 XMs err vbias vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XP3 err p1 vdd vdd sg13_lv_pmos w=3.4u l=1u ng=1                $ equal to the reference, leaves 50 mV of room at ss, 1.14 V, -40 C
+XP3 err p1 vdd vdd sg13_lv_pmos w=3.4u l=1u ng=1                $ 0.85 of the reference, 18 mV of room left at ss, 1.14 V, -40 C
 
 * second stage
 XP4 vctl err vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1

@@ -10,7 +10,7 @@
 * diode slice, on while sel is low
 XMan out out flatn vss sg13_lv_nmos w={units*0.5u} l=0.13u ng=1
 XMap out out flatp vnw sg13_lv_pmos w={units*1.5u} l=0.13u ng=1
-XSan flatn selb vss vss sg13_lv_nmos w={units*1u} l=0.13u ng=1        $ as wide as the slice, a few mV dropped
+XSan flatn selb vss vss sg13_lv_nmos w={units*1u} l=0.13u ng=1        $ twice the slice's nmos, a few mV dropped
 XSap flatp sel vafe vnw sg13_lv_pmos w={units*1.5u} l=0.13u ng=1
 
 * active-inductor slice, on while sel is high

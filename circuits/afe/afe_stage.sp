@@ -3,8 +3,8 @@
 + units=14 flat=2 cross=0.3u lflat=30u
 
 * gm inverters
-XMn1 outn inp vss vss sg13_lv_nmos w={units*0.5u} l=0.13u ng={units/2}     $ unit 1u/1.5u, 7 to 9 uA on the held rail
-XMp1 outn inp vafe vnw sg13_lv_pmos w={units*1.5u} l=0.13u ng={units/2}  $ p/n 1.5 puts the trip point near vafe/2
+XMn1 outn inp vss vss sg13_lv_nmos w={units*0.5u} l=0.13u ng={units/2}     $ unit 0.5u/1.5u: the narrow nmos lifts the output common mode by 55 mV
+XMp1 outn inp vafe vnw sg13_lv_pmos w={units*1.5u} l=0.13u ng={units/2}  $ the loop sets the unit's current, 6 to 9 uA
 XMn2 outp inn vss vss sg13_lv_nmos w={units*0.5u} l=0.13u ng={units/2}     $ as XMn1
 XMp2 outp inn vafe vnw sg13_lv_pmos w={units*1.5u} l=0.13u ng={units/2}  $ as XMp1
 
@@ -18,7 +18,7 @@ XMp4 outp outn vafe vnw sg13_lv_pmos w={cross*1.5} l=0.13u ng=1
 
 * flat load, mildly peaked
 XMn5 outn gaten vss vss sg13_lv_nmos w={flat*0.5u} l=0.13u ng={max(1,flat/2)}     $ the load part that no code moves
-XMp5 outn gaten vafe vnw sg13_lv_pmos w={flat*1.5u} l=0.13u ng={max(1,flat/2)}  $ same ratio, output rests at the trip point
+XMp5 outn gaten vafe vnw sg13_lv_pmos w={flat*1.5u} l=0.13u ng={max(1,flat/2)}  $ same unit, output rests at the trip point
 XRf5 outn gaten vss rppd w=1u l={lflat} b=0 m=1                                  $ sets code 0 near 1 dB (afe_ac, schematic)
 XCf5 gaten vss cap_cmim w=2u l=2u                                                $ 6 fF, steadies the gate against the wiring
 XMn6 outp gatep vss vss sg13_lv_nmos w={flat*0.5u} l=0.13u ng={max(1,flat/2)}     $ as XMn5

@@ -7,21 +7,22 @@ vdd. A loop in `afe_loop` holds the stages' rail `vafe` so that a replica invert
 that rail carries the current that a constant-gm reference on rppd sets. A self-biased
 inverter's current depends only on its supply and thresholds, so on vdd one unit
 carried 3.1 uA at ss, 1.14 V, -40 C and 38 uA at ff, 1.14 V, 125 C. On the held rail
-the stages draw 1.9 mW at ss, 1.14 V, -40 C and 3.5 mW at ff, 1.14 V, 125 C (afe_ac,
+the AFE draws 1.37 mW at ss, 1.14 V, -40 C and 2.87 mW at ff, 1.14 V, 125 C (afe_ac,
 schematic), where the old block drew 0.98 and 10.7 mW.
 
 The loop has three parts:
 
 - The reference is a beta multiplier of short nmos devices (6 um and 24 um, K = 4) on a
-  1.87 kohm rppd. Its devices are wide, so they sit near the stages' current density,
-  and its current then rises with heat much as the stages need.
-- The amplifier compares the replica's nmos, copied at twice its width, with the
-  reference current, then drives the pass device's gate through a second stage. A
-  Miller capacitor of 340 fF with 7.3 kohm in series sets the dominant pole.
+  1.87 kohm rppd, copied at 0.85 into the sense branch. Its devices are wide, so they
+  sit near the stages' current density, and its current then rises with heat much as
+  the stages need.
+- The amplifier compares a copy of the replica's nmos with the reference current, then
+  drives the pass device's gate through a second stage. A Miller capacitor of 340 fF
+  with 7.3 kohm in series sets the dominant pole.
 - The pass device (160 um pmos) can only take drive away, and at ss, 1.14 V, -40 C the
   stages need more than the full supply gives. So the stages' pmos n-wells hang on
   `vnw`, a source follower one source-gate drop above the pass gate. Once the pass
-  device runs out of drive, the loop forward-biases the wells, up to 0.51 V at
+  device runs out of drive, the loop forward-biases the wells, up to 0.53 V at
   ss, 1.14 V, -40 C, where the junctions pass far less than a microamp.
 
 `vctl` (the amplifier's output) and `vpg` (the pass gate and the follower's gate) are
@@ -41,10 +42,19 @@ before any takes a second.
 
 | Figure (afe_ac, schematic, eight samplers) | tt | slow | fast | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
 |---|---|---|---|---|---|
-| boost, code 0 / code 7 | 1.25 / 16.26 dB | 0.27 / 13.81 dB | 1.74 / 17.86 dB | 0.85 / 15.71 dB | 1.10 / 15.26 dB |
-| smallest step between codes | 1.77 dB | 1.61 dB | 1.84 dB | 1.75 dB | 1.56 dB |
-| rail, output common mode | 1.036, 0.531 V | 1.017, 0.527 V | 1.021, 0.520 V | 1.112, 0.595 V | 0.855, 0.443 V |
-| AFE power | 2.90 mW | 2.54 mW | 3.41 mW | 1.90 mW | 3.54 mW |
+| boost, code 0 / code 7 | 0.65 / 15.94 dB | -0.80 / 12.86 dB | 1.51 / 18.08 dB | -0.42 / 14.01 dB | 0.81 / 15.57 dB |
+| smallest step between codes | 1.74 dB | 1.58 dB | 1.84 dB | 1.70 dB | 1.60 dB |
+| rail, output common mode | 1.058, 0.573 V | 1.038, 0.572 V | 1.045, 0.562 V | 1.121, 0.628 V | 0.885, 0.495 V |
+| AFE power | 2.23 mW | 1.92 mW | 2.71 mW | 1.37 mW | 2.87 mW |
+
+The loop's amplifier output sits at 0.09 V at ss, 1.14 V, -40 C, with 0.53 V of forward
+bias on the wells, which leaves it 18 mV of room before the end of its stated range
+(afe_loop, schematic). Its phase margin is 63 to 112 degrees at the seven corners.
+
+The inverters' nmos are half as wide as their pmos' 1.5 um a unit would balance (0.5 um
+a unit). The stages' output common mode is the gate voltage at which an nmos carries the
+loop's current, so a narrower nmos lifts it: by 55 mV at every corner. The samplers need
+it, because their nmos input pair slows at the lower common mode (see below).
 
 The rows of the drawn block, its loop and the crossed corners are in the README and in
 `doc/notes/crossed.md`.
@@ -102,14 +112,50 @@ stages' current from the bench rather than from the reference's equation.
 From all nodes at 0 V the input bias network (rhigh to the coupling capacitors' inner
 plates) hangs on a replica with no rail, so Newton's first step saw a singular matrix
 at `xafe.rbp`. The characterisation's decks now start Newton near the held rail
-(`.nodeset`). The lane, which runs with `uic`, starts the channel, the pads and every
-net of the AFE from their DC operating point (a DC run of the far end, channel,
-termination and AFE before the lane).
+(`.nodeset`). The lane starts from an operating point at t = 0 (see below), with the same
+`.nodeset`.
 
 ### The lane compared bits while the rail was still rising
 
 The first lane run on the held rail started the AFE from 0 V like every other block. The
 rail moved 501 mV inside the compared window, the first stage's input sat 80 mV above
 its bias because the coupling capacitors started empty, and the lane made 6 errors in
-168 bits at tt (schematic). Fix: the operating point above; `lane_long` and
-`lane_short` print the rail's drift and ripple once bits are compared.
+168 bits at tt (schematic). Initial conditions from a DC run of the front end did not
+serve: with `uic` the devices' inner nodes still start at 0 V and their charge kicked
+the rail to 1.3 V in the first picosecond, and KLU cannot hold an `.ic` on a resistor's
+thermal node. Fix: the lane no longer uses `uic`. It starts from an operating point at
+t = 0, where the clocked blocks' supplies are still at 0 V and have one state, and the
+channel, termination and AFE supplies stand at vdd; 1 Tohm from every node to ground
+(`rshunt`) keeps the unpowered nodes out of a singular matrix. `lane_long` and
+`lane_short` print the rail's drift and ripple once bits are compared (about 1 to 8 mV of
+drift and 40 to 95 mV of ripple with the data).
+
+### The samplers slowed on the lower rail
+
+With the stages' nmos at full width the AFE's output common mode fell from 0.57 V to
+0.52 V at tt and slow. The lane then made 2 errors in 153 bits at slow (lane_long,
+extracted AFE), and a study of the sampler alone put the common mode that resolves 5 mV
+within its half period at 0.63 V at slow and 0.74 V at ss, 1.14 V, -40 C. Skewing only
+the last stage's load (half-width nmos, or twice-width pmos) moved its output by 20 to
+40 mV, because the gm inverter's own output conductance holds it, and cost 1.5 dB of
+boost. Fix: half-width nmos in every inverter of the stages and the replica, which lifts
+the whole chain by 55 mV; the lane then made no errors at tt, slow and fast. The 0.74 V
+at ss, 1.14 V, -40 C is not reached (0.628 V).
+
+### The trim table bows at the lane's common mode
+
+`sampler_trim` now drives the samplers from the last stage on the held rail, as in the
+lane. The input's common mode sits below the offset DAC's (567 against 595 mV at tt),
+and the threshold bows with the code: INL 8.5 steps at tt, 7.7 at slow and 10.8 at fast,
+against 0.8 steps on the supply at 0.59 to 0.62 V. The DAC's common-mode devices are not
+retuned yet, so `trim_inl` and `trim_monotonic` are pending. The search windows of the
+linearity codes were also too narrow for a compressing driver: codes fell to the wide
+retry, whose three passes left 15 mV of resolution (codes 31 and 32 read the same
+threshold). They now get five passes in a window of twenty steps.
+
+### Full swing without compression
+
+At fast the held-rail AFE's output at full swing exceeded the AC sweep's prediction by
+27% at code 0, near weak inversion, and the tanh fit ran to its bound (24.6 V), which the
+model refused. The characterisation now records no level there and the model takes that
+code as linear, interpolating the inverse level between codes.
