@@ -98,6 +98,39 @@ rows print:
 The spacing now holds its 15 ps at all four crossings, as at the three sign-off
 corners (`doc/notes/pi.md`).
 
+### Whole run with the AFE on its held rail
+
+`make crossed CORES=2` ran end to end on a worktree of commit be4aac3 (the AFE on its
+held rail with steered boost segments, the demux bench started from 0 V, schematic
+throughout, 2585 s of wall time and 4280 CPU seconds by `time`, beside the lane runs).
+It ended in SIGNOFF FAIL on the sampler's two rows only (`trim_range` and
+`sampler_clkq_5mv`). Every AFE row and the loop's rows are met at all four crossings,
+and the demux pair finds its operating point and releases correctly everywhere.
+
+| Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| `afe_ac` boost, code 0 / code 7 | -0.42 / 14.01 dB | 0.81 / 15.57 dB | -0.64 / 13.75 dB | 1.49 / 17.07 dB |
+| smallest step between codes | 1.70 dB | 1.60 dB | 1.55 dB | 1.82 dB |
+| AFE power, output common mode | 1.37 mW, 0.628 V | 2.87 mW, 0.495 V | 2.31 mW, 0.590 V | 2.16 mW, 0.543 V |
+| rail, loop amplifier output, wells' forward bias | 1.121 V, 0.091 V, 532 mV | 0.885 V, 0.625 V, 43 mV | 1.057 V, 0.394 V, 295 mV | 1.019 V, 0.700 V, -30 mV |
+| loop's room, phase margin, start-up | 18 mV, 112 deg, 0.99 us | 365 mV, 63 deg, 0.96 us | 255 mV, 75 deg, 0.98 us | 410 mV, 82 deg, 0.95 us |
+| replica gm against 0.8 / rppd | 284 uS, -27.7 % | 386 uS, -17.3 % | 327 uS, -29.9 % | 360 uS, -8.4 % |
+| `sampler_trim` | **no figure**: q missed at 40 mV | **no figure**: the end at code -63 lies beyond the driver's reach | 334 mV, INL 4.9 steps, monotonic; clock to q 465 / 581 ps at 40 / 5 mV | 445 mV; clock to q 269 ps at 40 mV, **5 mV missed** |
+| `dr2_demux_pair` misaligned | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 |
+| `dr34_pi_phases` spacing error, step | 10.08, 18.97 ps | 6.94, 19.22 ps | 11.08, 19.18 ps | 8.52, 18.97 ps |
+
+The loop holds the stages' current, not their gm: the replica's gm times the reference's
+rppd falls 8 to 30% below its tt value at the crossings, as the devices' gm per current
+moves with temperature. The boost holds anyway, because each segment's step is a ratio
+of conductances. At ss, 1.14 V, -40 C the loop has 18 mV of room left.
+
+The sampler bench now drives its samplers from the last AFE stage on the held rail, so
+its input common mode follows the AFE's. At slow_cold 0.628 V is still too low for the
+StrongARM to resolve 40 mV before its clock falls, at fast_hot the stage's swing on a
+0.885 V rail cannot reach the threshold of code -63, and at fast_wcs a 5 mV input at the
+calibrated threshold did not reach q before the clock fell. These stay pending
+(`crossed_sampler_slow_cold`) with the sampler's regeneration and its common mode.
+
 ## Failures
 
 Every failing case stays in the configuration, and each stands in `signoff/pending` with its figure. None was mended yet. The interpolator is discussed last.
