@@ -3,9 +3,11 @@
 Gustrel is a 3.2 GBd NRZ receive lane for accelerator ASICs linked across a board
 or a short cable, in IHP SG13G2 1.2 V CMOS. It takes the differential signal at the
 pads to a 32-bit word at 100 MHz. Equalisation is CTLE only: two inverter CTLE
-stages and two inverter VGA stages, each peaked by an inverter active inductor,
-recover up to 16 dB of channel loss at 1.6 GHz with no DFE or FFE, so the data
-latency stays short. A quarter-rate bank of StrongARM samplers, each with an offset
+stages and two inverter VGA stages recover up to 16 dB of channel loss at 1.6 GHz with
+no DFE or FFE, so the data latency stays short. The stages sit on a rail that a
+constant-gm loop holds over supply and temperature, and seven thermometer lines steer
+slices of their loads between a diode and an active inductor, so every code adds
+about 1.7 dB of boost. A quarter-rate bank of StrongARM samplers, each with an offset
 pair set by its own current DAC that moves its threshold by at least ±250 mV, is clocked by a
 phase interpolator that rotates quadrature 800 MHz clocks, and a TSPC demux brings
 the data to 16 bits at 200 MHz. The lane is hand-written SPICE on the PDK's
@@ -17,7 +19,7 @@ devices, sized from gm/ID and inverter delay tables generated in ngspice.
        |   rppd | CM                           +--> E0..E3 -> SR -> edge demux - 16b@200M -> BB-PD - PI filter -+
  bench I/Q 800 MHz -> clock receivers -> PI (I', Q') -> 8 matched blenders -> buffers -> samplers, demux          |
                                           ^ Gray code[5:0] <------------------------------------------------------+
- trim DACs, cal switches, CTLE/VGA codes <-- register block and sequencer
+ trim DACs, cal switches, eq1..eq7       <-- register block and sequencer
 ```
 
 The AFE is drawn (`layout/afe.py`), and every lane bench simulates its extracted
@@ -25,8 +27,8 @@ netlist. The logic goes through the stock OpenROAD flow (`flow/run.sh`).
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone on commit a85eafe, the interpolator with
-register clocks from the pins (`signoff run signoff/afe.toml`, then `signoff run signoff/lane.toml`). Every bench that holds the AFE simulated its
+Figures from one run of `.ci/run` in a clean clone on commit 2c7ccb6, the AFE on its held
+rail (`signoff run signoff/afe.toml`, then `signoff run signoff/lane.toml`). Every bench that holds the AFE simulated its
 netlist extracted from the layout (`layout/afe.py`, capacitance only); the other
 blocks are schematics with estimated wire loads. The Source column says which. Every
 lane ran with the codes that the logic found on the model of its own corner, after
@@ -35,81 +37,66 @@ still open are marked pending; their reasons are in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 168 bits | 0 of 153 bits | 0 of 168 bits | lane_long, extracted AFE | met |
-| PRBS7 errors, short channel (`prbs_short`) | 0 | 0 of 187 bits | | | lane_short, extracted AFE | met |
-| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 456 mV | 389 mV | 414 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
-| Model's eye against the lane (`model_agreement`) | at most 20 % | 11.6 % | 2.7 % | 8.3 % | lane_long, model against the lane with the extracted AFE | met |
-| Lane's sampling instant less the model's, long channel (`phase_error_long`) | within 10 ps | -0.20 ps | -0.18 ps | -0.34 ps | lane_long, extracted AFE, against the model at the held code | met |
-| Edge samplers' instant less the input's zero crossing, long channel (`edge_balance_long`) | within 19.5 ps | +6.14 ps | -9.37 ps | -17.21 ps | lane_long, extracted AFE, median of 23 transitions | met |
-| The same, short channel (`phase_error_short`, `edge_balance_short`) | within 10 ps / 19.5 ps | -0.26 / +4.17 ps | | | lane_short, extracted AFE, 25 transitions | met |
-| Boost at 1.6 GHz, code 0 / code 7 (`boost_min`, `boost_max`) | at most 2 dB / at least 11 dB | | -1.49 / 13.52 dB | | afe_ac with eight real samplers, extracted AFE | met |
-| AFE alone, boost at code 7 (`afe_boost_code7`, signoff/afe.toml) | at least 11 dB | 18.65 dB | 13.66 dB | 20.03 dB | afe_boost, extracted AFE | met |
+| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 168 bits | 0 of 153 bits | 0 of 167 bits | lane_long, extracted AFE | met |
+| PRBS7 errors, short channel (`prbs_short`) | 0 | 0 of 186 bits | | | lane_short, extracted AFE | met |
+| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 233 mV | 189 mV | 321 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
+| Model's eye against the lane (`model_agreement`) | at most 20 % | 5.5 % | 6.8 % | 5.2 % | lane_long, model against the lane with the extracted AFE | met |
+| Lane's sampling instant less the model's, long channel (`phase_error_long`) | within 10 ps | -0.22 ps | -0.36 ps | -0.28 ps | lane_long, extracted AFE, against the model at the held code | met |
+| Edge samplers' instant less the input's zero crossing, long channel (`edge_balance_long`) | within 19.5 ps | -3.43 ps | +2.56 ps | +7.77 ps | lane_long, extracted AFE | met |
+| The same, short channel (`phase_error_short`, `edge_balance_short`) | within 10 ps / 19.5 ps | -0.23 / +48.53 ps | | | lane_short, extracted AFE, 25 transitions | edge balance pending |
+| AFE rail once bits are compared, drift / ripple | printed | 1.4 / 60 mV | 2.8 / 41 mV | 5.6 / 67 mV | lane_long, extracted AFE | printed |
+| Boost at 1.6 GHz, code 0 / code 7 (`boost_min`, `boost_max`) | at most 2 dB / at least 11 dB | | -1.39 / 12.10 dB | | afe_ac with eight real samplers, extracted AFE | met |
+| Smallest boost added by one code (`boost_step`) | at least 1 dB | 1.70 dB | 1.53 dB | 1.80 dB | afe_ac, extracted AFE | met |
+| AFE alone, boost at code 7 (`afe_boost_code7`, signoff/afe.toml) | at least 11 dB | 15.78 dB | 12.02 dB | 18.36 dB | afe_boost, extracted AFE | met |
 | AFE DRC and LVS (signoff/afe.toml) | 0 errors, match | 0 errors, match | | | KLayout deck, Magic and netgen | met |
-| Trim range (`trim_range`) | at least 48 mV | 342 mV | 433 mV | 279 mV | sampler_trim, schematic (no AFE) | met |
-| Threshold reach, INL and monotonicity of the offset pair (`trim_reach`, `trim_inl`, `trim_monotonic`) | at least 250 mV, at most 1 step, 1 | 342 mV, 0.54, 1 | 433 mV, 0.58, 1 | 279 mV, 0.51, 1 | sampler_trim, schematic (no AFE) | met |
-| Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | 0 | 0 | 0 | sampler_trim, schematic (no AFE) | met |
-| Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | worst 7.70 mV | worst 7.71 mV | worst 5.70 mV | sampler_trim, schematic (no AFE) | met |
-| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.54 ns | 14.87 ns | 14.36 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
-| Training from reset to lock, long channel (`train_long`) | at most 100 us | 37.6 us | 39.5 us | 54.3 us | model (logic in Icarus on the model of the extracted AFE) | met |
-| Training from reset to lock, short channel (`train_short`) | at most 100 us | 49.4 us | 47.1 us | 49.4 us | model | met |
+| Rail loop's room, phase margin, start-up (`afe_loop_headroom`, `afe_loop_phase_margin`, `afe_loop_startup`) | at least 0 mV, 45 deg, at most 2 us | 430 mV, 68 deg, 0.96 us | 331 mV, 72 deg, 0.97 us | 436 mV, 66 deg, 0.95 us | afe_loop, extracted AFE | met |
+| Replica gm against 0.8 over the reference's rppd (`afe_replica_gm`) | stretch | -18.4 % | -25.1 % | -11.6 % | afe_loop, extracted AFE | printed |
+| Trim range (`trim_range`) | at least 48 mV | 307 mV | 331 mV | 385 mV | sampler_trim, driven by the last AFE stage on its held rail, schematic | met |
+| Threshold reach, INL and monotonicity of the offset pair (`trim_reach`, `trim_inl`, `trim_monotonic`) | at least 250 mV, at most 1 step, 1 | 307 mV, 8.46, 1 | 331 mV, 7.75, 1 | 385 mV, 10.77, 0 | sampler_trim, as above | INL and monotonicity pending |
+| Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | 0 | 0 | 0 | sampler_trim, schematic | met |
+| Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | worst 7.70 mV | worst 9.70 mV | worst 9.70 mV | sampler_trim, schematic | met |
+| Sampler clock to q at 5 mV / 40 mV (`sampler_clkq_5mv`, `sampler_clkq_40mv`) | stretch | 471 / 371 ps | 601 / 495 ps | missed / 252 ps | sampler_trim, schematic | printed |
+| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.65 ns | 14.98 ns | 14.47 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
+| Training from reset to lock, long channel (`train_long`) | at most 100 us | 35.7 us | 43.5 us | 34.4 us | model (logic in Icarus on the model of the extracted AFE) | met |
+| Training from reset to lock, short channel (`train_short`) | at most 100 us | 46.2 us | 35.0 us | 49.1 us | model | met |
 | Scan sides at a DAC end, long channel (`open_sides_long`) | 0 | 0 | 0 | 0 | model | met |
-| Trained code's estimated 1e-12 eye over the best code's, long channel (`trained_eye_ratio_long`) | at least 0.8 | 1.00 | 1.00 | 0.88 | model | met |
+| Trained code's estimated 1e-12 eye over the best code's, long channel (`trained_eye_ratio_long`) | at least 0.8 | 1.00 | 0.46 | 1.00 | model | pending at slow |
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | 0 of 18 fail | | | logic, on the recorded tt characterisation (schematic AFE) | met |
-| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | 0.420 UIpp | 0.234 UIpp | 0.499 UIpp | model, the sampler's measured noise (1.66, 1.98, 1.37 mV rms), 1 ps rms random jitter | met |
-| Lane power with clock buffers (`lane_power`) | stretch | 12.44 mW | | | lane_long, extracted AFE | printed |
-| Logic power, typical Liberty (`logic_power`) | stretch | 13.93 mW | | | flow, routed logic with its own activity from the logic bench's training case | printed |
-| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | 8.24 pJ/bit | | | lane_long and flow | met |
-| Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -22.7 dB | -21.0 dB | -22.1 dB | term_ac, schematic | met |
-| Setup and hold slack of the routed logic, slow corner (`setup_slack_slow`, `hold_slack_slow`) | at least 0 | 1.37 / 0.36 ns | | | flow, routed, 5% derate | met |
-| Setup and hold slack of the routed logic, fast corner (`setup_slack_fast`, `hold_slack_fast`) | at least 0 | 2.65 / 0.09 ns | | | flow, routed, 5% derate | met |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | -0.023 UIpp | -0.052 UIpp | 0.175 UIpp | model, the sampler's measured noise, 1 ps rms random jitter | missed at tt and slow |
+| Lane power with clock buffers (`lane_power`) | stretch | 7.10 mW | | | lane_long, extracted AFE | printed |
+| Logic power, typical Liberty (`logic_power`) | stretch | 14.02 mW | | | flow, routed logic with its own activity from the logic bench's training case | printed |
+| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | 6.60 pJ/bit | | | lane_long and flow | met |
+| Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -23.1 dB | -21.3 dB | -22.4 dB | term_ac, schematic | met |
+| Setup and hold slack of the routed logic, slow corner (`setup_slack_slow`, `hold_slack_slow`) | at least 0 | 0.89 / 0.36 ns | | | flow, routed, 5% derate | met |
+| Setup and hold slack of the routed logic, fast corner (`setup_slack_fast`, `hold_slack_fast`) | at least 0 | 2.64 / 0.09 ns | | | flow, routed, 5% derate | met |
 | Detailed routing violations (`route_violations`) | 0 | 0 | | | flow | met |
 
 Codes that the logic found on the model, with which the transistor lane then ran
-(CI on a85eafe, extracted AFE). The lane benches hold the interpolator at the mean of
+(CI on 2c7ccb6, extracted AFE). The lane benches hold the interpolator at the mean of
 the loop's dither over its last lock window, measure that hold on every output and
-train again until the code repeats. The short channel at slow and fast is trained by
-the `model` bench only.
+train again until the code repeats.
 
-| Channel | Corner | Equaliser code | Interpolator code (dither's mean) | Data trims | Training | Model PRBS7 eye | Lane eye | `phase_error_ps` | `edge_balance_ps` | Edge votes early / late |
-|---|---|---|---|---|---|---|---|---|---|---|
-| long | tt | 5 | 58 (57.52), two holds | 0 to 1 | 40.1 us | 508 mV | 456 mV | -0.20 | +6.14 | 5 / 18 |
-| long | slow | 5 | 59 (59.41), two holds | -3 to -1 | 41.4 us | 399 mV | 389 mV | -0.18 | -9.37 | 18 / 5 |
-| long | fast | 4 | 8 (8.41), one hold | -2 to 0 | 54.3 us | 449 mV | 414 mV | -0.34 | -17.21 | 20 / 3 |
-| short | tt | 0 | 9 (8.55), one hold | -1 | 48.7 us | 704 mV | 632 mV | -0.26 | +4.17 | 9 / 16 |
-| short | slow | 2 | 8 | -1 to 0 | 47.1 us | | not run in CI | | | |
-| short | fast | 1 | 6 | -1 | 49.4 us | | not run in CI | | | |
+| Channel | Corner | Equaliser code | Interpolator code (dither's mean) | Training | Model PRBS7 eye | Lane eye | Edge votes early / late |
+|---|---|---|---|---|---|---|---|
+| long | tt | 4 | 63 (63.31), one hold | 35.7 us | 220 mV | 233 mV | 8 / 15 |
+| long | slow | 4 | 1 (1.05), one hold | 34.4 us | 176 mV | 189 mV | 8 / 15 |
+| long | fast | 5 | 60 (59.53), two holds | 36.3 us | 338 mV | 321 mV | 1 / 22 |
+| short | tt | 1 | 61 (61.42) | 46.0 us | 548 mV | 525 mV | 0 / 25 |
 
-The `model` bench at each corner (CI on a85eafe, model of the extracted AFE) gives the
-kept code's estimated 1e-12 eye beside the best code's, how many of the 64 scan sides
-(four data samplers, two sides, eight codes) reached a DAC end, and the jitter
-tolerance on the long channel at the kept code:
+The `model` bench at each corner (CI on 2c7ccb6, model of the extracted AFE) kept code
+5, 4 and 5 on the long channel at tt, slow and fast. At slow the kept code's estimated
+1e-12 eye is 40.2 mV against 87.0 mV for code 5 (ratio 0.46, pending): on the held rail
+the codes' eyes differ more in width than in height, and the threshold scan at the
+locked phase ranks them by height. No scan side reached a DAC end on the long channel.
+The jitter tolerance at an estimated 1e-12 is below its 0.15 UIpp stretch goal at tt and
+slow, because the held-rail AFE's eyes are narrower in time (0.17 UIpp at fast).
 
-| Channel | Corner | Kept code | Its 1e-12 eye | Best code | Its 1e-12 eye | Ratio | Open sides | `jtol_hf` |
-|---|---|---|---|---|---|---|---|---|
-| long | tt | 5 | 341.8 mV | 5 | 341.8 mV | 1.00 | 0 | 0.420 UIpp |
-| long | slow | 5 | 229.0 mV | 5 | 229.0 mV | 1.00 | 0 | 0.234 UIpp |
-| long | fast | 4 | 284.8 mV | 6 | 322.2 mV | 0.88 | 0 | 0.499 UIpp |
-| short | tt | 0 | 618.5 mV | 4 | 709.9 mV | 0.87 | 40 | |
-| short | slow | 2 | 682.0 mV | 4 | 698.1 mV | 0.98 | 0 | |
-| short | fast | 1 | 685.3 mV | 7 | 714.3 mV | 0.96 | 48 | |
+Power at tt by block (lane_long in CI, extracted AFE): AFE 2.81 mW (7.78 mW on vdd
+before), eight samplers 0.60 mW, `pi` 2.39 mW, data demux 0.60 mW, edge demux 0.60 mW
+(counted as a copy of the data demux), bias 0.10 mW; 7.10 mW in all. The routed logic
+adds 14.02 mW from its own activity (`flow`), so lane and logic come to 6.60 pJ a bit.
 
-The samplers' offset pair reaches 234 to 356 mV at the sampler input in the model's
-characterisation, so no scan side of the long channel is open at any code or corner;
-the widest window picks code 5 at tt and slow and code 4 at fast. On the short
-channel the eyes still pass both DAC ends at the low codes, and the tie-break measures
-the two lowest tied codes in phase: it kept code 0 at tt and code 1 at fast; at slow
-no side is open and code 2 wins outright. The jitter tolerance uses the sampler's
-measured input-referred noise (1.66, 1.98 and 1.37 mV rms). The short channel's edge
-balance, +4.17 ps, now meets its 19.5 ps (-21.87 ps on the previous characterisation,
-when the loop dithered between codes 8 and 9 for exactly half its lock window).
-
-Power at tt by block (lane_long in CI, extracted AFE): AFE 7.78 mW, eight samplers
-0.61 mW (the offset DACs' standing current, about 47 uA a sampler), `pi` 2.74 mW,
-data demux 0.60 mW, edge demux 0.60 mW (counted as a copy of the data demux, see
-below), bias 0.10 mW; 12.44 mW in all. The routed logic adds 13.93 mW from its own
-activity (`flow`), so lane and logic come to 8.24 pJ a bit.
-
-The plots below come from the CI run's `lane_long` at slow on a85eafe (`doc/plots.py`
+The plots below come from an earlier CI run's `lane_long` at slow on a85eafe, before the AFE moved to its held rail, and have not been drawn again (`doc/plots.py`
 on its folder, as `make plots` does): the sampler input of the transistor lane with
 the extracted AFE, folded on the data samplers' clock edges with the characterised
 sampling instant marked (389 mV, 0 errors in 153 bits), the model's eye height
@@ -241,8 +228,8 @@ AFE its `layout` key, so `afe_ac`, `model`, `lane_long`, `lane_short` and every 
 bench that holds the AFE simulate the extracted block; the other blocks are still
 schematics with estimated wire loads. The floorplan, the failures found while
 drawing and what the extraction changed are in `doc/notes/afe_layout.md`. On the
-block with slices and a held rail, the extracted wiring takes 0.6 dB of boost at code 7
-at slow (13.32 dB against 13.92 dB on the schematic, `afe_boost`).
+block with slices and a held rail, the extracted wiring takes 0.85 dB of boost at code 7
+at slow (12.02 dB against 12.87 dB on the schematic, `afe_boost`).
 
 ![AFE layout: pads' side at the left, input column, four stages with their slices, rail loop](doc/afe_layout.png)
 
@@ -393,17 +380,27 @@ The design review and the coverage of each finding are in `doc/design_review.rst
 `sweeps/crossed.toml` runs each block's shortest bench at four crossings of the
 specification's ranges (ss at 1.14 V and -40 C; ff at 1.14 V and 125 C; ss with bcs
 passives; ff with wcs passives). Its limits are its own and CI never runs it. The
-last whole `make crossed` ran on a worktree of 3fe437b, the interpolator with
-register clocks from the pins (schematic, 1366 s of wall time on three cores,
-`doc/notes/crossed.md`), and ended in SIGNOFF FAIL on the same four rows as the run
-before it. The termination and the
-bias work at every crossing, and the demux and the sampler's offset pair at every
-crossing but slow and cold (the demux bench finds no operating point there, and the
-sampler reaches 268 to 475 mV with 0.46 to 0.67 steps of INL elsewhere). The AFE
-loses its boost at slow and cold (4.30 dB at code 7), peaks to 2.64 dB at code 0 at
-fast and cold with wcs passives, and the sampler does not resolve small inputs at
-slow and cold. The interpolator's phase spacing holds its 15 ps at every crossing
-(6.9 to 11.1 ps). Each failure stands in `signoff/pending`.
+last whole `make crossed` ran on a worktree of be4aac3, the AFE on its held rail
+(schematic, 2585 s of wall time and 71 CPU minutes on two cores beside other runs,
+`doc/notes/crossed.md`), and ended in SIGNOFF FAIL on the sampler's two rows only.
+
+| Figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | ss, 125 C, bcs | ff, 1.26 V, -40 C, wcs |
+|---|---|---|---|---|
+| AFE boost, code 0 / code 7 (`afe_ac`) | -0.42 / 14.01 dB | 0.81 / 15.57 dB | -0.64 / 13.75 dB | 1.49 / 17.07 dB |
+| Smallest step between codes | 1.70 dB | 1.60 dB | 1.55 dB | 1.82 dB |
+| Rail loop's room, phase margin (`afe_loop`) | 18 mV, 112 deg | 365 mV, 63 deg | 255 mV, 75 deg | 410 mV, 82 deg |
+| Sampler trim range (`sampler_trim`) | no figure | no figure | 334 mV | 445 mV |
+| Sampler clock to q at 5 mV | no figure | no figure | 581 ps | missed |
+| Demux releases misaligned | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 |
+| Interpolator phase spacing error | 10.1 ps | 6.9 ps | 11.1 ps | 8.5 ps |
+
+The termination and the bias work at every crossing. Every AFE and loop row is met,
+where the AFE on vdd gave 4.30 dB at code 7 at ss, 1.14 V, -40 C and 2.64 dB at
+code 0 at ff, 1.26 V, -40 C with wcs passives. The sampler, now driven from the AFE's
+last stage on its held rail, gives no figures at ss and -40 C (q misses at 40 mV at
+0.628 V of input common mode) nor at ff and 125 C (the stage's swing on a 0.885 V rail
+does not reach the end of the trim), and at ff, -40 C with wcs passives a 5 mV input
+misses q; these stand in `signoff/pending`.
 
 ## Not built yet
 
@@ -419,19 +416,18 @@ layout fault) and `signoff run signoff/lane.toml` whole (the review benches and 
 faults with it), prints `signoff/pending`, and prints its wall time and the CPU time
 of everything it ran.
 
-The last complete run on a clean clone (commit a85eafe, the interpolator with register
-clocks from the pins, with `../shared` beside it and an empty HOME) took 1928 s on 8
-cores and 186.0 CPU minutes on a quiet machine and exited 0. `signoff/afe.toml` ended in
-SIGNOFF PASS, and `signoff/lane.toml` in SIGNOFF OPEN with 58 of its 60 rows met, both
-misses on `signoff/pending` (`dr5_runts`, `dr5_carries_runts`), and its three faults
-caught. So CI fits both the 200 CPU minutes that a 2-core machine runs in 100 minutes
-and the 45 minutes on 8 cores. The four transistor lanes take about 63 CPU minutes of
-it (57 on eaf8620), the review and interpolator benches about 65 (`dr34_pi_phases` at
-three corners 24, `dr5_pi_steps` 10, `dr5_pi_carries` at two corners 16, `dr1` and
-`dr2` 14, `pi_carry`'s 20 samples 2), the flow 27.5, the sampler's mismatch row 13, the
-model runs 7, the logic bench 3 and the faults 4, by the wall time of each one-thread
-run. The run before it, on eaf8620 with the output-timed register clocks, took 1780 s
-and 168.1 CPU minutes, and a second run there 1817 s and 175.2 (`doc/notes/lane.md`).
+The last complete run on a clean clone (commit 2c7ccb6, the AFE on its held rail, with
+`../shared` beside it and an empty HOME) took 2295 s on 8 cores and 212.6 CPU minutes on
+a quiet machine and exited 0. `signoff/afe.toml` ended in SIGNOFF PASS, and
+`signoff/lane.toml` in SIGNOFF OPEN with 59 of its 65 rows met, every miss on
+`signoff/pending` (`edge_balance_short`, `trim_inl`, `trim_monotonic`,
+`trained_eye_ratio_long`, `dr5_runts`, `dr5_carries_runts`), and its three faults
+caught. CI fits the 45 minutes on 8 cores but not the 200 CPU minutes that a 2-core
+machine runs in 100 minutes (`ci_cpu`, pending). The four transistor lanes took 744 to
+833 CPU seconds each in the run before it (on aa56c90, beside `make crossed`), against
+652 to 745 on a85eafe, where CI took 1928 s and 186.0 CPU minutes. A run on aa56c90,
+the same design with `make crossed` on two cores beside it, took 2823 s and 231.7 CPU
+minutes.
 
 ### Release check
 

@@ -2,8 +2,9 @@
 
 Gustrel is one 3.2 GBd NRZ receive lane in IHP SG13G2 1.2 V CMOS, from the pads to a
 32-bit word at 100 MHz. The line is terminated in 100 ohm of rppd and AC coupled on
-chip into two inverter CTLE stages and two inverter VGA stages, each loaded by an
-inverter active inductor. They recover up to 16 dB of channel loss at 1.6 GHz with no
+chip into two inverter CTLE stages and two inverter VGA stages on a rail that a
+constant-gm loop holds, each loaded by slices steered between a diode and an active
+inductor. They recover up to 16 dB of channel loss at 1.6 GHz with no
 DFE or FFE. A quarter-rate bank of four data and four edge StrongARM samplers, each
 with an offset pair whose current DAC moves its threshold by at least ±250 mV, is
 clocked by a phase interpolator that rotates the quadrature 800 MHz clocks in 64
@@ -12,9 +13,13 @@ steps, and a TSPC demux takes the data to 16 bits at 200 MHz. The logic, on the
 onto the interpolator code, and after reset trains the equaliser code and the eight
 sampler trims.
 
-Every figure below comes from the clean-clone CI run on commit a85eafe (`.ci/run`,
-which runs `signoff run signoff/afe.toml` and then `signoff run signoff/lane.toml`),
-unless a row says otherwise. We call it the CI run. Its records are
+The AFE section describes the AFE on its held rail, with its own runs named. The
+sections Data through the lane, Trained codes, Jitter tolerance, Power, Other blocks and
+Specification rows still give the figures of the clean-clone CI run on commit a85eafe,
+before the AFE moved to its held rail; the README's Results table gives those of the CI
+run on 2c7ccb6 with the held rail. Every other figure below comes from the clean-clone
+CI run on commit a85eafe (`.ci/run`, which runs `signoff run signoff/afe.toml` and then
+`signoff run signoff/lane.toml`), unless a row says otherwise. We call it the CI run. Its records are
 `build/signoff/lane/report.json` and `build/signoff/afe/report.json`, with
 `spec/values.csv`, `spec/table.md` and each bench's `command.log` beside them. Later
 commits changed documents, comments, plots and the pending list only.
@@ -260,34 +265,48 @@ That difference has not been broken down.
 
 ## AFE
 
-The drawn block measures 182.93 x 38.86 um over its bounding box, 7,109 um2
-(signoff's `afe.area_um2`, CI run). `layout/afe.py` prints 182.9 x 38.8 um, the
-outline of its substrate tie ring, whose p+ implant reaches 0.03 um beyond it. The
-kit's KLayout DRC deck found no violation (density rules are not run on this cell,
-antenna rules not at all), and Magic and netgen matched 109 devices and 10 ports. The
-extraction gives 484.8 fF of wiring capacitance and no resistors.
+The four inverter stages sit on a rail `vafe` that a loop inside the block holds, so
+that a replica inverter carries the current of a constant-gm reference on rppd. The
+loop takes drive away through its pass device where the stages are strong and adds it
+cold by forward-biasing the stages' pmos n-wells. The boost comes from seven equal
+segments, each a slice of a stage's load steered between a diode and an active inductor
+by switches at its sources, on the rails. `eq1..eq7` select them as a thermometer, so
+every code adds boost. `doc/notes/afe.md` describes the design.
 
-Boost at 1.6 GHz by equaliser code, slow corner, with the eight real samplers as load
-(CI run, `afe_ac` at slow, extracted AFE):
+The drawn block measures 189.6 x 55.5 um, 10,540 um2 (signoff's `afe.area_um2`).
+The kit's KLayout DRC deck found no violation (density rules are not run on this cell,
+antenna rules not at all), and Magic and netgen matched 237 devices and 19 ports. The
+extraction holds 373 transistors and 978 fF of wiring capacitance.
 
-| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|---|---|
-| Boost | -1.49 dB | 1.86 dB | 3.95 dB | 7.25 dB | 5.14 dB | 8.50 dB | 10.22 dB | 13.52 dB |
+Boost at 1.6 GHz, AFE alone with 100 fF per output (`afe_boost`, `doc/notes/afe_layout.md`):
 
-Code 3 gives more boost than code 4, so the code no longer rises with boost. The
-training searches every code and does not rely on the order, but a user who sets the
-code by hand must know it. It is pending as `afe_code_order`.
-
-The AFE alone, with 100 fF per output (CI run, `afe_boost`, extracted AFE):
-
-| Figure | tt | slow | fast |
+| Corner | Code 0, schematic / extracted | Code 7, schematic / extracted | Power, extracted |
 |---|---|---|---|
-| Boost at code 0 | 0.87 dB | -1.43 dB | 1.61 dB |
-| Boost at code 7 | 18.65 dB | 13.66 dB | 20.03 dB |
-| Power | 5.80 mW | 3.56 mW | 10.93 mW |
+| tt | 0.82 / 0.52 dB | 16.11 / 15.78 dB | 2.23 mW |
+| slow | -0.73 / -1.40 dB | 12.87 / 12.02 dB | 1.92 mW |
+| fast | 1.64 / 1.63 dB | 18.24 / 18.36 dB | 2.71 mW |
 
-The rails' current density at fast has not been compared with the kit's limits
-(`afe_rail_current` in `signoff/pending`).
+With the eight samplers as load (`afe_ac`, schematic, and the crossed corners of
+`make crossed` on be4aac3):
+
+| Figure | tt | slow | fast | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | ss, 125 C, bcs | ff, 1.26 V, -40 C, wcs |
+|---|---|---|---|---|---|---|---|
+| Boost, code 0 / code 7 | 0.65 / 15.94 dB | -0.80 / 12.86 dB | 1.51 / 18.08 dB | -0.42 / 14.01 dB | 0.81 / 15.57 dB | -0.64 / 13.75 dB | 1.49 / 17.07 dB |
+| Smallest step between codes | 1.74 dB | 1.58 dB | 1.84 dB | 1.70 dB | 1.60 dB | 1.55 dB | 1.82 dB |
+| Rail, output common mode | 1.058, 0.573 V | 1.038, 0.572 V | 1.045, 0.562 V | 1.121, 0.628 V | 0.885, 0.495 V | 1.057, 0.590 V | 1.019, 0.543 V |
+| Power | 2.23 mW | 1.92 mW | 2.71 mW | 1.37 mW | 2.87 mW | 2.31 mW | 2.16 mW |
+
+The loop (`afe_loop`) keeps 18 mV of room at ss, 1.14 V, -40 C, where its amplifier's
+output sits at 0.09 V and the wells take 0.53 V of forward bias, and 255 to 436 mV at
+the other corners. Its phase margin is 63 to 112 degrees, and from 0 V with the supply
+ramped over 1 us the rail settles within 1% by 1.0 us. The replica's gm times the
+reference's rppd falls 8 to 30% below its tt value at the other corners, because the loop
+holds the current rather than the gm.
+
+The rails' current was compared by hand with the average DC limits of the kit's tech
+LEF (1 mA per um of Metal1, 2 mA per um of Metal2 to Metal4, 0.4 mA per via cut); the
+block draws 2.15 mA at fast, and `doc/notes/afe_layout.md` gives the widths and cuts.
+No electromigration tool was run and no temperature derating was applied.
 
 ## Other blocks
 
