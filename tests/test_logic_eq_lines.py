@@ -11,6 +11,8 @@ import pytest
 
 from gustrel import training
 
+from cocotb_harness import run_module
+
 ROOT = Path(__file__).resolve().parents[1]
 RESULT_VARIABLE = "GUSTREL_EQ_LINES_RESULT"
 ADDR_EQ_CODE = 0x03
@@ -95,20 +97,11 @@ async def eq_lines_sweep(dut):
 
 def sweep(work, rtl=None):
     """(eq_code_o, eq_o) in every cycle of the sweep, on the sources in rtl or the project's own."""
-    from cocotb_tools.runner import get_runner
-
     sources = training.SOURCES
     if rtl is not None:
         sources = [rtl / name for name in (rtl / f"{training.TOP}.f").read_text().split()]
-    runner = get_runner("icarus")
-    runner.build(sources=sources, hdl_toplevel=training.TOP, build_dir=work / "sim_build",
-                 timescale=("1ns", "1ps"), log_file=work / "build.log")
     result_path = work / "result.json"
-    runner.test(test_module="test_logic_eq_lines", hdl_toplevel=training.TOP, build_dir=work / "sim_build",
-                test_dir=work, log_file=work / "sim.log",
-                extra_env={RESULT_VARIABLE: str(result_path),
-                           "PYTHONPATH": os.pathsep.join([str(ROOT / "tests"), str(ROOT)]),
-                           "COCOTB_REWRITE_ASSERTION_FILES": ""})
+    run_module("test_logic_eq_lines", work, {RESULT_VARIABLE: str(result_path)}, sources)
     assert result_path.is_file(), f"the simulation wrote no result, see {work / 'sim.log'}"
     return json.loads(result_path.read_text())
 

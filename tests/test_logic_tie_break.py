@@ -10,7 +10,8 @@ import pytest
 
 from gustrel import prbs, training
 
-ROOT = Path(__file__).resolve().parents[1]
+from cocotb_harness import run_module
+
 CASE_VARIABLE = "GUSTREL_TIE_CASE"
 LOCK_CODE = 20
 DAC_END = 63
@@ -77,8 +78,6 @@ async def tie_break(dut):
 
 
 def train_known(tmp_path, phase_windows, trim_windows=None, drift=0.0):
-    from cocotb_tools.runner import get_runner
-
     tmp_path.mkdir(parents=True, exist_ok=True)
     case_path = tmp_path / "case.json"
     result_path = tmp_path / "result.json"
@@ -86,14 +85,7 @@ def train_known(tmp_path, phase_windows, trim_windows=None, drift=0.0):
         "phase_windows": {str(code): window for code, window in phase_windows.items()},
         "trim_windows": {f"{code},{sampler}": window for (code, sampler), window in (trim_windows or {}).items()},
         "drift": drift, "result": str(result_path)}))
-    runner = get_runner("icarus")
-    runner.build(sources=training.SOURCES, hdl_toplevel=training.TOP, build_dir=tmp_path / "sim_build",
-                 timescale=("1ns", "1ps"), log_file=tmp_path / "build.log")
-    runner.test(test_module="test_logic_tie_break", hdl_toplevel=training.TOP, build_dir=tmp_path / "sim_build",
-                test_dir=tmp_path, log_file=tmp_path / "sim.log",
-                extra_env={CASE_VARIABLE: str(case_path),
-                           "PYTHONPATH": os.pathsep.join([str(ROOT / "tests"), str(ROOT)]),
-                           "COCOTB_REWRITE_ASSERTION_FILES": ""})
+    run_module("test_logic_tie_break", tmp_path, {CASE_VARIABLE: str(case_path)})
     assert result_path.is_file(), f"the simulation wrote no result, see {tmp_path / 'sim.log'}"
     return json.loads(result_path.read_text())
 

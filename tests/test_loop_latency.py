@@ -9,7 +9,8 @@ import numpy as np
 
 from gustrel import cdr, training
 
-ROOT = Path(__file__).resolve().parents[1]
+from cocotb_harness import run_module
+
 RESULT_VARIABLE = "GUSTREL_LATENCY_RESULT"
 TRIGGER_CYCLE = 300   # inside the first lock, after calibration
 
@@ -79,16 +80,7 @@ def test_measured_latency_counts_from_the_trigger():
 
 
 def test_model_latency_is_the_rtl_loop_latency(tmp_path):
-    from cocotb_tools.runner import get_runner
-
-    runner = get_runner("icarus")
-    runner.build(sources=training.SOURCES, hdl_toplevel=training.TOP, build_dir=tmp_path / "sim_build",
-                 timescale=("1ns", "1ps"), log_file=tmp_path / "build.log")
     result_path = tmp_path / "result.json"
-    runner.test(test_module="test_loop_latency", hdl_toplevel=training.TOP, build_dir=tmp_path / "sim_build",
-                test_dir=tmp_path, log_file=tmp_path / "sim.log",
-                extra_env={RESULT_VARIABLE: str(result_path),
-                           "PYTHONPATH": os.pathsep.join([str(ROOT / "tests"), str(ROOT)]),
-                           "COCOTB_REWRITE_ASSERTION_FILES": ""})
+    run_module("test_loop_latency", tmp_path, {RESULT_VARIABLE: str(result_path)})
     assert result_path.is_file(), f"the simulation wrote no result, see {tmp_path / 'sim.log'}"
     assert json.loads(result_path.read_text())["latency"] == cdr.LATENCY_CYCLES
