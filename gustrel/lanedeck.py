@@ -120,8 +120,9 @@ def clock_sources(vdd):
 
 # transmitter
 
-def transmitter_pwl(bits, sign, idle_after=None):
-    """One side's open-circuit voltage: idle at the common mode, then the bits with linear edges.
+def transmitter_pwl(bits, sign, idle_after=None, start=TX_START):
+    """One side's open-circuit voltage: idle at the common mode, then the bits with linear edges
+    from start.
 
     With idle_after the far end returns to its common mode that long after the last bit;
     otherwise it holds the last bit.
@@ -130,12 +131,12 @@ def transmitter_pwl(bits, sign, idle_after=None):
     present = TX_COMMON
     for index, bit in enumerate(bits):
         target = TX_COMMON + sign * TX_SWING * (1 if bit else -1)
-        start = TX_START + index * UI
+        edge = start + index * UI
         if target != present:
-            points.append((start, present))
-            points.append((start + TX_EDGE, target))
+            points.append((edge, present))
+            points.append((edge + TX_EDGE, target))
             present = target
-    end = TX_START + len(bits) * UI
+    end = start + len(bits) * UI
     if idle_after is None:
         points.append((end + 1e-9, present))
     else:
@@ -143,10 +144,10 @@ def transmitter_pwl(bits, sign, idle_after=None):
     return " ".join(f"{time:.6e} {value:.4f}" for time, value in points)
 
 
-def transmitter_lines(bits):
+def transmitter_lines(bits, start=TX_START):
     return "\n".join([
-        f"Vtxp txp_src 0 pwl({transmitter_pwl(bits, +1)})",
-        f"Vtxn txn_src 0 pwl({transmitter_pwl(bits, -1)})",
+        f"Vtxp txp_src 0 pwl({transmitter_pwl(bits, +1, start=start)})",
+        f"Vtxn txn_src 0 pwl({transmitter_pwl(bits, -1, start=start)})",
         "Rtxp txp_src txp 50",
         "Rtxn txn_src txn 50",
         "Ctxp txp 0 200f",
