@@ -28,7 +28,7 @@ Xloop vbias ctl ctl vafe vnw vdda 0 afe_loop
 .nodeset v(vafe)={0.85 * vdd} v(vbias)={0.47 * vdd}
 Vinp drv_p vbias PWL(0 0 10n 0)
 Vinn drv_n vbias PWL(0 0 10n 0)
-Xdrv drv_p drv_n smp_p smp_n vafe vnw 0 afe_stage units=20 flat=14 cross=0.6u lflat=10u
+Xdrv drv_p drv_n smp_p smp_n smp_n smp_n smp_p smp_p vafe vnw 0 afe_stage units=20 flat=14 cross=0.6u lflat=10u
 Xslp smp_p 0 vdda vafe vnw 0 afe_slice units=6
 Xsln smp_n 0 vdda vafe vnw 0 afe_slice units=6
 

@@ -223,10 +223,12 @@ below is in the design now, and the last column names what covers it.
      - Calibration shorted the sampler behind its input pass gates, so their
        kickback mismatch was outside the loop (24.7 mV residual at slow, 5 of 60
        samples over 12 mV). The AFE's own offset was outside it as well (DR12).
-     - Calibration mutes the AFE's first stage behind the coupling caps, and the
+     - Calibration cuts the first stage's gm inverters from its outputs, and the
        sampler's pass gates stay on, so calibration sees the same input path and
-       source impedance as operation and takes out the AFE's offset too.
-     - ``residual_offset`` (20 samples at tt, slow and fast).
+       source impedance as operation, and the offset of every stage behind those
+       inverters, while the far end sends.
+     - ``residual_offset`` (20 samples at tt, slow and fast); ``cal_shift_long``
+       and ``cal_shift_short`` (``cal_mute_long``, ``cal_mute_short``).
    * - L3
      - serious
      - Short transients were read before they settled. At slow the lane's trim

@@ -189,8 +189,9 @@ given for every step that waits on the lane.
    lowest of them are measured in phase, as described below. Each data sampler is centred
    in its own window (rounded up to the next trim) where both sides closed, and
    otherwise keeps its calibrated trim. The data samplers' mean shift (rounded
-   down) is added to the edge trims, because calibration cannot see an AFE offset
-   and only the data samplers learn it from their windows.
+   down) is added to the edge trims, because calibration does not see the part of
+   the AFE offset made by the first stage's gm inverters, which are cut off while
+   ``cal`` is asserted, and only the data samplers learn it from their windows.
 #. Final lock at tracking gains (time-out 512) with the alignment check, then 64
    clean words in a row (time-out 512), and ``lock_o`` is asserted. A clean
    misaligned window sets ``align_fail`` and halts, and the final lock waits for a

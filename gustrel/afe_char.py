@@ -1,4 +1,5 @@
-"""AFE characterisation: response per equaliser code from one AC sweep, and delay and compression at full swing."""
+"""AFE characterisation: response per equaliser code and with cal asserted from one AC run, and delay and
+compression at full swing."""
 
 import numpy as np
 from scipy import optimize
@@ -52,7 +53,8 @@ def front_end_lines(vdd, code, sources, lumped=False):
         "Rsn src_n padn 50",
         f"Vdd vdd 0 {vdd}",
         "Xterm padp padn vdd 0 rx_term",
-        "Xafe padp padn smp_p smp_n eq1 eq2 eq3 eq4 eq5 eq6 eq7 0 afe_ctl afe_ctl afe_vafe afe_vnw vbias vdd 0 afe",
+        "Vcal cal 0 0",
+        "Xafe padp padn smp_p smp_n eq1 eq2 eq3 eq4 eq5 eq6 eq7 cal afe_ctl afe_ctl afe_vafe afe_vnw vbias vdd 0 afe",
         # From all nodes at 0 V the input bias network hangs on a replica with no rail, a
         # floating node for Newton's first step, so the search starts near the held rail.
         f".nodeset v(afe_vafe)={0.85 * vdd:.3f} v(vbias)={0.43 * vdd:.3f}",
@@ -66,26 +68,37 @@ def front_end_lines(vdd, code, sources, lumped=False):
 # AFE small signal
 
 def afe_transfer(folder, vdd):
-    """Sampler-input response per 1 V differential open-circuit source, one AC sweep per code."""
-    deck = ["* Gustrel AFE response per equaliser code", header_lines()]
+    """Sampler-input response per 1 V differential open-circuit source, one AC sweep per code.
+
+    Returns the frequencies, the responses keyed by code with the calibration path's
+    under "cal" (cal asserted at code 0), and the operating point's output common mode.
+    """
+    deck = ["* Gustrel AFE response per equaliser code and with cal asserted", header_lines()]
     deck += front_end_lines(vdd, 0, ["Vsp src_p 0 dc 0.6 ac 0.5", "Vsn src_n 0 dc 0.6 ac -0.5"])
     deck += [".control", "set wr_singlescale", "set wr_vecnames", "op",
              "let common_mode = (v(smp_p) + v(smp_n)) / 2", "let output_offset = v(smp_p) - v(smp_n)",
              "print common_mode output_offset"]
+    sweep = [
+        f"ac lin {HARMONICS} {BASE_FREQUENCY:.9e} {HARMONICS * BASE_FREQUENCY:.9e}",
+        "let hr = real(v(smp_p) - v(smp_n))",
+        "let hi = imag(v(smp_p) - v(smp_n))",
+    ]
     for code in CODES:
         for name, level in equaliser_levels(code, vdd).items():
             deck.append(f"alter v{name} dc = {level}")
-        deck += [
-            f"ac lin {HARMONICS} {BASE_FREQUENCY:.9e} {HARMONICS * BASE_FREQUENCY:.9e}",
-            "let hr = real(v(smp_p) - v(smp_n))",
-            "let hi = imag(v(smp_p) - v(smp_n))",
-            f"wrdata afe_code{code}.txt hr hi",
-        ]
+        deck += sweep + [f"wrdata afe_code{code}.txt hr hi"]
+
+    # calibration path
+    for name, level in equaliser_levels(0, vdd).items():
+        deck.append(f"alter v{name} dc = {level}")
+    deck += [f"alter vcal dc = {vdd}"] + sweep + ["wrdata afe_cal.txt hr hi"]
+
     deck += [".endc", ".end", ""]
     log = run_ngspice(folder, "afe_ac.sp", "\n".join(deck))
     text = log.read_text()
     frequency = BASE_FREQUENCY * np.arange(1, HARMONICS + 1)
     transfer = {code: read_sweep(folder / f"afe_code{code}.txt", frequency) for code in CODES}
+    transfer["cal"] = read_sweep(folder / "afe_cal.txt", frequency)
     return frequency, transfer, operating_value(text, "common_mode")
 
 

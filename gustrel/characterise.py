@@ -39,7 +39,8 @@ def characterise(folder, vdd, corner):
         "vdd": vdd,
         "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
         "frequency_hz": frequency.tolist(),
-        "afe_transfer": {str(code): [[value.real, value.imag] for value in transfer[code]] for code in CODES},
+        "afe_transfer": {str(code): pairs(transfer[code]) for code in CODES},
+        "afe_cal_transfer": pairs(transfer["cal"]),
         "afe_common_mode_v": common_mode,
         "afe_large_signal": large,
         "afe_coupling_tau_s": coupling_tau,
@@ -48,6 +49,10 @@ def characterise(folder, vdd, corner):
         "pi": pi_char.pi_result(readings, settle_drift, corner, latency),
         "cpu_s": cpu,
     }
+
+
+def pairs(transfer):
+    return [[value.real, value.imag] for value in transfer]
 
 
 def hold_trained_code(path, folder, code):
@@ -73,18 +78,26 @@ def load(path):
         data = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
         raise CharacterisationError(f"{path}: not a characterisation: {error}") from error
-    for key in ("corner", "frequency_hz", "afe_transfer", "afe_large_signal", "sampler", "pi"):
+    for key in ("corner", "frequency_hz", "afe_transfer", "afe_cal_transfer", "afe_large_signal", "sampler", "pi"):
         if key not in data:
             raise CharacterisationError(f"{path}: no {key}")
     frequency = np.asarray(data["frequency_hz"], dtype=float)
-    transfer = {}
-    for code in map(str, CODES):
-        values = np.asarray(data["afe_transfer"].get(code, []), dtype=float)
+
+    def response(values, what):
+        try:
+            values = np.asarray(values, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise CharacterisationError(f"{path}: {what} is not numeric") from error
         if values.shape != (len(frequency), 2):
-            raise CharacterisationError(f"{path}: AFE response of code {code} does not match the frequency grid")
-        transfer[code] = values[:, 0] + 1j * values[:, 1]
+            raise CharacterisationError(f"{path}: {what} does not match the frequency grid")
+        if not np.all(np.isfinite(values)):
+            raise CharacterisationError(f"{path}: {what} holds a value that is not finite")
+        return values[:, 0] + 1j * values[:, 1]
+
+    data["afe_transfer"] = {code: response(data["afe_transfer"].get(code, []), f"AFE response of code {code}")
+                            for code in map(str, CODES)}
+    data["afe_cal_transfer"] = response(data["afe_cal_transfer"], "AFE response with cal asserted")
     data["frequency_hz"] = frequency
-    data["afe_transfer"] = transfer
     data["sampler"]["trim_mv"] = np.asarray(data["sampler"]["trim_mv"], dtype=float)
     if data["sampler"]["trim_mv"].shape != (127,):
         raise CharacterisationError(f"{path}: the trim table does not hold 127 codes")
@@ -102,6 +115,8 @@ def figures(result):
     frequency = np.asarray(result["frequency_hz"])
     transfer = {int(code): np.asarray(values)[:, 0] + 1j * np.asarray(values)[:, 1]
                 for code, values in result["afe_transfer"].items()}
+    cal = np.asarray(result["afe_cal_transfer"])
+    cal = cal[:, 0] + 1j * cal[:, 1]
     lines = {
         "aperture_ps": result["sampler"]["aperture_ps"],
         "aperture_skew_ps": result["sampler"]["aperture_skew_ps"],
@@ -122,6 +137,8 @@ def figures(result):
         lines[f"afe_gain_code{code}_db"] = gain_db(frequency, transfer[code], 1.6e9)
         lines[f"afe_boost_code{code}_db"] = lines[f"afe_gain_code{code}_db"] - low
         lines[f"afe_delay_code{code}_ps"] = result["afe_large_signal"]["delay_ps"].get(str(code), float("nan"))
+    lines["afe_cal_peak_db"] = float(20 * np.log10(np.max(np.abs(cal))))
+    lines["afe_cal_gain_db"] = gain_db(frequency, cal, 1.6e9)
     lines["coupling_tau_ns"] = result["afe_coupling_tau_s"] * 1e9
     lines["char_cpu_s"] = sum(result["cpu_s"].values())
     return lines

@@ -127,11 +127,12 @@ class FrontEnd:
 
     The far end has sent its pattern for long before the first call, so the AC
     coupling has settled. Each call of half_word advances the receiver by 16 UI
-    (four 800 MHz periods). pulses may map equaliser codes to PulseResponse objects
-    in place of the characterised ones. pad_open = (sampler, "upper" or "lower")
-    widens that sampler's eye on one side past the reach of its trim DAC. With
-    cal_sees_afe_offset False, calibration shorts the samplers' inputs and the
-    AFE's offset is not seen.
+    (four 800 MHz periods). pulses may map equaliser codes, and pulse.CAL for the
+    calibration path, to PulseResponse objects in place of the characterised ones.
+    pad_open = (sampler, "upper" or "lower") widens that sampler's eye on one side
+    past the reach of its trim DAC. With cal asserted the samplers see the far end's
+    bits through the calibration path (afe_cal_transfer). With cal_sees_afe_offset
+    False, the AFE's offset is not seen in calibration.
     """
 
     def __init__(self, characterisation, channel="long", seed=1, ppm=0.0, noise_mv_rms=None,
@@ -193,6 +194,7 @@ class FrontEnd:
         return self.bits(np.arange(self.highest_bit + 1))
 
     def pulse(self, eq_code):
+        """Pulse response at an equaliser code, or at pulse.CAL through the calibration path."""
         if eq_code not in self._pulses:
             response = pulse.pulse_response(self.characterisation, self.channel, eq_code, coupling=False,
                                             window_ui=pulse.DC_GRID_UI)
@@ -205,7 +207,10 @@ class FrontEnd:
             response = self.pulse(eq_code)
             tau = pulse.coupling_tau(self.characterisation)
             shift = pulse.settled_wander(self.period_bits, tau, response.dc_level)
-            self._wander[eq_code] = (shift, int(round(response.peak_time / UNIT_INTERVAL)))
+            # The lag is taken at the largest sample of either sign, because the
+            # calibration path's leak may invert.
+            main = np.argmax(np.abs(response.voltage)) * response.time_step
+            self._wander[eq_code] = (shift, int(round(main / UNIT_INTERVAL)))
         return self._wander[eq_code]
 
     # receiver
@@ -221,7 +226,10 @@ class FrontEnd:
         return self._unwrapped_code
 
     def signal(self, times, eq_code):
-        """Differential sampler input in volts at receiver times, far-end bits by index."""
+        """Differential sampler input in volts at receiver times, far-end bits by index.
+
+        eq_code may be pulse.CAL, whose leak stays linear on either channel.
+        """
         response = self.pulse(eq_code)
         bit_time = UNIT_INTERVAL / (1 + self.ppm * 1e-6)
         position = np.asarray(times) / bit_time
@@ -235,7 +243,7 @@ class FrontEnd:
         shift, lag = self.wander(eq_code)
         self.highest_bit = max(self.highest_bit, int(latest.max()))
         linear = summed - shift[(latest - lag) % shift.size]
-        if not self.large_swing:
+        if not self.large_swing or eq_code == pulse.CAL:
             return linear
         level, _ = pulse.large_signal(self.characterisation, eq_code)
         return linear if np.isinf(level) else level * np.tanh(linear / level)
@@ -273,7 +281,7 @@ class FrontEnd:
         samplers = np.concatenate([np.arange(HALF_WORD) % 4, 4 + np.arange(HALF_WORD) % 4])
 
         if cal:
-            signal_mv = np.zeros(times.size)
+            signal_mv = self.signal(times, pulse.CAL) * 1e3
         else:
             signal_mv = self.signal(times, eq_code) * 1e3
             if self.pad_open is not None:

@@ -24,6 +24,8 @@ SAMPLES_PER_UI = 128
 DC_GRID_UI = 4096
 WINDOW_UI = {False: 256, True: 4096}
 EQ_CODES = range(8)
+# Key of the AFE's response with cal asserted at code 0, beside the equaliser codes
+CAL = "cal"
 TAPER_START = 0.7
 
 
@@ -36,7 +38,8 @@ class PulseResponse:
     """Sampler input for one +1 symbol of 1 UI whose far-end edge starts at time 0.
 
     A sequence of symbols a_n (+1 for a one, -1 for a zero, 0 for the idle line)
-    gives v(t) = sum of a_n p(t - n UI).
+    gives v(t) = sum of a_n p(t - n UI). eq_code is the equaliser code, or CAL for the
+    calibration path.
     """
 
     time_step: float
@@ -72,9 +75,10 @@ class PulseResponse:
         return offsets, self(main_time + offsets * UNIT_INTERVAL)
 
     def truncated(self, fraction=1e-4):
-        """The response cut where it stays below fraction of its peak."""
+        """The response cut where it stays below fraction of its peak; a response of zeros keeps one UI."""
         large = np.flatnonzero(np.abs(self.voltage) > fraction * np.abs(self.voltage).max())
-        end = min(self.voltage.size, large[-1] + SAMPLES_PER_UI + 1)
+        last = large[-1] if large.size else 0
+        end = min(self.voltage.size, last + SAMPLES_PER_UI + 1)
         return PulseResponse(self.time_step, self.voltage[:end].copy(), self.coupling_tau, self.eq_code)
 
 
@@ -130,22 +134,28 @@ def sweep_frequency(characterisation):
 
 
 def afe_transfer(characterisation, eq_code):
-    """Measured AFE transfer at the sweep points as complex numbers."""
+    """Measured AFE transfer at the sweep points as complex numbers, for an equaliser code
+    (afe_transfer) or for CAL (afe_cal_transfer)."""
     frequency = sweep_frequency(characterisation)
-    values = _field(characterisation, "afe_transfer")
-    key = str(eq_code) if str(eq_code) in values else eq_code
-    if key not in values:
-        raise CharacterisationError(f"afe_transfer has no code {eq_code}")
-    raw = values[key]
+    if isinstance(eq_code, str) and eq_code == CAL:
+        name = "afe_cal_transfer"
+        raw = _field(characterisation, name)
+    else:
+        values = _field(characterisation, "afe_transfer")
+        key = str(eq_code) if str(eq_code) in values else eq_code
+        if key not in values:
+            raise CharacterisationError(f"afe_transfer has no code {eq_code}")
+        name = f"afe_transfer {eq_code}"
+        raw = values[key]
     if np.iscomplexobj(raw):
         transfer = np.asarray(raw, dtype=complex)
     else:
-        pairs = _array(raw, f"afe_transfer {eq_code}")
+        pairs = _array(raw, name)
         if pairs.ndim != 2 or pairs.shape[1] != 2:
-            raise CharacterisationError(f"afe_transfer {eq_code} must hold [re, im] pairs")
+            raise CharacterisationError(f"{name} must hold [re, im] pairs")
         transfer = pairs[:, 0] + 1j * pairs[:, 1]
     if transfer.shape != frequency.shape or not np.all(np.isfinite(transfer)):
-        raise CharacterisationError(f"afe_transfer {eq_code} has {transfer.size} points for {frequency.size} frequencies")
+        raise CharacterisationError(f"{name} has {transfer.size} points for {frequency.size} frequencies")
     return frequency, transfer
 
 
@@ -261,23 +271,28 @@ def transmitter_spectrum(frequency):
 
 def pulse_response(characterisation, channel, eq_code, coupling=False, large_swing=None,
                    samples_per_ui=SAMPLES_PER_UI, window_ui=None, grid_ui=None):
-    """Pulse response at the sampler input for one equaliser code.
+    """Pulse response at the sampler input for one equaliser code, or for CAL through the
+    AFE with cal asserted at code 0.
 
     channel is "long" or "short". With coupling False the AC coupling pole is divided
     out of the measured transfer (the peak-distortion view); with coupling True it is
     put back with the characterisation's time constant, and the window is long enough
     for its tail. large_swing applies the AFE's extra delay at full swing (its saturation is
     applied to the summed signal by the front end); by
-    default it is applied on the short channel only, which drives the AFE hard.
+    default it is applied on the short channel only, which drives the AFE hard. The
+    calibration path has no large-signal figures, and its leak is small.
 
     The FFT grid is grid_ui long (window_ui unless given, and never shorter) and the
     response is its first window_ui. The grid is periodic, so a response longer than the
     grid wraps round into its start.
     """
-    if eq_code not in EQ_CODES:
+    cal = isinstance(eq_code, str) and eq_code == CAL
+    if not cal and eq_code not in EQ_CODES:
         raise CharacterisationError(f"equaliser code {eq_code} is outside 0..7")
     if large_swing is None:
-        large_swing = channel == "short"
+        large_swing = channel == "short" and not cal
+    if large_swing and cal:
+        raise ValueError("the calibration path has no large-signal delay")
     if window_ui is None:
         window_ui = WINDOW_UI[bool(coupling)]
     grid_ui = window_ui if grid_ui is None else grid_ui

@@ -207,17 +207,18 @@ class DemuxModel:
 
 
 def scaled_pulses(characterisation, channel, swing, flat_equaliser=False):
-    """Pulse responses of every equaliser code for a far end at swing times its level.
+    """Pulse responses of every equaliser code and of the calibration path for a far end
+    at swing times its level.
 
     With flat_equaliser every code gets code 0's response, so the codes can only tie.
     """
     from gustrel import pulse
 
     pulses = {}
-    for eq_code in range(8):
+    for eq_code in [*range(8), pulse.CAL]:
+        source = 0 if flat_equaliser and eq_code != pulse.CAL else eq_code
         # Same response and cut as the front end builds for itself
-        response = pulse.pulse_response(characterisation, channel, 0 if flat_equaliser else eq_code,
-                                        coupling=False).truncated(3e-4)
+        response = pulse.pulse_response(characterisation, channel, source, coupling=False).truncated(3e-4)
         pulses[eq_code] = pulse.PulseResponse(response.time_step, response.voltage * swing,
                                               response.coupling_tau, eq_code)
     return pulses

@@ -316,13 +316,17 @@ class Netlist:
 
 def read_stages(path, order):
     """The afe_stage instances of the schematic in signal order, each with its device
-    sizes, and the track that each half of the block carries through it."""
+    sizes, the track that each half of the block carries through it and, where its gm
+    inverters' drains are not its outputs, the switches between the two."""
     net = Netlist(path)
     found = net.devices("afe", "afe_stage")
     missing = [n for n in order if n not in found]
     if missing:
         raise SystemExit(f"layout/afe.py: {path} lacks the stage(s) {missing}")
     ports = net.subckts["afe_stage"]["ports"]
+    lacking = [n for n in ("inp", "inn", "outp", "outn", "dn1", "dp1", "dn2", "dp2") if n not in ports]
+    if lacking:
+        raise SystemExit(f"layout/afe.py: afe_stage lacks the port(s) {lacking}")
     stages = []
     top = found[order[0]]["nodes"][ports.index("inp")]
     bottom = found[order[0]]["nodes"][ports.index("inn")]
@@ -330,10 +334,15 @@ def read_stages(path, order):
         inst = found[name]
         pin = dict(zip(ports, inst["nodes"]))
         env = net.env("afe_stage", inst["params"])
-        # each inverter drives the output of the opposite sign
+        # each inverter drives the output of the opposite sign, from its own drains
         out = {pin["inp"]: pin["outn"], pin["inn"]: pin["outp"]}
+        drains = {pin["inp"]: (pin["dn1"], pin["dp1"]), pin["inn"]: (pin["dn2"], pin["dp2"])}
         if {top, bottom} != set(out):
             raise SystemExit(f"layout/afe.py: {name} does not follow the previous stage")
+        switches = [stage_switches(net, name, drains[t], out[t]) for t in (top, bottom)
+                    if drains[t] != (out[t], out[t])]
+        if len(switches) == 1 or (switches and switches[0] != switches[1]):
+            raise SystemExit(f"layout/afe.py: {name} has unlike switches on its two sides, the halves draw them alike")
         gm_n, gm_p = net.size("afe_stage", "XMn1", env), net.size("afe_stage", "XMp1", env)
         flat_n, flat_p = net.size("afe_stage", "XMn5", env), net.size("afe_stage", "XMp5", env)
         stages.append({
@@ -345,20 +354,38 @@ def read_stages(path, order):
             "rflat": net.size("afe_stage", "XRf5", env),
             "cflat": net.size("afe_stage", "XCf5", env),
             "nets": {"top": (top, out[top]), "bottom": (bottom, out[bottom])},
+            "drains": {"top": drains[top], "bottom": drains[bottom]},
+            "switches": switches[0] if switches else None,
         })
         top, bottom = out[top], out[bottom]
     return stages
+
+
+def stage_switches(net, stage, drains, out):
+    """The nmos and the pmos of the top cell that join a stage's gm drains to its output:
+    size and gate of each."""
+    found = {}
+    for kind, drain, bulk in (("n", drains[0], "vss"), ("p", drains[1], "vnw")):
+        model = f"sg13_lv_{kind}mos"
+        hits = [n for n, d in net.devices("afe", model).items() if {d["nodes"][0], d["nodes"][2]} == {drain, out}]
+        if len(hits) != 1:
+            raise SystemExit(f"layout/afe.py: {stage} needs one {model} from {drain} to {out}, the schematic has {len(hits)}")
+        nodes = net.device("afe", hits[0])["nodes"]
+        if nodes[3] != bulk:
+            raise SystemExit(f"layout/afe.py: {hits[0]} has its bulk on {nodes[3]}, the block draws it on {bulk}")
+        found[kind] = dict(net.size("afe", hits[0]), gate=nodes[1])
+    return found
 
 
 # ---------------------------------------------------------------------------------------
 # Floorplan
 #
 # Signal flows left to right: pads' side (coupling capacitors and the bias rhigh), the
-# input column (calibration mute, code inverters), the four stages with their slices,
-# then the rail loop with its capacitors. The top half of the block carries the track of
-# ap (ap, c1n, c2p, v1n, outp) and the bottom half its mirror image, so no signal crosses
-# the centre between stages. Only the cross-coupled inverters' gate lines and the code
-# lines cross it.
+# input column (cal and code inverters), the four stages with their slices, the first
+# with its calibration switches, then the rail loop with its capacitors. The top half of
+# the block carries the track of ap (ap, c1n, c2p, v1n, outp) and the bottom half its
+# mirror image, so no signal crosses the centre between stages. Only the cross-coupled
+# inverters' gate lines, the code lines, cal and calb cross it.
 #
 # In a half, u is the distance from the centre line. From the centre outwards: the code
 # bus on Metal4, two rows of rppd (the stages' flat-load resistors), the vss rail, the
@@ -577,84 +604,89 @@ class AFE(Layout):
 
     # ---- input column -------------------------------------------------------------------
     def input_column(self, x_ap):
-        """Calibration mute in the top half; the cal and code inverters in the bottom half.
-        Returns the x where the first stage begins."""
-        x_an = x_ap + 0.8          # an up to the mute in the top half
-        x_mute = x_ap + 1.6
-        mn = self.net.size("afe", "XMmn")
-        mp = self.net.size("afe", "XMmp")
-        t = Half(self, 1)
-        dn = t.nmos(x_mute, mn["w"] / mn["ng"], mn["ng"])
-        dp = t.pmos(x_mute, mp["w"] / mp["ng"], mp["ng"])
-        u_na, u_nb = N1 - mn["w"] / mn["ng"] + 0.4, N1 - 0.4
-        u_pa, u_pb = P0 + mp["w"] / mp["ng"] - 0.4, P0 + 0.4
-        t.strap([dn], 0, u_na, x_from=x_ap)
-        t.strap([dn], 1, u_nb, x_from=x_an)
-        t.strap([dp], 0, u_pa, x_from=x_ap)
-        t.strap([dp], 1, u_pb, x_from=x_an)
-        for u in (u_na, u_pa, U_A):
-            t.via(2, 3, x_ap, u)
-        for u in (u_nb, u_pb):
-            t.via(2, 3, x_an, u)
-        t.m3(x_ap, 2.55, u_pa + 0.2)
-        Half(self, -1).m3(x_ap, 2.55, U_A + 0.2)
-        Half(self, -1).via(2, 3, x_ap, U_A)
-        self.m3_line(x_an, -(U_A + 0.2), u_pb + 0.2)
-        self.via(2, x_an - 0.095, -U_A - 0.095, x_an + 0.095, -U_A + 0.095)
+        """The code inverters in the bottom half and the cal inverter above the last of
+        them, then the two lines that take cal and calb across the centre to the first
+        stage's switches. Returns the x where the first stage begins."""
+        t, b = Half(self, 1), Half(self, -1)
+        for h in (t, b):
+            h.m3(x_ap, 2.55, U_A + 0.2)
 
-        # inverters: cal first, under the mute, then one per code
-        b = Half(self, -1)
-        x_i = x_ap + 2.85
-        pairs = [("cal",) + self.inverter("cal")]
+        # inverters: one per code, cal in the top half over the last
+        x_i = x_ap + 1.65              # eq1's line 1 um off the an riser
+        pairs = []
         for code, inverse in self.codes:
             found = self.inverter(code)
             if found[0] != inverse:
                 raise SystemExit(f"layout/afe.py: {code} is inverted onto {found[0]}, the slices read {inverse}")
-            pairs.append((code,) + found)
-        for j, (name, inverse, dev_n, dev_p) in enumerate(pairs):
-            x = x_i + 1.65 * j
+            pairs.append((b, x_i + 1.65 * len(pairs), (code,) + found))
+        pairs.append((t, pairs[-1][1], ("cal",) + self.inverter("cal")))
+        for h, x, (name, inverse, dev_n, dev_p) in pairs:
             sn, sp = self.net.size("afe", dev_n), self.net.size("afe", dev_p)
             xj, xd = x - 0.35, x + SD + L_MIN + SD / 2
             reach = x + SD - (xj - 0.15)
-            n = b.nmos(x, sn["w"], 1, left=reach)
-            p = b.pmos(x, sp["w"], 1, left=reach)
-            b.jumper(xj)
-            b.sources_to(n, RAIL[1] - 0.1)
-            b.sources_to(p, VR[0] + 0.1)
-            b.via(1, 3, xd, N1 - sn["w"] / 2)
-            b.via(1, 3, xd, U_SP)
-            b.via(1, 3, xj, U_N + 0.53)          # clear of the an track at U_A
+            n = h.nmos(x, sn["w"], 1, left=reach)
+            p = h.pmos(x, sp["w"], 1, left=reach)
+            h.jumper(xj)
+            h.sources_to(n, RAIL[1] - 0.1)
+            h.sources_to(p, VR[0] + 0.1)
+            h.via(1, 3, xd, N1 - sn["w"] / 2)
+            h.via(1, 3, xd, U_SP)
+            h.via(1, 3, xj, U_N + 0.53)          # clear of the track at U_A
             if name == "cal":
-                # cal comes down from the top edge over the mute's nmos bar; calb goes up
-                # to the mute's pmos bar
-                self.m3_line(xj, -(U_N + 0.73), RING[1])
-                t.bar_via(3, xj, U_N)
-                self.m3_line(xd, -(U_SP + 0.2), U_P + 0.2)
-                t.bar_via(3, xd, U_P)
+                t.m3(xj, U_N + 0.33, RING[1])
+                t.m3(xd, N1 - sn["w"] / 2 - 0.2, U_SP + 0.2)
                 self.label(METAL3, "cal", xj, RING[1] - 0.3)
+                starts = {"cal": xj, inverse: xd}
             else:
                 self.m3_line(xj, -RING[1], self.u_bus(name) + 0.2)
                 self.m3_line(xd, -(U_SP + 0.2), self.u_bus(inverse) + 0.2)
                 self.tap_bus(name, xj)
                 self.tap_bus(inverse, xd)
                 self.label(METAL3, name, xj, -(RING[1] - 0.3))
-        x_last = x_i + 1.65 * (len(pairs) - 1) + mos_width(1)
+        x_left = x_i - 0.35
+        x_last = pairs[-1][1] + mos_width(1)
         # vdd rails, ties and wells of the column, joined across the centre by x_vdd
         x_vdd = x_last + 0.6
         for s in (1, -1):
             h = Half(self, s)
-            h.rect(METAL1, x_mute - 0.3, VR[0], x_vdd + 0.35, VR[1])
-            h.rect(METAL2, x_mute - 0.3, VR[0], x_vdd + 0.35, VR[1])
-            self.cut_array(VIA1, VIA, VIA_PITCH, x_mute, min(h.y(VR[0] + 0.3), h.y(VR[1] - 0.3)),
+            h.rect(METAL1, x_left - 0.3, VR[0], x_vdd + 0.35, VR[1])
+            h.rect(METAL2, x_left - 0.3, VR[0], x_vdd + 0.35, VR[1])
+            self.cut_array(VIA1, VIA, VIA_PITCH, x_left, min(h.y(VR[0] + 0.3), h.y(VR[1] - 0.3)),
                            x_vdd, max(h.y(VR[0] + 0.3), h.y(VR[1] - 0.3)))
-            self.tap("n", x_mute, min(h.y(TIE[0]), h.y(TIE[1])), x_last, max(h.y(TIE[0]), h.y(TIE[1])))
-            h.rect(METAL1, x_mute, VR[1] - 0.1, x_last, TIE[0] + 0.1)
-            h.rect(NWELL, x_mute - 0.31, WELL[0], x_last + 0.31, WELL[1])
+            self.tap("n", x_left, min(h.y(TIE[0]), h.y(TIE[1])), x_last, max(h.y(TIE[0]), h.y(TIE[1])))
+            h.rect(METAL1, x_left, VR[1] - 0.1, x_last, TIE[0] + 0.1)
+            h.rect(NWELL, x_left - 0.31, WELL[0], x_last + 0.31, WELL[1])
             h.via(2, 3, x_vdd, (VR[0] + VR[1]) / 2)
         self.m3_line(x_vdd, -(VR[0] + VR[1]) / 2 - 0.2, (VR[0] + VR[1]) / 2 + 0.2)
         self.tap_bus("vdd", x_vdd)
+
+        # cal and calb to the switches: calb along the nmos gate bars, cal along the pmos
+        # bars, each on Metal2 from its crossing, or in the top half from the inverter
+        switches = self.stages[0]["switches"]
+        if switches is None:
+            raise SystemExit("layout/afe.py: the first stage has no calibration switches for cal and calb")
+        if any(stage["switches"] for stage in self.stages[1:]):
+            raise SystemExit("layout/afe.py: the block draws calibration switches on the first stage only")
+        calb = pairs[-1][2][1]
+        if (switches["n"]["gate"], switches["p"]["gate"]) != (calb, "cal"):
+            raise SystemExit(f"layout/afe.py: the first stage's switches take {switches['n']['gate']} and "
+                             f"{switches['p']['gate']}, the column drives {calb} and cal")
+        self.gate_lines = {}
+        for j, (name, u) in enumerate(((calb, U_N), ("cal", U_P))):
+            x = x_vdd + 0.6 * (j + 1)
+            self.m3_line(x, -(u + 0.2), u + 0.2)
+            for h in (t, b):
+                h.via(2, 3, x, u)
+            t.via(2, 3, starts[name], u)
+            self.gate_lines[name] = (u, {1: starts[name], -1: x})
         # the first stage's vnw well stays NW.b1 (1.8 um) clear of this vdd well
         return x_last + 0.31 + 1.8 + 0.31 - 0.95
+
+    def gate_line(self, h, name, x):
+        """Metal2 from a cal or calb line to a switch's gate bar at x."""
+        u, starts = self.gate_lines[name]
+        h.m2(starts[h.s] - 0.2, x + 0.2, u)
+        h.bar_via(2, x, u)
 
     def inverter(self, net_in):
         """Output net, nmos and pmos of the top cell's inverter on net_in."""
@@ -682,6 +714,16 @@ class AFE(Layout):
         x_in = X + 0.5                           # input jumper
         x_gm = X + 0.95
         gm_end = x_gm + mos_width(nu)
+        sw = p["switches"]
+        if sw:
+            # The switches continue the gm inverters' Activ from their last drain strip
+            # where the fingers match, which saves each m net a strip.
+            fingers = {kind: sw[kind]["w"] / sw[kind]["ng"] for kind in "np"}
+            if min(wgn, fingers["n"]) < 0.9 or min(wgp, fingers["p"]) < 0.9:
+                raise SystemExit(f"layout/afe.py: {p['name']}'s switch straps need fingers of 0.9 um or more")
+            shared = nu % 2 == 1 and abs(fingers["n"] - wgn) < 1e-6 and abs(fingers["p"] - wgp) < 1e-6
+            x_sw = gm_end - SD if shared else gm_end + 0.3
+            gm_end = x_sw + mos_width(max(sw["n"]["ng"], sw["p"]["ng"]))    # output side of the switches
         x_o = gm_end + 0.5                       # output join and the resistor's output head
         x_1, x_2 = gm_end + 1.2, gm_end + 1.9    # cross-coupling lines
         x_cr = gm_end + 2.6
@@ -714,6 +756,9 @@ class AFE(Layout):
                 h.sources_to(d, RAIL[1] - 0.1)
             for d in (gp, cp, fp):
                 h.sources_to(d, VR[0] + 0.1)
+            if sw:
+                # from here on the switches stand in for the gm inverters at the output
+                gn, gp = self.switches(h, sw, x_sw, shared, gn, gp)
             outs = []
             for j, (sel, selb, size) in enumerate(groups[side]):
                 xs = x_s0 + j * self.SLICE_PITCH
@@ -739,6 +784,21 @@ class AFE(Layout):
             Half(self, -s).via(2, 3, xl, U_SN)
             self.flat_load(h, p, row, x_o, x_fj)
         return end, x_track
+
+    def switches(self, h, sw, x_sw, shared, gn, gp):
+        """The calibration switches from x_sw, gate bars towards the gap. Their even strips
+        join the gm inverters' drains on a strap 0.65 um outside the output strap, and
+        their odd strips are the stage's output. Returns the nmos and the pmos."""
+        found = []
+        for kind, gm, u in (("n", gn, U_SN - 0.65), ("p", gp, U_SP + 0.65)):
+            s = sw[kind]
+            draw = h.nmos if kind == "n" else h.pmos
+            d = draw(x_sw, s["w"] / s["ng"], s["ng"], l=s["l"])
+            mid = [(a + c) / 2 for a, c in d["strips"]]
+            h.strap([gm], 1, u, extra=mid[(2 if shared else 0)::2])
+            self.gate_line(h, s["gate"], (d["bar"][0] + d["bar"][2]) / 2)
+            found.append(d)
+        return found
 
     def flat_load(self, h, p, row, x_o, x_fj):
         """The flat load's gate resistor in its rppd row, with its output head at x_o, and

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -96,3 +98,52 @@ def test_an_expanding_wave_has_no_compression_level():
     linear = np.linspace(-0.4, 0.4, 401)
     level, fit_rms = afe_char.compression(linear, 1.27 * linear)
     assert level is None and fit_rms == pytest.approx(0.27 * np.sqrt(np.mean(linear ** 2)), rel=1e-6)
+
+
+# AC deck with cal
+
+def fake_sweeps(monkeypatch, skip=()):
+    """Run the AC deck's control lines on its sources: each sweep gives code + 1 with cal
+    low and 0.1 (code + 1) with cal high, flat over the grid."""
+    def fake_run(folder, deck, text):
+        levels = {}
+        for line in text.splitlines():
+            source = re.fullmatch(r"V(eq\d|cal) \S+ 0 (\S+)", line)
+            altered = re.fullmatch(r"alter v(eq\d|cal) dc = (\S+)", line)
+            written = re.fullmatch(r"wrdata (\S+) hr hi", line)
+            if source or altered:
+                name, level = (source or altered).groups()
+                levels[name] = float(level)
+            elif written and written.group(1) not in skip:
+                code = sum(levels[f"eq{index}"] > 0.6 for index in range(1, 8))
+                gain = (code + 1) * (0.1 if levels["cal"] > 0.6 else 1.0)
+                frequency = afe_char.BASE_FREQUENCY * np.arange(1, afe_char.HARMONICS + 1)
+                table = np.column_stack([frequency, np.full(frequency.size, gain), np.zeros(frequency.size)])
+                np.savetxt(folder / written.group(1), table, header="frequency hr hi", comments="")
+        log = folder / deck.replace(".sp", ".log")
+        log.write_text("common_mode = 5.7e-01\n")
+        return log
+    monkeypatch.setattr(afe_char, "header_lines", lambda: "")
+    monkeypatch.setattr(afe_char, "run_ngspice", fake_run)
+
+
+def test_ac_deck_sweeps_every_code_and_cal_at_code_0(tmp_path, monkeypatch):
+    fake_sweeps(monkeypatch)
+    frequency, transfer, common_mode = afe_char.afe_transfer(tmp_path, 1.2)
+    for code in afe_char.CODES:
+        assert np.allclose(transfer[code], code + 1)
+    assert np.allclose(transfer["cal"], 0.1)
+    assert frequency.size == afe_char.HARMONICS and common_mode == pytest.approx(0.57)
+
+
+def test_ac_deck_without_its_cal_sweep_fails(tmp_path, monkeypatch):
+    fake_sweeps(monkeypatch, skip=("afe_cal.txt",))
+    with pytest.raises(CharacterisationError, match="afe_cal.txt"):
+        afe_char.afe_transfer(tmp_path, 1.2)
+
+
+def test_front_end_holds_cal_low_on_a_source_that_the_deck_can_alter():
+    lines = afe_char.front_end_lines(1.2, 0, [])
+    assert "Vcal cal 0 0" in lines
+    afe = next(line for line in lines if line.startswith("Xafe "))
+    assert afe.split()[12] == "cal"

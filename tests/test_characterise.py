@@ -506,6 +506,7 @@ def minimal(tmp_path):
     result = {
         "corner": "tt", "frequency_hz": [1e8, 2e8],
         "afe_transfer": {str(code): [[1.0, 0.0], [0.5, -0.5]] for code in range(8)},
+        "afe_cal_transfer": [[0.01, 0.0], [0.02, 0.01]],
         "afe_large_signal": {}, "sampler": {"trim_mv": list(np.linspace(-147, 147, 127))},
         "pi": {key: list(range(64)) for key in ("code", "phase_ps", "odd_phase_ps")}
         | {key: [0.0] for key in ("measured_code", "measured_phase_ps", "inl_ps", "odd_measured_code",
@@ -520,12 +521,16 @@ def test_load_gives_complex_arrays(tmp_path):
     path, _ = minimal(tmp_path)
     data = ch.load(path)
     assert data["afe_transfer"]["1"][1] == pytest.approx(0.5 - 0.5j)
+    assert data["afe_cal_transfer"] == pytest.approx(np.array([0.01, 0.02 + 0.01j]))
     assert isinstance(data["pi"]["phase_ps"], np.ndarray)
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "short_response", "short_trim"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short_response", "short_trim", "no_cal", "short_cal",
+                                    "cal_not_pairs", "cal_not_numeric", "cal_not_finite"])
 def test_load_refuses_a_damaged_file(tmp_path, damage):
     path, result = minimal(tmp_path)
+    cal = {"no_cal": None, "short_cal": [[0.01, 0.0]], "cal_not_pairs": [0.01, 0.02],
+           "cal_not_numeric": [["a", 0.0], [0.02, 0.01]], "cal_not_finite": [[float("nan"), 0.0], [0.02, 0.01]]}
     if damage == "missing":
         path = tmp_path / "absent.json"
     elif damage == "garbled":
@@ -533,11 +538,40 @@ def test_load_refuses_a_damaged_file(tmp_path, damage):
     elif damage == "short_response":
         result["afe_transfer"]["3"] = [[1.0, 0.0]]
         path.write_text(json.dumps(result))
+    elif damage in cal:
+        if cal[damage] is None:
+            del result["afe_cal_transfer"]
+        else:
+            result["afe_cal_transfer"] = cal[damage]
+        path.write_text(json.dumps(result))
     else:
         result["sampler"]["trim_mv"] = [0.0] * 126
         path.write_text(json.dumps(result))
     with pytest.raises(CharacterisationError):
         ch.load(path)
+
+
+def test_figures_give_the_calibration_path_in_db(tmp_path):
+    _, result = minimal(tmp_path)
+    frequency = np.linspace(0.1e9, 3.2e9, 32)
+    cal = np.full(frequency.size, 0.01 + 0j)
+    cal[np.isclose(frequency, 1.6e9)] = -0.1
+    cal[-1] = 0.2j
+    result |= {
+        "frequency_hz": frequency.tolist(),
+        "afe_transfer": {str(code): [[1.0, 0.0]] * frequency.size for code in range(8)},
+        "afe_cal_transfer": ch.pairs(cal),
+        "afe_large_signal": {"delay_ps": {"0": 200.0, "7": 210.0}},
+        "afe_coupling_tau_s": 260e-9,
+        "cpu_s": {"afe_ac": 20.0},
+    }
+    result["sampler"] |= {"aperture_ps": 100.0, "aperture_skew_ps": 1.0, "trim_step_mv": 5.0, "offset_mv": 0.0,
+                          "clk_to_q_ps": 320.0, "noise_mv_rms": 1.6}
+    result["pi"] |= {"measured_code": [0, 8], "measured_phase_ps": [0.0, 156.25], "inl_ps": [0.0],
+                     "odd_inl_ps": [0.0], "phase_spacing_ps": 1.0, "odd_lead_error_ps": 1.0}
+    lines = ch.figures(result)
+    assert lines["afe_cal_gain_db"] == pytest.approx(-20.0)
+    assert lines["afe_cal_peak_db"] == pytest.approx(20 * np.log10(0.2))
 
 
 # settled start of the interpolator

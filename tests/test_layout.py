@@ -26,6 +26,15 @@ def test_stages_follow_the_schematic_in_signal_order():
     assert [p["name"] for p in stages] == afe.AFE.STAGE_ORDER
     assert [p["nets"]["top"][1] for p in stages] == ["c1n", "c2p", "v1n", "outp"]
     assert [p["nets"]["bottom"][1] for p in stages] == ["c1p", "c2n", "v1p", "outn"]
+    assert stages[0]["drains"] == {"top": ("m1n", "m1p"), "bottom": ("m2n", "m2p")}
+    switches = stages[0]["switches"]
+    assert (switches["n"]["gate"], switches["p"]["gate"]) == ("calb", "cal")
+    assert switches["n"]["w"] == pytest.approx(instance_param("XMsn1", "w"))
+    assert switches["p"]["w"] == pytest.approx(instance_param("XMsp1", "w"))
+    assert (switches["n"]["ng"], switches["p"]["ng"]) == (instance_param("XMsn1", "ng"), instance_param("XMsp1", "ng"))
+    for p in stages[1:]:
+        assert p["switches"] is None
+        assert p["drains"] == {side: (out, out) for side, (_, out) in p["nets"].items()}
     for p in stages:
         assert p["units"] == instance_param(p["name"], "units")
         assert p["gm"] == (pytest.approx(1.0), pytest.approx(3.0), p["units"] // 2)

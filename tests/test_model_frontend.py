@@ -13,9 +13,9 @@ STEP = 1250e-12 / 64
 ZERO_TRIMS = np.zeros(8, dtype=int)
 
 
-def ideal_characterisation(trim_step_mv=2.33):
+def ideal_characterisation(trim_step_mv=2.33, **synthetic):
     """Interpolator code 0 plus the aperture puts data samples mid-bit, edge samples half a UI later."""
-    characterisation = synthetic_characterisation()
+    characterisation = synthetic_characterisation(**synthetic)
     codes = np.arange(0, 64, 8)
     origin_ps = CLOCK_ORIGIN * 1e12
     characterisation["pi"] = {"code": codes, "phase_ps": (56.25 - origin_ps + 19.53125 * codes) % 1250,
@@ -131,6 +131,71 @@ def test_seeds_repeat():
         outputs.append(np.concatenate(run(front_end, 10, cal=True)))
     assert np.array_equal(outputs[0], outputs[1])
     assert not np.array_equal(outputs[0], outputs[2])
+
+
+# Calibration path
+
+def flat(gain):
+    return lambda frequency, *code: gain * np.ones_like(frequency)
+
+
+@pytest.mark.parametrize("gain", [0.1, -0.1])
+def test_calibration_sees_the_bits_through_its_path(gain):
+    """A flat cal path of 0.1 (or -0.1) against 1.0 at every code: at a trim of k mV in
+    calibration a sampler decides as it does at 10 k mV (or at -10 k mV, inverted) on data."""
+    characterisation = ideal_characterisation(trim_step_mv=1.0, afe=flat(1.0), cal=flat(gain))
+    times = 3e-9 + np.arange(600) * 0.37 * UNIT_INTERVAL
+    reference = FrontEnd(characterisation, "long", noise_mv_rms=0)
+    code = reference.signal(times, 0)
+    cal = reference.signal(times, pulse.CAL)
+    assert np.allclose(cal, gain * code, rtol=0, atol=1e-6 * np.abs(code).max())
+
+    sign = 1 if gain > 0 else -1
+    for trim in range(-6, 7):
+        calibrating = FrontEnd(characterisation, "long", noise_mv_rms=0)
+        receiving = FrontEnd(characterisation, "long", noise_mv_rms=0)
+        seen = np.concatenate(run(calibrating, 8, trims=np.full(8, trim), cal=True))
+        sent = np.concatenate(run(receiving, 8, trims=np.full(8, sign * 10 * trim)))
+        assert 0 < np.count_nonzero(sent) < sent.size
+        assert np.array_equal(seen, sent if gain > 0 else 1 - sent)
+
+
+def test_calibration_path_stays_linear_on_the_short_channel():
+    """The short channel's codes compress and take the extra delay; the cal path does neither."""
+    characterisation = ideal_characterisation(afe=flat(1.0), cal=flat(0.1))
+    linear = pulse.pulse_response(characterisation, "short", 0, large_swing=False, window_ui=pulse.DC_GRID_UI)
+    reference = FrontEnd(characterisation, "short", noise_mv_rms=0, pulses={0: linear.truncated(3e-4)})
+    reference.large_swing = False
+    front_end = FrontEnd(characterisation, "short", noise_mv_rms=0)
+    times = 3e-9 + np.arange(600) * 0.37 * UNIT_INTERVAL
+    code = reference.signal(times, 0)
+    level, _ = pulse.large_signal(characterisation, 0)
+    assert np.abs(0.1 * code).max() > 0.05 * level
+    assert np.allclose(front_end.signal(times, pulse.CAL), 0.1 * code, rtol=0, atol=1e-6 * np.abs(code).max())
+
+
+@pytest.mark.parametrize("offset_mv, expected", [(0.01, 1), (-0.01, 0)])
+def test_calibration_path_of_zeros_leaves_the_offset_alone(offset_mv, expected):
+    characterisation = ideal_characterisation(cal=np.zeros_like)
+    front_end = FrontEnd(characterisation, noise_mv_rms=0, sampler_offset_mv=np.full(8, offset_mv))
+    times = 3e-9 + np.arange(200) * 0.37 * UNIT_INTERVAL
+    assert not front_end.signal(times, pulse.CAL).any()
+    data, edges = run(front_end, 8, cal=True)
+    assert np.all(data == expected) and np.all(edges == expected)
+
+
+@pytest.mark.parametrize("change", [
+    lambda c: c.pop("afe_cal_transfer"),
+    lambda c: c.__setitem__("afe_cal_transfer", c["afe_cal_transfer"][:-1]),
+    lambda c: c.__setitem__("afe_cal_transfer", [[float("nan"), 0.0]] * len(c["frequency_hz"])),
+    lambda c: c.__setitem__("afe_cal_transfer", "open"),
+])
+def test_calibration_without_its_path_fails(change):
+    characterisation = copy.deepcopy(ideal_characterisation())
+    change(characterisation)
+    front_end = FrontEnd(characterisation, noise_mv_rms=0)
+    with pytest.raises(CharacterisationError):
+        front_end.half_word(0, 0, ZERO_TRIMS, cal=True)
 
 
 @pytest.mark.parametrize("side", ["upper", "lower"])

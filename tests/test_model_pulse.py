@@ -14,11 +14,12 @@ def transfer_pairs(values):
     return np.column_stack([values.real, values.imag]).tolist()
 
 
-def synthetic_characterisation(afe=None, pi_codes=range(0, 64, 4), tau=150e-9):
+def synthetic_characterisation(afe=None, pi_codes=range(0, 64, 4), tau=150e-9, cal=None):
     """Characterisation in the JSON form, from a CTLE-like AFE with one zero and three poles.
 
     The zero falls from 4 GHz at code 0 to 200 MHz at code 7, which gives about 0 dB
-    and 17 dB of boost at 1.6 GHz.
+    and 17 dB of boost at 1.6 GHz. The calibration path leaks code 0's response at -60 dB
+    unless cal(frequency) gives it.
     """
     frequency = SWEEP_BASE * np.arange(1, SWEEP_POINTS + 1)
     s = 1j * frequency
@@ -30,11 +31,16 @@ def synthetic_characterisation(afe=None, pi_codes=range(0, 64, 4), tau=150e-9):
         else:
             values = afe(frequency, code)
         transfer[str(code)] = transfer_pairs(values * pulse.coupling_highpass(frequency, tau))
+    if cal is None:
+        leak = 1e-3 * (np.asarray(transfer["0"])[:, 0] + 1j * np.asarray(transfer["0"])[:, 1])
+    else:
+        leak = cal(frequency) * pulse.coupling_highpass(frequency, tau)
     codes = np.asarray(list(pi_codes))
     return {
         "corner": "tt", "vdd": 1.2, "temp": 27,
         "frequency_hz": frequency,
         "afe_transfer": transfer,
+        "afe_cal_transfer": transfer_pairs(leak),
         "afe_coupling_tau_s": tau,
         "afe_large_signal": {"codes": [0, 7], "excess_delay_ps": {"0": 20.0, "7": 40.0},
                              "compression": {"tanh_level_mv": {"0": 500.0, "7": 600.0}}},
@@ -164,9 +170,46 @@ def test_garbled_characterisation_fails(change):
         pulse.pulse_response(garbled(change), "short", 3)
 
 
+@pytest.mark.parametrize("change", [
+    lambda c: c.pop("afe_cal_transfer"),
+    lambda c: c.__setitem__("afe_cal_transfer", c["afe_cal_transfer"][:-1]),
+    lambda c: c.__setitem__("afe_cal_transfer", [[1.0, 0.0, 0.0]] * SWEEP_POINTS),
+    lambda c: c.__setitem__("afe_cal_transfer", [[float("nan"), 0.0]] * SWEEP_POINTS),
+    lambda c: c.__setitem__("afe_cal_transfer", "open"),
+    lambda c: c.__setitem__("afe_cal_transfer", {"0": c["afe_cal_transfer"]}),
+])
+def test_garbled_calibration_path_fails(change):
+    with pytest.raises(CharacterisationError):
+        pulse.pulse_response(garbled(change), "long", pulse.CAL)
+
+
 def test_code_outside_range_fails():
     with pytest.raises(CharacterisationError):
         pulse.pulse_response(synthetic_characterisation(), "long", 8)
+    with pytest.raises(CharacterisationError):
+        pulse.pulse_response(synthetic_characterisation(), "long", "3")
+
+
+# Calibration path
+
+def test_calibration_path_scales_the_code_response():
+    """A flat 0.1 against a flat 1.0 at every code, on both channels. The short one's extra delay is for codes only."""
+    characterisation = synthetic_characterisation(flat_afe(1.0), cal=lambda frequency: 0.1 * np.ones_like(frequency))
+    for channel_name in ("long", "short"):
+        code = pulse.pulse_response(characterisation, channel_name, 0, large_swing=False)
+        cal = pulse.pulse_response(characterisation, channel_name, pulse.CAL)
+        assert cal.eq_code == pulse.CAL
+        assert np.allclose(cal.voltage, 0.1 * code.voltage, rtol=0, atol=1e-6 * np.abs(code.voltage).max())
+
+    with pytest.raises(ValueError):
+        pulse.pulse_response(characterisation, "short", pulse.CAL, large_swing=True)
+
+
+def test_calibration_path_of_zeros_gives_no_response():
+    characterisation = synthetic_characterisation(cal=np.zeros_like)
+    response = pulse.pulse_response(characterisation, "long", pulse.CAL, coupling=True)
+    assert not response.voltage.any() and response.dc_level == 0
+    assert not response.truncated(3e-4).voltage.any()
 
 
 # Coupling time constant and grid

@@ -16,19 +16,25 @@ Xreplica vbias vafe vnw vss afe_replica
 * vctl and vpg are joined outside the block, so that a bench can open the loop there.
 Xloop vbias vctl vpg vafe vnw vdd vss afe_loop
 
-* calibration mute
-* With cal asserted the first stage's inputs are shorted behind the coupling caps, so
-* every sampler sees the AFE's own output offset through its real input path.
-XMci calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       $ drives the two mute gates only
-XMcp calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         $ twice the nmos for equal edges
-XMmn ap cal an vss sg13_lv_nmos w=8u l=0.13u ng=4            $ about 150 ohm with the pmos, well under the 1 pF's 1 kohm at 160 MHz
-XMmp ap calb an vdd sg13_lv_pmos w=16u l=0.13u ng=8          $ carries the short where vbias leaves the nmos little overdrive
-
 * stages
-Xctle1 ap an c1p c1n vafe vnw vss afe_stage units=14 flat=2 cross=0.3u lflat=36u
-Xctle2 c1p c1n c2p c2n vafe vnw vss afe_stage units=12 flat=2 cross=0.3u lflat=36u
-Xvga1 c2p c2n v1p v1n vafe vnw vss afe_stage units=16 flat=4 cross=0.6u lflat=24u
-Xvga2 v1p v1n outp outn vafe vnw vss afe_stage units=20 flat=14 cross=0.6u lflat=10u
+Xctle1 ap an c1p c1n m1n m1p m2n m2p vafe vnw vss afe_stage units=14 flat=2 cross=0.3u lflat=36u
+Xctle2 c1p c1n c2p c2n c2n c2n c2p c2p vafe vnw vss afe_stage units=12 flat=2 cross=0.3u lflat=36u
+Xvga1 c2p c2n v1p v1n v1n v1n v1p v1p vafe vnw vss afe_stage units=16 flat=4 cross=0.6u lflat=24u
+Xvga2 v1p v1n outp outn outn outn outp outp vafe vnw vss afe_stage units=20 flat=14 cross=0.6u lflat=10u
+
+* calibration mute
+* With cal asserted the first stage's gm inverters are cut from its outputs, whose loads
+* hold them at the trip point, so the samplers see the offset of every stage behind
+* those inverters and none of the data. A switch across the inputs or in series with
+* them would sit at mid-supply, where no size of it works against the coupling caps'
+* 100 ohm at 1.6 GHz at ss and -40 C. In the drains each switch is on its own rail's
+* side and in series with a saturated device.
+XMci calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       $ drives the two nmos switch gates only
+XMcp calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         $ twice the nmos for equal edges
+XMsn1 c1n calb m1n vss sg13_lv_nmos w=3u l=0.13u ng=3        $ six units of the gm's 0.5u: drops 0.2 V at slow, costs 0.25 dB at code 7 (afe_ac, schematic)
+XMsp1 c1n cal m1p vnw sg13_lv_pmos w=9u l=0.13u ng=3         $ six units of 1.5u, as XMsn1
+XMsn2 c1p calb m2n vss sg13_lv_nmos w=3u l=0.13u ng=3        $ as XMsn1
+XMsp2 c1p cal m2p vnw sg13_lv_pmos w=9u l=0.13u ng=3         $ as XMsp1
 
 * boost segments
 * Segment k is one slice pair, steered by eq_k. The segments go round the stages, so

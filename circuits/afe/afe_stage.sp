@@ -1,12 +1,14 @@
 * Pseudo-differential inverter stage on the regulated rail, flat part of its load
-.subckt afe_stage inp inn outp outn vafe vnw vss
+.subckt afe_stage inp inn outp outn dn1 dp1 dn2 dp2 vafe vnw vss
 + units=14 flat=2 cross=0.3u lflat=30u
 
 * gm inverters
-XMn1 outn inp vss vss sg13_lv_nmos w={units*0.5u} l=0.13u ng={units/2}     $ unit 0.5u/1.5u: the narrow nmos lifts the output common mode by 55 mV
-XMp1 outn inp vafe vnw sg13_lv_pmos w={units*1.5u} l=0.13u ng={units/2}  $ the loop sets the unit's current, 6 to 9 uA
-XMn2 outp inn vss vss sg13_lv_nmos w={units*0.5u} l=0.13u ng={units/2}     $ as XMn1
-XMp2 outp inn vafe vnw sg13_lv_pmos w={units*1.5u} l=0.13u ng={units/2}  $ as XMp1
+* Their drains are ports: the first stage reaches its outputs through the calibration
+* switches, and every other stage ties them to its outputs.
+XMn1 dn1 inp vss vss sg13_lv_nmos w={units*0.5u} l=0.13u ng={units/2}     $ unit 0.5u/1.5u: the narrow nmos lifts the output common mode by 55 mV
+XMp1 dp1 inp vafe vnw sg13_lv_pmos w={units*1.5u} l=0.13u ng={units/2}  $ the loop sets the unit's current, 6 to 9 uA
+XMn2 dn2 inn vss vss sg13_lv_nmos w={units*0.5u} l=0.13u ng={units/2}     $ as XMn1
+XMp2 dp2 inn vafe vnw sg13_lv_pmos w={units*1.5u} l=0.13u ng={units/2}  $ as XMp1
 
 * cross-coupled common-mode inverters
 * Their negative differential conductance must stay below the loads' at the highest

@@ -11,6 +11,7 @@ The model predicts what the samplers see from the block characterisation of one 
 | Transmitter | 1 UI at 0.8 V differential open circuit (800 mVppd into 100 ohm), 80 ps linear edges, one pole of 25 ohm x 200 fF for its pad |
 | Channel | `channel.s21` of the named channel, 50 ohm ports |
 | AFE | `afe_transfer` of the characterisation at the code, which holds the termination, the coupling and the eight real sampler loads |
+| AFE with `cal` asserted | `afe_cal_transfer`, the same sweep in the same deck at code 0 with `cal` high, in place of the AFE for the key `"cal"` |
 | Large swing | on the short channel, `afe_large_signal` gives a gain ratio and an extra delay per code |
 
 The AFE sweep is interpolated in magnitude and unwrapped phase. Below its first point the magnitude is held and the phase runs linearly to its DC value, and above the last point the transfer rolls off over the top 30% of the sweep with a raised cosine. A hard stop there rings across the whole window, and that ringing adds up in a peak-distortion sum.
@@ -44,7 +45,9 @@ Each decision is `value > 0`, where
 | AFE offset | `afe_offset_mv`, common to all eight samplers |
 | threshold | `trim_mv` relative to its trim-0 entry, or trim x `trim_step_mv`; a higher trim makes ones rarer |
 
-With `cal` asserted the signal is zero. The AFE's offset is still seen, because calibration mutes the AFE's first stage. `cal_sees_afe_offset=False` gives the older behaviour where the samplers' inputs are shorted. `pad_open=(k, "upper")` pushes sampler k's ones past the reach of its trim DAC (and `"lower"` its zeros), so a threshold search ends at the DAC end on that side. `sent_bits` holds the far-end bits up to the latest one sampled.
+With `cal` asserted the first stage's gm inverters are cut from its outputs by switches in their drains, and the stage's loads hold those outputs at their trip point. The samplers then see the output offset of every stage behind those inverters, and the far end's bits only through what leaks past the switches. The model sums the far end's bits through the pulse response of the key `"cal"`, which is built as a code's is, so the signal term is that leak. The equaliser code does not matter here, because the sequencer calibrates at code 0 and the sweep is taken there. The leak is small, so the short channel's tanh and extra delay are not applied to it. On the schematic at tt the path stays below -128 dB over the whole sweep (`afe_cal_peak_db`) and is -145 dB at 1.6 GHz (`afe_cal_gain_db`). The extracted AFE's coupling capacitance is not in those figures.
+
+The AFE offset that calibration sees (`afe_offset_mv`) is therefore that of every stage behind the first stage's gm inverters. The part of the gm inverters themselves is not seen, and the threshold scan has to take it out. `cal_sees_afe_offset=False` bounds that case, with none of the AFE offset seen in calibration. `pad_open=(k, "upper")` pushes sampler k's ones past the reach of its trim DAC (and `"lower"` its zeros), so a threshold search ends at the DAC end on that side. `sent_bits` holds the far-end bits up to the latest one sampled.
 
 ## Peak distortion and budgets
 
@@ -129,4 +132,4 @@ A bit error rate from this model is an estimate from Gaussian tails. It is not a
 
 ## Tests
 
-`python3 -m pytest tests/test_model_*.py tests/test_afe_char.py` runs in about 7 s. The tests build their characterisations inside the test files in the JSON form of the characterisation, from a CTLE-like AFE with one zero and three poles. `test_afe_char.py` fits synthetic sweeps: one pole must give its tau back within 1%, and two poles, noise, too few points or a pole outside the sweep must fail.
+`python3 -m pytest tests/test_model_*.py tests/test_afe_char.py` runs in about 10 s. The tests build their characterisations inside the test files in the JSON form of the characterisation, from a CTLE-like AFE with one zero and three poles. `test_afe_char.py` fits synthetic sweeps: one pole must give its tau back within 1%, and two poles, noise, too few points or a pole outside the sweep must fail. For the calibration path the tests give a flat 0.1 against 1.0 at every code, and every sample with `cal` asserted must be 0.1 of the code's at the same bits and instants (or -0.1 of it, inverted). A path of zeros must give no signal, and a characterisation without a usable `afe_cal_transfer` fails in `characterise.load` and in the model.

@@ -56,6 +56,19 @@ a unit). The stages' output common mode is the gate voltage at which an nmos car
 loop's current, so a narrower nmos lifts it: by 55 mV at every corner. The samplers need
 it, because their nmos input pair slows at the lower common mode (see below).
 
+With `cal` asserted the first stage's gm inverters are cut from its outputs by four
+switches in their drains (`XMsn1`, `XMsp1`, `XMsn2`, `XMsp2`), each on the side of its
+own device's rail. The stage's loads hold the outputs at their trip point, so the
+samplers see the output offset of every stage behind the gm inverters and almost none
+of the data, through their own input path. In operation the switches sit in series
+with saturated devices, where their resistance costs little: 0.25 dB of boost at code 7
+and 0.7 to 0.8 dB of low-frequency gain (afe_ac, schematic, slow and tt). The part of
+the AFE's offset that the gm inverters themselves make is not seen in calibration. In
+40 samples of transistor mismatch at tt (schematic, a scratch run) it was 2.5 mV rms at
+the samplers, at most 5.7 mV, of 7.7 mV rms in all. The threshold scan centres each
+data sampler on its own window, and the edge samplers follow the data samplers' mean
+shift, so the lane takes that part out after calibration.
+
 The rows of the drawn block, its loop and the crossed corners are in the README and in
 `doc/notes/crossed.md`.
 
@@ -159,3 +172,27 @@ At fast the held-rail AFE's output at full swing exceeded the AC sweep's predict
 27% at code 0, near weak inversion, and the tanh fit ran to its bound (24.6 V), which the
 model refused. The characterisation now records no level there and the model takes that
 code as linear, interpolating the inverse level between codes.
+
+### The calibration mute passed the data
+
+The sequencer calibrates the samplers with `cal` asserted while the far end already
+sends PRBS7. The first mute shorted the first stage's inputs with about 150 ohm behind
+the 1 pF coupling caps. Its size was set against the caps' reactance at 160 MHz, but at
+1.6 GHz each cap is about 100 ohm, so the short and the caps made a high-pass that
+passed nearly all of the data. With `cal` asserted 181 to 331 mVpp reached the samplers
+on the long channel and 518 to 703 mVpp on the short one, and the sequencer's search
+ended up to 3 trim codes (18.3 mV) from the quiet line's result (`cal_mute_long`,
+`cal_mute_short`, extracted AFE, tt, slow and fast). No bench had run the AFE in
+calibration with the far end sending, and the model returned zero signal there.
+
+A larger short does not help. Shunting the data against 100 ohm needs an ohm or two,
+and a switch in series with the inputs sits at the trip point, where a transmission gate
+of 1 um and 2 um measures 4.9 kohm at tt and 22 kohm at ss, 1.14 V, -40 C; one in series
+with the first stage cost 1.8 dB of code 7 at slow and 6.8 dB at ss, 1.14 V, -40 C
+(afe_ac, schematic, scratch runs). Fix: the drain switches above. Both rows then read
+0 mV at tt, slow and fast, with 1.3 to 2.1 mVpp at the samplers, about the samplers' own
+kick on the quiet line (1.0 to 1.5 mVpp). Switches as wide as the gm devices cost
+1.4 dB of code 7 at slow through their capacitance on the outputs. Narrower switches
+drop more of the gm devices' headroom and compress the first stage at full swing: at
+code 0 at slow the characterisation's full-swing run fits a tanh level of 339 mV with
+four units and 459 mV with six, where the mute's stage did not compress. We kept six.
