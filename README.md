@@ -37,7 +37,7 @@ still open are marked pending; their reasons are in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 168 bits | 0 of 153 bits | 0 of 167 bits | lane_long, extracted AFE | met |
+| PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 168 bits | 0 of 153 bits | 0 of 167 bits | lane_long, extracted AFE | met at tt, slow and fast; fails at ss, 1.14 V, -40 C (pending) |
 | PRBS7 errors, short channel (`prbs_short`) | 0 | 0 of 186 bits | | | lane_short, extracted AFE | met |
 | Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 233 mV | 189 mV | 321 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
 | Model's eye against the lane (`model_agreement`) | at most 20 % | 5.5 % | 6.8 % | 5.2 % | lane_long, model against the lane with the extracted AFE | met |
@@ -398,9 +398,10 @@ The termination and the bias work at every crossing. Every AFE and loop row is m
 where the AFE on vdd gave 4.30 dB at code 7 at ss, 1.14 V, -40 C and 2.64 dB at
 code 0 at ff, 1.26 V, -40 C with wcs passives. The sampler, now driven from the AFE's
 last stage on its held rail, gives no figures at ss and -40 C (q misses at 40 mV at
-0.628 V of input common mode) nor at ff and 125 C (the stage's swing on a 0.885 V rail
+0.628 V of input common mode), so the lane fails its long-channel PRBS7 row at that
+crossing. It gives none at ff and 125 C either (the stage's swing on a 0.885 V rail
 does not reach the end of the trim), and at ff, -40 C with wcs passives a 5 mV input
-misses q; these stand in `signoff/pending`.
+misses q. These stand in `signoff/pending`.
 
 ## Not built yet
 

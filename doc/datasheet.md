@@ -55,7 +55,8 @@ passives, ff with wcs passives) are not part of CI. One run of `sweeps/crossed.t
 on the schematic found failures there in the AFE and the sampler, and the demux pair
 bench found no operating point at slow and cold; the interpolator's phase spacing held
 at all four (6.9 to 11.1 ps). Each stands in
-`signoff/pending`, and the lane is not signed off at those crossings.
+`signoff/pending`. At ss, 1.14 V, -40 C the samplers do not resolve, so the lane fails
+its long-channel PRBS7 row there; it is not signed off at the other crossings.
 
 The lane benches drive the lane as follows.
 
@@ -110,7 +111,7 @@ The lane's sampling instant is its data clocks' mid-rail crossings plus the aper
 set against the model's instant at the held code (`phase_error_ps`, within 10 ps),
 and the edge instant is set against the sampler input's zero crossing over the 0011
 and 1100 transitions (`edge_balance_ps`, within one interpolator step). Both are met
-on the long channel at every corner and on the short channel at tt. The simulator adds
+on the long channel at tt, slow and fast and on the short channel at tt. The simulator adds
 no noise, so a balance of a ps or two can still send every vote one way. The model's
 error on the short channel is not held to a row, since `model_agreement` is set on the
 long channel.
@@ -343,29 +344,29 @@ intervals beyond their limit at every corner (`signoff/pending`, `doc/notes/pi.m
 
 | Row | Limit | Held at | Result |
 |---|---|---|---|
-| PRBS7 errors, long channel (`prbs_long`, `prbs_long_tt`) | 0, at least 127 bits | every corner | met (0 of 168, 153 and 168) |
-| Lane's sampling instant less the model's (`phase_error_long`, `phase_error_short`) | within 10 ps | every corner the lane runs | met, -0.34 to -0.18 ps |
-| Edge instant less the input's zero crossing (`edge_balance_long`, `edge_balance_short`) | within 19.5 ps | every corner the lane runs | met, -17.21 to +6.14 ps on the long channel, +4.17 ps on the short |
+| PRBS7 errors, long channel (`prbs_long`, `prbs_long_tt`) | 0, at least 127 bits | tt, slow, fast | met at tt, slow and fast (0 of 168, 153 and 168); fails at ss, 1.14 V, -40 C, where the samplers do not resolve (pending) |
+| Lane's sampling instant less the model's (`phase_error_long`, `phase_error_short`) | within 10 ps | tt, slow, fast (short channel at tt) | met, -0.34 to -0.18 ps |
+| Edge instant less the input's zero crossing (`edge_balance_long`, `edge_balance_short`) | within 19.5 ps | tt, slow, fast (short channel at tt) | met, -17.21 to +6.14 ps on the long channel, +4.17 ps on the short |
 | PRBS7 errors, short channel (`prbs_short`) | 0, at least 127 bits | tt | met |
 | Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | slow | met |
 | Boost at 1.6 GHz, code 0 and code 7 (`boost_min`, `boost_max`) | at most 2 dB, at least 11 dB | slow | met |
-| Residual offset after trim (`residual_offset`) | at most 12 mV | every corner | met |
-| Latency, pad to 32-bit register (`latency`) | at most 40 ns | every corner | met |
+| Residual offset after trim (`residual_offset`) | at most 12 mV | tt, slow, fast | met |
+| Latency, pad to 32-bit register (`latency`) | at most 40 ns | tt, slow, fast | met |
 | Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | met, 8.24 pJ/bit |
-| Training from reset to lock (`train_long`, `train_short`) | at most 100 us | every corner | met |
-| Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | every corner | met, 0.234 to 0.499 UIpp |
-| Differential return loss at 1.6 GHz (`return_loss`), stretch | at most -15 dB | every corner | met |
-| Model's eye against the lane, long channel (`model_agreement`) | at most 20 % | every corner | met |
-| Sampler trim range (`trim_range`) | at least 48 mV | every corner | met |
+| Training from reset to lock (`train_long`, `train_short`) | at most 100 us | tt, slow, fast | met |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | tt, slow, fast | met, 0.234 to 0.499 UIpp |
+| Differential return loss at 1.6 GHz (`return_loss`), stretch | at most -15 dB | tt, slow, fast | met |
+| Model's eye against the lane, long channel (`model_agreement`) | at most 20 % | tt, slow, fast | met |
+| Sampler trim range (`trim_range`) | at least 48 mV | tt, slow, fast | met |
 | Threshold reach, INL and monotonicity (`trim_reach`, `trim_inl`, `trim_monotonic`) | at least 250 mV, at most 1 step, monotonic | tt, slow, fast | met |
 | Scan sides at a DAC end, long channel (`open_sides_long`) | 0 | tt, slow, fast | met |
 | Trained code's estimated 1e-12 eye over the best code's, long channel (`trained_eye_ratio_long`) | at least 0.8 | tt, slow, fast | met, 0.88 to 1.00 |
-| Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | every corner | met |
-| AFE alone, boost at code 7 (`afe_boost_code7`) | at least 11 dB | every corner | met |
+| Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | tt, slow, fast | met |
+| AFE alone, boost at code 7 (`afe_boost_code7`) | at least 11 dB | tt, slow, fast | met |
 | AFE DRC and LVS | no violation, match | layout | met |
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | recorded tt characterisation | met, 18 of 18 |
 | Review benches (`dr1_*`, `dr2_*`, `dr5_runts`) | as in the table above | tt | met, except `dr5_runts` (166 intervals, the worst 8.4 ps beyond the limit), pending |
-| Interpolator rows (`dr34_spacing`; `dr5_carries_runts`; `pi_carry_monotonic`) | 15 ps; 0; above 0 in 20 mismatch samples | every corner; slow and fast; tt | `dr34_spacing` met at tt, slow and fast; `dr5_carries_runts` missed (74, 4); `pi_carry_monotonic` met (12.5 ps); pending where missed |
+| Interpolator rows (`dr34_spacing`; `dr5_carries_runts`; `pi_carry_monotonic`) | 15 ps; 0; above 0 in 20 mismatch samples | tt, slow, fast; slow and fast; tt | `dr34_spacing` met at tt, slow and fast; `dr5_carries_runts` missed (74, 4); `pi_carry_monotonic` met (12.5 ps); pending where missed |
 | Logic slack and routing (`setup_slack_*`, `hold_slack_*`, `route_violations`) | at least 0 ns, 0 violations | slow and fast Liberty corners | met |
 
 A stretch row is printed and gates nothing. Every open row and its reason stand in
