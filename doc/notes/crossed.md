@@ -131,6 +131,29 @@ StrongARM to resolve 40 mV before its clock falls, at fast_hot the stage's swing
 calibrated threshold did not reach q before the clock fell. These stay pending
 (`crossed_sampler_slow_cold`) with the sampler's regeneration and its common mode.
 
+### Whole run with the calibration drain switches
+
+`make crossed CORES=2` ran end to end on a worktree of commit 8ffa7a7 (the first stage's
+gm inverters reach its outputs through the calibration switches, schematic throughout,
+2889 s of wall time for the benches beside other runs; its CPU time was not recorded).
+It ended in SIGNOFF FAIL on the same two sampler rows as before, and every AFE, loop
+and demux row is met at all four crossings. The sampler, bias, termination, demux and
+interpolator did not change, and their figures are those of the run on be4aac3.
+
+| Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| `afe_ac` boost, code 0 / code 7 | -0.72 / 13.72 dB | 0.58 / 15.41 dB | -0.92 / 13.60 dB | 1.25 / 16.87 dB |
+| smallest step between codes | 1.70 dB | 1.60 dB | 1.55 dB | 1.82 dB |
+| AFE power, output common mode | 1.35 mW, 0.626 V | 2.85 mW, 0.495 V | 2.28 mW, 0.588 V | 2.14 mW, 0.545 V |
+| rail, loop amplifier output, wells' forward bias | 1.122 V, 0.092 V, 531 mV | 0.885 V, 0.626 V, 43 mV | 1.057 V, 0.396 V, 294 mV | 1.019 V, 0.701 V, -30 mV |
+| loop's room, phase margin, start-up | 19 mV, 112 deg, 0.99 us | 364 mV, 63 deg, 0.96 us | 256 mV, 75 deg, 0.98 us | 409 mV, 82 deg, 0.95 us |
+
+The switches cost 0.15 to 0.3 dB of code 7 at the crossings. With `cal` asserted, the
+long channel sending and the extracted AFE, the calibration bench's deck run by hand at
+slow_cold and fast_hot (the thresholds and aperture of the recorded slow characterisation
+at both, since no characterisation of these corners is recorded) left the calibrated
+threshold where the quiet line put it, with 0.16 and 1.34 mVpp at the samplers.
+
 ## Failures
 
 Every failing case stays in the configuration, and each stands in `signoff/pending` with its figure. None was mended yet. The interpolator is discussed last.
