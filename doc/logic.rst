@@ -185,8 +185,11 @@ given for every step that waits on the lane.
    settled, the first clean window of these steps judges it, and a misaligned one
    sets ``align_fail`` and halts.
 #. The code whose narrowest window is widest is kept, with open sides counted at
-   the DAC end. If more codes reach that score (and it is above zero), the two
-   lowest of them are measured in phase, as described below. Each data sampler is centred
+   the DAC end. The search finds each side to one trim step, so a code replaces
+   the best one only where its narrowest window is wider by more than one step,
+   and a code within one step of the best ties with it. If codes tie (and the
+   score is above zero), the two lowest of them are measured in phase, as
+   described below. Each data sampler is centred
    in its own window (rounded up to the next trim) where both sides closed, and
    otherwise keeps its calibrated trim. The data samplers' mean shift (rounded
    down) is added to the edge trims, because calibration does not see the part of
@@ -205,9 +208,9 @@ end one pass takes 45 to 55 us (results below), of which the tie-break takes abo
 14 us, against the specification's 100 us.
 
 Tie-break by phase window
-    Codes tie where their eyes are wider than the trim DAC's reach, which is the
-    case for most codes on both channels at tt. We then take the two lowest tied
-    codes, because they open the eye with the least boost and so with the least
+    Codes tie where their narrowest windows lie within one step of each other,
+    which includes codes whose eyes are wider than the trim DAC's reach. We then
+    take the two lowest tied codes, because they open the eye with the least boost and so with the least
     noise and over-equalisation, and measure each in turn:
 
     #. Apply the code, put the data trims at their centres for it (the middle of
@@ -375,44 +378,39 @@ of every data window inside the DAC's reach, which the centring checks need.
 Results
 -------
 
-These figures come from the logic bench of the clean-clone CI run on commit 0475a6c,
-on the front end built from the recorded tt characterisation of the offset-pair
-sampler (schematic), one run of each case. CPU is the Icarus and Python time of the
-case on one core, 263 s in all. One case fails; it is written up in
-``doc/notes/logic.md``. On the recorded characterisation of the interpolator with
-register clocks from the pins (CI on a85eafe) all 18 cases pass, in 166 CPU s.
+These figures come from one run of the logic bench (``signoff sim signoff/lane.toml
+logic``) on the front end built from the recorded tt characterisation of the AFE with
+the calibration drain switches (schematic), with codes a step apart tied in the
+scan. CPU is the Icarus and Python time of the case on one core, 301 s in all. All 18
+cases pass.
 
 ===================  ======  ==========  ==========  =======  =====  ================================
 Case                 Passed  Lock (us)   Errors      Code     CPU s  Other figures
 ===================  ======  ==========  ==========  =======  =====  ================================
-train_long           yes     37.0        0           4        15
-train_short          yes     49.7        0           0        16     tie 0 and 1, windows 15 and 15, 32 sides open
-cal_fail             yes     none        0                    4      offset 406 mV
-ppm_plus             yes     37.0        0           4        14
-ppm_minus            yes     37.0        0           4        15
-scan_ppm             yes     52.1        0           0        16     tie 0 and 1, windows 14 and 14, 1.7 steps from the line
-asymmetric_eye       yes     33.8        0           4        11     0.41 steps from the centre
-start_code_zero      yes     32.6        0           4        14
-silent_far_end       yes     none        0                    24
-inverted_data        yes     none        0                    21
-open_side            yes     35.0        0           1        8      6 sides open, d0 kept, 0.77 steps from the centre
-afe_offset           yes     46.6        0           5        14     tie 4 and 5, windows 12 and 14, mean shift 6, offset 5.8 steps
-misaligned_edges     yes     none        0                    5      halted
-tie_break            yes     49.4        0           0        16     tie 0 and 1, windows 15 and 15, 32 sides open
-tie_break_88ppm      no      54.0        0           0        17     windows 14 and 13
-tie_break_plus       yes     52.6        0           0        18     windows 15 and 14
-tie_break_minus      yes     53.8        0           0        18     windows 14 and 14
-tie_all_codes        yes     51.3        0           0        17     64 sides open, windows 15 and 15, swing 1.68
+train_long           yes     44.6        0           4        22     tie 4 and 5, windows 12 and 9
+train_short          yes     46.2        0           1        16     tie 1 and 2, windows 13 and 12
+cal_fail             yes     none        0                    9      offset 502 mV
+ppm_plus             yes     37.0        0           5        17
+ppm_minus            yes     48.0        0           4        22     tie 4 and 5, windows 11 and 9
+scan_ppm             yes     52.0        0           1        16     tie 1 and 2, windows 13 and 12, 1.65 steps from the line
+asymmetric_eye       yes     44.5        0           1        14     0.75 steps from the centre
+start_code_zero      yes     40.4        0           6        17     tie 6 and 7, windows 8 and 5
+silent_far_end       yes     none        0                    26
+inverted_data        yes     none        0                    31
+open_side            yes     45.5        0           1        14     8 sides open, d0 kept, 0.89 steps from the centre
+afe_offset           yes     34.4        0           5        13     mean shift 5, offset 4.7 steps
+misaligned_edges     yes     none        0                    10     halted
+tie_break            yes     46.0        0           1        12     tie 1 and 2, windows 13 and 12
+tie_break_88ppm      yes     52.0        0           1        15     windows 13 and 12
+tie_break_plus       yes     53.7        0           1        15     windows 13 and 12
+tie_break_minus      yes     50.7        0           1        16     windows 13 and 11
+tie_all_codes        yes     50.6        0           0        16     64 sides open, windows 14 and 14, swing 3.68
 ===================  ======  ==========  ==========  =======  =====  ================================
 
-With the trim DAC's reach at 271 mV the long channel's eyes close both sides of
-every scan at every code, so it runs no tie-break and keeps code 4 (the model
-benches at tt, slow and fast keep code 5 on their own characterisations, with no
-side open). The short channel's eyes still pass both DAC ends at codes 0 to 3, so
-those codes tie, and the tie-break keeps code 0 and costs about 13 us. The
-asymmetric eye now centres within 0.41 steps, because the DAC's thresholds lie on
-a line. ``cal_fail`` gives d2 an offset of 1.5 times the DAC's reach, since the 200
-mV it used before is inside the new reach.
+With the trim DAC's reach at about 334 mV no data window reaches a DAC end on either
+channel at tt (``open_side`` forces one), so codes tie only where their narrowest
+windows lie within a step. The short channel's codes 1 and 2 do so, and the long
+channel's codes 4 and 5.
 
 A run of the same bench before the new sampler (``build/runs/logic16_final``, the
 old characterisation with 120 mV of reach) had the long channel tie on codes 2 and

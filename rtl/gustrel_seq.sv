@@ -10,7 +10,7 @@
 // edge samplers follow their mean shift, and lock is reported after 64 clean
 // words.
 //
-// Codes tie where every side of their windows reaches the trim DAC's ends, and
+// Codes tie where their narrowest windows lie within a step of each other, and
 // then the two lowest tied codes are measured again in phase. The lowest ones
 // are taken because they open the eye with the least boost, so the least noise
 // and the least over-equalisation. For each, the data samplers are centred and
@@ -186,6 +186,13 @@ module gustrel_seq (
       end
     end
   end
+
+  // The scan finds each side of a window to one trim step, so a code replaces the
+  // best only where its window is wider by more than a step, and otherwise ties.
+  logic score_wider, score_level;
+  assign score_wider = !have_best_q || (best_score_q == '0 && code_score_q != '0) ||
+                       {1'b0, code_score_q} > {1'b0, best_score_q} + 8'd1;
+  assign score_level = {1'b0, code_score_q} + 8'd1 >= {1'b0, best_score_q};
 
   // Centres and open sides of the scanned code
   always_comb begin
@@ -448,7 +455,7 @@ module gustrel_seq (
           trim_d[k] = cal_trim_q[k];
         end
         if (timer_q != '0) begin
-          if (!have_best_q || code_score_q > best_score_q) begin
+          if (score_wider) begin
             have_best_d   = 1'b1;
             best_score_d  = code_score_q;
             best_code_d   = code_q;
@@ -456,7 +463,7 @@ module gustrel_seq (
             for (int k = 0; k < 4; k++) begin
               best_centre_d[k] = scan_centre[k];
             end
-          end else if (code_score_q == best_score_q && !tie_found_q) begin
+          end else if (score_level && !tie_found_q) begin
             tie_found_d = 1'b1;
             tie_code_d  = code_q;
             for (int k = 0; k < 4; k++) begin

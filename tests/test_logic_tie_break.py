@@ -150,3 +150,19 @@ def test_code_moves_one_step_a_cycle_while_the_offset_moves(tmp_path):
     assert probe.size > 500 and moved.sum() > 100
     # A probe's 8-word bursts sweep 0.4 steps of the moving far end
     assert all(10 <= window <= 12 for window in result["tie_windows"])
+
+
+def test_closed_windows_a_step_apart_tie(tmp_path):
+    # The scan finds a side to one step, so widths of 60 and 61 tie and 60 and 62 do not
+    windows = {code: (6, 6) for code in range(8)}
+    closed = {(code, 0): (-20, 20) for code in range(8)}
+    closed[(2, 0)] = (-30, 30)
+    closed[(3, 0)] = (-30, 31)
+    result = train_known(tmp_path, windows, closed)
+    assert result["locked"] and result["open_sides"] == 48
+    assert result["tie_ran"] and result["tie_codes"] == [2, 3]
+    assert result["trained_code"] == 2
+    closed[(3, 0)] = (-30, 32)
+    result = train_known(tmp_path / "wider", windows, closed)
+    assert result["locked"] and not result["tie_ran"]
+    assert result["trained_code"] == 3 and result["score"] == 62

@@ -126,6 +126,24 @@ The first row still had a drifting integrator, which widened some windows as muc
 
 In the logic bench (seed 9) on the old sampler's characterisation `tie_break_88ppm` and `tie_break_minus` gave windows of 14 and 14 against 15 and 15 at 0 ppm and passed, and `tie_break_plus` gave 13 and 14 and missed by one step. On the offset-pair sampler's characterisation (CI run on 0475a6c) `tie_break_plus` gives 15 and 14 and `tie_break_minus` 14 and 14 and both pass, while `tie_break_88ppm` gives 14 and 13 and misses by one step. Which case misses moves with the characterisation, as the table above leads us to expect. On the characterisation of the interpolator with register clocks from the pins (`signoff sim signoff/lane.toml logic`, build/runs17) the windows are 14 and 14 at 0 ppm, 14 and 14 at +100 ppm, 14 and 13 at 88.8 ppm and 14 and 13 at -100 ppm, and all 18 cases pass. The measurement's one-step grain is unchanged, so a later characterisation may bring a miss back.
 
+### Scores a step apart
+
+On the recorded tt characterisation of the AFE with the calibration drain switches no
+window of the short channel reaches a DAC end, and codes 2, 3 and 4 scored 89 or 90
+steps. With ties only on equal scores, `tie_break` tied codes 2 and 3, `tie_break_88ppm`
+kept code 2 with no tie and `tie_break_plus` tied codes 3 and 4, so both missed
+(`signoff sim signoff/lane.toml logic`). On the characterisation before it the same
+cases tied codes 1 and 2 on equal closed windows, by chance of the grid. The search finds
+each side to one step, so a score one step higher is no evidence of a wider eye, the same
+grain that made the phase windows tie within a step. A code now replaces the best only
+where its score is more than one step higher, and a code within one step ties with it.
+All 18 cases then pass, and the four tie cases tie codes 1 and 2 with windows of 13 and
+11 or 12 at every offset. `tests/test_logic_tie_break.py` trains a known far end whose
+codes 2 and 3 have windows of 60 and 61 steps, which must tie, and of 60 and 62, which
+must not; the first fails on the previous rule. The quick slow-corner estimate (`make
+rtl-synth`) gives 0.427 ns on 11,872 cells, on the CDR's path from `i_cdr.kp_q` to
+`i_cdr.residue_q`.
+
 ### All eight codes tied
 
 On the recorded characterisation no far end makes all eight codes tie. Scaled until every code's noise-free eye, within 1/16 UI of its best phase, was 1.5 times the DAC's reach, codes 0 to 5 of the short channel opened every side at both DAC ends, but codes 6 and 7 found no error-free trim at the phase where the loop locks them (interpolator code 4, against 5 to 8 for the others), so the sweep counted 48 open sides, not 64. It did so at swings of 0.3, 0.5, 1 and 1.76, and the logic before the tie-break (commit e165ff2) did the same. On the long channel at swings of 20 and 80, codes 1 to 7 tied and code 0 had no window.
