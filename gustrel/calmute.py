@@ -6,7 +6,8 @@ import numpy as np
 
 from gustrel import characterise, measure
 from gustrel.frontend import ThresholdTable
-from gustrel.lanedeck import SAMPLER_PHASES, SAMPLERS, TRIM_LIMIT, equaliser_sources, transmitter_lines, trim_nodes
+from gustrel.lanedeck import (SAMPLER_PHASES, SAMPLERS, TRIM_LIMIT, afe_nodeset, equaliser_sources, transient_lines,
+                              transmitter_lines, trim_nodes)
 from gustrel.measure import MeasurementError
 from gustrel.prbs import PERIOD, prbs7
 from gustrel.spice import header_lines
@@ -172,15 +173,9 @@ def deck(channel_file, channel_name, channel_delay, vdd, max_step=MAX_STEP):
         "Xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias",
         sampler_lines(),
         sampler_clock_lines(vdd),
-        # from all nodes at 0 V the input bias network hangs on a replica with no rail
-        f".nodeset v(afe_vafe)={0.85 * vdd:.3f} v(afe_vbias)={0.47 * vdd:.3f}",
+        afe_nodeset(vdd),
         ".option klu",
-        ".control",
-        "set wr_singlescale", "set wr_vecnames",
-        "save " + " ".join(names),
-        f"tran {max_step:.3e} {times['stop']:.6e} 0 {max_step:.3e}",
-        "wrdata calmute.txt " + " ".join(names),
-        ".endc", ".end", "",
+        *transient_lines(names, max_step, times["stop"], "calmute.txt"),
     ]
     return "\n".join(lines), names, times
 

@@ -202,15 +202,24 @@ def lane_deck(channel_file, channel_name, bits, codes, vdd, stop, max_step=MAX_S
         f"Xlane padp padn ckip ckin ckqp ckqn g0 g1 g2 g3 g4 g5 eq1 eq2 eq3 eq4 eq5 eq6 eq7 cal {trim_ports}",
         f"+ rstb {dout} clk200 clk100 {' '.join(BLOCKS.values())} 0 rx_lane",
     ]
-    # from all nodes at 0 V the input bias network hangs on a replica with no rail
-    lines.append(f".nodeset v(xlane.afe_vafe)={0.85 * vdd:.3f} v(xlane.afe_vbias)={0.47 * vdd:.3f}")
+    lines.append(afe_nodeset(vdd, "xlane."))
     lines += [f".option {option}" for option in options]
-    lines += [
+    lines += transient_lines(probes, max_step, stop, "lane.txt")
+    return "\n".join(lines), probes
+
+
+def afe_nodeset(vdd, prefix=""):
+    # from all nodes at 0 V the input bias network hangs on a replica with no rail
+    return f".nodeset v({prefix}afe_vafe)={0.85 * vdd:.3f} v({prefix}afe_vbias)={0.47 * vdd:.3f}"
+
+
+def transient_lines(probes, max_step, stop, output):
+    """Control block of one transient that writes the probes to output."""
+    return [
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         "save " + " ".join(probes),
         f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
-        "wrdata lane.txt " + " ".join(probes),
+        f"wrdata {output} " + " ".join(probes),
         ".endc", ".end", "",
     ]
-    return "\n".join(lines), probes
