@@ -27,81 +27,84 @@ netlist. The logic goes through the stock OpenROAD flow (`flow/run.sh`).
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone on commit 2c7ccb6, the AFE on its held
-rail (`signoff run signoff/afe.toml`, then `signoff run signoff/lane.toml`). Every bench that holds the AFE simulated its
-netlist extracted from the layout (`layout/afe.py`, capacitance only); the other
-blocks are schematics with estimated wire loads. The Source column says which. Every
-lane ran with the codes that the logic found on the model of its own corner, after
-the interpolator was held at that code and the logic trained again. Rows
-still open are marked pending; their reasons are in `signoff/pending`.
+Figures from one run of `.ci/run` in a clean clone on commit f307a92, with the AFE's
+calibration switches (`signoff run signoff/afe.toml`, then `signoff run
+signoff/lane.toml`). Every bench that holds the AFE simulated its netlist extracted from
+the layout (`layout/afe.py`, capacitance only); the other blocks are schematics with
+estimated wire loads. The Source column says which. Every lane ran with the codes that
+the logic found on the model of its own corner, after the interpolator was held at that
+code and the logic trained again. Rows still open are marked pending; their reasons are
+in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, long channel (`prbs_long_tt`, `prbs_long`) | 0 | 0 of 168 bits | 0 of 153 bits | 0 of 167 bits | lane_long, extracted AFE | met at tt, slow and fast; fails at ss, 1.14 V, -40 C (pending) |
 | PRBS7 errors, short channel (`prbs_short`) | 0 | 0 of 186 bits | | | lane_short, extracted AFE | met |
-| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 233 mV | 189 mV | 321 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
-| Model's eye against the lane (`model_agreement`) | at most 20 % | 5.5 % | 6.8 % | 5.2 % | lane_long, model against the lane with the extracted AFE | met |
-| Lane's sampling instant less the model's, long channel (`phase_error_long`) | within 10 ps | -0.22 ps | -0.36 ps | -0.28 ps | lane_long, extracted AFE, against the model at the held code | met |
-| Edge samplers' instant less the input's zero crossing, long channel (`edge_balance_long`) | within 19.5 ps | -3.43 ps | +2.56 ps | +7.77 ps | lane_long, extracted AFE | met |
-| The same, short channel (`phase_error_short`, `edge_balance_short`) | within 10 ps / 19.5 ps | -0.23 / +48.53 ps | | | lane_short, extracted AFE, 25 transitions | edge balance pending |
-| AFE rail once bits are compared, drift / ripple | printed | 1.4 / 60 mV | 2.8 / 41 mV | 5.6 / 67 mV | lane_long, extracted AFE | printed |
-| Boost at 1.6 GHz, code 0 / code 7 (`boost_min`, `boost_max`) | at most 2 dB / at least 11 dB | | -1.39 / 12.10 dB | | afe_ac with eight real samplers, extracted AFE | met |
+| Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 208 mV | 164 mV | 307 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
+| Model's eye against the lane (`model_agreement`) | at most 20 % | 3.6 % | 7.3 % | 6.0 % | lane_long, model against the lane with the extracted AFE | met |
+| Lane's sampling instant less the model's, long channel (`phase_error_long`) | within 10 ps | -0.36 ps | -0.43 ps | -0.28 ps | lane_long, extracted AFE, against the model at the held code | met |
+| Edge samplers' instant less the input's zero crossing, long channel (`edge_balance_long`) | within 19.5 ps | -3.67 ps | -12.84 ps | -2.51 ps | lane_long, extracted AFE | met |
+| The same, short channel (`phase_error_short`, `edge_balance_short`) | within 10 ps / 19.5 ps | -0.22 / +52.79 ps | | | lane_short, extracted AFE, 25 transitions | edge balance pending |
+| AFE rail once bits are compared, drift / ripple | printed | 1.1 / 53 mV | 4.8 / 43 mV | 5.7 / 64 mV | lane_long, extracted AFE | printed |
+| Calibrated threshold with the far end sending less the quiet line's (`cal_shift_long`, `cal_shift_short`) | at most 12 mV | 0 / 0 mV | 0 / 0 mV | 0 / 0 mV | cal_mute_long, cal_mute_short, extracted AFE, 64 interpolator phases | met |
+| Boost at 1.6 GHz, code 0 / code 7 (`boost_min`, `boost_max`) | at most 2 dB / at least 11 dB | | -1.62 / 12.05 dB | | afe_ac with eight real samplers, extracted AFE | met |
 | Smallest boost added by one code (`boost_step`) | at least 1 dB | 1.70 dB | 1.53 dB | 1.80 dB | afe_ac, extracted AFE | met |
-| AFE alone, boost at code 7 (`afe_boost_code7`, signoff/afe.toml) | at least 11 dB | 15.78 dB | 12.02 dB | 18.36 dB | afe_boost, extracted AFE | met |
+| AFE alone, boost at code 7 (`afe_boost_code7`, signoff/afe.toml) | at least 11 dB | 15.82 dB | 11.97 dB | 18.44 dB | afe_boost, extracted AFE | met |
 | AFE DRC and LVS (signoff/afe.toml) | 0 errors, match | 0 errors, match | | | KLayout deck, Magic and netgen | met |
-| Rail loop's room, phase margin, start-up (`afe_loop_headroom`, `afe_loop_phase_margin`, `afe_loop_startup`) | at least 0 mV, 45 deg, at most 2 us | 430 mV, 68 deg, 0.96 us | 331 mV, 72 deg, 0.97 us | 436 mV, 66 deg, 0.95 us | afe_loop, extracted AFE | met |
-| Replica gm against 0.8 over the reference's rppd (`afe_replica_gm`) | stretch | -18.4 % | -25.1 % | -11.6 % | afe_loop, extracted AFE | printed |
+| Rail loop's room, phase margin, start-up (`afe_loop_headroom`, `afe_loop_phase_margin`, `afe_loop_startup`) | at least 0 mV, 45 deg, at most 2 us | 431 mV, 68 deg, 0.96 us | 332 mV, 72 deg, 0.97 us | 436 mV, 66 deg, 0.96 us | afe_loop, extracted AFE | met |
+| Replica gm against 0.8 over the reference's rppd (`afe_replica_gm`) | stretch | -18.4 % | -25.5 % | -11.0 % | afe_loop, extracted AFE | printed |
 | Trim range (`trim_range`) | at least 48 mV | 307 mV | 331 mV | 385 mV | sampler_trim, driven by the last AFE stage on its held rail, schematic | met |
 | Threshold reach, INL and monotonicity of the offset pair (`trim_reach`, `trim_inl`, `trim_monotonic`) | at least 250 mV, at most 1 step, 1 | 307 mV, 8.46, 1 | 331 mV, 7.75, 1 | 385 mV, 10.77, 0 | sampler_trim, as above | INL and monotonicity pending |
 | Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | 0 | 0 | 0 | sampler_trim, schematic | met |
 | Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | worst 7.70 mV | worst 9.70 mV | worst 9.70 mV | sampler_trim, schematic | met |
 | Sampler clock to q at 5 mV / 40 mV (`sampler_clkq_5mv`, `sampler_clkq_40mv`) | stretch | 471 / 371 ps | 601 / 495 ps | missed / 252 ps | sampler_trim, schematic | printed |
-| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.65 ns | 14.98 ns | 14.47 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
-| Training from reset to lock, long channel (`train_long`) | at most 100 us | 35.7 us | 43.5 us | 34.4 us | model (logic in Icarus on the model of the extracted AFE) | met |
-| Training from reset to lock, short channel (`train_short`) | at most 100 us | 46.2 us | 35.0 us | 49.1 us | model | met |
+| Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.66 ns | 14.97 ns | 14.47 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
+| Training from reset to lock, long channel (`train_long`) | at most 100 us | 35.7 us | 34.4 us | 35.7 us | model (logic in Icarus on the model of the extracted AFE) | met |
+| Training from reset to lock, short channel (`train_short`) | at most 100 us | 45.1 us | 33.8 us | 47.3 us | model | met |
 | Scan sides at a DAC end, long channel (`open_sides_long`) | 0 | 0 | 0 | 0 | model | met |
-| Trained code's estimated 1e-12 eye over the best code's, long channel (`trained_eye_ratio_long`) | at least 0.8 | 1.00 | 0.46 | 1.00 | model | pending at slow |
+| Trained code's estimated 1e-12 eye over the best code's, long channel (`trained_eye_ratio_long`) | at least 0.8 | 0.68 | 1.00 | 1.00 | model | pending at tt |
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | 0 of 18 fail | | | logic, on the recorded tt characterisation (schematic AFE) | met |
-| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | -0.023 UIpp | -0.052 UIpp | 0.175 UIpp | model, the sampler's measured noise, 1 ps rms random jitter | missed at tt and slow |
-| Lane power with clock buffers (`lane_power`) | stretch | 7.10 mW | | | lane_long, extracted AFE | printed |
-| Logic power, typical Liberty (`logic_power`) | stretch | 14.02 mW | | | flow, routed logic with its own activity from the logic bench's training case | printed |
-| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | 6.60 pJ/bit | | | lane_long and flow | met |
-| Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -23.1 dB | -21.3 dB | -22.4 dB | term_ac, schematic | met |
-| Setup and hold slack of the routed logic, slow corner (`setup_slack_slow`, `hold_slack_slow`) | at least 0 | 0.89 / 0.36 ns | | | flow, routed, 5% derate | met |
-| Setup and hold slack of the routed logic, fast corner (`setup_slack_fast`, `hold_slack_fast`) | at least 0 | 2.64 / 0.09 ns | | | flow, routed, 5% derate | met |
+| Jitter tolerance at an estimated 1e-12 (`jtol_hf`) | stretch, 0.15 UIpp | 0.140 UIpp | -0.314 UIpp | 0.153 UIpp | model, the sampler's measured noise, 1 ps rms random jitter | missed at tt and slow |
+| Lane power with clock buffers (`lane_power`) | stretch | 6.91 mW | | | lane_long, extracted AFE | printed |
+| Logic power, typical Liberty (`logic_power`) | stretch | 13.88 mW | | | flow, routed logic with its own activity from the logic bench's training case | printed |
+| Energy per bit with the logic (`energy_pj_per_bit`) | at most 15 pJ/bit | 6.50 pJ/bit | | | lane_long and flow | met |
+| Return loss at 1.6 GHz (`return_loss`) | stretch, -15 dB | -23.7 dB | -21.8 dB | -22.8 dB | term_ac, schematic | met |
+| Setup and hold slack of the routed logic, slow corner (`setup_slack_slow`, `hold_slack_slow`) | at least 0 | 1.13 / 0.37 ns | | | flow, routed, 5% derate | met |
+| Setup and hold slack of the routed logic, fast corner (`setup_slack_fast`, `hold_slack_fast`) | at least 0 | 2.63 / 0.10 ns | | | flow, routed, 5% derate | met |
 | Detailed routing violations (`route_violations`) | 0 | 0 | | | flow | met |
 
 Codes that the logic found on the model, with which the transistor lane then ran
-(CI on 2c7ccb6, extracted AFE). The lane benches hold the interpolator at the mean of
+(CI on f307a92, extracted AFE). The lane benches hold the interpolator at the mean of
 the loop's dither over its last lock window, measure that hold on every output and
 train again until the code repeats.
 
 | Channel | Corner | Equaliser code | Interpolator code (dither's mean) | Training | Model PRBS7 eye | Lane eye | Edge votes early / late |
 |---|---|---|---|---|---|---|---|
-| long | tt | 4 | 63 (63.31), one hold | 35.7 us | 220 mV | 233 mV | 8 / 15 |
-| long | slow | 4 | 1 (1.05), one hold | 34.4 us | 176 mV | 189 mV | 8 / 15 |
-| long | fast | 5 | 60 (59.53), two holds | 36.3 us | 338 mV | 321 mV | 1 / 22 |
-| short | tt | 1 | 61 (61.42) | 46.0 us | 548 mV | 525 mV | 0 / 25 |
+| long | tt | 4 | 0 (0.08), one hold | 35.7 us | 201 mV | 208 mV | 7 / 16 |
+| long | slow | 5 | 0 (0.23), one hold | 34.4 us | 152 mV | 164 mV | 11 / 12 |
+| long | fast | 5 | 60 (60.00), two holds | 36.3 us | 326 mV | 307 mV | 8 / 15 |
+| short | tt | 1 | 62 (62.00), one hold | 45.4 us | 508 mV | 451 mV | 0 / 25 |
 
-The `model` bench at each corner (CI on 2c7ccb6, model of the extracted AFE) kept code
-5, 4 and 5 on the long channel at tt, slow and fast. At slow the kept code's estimated
-1e-12 eye is 40.2 mV against 87.0 mV for code 5 (ratio 0.46, pending): on the held rail
-the codes' eyes differ more in width than in height, and the threshold scan at the
-locked phase ranks them by height. No scan side reached a DAC end on the long channel.
-The jitter tolerance at an estimated 1e-12 is below its 0.15 UIpp stretch goal at tt and
-slow, because the held-rail AFE's eyes are narrower in time (0.17 UIpp at fast).
+The `model` bench at each corner (CI on f307a92, model of the extracted AFE) kept code
+4, 5 and 5 on the long channel at tt, slow and fast. At tt the scan's narrowest window of code 4
+(35 steps) is more than a step wider than code 5's, so no tie-break runs and code 4 is
+kept, whose estimated 1e-12 eye is 116.5 mV against 170.4 mV for code 5 (ratio 0.68,
+pending): the codes' eyes differ in width more than in height, and the scan at the
+locked phase ranks them by height. At slow and fast the kept code is the best one. No scan side reached a DAC
+end on the long channel. The jitter tolerance at an estimated 1e-12 is below its 0.15
+UIpp stretch goal at tt and slow (0.15 UIpp at fast).
 
-Power at tt by block (lane_long in CI, extracted AFE): AFE 2.81 mW (7.78 mW on vdd
-before), eight samplers 0.60 mW, `pi` 2.39 mW, data demux 0.60 mW, edge demux 0.60 mW
-(counted as a copy of the data demux), bias 0.10 mW; 7.10 mW in all. The routed logic
-adds 14.02 mW from its own activity (`flow`), so lane and logic come to 6.60 pJ a bit.
+Power at tt by block (lane_long in CI, extracted AFE): AFE 2.72 mW, eight samplers
+0.60 mW, `pi` 2.29 mW, data demux 0.60 mW, edge demux 0.60 mW (counted as a copy of
+the data demux), bias 0.10 mW; 6.91 mW in all. The routed logic adds 13.88 mW from its
+own activity (`flow`), so lane and logic come to 6.50 pJ a bit.
 
-The plots below come from an earlier CI run's `lane_long` at slow on a85eafe, before the AFE moved to its held rail, and have not been drawn again (`doc/plots.py`
-on its folder, as `make plots` does): the sampler input of the transistor lane with
-the extracted AFE, folded on the data samplers' clock edges with the characterised
-sampling instant marked (389 mV, 0 errors in 153 bits), the model's eye height
-against the sampling phase at the trained code with its voltage budget, and the
-logic's training trace on the model of that corner.
+The plots below come from the same CI run's `lane_long` at slow (`doc/plots.py` on its
+folder, as `make plots` does): the sampler input of the transistor lane with the
+extracted AFE, folded on the data samplers' clock edges with the characterised sampling
+instant marked (164 mV, 0 errors in 153 bits), the model's eye height against the
+sampling phase at the trained code with its voltage budget, and the logic's training
+trace on the model of that corner.
 
 ![Eye at the sampler input, long channel, slow](doc/eye_long_slow.png)
 ![Margin scan from the model, long channel, slow](doc/margin_scan_long_slow.png)
@@ -112,7 +115,7 @@ logic's training trace on the model of that corner.
 Two commands do all the set-up on a fresh machine (Debian with the PDK, ngspice,
 Icarus Verilog, Verilator, Yosys and `signoff` installed, as on the project's build
 machines). The first runs the lane at the typical corner, which is the main job
-(about 15 CPU minutes on one core in the last CI run: characterisation, training on
+(about 26 CPU minutes on one core in the last CI run: characterisation, training on
 the model and the transistor lane); the second runs the tests (about two minutes).
 
 ```
@@ -182,6 +185,22 @@ to lock. The model and the lane deck share one time origin (`gustrel/timebase.py
 | `held_pi_code_*`, `mean_pi_code_*`, `pi_dither_pp_*`, `pi_holds`, `held_phase_spacing_ps` | the code held, the dither's mean and spread over the last lock window, the interpolator holds made, and the worst phase spacing over every hold |
 | `power_mw`, `power_<block>_mw` | mean supply power by block over the compared window |
 
+`cal_mute_long` and `cal_mute_short` check calibration while the far end sends. The
+front end runs on transistors (termination, the extracted AFE with `cal` asserted at
+code 0, the bias block and the lane's eight samplers at trim 0 with their output loads,
+eight bench clock phases at 45 degrees through 50 ohm). The far end first idles, then
+sends PRBS7 through the channel. The bench reads the quiet line and one settled PRBS7
+period at the sampler input, then runs the sequencer's search (seven probes of 6
+discarded and 8 counted words, a trim up on more than 32 ones of 64) on each of them at
+all 64 interpolator phases, with the threshold table and aperture of the recorded
+characterisation of the corner (`tests/cases/`). `cal_shift_mv` is the worst distance
+between the two calibrated thresholds, held at the residual offset's 12 mV
+(`cal_shift_long`, `cal_shift_short`). The bench fails if the quiet line or the pattern
+does not repeat, and prints the swing at the samplers (`leak_mvpp`) and the real
+samplers' share of ones at trim 0. A decision is taken as the sign of the sampler input
+at the aperture less the threshold, not from the samplers themselves, whose search
+would cost a microsecond of transient.
+
 The edge demux is a copy of the data demux and is checked on its own bench
 (`dr2_demux_pair`). In the lane its place is taken by its loads on the edge
 samplers and the `dk` clocks, to hold the run within its CPU budget, and its power
@@ -193,18 +212,20 @@ The logic (`rtl/`, `doc/logic.rst`) gears the demux words to 32 bits, checks PRB
 closes a bang-bang CDR with a proportional-integral filter onto the interpolator's
 Gray code, and trains the lane: sampler calibration with `cal` asserted, first lock
 at a start code, a threshold search of every data sampler at each equaliser code,
-the code with the widest narrowest window (ties broken by measuring the two lowest
-tied codes' phase windows with the loop's votes held), centring, relock and data
-lock. It reads back the scan's open sides and the tie-break on the register bus. It
-passes `verilator --lint-only -Wall` with no warning, synthesises in Yosys to 11,716
+the code with the widest narrowest window (codes within a trim step tie, and ties are
+broken by measuring the two lowest tied codes' phase windows with the loop's votes
+held), centring, relock and data lock. It reads back the scan's open sides and the tie-break on the register bus. It
+passes `verilator --lint-only -Wall` with no warning, synthesises in Yosys to 11,872
 generic cells, and passes an Icarus reset test that fails on any X or Z output.
 `make rtl-synth` also maps it onto the kit's slow Liberty and times it with an
 ideal clock and no wires, a quick estimate that names the worst register path in
 seconds and gates nothing.
 
-Calibration now runs with the AFE's first stage muted behind its coupling caps, so
-every sampler calibrates against the AFE's own output offset through its real pass
-gates (doc/notes/sampler.md).
+With `cal` asserted the AFE's first stage cuts its gm inverters from its outputs by
+switches in their drains, so every sampler calibrates through its real pass gates
+against the output offset of every stage behind those inverters, and the far end's
+data stays out (`doc/notes/afe.md`). The gm inverters' own share of the offset is left
+to the threshold scan's centring.
 
 The model (`gustrel/pulse.py`, `frontend.py`, `pda.py`, `cdr.py`, `doc/model.md`)
 builds the pulse response from the channel and the characterised AFE, gives the logic
@@ -227,9 +248,9 @@ output) at tt, slow and fast on the extracted netlist. `signoff/lane.toml` gives
 AFE its `layout` key, so `afe_ac`, `model`, `lane_long`, `lane_short` and every other
 bench that holds the AFE simulate the extracted block; the other blocks are still
 schematics with estimated wire loads. The floorplan, the failures found while
-drawing and what the extraction changed are in `doc/notes/afe_layout.md`. On the
-block with slices and a held rail, the extracted wiring takes 0.85 dB of boost at code 7
-at slow (12.02 dB against 12.87 dB on the schematic, `afe_boost`).
+drawing and what the extraction changed are in `doc/notes/afe_layout.md`. With the calibration
+switches, the extracted wiring takes 0.65 dB of boost at code 7 at slow (11.97 dB
+against 12.62 dB on the schematic, `afe_boost`).
 
 ![AFE layout: pads' side at the left, input column, four stages with their slices, rail loop](doc/afe_layout.png)
 
@@ -380,15 +401,16 @@ The design review and the coverage of each finding are in `doc/design_review.rst
 `sweeps/crossed.toml` runs each block's shortest bench at four crossings of the
 specification's ranges (ss at 1.14 V and -40 C; ff at 1.14 V and 125 C; ss with bcs
 passives; ff with wcs passives). Its limits are its own and CI never runs it. The
-last whole `make crossed` ran on a worktree of be4aac3, the AFE on its held rail
-(schematic, 2585 s of wall time and 71 CPU minutes on two cores beside other runs,
-`doc/notes/crossed.md`), and ended in SIGNOFF FAIL on the sampler's two rows only.
+last whole `make crossed` ran on a worktree of 8ffa7a7, with the AFE's calibration
+switches (schematic, 2889 s of wall time on two cores beside other runs, its CPU not
+recorded, `doc/notes/crossed.md`), and ended in SIGNOFF FAIL on the sampler's two rows
+only.
 
 | Figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | ss, 125 C, bcs | ff, 1.26 V, -40 C, wcs |
 |---|---|---|---|---|
-| AFE boost, code 0 / code 7 (`afe_ac`) | -0.42 / 14.01 dB | 0.81 / 15.57 dB | -0.64 / 13.75 dB | 1.49 / 17.07 dB |
+| AFE boost, code 0 / code 7 (`afe_ac`) | -0.72 / 13.72 dB | 0.58 / 15.41 dB | -0.92 / 13.60 dB | 1.25 / 16.87 dB |
 | Smallest step between codes | 1.70 dB | 1.60 dB | 1.55 dB | 1.82 dB |
-| Rail loop's room, phase margin (`afe_loop`) | 18 mV, 112 deg | 365 mV, 63 deg | 255 mV, 75 deg | 410 mV, 82 deg |
+| Rail loop's room, phase margin (`afe_loop`) | 19 mV, 112 deg | 364 mV, 63 deg | 256 mV, 75 deg | 409 mV, 82 deg |
 | Sampler trim range (`sampler_trim`) | no figure | no figure | 334 mV | 445 mV |
 | Sampler clock to q at 5 mV | no figure | no figure | 581 ps | missed |
 | Demux releases misaligned | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 |
@@ -417,18 +439,19 @@ layout fault) and `signoff run signoff/lane.toml` whole (the review benches and 
 faults with it), prints `signoff/pending`, and prints its wall time and the CPU time
 of everything it ran.
 
-The last complete run on a clean clone (commit 2c7ccb6, the AFE on its held rail, with
-`../shared` beside it and an empty HOME) took 2295 s on 8 cores and 212.6 CPU minutes on
-a quiet machine and exited 0. `signoff/afe.toml` ended in SIGNOFF PASS, and
-`signoff/lane.toml` in SIGNOFF OPEN with 59 of its 65 rows met, every miss on
-`signoff/pending` (`edge_balance_short`, `trim_inl`, `trim_monotonic`,
-`trained_eye_ratio_long`, `dr5_runts`, `dr5_carries_runts`), and its three faults
-caught. CI fits the 45 minutes on 8 cores but not the 200 CPU minutes that a 2-core
-machine runs in 100 minutes (`ci_cpu`, pending). The four transistor lanes took 744 to
-833 CPU seconds each in the run before it (on aa56c90, beside `make crossed`), against
-652 to 745 on a85eafe, where CI took 1928 s and 186.0 CPU minutes. A run on aa56c90,
-the same design with `make crossed` on two cores beside it, took 2823 s and 231.7 CPU
-minutes.
+The last complete run on a clean clone (commit f307a92, with the AFE's calibration
+switches, `../shared` beside it and an empty HOME) took 4003 s on 8 cores and 395.9 CPU
+minutes and exited 0. `signoff/afe.toml` ended in SIGNOFF PASS, and `signoff/lane.toml`
+in SIGNOFF OPEN with 61 of its 67 rows met, every miss on `signoff/pending`
+(`edge_balance_short`, `trim_inl`, `trim_monotonic`, `trained_eye_ratio_long`,
+`dr5_runts`, `dr5_carries_runts`), and its three faults caught. CI fits its two hours on
+8 cores but not the 200 CPU minutes that a 2-core machine runs in 100 minutes (`ci_cpu`,
+pending). The new calibration benches took 313 to 400 CPU s each, 35 CPU minutes for
+the six. Every bench took more CPU than in the run on 2c7ccb6 (212.6 CPU minutes, 2295
+s): the four transistor lanes 1098 to 1256 CPU s against 744 to 833, and each lane's
+characterisation 245 to 257 s against about 123. The lanes' device count did not change,
+and `afe_ac` alone at tt took 50.8 CPU s on the same machine at the end of the session
+against 42.2 s at its start, so part of the rise is the machine's.
 
 ### Release check
 
