@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from gustrel import calmute
+from gustrel.char_common import CharacterisationError
 from gustrel.frontend import ThresholdTable
 from gustrel.lanedeck import SAMPLERS
 from gustrel.measure import MeasurementError
@@ -145,3 +146,13 @@ def test_run_cut_short_fails():
     cut = table["time"] < times["stop"] - 10e-9
     with pytest.raises(MeasurementError):
         calmute.evaluate({name: wave[cut] for name, wave in table.items()}, VDD, times, CHARACTERISATION)
+
+
+def test_recorded_characterisation_of_an_unrecorded_corner_fails(tmp_path):
+    assert calmute.recorded_characterisation("tt")["sampler"]["trim_mv"].shape == (127,)
+    with pytest.raises(MeasurementError, match="slow_cold"):
+        calmute.recorded_characterisation("slow_cold")
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    (tmp_path / "tests" / "cases" / "characterisation_tt.json").write_text("{")
+    with pytest.raises(CharacterisationError, match="not a characterisation"):
+        calmute.recorded_characterisation("tt", root=tmp_path)
