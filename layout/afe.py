@@ -1165,7 +1165,7 @@ class AFE(Layout):
         xc = self.vnw_end + 0.8
         u_cd = 4.0
         self.mim(xc, u_cd - cd["l"], cd["w"], cd["l"])
-        u_c = u_cd + 1.45
+        u_c = u_cd + 1.8                      # Mn.f: 0.6 between XCd's plate and XCc's, both wider than 10 um
         self.mim(xc, u_c, cr["w"], cr["l"])
         self.rect(METAL5, xc - 0.6, u_cd, xc + cr["w"] + 0.6, u_c)          # both bottom plates are vss
         xcc = xc + cd["w"] - cc["w"]

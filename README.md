@@ -50,7 +50,7 @@ in `signoff/pending`.
 | Boost at 1.6 GHz, code 0 / code 7 (`boost_min`, `boost_max`) | at most 2 dB / at least 11 dB | | -1.62 / 12.05 dB | | afe_ac with eight real samplers, extracted AFE | met |
 | Smallest boost added by one code (`boost_step`) | at least 1 dB | 1.70 dB | 1.53 dB | 1.80 dB | afe_ac, extracted AFE | met |
 | AFE alone, boost at code 7 (`afe_boost_code7`, signoff/afe.toml) | at least 11 dB | 15.82 dB | 11.97 dB | 18.44 dB | afe_boost, extracted AFE | met |
-| AFE DRC and LVS (signoff/afe.toml) | 0 errors, match | 0 errors, match | | | KLayout deck, Magic and netgen | met |
+| AFE DRC and LVS (signoff/afe.toml) | 0 errors, match | 0 errors, match | | | KLayout deck, Magic and netgen; the wide-line spaces (M1.e, M1.f, Mn.e, Mn.f) from `layout/wide_space.py` in the tests | met |
 | Rail loop's room, phase margin, start-up (`afe_loop_headroom`, `afe_loop_phase_margin`, `afe_loop_startup`) | at least 0 mV, 45 deg, at most 2 us | 431 mV, 68 deg, 0.96 us | 332 mV, 72 deg, 0.97 us | 436 mV, 66 deg, 0.96 us | afe_loop, extracted AFE | met |
 | Replica gm against 0.8 over the reference's rppd (`afe_replica_gm`) | stretch | -18.4 % | -25.5 % | -11.0 % | afe_loop, extracted AFE | printed |
 | Trim range (`trim_range`) | at least 48 mV | 307 mV | 331 mV | 385 mV | sampler_trim, driven by the last AFE stage on its held rail, schematic | met |
@@ -124,7 +124,7 @@ make test
 ```
 
 Both install the Python packages of `requirements.txt` (numpy, scipy,
-scikit-rf, matplotlib, pytest, cocotb, gdstk) with pip on first use, and `make lane`
+scikit-rf, matplotlib, pytest, cocotb, gdstk, klayout) with pip on first use, and `make lane`
 first draws the AFE (`make layout`), whose extracted netlist the lane simulates.
 
 `signoff` is the project's sign-off tool, and the project needs it. It is not part
@@ -244,7 +244,12 @@ The logic bench (`benches/logic.py`, on the recorded tt characterisation in
 wires it by explicit paths; it reads every device size from `circuits/afe/*.sp`.
 `signoff/afe.toml` (kind analog) checks it with the kit's KLayout DRC deck and with
 Magic and netgen, and runs the block bench `afe_boost` (the AFE alone with 100 fF per
-output) at tt, slow and fast on the extracted netlist. `signoff/lane.toml` gives the
+output) at tt, slow and fast on the extracted netlist. The deck measures the wide-line
+spaces (M1.e, M1.f, Mn.e, Mn.f) as a separation between a metal and its wide part, where
+a wide line's own edge shields the gap, so it does not measure two wide lines side by
+side; `layout/wide_space.py` measures those four rules on the metal alone, and
+`tests/test_wide_space.py` runs it on the drawn block, which has no such space too small
+(a `tool:` row in `signoff/pending` keeps the deck's gap open). `signoff/lane.toml` gives the
 AFE its `layout` key, so `afe_ac`, `model`, `lane_long`, `lane_short` and every other
 bench that holds the AFE simulate the extracted block; the other blocks are still
 schematics with estimated wire loads. The floorplan, the failures found while

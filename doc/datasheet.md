@@ -331,7 +331,9 @@ CI run (long / short channel):
 
 The drawn block measures 188.3 x 55.5 um, 10,467 um2 (signoff's `afe.area_um2`).
 The kit's KLayout DRC deck found no violation (density rules are not run on this cell,
-antenna rules not at all). Magic and netgen matched the layout to the schematic
+antenna rules not at all). The deck does not measure the wide-line spaces (M1.e, M1.f,
+Mn.e, Mn.f) between two wide lines; `layout/wide_space.py`, run on the drawn block by
+`tests/test_wide_space.py`, finds none too small. Magic and netgen matched the layout to the schematic
 uniquely. signoff's LVS check reports 239 devices and 19 ports, and netgen counts
 124 nets and 256 devices once parallel fingers are merged, the 19 ports among them.
 The extraction holds 373 transistors and 988 fF of wiring capacitance.
@@ -438,7 +440,7 @@ limit at tt, slow and fast (pending, `doc/notes/pi.md`).
 | Trained code's estimated 1e-12 eye over the best code's, long channel (`trained_eye_ratio_long`) | at least 0.8 | tt, slow, fast | met at slow and fast (1.00); missed at tt, 0.68 (pending) |
 | Calibrated code without mismatch (`cal_code_nominal`) | -1 to 1 | tt, slow, fast | met, 0 |
 | AFE alone, boost at code 7 (`afe_boost_code7`) | at least 11 dB | tt, slow, fast | met, 11.97 to 18.44 dB |
-| AFE DRC and LVS | no violation, match | layout | met |
+| AFE DRC and LVS | no violation, match | layout | met (the wide-line spaces from `layout/wide_space.py`) |
 | Logic bench (`logic_bench`, `logic_cases`, and one row per case) | 0 failures, at least 6 cases | recorded tt characterisation | met, 18 of 18 |
 | Review benches (`dr1_*`, `dr2_*`, `dr5_runts`) | as in the table above | tt | met, except `dr5_runts` (166 intervals, the worst 8.4 ps beyond the limit), pending |
 | Interpolator rows (`dr34_spacing`; `dr5_carries_runts`; `pi_carry_monotonic`) | 15 ps; 0; above 0 in 20 mismatch samples | tt, slow, fast; slow and fast; tt | `dr34_spacing` met at tt, slow and fast (8.52 to 11.02 ps); `dr5_carries_runts` missed (74 at slow, 4 at fast), pending; `pi_carry_monotonic` met (12.5 ps) |

@@ -9,7 +9,11 @@ script checks that the slices, the flat-load resistors, the switches and the loo
 still fit their rows and stops with a message when they do not. `signoff run
 signoff/afe.toml` runs the kit's KLayout DRC deck, Magic's extraction with netgen's
 match, the block bench `afe_boost` at tt, slow and fast on the extracted netlist, and
-the layout fault. `signoff/lane.toml`
+the layout fault. The deck takes the wide-line spaces (M1.e, M1.f, Mn.e, Mn.f) as a
+separation between a metal and its wide part, where the wide line's own edge shields
+the gap, so it passes two wide lines side by side at any space; `layout/wide_space.py`
+measures these rules on the metal alone, and `tests/test_wide_space.py` runs it on the
+drawn block. `signoff/lane.toml`
 gives `afe` its `layout` key, so every lane bench simulates the extracted block.
 
 ## Floorplan
@@ -169,6 +173,12 @@ gate and leakage current, so 0.21 um bus lines serve them.
    to one, the start-up devices moved 0.5 um left, and the script stopped because XSu2's
    n1 line came 0.37 um from XRz's vctl line. XSu2 now starts no closer than 1.18 um to
    that line, so the rest of the column keeps its place.
+10. **M5.f between the loop's capacitors** (found by a run of the wide-line rules,
+    which the deck does not measure between two wide lines). XCc's bottom plate (16.2 um
+    wide, on ccz) ran 0.25 um from XCd's and XCr's vss plate (11.2 to 31.2 um wide) over
+    16.2 um, where M5.f asks 0.6 um. XCr and XCc now start 1.8 um above XCd's top, not
+    1.45, so the plates stand 0.6 um apart; the landings and the vias to XRz move with
+    them.
 
 ## What the extraction changed
 
