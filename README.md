@@ -27,7 +27,7 @@ netlist. The logic goes through the stock OpenROAD flow (`flow/run.sh`).
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone on commit f307a92, with the AFE's
+Figures from one run of `.ci/run` in a clean clone on commit 56fbc8b, with the AFE's
 calibration switches (`signoff run signoff/afe.toml`, then `signoff run
 signoff/lane.toml`). Every bench that holds the AFE simulated its netlist extracted from
 the layout (`layout/afe.py`, capacitance only); the other blocks are schematics with
@@ -43,7 +43,7 @@ in `signoff/pending`.
 | Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | 208 mV | 164 mV | 307 mV | lane_long, extracted AFE, at the sampling instant | met at slow |
 | Model's eye against the lane (`model_agreement`) | at most 20 % | 3.6 % | 7.3 % | 6.0 % | lane_long, model against the lane with the extracted AFE | met |
 | Lane's sampling instant less the model's, long channel (`phase_error_long`) | within 10 ps | -0.36 ps | -0.43 ps | -0.28 ps | lane_long, extracted AFE, against the model at the held code | met |
-| Edge samplers' instant less the input's zero crossing, long channel (`edge_balance_long`) | within 19.5 ps | -3.67 ps | -12.84 ps | -2.51 ps | lane_long, extracted AFE | met |
+| Edge samplers' instant less the input's zero crossing, long channel (`edge_balance_long`) | within 19.5 ps | -3.67 ps | -12.83 ps | -2.51 ps | lane_long, extracted AFE | met |
 | The same, short channel (`phase_error_short`, `edge_balance_short`) | within 10 ps / 19.5 ps | -0.22 / +52.79 ps | | | lane_short, extracted AFE, 25 transitions | edge balance pending |
 | AFE rail once bits are compared, drift / ripple | printed | 1.1 / 53 mV | 4.8 / 43 mV | 5.7 / 64 mV | lane_long, extracted AFE | printed |
 | Calibrated threshold with the far end sending less the quiet line's (`cal_shift_long`, `cal_shift_short`) | at most 12 mV | 0 / 0 mV | 0 / 0 mV | 0 / 0 mV | cal_mute_long, cal_mute_short, extracted AFE, 64 interpolator phases | met |
@@ -51,7 +51,7 @@ in `signoff/pending`.
 | Smallest boost added by one code (`boost_step`) | at least 1 dB | 1.70 dB | 1.53 dB | 1.80 dB | afe_ac, extracted AFE | met |
 | AFE alone, boost at code 7 (`afe_boost_code7`, signoff/afe.toml) | at least 11 dB | 15.82 dB | 11.97 dB | 18.44 dB | afe_boost, extracted AFE | met |
 | AFE DRC and LVS (signoff/afe.toml) | 0 errors, match | 0 errors, match | | | KLayout deck, Magic and netgen; the wide-line spaces (M1.e, M1.f, Mn.e, Mn.f) from `layout/wide_space.py` in the tests | met |
-| Rail loop's room, phase margin, start-up (`afe_loop_headroom`, `afe_loop_phase_margin`, `afe_loop_startup`) | at least 0 mV, 45 deg, at most 2 us | 431 mV, 68 deg, 0.96 us | 332 mV, 72 deg, 0.97 us | 436 mV, 66 deg, 0.96 us | afe_loop, extracted AFE | met |
+| Rail loop's room, phase margin, start-up (`afe_loop_headroom`, `afe_loop_phase_margin`, `afe_loop_startup`) | at least 0 mV, 45 deg, at most 2 us | 431 mV, 68 deg, 0.96 us | 332 mV, 72 deg, 0.97 us | 436 mV, 66 deg, 0.95 us | afe_loop, extracted AFE | met |
 | Replica gm against 0.8 over the reference's rppd (`afe_replica_gm`) | stretch | -18.4 % | -25.5 % | -11.0 % | afe_loop, extracted AFE | printed |
 | Trim range (`trim_range`) | at least 48 mV | 307 mV | 331 mV | 385 mV | sampler_trim, driven by the last AFE stage on its held rail, schematic | met |
 | Threshold reach, INL and monotonicity of the offset pair (`trim_reach`, `trim_inl`, `trim_monotonic`) | at least 250 mV, at most 1 step, 1 | 307 mV, 8.46, 1 | 331 mV, 7.75, 1 | 385 mV, 10.77, 0 | sampler_trim, as above | INL and monotonicity pending |
@@ -59,8 +59,8 @@ in `signoff/pending`.
 | Residual offset after trim, 20 mismatch samples (`residual_offset`) | at most 12 mV | worst 7.70 mV | worst 9.70 mV | worst 9.70 mV | sampler_trim, schematic | met |
 | Sampler clock to q at 5 mV / 40 mV (`sampler_clkq_5mv`, `sampler_clkq_40mv`) | stretch | 471 / 371 ps | 601 / 495 ps | missed / 252 ps | sampler_trim, schematic | printed |
 | Latency, pad to 32-bit register (`latency`) | at most 40 ns | 14.66 ns | 14.97 ns | 14.47 ns | lane_long, extracted AFE, with the gearbox's register cycles | met |
-| Training from reset to lock, long channel (`train_long`) | at most 100 us | 35.7 us | 34.4 us | 35.7 us | model (logic in Icarus on the model of the extracted AFE) | met |
-| Training from reset to lock, short channel (`train_short`) | at most 100 us | 45.1 us | 33.8 us | 47.3 us | model | met |
+| Training from reset to lock, long channel (`train_long`) | at most 100 us | 35.7 us | 35.0 us | 35.7 us | model (logic in Icarus on the model of the extracted AFE) | met |
+| Training from reset to lock, short channel (`train_short`) | at most 100 us | 45.1 us | 33.8 us | 47.4 us | model | met |
 | Scan sides at a DAC end, long channel (`open_sides_long`) | 0 | 0 | 0 | 0 | model | met |
 | Trained code's estimated 1e-12 eye over the best code's, long channel (`trained_eye_ratio_long`) | at least 0.8 | 0.68 | 1.00 | 1.00 | model | pending at tt |
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 6 cases | 0 of 18 fail | | | logic, on the recorded tt characterisation (schematic AFE) | met |
@@ -74,7 +74,7 @@ in `signoff/pending`.
 | Detailed routing violations (`route_violations`) | 0 | 0 | | | flow | met |
 
 Codes that the logic found on the model, with which the transistor lane then ran
-(CI on f307a92, extracted AFE). The lane benches hold the interpolator at the mean of
+(CI on 56fbc8b, extracted AFE). The lane benches hold the interpolator at the mean of
 the loop's dither over its last lock window, measure that hold on every output and
 train again until the code repeats.
 
@@ -85,7 +85,7 @@ train again until the code repeats.
 | long | fast | 5 | 60 (60.00), two holds | 36.3 us | 326 mV | 307 mV | 8 / 15 |
 | short | tt | 1 | 62 (62.00), one hold | 45.4 us | 508 mV | 451 mV | 0 / 25 |
 
-The `model` bench at each corner (CI on f307a92, model of the extracted AFE) kept code
+The `model` bench at each corner (CI on 56fbc8b, model of the extracted AFE) kept code
 4, 5 and 5 on the long channel at tt, slow and fast. At tt the scan's narrowest window of code 4
 (35 steps) is more than a step wider than code 5's, so no tie-break runs and code 4 is
 kept, whose estimated 1e-12 eye is 116.5 mV against 170.4 mV for code 5 (ratio 0.68,
@@ -115,8 +115,8 @@ trace on the model of that corner.
 Two commands do all the set-up on a fresh machine (Debian with the PDK, ngspice,
 Icarus Verilog, Verilator, Yosys and `signoff` installed, as on the project's build
 machines). The first runs the lane at the typical corner, which is the main job
-(about 26 CPU minutes on one core in the last CI run: characterisation, training on
-the model and the transistor lane); the second runs the tests (about two minutes).
+(about 20 CPU minutes on one core in the last CI run: characterisation, training on
+the model and the transistor lane); the second runs the tests (265 s in that run).
 
 ```
 make lane
@@ -444,19 +444,18 @@ layout fault) and `signoff run signoff/lane.toml` whole (the review benches and 
 faults with it), prints `signoff/pending`, and prints its wall time and the CPU time
 of everything it ran.
 
-The last complete run on a clean clone (commit f307a92, with the AFE's calibration
-switches, `../shared` beside it and an empty HOME) took 4003 s on 8 cores and 395.9 CPU
-minutes and exited 0. `signoff/afe.toml` ended in SIGNOFF PASS, and `signoff/lane.toml`
-in SIGNOFF OPEN with 61 of its 67 rows met, every miss on `signoff/pending`
-(`edge_balance_short`, `trim_inl`, `trim_monotonic`, `trained_eye_ratio_long`,
-`dr5_runts`, `dr5_carries_runts`), and its three faults caught. CI fits its two hours on
-8 cores but not the 200 CPU minutes that a 2-core machine runs in 100 minutes (`ci_cpu`,
-pending). The new calibration benches took 313 to 400 CPU s each, 35 CPU minutes for
-the six. Every bench took more CPU than in the run on 2c7ccb6 (212.6 CPU minutes, 2295
-s): the four transistor lanes 1098 to 1256 CPU s against 744 to 833, and each lane's
-characterisation 245 to 257 s against about 123. The lanes' device count did not change,
-and `afe_ac` alone at tt took 50.8 CPU s on the same machine at the end of the session
-against 42.2 s at its start, so part of the rise is the machine's.
+The last complete run on a clean clone (commit 56fbc8b, `../shared` beside it and an
+empty HOME) took 2962 s on 8 cores and 283.0 CPU minutes and exited 0.
+`signoff/afe.toml` ended in SIGNOFF PASS, and `signoff/lane.toml` in SIGNOFF OPEN with
+61 of its 67 rows met, every miss on `signoff/pending` (`edge_balance_short`,
+`trim_inl`, `trim_monotonic`, `trained_eye_ratio_long`, `dr5_runts`,
+`dr5_carries_runts`), and its three faults caught. CI fits its two hours on 8 cores but
+not the 200 CPU minutes that a 2-core machine runs in 100 minutes (`ci_cpu`, pending).
+The six calibration benches took 204 to 303 CPU s each, 24.5 CPU minutes in all, the
+four transistor lanes 817 to 944 CPU s, and each lane's characterisation 179 to 200 s.
+The run on f307a92, with the same circuits, took 395.9 CPU minutes and 4003 s (lanes
+1098 to 1256 CPU s), so a bench's CPU on this machine moves by up to a third from run to
+run.
 
 ### Release check
 

@@ -13,10 +13,10 @@ steps, and a TSPC demux takes the data to 16 bits at 200 MHz. The logic, on the
 onto the interpolator code, and after reset trains the equaliser code and the eight
 sampler trims.
 
-The figures below come from the clean-clone CI run on commit f307a92 unless the text
+The figures below come from the clean-clone CI run on commit 56fbc8b unless the text
 beside them names another run. We call it the CI run. `.ci/run` ran `signoff run
-signoff/afe.toml` and then `signoff run signoff/lane.toml` in 4003 s of wall time and
-395.9 CPU minutes on 8 cores. The AFE signed off (SIGNOFF PASS). The lane is not signed
+signoff/afe.toml` and then `signoff run signoff/lane.toml` in 2962 s of wall time and
+283.0 CPU minutes on 8 cores. The AFE signed off (SIGNOFF PASS). The lane is not signed
 off (SIGNOFF OPEN), because 61 of its 67 rows were met and the other six
 (`edge_balance_short`, `dr5_runts`, `dr5_carries_runts`, `trim_inl`, `trim_monotonic`
 and `trained_eye_ratio_long`) are missed. All six stand in `signoff/pending` and are
@@ -30,7 +30,9 @@ A few figures come from other runs, and each names its run where it stands:
 - The crossed corners come from `make crossed` on 8ffa7a7 (schematic throughout),
   recorded in `doc/notes/crossed.md`, which keeps the figures of the blocks that did
   not change (sampler, bias, termination, demux and interpolator) from its run on
-  be4aac3. 8ffa7a7 holds the same circuits and layout as f307a92.
+  be4aac3. 8ffa7a7 holds the same circuits as 56fbc8b. Its layout differs only in the
+  place of the rail loop's capacitors XCr and XCc, which stand 0.35 um higher on
+  56fbc8b, and no schematic run sees that difference.
 - The AFE's boost on the schematic, beside the extracted figures of the CI run, comes
   from `signoff sim signoff/afe.toml afe_boost --schematic` on 8ffa7a7, recorded in
   `doc/notes/afe_layout.md`.
@@ -106,7 +108,7 @@ been simulated on transistors at slow or fast.
 | Channel | Corner | Errors in bits compared | Eye at the sampler input | Model's eye, same bits | Model's error | Latency | Sampling instant less the model's | Edge instant less the crossing | Edge votes early / late |
 |---|---|---|---|---|---|---|---|---|---|
 | long | tt | 0 of 168 | 208 mV | 201 mV | 3.6 % | 14.66 ns | -0.36 ps | -3.67 ps | 7 / 16 |
-| long | slow | 0 of 153 | 164 mV | 152 mV | 7.3 % | 14.97 ns | -0.43 ps | -12.84 ps | 11 / 12 |
+| long | slow | 0 of 153 | 164 mV | 152 mV | 7.3 % | 14.97 ns | -0.43 ps | -12.83 ps | 11 / 12 |
 | long | fast | 0 of 167 | 307 mV | 326 mV | 6.0 % | 14.47 ns | -0.28 ps | -2.51 ps | 8 / 15 |
 | short | tt | 0 of 186 | 451 mV | 508 mV | 12.8 % | 14.73 ns | -0.22 ps | +52.79 ps | 0 / 25 |
 
@@ -140,9 +142,9 @@ ripple from the data.
 
 ### Eye
 
-The eye, the margin scan and the training trace come from the CI run's `lane_long`
-at slow on f307a92, drawn by `doc/plots.py` from its folder as `make plots` does (164 mV,
-0 errors in 153 bits).
+The eye, the margin scan and the training trace come from `lane_long` at slow in the
+clean-clone CI run on f307a92, drawn by `doc/plots.py` from its folder as `make plots`
+does (164 mV, 0 errors in 153 bits). They have not been redrawn from the CI run.
 
 ![Eye at the sampler input, long channel, slow corner](eye_long_slow.png)
 
@@ -165,7 +167,7 @@ run's characterisation. The dotted line marks the phase at which the logic locke
 | long | fast | 5 | 60 | 0 -1 -1 -1 | -1 -1 -1 -1 | 36.3 us |
 | short | tt | 1 | 62 | 0 0 0 0 | 0 0 0 0 | 45.4 us |
 | short | slow | 3 | 62 | 0 0 0 0 | 0 0 0 0 | 33.8 us |
-| short | fast | 1 | 59 | -1 0 0 0 | -1 -1 -1 -1 | 47.3 us |
+| short | fast | 1 | 59 | -1 0 0 0 | -1 -1 -1 -1 | 47.4 us |
 
 The lanes' codes come from the CI run's `lane_long` and `lane_short`, which train the
 RTL logic in Icarus through cocotb on the model of their corner (noise seed 1, far end
@@ -175,7 +177,7 @@ the code repeats (two holds on the long channel at fast, one elsewhere). The sho
 channel at slow and fast comes from the CI run's `model` bench, which trains once. The
 `model` bench kept equaliser code 4 and interpolator code 0 on the long channel at tt
 in 35.7 us, and it gives the times that the `train_long` and `train_short` rows hold
-(34.4 to 35.7 us on the long channel, 33.8 to 47.3 us on the short).
+(35.0 to 35.7 us on the long channel, 33.8 to 47.4 us on the short).
 
 The equaliser code reaches the AFE as seven thermometer lines `eq1..eq7`, decoded in the logic (`eq_o`). The interpolator code is
 binary here (0 to 63) and reaches the `pi` cell Gray coded on `g5..g0`, and a rising
@@ -327,7 +329,7 @@ CI run (long / short channel):
 | Swing at the samplers while sending (`leak_mvpp`) | 1.61 / 2.10 mVpp | 1.26 / 1.57 mVpp | 1.55 / 1.66 mVpp |
 | Swing at the samplers on the quiet line (`quiet_mvpp`) | 1.49 / 1.50 mVpp | 0.99 / 0.99 mVpp | 1.43 / 1.42 mVpp |
 | Real samplers' share of ones at trim 0 (`ones_pct_min` to `ones_pct_max`) | 48.4 to 50.0 % on both | 0 to 50.0 % on both | 50.0 to 51.6 % on both |
-| CPU (`cal_mute_cpu_s`) | 374 / 321 s | 356 / 313 s | 400 / 315 s |
+| CPU (`cal_mute_cpu_s`) | 279 / 204 s | 270 / 209 s | 303 / 207 s |
 
 The drawn block measures 188.3 x 55.5 um, 10,467 um2 (signoff's `afe.area_um2`).
 The kit's KLayout DRC deck found no violation (density rules are not run on this cell,
@@ -336,7 +338,7 @@ Mn.e, Mn.f) between two wide lines; `layout/wide_space.py`, run on the drawn blo
 `tests/test_wide_space.py`, finds none too small. Magic and netgen matched the layout to the schematic
 uniquely. signoff's LVS check reports 239 devices and 19 ports, and netgen counts
 124 nets and 256 devices once parallel fingers are merged, the 19 ports among them.
-The extraction holds 373 transistors and 988 fF of wiring capacitance.
+The extraction holds 373 transistors and 986 fF of wiring capacitance.
 
 Boost at 1.6 GHz, AFE alone with 100 fF per output (`afe_boost`). The extracted
 figures and the power come from the CI run, and the schematic figures from the run on
@@ -362,7 +364,7 @@ the schematic (`doc/notes/crossed.md`):
 The loop (`afe_loop`, extracted AFE in the CI run) keeps 431, 332 and 436 mV of room at
 tt, slow and fast, with 68, 72 and 66 degrees of phase margin, and the wells take 119,
 218 and 15 mV of forward bias there. From 0 V with the supply ramped over 1 us the rail
-settles within 1% by 0.96 to 0.97 us and ends within 0.003 mV of its operating point.
+settles within 1% by 0.95 to 0.97 us and ends within 0.003 mV of its operating point.
 At the crossed corners (`make crossed` on 8ffa7a7, schematic) the loop keeps 19 mV of
 room at ss, 1.14 V, -40 C, where its amplifier's output sits at 0.09 V and the wells
 take 0.53 V of forward bias, and 256 to 409 mV at the other three, with 63 to 112
@@ -420,7 +422,7 @@ limit at tt, slow and fast (pending, `doc/notes/pi.md`).
 |---|---|---|---|
 | PRBS7 errors, long channel (`prbs_long`, `prbs_long_tt`) | 0, at least 127 bits | tt, slow, fast | met at tt, slow and fast (0 of 168, 153 and 167); fails at ss, 1.14 V, -40 C, where the samplers do not resolve (pending) |
 | Lane's sampling instant less the model's (`phase_error_long`, `phase_error_short`) | within 10 ps | tt, slow, fast (short channel at tt) | met, -0.43 to -0.22 ps |
-| Edge instant less the input's zero crossing (`edge_balance_long`, `edge_balance_short`) | within 19.5 ps | tt, slow, fast (short channel at tt) | met on the long channel, -12.84 to -2.51 ps; missed on the short channel, +52.79 ps at tt (pending) |
+| Edge instant less the input's zero crossing (`edge_balance_long`, `edge_balance_short`) | within 19.5 ps | tt, slow, fast (short channel at tt) | met on the long channel, -12.83 to -2.51 ps; missed on the short channel, +52.79 ps at tt (pending) |
 | PRBS7 errors, short channel (`prbs_short`) | 0, at least 127 bits | tt | met, 0 of 186 |
 | Eye height at the sampler input, long channel (`eye_long_slow`) | at least 80 mV | slow | met, 164 mV |
 | Boost at 1.6 GHz, code 0 and code 7 (`boost_min`, `boost_max`) | at most 2 dB, at least 11 dB | slow | met, -1.62 and 12.05 dB |
@@ -430,7 +432,7 @@ limit at tt, slow and fast (pending, `doc/notes/pi.md`).
 | Residual offset after trim (`residual_offset`) | at most 12 mV | tt, slow, fast | met, worst 9.70 mV |
 | Latency, pad to 32-bit register (`latency`) | at most 40 ns | tt, slow, fast | met, 14.47 to 14.97 ns |
 | Energy per bit with the logic, typical (`energy_pj_per_bit`) | at most 15 pJ/bit | tt | met, 6.50 pJ/bit |
-| Training from reset to lock (`train_long`, `train_short`) | at most 100 us | tt, slow, fast | met, 34.4 to 47.3 us |
+| Training from reset to lock (`train_long`, `train_short`) | at most 100 us | tt, slow, fast | met, 33.8 to 47.4 us |
 | Jitter tolerance at an estimated 1e-12 (`jtol_hf`), stretch | at least 0.15 UIpp | tt, slow, fast | missed at tt (0.140 UIpp) and slow (-0.314 UIpp), met at fast (0.153 UIpp) |
 | Differential return loss at 1.6 GHz (`return_loss`), stretch | at most -15 dB | tt, slow, fast | met, -23.7 to -21.8 dB |
 | Model's eye against the lane, long channel (`model_agreement`) | at most 20 % | tt, slow, fast | met, 3.6 to 7.3 % |

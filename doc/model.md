@@ -45,7 +45,7 @@ Each decision is `value > 0`, where
 | AFE offset | `afe_offset_mv`, common to all eight samplers |
 | threshold | `trim_mv` relative to its trim-0 entry, or trim x `trim_step_mv`; a higher trim makes ones rarer |
 
-With `cal` asserted the first stage's gm inverters are cut from its outputs by switches in their drains, and the stage's loads hold those outputs at their trip point. The samplers then see the output offset of every stage behind those inverters, and the far end's bits only through what leaks past the switches. The model sums the far end's bits through the pulse response of the key `"cal"`, which is built as a code's is, so the signal term is that leak. The equaliser code does not matter here, because the sequencer calibrates at code 0 and the sweep is taken there. The leak is small, so the short channel's tanh and extra delay are not applied to it. On the schematic at tt the path stays below -128 dB over the whole sweep (`afe_cal_peak_db`) and is -145 dB at 1.6 GHz (`afe_cal_gain_db`), from the recorded characterisation. On the extracted AFE the wiring's coupling lets more through: -66.6 to -67.9 dB at most and -69.7 to -72.1 dB at 1.6 GHz at tt, slow and fast (the `model` benches of the CI run on f307a92).
+With `cal` asserted the first stage's gm inverters are cut from its outputs by switches in their drains, and the stage's loads hold those outputs at their trip point. The samplers then see the output offset of every stage behind those inverters, and the far end's bits only through what leaks past the switches. The model sums the far end's bits through the pulse response of the key `"cal"`, which is built as a code's is, so the signal term is that leak. The equaliser code does not matter here, because the sequencer calibrates at code 0 and the sweep is taken there. The leak is small, so the short channel's tanh and extra delay are not applied to it. On the schematic at tt the path stays below -128 dB over the whole sweep (`afe_cal_peak_db`) and is -145 dB at 1.6 GHz (`afe_cal_gain_db`), from the recorded characterisation. On the extracted AFE the wiring's coupling lets more through: -66.6 to -67.9 dB at most and -69.7 to -72.1 dB at 1.6 GHz at tt, slow and fast (the `model` benches of the CI run on 56fbc8b).
 
 The AFE offset that calibration sees (`afe_offset_mv`) is therefore that of every stage behind the first stage's gm inverters. The part of the gm inverters themselves is not seen, and the threshold scan has to take it out. `cal_sees_afe_offset=False` bounds that case, with none of the AFE offset seen in calibration. `pad_open=(k, "upper")` pushes sampler k's ones past the reach of its trim DAC (and `"lower"` its zeros), so a threshold search ends at the DAC end on that side. `sent_bits` holds the far-end bits up to the latest one sampled.
 

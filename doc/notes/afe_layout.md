@@ -197,7 +197,7 @@ over its 11 dB. The same two runs on b6984fa, with the mute in place of the swit
 gave 12.87 dB on the schematic and 12.02 dB extracted at slow. The switches cost
 0.25 dB in the schematic, and the extraction now takes 0.21 dB less than it did.
 
-The extraction finds 988 fF of wiring (`afe.wiring_fF`). Each stage output carries 25
+The extraction finds 986 fF of wiring (`afe.wiring_fF` in the CI run on 56fbc8b). Each stage output carries 25
 to 31 fF of it, of which 5.2 to 7.7 fF couple to vss, 1.2 to 4.9 fF to vafe (7.5 to
 7.7 fF on outp and outn) and about 4 fF to the other side of its stage, mostly along the
 two cross-coupling lines. The flat loads' gates carry 6.5 to 8.3 fF and the slices'
