@@ -92,11 +92,11 @@ def violations(gds, topcell=None, rules=None):
         if wide_edges.is_empty():
             continue
         limit = int(round(space / dbu))
-        min_run = int(round(run / dbu)) + 1           # the deck's run + 0.001 um
-        pairs = metal.space_check(limit, False, db.Metrics.Euclidian, None, min_run, None)
+        run_dbu = int(round(run / dbu))
+        pairs = metal.space_check(limit, False, db.Metrics.Euclidian, None, run_dbu + 1, None)
         for pair in pairs.each():
             on_wide = max((db.Edges(edge) & wide_edges).length() for edge in (pair.first, pair.second))
-            if on_wide <= min_run - 1:
+            if on_wide <= run_dbu:
                 continue
             box = pair.bbox()
             found.append((name, pair.distance() * dbu,

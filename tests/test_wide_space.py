@@ -1,6 +1,7 @@
 """The wide-line spacing check (layout/wide_space.py) on layouts with a known answer,
 on bad input, and on the drawn AFE."""
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -104,7 +105,7 @@ def test_a_missing_or_garbled_layout_fails(tmp_path):
 
 
 def test_a_missing_rule_value_fails(tmp_path):
-    rules = json.loads((Path(wide_space.os.environ["PDK_ROOT"]) / wide_space.RULE_FILE).read_text())
+    rules = json.loads((Path(os.environ["PDK_ROOT"]) / wide_space.RULE_FILE).read_text())
     del rules["drc_rules"]["Mn_f_cr"]
     cut = tmp_path / "rules.json"
     cut.write_text(json.dumps(rules))
